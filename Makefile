@@ -1,0 +1,49 @@
+# anode-strobe build
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+
+LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem $(XSCHEM_FLAGS) -o build/xschem $<
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@" >&2; rm -f $@; exit 1; }
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
+
+.PHONY: signoff timing-run lock dr5 plots
+
+signoff: netlists
+	signoff run signoff/pll.toml
+
+# Time 200 ns of the whole transistor deck
+timing-run: netlists
+	benches/run_local.sh tt $(PYTHON) benches/loop.py timing
+
+# Transistor lock run outside signoff
+lock: netlists
+	benches/run_local.sh $(CORNER) $(PYTHON) benches/loop.py lock
+
+CORNER ?= tt
+
+# Proportional charge against fb lead
+dr5: netlists
+	for corner in tt ss_hot ff_cold; do benches/run_local.sh $$corner $(PYTHON) benches/dr5.py || exit 1; done
+
+plots: netlists
+	benches/run_local.sh tt $(PYTHON) benches/plots.py tuning lock

@@ -1,0 +1,380 @@
+cp and bias testbench
+.include header.spice
+.include cells.spice
+.option method=trap
+
+* supplies, drivers on their own rail
+vsup vdd 0 pwl(0 0 20n {vdd})
+vdrv vdrv 0 pwl(0 0 20n {vdd})
+.param vmid={vdd/2} vlow=0.45 vhigh={vdd-0.45}
+
+* blocks under test
+xbias vdd 0 en_bias pre ibias_out vhalf bias
+vunit ibias_out ibias_in 0
+xcp vdd 0 ibias_in up dn cal_up cal_dn ip6 ip5 ip4 ip3 ip2 ip1 ip0 ii5 ii4 ii3 ii2 ii1 ii0 vci vcp cp
+
+* vhalf carries C1 during precharge
+xc1 vdd vhalf sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=22 m=22
+
+* outputs held at a level through kit resistors, with C2 and C1 to vdd
+vlevp levp 0 pwl(0 {vmid} 2.5u {vmid} 2.51u {vlow} 3.5u {vlow} 3.51u {vhigh} 4.5u {vhigh} 4.51u {vmid})
+vlevi levi 0 pwl(0 {vmid} 2.5u {vmid} 2.51u {vlow} 3.5u {vlow} 3.51u {vhigh} 4.5u {vhigh} 4.51u {vmid})
+xrp levp vcp 0 sky130_fd_pr__res_high_po_5p73 L=2 mult=1 m=1
+xri levi vci 0 sky130_fd_pr__res_high_po_5p73 L=2 mult=1 m=1
+xc2 vdd vcp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xc3 vdd vci sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=22 m=22
+
+* control inputs through kit inverters, 80 ps edges
+vin_en_bias in_en_bias 0 pwl(0 0 7u 0)
+xdrv_en_bias in_en_bias 0 0 vdrv vdrv en_bias sky130_fd_sc_hd__inv_1
+vin_pre in_pre 0 pwl(0n {vdd} 0n {vdd} 0.08n 0 300n 0 300.08n {vdd} 7000n {vdd})
+xdrv_pre in_pre 0 0 vdrv vdrv pre sky130_fd_sc_hd__inv_1
+vin_up in_up 0 pwl(0n {vdd} 1500n {vdd} 1500.08n 0 2000n 0 2000.08n {vdd} 2500n {vdd} 2500.08n 0 3000n 0 3000.08n {vdd} 3500n {vdd} 3500.08n 0 4000n 0 4000.08n {vdd} 5800n {vdd} 5800.08n 0 5800.4n 0 5800.48n {vdd} 5820n {vdd} 5820.08n 0 5820.4n 0 5820.48n {vdd} 5840n {vdd} 5840.08n 0 5840.4n 0 5840.48n {vdd} 5860n {vdd} 5860.08n 0 5860.4n 0 5860.48n {vdd} 5880n {vdd} 5880.08n 0 5880.4n 0 5880.48n {vdd} 5900n {vdd} 5900.08n 0 5900.4n 0 5900.48n {vdd} 5920n {vdd} 5920.08n 0 5920.4n 0 5920.48n {vdd} 5940n {vdd} 5940.08n 0 5940.4n 0 5940.48n {vdd} 5960n {vdd} 5960.08n 0 5960.4n 0 5960.48n {vdd} 5980n {vdd} 5980.08n 0 5980.4n 0 5980.48n {vdd} 7000n {vdd})
+xdrv_up in_up 0 0 vdrv vdrv up sky130_fd_sc_hd__inv_1
+vin_dn in_dn 0 pwl(0n {vdd} 2000n {vdd} 2000.08n 0 2500n 0 2500.08n {vdd} 3000n {vdd} 3000.08n 0 3500n 0 3500.08n {vdd} 4000n {vdd} 4000.08n 0 4500n 0 4500.08n {vdd} 5800n {vdd} 5800.08n 0 5800.4n 0 5800.48n {vdd} 5820n {vdd} 5820.08n 0 5820.4n 0 5820.48n {vdd} 5840n {vdd} 5840.08n 0 5840.4n 0 5840.48n {vdd} 5860n {vdd} 5860.08n 0 5860.4n 0 5860.48n {vdd} 5880n {vdd} 5880.08n 0 5880.4n 0 5880.48n {vdd} 5900n {vdd} 5900.08n 0 5900.4n 0 5900.48n {vdd} 5920n {vdd} 5920.08n 0 5920.4n 0 5920.48n {vdd} 5940n {vdd} 5940.08n 0 5940.4n 0 5940.48n {vdd} 5960n {vdd} 5960.08n 0 5960.4n 0 5960.48n {vdd} 5980n {vdd} 5980.08n 0 5980.4n 0 5980.48n {vdd} 7000n {vdd})
+xdrv_dn in_dn 0 0 vdrv vdrv dn sky130_fd_sc_hd__inv_1
+vin_cal_up in_cal_up 0 pwl(0n {vdd} 4500n {vdd} 4500.08n 0 5000n 0 5000.08n {vdd} 7000n {vdd})
+xdrv_cal_up in_cal_up 0 0 vdrv vdrv cal_up sky130_fd_sc_hd__inv_1
+vin_cal_dn in_cal_dn 0 pwl(0n {vdd} 5000n {vdd} 5000.08n 0 5500n 0 5500.08n {vdd} 7000n {vdd})
+xdrv_cal_dn in_cal_dn 0 0 vdrv vdrv cal_dn sky130_fd_sc_hd__inv_1
+vin_ip6 in_ip6 0 dc {vdd}
+xdrv_ip6 in_ip6 0 0 vdrv vdrv ip6 sky130_fd_sc_hd__inv_1
+vin_ip5 in_ip5 0 dc 0
+xdrv_ip5 in_ip5 0 0 vdrv vdrv ip5 sky130_fd_sc_hd__inv_1
+vin_ip4 in_ip4 0 dc {vdd}
+xdrv_ip4 in_ip4 0 0 vdrv vdrv ip4 sky130_fd_sc_hd__inv_1
+vin_ip3 in_ip3 0 dc 0
+xdrv_ip3 in_ip3 0 0 vdrv vdrv ip3 sky130_fd_sc_hd__inv_1
+vin_ip2 in_ip2 0 dc {vdd}
+xdrv_ip2 in_ip2 0 0 vdrv vdrv ip2 sky130_fd_sc_hd__inv_1
+vin_ip1 in_ip1 0 dc {vdd}
+xdrv_ip1 in_ip1 0 0 vdrv vdrv ip1 sky130_fd_sc_hd__inv_1
+vin_ip0 in_ip0 0 dc {vdd}
+xdrv_ip0 in_ip0 0 0 vdrv vdrv ip0 sky130_fd_sc_hd__inv_1
+vin_ii5 in_ii5 0 dc {vdd}
+xdrv_ii5 in_ii5 0 0 vdrv vdrv ii5 sky130_fd_sc_hd__inv_1
+vin_ii4 in_ii4 0 dc 0
+xdrv_ii4 in_ii4 0 0 vdrv vdrv ii4 sky130_fd_sc_hd__inv_1
+vin_ii3 in_ii3 0 dc 0
+xdrv_ii3 in_ii3 0 0 vdrv vdrv ii3 sky130_fd_sc_hd__inv_1
+vin_ii2 in_ii2 0 dc 0
+xdrv_ii2 in_ii2 0 0 vdrv vdrv ii2 sky130_fd_sc_hd__inv_1
+vin_ii1 in_ii1 0 dc 0
+xdrv_ii1 in_ii1 0 0 vdrv vdrv ii1 sky130_fd_sc_hd__inv_1
+vin_ii0 in_ii0 0 dc {vdd}
+xdrv_ii0 in_ii0 0 0 vdrv vdrv ii0 sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+echo "cp: transient, 6.1 us"
+tran 0.5n 6.1u 0 1n
+if ( length(time) < 100 )
+  echo "error: transient did not run"
+  quit 1
+end
+
+* measure windows, each with a sentinel
+let names_ok = 1
+let sent = 1e30
+let vh_pre = sent
+let vh_end = sent
+let vdd_end = sent
+let isup = sent
+let iunit = sent
+let p_idle = sent
+let i_idle = sent
+let p_up_mid = sent
+let p_dn_mid = sent
+let p_up_low = sent
+let p_dn_low = sent
+let p_up_high = sent
+let p_dn_high = sent
+let i_up_mid = sent
+let i_dn_mid = sent
+let i_up_low = sent
+let i_dn_low = sent
+let i_up_high = sent
+let i_dn_high = sent
+let p_cal_up = sent
+let p_cal_dn = sent
+let i_cal_up = sent
+let i_cal_dn = sent
+let q_pulse = sent
+let q_base = sent
+let vp_low = sent
+let vp_high = sent
+meas tran vh_pre find v(vhalf) at=0.3u
+meas tran vh_end avg v(vhalf) from=5.5u to=5.8u
+meas tran vdd_end find v(vdd) at=5.8u
+meas tran isup avg i(vsup) from=1.2u to=1.5u
+meas tran iunit avg i(vunit) from=1.2u to=1.5u
+meas tran p_idle avg i(vlevp) from=1.2u to=1.5u
+meas tran i_idle avg i(vlevi) from=1.2u to=1.5u
+meas tran p_up_mid avg i(vlevp) from=1.75u to=2.0u
+meas tran i_up_mid avg i(vlevi) from=1.75u to=2.0u
+meas tran p_dn_mid avg i(vlevp) from=2.25u to=2.5u
+meas tran i_dn_mid avg i(vlevi) from=2.25u to=2.5u
+meas tran p_up_low avg i(vlevp) from=2.75u to=3.0u
+meas tran i_up_low avg i(vlevi) from=2.75u to=3.0u
+meas tran p_dn_low avg i(vlevp) from=3.25u to=3.5u
+meas tran i_dn_low avg i(vlevi) from=3.25u to=3.5u
+meas tran p_up_high avg i(vlevp) from=3.75u to=4.0u
+meas tran i_up_high avg i(vlevi) from=3.75u to=4.0u
+meas tran p_dn_high avg i(vlevp) from=4.25u to=4.5u
+meas tran i_dn_high avg i(vlevi) from=4.25u to=4.5u
+meas tran p_cal_up avg i(vlevp) from=4.75u to=5.0u
+meas tran i_cal_up avg i(vlevi) from=4.75u to=5.0u
+meas tran p_cal_dn avg i(vlevp) from=5.25u to=5.5u
+meas tran i_cal_dn avg i(vlevi) from=5.25u to=5.5u
+meas tran vp_low avg v(vcp) from=2.75u to=3.5u
+meas tran vp_high avg v(vcp) from=3.75u to=4.5u
+meas tran q_pulse integ i(vlevp) from=5.8u to=6.05u
+meas tran q_base integ i(vlevp) from=5.55u to=5.8u
+let failed = 0
+if ( vh_pre > 1e29 )
+  let failed = 1
+end
+if ( vh_end > 1e29 )
+  let failed = 1
+end
+if ( vdd_end > 1e29 )
+  let failed = 1
+end
+if ( isup > 1e29 )
+  let failed = 1
+end
+if ( iunit > 1e29 )
+  let failed = 1
+end
+if ( p_idle > 1e29 )
+  let failed = 1
+end
+if ( i_idle > 1e29 )
+  let failed = 1
+end
+if ( p_up_mid > 1e29 )
+  let failed = 1
+end
+if ( p_dn_mid > 1e29 )
+  let failed = 1
+end
+if ( p_up_low > 1e29 )
+  let failed = 1
+end
+if ( p_dn_low > 1e29 )
+  let failed = 1
+end
+if ( p_up_high > 1e29 )
+  let failed = 1
+end
+if ( p_dn_high > 1e29 )
+  let failed = 1
+end
+if ( i_up_mid > 1e29 )
+  let failed = 1
+end
+if ( i_dn_mid > 1e29 )
+  let failed = 1
+end
+if ( i_up_low > 1e29 )
+  let failed = 1
+end
+if ( i_dn_low > 1e29 )
+  let failed = 1
+end
+if ( i_up_high > 1e29 )
+  let failed = 1
+end
+if ( i_dn_high > 1e29 )
+  let failed = 1
+end
+if ( p_cal_up > 1e29 )
+  let failed = 1
+end
+if ( p_cal_dn > 1e29 )
+  let failed = 1
+end
+if ( i_cal_up > 1e29 )
+  let failed = 1
+end
+if ( i_cal_dn > 1e29 )
+  let failed = 1
+end
+if ( q_pulse > 1e29 )
+  let failed = 1
+end
+if ( q_base > 1e29 )
+  let failed = 1
+end
+if ( vp_low > 1e29 )
+  let failed = 1
+end
+if ( vp_high > 1e29 )
+  let failed = 1
+end
+if ( failed > 0 )
+  echo "error: a measurement failed"
+  quit 1
+end
+
+* currents in uA, up sinks and dn sources
+let ip_up_mid = -(p_up_mid - p_idle) * 1e6
+let ip_dn_mid = (p_dn_mid - p_idle) * 1e6
+let ip_up_low = -(p_up_low - p_idle) * 1e6
+let ip_dn_low = (p_dn_low - p_idle) * 1e6
+let ip_up_high = -(p_up_high - p_idle) * 1e6
+let ip_dn_high = (p_dn_high - p_idle) * 1e6
+let ii_up_mid = -(i_up_mid - i_idle) * 1e6
+let ii_dn_mid = (i_dn_mid - i_idle) * 1e6
+let ii_up_low = -(i_up_low - i_idle) * 1e6
+let ii_dn_low = (i_dn_low - i_idle) * 1e6
+let ii_up_high = -(i_up_high - i_idle) * 1e6
+let ii_dn_high = (i_dn_high - i_idle) * 1e6
+let ipcal_up = -(p_cal_up - p_idle) * 1e6
+let ipcal_dn = (p_cal_dn - p_idle) * 1e6
+let iical = (abs(i_cal_up - i_idle) + abs(i_cal_dn - i_idle)) * 1e6
+if ( ip_up_mid < 1 )
+  let failed = 1
+end
+if ( ip_dn_mid < 1 )
+  let failed = 1
+end
+if ( ip_up_low < 1 )
+  let failed = 1
+end
+if ( ip_dn_low < 1 )
+  let failed = 1
+end
+if ( ip_up_high < 1 )
+  let failed = 1
+end
+if ( ip_dn_high < 1 )
+  let failed = 1
+end
+if ( ii_up_mid < 1 )
+  let failed = 1
+end
+if ( ii_dn_mid < 1 )
+  let failed = 1
+end
+if ( ii_up_low < 1 )
+  let failed = 1
+end
+if ( ii_dn_low < 1 )
+  let failed = 1
+end
+if ( ii_up_high < 1 )
+  let failed = 1
+end
+if ( ii_dn_high < 1 )
+  let failed = 1
+end
+if ( ipcal_up < 1 )
+  let failed = 1
+end
+if ( ipcal_dn < 1 )
+  let failed = 1
+end
+if ( failed > 0 )
+  echo "error: a pump current is missing or has the wrong sign"
+  quit 1
+end
+
+* mismatch, dn against up, at each level
+let mm_p_mid = 200 * (ip_dn_mid - ip_up_mid) / (ip_dn_mid + ip_up_mid)
+let mm_p_low = 200 * (ip_dn_low - ip_up_low) / (ip_dn_low + ip_up_low)
+let mm_p_high = 200 * (ip_dn_high - ip_up_high) / (ip_dn_high + ip_up_high)
+let mm_i_mid = 200 * (ii_dn_mid - ii_up_mid) / (ii_dn_mid + ii_up_mid)
+let mm_i_low = 200 * (ii_dn_low - ii_up_low) / (ii_dn_low + ii_up_low)
+let mm_i_high = 200 * (ii_dn_high - ii_up_high) / (ii_dn_high + ii_up_high)
+let mismatch = 0
+if ( abs(mm_p_mid) > mismatch )
+  let mismatch = abs(mm_p_mid)
+end
+if ( abs(mm_p_low) > mismatch )
+  let mismatch = abs(mm_p_low)
+end
+if ( abs(mm_p_high) > mismatch )
+  let mismatch = abs(mm_p_high)
+end
+if ( abs(mm_i_mid) > mismatch )
+  let mismatch = abs(mm_i_mid)
+end
+if ( abs(mm_i_low) > mismatch )
+  let mismatch = abs(mm_i_low)
+end
+if ( abs(mm_i_high) > mismatch )
+  let mismatch = abs(mm_i_high)
+end
+
+* current error over the output range, against the mid level
+let ip_dev = 0
+if ( abs(ip_up_low - ip_up_mid) > ip_dev )
+  let ip_dev = abs(ip_up_low - ip_up_mid)
+end
+if ( abs(ip_up_high - ip_up_mid) > ip_dev )
+  let ip_dev = abs(ip_up_high - ip_up_mid)
+end
+if ( abs(ip_dn_low - ip_dn_mid) > ip_dev )
+  let ip_dev = abs(ip_dn_low - ip_dn_mid)
+end
+if ( abs(ip_dn_high - ip_dn_mid) > ip_dev )
+  let ip_dev = abs(ip_dn_high - ip_dn_mid)
+end
+let ip_err = 100 * ip_dev / ((ip_up_mid + ip_dn_mid) / 2)
+let ii_dev = 0
+if ( abs(ii_up_low - ii_up_mid) > ii_dev )
+  let ii_dev = abs(ii_up_low - ii_up_mid)
+end
+if ( abs(ii_up_high - ii_up_mid) > ii_dev )
+  let ii_dev = abs(ii_up_high - ii_up_mid)
+end
+if ( abs(ii_dn_low - ii_dn_mid) > ii_dev )
+  let ii_dev = abs(ii_dn_low - ii_dn_mid)
+end
+if ( abs(ii_dn_high - ii_dn_mid) > ii_dev )
+  let ii_dev = abs(ii_dn_high - ii_dn_mid)
+end
+let ii_err = 100 * ii_dev / ((ii_up_mid + ii_dn_mid) / 2)
+
+* net charge of ten simultaneous 0.4 ns up and dn pulses
+let q_net = (q_pulse - q_base) / 10 * 1e15
+let q_ideal = ip_up_mid * 0.4e-9 * 1e9
+
+let ip = (ip_up_mid + ip_dn_mid) / 2
+let ii = (ii_up_mid + ii_dn_mid) / 2
+let unit = iunit / 10 * 1e6
+let power = -isup * vdd_end * 1e3
+let vhalf_err = (vh_end - vdd_end / 2) * 1e3
+let pre_err = (vh_pre - vdd_end / 2) * 1e3
+
+echo "ip_ua = $&ip"
+echo "ip_up_ua = $&ip_up_mid"
+echo "ip_dn_ua = $&ip_dn_mid"
+echo "ii_ua = $&ii"
+echo "ii_up_ua = $&ii_up_mid"
+echo "ii_dn_ua = $&ii_dn_mid"
+echo "ip_cal_up_ua = $&ipcal_up"
+echo "ip_cal_dn_ua = $&ipcal_dn"
+echo "ii_during_cal_ua = $&iical"
+echo "mismatch_pct = $&mismatch"
+echo "mismatch_p_mid_pct = $&mm_p_mid"
+echo "mismatch_p_low_pct = $&mm_p_low"
+echo "mismatch_p_high_pct = $&mm_p_high"
+echo "mismatch_i_mid_pct = $&mm_i_mid"
+echo "mismatch_i_low_pct = $&mm_i_low"
+echo "mismatch_i_high_pct = $&mm_i_high"
+echo "ip_range_err_pct = $&ip_err"
+echo "ii_range_err_pct = $&ii_err"
+echo "vcp_low_v = $&vp_low"
+echo "vcp_high_v = $&vp_high"
+echo "q_net_fc = $&q_net"
+echo "q_up_pulse_fc = $&q_ideal"
+echo "unit_ua = $&unit"
+echo "vhalf_v = $&vh_end"
+echo "vhalf_err_mv = $&vhalf_err"
+echo "precharge_err_mv = $&pre_err"
+echo "power_mw = $&power"
+.endc
+
+.end

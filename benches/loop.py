@@ -1,0 +1,522 @@
+#!/usr/bin/env python3
+"""Loop bench"""
+
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CORE = ROOT / "cells" / "pll_core.spice"
+
+REF_HZ = 50e6
+T_REF = 1.0 / REF_HZ
+BETA_P = 0.30
+BETA_I = 0.015
+HOLD = 0.875
+N_LOCK = 16
+START_ERROR = 2.5e-9
+SETTLE_CYCLES = 60
+TRANSISTOR_START_ERROR = 1.0e-9
+TRANSISTOR_CYCLES = 10
+IP_BITS = 7
+II_BITS = 6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(message):
+    print(f"loop: {message}", file=sys.stderr, flush=True)
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.work = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise BenchError(f"environment variable {missing} is not set") from None
+        self.name = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        for path in (self.header, self.netlist, CORE):
+            if not path.is_file():
+                raise BenchError(f"missing file {path}")
+        self.work.mkdir(parents=True, exist_ok=True)
+
+    def preamble(self, title, core=True):
+        lines = [
+            f"* {title}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+        ]
+        if core:
+            lines.append(f".include {CORE}")
+        lines += [
+            ".option method=trap",
+            "vsupply vdd 0 {vdd}",
+            "vbench vbench 0 {vdd}",
+        ]
+        return lines
+
+
+def run_deck(corner, name, lines, outputs):
+    """Write and run one ngspice deck; every named output must appear."""
+    deck = corner.work / f"{name}.sp"
+    log = corner.work / f"{name}.log"
+    for output in outputs:
+        (corner.work / output).unlink(missing_ok=True)
+    deck.write_text("\n".join(lines + [".end", ""]))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.work,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    for marker in ("Error:", "error:", "Timestep too small", "singular matrix"):
+        if marker in text:
+            raise BenchError(f"{name}: ngspice reported '{marker}', see {log}")
+    for output in outputs:
+        if not (corner.work / output).is_file():
+            raise BenchError(f"{name}: no output {output}, see {log}")
+    return text
+
+
+def code_nodes(prefix, value, bits):
+    """Tie each code bit to vdd or vss, most significant first."""
+    if not 0 <= value < 2 ** bits:
+        raise BenchError(f"{prefix} code {value} outside {bits} bits")
+    return [("vdd" if value >> bit & 1 else "0") for bit in reversed(range(bits))]
+
+
+# Oscillator at the corner
+def ring_deck(corner, name, points, stop_ns=40):
+    """Ring loaded by pva; one transient for each (band, vci, vcp, vdd)."""
+    lines = corner.preamble(f"ring tuning {name}", core=False)
+    lines += [
+        "xring rvdd 0 vci vcp b2 b1 b0 tap ring",
+        "xpva rvdd 0 tap 0 rvdd clkout clkfb pva",
+        "xdivin1 clkfb 0 0 rvdd rvdd div_in1 sky130_fd_sc_hd__inv_2",
+        "xdivin2 clkfb 0 0 rvdd rvdd div_in2 sky130_fd_sc_hd__inv_2",
+        "xload clkout 0 0 vbench vbench clkbuf_in sky130_fd_sc_hd__clkbuf_16",
+        "xcl clkout 0 sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6 MF=1",
+        "vrvdd rvdd 0 {vdd}",
+        "vvci vci 0 0.9",
+        "vvcp vcp 0 0.9",
+        "vb2 b2 0 0",
+        "vb1 b1 0 0",
+        "vb0 b0 0 0",
+        ".ic v(xring.s1)=0",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+    ]
+    for index, (band, vci, vcp, vdd) in enumerate(points):
+        bits = [(band >> bit) & 1 for bit in (2, 1, 0)]
+        lines += [
+            f"alter vrvdd dc = {vdd}",
+            f"alter vvci dc = {vci}",
+            f"alter vvcp dc = {vcp}",
+        ]
+        lines += [f"alter vb{bit} dc = {vdd * value}" for bit, value in zip((2, 1, 0), bits)]
+        lines += [
+            f"tran 20p {stop_ns}n 0 20p",
+            f"wrdata {name}_{index}.txt v(tap)",
+            "destroy all",
+        ]
+    lines += [".endc"]
+    outputs = [f"{name}_{index}.txt" for index in range(len(points))]
+    run_deck(corner, name, lines, outputs)
+    frequencies = []
+    for output in outputs:
+        data = measure.read_wrdata(corner.work / output)
+        tap = data["v(tap)"]
+        level = 0.5 * (tap.max() + tap.min())
+        frequencies.append(measure.frequency_hz(data["time"], tap, level, skip=4))
+    return frequencies
+
+
+def tune(corner, target_hz):
+    """Band nearest the target in ratio at mid control, then vci for the target."""
+    half = corner.vdd / 2
+    mid = ring_deck(corner, "bands", [(band, half, half, corner.vdd) for band in range(8)])
+    say("band frequencies at VDD/2: " + ", ".join(f"{f / 1e6:.0f}" for f in mid) + " MHz")
+    band = min(range(8), key=lambda b: abs(math.log(mid[b] / target_hz)))
+
+    # Secant search on vci in the chosen band
+    low, high = 0.45, corner.vdd - 0.45
+    f_low, f_high = ring_deck(corner, "ends", [(band, low, half, corner.vdd),
+                                               (band, high, half, corner.vdd)])
+    if not f_high < target_hz < f_low:
+        raise BenchError(f"band {band} spans {f_high / 1e6:.0f} to {f_low / 1e6:.0f} MHz, "
+                         f"not {target_hz / 1e6:.0f} MHz")
+    x0, f0, x1, f1 = low, f_low, high, f_high
+    vci = None
+    for step in range(6):
+        vci = x1 + (target_hz - f1) * (x1 - x0) / (f1 - f0)
+        vci = min(max(vci, low), high)
+        (frequency,) = ring_deck(corner, f"search{step}", [(band, vci, half, corner.vdd)])
+        x0, f0, x1, f1 = x1, f1, vci, frequency
+        if abs(frequency / target_hz - 1) < 2e-3:
+            break
+    else:
+        raise BenchError("vci search did not reach the target within 0.2 %")
+
+    # Gains about the lock point
+    dv = 0.02
+    f_ci, f_cp, f_supply = ring_deck(corner, "gains", [
+        (band, vci + dv, half, corner.vdd),
+        (band, vci, half + dv, corner.vdd),
+        (band, vci + dv, half + dv, corner.vdd + dv),
+    ])
+    k_i = (frequency - f_ci) / dv
+    k_p = (frequency - f_cp) / dv
+    sensitivity = ((f_supply - frequency) / frequency) / (dv / corner.vdd)
+    return {"band": band, "vci": vci, "f_hz": frequency, "k_i": k_i, "k_p": k_p,
+            "supply_sensitivity": sensitivity, "f_mid": mid}
+
+
+# Pumps and filter at the corner
+def pump_currents(corner, ip_code, ii_code):
+    """Proportional and integral currents, up and dn, into VDD/2."""
+    half = corner.vdd / 2
+    ip_bits = code_nodes("ip", ip_code, IP_BITS)
+    ii_bits = code_nodes("ii", ii_code, II_BITS)
+    lines = corner.preamble("pump currents", core=False)
+    lines += [
+        "xbias vdd 0 vdd 0 ibias vhalf bias",
+        "xcp vdd 0 ibias up dn 0 0 " + " ".join(ip_bits + ii_bits) + " vci vcp cp",
+        f"vvci vci 0 {half}",
+        f"vvcp vcp 0 {half}",
+        "vup up 0 0",
+        "vdn dn 0 0",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "echo pumps off $&i(vvci) $&i(vvcp)",
+        "alter vup dc = {vdd}",
+        "op",
+        "echo pumps up $&i(vvci) $&i(vvcp)",
+        "alter vup dc = 0",
+        "alter vdn dc = {vdd}",
+        "op",
+        "echo pumps dn $&i(vvci) $&i(vvcp)",
+        ".endc",
+    ]
+    text = run_deck(corner, "pumps", lines, [])
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "pumps":
+            found[words[1]] = [float(word) for word in words[2:]]
+    if sorted(found) != ["dn", "off", "up"] or not all(
+            math.isfinite(value) for pair in found.values() for value in pair):
+        raise BenchError("pump currents were not printed")
+    (ci_off, cp_off), (ci_up, cp_up), (ci_dn, cp_dn) = found["off"], found["up"], found["dn"]
+    # ngspice counts current into a source's positive node, so up (a sink) reads negative
+    up_p, dn_p = cp_off - cp_up, cp_dn - cp_off
+    i_p = 0.5 * (up_p + dn_p)
+    i_i = 0.5 * ((ci_off - ci_up) + (ci_dn - ci_off))
+    if i_p <= 0 or i_i <= 0:
+        raise BenchError(f"pump currents have the wrong sign: I_P {i_p:.3e} A, I_I {i_i:.3e} A")
+    return {"i_p_per_code": i_p / ip_code, "i_i_per_code": i_i / ii_code,
+            "up_dn_mismatch_pct": 100 * (up_p - dn_p) / i_p}
+
+
+def filter_caps(corner):
+    """C1 at vci and the held C2 at vcp, from a 1 MHz small-signal run of srlf."""
+    half = corner.vdd / 2
+    lines = corner.preamble("filter capacitors", core=False)
+    lines += [
+        "xsrlf vdd 0 vci vcp vhalf 0 vdd 0 0 vdd srlf",
+        f"vvhalf vhalf 0 {half}",
+        f"vvci vci 0 dc {half} ac 1",
+        f"vvcp vcp 0 dc {half} ac 0",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 1meg 1meg",
+        "let c1 = abs(imag(i(vvci)))/(2*pi*1e6)",
+        "echo caps c1 $&c1",
+        "alter vvci ac = 0",
+        "alter vvcp ac = 1",
+        "ac lin 1 1meg 1meg",
+        "let c2 = abs(imag(i(vvcp)))/(2*pi*1e6)",
+        "echo caps c2 $&c2",
+        ".endc",
+    ]
+    text = run_deck(corner, "caps", lines, [])
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "caps":
+            found[words[1]] = float(words[2])
+    if sorted(found) != ["c1", "c2"] or not all(value > 0 for value in found.values()):
+        raise BenchError("filter capacitors were not printed")
+    return found
+
+
+def choose_codes(ring, pumps, caps, n):
+    """Pump codes that set beta_P and beta_I from the loop equations."""
+    t2 = T_REF ** 2
+    i_p = BETA_P * n * caps["c2"] / (HOLD * ring["k_p"] * t2)
+    i_i = BETA_I * n * caps["c1"] / (ring["k_i"] * t2)
+    ip = int(round(i_p / pumps["i_p_per_code"]))
+    ii = int(round(i_i / pumps["i_i_per_code"]))
+    if not (1 <= ip < 2 ** IP_BITS and 1 <= ii < 2 ** II_BITS):
+        raise BenchError(f"pump codes out of range: ip {ip}, ii {ii}")
+    return ip, ii
+
+
+# Closed loop
+def behavioural_core(corner, ring):
+    """pll_core with ring, pva and divider replaced by the fitted behavioural model."""
+    params = (f"f_lock={ring['f_hz']:.6e} vci_lock={ring['vci']:.5f} vcp_lock={corner.vdd / 2:.5f} "
+              f"k_i={ring['k_i']:.5e} k_p={ring['k_p']:.5e} n={N_LOCK} high={corner.vdd}")
+    lines = []
+    for line in CORE.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("xring", "xpva"):
+            continue
+        if words and words[0] == "xdivider":
+            line = f"xosc vdd vss vci vcp ring_out clkout clkfb fb osc_div_behavioural {params}"
+        lines.append(line)
+    path = corner.work / "pll_core_behavioural.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, probes, behavioural=False):
+    band_bits = code_nodes("band", ring["band"], 3)
+    ip_bits = code_nodes("ip", codes["ip"], IP_BITS)
+    ii_bits = code_nodes("ii", codes["ii"], II_BITS)
+    nload_bits = code_nodes("nload", N_LOCK - 1, 4)
+    edge = 80e-12
+    half = corner.vdd / 2
+    lines = corner.preamble(name, core=not behavioural)
+    if behavioural:
+        lines += [f".include {ROOT / 'benches' / 'behavioural.spice'}",
+                  f".include {behavioural_core(corner, ring)}"]
+    lines += [
+        # Reference and enable through kit buffers with real edges
+        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_delay:.4e} {edge:.1e} {edge:.1e} "
+        f"{T_REF / 2 - edge:.4e} {T_REF:.4e})",
+        "xrefbuf refsrc 0 0 vbench vbench ref sky130_fd_sc_hd__buf_4",
+        f"vensrc ensrc 0 pwl(0 0 {enable_at:.4e} 0 {enable_at + edge:.4e} {{vdd}})",
+        "xenbuf ensrc 0 0 vbench vbench pfd_en sky130_fd_sc_hd__buf_2",
+        "xcore vdd 0 ref vdd 0 pfd_en vdd 0 0 0 vdd "
+        + " ".join(band_bits + ip_bits + ii_bits + nload_bits)
+        + " clkout fb wide pll_core",
+        "xload clkout 0 0 vbench vbench clkbuf_in sky130_fd_sc_hd__clkbuf_16",
+        "xcl clkout 0 sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6 MF=1",
+        "xfbload fb 0 0 vbench vbench fb_in sky130_fd_sc_hd__inv_2",
+        f".ic v(xcore.vci)={ring['vci']:.5f} v(xcore.vcp)={half:.5f} "
+        f"v(xcore.xsrlf.c2a)={half:.5f} v(xcore.xsrlf.c2b)={half:.5f}"
+        + ("" if behavioural else " v(xcore.xring.s1)=0"),
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"tran 10p {stop:.4e} 0 {'200p' if behavioural else '20p'}",
+        f"wrdata {name}.txt " + " ".join(probes),
+        ".endc",
+    ]
+    return lines
+
+
+def edges_of(data, node, vdd, skip_before=0.0):
+    edges = measure.crossings(data["time"], data[node], vdd / 2, rising=True)
+    return edges[edges >= skip_before]
+
+
+def place_reference(corner, name, codes, ring, start_error, behavioural):
+    """Reference delay and enable time that put fb start_error late at the first compare.
+
+    A short run with the detector held off finds the free-running fb edges;
+    pfd_en then rises half a period before the compared reference edge.
+    """
+    if behavioural:
+        lines = core_deck(corner, name, codes, ring, 120e-9, 1.0, 1.0, ["v(fb)"], behavioural=True)
+        run_deck(corner, name, lines, [f"{name}.txt"])
+        data = measure.read_wrdata(corner.work / f"{name}.txt")
+        skip = 60e-9
+    else:
+        lines = ring_divider_deck(corner, name, ring, 70e-9)
+        run_deck(corner, name, lines, [f"{name}.txt"])
+        data = measure.read_wrdata(corner.work / f"{name}.txt")
+        skip = 40e-9
+    fb = edges_of(data, "v(fb)", corner.vdd, skip_before=skip)
+    if fb.size == 0:
+        raise BenchError(f"{name}: no fb edge after {skip * 1e9:.0f} ns")
+    first_compare = fb[0] - start_error
+    return first_compare, first_compare % T_REF, first_compare - T_REF / 2
+
+
+def ring_divider_deck(corner, name, ring, stop):
+    """Ring, pva and divider free-running from the lock run's initial state."""
+    band_bits = code_nodes("band", ring["band"], 3)
+    nload_bits = code_nodes("nload", N_LOCK - 1, 4)
+    lines = corner.preamble(f"free-running fb {name}", core=False)
+    lines += [
+        "xring vdd 0 vci vcp " + " ".join(band_bits) + " ring_out ring",
+        "xpva vdd 0 ring_out 0 vdd clkout clkfb pva",
+        "xdivider vdd 0 clkfb " + " ".join(nload_bits) + " fb divider",
+        "xw_ring_out ring_out 0 sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1",
+        "xw_clkfb clkfb 0 sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1",
+        "xw_fb fb 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1",
+        "xload clkout 0 0 vbench vbench clkbuf_in sky130_fd_sc_hd__clkbuf_16",
+        "xcl clkout 0 sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6 MF=1",
+        "xfbload fb 0 0 vbench vbench fb_in sky130_fd_sc_hd__inv_2",
+        f"vvci vci 0 {ring['vci']:.5f}",
+        f"vvcp vcp 0 {corner.vdd / 2:.5f}",
+        ".ic v(xring.s1)=0",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"tran 10p {stop:.4e} 0 20p",
+        f"wrdata {name}.txt v(fb)",
+        ".endc",
+    ]
+    return lines
+
+
+def settling_run(corner, ring, codes):
+    """Release the loop at N = 16 with fb late, behavioural oscillator and divider."""
+    first, ref_delay, enable_at = place_reference(corner, "settle_place", codes, ring,
+                                                  START_ERROR, behavioural=True)
+    stop = first + SETTLE_CYCLES * T_REF + T_REF / 4
+    say(f"settling run, behavioural oscillator and divider, to {stop * 1e9:.0f} ns")
+    probes = ["v(ref)", "v(fb)", "v(xcore.vci)", "v(xcore.vcp)",
+              "v(xcore.xsrlf.c2a)", "v(xcore.xsrlf.c2b)"]
+    lines = core_deck(corner, "settle", codes, ring, stop, ref_delay, enable_at, probes,
+                      behavioural=True)
+    run_deck(corner, "settle", lines, ["settle.txt"])
+    data = measure.read_wrdata(corner.work / "settle.txt")
+    ref = edges_of(data, "v(ref)", corner.vdd, skip_before=first - 1e-9)
+    fb = edges_of(data, "v(fb)", corner.vdd, skip_before=first - T_REF / 2)
+    if ref.size < SETTLE_CYCLES - 1:
+        raise BenchError(f"settling run: only {ref.size} reference edges after release")
+    errors = measure.phase_errors(ref, fb, window=T_REF / 2)
+    return {
+        "errors": errors,
+        "start_error_ns": errors[0] * 1e9,
+        "residual_ps": float(np.max(np.abs(errors[-20:]))) * 1e12,
+    }
+
+
+def transistor_run(corner, ring, codes):
+    """Ten reference cycles of the whole transistor loop, released near lock."""
+    first, ref_delay, enable_at = place_reference(corner, "tran_place", codes, ring,
+                                                  TRANSISTOR_START_ERROR, behavioural=False)
+    stop = first + TRANSISTOR_CYCLES * T_REF + T_REF / 4
+    say(f"transistor run to {stop * 1e9:.0f} ns")
+    probes = ["v(ref)", "v(fb)", "v(xcore.clkfb)", "i(vsupply)", "v(xcore.vci)",
+              "v(xcore.vcp)", "v(xcore.xsrlf.c2a)", "v(xcore.xsrlf.c2b)"]
+    lines = core_deck(corner, "transistor", codes, ring, stop, ref_delay, enable_at, probes)
+    run_deck(corner, "transistor", lines, ["transistor.txt"])
+    data = measure.read_wrdata(corner.work / "transistor.txt")
+    ref = edges_of(data, "v(ref)", corner.vdd, skip_before=first - 1e-9)
+    fb = edges_of(data, "v(fb)", corner.vdd, skip_before=first - T_REF / 2)
+    if ref.size < TRANSISTOR_CYCLES + 1:
+        raise BenchError(f"transistor run: only {ref.size} reference edges after release")
+    errors = measure.phase_errors(ref, fb, window=T_REF / 2)
+    clkfb = edges_of(data, "v(xcore.clkfb)", corner.vdd)
+    window = ref[0], ref[TRANSISTOR_CYCLES]
+    cycles = measure.count_between(clkfb, *window)
+    supply = -data["i(vsupply)"]
+    power = measure.average_power_w(data["time"], supply, corner.vdd, *window)
+    return {
+        "errors": errors,
+        "transistor_start_error_ns": errors[0] * 1e9,
+        "count_error": abs(cycles - TRANSISTOR_CYCLES * N_LOCK),
+        "correction_sign": correction_sign(errors),
+        "power_mw": power * 1e3,
+    }
+
+
+def correction_sign(errors):
+    """1 when the first correction moves fb toward the reference, -1 when away."""
+    if len(errors) < 2 or errors[0] == 0:
+        raise BenchError("correction sign needs a non-zero start error and a second compare")
+    move = errors[0] - errors[1]
+    return 1 if move * np.sign(errors[0]) > 0 else -1
+
+
+def timing_run(corner, ring, codes, stop=200e-9):
+    """Accepted time points and CPU seconds of the whole transistor deck."""
+    lines = core_deck(corner, "timing", codes, ring, stop, 1e-9, 2e-9, ["v(fb)"])
+    lines.insert(lines.index(".control"), ".option acct")
+    lines.insert(-1, "rusage all")
+    text = run_deck(corner, "timing", lines, ["timing.txt"])
+    points = cpu = None
+    for line in text.splitlines():
+        words = line.split()
+        if line.strip().startswith("Accepted timepoints") and words:
+            points = int(float(words[-1]))
+        if line.strip().startswith("Total analysis time") and words:
+            cpu = float(words[-1])
+    if points is None or cpu is None:
+        raise BenchError("the timing run printed no time points or CPU time")
+    return points, cpu
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    if mode not in ("lock", "model", "timing"):
+        raise BenchError("usage: loop.py lock|model|timing")
+    corner = Corner()
+    if mode == "model":
+        raise BenchError("the real-number model is not built yet")
+
+    target = N_LOCK * REF_HZ
+    say(f"corner {corner.name}, target {target / 1e6:.0f} MHz")
+    ring = tune(corner, target)
+    say(f"band {ring['band']}, vci {ring['vci']:.4f} V, K_I {ring['k_i'] / 1e6:.0f} MHz/V, "
+        f"K_P {ring['k_p'] / 1e6:.0f} MHz/V")
+    caps = filter_caps(corner)
+    pumps = pump_currents(corner, 40, 30)
+    ip, ii = choose_codes(ring, pumps, caps, N_LOCK)
+    say(f"C1 {caps['c1'] * 1e12:.2f} pF, C2 {caps['c2'] * 1e12:.3f} pF, codes ip {ip}, ii {ii}")
+    if mode == "timing":
+        points, cpu = timing_run(corner, ring, {"ip": ip, "ii": ii})
+        print(f"timing_points = {points}")
+        print(f"timing_cpu_s = {cpu:.1f}")
+        return
+    settle = settling_run(corner, ring, {"ip": ip, "ii": ii})
+    say(f"settling run: start {settle['start_error_ns']:.3f} ns, residual {settle['residual_ps']:.1f} ps")
+    transistor = transistor_run(corner, ring, {"ip": ip, "ii": ii})
+
+    (corner.work / "lock.json").write_text(json.dumps({
+        "ring": {key: value for key, value in ring.items()},
+        "caps": caps, "pumps": pumps, "ip": ip, "ii": ii,
+        "settle_errors_ns": [float(e) * 1e9 for e in settle["errors"]],
+        "transistor_errors_ns": [float(e) * 1e9 for e in transistor["errors"]],
+    }, indent=1, default=float))
+    print(f"band = {ring['band']}")
+    print(f"ip_code = {ip}")
+    print(f"ii_code = {ii}")
+    print(f"ki_mhz_per_v = {ring['k_i'] / 1e6:.2f}")
+    print(f"kp_mhz_per_v = {ring['k_p'] / 1e6:.2f}")
+    print(f"start_error_ns = {settle['start_error_ns']:.4g}")
+    print(f"residual_ps = {settle['residual_ps']:.4g}")
+    print(f"transistor_start_error_ns = {transistor['transistor_start_error_ns']:.4g}")
+    for figure in ("count_error", "correction_sign", "power_mw"):
+        print(f"{figure} = {transistor[figure]:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"loop: error: {error}", file=sys.stderr)
+        sys.exit(1)

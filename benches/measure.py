@@ -1,0 +1,161 @@
+"""Waveform measurements"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasureError(f"{path}: no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {len(header)} names but rows of another width")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level, by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("crossings: time and value differ in length or are too short")
+    above = v >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency_hz(t, v, level, skip=0):
+    """Mean frequency from the rising crossings after the first skip edges."""
+    edges = crossings(t, v, level, rising=True)[skip:]
+    if edges.size < 3:
+        raise MeasureError(f"frequency: only {edges.size} rising edges after skipping {skip}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty_pct(t, v, level, skip=0):
+    """Mean high time over whole periods, in percent, after skipping edges."""
+    rise = crossings(t, v, level, rising=True)[skip:]
+    fall = crossings(t, v, level, rising=False)
+    if rise.size < 3:
+        raise MeasureError(f"duty: only {rise.size} rising edges after skipping {skip}")
+    high = 0.0
+    for start, end in zip(rise[:-1], rise[1:]):
+        falls = fall[(fall > start) & (fall < end)]
+        if falls.size != 1:
+            raise MeasureError(f"duty: {falls.size} falling edges in the period at {start:.4e} s")
+        high += falls[0] - start
+    return 100.0 * high / (rise[-1] - rise[0])
+
+
+def overlap_min_pct(bands):
+    """Smallest overlap of adjacent bands as a share of the faster band's bottom.
+
+    bands holds (f_bottom, f_top) for codes 0 (fastest) to 7 (slowest).
+    """
+    if len(bands) < 2:
+        raise MeasureError("overlap: fewer than two bands")
+    for bottom, top in bands:
+        if not (math.isfinite(bottom) and math.isfinite(top)) or bottom <= 0 or top <= bottom:
+            raise MeasureError(f"overlap: band ({bottom}, {top}) is not a range")
+    worst = None
+    for (faster_bottom, _), (_, slower_top) in zip(bands[:-1], bands[1:]):
+        overlap = 100.0 * (slower_top - faster_bottom) / faster_bottom
+        worst = overlap if worst is None else min(worst, overlap)
+    return worst
+
+
+def phase_errors(ref_edges, fb_edges, window):
+    """Time error of fb against ref at each reference edge, positive when fb is late.
+
+    Each ref edge is paired with the nearest fb edge within +-window seconds.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("phase errors: no edges")
+    errors = []
+    for edge in ref_edges:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        if abs(nearest - edge) > window:
+            raise MeasureError(f"phase errors: no fb edge within {window:.3e} s of ref at {edge:.4e} s")
+        errors.append(nearest - edge)
+    return np.array(errors)
+
+
+def count_between(edges, start, stop):
+    """Number of edges in [start, stop)."""
+    edges = np.asarray(edges, dtype=float)
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+def mean_over(t, v, start, stop):
+    """Time average of v over [start, stop]."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if stop <= start or start < t[0] or stop > t[-1]:
+        raise MeasureError(f"mean: window {start:.3e} to {stop:.3e} s lies outside the run")
+    grid = np.linspace(start, stop, 20001)
+    return float(np.mean(np.interp(grid, t, v)))
+
+
+def value_at(t, v, when):
+    """v at time when, by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"value: {when:.3e} s lies outside the run")
+    return float(np.interp(when, t, np.asarray(v, dtype=float)))
+
+
+def average_power_w(t, current, vdd, start, stop):
+    """Mean supply power over [start, stop] from the current drawn from vdd."""
+    return vdd * mean_over(t, current, start, stop)
+
+
+def worst(values, pick):
+    """The largest (pick='max') or smallest (pick='min') of values, refusing NaN."""
+    values = list(values)
+    if not values or any(not math.isfinite(value) for value in values):
+        raise MeasureError("worst: empty or non-finite values")
+    if pick == "max":
+        return max(values)
+    if pick == "min":
+        return min(values)
+    raise MeasureError(f"worst: unknown pick '{pick}'")
+
+
+def outer_reach_pct(mid, low_target, high_target):
+    """How far the outer bands at mid control reach past the range, half a step allowed.
+
+    mid holds each band's frequency at mid control, code 0 (fastest) first.
+    Returns (high, low) in percent; each is negative when the outer band's
+    centre stands more than half its step inside the range.
+    """
+    if len(mid) < 2 or any(not math.isfinite(f) or f <= 0 for f in mid):
+        raise MeasureError("reach: need two or more positive band frequencies")
+    if not (mid[0] > mid[1] and mid[-2] > mid[-1]):
+        raise MeasureError("reach: bands are not ordered fastest first")
+    fast_edge = mid[0] * math.sqrt(mid[0] / mid[1])
+    slow_edge = mid[-1] / math.sqrt(mid[-2] / mid[-1])
+    return 100.0 * (fast_edge / high_target - 1), 100.0 * (low_target / slow_edge - 1)

@@ -1,0 +1,175 @@
+PFD testbench
+.include header.spice
+.include cells.spice
+.option method=trap
+
+* supplies: the cell alone on vsup, drivers and loads on vaux
+vsup vdd 0 {vdd}
+vaux aux 0 {vdd}
+
+* reference, 50 MHz, rising at the cell every 20 ns from 10 ns
+vref ref_src 0 pulse({vdd} 0 10n 100p 100p 9.9n 20n)
+xrefdrv ref_src 0 0 aux aux ref sky130_fd_sc_hd__inv_2
+
+* feedback, two cycles at each phase error
+vfb fb_src 0 pwl(0 {vdd}
+* held in reset, fb 4 ns late
++ 14n {vdd} 14.1n 0 24n 0 24.1n {vdd}
++ 34n {vdd} 34.1n 0 44n 0 44.1n {vdd}
+* error 0
++ 50n {vdd} 50.1n 0 60n 0 60.1n {vdd}
++ 70n {vdd} 70.1n 0 80n 0 80.1n {vdd}
+* error +0.2 ns
++ 90.2n {vdd} 90.3n 0 100.2n 0 100.3n {vdd}
++ 110.2n {vdd} 110.3n 0 120.2n 0 120.3n {vdd}
+* error -0.2 ns
++ 129.8n {vdd} 129.9n 0 139.8n 0 139.9n {vdd}
++ 149.8n {vdd} 149.9n 0 159.8n 0 159.9n {vdd}
+* error +1 ns
++ 171n {vdd} 171.1n 0 181n 0 181.1n {vdd}
++ 191n {vdd} 191.1n 0 201n 0 201.1n {vdd}
+* error -1 ns
++ 209n {vdd} 209.1n 0 219n 0 219.1n {vdd}
++ 229n {vdd} 229.1n 0 239n 0 239.1n {vdd}
+* error +2 ns
++ 252n {vdd} 252.1n 0 262n 0 262.1n {vdd}
++ 272n {vdd} 272.1n 0 282n 0 282.1n {vdd}
+* error -2 ns
++ 288n {vdd} 288.1n 0 298n 0 298.1n {vdd}
++ 308n {vdd} 308.1n 0 318n 0 318.1n {vdd}
+* error +4 ns
++ 334n {vdd} 334.1n 0 344n 0 344.1n {vdd}
++ 354n {vdd} 354.1n 0 364n 0 364.1n {vdd}
+* error -4 ns
++ 366n {vdd} 366.1n 0 376n 0 376.1n {vdd}
++ 386n {vdd} 386.1n 0 396n 0 396.1n {vdd}
+* disabled, fb 4 ns early
++ 406n {vdd} 406.1n 0 416n 0 416.1n {vdd}
++ 426n {vdd} 426.1n 0 436n 0 436.1n {vdd})
+xfbdrv fb_src 0 0 aux aux fb sky130_fd_sc_hd__inv_2
+
+* enable from 45 ns to 400 ns
+ven en_src 0 pwl(0 {vdd} 45n {vdd} 45.1n 0 400n 0 400.1n {vdd})
+xendrv en_src 0 0 aux aux pfd_en sky130_fd_sc_hd__inv_2
+
+xdut vdd 0 ref fb pfd_en up dn wide pfd
+
+* pump switch inputs and wire on up and dn
+xupload1 up 0 0 aux aux up_load1 sky130_fd_sc_hd__inv_2
+xupload2 up 0 0 aux aux up_load2 sky130_fd_sc_hd__inv_2
+xupload3 up 0 0 aux aux up_load3 sky130_fd_sc_hd__inv_2
+xupload4 up 0 0 aux aux up_load4 sky130_fd_sc_hd__inv_2
+xupwire up 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xdnload1 dn 0 0 aux aux dn_load1 sky130_fd_sc_hd__inv_2
+xdnload2 dn 0 0 aux aux dn_load2 sky130_fd_sc_hd__inv_2
+xdnload3 dn 0 0 aux aux dn_load3 sky130_fd_sc_hd__inv_2
+xdnload4 dn 0 0 aux aux dn_load4 sky130_fd_sc_hd__inv_2
+xdnwire dn 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* synchroniser input and wire on wide
+xwideload wide 0 0 aux aux wide_load sky130_fd_sc_hd__inv_2
+xwidewire wide 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+
+.control
+set num_threads=1
+save v(ref) v(fb) v(pfd_en) v(up) v(dn) v(wide) v(vdd) i(vsup)
+tran 10p 445n 0 20p
+let failures = 0
+
+* read the supply for thresholds
+let supply = -1
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
+
+* check the hold while pfd_en is low
+let held = -1
+meas tran held max v(up) from=1n to=44n
+let held_dn = -1
+meas tran held_dn max v(dn) from=1n to=44n
+let held_wide = -1
+meas tran held_wide max v(wide) from=1n to=44n
+if held lt 0 or held_dn lt 0 or held_wide lt 0
+  echo "ERROR: hold window not measured"
+  let failures = failures + 1
+end
+let hold_ok = held lt half and held_dn lt half and held_wide lt half
+echo "hold_ok = $&hold_ok"
+
+* measure each error in the second cycle of its pair
+let group = 0
+foreach name 0 p0p2 m0p2 p1 m1 p2 m2 p4 m4
+  let cycle_start = 10n + 20n * (3 + 2 * group) - 7n
+  let sample = cycle_start + 15n
+  let up_width = -1
+  meas tran up_width trig v(up) val=$&half rise=1 td=$&cycle_start targ v(up) val=$&half fall=1 td=$&cycle_start
+  let dn_width = -1
+  meas tran dn_width trig v(dn) val=$&half rise=1 td=$&cycle_start targ v(dn) val=$&half fall=1 td=$&cycle_start
+  let wide_level = -1
+  meas tran wide_level find v(wide) at=$&sample
+  if up_width lt 0 or dn_width lt 0 or wide_level lt 0
+    echo "ERROR: error $name not measured"
+    let failures = failures + 1
+  end
+  let up_ps = up_width * 1e12
+  let dn_ps = dn_width * 1e12
+  let wide_bit = wide_level gt half
+  echo "up_ps_$name = $&up_ps"
+  echo "dn_ps_$name = $&dn_ps"
+  echo "wide_$name = $&wide_bit"
+  if group eq 0
+    let min_pulse_ps = up_ps
+    if dn_ps lt up_ps
+      let min_pulse_ps = dn_ps
+    end
+  end
+  let group = group + 1
+end
+echo "min_pulse_ps = $&min_pulse_ps"
+
+* delay from ref and fb to the pump edges at zero error
+let delay_up = -1
+meas tran delay_up trig v(ref) val=$&half rise=1 td=68n targ v(up) val=$&half rise=1 td=68n
+let delay_dn = -1
+meas tran delay_dn trig v(fb) val=$&half rise=1 td=68n targ v(dn) val=$&half rise=1 td=68n
+if delay_up lt 0 or delay_dn lt 0
+  echo "ERROR: delay not measured"
+  let failures = failures + 1
+end
+let delay_up_ns = delay_up * 1e9
+let delay_dn_ns = delay_dn * 1e9
+let delay_skew_ps = (delay_up - delay_dn) * 1e12
+echo "delay_up_ns = $&delay_up_ns"
+echo "delay_dn_ns = $&delay_dn_ns"
+echo "delay_skew_ps = $&delay_skew_ps"
+
+* check that disabling clears wide and holds the outputs
+let off_up = -1
+meas tran off_up max v(up) from=402n to=445n
+let off_dn = -1
+meas tran off_dn max v(dn) from=402n to=445n
+let off_wide = -1
+meas tran off_wide find v(wide) at=444n
+if off_up lt 0 or off_dn lt 0 or off_wide lt 0
+  echo "ERROR: disable window not measured"
+  let failures = failures + 1
+end
+let disable_ok = off_up lt half and off_dn lt half and off_wide lt half
+echo "disable_ok = $&disable_ok"
+
+* average the cell's supply power over the enabled cycles
+let supply_current = 0
+meas tran supply_current avg i(vsup) from=45n to=405n
+if supply_current ge 0
+  echo "ERROR: supply current not measured"
+  let failures = failures + 1
+end
+let power_mw = -supply_current * supply * 1e3
+echo "power_mw = $&power_mw"
+
+if failures gt 0
+  echo "ERROR: $&failures measurements failed"
+  quit 1
+end
+quit 0
+.endc
+.end

@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# Run a command bench at one corner outside signoff
+set -euo pipefail
+corner=${1:?usage: run_local.sh CORNER COMMAND...}
+shift
+root=$(cd "$(dirname "$0")/.." && pwd)
+script=$(basename "${2:-$1}" .py)
+work=$root/build/local/$corner/$script${3:+_$3}
+mkdir -p "$work"
+
+# Write the corner header and the cells
+"$root/benches/corner_header.sh" "$corner" > "$work/header.spice"
+cat "$root"/build/xschem/*.spice > "$work/cells.spice"
+
+export SIGNOFF_HEADER=$work/header.spice SIGNOFF_NETLIST=$work/cells.spice SIGNOFF_DIR=$work
+export SIGNOFF_CORNER=$corner SIGNOFF_SEED=
+SIGNOFF_VDD=$(sed -n 's/^\.param vdd=//p' "$work/header.spice")
+SIGNOFF_TEMP=$(sed -n 's/^\.temp //p' "$work/header.spice")
+export SIGNOFF_VDD SIGNOFF_TEMP
+echo "run_local: $corner in $work" >&2
+cd "$root"
+exec "$@"

@@ -1,0 +1,307 @@
+#!/usr/bin/env python3
+"""Ring oscillator bench"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+CODES = range(8)
+EDGE_V = 0.45
+TARGETS_MHZ = (400.0, 800.0)
+GAIN_STEP_V = 0.05
+SUPPLY_STEP = 0.03
+CYCLES = 10
+STEPS_PER_CYCLE = 50
+DRIFT = 0.005
+RETRIES = 2
+
+# The probe runs band 0 at three vci points and band 7 at mid-range with a
+# short step and long settling. Its frequencies size every later run, and its
+# virtual supply levels start them close to steady state.
+PROBE_MHZ = {"top": 3000.0, "mid": 2000.0, "bottom": 1000.0}
+PROBE_SLOW_MHZ = {"top": 500.0, "mid": 250.0, "bottom": 80.0}
+PROBE_SETTLE_NS = {"top": 15.0, "mid": 25.0, "bottom": 50.0}
+SETTLE_NS = 3.0
+SETTLE_CYCLES = 4
+MARGIN = 1.15
+
+
+def log(text):
+    print(f"vco: {text}", file=sys.stderr, flush=True)
+
+
+def fail(text):
+    log(f"error: {text}")
+    sys.exit(1)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail("unset: " + " ".join(missing))
+    return (Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+            Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+            Path(os.environ["SIGNOFF_DIR"]).resolve(),
+            float(os.environ["SIGNOFF_VDD"]))
+
+
+def cell_library(header, netlist):
+    """The standard cells, unless the header or the netlist already has them."""
+    for path in (header, netlist):
+        if "sky130_fd_sc_hd" in path.read_text():
+            return []
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return [f".include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+
+
+def circuit(header, netlist, vdd, vvirt):
+    return [
+        "* Ring oscillator bench",
+        f".include {header}",
+        f".include {netlist}",
+        *cell_library(header, netlist),
+        ".option method=trap",
+        "",
+        "* separate ring supply for its power",
+        f"vdd vdd 0 dc {vdd}",
+        f"vring vdd_ring 0 dc {vdd}",
+        "",
+        "* static controls and band code",
+        f"vci vci 0 dc {vdd / 2}",
+        f"vcp vcp 0 dc {vdd / 2}",
+        "vband2 band2 0 dc 0",
+        "vband1 band1 0 dc 0",
+        "vband0 band0 0 dc 0",
+        "vpre pre 0 dc 0",
+        f"voe oe 0 dc {vdd}",
+        "",
+        "* ring, tap wire as in pll_core, pva",
+        "xring vdd_ring 0 vci vcp band2 band1 band0 tap ring",
+        "xw_tap tap 0 sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1",
+        "xpva vdd 0 tap pre oe clkout clkfb pva",
+        "",
+        "* clkout into clkbuf_16 and 150 fF, clkfb into a divider input",
+        "xload_out clkout 0 0 vdd vdd clkout_x sky130_fd_sc_hd__clkbuf_16",
+        "xw_out clkout 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1",
+        "xload_fb1 clkfb 0 0 vdd vdd clkfb_x1 sky130_fd_sc_hd__inv_1",
+        "xload_fb2 clkfb 0 0 vdd vdd clkfb_x2 sky130_fd_sc_hd__inv_1",
+        "xw_fb clkfb 0 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1",
+        "",
+        "* start from alternate stage levels and the expected virtual supply",
+        f".ic v(xring.vvirt)={vvirt:.3f} v(xring.s1)=0 v(xring.s2)={vdd:.3f} v(xring.s3)=0 "
+        f"v(xring.s4)={vdd:.3f}",
+    ]
+
+
+def control(points, folder, nominal_vdd):
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for point in points:
+        vdd = point["vdd"]
+        shift = vdd - nominal_vdd
+        stretch = point["stretch"]
+        stop = stretch * point["settle"] + CYCLES / point["slow"] * stretch
+        step = 1 / (STEPS_PER_CYCLE * point["fast"])
+        lines += [
+            f"alter vdd dc={vdd:.5f}",
+            f"alter vring dc={vdd:.5f}",
+            f"alter voe dc={vdd:.5f}",
+            f"alter vci dc={point['vci'] + shift:.5f}",
+            f"alter vcp dc={point['vcp'] + shift:.5f}",
+        ]
+        for bit in range(3):
+            level = vdd if (point["code"] >> bit) & 1 else 0.0
+            lines.append(f"alter vband{bit} dc={level:.5f}")
+        lines += [
+            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+            f"wrdata {folder / point['file']} v(tap) i(vring) v(xring.vvirt)",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+def simulate(name, points, setup, vvirt):
+    header, netlist, folder, vdd = setup
+    deck = folder / f"{name}.sp"
+    for point in points:
+        (folder / point["file"]).unlink(missing_ok=True)
+    text = circuit(header, netlist, vdd, vvirt) + [""] + control(points, folder, vdd)
+    deck.write_text("\n".join(text) + "\n")
+    log(f"running {len(points)} points in {deck.name}")
+    with open(folder / f"{name}.log", "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        fail(f"ngspice exited {result.returncode}, see {name}.log")
+
+
+def analyse(point, folder):
+    """Frequency, ring power and virtual supply of one point, after start-up."""
+    data = measure.read_wrdata(folder / point["file"])
+    time, tap, current = data["time"], data["v(tap)"], data["i(vring)"]
+    settle = point["settle"] * point["stretch"]
+    late = time >= settle
+    if not late.any():
+        raise measure.MeasureError(f"{point['file']}: run ended before {settle * 1e9:.1f} ns")
+    low, high = float(tap[late].min()), float(tap[late].max())
+    if high - low < 0.3 * point["vdd"]:
+        raise measure.MeasureError(f"{point['file']}: tap swings only {high - low:.3f} V")
+    level = 0.5 * (low + high)
+    edges = measure.crossings(time, tap, level)
+    skip = int((edges < settle).sum())
+    if edges.size - skip < CYCLES - 2:
+        raise measure.MeasureError(f"{point['file']}: {edges.size - skip} rising edges after start-up")
+    frequency = measure.frequency_hz(time, tap, level, skip=skip)
+
+    # Refuse a run whose first half still drifts
+    middle = edges[skip + (edges.size - skip) // 2]
+    head = time <= middle
+    early = measure.frequency_hz(time[head], tap[head], level, skip=skip)
+    if abs(early / frequency - 1) > DRIFT:
+        raise measure.MeasureError(f"{point['file']}: still settling, {early / frequency - 1:+.2%} drift")
+
+    power = -measure.average_power_w(time, current, point["vdd"], edges[skip], edges[-1])
+    window = (time >= edges[skip]) & (time <= edges[-1])
+    point["vvirt"] = float(data["v(xring.vvirt)"][window].mean())
+    return frequency / 1e6, power * 1e3
+
+
+def measure_points(name, points, setup, vvirt):
+    """Simulate points, stretching those that oscillate too slowly to count."""
+    pending = list(points)
+    for attempt in range(RETRIES + 1):
+        simulate(f"{name}{attempt}", pending, setup, vvirt)
+        failed = []
+        for point in pending:
+            try:
+                point["mhz"], point["mw"] = analyse(point, setup[2])
+            except measure.MeasureError as error:
+                log(f"{error}")
+                failed.append(point)
+        if not failed:
+            return
+        for point in failed:
+            point["stretch"] *= 3
+        pending = failed
+        log(f"retrying {len(pending)} points with longer runs")
+    fail(f"{len(pending)} points never gave a frequency: " + " ".join(point["file"] for point in pending))
+
+
+def point(tag, code, vci, vcp, vdd, kind):
+    return {"file": f"{tag}_c{code}.dat", "code": code, "vci": vci, "vcp": vcp, "vdd": vdd,
+            "kind": kind, "stretch": 1}
+
+
+def size_probe(point):
+    kind = point["kind"]
+    ratio = 1 + 0.32 * point["code"]
+    point["fast"] = PROBE_MHZ[kind] * 1e6 / ratio
+    point["slow"] = PROBE_SLOW_MHZ[kind] * 1e6 / ratio
+    point["settle"] = PROBE_SETTLE_NS[kind] * 1e-9
+
+
+def size_run(point, expected_mhz):
+    expected = expected_mhz * 1e6
+    point["fast"] = expected * MARGIN
+    point["slow"] = expected / MARGIN
+    point["settle"] = SETTLE_NS * 1e-9 + SETTLE_CYCLES / expected
+
+
+def nearest_band(mid, target):
+    return min(CODES, key=lambda code: abs(math.log(mid[code]["mhz"] / target)))
+
+
+def main():
+    setup = environment()
+    header, netlist, folder, vdd = setup
+    folder.mkdir(parents=True, exist_ok=True)
+    half = vdd / 2
+    log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd} V")
+    vci_of = {"top": EDGE_V, "mid": half, "bottom": vdd - EDGE_V}
+
+    # Lay out every band at three vci points and two supplies
+    sweep = {kind: {code: point(kind, code, vci_of[kind], half, vdd, kind) for code in CODES}
+             for kind in ("top", "mid", "bottom")}
+    high = {code: point("supply_high", code, half, half, vdd * (1 + SUPPLY_STEP), "mid") for code in CODES}
+    low = {code: point("supply_low", code, half, half, vdd * (1 - SUPPLY_STEP), "mid") for code in CODES}
+    top, mid, bottom = sweep["top"], sweep["mid"], sweep["bottom"]
+
+    # Probe the band ends to size the other runs
+    probe = [top[0], mid[0], bottom[0], mid[7]]
+    for item in probe:
+        size_probe(item)
+    measure_points("probe", probe, setup, 0.65 * vdd)
+    band_ratio = mid[0]["mhz"] / mid[7]["mhz"]
+
+    def expected(kind, code):
+        return sweep[kind][0]["mhz"] / (1 + (band_ratio - 1) * code / 7)
+
+    # Sweep the remaining points, one deck a vci point
+    for kind in ("top", "mid", "bottom"):
+        points = [sweep[kind][code] for code in CODES if sweep[kind][code] not in probe]
+        if kind == "mid":
+            points += [group[code] for group in (high, low) for code in CODES]
+        for item in points:
+            size_run(item, expected(kind, item["code"]))
+        measure_points(kind, points, setup, sweep[kind][0]["vvirt"])
+    for code in CODES:
+        log(f"band {code}: {bottom[code]['mhz']:.0f} / {mid[code]['mhz']:.0f} / {top[code]['mhz']:.0f} MHz")
+
+    # Step both controls in the bands nearest the lock points
+    fast = nearest_band(mid, TARGETS_MHZ[1])
+    slow = nearest_band(mid, TARGETS_MHZ[0])
+    steps = {
+        "ci_up": point("ci_up", fast, half + GAIN_STEP_V, half, vdd, "mid"),
+        "ci_down": point("ci_down", fast, half - GAIN_STEP_V, half, vdd, "mid"),
+        "cp_up": point("cp_up", fast, half, half + GAIN_STEP_V, vdd, "mid"),
+        "cp_down": point("cp_down", fast, half, half - GAIN_STEP_V, vdd, "mid"),
+        "slow_up": point("slow_cp_up", slow, half, half + GAIN_STEP_V, vdd, "mid"),
+        "slow_down": point("slow_cp_down", slow, half, half - GAIN_STEP_V, vdd, "mid"),
+    }
+    for item in steps.values():
+        size_run(item, mid[item["code"]]["mhz"])
+    measure_points("gain", list(steps.values()), setup, mid[0]["vvirt"])
+
+    # Reduce to figures
+    def slope(up, down):
+        return abs(steps[up]["mhz"] - steps[down]["mhz"]) / (2 * GAIN_STEP_V)
+
+    bands = [(bottom[code]["mhz"], top[code]["mhz"]) for code in CODES]
+    sensitivity = [abs(high[code]["mhz"] - low[code]["mhz"]) / mid[code]["mhz"] / (2 * SUPPLY_STEP)
+                   for code in CODES]
+    margins = []
+    for target, code in zip(TARGETS_MHZ, (slow, fast)):
+        f_bottom, f_top = bands[code]
+        margins += [100 * (f_top - target) / target, 100 * (target - f_bottom) / target]
+        log(f"{target:.0f} MHz: band {code}, {f_bottom:.0f} to {f_top:.0f} MHz")
+
+    reach_high, reach_low = measure.outer_reach_pct([mid[code]["mhz"] for code in CODES],
+                                                    *TARGETS_MHZ)
+    figures = {
+        "reach_high_pct": reach_high,
+        "reach_low_pct": reach_low,
+        "f_low_mhz": bottom[7]["mhz"],
+        "f_high_mhz": top[0]["mhz"],
+        "overlap_min_pct": measure.overlap_min_pct(bands),
+        "ki_mhz_per_v": slope("ci_up", "ci_down"),
+        "kp_mhz_per_v": slope("cp_up", "cp_down"),
+        "kp_mid_mhz_per_v": slope("slow_up", "slow_down"),
+        "supply_sens_max": measure.worst(sensitivity, "max"),
+        "margin_min_pct": measure.worst(margins, "min"),
+        "power_mw": mid[fast]["mw"],
+        "band_800": fast,
+        "band_400": slow,
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            fail(f"{name} is not a number")
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

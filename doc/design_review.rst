@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed by reviewers who had only the
+specification and the plan. Each finding below was worked as a concrete case,
+by hand arithmetic, the kit's model parameters and cycle-level loop sums. The
+plan carries every fix. A second reading of the plan added cases R1 to R5.
+
+A test that is not built yet says so, and its part stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - At ss, -40 C and 1.71 V the ``pfet_01v8`` threshold (about 0.94 V, 1.05 V at twice
+       minimum length) is above VDD/2, so both starving devices sit in
+       subthreshold at the reset point, band search counts almost nothing and
+       the loop peaks by about 8 dB.
+     - blocking
+     - Both starving devices are ``pfet_01v8_lvt``; the reset level stays VDD/2.
+     - ``vco`` bench prints K_P at ``vcp`` = VDD/2 at every corner; the
+       crossings run outside CI (README, Crossings). The model runs at the
+       crossings are not built yet.
+   * - DR2
+     - A binary 3-bit bank cannot give eight equal bands of 24 % with 5 %
+       overlap. The first two bands leave a gap of about 5 %.
+     - blocking
+     - Each band spans about 1.6:1 of ``vci``, with a first binary step of at most
+       1.33, for at least 20 % overlap and a 5:1 span.
+     - ``vco`` bench over every band at three corners (``range_low``,
+       ``range_high``, ``band_overlap``).
+   * - DR3
+     - Three count windows can leave the target outside the chosen band. At tt,
+       N = 12 keeps a band whose top is 592 MHz, so ``vci`` rails with
+       ``cal_error`` clear.
+     - blocking
+     - A fourth window on the neighbouring band, the band nearest the target
+       in ratio is kept, and wide bands leave at least 9 % margin.
+     - ``vco`` bench prints ``margin_min_pct``. The logic bench cases at every
+       band switch point and the model's lock time are not built yet.
+   * - DR4
+     - Δcount falls to 9.6 at N = 8, under the ``cal_error`` floor, and
+       free-running windows are each off by one count.
+     - serious
+     - 80-cycle windows opened on an fb edge, K_P about a third of K_I, a
+       floor of 6, pump currents the same for every N.
+     - Logic bench cases at N = 8, 9 and 16 and the model's ``bw_low`` and
+       ``bw_high`` at N = 8: not built yet.
+   * - DR5
+     - With a 1 ns UP/DN delay, DN charge reached the outgoing C2 when fb led by
+       more than 0.85 ns, so a -2 ns step decayed 25 % slower.
+     - serious
+     - UP and DN reach the pumps through a 2.5 ns delay; the model carries the
+       clip beyond 1.9 ns; the lock bench starts with fb late.
+     - ``make dr5`` (pump and filter run with fb leading by 0.5, 1, 2 and 4 ns);
+       ``lock`` starts with fb late. The model's clip is not built yet.
+   * - DR6
+     - The duty integrator averaged the gated output, ran to its rail while
+       ``oe`` was low, and stopped ``clkfb``.
+     - blocking
+     - The integrator senses the ungated node and is preset while ``pre`` is high.
+     - ``make dr6`` (PVA with ``oe`` low for 8 us, then high, at ss_hot and
+       ff_cold).
+   * - DR7
+     - Loss of the reference was invisible: DN stayed high, the ring was pumped
+       to a stop and ``lock`` stayed high.
+     - serious
+     - A monitor clocked by fb sets ``ref_lost``, drops ``lock`` and forces
+       ``pfd_en`` low; the register port runs on a host clock.
+     - Not built yet (logic and model).
+   * - DR8
+     - A relock or ``NDIV`` write restarted at band search without the
+       precharge settings, picking a band four steps too fast.
+     - serious
+     - Every relock and ``NDIV`` write starts from precharge; analog controls are
+       decoded from the sequencer state; ``oe`` falls before the ratio changes.
+     - Not built yet (logic and model).
+   * - DR9
+     - The transistor lock run was underestimated at 20 to 30 minutes on one
+       thread, and the whole CI came to about 250 CPU-minutes.
+     - serious
+     - The run time is measured first on a 200 ns run; the settling run stays
+       in CI only below 20 minutes a corner.
+     - ``make timing-run``; figures and the decision in the README.
+   * - DR10
+     - The supply TIE budget left out the loop's \|1 - H\| of about 1.2 at 10 MHz.
+     - minor
+     - The budget carries the closed-loop factor.
+     - ``supply_tie`` in the model: not built yet.

@@ -1,0 +1,184 @@
+"""Measurement known answers"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def square(frequency, duty, cycles, steps=200, delay=0.0):
+    t = np.linspace(0.0, cycles / frequency, cycles * steps + 1)
+    phase = ((t - delay) * frequency) % 1.0
+    return t, np.where(phase < duty, 1.8, 0.0)
+
+
+def sine(frequency, cycles, steps=100):
+    t = np.linspace(0.0, cycles / frequency, cycles * steps + 1)
+    return t, 0.9 + 0.9 * np.sin(2 * np.pi * frequency * t)
+
+
+# Edges
+def test_rising_edges_of_a_sine_sit_at_whole_periods():
+    t, v = sine(100e6, 5)
+    edges = measure.crossings(t, v, 0.9, rising=True)
+    assert np.allclose(np.diff(edges), 10e-9, rtol=1e-6)
+    assert abs(edges[0] - 10e-9) < 1e-12
+
+
+def test_falling_edges_are_half_a_period_after_rising():
+    t, v = sine(100e6, 5)
+    rise = measure.crossings(t, v, 0.9, rising=True)
+    fall = measure.crossings(t, v, 0.9, rising=False)
+    assert abs(fall[0] - 5e-9) < 1e-12
+    assert abs((fall[1] - rise[0]) - 5e-9) < 1e-12
+
+
+def test_crossings_refuse_unequal_lengths():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
+
+
+# Frequency and duty
+def test_frequency_known_answer():
+    t, v = sine(800e6, 20)
+    assert measure.frequency_hz(t, v, 0.9, skip=2) == pytest.approx(800e6, rel=1e-6)
+
+
+def test_frequency_needs_edges():
+    t = np.linspace(0, 1e-9, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_hz(t, np.zeros_like(t), 0.9)
+
+
+def test_duty_known_answer_and_not_its_complement():
+    t, v = square(100e6, 0.30, 10, steps=1000)
+    assert measure.duty_pct(t, v, 0.9, skip=1) == pytest.approx(30.0, abs=0.2)
+
+
+def test_duty_needs_whole_periods():
+    t, v = square(100e6, 0.5, 1, steps=1000)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_pct(t, v, 0.9)
+
+
+# Band overlap
+def test_overlap_known_answer():
+    bands = [(600.0, 1000.0), (500.0, 690.0), (400.0, 540.0)]
+    assert measure.overlap_min_pct(bands) == pytest.approx(8.0)
+
+
+def test_overlap_picks_the_worst_pair_in_either_order():
+    small_first = [(600.0, 1000.0), (500.0, 606.0), (400.0, 600.0)]
+    small_last = [(600.0, 1000.0), (500.0, 700.0), (400.0, 505.0)]
+    assert measure.overlap_min_pct(small_first) == pytest.approx(1.0)
+    assert measure.overlap_min_pct(small_last) == pytest.approx(1.0)
+
+
+def test_overlap_gap_is_negative():
+    assert measure.overlap_min_pct([(600.0, 1000.0), (400.0, 570.0)]) == pytest.approx(-5.0)
+
+
+def test_overlap_refuses_a_reversed_band():
+    with pytest.raises(measure.MeasureError):
+        measure.overlap_min_pct([(600.0, 1000.0), (700.0, 500.0)])
+
+
+# Phase error and count
+def test_phase_error_sign_late_fb_is_positive():
+    ref = np.arange(5) * 20e-9
+    late = measure.phase_errors(ref, ref + 2e-9, window=10e-9)
+    early = measure.phase_errors(ref, ref - 1e-9, window=10e-9)
+    assert np.allclose(late, 2e-9)
+    assert np.allclose(early, -1e-9)
+
+
+def test_phase_error_refuses_a_missing_fb_edge():
+    ref = np.arange(5) * 20e-9
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors(ref, ref[:2] + 1e-9, window=5e-9)
+
+
+def test_count_between_is_half_open():
+    edges = np.arange(10) * 1.0
+    assert measure.count_between(edges, 2.0, 5.0) == 3
+
+
+# Power
+def test_power_known_answer():
+    t = np.linspace(0, 100e-9, 1001)
+    current = np.where(t < 50e-9, 1e-3, 3e-3)
+    assert measure.average_power_w(t, current, 1.8, 60e-9, 100e-9) == pytest.approx(5.4e-3, rel=1e-6)
+    assert measure.average_power_w(t, current, 1.8, 0.0, 100e-9) == pytest.approx(3.6e-3, rel=1e-3)
+
+
+def test_power_refuses_a_window_outside_the_run():
+    t = np.linspace(0, 100e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power_w(t, np.ones_like(t), 1.8, 50e-9, 200e-9)
+
+
+# Worst of a set
+def test_worst_in_both_orders():
+    assert measure.worst([3.0, 1.0], "max") == 3.0
+    assert measure.worst([1.0, 3.0], "max") == 3.0
+    assert measure.worst([3.0, 1.0], "min") == 1.0
+    assert measure.worst([1.0, 3.0], "min") == 1.0
+
+
+def test_worst_refuses_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, float("nan")], "max")
+
+
+# ngspice wrdata files
+def test_read_wrdata_case():
+    data = measure.read_wrdata(CASES / "wrdata_two_vectors.txt")
+    assert list(data) == ["time", "v(out)"]
+    assert data["v(out)"][2] == pytest.approx(1.8)
+
+
+def test_read_wrdata_refuses_a_garbled_file():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / "wrdata_garbled.txt")
+
+
+def test_read_wrdata_refuses_a_missing_file():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / "no_such_file.txt")
+
+
+# Means and samples
+def test_mean_over_a_ramp():
+    t = np.linspace(0, 10e-9, 101)
+    assert measure.mean_over(t, t * 1e9, 2e-9, 6e-9) == pytest.approx(4.0, rel=1e-6)
+
+
+def test_value_at_refuses_a_time_outside_the_run():
+    t = np.linspace(0, 10e-9, 101)
+    assert measure.value_at(t, t * 1e9, 2.5e-9) == pytest.approx(2.5)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(t, t * 1e9, 11e-9)
+
+
+# Reach of the outer bands
+def test_outer_reach_known_answer():
+    mid = [900.0, 900.0 / 1.21, 400.0 * 1.21, 400.0]
+    high, low = measure.outer_reach_pct(mid, 400.0, 800.0)
+    assert high == pytest.approx(100 * (900 * 1.1 / 800 - 1))
+    assert low == pytest.approx(100 * (400 / (400 / 1.1) - 1))
+
+
+def test_outer_reach_short_band_is_negative():
+    high, low = measure.outer_reach_pct([700.0, 600.0, 500.0, 450.0], 400.0, 800.0)
+    assert high < 0 and low < 0
+
+
+def test_outer_reach_refuses_reversed_bands():
+    with pytest.raises(measure.MeasureError):
+        measure.outer_reach_pct([400.0, 600.0, 800.0], 400.0, 800.0)

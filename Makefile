@@ -47,3 +47,13 @@ dr5: netlists
 
 plots: netlists
 	benches/run_local.sh tt $(PYTHON) benches/plots.py tuning lock
+
+.PHONY: dr6 crossings
+
+# Amplifier with oe low for 8 us, then high
+dr6: netlists
+	for corner in ss_hot ff_cold; do benches/run_local.sh $$corner $(PYTHON) benches/duty.py oe || exit 1; done
+
+# Shortest block benches at the crossings, outside CI
+crossings: netlists
+	benches/crossings.sh

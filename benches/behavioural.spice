@@ -4,7 +4,10 @@
 * the settling run of the two-run form, never pll_core.
 * f = f_lock - k_i (vci - vci_lock) - k_p (vcp - vcp_lock), in GHz at ctl.
 .subckt osc_div_behavioural vdd vss vci vcp ring_out clkout clkfb fb
-+ f_lock=800e6 vci_lock=0.9 vcp_lock=0.9 k_i=800e6 k_p=270e6 n=16 phase=0 high=1.8
++ f_lock=800e6 vci_lock=0.9 vcp_lock=0.9 k_i=800e6 k_p=270e6 n=16 phase=0 high=1.8 c_vcp=0.3e-12
+
+* Gate load of the ring's proportional devices
+cvcp vcp vdd {c_vcp}
 
 * Control voltage in GHz
 bctl ctl vss v = max(0.05, min(3.0, (f_lock - k_i*(v(vci, vss) - vci_lock)

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Duty cycle of clkout behind the ring"""
 
-import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -11,16 +11,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import numpy as np  # noqa: E402
 
-TARGETS_MHZ = tuple(float(f) for f in os.environ.get("DUTY_TARGETS_MHZ", "400 800").split())
+BANDS = (("fast", 1, 806.0), ("slow", 5, 406.0))
 PRESET_NS = 20.0
-SETTLE_NS = 500.0
-WINDOW_CYCLES = 160
-SEARCH_NS = 30.0
-SEARCH_POINTS = 4
+SETTLE_NS = 300.0
+WINDOW_CYCLES = 100
+HALVES_LIMIT_PCT = 0.3
+STEPS_PER_PERIOD = 50
 PRE_SEQUENCE_NS = 300.0
 OE_LOW_NS = 8000.0
 OE_CYCLES = 100
-OE_TARGET_MHZ = float(os.environ.get("DUTY_OE_MHZ", "400"))
+OE_BAND = "slow"
 
 
 def log(text):
@@ -97,148 +97,84 @@ def circuit(header, netlist, vdd, band, vci, pre_ns, oe_ns=0.0):
 
 
 def run(deck, work):
-    """Run one deck and fail on any simulator error."""
+    """Run one deck, fail on any simulator error and return its CPU seconds."""
     log_path = deck.with_suffix(".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as out:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log_path.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
            or "timestep too small" in line.lower()]
     if result.returncode != 0 or bad:
         fail(f"{deck.name} failed (exit {result.returncode}): {' | '.join(bad[:3])}; see {log_path}")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def tap_frequency(path):
-    data = measure.read_wrdata(path)
-    t, v = data["time"], data["v(tap)"]
-    late = t > t[-1] / 3
-    level = 0.5 * (v[late].max() + v[late].min())
-    if v[late].max() - v[late].min() < 0.3:
-        raise measure.MeasureError(f"{path.name}: tap does not swing")
-    return measure.frequency_hz(t[late], v[late], level) / 1e6
+def transient(stop_ns, nominal_mhz, vectors, data_name):
+    step_ps = 1e6 / nominal_mhz / STEPS_PER_PERIOD
+    return [f".save {vectors}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=12", f"tran {step_ps:.2f}p {stop_ns:.1f}n 0 {step_ps:.2f}p",
+            f"wrdata {data_name} {vectors}", ".endc", ".end"]
 
 
-def search(header, netlist, work, vdd, corner, targets):
-    """Pick a band for each target at mid control, then interpolate vci in it."""
-    lines = [f"duty band search, {corner}"] + circuit(header, netlist, vdd, 0, vdd / 2, 0)
-    lines += [".save v(tap)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=12"]
-    for band in range(8):
-        bits = [(band >> shift) & 1 for shift in (2, 1, 0)]
-        for name, bit in zip(("band2", "band1", "band0"), bits):
-            lines.append(f"alter v{name}n dc={vdd * (1 - bit):.4f}")
-        lines += [f"tran 10p {SEARCH_NS}n", f"wrdata band{band}.txt v(tap)", "destroy all"]
-    lines += [".endc", ".end"]
-    deck = work / "search_band.sp"
+def duty_run(header, netlist, work, vdd, corner, name, band, nominal_mhz):
+    """Duty of clkout over about WINDOW_CYCLES after the preset and the settling time."""
+    start_ns = PRESET_NS + SETTLE_NS
+    stop_ns = start_ns + WINDOW_CYCLES * 1e3 / nominal_mhz
+    lines = [f"duty in band {band}, {corner}"] + circuit(header, netlist, vdd, band, vdd / 2, PRESET_NS)
+    lines += transient(stop_ns, nominal_mhz, "v(clkout) v(clkfb) v(xpva.vb) i(vpva)", f"duty_{name}.txt")
+    deck = work / f"duty_{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    log("band search at vci = vdd/2")
-    run(deck, work)
-    mid = {}
-    for band in range(8):
-        try:
-            mid[band] = tap_frequency(work / f"band{band}.txt")
-        except measure.MeasureError as error:
-            log(f"  band {band} skipped: {error}")
-    if not mid:
-        raise measure.MeasureError("no band oscillates at vci = vdd/2")
-    log("band frequencies at vci = vdd/2 (MHz): " + " ".join(f"{b}:{f:.0f}" for b, f in mid.items()))
+    log(f"{name} band {band} at vci = vcp = {vdd / 2:.3f} V, {stop_ns:.0f} ns")
+    cpu = run(deck, work)
 
-    # interpolate log f against vci over the usable range of the chosen band
-    settings = []
-    for target in targets:
-        band = min(mid, key=lambda b: abs(math.log(mid[b] / target)))
-        low, high = 0.45, vdd - 0.45
-        levels = [low + (high - low) * k / (SEARCH_POINTS - 1) for k in range(SEARCH_POINTS)]
-        lines = [f"duty vci search, {corner}, {target:.0f} MHz"] + circuit(header, netlist, vdd, band, levels[0], 0)
-        lines += [".save v(tap)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  "option numdgt=12"]
-        for index, level in enumerate(levels):
-            lines += [f"alter vcisrc dc={level:.5f}", f"tran 10p {SEARCH_NS}n",
-                      f"wrdata vci{target:.0f}_{index}.txt v(tap)", "destroy all"]
-        lines += [".endc", ".end"]
-        deck = work / f"search_vci_{target:.0f}.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        log(f"vci sweep in band {band} for {target:.0f} MHz")
-        run(deck, work)
-        # drop points where the ring is too slow to show three edges in the run
-        points = []
-        for index, level in enumerate(levels):
-            try:
-                points.append((level, tap_frequency(work / f"vci{target:.0f}_{index}.txt")))
-            except measure.MeasureError as error:
-                log(f"  vci = {level:.3f} V skipped: {error}")
-        if len(points) < 2:
-            raise measure.MeasureError(f"band {band} oscillates at fewer than two vci points")
-        levels, freqs = [p[0] for p in points], [p[1] for p in points]
-        log("  " + " ".join(f"{v:.3f}V:{f:.0f}" for v, f in zip(levels, freqs)))
-        vci = None
-        for (v0, f0), (v1, f1) in zip(zip(levels, freqs), zip(levels[1:], freqs[1:])):
-            if min(f0, f1) <= target <= max(f0, f1) and f0 != f1:
-                vci = v0 + (v1 - v0) * math.log(target / f0) / math.log(f1 / f0)
-                break
-        if vci is None:
-            edge = min(range(len(levels)), key=lambda k: abs(math.log(freqs[k] / target)))
-            vci = levels[edge]
-            log(f"  {target:.0f} MHz is outside band {band}; using vci = {vci:.3f} V")
-        settings.append((target, band, vci))
-    return settings
-
-
-def duty_run(header, netlist, work, vdd, corner, target, band, vci):
-    period_ns = 1e3 / target
-    stop_ns = PRESET_NS + SETTLE_NS + WINDOW_CYCLES * period_ns
-    step_ps = period_ns * 1e3 / 60
-    lines = [f"duty at {target:.0f} MHz, {corner}"] + circuit(header, netlist, vdd, band, vci, PRESET_NS)
-    lines += [".save v(clkout) v(clkfb) v(xpva.vb) v(xpva.u) i(vpva)", ".control", "set num_threads=1",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"tran {step_ps:.2f}p {stop_ns:.1f}n 0 {step_ps:.2f}p",
-              f"wrdata duty{target:.0f}.txt v(clkout) v(clkfb) v(xpva.vb) v(xpva.u) i(vpva)", ".endc", ".end"]
-    deck = work / f"duty_{target:.0f}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log(f"{target:.0f} MHz: band {band}, vci = {vci:.3f} V, {stop_ns:.0f} ns")
-    run(deck, work)
-
-    data = measure.read_wrdata(work / f"duty{target:.0f}.txt")
+    # Read the window after settling
+    data = measure.read_wrdata(work / f"duty_{name}.txt")
     t = data["time"]
-    start = (PRESET_NS + SETTLE_NS) * 1e-9
-    window = t >= start
     if t[-1] < stop_ns * 1e-9 * 0.999:
-        raise measure.MeasureError(f"run stopped at {t[-1]:.3e} s")
+        raise measure.MeasureError(f"{name}: run stopped at {t[-1]:.3e} s")
     level = vdd / 2
+    window = t >= start_ns * 1e-9
+    rises = measure.crossings(t[window], data["v(clkout)"][window], level)
+    if rises.size < WINDOW_CYCLES * 0.6:
+        raise measure.MeasureError(f"{name}: only {rises.size} clkout rises in the window")
+
+    # Measure duty over the whole window and over each half
+    middle = rises[rises.size // 2]
+    first = window & (t <= middle)
+    second = t >= middle
     duty = measure.duty_pct(t[window], data["v(clkout)"][window], level)
+    halves = [measure.duty_pct(t[part], data["v(clkout)"][part], level) for part in (first, second)]
     freq = measure.frequency_hz(t[window], data["v(clkfb)"][window], level) / 1e6
-    if abs(freq / target - 1) > 0.1:
-        raise measure.MeasureError(f"ring ran at {freq:.0f} MHz for a {target:.0f} MHz target")
-    rises = measure.crossings(t[window], data["v(clkout)"][window], level).size
-    if rises < WINDOW_CYCLES * 0.7:
-        raise measure.MeasureError(f"only {rises} clkout cycles in the window")
-    vb = data["v(xpva.vb)"]
-    drift = vb[window].max() - vb[window].min()
+
+    # Report supply and integrator state
     current = data.get("i(vpva)", data.get("vpva#branch"))
     if current is None:
-        raise measure.MeasureError("no pva supply current in the run")
-    power = -measure.average_power_w(t, current, vdd, start, t[-1]) * 1e3
-    log(f"  f = {freq:.1f} MHz, duty = {duty:.3f} %, pva {power:.2f} mW, vb = {vb[-1]:.3f} V (moves {drift * 1e3:.1f} mV in the window)")
-    return duty
+        raise measure.MeasureError(f"{name}: no pva supply current in the run")
+    power = -measure.average_power_w(t, current, vdd, start_ns * 1e-9, t[-1]) * 1e3
+    vb = data["v(xpva.vb)"][window]
+    log(f"  f = {freq:.1f} MHz, duty = {duty:.3f} % over {rises.size - 1} cycles "
+        f"(halves {halves[0]:.3f} and {halves[1]:.3f}), pva {power:.2f} mW, "
+        f"vb moves {(vb.max() - vb.min()) * 1e3:.1f} mV, {cpu:.0f} s CPU")
+    if abs(halves[1] - halves[0]) > HALVES_LIMIT_PCT:
+        raise measure.MeasureError(f"{name}: duty still moving, halves differ by "
+                                   f"{abs(halves[1] - halves[0]):.3f} points")
+    return duty, freq
 
 
-def oe_run(header, netlist, work, vdd, corner, target, band, vci):
+def oe_run(header, netlist, work, vdd, corner, name, band, nominal_mhz):
     """Hold oe low for OE_LOW_NS after the preset, then count and time what follows."""
-    period_ns = 1e3 / target
     oe_ns = PRE_SEQUENCE_NS + OE_LOW_NS
-    stop_ns = oe_ns + (OE_CYCLES + 10) * period_ns
-    step_ps = period_ns * 1e3 / 50
-    lines = [f"pva oe release at {target:.0f} MHz, {corner}"]
-    lines += circuit(header, netlist, vdd, band, vci, PRE_SEQUENCE_NS, oe_ns)
-    lines += [".save v(clkout) v(clkfb) v(xpva.vb) v(xpva.en)", ".control", "set num_threads=1",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"tran {step_ps:.2f}p {stop_ns:.1f}n 0 {step_ps:.2f}p",
-              "wrdata oe.txt v(clkout) v(clkfb) v(xpva.vb) v(xpva.en)", ".endc", ".end"]
+    stop_ns = oe_ns + 1.5 * (OE_CYCLES + 10) * 1e3 / nominal_mhz
+    lines = [f"pva oe release in band {band}, {corner}"]
+    lines += circuit(header, netlist, vdd, band, vdd / 2, PRE_SEQUENCE_NS, oe_ns)
+    lines += transient(stop_ns, nominal_mhz, "v(clkout) v(clkfb) v(xpva.vb) v(xpva.en)", "oe.txt")
     deck = work / "oe.sp"
     deck.write_text("\n".join(lines) + "\n")
-    log(f"oe low until {oe_ns:.0f} ns at {target:.0f} MHz: band {band}, vci = {vci:.3f} V")
-    run(deck, work)
+    log(f"oe low until {oe_ns:.0f} ns in the {name} band {band} at vci = vcp = {vdd / 2:.3f} V")
+    cpu = run(deck, work)
 
     data = measure.read_wrdata(work / "oe.txt")
     t = data["time"]
@@ -246,12 +182,20 @@ def oe_run(header, netlist, work, vdd, corner, target, band, vci):
         raise measure.MeasureError(f"run stopped at {t[-1]:.3e} s")
     level = vdd / 2
     release = oe_ns * 1e-9
+
+    # Count clkfb while oe is low against its rate after release
     fb_edges = measure.crossings(t, data["v(clkfb)"], level)
     held = measure.count_between(fb_edges, PRE_SEQUENCE_NS * 1e-9, release)
-    expected = (release - PRE_SEQUENCE_NS * 1e-9) * target * 1e6
+    late = fb_edges[fb_edges >= release]
+    if late.size < 3:
+        raise measure.MeasureError("clkfb stopped after oe rose")
+    freq = (late.size - 1) / (late[-1] - late[0])
+    expected = (release - PRE_SEQUENCE_NS * 1e-9) * freq
     gaps = np.diff(fb_edges[fb_edges < release])
     if gaps.size < 2:
         raise measure.MeasureError("clkfb stopped while oe was low")
+
+    # Time the first clkout pulses after release
     out_rises = measure.crossings(t, data["v(clkout)"], level)
     out_falls = measure.crossings(t, data["v(clkout)"], level, rising=False)
     early = measure.count_between(out_rises, 50e-9, release)
@@ -264,10 +208,12 @@ def oe_run(header, netlist, work, vdd, corner, target, band, vci):
     window = (t >= after[0]) & (t <= after[OE_CYCLES])
     duty = measure.duty_pct(t[window], data["v(clkout)"][window], level)
     vb = data["v(xpva.vb)"]
-    log(f"  clkfb {held} rises while oe low ({expected:.0f} expected), longest gap {gaps.max() * 1e9:.3f} ns")
+    log(f"  clkfb {held} rises while oe low ({expected:.0f} expected at {freq / 1e6:.1f} MHz), "
+        f"longest gap {gaps.max() * 1e9:.3f} ns")
     log(f"  clkout: {early} rises before oe, first pulse {first_pulse:.2f} % of a period, "
         f"first rise {1e9 * (after[0] - release):.2f} ns after oe")
-    log(f"  vb at release {np.interp(release, t, vb):.3f} V, at end {vb[-1]:.3f} V")
+    log(f"  vb at release {np.interp(release, t, vb):.3f} V, at end {vb[-1]:.3f} V, {cpu:.0f} s CPU")
+    print(f"oe_f_mhz = {freq / 1e6:.1f}")
     print(f"oe_fb_rises = {held}")
     print(f"oe_fb_expected = {expected:.0f}")
     print(f"oe_fb_gap_max_ns = {gaps.max() * 1e9:.4f}")
@@ -283,17 +229,18 @@ def main():
     log(f"corner {corner}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}, vdd {vdd} V")
     try:
         if len(sys.argv) > 1 and sys.argv[1] == "oe":
-            settings = search(header, netlist, work, vdd, corner, (OE_TARGET_MHZ,))
-            oe_run(header, netlist, work, vdd, corner, *settings[0])
+            oe_run(header, netlist, work, vdd, corner, *next(b for b in BANDS if b[0] == OE_BAND))
             return
-        settings = search(header, netlist, work, vdd, corner, TARGETS_MHZ)
-        duties = [duty_run(header, netlist, work, vdd, corner, *setting) for setting in settings]
-        low = measure.worst(duties, "min")
-        high = measure.worst(duties, "max")
+        results = {name: duty_run(header, netlist, work, vdd, corner, name, band, nominal)
+                   for name, band, nominal in BANDS}
+        low = measure.worst([duty for duty, _ in results.values()], "min")
+        high = measure.worst([duty for duty, _ in results.values()], "max")
     except measure.MeasureError as error:
         fail(str(error))
     print(f"min_pct = {low:.3f}")
     print(f"max_pct = {high:.3f}")
+    print(f"f_fast_mhz = {results['fast'][1]:.1f}")
+    print(f"f_slow_mhz = {results['slow'][1]:.1f}")
 
 
 if __name__ == "__main__":

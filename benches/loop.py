@@ -26,6 +26,7 @@ START_ERROR = 2.5e-9
 SETTLE_CYCLES = 60
 TRANSISTOR_START_ERROR = 1.0e-9
 TRANSISTOR_CYCLES = 10
+VVIRT_GUESS = 0.6
 IP_BITS = 7
 II_BITS = 6
 
@@ -109,13 +110,14 @@ def ring_deck(corner, name, points, stop_ns=40):
         "xdivin2 clkfb 0 0 rvdd rvdd div_in2 sky130_fd_sc_hd__inv_2",
         "xload clkout 0 0 vbench vbench clkbuf_in sky130_fd_sc_hd__clkbuf_16",
         "xcl clkout 0 sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6 MF=1",
+        "xw_tap tap 0 sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1",
         "vrvdd rvdd 0 {vdd}",
         "vvci vci 0 0.9",
         "vvcp vcp 0 0.9",
         "vb2 b2 0 0",
         "vb1 b1 0 0",
         "vb0 b0 0 0",
-        ".ic v(xring.s1)=0",
+        f".ic v(xring.s1)=0 v(xring.vvirt)={VVIRT_GUESS * corner.vdd:.3f}",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
@@ -131,18 +133,22 @@ def ring_deck(corner, name, points, stop_ns=40):
         lines += [f"alter vb{bit} dc = {vdd * value}" for bit, value in zip((2, 1, 0), bits)]
         lines += [
             f"tran 20p {stop_ns}n 0 20p",
-            f"wrdata {name}_{index}.txt v(tap)",
+            f"wrdata {name}_{index}.txt v(tap) v(xring.vvirt)",
             "destroy all",
         ]
     lines += [".endc"]
     outputs = [f"{name}_{index}.txt" for index in range(len(points))]
     run_deck(corner, name, lines, outputs)
     frequencies = []
+    corner.last_vvirt = []
     for output in outputs:
         data = measure.read_wrdata(corner.work / output)
         tap = data["v(tap)"]
         level = 0.5 * (tap.max() + tap.min())
         frequencies.append(measure.frequency_hz(data["time"], tap, level, skip=4))
+        stop = data["time"][-1]
+        corner.last_vvirt.append(measure.mean_over(data["time"], data["v(xring.vvirt)"],
+                                                   stop / 2, stop))
     return frequencies
 
 
@@ -166,6 +172,7 @@ def tune(corner, target_hz):
         vci = x1 + (target_hz - f1) * (x1 - x0) / (f1 - f0)
         vci = min(max(vci, low), high)
         (frequency,) = ring_deck(corner, f"search{step}", [(band, vci, half, corner.vdd)])
+        vvirt = corner.last_vvirt[0]
         x0, f0, x1, f1 = x1, f1, vci, frequency
         if abs(frequency / target_hz - 1) < 2e-3:
             break
@@ -182,7 +189,7 @@ def tune(corner, target_hz):
     k_i = (frequency - f_ci) / dv
     k_p = (frequency - f_cp) / dv
     sensitivity = ((f_supply - frequency) / frequency) / (dv / corner.vdd)
-    return {"band": band, "vci": vci, "f_hz": frequency, "k_i": k_i, "k_p": k_p,
+    return {"band": band, "vci": vci, "vvirt": vvirt, "f_hz": frequency, "k_i": k_i, "k_p": k_p,
             "supply_sensitivity": sensitivity, "f_mid": mid}
 
 
@@ -265,10 +272,43 @@ def filter_caps(corner):
     return found
 
 
+def vcp_parasitic(corner, ring):
+    """Capacitance on vcp beside the held C2, in all and of the ring's gates alone."""
+    half = corner.vdd / 2
+    band_bits = code_nodes("band", ring["band"], 3)
+    lines = corner.preamble("vcp parasitic", core=False)
+    lines += [
+        "xring vdd 0 vci vcp " + " ".join(band_bits) + " tap ring",
+        "xbias vdd 0 vdd 0 ibias vhalf bias",
+        "xcp vdd 0 ibias 0 0 0 0 " + " ".join(["0"] * (IP_BITS + II_BITS)) + " vci_pump vcp_pump cp",
+        "xw_vcp vcp_pump 0 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1",
+        f"vvci vci 0 {ring['vci']:.5f}",
+        f"vvci_pump vci_pump 0 {ring['vci']:.5f}",
+        f"vvcp vcp 0 dc {half} ac 1",
+        f"vvcp_pump vcp_pump 0 dc {half} ac 1",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 1meg 1meg",
+        "let ring = abs(imag(i(vvcp)))/(2*pi*1e6)",
+        "let rest = abs(imag(i(vvcp_pump)))/(2*pi*1e6)",
+        "echo vcp_parasitic $&ring $&rest",
+        ".endc",
+    ]
+    text = run_deck(corner, "vcp_parasitic", lines, [])
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "vcp_parasitic":
+            ring_part, rest = float(words[1]), float(words[2])
+            if ring_part > 0 and rest > 0:
+                return ring_part, ring_part + rest
+    raise BenchError("vcp parasitic capacitance was not printed")
+
+
 def choose_codes(ring, pumps, caps, n):
     """Pump codes that set beta_P and beta_I from the loop equations."""
     t2 = T_REF ** 2
-    i_p = BETA_P * n * caps["c2"] / (HOLD * ring["k_p"] * t2)
+    # The proportional charge spreads over the held C2 and everything else on vcp
+    i_p = BETA_P * n * (caps["c2"] + caps["vcp_parasitic"]) / (HOLD * ring["k_p"] * t2)
     i_i = BETA_I * n * caps["c1"] / (ring["k_i"] * t2)
     ip = int(round(i_p / pumps["i_p_per_code"]))
     ii = int(round(i_i / pumps["i_i_per_code"]))
@@ -278,10 +318,11 @@ def choose_codes(ring, pumps, caps, n):
 
 
 # Closed loop
-def behavioural_core(corner, ring):
+def behavioural_core(corner, ring, caps):
     """pll_core with ring, pva and divider replaced by the fitted behavioural model."""
     params = (f"f_lock={ring['f_hz']:.6e} vci_lock={ring['vci']:.5f} vcp_lock={corner.vdd / 2:.5f} "
-              f"k_i={ring['k_i']:.5e} k_p={ring['k_p']:.5e} n={N_LOCK} high={corner.vdd}")
+              f"k_i={ring['k_i']:.5e} k_p={ring['k_p']:.5e} n={N_LOCK} high={corner.vdd} "
+              f"c_vcp={caps['vcp_ring']:.4e}")
     lines = []
     for line in CORE.read_text().splitlines():
         words = line.split()
@@ -305,7 +346,7 @@ def core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, probes, beh
     lines = corner.preamble(name, core=not behavioural)
     if behavioural:
         lines += [f".include {ROOT / 'benches' / 'behavioural.spice'}",
-                  f".include {behavioural_core(corner, ring)}"]
+                  f".include {behavioural_core(corner, ring, codes['caps'])}"]
     lines += [
         # Reference and enable through kit buffers with real edges
         f"vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_delay:.4e} {edge:.1e} {edge:.1e} "
@@ -321,7 +362,7 @@ def core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, probes, beh
         "xfbload fb 0 0 vbench vbench fb_in sky130_fd_sc_hd__inv_2",
         f".ic v(xcore.vci)={ring['vci']:.5f} v(xcore.vcp)={half:.5f} "
         f"v(xcore.xsrlf.c2a)={half:.5f} v(xcore.xsrlf.c2b)={half:.5f}"
-        + ("" if behavioural else " v(xcore.xring.s1)=0"),
+        + ("" if behavioural else f" v(xcore.xring.s1)=0 v(xcore.xring.vvirt)={ring['vvirt']:.4f}"),
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
@@ -378,7 +419,7 @@ def ring_divider_deck(corner, name, ring, stop):
         "xfbload fb 0 0 vbench vbench fb_in sky130_fd_sc_hd__inv_2",
         f"vvci vci 0 {ring['vci']:.5f}",
         f"vvcp vcp 0 {corner.vdd / 2:.5f}",
-        ".ic v(xring.s1)=0",
+        f".ic v(xring.s1)=0 v(xring.vvirt)={ring['vvirt']:.4f}",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
@@ -435,21 +476,31 @@ def transistor_run(corner, ring, codes):
     cycles = measure.count_between(clkfb, *window)
     supply = -data["i(vsupply)"]
     power = measure.average_power_w(data["time"], supply, corner.vdd, *window)
+
+    # Free-running drift of fb over one reference period, just before release
+    before = clkfb[(clkfb > enable_at - 15e-9) & (clkfb < enable_at)]
+    if before.size < 3:
+        raise BenchError("transistor run: too few oscillator edges before release")
+    drift = N_LOCK * float(np.mean(np.diff(before))) - T_REF
     return {
         "errors": errors,
         "transistor_start_error_ns": errors[0] * 1e9,
+        "free_drift_ps": drift * 1e12,
         "count_error": abs(cycles - TRANSISTOR_CYCLES * N_LOCK),
-        "correction_sign": correction_sign(errors),
+        "correction_sign": correction_sign(errors, drift),
         "power_mw": power * 1e3,
     }
 
 
-def correction_sign(errors):
-    """1 when the first correction moves fb toward the reference, -1 when away."""
+def correction_sign(errors, drift):
+    """1 when the loop's first correction moves fb toward the reference, -1 when away.
+
+    The correction is the change of the error beyond the free-running drift.
+    """
     if len(errors) < 2 or errors[0] == 0:
         raise BenchError("correction sign needs a non-zero start error and a second compare")
-    move = errors[0] - errors[1]
-    return 1 if move * np.sign(errors[0]) > 0 else -1
+    correction = errors[0] + drift - errors[1]
+    return 1 if correction * np.sign(errors[0]) > 0 else -1
 
 
 def timing_run(corner, ring, codes, stop=200e-9):
@@ -484,17 +535,18 @@ def main():
     say(f"band {ring['band']}, vci {ring['vci']:.4f} V, K_I {ring['k_i'] / 1e6:.0f} MHz/V, "
         f"K_P {ring['k_p'] / 1e6:.0f} MHz/V")
     caps = filter_caps(corner)
+    caps["vcp_ring"], caps["vcp_parasitic"] = vcp_parasitic(corner, ring)
     pumps = pump_currents(corner, 40, 30)
     ip, ii = choose_codes(ring, pumps, caps, N_LOCK)
     say(f"C1 {caps['c1'] * 1e12:.2f} pF, C2 {caps['c2'] * 1e12:.3f} pF, codes ip {ip}, ii {ii}")
     if mode == "timing":
-        points, cpu = timing_run(corner, ring, {"ip": ip, "ii": ii})
+        points, cpu = timing_run(corner, ring, {"ip": ip, "ii": ii, "caps": caps})
         print(f"timing_points = {points}")
         print(f"timing_cpu_s = {cpu:.1f}")
         return
-    settle = settling_run(corner, ring, {"ip": ip, "ii": ii})
+    settle = settling_run(corner, ring, {"ip": ip, "ii": ii, "caps": caps})
     say(f"settling run: start {settle['start_error_ns']:.3f} ns, residual {settle['residual_ps']:.1f} ps")
-    transistor = transistor_run(corner, ring, {"ip": ip, "ii": ii})
+    transistor = transistor_run(corner, ring, {"ip": ip, "ii": ii, "caps": caps})
 
     (corner.work / "lock.json").write_text(json.dumps({
         "ring": {key: value for key, value in ring.items()},
@@ -507,10 +559,12 @@ def main():
     print(f"ii_code = {ii}")
     print(f"ki_mhz_per_v = {ring['k_i'] / 1e6:.2f}")
     print(f"kp_mhz_per_v = {ring['k_p'] / 1e6:.2f}")
+    print(f"c2_pf = {caps['c2'] * 1e12:.4g}")
+    print(f"vcp_parasitic_pf = {caps['vcp_parasitic'] * 1e12:.4g}")
     print(f"start_error_ns = {settle['start_error_ns']:.4g}")
     print(f"residual_ps = {settle['residual_ps']:.4g}")
     print(f"transistor_start_error_ns = {transistor['transistor_start_error_ns']:.4g}")
-    for figure in ("count_error", "correction_sign", "power_mw"):
+    for figure in ("free_drift_ps", "count_error", "correction_sign", "power_mw"):
         print(f"{figure} = {transistor[figure]:.4g}")
 
 

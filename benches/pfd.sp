@@ -1,17 +1,20 @@
 PFD testbench
 .include header.spice
 .include cells.spice
-.option method=trap
 
-* supplies: the cell alone on vsup, drivers and loads on vaux
+* Tighten reltol and the step because the default tolerances move the
+* 2.5 ns delay by about 40 ps and skew the up and dn widths by up to 15 ps.
+.option method=trap reltol=1e-4
+
+* Power the cell alone from vsup, drivers and loads from vaux
 vsup vdd 0 {vdd}
 vaux aux 0 {vdd}
 
-* reference, 50 MHz, rising at the cell every 20 ns from 10 ns
+* Drive ref at 50 MHz, rising every 20 ns from 10 ns
 vref ref_src 0 pulse({vdd} 0 10n 100p 100p 9.9n 20n)
 xrefdrv ref_src 0 0 aux aux ref sky130_fd_sc_hd__inv_2
 
-* feedback, two cycles at each phase error
+* Drive fb for two cycles at each phase error
 vfb fb_src 0 pwl(0 {vdd}
 * held in reset, fb 4 ns late
 + 14n {vdd} 14.1n 0 24n 0 24.1n {vdd}
@@ -48,13 +51,13 @@ vfb fb_src 0 pwl(0 {vdd}
 + 426n {vdd} 426.1n 0 436n 0 436.1n {vdd})
 xfbdrv fb_src 0 0 aux aux fb sky130_fd_sc_hd__inv_2
 
-* enable from 45 ns to 400 ns
+* Enable from 45 ns to 400 ns
 ven en_src 0 pwl(0 {vdd} 45n {vdd} 45.1n 0 400n 0 400.1n {vdd})
 xendrv en_src 0 0 aux aux pfd_en sky130_fd_sc_hd__inv_2
 
 xdut vdd 0 ref fb pfd_en up dn wide pfd
 
-* pump switch inputs and wire on up and dn
+* Load up and dn with pump switch inputs and wire
 xupload1 up 0 0 aux aux up_load1 sky130_fd_sc_hd__inv_2
 xupload2 up 0 0 aux aux up_load2 sky130_fd_sc_hd__inv_2
 xupload3 up 0 0 aux aux up_load3 sky130_fd_sc_hd__inv_2
@@ -66,14 +69,14 @@ xdnload3 dn 0 0 aux aux dn_load3 sky130_fd_sc_hd__inv_2
 xdnload4 dn 0 0 aux aux dn_load4 sky130_fd_sc_hd__inv_2
 xdnwire dn 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* synchroniser input and wire on wide
+* Load wide with a synchroniser input and wire
 xwideload wide 0 0 aux aux wide_load sky130_fd_sc_hd__inv_2
 xwidewire wide 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 .control
 set num_threads=1
-save v(ref) v(fb) v(pfd_en) v(up) v(dn) v(wide) v(vdd) i(vsup)
-tran 10p 445n 0 20p
+save v(ref) v(fb) v(pfd_en) v(up) v(dn) v(wide) v(vdd) i(vsup) v(xdut.up_fast) v(xdut.dn_fast)
+tran 5p 445n 0 10p
 let failures = 0
 
 * read the supply for thresholds
@@ -126,7 +129,17 @@ foreach name 0 p0p2 m0p2 p1 m1 p2 m2 p4 m4
 end
 echo "min_pulse_ps = $&min_pulse_ps"
 
-* delay from ref and fb to the pump edges at zero error
+* measure the reset pulse at the flip-flops at zero error
+let reset_width = -1
+meas tran reset_width trig v(xdut.up_fast) val=$&half rise=1 td=68n targ v(xdut.up_fast) val=$&half fall=1 td=68n
+if reset_width lt 0
+  echo "ERROR: reset pulse not measured"
+  let failures = failures + 1
+end
+let reset_pulse_ps = reset_width * 1e12
+echo "reset_pulse_ps = $&reset_pulse_ps"
+
+* measure the delay from ref and fb to the pump edges at zero error
 let delay_up = -1
 meas tran delay_up trig v(ref) val=$&half rise=1 td=68n targ v(up) val=$&half rise=1 td=68n
 let delay_dn = -1

@@ -14,6 +14,11 @@ cat "$root"/build/xschem/*.spice > "$work/cells.spice"
 
 export SIGNOFF_HEADER=$work/header.spice SIGNOFF_NETLIST=$work/cells.spice SIGNOFF_DIR=$work
 export SIGNOFF_CORNER=$corner SIGNOFF_SEED=
+
+# Pick model bins by finger width, as the kit's own spinit does
+mkdir -p "$work/spice"
+printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > "$work/spice/.spiceinit"
+export SPICE_USERINIT_DIR=$work/spice
 SIGNOFF_VDD=$(sed -n 's/^\.param vdd=//p' "$work/header.spice")
 SIGNOFF_TEMP=$(sed -n 's/^\.temp //p' "$work/header.spice")
 export SIGNOFF_VDD SIGNOFF_TEMP

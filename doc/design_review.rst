@@ -94,3 +94,44 @@ A test that is not built yet says so, and its part stands in
      - minor
      - The budget carries the closed-loop factor.
      - ``supply_tie`` in the model: not built yet.
+   * - R1
+     - Once the ring is drawn, the locked rows would still judge the bare
+       schematic ring, which can run 1.7 times faster than the extracted one,
+       so ``range_high``, duty and the supply rows would be blind to the layout.
+     - serious
+     - Once drawn, the ``vco``, ``duty``, ``model`` and ``lock`` benches take the
+       ring extracted from the current layout and fail when it is missing.
+     - Not built yet (no layout); listed as ``ring_extracted_in_benches``.
+   * - R2
+     - Charge left on the ``vcp`` node (proportional gates, pump drains, wire)
+       is carried across each C2 swap, biasing the gain measurement and the
+       trim, so the bandwidth can exceed 5 MHz while the model passes.
+     - serious
+     - The ``vcp`` node capacitance is measured on transistors and carried, with
+       its charge sharing at each swap, in the model's calibration and loop.
+     - The model is not built yet; listed as ``vcp_charge_sharing``.
+   * - R3
+     - With a ring that just meets the tuning span, the band search at VDD/2
+       picks an outer band whose centre is 26 % from 800 MHz, sets
+       ``cal_error`` on a healthy part and locks with no drift margin.
+     - serious
+     - The outer bands' frequencies at VDD/2 must lie within half a band step
+       of 400 and 800 MHz, or beyond them, at every corner.
+     - ``vco`` prints ``reach_high_pct`` and ``reach_low_pct``, held at 0 or more by
+       goals in ``signoff/pll.toml``.
+   * - R4
+     - After a loss of the reference, N + 2 fb edges take 360 ns, in which DN
+       pulls ``vci`` by about 0.27 V and ``vcp`` to the rail, so the held
+       frequency is far below 800 MHz.
+     - serious
+     - With the loop closed, ``ref_lost`` trips on the third fb edge without a
+       reference edge, and the monitor forces ``ph_run`` low with the reset C2
+       selected.
+     - Not built yet (logic); listed as ``ref_lost_monitor``.
+   * - R5
+     - With ``pfd_en`` low both sampling flip-flops read 0, so ``wide`` is low
+       and ``lock`` asserts after 16 cycles with the loop open.
+     - serious
+     - ``lock`` and its counter are held clear while ``pfd_en`` is low, and the
+       sequencer defines what raises ``pfd_en`` when the reference returns.
+     - Not built yet (logic); listed as ``lock_needs_closed_loop``.

@@ -1,0 +1,82 @@
+"""Loop bench arithmetic"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
+
+
+# Correction sign
+def test_late_fb_pulled_in_is_positive():
+    assert loop.correction_sign(np.array([2e-9, 1.4e-9]), drift=0.0) == 1
+
+
+def test_early_fb_pulled_in_is_positive():
+    assert loop.correction_sign(np.array([-2e-9, -1.4e-9]), drift=0.0) == 1
+
+
+def test_late_fb_pushed_out_is_negative():
+    assert loop.correction_sign(np.array([1e-9, 1.3e-9]), drift=0.0) == -1
+
+
+def test_drift_is_taken_out_before_the_sign():
+    # fb drifts 200 ps later a cycle; the loop took 150 ps off that
+    assert loop.correction_sign(np.array([1e-9, 1.05e-9]), drift=200e-12) == 1
+    # fb drifts 200 ps earlier a cycle; the loop pushed it 100 ps back out
+    assert loop.correction_sign(np.array([1e-9, 0.9e-9]), drift=-200e-12) == -1
+
+
+def test_correction_sign_needs_a_start_error():
+    with pytest.raises(loop.BenchError):
+        loop.correction_sign(np.array([0.0, 1e-10]), drift=0.0)
+
+
+# Code bits
+def test_code_bits_most_significant_first():
+    assert loop.code_nodes("ip", 5, 4) == ["0", "vdd", "0", "vdd"]
+    assert loop.code_nodes("band", 1, 3) == ["0", "0", "vdd"]
+
+
+def test_code_out_of_range_fails():
+    with pytest.raises(loop.BenchError):
+        loop.code_nodes("ii", 64, 6)
+
+
+# Pump codes from the loop equations
+def design_point():
+    ring = {"k_p": 270e6, "k_i": 800e6}
+    caps = {"c2": 0.8e-12, "c1": 40e-12, "vcp_parasitic": 0.0}
+    pumps = {"i_p_per_code": 1e-6, "i_i_per_code": 1e-6}
+    return ring, caps, pumps
+
+
+def test_codes_at_the_design_point():
+    ring, caps, pumps = design_point()
+    ip, ii = loop.choose_codes(ring, pumps, caps, 16)
+    # beta_P = 0.3 with h = 0.875 and beta_I = 0.015 give about 41 and 30 uA
+    assert ip == round(0.3 * 16 * 0.8e-12 / (0.875 * 270e6 * 4e-16) / 1e-6)
+    assert 38 <= ip <= 43
+    assert ii == 30
+
+
+def test_codes_follow_gain_and_capacitance():
+    ring, caps, pumps = design_point()
+    ip, ii = loop.choose_codes(ring, pumps, caps, 16)
+    ring2 = {"k_p": 540e6, "k_i": 1600e6}
+    ip2, ii2 = loop.choose_codes(ring2, pumps, caps, 16)
+    assert ip2 == pytest.approx(ip / 2, abs=1)
+    assert ii2 == pytest.approx(ii / 2, abs=1)
+    caps["vcp_parasitic"] = 0.8e-12
+    ip3, _ = loop.choose_codes(ring, pumps, caps, 16)
+    assert ip3 == pytest.approx(2 * ip, abs=1)
+
+
+def test_codes_out_of_range_fail():
+    ring, caps, pumps = design_point()
+    pumps["i_i_per_code"] = 0.1e-6
+    with pytest.raises(loop.BenchError):
+        loop.choose_codes(ring, pumps, caps, 16)

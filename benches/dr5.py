@@ -33,10 +33,10 @@ def lead_deck(corner, name, lead):
         "xpfd vdd 0 ref fb vdd up dn wide pfd",
         "xcp vdd 0 ibias up dn 0 0 " + " ".join(ip_bits + ii_bits) + " vci vcp cp",
         "xsrlf vdd 0 vci vcp vhalf 0 sa sb ra rb srlf",
-        "xring vdd 0 vci vcp 0 0 0 tap ring",
-        "xtap tap 0 0 vdd vdd tap_b sky130_fd_sc_hd__inv_2",
+        # The ring, stopped by its integral gate at vdd, loads vcp with its proportional gates
+        "xring vdd 0 vdd vcp 0 0 0 tap ring",
         f".ic v(vci)={corner.vdd / 2:.4f} v(vcp)={corner.vdd / 2:.4f} "
-        f"v(xsrlf.c2a)={corner.vdd / 2:.4f} v(xsrlf.c2b)={corner.vdd / 2:.4f} v(xring.s1)=0",
+        f"v(xsrlf.c2a)={corner.vdd / 2:.4f} v(xsrlf.c2b)={corner.vdd / 2:.4f}",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
@@ -63,7 +63,10 @@ def main():
     caps = loop.filter_caps(corner)
     pumps = loop.pump_currents(corner, IP_CODE, 1)
     i_p = pumps["i_p_per_code"] * IP_CODE
+    ring = {"band": 0, "vci": corner.vdd}
+    _, parasitic = loop.vcp_parasitic(corner, ring)
     print(f"c2_pf = {caps['c2'] * 1e12:.4f}")
+    print(f"vcp_parasitic_pf = {parasitic * 1e12:.4f}")
     print(f"ip_ua = {i_p * 1e6:.3f}")
     for lead in LEADS_NS:
         name = f"lead{lead:.1f}".replace(".", "p")
@@ -73,6 +76,7 @@ def main():
         if ref.size < CYCLES - 1:
             raise loop.BenchError(f"{name}: only {ref.size} reference edges")
         step = held_step(corner, data, ref, CYCLES - 3)
+        # A constant lead every cycle settles the carried charge, so the held step is Q / C2
         ratio = step * caps["c2"] / (i_p * lead * 1e-9)
         print(f"charge_ratio_{name} = {ratio:.4f}")
 

@@ -11,7 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import numpy as np  # noqa: E402
 
-BANDS = (("fast", 1, 806.0), ("slow", 5, 406.0))
+BANDS = (("fast", 1), ("slow", 5))
+PROBE_NS = 30.0
+PROBE_STEP_PS = 20.0
 PRESET_NS = 20.0
 SETTLE_NS = 300.0
 WINDOW_CYCLES = 100
@@ -112,19 +114,49 @@ def run(deck, work):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def transient(stop_ns, nominal_mhz, vectors, data_name):
-    step_ps = 1e6 / nominal_mhz / STEPS_PER_PERIOD
+def transient(stop_ns, freq_mhz, vectors, data_name):
+    step_ps = 1e6 / freq_mhz / STEPS_PER_PERIOD
     return [f".save {vectors}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             "option numdgt=12", f"tran {step_ps:.2f}p {stop_ns:.1f}n 0 {step_ps:.2f}p",
             f"wrdata {data_name} {vectors}", ".endc", ".end"]
 
 
-def duty_run(header, netlist, work, vdd, corner, name, band, nominal_mhz):
-    """Duty of clkout over about WINDOW_CYCLES after the preset and the settling time."""
+def probe(header, netlist, work, vdd, corner):
+    """Frequency of each band at mid control from a short run, to size the step and the window."""
+    lines = [f"duty band probe, {corner}"] + circuit(header, netlist, vdd, BANDS[0][1], vdd / 2, 0)
+    lines += [".save v(tap)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=12"]
+    for name, band in BANDS:
+        for bit_name, shift in (("band2", 2), ("band1", 1), ("band0", 0)):
+            lines.append(f"alter v{bit_name}n dc={vdd * (1 - ((band >> shift) & 1)):.4f}")
+        lines += [f"tran {PROBE_STEP_PS:.0f}p {PROBE_NS:.0f}n 0 {PROBE_STEP_PS:.0f}p",
+                  f"wrdata probe_{name}.txt v(tap)", "destroy all"]
+    lines += [".endc", ".end"]
+    deck = work / "probe.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log("probe the bands at vci = vcp = vdd/2")
+    cpu = run(deck, work)
+
+    # Take the rate over the last two thirds of each run
+    freqs = {}
+    for name, band in BANDS:
+        data = measure.read_wrdata(work / f"probe_{name}.txt")
+        t, v = data["time"], data["v(tap)"]
+        late = t > t[-1] / 3
+        if v[late].max() - v[late].min() < 0.3:
+            raise measure.MeasureError(f"{name} band {band}: tap does not swing")
+        level = 0.5 * (v[late].max() + v[late].min())
+        freqs[name] = measure.frequency_hz(t[late], v[late], level) / 1e6
+    log("  " + ", ".join(f"{name} {freq:.0f} MHz" for name, freq in freqs.items()) + f", {cpu:.0f} s CPU")
+    return freqs
+
+
+def duty_run(header, netlist, work, vdd, corner, name, band, probe_mhz):
+    """Duty of clkout over WINDOW_CYCLES after the preset and the settling time."""
     start_ns = PRESET_NS + SETTLE_NS
-    stop_ns = start_ns + WINDOW_CYCLES * 1e3 / nominal_mhz
+    stop_ns = start_ns + (WINDOW_CYCLES + 3) * 1e3 / probe_mhz
     lines = [f"duty in band {band}, {corner}"] + circuit(header, netlist, vdd, band, vdd / 2, PRESET_NS)
-    lines += transient(stop_ns, nominal_mhz, "v(clkout) v(clkfb) v(xpva.vb) i(vpva)", f"duty_{name}.txt")
+    lines += transient(stop_ns, probe_mhz, "v(clkout) v(clkfb) v(xpva.vb) i(vpva)", f"duty_{name}.txt")
     deck = work / f"duty_{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     log(f"{name} band {band} at vci = vcp = {vdd / 2:.3f} V, {stop_ns:.0f} ns")
@@ -138,7 +170,7 @@ def duty_run(header, netlist, work, vdd, corner, name, band, nominal_mhz):
     level = vdd / 2
     window = t >= start_ns * 1e-9
     rises = measure.crossings(t[window], data["v(clkout)"][window], level)
-    if rises.size < WINDOW_CYCLES * 0.6:
+    if rises.size < WINDOW_CYCLES:
         raise measure.MeasureError(f"{name}: only {rises.size} clkout rises in the window")
 
     # Measure duty over the whole window and over each half
@@ -164,13 +196,13 @@ def duty_run(header, netlist, work, vdd, corner, name, band, nominal_mhz):
     return duty, freq
 
 
-def oe_run(header, netlist, work, vdd, corner, name, band, nominal_mhz):
+def oe_run(header, netlist, work, vdd, corner, name, band, probe_mhz):
     """Hold oe low for OE_LOW_NS after the preset, then count and time what follows."""
     oe_ns = PRE_SEQUENCE_NS + OE_LOW_NS
-    stop_ns = oe_ns + 1.5 * (OE_CYCLES + 10) * 1e3 / nominal_mhz
+    stop_ns = oe_ns + (OE_CYCLES + 10) * 1e3 / probe_mhz
     lines = [f"pva oe release in band {band}, {corner}"]
     lines += circuit(header, netlist, vdd, band, vdd / 2, PRE_SEQUENCE_NS, oe_ns)
-    lines += transient(stop_ns, nominal_mhz, "v(clkout) v(clkfb) v(xpva.vb) v(xpva.en)", "oe.txt")
+    lines += transient(stop_ns, probe_mhz, "v(clkout) v(clkfb) v(xpva.vb) v(xpva.en)", "oe.txt")
     deck = work / "oe.sp"
     deck.write_text("\n".join(lines) + "\n")
     log(f"oe low until {oe_ns:.0f} ns in the {name} band {band} at vci = vcp = {vdd / 2:.3f} V")
@@ -228,11 +260,13 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     log(f"corner {corner}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}, vdd {vdd} V")
     try:
+        freqs = probe(header, netlist, work, vdd, corner)
         if len(sys.argv) > 1 and sys.argv[1] == "oe":
-            oe_run(header, netlist, work, vdd, corner, *next(b for b in BANDS if b[0] == OE_BAND))
+            band = dict(BANDS)[OE_BAND]
+            oe_run(header, netlist, work, vdd, corner, OE_BAND, band, freqs[OE_BAND])
             return
-        results = {name: duty_run(header, netlist, work, vdd, corner, name, band, nominal)
-                   for name, band, nominal in BANDS}
+        results = {name: duty_run(header, netlist, work, vdd, corner, name, band, freqs[name])
+                   for name, band in BANDS}
         low = measure.worst([duty for duty, _ in results.values()], "min")
         high = measure.worst([duty for duty, _ in results.values()], "max")
     except measure.MeasureError as error:

@@ -44,7 +44,16 @@ Leaf cells are xschem schematics in `cells/`, one block a file. `pll_core` is
 hand-written SPICE that connects them and carries the estimated wire loads
 (10 fF plus 0.1 fF/um of planned route, as kit MIM capacitors).
 
-BLOCKS_TABLE
+| cell | circuit | first-cut sizes |
+|---|---|---|
+| `bias` | reference current from a transistor's gate-source voltage over a `res_xhigh_po_0p35` resistor, low-threshold PMOS mirrors, start-up path; VDD/2 from a 2 x 100 kohm poly divider decoupled to VDD by 3.6 pF; a 2 x 2 kohm divider switched on by `pre` | 10 uA into `ibias` |
+| `cp` | integral and proportional pumps mirrored from the unit current, binary legs in 1 uA steps, current steered between output and dump, half-size dummy switches | `ip` 7 bits, `ii` 6 bits |
+| `srlf` | C1 = 40 pF, C2A = C2B = 0.8 pF of MIM to VDD; low-threshold transmission gates select the held C2 and reset the idle one to VDD/2; precharge switches on `pre` | select switch drops 9 mV at 40 uA |
+| `phases` | fref/2 TSPC toggle on `ref`, cross-coupled NAND non-overlap drivers; frozen by `ph_run` with `ph_sel` choosing the held C2 | 150 ps gaps, swap done 0.5 ns after `ref` at tt |
+| `pfd` | two kit `dfrtp_1` flip-flops reset through a delayed NAND, 2.5 ns matched delay lines to the pumps, and two more flip-flops that sample UP and DN 1 ns after each edge for `wide` | minimum pulse about 450 ps |
+| `ring` | five inverters with low-threshold devices on a shared virtual supply, each starved by an integral `pfet_01v8_lvt` (W/L = 31.8/1.0, gate `vci`) and a proportional one (10.6/1.0, gate `vcp`); 5 pF of MIM decoupling; a 1, 2, 4 bank of 5.6 um MIM units a stage | band step 1.32, span 13.7:1 at tt |
+| `pva` | 104 fF MIM coupling into two inverters biased by a duty-cycle integrator that senses the ungated node, preset while `pre` is high; `clkout` gated by `oe` retimed on the falling edge, separate `clkfb` buffer | duty loop settles in 300 ns |
+| `divider` | 4-bit TSPC down-counter with AOI22 decrement, registered load of N - 1, TSPC output retiming flop | 2.45 GHz at tt |
 
 ## Set-up and tests
 

@@ -24,7 +24,7 @@ HOLD = 0.875
 N_LOCK = 16
 START_ERROR = 2.5e-9
 SETTLE_CYCLES = 60
-TRANSISTOR_START_ERROR = 1.0e-9
+TRANSISTOR_START_ERROR = 0.5e-9
 TRANSISTOR_CYCLES = 10
 VVIRT_GUESS = 0.6
 IP_BITS = 7
@@ -459,7 +459,7 @@ def transistor_run(corner, ring, codes):
     """Ten reference cycles of the whole transistor loop, released near lock."""
     first, ref_delay, enable_at = place_reference(corner, "tran_place", codes, ring,
                                                   TRANSISTOR_START_ERROR, behavioural=False)
-    stop = first + TRANSISTOR_CYCLES * T_REF + T_REF / 4
+    stop = first + TRANSISTOR_CYCLES * T_REF + T_REF / 3
     say(f"transistor run to {stop * 1e9:.0f} ns")
     probes = ["v(ref)", "v(fb)", "v(xcore.clkfb)", "i(vsupply)", "v(xcore.vci)",
               "v(xcore.vcp)", "v(xcore.xsrlf.c2a)", "v(xcore.xsrlf.c2b)"]
@@ -473,7 +473,7 @@ def transistor_run(corner, ring, codes):
     errors = measure.phase_errors(ref, fb, window=T_REF / 2)
     clkfb = edges_of(data, "v(xcore.clkfb)", corner.vdd)
     window = ref[0], ref[TRANSISTOR_CYCLES]
-    cycles = measure.count_between(clkfb, *window)
+    cycles = measure.cycles_over(clkfb, ref[0], TRANSISTOR_CYCLES * T_REF)
     supply = -data["i(vsupply)"]
     power = measure.average_power_w(data["time"], supply, corner.vdd, *window)
 

@@ -159,3 +159,23 @@ def outer_reach_pct(mid, low_target, high_target):
     fast_edge = mid[0] * math.sqrt(mid[0] / mid[1])
     slow_edge = mid[-1] / math.sqrt(mid[-2] / mid[-1])
     return 100.0 * (fast_edge / high_target - 1), 100.0 * (low_target / slow_edge - 1)
+
+
+def cycles_over(edges, start, length):
+    """Oscillator edges in a window of the given length that opens near start.
+
+    The window's ends are moved to half a period after the edge nearest start,
+    so an edge near a reference edge is never counted twice or missed.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise MeasureError("cycles: fewer than three oscillator edges")
+    inside = edges[(edges >= start) & (edges <= start + length)]
+    if inside.size < 2:
+        raise MeasureError("cycles: the window holds fewer than two edges")
+    period = float(np.median(np.diff(inside)))
+    nearest = edges[np.argmin(np.abs(edges - start))]
+    opening = nearest + period / 2
+    if opening + length > edges[-1]:
+        raise MeasureError("cycles: the run ends inside the window")
+    return count_between(edges, opening, opening + length)

@@ -182,3 +182,20 @@ def test_outer_reach_short_band_is_negative():
 def test_outer_reach_refuses_reversed_bands():
     with pytest.raises(measure.MeasureError):
         measure.outer_reach_pct([400.0, 600.0, 800.0], 400.0, 800.0)
+
+
+# Oscillator cycles over reference periods
+def test_cycles_over_ten_periods_with_an_edge_on_the_boundary():
+    edges = np.arange(400) * 1.25e-9
+    assert measure.cycles_over(edges, 20e-9, 200e-9) == 160
+
+
+def test_cycles_over_a_fast_oscillator_counts_one_more():
+    edges = np.arange(400) * (200e-9 / 161)
+    assert measure.cycles_over(edges, 20e-9, 200e-9) == 161
+
+
+def test_cycles_over_refuses_a_short_run():
+    edges = np.arange(100) * 1.25e-9
+    with pytest.raises(measure.MeasureError):
+        measure.cycles_over(edges, 20e-9, 200e-9)

@@ -13,61 +13,66 @@ xbias vdd 0 en_bias pre ibias_out vhalf bias
 vunit ibias_out ibias_in 0
 xcp vdd 0 ibias_in up dn cal_up cal_dn ip6 ip5 ip4 ip3 ip2 ip1 ip0 ii5 ii4 ii3 ii2 ii1 ii0 vci vcp cp
 
+* pump currents, positive when sourced
+vmeasp vcp vcp_load 0
+vmeasi vci vci_load 0
+
 * vhalf carries C1 during precharge
 xc1 vdd vhalf sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=22 m=22
 
 * outputs held at a level through kit resistors, with C2 and C1 to vdd
-vlevp levp 0 pwl(0 {vmid} 2.5u {vmid} 2.51u {vlow} 3.5u {vlow} 3.51u {vhigh} 4.5u {vhigh} 4.51u {vmid})
-vlevi levi 0 pwl(0 {vmid} 2.5u {vmid} 2.51u {vlow} 3.5u {vlow} 3.51u {vhigh} 4.5u {vhigh} 4.51u {vmid})
-xrp levp vcp 0 sky130_fd_pr__res_high_po_5p73 L=2 mult=1 m=1
-xri levi vci 0 sky130_fd_pr__res_high_po_5p73 L=2 mult=1 m=1
-xc2 vdd vcp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
-xc3 vdd vci sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=22 m=22
+vlevp levp 0 pwl(0n {vmid} 2500n {vmid} 2510n {vlow} 3500n {vlow} 3510n {vhigh} 4500n {vhigh} 4510n {vmid} 6100n {vmid} 6110n {vlow} 6700n {vlow} 6710n {vhigh} 7300n {vhigh})
+vlevi levi 0 pwl(0n {vmid} 2500n {vmid} 2510n {vlow} 3500n {vlow} 3510n {vhigh} 4500n {vhigh} 4510n {vmid} 6100n {vmid} 6110n {vlow} 6700n {vlow} 6710n {vhigh} 7300n {vhigh})
+xrp levp vcp_load 0 sky130_fd_pr__res_high_po_5p73 L=2 mult=1 m=1
+xri levi vci_load 0 sky130_fd_pr__res_high_po_5p73 L=2 mult=1 m=1
+xc2 vdd vcp_load sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xc3 vdd vci_load sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=22 m=22
 
 * control inputs through kit inverters, 80 ps edges
-vin_en_bias in_en_bias 0 pwl(0 0 7u 0)
+* codes 40 and 30, then 21 and 13 from 5.55 us
+vin_en_bias in_en_bias 0 pwl(0 0 7300n 0)
 xdrv_en_bias in_en_bias 0 0 vdrv vdrv en_bias sky130_fd_sc_hd__inv_1
-vin_pre in_pre 0 pwl(0n {vdd} 0n {vdd} 0.08n 0 300n 0 300.08n {vdd} 7000n {vdd})
+vin_pre in_pre 0 pwl(0n {vdd} 0n {vdd} 0.08n 0 300n 0 300.08n {vdd} 7300n {vdd})
 xdrv_pre in_pre 0 0 vdrv vdrv pre sky130_fd_sc_hd__inv_1
-vin_up in_up 0 pwl(0n {vdd} 1500n {vdd} 1500.08n 0 2000n 0 2000.08n {vdd} 2500n {vdd} 2500.08n 0 3000n 0 3000.08n {vdd} 3500n {vdd} 3500.08n 0 4000n 0 4000.08n {vdd} 5800n {vdd} 5800.08n 0 5800.4n 0 5800.48n {vdd} 5820n {vdd} 5820.08n 0 5820.4n 0 5820.48n {vdd} 5840n {vdd} 5840.08n 0 5840.4n 0 5840.48n {vdd} 5860n {vdd} 5860.08n 0 5860.4n 0 5860.48n {vdd} 5880n {vdd} 5880.08n 0 5880.4n 0 5880.48n {vdd} 5900n {vdd} 5900.08n 0 5900.4n 0 5900.48n {vdd} 5920n {vdd} 5920.08n 0 5920.4n 0 5920.48n {vdd} 5940n {vdd} 5940.08n 0 5940.4n 0 5940.48n {vdd} 5960n {vdd} 5960.08n 0 5960.4n 0 5960.48n {vdd} 5980n {vdd} 5980.08n 0 5980.4n 0 5980.48n {vdd} 7000n {vdd})
+vin_up in_up 0 pwl(0n {vdd} 1500n {vdd} 1500.08n 0 2000n 0 2000.08n {vdd} 2500n {vdd} 2500.08n 0 3000n 0 3000.08n {vdd} 3500n {vdd} 3500.08n 0 4000n 0 4000.08n {vdd} 5900n {vdd} 5900.08n 0 5900.45n 0 5900.53n {vdd} 5920n {vdd} 5920.08n 0 5920.45n 0 5920.53n {vdd} 5940n {vdd} 5940.08n 0 5940.45n 0 5940.53n {vdd} 5960n {vdd} 5960.08n 0 5960.45n 0 5960.53n {vdd} 5980n {vdd} 5980.08n 0 5980.45n 0 5980.53n {vdd} 6000n {vdd} 6000.08n 0 6000.45n 0 6000.53n {vdd} 6020n {vdd} 6020.08n 0 6020.45n 0 6020.53n {vdd} 6040n {vdd} 6040.08n 0 6040.45n 0 6040.53n {vdd} 6060n {vdd} 6060.08n 0 6060.45n 0 6060.53n {vdd} 6080n {vdd} 6080.08n 0 6080.45n 0 6080.53n {vdd} 6500n {vdd} 6500.08n 0 6500.45n 0 6500.53n {vdd} 6520n {vdd} 6520.08n 0 6520.45n 0 6520.53n {vdd} 6540n {vdd} 6540.08n 0 6540.45n 0 6540.53n {vdd} 6560n {vdd} 6560.08n 0 6560.45n 0 6560.53n {vdd} 6580n {vdd} 6580.08n 0 6580.45n 0 6580.53n {vdd} 6600n {vdd} 6600.08n 0 6600.45n 0 6600.53n {vdd} 6620n {vdd} 6620.08n 0 6620.45n 0 6620.53n {vdd} 6640n {vdd} 6640.08n 0 6640.45n 0 6640.53n {vdd} 6660n {vdd} 6660.08n 0 6660.45n 0 6660.53n {vdd} 6680n {vdd} 6680.08n 0 6680.45n 0 6680.53n {vdd} 7100n {vdd} 7100.08n 0 7100.45n 0 7100.53n {vdd} 7120n {vdd} 7120.08n 0 7120.45n 0 7120.53n {vdd} 7140n {vdd} 7140.08n 0 7140.45n 0 7140.53n {vdd} 7160n {vdd} 7160.08n 0 7160.45n 0 7160.53n {vdd} 7180n {vdd} 7180.08n 0 7180.45n 0 7180.53n {vdd} 7200n {vdd} 7200.08n 0 7200.45n 0 7200.53n {vdd} 7220n {vdd} 7220.08n 0 7220.45n 0 7220.53n {vdd} 7240n {vdd} 7240.08n 0 7240.45n 0 7240.53n {vdd} 7260n {vdd} 7260.08n 0 7260.45n 0 7260.53n {vdd} 7280n {vdd} 7280.08n 0 7280.45n 0 7280.53n {vdd} 7300n {vdd})
 xdrv_up in_up 0 0 vdrv vdrv up sky130_fd_sc_hd__inv_1
-vin_dn in_dn 0 pwl(0n {vdd} 2000n {vdd} 2000.08n 0 2500n 0 2500.08n {vdd} 3000n {vdd} 3000.08n 0 3500n 0 3500.08n {vdd} 4000n {vdd} 4000.08n 0 4500n 0 4500.08n {vdd} 5800n {vdd} 5800.08n 0 5800.4n 0 5800.48n {vdd} 5820n {vdd} 5820.08n 0 5820.4n 0 5820.48n {vdd} 5840n {vdd} 5840.08n 0 5840.4n 0 5840.48n {vdd} 5860n {vdd} 5860.08n 0 5860.4n 0 5860.48n {vdd} 5880n {vdd} 5880.08n 0 5880.4n 0 5880.48n {vdd} 5900n {vdd} 5900.08n 0 5900.4n 0 5900.48n {vdd} 5920n {vdd} 5920.08n 0 5920.4n 0 5920.48n {vdd} 5940n {vdd} 5940.08n 0 5940.4n 0 5940.48n {vdd} 5960n {vdd} 5960.08n 0 5960.4n 0 5960.48n {vdd} 5980n {vdd} 5980.08n 0 5980.4n 0 5980.48n {vdd} 7000n {vdd})
+vin_dn in_dn 0 pwl(0n {vdd} 2000n {vdd} 2000.08n 0 2500n 0 2500.08n {vdd} 3000n {vdd} 3000.08n 0 3500n 0 3500.08n {vdd} 4000n {vdd} 4000.08n 0 4500n 0 4500.08n {vdd} 5900n {vdd} 5900.08n 0 5900.45n 0 5900.53n {vdd} 5920n {vdd} 5920.08n 0 5920.45n 0 5920.53n {vdd} 5940n {vdd} 5940.08n 0 5940.45n 0 5940.53n {vdd} 5960n {vdd} 5960.08n 0 5960.45n 0 5960.53n {vdd} 5980n {vdd} 5980.08n 0 5980.45n 0 5980.53n {vdd} 6000n {vdd} 6000.08n 0 6000.45n 0 6000.53n {vdd} 6020n {vdd} 6020.08n 0 6020.45n 0 6020.53n {vdd} 6040n {vdd} 6040.08n 0 6040.45n 0 6040.53n {vdd} 6060n {vdd} 6060.08n 0 6060.45n 0 6060.53n {vdd} 6080n {vdd} 6080.08n 0 6080.45n 0 6080.53n {vdd} 6500n {vdd} 6500.08n 0 6500.45n 0 6500.53n {vdd} 6520n {vdd} 6520.08n 0 6520.45n 0 6520.53n {vdd} 6540n {vdd} 6540.08n 0 6540.45n 0 6540.53n {vdd} 6560n {vdd} 6560.08n 0 6560.45n 0 6560.53n {vdd} 6580n {vdd} 6580.08n 0 6580.45n 0 6580.53n {vdd} 6600n {vdd} 6600.08n 0 6600.45n 0 6600.53n {vdd} 6620n {vdd} 6620.08n 0 6620.45n 0 6620.53n {vdd} 6640n {vdd} 6640.08n 0 6640.45n 0 6640.53n {vdd} 6660n {vdd} 6660.08n 0 6660.45n 0 6660.53n {vdd} 6680n {vdd} 6680.08n 0 6680.45n 0 6680.53n {vdd} 7100n {vdd} 7100.08n 0 7100.45n 0 7100.53n {vdd} 7120n {vdd} 7120.08n 0 7120.45n 0 7120.53n {vdd} 7140n {vdd} 7140.08n 0 7140.45n 0 7140.53n {vdd} 7160n {vdd} 7160.08n 0 7160.45n 0 7160.53n {vdd} 7180n {vdd} 7180.08n 0 7180.45n 0 7180.53n {vdd} 7200n {vdd} 7200.08n 0 7200.45n 0 7200.53n {vdd} 7220n {vdd} 7220.08n 0 7220.45n 0 7220.53n {vdd} 7240n {vdd} 7240.08n 0 7240.45n 0 7240.53n {vdd} 7260n {vdd} 7260.08n 0 7260.45n 0 7260.53n {vdd} 7280n {vdd} 7280.08n 0 7280.45n 0 7280.53n {vdd} 7300n {vdd})
 xdrv_dn in_dn 0 0 vdrv vdrv dn sky130_fd_sc_hd__inv_1
-vin_cal_up in_cal_up 0 pwl(0n {vdd} 4500n {vdd} 4500.08n 0 5000n 0 5000.08n {vdd} 7000n {vdd})
+vin_cal_up in_cal_up 0 pwl(0n {vdd} 4500n {vdd} 4500.08n 0 5000n 0 5000.08n {vdd} 7300n {vdd})
 xdrv_cal_up in_cal_up 0 0 vdrv vdrv cal_up sky130_fd_sc_hd__inv_1
-vin_cal_dn in_cal_dn 0 pwl(0n {vdd} 5000n {vdd} 5000.08n 0 5500n 0 5500.08n {vdd} 7000n {vdd})
+vin_cal_dn in_cal_dn 0 pwl(0n {vdd} 5000n {vdd} 5000.08n 0 5500n 0 5500.08n {vdd} 7300n {vdd})
 xdrv_cal_dn in_cal_dn 0 0 vdrv vdrv cal_dn sky130_fd_sc_hd__inv_1
 vin_ip6 in_ip6 0 dc {vdd}
 xdrv_ip6 in_ip6 0 0 vdrv vdrv ip6 sky130_fd_sc_hd__inv_1
-vin_ip5 in_ip5 0 dc 0
+vin_ip5 in_ip5 0 pwl(0n 0 5550n 0 5550.08n {vdd} 7300n {vdd})
 xdrv_ip5 in_ip5 0 0 vdrv vdrv ip5 sky130_fd_sc_hd__inv_1
-vin_ip4 in_ip4 0 dc {vdd}
+vin_ip4 in_ip4 0 pwl(0n {vdd} 5550n {vdd} 5550.08n 0 7300n 0)
 xdrv_ip4 in_ip4 0 0 vdrv vdrv ip4 sky130_fd_sc_hd__inv_1
-vin_ip3 in_ip3 0 dc 0
+vin_ip3 in_ip3 0 pwl(0n 0 5550n 0 5550.08n {vdd} 7300n {vdd})
 xdrv_ip3 in_ip3 0 0 vdrv vdrv ip3 sky130_fd_sc_hd__inv_1
-vin_ip2 in_ip2 0 dc {vdd}
+vin_ip2 in_ip2 0 pwl(0n {vdd} 5550n {vdd} 5550.08n 0 7300n 0)
 xdrv_ip2 in_ip2 0 0 vdrv vdrv ip2 sky130_fd_sc_hd__inv_1
 vin_ip1 in_ip1 0 dc {vdd}
 xdrv_ip1 in_ip1 0 0 vdrv vdrv ip1 sky130_fd_sc_hd__inv_1
-vin_ip0 in_ip0 0 dc {vdd}
+vin_ip0 in_ip0 0 pwl(0n {vdd} 5550n {vdd} 5550.08n 0 7300n 0)
 xdrv_ip0 in_ip0 0 0 vdrv vdrv ip0 sky130_fd_sc_hd__inv_1
 vin_ii5 in_ii5 0 dc {vdd}
 xdrv_ii5 in_ii5 0 0 vdrv vdrv ii5 sky130_fd_sc_hd__inv_1
-vin_ii4 in_ii4 0 dc 0
+vin_ii4 in_ii4 0 pwl(0n 0 5550n 0 5550.08n {vdd} 7300n {vdd})
 xdrv_ii4 in_ii4 0 0 vdrv vdrv ii4 sky130_fd_sc_hd__inv_1
 vin_ii3 in_ii3 0 dc 0
 xdrv_ii3 in_ii3 0 0 vdrv vdrv ii3 sky130_fd_sc_hd__inv_1
 vin_ii2 in_ii2 0 dc 0
 xdrv_ii2 in_ii2 0 0 vdrv vdrv ii2 sky130_fd_sc_hd__inv_1
-vin_ii1 in_ii1 0 dc 0
+vin_ii1 in_ii1 0 pwl(0n 0 5550n 0 5550.08n {vdd} 7300n {vdd})
 xdrv_ii1 in_ii1 0 0 vdrv vdrv ii1 sky130_fd_sc_hd__inv_1
-vin_ii0 in_ii0 0 dc {vdd}
+vin_ii0 in_ii0 0 pwl(0n {vdd} 5550n {vdd} 5550.08n 0 7300n 0)
 xdrv_ii0 in_ii0 0 0 vdrv vdrv ii0 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-echo "cp: transient, 6.1 us"
-tran 0.5n 6.1u 0 1n
+echo "cp: transient, 7.3u"
+tran 0.1n 7.3u 0 0.1n
 if ( length(time) < 100 )
   echo "error: transient did not run"
   quit 1
@@ -99,8 +104,18 @@ let p_cal_up = sent
 let p_cal_dn = sent
 let i_cal_up = sent
 let i_cal_dn = sent
-let q_pulse = sent
-let q_base = sent
+let qp_mid = sent
+let qi_mid = sent
+let bp_mid = sent
+let bi_mid = sent
+let qp_low = sent
+let qi_low = sent
+let bp_low = sent
+let bi_low = sent
+let qp_high = sent
+let qi_high = sent
+let bp_high = sent
+let bi_high = sent
 let vp_low = sent
 let vp_high = sent
 meas tran vh_pre find v(vhalf) at=0.3u
@@ -108,28 +123,38 @@ meas tran vh_end avg v(vhalf) from=5.5u to=5.8u
 meas tran vdd_end find v(vdd) at=5.8u
 meas tran isup avg i(vsup) from=1.2u to=1.5u
 meas tran iunit avg i(vunit) from=1.2u to=1.5u
-meas tran p_idle avg i(vlevp) from=1.2u to=1.5u
-meas tran i_idle avg i(vlevi) from=1.2u to=1.5u
-meas tran p_up_mid avg i(vlevp) from=1.75u to=2.0u
-meas tran i_up_mid avg i(vlevi) from=1.75u to=2.0u
-meas tran p_dn_mid avg i(vlevp) from=2.25u to=2.5u
-meas tran i_dn_mid avg i(vlevi) from=2.25u to=2.5u
-meas tran p_up_low avg i(vlevp) from=2.75u to=3.0u
-meas tran i_up_low avg i(vlevi) from=2.75u to=3.0u
-meas tran p_dn_low avg i(vlevp) from=3.25u to=3.5u
-meas tran i_dn_low avg i(vlevi) from=3.25u to=3.5u
-meas tran p_up_high avg i(vlevp) from=3.75u to=4.0u
-meas tran i_up_high avg i(vlevi) from=3.75u to=4.0u
-meas tran p_dn_high avg i(vlevp) from=4.25u to=4.5u
-meas tran i_dn_high avg i(vlevi) from=4.25u to=4.5u
-meas tran p_cal_up avg i(vlevp) from=4.75u to=5.0u
-meas tran i_cal_up avg i(vlevi) from=4.75u to=5.0u
-meas tran p_cal_dn avg i(vlevp) from=5.25u to=5.5u
-meas tran i_cal_dn avg i(vlevi) from=5.25u to=5.5u
+meas tran p_idle avg i(vmeasp) from=1.2u to=1.5u
+meas tran i_idle avg i(vmeasi) from=1.2u to=1.5u
+meas tran p_up_mid avg i(vmeasp) from=1.75u to=2.0u
+meas tran i_up_mid avg i(vmeasi) from=1.75u to=2.0u
+meas tran p_dn_mid avg i(vmeasp) from=2.25u to=2.5u
+meas tran i_dn_mid avg i(vmeasi) from=2.25u to=2.5u
+meas tran p_up_low avg i(vmeasp) from=2.75u to=3.0u
+meas tran i_up_low avg i(vmeasi) from=2.75u to=3.0u
+meas tran p_dn_low avg i(vmeasp) from=3.25u to=3.5u
+meas tran i_dn_low avg i(vmeasi) from=3.25u to=3.5u
+meas tran p_up_high avg i(vmeasp) from=3.75u to=4.0u
+meas tran i_up_high avg i(vmeasi) from=3.75u to=4.0u
+meas tran p_dn_high avg i(vmeasp) from=4.25u to=4.5u
+meas tran i_dn_high avg i(vmeasi) from=4.25u to=4.5u
+meas tran p_cal_up avg i(vmeasp) from=4.75u to=5.0u
+meas tran i_cal_up avg i(vmeasi) from=4.75u to=5.0u
+meas tran p_cal_dn avg i(vmeasp) from=5.25u to=5.5u
+meas tran i_cal_dn avg i(vmeasi) from=5.25u to=5.5u
 meas tran vp_low avg v(vcp) from=2.75u to=3.5u
 meas tran vp_high avg v(vcp) from=3.75u to=4.5u
-meas tran q_pulse integ i(vlevp) from=5.8u to=6.05u
-meas tran q_base integ i(vlevp) from=5.55u to=5.8u
+meas tran qp_mid integ i(vmeasp) from=5890n to=6090n
+meas tran qi_mid integ i(vmeasi) from=5890n to=6090n
+meas tran bp_mid integ i(vmeasp) from=5690n to=5890n
+meas tran bi_mid integ i(vmeasi) from=5690n to=5890n
+meas tran qp_low integ i(vmeasp) from=6490n to=6690n
+meas tran qi_low integ i(vmeasi) from=6490n to=6690n
+meas tran bp_low integ i(vmeasp) from=6290n to=6490n
+meas tran bi_low integ i(vmeasi) from=6290n to=6490n
+meas tran qp_high integ i(vmeasp) from=7090n to=7290n
+meas tran qi_high integ i(vmeasi) from=7090n to=7290n
+meas tran bp_high integ i(vmeasp) from=6890n to=7090n
+meas tran bi_high integ i(vmeasi) from=6890n to=7090n
 let failed = 0
 if ( vh_pre > 1e29 )
   let failed = 1
@@ -200,10 +225,40 @@ end
 if ( i_cal_dn > 1e29 )
   let failed = 1
 end
-if ( q_pulse > 1e29 )
+if ( qp_mid > 1e29 )
   let failed = 1
 end
-if ( q_base > 1e29 )
+if ( qi_mid > 1e29 )
+  let failed = 1
+end
+if ( bp_mid > 1e29 )
+  let failed = 1
+end
+if ( bi_mid > 1e29 )
+  let failed = 1
+end
+if ( qp_low > 1e29 )
+  let failed = 1
+end
+if ( qi_low > 1e29 )
+  let failed = 1
+end
+if ( bp_low > 1e29 )
+  let failed = 1
+end
+if ( bi_low > 1e29 )
+  let failed = 1
+end
+if ( qp_high > 1e29 )
+  let failed = 1
+end
+if ( qi_high > 1e29 )
+  let failed = 1
+end
+if ( bp_high > 1e29 )
+  let failed = 1
+end
+if ( bi_high > 1e29 )
   let failed = 1
 end
 if ( vp_low > 1e29 )
@@ -337,9 +392,15 @@ if ( abs(ii_dn_high - ii_dn_mid) > ii_dev )
 end
 let ii_err = 100 * ii_dev / ((ii_up_mid + ii_dn_mid) / 2)
 
-* net charge of ten simultaneous 0.4 ns up and dn pulses
-let q_net = (q_pulse - q_base) / 10 * 1e15
-let q_ideal = ip_up_mid * 0.4e-9 * 1e9
+* net charge of simultaneous 0.45 ns up and dn pulses at ip = 21, ii = 13, per pulse
+let charge_prop = (qp_mid - bp_mid) / 10 * 1e15
+let charge_int = (qi_mid - bi_mid) / 10 * 1e15
+let charge_prop_low = (qp_low - bp_low) / 10 * 1e15
+let charge_int_low = (qi_low - bi_low) / 10 * 1e15
+let charge_prop_high = (qp_high - bp_high) / 10 * 1e15
+let charge_int_high = (qi_high - bi_high) / 10 * 1e15
+let leak_prop = bp_mid / 200e-9 * 1e9
+let leak_int = bi_mid / 200e-9 * 1e9
 
 let ip = (ip_up_mid + ip_dn_mid) / 2
 let ii = (ii_up_mid + ii_dn_mid) / 2
@@ -368,8 +429,14 @@ echo "ip_range_err_pct = $&ip_err"
 echo "ii_range_err_pct = $&ii_err"
 echo "vcp_low_v = $&vp_low"
 echo "vcp_high_v = $&vp_high"
-echo "q_net_fc = $&q_net"
-echo "q_up_pulse_fc = $&q_ideal"
+echo "charge_prop_fc = $&charge_prop"
+echo "charge_int_fc = $&charge_int"
+echo "charge_prop_low_fc = $&charge_prop_low"
+echo "charge_int_low_fc = $&charge_int_low"
+echo "charge_prop_high_fc = $&charge_prop_high"
+echo "charge_int_high_fc = $&charge_int_high"
+echo "leak_prop_na = $&leak_prop"
+echo "leak_int_na = $&leak_int"
 echo "unit_ua = $&unit"
 echo "vhalf_v = $&vh_end"
 echo "vhalf_err_mv = $&vhalf_err"

@@ -82,7 +82,18 @@ CI (`.ci/run`) installs what it uses, runs `make test`, prints
 
 ## Benches
 
-BENCHES_TABLE
+| bench | how it runs | what it prints |
+|---|---|---|
+| `vco` | `benches/vco.py`, ring loaded by the pva, every band at three `vci` points, gains and supply steps | `f_low_mhz`, `f_high_mhz`, `overlap_min_pct`, K_I, K_P, `supply_sens_max`, `margin_min_pct`, `reach_high_pct`, `reach_low_pct` |
+| `duty` | `benches/duty.py`, ring driving the pva in band 1 and band 5 at `vci` = `vcp` = VDD/2, eight mismatch samples a corner | `min_pct`, `max_pct` of `clkout` |
+| `lock` | `benches/loop.py lock`, block measurements at the corner, pump codes from the loop equations, the settling run and the transistor run | `start_error_ns`, `residual_ps`, `count_error`, `correction_sign`, `power_mw` |
+| block decks | `benches/cp.sp`, `phases.sp`, `pfd.sp`, `divider.sp`, run by `make crossings` outside CI | each block's own figures |
+| DR5 | `make dr5`, pumps and filter with fb leading by 0.5, 1, 2 and 4 ns | the held charge over I_P e |
+| DR6 | `make dr6`, amplifier with `oe` low for 8 us, then high | `clkfb` edges while `oe` is low and the duty after it rises |
+
+Measurement arithmetic (edges, periods, phase error, duty, overlap, power, cycle counts) lives in
+`benches/measure.py` and the loop arithmetic in `benches/loop.py`. Both have known-answer tests in
+`tests/`.
 
 ## Transistor lock run
 

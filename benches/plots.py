@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Datasheet plots"""
+"""Datasheet plots
+
+Writes doc/img/tuning.png from fresh tuning runs at tt and doc/img/lock_transient.png
+from the lock bench of the last sign-off run.
+"""
 
 import json
 import sys
@@ -40,23 +44,43 @@ def tuning(corner):
 
 
 def lock_transient(run):
-    """Control voltages and held capacitors of a lock run."""
-    data = measure.read_wrdata(run / "closedloop.txt")
-    errors = json.loads((run / "lock.json").read_text())["errors_ns"]
-    t = data["time"] * 1e9
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6), dpi=100, sharex=False)
-    top.plot(t, data["v(xcore.xsrlf.c2a)"], lw=0.6, label="C2A")
-    top.plot(t, data["v(xcore.xsrlf.c2b)"], lw=0.6, label="C2B")
-    top.plot(t, data["v(xcore.vcp)"], lw=0.8, label="vcp")
-    top.plot(t, data["v(xcore.vci)"], lw=1.2, label="vci")
+    """Control voltages and held capacitors of the lock bench's two runs at tt."""
+    settle = measure.read_wrdata(run / "settle.txt")
+    transistor = measure.read_wrdata(run / "transistor.txt")
+    record = json.loads((run / "lock.json").read_text())
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 8.5), dpi=100)
+
+    # Settling run
+    t = settle["time"] * 1e9
+    top.plot(t, settle["v(xcore.xsrlf.c2a)"], lw=0.5, label="C2A")
+    top.plot(t, settle["v(xcore.xsrlf.c2b)"], lw=0.5, label="C2B")
+    top.plot(t, settle["v(xcore.vci)"], lw=1.2, label="vci")
+    top.set_title("Settling run, tt: behavioural oscillator and divider, other blocks on transistors",
+                  fontsize=9)
     top.set_xlabel("time (ns)")
     top.set_ylabel("V")
-    top.set_title("Transistor lock run, schematic, tt, N = 16")
-    top.legend(fontsize=7, loc="upper right")
+    top.legend(fontsize=7, loc="lower right")
     top.grid(True, alpha=0.3)
-    bottom.plot(range(len(errors)), np.array(errors) * 1e3, marker=".")
-    bottom.set_xlabel("reference cycle after release")
-    bottom.set_ylabel("fb - ref at detector (ps)")
+    errors = np.array(record["settle_errors_ns"]) * 1e3
+    middle.plot(range(len(errors)), errors, marker=".")
+    middle.set_xlabel("reference cycle after release")
+    middle.set_ylabel("fb - ref (ps)")
+    middle.set_title("Settling run, phase error at the detector", fontsize=9)
+    middle.grid(True, alpha=0.3)
+
+    # Transistor run, a few cycles
+    t = transistor["time"] * 1e9
+    window = (t > t[-1] - 90) & (t < t[-1] - 10)
+    bottom.plot(t[window], transistor["v(xcore.vcp)"][window], lw=3, alpha=0.35, color="C2",
+                label="vcp")
+    bottom.plot(t[window], transistor["v(xcore.xsrlf.c2a)"][window], lw=0.9, color="C0", label="C2A")
+    bottom.plot(t[window], transistor["v(xcore.xsrlf.c2b)"][window], lw=0.9, ls="--", color="C1",
+                label="C2B")
+    bottom.set_title("Transistor run, tt: whole loop on transistors, last four reference cycles\n(the held C2 follows vcp, the idle one resets to VDD/2)",
+                     fontsize=9)
+    bottom.set_xlabel("time (ns)")
+    bottom.set_ylabel("V")
+    bottom.legend(fontsize=7, loc="upper right")
     bottom.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient.png")
@@ -69,7 +93,7 @@ def main():
         print("plots: tuning curves", file=sys.stderr)
         tuning(loop.Corner())
     if "lock" in what:
-        run = loop.ROOT / "build" / "local" / "tt" / "loop_lock"
+        run = loop.ROOT / "build" / "signoff" / "pll" / "spec" / "lock" / "tt"
         print(f"plots: lock transient from {run}", file=sys.stderr)
         lock_transient(run)
 

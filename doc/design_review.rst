@@ -59,15 +59,21 @@ A test that is not built yet says so, and its part stands in
      - serious
      - UP and DN reach the pumps through a 2.5 ns delay; the model carries the
        clip beyond 1.9 ns; the lock bench starts with fb late.
-     - ``make dr5`` (pump and filter run with fb leading by 0.5, 1, 2 and 4 ns);
-       ``lock`` starts with fb late. The model's clip is not built yet.
+     - ``make dr5`` (pump and filter run with fb leading by 0.5, 1, 2 and 4 ns).
+       At tt on the schematic the held charge over I_P e was 0.86, 0.92, 0.94
+       and 0.80; the shortfall at small leads is the pumps' 2 fC of net charge
+       when UP and DN overlap. ``lock`` starts with fb late. The model's clip is
+       not built yet.
    * - DR6
      - The duty integrator averaged the gated output, ran to its rail while
        ``oe`` was low, and stopped ``clkfb``.
      - blocking
      - The integrator senses the ungated node and is preset while ``pre`` is high.
      - ``make dr6`` (PVA with ``oe`` low for 8 us, then high, at ss_hot and
-       ff_cold).
+       ff_cold). On the schematic, with the duty bench before its speed-up,
+       ``clkfb`` kept every edge, ``clkout`` stayed low, and the first 100 cycles
+       after ``oe`` rose had 50.2 % (ss_hot) and 49.4 % (ff_cold) duty. The
+       current bench's ``oe`` mode was run only at tt, with ``oe`` low for 400 ns.
    * - DR7
      - Loss of the reference was invisible: DN stayed high, the ring was pumped
        to a stop and ``lock`` stayed high.

@@ -36,13 +36,75 @@ SystemVerilog logic, the real-number model, the noise budget, the logic's flow
 and the ring's layout are not built yet. They stand in `signoff/pending`, with
 every row that is not met.
 
-RESULTS_TABLE
+The table gives the sign-off run of this version (`signoff run signoff/pll.toml`,
+figures from `build/signoff/pll/report.json` and the bench logs). Every figure
+comes from the schematic with estimated wire loads; nothing is drawn yet. The
+lock figures name the run of the two-run form that made them.
+
+| row | limit | tt | ss_hot | ff_cold | run | status |
+|---|---|---|---|---|---|---|
+| `range_low`, lowest frequency, MHz | at most 400 | 123 | 107 | 177 | `vco` | met |
+| `range_high`, highest frequency, MHz | at least 800 | 1638 | 1142 | 2320 | `vco` | met |
+| `band_overlap`, % | at least 5 | 201 | 130 | 222 | `vco` | met |
+| `outer_reach_high`, % (R3) | at least 0 | 46.9 | 18.8 | 99.0 | `vco` | met |
+| `outer_reach_low`, % (R3) | at least 0 | 32.9 | 72.4 | -9.5 | `vco` | open |
+| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | 49.4 / 50.1 | 49.7 / 50.7 | 48.7 / 49.7 | `duty` | met |
+| `power`, mW, whole core in lock at 800 MHz | at most 12 | 4.32 | 3.65 | 5.60 | `lock`, transistor run | met |
+| `lock_start`, ns | at least 2 | 2.29 | 2.23 | 2.31 | `lock`, settling run | met |
+| `lock_typical` / `lock_corners`, ps | at most 100 | 178 | 208 | 148 | `lock`, settling run | open |
+| `lock_count` | 0 | 0 | 0 | 0 | `lock`, transistor run | met |
+| `lock_sign` | 1 | 1 | 1 | 1 | `lock`, transistor run | met |
+
+The loop rows of the model (bandwidth, peaking, zero, lock time, jitter,
+supply TIE), the spur row, the model agreement and the logic and flow rows
+have no bench yet and stand in `signoff/pending`. The settling run's residual
+is the slow tail after the 2.3 ns start plus a standing error from the pumps'
+net charge when UP and DN overlap; `doc/failures/loop-settling-tail.md` records
+the three attempts.
+
+![Lock transient](doc/img/lock_transient.png)
+
+The plot comes from the lock bench at tt in the same sign-off run (`python3
+benches/plots.py lock`). The bottom panel shows C2A and C2B taking turns: the
+held one follows `vcp` for a reference period while the idle one resets to
+VDD/2.
+
+Block figures at the lock point (`lock` bench logs, schematic):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band chosen for 800 MHz | 1 | 0 | 3 |
+| K_I / K_P, MHz/V | 1703 / 539 | 1405 / 475 | 1746 / 530 |
+| C2 / capacitance beside it on `vcp`, pF | 0.94 / 0.39 | 1.04 / 0.39 | 0.84 / 0.39 |
+| pump codes `ip` / `ii` | 32 / 14 | 48 / 22 | 25 / 10 |
+
+## Ports of pll_core
+
+| port | direction | function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.71 to 1.89 V, shared with the controller logic |
+| `ref` | in | 50 MHz reference |
+| `en_bias` | in | enables the pump reference current |
+| `pre` | in | precharges C1 and both C2 to VDD/2 and presets the duty integrator |
+| `pfd_en` | in | low holds the detector reset |
+| `ph_run`, `ph_sel` | in | low `ph_run` freezes the C2 phases, `ph_sel` picks the held C2 |
+| `cal_up`, `cal_dn` | in | drive the proportional pump directly for the gain measurement |
+| `oe` | in | gates `clkout` without a runt pulse |
+| `band2` to `band0` | in | band code, 0 is the fastest band |
+| `ip6` to `ip0` | in | proportional pump code, 1 uA a step |
+| `ii5` to `ii0` | in | integral pump code, 1 uA a step |
+| `nload3` to `nload0` | in | divider load value, N - 1 |
+| `clkout` | out | clock, drives a `sky130_fd_sc_hd__clkbuf_16` and 150 fF |
+| `fb` | out | divided clock to the detector and the logic |
+| `wide` | out | high while the phase error exceeds about 1 ns |
 
 ## Blocks
 
-Leaf cells are xschem schematics in `cells/`, one block a file. `pll_core` is
-hand-written SPICE that connects them and carries the estimated wire loads
-(10 fF plus 0.1 fF/um of planned route, as kit MIM capacitors).
+Leaf cells are xschem schematics in `cells/`, one block a file. Each is
+written by its script in `tools/schematics/` (`make schematics`), so edit the
+script and not the drawing. `pll_core` is hand-written SPICE that connects the
+cells and carries the estimated wire loads (10 fF plus 0.1 fF/um of planned
+route, as kit MIM capacitors).
 
 | cell | circuit | first-cut sizes |
 |---|---|---|
@@ -97,7 +159,50 @@ Measurement arithmetic (edges, periods, phase error, duty, overlap, power, cycle
 
 ## Transistor lock run
 
-TIMING_SECTION
+A whole settling run on transistors was timed first. 200 ns of the whole
+transistor deck at tt (`make timing-run`, one thread, 20 ps maximum step, run
+while five other simulations shared the machine) took 10 155 accepted time
+points and about 9.5 minutes of wall time. A settling run of 60 reference
+cycles (1.26 us) would then take about an hour a corner, well over the
+20 minutes allowed, so the lock bench uses the two-run form:
+
+1. The settling run keeps the pfd, pumps, filter, phases and bias as
+   transistors and replaces ring, pva and divider by a behavioural oscillator
+   and divider (`benches/behavioural.spice`), fitted at the same corner from the
+   ring's own tuning runs (lock frequency, `vci` at lock, K_I, K_P and the ring's
+   gate load on `vcp`). It starts with fb 2.3 ns late and runs 60 reference
+   cycles. It gives `start_error_ns` and `residual_ps`. It took about 14 to
+   20 minutes at tt.
+2. The transistor run is the whole transistor loop for ten reference cycles,
+   released near lock with fb 0.5 ns late. It gives `count_error`,
+   `correction_sign` (the first correction, after the free-running drift
+   measured just before release is taken out) and `power_mw`. It took about
+   10 minutes at tt.
+
+Both runs start from `vci` preset by a secant search on the ring at the
+corner, with the pump codes set from the loop equations of the architecture
+(beta_P = 0.30 with the measured capacitance on `vcp`, beta_I = 0.015).
+
+## Crossings
+
+Each block's own bench was run outside CI, on the schematic, at the
+crossings of the specification's ranges: slow and cold (`ss_cold`), fast and
+hot at 1.71 V (`ff_hot_low`), and for the pumps and bias also with resistors
+and capacitors at the opposite extreme to the transistors (`ss_passlow`,
+`ff_passhigh`). `make crossings` reruns the block decks and writes
+`build/crossings/summary.txt`. These runs were made on the block versions of
+their own design step, before the last changes to the pumps, phases and bias.
+
+| block | crossings run | what was seen |
+|---|---|---|
+| `cp`, `bias` | all four | currents and start-up hold; up/dn mismatch up to 5.1 % at 0.45 V |
+| `phases`, `srlf` | `ss_cold`, `ff_hot_low` | gaps 148 to 236 ps; swap done 0.69 ns after `ref` at `ss_cold` |
+| `pfd` | `ss_cold`, `ff_hot_low` | delay 3.44 ns at `ss_cold`, linear to 6 ps |
+| `divider` | `ss_cold`, `ff_hot_low` | counts N at 1.8 GHz at both |
+| `ring` (`vco`) | `ss_cold`, `ff_hot_low` | supply sensitivity 0.48 at `ff_hot_low` against a budget of 0.3; band 0 at VDD/2 runs only 373 MHz at `ss_cold` |
+| `pva` (`duty`) | none | not run at the crossings |
+
+The ring's two misses and the missing runs stand in `signoff/pending`.
 
 ## Design failures
 

@@ -46,7 +46,7 @@ dr5: netlists
 	for corner in tt ss_hot ff_cold; do benches/run_local.sh $$corner $(PYTHON) benches/dr5.py || exit 1; done
 
 plots: netlists
-	benches/run_local.sh tt $(PYTHON) benches/plots.py tuning lock
+	$(PYTHON) benches/plots.py tuning lock
 
 .PHONY: dr6 crossings
 

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Datasheet plots
 
-Writes doc/img/tuning.png from fresh tuning runs at tt and doc/img/lock_transient.png
-from the lock bench of the last sign-off run.
+Writes doc/img/tuning.png from the vco bench and doc/img/lock_transient.png from the
+lock bench, both of the last sign-off run.
 """
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -20,27 +21,32 @@ import loop  # noqa: E402
 import measure  # noqa: E402
 
 OUT = loop.ROOT / "doc" / "img"
-VCI_POINTS = 5
 
 
-def tuning(corner):
-    """Tap frequency against vci for every band at vcp = VDD/2."""
-    low, high = 0.45, corner.vdd - 0.45
-    grid = np.linspace(low, high, VCI_POINTS)
-    points = [(band, vci, corner.vdd / 2, corner.vdd) for band in range(8) for vci in grid]
-    frequencies = np.array(loop.ring_deck(corner, "tuning", points)).reshape(8, VCI_POINTS)
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for band in range(8):
-        axes.plot(grid, frequencies[band] / 1e6, marker="o", label=f"band {band}")
-    axes.axhspan(400, 800, color="0.9")
+def tuning(runs):
+    """Tap frequency against vci for every band, from the vco bench logs."""
+    figure, axes = plt.subplots(figsize=(6.5, 4), dpi=100)
+    styles = {"tt": "-", "ss_hot": "--", "ff_cold": ":"}
+    for corner, style in styles.items():
+        log = (runs / corner / "command.log").read_text()
+        vdd = float(re.search(r"vdd ([0-9.]+) V", log).group(1))
+        bands = [tuple(float(x) for x in match)
+                 for match in re.findall(r"band \d: (\d+) / (\d+) / (\d+) MHz", log)]
+        if len(bands) != 8:
+            raise measure.MeasureError(f"{corner}: {len(bands)} bands in the vco log")
+        vci = [vdd - 0.45, vdd / 2, 0.45]
+        for code, frequencies in enumerate(bands):
+            axes.plot(vci, frequencies, style, color=f"C{code}", marker=".",
+                      label=f"band {code}" if corner == "tt" else None)
+    axes.axhspan(400, 800, color="0.92")
     axes.set_xlabel("vci (V)")
     axes.set_ylabel("tap frequency (MHz)")
-    axes.set_title(f"Tuning curves, schematic, {corner.name}, vcp = VDD/2")
+    axes.set_title("Tuning curves, schematic, vcp = VDD/2: tt solid, ss_hot dashed, ff_cold dotted",
+                   fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "tuning.png")
-    return frequencies
 
 
 def lock_transient(run):
@@ -90,8 +96,9 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     what = sys.argv[1:] or ["tuning", "lock"]
     if "tuning" in what:
-        print("plots: tuning curves", file=sys.stderr)
-        tuning(loop.Corner())
+        runs = loop.ROOT / "build" / "signoff" / "pll" / "spec" / "vco"
+        print(f"plots: tuning curves from {runs}", file=sys.stderr)
+        tuning(runs)
     if "lock" in what:
         run = loop.ROOT / "build" / "signoff" / "pll" / "spec" / "lock" / "tt"
         print(f"plots: lock transient from {run}", file=sys.stderr)

@@ -62,10 +62,13 @@ is the slow tail after the 2.3 ns start plus a standing error from the pumps'
 net charge when UP and DN overlap; `doc/failures/loop-settling-tail.md` records
 the three attempts.
 
+![Tuning curves](doc/img/tuning.png)
+
 ![Lock transient](doc/img/lock_transient.png)
 
-The plot comes from the lock bench at tt in the same sign-off run (`python3
-benches/plots.py lock`). The bottom panel shows C2A and C2B taking turns: the
+Both plots come from the same sign-off run (`make plots` redraws them from
+`build/signoff/pll`): the tuning curves from the `vco` bench, the lock
+transient from the `lock` bench at tt. The bottom panel shows C2A and C2B taking turns: the
 held one follows `vcp` for a reference period while the idle one resets to
 VDD/2.
 

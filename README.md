@@ -58,9 +58,9 @@ lock figures name the run of the two-run form that made them.
 The loop rows of the model (bandwidth, peaking, zero, lock time, jitter,
 supply TIE), the spur row, the model agreement and the logic and flow rows
 have no bench yet and stand in `signoff/pending`. The settling run's residual
-is the slow tail after the 2.3 ns start plus a standing error from the pumps'
-net charge when UP and DN overlap; `doc/failures/loop-settling-tail.md` records
-the three attempts.
+is mostly a standing error of about -125 ps, set by the pumps' net charge when
+UP and DN overlap; `doc/failures/loop-standing-error.md` records the four
+attempts.
 
 ![Tuning curves](doc/img/tuning.png)
 

@@ -31,7 +31,9 @@ ref --->| pfd  |------>| cp      |------->| ring      |------>| pva      |
 ## Status
 
 This is the first closed loop. Every analog block is a first-cut transistor
-schematic, and the loop locks at the typical corner on transistors. The
+schematic. The loop pulls in from a 2.3 ns start and holds the right cycle
+count at all three corners, but it settles with a standing phase error of
+about 125 ps, so the lock rows (100 ps) are not met yet. The
 SystemVerilog logic, the real-number model, the noise budget, the logic's flow
 and the ring's layout are not built yet. They stand in `signoff/pending`, with
 every row that is not met.
@@ -68,9 +70,9 @@ attempts.
 
 Both plots come from the same sign-off run (`make plots` redraws them from
 `build/signoff/pll`): the tuning curves from the `vco` bench, the lock
-transient from the `lock` bench at tt. The bottom panel shows C2A and C2B taking turns: the
-held one follows `vcp` for a reference period while the idle one resets to
-VDD/2.
+transient from the `lock` bench at tt. The bottom panel shows C2A and C2B
+taking turns: the held one follows `vcp` for a reference period while the idle
+one resets to VDD/2.
 
 Block figures at the lock point (`lock` bench logs, schematic):
 
@@ -111,11 +113,11 @@ route, as kit MIM capacitors).
 
 | cell | circuit | first-cut sizes |
 |---|---|---|
-| `bias` | reference current from a transistor's gate-source voltage over a `res_xhigh_po_0p35` resistor, low-threshold PMOS mirrors, start-up path; VDD/2 from a 2 x 100 kohm poly divider decoupled to VDD by 3.6 pF; a 2 x 2 kohm divider switched on by `pre` | 10 uA into `ibias` |
-| `cp` | integral and proportional pumps mirrored from the unit current, binary legs in 1 uA steps, current steered between output and dump, half-size dummy switches | `ip` 7 bits, `ii` 6 bits |
+| `bias` | reference current from a transistor's gate-source voltage over a `res_xhigh_po_0p35` resistor, low-threshold PMOS mirrors, start-up path; VDD/2 from a 2 x 2.5 kohm poly divider decoupled to VDD by 11 pF, so a C2 reset kick dies within a reference period; a 2 x 2 kohm divider switched on by `pre` | 10 uA into `ibias` |
+| `cp` | integral and proportional pumps mirrored from the unit current, binary legs in 1 uA steps, current steered between the output and a dump node held at the output voltage by a follower, half-size dummy switches | `ip` 7 bits, `ii` 6 bits |
 | `srlf` | C1 = 40 pF, C2A = C2B = 0.8 pF of MIM to VDD; low-threshold transmission gates select the held C2 and reset the idle one to VDD/2; precharge switches on `pre` | select switch drops 9 mV at 40 uA |
 | `phases` | fref/2 TSPC toggle on `ref`, cross-coupled NAND non-overlap drivers; frozen by `ph_run` with `ph_sel` choosing the held C2 | 150 ps gaps, swap done 0.5 ns after `ref` at tt |
-| `pfd` | two kit `dfrtp_1` flip-flops reset through a delayed NAND, 2.5 ns matched delay lines to the pumps, and two more flip-flops that sample UP and DN 1 ns after each edge for `wide` | minimum pulse about 450 ps |
+| `pfd` | two kit `dfrtp_1` flip-flops reset through a delayed NAND, 2.5 ns matched delay lines to the pumps, and two more flip-flops that sample UP and DN 1 ns after each edge for `wide` | delay 2.42 ns, minimum pulse 513 ps at tt |
 | `ring` | five inverters with low-threshold devices on a shared virtual supply, each starved by an integral `pfet_01v8_lvt` (W/L = 31.8/1.0, gate `vci`) and a proportional one (10.6/1.0, gate `vcp`); 5 pF of MIM decoupling; a 1, 2, 4 bank of 5.6 um MIM units a stage | band step 1.32, span 13.7:1 at tt |
 | `pva` | 104 fF MIM coupling into two inverters biased by a duty-cycle integrator that senses the ungated node, preset while `pre` is high; `clkout` gated by `oe` retimed on the falling edge, separate `clkfb` buffer | duty loop settles in 300 ns |
 | `divider` | 4-bit TSPC down-counter with AOI22 decrement, registered load of N - 1, TSPC output retiming flop | 2.45 GHz at tt |
@@ -177,7 +179,9 @@ cycles (1.26 us) would then take about an hour a corner, well over the
    cycles. It gives `start_error_ns` and `residual_ps`. It took about 14 to
    20 minutes at tt.
 2. The transistor run is the whole transistor loop for ten reference cycles,
-   released near lock with fb 0.5 ns late. It gives `count_error`,
+   released near lock with fb aimed 0.5 ns late (0.23 to 0.31 ns at release in
+   the sign-off run, because the free-running placement run differs slightly
+   from the whole loop). It gives `count_error`,
    `correction_sign` (the first correction, after the free-running drift
    measured just before release is taken out) and `power_mw`. It took about
    10 minutes at tt.

@@ -146,6 +146,9 @@ everything that failed is listed in `signoff/pending`.
 
 CI (`.ci/run`) installs what it uses, runs `make test`, prints
 `signoff/pending` and runs `signoff run` on every configuration in `signoff/`.
+On a clean clone of this version on an 8-core machine, the sign-off part took
+34 minutes and ended SIGNOFF OPEN. The lock bench is its longest part, about
+30 minutes a corner, and signoff runs the corners side by side.
 
 ## Benches
 

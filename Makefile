@@ -57,9 +57,3 @@ dr6: netlists
 # Shortest block benches at the crossings, outside CI
 crossings: netlists
 	benches/crossings.sh
-
-.PHONY: schematics
-
-# Rewrite the leaf schematics from their generators
-schematics:
-	for cell in bias cp srlf phases pfd ring pva divider; do PDK_ROOT=$(PDK_ROOT) $(PYTHON) tools/schematics/$$cell.py || exit 1; done

@@ -105,9 +105,9 @@ Block figures at the lock point (`lock` bench logs, schematic):
 
 ## Blocks
 
-Leaf cells are xschem schematics in `cells/`, one block a file. Each is
-written by its script in `tools/schematics/` (`make schematics`), so edit the
-script and not the drawing. `pll_core` is hand-written SPICE that connects the
+Leaf cells are xschem schematics in `cells/`, one block a file. Each schematic
+is the cell's source and is edited in xschem or as text, with the reason for
+each size in a note beside its device. `pll_core` is hand-written SPICE that connects the
 cells and carries the estimated wire loads (10 fF plus 0.1 fF/um of planned
 route, as kit MIM capacitors).
 

@@ -48,7 +48,11 @@ dr5: netlists
 plots: netlists
 	$(PYTHON) benches/plots.py tuning lock
 
-.PHONY: dr6 crossings
+.PHONY: dr6 crossings offset
+
+# Standing error of the detector, pumps and filter at the lock point
+offset: netlists
+	for corner in tt ss_hot ff_cold; do benches/run_local.sh $$corner $(PYTHON) benches/offset.py || exit 1; done
 
 # Amplifier with oe low for 8 us, then high
 dr6: netlists

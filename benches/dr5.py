@@ -82,8 +82,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (loop.BenchError, measure.MeasureError) as error:
-        print(f"dr5: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    loop.run_command(main, "dr5")

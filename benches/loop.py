@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,7 +24,7 @@ BETA_I = 0.015
 HOLD = 0.875
 N_LOCK = 16
 START_ERROR = 2.5e-9
-SETTLE_CYCLES = 60
+SETTLE_CYCLES = 80
 TRANSISTOR_START_ERROR = 0.5e-9
 TRANSISTOR_CYCLES = 10
 VVIRT_GUESS = 0.6
@@ -544,9 +545,14 @@ def main():
         print(f"timing_points = {points}")
         print(f"timing_cpu_s = {cpu:.1f}")
         return
-    settle = settling_run(corner, ring, {"ip": ip, "ii": ii, "caps": caps})
+
+    # Run the settling and transistor runs side by side, one thread each
+    codes = {"ip": ip, "ii": ii, "caps": caps}
+    with ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(settling_run, corner, ring, codes)
+        whole = pool.submit(transistor_run, corner, ring, codes)
+        settle, transistor = settling.result(), whole.result()
     say(f"settling run: start {settle['start_error_ns']:.3f} ns, residual {settle['residual_ps']:.1f} ps")
-    transistor = transistor_run(corner, ring, {"ip": ip, "ii": ii, "caps": caps})
 
     (corner.work / "lock.json").write_text(json.dumps({
         "ring": {key: value for key, value in ring.items()},
@@ -568,9 +574,14 @@ def main():
         print(f"{figure} = {transistor[figure]:.4g}")
 
 
-if __name__ == "__main__":
+def run_command(main, name, errors=()):
+    """Run a bench's main; a bench or measurement error exits 1 with its message."""
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
-        print(f"loop: error: {error}", file=sys.stderr)
+    except (BenchError, measure.MeasureError, *errors) as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_command(main, "loop")

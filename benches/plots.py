@@ -94,20 +94,24 @@ def lock_transient(run):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    what = sys.argv[1:] or ["tuning", "lock"]
+    what = sys.argv[1:]
+    source = loop.ROOT / "build" / "signoff" / "pll"
+    if "--from" in what:
+        at = what.index("--from")
+        if at + 1 >= len(what):
+            raise loop.BenchError("usage: plots.py [tuning] [lock] [--from SIGNOFF_RUN_FOLDER]")
+        source = Path(what[at + 1]).resolve()
+        del what[at:at + 2]
+    what = what or ["tuning", "lock"]
     if "tuning" in what:
-        runs = loop.ROOT / "build" / "signoff" / "pll" / "spec" / "vco"
+        runs = source / "spec" / "vco"
         print(f"plots: tuning curves from {runs}", file=sys.stderr)
         tuning(runs)
     if "lock" in what:
-        run = loop.ROOT / "build" / "signoff" / "pll" / "spec" / "lock" / "tt"
+        run = source / "spec" / "lock" / "tt"
         print(f"plots: lock transient from {run}", file=sys.stderr)
         lock_transient(run)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (loop.BenchError, measure.MeasureError, OSError) as error:
-        print(f"plots: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    loop.run_command(main, "plots", errors=(OSError,))

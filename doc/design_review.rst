@@ -60,10 +60,11 @@ A test that is not built yet says so, and its part stands in
      - UP and DN reach the pumps through a 2.5 ns delay; the model carries the
        clip beyond 1.9 ns; the lock bench starts with fb late.
      - ``make dr5`` (pump and filter run with fb leading by 0.5, 1, 2 and 4 ns).
-       At tt on the schematic the held charge over I_P e was 0.86, 0.92, 0.94
-       and 0.80; the shortfall at small leads is the pumps' 2 fC of net charge
-       when UP and DN overlap. ``lock`` starts with fb late. The model's clip is
-       not built yet.
+       At tt on the schematic, after the pump gating repair of F1, the held
+       charge over I_P e was 1.11, 1.05, 1.00 and 0.82 (0.86, 0.92, 0.94 and
+       0.80 before it). The excess at the 0.5 ns lead is not attributed yet,
+       and the other corners were not rerun. ``lock`` starts with fb late. The
+       model's clip is not built yet.
    * - DR6
      - The duty integrator averaged the gated output, ran to its rail while
        ``oe`` was low, and stopped ``clkfb``.
@@ -141,3 +142,97 @@ A test that is not built yet says so, and its part stands in
      - ``lock`` and its counter are held clear while ``pfd_en`` is low, and the
        sequencer defines what raises ``pfd_en`` when the reference returns.
      - Not built yet (logic); listed as ``lock_needs_closed_loop``.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a designer reads one (netlists, benches,
+lock and tuning waveforms, sign-off figures), which gave F1 to F5. A reviewer
+with only the specification, the changed plan and the first loop's figures then
+worked cases through the changes, which gave F6 to F9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The settling runs held -120 to -129 ps at tt, because about 1.8 fC
+       reached C1 each cycle while UP and DN overlapped, and I_I = 14 uA
+       cancels that only at 128 ps.
+     - blocking
+     - Every output switch of both pumps is driven by the inverter of a
+       complementary pair from a sharpened copy of UP or DN, so UP and DN
+       switch with edges of the same speed (see the pump edge-skew note of
+       the design failures). The standing error is held to 25 ps at every
+       corner.
+     - ``make offset`` prints the pump, detector and leakage parts in fC and
+       ps at each corner; ``lock_typical`` and ``lock_corners``.
+   * - F2
+     - The bands are about 4:1 wide, K_I is 1.7 GHz/V at 800 MHz, and the
+       frequency at VDD/2 spreads nearly 4:1 over the crossings, so
+       ``outer_reach_low`` misses at ff_cold.
+     - serious
+     - A starving current less dependent on the threshold, a spread of at
+       most 2:1 at VDD/2, bands of 1.6:1 to 2:1, a bank sized as in F6.
+     - ``vco`` bench at three corners and both crossings: not redesigned yet,
+       listed in ``signoff/pending``.
+   * - F3
+     - Every schematic was written by a program, so the schematic was not
+       the source.
+     - serious
+     - The generators are removed; each ``.sch`` is the source and is edited
+       as a schematic.
+     - Reading the tree (``cells/``, no schematic writer in ``tools/``).
+   * - F4
+     - The ``vcp`` node holds 0.39 pF beside the 0.94 pF C2, so each swap
+       carries about 29 % of the last proportional step into the next.
+     - serious
+     - The model carries the node's capacitance, measured on transistors at
+       each corner, and its charge sharing at each swap.
+     - ``model_agreement``: the model is not built yet; listed as
+       ``vcp_charge_sharing``.
+   * - F5
+     - Sign-off took 34 minutes on 8 cores, 30 of them in the lock bench,
+       before the model, logic, layout and flow benches exist.
+     - serious
+     - The settling and transistor runs of a corner run side by side; the
+       whole of CI stays under 45 minutes on 8 cores.
+     - Bench and CI times recorded in the README.
+   * - F6
+     - With a first step of 1.33 the bank spans only 3.31:1 at fixed
+       controls, so with a 2:1 spread the bands cannot straddle 400 and
+       800 MHz at every corner.
+     - blocking
+     - Each unit at least 0.43 of the fixed load (first step 1.43), sized on
+       the extracted ring, bands of 1.6:1 to 2:1.
+     - ``vco`` bench and the outer-reach rows: not redesigned yet, listed.
+   * - F7
+     - N_CAL taken from band 0 at VDD/2 at ff_cold becomes 6, and a code-8
+       calibration step moves ``vcp`` only 0.097 V, leaving Δcount on its
+       floor of 6 at ss_hot.
+     - serious
+     - N_CAL = 4 from the fastest fb the logic counts, idle states on the
+       slowest band, a calibration code sized for 0.2 V on the measured
+       ``vcp`` capacitance.
+     - Logic bench at N = 8 and 16 with the model fitted at ss_hot: not
+       built yet.
+   * - F8
+     - With K_I near 0.45 GHz/V the same β_I needs ``ii`` = 57 at tt and 66
+       at ss_hot, past the 6-bit 63.
+     - serious
+     - K_I between 0.55 GHz/V at ss_hot and 0.8 GHz/V at tt; both codes
+       checked in range at N = 8 and 16 at every corner.
+     - The model bench's trimmed codes: not built yet.
+   * - F9
+     - The slow pole at z = 0.9415 leaves -61 ps of tail over cycles 41 to 60
+       from a 2.3 ns start, and a current mismatch is not shrunk by a larger
+       I_I, so the lock row and the CI time could not both hold.
+     - serious
+     - A 25 ps standing budget, a settling run of 80 reference cycles, and
+       the two runs of a corner side by side.
+     - ``lock_typical`` and ``lock_corners``; bench times in the README.

@@ -31,12 +31,11 @@ ref --->| pfd  |------>| cp      |------->| ring      |------>| pva      |
 ## Status
 
 This is the first closed loop. Every analog block is a first-cut transistor
-schematic. The loop pulls in from a 2.3 ns start and holds the right cycle
-count at all three corners, but it settles with a standing phase error of
-about 125 ps, so the lock rows (100 ps) are not met yet. The
-SystemVerilog logic, the real-number model, the noise budget, the logic's flow
-and the ring's layout are not built yet. They stand in `signoff/pending`, with
-every row that is not met.
+schematic. The loop pulls in from a 2.3 ns start, settles to within 36 ps and
+holds the right cycle count at all three corners, so every lock row is met.
+The SystemVerilog logic, the real-number model, the noise budget, the logic's
+flow and the ring's layout are not built yet. They stand in `signoff/pending`,
+with every row that is not met.
 
 The table gives the sign-off run of this version (`signoff run signoff/pll.toml`,
 figures from `build/signoff/pll/report.json` and the bench logs). Every figure
@@ -51,18 +50,21 @@ lock figures name the run of the two-run form that made them.
 | `outer_reach_high`, % (R3) | at least 0 | 46.9 | 18.8 | 99.0 | `vco` | met |
 | `outer_reach_low`, % (R3) | at least 0 | 32.9 | 72.4 | -9.5 | `vco` | open |
 | `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | 49.4 / 50.1 | 49.7 / 50.7 | 48.7 / 49.7 | `duty` | met |
-| `power`, mW, whole core in lock at 800 MHz | at most 12 | 4.32 | 3.65 | 5.60 | `lock`, transistor run | met |
+| `power`, mW, whole core in lock at 800 MHz | at most 12 | 4.33 | 3.66 | 5.60 | `lock`, transistor run | met |
 | `lock_start`, ns | at least 2 | 2.29 | 2.23 | 2.31 | `lock`, settling run | met |
-| `lock_typical` / `lock_corners`, ps | at most 100 | 178 | 208 | 148 | `lock`, settling run | open |
+| `lock_typical` / `lock_corners`, ps | at most 100 | 36.0 | 31.2 | 19.4 | `lock`, settling run | met |
 | `lock_count` | 0 | 0 | 0 | 0 | `lock`, transistor run | met |
 | `lock_sign` | 1 | 1 | 1 | 1 | `lock`, transistor run | met |
 
 The loop rows of the model (bandwidth, peaking, zero, lock time, jitter,
 supply TIE), the spur row, the model agreement and the logic and flow rows
-have no bench yet and stand in `signoff/pending`. The settling run's residual
-is mostly a standing error of about -125 ps, set by the pumps' net charge when
-UP and DN overlap; `doc/failures/loop-standing-error.md` records the four
-attempts.
+have no bench yet and stand in `signoff/pending`. The first loop settled with
+a standing error of about -125 ps, which came from the integral pump's output
+switches seeing edges of different speed. With the gating repaired the
+`offset` bench predicts 11, 2 and 16 ps of standing error at tt, ss_hot and
+ff_cold, and the settling run's residual is the tail of the loop's slow pole.
+The design-failure notes on the standing error and on the pump's edge skew
+record the five attempts.
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -82,6 +84,17 @@ Block figures at the lock point (`lock` bench logs, schematic):
 | K_I / K_P, MHz/V | 1703 / 539 | 1405 / 475 | 1746 / 530 |
 | C2 / capacitance beside it on `vcp`, pF | 0.94 / 0.39 | 1.04 / 0.39 | 0.84 / 0.39 |
 | pump codes `ip` / `ii` | 32 / 14 | 48 / 22 | 25 / 10 |
+
+Standing error at the lock point (`make offset`, schematic, outside CI). Each
+part is given in ps of phase error at the integral pump's current, and a
+positive figure means fb late.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| standing error, from two runs with `ref` and fb about 100 ps apart | 11.3 | 2.4 | 15.8 |
+| detector, UP width less DN width with aligned inputs | 4.9 | 18.7 | 6.4 |
+| integral pump with equal 0.5 ns pulses, fC / ps | 0.05 / 3.3 | 0.21 / 11.2 | 0.31 / 24.5 |
+| leakage onto C1 with the detector held reset, fC / ps | 0.00 / 0.0 | 0.00 / -0.1 | 0.00 / 0.0 |
 
 ## Ports of pll_core
 
@@ -114,7 +127,7 @@ route, as kit MIM capacitors).
 | cell | circuit | first-cut sizes |
 |---|---|---|
 | `bias` | reference current from a transistor's gate-source voltage over a `res_xhigh_po_0p35` resistor, low-threshold PMOS mirrors, start-up path; VDD/2 from a 2 x 2.5 kohm poly divider decoupled to VDD by 11 pF, so a C2 reset kick dies within a reference period; a 2 x 2 kohm divider switched on by `pre` | 10 uA into `ibias` |
-| `cp` | integral and proportional pumps mirrored from the unit current, binary legs in 1 uA steps, current steered between the output and a dump node held at the output voltage by a follower, half-size dummy switches | `ip` 7 bits, `ii` 6 bits |
+| `cp` | integral and proportional pumps mirrored from the unit current, binary legs in 1 uA steps, current steered between the output and a dump node held at the output voltage by a follower, half-size dummy switches; every output switch is driven by the inverter and every dump switch by the pass gate of a complementary pair, fed by a sharpened copy of UP or DN | `ip` 7 bits, `ii` 6 bits |
 | `srlf` | C1 = 40 pF, C2A = C2B = 0.8 pF of MIM to VDD; low-threshold transmission gates select the held C2 and reset the idle one to VDD/2; precharge switches on `pre` | select switch drops 9 mV at 40 uA |
 | `phases` | fref/2 TSPC toggle on `ref`, cross-coupled NAND non-overlap drivers; frozen by `ph_run` with `ph_sel` choosing the held C2 | 150 ps gaps, swap done 0.5 ns after `ref` at tt |
 | `pfd` | two kit `dfrtp_1` flip-flops reset through a delayed NAND, 2.5 ns matched delay lines to the pumps, and two more flip-flops that sample UP and DN 1 ns after each edge for `wide` | delay 2.42 ns, minimum pulse 513 ps at tt |
@@ -157,6 +170,7 @@ On a clean clone of this version on an 8-core machine, the sign-off part took
 | `vco` | `benches/vco.py`, ring loaded by the pva, every band at three `vci` points, gains and supply steps | `f_low_mhz`, `f_high_mhz`, `overlap_min_pct`, K_I, K_P, `supply_sens_max`, `margin_min_pct`, `reach_high_pct`, `reach_low_pct` |
 | `duty` | `benches/duty.py`, ring driving the pva in band 1 and band 5 at `vci` = `vcp` = VDD/2, eight mismatch samples a corner | `min_pct`, `max_pct` of `clkout` |
 | `lock` | `benches/loop.py lock`, block measurements at the corner, pump codes from the loop equations, the settling run and the transistor run | `start_error_ns`, `residual_ps`, `count_error`, `correction_sign`, `power_mw` |
+| `offset` | `make offset`, outside CI: `benches/offset.py` at the lock point of each corner, with the detector, pumps, filter, phases and bias on transistors and `vci` held | the standing error, and its parts from the detector's widths, the pumps with equal pulses and leakage, in fC and ps |
 | block decks | `benches/cp.sp`, `phases.sp`, `pfd.sp`, `divider.sp`, run by `make crossings` outside CI | each block's own figures |
 | DR5 | `make dr5`, pumps and filter with fb leading by 0.5, 1, 2 and 4 ns | the held charge over I_P e |
 | DR6 | `make dr6`, amplifier with `oe` low for 8 us, then high | `clkfb` edges while `oe` is low and the duty after it rises |
@@ -178,16 +192,18 @@ cycles (1.26 us) would then take about an hour a corner, well over the
    transistors and replaces ring, pva and divider by a behavioural oscillator
    and divider (`benches/behavioural.spice`), fitted at the same corner from the
    ring's own tuning runs (lock frequency, `vci` at lock, K_I, K_P and the ring's
-   gate load on `vcp`). It starts with fb 2.3 ns late and runs 60 reference
-   cycles. It gives `start_error_ns` and `residual_ps`. It took about 14 to
-   20 minutes at tt.
+   gate load on `vcp`). It starts with fb 2.3 ns late and runs 80 reference
+   cycles, because the loop's slow pole (z = 0.94) still leaves about 60 ps
+   after 60 cycles. It gives `start_error_ns` and `residual_ps`. It took 10 to
+   13 minutes a corner, with the three corners and both runs of each side by
+   side (`signoff sim signoff/pll.toml lock`).
 2. The transistor run is the whole transistor loop for ten reference cycles,
    released near lock with fb aimed 0.5 ns late (0.23 to 0.31 ns at release in
    the sign-off run, because the free-running placement run differs slightly
    from the whole loop). It gives `count_error`,
    `correction_sign` (the first correction, after the free-running drift
-   measured just before release is taken out) and `power_mw`. It took about
-   10 minutes at tt.
+   measured just before release is taken out) and `power_mw`. It took 6 to
+   7 minutes a corner, beside the settling run on a thread of its own.
 
 Both runs start from `vci` preset by a secant search on the ring at the
 corner, with the pump codes set from the loop equations of the architecture
@@ -202,6 +218,9 @@ and capacitors at the opposite extreme to the transistors (`ss_passlow`,
 `ff_passhigh`). `make crossings` reruns the block decks and writes
 `build/crossings/summary.txt`. These runs were made on the block versions of
 their own design step, before the last changes to the pumps, phases and bias.
+After the pumps' gating was changed, only the `offset` bench was run at the
+crossings: it gives 24.7 ps of standing error at `ff_hot_low`, and it cannot
+run at `ss_cold`, where no band reaches 800 MHz.
 
 | block | crossings run | what was seen |
 |---|---|---|

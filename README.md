@@ -159,9 +159,16 @@ everything that failed is listed in `signoff/pending`.
 
 CI (`.ci/run`) installs what it uses, runs `make test`, prints
 `signoff/pending` and runs `signoff run` on every configuration in `signoff/`.
-On a clean clone of this version on an 8-core machine, the sign-off part took
-34 minutes and ended SIGNOFF OPEN. The lock bench is its longest part, about
-30 minutes a corner, and signoff runs the corners side by side.
+On a clean clone of this version on an 8-core machine, with an empty HOME,
+the whole of CI took 22 minutes and ended SIGNOFF OPEN. Signoff runs the
+benches and their corners side by side, so the sign-off part lasts about as
+long as the lock bench.
+
+| bench | wall time in that run |
+|---|---|
+| `vco`, three corners | 4.2 minutes |
+| `duty`, three corners with eight samples each | 7.1 minutes |
+| `lock`, three corners, settling and transistor runs side by side | 13.3 to 15.0 minutes a corner, 15.8 in all |
 
 ## Benches
 

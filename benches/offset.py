@@ -93,7 +93,7 @@ def charge_per_cycle(data, ref_edges, probe="i(vvci)"):
     if stop - start < 4 * loop.T_REF:
         raise measure.MeasureError("charge: fewer than four whole periods")
     grid = np.linspace(start, stop, 200001)
-    # ngspice counts current into the source's positive node, so charge into vci is that current
+    # ngspice counts current into the source's positive node, which is the held node
     current = np.interp(grid, t, data[probe])
     return float(np.trapezoid(current, grid)) / ((stop - start) / loop.T_REF)
 

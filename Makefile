@@ -61,3 +61,23 @@ dr6: netlists
 # Shortest block benches at the crossings, outside CI
 crossings: netlists
 	benches/crossings.sh
+
+.PHONY: synth logic
+
+RTL := $(wildcard rtl/*.sv)
+
+# Lint the logic, then synthesise it with no latch and no warning
+synth:
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module pll_ctrl $(RTL)
+	iverilog -g2012 -Wall -o build/rtl/pll_ctrl.vvp -s pll_ctrl $(RTL) > build/rtl/iverilog.log 2>&1 || { cat build/rtl/iverilog.log; exit 1; }
+	@! test -s build/rtl/iverilog.log || { cat build/rtl/iverilog.log; echo "synth: Icarus printed messages" >&2; exit 1; }
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p 'read_slang $(RTL) --top pll_ctrl; synth -top pll_ctrl; check -assert; select -assert-none t:$$dlatch t:$$_DLATCH*; tee -q -o build/rtl/stat.txt stat'
+	@# ABC's note that a mapped network holds no flip-flop is no design warning
+	@! grep -iE '^warning|: warning|^ABC: warning' build/rtl/synth.log | grep -v 'The network is combinational' || { echo "synth: warnings above" >&2; exit 1; }
+	@awk '/ cells$$/ { cells = $$1 } END { if (cells == "") exit 1; print "synth: cells = " cells }' build/rtl/stat.txt
+
+# Logic bench and reset test
+logic:
+	$(PYTHON) benches/logic.py reset
+	$(PYTHON) benches/logic.py

@@ -1,0 +1,363 @@
+#!/usr/bin/env python3
+"""Logic bench and reset test"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+BENCH = ROOT / "benches" / "logic"
+NOMINAL = ROOT / "tests" / "cases" / "logic_nominal.txt"
+CORE = BENCH / "standin_core.sv"
+
+# Constants of pll_ctrl at its defaults
+N_CAL = 4
+CAL_CODE = 13
+W_BAND = 16
+W_GAIN = 80
+G_P = 178
+G_I = 78
+
+RESET_OUTPUTS = ("host_rdata", "en_bias", "pre", "pfd_en", "ph_run", "ph_sel", "cal_up", "cal_dn",
+                 "oe", "band", "ip", "ii", "nload", "lock", "cal_error", "lost", "ref_lost")
+RESET_SCENARIOS = ("running", "ref_stopped", "ref_fb_stopped")
+RESET_MOMENTS = ("held", "released", "later")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(message):
+    print(f"logic: {message}", file=sys.stderr, flush=True)
+
+
+def run_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def compile_bench(output, top, sources):
+    """Compile with Icarus; any message from the compiler fails."""
+    command = ["iverilog", "-g2012", "-Wall", "-o", str(output), "-s", top] + [str(s) for s in sources]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError("iverilog is not on PATH") from None
+    messages = (done.stdout + done.stderr).strip()
+    if done.returncode != 0 or messages:
+        raise BenchError(f"{top} did not compile cleanly:\n{messages}")
+
+
+def simulate(image, arguments, folder):
+    try:
+        done = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True,
+                              cwd=folder)
+    except FileNotFoundError:
+        raise BenchError("vvp is not on PATH") from None
+    return done.returncode, done.stdout, done.stderr
+
+
+# Reset test
+def parse_reset(text):
+    """Count the outputs with an unknown bit in the reset test's log."""
+    seen = {}
+    finished = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words == ["reset", "done"]:
+            finished = True
+            continue
+        if len(words) != 5 or words[0] != "reset" or not re.fullmatch(r"[01xzXZ]+", words[4]):
+            raise BenchError(f"unparsed line in the reset log: {line!r}")
+        _, scenario, moment, name, bits = words
+        if scenario not in RESET_SCENARIOS or moment not in RESET_MOMENTS or name not in RESET_OUTPUTS:
+            raise BenchError(f"unknown item in the reset log: {line!r}")
+        seen.setdefault(name, set()).add((scenario, moment))
+        if re.search(r"[xzXZ]", bits):
+            seen[name].add("unknown")
+    if not finished:
+        raise BenchError("the reset log has no end line")
+    wanted = {(s, m) for s in RESET_SCENARIOS for m in RESET_MOMENTS}
+    for name in RESET_OUTPUTS:
+        if not wanted <= seen.get(name, set()):
+            raise BenchError(f"the reset log lacks output {name} in some scenario")
+    return sum(1 for name in RESET_OUTPUTS if "unknown" in seen[name])
+
+
+def parse_reset_file(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing reset log {path}")
+    return parse_reset(path.read_text())
+
+
+def reset_test():
+    folder = run_folder()
+    image = folder / "reset.vvp"
+    log = folder / "reset.log"
+    say("compiling the reset test")
+    compile_bench(image, "reset_tb", sorted(RTL.glob("*.sv")) + [BENCH / "reset_tb.sv"])
+    say("running the reset test")
+    code, out, err = simulate(image, [], folder)
+    log.write_text(out)
+    if code != 0:
+        raise BenchError(f"reset test exited with {code}: {err.strip()}")
+    unknown = parse_reset_file(log)
+    print(f"unknown_outputs = {unknown}")
+
+
+# Core figures
+def read_params(path):
+    """Read "name value" lines; comments start with #."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing parameter file {path}")
+    params = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise BenchError(f"garbled parameter line: {line!r}")
+        try:
+            params[words[0]] = float(words[1])
+        except ValueError:
+            raise BenchError(f"garbled parameter line: {line!r}") from None
+    return params
+
+
+def write_params(params, path):
+    Path(path).write_text("".join(f"{name} {value:.6e}\n" for name, value in params.items()))
+
+
+def get(params, name):
+    try:
+        return params[name]
+    except KeyError:
+        raise BenchError(f"parameter {name} is missing") from None
+
+
+def varied(params, ring_scale=1.0, kp_scale=1.0):
+    """A copy with every band's frequency and the relative K_P scaled."""
+    copy = dict(params)
+    for name in params:
+        if name.startswith("ring_f_"):
+            copy[name] = params[name] * ring_scale
+        elif name.startswith("ring_kp_"):
+            copy[name] = params[name] * kp_scale
+    return copy
+
+
+def ring_frequency(params, band, dv=0.0):
+    """Ring frequency in Hz at vci = VDD/2 and vcp = VDD/2 + dv."""
+    vci = get(params, "vdd") / 2
+    points = int(get(params, "ring_points"))
+    grid = [get(params, f"ring_vci_{k}") for k in range(points)]
+    k = 0
+    while k < points - 2 and vci > grid[k + 1]:
+        k += 1
+    w = (vci - grid[k]) / (grid[k + 1] - grid[k])
+
+    def between(name):
+        return get(params, f"{name}_{k}") * (1 - w) + get(params, f"{name}_{k + 1}") * w
+
+    f = between(f"ring_f_{band}")
+    f *= 1 - between("ring_kp") * dv + between("ring_kp2") * dv * dv
+    return max(f, get(params, "ring_floor_hz"))
+
+
+def band_ratios(params, n):
+    target = n / (get(params, "ref_period_ns") * 1e-9)
+    return [max(f / target, target / f) for f in (ring_frequency(params, b) for b in range(8))]
+
+
+def band_mask(params, n):
+    """Bands the search may keep: the nearest in ratio, and any within a count's resolution of it."""
+    ratios = band_ratios(params, n)
+    best = min(ratios)
+    resolution = 1 + 2.0 * N_CAL / (W_BAND * n)
+    return sum(1 << b for b, ratio in enumerate(ratios) if ratio <= best * resolution)
+
+
+def gain_delta(params, n, band):
+    """Expected gain count: cal_up and cal_dn steps of one reference period on C2 and vcp."""
+    period = get(params, "ref_period_ns") * 1e-9
+    step = CAL_CODE * get(params, "cp_ip_per_code") * period / (get(params, "c2") + get(params, "c_vcp"))
+    f_up = ring_frequency(params, band, -step)
+    f_dn = ring_frequency(params, band, step)
+    return W_GAIN / N_CAL * (f_up - f_dn) * period
+
+
+def nearest_band(params, n):
+    ratios = band_ratios(params, n)
+    return ratios.index(min(ratios))
+
+
+def trim_codes(delta, n):
+    return int(math.floor(G_P * n / delta + 0.5)), int(math.floor(G_I * n / delta + 0.5))
+
+
+def switch_scale(params, band, n):
+    """Ring scale that puts the target N x fref halfway in ratio between two bands."""
+    target = n / (get(params, "ref_period_ns") * 1e-9)
+    middle = math.sqrt(ring_frequency(params, band) * ring_frequency(params, band + 1))
+    return target / middle
+
+
+# Cases
+SWITCH_N = (16, 15, 13, 12, 10, 9, 8)
+
+
+def case_list(nominal):
+    """Each case: name, parameters, plusargs, and whether calibration can succeed."""
+    cases = []
+
+    def add(name, params, n, calibrates=True, **extra):
+        arguments = {"n": n, "mask": band_mask(params, n)}
+        arguments.update({f"delta{b}": gain_delta(params, n, b) for b in range(8)})
+        arguments.update(extra)
+        cases.append({"name": name, "params": params, "arguments": arguments,
+                      "calibrates": calibrates})
+
+    for n in (8, 9, 16):
+        add(f"n{n}", nominal, n)
+    for band, n in enumerate(SWITCH_N):
+        params = varied(nominal, ring_scale=switch_scale(nominal, band, n))
+        mask = band_mask(params, n)
+        if not (mask >> band) & 3 == 3:
+            raise BenchError(f"switch point {band} does not admit both bands (mask {mask:08b})")
+        add(f"switch{band}", params, n)
+    add("window_phase", nominal, 12, seed=7)
+
+    # Calibration that can't succeed: no band reaches, every band too fast, gain too small
+    add("cal_slow", varied(nominal, ring_scale=0.45), 16, calibrates=False)
+    add("cal_fast", varied(nominal, ring_scale=3.0), 8, calibrates=False)
+    add("cal_gain", varied(nominal, kp_scale=0.05), 12, calibrates=False)
+
+    second = {"n2": 8, "mask2": band_mask(nominal, 8)}
+    second.update({f"second{b}": gain_delta(nominal, 8, b) for b in range(8)})
+    add("ndiv_locked", nominal, 16, **second)
+    add("ndiv_invalid", nominal, 12)
+    add("lost_relock", nominal, 12)
+    add("lost_hold", nominal, 12)
+    add("slip", nominal, 12)
+    add("ref_stop", nominal, 16)
+    add("ref_stop_park", nominal, 16)
+    add("ref_absent", nominal, 9)
+    manual_band = nearest_band(nominal, 12)
+    manual_ip, manual_ii = trim_codes(gain_delta(nominal, 12, manual_band), 12)
+    add("manual", nominal, 12, band=manual_band, ip=manual_ip, ii=manual_ii)
+
+    # Cases that must fail calibration really can't pass it
+    for case in cases:
+        if not case["calibrates"]:
+            n = case["arguments"]["n"]
+            ratio = min(band_ratios(case["params"], n))
+            delta = case["arguments"][f"delta{nearest_band(case['params'], n)}"]
+            if ratio <= 1.2 and delta >= 6:
+                raise BenchError(f"case {case['name']} could calibrate")
+    return cases
+
+
+def parse_case(name, text):
+    """Result of one case from its log: pass, lock time and the cal_error verdict."""
+    result = None
+    lock_us = []
+    flagged = None
+    checks = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "result":
+            if len(words) != 3 or words[1] != name or words[2] not in ("pass", "fail") or result:
+                raise BenchError(f"case {name}: bad result line {line!r}")
+            result = words[2]
+        elif words[0] == "lock_us":
+            if len(words) != 3 or words[1] != name:
+                raise BenchError(f"case {name}: bad lock line {line!r}")
+            lock_us.append(float(words[2]))
+        elif words[0] == "calfail":
+            if len(words) != 3 or words[1] != name or words[2] not in ("flagged", "missed"):
+                raise BenchError(f"case {name}: bad calfail line {line!r}")
+            flagged = words[2] == "flagged"
+        elif words[0] == "check":
+            checks.append(line)
+        elif words[0] not in ("calibration", "dropped", "relock", "held"):
+            raise BenchError(f"case {name}: unparsed line {line!r}")
+    if result is None:
+        raise BenchError(f"case {name}: no result line")
+    if result == "pass" and checks:
+        raise BenchError(f"case {name}: passed with failed checks")
+    return {"passed": result == "pass", "lock_us": lock_us, "flagged": flagged, "checks": checks}
+
+
+def run_case(image, folder, case):
+    name = case["name"]
+    work = folder / name
+    work.mkdir(exist_ok=True)
+    params = work / "params.txt"
+    write_params(case["params"], params)
+    arguments = [f"+case={name}", f"+params={params}"]
+    for key, value in case["arguments"].items():
+        arguments.append(f"+{key}={value:.4f}" if isinstance(value, float) else f"+{key}={value}")
+    code, out, err = simulate(image, arguments, work)
+    (work / "run.log").write_text(out + err)
+    if code != 0:
+        raise BenchError(f"case {name} exited with {code}: {err.strip()[-400:]}")
+    return parse_case(name, out)
+
+
+def logic_bench():
+    folder = run_folder()
+    nominal = read_params(NOMINAL)
+    cases = case_list(nominal)
+    image = folder / "bench.vvp"
+    say(f"compiling the bench with {CORE.relative_to(ROOT)}")
+    compile_bench(image, "logic_tb", sorted(RTL.glob("*.sv")) + [CORE, BENCH / "logic_tb.sv"])
+    say(f"running {len(cases)} cases")
+    workers = min(4, os.cpu_count() or 1)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda case: run_case(image, folder, case), cases))
+
+    failures = 0
+    cal_fail = 0
+    for case, result in zip(cases, results):
+        for check in result["checks"]:
+            say(check)
+        say(f"{case['name']}: {'pass' if result['passed'] else 'FAIL'}")
+        failures += not result["passed"]
+        if not case["calibrates"] and result["passed"] and result["flagged"]:
+            cal_fail += 1
+    print(f"cases = {len(cases)}")
+    print(f"failures = {failures}")
+    print(f"cal_fail_cases = {cal_fail}")
+    for case, result in zip(cases, results):
+        if case["name"] in ("n8", "n16") and result["lock_us"]:
+            print(f"lock_us_{case['name']} = {result['lock_us'][0]:.3f}")
+
+
+def main():
+    if len(sys.argv) == 1:
+        logic_bench()
+    elif sys.argv[1:] == ["reset"]:
+        reset_test()
+    else:
+        raise BenchError("usage: logic.py [reset]")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"logic: error: {error}", file=sys.stderr)
+        sys.exit(1)

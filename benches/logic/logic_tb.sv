@@ -1,0 +1,597 @@
+// Logic bench around the analog core
+`timescale 1ns / 1fs
+
+module logic_tb;
+
+  localparam real HOST_HALF_NS = 6.5;
+  localparam real LOCK_LIMIT_US = 8.0;
+  localparam int G_P = 178;
+  localparam int G_I = 78;
+  localparam logic [2:0] CTRL = 3'd0, NDIV = 3'd1, BAND = 3'd2, IP = 3'd3, II = 3'd4;
+  localparam logic [2:0] STATUS = 3'd5, GAIN = 3'd6, STATE = 3'd7;
+  localparam logic [3:0] STATE_PARK = 4'd13;
+
+  // Case settings from the runner
+  string case_name;
+  int n_first, n_second, mask_first, mask_second, seed;
+  int manual_band, manual_ip, manual_ii;
+  real delta_first [8], delta_second [8];
+
+  // Clocks and reset
+  logic ref_clk = 0, clk_host = 0, rst_n = 1;
+  bit ref_on = 0;
+  real ref_delay_once = 0.0, ref_half = 10.0;
+
+  always begin
+    wait (ref_on);
+    if (ref_delay_once != 0.0) begin
+      #(ref_delay_once);
+      ref_delay_once = 0.0;
+    end
+    ref_clk = 1;
+    #(ref_half) ref_clk = 0;
+    #(ref_half);
+  end
+
+  always #(HOST_HALF_NS) clk_host = !clk_host;
+
+  // Logic and analog core
+  logic host_sel = 0, host_write = 0;
+  logic [2:0] host_addr = 0;
+  logic [7:0] host_wdata = 0, host_rdata;
+  logic en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe;
+  logic [2:0] band;
+  logic [6:0] ip;
+  logic [5:0] ii;
+  logic [3:0] nload;
+  logic lock, cal_error, lost, ref_lost;
+  logic fb, wide, wide_core, clkout;
+  bit wide_held_low = 0;
+
+  assign wide = wide_held_low ? 1'b0 : wide_core;
+
+  pll_ctrl dut (
+    .rst_n, .clk_ref(ref_clk), .fb, .wide, .clk_host, .host_sel, .host_write, .host_addr,
+    .host_wdata, .host_rdata, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe,
+    .band, .ip, .ii, .nload, .lock, .cal_error, .lost, .ref_lost
+  );
+
+  logic_core core (
+    .ref_clk, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe, .band, .ip, .ii,
+    .nload, .clkout, .fb, .wide(wide_core)
+  );
+
+  // Failure record of this case
+  int failures = 0;
+
+  task automatic fail(input string what);
+    failures++;
+    $display("check %s: %s at %.1f ns", case_name, what, $realtime);
+  endtask
+
+  // Rules that hold in every case
+  bit watching = 0;
+  real oe_fell = -1.0e9;
+
+  always @(negedge oe) oe_fell = $realtime;
+
+  always @(nload) if (watching)
+    if (oe !== 1'b0 || $realtime - oe_fell < 15.0)
+      fail($sformatf("divider ratio changed to %0d with oe high or just fallen", nload + 1));
+
+  always @(lock or pfd_en or pre or nload or oe or cal_up or cal_dn) if (watching) begin
+    #0.001;
+    if (lock === 1'b1 && pfd_en !== 1'b1)
+      fail("lock high with pfd_en low");
+    if (lock !== oe)
+      fail("lock and oe differ");
+    if (pre === 1'b1 && (pfd_en !== 1'b0 || nload !== 4'd3 || oe !== 1'b0))
+      fail("precharge or band search with the loop closed or the divider at N");
+    if ((cal_up || cal_dn) && (pfd_en || pre))
+      fail("gain pulse with the detector on or precharge high");
+    if (cal_up && cal_dn)
+      fail("cal_up and cal_dn together");
+  end
+
+  always @(en_bias or pre or pfd_en or ph_run or ph_sel or cal_up or cal_dn or oe or band or ip
+           or ii or nload or lock or cal_error or lost or ref_lost or host_rdata)
+    if (watching && (^{en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, band, ip, ii,
+                       nload, lock, cal_error, lost, ref_lost, host_rdata}) === 1'bx)
+      fail($sformatf("unknown output: %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", en_bias, pre,
+                     pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, band, ip, ii, nload, lock,
+                     cal_error, lost, ref_lost, host_rdata));
+
+  // Register port
+  task automatic write_register(input logic [2:0] address, input logic [7:0] data,
+                                output real written);
+    @(negedge clk_host);
+    {host_sel, host_write, host_addr, host_wdata} = {1'b1, 1'b1, address, data};
+    @(posedge clk_host);
+    written = $realtime;
+    @(negedge clk_host);
+    {host_sel, host_write} = 2'b00;
+  endtask
+
+  task automatic write(input logic [2:0] address, input logic [7:0] data);
+    real ignored;
+    write_register(address, data, ignored);
+  endtask
+
+  task automatic read(input logic [2:0] address, output logic [7:0] data);
+    @(negedge clk_host);
+    {host_sel, host_write, host_addr} = {1'b1, 1'b0, address};
+    @(negedge clk_host);
+    host_sel = 0;
+    data = host_rdata;
+  endtask
+
+  task automatic host_cycles(input int cycles);
+    repeat (cycles) @(posedge clk_host);
+  endtask
+
+  // Start from reset with the reference running
+  task automatic power_up();
+    #1.0 rst_n = 0;
+    ref_on = 1;
+    host_cycles(10);
+    rst_n = 1;
+    host_cycles(10);
+    watching = 1;
+  endtask
+
+  task automatic enable(input int n, input bit auto_relock, output real enabled);
+    write(NDIV, 8'(n));
+    write_register(CTRL, {6'd0, auto_relock, 1'b1}, enabled);
+  endtask
+
+  // Wait for lock, and give the time from the enabling write in us, or -1
+  task automatic wait_lock(input real since, input real limit_us, output real lock_us);
+    while (lock !== 1'b1 && $realtime - since < limit_us * 1000.0)
+      @(posedge ref_clk or posedge lock);
+    lock_us = lock === 1'b1 ? ($realtime - since) / 1000.0 : -1.0;
+  endtask
+
+  // Wait for the loop to close after calibration
+  task automatic wait_closed(input real since, input real limit_us);
+    while (!(pfd_en === 1'b1 && ph_run === 1'b1) && $realtime - since < limit_us * 1000.0)
+      @(posedge ref_clk);
+    if (pfd_en !== 1'b1)
+      fail("loop not closed after calibration");
+  endtask
+
+  // Calibration results against the core's own figures
+  task automatic check_calibration(input int n, input int mask, input bit later);
+    logic [7:0] gain, status, band_read, ip_read, ii_read;
+    int ip_expect, ii_expect;
+    real delta;
+    delta = later ? delta_second[band] : delta_first[band];
+    read(GAIN, gain);
+    read(STATUS, status);
+    read(BAND, band_read);
+    read(IP, ip_read);
+    read(II, ii_read);
+    $display("calibration %s: n %0d band %0d gain %0d ip %0d ii %0d (expected gain %.1f)",
+             case_name, n, band, gain, ip, ii, delta);
+    if (!mask[band])
+      fail($sformatf("band %0d is not the nearest to the target (allowed mask %b)", band, mask[7:0]));
+    if ($itor(gain) < delta - 2.0 || $itor(gain) > delta + 2.0)
+      fail($sformatf("gain count %0d, expected %.1f within two counts", gain, delta));
+    if (gain > 0) begin
+      ip_expect = (2 * G_P * n + gain) / (2 * gain);
+      ii_expect = (2 * G_I * n + gain) / (2 * gain);
+      if (ip != ip_expect || ii != ii_expect)
+        fail($sformatf("codes ip %0d, ii %0d, expected %0d and %0d", ip, ii, ip_expect, ii_expect));
+    end
+    if (ip <= 1 || ip >= 127 || ii <= 1 || ii >= 63)
+      fail($sformatf("a pump code clamps: ip %0d, ii %0d", ip, ii));
+    if (cal_error !== 1'b0 || status[3])
+      fail("cal_error set");
+    if (band_read != {5'd0, band} || ip_read != {1'b0, ip} || ii_read != {2'd0, ii})
+      fail("BAND, IP or II reads differ from the codes in use");
+  endtask
+
+  // Lock held at N, with the count of fb edges over 1 us
+  task automatic check_locked(input int n);
+    int edges;
+    if (lock !== 1'b1 || oe !== 1'b1 || pfd_en !== 1'b1 || ph_run !== 1'b1 || pre !== 1'b0)
+      fail("controls in lock");
+    if (nload != 4'(n - 1))
+      fail($sformatf("divider loaded with %0d in lock at N = %0d", nload, n));
+    edges = 0;
+    fork
+      begin
+        #1000.0;
+      end
+      begin
+        forever @(posedge fb) edges++;
+      end
+    join_any
+    disable fork;
+    if (edges < 49 || edges > 51)
+      fail($sformatf("%0d fb edges in 1 us of lock", edges));
+    if (lock !== 1'b1 || lost !== 1'b0)
+      fail("lock not held for 1 us");
+  endtask
+
+  task automatic report_lock(input real lock_us);
+    $display("lock_us %s %.3f", case_name, lock_us);
+    if (lock_us < 0.0)
+      fail("no lock");
+    else if (lock_us > LOCK_LIMIT_US)
+      fail($sformatf("lock took %.2f us", lock_us));
+  endtask
+
+  // Lock at one N and check every result
+  task automatic run_lock(input int n, input int mask);
+    real enabled, lock_us;
+    power_up();
+    enable(n, 1'b1, enabled);
+    wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us > 0.0) begin
+      check_calibration(n, mask, 1'b0);
+      check_locked(n);
+    end
+  endtask
+
+  // Calibration that can't succeed must be flagged, with the loop still closed
+  task automatic run_cal_fail(input int n, input int mask);
+    real enabled;
+    logic [7:0] status;
+    power_up();
+    enable(n, 1'b1, enabled);
+    wait_closed(enabled, LOCK_LIMIT_US);
+    host_cycles(4);
+    read(STATUS, status);
+    $display("calibration %s: n %0d band %0d ip %0d ii %0d cal_error %b", case_name, n, band, ip, ii,
+             cal_error);
+    if (!mask[band])
+      fail($sformatf("band %0d is not the nearest to the target", band));
+    if (cal_error === 1'b1 && status[3]) begin
+      $display("calfail %s flagged", case_name);
+    end else begin
+      $display("calfail %s missed", case_name);
+      fail("cal_error not set");
+    end
+  endtask
+
+  // Gain counts with windows opened at random phases of fb
+  task automatic run_window_phase(input int n, input int mask);
+    real enabled, lock_us;
+    int unused;
+    unused = $urandom(seed);
+    power_up();
+    for (int run = 0; run < 3; run++) begin
+      write(CTRL, 8'h02);
+      host_cycles(4 + $urandom_range(40));
+      #($urandom_range(1000) * 0.02);
+      enable(n, 1'b1, enabled);
+      wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+      report_lock(lock_us);
+      if (lock_us > 0.0)
+        check_calibration(n, mask, 1'b0);
+    end
+  endtask
+
+  // NDIV written while locked restarts from precharge at the new N
+  task automatic run_ndiv_locked();
+    real enabled, written, lock_us;
+    run_lock(n_first, mask_first);
+    write_register(NDIV, 8'(n_second), written);
+    fork
+      @(negedge lock);
+      #1000.0;
+    join_any
+    disable fork;
+    if (lock !== 1'b0)
+      fail("lock held after NDIV was written");
+    wait_lock(written, 2.0 * LOCK_LIMIT_US, lock_us);
+    if (pre !== 1'b0)
+      fail("precharge still high in lock");
+    report_lock(lock_us);
+    if (lock_us > 0.0) begin
+      check_calibration(n_second, mask_second, 1'b1);
+      check_locked(n_second);
+    end
+  endtask
+
+  // Out-of-range NDIV is refused and flagged, and the loop runs on
+  task automatic run_ndiv_invalid();
+    logic [7:0] value, status;
+    run_lock(n_first, mask_first);
+    write(NDIV, 8'd7);
+    write(NDIV, 8'd17);
+    write(NDIV, 8'd0);
+    write(NDIV, 8'd255);
+    #2000.0;
+    read(NDIV, value);
+    read(STATUS, status);
+    if (value != 8'(n_first))
+      fail($sformatf("NDIV reads %0d after refused writes", value));
+    if (!status[4])
+      fail("ndiv_error not set");
+    if (lock !== 1'b1 || nload != 4'(n_first - 1) || pre !== 1'b0)
+      fail("refused write disturbed the loop");
+    write(STATUS, 8'h10);
+    host_cycles(2);
+    read(STATUS, status);
+    if (status[4])
+      fail("ndiv_error not cleared by writing 1");
+    check_locked(n_first);
+  endtask
+
+  // A phase step on the reference drops lock
+  task automatic run_lost(input bit auto_relock);
+    real enabled, lock_us, stepped;
+    logic [7:0] status;
+    bit precharged;
+    power_up();
+    enable(n_first, auto_relock, enabled);
+    wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us < 0.0) return;
+    #1000.0;
+    @(negedge ref_clk);
+    ref_delay_once = 7.0;
+    stepped = $realtime;
+    @(negedge lock);
+    $display("dropped %s after %.1f ns", case_name, $realtime - stepped);
+    host_cycles(4);
+    read(STATUS, status);
+    if (lost !== 1'b1 || !status[1])
+      fail("lost not set");
+    precharged = 0;
+    fork
+      begin
+        @(posedge pre);
+        precharged = 1;
+      end
+      wait_lock(stepped, 2.0 * LOCK_LIMIT_US, lock_us);
+    join_any
+    disable fork;
+    if (lock !== 1'b1)
+      wait_lock(stepped, 2.0 * LOCK_LIMIT_US, lock_us);
+    $display("relock %s %.3f us after the step", case_name, lock_us);
+    if (auto_relock && !precharged)
+      fail("no restart from precharge after loss of lock");
+    if (!auto_relock && precharged)
+      fail("restart from precharge with auto_relock clear");
+    if (lock_us < 0.0 || lock_us > LOCK_LIMIT_US)
+      fail("no lock again after the step");
+    write(STATUS, 8'h02);
+    host_cycles(4);
+    read(STATUS, status);
+    if (lost !== 1'b0 || status[1])
+      fail("lost not cleared by writing 1");
+    if (lock === 1'b1)
+      check_locked(n_first);
+  endtask
+
+  // A reference 30 % faster makes fb slip cycles, which only the count window sees
+  task automatic run_slip();
+    real enabled, lock_us, stepped;
+    power_up();
+    enable(n_first, 1'b1, enabled);
+    wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us < 0.0) return;
+    #1000.0;
+    wide_held_low = 1;
+    @(negedge ref_clk);
+    ref_half = 7.7;
+    stepped = $realtime;
+    fork
+      @(negedge lock);
+      #2000.0;
+    join_any
+    disable fork;
+    if (lock !== 1'b0) begin
+      fail("slipped cycles not seen");
+    end else begin
+      $display("dropped %s after %.1f ns", case_name, $realtime - stepped);
+      host_cycles(4);
+      if (lost !== 1'b1)
+        fail("lost not set after slipped cycles");
+    end
+    wide_held_low = 0;
+  endtask
+
+  // Reference stopped in lock and started again
+  task automatic run_ref_stop(input bit auto_relock);
+    real enabled, lock_us, stopped, restarted, period_before, period_after, t_fb;
+    logic [7:0] status, state;
+    int edges;
+    power_up();
+    enable(n_first, auto_relock, enabled);
+    wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us < 0.0) return;
+    #1000.0;
+    @(posedge fb) t_fb = $realtime;
+    @(posedge fb) period_before = $realtime - t_fb;
+
+    // Stop after a falling edge, so the reference stays low, and count fb edges to the drop
+    @(negedge ref_clk);
+    ref_on = 0;
+    stopped = $realtime;
+    edges = 0;
+    fork
+      @(negedge lock);
+      forever @(posedge fb) edges++;
+      #20000.0;
+    join_any
+    disable fork;
+    if (lock !== 1'b0) begin
+      fail("lock held with the reference stopped");
+    end else begin
+      $display("dropped %s after %.1f ns and %0d fb edges", case_name, $realtime - stopped, edges);
+      if (edges > 3 + 3)
+        fail($sformatf("loss of the reference seen after %0d fb edges", edges));
+    end
+    #100.0;
+    if (pfd_en !== 1'b0)
+      fail("pfd_en high with the reference stopped");
+    host_cycles(4);
+    if (ref_lost !== 1'b1)
+      fail("ref_lost not set");
+    if ($realtime - stopped < 5000.0)
+      #(5000.0 - ($realtime - stopped));
+    @(posedge fb) t_fb = $realtime;
+    @(posedge fb) period_after = $realtime - t_fb;
+    $display("held %s: fb period %.3f ns before, %.3f ns after 5 us", case_name, period_before,
+             period_after);
+    if (lock !== 1'b0 || pfd_en !== 1'b0)
+      fail("lock or pfd_en high with the reference stopped");
+
+    ref_on = 1;
+    restarted = $realtime;
+    if (auto_relock) begin
+      wait_lock(restarted, 2.0 * LOCK_LIMIT_US, lock_us);
+      $display("relock %s %.3f us after the reference returned", case_name, lock_us);
+      if (lock_us < 0.0 || lock_us > LOCK_LIMIT_US)
+        fail("no relock after the reference returned");
+    end else begin
+      #3000.0;
+      read(STATE, state);
+      if (lock !== 1'b0 || pfd_en !== 1'b0 || state[3:0] != STATE_PARK)
+        fail($sformatf("not parked after the reference returned (state %0d)", state));
+      write_register(CTRL, 8'h01, enabled);
+      wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+      $display("relock %s %.3f us after enable was written", case_name, lock_us);
+      if (lock_us < 0.0 || lock_us > LOCK_LIMIT_US)
+        fail("no relock after enable was written again");
+    end
+    read(STATUS, status);
+    if (!status[2])
+      fail("ref_lost not sticky");
+    write(STATUS, 8'h04);
+    host_cycles(4);
+    if (ref_lost !== 1'b0)
+      fail("ref_lost not cleared by writing 1");
+    if (lock === 1'b1)
+      check_locked(n_first);
+  endtask
+
+  // Registers written and read while the reference is absent, then the reference starts
+  task automatic run_ref_absent();
+    real started, lock_us;
+    logic [7:0] value;
+    #1.0 rst_n = 0;
+    host_cycles(10);
+    rst_n = 1;
+    host_cycles(10);
+    watching = 1;
+    write(NDIV, 8'd12);
+    write(CTRL, 8'h03);
+    write(NDIV, 8'(n_first));
+    read(NDIV, value);
+    if (value != 8'(n_first))
+      fail($sformatf("NDIV reads %0d without the reference", value));
+    read(CTRL, value);
+    if (value != 8'h03)
+      fail($sformatf("CTRL reads %h without the reference", value));
+    write(NDIV, 8'd40);
+    read(STATUS, value);
+    if (!value[4])
+      fail("ndiv_error not set without the reference");
+    if (en_bias !== 1'b0 || oe !== 1'b0 || band !== 3'd7)
+      fail("analog controls not idle before the reference starts");
+    #2000.0;
+    ref_on = 1;
+    started = $realtime;
+    wait_lock(started, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us > 0.0) begin
+      check_calibration(n_first, mask_first, 1'b0);
+      check_locked(n_first);
+    end
+  endtask
+
+  // Manual codes skip the calibration
+  task automatic run_manual();
+    real enabled, lock_us;
+    bit searched;
+    power_up();
+    write(BAND, 8'(manual_band));
+    write(IP, 8'(manual_ip));
+    write(II, 8'(manual_ii));
+    write(NDIV, 8'(n_first));
+    write_register(CTRL, 8'h07, enabled);
+    searched = 0;
+    fork
+      begin
+        @(posedge cal_dn or posedge cal_up);
+        searched = 1;
+      end
+      wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+    join_any
+    disable fork;
+    if (lock !== 1'b1)
+      wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (searched)
+      fail("gain measured in manual mode");
+    if (band != 3'(manual_band) || ip != 7'(manual_ip) || ii != 6'(manual_ii))
+      fail("manual codes not in use");
+    if (lock === 1'b1)
+      check_locked(n_first);
+  endtask
+
+  // Case
+  initial begin
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "plusarg +case missing");
+    if (!$value$plusargs("n=%d", n_first)) $fatal(1, "plusarg +n missing");
+    if (!$value$plusargs("mask=%d", mask_first)) $fatal(1, "plusarg +mask missing");
+    for (int b = 0; b < 8; b++) begin
+      real value;
+      if (!$value$plusargs($sformatf("delta%0d=%%f", b), value))
+        $fatal(1, "plusarg +delta%0d missing", b);
+      delta_first[b] = value;
+      if ($value$plusargs($sformatf("second%0d=%%f", b), value))
+        delta_second[b] = value;
+      else
+        delta_second[b] = delta_first[b];
+    end
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("n2=%d", n_second)) n_second = n_first;
+    if (!$value$plusargs("mask2=%d", mask_second)) mask_second = mask_first;
+    if (!$value$plusargs("band=%d", manual_band)) manual_band = 0;
+    if (!$value$plusargs("ip=%d", manual_ip)) manual_ip = 0;
+    if (!$value$plusargs("ii=%d", manual_ii)) manual_ii = 0;
+
+    if (case_name == "n8" || case_name == "n9" || case_name == "n16"
+        || case_name.substr(0, 5) == "switch")
+      run_lock(n_first, mask_first);
+    else if (case_name.substr(0, 3) == "cal_")
+      run_cal_fail(n_first, mask_first);
+    else if (case_name == "window_phase")
+      run_window_phase(n_first, mask_first);
+    else if (case_name == "ndiv_locked")
+      run_ndiv_locked();
+    else if (case_name == "ndiv_invalid")
+      run_ndiv_invalid();
+    else if (case_name == "lost_relock")
+      run_lost(1'b1);
+    else if (case_name == "lost_hold")
+      run_lost(1'b0);
+    else if (case_name == "slip")
+      run_slip();
+    else if (case_name == "ref_stop")
+      run_ref_stop(1'b1);
+    else if (case_name == "ref_stop_park")
+      run_ref_stop(1'b0);
+    else if (case_name == "ref_absent")
+      run_ref_absent();
+    else if (case_name == "manual")
+      run_manual();
+    else
+      $fatal(1, "unknown case %s", case_name);
+
+    if (failures == 0)
+      $display("result %s pass", case_name);
+    else
+      $display("result %s fail", case_name);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,86 @@
+// Reset test
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+  // Three copies: every clock running, the reference stopped, the reference and fb stopped
+  localparam int COPIES = 3;
+
+  function automatic string scenario(input int copy);
+    case (copy)
+      0: return "running";
+      1: return "ref_stopped";
+      default: return "ref_fb_stopped";
+    endcase
+  endfunction
+
+  logic rst_n = 1, clk_host = 0, clk_run = 0, fb_run = 0;
+  logic [COPIES-1:0] clk_ref, fb;
+
+  always #10.0 clk_run = !clk_run;
+  always #3.3 fb_run = !fb_run;
+  always #6.5 clk_host = !clk_host;
+
+  assign clk_ref = {1'b0, 1'b0, clk_run};
+  assign fb = {1'b0, fb_run, fb_run};
+
+  logic [7:0] host_rdata [COPIES];
+  logic [COPIES-1:0] en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe;
+  logic [COPIES-1:0] lock, cal_error, lost, ref_lost;
+  logic [2:0] band [COPIES];
+  logic [6:0] ip [COPIES];
+  logic [5:0] ii [COPIES];
+  logic [3:0] nload [COPIES];
+
+  for (genvar copy = 0; copy < COPIES; copy++) begin : copies
+    pll_ctrl dut (
+      .rst_n, .clk_ref(clk_ref[copy]), .fb(fb[copy]), .wide(1'b0), .clk_host,
+      .host_sel(1'b0), .host_write(1'b0), .host_addr(3'd0), .host_wdata(8'd0),
+      .host_rdata(host_rdata[copy]),
+      .en_bias(en_bias[copy]), .pre(pre[copy]), .pfd_en(pfd_en[copy]), .ph_run(ph_run[copy]),
+      .ph_sel(ph_sel[copy]), .cal_up(cal_up[copy]), .cal_dn(cal_dn[copy]), .oe(oe[copy]),
+      .band(band[copy]), .ip(ip[copy]), .ii(ii[copy]), .nload(nload[copy]),
+      .lock(lock[copy]), .cal_error(cal_error[copy]), .lost(lost[copy]),
+      .ref_lost(ref_lost[copy])
+    );
+  end
+
+  // Print every output of every copy as bits
+  task automatic show(input string moment);
+    for (int copy = 0; copy < COPIES; copy++) begin
+      $display("reset %s %s host_rdata %b", scenario(copy), moment, host_rdata[copy]);
+      $display("reset %s %s en_bias %b", scenario(copy), moment, en_bias[copy]);
+      $display("reset %s %s pre %b", scenario(copy), moment, pre[copy]);
+      $display("reset %s %s pfd_en %b", scenario(copy), moment, pfd_en[copy]);
+      $display("reset %s %s ph_run %b", scenario(copy), moment, ph_run[copy]);
+      $display("reset %s %s ph_sel %b", scenario(copy), moment, ph_sel[copy]);
+      $display("reset %s %s cal_up %b", scenario(copy), moment, cal_up[copy]);
+      $display("reset %s %s cal_dn %b", scenario(copy), moment, cal_dn[copy]);
+      $display("reset %s %s oe %b", scenario(copy), moment, oe[copy]);
+      $display("reset %s %s band %b", scenario(copy), moment, band[copy]);
+      $display("reset %s %s ip %b", scenario(copy), moment, ip[copy]);
+      $display("reset %s %s ii %b", scenario(copy), moment, ii[copy]);
+      $display("reset %s %s nload %b", scenario(copy), moment, nload[copy]);
+      $display("reset %s %s lock %b", scenario(copy), moment, lock[copy]);
+      $display("reset %s %s cal_error %b", scenario(copy), moment, cal_error[copy]);
+      $display("reset %s %s lost %b", scenario(copy), moment, lost[copy]);
+      $display("reset %s %s ref_lost %b", scenario(copy), moment, ref_lost[copy]);
+    end
+  endtask
+
+  // Hold reset with the clocks as set, release it, and look again
+  // Assert reset after time zero, so the flops see its edge as at power-up
+  initial begin
+    #1.0 rst_n = 0;
+    #200.0;
+    show("held");
+    rst_n = 1;
+    #100.0;
+    show("released");
+    #2000.0;
+    show("later");
+    $display("reset done");
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,142 @@
+// anode-strobe control logic
+`timescale 1ns / 1ps
+
+module pll_ctrl #(
+  parameter int N_CAL = 4,
+  // About 0.2 V on the 1.33 pF of vcp for one reference period
+  parameter int CAL_CODE = 13,
+  parameter int W_BAND = 16,
+  parameter int W_GAIN = 80,
+  parameter int LOCK_CYCLES = 16,
+  // Largest ratio of the chosen band's count to the target, as a fraction
+  parameter int BAND_TOL_NUM = 6,
+  parameter int BAND_TOL_DEN = 5,
+  // Trim constants, for beta_P = 0.30 at hold 0.875 and beta_I = 0.015:
+  // G_P = 2 beta_P W_GAIN CAL_CODE / (h N_CAL) = 624 / 3.5 = 178
+  // G_I = 2 beta_I W_GAIN CAL_CODE (C1 / C_vcp) / (rho N_CAL) = 936 / 12 = 78,
+  // with C1 / C_vcp = 40 pF / 1.33 pF = 30 and rho = K_I / K_P = 3
+  parameter int G_P = 178,
+  parameter int G_I = 78
+) (
+  input  logic       rst_n,
+  input  logic       clk_ref,
+  input  logic       fb,
+  input  logic       wide,
+
+  input  logic       clk_host,
+  input  logic       host_sel,
+  input  logic       host_write,
+  input  logic [2:0] host_addr,
+  input  logic [7:0] host_wdata,
+  output logic [7:0] host_rdata,
+
+  output logic       en_bias,
+  output logic       pre,
+  output logic       pfd_en,
+  output logic       ph_run,
+  output logic       ph_sel,
+  output logic       cal_up,
+  output logic       cal_dn,
+  output logic       oe,
+  output logic [2:0] band,
+  output logic [6:0] ip,
+  output logic [5:0] ii,
+  output logic [3:0] nload,
+
+  output logic       lock,
+  output logic       cal_error,
+  output logic       lost,
+  output logic       ref_lost
+);
+
+  localparam int COUNT_BITS = 10;
+
+  logic rst_ref_n, rst_fb_n, rst_host_n;
+
+  reset_sync ref_reset (.clk(clk_ref), .rst_n(rst_n), .rst_n_sync(rst_ref_n));
+  reset_sync fb_reset (.clk(fb), .rst_n(rst_n), .rst_n_sync(rst_fb_n));
+  reset_sync host_reset (.clk(clk_host), .rst_n(rst_n), .rst_n_sync(rst_host_n));
+
+  // Registers to the sequencer
+  logic config_send, config_busy, config_valid;
+  logic [25:0] config_word, config_taken;
+
+  bus_sync #(.WIDTH(26)) config_sync (
+    .source_clk(clk_host), .source_rst_n(rst_host_n),
+    .send(config_send), .source_data(config_word), .busy(config_busy),
+    .dest_clk(clk_ref), .dest_rst_n(rst_ref_n),
+    .dest_valid(config_valid), .dest_data(config_taken)
+  );
+
+  // Sequencer on the reference
+  logic window, tick, arm, closed_loop, missing, missing_acknowledge, count_done;
+  logic lock_ref, pfd_en_ref, oe_ref, lost_toggle, ref_lost_toggle;
+  logic [COUNT_BITS-1:0] count;
+  logic [4:0] n_active;
+  logic [7:0] gain;
+  logic [3:0] state_code;
+
+  pll_seq #(
+    .N_CAL(N_CAL), .CAL_CODE(CAL_CODE), .W_BAND(W_BAND), .W_GAIN(W_GAIN),
+    .LOCK_CYCLES(LOCK_CYCLES), .BAND_TOL_NUM(BAND_TOL_NUM), .BAND_TOL_DEN(BAND_TOL_DEN),
+    .G_P(G_P), .G_I(G_I), .COUNT_BITS(COUNT_BITS)
+  ) sequencer (
+    .clk(clk_ref), .rst_n(rst_ref_n),
+    .cfg_valid(config_valid),
+    .cfg_enable(config_taken[25]),
+    .cfg_auto_relock(config_taken[24]),
+    .cfg_manual(config_taken[23]),
+    .cfg_n(config_taken[22:18]),
+    .cfg_band(config_taken[17:15]),
+    .cfg_ip(config_taken[14:8]),
+    .cfg_ii(config_taken[7:2]),
+    .cfg_ndiv_written(config_taken[1]),
+    .cfg_enable_written(config_taken[0]),
+    .wide(wide), .count(count), .count_done(count_done), .missing(missing),
+    .window(window), .tick(tick), .arm(arm), .closed_loop(closed_loop), .n_active(n_active),
+    .missing_acknowledge(missing_acknowledge),
+    .en_bias(en_bias), .pre(pre), .pfd_en(pfd_en_ref), .ph_run(ph_run), .ph_sel(ph_sel),
+    .cal_up(cal_up), .cal_dn(cal_dn), .oe(oe_ref), .band(band), .ip(ip), .ii(ii),
+    .nload(nload),
+    .lock(lock_ref), .cal_error(cal_error), .lost_toggle(lost_toggle),
+    .gain(gain), .state_code(state_code)
+  );
+
+  // Counters and reference monitor on fb
+  pll_count #(.COUNT_BITS(COUNT_BITS)) counter (
+    .fb(fb), .rst_n(rst_fb_n), .window(window), .count(count), .done(count_done)
+  );
+
+  pll_refmon monitor (
+    .fb(fb), .rst_n(rst_fb_n), .tick(tick), .arm(arm), .closed(closed_loop), .n(n_active),
+    .acknowledge(missing_acknowledge), .missing(missing), .event_toggle(ref_lost_toggle)
+  );
+
+  // Gate registered outputs with the registered loss flag, the one path that needs no reference edge
+  assign pfd_en = pfd_en_ref && !missing;
+  assign oe = oe_ref && !missing;
+  assign lock = lock_ref && !missing;
+
+  // Sequencer status to the host, sent again as soon as the last word is taken
+  logic status_busy, status_valid;
+  logic [27:0] status_word;
+
+  bus_sync #(.WIDTH(28)) status_sync (
+    .source_clk(clk_ref), .source_rst_n(rst_ref_n),
+    .send(!status_busy), .source_data({band, ip, ii, gain, state_code}), .busy(status_busy),
+    .dest_clk(clk_host), .dest_rst_n(rst_host_n),
+    .dest_valid(status_valid), .dest_data(status_word)
+  );
+
+  pll_regs registers (
+    .clk(clk_host), .rst_n(rst_host_n),
+    .host_sel(host_sel), .host_write(host_write), .host_addr(host_addr),
+    .host_wdata(host_wdata), .host_rdata(host_rdata),
+    .send(config_send), .busy(config_busy), .config_word(config_word),
+    .status_valid(status_valid), .status_word(status_word),
+    .lock_raw(lock_ref), .missing_raw(missing), .cal_error_raw(cal_error),
+    .lost_toggle(lost_toggle), .ref_lost_toggle(ref_lost_toggle),
+    .lost(lost), .ref_lost(ref_lost)
+  );
+
+endmodule

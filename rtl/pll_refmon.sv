@@ -1,0 +1,61 @@
+// Reference-loss monitor
+`timescale 1ns / 1ps
+
+module pll_refmon #(
+  parameter int MISS_CLOSED = 3
+) (
+  input  logic       fb,
+  input  logic       rst_n,
+  input  logic       tick,
+  input  logic       arm,
+  input  logic       closed,
+  input  logic [4:0] n,
+  input  logic       acknowledge,
+  output logic       missing,
+  output logic       event_toggle
+);
+
+  logic tick_seen, tick_last, arm_seen, closed_seen, closed_last, acknowledge_seen;
+  logic [4:0] idle, limit, calibrating_limit;
+
+  sync_bit tick_sync (.clk(fb), .rst_n(rst_n), .d(tick), .q(tick_seen));
+  sync_bit arm_sync (.clk(fb), .rst_n(rst_n), .d(arm), .q(arm_seen));
+  sync_bit closed_sync (.clk(fb), .rst_n(rst_n), .d(closed), .q(closed_seen));
+  sync_bit acknowledge_sync (.clk(fb), .rst_n(rst_n), .d(acknowledge), .q(acknowledge_seen));
+
+  // Allow N + 2 edges while fb counts at N_CAL, and few once fb runs at the reference rate,
+  // because DN then pumps the controls from the first missing edge
+  assign limit = closed_seen ? 5'(MISS_CLOSED) : calibrating_limit;
+
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) begin
+      tick_last <= 1'b0;
+      closed_last <= 1'b0;
+      idle <= '0;
+      calibrating_limit <= 5'd18;
+      missing <= 1'b0;
+      event_toggle <= 1'b0;
+    end else begin
+      tick_last <= tick_seen;
+      closed_last <= closed_seen;
+
+      // Take the ratio while disarmed, when the sequencer holds it still
+      if (!arm_seen)
+        calibrating_limit <= n + 5'd2;
+
+      // Count again from a tick, and from a change of limit, which comes with a new divider ratio
+      if (acknowledge_seen) begin
+        missing <= 1'b0;
+        idle <= '0;
+      end else if (!arm_seen || tick_seen != tick_last || closed_seen != closed_last) begin
+        idle <= '0;
+      end else if (!missing) begin
+        if (idle + 5'd1 >= limit) begin
+          missing <= 1'b1;
+          event_toggle <= !event_toggle;
+        end
+        idle <= idle + 5'd1;
+      end
+    end
+
+endmodule

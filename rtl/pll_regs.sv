@@ -1,0 +1,175 @@
+// Host register block
+`timescale 1ns / 1ps
+
+module pll_regs (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       host_sel,
+  input  logic       host_write,
+  input  logic [2:0] host_addr,
+  input  logic [7:0] host_wdata,
+  output logic [7:0] host_rdata,
+
+  // Configuration towards the sequencer
+  output logic       send,
+  input  logic       busy,
+  output logic [25:0] config_word,
+
+  // Status from the other domains
+  input  logic       status_valid,
+  input  logic [27:0] status_word,
+  input  logic       lock_raw,
+  input  logic       missing_raw,
+  input  logic       cal_error_raw,
+  input  logic       lost_toggle,
+  input  logic       ref_lost_toggle,
+
+  output logic       lost,
+  output logic       ref_lost
+);
+
+  localparam logic [2:0] CTRL = 3'd0;
+  localparam logic [2:0] NDIV = 3'd1;
+  localparam logic [2:0] BAND = 3'd2;
+  localparam logic [2:0] IP = 3'd3;
+  localparam logic [2:0] II = 3'd4;
+  localparam logic [2:0] STATUS = 3'd5;
+  localparam logic [2:0] GAIN = 3'd6;
+  localparam logic [2:0] STATE = 3'd7;
+
+  logic enable, auto_relock, manual;
+  logic [4:0] n;
+  logic [2:0] band;
+  logic [6:0] ip;
+  logic [5:0] ii;
+  logic ndiv_written, enable_written, dirty, ndiv_error;
+
+  logic [2:0] band_used;
+  logic [6:0] ip_used;
+  logic [5:0] ii_used;
+  logic [7:0] gain;
+  logic [3:0] state;
+
+  logic lock_seen, missing_seen, cal_error_seen;
+  logic lost_seen, lost_last, ref_lost_seen, ref_lost_last;
+
+  sync_bit lock_sync (.clk(clk), .rst_n(rst_n), .d(lock_raw), .q(lock_seen));
+  sync_bit missing_sync (.clk(clk), .rst_n(rst_n), .d(missing_raw), .q(missing_seen));
+  sync_bit cal_error_sync (.clk(clk), .rst_n(rst_n), .d(cal_error_raw), .q(cal_error_seen));
+  sync_bit lost_sync (.clk(clk), .rst_n(rst_n), .d(lost_toggle), .q(lost_seen));
+  sync_bit ref_lost_sync (.clk(clk), .rst_n(rst_n), .d(ref_lost_toggle), .q(ref_lost_seen));
+
+  logic access, writing, ndiv_valid;
+
+  assign access = host_sel;
+  assign writing = host_sel && host_write;
+  assign ndiv_valid = host_wdata >= 8'd8 && host_wdata <= 8'd16;
+  assign send = dirty;
+  assign config_word = {enable, auto_relock, manual, n, band, ip, ii, ndiv_written, enable_written};
+
+  // Registers, and a new word for the sequencer after every accepted write
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      enable <= 1'b0;
+      auto_relock <= 1'b1;
+      manual <= 1'b0;
+      n <= 5'd16;
+      band <= 3'd7;
+      ip <= '0;
+      ii <= '0;
+      ndiv_written <= 1'b0;
+      enable_written <= 1'b0;
+      dirty <= 1'b0;
+      ndiv_error <= 1'b0;
+      lost <= 1'b0;
+      ref_lost <= 1'b0;
+      lost_last <= 1'b0;
+      ref_lost_last <= 1'b0;
+    end else begin
+      // Clear the events that the word in flight carries
+      if (send && !busy) begin
+        dirty <= 1'b0;
+        ndiv_written <= 1'b0;
+        enable_written <= 1'b0;
+      end
+
+      if (writing)
+        case (host_addr)
+          CTRL: begin
+            enable <= host_wdata[0];
+            auto_relock <= host_wdata[1];
+            manual <= host_wdata[2];
+            if (host_wdata[0])
+              enable_written <= 1'b1;
+            dirty <= 1'b1;
+          end
+          NDIV:
+            if (ndiv_valid) begin
+              n <= host_wdata[4:0];
+              ndiv_written <= 1'b1;
+              dirty <= 1'b1;
+            end
+          BAND: begin
+            band <= host_wdata[2:0];
+            dirty <= 1'b1;
+          end
+          IP: begin
+            ip <= host_wdata[6:0];
+            dirty <= 1'b1;
+          end
+          II: begin
+            ii <= host_wdata[5:0];
+            dirty <= 1'b1;
+          end
+          default: ;
+        endcase
+
+      // Sticky flags, where a new event wins over a clear
+      lost_last <= lost_seen;
+      ref_lost_last <= ref_lost_seen;
+      if (writing && host_addr == STATUS) begin
+        if (host_wdata[1])
+          lost <= 1'b0;
+        if (host_wdata[2])
+          ref_lost <= 1'b0;
+        if (host_wdata[4])
+          ndiv_error <= 1'b0;
+      end
+      if (writing && host_addr == NDIV && !ndiv_valid)
+        ndiv_error <= 1'b1;
+      if (lost_seen != lost_last)
+        lost <= 1'b1;
+      if (ref_lost_seen != ref_lost_last)
+        ref_lost <= 1'b1;
+    end
+
+  // Copies of the sequencer's codes and state
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      band_used <= 3'd7;
+      ip_used <= '0;
+      ii_used <= '0;
+      gain <= '0;
+      state <= '0;
+    end else if (status_valid) begin
+      {band_used, ip_used, ii_used, gain, state} <= status_word;
+    end
+
+  // Read data in the cycle after the access
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      host_rdata <= '0;
+    else if (access && !host_write)
+      case (host_addr)
+        CTRL: host_rdata <= {5'd0, manual, auto_relock, enable};
+        NDIV: host_rdata <= {3'd0, n};
+        BAND: host_rdata <= {5'd0, band_used};
+        IP: host_rdata <= {1'b0, ip_used};
+        II: host_rdata <= {2'd0, ii_used};
+        STATUS: host_rdata <= {3'd0, ndiv_error, cal_error_seen, ref_lost, lost,
+                               lock_seen && !missing_seen};
+        GAIN: host_rdata <= gain;
+        STATE: host_rdata <= {4'd0, state};
+      endcase
+
+endmodule

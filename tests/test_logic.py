@@ -1,0 +1,162 @@
+"""Logic bench and reset test arithmetic"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import logic  # noqa: E402
+
+
+def reset_log(unknown=()):
+    """A reset log with every output known, except those named with an x bit."""
+    lines = []
+    for scenario in logic.RESET_SCENARIOS:
+        for moment in logic.RESET_MOMENTS:
+            for name in logic.RESET_OUTPUTS:
+                bits = "0x1" if (name, scenario) in unknown else "010"
+                lines.append(f"reset {scenario} {moment} {name} {bits}")
+    lines.append("reset done")
+    return "\n".join(lines) + "\n"
+
+
+# Reset log
+def test_reset_all_known():
+    assert logic.parse_reset(reset_log()) == 0
+
+
+def test_reset_counts_outputs_not_bits():
+    unknown = {("band", "ref_stopped"), ("band", "running"), ("lock", "ref_fb_stopped")}
+    assert logic.parse_reset(reset_log(unknown)) == 2
+
+
+def test_reset_sees_z():
+    text = reset_log().replace("reset running later oe 010", "reset running later oe z")
+    assert logic.parse_reset(text) == 1
+
+
+def test_reset_garbled_line_fails():
+    text = reset_log().replace("reset running held pre 010", "reset running held pre 01q")
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset(text)
+
+
+def test_reset_missing_output_fails():
+    text = "".join(line + "\n" for line in reset_log().splitlines() if " nload " not in line)
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset(text)
+
+
+def test_reset_cut_short_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset(reset_log().replace("reset done\n", ""))
+
+
+def test_reset_missing_file_fails(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset_file(tmp_path / "absent.log")
+
+
+def test_reset_file_read(tmp_path):
+    path = tmp_path / "reset.log"
+    path.write_text(reset_log({("ip", "running")}))
+    assert logic.parse_reset_file(path) == 1
+
+
+# Case log
+def test_case_pass_with_lock_time():
+    text = "lock_us n8 6.928\ncalibration n8: n 8 band 5\nresult n8 pass\n"
+    result = logic.parse_case("n8", text)
+    assert result["passed"] and result["lock_us"] == [6.928] and result["flagged"] is None
+
+
+def test_case_fail_and_flag():
+    text = "check cal_slow: band\ncalfail cal_slow missed\nresult cal_slow fail\n"
+    result = logic.parse_case("cal_slow", text)
+    assert not result["passed"] and result["flagged"] is False and len(result["checks"]) == 1
+
+
+def test_case_without_result_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse_case("n8", "lock_us n8 6.9\n")
+
+
+def test_case_pass_with_failed_check_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse_case("n8", "check n8: no lock\nresult n8 pass\n")
+
+
+def test_case_other_name_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse_case("n8", "result n9 pass\n")
+
+
+def test_case_unparsed_line_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse_case("n8", "VVP ERROR: something\nresult n8 pass\n")
+
+
+# Core figures
+def two_band_ring(fast_hz, slow_hz, kp=0.5):
+    """Bands 0 and 1 at the given frequencies at VDD/2, the rest far slower."""
+    params = {"vdd": 1.8, "ref_period_ns": 20.0, "ring_points": 2, "ring_floor_hz": 1e6,
+              "ring_vci_0": 0.8, "ring_vci_1": 1.0, "ring_kp_0": kp, "ring_kp_1": kp,
+              "ring_kp2_0": 0.0, "ring_kp2_1": 0.0,
+              "cp_ip_per_code": 1e-6, "c2": 0.7e-12, "c_vcp": 0.3e-12}
+    for band in range(8):
+        f = (fast_hz, slow_hz)[band] if band < 2 else 50e6
+        params[f"ring_f_{band}_0"] = f * 1.1
+        params[f"ring_f_{band}_1"] = f * 0.9
+    return params
+
+
+def test_ring_frequency_at_mid_and_with_vcp():
+    params = two_band_ring(800e6, 600e6)
+    assert logic.ring_frequency(params, 0) == pytest.approx(800e6)
+    # A higher vcp slows the ring
+    assert logic.ring_frequency(params, 0, 0.2) == pytest.approx(800e6 * 0.9)
+
+
+def test_gain_count_known_answer():
+    params = two_band_ring(800e6, 600e6)
+    # Step 13 x 1 uA x 20 ns / 1 pF = 0.26 V each way, so 2 x 0.5 x 0.26 of 800 MHz
+    assert logic.gain_delta(params, 16, 0) == pytest.approx(20 * 208e6 * 20e-9)
+
+
+def test_nearest_band_by_ratio_not_difference():
+    # 744 MHz is 144 MHz and 1.24 above 600 MHz, 461.5 MHz is 138.5 MHz and 1.30 below
+    params = two_band_ring(744e6, 461.5e6)
+    assert logic.nearest_band(params, 12) == 0
+    assert logic.band_mask(params, 12) == 0b01
+
+
+def test_nearest_band_in_both_orders():
+    params = two_band_ring(750e6, 490e6)
+    assert logic.nearest_band(params, 12) == 1
+    params = two_band_ring(700e6, 450e6)
+    assert logic.nearest_band(params, 12) == 0
+
+
+def test_switch_point_admits_both_bands():
+    params = two_band_ring(800e6, 600e6)
+    scale = logic.switch_scale(params, 0, 12)
+    assert scale == pytest.approx(600e6 / (800e6 * 600e6) ** 0.5)
+    assert logic.band_mask(logic.varied(params, ring_scale=scale), 12) & 0b11 == 0b11
+
+
+def test_trim_codes_round():
+    assert logic.trim_codes(85.0, 16) == (34, 15)
+    assert logic.trim_codes(43.0, 8) == (33, 15)
+
+
+def test_params_garbled_and_missing(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("c1 40e-12\nc2 nonsense\n")
+    with pytest.raises(logic.BenchError):
+        logic.read_params(path)
+    with pytest.raises(logic.BenchError):
+        logic.read_params(tmp_path / "absent.txt")
+    path.write_text("c1 40e-12\n")
+    with pytest.raises(logic.BenchError):
+        logic.get(logic.read_params(path), "c2")

@@ -1,0 +1,176 @@
+# pll_ctrl
+
+`pll_ctrl` is the control logic of anode-strobe. It powers the loop up, picks
+a band, measures the proportional gain through the pump, trims both pumps,
+closes the loop and watches the lock. It runs in three clock domains, each
+released from the asynchronous `rst_n` by its own two-flop synchroniser:
+
+- the sequencer, lock detector and trim on the 50 MHz reference `clk_ref`,
+- the count windows and the reference-loss monitor on the divider output `fb`,
+- the register block on the host clock `clk_host`.
+
+Every control to the analog core is a flip-flop loaded from the sequencer's
+state, so none can glitch. The one exception is the reference-loss gate
+described below. Multi-bit values cross between domains only through a
+request and acknowledge handshake (`bus_sync`) or as counts that the `fb`
+domain holds still until the sequencer has read them.
+
+| file | module |
+|---|---|
+| `pll_ctrl.sv` | top level, domain crossings and the reference-loss gate |
+| `pll_seq.sv` | sequencer, band search, gain measurement, lock detector |
+| `pll_divide.sv` | rounding divider for the pump codes |
+| `pll_count.sv` | count window on `fb` |
+| `pll_refmon.sv` | reference-loss monitor on `fb` |
+| `pll_regs.sv` | host registers and sticky flags |
+| `bus_sync.sv`, `sync_bit.sv`, `reset_sync.sv` | crossings and reset release |
+
+## Ports
+
+| port | direction | width | function |
+|---|---|---|---|
+| `rst_n` | in | 1 | asynchronous reset, active low |
+| `clk_ref` | in | 1 | 50 MHz reference, the sequencer's clock |
+| `fb` | in | 1 | divider output, counted at N_CAL during calibration and at N in lock |
+| `wide` | in | 1 | the detector's last compare was wide |
+| `clk_host` | in | 1 | register port clock |
+| `host_sel`, `host_write` | in | 1 | access on a rising `clk_host` edge, a write when `host_write` is high |
+| `host_addr` | in | 3 | register address |
+| `host_wdata` | in | 8 | write data |
+| `host_rdata` | out | 8 | read data, valid in the `clk_host` cycle after the access |
+| `en_bias`, `pre`, `pfd_en`, `ph_run`, `ph_sel`, `cal_up`, `cal_dn`, `oe` | out | 1 | analog controls of `pll_core` |
+| `band` | out | 3 | band code, 0 is the fastest |
+| `ip` | out | 7 | proportional pump code, 1 uA a step |
+| `ii` | out | 6 | integral pump code, 1 uA a step |
+| `nload` | out | 4 | divider load value, ratio minus 1 |
+| `lock` | out | 1 | lock indication |
+| `cal_error`, `lost`, `ref_lost` | out | 1 | status flags, as in `STATUS` |
+
+## Registers
+
+Reads come from copies in the host domain, so you can read and write every
+register while `clk_ref` is absent. Writes are passed to the sequencer by a
+handshake, and the last write wins once the reference runs.
+
+| address | name | bits | access | reset |
+|---|---|---|---|---|
+| 0 | `CTRL` | 0 enable, 1 auto_relock, 2 manual | rw | enable 0, auto_relock 1, manual 0 |
+| 1 | `NDIV` | N, 8 to 16 | rw | 16 |
+| 2 | `BAND` | band code | read: code in use, write: applies in manual mode | 7 |
+| 3 | `IP` | proportional pump code | read: code in use, write: applies in manual mode | 0 |
+| 4 | `II` | integral pump code | read: code in use, write: applies in manual mode | 0 |
+| 5 | `STATUS` | 0 lock, 1 lost, 2 ref_lost, 3 cal_error, 4 ndiv_error | r, bits 1, 2 and 4 clear when written with 1 | 0 |
+| 6 | `GAIN` | last Δcount, 0 to 255 | r | 0 |
+| 7 | `STATE` | sequencer state, table below | r | 0 |
+
+A write of any other value than 8 to 16 to `NDIV` is refused. The register
+and the running loop are left as they were, and `ndiv_error` is set. `lost`,
+`ref_lost` and `ndiv_error` are sticky. `cal_error` shows the result of the
+last calibration and clears when a new one starts. The `lost` and `ref_lost`
+outputs are the sticky flags of the host domain, so `clk_host` must run for
+them to be set.
+
+The sequence restarts from precharge when `NDIV` takes a new value, when
+enable is written from 0 to 1, when the manual bit changes, and when enable is
+written 1 while the sequencer is parked. Writing enable 0 stops the loop.
+
+## Start-up and calibration
+
+| state | code | controls | cycles of `clk_ref` |
+|---|---|---|---|
+| `OFF` | 0 | everything low, band 7, codes 0, divider at N_CAL | |
+| `STOP` | 1 | `oe` and `pfd_en` low, the rest held, so `oe` falls a cycle before the divider ratio changes | 1 |
+| `PRECHARGE` | 2 | `en_bias` and `pre` high, band 7, divider at N_CAL; C2B is held in the first half and C2A in the second | 15 |
+| `BAND_SETTLE` | 3 | the probe band with `pre` high | 2 |
+| `BAND_COUNT` | 4 | count window | 16 |
+| `BAND_WAIT` | 5 | count read through the handshake | 4 to 5 |
+| `GAIN_SELECT` | 6 | `ph_sel` picks the C2 of this step, `pre` clears `vcp` and opens a cycle ahead of the pulse, `ip` = CAL_CODE | 4 |
+| `GAIN_PULSE` | 7 | `cal_dn` (C2A) or `cal_up` (C2B) for one period | 1 |
+| `GAIN_COUNT` | 8 | count window, opened on an `fb` edge | 80 |
+| `GAIN_WAIT` | 9 | count read | 4 to 5 |
+| `TRIM` | 10 | `pre` high, C2B reset, pump codes divided out | 11 |
+| `CLOSE` | 11 | `pre` low, divider at N, `ph_run` and `pfd_en` high, lock detector running | until lock |
+| `LOCKED` | 12 | `lock` and `oe` high, slip windows running | |
+| `PARK` | 13 | loop open after a reference loss with auto_relock clear | |
+
+`pre` precharges C1 and both C2 in `srlf`, so it is held low while a gain
+step is on C2. It is raised again before the second step to remove the part of
+the first step that the `vcp` node's own capacitance carries across the swap.
+
+The band search counts `fb` over 16 reference cycles at each probe band and
+compares the count with the target 16 N / N_CAL. Three binary steps find the
+slowest band that is still fast enough. Both it and the next slower band have
+then been counted, except when the search ends on band 0, which gets a fourth
+window. Of the counted bands the one nearest the target in ratio is kept,
+compared by products so that no division is needed.
+
+The gain step counts `fb` over 80 reference cycles after a one-period
+`cal_dn` pulse on C2A and again after a `cal_up` pulse on C2B. Δcount is the
+second count less the first. The codes are
+
+    ip = round(G_P N / Δcount), clamped to 1 to 127
+    ii = round(G_I N / Δcount), clamped to 1 to 63
+
+`cal_error` is set, and the loop is still closed on the nearest band, when the
+kept band's count is more than a ratio of BAND_TOL_NUM / BAND_TOL_DEN (1.2)
+from the target, when Δcount is under 6, or when a code clamps.
+
+In manual mode the sequencer goes from precharge straight to `CLOSE` with the
+codes of `BAND`, `IP` and `II`, and later writes to those registers apply at
+once.
+
+## Lock and loss of lock
+
+`lock` and `oe` rise after 16 consecutive reference cycles with `wide` low,
+seen through a two-flop synchroniser. The lock counter is held clear whenever
+`pfd_en` is low. In lock, `fb` is counted over windows of 16 reference cycles,
+launched on the falling edge of `clk_ref` so that no window edge falls near an
+`fb` edge. Four consecutive cycles with `wide` high, or a window that does not
+count exactly 16, drop `lock` and `oe` and set `lost`. With auto_relock set
+the sequence restarts from precharge. With it clear the loop stays closed and
+`lock` returns after the next 16 clean cycles.
+
+## Reference loss
+
+The monitor on `fb` watches a toggle that `clk_ref` flips every cycle. While
+the sequencer calibrates it trips after N + 2 `fb` edges without a toggle,
+because `fb` then runs at up to several times the reference rate. With the
+loop closed `fb` runs at the reference rate and the detector holds DN on from
+the first missing edge, so the monitor trips on the third `fb` edge without a
+toggle (parameter MISS_CLOSED). It then sets `ref_lost` and gates `pfd_en`,
+`oe` and `lock` low at once. The gate is an AND of each registered output with
+the monitor's registered flag, so it cannot glitch, and it is the only path to
+an analog output that does not start at a `clk_ref` flip-flop.
+
+When the reference returns, the sequencer sees the flag and acknowledges it
+only after its own `pfd_en`, `oe` and `lock` are low, so the gate opens onto
+safe values. With auto_relock set the sequence restarts from precharge. With
+it clear the sequencer parks in `PARK` with the loop open (`pfd_en` low,
+`ph_run` high, codes and band held) until you write `CTRL` with enable 1 or
+write `NDIV`.
+
+## Parameters
+
+| parameter | default | meaning |
+|---|---|---|
+| `N_CAL` | 4 | divider ratio while counting for calibration |
+| `CAL_CODE` | 13 | `ip` during the gain step, about 0.2 V on 1.33 pF of `vcp` for one period |
+| `W_BAND` | 16 | band window, reference cycles |
+| `W_GAIN` | 80 | gain window, reference cycles |
+| `LOCK_CYCLES` | 16 | clean cycles for lock |
+| `BAND_TOL_NUM`, `BAND_TOL_DEN` | 6, 5 | largest ratio of the kept band's count to the target |
+| `G_P` | 178 | 2 β_P W_GAIN CAL_CODE / (h N_CAL), for β_P = 0.30 and h = 0.875 |
+| `G_I` | 78 | 2 β_I W_GAIN CAL_CODE (C1 / C_vcp) / (ρ N_CAL), for β_I = 0.015, C1 / C_vcp = 30 and ρ = K_I / K_P = 3 |
+
+G_P and G_I follow the ring's measured gains and must be set again when those
+change.
+
+## Checks
+
+`make synth` lints the RTL in Verilator (`-Wall`) and Icarus, then synthesises
+it in Yosys and fails on a latch or a warning. `python3 benches/logic.py reset`
+holds `rst_n` low with every clock running, with `clk_ref` stopped, and with
+`clk_ref` and `fb` stopped, releases it and prints `unknown_outputs`, the
+number of outputs with an x or z bit. `python3 benches/logic.py` runs the
+logic bench (`benches/logic/`) and prints `cases`, `failures` and
+`cal_fail_cases`.

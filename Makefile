@@ -61,3 +61,9 @@ dr6: netlists
 # Shortest block benches at the crossings, outside CI
 crossings: netlists
 	benches/crossings.sh
+
+.PHONY: model
+
+# Loop model at each corner, outside signoff
+model: netlists
+	for corner in tt ss_hot ff_cold; do benches/run_local.sh $$corner $(PYTHON) benches/loop.py model || exit 1; done

@@ -526,9 +526,11 @@ def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
     if mode not in ("lock", "model", "timing"):
         raise BenchError("usage: loop.py lock|model|timing")
-    corner = Corner()
     if mode == "model":
-        raise BenchError("the real-number model is not built yet")
+        import model
+        model.run()
+        return
+    corner = Corner()
 
     target = N_LOCK * REF_HZ
     say(f"corner {corner.name}, target {target / 1e6:.0f} MHz")
@@ -546,19 +548,32 @@ def main():
         print(f"timing_cpu_s = {cpu:.1f}")
         return
 
-    # Run the settling and transistor runs side by side, one thread each
+    # Run the settling and transistor runs side by side, one thread each, and fit the model beside them
+    import model
     codes = {"ip": ip, "ii": ii, "caps": caps}
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
         settling = pool.submit(settling_run, corner, ring, codes)
         whole = pool.submit(transistor_run, corner, ring, codes)
-        settle, transistor = settling.result(), whole.result()
+        fitted = pool.submit(model.lock_parameters, corner, ring, caps, pumps, codes)
+        try:
+            settle, transistor, params = settling.result(), whole.result(), fitted.result()
+        except model.loop.BenchError as error:
+            raise BenchError(str(error)) from None
     say(f"settling run: start {settle['start_error_ns']:.3f} ns, residual {settle['residual_ps']:.1f} ps")
+
+    # Model's answer to the same step
+    try:
+        model_errors, agreement = model.lock_agreement(corner, params, ring, codes, settle["errors"])
+    except model.loop.BenchError as error:
+        raise BenchError(str(error)) from None
+    say(f"model against the settling run: largest gap {agreement:.1f} % of the start error")
 
     (corner.work / "lock.json").write_text(json.dumps({
         "ring": {key: value for key, value in ring.items()},
         "caps": caps, "pumps": pumps, "ip": ip, "ii": ii,
         "settle_errors_ns": [float(e) * 1e9 for e in settle["errors"]],
         "transistor_errors_ns": [float(e) * 1e9 for e in transistor["errors"]],
+        "model_errors_ns": [float(e) for e in model_errors],
     }, indent=1, default=float))
     print(f"band = {ring['band']}")
     print(f"ip_code = {ip}")
@@ -572,6 +587,7 @@ def main():
     print(f"transistor_start_error_ns = {transistor['transistor_start_error_ns']:.4g}")
     for figure in ("free_drift_ps", "count_error", "correction_sign", "power_mw"):
         print(f"{figure} = {transistor[figure]:.4g}")
+    print(f"agreement_pct = {agreement:.4g}")
 
 
 def run_command(main, name, errors=()):

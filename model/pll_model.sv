@@ -1,0 +1,244 @@
+// PLL model around the control logic
+
+`timescale 1ns/1fs
+
+module pll_model #(parameter bit PRESET = 0);
+  import model_params::*;
+
+  localparam real HOST_PERIOD_NS = 10.0;
+  localparam real LOCK_TIMEOUT_NS = 30000.0;
+
+  // Run settings from plusargs
+  string params_path, trace_path;
+  int n_div, cycles, preset_band, preset_ip, preset_ii;
+  real start_error_ns, preset_vci, step_ns, ripple_mv, ripple_mhz;
+  int trace;
+
+  // Clocks, supply and trace windows
+  logic tick = 0, ref_clk = 0, clk_host = 0;
+  real period_ns, tick_ns, vdd, vdd_now;
+  real ref_next = 0.0, ref_shift = 0.0, ripple_start = 0.0;
+  bit ref_running = 0, ripple_on = 0, tie_window = 0, locked_once = 0;
+
+  // Analog core
+  logic en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe;
+  logic [2:0] band;
+  logic [6:0] ip;
+  logic [5:0] ii;
+  logic [3:0] nload;
+  logic up, dn, wide, sa, sb, ra, rb, ring_out, clkout, clkfb, fb, kick;
+  real i_ci, i_cp, kick_ci, kick_cp, vci, vcp;
+
+  pfd_model detector (.ref_clk, .fb, .pfd_en, .up, .dn, .wide);
+  cp_model pumps (.up, .dn, .cal_up, .cal_dn, .en_bias, .ip, .ii, .i_ci, .i_cp, .kick, .kick_ci,
+                  .kick_cp);
+  phases_model phases (.ref_clk, .ph_run, .ph_sel, .sa, .sb, .ra, .rb);
+  srlf_model filter (.i_ci, .i_cp, .kick, .kick_ci, .kick_cp, .pre, .sa, .sb, .ra, .rb, .vci,
+                     .vcp);
+  ring_model oscillator (.vci, .vcp, .vdd(vdd_now), .band, .out(ring_out));
+  pva_model amplifier (.ring(ring_out), .oe, .clkout, .clkfb);
+  divider_model divider (.clk(clkfb), .nload, .fb);
+
+  // Control logic, or codes set directly
+  logic rst_n = 0, host_sel = 0, host_write = 0;
+  logic [2:0] host_addr = 0;
+  logic [7:0] host_wdata = 0, host_rdata;
+  logic lock, cal_error, lost, ref_lost;
+  logic en_bias_set = 0, pre_set = 0, pfd_en_set = 0, ph_run_set = 1, ph_sel_set = 0, oe_set = 0;
+  logic [2:0] band_set = 0;
+  logic [6:0] ip_set = 0;
+  logic [5:0] ii_set = 0;
+  logic [3:0] nload_set = 0;
+
+  int fd = 0;
+
+  generate
+    if (PRESET) begin : direct
+      assign {en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe} =
+             {en_bias_set, pre_set, pfd_en_set, ph_run_set, ph_sel_set, 1'b0, 1'b0, oe_set};
+      assign {band, ip, ii, nload} = {band_set, ip_set, ii_set, nload_set};
+      assign {host_rdata, lock, cal_error, lost, ref_lost} = '0;
+    end else begin : logic_block
+      pll_ctrl ctrl (
+        .rst_n, .clk_ref(ref_clk), .fb, .wide, .clk_host, .host_sel, .host_write, .host_addr,
+        .host_wdata, .host_rdata, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe,
+        .band, .ip, .ii, .nload, .lock, .cal_error, .lost, .ref_lost
+      );
+
+      initial begin
+        wait (fd != 0);
+        note($sformatf("gains %0d %0d", ctrl.G_P, ctrl.G_I));
+      end
+    end
+  endgenerate
+
+  task automatic note(input string text);
+    $fdisplay(fd, "%s", text);
+  endtask
+
+  function automatic real plusarg_real(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "plusarg +%s missing", name);
+    return value;
+  endfunction
+
+  function automatic int plusarg_int(input string name);
+    int value;
+    if (!$value$plusargs({name, "=%d"}, value)) $fatal(1, "plusarg +%s missing", name);
+    return value;
+  endfunction
+
+  // Reference, with a one-off shift for the phase step
+  always begin
+    wait (ref_running);
+    #(ref_next - $realtime);
+    ref_clk = 1;
+    if (trace) $fdisplay(fd, "ref %.6f", $realtime);
+    #(period_ns / 2);
+    ref_clk = 0;
+    ref_next = ref_next + period_ns + ref_shift;
+    ref_shift = 0.0;
+  end
+
+  always @(posedge fb) if (trace) $fdisplay(fd, "fb %.6f", $realtime);
+  always @(posedge clkout) if (tie_window) $fdisplay(fd, "out %.6f", $realtime);
+  always #(HOST_PERIOD_NS / 2) clk_host = ~clk_host;
+
+  // Supply ripple, stepped while on
+  always begin
+    wait (ripple_on);
+    #(tick_ns) tick = ~tick;
+    vdd_now = vdd + 0.5e-3 * ripple_mv * $sin(2.0 * 3.141592653589793 * ripple_mhz * 1e-3
+                                             * ($realtime - ripple_start));
+  end
+
+  // Checks on the logic's outputs
+  always @(posedge lock) assert (pfd_en) else $error("lock rose with pfd_en low at %.3f ns", $realtime);
+  always @(posedge ref_clk) if (pfd_en) begin
+    assert (nload >= 7 && nload <= 15) else $error("loop closed with nload %0d", nload);
+    assert (ip >= 1 && ii >= 1) else $error("loop closed with ip %0d, ii %0d", ip, ii);
+  end
+  always @(negedge lock) if (locked_once) note($sformatf("unlock %.6f", $realtime));
+
+  task automatic host_write_register(input logic [2:0] address, input logic [7:0] data,
+                                     output real written);
+    @(negedge clk_host);
+    {host_sel, host_write, host_addr, host_wdata} = {1'b1, 1'b1, address, data};
+    @(posedge clk_host);
+    written = $realtime;
+    @(negedge clk_host);
+    {host_sel, host_write} = 2'b00;
+  endtask
+
+  task automatic host_read_register(input logic [2:0] address, output logic [7:0] data);
+    @(negedge clk_host);
+    {host_sel, host_write, host_addr} = {1'b1, 1'b0, address};
+    repeat (4) @(negedge clk_host);
+    data = host_rdata;
+    host_sel = 0;
+  endtask
+
+  // Preset: codes and vci given, loop closed from a chosen error with fb late
+  task automatic run_preset();
+    real t1, t2, fb_period, target, first_compare;
+    wait (filter.ready);
+    filter.preset(preset_vci);
+
+    // Find the free-running fb edges and aim the first compare at one of them
+    repeat (2) @(posedge fb);
+    t1 = $realtime;
+    @(posedge fb);
+    t2 = $realtime;
+    fb_period = t2 - t1;
+    target = t2 + fb_period * $ceil(3.0 * period_ns / fb_period);
+    first_compare = target - start_error_ns;
+    ref_next = first_compare - 2.0 * period_ns;
+    ref_running = 1;
+    trace = 1;
+    note($sformatf("compare %.6f", first_compare));
+    #(first_compare - period_ns / 2 - $realtime);
+    pfd_en_set = 1;
+    #(first_compare + (cycles + 0.25) * period_ns - $realtime);
+  endtask
+
+  // Logic: enable, lock, a phase step on ref, then supply ripple
+  task automatic run_logic();
+    real enabled, stepped;
+    logic [7:0] gain;
+    ref_next = 5.0;
+    ref_running = 1;
+    repeat (20) @(posedge clk_host);
+    rst_n = 1;
+    repeat (4) @(posedge clk_host);
+    host_write_register(3'd1, 8'(n_div), enabled);
+    host_write_register(3'd0, 8'h01, enabled);
+    note($sformatf("enable %.6f", enabled));
+    while (lock !== 1'b1 && $realtime < enabled + LOCK_TIMEOUT_NS) @(posedge ref_clk);
+    if (lock !== 1'b1) begin
+      note($sformatf("timeout %.6f", $realtime));
+      return;
+    end
+    locked_once = 1;
+    note($sformatf("lock %.6f", $realtime));
+    host_read_register(3'd6, gain);
+    note($sformatf("trim %0d %0d %0d %0d %0d", ip, ii, band, gain, cal_error));
+
+    // Settle, trace, and step ref earlier so that fb is late
+    repeat (40) @(posedge ref_clk);
+    trace = 1;
+    repeat (20) @(posedge ref_clk);
+    ref_shift = -step_ns;
+    @(negedge ref_clk);
+    stepped = ref_next;
+    note($sformatf("step %.6f %.6f", stepped, step_ns));
+    repeat (cycles) @(posedge ref_clk);
+    trace = 0;
+    note($sformatf("state %.6f %.6f", vci, vcp));
+
+    // Ripple on the supply, then a TIE window of whole ripple periods
+    ripple_start = $realtime;
+    ripple_on = 1;
+    note($sformatf("ripple %.6f %.3f %.3f", ripple_start, ripple_mv, ripple_mhz));
+    #(5000.0 / ripple_mhz);
+    tie_window = 1;
+    #(10000.0 / ripple_mhz);
+    tie_window = 0;
+  endtask
+
+  initial begin
+    if (!$value$plusargs("params=%s", params_path)) $fatal(1, "plusarg +params missing");
+    if (!$value$plusargs("trace=%s", trace_path)) $fatal(1, "plusarg +trace missing");
+    n_div = plusarg_int("n");
+    cycles = plusarg_int("cycles");
+    trace = 0;
+    if (PRESET) begin
+      preset_band = plusarg_int("band");
+      preset_ip = plusarg_int("ip");
+      preset_ii = plusarg_int("ii");
+      preset_vci = plusarg_real("vci");
+      start_error_ns = plusarg_real("error_ns");
+      {band_set, ip_set, ii_set, nload_set} = {preset_band[2:0], preset_ip[6:0], preset_ii[5:0],
+                                              4'(n_div - 1)};
+      {en_bias_set, pre_set, pfd_en_set, ph_run_set, ph_sel_set, oe_set} = 6'b100101;
+    end else begin
+      step_ns = plusarg_real("step_ns");
+      ripple_mv = plusarg_real("ripple_mv");
+      ripple_mhz = plusarg_real("ripple_mhz");
+    end
+
+    // Let the codes settle before the blocks read their parameters
+    #0.001;
+    load(params_path);
+    fd = $fopen(trace_path, "w");
+    if (fd == 0) $fatal(1, "cannot write %s", trace_path);
+    period_ns = get("ref_period_ns");
+    tick_ns = get("tick_ns");
+    vdd = get("vdd");
+    vdd_now = vdd;
+    if (PRESET) run_preset();
+    else run_logic();
+    note("done");
+    $fclose(fd);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,90 @@
+// Current-starved ring oscillator with bands
+
+`timescale 1ns/1fs
+
+module ring_model (
+  input  real        vci,
+  input  real        vcp,
+  input  real        vdd,
+  input  logic [2:0] band,
+  output logic       out
+);
+  import model_params::*;
+
+  localparam int MAX_POINTS = 16;
+
+  real grid [MAX_POINTS];
+  real f_table [8 * MAX_POINTS];
+  real gain [MAX_POINTS];
+  real curvature [MAX_POINTS];
+  real sensitivity [8];
+  bit has_band [8];
+  int points;
+  real vdd_nominal, vhalf, floor_hz;
+  bit ready = 0;
+
+  initial begin
+    out = 0;
+    wait (loaded);
+    points = $rtoi(get("ring_points"));
+    if (points < 2 || points > MAX_POINTS) $fatal(1, "ring table has %0d points", points);
+    vdd_nominal = get("vdd");
+    vhalf = vdd_nominal / 2;
+    floor_hz = get("ring_floor_hz");
+    for (int k = 0; k < points; k++) begin
+      grid[k] = get($sformatf("ring_vci_%0d", k));
+      gain[k] = get($sformatf("ring_kp_%0d", k));
+      curvature[k] = get($sformatf("ring_kp2_%0d", k));
+      if (k > 0 && grid[k] <= grid[k - 1]) $fatal(1, "ring table vci not rising at point %0d", k);
+    end
+    for (int b = 0; b < 8; b++) begin
+      has_band[b] = has($sformatf("ring_supply_%0d", b));
+      if (has_band[b]) begin
+        sensitivity[b] = get($sformatf("ring_supply_%0d", b));
+        for (int k = 0; k < points; k++)
+          f_table[b * MAX_POINTS + k] = get($sformatf("ring_f_%0d_%0d", b, k));
+      end
+    end
+    ready = 1;
+  end
+
+  // Frequency in Hz: band table over vci, relative K_P about VDD/2, supply sensitivity
+  function automatic real frequency(input real ci, input real cp, input real supply_v, input int b);
+    int k;
+    real w, f, relative, bend, dv;
+    if (!has_band[b]) $fatal(1, "band %0d has no table", b);
+    k = 0;
+    while (k < points - 2 && ci > grid[k + 1]) k++;
+    w = (ci - grid[k]) / (grid[k + 1] - grid[k]);
+    f = f_table[b * MAX_POINTS + k] * (1.0 - w) + f_table[b * MAX_POINTS + k + 1] * w;
+    relative = gain[k] * (1.0 - w) + gain[k + 1] * w;
+    bend = curvature[k] * (1.0 - w) + curvature[k + 1] * w;
+    dv = cp - vhalf;
+    f = f * (1.0 - relative * dv + bend * dv * dv);
+    f = f * (1.0 + sensitivity[b] * (supply_v - vdd_nominal) / vdd_nominal);
+    return f > floor_hz ? f : floor_hz;
+  endfunction
+
+  // Phase in cycles since the last rising edge. Each edge is scheduled where the
+  // phase will reach it at the present rate, and rescheduled whenever the rate moves.
+  real phase = 0.0, rate = 0.0, t_last = 0.0, next_edge = 0.5, now;
+  int schedule = 0, due = 0;
+
+  always @(vci or vcp or vdd or band or due) if (ready) begin
+    now = $realtime;
+    phase = phase + rate * (now - t_last);
+    t_last = now;
+    if (due == schedule && due != 0) begin
+      out = ~out;
+      phase = next_edge;
+      next_edge = next_edge + 0.5;
+      if (next_edge > 1.25) begin
+        next_edge = next_edge - 1.0;
+        phase = phase - 1.0;
+      end
+    end
+    rate = $isunknown(band) ? 0.0 : frequency(vci, vcp, vdd, band) * 1e-9;
+    schedule = schedule + 1;
+    if (rate > 0.0) due <= #((next_edge - phase) / rate) schedule;
+  end
+endmodule

@@ -62,6 +62,12 @@ dr6: netlists
 crossings: netlists
 	benches/crossings.sh
 
+.PHONY: model
+
+# Loop model at each corner, outside signoff
+model: netlists
+	for corner in tt ss_hot ff_cold; do benches/run_local.sh $$corner $(PYTHON) benches/loop.py model || exit 1; done
+
 .PHONY: synth logic
 
 RTL := $(wildcard rtl/*.sv)

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 BENCH = ROOT / "benches" / "logic"
 NOMINAL = ROOT / "tests" / "cases" / "logic_nominal.txt"
-CORE = BENCH / "standin_core.sv"
+MODEL = ROOT / "model"
+MODEL_BLOCKS = ("params", "pfd", "cp", "phases", "srlf", "ring", "pva", "divider")
 
 # Constants of pll_ctrl at its defaults
 N_CAL = 4
@@ -221,12 +222,12 @@ def case_list(nominal):
     """Each case: name, parameters, plusargs, and whether calibration can succeed."""
     cases = []
 
-    def add(name, params, n, calibrates=True, **extra):
+    def add(name, params, n, calibrates=True, rails=False, **extra):
         arguments = {"n": n, "mask": band_mask(params, n)}
         arguments.update({f"delta{b}": gain_delta(params, n, b) for b in range(8)})
         arguments.update(extra)
         cases.append({"name": name, "params": params, "arguments": arguments,
-                      "calibrates": calibrates})
+                      "calibrates": calibrates, "rails": rails or not calibrates})
 
     for n in (8, 9, 16):
         add(f"n{n}", nominal, n)
@@ -250,8 +251,9 @@ def case_list(nominal):
     add("lost_relock", nominal, 12)
     add("lost_hold", nominal, 12)
     add("slip", nominal, 12)
-    add("ref_stop", nominal, 16)
-    add("ref_stop_park", nominal, 16)
+    # DN stays on once the reference stops, until the monitor opens the loop
+    add("ref_stop", nominal, 16, rails=True)
+    add("ref_stop_park", nominal, 16, rails=True)
     add("ref_absent", nominal, 9)
     manual_band = nearest_band(nominal, 12)
     manual_ip, manual_ii = trim_codes(gain_delta(nominal, 12, manual_band), 12)
@@ -268,15 +270,19 @@ def case_list(nominal):
     return cases
 
 
-def parse_case(name, text):
-    """Result of one case from its log: pass, lock time and the cal_error verdict."""
+def parse_case(name, text, rails=False):
+    """Result of one case from its log: pass, lock time and the cal_error verdict.
+
+    An assertion of the model fails the case, except a control at a rail where the case drives
+    it there (rails)."""
     result = None
     lock_us = []
     flagged = None
     checks = []
+    notes = []
     for line in text.splitlines():
         words = line.split()
-        if not words:
+        if not words or words[0] == "Time:":
             continue
         if words[0] == "result":
             if len(words) != 3 or words[1] != name or words[2] not in ("pass", "fail") or result:
@@ -292,13 +298,16 @@ def parse_case(name, text):
             flagged = words[2] == "flagged"
         elif words[0] == "check":
             checks.append(line)
+        elif words[0] == "ERROR:":
+            (notes if rails and "outside the rails" in line else checks).append(line)
         elif words[0] not in ("calibration", "dropped", "relock", "held"):
             raise BenchError(f"case {name}: unparsed line {line!r}")
     if result is None:
         raise BenchError(f"case {name}: no result line")
-    if result == "pass" and checks:
+    if result == "pass" and any(line.startswith("check") for line in checks):
         raise BenchError(f"case {name}: passed with failed checks")
-    return {"passed": result == "pass", "lock_us": lock_us, "flagged": flagged, "checks": checks}
+    return {"passed": result == "pass" and not checks, "lock_us": lock_us, "flagged": flagged,
+            "checks": checks, "notes": notes}
 
 
 def run_case(image, folder, case):
@@ -314,7 +323,7 @@ def run_case(image, folder, case):
     (work / "run.log").write_text(out + err)
     if code != 0:
         raise BenchError(f"case {name} exited with {code}: {err.strip()[-400:]}")
-    return parse_case(name, out)
+    return parse_case(name, out, case["rails"])
 
 
 def logic_bench():
@@ -322,8 +331,13 @@ def logic_bench():
     nominal = read_params(NOMINAL)
     cases = case_list(nominal)
     image = folder / "bench.vvp"
-    say(f"compiling the bench with {CORE.relative_to(ROOT)}")
-    compile_bench(image, "logic_tb", sorted(RTL.glob("*.sv")) + [CORE, BENCH / "logic_tb.sv"])
+    blocks = [MODEL / f"{block}.sv" for block in MODEL_BLOCKS]
+    for path in blocks:
+        if not path.is_file():
+            raise BenchError(f"missing model block {path}")
+    say("compiling the bench around the real-number model")
+    compile_bench(image, "logic_tb", sorted(RTL.glob("*.sv")) + blocks
+                  + [BENCH / "model_core.sv", BENCH / "logic_tb.sv"])
     say(f"running {len(cases)} cases")
     workers = min(4, os.cpu_count() or 1)
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -334,6 +348,9 @@ def logic_bench():
     for case, result in zip(cases, results):
         for check in result["checks"]:
             say(check)
+        if result["notes"]:
+            say(f"{case['name']}: {len(result['notes'])} model notes of a control at a rail, "
+                f"first: {result['notes'][0]}")
         say(f"{case['name']}: {'pass' if result['passed'] else 'FAIL'}")
         failures += not result["passed"]
         if not case["calibrates"] and result["passed"] and result["flagged"]:

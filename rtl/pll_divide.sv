@@ -16,14 +16,18 @@ module pll_divide #(
   output logic                         busy
 );
 
-  localparam int QUOTIENT_BITS = CODE_BITS + 1;
+  // An even number of quotient bits, two found each cycle
+  localparam int QUOTIENT_BITS = 2 * ((CODE_BITS + 2) / 2);
   localparam int DIVIDEND_BITS = $clog2(2 * GAIN * 31 + 2 ** DELTA_BITS);
-  localparam int WIDTH = DELTA_BITS + QUOTIENT_BITS + 1 > DIVIDEND_BITS ? DELTA_BITS + QUOTIENT_BITS + 1 : DIVIDEND_BITS;
+  localparam int WIDTH = DELTA_BITS + QUOTIENT_BITS + 1 > DIVIDEND_BITS
+                         ? DELTA_BITS + QUOTIENT_BITS + 1 : DIVIDEND_BITS;
   localparam int CODE_MAX = 2 ** CODE_BITS - 1;
-  localparam int STEP_BITS = $clog2(QUOTIENT_BITS + 1);
+  localparam int STEP_BITS = $clog2(QUOTIENT_BITS / 2 + 1);
 
   logic [WIDTH-1:0] remainder, divisor, dividend, divisor_full;
+  logic [WIDTH-1:0] remainder_half, remainder_step, divisor_half;
   logic [QUOTIENT_BITS-1:0] quotient;
+  logic [1:0] bits;
   logic [STEP_BITS-1:0] steps;
   logic running, overflow;
 
@@ -32,6 +36,13 @@ module pll_divide #(
   // Round by dividing 2 G N + delta by 2 delta
   assign dividend = WIDTH'(2 * GAIN) * WIDTH'(n) + WIDTH'(unsigned'(delta));
   assign divisor_full = WIDTH'(unsigned'(delta)) << 1;
+
+  // Two restoring steps
+  assign divisor_half = divisor >> 1;
+  assign bits[1] = remainder >= divisor;
+  assign remainder_half = bits[1] ? remainder - divisor : remainder;
+  assign bits[0] = remainder_half >= divisor_half;
+  assign remainder_step = bits[0] ? remainder_half - divisor_half : remainder_half;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -43,41 +54,35 @@ module pll_divide #(
       overflow <= 1'b0;
       code <= '0;
       clamped <= 1'b0;
-    end else begin
-      if (start) begin
-        if (delta <= 0) begin
-          code <= CODE_BITS'(CODE_MAX);
-          clamped <= 1'b1;
-          running <= 1'b0;
-        end else begin
-          remainder <= dividend;
-          divisor <= divisor_full << (QUOTIENT_BITS - 1);
-          overflow <= dividend >= (divisor_full << QUOTIENT_BITS);
-          quotient <= '0;
-          steps <= STEP_BITS'(QUOTIENT_BITS);
-          running <= 1'b1;
-        end
-      end else if (running && steps != 0) begin
-        if (remainder >= divisor) begin
-          remainder <= remainder - divisor;
-          quotient <= {quotient[QUOTIENT_BITS-2:0], 1'b1};
-        end else begin
-          quotient <= {quotient[QUOTIENT_BITS-2:0], 1'b0};
-        end
-        divisor <= divisor >> 1;
-        steps <= steps - 1'b1;
-      end else if (running) begin
+    end else if (start) begin
+      if (delta <= 0) begin
+        code <= CODE_BITS'(CODE_MAX);
+        clamped <= 1'b1;
         running <= 1'b0;
-        if (overflow || quotient > QUOTIENT_BITS'(CODE_MAX)) begin
-          code <= CODE_BITS'(CODE_MAX);
-          clamped <= 1'b1;
-        end else if (quotient == 0) begin
-          code <= CODE_BITS'(1);
-          clamped <= 1'b1;
-        end else begin
-          code <= CODE_BITS'(quotient);
-          clamped <= 1'b0;
-        end
+      end else begin
+        remainder <= dividend;
+        divisor <= divisor_full << (QUOTIENT_BITS - 1);
+        overflow <= dividend >= (divisor_full << QUOTIENT_BITS);
+        quotient <= '0;
+        steps <= STEP_BITS'(QUOTIENT_BITS / 2);
+        running <= 1'b1;
+      end
+    end else if (running && steps != 0) begin
+      remainder <= remainder_step;
+      divisor <= divisor_half >> 1;
+      quotient <= {quotient[QUOTIENT_BITS-3:0], bits};
+      steps <= steps - 1'b1;
+    end else if (running) begin
+      running <= 1'b0;
+      if (overflow || quotient > QUOTIENT_BITS'(CODE_MAX)) begin
+        code <= CODE_BITS'(CODE_MAX);
+        clamped <= 1'b1;
+      end else if (quotient == 0) begin
+        code <= CODE_BITS'(1);
+        clamped <= 1'b1;
+      end else begin
+        code <= CODE_BITS'(quotient);
+        clamped <= 1'b0;
       end
     end
 

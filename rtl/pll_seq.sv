@@ -9,8 +9,8 @@ module pll_seq #(
   parameter int W_SLIP = 16,
   parameter int LOCK_CYCLES = 16,
   parameter int LOST_CYCLES = 4,
-  parameter int PRE_CYCLES = 15,
-  parameter int SETTLE_CYCLES = 2,
+  parameter int PRE_CYCLES = 10,
+  parameter int SETTLE_CYCLES = 1,
   parameter int SELECT_CYCLES = 4,
   parameter int WAIT_LIMIT = 12,
   parameter int BAND_TOL_NUM = 6,
@@ -93,41 +93,74 @@ module pll_seq #(
   localparam logic signed [DELTA_BITS-1:0] GAIN_SATURATE = DELTA_BITS'(255);
   localparam logic [3:0] NLOAD_CAL = 4'(N_CAL - 1);
 
-  state_t state, after_stop;
-  logic [7:0] timer;
-  logic [1:0] step;
-  logic half;
+  // C2A comes from reset in the band search, so its select needs no precharge of vcp
+  localparam int SELECT_FIRST = 2;
+  localparam int TRIM_MIN = 2;
 
-  // Configuration in the reference domain
-  logic enable, auto_relock, manual;
-  logic [4:0] n_cfg;
-  logic [2:0] band_cfg;
-  logic [6:0] ip_cfg;
-  logic [5:0] ii_cfg;
+  typedef struct packed {
+    state_t state;
+    state_t after_stop;
+    logic [7:0] timer;
+    logic [1:0] step;
+    logic half;
 
-  // Calibration results
-  logic [2:0] sar, probe, band_cal, best_band;
-  logic [7:0] counted;
-  logic best_valid;
-  logic [7:0] best_count;
-  logic [COUNT_BITS-1:0] count_dn;
-  logic signed [DELTA_BITS-1:0] delta;
-  logic [6:0] ip_cal;
-  logic [5:0] ii_cal;
+    // Configuration in the reference domain
+    logic enable;
+    logic auto_relock;
+    logic manual;
+    logic [4:0] n_cfg;
+    logic [2:0] band_cfg;
+    logic [6:0] ip_cfg;
+    logic [5:0] ii_cfg;
+    logic [4:0] n_active;
 
-  // Registered controls
-  logic en_bias_q, pre_q, pfd_en_q, ph_run_q, ph_sel_q, cal_up_q, cal_dn_q, oe_q;
-  logic lock_q, window_q, arm_q, closed_q;
-  logic [2:0] band_q;
-  logic [6:0] ip_q;
-  logic [5:0] ii_q;
-  logic [3:0] nload_q;
+    // Calibration results
+    logic [2:0] sar;
+    logic [2:0] probe;
+    logic [7:0] counted;
+    logic best_valid;
+    logic [2:0] best_band;
+    logic [7:0] best_count;
+    logic [2:0] band_cal;
+    logic [COUNT_BITS-1:0] count_dn;
+    logic dn_pending;
+    logic signed [DELTA_BITS-1:0] delta;
+    logic trim_start;
+    logic [6:0] ip_cal;
+    logic [5:0] ii_cal;
+    logic cal_error;
 
-  // Lock detector and handshakes
-  logic [4:0] lock_count;
-  logic [2:0] wide_count;
-  logic fresh, missing_taken;
-  logic wide_seen, done_seen, missing_seen;
+    // Lock detector and handshakes
+    logic [4:0] lock_count;
+    logic [2:0] wide_count;
+    logic missing_taken;
+    logic lost_toggle;
+  } sequence_t;
+
+  typedef struct packed {
+    logic en_bias;
+    logic pre;
+    logic pfd_en;
+    logic ph_run;
+    logic ph_sel;
+    logic cal_up;
+    logic cal_dn;
+    logic oe;
+    logic [2:0] band;
+    logic [6:0] ip;
+    logic [5:0] ii;
+    logic [3:0] nload;
+    logic lock;
+    logic window;
+    logic arm;
+    logic closed;
+  } controls_t;
+
+  // Icarus does not yet take struct fields in always_comb, so the logic below uses always @(*)
+  sequence_t now, next;
+  controls_t out, out_next;
+
+  logic wide_seen, done_seen, missing_seen, fresh;
 
   sync_bit wide_sync (.clk(clk), .rst_n(rst_n), .d(wide), .q(wide_seen));
   sync_bit done_sync (.clk(clk), .rst_n(rst_n), .d(count_done), .q(done_seen));
@@ -138,28 +171,30 @@ module pll_seq #(
   logic [COUNT_BITS-1:0] result;
 
   assign result_ready = fresh && done_seen;
-  assign result_late = timer == 8'(WAIT_LIMIT - 1);
+  assign result_late = now.timer == 8'(WAIT_LIMIT - 1);
   assign result = result_ready ? count : '0;
 
   // Compare counts with the target W_BAND N / N_CAL in ratio, scaled by N_CAL
-  logic [7:0] band_result;
-  logic [SCALED_BITS-1:0] target, scaled_new, scaled_best, high_best, low_best;
+  logic [7:0] band_result, final_count;
+  logic [2:0] final_band;
+  logic [SCALED_BITS-1:0] target, scaled_new, scaled_best, scaled_final, high_final, low_final;
   logic [2*SCALED_BITS-1:0] product, target_square;
-  logic new_above, best_above, nearer, fast_enough, best_outside;
+  logic new_above, best_above, final_above, nearer, fast_enough, final_outside;
 
   assign band_result = result > COUNT_BITS'(255) ? 8'd255 : 8'(result);
-  assign target = SCALED_BITS'(W_BAND) * SCALED_BITS'(n_active);
-  assign target_square = (2 * SCALED_BITS)'(W_BAND * W_BAND) * (2 * SCALED_BITS)'(n_active * n_active);
+  assign target = SCALED_BITS'(W_BAND) * SCALED_BITS'(now.n_active);
+  assign target_square = (2 * SCALED_BITS)'(W_BAND * W_BAND)
+                         * (2 * SCALED_BITS)'(now.n_active * now.n_active);
   assign scaled_new = SCALED_BITS'(band_result) * SCALED_BITS'(N_CAL);
-  assign scaled_best = SCALED_BITS'(best_count) * SCALED_BITS'(N_CAL);
+  assign scaled_best = SCALED_BITS'(now.best_count) * SCALED_BITS'(N_CAL);
   assign product = (2 * SCALED_BITS)'(scaled_new) * (2 * SCALED_BITS)'(scaled_best);
   assign new_above = scaled_new >= target;
   assign best_above = scaled_best >= target;
   assign fast_enough = new_above;
 
   // Counts on opposite sides compare by their product with the target squared
-  always_comb
-    if (!best_valid)
+  always @(*)
+    if (!now.best_valid)
       nearer = 1'b1;
     else if (new_above && best_above)
       nearer = scaled_new < scaled_best;
@@ -170,30 +205,35 @@ module pll_seq #(
     else
       nearer = product > target_square;
 
-  assign high_best = best_above ? scaled_best : target;
-  assign low_best = best_above ? target : scaled_best;
-  assign best_outside = (SCALED_BITS + 4)'(high_best) * (SCALED_BITS + 4)'(BAND_TOL_DEN)
-                        > (SCALED_BITS + 4)'(low_best) * (SCALED_BITS + 4)'(BAND_TOL_NUM);
+  // Judge the band kept after this window
+  assign final_band = nearer ? now.probe : now.best_band;
+  assign final_count = nearer ? band_result : now.best_count;
+  assign scaled_final = SCALED_BITS'(final_count) * SCALED_BITS'(N_CAL);
+  assign final_above = scaled_final >= target;
+  assign high_final = final_above ? scaled_final : target;
+  assign low_final = final_above ? target : scaled_final;
+  assign final_outside = (SCALED_BITS + 4)'(high_final) * (SCALED_BITS + 4)'(BAND_TOL_DEN)
+                         > (SCALED_BITS + 4)'(low_final) * (SCALED_BITS + 4)'(BAND_TOL_NUM);
 
   // Next probe of the band search
-  logic [2:0] sar_next, probe_next;
-  logic [7:0] counted_next;
+  logic [2:0] sar_after, probe_after;
+  logic [7:0] counted_after;
   logic search_more;
 
-  always_comb begin
-    sar_next = (step != 2'd3 && fast_enough) ? probe : sar;
-    counted_next = counted | (8'd1 << probe);
-    probe_next = sar_next;
+  always @(*) begin
+    sar_after = (now.step != 2'd3 && fast_enough) ? now.probe : now.sar;
+    counted_after = now.counted | (8'd1 << now.probe);
+    probe_after = sar_after;
     search_more = 1'b1;
-    case (step)
-      2'd0: probe_next = sar_next | 3'd2;
-      2'd1: probe_next = sar_next | 3'd1;
+    case (now.step)
+      2'd0: probe_after = sar_after | 3'd2;
+      2'd1: probe_after = sar_after | 3'd1;
       2'd2: begin
         // Count the neighbour only where the search has not
-        if (!counted_next[sar_next])
-          probe_next = sar_next;
-        else if (sar_next != 3'd7 && !counted_next[sar_next + 3'd1])
-          probe_next = sar_next + 3'd1;
+        if (!counted_after[sar_after])
+          probe_after = sar_after;
+        else if (sar_after != 3'd7 && !counted_after[sar_after + 3'd1])
+          probe_after = sar_after + 3'd1;
         else
           search_more = 1'b0;
       end
@@ -202,365 +242,313 @@ module pll_seq #(
   end
 
   // Trim dividers
-  logic trim_start, ip_busy, ii_busy, ip_clamped, ii_clamped;
+  logic ip_busy, ii_busy, ip_clamped, ii_clamped;
   logic [6:0] ip_trim;
   logic [5:0] ii_trim;
 
   pll_divide #(.GAIN(G_P), .CODE_BITS(7), .DELTA_BITS(DELTA_BITS)) ip_divide (
-    .clk(clk), .rst_n(rst_n), .start(trim_start), .n(n_active), .delta(delta),
+    .clk(clk), .rst_n(rst_n), .start(now.trim_start), .n(now.n_active), .delta(now.delta),
     .code(ip_trim), .clamped(ip_clamped), .busy(ip_busy)
   );
   pll_divide #(.GAIN(G_I), .CODE_BITS(6), .DELTA_BITS(DELTA_BITS)) ii_divide (
-    .clk(clk), .rst_n(rst_n), .start(trim_start), .n(n_active), .delta(delta),
+    .clk(clk), .rst_n(rst_n), .start(now.trim_start), .n(now.n_active), .delta(now.delta),
     .code(ii_trim), .clamped(ii_clamped), .busy(ii_busy)
   );
 
-  // Restart requests from the host
+  // Restart requests from the host and the reference monitor
   logic missing_event, start_request, stop_request;
 
-  assign missing_event = missing_seen && !missing_taken;
-  assign stop_request = cfg_valid && !cfg_enable && state != OFF;
+  assign missing_event = missing_seen && !now.missing_taken;
+  assign stop_request = cfg_valid && !cfg_enable && now.state != OFF;
   assign start_request = cfg_valid && cfg_enable
-                         && (!enable || cfg_ndiv_written || cfg_manual != manual
-                             || (state == PARK && cfg_enable_written));
+                         && (!now.enable || cfg_ndiv_written || cfg_manual != now.manual
+                             || (now.state == PARK && cfg_enable_written));
 
   // Sequence
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      state <= OFF;
-      after_stop <= OFF;
-      timer <= '0;
-      step <= '0;
-      half <= 1'b0;
-      enable <= 1'b0;
-      auto_relock <= 1'b1;
-      manual <= 1'b0;
-      n_cfg <= 5'd16;
-      band_cfg <= 3'd7;
-      ip_cfg <= '0;
-      ii_cfg <= '0;
-      n_active <= 5'd16;
-      sar <= '0;
-      probe <= 3'd4;
-      counted <= '0;
-      best_valid <= 1'b0;
-      best_band <= 3'd7;
-      best_count <= '0;
-      band_cal <= 3'd7;
-      count_dn <= '0;
-      delta <= '0;
-      ip_cal <= '0;
-      ii_cal <= '0;
-      cal_error <= 1'b0;
-      trim_start <= 1'b0;
-      lock_count <= '0;
-      wide_count <= '0;
-      fresh <= 1'b0;
-      missing_taken <= 1'b0;
-      missing_acknowledge <= 1'b0;
-      lost_toggle <= 1'b0;
-    end else begin
-      trim_start <= 1'b0;
+  always @(*) begin
+    next = now;
+    next.trim_start = 1'b0;
 
-      // Take a new configuration
-      if (cfg_valid) begin
-        enable <= cfg_enable;
-        auto_relock <= cfg_auto_relock;
-        manual <= cfg_manual;
-        n_cfg <= cfg_n;
-        band_cfg <= cfg_band;
-        ip_cfg <= cfg_ip;
-        ii_cfg <= cfg_ii;
-      end
-
-      // Release the loss gate once the outputs are safe without it
-      if (missing_event)
-        missing_taken <= 1'b1;
-      else if (!missing_seen)
-        missing_taken <= 1'b0;
-      missing_acknowledge <= missing_taken && missing_seen && !pfd_en_q && !oe_q && !lock_q;
-
-      // Clear the lock counter while the detector is held
-      if (!pfd_en_q || missing_seen || wide_seen)
-        lock_count <= '0;
-      else if (lock_count != 5'(LOCK_CYCLES))
-        lock_count <= lock_count + 1'b1;
-
-      if (stop_request) begin
-        state <= STOP;
-        after_stop <= OFF;
-      end else if (missing_event && enable && state != OFF) begin
-        state <= STOP;
-        if (auto_relock)
-          after_stop <= PRECHARGE;
-        else
-          after_stop <= PARK;
-      end else if (start_request) begin
-        state <= STOP;
-        after_stop <= PRECHARGE;
-      end else begin
-        timer <= timer + 1'b1;
-        case (state)
-          STOP: begin
-            state <= after_stop;
-            timer <= '0;
-            if (after_stop == PRECHARGE) begin
-              n_active <= n_cfg;
-              cal_error <= 1'b0;
-              sar <= '0;
-              probe <= 3'd4;
-              step <= '0;
-              counted <= '0;
-              best_valid <= 1'b0;
-            end
-          end
-
-          PRECHARGE:
-            if (timer == 8'(PRE_CYCLES - 1)) begin
-              timer <= '0;
-              lock_count <= '0;
-              if (manual)
-                state <= CLOSE;
-              else
-                state <= BAND_SETTLE;
-            end
-
-          BAND_SETTLE:
-            if (timer == 8'(SETTLE_CYCLES - 1)) begin
-              timer <= '0;
-              fresh <= 1'b0;
-              state <= BAND_COUNT;
-            end
-
-          BAND_COUNT: begin
-            if (!done_seen)
-              fresh <= 1'b1;
-            if (timer == 8'(W_BAND - 1)) begin
-              timer <= '0;
-              state <= BAND_WAIT;
-            end
-          end
-
-          GAIN_COUNT: begin
-            if (!done_seen)
-              fresh <= 1'b1;
-            if (timer == 8'(W_GAIN - 1)) begin
-              timer <= '0;
-              state <= GAIN_WAIT;
-            end
-          end
-
-          BAND_WAIT: begin
-            if (!done_seen)
-              fresh <= 1'b1;
-            if (result_ready || result_late) begin
-              timer <= '0;
-              counted <= counted_next;
-              sar <= sar_next;
-              if (nearer) begin
-                best_valid <= 1'b1;
-                best_band <= probe;
-                best_count <= band_result;
-              end
-              if (search_more) begin
-                step <= step + 1'b1;
-                probe <= probe_next;
-                state <= BAND_SETTLE;
-              end else begin
-                half <= 1'b0;
-                state <= GAIN_SELECT;
-              end
-            end
-          end
-
-          GAIN_SELECT: begin
-            // Judge the chosen band once its count is in
-            if (timer == 8'd0 && !half) begin
-              band_cal <= best_band;
-              if (best_outside)
-                cal_error <= 1'b1;
-            end
-            if (timer == 8'(SELECT_CYCLES - 1))
-              state <= GAIN_PULSE;
-          end
-
-          GAIN_PULSE: begin
-            timer <= '0;
-            fresh <= 1'b0;
-            state <= GAIN_COUNT;
-          end
-
-          GAIN_WAIT: begin
-            if (!done_seen)
-              fresh <= 1'b1;
-            if (result_ready || result_late) begin
-              timer <= '0;
-              if (!half) begin
-                count_dn <= result;
-                half <= 1'b1;
-                state <= GAIN_SELECT;
-              end else begin
-                delta <= DELTA_BITS'(result) - DELTA_BITS'(count_dn);
-                trim_start <= 1'b1;
-                state <= TRIM;
-              end
-            end
-          end
-
-          TRIM:
-            // Leave C2B a few cycles to reset before the loop closes
-            if (timer >= 8'(SELECT_CYCLES) && !ip_busy && !ii_busy) begin
-              ip_cal <= ip_trim;
-              ii_cal <= ii_trim;
-              if (ip_clamped || ii_clamped || delta < GAIN_FLOOR)
-                cal_error <= 1'b1;
-              timer <= '0;
-              lock_count <= '0;
-              state <= CLOSE;
-            end
-
-          CLOSE:
-            if (lock_count == 5'(LOCK_CYCLES)) begin
-              timer <= '0;
-              wide_count <= '0;
-              state <= LOCKED;
-            end
-
-          LOCKED: begin
-            // Drop lock on wide pulses or a slipped cycle
-            if (wide_seen)
-              wide_count <= wide_count + 1'b1;
-            else
-              wide_count <= '0;
-
-            if (timer == 8'd0)
-              fresh <= 1'b0;
-            else if (!done_seen)
-              fresh <= 1'b1;
-
-            if ((wide_seen && wide_count == 3'(LOST_CYCLES - 1))
-                || (timer >= 8'(W_SLIP)
-                    && (result_ready || timer == 8'(W_SLIP + WAIT_LIMIT - 1))
-                    && result != COUNT_BITS'(W_SLIP))) begin
-              lost_toggle <= !lost_toggle;
-              timer <= '0;
-              lock_count <= '0;
-              if (auto_relock) begin
-                state <= STOP;
-                after_stop <= PRECHARGE;
-              end else begin
-                state <= CLOSE;
-              end
-            end else if (timer >= 8'(W_SLIP) && result_ready) begin
-              timer <= '0;
-            end
-          end
-
-          default: timer <= '0;
-        endcase
-      end
+    // Take a new configuration
+    if (cfg_valid) begin
+      next.enable = cfg_enable;
+      next.auto_relock = cfg_auto_relock;
+      next.manual = cfg_manual;
+      next.n_cfg = cfg_n;
+      next.band_cfg = cfg_band;
+      next.ip_cfg = cfg_ip;
+      next.ii_cfg = cfg_ii;
     end
 
-  // Register every analog control from the state so that none can glitch
+    // Take each loss of the reference once
+    if (missing_event)
+      next.missing_taken = 1'b1;
+    else if (!missing_seen)
+      next.missing_taken = 1'b0;
+
+    // Clear the lock counter while the detector is held
+    if (!out.pfd_en || missing_seen || wide_seen)
+      next.lock_count = '0;
+    else if (now.lock_count != 5'(LOCK_CYCLES))
+      next.lock_count = now.lock_count + 1'b1;
+
+    if (stop_request) begin
+      next.state = STOP;
+      next.after_stop = OFF;
+    end else if (missing_event && now.enable && now.state != OFF) begin
+      next.state = STOP;
+      if (now.auto_relock)
+        next.after_stop = PRECHARGE;
+      else
+        next.after_stop = PARK;
+    end else if (start_request) begin
+      next.state = STOP;
+      next.after_stop = PRECHARGE;
+    end else begin
+      next.timer = now.timer + 1'b1;
+      case (now.state)
+        STOP: begin
+          next.state = now.after_stop;
+          next.timer = '0;
+          if (now.after_stop == PRECHARGE) begin
+            next.n_active = now.n_cfg;
+            next.cal_error = 1'b0;
+            next.sar = '0;
+            next.probe = 3'd4;
+            next.step = '0;
+            next.counted = '0;
+            next.best_valid = 1'b0;
+          end
+        end
+
+        PRECHARGE:
+          if (now.timer == 8'(PRE_CYCLES - 1)) begin
+            next.timer = '0;
+            next.lock_count = '0;
+            if (now.manual)
+              next.state = CLOSE;
+            else
+              next.state = BAND_SETTLE;
+          end
+
+        BAND_SETTLE:
+          if (now.timer == 8'(SETTLE_CYCLES - 1)) begin
+            next.timer = '0;
+            next.state = BAND_COUNT;
+          end
+
+        BAND_COUNT:
+          if (now.timer == 8'(W_BAND - 1)) begin
+            next.timer = '0;
+            next.state = BAND_WAIT;
+          end
+
+        BAND_WAIT:
+          if (result_ready || result_late) begin
+            next.timer = '0;
+            next.counted = counted_after;
+            next.sar = sar_after;
+            next.best_valid = 1'b1;
+            next.best_band = final_band;
+            next.best_count = final_count;
+            if (search_more) begin
+              next.step = now.step + 1'b1;
+              next.probe = probe_after;
+              next.state = BAND_SETTLE;
+            end else begin
+              next.band_cal = final_band;
+              if (final_outside)
+                next.cal_error = 1'b1;
+              next.half = 1'b0;
+              next.state = GAIN_SELECT;
+            end
+          end
+
+        GAIN_SELECT: begin
+          // Read the first gain count while the second step is set up
+          if (now.dn_pending && (result_ready || result_late)) begin
+            next.count_dn = result;
+            next.dn_pending = 1'b0;
+          end
+          if (now.timer >= 8'((now.half ? SELECT_CYCLES : SELECT_FIRST) - 1) && !next.dn_pending)
+            next.state = GAIN_PULSE;
+        end
+
+        GAIN_PULSE: begin
+          next.timer = '0;
+          next.state = GAIN_COUNT;
+        end
+
+        GAIN_COUNT:
+          if (now.timer == 8'(W_GAIN - 1)) begin
+            next.timer = '0;
+            if (!now.half) begin
+              next.dn_pending = 1'b1;
+              next.half = 1'b1;
+              next.state = GAIN_SELECT;
+            end else begin
+              next.state = GAIN_WAIT;
+            end
+          end
+
+        GAIN_WAIT:
+          if (result_ready || result_late) begin
+            next.timer = '0;
+            next.delta = DELTA_BITS'(result) - DELTA_BITS'(now.count_dn);
+            next.trim_start = 1'b1;
+            next.state = TRIM;
+          end
+
+        TRIM:
+          // Leave C2B a few cycles to reset before the loop closes
+          if (now.timer >= 8'(TRIM_MIN) && !ip_busy && !ii_busy) begin
+            next.ip_cal = ip_trim;
+            next.ii_cal = ii_trim;
+            if (ip_clamped || ii_clamped || now.delta < GAIN_FLOOR)
+              next.cal_error = 1'b1;
+            next.timer = '0;
+            next.lock_count = '0;
+            next.state = CLOSE;
+          end
+
+        CLOSE:
+          if (now.lock_count == 5'(LOCK_CYCLES)) begin
+            next.timer = '0;
+            next.wide_count = '0;
+            next.state = LOCKED;
+          end
+
+        LOCKED: begin
+          // Drop lock on wide pulses or a slipped cycle
+          next.wide_count = wide_seen ? now.wide_count + 1'b1 : '0;
+          if ((wide_seen && now.wide_count == 3'(LOST_CYCLES - 1))
+              || (now.timer >= 8'(W_SLIP)
+                  && (result_ready || now.timer == 8'(W_SLIP + WAIT_LIMIT - 1))
+                  && result != COUNT_BITS'(W_SLIP))) begin
+            next.lost_toggle = !now.lost_toggle;
+            next.timer = '0;
+            next.lock_count = '0;
+            if (now.auto_relock) begin
+              next.state = STOP;
+              next.after_stop = PRECHARGE;
+            end else begin
+              next.state = CLOSE;
+            end
+          end else if (now.timer >= 8'(W_SLIP) && result_ready) begin
+            next.timer = '0;
+          end
+        end
+
+        default: next.timer = '0;
+      endcase
+    end
+  end
+
+  // Decode every control from the next state, so each is a flip-flop that cannot glitch
   logic closed, calibrating;
 
-  assign closed = state == CLOSE || state == LOCKED || state == PARK;
-  assign calibrating = state == PRECHARGE || state == BAND_SETTLE || state == BAND_COUNT
-                       || state == BAND_WAIT || state == GAIN_SELECT || state == GAIN_PULSE
-                       || state == GAIN_COUNT || state == GAIN_WAIT || state == TRIM;
+  assign closed = next.state == CLOSE || next.state == LOCKED || next.state == PARK;
+  assign calibrating = next.state != OFF && next.state != STOP && !closed;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      en_bias_q <= 1'b0;
-      pre_q <= 1'b0;
-      pfd_en_q <= 1'b0;
-      ph_run_q <= 1'b0;
-      ph_sel_q <= 1'b0;
-      cal_up_q <= 1'b0;
-      cal_dn_q <= 1'b0;
-      oe_q <= 1'b0;
-      band_q <= 3'd7;
-      ip_q <= '0;
-      ii_q <= '0;
-      nload_q <= NLOAD_CAL;
-      lock_q <= 1'b0;
-      window_q <= 1'b0;
-      arm_q <= 1'b0;
-      closed_q <= 1'b0;
-    end else if (state == STOP) begin
+  always @(*) begin
+    out_next = out;
+    if (next.state == STOP) begin
       // Drop oe and the detector a cycle before the divider ratio can change
-      oe_q <= 1'b0;
-      lock_q <= 1'b0;
-      pfd_en_q <= 1'b0;
-      cal_up_q <= 1'b0;
-      cal_dn_q <= 1'b0;
-      window_q <= 1'b0;
-      arm_q <= 1'b0;
-      closed_q <= 1'b0;
+      out_next.oe = 1'b0;
+      out_next.lock = 1'b0;
+      out_next.pfd_en = 1'b0;
+      out_next.cal_up = 1'b0;
+      out_next.cal_dn = 1'b0;
+      out_next.window = 1'b0;
+      out_next.arm = 1'b0;
+      out_next.closed = 1'b0;
     end else begin
-      en_bias_q <= state != OFF;
+      out_next.en_bias = next.state != OFF;
+      out_next.pfd_en = next.state == CLOSE || next.state == LOCKED;
+      out_next.ph_run = closed;
+      out_next.cal_dn = next.state == GAIN_PULSE && !next.half;
+      out_next.cal_up = next.state == GAIN_PULSE && next.half;
+      out_next.oe = next.state == LOCKED;
+      out_next.lock = next.state == LOCKED;
+      out_next.window = next.state == BAND_COUNT || next.state == GAIN_COUNT
+                        || (next.state == LOCKED && next.timer < 8'(W_SLIP));
+      out_next.arm = (calibrating && next.state != PRECHARGE) || out_next.pfd_en;
+      out_next.closed = out_next.pfd_en;
+      out_next.nload = closed ? 4'(next.n_active - 5'd1) : NLOAD_CAL;
 
-      // Precharge also clears vcp before each gain step, then opens a cycle ahead of the pulse
-      pre_q <= calibrating && state != GAIN_PULSE && state != GAIN_COUNT && state != GAIN_WAIT
-               && !(state == GAIN_SELECT && timer >= 8'(SELECT_CYCLES - 1));
-      pfd_en_q <= state == CLOSE || state == LOCKED;
-      ph_run_q <= closed;
-      cal_dn_q <= state == GAIN_PULSE && !half;
-      cal_up_q <= state == GAIN_PULSE && half;
-      oe_q <= state == LOCKED;
-      lock_q <= state == LOCKED;
-      window_q <= state == BAND_COUNT || state == GAIN_COUNT
-                  || (state == LOCKED && timer < 8'(W_SLIP));
-      arm_q <= (calibrating && state != PRECHARGE) || state == CLOSE || state == LOCKED;
-      closed_q <= state == CLOSE || state == LOCKED;
-      nload_q <= closed ? 4'(n_active - 5'd1) : NLOAD_CAL;
+      // Precharge also clears vcp before the second gain step, then opens ahead of the pulse
+      out_next.pre = calibrating && next.state != GAIN_PULSE && next.state != GAIN_COUNT
+                     && next.state != GAIN_WAIT
+                     && !(next.state == GAIN_SELECT
+                          && next.timer >= 8'((next.half ? SELECT_CYCLES : SELECT_FIRST) - 1));
 
       // Reset C2B, then C2A, in precharge and keep C2A reset through the search
-      case (state)
-        PRECHARGE: ph_sel_q <= timer >= 8'(PRE_CYCLES / 2);
-        BAND_SETTLE, BAND_COUNT, BAND_WAIT: ph_sel_q <= 1'b1;
-        GAIN_SELECT, GAIN_PULSE, GAIN_COUNT, GAIN_WAIT: ph_sel_q <= half;
-        default: ph_sel_q <= 1'b0;
+      case (next.state)
+        PRECHARGE: out_next.ph_sel = next.timer >= 8'(PRE_CYCLES / 2);
+        BAND_SETTLE, BAND_COUNT, BAND_WAIT: out_next.ph_sel = 1'b1;
+        GAIN_SELECT, GAIN_PULSE, GAIN_COUNT, GAIN_WAIT: out_next.ph_sel = next.half;
+        default: out_next.ph_sel = 1'b0;
       endcase
 
-      case (state)
-        BAND_SETTLE, BAND_COUNT, BAND_WAIT: band_q <= probe;
-        GAIN_SELECT, GAIN_PULSE, GAIN_COUNT, GAIN_WAIT, TRIM: band_q <= band_cal;
-        CLOSE, LOCKED, PARK: band_q <= manual ? band_cfg : band_cal;
-        default: band_q <= 3'd7;
+      case (next.state)
+        BAND_SETTLE, BAND_COUNT, BAND_WAIT: out_next.band = next.probe;
+        GAIN_SELECT, GAIN_PULSE, GAIN_COUNT, GAIN_WAIT, TRIM: out_next.band = next.band_cal;
+        CLOSE, LOCKED, PARK: out_next.band = next.manual ? next.band_cfg : next.band_cal;
+        default: out_next.band = 3'd7;
       endcase
 
-      case (state)
+      case (next.state)
         GAIN_SELECT, GAIN_PULSE, GAIN_COUNT, GAIN_WAIT, TRIM: begin
-          ip_q <= 7'(CAL_CODE);
-          ii_q <= '0;
+          out_next.ip = 7'(CAL_CODE);
+          out_next.ii = '0;
         end
         CLOSE, LOCKED, PARK: begin
-          ip_q <= manual ? ip_cfg : ip_cal;
-          ii_q <= manual ? ii_cfg : ii_cal;
+          out_next.ip = next.manual ? next.ip_cfg : next.ip_cal;
+          out_next.ii = next.manual ? next.ii_cfg : next.ii_cal;
         end
         default: begin
-          ip_q <= '0;
-          ii_q <= '0;
+          out_next.ip = '0;
+          out_next.ii = '0;
         end
       endcase
     end
+  end
 
-  assign en_bias = en_bias_q;
-  assign pre = pre_q;
-  assign pfd_en = pfd_en_q;
-  assign ph_run = ph_run_q;
-  assign ph_sel = ph_sel_q;
-  assign cal_up = cal_up_q;
-  assign cal_dn = cal_dn_q;
-  assign oe = oe_q;
-  assign band = band_q;
-  assign ip = ip_q;
-  assign ii = ii_q;
-  assign nload = nload_q;
-  assign lock = lock_q;
-  assign arm = arm_q;
-  assign closed_loop = closed_q;
+  // Registers
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      now <= '0;
+      now.auto_relock <= 1'b1;
+      now.n_cfg <= 5'd16;
+      now.band_cfg <= 3'd7;
+      now.n_active <= 5'd16;
+      now.probe <= 3'd4;
+      now.best_band <= 3'd7;
+      now.band_cal <= 3'd7;
+      out <= '0;
+      out.band <= 3'd7;
+      out.nload <= NLOAD_CAL;
+    end else begin
+      now <= next;
+      out <= out_next;
+    end
+
+  // Take a result only from a done flag that fell after its window opened
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      fresh <= 1'b0;
+    else if (out_next.window && !out.window)
+      fresh <= 1'b0;
+    else if (!done_seen)
+      fresh <= 1'b1;
+
+  // Release the loss gate once the outputs are safe without it
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      missing_acknowledge <= 1'b0;
+    else
+      missing_acknowledge <= now.missing_taken && missing_seen && !out.pfd_en && !out.oe
+                             && !out.lock;
 
   // Launch the window and the reference tick on the falling edge, away from fb edges in lock
   always_ff @(negedge clk or negedge rst_n)
@@ -568,12 +556,31 @@ module pll_seq #(
       window <= 1'b0;
       tick <= 1'b0;
     end else begin
-      window <= window_q;
+      window <= out.window;
       tick <= !tick;
     end
 
+  assign en_bias = out.en_bias;
+  assign pre = out.pre;
+  assign pfd_en = out.pfd_en;
+  assign ph_run = out.ph_run;
+  assign ph_sel = out.ph_sel;
+  assign cal_up = out.cal_up;
+  assign cal_dn = out.cal_dn;
+  assign oe = out.oe;
+  assign band = out.band;
+  assign ip = out.ip;
+  assign ii = out.ii;
+  assign nload = out.nload;
+  assign lock = out.lock;
+  assign arm = out.arm;
+  assign closed_loop = out.closed;
+  assign n_active = now.n_active;
+  assign cal_error = now.cal_error;
+  assign lost_toggle = now.lost_toggle;
+
   // Status
-  assign gain = delta < 0 ? 8'd0 : delta > GAIN_SATURATE ? 8'd255 : 8'(delta);
-  assign state_code = state;
+  assign gain = now.delta < 0 ? 8'd0 : now.delta > GAIN_SATURATE ? 8'd255 : 8'(now.delta);
+  assign state_code = now.state;
 
 endmodule

@@ -77,6 +77,18 @@ def test_case_fail_and_flag():
     assert not result["passed"] and result["flagged"] is False and len(result["checks"]) == 1
 
 
+def test_case_model_assertion_fails_case():
+    text = "ERROR: model/srlf.sv:120: C2A held without a reset\n       Time: 5  Scope: x\nresult n8 pass\n"
+    result = logic.parse_case("n8", text, rails=True)
+    assert not result["passed"] and len(result["checks"]) == 1
+
+
+def test_case_rail_note_only_where_allowed():
+    text = "ERROR: model/srlf.sv:134: vcp at 1.801 V outside the rails\nresult ref_stop pass\n"
+    assert logic.parse_case("ref_stop", text, rails=True)["passed"]
+    assert not logic.parse_case("ref_stop", text, rails=False)["passed"]
+
+
 def test_case_without_result_fails():
     with pytest.raises(logic.BenchError):
         logic.parse_case("n8", "lock_us n8 6.9\n")

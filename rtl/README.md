@@ -80,18 +80,24 @@ written 1 while the sequencer is parked. Writing enable 0 stops the loop.
 |---|---|---|---|
 | `OFF` | 0 | everything low, band 7, codes 0, divider at N_CAL | |
 | `STOP` | 1 | `oe` and `pfd_en` low, the rest held, so `oe` falls a cycle before the divider ratio changes | 1 |
-| `PRECHARGE` | 2 | `en_bias` and `pre` high, band 7, divider at N_CAL; C2B is held in the first half and C2A in the second | 15 |
-| `BAND_SETTLE` | 3 | the probe band with `pre` high | 2 |
+| `PRECHARGE` | 2 | `en_bias` and `pre` high, band 7, divider at N_CAL; C2B is held in the first half and C2A in the second | 10 |
+| `BAND_SETTLE` | 3 | the probe band with `pre` high | 1 |
 | `BAND_COUNT` | 4 | count window | 16 |
-| `BAND_WAIT` | 5 | count read through the handshake | 4 to 5 |
-| `GAIN_SELECT` | 6 | `ph_sel` picks the C2 of this step, `pre` clears `vcp` and opens a cycle ahead of the pulse, `ip` = CAL_CODE | 4 |
+| `BAND_WAIT` | 5 | count read through the handshake | 4 |
+| `GAIN_SELECT` | 6 | `ph_sel` picks the C2 of this step, `ip` = CAL_CODE; before the C2B step `pre` clears `vcp` and the first count is read | 2, then 4 |
 | `GAIN_PULSE` | 7 | `cal_dn` (C2A) or `cal_up` (C2B) for one period | 1 |
 | `GAIN_COUNT` | 8 | count window, opened on an `fb` edge | 80 |
-| `GAIN_WAIT` | 9 | count read | 4 to 5 |
-| `TRIM` | 10 | `pre` high, C2B reset, pump codes divided out | 11 |
+| `GAIN_WAIT` | 9 | second count read | 4 |
+| `TRIM` | 10 | `pre` high, C2B reset, pump codes divided out | 7 |
 | `CLOSE` | 11 | `pre` low, divider at N, `ph_run` and `pfd_en` high, lock detector running | until lock |
 | `LOCKED` | 12 | `lock` and `oe` high, slip windows running | |
 | `PARK` | 13 | loop open after a reference loss with auto_relock clear | |
+
+Each control is loaded from the next state, so it changes on the same
+`clk_ref` edge as the state. A count window opens half a cycle later, because
+it is launched on the falling edge. With the model at tt and N = 16 the steps
+before `CLOSE` take 5.5 us (four band windows), and the loop then needs about
+1.8 us to settle and show 16 clean cycles.
 
 `pre` precharges C1 and both C2 in `srlf`, so it is held low while a gain
 step is on C2. It is raised again before the second step to remove the part of

@@ -248,9 +248,11 @@ def case_list(nominal):
     second.update({f"second{b}": gain_delta(nominal, 8, b) for b in range(8)})
     add("ndiv_locked", nominal, 16, **second)
     add("ndiv_invalid", nominal, 12)
+    add("disable", nominal, 12)
     add("lost_relock", nominal, 12)
     add("lost_hold", nominal, 12)
     add("slip", nominal, 12)
+    add("wide_count", nominal, 12)
     # DN stays on once the reference stops, until the monitor opens the loop
     add("ref_stop", nominal, 16, rails=True)
     add("ref_stop_park", nominal, 16, rails=True)
@@ -364,7 +366,9 @@ def logic_bench():
 
 
 def main():
+    # The bench prints the reset test's figure too, as both are rows of one bench
     if len(sys.argv) == 1:
+        reset_test()
         logic_bench()
     elif sys.argv[1:] == ["reset"]:
         reset_test()

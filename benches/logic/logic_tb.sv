@@ -46,9 +46,9 @@ module logic_tb;
   logic [3:0] nload;
   logic lock, cal_error, lost, ref_lost;
   logic fb, wide, wide_core, clkout;
-  bit wide_held_low = 0;
+  bit wide_held_low = 0, wide_held_high = 0;
 
-  assign wide = wide_held_low ? 1'b0 : wide_core;
+  assign wide = wide_held_high ? 1'b1 : wide_held_low ? 1'b0 : wide_core;
 
   pll_ctrl dut (
     .rst_n, .clk_ref(ref_clk), .fb, .wide, .clk_host, .host_sel, .host_write, .host_addr,
@@ -295,6 +295,23 @@ module logic_tb;
     end
   endtask
 
+  // Enable written low in lock leaves every control idle, and enable high locks again
+  task automatic run_disable();
+    real written, lock_us;
+    run_lock(n_first, mask_first);
+    write(CTRL, 8'h02);
+    #1000.0;
+    if (en_bias !== 1'b0 || pre !== 1'b0 || pfd_en !== 1'b0 || ph_run !== 1'b0 || oe !== 1'b0
+        || lock !== 1'b0 || band !== 3'd7 || ip !== 7'd0 || ii !== 6'd0 || cal_up !== 1'b0
+        || cal_dn !== 1'b0)
+      fail("controls not idle with enable low");
+    write_register(CTRL, 8'h03, written);
+    wait_lock(written, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us > 0.0)
+      check_locked(n_first);
+  endtask
+
   // Out-of-range NDIV is refused and flagged, and the loop runs on
   task automatic run_ndiv_invalid();
     logic [7:0] value, status;
@@ -358,6 +375,10 @@ module logic_tb;
       fail("restart from precharge with auto_relock clear");
     if (lock_us < 0.0 || lock_us > LOCK_LIMIT_US)
       fail("no lock again after the step");
+    write(STATUS, 8'h15);
+    host_cycles(2);
+    if (lost !== 1'b1)
+      fail("lost cleared by writing 0 to its bit");
     write(STATUS, 8'h02);
     host_cycles(4);
     read(STATUS, status);
@@ -394,6 +415,33 @@ module logic_tb;
         fail("lost not set after slipped cycles");
     end
     wide_held_low = 0;
+  endtask
+
+  // Three wide cycles keep lock and four drop it
+  task automatic hold_wide(input int cycles);
+    @(negedge ref_clk);
+    wide_held_high = 1;
+    repeat (cycles) @(negedge ref_clk);
+    wide_held_high = 0;
+    repeat (4) @(posedge ref_clk);
+  endtask
+
+  task automatic run_wide_count();
+    real enabled, lock_us;
+    power_up();
+    enable(n_first, 1'b0, enabled);
+    wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us < 0.0) return;
+    #1000.0;
+    hold_wide(3);
+    if (lock !== 1'b1 || lost !== 1'b0)
+      fail("lock dropped after three wide cycles");
+    #1000.0;
+    hold_wide(4);
+    host_cycles(4);
+    if (lock !== 1'b0 || lost !== 1'b1)
+      fail("lock held after four wide cycles");
   endtask
 
   // Reference stopped in lock and started again
@@ -570,12 +618,16 @@ module logic_tb;
       run_ndiv_locked();
     else if (case_name == "ndiv_invalid")
       run_ndiv_invalid();
+    else if (case_name == "disable")
+      run_disable();
     else if (case_name == "lost_relock")
       run_lost(1'b1);
     else if (case_name == "lost_hold")
       run_lost(1'b0);
     else if (case_name == "slip")
       run_slip();
+    else if (case_name == "wide_count")
+      run_wide_count();
     else if (case_name == "ref_stop")
       run_ref_stop(1'b1);
     else if (case_name == "ref_stop_park")

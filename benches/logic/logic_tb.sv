@@ -5,8 +5,6 @@ module logic_tb;
 
   localparam real HOST_HALF_NS = 6.5;
   localparam real LOCK_LIMIT_US = 8.0;
-  localparam int G_P = 178;
-  localparam int G_I = 78;
   localparam logic [2:0] CTRL = 3'd0, NDIV = 3'd1, BAND = 3'd2, IP = 3'd3, II = 3'd4;
   localparam logic [2:0] STATUS = 3'd5, GAIN = 3'd6, STATE = 3'd7;
   localparam logic [3:0] STATE_PARK = 4'd13;
@@ -177,8 +175,8 @@ module logic_tb;
     if ($itor(gain) < delta - 2.0 || $itor(gain) > delta + 2.0)
       fail($sformatf("gain count %0d, expected %.1f within two counts", gain, delta));
     if (gain > 0) begin
-      ip_expect = (2 * G_P * n + gain) / (2 * gain);
-      ii_expect = (2 * G_I * n + gain) / (2 * gain);
+      ip_expect = (2 * dut.G_P * n + gain) / (2 * gain);
+      ii_expect = (2 * dut.G_I * n + gain) / (2 * gain);
       if (ip != ip_expect || ii != ii_expect)
         fail($sformatf("codes ip %0d, ii %0d, expected %0d and %0d", ip, ii, ip_expect, ii_expect));
     end

@@ -112,7 +112,7 @@ module pll_ctrl #(
     .acknowledge(missing_acknowledge), .missing(missing), .event_toggle(ref_lost_toggle)
   );
 
-  // Gate registered outputs with the registered loss flag, the one path that needs no reference edge
+  // Gate the registered outputs with the monitor's registered flag, which needs no reference edge
   assign pfd_en = pfd_en_ref && !missing;
   assign oe = oe_ref && !missing;
   assign lock = lock_ref && !missing;

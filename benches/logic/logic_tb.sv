@@ -583,7 +583,7 @@ module logic_tb;
       check_locked(n_first);
   endtask
 
-  // Case
+  // Run the case
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "plusarg +case missing");
     if (!$value$plusargs("n=%d", n_first)) $fatal(1, "plusarg +n missing");

@@ -68,8 +68,7 @@ module reset_tb;
     end
   endtask
 
-  // Hold reset with the clocks as set, release it, and look again
-  // Assert reset after time zero, so the flops see its edge as at power-up
+  // Assert reset after time zero, so the flops see its edge as at power-up, then release it
   initial begin
     #1.0 rst_n = 0;
     #200.0;

@@ -155,6 +155,17 @@ it clear the sequencer parks in `PARK` with the loop open (`pfd_en` low,
 `ph_run` high, codes and band held) until you write `CTRL` with enable 1 or
 write `NDIV`.
 
+## Timing
+
+`clk_ref`, `fb` and `clk_host` are asynchronous to each other. The count clock
+`fb` runs at up to 1/3.3 ns, and only the window counter and the monitor run
+on it. Every single-bit crossing ends in a two-flop synchroniser. The
+multi-bit crossings (`bus_sync` words, the window count and the ratio N that
+the monitor takes) are held still by their handshakes and need no timing
+across domains. The count window and the reference tick are launched on the
+falling edge of `clk_ref`. The gate from the monitor's flag to `pfd_en`, `oe`
+and `lock` is the one path from the `fb` domain to an output.
+
 ## Parameters
 
 | parameter | default | meaning |

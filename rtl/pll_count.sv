@@ -6,14 +6,19 @@ module pll_count #(
 ) (
   input  logic                  fb,
   input  logic                  rst_n,
-  input  logic                  window,
+  input  logic                  window_early,
+  input  logic                  window_late,
   output logic [COUNT_BITS-1:0] count,
   output logic                  done
 );
 
-  logic window_seen, window_last;
+  logic window_seen, window_last, early_seen, late_seen;
 
-  sync_bit window_sync (.clk(fb), .rst_n(rst_n), .d(window), .q(window_seen));
+  // Calibration windows start on the reference's rising edge, lock windows on its falling edge
+  sync_bit early_sync (.clk(fb), .rst_n(rst_n), .d(window_early), .q(early_seen));
+  sync_bit late_sync (.clk(fb), .rst_n(rst_n), .d(window_late), .q(late_seen));
+
+  assign window_seen = early_seen || late_seen;
 
   // Count every fb edge that sees the window open, then hold the count
   always_ff @(posedge fb or negedge rst_n)

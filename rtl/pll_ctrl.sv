@@ -69,7 +69,8 @@ module pll_ctrl #(
   );
 
   // Sequencer on the reference
-  logic window, tick, arm, closed_loop, missing, missing_acknowledge, count_done;
+  logic window_early, window_late, tick, arm, closed_loop, missing, missing_acknowledge;
+  logic count_done;
   logic lock_ref, pfd_en_ref, oe_ref, lost_toggle, ref_lost_toggle;
   logic [COUNT_BITS-1:0] count;
   logic [4:0] n_active;
@@ -93,7 +94,8 @@ module pll_ctrl #(
     .cfg_ndiv_written(config_taken[1]),
     .cfg_enable_written(config_taken[0]),
     .wide(wide), .count(count), .count_done(count_done), .missing(missing),
-    .window(window), .tick(tick), .arm(arm), .closed_loop(closed_loop), .n_active(n_active),
+    .window_early(window_early), .window_late(window_late), .tick(tick), .arm(arm),
+    .closed_loop(closed_loop), .n_active(n_active),
     .missing_acknowledge(missing_acknowledge),
     .en_bias(en_bias), .pre(pre), .pfd_en(pfd_en_ref), .ph_run(ph_run), .ph_sel(ph_sel),
     .cal_up(cal_up), .cal_dn(cal_dn), .oe(oe_ref), .band(band), .ip(ip), .ii(ii),
@@ -104,7 +106,8 @@ module pll_ctrl #(
 
   // Counters and reference monitor on fb
   pll_count #(.COUNT_BITS(COUNT_BITS)) counter (
-    .fb(fb), .rst_n(rst_fb_n), .window(window), .count(count), .done(count_done)
+    .fb(fb), .rst_n(rst_fb_n), .window_early(window_early), .window_late(window_late),
+    .count(count), .done(count_done)
   );
 
   pll_refmon monitor (

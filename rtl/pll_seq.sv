@@ -40,7 +40,8 @@ module pll_seq #(
   input  logic [COUNT_BITS-1:0] count,
   input  logic                  count_done,
   input  logic                  missing,
-  output logic                  window,
+  output logic                  window_early,
+  output logic                  window_late,
   output logic                  tick,
   output logic                  arm,
   output logic                  closed_loop,
@@ -152,6 +153,7 @@ module pll_seq #(
     logic [3:0] nload;
     logic lock;
     logic window;
+    logic window_early;
     logic arm;
     logic closed;
   } controls_t;
@@ -460,6 +462,7 @@ module pll_seq #(
       out_next.cal_up = 1'b0;
       out_next.cal_dn = 1'b0;
       out_next.window = 1'b0;
+      out_next.window_early = 1'b0;
       out_next.arm = 1'b0;
       out_next.closed = 1'b0;
     end else begin
@@ -472,6 +475,7 @@ module pll_seq #(
       out_next.lock = next.state == LOCKED;
       out_next.window = next.state == BAND_COUNT || next.state == GAIN_COUNT
                         || (next.state == LOCKED && next.timer < 8'(W_SLIP));
+      out_next.window_early = next.state == BAND_COUNT || next.state == GAIN_COUNT;
       out_next.arm = (calibrating && next.state != PRECHARGE) || out_next.pfd_en;
       out_next.closed = out_next.pfd_en;
       out_next.nload = closed ? 4'(next.n_active - 5'd1) : NLOAD_CAL;
@@ -550,15 +554,17 @@ module pll_seq #(
       missing_acknowledge <= now.missing_taken && missing_seen && !out.pfd_en && !out.oe
                              && !out.lock;
 
-  // Launch the window and the reference tick on the falling edge, away from fb edges in lock
+  // Launch lock windows and the reference tick on the falling edge, away from fb edges in lock
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      window <= 1'b0;
+      window_late <= 1'b0;
       tick <= 1'b0;
     end else begin
-      window <= out.window;
+      window_late <= out.window && !out.window_early;
       tick <= !tick;
     end
+
+  assign window_early = out.window_early;
 
   assign en_bias = out.en_bias;
   assign pre = out.pre;

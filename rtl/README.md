@@ -94,8 +94,7 @@ written 1 while the sequencer is parked. Writing enable 0 stops the loop.
 | `PARK` | 13 | loop open after a reference loss with auto_relock clear | |
 
 Each control is loaded from the next state, so it changes on the same
-`clk_ref` edge as the state. A count window opens half a cycle later, because
-it is launched on the falling edge. With the model at tt and N = 16 the steps
+`clk_ref` edge as the state. With the model at tt and N = 16 the steps
 before `CLOSE` take 5.5 us (four band windows), and the loop then needs about
 1.8 us to settle and show 16 clean cycles.
 
@@ -131,7 +130,8 @@ once.
 seen through a two-flop synchroniser. The lock counter is held clear whenever
 `pfd_en` is low. In lock, `fb` is counted over windows of 16 reference cycles,
 launched on the falling edge of `clk_ref` so that no window edge falls near an
-`fb` edge. Four consecutive cycles with `wide` high, or a window that does not
+`fb` edge. Calibration windows are launched on the rising edge, which saves a
+cycle in reading each count. Four consecutive cycles with `wide` high, or a window that does not
 count exactly 16, drop `lock` and `oe` and set `lost`. With auto_relock set
 the sequence restarts from precharge. With it clear the loop stays closed and
 `lock` returns after the next 16 clean cycles.
@@ -162,7 +162,7 @@ write `NDIV`.
 on it. Every single-bit crossing ends in a two-flop synchroniser. The
 multi-bit crossings (`bus_sync` words, the window count and the ratio N that
 the monitor takes) are held still by their handshakes and need no timing
-across domains. The count window and the reference tick are launched on the
+across domains. The lock windows and the reference tick are launched on the
 falling edge of `clk_ref`. The gate from the monitor's flag to `pfd_en`, `oe`
 and `lock` is the one path from the `fb` domain to an output.
 

@@ -131,10 +131,10 @@ seen through a two-flop synchroniser. The lock counter is held clear whenever
 `pfd_en` is low. In lock, `fb` is counted over windows of 16 reference cycles,
 launched on the falling edge of `clk_ref` so that no window edge falls near an
 `fb` edge. Calibration windows are launched on the rising edge, which saves a
-cycle in reading each count. Four consecutive cycles with `wide` high, or a window that does not
-count exactly 16, drop `lock` and `oe` and set `lost`. With auto_relock set
-the sequence restarts from precharge. With it clear the loop stays closed and
-`lock` returns after the next 16 clean cycles.
+cycle in reading each count. Four consecutive cycles with `wide` high, or a
+window that does not count exactly 16, drop `lock` and `oe` and set `lost`.
+With auto_relock set the sequence restarts from precharge. With it clear the
+loop stays closed and `lock` returns after the next 16 clean cycles.
 
 ## Reference loss
 

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 BENCH = ROOT / "benches" / "logic"
 NOMINAL = ROOT / "tests" / "cases" / "logic_nominal.txt"
+SS_HOT = ROOT / "tests" / "cases" / "logic_ss_hot.txt"
 MODEL = ROOT / "model"
 MODEL_BLOCKS = ("params", "pfd", "cp", "phases", "srlf", "ring", "pva", "divider")
 
@@ -218,31 +219,33 @@ def switch_scale(params, band, n):
 SWITCH_N = (16, 15, 13, 12, 10, 9, 8)
 
 
-def case_list(nominal):
-    """Each case: name, parameters, plusargs, and whether calibration can succeed."""
+def case_list(nominal, ss_hot):
+    """Each case: name, flow of the testbench, figures, plusargs, and whether it can calibrate."""
     cases = []
 
-    def add(name, params, n, calibrates=True, rails=False, **extra):
-        arguments = {"n": n, "mask": band_mask(params, n)}
+    def add(name, params, n, flow=None, calibrates=True, rails=False, **extra):
+        arguments = {"flow": flow or name, "n": n, "mask": band_mask(params, n)}
         arguments.update({f"delta{b}": gain_delta(params, n, b) for b in range(8)})
         arguments.update(extra)
         cases.append({"name": name, "params": params, "arguments": arguments,
                       "calibrates": calibrates, "rails": rails or not calibrates})
 
     for n in (8, 9, 16):
-        add(f"n{n}", nominal, n)
+        add(f"n{n}", nominal, n, "lock")
     for band, n in enumerate(SWITCH_N):
         params = varied(nominal, ring_scale=switch_scale(nominal, band, n))
         mask = band_mask(params, n)
         if not (mask >> band) & 3 == 3:
             raise BenchError(f"switch point {band} does not admit both bands (mask {mask:08b})")
-        add(f"switch{band}", params, n)
+        add(f"switch{band}", params, n, "lock")
+    for n in (8, 16):
+        add(f"n{n}_ss_hot", ss_hot, n, "lock")
     add("window_phase", nominal, 12, seed=7)
 
     # Calibration that can't succeed: no band reaches, every band too fast, gain too small
-    add("cal_slow", varied(nominal, ring_scale=0.45), 16, calibrates=False)
-    add("cal_fast", varied(nominal, ring_scale=3.0), 8, calibrates=False)
-    add("cal_gain", varied(nominal, kp_scale=0.05), 12, calibrates=False)
+    add("cal_slow", varied(nominal, ring_scale=0.45), 16, "cal_fail", calibrates=False)
+    add("cal_fast", varied(nominal, ring_scale=3.0), 8, "cal_fail", calibrates=False)
+    add("cal_gain", varied(nominal, kp_scale=0.05), 12, "cal_fail", calibrates=False)
 
     second = {"n2": 8, "mask2": band_mask(nominal, 8)}
     second.update({f"second{b}": gain_delta(nominal, 8, b) for b in range(8)})
@@ -253,6 +256,7 @@ def case_list(nominal):
     add("lost_hold", nominal, 12)
     add("slip", nominal, 12)
     add("wide_count", nominal, 12)
+
     # DN stays on once the reference stops, until the monitor opens the loop
     add("ref_stop", nominal, 16, rails=True)
     add("ref_stop_park", nominal, 16, rails=True)
@@ -330,8 +334,7 @@ def run_case(image, folder, case):
 
 def logic_bench():
     folder = run_folder()
-    nominal = read_params(NOMINAL)
-    cases = case_list(nominal)
+    cases = case_list(read_params(NOMINAL), read_params(SS_HOT))
     image = folder / "bench.vvp"
     blocks = [MODEL / f"{block}.sv" for block in MODEL_BLOCKS]
     for path in blocks:
@@ -361,7 +364,7 @@ def logic_bench():
     print(f"failures = {failures}")
     print(f"cal_fail_cases = {cal_fail}")
     for case, result in zip(cases, results):
-        if case["name"] in ("n8", "n16") and result["lock_us"]:
+        if case["name"] in ("n8", "n16", "n8_ss_hot", "n16_ss_hot") and result["lock_us"]:
             print(f"lock_us_{case['name']} = {result['lock_us'][0]:.3f}")
 
 

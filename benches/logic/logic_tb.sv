@@ -10,7 +10,7 @@ module logic_tb;
   localparam logic [3:0] STATE_PARK = 4'd13;
 
   // Case settings from the runner
-  string case_name;
+  string case_name, flow;
   int n_first, n_second, mask_first, mask_second, seed;
   int manual_band, manual_ip, manual_ii;
   real delta_first [8], delta_second [8];
@@ -586,6 +586,7 @@ module logic_tb;
   // Run the case
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "plusarg +case missing");
+    if (!$value$plusargs("flow=%s", flow)) $fatal(1, "plusarg +flow missing");
     if (!$value$plusargs("n=%d", n_first)) $fatal(1, "plusarg +n missing");
     if (!$value$plusargs("mask=%d", mask_first)) $fatal(1, "plusarg +mask missing");
     for (int b = 0; b < 8; b++) begin
@@ -605,37 +606,36 @@ module logic_tb;
     if (!$value$plusargs("ip=%d", manual_ip)) manual_ip = 0;
     if (!$value$plusargs("ii=%d", manual_ii)) manual_ii = 0;
 
-    if (case_name == "n8" || case_name == "n9" || case_name == "n16"
-        || case_name.substr(0, 5) == "switch")
+    if (flow == "lock")
       run_lock(n_first, mask_first);
-    else if (case_name.substr(0, 3) == "cal_")
+    else if (flow == "cal_fail")
       run_cal_fail(n_first, mask_first);
-    else if (case_name == "window_phase")
+    else if (flow == "window_phase")
       run_window_phase(n_first, mask_first);
-    else if (case_name == "ndiv_locked")
+    else if (flow == "ndiv_locked")
       run_ndiv_locked();
-    else if (case_name == "ndiv_invalid")
+    else if (flow == "ndiv_invalid")
       run_ndiv_invalid();
-    else if (case_name == "disable")
+    else if (flow == "disable")
       run_disable();
-    else if (case_name == "lost_relock")
+    else if (flow == "lost_relock")
       run_lost(1'b1);
-    else if (case_name == "lost_hold")
+    else if (flow == "lost_hold")
       run_lost(1'b0);
-    else if (case_name == "slip")
+    else if (flow == "slip")
       run_slip();
-    else if (case_name == "wide_count")
+    else if (flow == "wide_count")
       run_wide_count();
-    else if (case_name == "ref_stop")
+    else if (flow == "ref_stop")
       run_ref_stop(1'b1);
-    else if (case_name == "ref_stop_park")
+    else if (flow == "ref_stop_park")
       run_ref_stop(1'b0);
-    else if (case_name == "ref_absent")
+    else if (flow == "ref_absent")
       run_ref_absent();
-    else if (case_name == "manual")
+    else if (flow == "manual")
       run_manual();
     else
-      $fatal(1, "unknown case %s", case_name);
+      $fatal(1, "unknown flow %s", flow);
 
     if (failures == 0)
       $display("result %s pass", case_name);

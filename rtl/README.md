@@ -188,6 +188,34 @@ change.
 it in Yosys and fails on a latch or a warning. `python3 benches/logic.py reset`
 holds `rst_n` low with every clock running, with `clk_ref` stopped, and with
 `clk_ref` and `fb` stopped, releases it and prints `unknown_outputs`, the
-number of outputs with an x or z bit. `python3 benches/logic.py` runs the
-logic bench (`benches/logic/`) and prints `cases`, `failures` and
-`cal_fail_cases`.
+number of outputs with an x or z bit.
+
+`python3 benches/logic.py` runs the reset test and then the logic bench, which
+closes the loop through the real-number model's blocks (`model/`) and runs each
+case in Icarus. The block figures come from `tests/cases/logic_nominal.txt`
+(the model bench's fit at tt) and `tests/cases/logic_ss_hot.txt` (at ss_hot),
+and some cases scale the ring or its K_P. The bench prints `cases`, `failures`
+and `cal_fail_cases` (cases where calibration can't succeed and `cal_error`
+is set), and the lock times at N = 8 and 16.
+
+| case | what it checks |
+|---|---|
+| `n8`, `n9`, `n16` | lock within 8 us, the nearest band, Δcount within two counts of the model, codes as rounded from Δcount and not clamped, N in lock |
+| `switch0` to `switch6` | the same with the ring scaled so that the target lies halfway in ratio between two bands |
+| `n8_ss_hot`, `n16_ss_hot` | the same with the figures at ss_hot |
+| `window_phase` | three calibrations started at random phases of `fb` (fixed seed) |
+| `cal_slow`, `cal_fast`, `cal_gain` | no band reaches the target, every band is too fast, Δcount under 6: `cal_error` set and the loop closed on the nearest band |
+| `ndiv_locked` | `NDIV` written in lock: `lock` falls, a new calibration at the new N |
+| `ndiv_invalid` | out-of-range `NDIV` writes are refused and flagged, and lock holds |
+| `disable` | enable written low in lock leaves every control idle |
+| `lost_relock`, `lost_hold` | a 7 ns reference step drops lock and sets `lost`, with and without a restart |
+| `wide_count` | three wide cycles keep lock, four drop it |
+| `slip` | a reference 30 % faster with `wide` held low is caught by the count window |
+| `ref_stop`, `ref_stop_park` | the reference stopped for 5 us in lock: `ref_lost`, `lock` and `pfd_en` low within six `fb` edges, then a restart or a park |
+| `ref_absent` | registers written and read before the reference starts, the last write wins |
+| `manual` | codes from the registers, no calibration |
+
+Every case also checks, throughout, that no output is unknown, that `lock`
+and `oe` are never high with `pfd_en` low, that the divider ratio never
+changes with `oe` high, and that `pfd_en` is low and the divider at N_CAL
+whenever `pre` is high.

@@ -320,6 +320,7 @@ module pll_seq #(
             next.step = '0;
             next.counted = '0;
             next.best_valid = 1'b0;
+            next.dn_pending = 1'b0;
           end
         end
 

@@ -250,6 +250,7 @@ def case_list(nominal, ss_hot):
     second = {"n2": 8, "mask2": band_mask(nominal, 8)}
     second.update({f"second{b}": gain_delta(nominal, 8, b) for b in range(8)})
     add("ndiv_locked", nominal, 16, **second)
+    add("ndiv_midway", nominal, 16, **second)
     add("ndiv_invalid", nominal, 12)
     add("disable", nominal, 12)
     add("lost_relock", nominal, 12)

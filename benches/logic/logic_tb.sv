@@ -293,6 +293,23 @@ module logic_tb;
     end
   endtask
 
+  // NDIV written during the gain step restarts the calibration at the new N
+  task automatic run_ndiv_midway();
+    real enabled, written, lock_us;
+    power_up();
+    enable(n_first, 1'b1, enabled);
+    #3000.0;
+    if (cal_up !== 1'b0 || pfd_en !== 1'b0)
+      fail("not calibrating 3 us after enable");
+    write_register(NDIV, 8'(n_second), written);
+    wait_lock(written, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us > 0.0) begin
+      check_calibration(n_second, mask_second, 1'b1);
+      check_locked(n_second);
+    end
+  endtask
+
   // Enable written low in lock leaves every control idle, and enable high locks again
   task automatic run_disable();
     real written, lock_us;
@@ -614,6 +631,8 @@ module logic_tb;
       run_window_phase(n_first, mask_first);
     else if (flow == "ndiv_locked")
       run_ndiv_locked();
+    else if (flow == "ndiv_midway")
+      run_ndiv_midway();
     else if (flow == "ndiv_invalid")
       run_ndiv_invalid();
     else if (flow == "disable")

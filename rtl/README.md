@@ -83,11 +83,11 @@ written 1 while the sequencer is parked. Writing enable 0 stops the loop.
 | `PRECHARGE` | 2 | `en_bias` and `pre` high, band 7, divider at N_CAL; C2B is held in the first half and C2A in the second | 10 |
 | `BAND_SETTLE` | 3 | the probe band with `pre` high | 1 |
 | `BAND_COUNT` | 4 | count window | 16 |
-| `BAND_WAIT` | 5 | count read through the handshake | 4 |
+| `BAND_WAIT` | 5 | count read through the handshake | 3 |
 | `GAIN_SELECT` | 6 | `ph_sel` picks the C2 of this step, `ip` = CAL_CODE; before the C2B step `pre` clears `vcp` and the first count is read | 2, then 4 |
 | `GAIN_PULSE` | 7 | `cal_dn` (C2A) or `cal_up` (C2B) for one period | 1 |
 | `GAIN_COUNT` | 8 | count window, opened on an `fb` edge | 80 |
-| `GAIN_WAIT` | 9 | second count read | 4 |
+| `GAIN_WAIT` | 9 | second count read | 3 |
 | `TRIM` | 10 | `pre` high, C2B reset, pump codes divided out | 7 |
 | `CLOSE` | 11 | `pre` low, divider at N, `ph_run` and `pfd_en` high, lock detector running | until lock |
 | `LOCKED` | 12 | `lock` and `oe` high, slip windows running | |
@@ -206,6 +206,7 @@ is set), and the lock times at N = 8 and 16.
 | `window_phase` | three calibrations started at random phases of `fb` (fixed seed) |
 | `cal_slow`, `cal_fast`, `cal_gain` | no band reaches the target, every band is too fast, Δcount under 6: `cal_error` set and the loop closed on the nearest band |
 | `ndiv_locked` | `NDIV` written in lock: `lock` falls, a new calibration at the new N |
+| `ndiv_midway` | `NDIV` written during the gain step restarts the calibration at the new N |
 | `ndiv_invalid` | out-of-range `NDIV` writes are refused and flagged, and lock holds |
 | `disable` | enable written low in lock leaves every control idle |
 | `lost_relock`, `lost_hold` | a 7 ns reference step drops lock and sets `lost`, with and without a restart |

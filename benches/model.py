@@ -390,10 +390,17 @@ def front_timing(corner, codes, vci, i_p):
 def overlap_charge(corner, codes, vci):
     """Net charge per compare cycle into C1 and vcp with equal UP and DN pulses."""
     name = "pulses"
-    lines = offset.front_deck(corner, name, codes, vci, 0.0, detector=False)
+    stop = offset.REF_DELAY + (FRONT_CYCLES + 1.5) * loop.T_REF
+    lines = [f"tran 5p {stop:.4e} 0 20p" if line.startswith("tran ") else line
+             for line in offset.front_deck(corner, name, codes, vci, 0.0, detector=False)]
     loop.run_deck(corner, name, lines, [f"{name}.txt"])
-    result = offset.analyse(corner, name, widths=False)
-    return {"ci": result["charge"], "cp": result["charge_p"], "codes": (codes["ip"], codes["ii"])}
+    data = measure.read_wrdata(corner.work / f"{name}.txt")
+    ref = loop.edges_of(data, "v(ref)", corner.vdd)
+    if ref.size < FRONT_CYCLES:
+        raise loop.BenchError(f"pulses deck: only {ref.size} reference edges")
+    return {"ci": offset.charge_per_cycle(data, ref, "i(vvci)"),
+            "cp": offset.charge_per_cycle(data, ref, "i(vvcp)"),
+            "codes": (codes["ip"], codes["ii"])}
 
 
 def precharge_tau(corner):
@@ -422,6 +429,42 @@ def precharge_tau(corner):
     if reached.size == 0:
         raise loop.BenchError("precharge: vci never reached 63 % of VDD/2")
     return float(reached[0]) * 1e9
+
+
+def vcp_node(corner, band, vci):
+    """Capacitance on vcp with both C2 switches open, and with C2A held.
+
+    The first stays on the node across a swap; the difference is the held C2
+    as vcp sees it, switches included.
+    """
+    half = corner.vdd / 2
+    found = {}
+    for name, switches in (("open", "0 0 vdd vdd"), ("held", "vdd 0 0 vdd")):
+        lines = corner.preamble(f"vcp node, C2 switches {name}", core=False)
+        lines += [
+            "xring vdd 0 vci vcp " + " ".join(loop.code_nodes("band", band, 3)) + " tap ring",
+            "xbias vdd 0 vdd 0 ibias vhalf bias",
+            "xcp vdd 0 ibias 0 0 0 0 " + " ".join(["0"] * (loop.IP_BITS + loop.II_BITS))
+            + " vci vcp cp",
+            f"xsrlf vdd 0 vci vcp vhalf 0 {switches} srlf",
+            "xw_vcp vcp 0 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1",
+            f"vvci vci 0 {vci:.5f}",
+            f"vvcp vcp 0 dc {half:.5f} ac 1",
+            ".control",
+            "set num_threads=1",
+            "ac lin 1 1meg 1meg",
+            "let c = abs(imag(i(vvcp)))/(2*pi*1e6)",
+            "echo vcp_node $&c",
+            ".endc",
+        ]
+        text = loop.run_deck(corner, f"vcp_{name}", lines, [])
+        values = [line.split() for line in text.splitlines() if line.startswith("vcp_node ")]
+        if len(values) != 1 or len(values[0]) != 2:
+            raise loop.BenchError(f"vcp node ({name}) was not printed")
+        found[name] = float(values[0][1])
+    if not 0 < found["open"] < found["held"]:
+        raise loop.BenchError(f"vcp node: {found['open']:.3e} F open, {found['held']:.3e} F held")
+    return found["held"] - found["open"], found["open"]
 
 
 def hold_fraction(timing):
@@ -661,7 +704,10 @@ def loop_figures(trace, still, n, table, pumps, caps, timing, gains, vdd):
     first = int(np.count_nonzero(ref < stepped - 1e-3))
     if first < 10 or np.abs(ref[:first] - still["ref"][:first]).max() > 1e-6:
         raise loop.BenchError(f"N = {n}: the runs with and without the step part before it")
-    moved = errors_ns(trace, ref[0]) - errors_ns(still, ref[0])
+    try:
+        moved = errors_ns(trace, ref[0]) - errors_ns(still, ref[0])
+    except measure.MeasureError as error:
+        raise loop.BenchError(f"N = {n}: {error}") from None
     frequencies, transfer = closed_loop(0.0, moved[first:], step)
     bandwidth = bandwidth_hz(frequencies, transfer)
 
@@ -733,7 +779,7 @@ def measure_blocks(corner):
         found = {name: job.result() for name, job in jobs.items()}
     table = ring_table(corner, grid, groups)
     lock = lock_point(table, loop.N_LOCK * loop.REF_HZ, corner.vdd)
-    caps["vcp_ring"], caps["vcp_parasitic"] = loop.vcp_parasitic(corner, lock)
+    caps["c2"], caps["vcp_parasitic"] = vcp_node(corner, lock["band"], lock["vci"])
     pva = [p["pva_delay"] for p in groups[f"band{lock['band']}"][:VCI_POINTS] if p["pva_delay"]]
     if not pva:
         raise loop.BenchError("no pva delay in the lock band")
@@ -834,6 +880,8 @@ def lock_parameters(corner, ring, caps, pumps, codes):
     """
     timing = front_timing(corner, codes, ring["vci"], codes["ip"] * pumps["i_p_per_code"])
     charges = overlap_charge(corner, codes, ring["vci"])
+    caps = dict(caps)
+    caps["c2"], caps["vcp_parasitic"] = vcp_node(corner, ring["band"], ring["vci"])
     span = 0.1
     grid = [ring["vci"] - span, ring["vci"] + span]
     frequencies = [ring["f_hz"] + ring["k_i"] * span, ring["f_hz"] - ring["k_i"] * span]

@@ -192,6 +192,7 @@ module pll_model #(parameter bit PRESET = 0);
     stepped = ref_next;
     note($sformatf("step %.6f %.6f", stepped, step_ns));
     repeat (cycles) @(posedge ref_clk);
+    #(period_ns / 2);
     trace = 0;
     note($sformatf("state %.6f %.6f", vci, vcp));
 

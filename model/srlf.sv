@@ -142,7 +142,7 @@ module srlf_model (
     vcp = vn;
   end
 
-  // Phases
+  // Hold and reset never overlap
   always @(sa or sb or ra or rb) if (ready) begin
     assert (!(sa && ra) && !(sb && rb)) else $error("C2 held and reset at once at %.3f ns", $realtime);
     assert (!(sa && sb)) else $error("C2A and C2B held at once at %.3f ns", $realtime);

@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
+import measure  # noqa: E402
 import model  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -225,3 +226,40 @@ def test_agreement_needs_cycles_and_a_start_error():
         model.agreement_pct(np.ones(5), np.ones(5))
     with pytest.raises(loop.BenchError):
         model.agreement_pct(np.ones(20), np.zeros(20))
+
+
+# Ring runs
+def ring_file(path, frequency, stop, delay=0.2e-9):
+    t = np.arange(0, stop, 5e-12)
+    tap = 0.9 + 0.8 * np.sin(2 * np.pi * frequency * t)
+    clkfb = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * (t - delay))
+    lines = ["time v(tap) v(clkfb)"] + [f"{a:.6e} {b:.6e} {c:.6e}" for a, b, c in zip(t, tap, clkfb)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_ring_frequency_and_delay(tmp_path):
+    frequency, delay = model.ring_frequency_of(ring_file(tmp_path / "r.txt", 800e6, 25e-9))
+    assert frequency == pytest.approx(800e6, rel=1e-3)
+    assert delay == pytest.approx(0.2e-9, abs=5e-12)
+
+
+def test_short_ring_run_gives_a_rough_frequency(tmp_path):
+    frequency, rough = model.ring_frequency_of(ring_file(tmp_path / "r.txt", 250e6, 25e-9))
+    assert frequency is None
+    assert rough == pytest.approx(250e6, rel=0.02)
+
+
+def test_dead_ring_fails(tmp_path):
+    path = tmp_path / "r.txt"
+    path.write_text("time v(tap) v(clkfb)\n" + "".join(f"{k * 1e-10:.3e} 1.2 0.0\n" for k in range(300)))
+    with pytest.raises(loop.BenchError):
+        model.ring_frequency_of(path)
+
+
+def test_paired_delay_takes_the_first_later_edge():
+    starts = np.array([10.0, 30.0, 50.0, 70.0])
+    ends = np.array([10.4, 10.9, 30.4, 50.4, 70.4, 75.0])
+    assert model.paired_delay(starts, ends, 2.0) == pytest.approx(0.4)
+    with pytest.raises(measure.MeasureError):
+        model.paired_delay(starts, ends + 3.0, 2.0)

@@ -1,0 +1,66 @@
+# Loop model
+
+The loop model is real-number SystemVerilog for Icarus Verilog (`iverilog -g2012`).
+Each analog block of `pll_core` is one module, fitted to its own transistor
+measurements at one corner, and `pll_model` wraps them around the control logic
+`pll_ctrl`. The `model` bench (`benches/model.py`, run as `benches/loop.py model`)
+measures the blocks, writes the parameter file and runs the model for N = 8 to 16.
+
+| file | block | what it carries |
+|---|---|---|
+| `params.sv` | parameter file | one `name value` pair a line; a garbled line or a missing name stops the run |
+| `pfd.sv` | `pfd` | tristate core with its reset delay, the delay to the pumps (clock-to-output included), the UP/DN width offset and `wide` |
+| `cp.sv` | `cp` | I_P and I_I from the codes and the current per code, UP/DN mismatch of the proportional pump, the net overlap charge of a compare, the switch delay, `cal_up` and `cal_dn` |
+| `srlf.sv` | `srlf` | C1, C2A, C2B and the `vcp` node's own capacitance, charge sharing as each C2 is held, reset to VDD/2, the precharge |
+| `phases.sv` | `phases` | fref/2 toggle, the measured select and reset edges after `ref`, the freeze by `ph_run` and `ph_sel` |
+| `ring.sv` | `ring` | frequency of each band over `vci` from the measured table, relative K_P over `vci` with its bend in `vcp`, supply sensitivity of each band |
+| `pva.sv`, `divider.sv` | `pva`, `divider` | their delays, `oe` retimed on the falling edge, the load of N - 1 |
+| `pll_model.sv` | top | the logic, or preset codes with the loop closed from a chosen phase error |
+| `lead_bench.sv` | | the proportional charge held for a fixed fb lead |
+
+The control voltages are referred to the supply, as C1 and both C2 are tied to
+it, so supply ripple reaches the loop only through the ring's measured supply
+sensitivity.
+
+## Running it
+
+The bench compiles the model with `-P pll_model.PRESET=0` and the files of `rtl/`,
+and runs it once a value of N with these plusargs:
+
+| plusarg | meaning |
+|---|---|
+| `+params=FILE` | parameter file written by the bench |
+| `+trace=FILE` | trace file written by the model |
+| `+n=N` | divider ratio written to `NDIV` before `CTRL.enable` |
+| `+cycles=K` | reference cycles traced after the phase step |
+| `+step_ns=S` | the reference moves S ns earlier once locked, so fb is late |
+| `+ripple_mv=A`, `+ripple_mhz=F` | supply sine switched on after the step response |
+
+With `-P pll_model.PRESET=1` the logic is left out, and `+band`, `+ip`, `+ii`,
+`+vci` and `+error_ns` set the codes, the starting `vci` and the error of the
+first compare (fb late). The lock bench uses this form to compare the model with
+the settling run.
+
+## Trace
+
+Every line is a keyword and its numbers, times in ns. The bench refuses an
+unknown keyword, a line with the wrong count or an unfinished trace.
+
+| line | numbers |
+|---|---|
+| `ref`, `fb`, `out` | time of a rising edge of `ref`, `fb` or `clkout` |
+| `enable`, `lock`, `unlock`, `timeout`, `compare` | time of the event |
+| `trim` | `ip`, `ii`, band, `GAIN` and `cal_error` at lock |
+| `gains` | G_P and G_I of `pll_ctrl` |
+| `step` | time of the first moved reference edge, and the step |
+| `state` | `vci` and `vcp` after the step response |
+| `ripple` | start, amplitude and frequency of the supply sine |
+| `done` | the run finished |
+
+## Assertions
+
+A run that prints an assertion failure fails the bench. The model checks that
+each C2 was reset for at least 10 ns before it is held, that no C2 is held and
+reset at once and both C2 are never held together, that `vci` and `vcp` stay
+within the rails, that `lock` never rises while `pfd_en` is low, and that the
+loop is closed only with N of 8 to 16 and non-zero pump codes.

@@ -263,3 +263,30 @@ def test_paired_delay_takes_the_first_later_edge():
     assert model.paired_delay(starts, ends, 2.0) == pytest.approx(0.4)
     with pytest.raises(measure.MeasureError):
         model.paired_delay(starts, ends + 3.0, 2.0)
+
+
+# Model runs
+def small_model(tmp_path, body):
+    source = tmp_path / "probe.sv"
+    source.write_text("module probe;\n  integer fd;\n  string path;\n  initial begin\n"
+                      "    void'($value$plusargs(\"trace=%s\", path));\n"
+                      "    fd = $fopen(path, \"w\");\n" + body + "    $fclose(fd);\n    $finish;\n"
+                      "  end\nendmodule\n")
+    return model.compile_model(tmp_path, True, [source], top="probe")
+
+
+def test_a_model_assertion_fails_the_run(tmp_path):
+    image = small_model(tmp_path, '    $error("vcp outside the rails");\n    $fdisplay(fd, "done");\n')
+    with pytest.raises(loop.BenchError):
+        model.run_model(tmp_path, image, "probe", tmp_path / "p.txt", {})
+
+
+def test_a_clean_model_run_is_read(tmp_path):
+    image = small_model(tmp_path, '    $fdisplay(fd, "ref 20.0");\n    $fdisplay(fd, "done");\n')
+    trace = model.run_model(tmp_path, image, "probe", tmp_path / "p.txt", {})
+    assert list(trace["ref"]) == [20.0]
+
+
+def test_a_missing_model_source_fails(tmp_path):
+    with pytest.raises(loop.BenchError):
+        model.compile_model(tmp_path, True, [tmp_path / "absent.sv"], top="probe")

@@ -308,8 +308,10 @@ def vcp_parasitic(corner, ring):
 def choose_codes(ring, pumps, caps, n):
     """Pump codes that set beta_P and beta_I from the loop equations."""
     t2 = T_REF ** 2
-    # The proportional charge spreads over the held C2 and everything else on vcp
-    i_p = BETA_P * n * (caps["c2"] + caps["vcp_parasitic"]) / (HOLD * ring["k_p"] * t2)
+    # The proportional charge spreads over the held C2 and everything else on vcp,
+    # and the vcp node carries C_vcp / C2 of each step into the following cycles
+    carry = caps["vcp_parasitic"] / caps["c2"]
+    i_p = BETA_P * n * (caps["c2"] + caps["vcp_parasitic"]) / ((HOLD + carry) * ring["k_p"] * t2)
     i_i = BETA_I * n * caps["c1"] / (ring["k_i"] * t2)
     ip = int(round(i_p / pumps["i_p_per_code"]))
     ii = int(round(i_i / pumps["i_i_per_code"]))

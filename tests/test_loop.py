@@ -72,7 +72,8 @@ def test_codes_follow_gain_and_capacitance():
     assert ii2 == pytest.approx(ii / 2, abs=1)
     caps["vcp_parasitic"] = 0.8e-12
     ip3, _ = loop.choose_codes(ring, pumps, caps, 16)
-    assert ip3 == pytest.approx(2 * ip, abs=1)
+    # Twice the charge capacitance, and the node carries one whole step onward
+    assert ip3 == pytest.approx(ip * 2 * 0.875 / 1.875, abs=1)
 
 
 def test_codes_out_of_range_fail():

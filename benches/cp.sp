@@ -21,58 +21,63 @@ vmeasi vci vci_load 0
 xc1 vdd vhalf sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=22 m=22
 
 * outputs held at a level through kit resistors, with C2 and C1 to vdd
-vlevp levp 0 pwl(0n {vmid} 2500n {vmid} 2510n {vlow} 3500n {vlow} 3510n {vhigh} 4500n {vhigh} 4510n {vmid} 6100n {vmid} 6110n {vlow} 6700n {vlow} 6710n {vhigh} 7300n {vhigh})
-vlevi levi 0 pwl(0n {vmid} 2500n {vmid} 2510n {vlow} 3500n {vlow} 3510n {vhigh} 4500n {vhigh} 4510n {vmid} 6100n {vmid} 6110n {vlow} 6700n {vlow} 6710n {vhigh} 7300n {vhigh})
+* up and dn together from 7.4 us, as while they overlap in lock, 1 us to settle at mid
+vlevp levp 0 pwl(0n {vmid} 2500n {vmid} 2510n {vlow} 3500n {vlow} 3510n {vhigh} 4500n {vhigh} 4510n {vmid} 6100n {vmid} 6110n {vlow} 6700n {vlow} 6710n {vhigh} 7300n {vhigh} 7310n {vmid} 8400n {vmid} 8410n {vlow} 8900n {vlow} 8910n {vhigh} 9400n {vhigh})
+vlevi levi 0 pwl(0n {vmid} 2500n {vmid} 2510n {vlow} 3500n {vlow} 3510n {vhigh} 4500n {vhigh} 4510n {vmid} 6100n {vmid} 6110n {vlow} 6700n {vlow} 6710n {vhigh} 7300n {vhigh} 7310n {vmid} 8400n {vmid} 8410n {vlow} 8900n {vlow} 8910n {vhigh} 9400n {vhigh})
 xrp levp vcp_load 0 sky130_fd_pr__res_high_po_5p73 L=2 mult=1 m=1
 xri levi vci_load 0 sky130_fd_pr__res_high_po_5p73 L=2 mult=1 m=1
 xc2 vdd vcp_load sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 xc3 vdd vci_load sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=22 m=22
 
 * control inputs through kit inverters, 80 ps edges
-* codes 40 and 30, then 21 and 13 from 5.55 us
 vin_en_bias in_en_bias 0 pwl(0 0 7300n 0)
 xdrv_en_bias in_en_bias 0 0 vdrv vdrv en_bias sky130_fd_sc_hd__inv_1
 vin_pre in_pre 0 pwl(0n {vdd} 0n {vdd} 0.08n 0 300n 0 300.08n {vdd} 7300n {vdd})
 xdrv_pre in_pre 0 0 vdrv vdrv pre sky130_fd_sc_hd__inv_1
-vin_up in_up 0 pwl(0n {vdd} 1500n {vdd} 1500.08n 0 2000n 0 2000.08n {vdd} 2500n {vdd} 2500.08n 0 3000n 0 3000.08n {vdd} 3500n {vdd} 3500.08n 0 4000n 0 4000.08n {vdd} 5900n {vdd} 5900.08n 0 5900.45n 0 5900.53n {vdd} 5920n {vdd} 5920.08n 0 5920.45n 0 5920.53n {vdd} 5940n {vdd} 5940.08n 0 5940.45n 0 5940.53n {vdd} 5960n {vdd} 5960.08n 0 5960.45n 0 5960.53n {vdd} 5980n {vdd} 5980.08n 0 5980.45n 0 5980.53n {vdd} 6000n {vdd} 6000.08n 0 6000.45n 0 6000.53n {vdd} 6020n {vdd} 6020.08n 0 6020.45n 0 6020.53n {vdd} 6040n {vdd} 6040.08n 0 6040.45n 0 6040.53n {vdd} 6060n {vdd} 6060.08n 0 6060.45n 0 6060.53n {vdd} 6080n {vdd} 6080.08n 0 6080.45n 0 6080.53n {vdd} 6500n {vdd} 6500.08n 0 6500.45n 0 6500.53n {vdd} 6520n {vdd} 6520.08n 0 6520.45n 0 6520.53n {vdd} 6540n {vdd} 6540.08n 0 6540.45n 0 6540.53n {vdd} 6560n {vdd} 6560.08n 0 6560.45n 0 6560.53n {vdd} 6580n {vdd} 6580.08n 0 6580.45n 0 6580.53n {vdd} 6600n {vdd} 6600.08n 0 6600.45n 0 6600.53n {vdd} 6620n {vdd} 6620.08n 0 6620.45n 0 6620.53n {vdd} 6640n {vdd} 6640.08n 0 6640.45n 0 6640.53n {vdd} 6660n {vdd} 6660.08n 0 6660.45n 0 6660.53n {vdd} 6680n {vdd} 6680.08n 0 6680.45n 0 6680.53n {vdd} 7100n {vdd} 7100.08n 0 7100.45n 0 7100.53n {vdd} 7120n {vdd} 7120.08n 0 7120.45n 0 7120.53n {vdd} 7140n {vdd} 7140.08n 0 7140.45n 0 7140.53n {vdd} 7160n {vdd} 7160.08n 0 7160.45n 0 7160.53n {vdd} 7180n {vdd} 7180.08n 0 7180.45n 0 7180.53n {vdd} 7200n {vdd} 7200.08n 0 7200.45n 0 7200.53n {vdd} 7220n {vdd} 7220.08n 0 7220.45n 0 7220.53n {vdd} 7240n {vdd} 7240.08n 0 7240.45n 0 7240.53n {vdd} 7260n {vdd} 7260.08n 0 7260.45n 0 7260.53n {vdd} 7280n {vdd} 7280.08n 0 7280.45n 0 7280.53n {vdd} 7300n {vdd})
+vin_up in_up 0 pwl(0n {vdd} 1500n {vdd} 1500.08n 0 2000n 0 2000.08n {vdd} 2500n {vdd} 2500.08n 0 3000n 0 3000.08n {vdd} 3500n {vdd} 3500.08n 0 4000n 0 4000.08n {vdd} 5900n {vdd} 5900.08n 0 5900.45n 0 5900.53n {vdd} 5920n {vdd} 5920.08n 0 5920.45n 0 5920.53n {vdd} 5940n {vdd} 5940.08n 0 5940.45n 0 5940.53n {vdd} 5960n {vdd} 5960.08n 0 5960.45n 0 5960.53n {vdd} 5980n {vdd} 5980.08n 0 5980.45n 0 5980.53n {vdd} 6000n {vdd} 6000.08n 0 6000.45n 0 6000.53n {vdd} 6020n {vdd} 6020.08n 0 6020.45n 0 6020.53n {vdd} 6040n {vdd} 6040.08n 0 6040.45n 0 6040.53n {vdd} 6060n {vdd} 6060.08n 0 6060.45n 0 6060.53n {vdd} 6080n {vdd} 6080.08n 0 6080.45n 0 6080.53n {vdd} 6500n {vdd} 6500.08n 0 6500.45n 0 6500.53n {vdd} 6520n {vdd} 6520.08n 0 6520.45n 0 6520.53n {vdd} 6540n {vdd} 6540.08n 0 6540.45n 0 6540.53n {vdd} 6560n {vdd} 6560.08n 0 6560.45n 0 6560.53n {vdd} 6580n {vdd} 6580.08n 0 6580.45n 0 6580.53n {vdd} 6600n {vdd} 6600.08n 0 6600.45n 0 6600.53n {vdd} 6620n {vdd} 6620.08n 0 6620.45n 0 6620.53n {vdd} 6640n {vdd} 6640.08n 0 6640.45n 0 6640.53n {vdd} 6660n {vdd} 6660.08n 0 6660.45n 0 6660.53n {vdd} 6680n {vdd} 6680.08n 0 6680.45n 0 6680.53n {vdd} 7100n {vdd} 7100.08n 0 7100.45n 0 7100.53n {vdd} 7120n {vdd} 7120.08n 0 7120.45n 0 7120.53n {vdd} 7140n {vdd} 7140.08n 0 7140.45n 0 7140.53n {vdd} 7160n {vdd} 7160.08n 0 7160.45n 0 7160.53n {vdd} 7180n {vdd} 7180.08n 0 7180.45n 0 7180.53n {vdd} 7200n {vdd} 7200.08n 0 7200.45n 0 7200.53n {vdd} 7220n {vdd} 7220.08n 0 7220.45n 0 7220.53n {vdd} 7240n {vdd} 7240.08n 0 7240.45n 0 7240.53n {vdd} 7260n {vdd} 7260.08n 0 7260.45n 0 7260.53n {vdd} 7280n {vdd} 7280.08n 0 7280.45n 0 7280.53n {vdd} 7300n {vdd} 7400n {vdd} 7400.08n 0 9400n 0)
 xdrv_up in_up 0 0 vdrv vdrv up sky130_fd_sc_hd__inv_1
-vin_dn in_dn 0 pwl(0n {vdd} 2000n {vdd} 2000.08n 0 2500n 0 2500.08n {vdd} 3000n {vdd} 3000.08n 0 3500n 0 3500.08n {vdd} 4000n {vdd} 4000.08n 0 4500n 0 4500.08n {vdd} 5900n {vdd} 5900.08n 0 5900.45n 0 5900.53n {vdd} 5920n {vdd} 5920.08n 0 5920.45n 0 5920.53n {vdd} 5940n {vdd} 5940.08n 0 5940.45n 0 5940.53n {vdd} 5960n {vdd} 5960.08n 0 5960.45n 0 5960.53n {vdd} 5980n {vdd} 5980.08n 0 5980.45n 0 5980.53n {vdd} 6000n {vdd} 6000.08n 0 6000.45n 0 6000.53n {vdd} 6020n {vdd} 6020.08n 0 6020.45n 0 6020.53n {vdd} 6040n {vdd} 6040.08n 0 6040.45n 0 6040.53n {vdd} 6060n {vdd} 6060.08n 0 6060.45n 0 6060.53n {vdd} 6080n {vdd} 6080.08n 0 6080.45n 0 6080.53n {vdd} 6500n {vdd} 6500.08n 0 6500.45n 0 6500.53n {vdd} 6520n {vdd} 6520.08n 0 6520.45n 0 6520.53n {vdd} 6540n {vdd} 6540.08n 0 6540.45n 0 6540.53n {vdd} 6560n {vdd} 6560.08n 0 6560.45n 0 6560.53n {vdd} 6580n {vdd} 6580.08n 0 6580.45n 0 6580.53n {vdd} 6600n {vdd} 6600.08n 0 6600.45n 0 6600.53n {vdd} 6620n {vdd} 6620.08n 0 6620.45n 0 6620.53n {vdd} 6640n {vdd} 6640.08n 0 6640.45n 0 6640.53n {vdd} 6660n {vdd} 6660.08n 0 6660.45n 0 6660.53n {vdd} 6680n {vdd} 6680.08n 0 6680.45n 0 6680.53n {vdd} 7100n {vdd} 7100.08n 0 7100.45n 0 7100.53n {vdd} 7120n {vdd} 7120.08n 0 7120.45n 0 7120.53n {vdd} 7140n {vdd} 7140.08n 0 7140.45n 0 7140.53n {vdd} 7160n {vdd} 7160.08n 0 7160.45n 0 7160.53n {vdd} 7180n {vdd} 7180.08n 0 7180.45n 0 7180.53n {vdd} 7200n {vdd} 7200.08n 0 7200.45n 0 7200.53n {vdd} 7220n {vdd} 7220.08n 0 7220.45n 0 7220.53n {vdd} 7240n {vdd} 7240.08n 0 7240.45n 0 7240.53n {vdd} 7260n {vdd} 7260.08n 0 7260.45n 0 7260.53n {vdd} 7280n {vdd} 7280.08n 0 7280.45n 0 7280.53n {vdd} 7300n {vdd})
+vin_dn in_dn 0 pwl(0n {vdd} 2000n {vdd} 2000.08n 0 2500n 0 2500.08n {vdd} 3000n {vdd} 3000.08n 0 3500n 0 3500.08n {vdd} 4000n {vdd} 4000.08n 0 4500n 0 4500.08n {vdd} 5900n {vdd} 5900.08n 0 5900.45n 0 5900.53n {vdd} 5920n {vdd} 5920.08n 0 5920.45n 0 5920.53n {vdd} 5940n {vdd} 5940.08n 0 5940.45n 0 5940.53n {vdd} 5960n {vdd} 5960.08n 0 5960.45n 0 5960.53n {vdd} 5980n {vdd} 5980.08n 0 5980.45n 0 5980.53n {vdd} 6000n {vdd} 6000.08n 0 6000.45n 0 6000.53n {vdd} 6020n {vdd} 6020.08n 0 6020.45n 0 6020.53n {vdd} 6040n {vdd} 6040.08n 0 6040.45n 0 6040.53n {vdd} 6060n {vdd} 6060.08n 0 6060.45n 0 6060.53n {vdd} 6080n {vdd} 6080.08n 0 6080.45n 0 6080.53n {vdd} 6500n {vdd} 6500.08n 0 6500.45n 0 6500.53n {vdd} 6520n {vdd} 6520.08n 0 6520.45n 0 6520.53n {vdd} 6540n {vdd} 6540.08n 0 6540.45n 0 6540.53n {vdd} 6560n {vdd} 6560.08n 0 6560.45n 0 6560.53n {vdd} 6580n {vdd} 6580.08n 0 6580.45n 0 6580.53n {vdd} 6600n {vdd} 6600.08n 0 6600.45n 0 6600.53n {vdd} 6620n {vdd} 6620.08n 0 6620.45n 0 6620.53n {vdd} 6640n {vdd} 6640.08n 0 6640.45n 0 6640.53n {vdd} 6660n {vdd} 6660.08n 0 6660.45n 0 6660.53n {vdd} 6680n {vdd} 6680.08n 0 6680.45n 0 6680.53n {vdd} 7100n {vdd} 7100.08n 0 7100.45n 0 7100.53n {vdd} 7120n {vdd} 7120.08n 0 7120.45n 0 7120.53n {vdd} 7140n {vdd} 7140.08n 0 7140.45n 0 7140.53n {vdd} 7160n {vdd} 7160.08n 0 7160.45n 0 7160.53n {vdd} 7180n {vdd} 7180.08n 0 7180.45n 0 7180.53n {vdd} 7200n {vdd} 7200.08n 0 7200.45n 0 7200.53n {vdd} 7220n {vdd} 7220.08n 0 7220.45n 0 7220.53n {vdd} 7240n {vdd} 7240.08n 0 7240.45n 0 7240.53n {vdd} 7260n {vdd} 7260.08n 0 7260.45n 0 7260.53n {vdd} 7280n {vdd} 7280.08n 0 7280.45n 0 7280.53n {vdd} 7300n {vdd} 7400n {vdd} 7400.08n 0 9400n 0)
 xdrv_dn in_dn 0 0 vdrv vdrv dn sky130_fd_sc_hd__inv_1
 vin_cal_up in_cal_up 0 pwl(0n {vdd} 4500n {vdd} 4500.08n 0 5000n 0 5000.08n {vdd} 7300n {vdd})
 xdrv_cal_up in_cal_up 0 0 vdrv vdrv cal_up sky130_fd_sc_hd__inv_1
 vin_cal_dn in_cal_dn 0 pwl(0n {vdd} 5000n {vdd} 5000.08n 0 5500n 0 5500.08n {vdd} 7300n {vdd})
 xdrv_cal_dn in_cal_dn 0 0 vdrv vdrv cal_dn sky130_fd_sc_hd__inv_1
-vin_ip6 in_ip6 0 dc {vdd}
+
+* pump codes, 21 and 13 from 5.55 us, back at 7.32 us for the overlap windows
+* override ip_code and ii_code to check other codes
+.param ip_code=40 ii_code=30
+.func code_in(code, weight) {vdd * (1 - floor(code / weight) + 2 * floor(code / (2 * weight)))}
+vin_ip6 in_ip6 0 pwl(0n {code_in(ip_code, 64)} 5550n {code_in(ip_code, 64)} 5550.08n {code_in(21, 64)} 7320n {code_in(21, 64)} 7320.08n {code_in(ip_code, 64)} 9400n {code_in(ip_code, 64)})
 xdrv_ip6 in_ip6 0 0 vdrv vdrv ip6 sky130_fd_sc_hd__inv_1
-vin_ip5 in_ip5 0 pwl(0n 0 5550n 0 5550.08n {vdd} 7300n {vdd})
+vin_ip5 in_ip5 0 pwl(0n {code_in(ip_code, 32)} 5550n {code_in(ip_code, 32)} 5550.08n {code_in(21, 32)} 7320n {code_in(21, 32)} 7320.08n {code_in(ip_code, 32)} 9400n {code_in(ip_code, 32)})
 xdrv_ip5 in_ip5 0 0 vdrv vdrv ip5 sky130_fd_sc_hd__inv_1
-vin_ip4 in_ip4 0 pwl(0n {vdd} 5550n {vdd} 5550.08n 0 7300n 0)
+vin_ip4 in_ip4 0 pwl(0n {code_in(ip_code, 16)} 5550n {code_in(ip_code, 16)} 5550.08n {code_in(21, 16)} 7320n {code_in(21, 16)} 7320.08n {code_in(ip_code, 16)} 9400n {code_in(ip_code, 16)})
 xdrv_ip4 in_ip4 0 0 vdrv vdrv ip4 sky130_fd_sc_hd__inv_1
-vin_ip3 in_ip3 0 pwl(0n 0 5550n 0 5550.08n {vdd} 7300n {vdd})
+vin_ip3 in_ip3 0 pwl(0n {code_in(ip_code, 8)} 5550n {code_in(ip_code, 8)} 5550.08n {code_in(21, 8)} 7320n {code_in(21, 8)} 7320.08n {code_in(ip_code, 8)} 9400n {code_in(ip_code, 8)})
 xdrv_ip3 in_ip3 0 0 vdrv vdrv ip3 sky130_fd_sc_hd__inv_1
-vin_ip2 in_ip2 0 pwl(0n {vdd} 5550n {vdd} 5550.08n 0 7300n 0)
+vin_ip2 in_ip2 0 pwl(0n {code_in(ip_code, 4)} 5550n {code_in(ip_code, 4)} 5550.08n {code_in(21, 4)} 7320n {code_in(21, 4)} 7320.08n {code_in(ip_code, 4)} 9400n {code_in(ip_code, 4)})
 xdrv_ip2 in_ip2 0 0 vdrv vdrv ip2 sky130_fd_sc_hd__inv_1
-vin_ip1 in_ip1 0 dc {vdd}
+vin_ip1 in_ip1 0 pwl(0n {code_in(ip_code, 2)} 5550n {code_in(ip_code, 2)} 5550.08n {code_in(21, 2)} 7320n {code_in(21, 2)} 7320.08n {code_in(ip_code, 2)} 9400n {code_in(ip_code, 2)})
 xdrv_ip1 in_ip1 0 0 vdrv vdrv ip1 sky130_fd_sc_hd__inv_1
-vin_ip0 in_ip0 0 pwl(0n {vdd} 5550n {vdd} 5550.08n 0 7300n 0)
+vin_ip0 in_ip0 0 pwl(0n {code_in(ip_code, 1)} 5550n {code_in(ip_code, 1)} 5550.08n {code_in(21, 1)} 7320n {code_in(21, 1)} 7320.08n {code_in(ip_code, 1)} 9400n {code_in(ip_code, 1)})
 xdrv_ip0 in_ip0 0 0 vdrv vdrv ip0 sky130_fd_sc_hd__inv_1
-vin_ii5 in_ii5 0 dc {vdd}
+vin_ii5 in_ii5 0 pwl(0n {code_in(ii_code, 32)} 5550n {code_in(ii_code, 32)} 5550.08n {code_in(13, 32)} 7320n {code_in(13, 32)} 7320.08n {code_in(ii_code, 32)} 9400n {code_in(ii_code, 32)})
 xdrv_ii5 in_ii5 0 0 vdrv vdrv ii5 sky130_fd_sc_hd__inv_1
-vin_ii4 in_ii4 0 pwl(0n 0 5550n 0 5550.08n {vdd} 7300n {vdd})
+vin_ii4 in_ii4 0 pwl(0n {code_in(ii_code, 16)} 5550n {code_in(ii_code, 16)} 5550.08n {code_in(13, 16)} 7320n {code_in(13, 16)} 7320.08n {code_in(ii_code, 16)} 9400n {code_in(ii_code, 16)})
 xdrv_ii4 in_ii4 0 0 vdrv vdrv ii4 sky130_fd_sc_hd__inv_1
-vin_ii3 in_ii3 0 dc 0
+vin_ii3 in_ii3 0 pwl(0n {code_in(ii_code, 8)} 5550n {code_in(ii_code, 8)} 5550.08n {code_in(13, 8)} 7320n {code_in(13, 8)} 7320.08n {code_in(ii_code, 8)} 9400n {code_in(ii_code, 8)})
 xdrv_ii3 in_ii3 0 0 vdrv vdrv ii3 sky130_fd_sc_hd__inv_1
-vin_ii2 in_ii2 0 dc 0
+vin_ii2 in_ii2 0 pwl(0n {code_in(ii_code, 4)} 5550n {code_in(ii_code, 4)} 5550.08n {code_in(13, 4)} 7320n {code_in(13, 4)} 7320.08n {code_in(ii_code, 4)} 9400n {code_in(ii_code, 4)})
 xdrv_ii2 in_ii2 0 0 vdrv vdrv ii2 sky130_fd_sc_hd__inv_1
-vin_ii1 in_ii1 0 pwl(0n 0 5550n 0 5550.08n {vdd} 7300n {vdd})
+vin_ii1 in_ii1 0 pwl(0n {code_in(ii_code, 2)} 5550n {code_in(ii_code, 2)} 5550.08n {code_in(13, 2)} 7320n {code_in(13, 2)} 7320.08n {code_in(ii_code, 2)} 9400n {code_in(ii_code, 2)})
 xdrv_ii1 in_ii1 0 0 vdrv vdrv ii1 sky130_fd_sc_hd__inv_1
-vin_ii0 in_ii0 0 pwl(0n {vdd} 5550n {vdd} 5550.08n 0 7300n 0)
+vin_ii0 in_ii0 0 pwl(0n {code_in(ii_code, 1)} 5550n {code_in(ii_code, 1)} 5550.08n {code_in(13, 1)} 7320n {code_in(13, 1)} 7320.08n {code_in(ii_code, 1)} 9400n {code_in(ii_code, 1)})
 xdrv_ii0 in_ii0 0 0 vdrv vdrv ii0 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-echo "cp: transient, 7.3u"
-tran 0.1n 7.3u 0 0.1n
+echo "cp: transient, 9.4u"
+tran 0.1n 9.4u 0 0.1n
 if ( length(time) < 100 )
   echo "error: transient did not run"
   quit 1
@@ -118,6 +123,12 @@ let bp_high = sent
 let bi_high = sent
 let vp_low = sent
 let vp_high = sent
+let op_mid = sent
+let op_low = sent
+let op_high = sent
+let oi_mid = sent
+let oi_low = sent
+let oi_high = sent
 meas tran vh_pre find v(vhalf) at=0.3u
 meas tran vh_end avg v(vhalf) from=5.5u to=5.8u
 meas tran vdd_end find v(vdd) at=5.8u
@@ -143,6 +154,12 @@ meas tran p_cal_dn avg i(vmeasp) from=5.25u to=5.5u
 meas tran i_cal_dn avg i(vmeasi) from=5.25u to=5.5u
 meas tran vp_low avg v(vcp) from=2.75u to=3.5u
 meas tran vp_high avg v(vcp) from=3.75u to=4.5u
+meas tran op_mid avg i(vmeasp) from=8.15u to=8.4u
+meas tran oi_mid avg i(vmeasi) from=8.15u to=8.4u
+meas tran op_low avg i(vmeasp) from=8.65u to=8.9u
+meas tran oi_low avg i(vmeasi) from=8.65u to=8.9u
+meas tran op_high avg i(vmeasp) from=9.15u to=9.4u
+meas tran oi_high avg i(vmeasi) from=9.15u to=9.4u
 meas tran qp_mid integ i(vmeasp) from=5890n to=6090n
 meas tran qi_mid integ i(vmeasi) from=5890n to=6090n
 meas tran bp_mid integ i(vmeasp) from=5690n to=5890n
@@ -267,6 +284,24 @@ end
 if ( vp_high > 1e29 )
   let failed = 1
 end
+if ( op_mid > 1e29 )
+  let failed = 1
+end
+if ( op_low > 1e29 )
+  let failed = 1
+end
+if ( op_high > 1e29 )
+  let failed = 1
+end
+if ( oi_mid > 1e29 )
+  let failed = 1
+end
+if ( oi_low > 1e29 )
+  let failed = 1
+end
+if ( oi_high > 1e29 )
+  let failed = 1
+end
 if ( failed > 0 )
   echo "error: a measurement failed"
   quit 1
@@ -335,13 +370,42 @@ if ( failed > 0 )
   quit 1
 end
 
-* mismatch, dn against up, at each level
+* mismatch of the single-sided currents, dn against up, at each level
+* The idle side collapses in a single-sided window and kicks the mirror gates, so dn
+* may not have settled here. The overlap windows give the mismatch as it acts in lock.
 let mm_p_mid = 200 * (ip_dn_mid - ip_up_mid) / (ip_dn_mid + ip_up_mid)
 let mm_p_low = 200 * (ip_dn_low - ip_up_low) / (ip_dn_low + ip_up_low)
 let mm_p_high = 200 * (ip_dn_high - ip_up_high) / (ip_dn_high + ip_up_high)
 let mm_i_mid = 200 * (ii_dn_mid - ii_up_mid) / (ii_dn_mid + ii_up_mid)
 let mm_i_low = 200 * (ii_dn_low - ii_up_low) / (ii_dn_low + ii_up_low)
 let mm_i_high = 200 * (ii_dn_high - ii_up_high) / (ii_dn_high + ii_up_high)
+* mismatch from the net current while up and dn overlap
+let om_p_mid = 200 * (op_mid - p_idle) * 1e6 / (ip_dn_mid + ip_up_mid)
+let om_p_low = 200 * (op_low - p_idle) * 1e6 / (ip_dn_low + ip_up_low)
+let om_p_high = 200 * (op_high - p_idle) * 1e6 / (ip_dn_high + ip_up_high)
+let om_i_mid = 200 * (oi_mid - i_idle) * 1e6 / (ii_dn_mid + ii_up_mid)
+let om_i_low = 200 * (oi_low - i_idle) * 1e6 / (ii_dn_low + ii_up_low)
+let om_i_high = 200 * (oi_high - i_idle) * 1e6 / (ii_dn_high + ii_up_high)
+let overlap_mismatch = 0
+if ( abs(om_p_mid) > overlap_mismatch )
+  let overlap_mismatch = abs(om_p_mid)
+end
+if ( abs(om_p_low) > overlap_mismatch )
+  let overlap_mismatch = abs(om_p_low)
+end
+if ( abs(om_p_high) > overlap_mismatch )
+  let overlap_mismatch = abs(om_p_high)
+end
+if ( abs(om_i_mid) > overlap_mismatch )
+  let overlap_mismatch = abs(om_i_mid)
+end
+if ( abs(om_i_low) > overlap_mismatch )
+  let overlap_mismatch = abs(om_i_low)
+end
+if ( abs(om_i_high) > overlap_mismatch )
+  let overlap_mismatch = abs(om_i_high)
+end
+
 let mismatch = 0
 if ( abs(mm_p_mid) > mismatch )
   let mismatch = abs(mm_p_mid)
@@ -425,6 +489,13 @@ echo "mismatch_p_high_pct = $&mm_p_high"
 echo "mismatch_i_mid_pct = $&mm_i_mid"
 echo "mismatch_i_low_pct = $&mm_i_low"
 echo "mismatch_i_high_pct = $&mm_i_high"
+echo "overlap_mismatch_pct = $&overlap_mismatch"
+echo "overlap_mismatch_p_mid_pct = $&om_p_mid"
+echo "overlap_mismatch_p_low_pct = $&om_p_low"
+echo "overlap_mismatch_p_high_pct = $&om_p_high"
+echo "overlap_mismatch_i_mid_pct = $&om_i_mid"
+echo "overlap_mismatch_i_low_pct = $&om_i_low"
+echo "overlap_mismatch_i_high_pct = $&om_i_high"
 echo "ip_range_err_pct = $&ip_err"
 echo "ii_range_err_pct = $&ii_err"
 echo "vcp_low_v = $&vp_low"

@@ -22,7 +22,7 @@ The bench's single-sided windows measure UP and DN one at a time for 500 ns. The
 | 2 | source legs cascoded by their code switches, shared sink cascodes (kept) | overlap mismatch -0.39 %, 0.26 % and 0.08 % (proportional), -0.39 %, 0.24 % and -0.35 % (integral) |
 | 3 | attempt 2 with the PMOS diode and its NMOS feed at 40 units, for a faster PMOS gate | single-sided mismatch -2.9 %, -2.0 % and -3.0 % (proportional), against -3.7 %, -2.8 % and -3.3 % for attempt 2, overlap mismatch within 0.6 % |
 
-The first attempt failed on the source side. The PMOS legs leave the knee only slowly, between 0.25 and 0.4 V, and a shared cascode sets their drain voltage 20 to 40 mV away from the diode's once the code moves away from 40. That gave 0.6 to 2 % at code 40 for a `vcasp` that kept headroom at VDD - 0.45 V, and more at the slow-cold crossing. The third attempt shortened the settling of the single-sided windows by less than a third for 54 uW more, so it was not kept.
+The first attempt failed on the source side. The PMOS legs leave the knee only slowly, between 0.25 and 0.4 V, and a shared cascode sets their drain voltage 20 to 40 mV away from the diode's once the code moves away from 40. That gave 0.6 to 2 % at code 40 for a `vcasp` that kept headroom at VDD - 0.45 V, and more at the slow-cold crossing. The third attempt shortened the settling of the single-sided windows by less than a third for 48 uW more (tt), so it was not kept.
 
 ## Results
 

@@ -17,22 +17,32 @@ SS_HOT = ROOT / "tests" / "cases" / "logic_ss_hot.txt"
 MODEL = ROOT / "model"
 MODEL_BLOCKS = ("params", "pfd", "cp", "phases", "srlf", "ring", "pva", "divider")
 
+
+class BenchError(RuntimeError):
+    pass
+
+
+def rtl_parameter(name, source=RTL / "pll_ctrl.sv"):
+    """Default of one integer parameter of pll_ctrl, so the bench and the logic share it."""
+    found = re.findall(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]?\s*$",
+                       Path(source).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"parameter {name} is not given once in {source}")
+    return int(found[0])
+
+
 # Constants of pll_ctrl at its defaults
-N_CAL = 4
-CAL_CODE = 13
-W_BAND = 16
-W_GAIN = 80
-G_P = 178
-G_I = 78
+N_CAL = rtl_parameter("N_CAL")
+CAL_CODE = rtl_parameter("CAL_CODE")
+W_BAND = rtl_parameter("W_BAND")
+W_GAIN = rtl_parameter("W_GAIN")
+G_P = rtl_parameter("G_P")
+G_I = rtl_parameter("G_I")
 
 RESET_OUTPUTS = ("host_rdata", "en_bias", "pre", "pfd_en", "ph_run", "ph_sel", "cal_up", "cal_dn",
                  "oe", "band", "ip", "ii", "nload", "lock", "cal_error", "lost", "ref_lost")
 RESET_SCENARIOS = ("running", "ref_stopped", "ref_fb_stopped")
 RESET_MOMENTS = ("held", "released", "later")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def say(message):

@@ -39,19 +39,16 @@ module bus_sync #(
       request <= !request;
     end
 
+  // Take the held word straight from the source in the cycle the request arrives, as it stays
+  // still until the acknowledge, which is the synchronised request itself, gets back
   always_ff @(posedge dest_clk or negedge dest_rst_n)
-    if (!dest_rst_n) begin
+    if (!dest_rst_n)
       request_last <= 1'b0;
-      acknowledge <= 1'b0;
-      dest_valid <= 1'b0;
-      dest_data <= '0;
-    end else begin
+    else
       request_last <= request_seen;
-      dest_valid <= request_seen != request_last;
-      if (request_seen != request_last) begin
-        dest_data <= held;
-        acknowledge <= request_seen;
-      end
-    end
+
+  assign dest_valid = request_seen != request_last;
+  assign dest_data = held;
+  assign acknowledge = request_seen;
 
 endmodule

@@ -11,12 +11,16 @@ module pll_ctrl #(
   // Largest ratio of the chosen band's count to the target, as a fraction
   parameter int BAND_TOL_NUM = 6,
   parameter int BAND_TOL_DEN = 5,
-  // Trim constants, for beta_P = 0.30 at hold 0.875 and beta_I = 0.015:
-  // G_P = 2 beta_P W_GAIN CAL_CODE / (h N_CAL) = 624 / 3.5 = 178
-  // G_I = 2 beta_I W_GAIN CAL_CODE (C1 / C_vcp) / (rho N_CAL) = 936 / 12 = 78,
-  // with C1 / C_vcp = 40 pF / 1.33 pF = 30 and rho = K_I / K_P = 3
-  parameter int G_P = 178,
-  parameter int G_I = 78
+  // Trim constants, for beta_P = 0.30 at hold h = 0.875 and beta_I = 0.015.
+  // The vcp node's own 0.42 pF carries a = 0.42 / 1.33 = 0.31 of each proportional step into
+  // the next cycle, so the proportional path acts k = (h + a / (1 - a)) / h = 1.52 times stronger.
+  // G_P = 2 beta_P W_GAIN CAL_CODE / (h N_CAL k) = 624 / (3.5 x 1.52) = 117
+  // G_I = 2 beta_I W_GAIN CAL_CODE (C1 / C_vcp) / (rho N_CAL k) = 936 / (12 x 1.52) = 51,
+  // with C1 / C_vcp = 40 pF / 1.33 pF = 30 and rho = K_I / K_P = 3.
+  // Both are set a step lower, to 116 and 50, which the model holds within 2.5 to 5 MHz at
+  // tt, ss_hot and ff_cold.
+  parameter int G_P = 116,
+  parameter int G_I = 50
 ) (
   input  logic       rst_n,
   input  logic       clk_ref,

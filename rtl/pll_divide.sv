@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module pll_divide #(
-  parameter int GAIN = 178,
+  parameter int GAIN = 116,
   parameter int CODE_BITS = 7,
   parameter int DELTA_BITS = 11
 ) (
@@ -26,7 +26,8 @@ module pll_divide #(
 
   logic [WIDTH-1:0] remainder, divisor, dividend, divisor_full;
   logic [WIDTH-1:0] remainder_half, remainder_step, divisor_half;
-  logic [QUOTIENT_BITS-1:0] quotient;
+  logic [QUOTIENT_BITS-3:0] quotient;
+  logic [QUOTIENT_BITS-1:0] quotient_step;
   logic [1:0] bits;
   logic [STEP_BITS-1:0] steps;
   logic running, overflow;
@@ -43,6 +44,7 @@ module pll_divide #(
   assign remainder_half = bits[1] ? remainder - divisor : remainder;
   assign bits[0] = remainder_half >= divisor_half;
   assign remainder_step = bits[0] ? remainder_half - divisor_half : remainder_half;
+  assign quotient_step = {quotient, bits};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -67,22 +69,25 @@ module pll_divide #(
         steps <= STEP_BITS'(QUOTIENT_BITS / 2);
         running <= 1'b1;
       end
-    end else if (running && steps != 0) begin
+    end else if (running) begin
       remainder <= remainder_step;
       divisor <= divisor_half >> 1;
-      quotient <= {quotient[QUOTIENT_BITS-3:0], bits};
+      quotient <= quotient_step[QUOTIENT_BITS-3:0];
       steps <= steps - 1'b1;
-    end else if (running) begin
-      running <= 1'b0;
-      if (overflow || quotient > QUOTIENT_BITS'(CODE_MAX)) begin
-        code <= CODE_BITS'(CODE_MAX);
-        clamped <= 1'b1;
-      end else if (quotient == 0) begin
-        code <= CODE_BITS'(1);
-        clamped <= 1'b1;
-      end else begin
-        code <= CODE_BITS'(quotient);
-        clamped <= 1'b0;
+
+      // Clamp the code with the last two bits
+      if (steps == STEP_BITS'(1)) begin
+        running <= 1'b0;
+        if (overflow || quotient_step > QUOTIENT_BITS'(CODE_MAX)) begin
+          code <= CODE_BITS'(CODE_MAX);
+          clamped <= 1'b1;
+        end else if (quotient_step == 0) begin
+          code <= CODE_BITS'(1);
+          clamped <= 1'b1;
+        end else begin
+          code <= CODE_BITS'(quotient_step);
+          clamped <= 1'b0;
+        end
       end
     end
 

@@ -10,14 +10,13 @@ module pll_seq #(
   parameter int LOCK_CYCLES = 16,
   parameter int LOST_CYCLES = 4,
   parameter int PRE_CYCLES = 10,
-  parameter int SETTLE_CYCLES = 1,
   parameter int SELECT_CYCLES = 4,
   parameter int WAIT_LIMIT = 12,
   parameter int BAND_TOL_NUM = 6,
   parameter int BAND_TOL_DEN = 5,
   parameter int GAIN_MIN = 6,
-  parameter int G_P = 178,
-  parameter int G_I = 78,
+  parameter int G_P = 116,
+  parameter int G_I = 50,
   parameter int COUNT_BITS = 10
 ) (
   input  logic                  clk,
@@ -74,17 +73,16 @@ module pll_seq #(
     OFF         = 4'd0,
     STOP        = 4'd1,
     PRECHARGE   = 4'd2,
-    BAND_SETTLE = 4'd3,
-    BAND_COUNT  = 4'd4,
-    BAND_WAIT   = 4'd5,
-    GAIN_SELECT = 4'd6,
-    GAIN_PULSE  = 4'd7,
-    GAIN_COUNT  = 4'd8,
-    GAIN_WAIT   = 4'd9,
-    TRIM        = 4'd10,
-    CLOSE       = 4'd11,
-    LOCKED      = 4'd12,
-    PARK        = 4'd13
+    BAND_COUNT  = 4'd3,
+    BAND_WAIT   = 4'd4,
+    GAIN_SELECT = 4'd5,
+    GAIN_PULSE  = 4'd6,
+    GAIN_COUNT  = 4'd7,
+    GAIN_WAIT   = 4'd8,
+    TRIM        = 4'd9,
+    CLOSE       = 4'd10,
+    LOCKED      = 4'd11,
+    PARK        = 4'd12
   } state_t;
 
   localparam int SCALED_MAX = 255 * N_CAL > W_BAND * 31 ? 255 * N_CAL : W_BAND * 31;
@@ -96,7 +94,6 @@ module pll_seq #(
 
   // C2A comes from reset in the band search, so its select needs no precharge of vcp
   localparam int SELECT_FIRST = 2;
-  localparam int TRIM_MIN = 2;
 
   typedef struct packed {
     state_t state;
@@ -126,7 +123,6 @@ module pll_seq #(
     logic [COUNT_BITS-1:0] count_dn;
     logic dn_pending;
     logic signed [DELTA_BITS-1:0] delta;
-    logic trim_start;
     logic [6:0] ip_cal;
     logic [5:0] ii_cal;
     logic cal_error;
@@ -243,17 +239,21 @@ module pll_seq #(
     endcase
   end
 
-  // Trim dividers
-  logic ip_busy, ii_busy, ip_clamped, ii_clamped;
+  // Trim dividers, loaded on the edge that reads the second gain count
+  logic ip_busy, ii_busy, ip_clamped, ii_clamped, trim_start;
   logic [6:0] ip_trim;
   logic [5:0] ii_trim;
+  logic signed [DELTA_BITS-1:0] delta_read;
+
+  assign trim_start = now.state == GAIN_WAIT && (result_ready || result_late);
+  assign delta_read = DELTA_BITS'(result) - DELTA_BITS'(now.count_dn);
 
   pll_divide #(.GAIN(G_P), .CODE_BITS(7), .DELTA_BITS(DELTA_BITS)) ip_divide (
-    .clk(clk), .rst_n(rst_n), .start(now.trim_start), .n(now.n_active), .delta(now.delta),
+    .clk(clk), .rst_n(rst_n), .start(trim_start), .n(now.n_active), .delta(delta_read),
     .code(ip_trim), .clamped(ip_clamped), .busy(ip_busy)
   );
   pll_divide #(.GAIN(G_I), .CODE_BITS(6), .DELTA_BITS(DELTA_BITS)) ii_divide (
-    .clk(clk), .rst_n(rst_n), .start(now.trim_start), .n(now.n_active), .delta(now.delta),
+    .clk(clk), .rst_n(rst_n), .start(trim_start), .n(now.n_active), .delta(delta_read),
     .code(ii_trim), .clamped(ii_clamped), .busy(ii_busy)
   );
 
@@ -267,9 +267,11 @@ module pll_seq #(
                              || (now.state == PARK && cfg_enable_written));
 
   // Sequence
+  logic begin_precharge;
+
   always @(*) begin
     next = now;
-    next.trim_start = 1'b0;
+    begin_precharge = 1'b0;
 
     // Take a new configuration
     if (cfg_valid) begin
@@ -303,6 +305,10 @@ module pll_seq #(
         next.after_stop = PRECHARGE;
       else
         next.after_stop = PARK;
+    end else if (start_request && now.state == OFF) begin
+      // Nothing runs yet, so precharge starts at once
+      next.state = PRECHARGE;
+      begin_precharge = 1'b1;
     end else if (start_request) begin
       next.state = STOP;
       next.after_stop = PRECHARGE;
@@ -312,16 +318,7 @@ module pll_seq #(
         STOP: begin
           next.state = now.after_stop;
           next.timer = '0;
-          if (now.after_stop == PRECHARGE) begin
-            next.n_active = now.n_cfg;
-            next.cal_error = 1'b0;
-            next.sar = '0;
-            next.probe = 3'd4;
-            next.step = '0;
-            next.counted = '0;
-            next.best_valid = 1'b0;
-            next.dn_pending = 1'b0;
-          end
+          begin_precharge = now.after_stop == PRECHARGE;
         end
 
         PRECHARGE:
@@ -331,13 +328,7 @@ module pll_seq #(
             if (now.manual)
               next.state = CLOSE;
             else
-              next.state = BAND_SETTLE;
-          end
-
-        BAND_SETTLE:
-          if (now.timer == 8'(SETTLE_CYCLES - 1)) begin
-            next.timer = '0;
-            next.state = BAND_COUNT;
+              next.state = BAND_COUNT;
           end
 
         BAND_COUNT:
@@ -357,7 +348,7 @@ module pll_seq #(
             if (search_more) begin
               next.step = now.step + 1'b1;
               next.probe = probe_after;
-              next.state = BAND_SETTLE;
+              next.state = BAND_COUNT;
             end else begin
               next.band_cal = final_band;
               if (final_outside)
@@ -395,16 +386,14 @@ module pll_seq #(
           end
 
         GAIN_WAIT:
-          if (result_ready || result_late) begin
+          if (trim_start) begin
             next.timer = '0;
-            next.delta = DELTA_BITS'(result) - DELTA_BITS'(now.count_dn);
-            next.trim_start = 1'b1;
+            next.delta = delta_read;
             next.state = TRIM;
           end
 
         TRIM:
-          // Leave C2B a few cycles to reset before the loop closes
-          if (now.timer >= 8'(TRIM_MIN) && !ip_busy && !ii_busy) begin
+          if (!ip_busy && !ii_busy) begin
             next.ip_cal = ip_trim;
             next.ii_cal = ii_trim;
             if (ip_clamped || ii_clamped || now.delta < GAIN_FLOOR)
@@ -445,6 +434,19 @@ module pll_seq #(
         default: next.timer = '0;
       endcase
     end
+
+    // Start a calibration from the top
+    if (begin_precharge) begin
+      next.timer = '0;
+      next.n_active = next.n_cfg;
+      next.cal_error = 1'b0;
+      next.sar = '0;
+      next.probe = 3'd4;
+      next.step = '0;
+      next.counted = '0;
+      next.best_valid = 1'b0;
+      next.dn_pending = 1'b0;
+    end
   end
 
   // Decode every control from the next state, so each is a flip-flop that cannot glitch
@@ -476,27 +478,26 @@ module pll_seq #(
       out_next.lock = next.state == LOCKED;
       out_next.window = next.state == BAND_COUNT || next.state == GAIN_COUNT
                         || (next.state == LOCKED && next.timer < 8'(W_SLIP));
-      out_next.window_early = next.state == BAND_COUNT || next.state == GAIN_COUNT;
+      out_next.window_early = next.state == GAIN_COUNT;
       out_next.arm = (calibrating && next.state != PRECHARGE) || out_next.pfd_en;
       out_next.closed = out_next.pfd_en;
       out_next.nload = closed ? 4'(next.n_active - 5'd1) : NLOAD_CAL;
 
       // Precharge also clears vcp before the second gain step, then opens ahead of the pulse
       out_next.pre = calibrating && next.state != GAIN_PULSE && next.state != GAIN_COUNT
-                     && next.state != GAIN_WAIT
                      && !(next.state == GAIN_SELECT
                           && next.timer >= 8'((next.half ? SELECT_CYCLES : SELECT_FIRST) - 1));
 
       // Reset C2B, then C2A, in precharge and keep C2A reset through the search
       case (next.state)
         PRECHARGE: out_next.ph_sel = next.timer >= 8'(PRE_CYCLES / 2);
-        BAND_SETTLE, BAND_COUNT, BAND_WAIT: out_next.ph_sel = 1'b1;
-        GAIN_SELECT, GAIN_PULSE, GAIN_COUNT, GAIN_WAIT: out_next.ph_sel = next.half;
+        BAND_COUNT, BAND_WAIT: out_next.ph_sel = 1'b1;
+        GAIN_SELECT, GAIN_PULSE, GAIN_COUNT: out_next.ph_sel = next.half;
         default: out_next.ph_sel = 1'b0;
       endcase
 
       case (next.state)
-        BAND_SETTLE, BAND_COUNT, BAND_WAIT: out_next.band = next.probe;
+        BAND_COUNT, BAND_WAIT: out_next.band = next.probe;
         GAIN_SELECT, GAIN_PULSE, GAIN_COUNT, GAIN_WAIT, TRIM: out_next.band = next.band_cal;
         CLOSE, LOCKED, PARK: out_next.band = next.manual ? next.band_cfg : next.band_cal;
         default: out_next.band = 3'd7;

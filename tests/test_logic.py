@@ -157,9 +157,22 @@ def test_switch_point_admits_both_bands():
     assert logic.band_mask(logic.varied(params, ring_scale=scale), 12) & 0b11 == 0b11
 
 
+def test_trim_constants_from_rtl():
+    assert (logic.G_P, logic.G_I, logic.N_CAL, logic.W_GAIN) == (116, 50, 4, 80)
+
+
 def test_trim_codes_round():
-    assert logic.trim_codes(85.0, 16) == (34, 15)
-    assert logic.trim_codes(43.0, 8) == (33, 15)
+    assert logic.trim_codes(85.0, 16) == (22, 9)
+    assert logic.trim_codes(64.0, 16) == (29, 13)
+
+
+def test_rtl_parameter_missing_or_twice(tmp_path):
+    source = tmp_path / "top.sv"
+    source.write_text("module top #(\n  parameter int G_P = 116,\n  parameter int G_P = 117\n) ();\n")
+    with pytest.raises(logic.BenchError):
+        logic.rtl_parameter("G_P", source)
+    with pytest.raises(logic.BenchError):
+        logic.rtl_parameter("G_I", source)
 
 
 def test_params_garbled_and_missing(tmp_path):

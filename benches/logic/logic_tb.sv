@@ -7,7 +7,7 @@ module logic_tb;
   localparam real LOCK_LIMIT_US = 8.0;
   localparam logic [2:0] CTRL = 3'd0, NDIV = 3'd1, BAND = 3'd2, IP = 3'd3, II = 3'd4;
   localparam logic [2:0] STATUS = 3'd5, GAIN = 3'd6, STATE = 3'd7;
-  localparam logic [3:0] STATE_PARK = 4'd13;
+  localparam logic [3:0] STATE_PARK = 4'd12;
 
   // Case settings from the runner
   string case_name, flow;

@@ -13,7 +13,10 @@ Every control to the analog core is a flip-flop loaded from the sequencer's
 state, so none can glitch. The one exception is the reference-loss gate
 described below. Multi-bit values cross between domains only through a
 request and acknowledge handshake (`bus_sync`) or as counts that the `fb`
-domain holds still until the sequencer has read them.
+domain holds still until the sequencer has read them. The receiving side of
+`bus_sync` takes the word from the sender's holding register in the cycle its
+synchronised request toggles, and that synchronised request is the
+acknowledge.
 
 | file | module |
 |---|---|
@@ -81,22 +84,32 @@ written 1 while the sequencer is parked. Writing enable 0 stops the loop.
 | `OFF` | 0 | everything low, band 7, codes 0, divider at N_CAL | |
 | `STOP` | 1 | `oe` and `pfd_en` low, the rest held, so `oe` falls a cycle before the divider ratio changes | 1 |
 | `PRECHARGE` | 2 | `en_bias` and `pre` high, band 7, divider at N_CAL; C2B is held in the first half and C2A in the second | 10 |
-| `BAND_SETTLE` | 3 | the probe band with `pre` high | 1 |
-| `BAND_COUNT` | 4 | count window | 16 |
-| `BAND_WAIT` | 5 | count read through the handshake | 3 |
-| `GAIN_SELECT` | 6 | `ph_sel` picks the C2 of this step, `ip` = CAL_CODE; before the C2B step `pre` clears `vcp` and the first count is read | 2, then 4 |
-| `GAIN_PULSE` | 7 | `cal_dn` (C2A) or `cal_up` (C2B) for one period | 1 |
-| `GAIN_COUNT` | 8 | count window, opened on an `fb` edge | 80 |
-| `GAIN_WAIT` | 9 | second count read | 3 |
-| `TRIM` | 10 | `pre` high, C2B reset, pump codes divided out | 7 |
-| `CLOSE` | 11 | `pre` low, divider at N, `ph_run` and `pfd_en` high, lock detector running | until lock |
-| `LOCKED` | 12 | `lock` and `oe` high, slip windows running | |
-| `PARK` | 13 | loop open after a reference loss with auto_relock clear | |
+| `BAND_COUNT` | 3 | the probe band with `pre` high, count window opened on the falling edge after the band switch | 16 |
+| `BAND_WAIT` | 4 | count read through the handshake | 3 to 4 |
+| `GAIN_SELECT` | 5 | `ph_sel` picks the C2 of this step, `ip` = CAL_CODE; before the C2B step `pre` clears `vcp` and the first count is read | 2, then 4 |
+| `GAIN_PULSE` | 6 | `cal_dn` (C2A) or `cal_up` (C2B) for one period | 1 |
+| `GAIN_COUNT` | 7 | count window, opened on an `fb` edge | 80 |
+| `GAIN_WAIT` | 8 | `pre` high, C2B reset, second count read | 3 to 4 |
+| `TRIM` | 9 | pump codes divided out, C2B still reset | 5 |
+| `CLOSE` | 10 | `pre` low, divider at N, `ph_run` and `pfd_en` high, lock detector running | until lock |
+| `LOCKED` | 11 | `lock` and `oe` high, slip windows running | |
+| `PARK` | 12 | loop open after a reference loss with auto_relock clear | |
 
 Each control is loaded from the next state, so it changes on the same
-`clk_ref` edge as the state. With the model at tt and N = 16 the steps
-before `CLOSE` take 5.5 us (four band windows), and the loop then needs about
-1.8 us to settle and show 16 clean cycles.
+`clk_ref` edge as the state. An enabling write reaches `PRECHARGE` about
+100 ns after the host edge that takes it, because a start from `OFF` skips
+`STOP`. The 10 cycles of precharge are 5 time constants of C1 at ss_hot
+(39.9 ns). With the model the steps before `CLOSE` take 5.0 us with three band
+windows and 5.4 us with four, and the loop then needs 0.5 to 2.5 us to settle
+and show 16 clean cycles, depending on the band's frequency error at VDD/2.
+
+A band window opens on the falling edge of `clk_ref` after the band has
+switched, so the ring has half a reference period, and then the two `fb`
+edges of the synchroniser, to settle before the first counted edge. The gain
+windows open on the rising edge one cycle after their pulse. When either gain
+window closes, `pre` and the C2 swap move `vcp` while `fb` is still counted
+for its last two edges, so both counts end alike. The dividers are loaded on
+the edge that reads the second count and find two quotient bits a cycle.
 
 `pre` precharges C1 and both C2 in `srlf`, so it is held low while a gain
 step is on C2. It is raised again before the second step to remove the part of
@@ -130,8 +143,8 @@ once.
 seen through a two-flop synchroniser. The lock counter is held clear whenever
 `pfd_en` is low. In lock, `fb` is counted over windows of 16 reference cycles,
 launched on the falling edge of `clk_ref` so that no window edge falls near an
-`fb` edge. Calibration windows are launched on the rising edge, which saves a
-cycle in reading each count. Four consecutive cycles with `wide` high, or a
+`fb` edge. Gain windows are launched on the rising edge, which saves a cycle
+in reading each count, and band windows on the falling edge as described above. Four consecutive cycles with `wide` high, or a
 window that does not count exactly 16, drop `lock` and `oe` and set `lost`.
 With auto_relock set the sequence restarts from precharge. With it clear the
 loop stays closed and `lock` returns after the next 16 clean cycles.
@@ -176,11 +189,16 @@ and `lock` is the one path from the `fb` domain to an output.
 | `W_GAIN` | 80 | gain window, reference cycles |
 | `LOCK_CYCLES` | 16 | clean cycles for lock |
 | `BAND_TOL_NUM`, `BAND_TOL_DEN` | 6, 5 | largest ratio of the kept band's count to the target |
-| `G_P` | 178 | 2 β_P W_GAIN CAL_CODE / (h N_CAL), for β_P = 0.30 and h = 0.875 |
-| `G_I` | 78 | 2 β_I W_GAIN CAL_CODE (C1 / C_vcp) / (ρ N_CAL), for β_I = 0.015, C1 / C_vcp = 30 and ρ = K_I / K_P = 3 |
+| `G_P` | 116 | 2 β_P W_GAIN CAL_CODE / (h N_CAL k), for β_P = 0.30, h = 0.875 and k = 1.52 |
+| `G_I` | 50 | 2 β_I W_GAIN CAL_CODE (C1 / C_vcp) / (ρ N_CAL k), for β_I = 0.015, C1 / C_vcp = 30 and ρ = K_I / K_P = 3 |
 
-G_P and G_I follow the ring's measured gains and must be set again when those
-change.
+The factor k = (h + a / (1 - a)) / h accounts for the share a = C_node / (C2 +
+C_node) of each proportional step that the `vcp` node's own capacitance
+carries into the next cycle (about 0.31, from 0.29 at ss_hot to 0.34 at
+ff_cold). The formulas give 117 and 51, and both are set a step lower, which
+the model holds within 2.5 to 5 MHz at all three corners. G_P and G_I follow
+the ring's measured gains and must be set again when those change. The logic
+bench reads them, with N_CAL, CAL_CODE, W_BAND and W_GAIN, from `pll_ctrl.sv`.
 
 ## Checks
 

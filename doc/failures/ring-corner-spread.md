@@ -40,3 +40,41 @@ With the pair degenerated, gm/I is about (W_I/W_total)/(VDD/2 - |Vt| - V_ov), ab
 ## Bank
 
 The bank ratio from band 0 to band 7 at mid control is 5.1 at tt, 5.3 at ss_hot, 4.7 at ff_cold, 6.4 at ss_cold and 4.2 at ff_hot_low. Twice the 2.92:1 spread would need 5.8, which the hot crossing does not reach, because band 0 there runs close to the ring's own limit and is compressed. The first step is 1.45 to 1.60 at the corners and 1.76 at ss_cold.
+
+## Figures of the `vco` bench
+
+Schematic with estimated wire loads, `benches/run_local.sh CORNER python3 benches/vco.py`, run folders `build/local/CORNER/vco`.
+
+| figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low |
+|---|---|---|---|---|---|
+| `f_low_mhz` | 93.6 | 76.1 | 135.9 | 27.0 | 164.5 |
+| `f_high_mhz` | 1328 | 948 | 1837 | 1078 | 1260 |
+| `overlap_min_pct` | 73.4 | 45.4 | 81.9 | 257 | 25.0 |
+| `reach_high_pct` | 36.2 | 9.95 | 79.0 | -34.2 | 56.5 |
+| `reach_low_pct` | 148 | 222 | 73.5 | 583 | 69.7 |
+| `ki_mhz_per_v` | 1315 | 917 | 1182 | 1589 | 618 |
+| `kp_mhz_per_v` | 440 | 306 | 395 | 530 | 206 |
+| `kp_mid_mhz_per_v` | 219 | 200 | 201 | 530 | 109 |
+| `supply_sens_max` | 0.13 | 0.16 | 0.13 | 0.26 | 0.28 |
+| `margin_min_pct` | 37.7 | 18.6 | 45.9 | 34.8 | 9.7 |
+| `power_mw` | 1.79 | 1.51 | 2.39 | 0.60 | 2.41 |
+| band for 800 / 400 MHz | 0 / 2 | 0 / 1 | 1 / 4 | 0 / 0 | 1 / 4 |
+| band 0 at VDD/2, MHz | 868 | 695 | 1158 | 397 | 1040 |
+| band 7 at VDD/2, MHz | 171 | 132 | 245 | 62 | 250 |
+
+Every row of the three corners is met. The bands at VDD/2 straddle 400 and 800 MHz at tt, ff_cold and ff_hot_low. They miss at ss_hot, where band 0 runs 695 MHz (`outer_reach_high` still holds, +9.95 %), and at ss_cold, where band 0 runs 397 MHz and 800 MHz is reached only above VDD/2 on the integral control (band 0 spans 181 to 1078 MHz there). The power is measured at VDD/2 in the band nearest 800 MHz.
+
+## Gains near the lock points
+
+Short decks at the `vci` that puts the chosen band near 400 and 800 MHz, with `vcp` at VDD/2 and steps of ±50 mV (run folders `build/explore/lp_CORNER`). Away from `vci` = `vcp` the ratio K_P/K_I leaves 1/3, because the shared source node favours the device with the larger gate drive.
+
+| corner | target | band | `vci`, V | f, MHz | K_I, MHz/V | K_P, MHz/V |
+|---|---|---|---|---|---|---|
+| tt | 800 | 0 | 0.966 | 782 | 1265 | 552 |
+| tt | 400 | 2 | 0.904 | 400 | 654 | 221 |
+| ss_hot | 800 | 0 | 0.672 | 848 | 669 | 146 |
+| ss_hot | 400 | 1 | 0.915 | 398 | 591 | 242 |
+| ff_cold | 800 | 1 | 0.889 | 825 | 1214 | 325 |
+| ff_cold | 400 | 4 | 0.869 | 417 | 622 | 155 |
+
+The ring's gate capacitance on `vcp`, summed from the operating point of the five proportional devices at VDD/2, is 255 fF at tt, 249 fF at ss_hot and 269 fF at ff_cold, against 311 fF for the first ring at tt.

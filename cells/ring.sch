@@ -13,11 +13,11 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=band1}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=band0}
 C {opin.sym} -400 280 0 0 {name=p8 lab=out}
 T {Stage 1} -40 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_nd.sym} 120 -140 0 0 {name=RD1 W=2 L=13 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 120 -140 0 0 {name=RD1 W=2 L=10 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 120 -170 0 0 {name=l1_1 lab=vdd}
 C {lab_pin.sym} 120 -110 0 0 {name=l1_2 lab=src1}
 C {lab_pin.sym} 100 -140 0 1 {name=l1_3 lab=vss}
-T {shared degeneration, about 0.8 kOhm of n-diffusion, which rises with temperature and spreads less than poly} 150 -150 0 0 0.2 0.2 {}
+T {shared degeneration, about 0.6 kOhm of n-diffusion, which rises with temperature and spreads less than poly} 150 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MI1 L=0.7 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1_4 lab=vvirt}
 C {lab_pin.sym} -20 0 0 1 {name=l1_5 lab=vci}
@@ -36,27 +36,27 @@ C {lab_pin.sym} -20 160 0 1 {name=l1_13 lab=out}
 C {lab_pin.sym} 20 130 0 0 {name=l1_14 lab=vvirt}
 C {lab_pin.sym} 20 160 0 0 {name=l1_15 lab=vvirt}
 T {lvt and wide, keeps vvirt low for starving headroom at 1.71 V, 125 C} 50 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 280 0 0 {name=MN1 L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 280 0 0 {name=MN1 L=0.15 W=28 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 250 0 0 {name=l1_16 lab=s1}
 C {lab_pin.sym} -20 280 0 1 {name=l1_17 lab=out}
 C {lab_pin.sym} 20 310 0 0 {name=l1_18 lab=vss}
 C {lab_pin.sym} 20 280 0 0 {name=l1_19 lab=vss}
-T {lvt, half the pull-up} 50 290 0 0 0.2 0.2 {}
+T {lvt, 0.7 of the pull-up, holds vvirt down at ff_hot_low} 50 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 420 0 0 {name=CB10 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 390 0 1 {name=l1_20 lab=s1}
 C {lab_pin.sym} 0 450 0 1 {name=l1_21 lab=b10}
 T {band unit x1, about 0.7 of the band 0 load} 20 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 480 0 0 {name=MS10 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 480 0 0 {name=MS10 L=0.15 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 450 0 0 {name=l1_22 lab=b10}
 C {lab_pin.sym} 220 480 0 1 {name=l1_23 lab=band0}
 C {lab_pin.sym} 260 510 0 0 {name=l1_24 lab=vss}
 C {lab_pin.sym} 260 480 0 0 {name=l1_25 lab=vss}
-T {switch x1, narrow so its off drain adds little to band 0} 290 490 0 0 0.2 0.2 {}
+T {switch x1, 2 um so the off drains add little to band 0} 290 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 580 0 0 {name=CB11 model=cap_mim_m3_1 W=8 L=8 MF=2 spiceprefix=X}
 C {lab_pin.sym} 0 550 0 1 {name=l1_26 lab=s1}
 C {lab_pin.sym} 0 610 0 1 {name=l1_27 lab=b11}
 T {band unit x2} 20 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 640 0 0 {name=MS11 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 640 0 0 {name=MS11 L=0.15 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 610 0 0 {name=l1_28 lab=b11}
 C {lab_pin.sym} 220 640 0 1 {name=l1_29 lab=band1}
 C {lab_pin.sym} 260 670 0 0 {name=l1_30 lab=vss}
@@ -66,7 +66,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 740 0 0 {name=CB12 model=cap_mim_m3_1 W=8 L=
 C {lab_pin.sym} 0 710 0 1 {name=l1_32 lab=s1}
 C {lab_pin.sym} 0 770 0 1 {name=l1_33 lab=b12}
 T {band unit x4} 20 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 800 0 0 {name=MS12 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 800 0 0 {name=MS12 L=0.15 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 770 0 0 {name=l1_34 lab=b12}
 C {lab_pin.sym} 220 800 0 1 {name=l1_35 lab=band2}
 C {lab_pin.sym} 260 830 0 0 {name=l1_36 lab=vss}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 240 890 0 1 {name=l1_40 lab=s1}
 C {lab_pin.sym} 240 950 0 1 {name=l1_41 lab=vss}
 T {dummy for tap load} 260 910 0 0 0.2 0.2 {}
 T {Stage 2} 440 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_nd.sym} 600 -140 0 0 {name=RD2 W=2 L=13 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 600 -140 0 0 {name=RD2 W=2 L=10 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -170 0 0 {name=l2_1 lab=vdd}
 C {lab_pin.sym} 600 -110 0 0 {name=l2_2 lab=src2}
 C {lab_pin.sym} 580 -140 0 1 {name=l2_3 lab=vss}
@@ -104,17 +104,17 @@ C {lab_pin.sym} 460 160 0 1 {name=l2_13 lab=s1}
 C {lab_pin.sym} 500 130 0 0 {name=l2_14 lab=vvirt}
 C {lab_pin.sym} 500 160 0 0 {name=l2_15 lab=vvirt}
 T {as stage 1} 530 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 280 0 0 {name=MN2 L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 280 0 0 {name=MN2 L=0.15 W=28 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 250 0 0 {name=l2_16 lab=s2}
 C {lab_pin.sym} 460 280 0 1 {name=l2_17 lab=s1}
 C {lab_pin.sym} 500 310 0 0 {name=l2_18 lab=vss}
 C {lab_pin.sym} 500 280 0 0 {name=l2_19 lab=vss}
-T {lvt, half the pull-up} 530 290 0 0 0.2 0.2 {}
+T {lvt, 0.7 of the pull-up, holds vvirt down at ff_hot_low} 530 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 420 0 0 {name=CB20 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 480 390 0 1 {name=l2_20 lab=s2}
 C {lab_pin.sym} 480 450 0 1 {name=l2_21 lab=b20}
 T {band unit x1} 500 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 480 0 0 {name=MS20 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 480 0 0 {name=MS20 L=0.15 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 450 0 0 {name=l2_22 lab=b20}
 C {lab_pin.sym} 700 480 0 1 {name=l2_23 lab=band0}
 C {lab_pin.sym} 740 510 0 0 {name=l2_24 lab=vss}
@@ -124,7 +124,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 480 580 0 0 {name=CB21 model=cap_mim_m3_1 W=8 
 C {lab_pin.sym} 480 550 0 1 {name=l2_26 lab=s2}
 C {lab_pin.sym} 480 610 0 1 {name=l2_27 lab=b21}
 T {band unit x2} 500 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 640 0 0 {name=MS21 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 640 0 0 {name=MS21 L=0.15 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 610 0 0 {name=l2_28 lab=b21}
 C {lab_pin.sym} 700 640 0 1 {name=l2_29 lab=band1}
 C {lab_pin.sym} 740 670 0 0 {name=l2_30 lab=vss}
@@ -134,7 +134,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 480 740 0 0 {name=CB22 model=cap_mim_m3_1 W=8 
 C {lab_pin.sym} 480 710 0 1 {name=l2_32 lab=s2}
 C {lab_pin.sym} 480 770 0 1 {name=l2_33 lab=b22}
 T {band unit x4} 500 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=MS22 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=MS22 L=0.15 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 770 0 0 {name=l2_34 lab=b22}
 C {lab_pin.sym} 700 800 0 1 {name=l2_35 lab=band2}
 C {lab_pin.sym} 740 830 0 0 {name=l2_36 lab=vss}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 720 890 0 1 {name=l2_40 lab=s2}
 C {lab_pin.sym} 720 950 0 1 {name=l2_41 lab=vss}
 T {dummy for tap load} 740 910 0 0 0.2 0.2 {}
 T {Stage 3} 920 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_nd.sym} 1080 -140 0 0 {name=RD3 W=2 L=13 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 1080 -140 0 0 {name=RD3 W=2 L=10 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 -170 0 0 {name=l3_1 lab=vdd}
 C {lab_pin.sym} 1080 -110 0 0 {name=l3_2 lab=src3}
 C {lab_pin.sym} 1060 -140 0 1 {name=l3_3 lab=vss}
@@ -172,17 +172,17 @@ C {lab_pin.sym} 940 160 0 1 {name=l3_13 lab=s2}
 C {lab_pin.sym} 980 130 0 0 {name=l3_14 lab=vvirt}
 C {lab_pin.sym} 980 160 0 0 {name=l3_15 lab=vvirt}
 T {as stage 1} 1010 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 280 0 0 {name=MN3 L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 280 0 0 {name=MN3 L=0.15 W=28 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 250 0 0 {name=l3_16 lab=s3}
 C {lab_pin.sym} 940 280 0 1 {name=l3_17 lab=s2}
 C {lab_pin.sym} 980 310 0 0 {name=l3_18 lab=vss}
 C {lab_pin.sym} 980 280 0 0 {name=l3_19 lab=vss}
-T {lvt, half the pull-up} 1010 290 0 0 0.2 0.2 {}
+T {lvt, 0.7 of the pull-up, holds vvirt down at ff_hot_low} 1010 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 420 0 0 {name=CB30 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 390 0 1 {name=l3_20 lab=s3}
 C {lab_pin.sym} 960 450 0 1 {name=l3_21 lab=b30}
 T {band unit x1} 980 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MS30 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MS30 L=0.15 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 0 {name=l3_22 lab=b30}
 C {lab_pin.sym} 1180 480 0 1 {name=l3_23 lab=band0}
 C {lab_pin.sym} 1220 510 0 0 {name=l3_24 lab=vss}
@@ -192,7 +192,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 580 0 0 {name=CB31 model=cap_mim_m3_1 W=8 
 C {lab_pin.sym} 960 550 0 1 {name=l3_26 lab=s3}
 C {lab_pin.sym} 960 610 0 1 {name=l3_27 lab=b31}
 T {band unit x2} 980 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=MS31 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=MS31 L=0.15 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 610 0 0 {name=l3_28 lab=b31}
 C {lab_pin.sym} 1180 640 0 1 {name=l3_29 lab=band1}
 C {lab_pin.sym} 1220 670 0 0 {name=l3_30 lab=vss}
@@ -202,7 +202,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 740 0 0 {name=CB32 model=cap_mim_m3_1 W=8 
 C {lab_pin.sym} 960 710 0 1 {name=l3_32 lab=s3}
 C {lab_pin.sym} 960 770 0 1 {name=l3_33 lab=b32}
 T {band unit x4} 980 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MS32 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MS32 L=0.15 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l3_34 lab=b32}
 C {lab_pin.sym} 1180 800 0 1 {name=l3_35 lab=band2}
 C {lab_pin.sym} 1220 830 0 0 {name=l3_36 lab=vss}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 1200 890 0 1 {name=l3_40 lab=s3}
 C {lab_pin.sym} 1200 950 0 1 {name=l3_41 lab=vss}
 T {dummy for tap load} 1220 910 0 0 0.2 0.2 {}
 T {Stage 4} 1400 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_nd.sym} 1560 -140 0 0 {name=RD4 W=2 L=13 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 1560 -140 0 0 {name=RD4 W=2 L=10 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 1560 -170 0 0 {name=l4_1 lab=vdd}
 C {lab_pin.sym} 1560 -110 0 0 {name=l4_2 lab=src4}
 C {lab_pin.sym} 1540 -140 0 1 {name=l4_3 lab=vss}
@@ -240,17 +240,17 @@ C {lab_pin.sym} 1420 160 0 1 {name=l4_13 lab=s3}
 C {lab_pin.sym} 1460 130 0 0 {name=l4_14 lab=vvirt}
 C {lab_pin.sym} 1460 160 0 0 {name=l4_15 lab=vvirt}
 T {as stage 1} 1490 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 280 0 0 {name=MN4 L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 280 0 0 {name=MN4 L=0.15 W=28 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 250 0 0 {name=l4_16 lab=s4}
 C {lab_pin.sym} 1420 280 0 1 {name=l4_17 lab=s3}
 C {lab_pin.sym} 1460 310 0 0 {name=l4_18 lab=vss}
 C {lab_pin.sym} 1460 280 0 0 {name=l4_19 lab=vss}
-T {lvt, half the pull-up} 1490 290 0 0 0.2 0.2 {}
+T {lvt, 0.7 of the pull-up, holds vvirt down at ff_hot_low} 1490 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 420 0 0 {name=CB40 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 390 0 1 {name=l4_20 lab=s4}
 C {lab_pin.sym} 1440 450 0 1 {name=l4_21 lab=b40}
 T {band unit x1} 1460 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 480 0 0 {name=MS40 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 480 0 0 {name=MS40 L=0.15 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 450 0 0 {name=l4_22 lab=b40}
 C {lab_pin.sym} 1660 480 0 1 {name=l4_23 lab=band0}
 C {lab_pin.sym} 1700 510 0 0 {name=l4_24 lab=vss}
@@ -260,7 +260,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 580 0 0 {name=CB41 model=cap_mim_m3_1 W=8
 C {lab_pin.sym} 1440 550 0 1 {name=l4_26 lab=s4}
 C {lab_pin.sym} 1440 610 0 1 {name=l4_27 lab=b41}
 T {band unit x2} 1460 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 640 0 0 {name=MS41 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 640 0 0 {name=MS41 L=0.15 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 610 0 0 {name=l4_28 lab=b41}
 C {lab_pin.sym} 1660 640 0 1 {name=l4_29 lab=band1}
 C {lab_pin.sym} 1700 670 0 0 {name=l4_30 lab=vss}
@@ -270,7 +270,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 740 0 0 {name=CB42 model=cap_mim_m3_1 W=8
 C {lab_pin.sym} 1440 710 0 1 {name=l4_32 lab=s4}
 C {lab_pin.sym} 1440 770 0 1 {name=l4_33 lab=b42}
 T {band unit x4} 1460 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 800 0 0 {name=MS42 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 800 0 0 {name=MS42 L=0.15 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 770 0 0 {name=l4_34 lab=b42}
 C {lab_pin.sym} 1660 800 0 1 {name=l4_35 lab=band2}
 C {lab_pin.sym} 1700 830 0 0 {name=l4_36 lab=vss}
@@ -285,7 +285,7 @@ C {lab_pin.sym} 1680 890 0 1 {name=l4_40 lab=s4}
 C {lab_pin.sym} 1680 950 0 1 {name=l4_41 lab=vss}
 T {dummy for tap load} 1700 910 0 0 0.2 0.2 {}
 T {Stage 5} 1880 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_nd.sym} 2040 -140 0 0 {name=RD5 W=2 L=13 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 2040 -140 0 0 {name=RD5 W=2 L=10 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 2040 -170 0 0 {name=l5_1 lab=vdd}
 C {lab_pin.sym} 2040 -110 0 0 {name=l5_2 lab=src5}
 C {lab_pin.sym} 2020 -140 0 1 {name=l5_3 lab=vss}
@@ -308,17 +308,17 @@ C {lab_pin.sym} 1900 160 0 1 {name=l5_13 lab=s4}
 C {lab_pin.sym} 1940 130 0 0 {name=l5_14 lab=vvirt}
 C {lab_pin.sym} 1940 160 0 0 {name=l5_15 lab=vvirt}
 T {as stage 1} 1970 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 280 0 0 {name=MN5 L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 280 0 0 {name=MN5 L=0.15 W=28 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1940 250 0 0 {name=l5_16 lab=out}
 C {lab_pin.sym} 1900 280 0 1 {name=l5_17 lab=s4}
 C {lab_pin.sym} 1940 310 0 0 {name=l5_18 lab=vss}
 C {lab_pin.sym} 1940 280 0 0 {name=l5_19 lab=vss}
-T {lvt, half the pull-up} 1970 290 0 0 0.2 0.2 {}
+T {lvt, 0.7 of the pull-up, holds vvirt down at ff_hot_low} 1970 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 420 0 0 {name=CB50 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1920 390 0 1 {name=l5_20 lab=out}
 C {lab_pin.sym} 1920 450 0 1 {name=l5_21 lab=b50}
 T {band unit x1} 1940 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 480 0 0 {name=MS50 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 480 0 0 {name=MS50 L=0.15 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 450 0 0 {name=l5_22 lab=b50}
 C {lab_pin.sym} 2140 480 0 1 {name=l5_23 lab=band0}
 C {lab_pin.sym} 2180 510 0 0 {name=l5_24 lab=vss}
@@ -328,7 +328,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 580 0 0 {name=CB51 model=cap_mim_m3_1 W=8
 C {lab_pin.sym} 1920 550 0 1 {name=l5_26 lab=out}
 C {lab_pin.sym} 1920 610 0 1 {name=l5_27 lab=b51}
 T {band unit x2} 1940 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 640 0 0 {name=MS51 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 640 0 0 {name=MS51 L=0.15 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 610 0 0 {name=l5_28 lab=b51}
 C {lab_pin.sym} 2140 640 0 1 {name=l5_29 lab=band1}
 C {lab_pin.sym} 2180 670 0 0 {name=l5_30 lab=vss}
@@ -338,7 +338,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 740 0 0 {name=CB52 model=cap_mim_m3_1 W=8
 C {lab_pin.sym} 1920 710 0 1 {name=l5_32 lab=out}
 C {lab_pin.sym} 1920 770 0 1 {name=l5_33 lab=b52}
 T {band unit x4} 1940 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 800 0 0 {name=MS52 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 800 0 0 {name=MS52 L=0.15 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 770 0 0 {name=l5_34 lab=b52}
 C {lab_pin.sym} 2140 800 0 1 {name=l5_35 lab=band2}
 C {lab_pin.sym} 2180 830 0 0 {name=l5_36 lab=vss}

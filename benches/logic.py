@@ -38,6 +38,7 @@ W_BAND = rtl_parameter("W_BAND")
 W_GAIN = rtl_parameter("W_GAIN")
 G_P = rtl_parameter("G_P")
 G_I = rtl_parameter("G_I")
+BAND_TOL = rtl_parameter("BAND_TOL_NUM") / rtl_parameter("BAND_TOL_DEN")
 
 RESET_OUTPUTS = ("host_rdata", "en_bias", "pre", "pfd_en", "ph_run", "ph_sel", "cal_up", "cal_dn",
                  "oe", "band", "ip", "ii", "nload", "lock", "cal_error", "lost", "ref_lost")
@@ -282,7 +283,7 @@ def case_list(nominal, ss_hot):
             n = case["arguments"]["n"]
             ratio = min(band_ratios(case["params"], n))
             delta = case["arguments"][f"delta{nearest_band(case['params'], n)}"]
-            if ratio <= 1.2 and delta >= 6:
+            if ratio <= BAND_TOL and delta >= 6:
                 raise BenchError(f"case {case['name']} could calibrate")
     return cases
 

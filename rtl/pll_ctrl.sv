@@ -8,9 +8,10 @@ module pll_ctrl #(
   parameter int W_BAND = 16,
   parameter int W_GAIN = 80,
   parameter int LOCK_CYCLES = 16,
-  // Largest ratio of the chosen band's count to the target, as a fraction
-  parameter int BAND_TOL_NUM = 6,
-  parameter int BAND_TOL_DEN = 5,
+  // Largest ratio of the chosen band's count to the target, as a fraction:
+  // half of the widest band step at VDD/2 (1.76 at ss, -40 C) in ratio
+  parameter int BAND_TOL_NUM = 4,
+  parameter int BAND_TOL_DEN = 3,
   // Trim constants, for beta_P = 0.30 at hold h = 0.875 and beta_I = 0.015.
   // The vcp node's own 0.42 pF carries a = 0.42 / 1.33 = 0.31 of each proportional step into
   // the next cycle, so the proportional path acts k = (h + a / (1 - a)) / h = 1.52 times stronger.

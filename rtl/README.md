@@ -130,7 +130,8 @@ second count less the first. The codes are
     ii = round(G_I N / Δcount), clamped to 1 to 63
 
 `cal_error` is set, and the loop is still closed on the nearest band, when the
-kept band's count is more than a ratio of BAND_TOL_NUM / BAND_TOL_DEN (1.2)
+kept band's count is more than a ratio of BAND_TOL_NUM / BAND_TOL_DEN (4/3, half of the
+widest band step at VDD/2)
 from the target, when Δcount is under 6, or when a code clamps.
 
 In manual mode the sequencer goes from precharge straight to `CLOSE` with the
@@ -188,7 +189,7 @@ and `lock` is the one path from the `fb` domain to an output.
 | `W_BAND` | 16 | band window, reference cycles |
 | `W_GAIN` | 80 | gain window, reference cycles |
 | `LOCK_CYCLES` | 16 | clean cycles for lock |
-| `BAND_TOL_NUM`, `BAND_TOL_DEN` | 6, 5 | largest ratio of the kept band's count to the target |
+| `BAND_TOL_NUM`, `BAND_TOL_DEN` | 4, 3 | largest ratio of the kept band's count to the target |
 | `G_P` | 116 | 2 β_P W_GAIN CAL_CODE / (h N_CAL k), for β_P = 0.30, h = 0.875 and k = 1.52 |
 | `G_I` | 50 | 2 β_I W_GAIN CAL_CODE (C1 / C_vcp) / (ρ N_CAL k), for β_I = 0.015, C1 / C_vcp = 30 and ρ = K_I / K_P = 3 |
 

@@ -84,13 +84,31 @@ def run_deck(corner, name, lines, outputs):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    for marker in ("Error:", "error:", "Timestep too small", "singular matrix"):
+    for marker in ("Error:", "error:", "Timestep too small"):
         if marker in text:
             raise BenchError(f"{name}: ngspice reported '{marker}', see {log}")
+    if not operating_point_recovered(text):
+        raise BenchError(f"{name}: ngspice reported a singular matrix that no gmin or source "
+                         f"stepping recovered, see {log}")
     for output in outputs:
         if not (corner.work / output).is_file():
             raise BenchError(f"{name}: no output {output}, see {log}")
     return text
+
+
+def operating_point_recovered(text):
+    """False when a singular-matrix warning is not followed by a completed stepping run.
+
+    ngspice warns of a singular matrix while its first gmin stepping fails, and the
+    operating point still stands when a later gmin or source stepping completes.
+    """
+    recovered = True
+    for line in text.splitlines():
+        if "singular matrix" in line:
+            recovered = False
+        elif "stepping completed" in line:
+            recovered = True
+    return recovered
 
 
 def code_nodes(prefix, value, bits):

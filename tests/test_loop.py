@@ -81,3 +81,18 @@ def test_codes_out_of_range_fail():
     pumps["i_i_per_code"] = 0.1e-6
     with pytest.raises(loop.BenchError):
         loop.choose_codes(ring, pumps, caps, 16)
+
+
+def test_singular_matrix_recovered_by_gmin_stepping_passes():
+    text = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x.sb\n"
+            "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+            "Note: True gmin stepping completed\n")
+    assert loop.operating_point_recovered(text)
+
+
+def test_singular_matrix_without_recovery_fails():
+    recovered_first = ("Warning: singular matrix:  check node a\nNote: True gmin stepping completed\n"
+                       "Warning: singular matrix:  check node b\n")
+    assert not loop.operating_point_recovered(recovered_first)
+    assert not loop.operating_point_recovered("Warning: singular matrix:  check node a\n")
+    assert loop.operating_point_recovered("")

@@ -43,16 +43,17 @@ A test that is not built yet says so, and its part stands in
      - blocking
      - A fourth window on the neighbouring band, the band nearest the target
        in ratio is kept, and wide bands leave at least 9 % margin.
-     - ``vco`` bench prints ``margin_min_pct``. The logic bench cases at every
-       band switch point and the model's lock time are not built yet.
+     - ``vco`` bench prints ``margin_min_pct``; the logic bench's ``switch*``
+       cases put the target halfway between two bands; the model bench's
+       ``lock_time`` at every N and corner.
    * - DR4
      - Δcount falls to 9.6 at N = 8, under the ``cal_error`` floor, and
        free-running windows are each off by one count.
      - serious
      - 80-cycle windows opened on an fb edge, K_P about a third of K_I, a
        floor of 6, pump currents the same for every N.
-     - Logic bench cases at N = 8, 9 and 16 and the model's ``bw_low`` and
-       ``bw_high`` at N = 8: not built yet.
+     - Logic bench cases ``n8``, ``n9``, ``n16`` and ``window_phase``; the
+       model bench's ``bw_low`` and ``bw_high`` over N = 8 to 16.
    * - DR5
      - With a 1 ns UP/DN delay, DN charge reached the outgoing C2 when fb led by
        more than 0.85 ns, so a -2 ns step decayed 25 % slower.
@@ -64,7 +65,8 @@ A test that is not built yet says so, and its part stands in
        charge over I_P e was 1.11, 1.05, 1.00 and 0.82 (0.86, 0.92, 0.94 and
        0.80 before it). The excess at the 0.5 ns lead is not attributed yet,
        and the other corners were not rerun. ``lock`` starts with fb late. The
-       model's clip is not built yet.
+       model's clip follows from its own timing; the model bench prints the
+       held charge over I_P e at the same four leads (``clip_ratio_*``).
    * - DR6
      - The duty integrator averaged the gated output, ran to its rail while
        ``oe`` was low, and stopped ``clkfb``.
@@ -81,14 +83,16 @@ A test that is not built yet says so, and its part stands in
      - serious
      - A monitor clocked by fb sets ``ref_lost``, drops ``lock`` and forces
        ``pfd_en`` low; the register port runs on a host clock.
-     - Not built yet (logic and model).
+     - Logic bench cases ``ref_stop``, ``ref_stop_park`` and ``ref_absent``
+       on the model. The held frequency is not met (see R4).
    * - DR8
      - A relock or ``NDIV`` write restarted at band search without the
        precharge settings, picking a band four steps too fast.
      - serious
      - Every relock and ``NDIV`` write starts from precharge; analog controls are
        decoded from the sequencer state; ``oe`` falls before the ratio changes.
-     - Not built yet (logic and model).
+     - Logic bench cases ``ndiv_locked``, ``ndiv_midway``, ``ndiv_invalid``,
+       ``lost_relock`` and ``lost_hold``.
    * - DR9
      - The transistor lock run was underestimated at 20 to 30 minutes on one
        thread, and the whole CI came to about 250 CPU-minutes.
@@ -100,7 +104,7 @@ A test that is not built yet says so, and its part stands in
      - The supply TIE budget left out the loop's \|1 - H\| of about 1.2 at 10 MHz.
      - minor
      - The budget carries the closed-loop factor.
-     - ``supply_tie`` in the model: not built yet.
+     - ``supply_tie`` in the model bench at every corner, worst over N.
    * - R1
      - Once the ring is drawn, the locked rows would still judge the bare
        schematic ring, which can run 1.7 times faster than the extracted one,
@@ -116,7 +120,9 @@ A test that is not built yet says so, and its part stands in
      - serious
      - The ``vcp`` node capacitance is measured on transistors and carried, with
        its charge sharing at each swap, in the model's calibration and loop.
-     - The model is not built yet; listed as ``vcp_charge_sharing``.
+     - The model carries the node (measured with both C2 switches open) and
+       its sharing at each swap; the trim constants carry the same factor.
+       ``model_agreement`` in the ``lock`` bench.
    * - R3
      - With a ring that just meets the tuning span, the band search at VDD/2
        picks an outer band whose centre is 26 % from 800 MHz, sets
@@ -134,14 +140,20 @@ A test that is not built yet says so, and its part stands in
      - With the loop closed, ``ref_lost`` trips on the third fb edge without a
        reference edge, and the monitor forces ``ph_run`` low with the reset C2
        selected.
-     - Not built yet (logic); listed as ``ref_lost_monitor``.
+     - The logic trips on the third fb edge once the loop is closed and
+       forces ``pfd_en`` low (logic bench ``ref_stop``). Forcing ``ph_run``
+       low does not help, because the phases act only on reference edges,
+       so the held C2 keeps the level DN drove it to. Listed as
+       ``ref_lost_monitor``.
    * - R5
      - With ``pfd_en`` low both sampling flip-flops read 0, so ``wide`` is low
        and ``lock`` asserts after 16 cycles with the loop open.
      - serious
      - ``lock`` and its counter are held clear while ``pfd_en`` is low, and the
        sequencer defines what raises ``pfd_en`` when the reference returns.
-     - Not built yet (logic); listed as ``lock_needs_closed_loop``.
+     - ``lock`` and its counter are cleared while ``pfd_en`` is low; with
+       ``auto_relock`` clear the sequencer parks with ``pfd_en`` low until the
+       host writes ``CTRL`` or ``NDIV`` (logic bench ``ref_stop_park``).
 
 Review of the first loop
 ------------------------
@@ -168,19 +180,31 @@ worked cases through the changes, which gave F6 to F9.
      - Every output switch of both pumps is driven by the inverter of a
        complementary pair from a sharpened copy of UP or DN, so UP and DN
        switch with edges of the same speed (see the pump edge-skew note of
-       the design failures). The standing error is held to 25 ps at every
+       the design failures). Every unit leg of both pumps is cascoded and
+       each mirror diode sits at its legs' drain level, so UP and DN match
+       within 2 % while both conduct, at every output level and corner (the
+       pump mismatch note). The standing error is held to 25 ps at every
        corner.
-     - ``make offset`` prints the pump, detector and leakage parts in fC and
-       ps at each corner; ``lock_typical`` and ``lock_corners``.
+     - ``benches/cp.sp`` prints the mismatch with both sides on
+       (``overlap_mismatch_*_pct``); ``make offset`` prints the pump, detector
+       and leakage parts in fC and ps at each corner; ``lock_typical`` and
+       ``lock_corners``.
    * - F2
      - The bands are about 4:1 wide, K_I is 1.7 GHz/V at 800 MHz, and the
        frequency at VDD/2 spreads nearly 4:1 over the crossings, so
        ``outer_reach_low`` misses at ff_cold.
      - serious
-     - A starving current less dependent on the threshold, a spread of at
-       most 2:1 at VDD/2, bands of 1.6:1 to 2:1, a bank sized as in F6.
-     - ``vco`` bench at three corners and both crossings: not redesigned yet,
-       listed in ``signoff/pending``.
+     - Each stage's starving pair shares a source node tied to VDD by a
+       0.6 kohm n-diffusion resistor, so the current follows the gate drive
+       about linearly. The spread at VDD/2 fell from 3.7:1 to 2.90:1,
+       ``outer_reach_low`` is met at ff_cold, and the supply sensitivity is
+       at most 0.29 at every corner and crossing. The 2:1 spread, bands of
+       1.6:1 to 2:1 (2.2 to 2.7:1 now) and K_I of 0.8 GHz/V (1.1 to
+       1.5 GHz/V now) were not reached in four recorded attempts: with VDD/2
+       on the gate the lvt PMOS has 0.18 V of overdrive at ss, -40 C against
+       0.40 to 0.63 V elsewhere (the ring corner-spread note).
+     - ``vco`` bench at three corners and both crossings; the outer-reach
+       rows; the fault with the band bits swapped fails ``band_overlap``.
    * - F3
      - Every schematic was written by a program, so the schematic was not
        the source.
@@ -194,8 +218,9 @@ worked cases through the changes, which gave F6 to F9.
      - serious
      - The model carries the node's capacitance, measured on transistors at
        each corner, and its charge sharing at each swap.
-     - ``model_agreement``: the model is not built yet; listed as
-       ``vcp_charge_sharing``.
+     - The model bench measures the node at each corner; the trim constants
+       G_P and G_I carry the factor (h + a/(1 - a))/h; ``model_agreement``
+       in the ``lock`` bench.
    * - F5
      - Sign-off took 34 minutes on 8 cores, 30 of them in the lock bench,
        before the model, logic, layout and flow benches exist.
@@ -210,7 +235,10 @@ worked cases through the changes, which gave F6 to F9.
      - blocking
      - Each unit at least 0.43 of the fixed load (first step 1.43), sized on
        the extracted ring, bands of 1.6:1 to 2:1.
-     - ``vco`` bench and the outer-reach rows: not redesigned yet, listed.
+     - The unit is 8 um against the stage load, giving a first step of 1.45
+       to 1.60 and a bank of 4.2 to 6.4 over the corners and crossings.
+       ``vco`` bench and the outer-reach rows on the schematic; the extracted
+       ring comes with the layout.
    * - F7
      - N_CAL taken from band 0 at VDD/2 at ff_cold becomes 6, and a code-8
        calibration step moves ``vcp`` only 0.097 V, leaving Δcount on its
@@ -219,15 +247,20 @@ worked cases through the changes, which gave F6 to F9.
      - N_CAL = 4 from the fastest fb the logic counts, idle states on the
        slowest band, a calibration code sized for 0.2 V on the measured
        ``vcp`` capacitance.
-     - Logic bench at N = 8 and 16 with the model fitted at ss_hot: not
-       built yet.
+     - N_CAL = 4, idle states on band 7 and ``CAL_CODE`` = 13 are
+       parameters of ``pll_ctrl``. Logic bench cases ``n8_ss_hot`` and
+       ``n16_ss_hot``; the model bench prints Δcount at N = 8 and 16 at each
+       corner. The count clock's slack comes with the flow.
    * - F8
      - With K_I near 0.45 GHz/V the same β_I needs ``ii`` = 57 at tt and 66
        at ss_hot, past the 6-bit 63.
      - serious
      - K_I between 0.55 GHz/V at ss_hot and 0.8 GHz/V at tt; both codes
        checked in range at N = 8 and 16 at every corner.
-     - The model bench's trimmed codes: not built yet.
+     - K_I stays at 1.1 to 1.5 GHz/V (F2), so the codes sit low rather than
+       high: the model bench prints the trimmed ``ip`` and ``ii`` at N = 8
+       and 16 and ``codes_clamped`` at each corner, and a code that clamps
+       fails its logic bench case.
    * - F9
      - The slow pole at z = 0.9415 leaves -61 ps of tail over cycles 41 to 60
        from a 2.3 ns start, and a current mismatch is not shrunk by a larger

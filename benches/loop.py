@@ -174,7 +174,9 @@ def ring_deck(corner, name, points, stop_ns=40):
 def tune(corner, target_hz):
     """Band nearest the target in ratio at mid control, then vci for the target."""
     half = corner.vdd / 2
-    mid = ring_deck(corner, "bands", [(band, half, half, corner.vdd) for band in range(8)])
+    # Run long enough for ten periods of the slowest band at a slow corner
+    mid = ring_deck(corner, "bands", [(band, half, half, corner.vdd) for band in range(8)],
+                    stop_ns=100)
     say("band frequencies at VDD/2: " + ", ".join(f"{f / 1e6:.0f}" for f in mid) + " MHz")
     band = min(range(8), key=lambda b: abs(math.log(mid[b] / target_hz)))
 

@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists test clean
 
-all: netlists
+all: netlists synth
 
 netlists: $(NETLISTS)
 
@@ -20,7 +20,7 @@ build/xschem/%.spice: cells/%.sch
 	xschem $(XSCHEM_FLAGS) -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@" >&2; rm -f $@; exit 1; }
 
-test: netlists
+test: netlists synth
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -182,8 +182,8 @@ bash tools/install.sh
 make test
 ```
 
-`make test` netlists every schematic into `build/xschem/` and runs the
-measurement tests with pytest. The main job is sign-off:
+`make test` netlists every schematic into `build/xschem/`, lints and
+synthesises the logic (`make synth`), and runs the measurement tests with pytest. The main job is sign-off:
 
 ```
 make signoff

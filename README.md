@@ -41,11 +41,9 @@ loop rows of the model (`bw_low`, `zero_position`, `lock_time`) are open at
 one or two corners. The noise budget, the spur bench, the logic's flow and the
 ring's layout are not built yet. Everything open stands in `signoff/pending`.
 
-The table gives the sign-off run of this version in the work tree
+The table gives the sign-off run of this version in CI on a clean clone
 (`signoff run signoff/pll.toml`, figures from the bench logs under
-`build/signoff/pll/spec`), with the `lock` and `model` benches at ss_hot from
-`signoff sim` reruns after two bench fixes (the band probe's length and a
-recovered operating point). Every figure comes from the schematic with estimated
+`build/signoff/pll/spec`). Every figure comes from the schematic with estimated
 wire loads; nothing is drawn yet. The model rows come from the model fitted to
 the schematic blocks at the corner, and the lock figures name the run of the
 two-run form that made them.
@@ -197,19 +195,22 @@ everything that failed is listed in `signoff/pending`.
 CI (`.ci/run`) installs what it uses, runs `make test`, prints
 `signoff/pending` and runs `signoff run` on every configuration in `signoff/`.
 Signoff runs the benches and their corners side by side, then plants each fault
-in a copy and reruns the row it names. The lock bench is the longest, so the
-spec part lasts about as long as it does.
+in a copy and reruns the row it names. The lock bench is the longest, and the
+benches share the machine's cores, so the spec part lasts longer than any one
+bench.
 
-| bench | wall time a corner in the work-tree sign-off run of this version |
+On a clean clone of this version on an 8-core machine, with an empty HOME, the
+whole of CI took 41.8 minutes and ended SIGNOFF OPEN: 29.3 minutes for the spec
+rows, 12.3 minutes for the three faults (each reruns its row, two corners at a
+time) and about 2 minutes for the install, the build and the tests.
+
+| bench | wall time a corner in that run |
 |---|---|
-| `vco` | 4.8 to 6.0 minutes |
-| `duty`, eight samples a corner | about 2 minutes a sample, 9.5 minutes for all 24 |
-| `model` | 9.1 to 9.9 minutes |
-| `lock`, settling, transistor and model threads side by side | 13.7 to 17.6 minutes |
-| `logic`, no corner | 0.4 minutes |
-
-That run shared the machine with other simulations, so it is slower than a
-quiet one.
+| `vco` | 4.8 to 5.6 minutes |
+| `duty`, eight samples a corner | 13.4 minutes for all 24 samples |
+| `model` | 9.1 to 11.7 minutes |
+| `lock`, settling, transistor and model threads side by side | 16.7 to 17.6 minutes |
+| `logic`, no corner | 0.5 minutes |
 
 ## Benches
 

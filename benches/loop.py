@@ -119,9 +119,9 @@ def code_nodes(prefix, value, bits):
 
 
 # Oscillator at the corner
-def ring_deck(corner, name, points, stop_ns=40):
-    """Ring loaded by pva; one transient for each (band, vci, vcp, vdd)."""
-    lines = corner.preamble(f"ring tuning {name}", core=False)
+def ring_fixture(corner, title):
+    """Ring loaded by the pva and its next stages, up to the start of the control block."""
+    lines = corner.preamble(title, core=False)
     lines += [
         "xring rvdd 0 vci vcp b2 b1 b0 tap ring",
         "xpva rvdd 0 tap 0 rvdd clkout clkfb pva",
@@ -142,6 +142,12 @@ def ring_deck(corner, name, points, stop_ns=40):
         "set wr_vecnames",
         "set wr_singlescale",
     ]
+    return lines
+
+
+def ring_deck(corner, name, points, stop_ns=40):
+    """Ring loaded by pva; one transient for each (band, vci, vcp, vdd)."""
+    lines = ring_fixture(corner, f"ring tuning {name}")
     for index, (band, vci, vcp, vdd) in enumerate(points):
         bits = [(band >> bit) & 1 for bit in (2, 1, 0)]
         lines += [

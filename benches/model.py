@@ -68,27 +68,7 @@ def ring_deck(corner, name, points):
 
     A point is a dict with band, vci, vcp, vdd and stop; each gets frequency and pva_delay.
     """
-    lines = corner.preamble(f"ring table {name}", core=False)
-    lines += [
-        "xring rvdd 0 vci vcp b2 b1 b0 tap ring",
-        "xpva rvdd 0 tap 0 rvdd clkout clkfb pva",
-        "xdivin1 clkfb 0 0 rvdd rvdd div_in1 sky130_fd_sc_hd__inv_2",
-        "xdivin2 clkfb 0 0 rvdd rvdd div_in2 sky130_fd_sc_hd__inv_2",
-        "xload clkout 0 0 vbench vbench clkbuf_in sky130_fd_sc_hd__clkbuf_16",
-        "xcl clkout 0 sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6 MF=1",
-        "xw_tap tap 0 sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1",
-        "vrvdd rvdd 0 {vdd}",
-        "vvci vci 0 0.9",
-        "vvcp vcp 0 0.9",
-        "vb2 b2 0 0",
-        "vb1 b1 0 0",
-        "vb0 b0 0 0",
-        f".ic v(xring.s1)=0 v(xring.vvirt)={loop.VVIRT_GUESS * corner.vdd:.3f}",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-    ]
+    lines = loop.ring_fixture(corner, f"ring table {name}")
     for index, point in enumerate(points):
         lines += [
             f"alter vrvdd dc = {point['vdd']:.5f}",

@@ -17,18 +17,23 @@ C {sky130_fd_pr/res_generic_nd.sym} 120 -140 0 0 {name=RD1 W=2 L=10 model=res_ge
 C {lab_pin.sym} 120 -170 0 0 {name=l1_1 lab=vdd}
 C {lab_pin.sym} 120 -110 0 0 {name=l1_2 lab=src1}
 C {lab_pin.sym} 100 -140 0 1 {name=l1_3 lab=vss}
-T {shared degeneration, about 0.6 kOhm of n-diffusion, which rises with temperature and spreads less than poly} 150 -150 0 0 0.2 0.2 {}
+T {integral degeneration, about 0.6 kOhm of n-diffusion, which rises with temperature and spreads less than poly} 150 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MI1 L=0.7 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1_4 lab=vvirt}
 C {lab_pin.sym} -20 0 0 1 {name=l1_5 lab=vci}
 C {lab_pin.sym} 20 -30 0 0 {name=l1_6 lab=src1}
 C {lab_pin.sym} 20 0 0 0 {name=l1_7 lab=src1}
 T {integral, 3x the proportional W/L, twice minimum L} 50 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 360 -140 0 0 {name=RP1 W=2 L=30 model=res_generic_nd spiceprefix=X mult=1}
+C {lab_pin.sym} 360 -170 0 0 {name=l1_r1 lab=vdd}
+C {lab_pin.sym} 360 -110 0 0 {name=l1_r2 lab=srcp1}
+C {lab_pin.sym} 340 -140 0 1 {name=l1_r3 lab=vss}
+T {proportional degeneration, 3x the integral's for a third of its width, so its gain no longer falls as vci pulls src down} 390 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 0 0 0 {name=MP1 L=0.7 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 30 0 0 {name=l1_8 lab=vvirt}
 C {lab_pin.sym} 220 0 0 1 {name=l1_9 lab=vcp}
-C {lab_pin.sym} 260 -30 0 0 {name=l1_10 lab=src1}
-C {lab_pin.sym} 260 0 0 0 {name=l1_11 lab=src1}
+C {lab_pin.sym} 260 -30 0 0 {name=l1_10 lab=srcp1}
+C {lab_pin.sym} 260 0 0 0 {name=l1_11 lab=srcp1}
 T {a third of the integral gain, short L keeps the vcp load low} 290 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MQ1 L=0.35 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l1_12 lab=s1}
@@ -85,18 +90,23 @@ C {sky130_fd_pr/res_generic_nd.sym} 600 -140 0 0 {name=RD2 W=2 L=10 model=res_ge
 C {lab_pin.sym} 600 -170 0 0 {name=l2_1 lab=vdd}
 C {lab_pin.sym} 600 -110 0 0 {name=l2_2 lab=src2}
 C {lab_pin.sym} 580 -140 0 1 {name=l2_3 lab=vss}
-T {shared degeneration} 630 -150 0 0 0.2 0.2 {}
+T {integral degeneration} 630 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 0 0 0 {name=MI2 L=0.7 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 30 0 0 {name=l2_4 lab=vvirt}
 C {lab_pin.sym} 460 0 0 1 {name=l2_5 lab=vci}
 C {lab_pin.sym} 500 -30 0 0 {name=l2_6 lab=src2}
 C {lab_pin.sym} 500 0 0 0 {name=l2_7 lab=src2}
 T {integral} 530 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 840 -140 0 0 {name=RP2 W=2 L=30 model=res_generic_nd spiceprefix=X mult=1}
+C {lab_pin.sym} 840 -170 0 0 {name=l2_r1 lab=vdd}
+C {lab_pin.sym} 840 -110 0 0 {name=l2_r2 lab=srcp2}
+C {lab_pin.sym} 820 -140 0 1 {name=l2_r3 lab=vss}
+T {proportional degeneration} 870 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 0 0 0 {name=MP2 L=0.7 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 30 0 0 {name=l2_8 lab=vvirt}
 C {lab_pin.sym} 700 0 0 1 {name=l2_9 lab=vcp}
-C {lab_pin.sym} 740 -30 0 0 {name=l2_10 lab=src2}
-C {lab_pin.sym} 740 0 0 0 {name=l2_11 lab=src2}
+C {lab_pin.sym} 740 -30 0 0 {name=l2_10 lab=srcp2}
+C {lab_pin.sym} 740 0 0 0 {name=l2_11 lab=srcp2}
 T {proportional} 770 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 160 0 0 {name=MQ2 L=0.35 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 190 0 0 {name=l2_12 lab=s2}
@@ -153,18 +163,23 @@ C {sky130_fd_pr/res_generic_nd.sym} 1080 -140 0 0 {name=RD3 W=2 L=10 model=res_g
 C {lab_pin.sym} 1080 -170 0 0 {name=l3_1 lab=vdd}
 C {lab_pin.sym} 1080 -110 0 0 {name=l3_2 lab=src3}
 C {lab_pin.sym} 1060 -140 0 1 {name=l3_3 lab=vss}
-T {shared degeneration} 1110 -150 0 0 0.2 0.2 {}
+T {integral degeneration} 1110 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MI3 L=0.7 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 30 0 0 {name=l3_4 lab=vvirt}
 C {lab_pin.sym} 940 0 0 1 {name=l3_5 lab=vci}
 C {lab_pin.sym} 980 -30 0 0 {name=l3_6 lab=src3}
 C {lab_pin.sym} 980 0 0 0 {name=l3_7 lab=src3}
 T {integral} 1010 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 1320 -140 0 0 {name=RP3 W=2 L=30 model=res_generic_nd spiceprefix=X mult=1}
+C {lab_pin.sym} 1320 -170 0 0 {name=l3_r1 lab=vdd}
+C {lab_pin.sym} 1320 -110 0 0 {name=l3_r2 lab=srcp3}
+C {lab_pin.sym} 1300 -140 0 1 {name=l3_r3 lab=vss}
+T {proportional degeneration} 1350 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP3 L=0.7 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l3_8 lab=vvirt}
 C {lab_pin.sym} 1180 0 0 1 {name=l3_9 lab=vcp}
-C {lab_pin.sym} 1220 -30 0 0 {name=l3_10 lab=src3}
-C {lab_pin.sym} 1220 0 0 0 {name=l3_11 lab=src3}
+C {lab_pin.sym} 1220 -30 0 0 {name=l3_10 lab=srcp3}
+C {lab_pin.sym} 1220 0 0 0 {name=l3_11 lab=srcp3}
 T {proportional} 1250 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 160 0 0 {name=MQ3 L=0.35 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 190 0 0 {name=l3_12 lab=s3}
@@ -221,18 +236,23 @@ C {sky130_fd_pr/res_generic_nd.sym} 1560 -140 0 0 {name=RD4 W=2 L=10 model=res_g
 C {lab_pin.sym} 1560 -170 0 0 {name=l4_1 lab=vdd}
 C {lab_pin.sym} 1560 -110 0 0 {name=l4_2 lab=src4}
 C {lab_pin.sym} 1540 -140 0 1 {name=l4_3 lab=vss}
-T {shared degeneration} 1590 -150 0 0 0.2 0.2 {}
+T {integral degeneration} 1590 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MI4 L=0.7 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 30 0 0 {name=l4_4 lab=vvirt}
 C {lab_pin.sym} 1420 0 0 1 {name=l4_5 lab=vci}
 C {lab_pin.sym} 1460 -30 0 0 {name=l4_6 lab=src4}
 C {lab_pin.sym} 1460 0 0 0 {name=l4_7 lab=src4}
 T {integral} 1490 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 1800 -140 0 0 {name=RP4 W=2 L=30 model=res_generic_nd spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 -170 0 0 {name=l4_r1 lab=vdd}
+C {lab_pin.sym} 1800 -110 0 0 {name=l4_r2 lab=srcp4}
+C {lab_pin.sym} 1780 -140 0 1 {name=l4_r3 lab=vss}
+T {proportional degeneration} 1830 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=MP4 L=0.7 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 30 0 0 {name=l4_8 lab=vvirt}
 C {lab_pin.sym} 1660 0 0 1 {name=l4_9 lab=vcp}
-C {lab_pin.sym} 1700 -30 0 0 {name=l4_10 lab=src4}
-C {lab_pin.sym} 1700 0 0 0 {name=l4_11 lab=src4}
+C {lab_pin.sym} 1700 -30 0 0 {name=l4_10 lab=srcp4}
+C {lab_pin.sym} 1700 0 0 0 {name=l4_11 lab=srcp4}
 T {proportional} 1730 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 160 0 0 {name=MQ4 L=0.35 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 190 0 0 {name=l4_12 lab=s4}
@@ -289,18 +309,23 @@ C {sky130_fd_pr/res_generic_nd.sym} 2040 -140 0 0 {name=RD5 W=2 L=10 model=res_g
 C {lab_pin.sym} 2040 -170 0 0 {name=l5_1 lab=vdd}
 C {lab_pin.sym} 2040 -110 0 0 {name=l5_2 lab=src5}
 C {lab_pin.sym} 2020 -140 0 1 {name=l5_3 lab=vss}
-T {shared degeneration} 2070 -150 0 0 0.2 0.2 {}
+T {integral degeneration} 2070 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 0 0 0 {name=MI5 L=0.7 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1940 30 0 0 {name=l5_4 lab=vvirt}
 C {lab_pin.sym} 1900 0 0 1 {name=l5_5 lab=vci}
 C {lab_pin.sym} 1940 -30 0 0 {name=l5_6 lab=src5}
 C {lab_pin.sym} 1940 0 0 0 {name=l5_7 lab=src5}
 T {integral} 1970 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 2280 -140 0 0 {name=RP5 W=2 L=30 model=res_generic_nd spiceprefix=X mult=1}
+C {lab_pin.sym} 2280 -170 0 0 {name=l5_r1 lab=vdd}
+C {lab_pin.sym} 2280 -110 0 0 {name=l5_r2 lab=srcp5}
+C {lab_pin.sym} 2260 -140 0 1 {name=l5_r3 lab=vss}
+T {proportional degeneration} 2310 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 0 0 0 {name=MP5 L=0.7 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 30 0 0 {name=l5_8 lab=vvirt}
 C {lab_pin.sym} 2140 0 0 1 {name=l5_9 lab=vcp}
-C {lab_pin.sym} 2180 -30 0 0 {name=l5_10 lab=src5}
-C {lab_pin.sym} 2180 0 0 0 {name=l5_11 lab=src5}
+C {lab_pin.sym} 2180 -30 0 0 {name=l5_10 lab=srcp5}
+C {lab_pin.sym} 2180 0 0 0 {name=l5_11 lab=srcp5}
 T {proportional} 2210 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 160 0 0 {name=MQ5 L=0.35 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1940 190 0 0 {name=l5_12 lab=out}

@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists test clean
 
-all: netlists synth
+all: netlists synth layout
 
 netlists: $(NETLISTS)
 
@@ -20,7 +20,18 @@ build/xschem/%.spice: cells/%.sch
 	xschem $(XSCHEM_FLAGS) -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@" >&2; rm -f $@; exit 1; }
 
-test: netlists synth
+.PHONY: layout
+
+# Draw the ring from its Magic script
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl < /dev/null
+	@test -s $@ || { echo "no $@" >&2; exit 1; }
+
+test: netlists synth layout
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -72,10 +72,6 @@ C {lab_pin.sym} 220 800 0 1 {name=l1_35 lab=band2}
 C {lab_pin.sym} 260 830 0 0 {name=l1_36 lab=vss}
 C {lab_pin.sym} 260 800 0 0 {name=l1_37 lab=vss}
 T {switch x4} 290 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 920 0 0 {name=CW1 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 890 0 1 {name=l1_38 lab=s1}
-C {lab_pin.sym} 0 950 0 1 {name=l1_39 lab=vss}
-T {wire 40 um} 20 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 920 0 0 {name=CD1 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 240 890 0 1 {name=l1_40 lab=s1}
 C {lab_pin.sym} 240 950 0 1 {name=l1_41 lab=vss}
@@ -140,10 +136,6 @@ C {lab_pin.sym} 700 800 0 1 {name=l2_35 lab=band2}
 C {lab_pin.sym} 740 830 0 0 {name=l2_36 lab=vss}
 C {lab_pin.sym} 740 800 0 0 {name=l2_37 lab=vss}
 T {switch x4} 770 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 920 0 0 {name=CW2 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 480 890 0 1 {name=l2_38 lab=s2}
-C {lab_pin.sym} 480 950 0 1 {name=l2_39 lab=vss}
-T {wire 40 um} 500 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 920 0 0 {name=CD2 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 890 0 1 {name=l2_40 lab=s2}
 C {lab_pin.sym} 720 950 0 1 {name=l2_41 lab=vss}
@@ -208,10 +200,6 @@ C {lab_pin.sym} 1180 800 0 1 {name=l3_35 lab=band2}
 C {lab_pin.sym} 1220 830 0 0 {name=l3_36 lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l3_37 lab=vss}
 T {switch x4} 1250 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 920 0 0 {name=CW3 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 960 890 0 1 {name=l3_38 lab=s3}
-C {lab_pin.sym} 960 950 0 1 {name=l3_39 lab=vss}
-T {wire 40 um} 980 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 920 0 0 {name=CD3 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 890 0 1 {name=l3_40 lab=s3}
 C {lab_pin.sym} 1200 950 0 1 {name=l3_41 lab=vss}
@@ -276,10 +264,6 @@ C {lab_pin.sym} 1660 800 0 1 {name=l4_35 lab=band2}
 C {lab_pin.sym} 1700 830 0 0 {name=l4_36 lab=vss}
 C {lab_pin.sym} 1700 800 0 0 {name=l4_37 lab=vss}
 T {switch x4} 1730 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 920 0 0 {name=CW4 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1440 890 0 1 {name=l4_38 lab=s4}
-C {lab_pin.sym} 1440 950 0 1 {name=l4_39 lab=vss}
-T {wire 40 um} 1460 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 920 0 0 {name=CD4 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 890 0 1 {name=l4_40 lab=s4}
 C {lab_pin.sym} 1680 950 0 1 {name=l4_41 lab=vss}
@@ -344,10 +328,6 @@ C {lab_pin.sym} 2140 800 0 1 {name=l5_35 lab=band2}
 C {lab_pin.sym} 2180 830 0 0 {name=l5_36 lab=vss}
 C {lab_pin.sym} 2180 800 0 0 {name=l5_37 lab=vss}
 T {switch x4} 2210 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 920 0 0 {name=CW5 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1920 890 0 1 {name=l5_38 lab=out}
-C {lab_pin.sym} 1920 950 0 1 {name=l5_39 lab=vss}
-T {wire 40 um} 1940 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -240 300 0 0 {name=CDEC model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {lab_pin.sym} -240 270 0 1 {name=l6_1 lab=vvirt}
 C {lab_pin.sym} -240 330 0 1 {name=l6_2 lab=vss}

@@ -4,12 +4,32 @@ drc off
 snap internal
 load ring
 
-# Column pitch and the track of each stage node (s1..s4, out)
+# Stage columns, and the rows they share (um)
 set pitch 24.5
 set columns 5
 set left -2.0
 set right [expr {$columns * $pitch}]
-proc track {index} {expr {-13.2 - $index}}
+array set row {
+    vdd 7.43  vcp 5.05  vci 3.685  starve 0.0  srck -3.14  vvirt -5.7
+    pullup -9.2  pulldown -22.4
+}
+set row(vss) [expr {$row(pulldown) - 3.8}]
+set row(switch) [expr {$row(pulldown) - 6.0}]
+set row(band2) [expr {$row(pulldown) - 8.0}]
+set row(band1) [expr {$row(pulldown) - 8.8}]
+set row(band0) [expr {$row(pulldown) - 9.6}]
+set row(plates) [expr {$row(pulldown) - 10.4}]
+set row(caps) [expr {$row(pulldown) - 30.1}]
+set row(ground) [expr {$row(caps) - 20.3}]
+
+# Give every stage node a track of the same length.  Nodes two stages
+# apart are neighbours, because their edges are far less opposed than
+# those of adjacent stages.
+array set slot {1 0 3 1 5 2 2 3 4 4}
+proc track {node} {
+    global slot
+    expr {-13.2 - 1.3 * $slot($node)}
+}
 
 proc um {value} {format %.3fum [expr {round($value * 200) / 200.0}]}
 
@@ -52,200 +72,213 @@ proc device {name type x y args} {
     identify $name
 }
 
-proc label_at {name layer x y {index 0}} {
+proc label_at {name x y {index 0}} {
     box [um [expr {$x - 0.15}]] [um [expr {$y - 0.15}]] [um [expr {$x + 0.15}]] [um [expr {$y + 0.15}]]
-    label $name c $layer
+    label $name c m2
     if {$index > 0} {port make $index}
 }
 
-# Band switch: source strap to vss, drain to the capacitor, gate bar to its rail
-proc band_switch {name x y nf rail} {
+# Band switch with its source to vss, drain up to the capacitor and gate
+# down to its band rail.  Gate contacts alternate top and bottom at this
+# length, so a bar on the right joins both rows.
+proc band_switch {name x nf rail} {
+    global row
+    set y $row(switch)
     device $name nfet_01v8 $x $y w 1 l 0.15 nf $nf viagl 100
-    set ring [expr {1.135 + ($nf - 2) * 0.24 - 0.085}]
+    set tap [expr {1.05 + ($nf - 2) * 0.24}]
     set half [expr {$nf * 0.24}]
     set bar [expr {$x + $half + 0.43}]
-    rect m2 [expr {$x - $ring - 0.16}] [expr {$y + 0.09}] [expr {$x + $half - 0.32}] [expr {$y + 0.41}]
-    rect m2 [expr {$x - $half - 0.16}] [expr {$y - 0.41}] [expr {$x + $half + 0.16}] [expr {$y - 0.09}]
-    rect m2 [expr {$x - $ring - 0.16}] [expr {$y + 0.09}] [expr {$x - $ring + 0.16}] -24.8
-    via1 [expr {$x - $ring}] [expr {$y + 0.25}]
     for {set i 0} {$i <= $nf} {incr i} {
-        set xs [expr {$x + ($i - $nf / 2.0) * 0.48}]
-        via1 $xs [expr {$i % 2 ? $y + 0.25 : $y - 0.25}]
+        via1 [expr {$x + ($i - $half / 0.24 / 2) * 0.48}] [expr {$i % 2 ? $y + 0.25 : $y - 0.25}]
     }
-    rect m1 [expr {$x - $half + 0.24 + 0.48 - 0.145}] [expr {$y + 0.66}] [expr {$bar + 0.15}] [expr {$y + 0.89}]
-    rect m1 [expr {$x - $half + 0.24 - 0.145}] [expr {$y - 0.89}] [expr {$bar + 0.15}] [expr {$y - 0.66}]
-    rect m1 [expr {$bar - 0.15}] [expr {$rail - 0.16}] [expr {$bar + 0.15}] [expr {$y + 0.89}]
-    via1 $bar $rail
+    via1 [expr {$x - $tap}] [expr {$y + 0.25}]
+    rect m2 [expr {$x - $tap - 0.16}] [expr {$y + 0.09}] [expr {$x + $half - 0.32}] [expr {$y + 0.41}]
+    rect m2 [expr {$x - $tap - 0.16}] [expr {$y + 0.09}] [expr {$x - $tap + 0.16}] $row(vss)
+    rect m2 [expr {$x - $half - 0.16}] [expr {$y - 0.41}] [expr {$x + $half + 0.16}] [expr {$y - 0.09}]
     via2 $x [expr {$y - 0.25}]
+    rect m1 [expr {$x - $half + 0.575}] [expr {$y + 0.66}] [expr {$bar + 0.15}] [expr {$y + 0.89}]
+    rect m1 [expr {$x - $half + 0.095}] [expr {$y - 0.89}] [expr {$bar + 0.15}] [expr {$y - 0.66}]
+    rect m1 [expr {$bar - 0.15}] [expr {$row($rail) - 0.16}] [expr {$bar + 0.15}] [expr {$y + 0.89}]
+    via1 $bar $row($rail)
 }
 
-# One stage in the column whose left edge is x
-proc stage {k x input output} {
-    set xr [expr {$x + 1.6}]
-    set xi [expr {$x + 9.2}]
-    set xp [expr {$xi + 5.10}]
-    set xq [expr {$x + 12.0}]
-    set xa [expr {$x + 5.43}]
-    set xb [expr {$xa + 11.06}]
-
-    # Degeneration resistor from vdd to the source node.  Magic reads any
-    # gate within 3 um of a diffusion resistor as a standard-threshold FET
-    # when it extracts the flattened GDS, so keep the resistor clear of them.
-    device RD$k res_generic_nd $xr 2.145 w 2 l 10
-    via1 $xr 7.43
-
-    # Integral and proportional devices in one well on the source node
-    device MI$k pfet_01v8_lvt $xi 0 w 7 l 0.7 nf 6 topc 1 botc 0 viagl 100 viagr 100
-    device MP$k pfet_01v8_lvt $xp 0 w 7 l 0.7 nf 2 topc 1 botc 0 viagl 100 viagr 100
-    rect m2 [expr {$xr - 0.16}] -3.30 [expr {$xp + 1.72}] -2.98
-    foreach xs [list $xr [expr {$xi - 3.54}] [expr {$xi - 1.98}] $xi [expr {$xi + 1.98}] \
-            [expr {$xi + 3.54}] $xp [expr {$xp + 1.56}]] {
-        via1 $xs -3.14
-    }
-    foreach xs [list [expr {$xi - 2.97}] [expr {$xi - 0.99}] [expr {$xi + 0.99}] \
-            [expr {$xi + 2.97}] [expr {$xp - 0.99}] [expr {$xp + 0.99}]] {
-        rect m1 [expr {$xs - 0.115}] -4.8 [expr {$xs + 0.115}] -3.68
-    }
-    rect m1 [expr {$xi - 2.805}] 3.525 [expr {$xi + 2.805}] 3.845
-    for {set f 0} {$f < 6} {incr f} {
-        via1 [expr {$xi + ($f - 2.5) * 0.99}] 3.685
-    }
-    rect m1 [expr {$xp - 0.825}] 3.525 [expr {$xp + 0.825}] 3.845
-    rect m1 [expr {$xp - 0.16}] 3.525 [expr {$xp + 0.16}] 5.21
-    via1 $xp 5.05
-
-    # Join the drains to the inverter well and source under the vvirt rail
-    rect m1 [expr {$xi - 3.085}] -6.66 [expr {$xq + 3.745}] -4.8
-    for {set xs [expr {$xi - 2.6}]} {$xs < $xq + 3.5} {set xs [expr {$xs + 0.9}]} {
-        via1 $xs -5.73
-    }
-
-    # Inverter pull-up in its own well on vvirt
-    device MQ$k pfet_01v8_lvt $xq -9.2 w 4 l 0.35 nf 10 topc 0 botc 1 viagt 100
-    for {set i 0} {$i <= 10} {incr i} {
-        set xs [expr {$xq + ($i - 5) * 0.64}]
-        if {$i % 2} {
-            rect m1 [expr {$xs - 0.115}] -7.02 [expr {$xs + 0.115}] -6.66
-        } else {
-            via1 $xs -10.4
-        }
-    }
-    rect m2 [expr {$xq - 3.33}] -10.56 [expr {$xq + 3.33}] -10.24
-    rect m1 [expr {$xq - 3.035}] -11.455 [expr {$xq + 3.035}] -11.225
-
-    # Inverter pull-down
-    device MN$k nfet_01v8_lvt $xq -21.0 w 4 l 0.15 nf 7 viagl 100
-    for {set i 0} {$i <= 7} {incr i} {
-        via1 [expr {$xq + ($i - 3.5) * 0.48}] [expr {$i % 2 ? -22.2 : -19.8}]
-    }
-    via1 [expr {$xq - 2.25}] -22.2
-    rect m2 [expr {$xq - 1.81}] -19.96 [expr {$xq + 1.33}] -19.64
-    rect m2 [expr {$xq - 2.41}] -22.36 [expr {$xq + 1.81}] -22.04
-    rect m2 [expr {$xq - 2.41}] -24.8 [expr {$xq - 2.09}] -22.04
-    rect m1 [expr {$xq - 1.105}] -18.84 [expr {$xq + 2.28}] -18.61
-    rect m1 [expr {$xq - 1.585}] -23.39 [expr {$xq + 2.28}] -23.16
-
-    # Input from the previous stage's track, output to this stage's track
-    rect m1 [expr {$xq + 1.96}] -23.39 [expr {$xq + 2.28}] -11.225
-    via1 [expr {$xq + 2.12}] [track $input]
-    rect m3 [expr {$xq - 0.7}] -20.89 [expr {$xq - 0.3}] -10.215
-    foreach y [list -10.4 -19.8 [track $output]] {
-        via2 [expr {$xq - 0.5}] $y
-    }
-    via3 [expr {$xq - 0.5}] -20.7
-    rect m4 [expr {$xq - 0.7}] -31.6 [expr {$xq - 0.3}] -20.51
-
-    # Band units beside the stage, and the tap-load dummy
-    band $k $xa $xb [expr {$k < 5}]
-}
-
-# Band capacitors (1, 2 and 4 units of 8 x 8 um) with their switches
+# Band capacitors of 1, 2 and 4 units of 8 x 8 um, each below its switch,
+# and the tap-load dummy
 proc band {k xa xb dummy} {
-    set ya -51.1
+    global row
+    set ya $row(caps)
     set yb1 [expr {$ya + 9.6}]
     set yb0 [expr {$ya - 4.8}]
     set ycd [expr {$ya - 12.0}]
+    set top [expr {$ya + 18.5}]
+    set drain [expr {$row(switch) - 0.065}]
     device CB${k}2 cap_mim_m3_1 $xa $ya w 8 l 8 nx 1 ny 4
     device CB${k}1 cap_mim_m3_1 $xb $yb1 w 8 l 8 nx 1 ny 2
     device CB${k}0 cap_mim_m3_1 $xb $yb0 w 8 l 8 nx 1 ny 1
-    band_switch MS${k}2 [expr {$xa + 1.0}] -27.0 8 -29.0
-    band_switch MS${k}1 [expr {$xb + 1.5}] -27.0 4 -29.8
-    band_switch MS${k}0 [expr {$xb + 5.63}] -27.0 2 -30.6
+    band_switch MS${k}2 [expr {$xa + 1.0}] 8 band2
+    band_switch MS${k}1 [expr {$xb + 1.5}] 4 band1
+    band_switch MS${k}0 [expr {$xb + 5.63}] 2 band0
 
-    # Top plates to the stage node bar
-    rect m4 [expr {$xa - 0.99}] -31.6 [expr {$xb - 0.47}] -31.2
-    rect m4 [expr {$xa - 0.99}] -31.9 [expr {$xa - 0.47}] -31.4
-    rect m4 [expr {$xb - 0.99}] -31.9 [expr {$xb - 0.47}] -31.4
+    # Join the top plates to the stage node bar
+    set bar $row(plates)
+    rect m4 [expr {$xa - 0.99}] [expr {$bar - 0.2}] [expr {$xb - 0.47}] [expr {$bar + 0.2}]
+    foreach x [list $xa $xb] {
+        rect m4 [expr {$x - 0.99}] [expr {$top + 0.6}] [expr {$x - 0.47}] $bar
+    }
     rect m4 [expr {$xb - 0.99}] [expr {$yb0 + 3.7}] [expr {$xb - 0.47}] [expr {$yb1 - 9.5}]
 
-    # Bottom plates up to the switch drains
-    rect m3 [expr {$xa + 0.8}] [expr {$ya + 18.5}] [expr {$xa + 1.2}] -27.065
-    rect m3 [expr {$xb + 1.3}] [expr {$yb1 + 8.9}] [expr {$xb + 1.7}] -27.065
+    # Take the bottom plates up to the switch drains
+    rect m3 [expr {$xa + 0.8}] $top [expr {$xa + 1.2}] $drain
+    rect m3 [expr {$xb + 1.3}] $top [expr {$xb + 1.7}] $drain
     rect m3 [expr {$xb + 4.93}] [expr {$yb0 - 1.0}] [expr {$xb + 5.83}] [expr {$yb0 + 1.0}]
-    rect m3 [expr {$xb + 5.43}] [expr {$yb0 - 1.0}] [expr {$xb + 5.83}] -27.065
+    rect m3 [expr {$xb + 5.43}] [expr {$yb0 - 1.0}] [expr {$xb + 5.83}] $drain
 
     if {$dummy} {
         device CD$k cap_mim_m3_1 $xb $ycd w 3.2 l 3.2 nx 1 ny 1
         rect m4 [expr {$xb - 0.99}] [expr {$ycd + 1.3}] [expr {$xb - 0.47}] [expr {$yb0 - 3.7}]
-        rect m3 [expr {$xb - 2.53}] -71.0 [expr {$xb + 2.53}] [expr {$ycd - 1.7}]
+        rect m3 [expr {$xb - 2.53}] $row(ground) [expr {$xb + 2.53}] [expr {$ycd - 1.7}]
     }
+}
+
+# One stage in the column whose left edge is x, driving node k
+proc stage {k x} {
+    global row
+    set xr [expr {$x + 1.6}]
+    set xi [expr {$x + 9.2}]
+    set xp [expr {$xi + 5.1}]
+    set xq [expr {$x + 12.0}]
+    set yi $row(starve)
+    set yq $row(pullup)
+    set yn $row(pulldown)
+
+    # Keep the degeneration resistor 3 um clear of every gate.  Magic reads
+    # a gate nearer to a diffusion resistor as a standard-threshold FET when
+    # it extracts the flattened GDS.
+    device RD$k res_generic_nd $xr [expr {$row(srck) + 5.285}] w 2 l 10
+    via1 $xr $row(vdd)
+
+    # Place the integral and proportional devices in one well on the
+    # source node, with their gates on the vci and vcp rails
+    device MI$k pfet_01v8_lvt $xi $yi w 7 l 0.7 nf 6 topc 1 botc 0 viagl 100 viagr 100
+    device MP$k pfet_01v8_lvt $xp $yi w 7 l 0.7 nf 2 topc 1 botc 0 viagl 100 viagr 100
+    rect m2 [expr {$xr - 0.16}] [expr {$row(srck) - 0.16}] [expr {$xp + 1.72}] [expr {$row(srck) + 0.16}]
+    foreach dx {-3.54 -1.98 0 1.98 3.54 5.1 6.66} {
+        via1 [expr {$xi + $dx}] $row(srck)
+    }
+    via1 $xr $row(srck)
+    rect m1 [expr {$xi - 2.805}] [expr {$yi + 3.525}] [expr {$xi + 2.805}] [expr {$yi + 3.845}]
+    for {set f 0} {$f < 6} {incr f} {
+        via1 [expr {$xi + ($f - 2.5) * 0.99}] $row(vci)
+    }
+    rect m1 [expr {$xp - 0.825}] [expr {$yi + 3.525}] [expr {$xp + 0.825}] [expr {$yi + 3.845}]
+    rect m1 [expr {$xp - 0.16}] [expr {$yi + 3.525}] [expr {$xp + 0.16}] [expr {$row(vcp) + 0.16}]
+    via1 $xp $row(vcp)
+
+    # Run the drains down to the pull-up well and source under vvirt
+    foreach dx {-2.97 -0.99 0.99 2.97 4.11 6.09} {
+        set xs [expr {$xi + $dx}]
+        rect m1 [expr {$xs - 0.115}] [expr {$row(vvirt) + 0.9}] [expr {$xs + 0.115}] [expr {$yi - 3.68}]
+    }
+    rect m1 [expr {$xi - 3.085}] [expr {$yq + 2.54}] [expr {$xq + 3.745}] [expr {$row(vvirt) + 0.9}]
+    for {set xs [expr {$xi - 2.6}]} {$xs < $xq + 3.5} {set xs [expr {$xs + 0.9}]} {
+        via1 $xs $row(vvirt)
+    }
+
+    # Place the pull-up in its own well on vvirt, sources up to the well tap
+    device MQ$k pfet_01v8_lvt $xq $yq w 4 l 0.35 nf 10 topc 0 botc 1 viagt 100
+    for {set i 0} {$i <= 10} {incr i} {
+        set xs [expr {$xq + ($i - 5) * 0.64}]
+        if {$i % 2} {
+            rect m1 [expr {$xs - 0.115}] [expr {$yq + 2.18}] [expr {$xs + 0.115}] [expr {$yq + 2.54}]
+        } else {
+            via1 $xs [expr {$yq - 1.2}]
+        }
+    }
+    rect m2 [expr {$xq - 3.33}] [expr {$yq - 1.36}] [expr {$xq + 3.33}] [expr {$yq - 1.04}]
+    rect m1 [expr {$xq - 3.035}] [expr {$yq - 2.255}] [expr {$xq + 3.035}] [expr {$yq - 2.025}]
+
+    # Place the pull-down, sources to vss.  Its gate contacts alternate top
+    # and bottom like the switches'.
+    device MN$k nfet_01v8_lvt $xq $yn w 4 l 0.15 nf 7 viagl 100
+    for {set i 0} {$i <= 7} {incr i} {
+        via1 [expr {$xq + ($i - 3.5) * 0.48}] [expr {$i % 2 ? $yn - 1.2 : $yn + 1.2}]
+    }
+    via1 [expr {$xq - 2.25}] [expr {$yn - 1.2}]
+    rect m2 [expr {$xq - 1.81}] [expr {$yn + 1.04}] [expr {$xq + 1.33}] [expr {$yn + 1.36}]
+    rect m2 [expr {$xq - 2.41}] [expr {$yn - 1.36}] [expr {$xq + 1.81}] [expr {$yn - 1.04}]
+    rect m2 [expr {$xq - 2.41}] $row(vss) [expr {$xq - 2.09}] [expr {$yn - 1.04}]
+    rect m1 [expr {$xq - 1.105}] [expr {$yn + 2.16}] [expr {$xq + 2.28}] [expr {$yn + 2.39}]
+    rect m1 [expr {$xq - 1.585}] [expr {$yn - 2.39}] [expr {$xq + 2.28}] [expr {$yn - 2.16}]
+
+    # Take the input from the previous node's track and the output to this
+    # node's track, then down to the band plates
+    set input [expr {$k == 1 ? 5 : $k - 1}]
+    rect m1 [expr {$xq + 1.96}] [expr {$yn - 2.39}] [expr {$xq + 2.28}] [expr {$yq - 2.025}]
+    via1 [expr {$xq + 2.12}] [track $input]
+    rect m3 [expr {$xq - 0.7}] [expr {$yn + 0.11}] [expr {$xq - 0.3}] [expr {$yq - 1.015}]
+    foreach y [list [expr {$yq - 1.2}] [expr {$yn + 1.2}] [track $k]] {
+        via2 [expr {$xq - 0.5}] $y
+    }
+    via3 [expr {$xq - 0.5}] [expr {$yn + 0.3}]
+    rect m4 [expr {$xq - 0.7}] [expr {$row(plates) - 0.2}] [expr {$xq - 0.3}] [expr {$yn + 0.49}]
+
+    band $k [expr {$x + 5.43}] [expr {$x + 16.49}] [expr {$k < 5}]
+}
+
+# Decoupling capacitor of 4 units of 25 x 25 um beside the first stage,
+# its top plates on a bar under the vvirt rail
+proc decoupling {x2} {
+    global row
+    set x1 [expr {$x2 - 28.06}]
+    set y [expr {$row(vvirt) - 27.4}]
+    device CDEC_A cap_mim_m3_1 $x1 $y w 25 l 25 nx 1 ny 2
+    device CDEC_B cap_mim_m3_1 $x2 $y w 25 l 25 nx 1 ny 2
+    set bar $row(vvirt)
+    rect m4 [expr {$x1 - 0.99}] [expr {$bar - 0.45}] [expr {$x2 + 9.0}] [expr {$bar + 0.55}]
+    foreach xs [list $x1 $x2] {
+        rect m4 [expr {$xs - 0.99}] [expr {$y + 26.5}] [expr {$xs - 0.47}] $bar
+        foreach dx {3.0 8.0} {
+            via3 [expr {$xs + $dx}] [expr {$bar + 0.05}]
+            via2 [expr {$xs + $dx + 0.7}] $bar
+            rect m3 [expr {$xs + $dx - 0.19}] [expr {$bar - 0.185}] [expr {$xs + $dx + 0.885}] [expr {$bar + 0.235}]
+        }
+    }
+    rect m3 [expr {$x1 - 13.43}] [expr {$row(ground) + 0.4}] [expr {$x2 + 13.43}] [expr {$y - 25.9}]
+    return [expr {$x1 - 13.43}]
 }
 
 # Stop with an error status rather than at Magic's prompt
 if {[catch {
 
-# Stages, each feeding the next along the tracks
+# Draw the stages and the decoupling capacitor
 for {set k 1} {$k <= $columns} {incr k} {
-    stage $k [expr {($k - 1) * $pitch}] [expr {($k + 3) % 5}] [expr {$k - 1}]
+    stage $k [expr {($k - 1) * $pitch}]
+}
+set edge [decoupling -15.93]
+
+# Draw the rails, vss on both sides of the capacitors, and the tracks
+foreach net {vdd vci band2 band1 band0} width {1.0 0.47 0.4 0.4 0.4} {
+    rect m2 $left [expr {$row($net) - $width / 2}] $right [expr {$row($net) + $width / 2}]
+}
+rect m2 $left [expr {$row(vcp) - 0.25}] $right [expr {$row(vcp) + 0.25}]
+rect m2 $edge [expr {$row(vvirt) - 0.5}] $right [expr {$row(vvirt) + 0.5}]
+rect m2 $left [expr {$row(vss) - 0.4}] $right [expr {$row(vss) + 0.4}]
+rect m3 $edge [expr {$row(ground) - 0.4}] $right [expr {$row(ground) + 0.4}]
+rect m3 -1.5 $row(ground) -1.1 [expr {$row(vss) + 0.4}]
+via2 -1.3 $row(vss)
+for {set k 1} {$k <= 5} {incr k} {
+    rect m2 11.3 [expr {[track $k] - 0.2}] $right [expr {[track $k] + 0.2}]
 }
 
-# Decoupling capacitor (4 units of 25 x 25 um) beside the first stage
-set xc2 [expr {-2.5 - 13.43}]
-set xc1 [expr {$xc2 - 28.06}]
-set yc -33.1
-device CDEC_A cap_mim_m3_1 $xc1 $yc w 25 l 25 nx 1 ny 2
-device CDEC_B cap_mim_m3_1 $xc2 $yc w 25 l 25 nx 1 ny 2
-rect m4 [expr {$xc1 - 0.99}] -6.15 [expr {$xc2 + 9.0}] -5.15
-foreach xs [list $xc1 $xc2] {
-    rect m4 [expr {$xs - 0.99}] -6.6 [expr {$xs - 0.47}] -6.0
-    foreach dx {3.0 8.0} {
-        via3 [expr {$xs + $dx}] -5.65
-        via2 [expr {$xs + $dx + 0.7}] -5.7
-        rect m3 [expr {$xs + $dx - 0.19}] -5.885 [expr {$xs + $dx + 0.885}] -5.465
-    }
+# Label the ports in netlist order, then the probed inner nets
+set index 0
+foreach net {vdd vss vci vcp band2 band1 band0} {
+    label_at $net [expr {$left + 0.3}] $row($net) [incr index]
 }
-rect m3 [expr {$xc1 - 13.43}] -71.0 [expr {$xc2 + 13.43}] [expr {$yc - 25.9}]
-
-# Rails
-set cap_left [expr {$xc1 - 13.43}]
-rect m2 $left 6.93 $right 7.93
-rect m2 $left 4.8 $right 5.3
-rect m2 $left 3.45 $right 3.92
-rect m2 $cap_left -6.2 $right -5.2
-rect m2 $left -25.2 $right -24.4
-rect m2 $left -29.2 $right -28.8
-rect m2 $left -30.0 $right -29.6
-rect m2 $left -30.8 $right -30.4
-rect m3 $cap_left -71.8 $right -71.0
-rect m3 -1.5 -71.0 -1.1 -24.4
-via2 -1.3 -24.8
-for {set index 0} {$index < 5} {incr index} {
-    set y [track $index]
-    rect m2 0 [expr {$y - 0.2}] $right [expr {$y + 0.2}]
-}
-
-# Ports in netlist order, then the probed inner nets
-label_at vdd m2 [expr {$left + 0.3}] 7.43 1
-label_at vss m2 [expr {$left + 0.3}] -24.8 2
-label_at vci m2 [expr {$left + 0.3}] 3.685 3
-label_at vcp m2 [expr {$left + 0.3}] 5.05 4
-label_at band2 m2 [expr {$left + 0.3}] -29.0 5
-label_at band1 m2 [expr {$left + 0.3}] -29.8 6
-label_at band0 m2 [expr {$left + 0.3}] -30.6 7
-label_at out m2 [expr {$right - 0.3}] [track 4] 8
-label_at vvirt m2 [expr {$cap_left + 0.3}] -5.7
-for {set index 0} {$index < 4} {incr index} {
-    label_at s[expr {$index + 1}] m2 0.3 [track $index]
+label_at out [expr {$right - 0.3}] [track 5] 8
+label_at vvirt [expr {$edge + 0.3}] $row(vvirt)
+for {set k 1} {$k <= 4} {incr k} {
+    label_at s$k 11.6 [track $k]
 }
 
 file mkdir build/layout

@@ -1,0 +1,11 @@
+# Ring layout: gates near a diffusion resistor extracted as standard-threshold
+
+The first drawing placed each degeneration resistor (`res_generic_nd`) 2.4 um from the integral device's first finger. The layout and Magic's own hierarchical extraction were correct, but LVS on the flattened GDS reported five extra `pfet_01v8` devices and split the first finger of every `MIk` into a 0.325 um `pfet_01v8` and a 0.375 um `pfet_01v8_lvt` gate.
+
+## Cause
+
+Magic's GDS input rules for the kit grow every diffusion-resistor marker by 3 um and read any diffusion under poly inside that area as a plain `pfet`, whatever its threshold implant. The rule exists to catch resistor markers drawn over transistors by accident. It only acts when the resistor and the gate are in one cell, which is the case for the flattened GDS that LVS and extraction read.
+
+## Fix
+
+The resistor moved 0.7 um further from the integral device, so its marker is at least 3.4 um from every gate. The layout script keeps that clearance and says why beside the resistor.

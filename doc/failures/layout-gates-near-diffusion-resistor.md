@@ -1,6 +1,6 @@
 # Ring layout: gates near a diffusion resistor extracted as standard-threshold
 
-The first drawing placed each degeneration resistor (`res_generic_nd`) 2.4 um from the integral device's first finger. The layout and Magic's own hierarchical extraction were correct, but LVS on the flattened GDS reported five extra `pfet_01v8` devices and split the first finger of every `MIk` into a 0.325 um `pfet_01v8` and a 0.375 um `pfet_01v8_lvt` gate.
+The first drawing left 2.4 um between each degeneration resistor (`res_generic_nd`) and the diffusion of the integral device beside it. The layout and Magic's own hierarchical extraction were correct, but LVS on the flattened GDS reported five extra `pfet_01v8` devices and split the first finger of every `MIk` into a 0.325 um `pfet_01v8` and a 0.375 um `pfet_01v8_lvt` gate.
 
 ## Cause
 
@@ -8,4 +8,4 @@ Magic's GDS input rules for the kit grow every diffusion-resistor marker by 3 um
 
 ## Fix
 
-The resistor moved 0.7 um further from the integral device, so its marker is at least 3.4 um from every gate. The layout script keeps that clearance and says why beside the resistor.
+The resistor and the integral device were moved 1.1 um further apart, so the resistor's marker is at least 3.4 um from every diffusion under a gate. The layout script keeps that clearance and says why beside the resistor.

@@ -89,7 +89,7 @@ proc band_switch {name x nf rail} {
     set half [expr {$nf * 0.24}]
     set bar [expr {$x + $half + 0.43}]
     for {set i 0} {$i <= $nf} {incr i} {
-        via1 [expr {$x + ($i - $half / 0.24 / 2) * 0.48}] [expr {$i % 2 ? $y + 0.25 : $y - 0.25}]
+        via1 [expr {$x + ($i - $nf / 2.0) * 0.48}] [expr {$i % 2 ? $y + 0.25 : $y - 0.25}]
     }
     via1 [expr {$x - $tap}] [expr {$y + 0.25}]
     rect m2 [expr {$x - $tap - 0.16}] [expr {$y + 0.09}] [expr {$x + $half - 0.32}] [expr {$y + 0.41}]
@@ -127,7 +127,8 @@ proc band {k xa xb dummy} {
     }
     rect m4 [expr {$xb - 0.99}] [expr {$yb0 + 3.7}] [expr {$xb - 0.47}] [expr {$yb1 - 9.5}]
 
-    # Take the bottom plates up to the switch drains
+    # Take the bottom plates up to the switch drains, the single unit's
+    # beside the two-unit bank
     rect m3 [expr {$xa + 0.8}] $top [expr {$xa + 1.2}] $drain
     rect m3 [expr {$xb + 1.3}] $top [expr {$xb + 1.7}] $drain
     rect m3 [expr {$xb + 4.93}] [expr {$yb0 - 1.0}] [expr {$xb + 5.83}] [expr {$yb0 + 1.0}]

@@ -8,9 +8,17 @@ script=$(basename "${2:-$1}" .py)
 work=$root/build/local/$corner/$script${3:+_$3}
 mkdir -p "$work"
 
-# Write the corner header and the cells
+# Write the corner header and the cells, the ring as extracted from its layout
 "$root/benches/corner_header.sh" "$corner" > "$work/header.spice"
-cat "$root"/build/xschem/*.spice > "$work/cells.spice"
+extracted=$root/build/extracted/ring.spice
+if [ ! -s "$extracted" ]; then
+  echo "run_local: no $extracted (make layout, then signoff extract signoff/ring.toml ring)" >&2
+  exit 1
+fi
+for cell in "$root"/build/xschem/*.spice; do
+  [ "$(basename "$cell")" = ring.spice ] || cat "$cell"
+done > "$work/cells.spice"
+cat "$extracted" >> "$work/cells.spice"
 
 export SIGNOFF_HEADER=$work/header.spice SIGNOFF_NETLIST=$work/cells.spice SIGNOFF_DIR=$work
 export SIGNOFF_CORNER=$corner SIGNOFF_SEED=

@@ -4,7 +4,7 @@ set -euo pipefail
 
 # Check the EDA tools of the machine image
 missing=""
-for tool in ngspice xschem iverilog verilator yosys signoff make; do
+for tool in ngspice xschem magic iverilog verilator yosys signoff make; do
   command -v "$tool" >/dev/null 2>&1 || missing="$missing $tool"
 done
 if [ -n "$missing" ]; then

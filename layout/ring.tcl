@@ -146,24 +146,29 @@ proc stage {k x} {
     global row
     set xr [expr {$x + 1.6}]
     set xi [expr {$x + 9.2}]
-    set xp [expr {$xi + 5.1}]
+    set xp [expr {$xi + 7.0}]
+    set xreturn [expr {$x + 18.95}]
+    set xrp [expr {$x + 21.5}]
     set xq [expr {$x + 12.0}]
     set yi $row(starve)
     set yq $row(pullup)
     set yn $row(pulldown)
+    set yfoot [expr {$row(vdd) - 30.57}]
 
-    # Keep the degeneration resistor 3 um clear of every gate.  Magic reads
-    # a gate nearer to a diffusion resistor as a standard-threshold FET when
-    # it extracts the flattened GDS.
+    # Keep both degeneration resistors 3 um clear of every gate.  Magic
+    # reads a gate nearer to a diffusion resistor as a standard-threshold
+    # FET when it extracts the flattened GDS.
     device RD$k res_generic_nd $xr [expr {$row(srck) + 5.285}] w 2 l 10
     via1 $xr $row(vdd)
+    device RP$k res_generic_nd $xrp [expr {$row(vdd) - 15.285}] w 2 l 30
+    via1 $xrp $row(vdd)
 
-    # Place the integral and proportional devices in one well on the
-    # source node, with their gates on the vci and vcp rails
+    # Place the integral and proportional devices in wells of their own,
+    # each on its source node, with their gates on the vci and vcp rails
     device MI$k pfet_01v8_lvt $xi $yi w 7 l 0.7 nf 6 topc 1 botc 0 viagl 100 viagr 100
     device MP$k pfet_01v8_lvt $xp $yi w 7 l 0.7 nf 2 topc 1 botc 0 viagl 100 viagr 100
-    rect m2 [expr {$xr - 0.16}] [expr {$row(srck) - 0.16}] [expr {$xp + 1.72}] [expr {$row(srck) + 0.16}]
-    foreach dx {-3.54 -1.98 0 1.98 3.54 5.1 6.66} {
+    rect m2 [expr {$xr - 0.16}] [expr {$row(srck) - 0.16}] [expr {$xi + 3.7}] [expr {$row(srck) + 0.16}]
+    foreach dx {-3.54 -1.98 0 1.98 3.54} {
         via1 [expr {$xi + $dx}] $row(srck)
     }
     via1 $xr $row(srck)
@@ -175,12 +180,21 @@ proc stage {k x} {
     rect m1 [expr {$xp - 0.16}] [expr {$yi + 3.525}] [expr {$xp + 0.16}] [expr {$row(vcp) + 0.16}]
     via1 $xp $row(vcp)
 
-    # Run the drains down to the pull-up well and source under vvirt
-    foreach dx {-2.97 -0.99 0.99 2.97 4.11 6.09} {
-        set xs [expr {$xi + $dx}]
-        rect m1 [expr {$xs - 0.115}] [expr {$row(vvirt) + 0.9}] [expr {$xs + 0.115}] [expr {$yi - 3.68}]
+    # Return the proportional source from the foot of its resistor
+    rect m2 [expr {$xp - 1.72}] [expr {$row(srck) - 0.16}] [expr {$xreturn + 0.16}] [expr {$row(srck) + 0.16}]
+    foreach dx {-1.56 0 1.56} {
+        via1 [expr {$xp + $dx}] $row(srck)
     }
-    rect m1 [expr {$xi - 3.085}] [expr {$yq + 2.54}] [expr {$xq + 3.745}] [expr {$row(vvirt) + 0.9}]
+    via1 $xreturn $row(srck)
+    rect m1 [expr {$xreturn - 0.15}] [expr {$yfoot - 0.16}] [expr {$xreturn + 0.15}] $row(srck)
+    rect m1 [expr {$xreturn - 0.15}] [expr {$yfoot - 0.16}] [expr {$xrp - 0.9}] [expr {$yfoot + 0.16}]
+
+    # Run the drains down to the pull-up well and source under vvirt
+    foreach xd [list [expr {$xi - 2.97}] [expr {$xi - 0.99}] [expr {$xi + 0.99}] \
+            [expr {$xi + 2.97}] [expr {$xp - 0.99}] [expr {$xp + 0.99}]] {
+        rect m1 [expr {$xd - 0.115}] [expr {$row(vvirt) + 0.9}] [expr {$xd + 0.115}] [expr {$yi - 3.68}]
+    }
+    rect m1 [expr {$xi - 3.085}] [expr {$yq + 2.54}] [expr {$xp + 1.105}] [expr {$row(vvirt) + 0.9}]
     for {set xs [expr {$xi - 2.6}]} {$xs < $xq + 3.5} {set xs [expr {$xs + 0.9}]} {
         via1 $xs $row(vvirt)
     }

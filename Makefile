@@ -39,8 +39,9 @@ clean:
 
 .PHONY: signoff timing-run lock dr5 plots
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/pll.toml
+	signoff run signoff/ring.toml
 
 # Time 200 ns of the whole transistor deck
 timing-run: netlists
@@ -56,8 +57,9 @@ CORNER ?= tt
 dr5: netlists
 	for corner in tt ss_hot ff_cold; do benches/run_local.sh $$corner $(PYTHON) benches/dr5.py || exit 1; done
 
-plots: netlists
+plots: netlists layout
 	$(PYTHON) benches/plots.py tuning lock
+	$${PYTHON_EXE:-python3} layout/plot.py
 
 .PHONY: dr6 crossings offset
 

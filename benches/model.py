@@ -30,8 +30,9 @@ VCI_POINTS = 7
 KP_BAND = 3
 KP_STEP = 0.15
 SUPPLY_STEP = 0.03
-RING_STOP = 25e-9
+RING_STOP = 12.5e-9
 RING_STEP = 15e-12
+RING_STEPS_PER_PERIOD = 50
 RING_SETTLE = 3e-9
 RING_EDGES = 5
 RING_DRIFT = 0.01
@@ -78,7 +79,7 @@ def ring_deck(corner, name, points):
         lines += [f"alter vb{bit} dc = {point['vdd'] * (point['band'] >> bit & 1):.5f}"
                   for bit in (2, 1, 0)]
         lines += [
-            f"tran {RING_STEP:.2e} {point['stop']:.4e} 0 {RING_STEP:.2e}",
+            f"tran {point['step']:.2e} {point['stop']:.4e} 0 {point['step']:.2e}",
             f"wrdata {name}_{index}.txt v(tap) v(clkfb)",
             "destroy all",
         ]
@@ -142,6 +143,8 @@ def measure_ring(corner, pool, groups):
                 rough = point["pva_delay"]
                 longer = RING_SETTLE + 1.3 * (RING_EDGES + 4) / rough if rough else 0.0
                 point["stop"] = max(longer, 1.5 * point["stop"]) if rough else 3 * point["stop"]
+                if rough:
+                    point["step"] = max(point["step"], 1 / (RING_STEPS_PER_PERIOD * rough))
         say(f"lengthening {sum(map(len, pending.values()))} ring points")
     raise loop.BenchError("ring points never gave a steady frequency: " + ", ".join(
         f"band {p['band']} vci {p['vci']:.3f}" for points in pending.values() for p in points))
@@ -153,8 +156,12 @@ def ring_groups(corner):
     grid = [float(v) for v in np.linspace(VCI_EDGE, corner.vdd - VCI_EDGE, VCI_POINTS)]
     dv = SUPPLY_STEP * corner.vdd
 
+    # Stretch the first run and its step alike for the slower bands and the
+    # slow end of vci, so every point gets about the same number of cycles
     def point(band, vci, vcp, vdd):
-        return {"band": band, "vci": vci, "vcp": vcp, "vdd": vdd, "stop": RING_STOP}
+        slower = (1 + 0.5 * band) * (1 + 2.5 * (vci - VCI_EDGE) / (corner.vdd - 2 * VCI_EDGE))
+        return {"band": band, "vci": vci, "vcp": vcp, "vdd": vdd,
+                "stop": RING_STOP * slower, "step": RING_STEP * slower}
 
     # Controls follow the supply, as C1 and C2 are tied to it
     groups = {}

@@ -136,7 +136,8 @@ Leaf cells are xschem schematics in `cells/`, one block a file. Each schematic
 is the cell's source and is edited in xschem or as text, with the reason for
 each size in a note beside its device. `pll_core` is hand-written SPICE that connects the
 cells and carries the estimated wire loads (10 fF plus 0.1 fF/um of planned
-route, as kit MIM capacitors).
+route, as kit MIM capacitors). The ring is drawn, so its schematic has no wire
+estimates and every bench simulates its extraction.
 
 | cell | circuit | first-cut sizes |
 |---|---|---|
@@ -145,7 +146,7 @@ route, as kit MIM capacitors).
 | `srlf` | C1 = 40 pF, C2A = C2B = 0.8 pF of MIM to VDD; low-threshold transmission gates select the held C2 and reset the idle one to VDD/2; precharge switches on `pre` | select switch drops 9 mV at 40 uA |
 | `phases` | fref/2 TSPC toggle on `ref`, cross-coupled NAND non-overlap drivers; frozen by `ph_run` with `ph_sel` choosing the held C2 | 150 ps gaps, swap done 0.5 ns after `ref` at tt |
 | `pfd` | two kit `dfrtp_1` flip-flops reset through a delayed NAND, 2.5 ns matched delay lines to the pumps, and two more flip-flops that sample UP and DN 1 ns after each edge for `wide` | delay 2.42 ns, minimum pulse 513 ps at tt |
-| `ring` | five inverters with low-threshold devices (40/28 um) on a shared virtual supply; each stage starved by an integral `pfet_01v8_lvt` (W/L = 42/0.7, gate `vci`) and a proportional one (14/0.7, gate `vcp`) whose sources share a node tied to VDD by a 0.6 kohm `res_generic_nd`, so the current follows the gate drive about linearly; 5 pF of MIM decoupling; a 1, 2, 4 bank of 8 um MIM units a stage with 2, 4 and 8 um switches | first band step 1.45 to 1.60, bands 2.2 to 2.7:1 |
+| `ring` | five inverters with low-threshold devices (40/28 um) on a shared virtual supply; each stage starved by an integral `pfet_01v8_lvt` (W/L = 42/0.7, gate `vci`) on a 0.6 kohm `res_generic_nd` and a proportional one (14/0.7, gate `vcp`) on its own 1.8 kohm, so each current follows its gate drive about linearly and K_P does not depend on `vci`'s pull on a shared node; 5 pF of MIM decoupling; a 1, 2, 4 bank of 8 um MIM units a stage with 2, 4 and 8 um switches; drawn (see Layout) | bands 2.9 to 4.0:1 extracted |
 | `pva` | 104 fF MIM coupling into two inverters biased by a duty-cycle integrator that senses the ungated node, preset while `pre` is high; `clkout` gated by `oe` retimed on the falling edge, separate `clkfb` buffer | duty loop settles in 300 ns |
 | `divider` | 4-bit TSPC down-counter with AOI22 decrement, registered load of N - 1, TSPC output retiming flop | 2.45 GHz at tt |
 
@@ -170,6 +171,35 @@ from it, and the `vcp` node's own capacitance, which carries about a third of
 each proportional step into the next cycle. `model/README.md` describes its
 parameters, trace and assertions.
 
+## Layout
+
+The ring is the drawn block. `layout/ring.tcl` draws it in Magic from the kit's
+device generators, joined by plain wires and vias, and `make layout` writes
+`build/layout/ring.gds`. The five stages are identical columns at a 24.5 um
+pitch. Each stage node runs on its own metal-2 track of the same length across
+the array, and neighbouring tracks carry nodes two stages apart, so every node
+sees the same wire load and the least opposed neighbour. Each stage's band
+units and their switches are placed below it, the 5 pF decoupling capacitor
+sits beside the first stage under the `vvirt` rail, and `out` leaves at the
+right edge. Every port, `vvirt` and the stage nodes `s1` to `s4` are labelled on
+metal in the top cell, so benches can probe them.
+
+![Ring layout](doc/img/layout.png)
+
+`signoff/ring.toml` signs the block off alone: zero errors in the kit's KLayout
+deck and in Magic's rules, an LVS match, a capacitance-only extraction, and its
+own row `ring_top`, the fastest band at `vci` = 0.45 V with `vcp` at VDD/2,
+loaded by the tap wire and a kit `inv_2` for the amplifier's input
+(`benches/ring.sp`). Its fault leaves the decoupling capacitor unconnected
+(`tests/faults/decap_open.patch`), which LVS must refuse. `layout/plot.py`
+redraws the picture with KLayout's Python module.
+
+In `signoff/pll.toml` the ring has its `layout` key, so the `vco`, `duty`,
+`model` and `lock` benches simulate the extracted ring at every corner, while
+the other blocks stay schematics. `benches/run_local.sh` does the same with
+`build/extracted/ring.spice` (`signoff extract signoff/ring.toml ring`), and
+stops if that file is missing.
+
 ## Set-up and tests
 
 On a fresh machine with the EDA tools and the sky130A PDK under `$PDK_ROOT`, two
@@ -180,15 +210,19 @@ bash tools/install.sh
 make test
 ```
 
-`make test` netlists every schematic into `build/xschem/`, lints and
-synthesises the logic (`make synth`), and runs the measurement tests with pytest. The main job is sign-off:
+`make test` netlists every schematic into `build/xschem/`, draws the ring
+(`make layout`), lints and synthesises the logic (`make synth`), and runs the
+measurement tests with pytest. `tools/install.sh` checks that ngspice, xschem,
+Magic, Icarus, Verilator, Yosys and `signoff` are on the path. The main job is
+sign-off:
 
 ```
 make signoff
 ```
 
 The project needs `signoff`, the sign-off tool installed on the machine. It runs
-the benches at the corners of `signoff/pll.limits.toml` and judges each figure.
+the benches at the corners of `signoff/pll.limits.toml` and judges each figure,
+and `signoff run signoff/ring.toml` signs off the drawn ring.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 

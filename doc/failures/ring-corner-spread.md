@@ -4,7 +4,7 @@ The ring's starving current was set by the devices' overdrive alone, so at `vci`
 
 ## Present design
 
-Each stage's integral and proportional `pfet_01v8_lvt` (W/L 42/0.7 and 14/0.7) share one source node, which a 0.6 kOhm n-diffusion resistor (`res_generic_nd`, W/L 2/10) ties to `vdd`. The shared resistor does three things. It makes the pair's current follow the gate drive linearly rather than by its square. It holds K_P/K_I at the W/L ratio of the pair (1/3) at every corner. When `vci` rises and the integral device turns off, the source node rises and the proportional device takes over part of its current, which narrows each band. N-diffusion was chosen over poly because its resistance rises with temperature (+1.4e-3/K), which holds back the hot corners where the threshold is lowest, and it spreads ±10 % against ±15 % for `res_high_po`. The stage inverters are 40/28 um (pull-up at L = 0.35 um, pull-down at L = 0.15 um). The wide pull-down holds the virtual supply low at ff_hot_low, so the starving pair keeps its drain headroom at 1.71 V and 125 C. The band unit is 8 um, which gives a bank ratio of about 5 at mid control. The band switches are 2, 4 and 8 um wide (1 um fingers), so their off drains add little to band 0.
+Each stage's integral `pfet_01v8_lvt` (W/L 42/0.7) has its source tied to `vdd` by a 0.6 kOhm n-diffusion resistor (`res_generic_nd`, W/L 2/10), and the proportional one (14/0.7) by its own 1.8 kOhm (W/L 2/30). Degeneration makes each device's current follow its gate drive about linearly. N-diffusion was chosen over poly because its resistance rises with temperature (+1.4e-3/K), which holds back the hot corners where the threshold is lowest, and it spreads ±10 % against ±15 % for `res_high_po`. Up to attempt 4i both devices shared one source node and resistor, which narrowed the bands (the proportional device took over as the integral one turned off) but made K_P fall 12:1 as `vci` pulled the node down (the loop-gain note). Attempt 5 splits the node. The stage inverters are 40/28 um (pull-up at L = 0.35 um, pull-down at L = 0.15 um). The wide pull-down holds the virtual supply low at ff_hot_low, so the starving pair keeps its drain headroom at 1.71 V and 125 C. The band unit is 8 um, which gives a bank ratio of about 5 at mid control. The band switches are 2, 4 and 8 um wide (1 um fingers), so their off drains add little to band 0.
 
 The figures below are band 0 at `vci` = `vcp` = VDD/2 from the `vco` bench (schematic, ring loaded by the pva). K_I/f is taken in the band the bench uses for 800 MHz.
 
@@ -97,3 +97,6 @@ Short decks at the `vci` that puts the bench's chosen band near 400 and 800 MHz,
 At tt, 800 MHz also lies in band 0 at `vci` = 1.079 V (749 MHz, K_I 1258 MHz/V, 1.30 mW, run folder `build/explore/lp7_tt`). Band 1 at 800 MHz draws 2.73 mW, above the 2.5 mW of the ring's budget, so the band search should prefer band 0 for 800 MHz at tt.
 
 The ring's gate capacitance on `vcp`, summed from the operating point of the five proportional devices at VDD/2, is 261 fF at tt, 254 fF at ss_hot and 274 fF at ff_cold, against 311 fF for the first ring at tt.
+| 5 | proportional device on its own 1.8 kOhm source resistor (W/L 2/30) | | bands 3.5:1 at tt, K_P over `vci` 0.45 to 1.35 V varies 2.5:1 in place of 12.5:1, supply sensitivity at most 0.19, band 0 at VDD/2 1093 / 878 / 1455 MHz at tt / ss_hot / ff_cold |
+
+Attempt 5 was run on the schematic with its wire estimates (`make` and `benches/run_local.sh CORNER python3 benches/vco.py`, tt, ss_hot and ff_cold only; the crossings were not rerun). On the drawn ring (`signoff sim signoff/pll.toml vco`, extracted ring with the schematic amplifier and divider) band 0 reaches 1343 / 977 / 1841 MHz at the fast end at tt / ss_hot / ff_cold, `outer_reach_high` is 31.8 / 8.2 / 71.4 %, and K_I at 800 MHz is 1.46 / 1.02 / 1.44 GHz/V. The extracted ring runs at 0.83 to 0.87 of the schematic's top frequency, because each stage node carries about 88 fF of drawn wiring against the 14 fF estimate (half of it to the band units' bottom plates, behind the off switches).

@@ -22,14 +22,19 @@ build/xschem/%.spice: cells/%.sch
 
 .PHONY: layout
 
-# Draw the ring from its Magic script
-layout: build/layout/ring.gds
+# Draw the ring from its Magic script, and extract it for the benches
+layout: build/layout/ring.gds build/layout/ring.spice
 
 build/layout/ring.gds: layout/ring.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl < /dev/null
 	@test -s $@ || { echo "no $@" >&2; exit 1; }
+
+build/layout/ring.spice: build/layout/ring.gds layout/extract.tcl
+	@rm -rf $@ build/layout/ext
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl < /dev/null
+	@grep -q '^\.subckt ring ' $@ || { echo "no .subckt ring in $@" >&2; rm -f $@; exit 1; }
 
 test: netlists synth layout
 	$(PYTHON) -m pytest -q tests

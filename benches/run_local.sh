@@ -10,9 +10,9 @@ mkdir -p "$work"
 
 # Write the corner header and the cells, the ring as extracted from its layout
 "$root/benches/corner_header.sh" "$corner" > "$work/header.spice"
-extracted=$root/build/extracted/ring.spice
+extracted=$root/build/layout/ring.spice
 if [ ! -s "$extracted" ]; then
-  echo "run_local: no $extracted (make layout, then signoff extract signoff/ring.toml ring)" >&2
+  echo "run_local: no $extracted (make layout)" >&2
   exit 1
 fi
 for cell in "$root"/build/xschem/*.spice; do

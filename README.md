@@ -97,15 +97,16 @@ Block figures at the lock point (`lock` bench logs of the same runs, schematic):
 | C2 / capacitance beside it on `vcp`, pF | 0.94 / 0.31 | 1.04 / 0.31 | 0.84 / 0.32 |
 | pump codes `ip` / `ii` | 48 / 19 | 43 / 29 | 15 / 12 |
 
-Standing error at the lock point (`make offset`, schematic, outside CI, run on
-this version). Each part is given in ps of phase error at the integral pump's
+Standing error at the lock point (`make offset`, outside CI, run on this
+version with the ring as extracted, where it loads `vcp`, and the other blocks
+as schematics). Each part is given in ps of phase error at the integral pump's
 current, and a positive figure means fb late.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| standing error, from two runs with `ref` and fb about 100 ps apart | 2.3 | -18.3 | -6.9 |
-| detector, UP width less DN width with aligned inputs | 5.1 | 18.7 | 7.0 |
-| integral pump with equal 0.5 ns pulses, fC / ps | 0.10 / 4.9 | -0.16 / -6.7 | -0.03 / -1.7 |
+| standing error, from two runs with `ref` and fb about 100 ps apart | -7.4 | -9.9 | -2.8 |
+| detector, UP width less DN width with aligned inputs | 4.9 | 18.6 | 7.5 |
+| integral pump with equal 0.5 ns pulses, fC / ps | -0.28 / -16.9 | 0.02 / 0.5 | 0.06 / 3.8 |
 | leakage onto C1 with the detector held reset, fC / ps | 0.00 / 0.0 | 0.00 / -0.1 | 0.00 / 0.0 |
 | integral pump's UP/DN mismatch at the lock point, % | -0.09 | -0.13 | -0.09 |
 
@@ -193,11 +194,16 @@ loaded by the tap wire and a kit `inv_2` for the amplifier's input
 (`tests/faults/decap_open.patch`), which LVS must refuse. `layout/plot.py`
 redraws the picture with KLayout's Python module.
 
-In `signoff/pll.toml` the ring has its `layout` key, so the `vco`, `duty`,
-`model` and `lock` benches simulate the extracted ring at every corner, while
-the other blocks stay schematics. `benches/run_local.sh` does the same with
-`build/extracted/ring.spice` (`signoff extract signoff/ring.toml ring`), and
-stops if that file is missing.
+`layout/extract.tcl` (part of `make layout`) extracts the flattened ring with
+capacitance only into `build/layout/ring.spice`, and merges parallel fingers
+into one device with a multiplier. Magic's own flat netlist keeps every finger
+apart, 248 devices against 88, and made the ring benches about three times
+slower. Both configurations name this netlist as the ring's extraction, and
+`signoff` checks that it matches the schematic and holds at least half of the
+capacitance of its own extraction. In `signoff/pll.toml` the ring has its
+`layout` key, so the `vco`, `duty`, `model` and `lock` benches simulate the
+extracted ring at every corner, while the other blocks stay schematics.
+`benches/run_local.sh` takes the same netlist, and stops if it is missing.
 
 ## Set-up and tests
 
@@ -209,8 +215,8 @@ bash tools/install.sh
 make test
 ```
 
-`make test` netlists every schematic into `build/xschem/`, draws the ring
-(`make layout`), lints and synthesises the logic (`make synth`), and runs the
+`make test` netlists every schematic into `build/xschem/`, draws and extracts
+the ring (`make layout`), lints and synthesises the logic (`make synth`), and runs the
 measurement tests with pytest. `tools/install.sh` checks that ngspice, xschem,
 Magic, Icarus, Verilator, Yosys and `signoff` are on the path. The main job is
 sign-off:
@@ -226,7 +232,8 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
 CI (`.ci/run`) installs what it uses, runs `make test`, prints
-`signoff/pending` and runs `signoff run` on every configuration in `signoff/`.
+`signoff/pending` and runs `signoff run` on every configuration in `signoff/`,
+side by side, printing each log whole when it ends.
 Signoff runs the benches and their corners side by side, then plants each fault
 in a copy and reruns the row it names. The lock bench is the longest, and the
 benches share the machine's cores, so the spec part lasts longer than any one

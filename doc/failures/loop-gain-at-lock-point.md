@@ -9,3 +9,5 @@ No change of G_P fits every N, because the spread of β_P over N (2.2:1 at ss_ho
 ## Repair
 
 The proportional device now has a source resistor of its own (1.8 kOhm, three times the integral device's for a third of its width), so K_P follows `vcp` and no longer collapses when `vci` pulls the integral device's source down. Its relative K_P over `vci` runs from 0.19 to 2.5/V at tt, much as before, but the absolute K_P varies 2.5:1 over the whole usable range in place of 12.5:1, and by about ±15 % over the lock points that the band search can leave. On the extracted ring the model bench (`signoff sim signoff/pll.toml model`, extracted ring, other blocks schematic) gives a bandwidth of 2.57 to 3.49 MHz at ss_hot, 2.98 to 3.59 MHz at tt and 3.15 to 3.74 MHz at ff_cold, a zero of at most 0.135 of the bandwidth and a lock time of at most 7.86 us, so `bw_low`, `zero_position` and `lock_time` are met at all three corners.
+
+G_P was left at 116. Raised to 134 for more margin on `bw_low`, it gave 3.48 to 4.31 MHz at tt and 3.72 to 4.30 MHz at ff_cold, but a lock time of 8.02 us at tt (N = 16), past the 8 us limit, so the trim constants stay as they were derived.

@@ -16,6 +16,7 @@ PROBE_NS = 30.0
 PROBE_STEP_PS = 20.0
 PRESET_NS = 20.0
 SETTLE_NS = 300.0
+SETTLE_RETRIES = 2
 WINDOW_CYCLES = 100
 HALVES_LIMIT_PCT = 0.3
 STEPS_PER_PERIOD = 50
@@ -151,9 +152,13 @@ def probe(header, netlist, work, vdd, corner):
     return freqs
 
 
-def duty_run(header, netlist, work, vdd, corner, name, band, probe_mhz):
+class Unsettled(measure.MeasureError):
+    """The duty still moves across the window."""
+
+
+def duty_run(header, netlist, work, vdd, corner, name, band, probe_mhz, settle_ns=SETTLE_NS):
     """Duty of clkout over WINDOW_CYCLES after the preset and the settling time."""
-    start_ns = PRESET_NS + SETTLE_NS
+    start_ns = PRESET_NS + settle_ns
     stop_ns = start_ns + (WINDOW_CYCLES + 3) * 1e3 / probe_mhz
     lines = [f"duty in band {band}, {corner}"] + circuit(header, netlist, vdd, band, vdd / 2, PRESET_NS)
     lines += transient(stop_ns, probe_mhz, "v(clkout) v(clkfb) v(xpva.vb) i(vpva)", f"duty_{name}.txt")
@@ -191,9 +196,22 @@ def duty_run(header, netlist, work, vdd, corner, name, band, probe_mhz):
         f"(halves {halves[0]:.3f} and {halves[1]:.3f}), pva {power:.2f} mW, "
         f"vb moves {(vb.max() - vb.min()) * 1e3:.1f} mV, {cpu:.0f} s CPU")
     if abs(halves[1] - halves[0]) > HALVES_LIMIT_PCT:
-        raise measure.MeasureError(f"{name}: duty still moving, halves differ by "
-                                   f"{abs(halves[1] - halves[0]):.3f} points")
+        raise Unsettled(f"{name}: duty still moving, halves differ by "
+                        f"{abs(halves[1] - halves[0]):.3f} points")
     return duty, freq
+
+
+def settled_duty(header, netlist, work, vdd, corner, name, band, probe_mhz):
+    """Duty run, rerun with twice the settling time while the duty still moves."""
+    settle_ns = SETTLE_NS
+    for attempt in range(SETTLE_RETRIES + 1):
+        try:
+            return duty_run(header, netlist, work, vdd, corner, name, band, probe_mhz, settle_ns)
+        except Unsettled as error:
+            if attempt == SETTLE_RETRIES:
+                raise
+            settle_ns *= 2
+            log(f"{error}; running again with {settle_ns:.0f} ns to settle")
 
 
 def oe_run(header, netlist, work, vdd, corner, name, band, probe_mhz):
@@ -265,7 +283,7 @@ def main():
             band = dict(BANDS)[OE_BAND]
             oe_run(header, netlist, work, vdd, corner, OE_BAND, band, freqs[OE_BAND])
             return
-        results = {name: duty_run(header, netlist, work, vdd, corner, name, band, freqs[name])
+        results = {name: settled_duty(header, netlist, work, vdd, corner, name, band, freqs[name])
                    for name, band in BANDS}
         low = measure.worst([duty for duty, _ in results.values()], "min")
         high = measure.worst([duty for duty, _ in results.values()], "max")

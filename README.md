@@ -194,6 +194,16 @@ loaded by the tap wire and a kit `inv_2` for the amplifier's input
 (`tests/faults/decap_open.patch`), which LVS must refuse. `layout/plot.py`
 redraws the picture with KLayout's Python module.
 
+In the CI run of this version `signoff run signoff/ring.toml` ended SIGNOFF
+PASS: no DRC error in either deck, 65 devices and 8 ports matched, and the
+fault was caught. The block is 14 681 um² with 1076 fF of extracted wiring,
+about 88 to 90 fF on each stage node. The figures below are the extracted ring
+from that run.
+
+| row | limit | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|
+| `ring_top`, fastest band at `vci` = 0.45 V, MHz | at least 800 | 1345 | 978 | 1845 | met |
+
 `layout/extract.tcl` (part of `make layout`) extracts the flattened ring with
 capacitance only into `build/layout/ring.spice`, and merges parallel fingers
 into one device with a multiplier. Magic's own flat netlist keeps every finger

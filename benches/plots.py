@@ -41,7 +41,7 @@ def tuning(runs):
     axes.axhspan(400, 800, color="0.92")
     axes.set_xlabel("vci (V)")
     axes.set_ylabel("tap frequency (MHz)")
-    axes.set_title("Tuning curves, schematic, vcp = VDD/2: tt solid, ss_hot dashed, ff_cold dotted",
+    axes.set_title("Tuning curves, extracted ring, vcp = VDD/2: tt solid, ss_hot dashed, ff_cold dotted",
                    fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(True, alpha=0.3)

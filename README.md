@@ -51,23 +51,23 @@ form that made them. The logic rows come from Icarus and need no corner.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
-| `range_low`, lowest frequency, MHz | at most 400 | 100 | 82 | 145 | `vco` | met |
-| `range_high`, highest frequency, MHz | at least 800 | 1561 | 1122 | 2146 | `vco` | met |
-| `band_overlap`, % | at least 5 | 97 | 69 | 105 | `vco` | met |
-| `outer_reach_high`, % (R3) | at least 0 | 57.9 | 27.2 | 106.4 | `vco` | met |
-| `outer_reach_low`, % (R3) | at least 0 | 121 | 185 | 54.2 | `vco` | met |
-| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | 49.3 / 50.2 | 49.4 / 50.8 | 48.8 / 49.8 | `duty` | met |
-| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 2.46 / 4.94 | 2.01 / 4.57 | 2.97 / 4.82 | `model` | `bw_low` open |
-| `peaking`, dB | at most 2 | 1.28 | 1.46 | 1.05 | `model` | met |
-| `zero_position`, zero over bandwidth | at most 0.2 | 0.21 | 0.25 | 0.17 | `model` | open |
-| `lock_time`, enable to lock, us | at most 8 | 7.88 | 8.06 | 7.44 | `model` | open |
-| `supply_tie`, ps peak-to-peak (stretch 100) | at most 150 | 24 | 36 | 25 | `model` | met |
-| `power`, mW, whole core in lock at 800 MHz | at most 12 | 4.96 | | | `lock`, transistor run | met |
+| `range_low`, lowest frequency, MHz | at most 400 | 76 | 69 | 105 | `vco`, extracted ring | met |
+| `range_high`, highest frequency, MHz | at least 800 | 1345 | 978 | 1844 | `vco`, extracted ring | met |
+| `band_overlap`, % | at least 5 | 176 | 115 | 204 | `vco`, extracted ring | met |
+| `outer_reach_high`, % (R3) | at least 0 | 32.0 | 8.4 | 71.8 | `vco`, extracted ring | met |
+| `outer_reach_low`, % (R3) | at least 0 | 112 | 174 | 47.9 | `vco`, extracted ring | met |
+| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | 49.2 / 49.9 | 49.3 / 50.2 | 48.7 / 49.5 | `duty`, extracted ring | met |
+| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 2.96 / 3.81 | 2.56 / 3.48 | 3.28 / 3.72 | `model` | met |
+| `peaking`, dB | at most 2 | 0.88 | 0.91 | 0.79 | `model` | met |
+| `zero_position`, zero over bandwidth | at most 0.2 | 0.130 | 0.136 | 0.113 | `model` | met |
+| `lock_time`, enable to lock, us | at most 8 | 7.72 | 7.84 | 7.50 | `model` | met |
+| `supply_tie`, ps peak-to-peak (stretch 100) | at most 150 | 28 | 37 | 28 | `model`, extracted ring's supply sensitivity | met |
+| `power`, mW, whole core in lock at 800 MHz | at most 12 | 4.19 | | | `lock`, transistor run, extracted ring | met |
 | `lock_start`, ns | at least 2 | 2.30 | 2.24 | 2.31 | `lock`, settling run | met |
-| `lock_typical` / `lock_corners`, ps | at most 100 | 36.7 | 43.8 | 34.3 | `lock`, settling run | met |
-| `lock_count` | 0 | 0 | 0 | 0 | `lock`, transistor run | met |
-| `lock_sign` | 1 | 1 | 1 | 1 | `lock`, transistor run | met |
-| `model_agreement`, % of the step | at most 20 | 5.0 | 5.6 | 4.3 | `lock`, model against settling run | met |
+| `lock_typical` / `lock_corners`, ps | at most 100 | 46.4 | 41.8 | 24.7 | `lock`, settling run | met |
+| `lock_count` | 0 | 0 | 0 | 0 | `lock`, transistor run, extracted ring | met |
+| `lock_sign` | 1 | 1 | 1 | 1 | `lock`, transistor run, extracted ring | met |
+| `model_agreement`, % of the step | at most 20 | 4.9 | 5.8 | 4.5 | `lock`, model against settling run | met |
 | `logic_failures` / `logic_cases` / `logic_cal_fail` | 0 / 10 / 1 | 0 / 28 / 3 | | | `logic` | met |
 | `logic_reset`, unknown outputs | 0 | 0 | | | `logic`, Icarus | met |
 
@@ -83,19 +83,20 @@ and the bandwidth spans 2.6 to 3.7 MHz over N and the corners.
 ![Lock transient](doc/img/lock_transient.png)
 
 Both plots come from the same sign-off run (`make plots` redraws them from
-`build/signoff/pll`): the tuning curves from the `vco` bench, the lock
-transient from the `lock` bench at tt. The bottom panel shows C2A and C2B
+`build/signoff/pll`): the tuning curves from the `vco` bench on the extracted
+ring, the lock transient from both runs of the `lock` bench at tt. The bottom panel shows C2A and C2B
 taking turns: the held one follows `vcp` for a reference period while the idle
 one resets to VDD/2.
 
-Block figures at the lock point (`lock` bench logs of the same runs, schematic):
+Block figures at the lock point (`lock` bench logs of the same runs, extracted
+ring, other blocks schematic):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band chosen for 800 MHz, `vci` at lock, V | 1, 0.771 | 0, 0.867 | 1, 1.003 |
-| K_I / K_P, MHz/V | 1210 / 251 | 1106 / 376 | 1410 / 581 |
-| C2 / capacitance beside it on `vcp`, pF | 0.94 / 0.31 | 1.04 / 0.31 | 0.84 / 0.32 |
-| pump codes `ip` / `ii` | 48 / 19 | 43 / 29 | 15 / 12 |
+| band chosen for 800 MHz, `vci` at lock, V | 0, 0.952 | 0, 0.770 | 1, 0.958 |
+| K_I / K_P, MHz/V | 1462 / 518 | 925 / 292 | 1440 / 485 |
+| C2 / capacitance beside it on `vcp`, pF | 0.94 / 0.27 | 1.04 / 0.28 | 0.84 / 0.26 |
+| pump codes `ip` / `ii` | 23 / 16 | 56 / 34 | 18 / 12 |
 
 Standing error at the lock point (`make offset`, outside CI, run on this
 version with the ring as extracted, where it loads `vcp`, and the other blocks
@@ -245,22 +246,26 @@ CI (`.ci/run`) installs what it uses, runs `make test`, prints
 `signoff/pending` and runs `signoff run` on every configuration in `signoff/`,
 side by side, printing each log whole when it ends.
 Signoff runs the benches and their corners side by side, then plants each fault
-in a copy and reruns the row it names. The lock bench is the longest, and the
-benches share the machine's cores, so the spec part lasts longer than any one
-bench.
+in a copy and reruns the row it names. It queues the benches in the order of
+the rows in the locked limits file (`vco`, `model`, `duty`, `lock`, `logic`),
+whatever their order in `signoff/pll.toml`, so the lock bench, the longest,
+starts only when the last `duty` samples do and ends the spec part.
 
-On a clean clone of this version on an 8-core machine, with an empty HOME, the
-whole of CI took 41.8 minutes and ended SIGNOFF OPEN: 29.3 minutes for the spec
-rows, 12.3 minutes for the three faults (each reruns its row, two corners at a
-time) and about 2 minutes for the install, the build and the tests.
+On a clean clone of this version (commit bb3e74f) on an 8-core machine, with
+an empty HOME, the whole of CI took 31.9 minutes. `signoff run
+signoff/pll.toml` ended SIGNOFF OPEN after 21.2 minutes for the spec rows and
+10.5 minutes for the three faults (each reruns its row), and `signoff run
+signoff/ring.toml` ended SIGNOFF PASS in under a minute beside it. The install,
+the build and the tests took about 20 seconds.
 
 | bench | wall time a corner in that run |
 |---|---|
-| `vco` | 4.8 to 5.6 minutes |
-| `duty`, eight samples a corner | 13.4 minutes for all 24 samples |
-| `model` | 9.1 to 11.7 minutes |
-| `lock`, settling, transistor and model threads side by side | 16.7 to 17.6 minutes |
-| `logic`, no corner | 0.5 minutes |
+| `vco` | 4.2 to 4.9 minutes |
+| `duty`, eight samples a corner | 9.4 minutes for all 24 samples |
+| `model` | 5.1 to 7.0 minutes |
+| `lock`, settling, transistor and model threads side by side | 12.4 to 13.1 minutes |
+| `logic`, no corner | 0.3 minutes |
+| `ring` (`signoff/ring.toml`) | 23 seconds for the three corners, with DRC, LVS and extraction in 18 seconds |
 
 ## Benches
 
@@ -300,7 +305,7 @@ cycles (1.26 us) would then take about an hour a corner, well over the
    13 minutes a corner, with the three corners and both runs of each side by
    side (`signoff sim signoff/pll.toml lock`).
 2. The transistor run is the whole transistor loop for ten reference cycles,
-   released near lock with fb aimed 0.5 ns late (0.23 to 0.31 ns at release in
+   released near lock with fb aimed 0.5 ns late (0.24 to 0.32 ns at release in
    the sign-off run, because the free-running placement run differs slightly
    from the whole loop). It gives `count_error`,
    `correction_sign` (the first correction, after the free-running drift

@@ -10,7 +10,7 @@ flatten ring
 load ring
 
 # Extract capacitance only, and merge parallel fingers into one device
-# with a multiplier, so a bench simulates as many devices as the
+# with a multiplier, so a bench simulates about as many devices as the
 # schematic has rather than one for every finger
 file mkdir build/layout/ext
 extract path build/layout/ext

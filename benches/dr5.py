@@ -34,7 +34,7 @@ def lead_deck(corner, name, lead):
         "xcp vdd 0 ibias up dn 0 0 " + " ".join(ip_bits + ii_bits) + " vci vcp cp",
         "xsrlf vdd 0 vci vcp vhalf 0 sa sb ra rb srlf",
         # The ring, stopped by its integral gate at vdd, loads vcp with its proportional gates
-        "xring vdd 0 vdd vcp 0 0 0 tap ring",
+        "xring vdd 0 vdd vcp 0 0 0 0 tap ring",
         f".ic v(vci)={corner.vdd / 2:.4f} v(vcp)={corner.vdd / 2:.4f} "
         f"v(xsrlf.c2a)={corner.vdd / 2:.4f} v(xsrlf.c2b)={corner.vdd / 2:.4f}",
         ".control",

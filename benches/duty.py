@@ -85,7 +85,7 @@ def circuit(header, netlist, vdd, band, vci, pre_ns, oe_ns=0.0):
         "xoe oe_n vss vss vdd vdd oe sky130_fd_sc_hd__inv_1",
         "",
         "* blocks",
-        "xring vdd vss vci vcp band2 band1 band0 tap ring",
+        "xring vdd vss vci vcp vss band2 band1 band0 tap ring",
         "xpva vdd_pva vss tap pre oe clkout clkfb pva",
         "",
         "* wire on the tap and the loads of both outputs",

@@ -30,6 +30,8 @@ TRANSISTOR_CYCLES = 10
 VVIRT_GUESS = 0.6
 IP_BITS = 7
 II_BITS = 6
+# Band code with the current range as its top bit, in the ring's port order
+BAND_BITS = 4
 
 
 class BenchError(RuntimeError):
@@ -123,7 +125,7 @@ def ring_fixture(corner, title):
     """Ring loaded by the pva and its next stages, up to the start of the control block."""
     lines = corner.preamble(title, core=False)
     lines += [
-        "xring rvdd 0 vci vcp b2 b1 b0 tap ring",
+        "xring rvdd 0 vci vcp rg b2 b1 b0 tap ring",
         "xpva rvdd 0 tap 0 rvdd clkout clkfb pva",
         "xdivin1 clkfb 0 0 rvdd rvdd div_in1 sky130_fd_sc_hd__inv_2",
         "xdivin2 clkfb 0 0 rvdd rvdd div_in2 sky130_fd_sc_hd__inv_2",
@@ -133,6 +135,7 @@ def ring_fixture(corner, title):
         "vrvdd rvdd 0 {vdd}",
         "vvci vci 0 0.9",
         "vvcp vcp 0 0.9",
+        "vrg rg 0 0",
         "vb2 b2 0 0",
         "vb1 b1 0 0",
         "vb0 b0 0 0",
@@ -302,7 +305,7 @@ def filter_caps(corner):
 def vcp_parasitic(corner, ring):
     """Capacitance on vcp beside the held C2, in all and of the ring's gates alone."""
     half = corner.vdd / 2
-    band_bits = code_nodes("band", ring["band"], 3)
+    band_bits = code_nodes("band", ring["band"], BAND_BITS)
     lines = corner.preamble("vcp parasitic", core=False)
     lines += [
         "xring vdd 0 vci vcp " + " ".join(band_bits) + " tap ring",
@@ -366,7 +369,7 @@ def behavioural_core(corner, ring, caps):
 
 
 def core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, probes, behavioural=False):
-    band_bits = code_nodes("band", ring["band"], 3)
+    band_bits = code_nodes("band", ring["band"], BAND_BITS)
     ip_bits = code_nodes("ip", codes["ip"], IP_BITS)
     ii_bits = code_nodes("ii", codes["ii"], II_BITS)
     nload_bits = code_nodes("nload", N_LOCK - 1, 4)
@@ -433,7 +436,7 @@ def place_reference(corner, name, codes, ring, start_error, behavioural):
 
 def ring_divider_deck(corner, name, ring, stop):
     """Ring, pva and divider free-running from the lock run's initial state."""
-    band_bits = code_nodes("band", ring["band"], 3)
+    band_bits = code_nodes("band", ring["band"], BAND_BITS)
     nload_bits = code_nodes("nload", N_LOCK - 1, 4)
     lines = corner.preamble(f"free-running fb {name}", core=False)
     lines += [

@@ -161,6 +161,28 @@ def outer_reach_pct(mid, low_target, high_target):
     return 100.0 * (fast_edge / high_target - 1), 100.0 * (low_target / slow_edge - 1)
 
 
+def step_max(mid):
+    """Largest ratio of one band to the next slower one, code 0 (fastest) first."""
+    if len(mid) < 2 or any(not math.isfinite(f) or f <= 0 for f in mid):
+        raise MeasureError("step: need two or more positive band frequencies")
+    steps = [faster / slower for faster, slower in zip(mid, mid[1:])]
+    if min(steps) <= 1:
+        raise MeasureError("step: bands are not ordered fastest first")
+    return max(steps)
+
+
+def target_ratio_max(bands, targets):
+    """Worst, over the targets, of the ratio from a target to its nearest band.
+
+    A ratio is taken the larger way round, so it is 1 where a band hits its
+    target and grows either side.
+    """
+    bands, targets = list(bands), list(targets)
+    if not bands or not targets or any(not math.isfinite(f) or f <= 0 for f in bands + targets):
+        raise MeasureError("target: need positive band and target frequencies")
+    return max(min(max(f / target, target / f) for f in bands) for target in targets)
+
+
 def cycles_over(edges, start, length):
     """Oscillator edges in a window of the given length that opens near start.
 

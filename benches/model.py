@@ -78,6 +78,7 @@ def ring_deck(corner, name, points):
         ]
         lines += [f"alter vb{bit} dc = {point['vdd'] * (point['band'] >> bit & 1):.5f}"
                   for bit in (2, 1, 0)]
+        lines.append(f"alter vrg dc = {point['vdd'] * (point['band'] >> 3 & 1):.5f}")
         lines += [
             f"tran {point['step']:.2e} {point['stop']:.4e} 0 {point['step']:.2e}",
             f"wrdata {name}_{index}.txt v(tap) v(clkfb)",
@@ -429,7 +430,7 @@ def vcp_node(corner, band, vci):
     for name, switches in (("open", "0 0 vdd vdd"), ("held", "vdd 0 0 vdd")):
         lines = corner.preamble(f"vcp node, C2 switches {name}", core=False)
         lines += [
-            "xring vdd 0 vci vcp " + " ".join(loop.code_nodes("band", band, 3)) + " tap ring",
+            "xring vdd 0 vci vcp " + " ".join(loop.code_nodes("band", band, loop.BAND_BITS)) + " tap ring",
             "xbias vdd 0 vdd 0 ibias vhalf bias",
             "xcp vdd 0 ibias 0 0 0 0 " + " ".join(["0"] * (loop.IP_BITS + loop.II_BITS))
             + " vci vcp cp",

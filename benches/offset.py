@@ -54,7 +54,7 @@ def front_deck(corner, name, codes, vci, fb_offset, detector=True):
         "xphases vdd 0 ref vdd 0 sa sb ra rb phases",
         "xcp vdd 0 ibias up dn 0 0 " + " ".join(ip_bits + ii_bits) + " vci vcp cp",
         "xsrlf vdd 0 vci vcp vhalf 0 sa sb ra rb srlf",
-        "xring vdd 0 vdd vcp 0 0 0 tap ring",
+        "xring vdd 0 vdd vcp 0 0 0 0 tap ring",
         "xw_up up 0 sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1",
         "xw_dn dn 0 sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1",
         "xw_vcp vcp 0 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1",

@@ -8,15 +8,16 @@ vaux aux 0 {vdd}
 
 * The usable integral control runs from 0.45 V to VDD - 0.45 V, and a
 * lower gate voltage starves less, so 0.45 V is its fast end. The
-* proportional control rests at VDD/2, and band code 0 switches no band
-* unit in, which is the fastest band.
+* proportional control rests at VDD/2, the high current range is on, and
+* band code 0 switches no band unit in, which is the fastest band.
 vci vci 0 0.45
 vcp vcp 0 {vdd/2}
+vrange range 0 {vdd}
 vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
 
-xring vdd 0 vci vcp band2 band1 band0 tap ring
+xring vdd 0 vci vcp range band2 band1 band0 tap ring
 
 * Load as in the loop: the tap wire of pll_core, and the amplifier's input
 * gates (2 um and 1 um at 0.15 um behind 7 x 7 um of coupling MIM) as the

@@ -13,6 +13,8 @@ import measure  # noqa: E402
 CODES = range(8)
 EDGE_V = 0.45
 TARGETS_MHZ = (400.0, 800.0)
+REF_MHZ = 50.0
+N_VALUES = range(8, 17)
 GAIN_STEP_V = 0.05
 SUPPLY_STEP = 0.03
 CYCLES = 10
@@ -78,11 +80,12 @@ def circuit(header, netlist, vdd, vvirt):
         "vband2 band2 0 dc 0",
         "vband1 band1 0 dc 0",
         "vband0 band0 0 dc 0",
+        "vrange range 0 dc 0",
         "vpre pre 0 dc 0",
         f"voe oe 0 dc {vdd}",
         "",
         "* ring, tap wire as in pll_core, pva",
-        "xring vdd_ring 0 vci vcp band2 band1 band0 tap ring",
+        "xring vdd_ring 0 vci vcp range band2 band1 band0 tap ring",
         "xw_tap tap 0 sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1",
         "xpva vdd 0 tap pre oe clkout clkfb pva",
         "",
@@ -117,6 +120,7 @@ def control(points, folder, nominal_vdd):
         for bit in range(3):
             level = vdd if (point["code"] >> bit) & 1 else 0.0
             lines.append(f"alter vband{bit} dc={level:.5f}")
+        lines.append(f"alter vrange dc={vdd if point['range'] else 0.0:.5f}")
         lines += [
             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
             f"wrdata {folder / point['file']} v(tap) i(vring) v(xring.vvirt)",
@@ -192,9 +196,9 @@ def measure_points(name, points, setup, vvirt):
     fail(f"{len(pending)} points never gave a frequency: " + " ".join(point["file"] for point in pending))
 
 
-def point(tag, code, vci, vcp, vdd, kind):
+def point(tag, code, vci, vcp, vdd, kind, boost=0):
     return {"file": f"{tag}_c{code}.dat", "code": code, "vci": vci, "vcp": vcp, "vdd": vdd,
-            "kind": kind, "stretch": 1}
+            "kind": kind, "range": boost, "stretch": 1}
 
 
 def size_probe(point):
@@ -212,8 +216,10 @@ def size_run(point, expected_mhz):
     point["settle"] = SETTLE_NS * 1e-9 + SETTLE_CYCLES / expected
 
 
-def nearest_band(mid, target):
-    return min(CODES, key=lambda code: abs(math.log(mid[code]["mhz"] / target)))
+def nearest_band(mids, target):
+    """The (range, band) whose frequency at mid control is nearest the target in ratio."""
+    return min(((boost, code) for boost in mids for code in CODES),
+               key=lambda key: abs(math.log(mids[key[0]][key[1]]["mhz"] / target)))
 
 
 def main():
@@ -224,78 +230,108 @@ def main():
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd} V")
     vci_of = {"top": EDGE_V, "mid": half, "bottom": vdd - EDGE_V}
 
-    # Lay out every band at three vci points and two supplies
+    # Lay out every band at three vci points and two supplies, and the high
+    # current range at mid control and two supplies
     sweep = {kind: {code: point(kind, code, vci_of[kind], half, vdd, kind) for code in CODES}
              for kind in ("top", "mid", "bottom")}
     high = {code: point("supply_high", code, half, half, vdd * (1 + SUPPLY_STEP), "mid") for code in CODES}
     low = {code: point("supply_low", code, half, half, vdd * (1 - SUPPLY_STEP), "mid") for code in CODES}
+    boost = {code: point("boost", code, half, half, vdd, "mid", 1) for code in CODES}
+    boost_high = {code: point("boost_high", code, half, half, vdd * (1 + SUPPLY_STEP), "mid", 1)
+                  for code in CODES}
+    boost_low = {code: point("boost_low", code, half, half, vdd * (1 - SUPPLY_STEP), "mid", 1)
+                 for code in CODES}
     top, mid, bottom = sweep["top"], sweep["mid"], sweep["bottom"]
 
-    # Probe the band ends to size the other runs
-    probe = [top[0], mid[0], bottom[0], mid[7]]
+    # Probe the band ends of both ranges to size the other runs
+    probe = [top[0], mid[0], bottom[0], mid[7], boost[0], boost[7]]
     for item in probe:
         size_probe(item)
     measure_points("probe", probe, setup, 0.65 * vdd)
     band_ratio = mid[0]["mhz"] / mid[7]["mhz"]
+    boost_ratio = boost[0]["mhz"] / boost[7]["mhz"]
 
-    def expected(kind, code):
-        return sweep[kind][0]["mhz"] / (1 + (band_ratio - 1) * code / 7)
+    def expected(group, ratio, code):
+        return group[0]["mhz"] / (1 + (ratio - 1) * code / 7)
 
-    # Sweep the remaining points, one deck a vci point
+    # Sweep the remaining points, one deck a vci point and one for the high range
     for kind in ("top", "mid", "bottom"):
         points = [sweep[kind][code] for code in CODES if sweep[kind][code] not in probe]
         if kind == "mid":
             points += [group[code] for group in (high, low) for code in CODES]
         for item in points:
-            size_run(item, expected(kind, item["code"]))
+            size_run(item, expected(sweep[kind], band_ratio, item["code"]))
         measure_points(kind, points, setup, sweep[kind][0]["vvirt"])
+    points = [boost[code] for code in CODES if boost[code] not in probe]
+    points += [group[code] for group in (boost_high, boost_low) for code in CODES]
+    for item in points:
+        size_run(item, expected(boost, boost_ratio, item["code"]))
+    measure_points("boost", points, setup, boost[0]["vvirt"])
     for code in CODES:
-        log(f"band {code}: {bottom[code]['mhz']:.0f} / {mid[code]['mhz']:.0f} / {top[code]['mhz']:.0f} MHz")
+        log(f"band {code}: {bottom[code]['mhz']:.0f} / {mid[code]['mhz']:.0f} / {top[code]['mhz']:.0f} MHz, "
+            f"high range {boost[code]['mhz']:.0f} MHz at mid control")
 
     # Step both controls in the bands nearest the lock points
-    fast = nearest_band(mid, TARGETS_MHZ[1])
-    slow = nearest_band(mid, TARGETS_MHZ[0])
+    mids = {0: mid, 1: boost}
+    fast = nearest_band(mids, TARGETS_MHZ[1])
+    slow = nearest_band(mids, TARGETS_MHZ[0])
     steps = {
-        "ci_up": point("ci_up", fast, half + GAIN_STEP_V, half, vdd, "mid"),
-        "ci_down": point("ci_down", fast, half - GAIN_STEP_V, half, vdd, "mid"),
-        "cp_up": point("cp_up", fast, half, half + GAIN_STEP_V, vdd, "mid"),
-        "cp_down": point("cp_down", fast, half, half - GAIN_STEP_V, vdd, "mid"),
-        "slow_up": point("slow_cp_up", slow, half, half + GAIN_STEP_V, vdd, "mid"),
-        "slow_down": point("slow_cp_down", slow, half, half - GAIN_STEP_V, vdd, "mid"),
+        "ci_up": point("ci_up", fast[1], half + GAIN_STEP_V, half, vdd, "mid", fast[0]),
+        "ci_down": point("ci_down", fast[1], half - GAIN_STEP_V, half, vdd, "mid", fast[0]),
+        "cp_up": point("cp_up", fast[1], half, half + GAIN_STEP_V, vdd, "mid", fast[0]),
+        "cp_down": point("cp_down", fast[1], half, half - GAIN_STEP_V, vdd, "mid", fast[0]),
+        "slow_up": point("slow_cp_up", slow[1], half, half + GAIN_STEP_V, vdd, "mid", slow[0]),
+        "slow_down": point("slow_cp_down", slow[1], half, half - GAIN_STEP_V, vdd, "mid", slow[0]),
     }
     for item in steps.values():
-        size_run(item, mid[item["code"]]["mhz"])
+        size_run(item, mids[item["range"]][item["code"]]["mhz"])
     measure_points("gain", list(steps.values()), setup, mid[0]["vvirt"])
 
     # Reduce to figures
     def slope(up, down):
         return abs(steps[up]["mhz"] - steps[down]["mhz"]) / (2 * GAIN_STEP_V)
 
+    def sensitivity(centre, up, down):
+        return [abs(up[code]["mhz"] - down[code]["mhz"]) / centre[code]["mhz"] / (2 * SUPPLY_STEP)
+                for code in CODES]
+
+    # The tuning rows hold the low range over the usable vci span.  The high
+    # range serves the calibration at mid control, where its bands are judged.
     bands = [(bottom[code]["mhz"], top[code]["mhz"]) for code in CODES]
-    sensitivity = [abs(high[code]["mhz"] - low[code]["mhz"]) / mid[code]["mhz"] / (2 * SUPPLY_STEP)
-                   for code in CODES]
     margins = []
-    for target, code in zip(TARGETS_MHZ, (slow, fast)):
+    for target in TARGETS_MHZ:
+        _, code = nearest_band({0: mid}, target)
         f_bottom, f_top = bands[code]
         margins += [100 * (f_top - target) / target, 100 * (target - f_bottom) / target]
         log(f"{target:.0f} MHz: band {code}, {f_bottom:.0f} to {f_top:.0f} MHz")
+    for target, (boost_bit, code) in zip(TARGETS_MHZ, (slow, fast)):
+        log(f"{target:.0f} MHz: gains in {'high' if boost_bit else 'low'} range band {code}")
 
-    reach_high, reach_low = measure.outer_reach_pct([mid[code]["mhz"] for code in CODES],
-                                                    *TARGETS_MHZ)
+    low_mid = [mid[code]["mhz"] for code in CODES]
+    high_mid = [boost[code]["mhz"] for code in CODES]
+    reach_high = measure.outer_reach_pct(high_mid if high_mid[0] > low_mid[0] else low_mid,
+                                         *TARGETS_MHZ)[0]
+    reach_low = measure.outer_reach_pct(low_mid if low_mid[-1] < high_mid[-1] else high_mid,
+                                        *TARGETS_MHZ)[1]
+    targets = [REF_MHZ * n for n in N_VALUES]
     figures = {
         "reach_high_pct": reach_high,
         "reach_low_pct": reach_low,
+        "step_max": max(measure.step_max(low_mid), measure.step_max(high_mid)),
+        "target_ratio_max": measure.target_ratio_max(low_mid + high_mid, targets),
         "f_low_mhz": bottom[7]["mhz"],
         "f_high_mhz": top[0]["mhz"],
+        "f_boost_mhz": boost[0]["mhz"],
         "overlap_min_pct": measure.overlap_min_pct(bands),
         "ki_mhz_per_v": slope("ci_up", "ci_down"),
         "kp_mhz_per_v": slope("cp_up", "cp_down"),
         "kp_mid_mhz_per_v": slope("slow_up", "slow_down"),
-        "supply_sens_max": measure.worst(sensitivity, "max"),
+        "supply_sens_max": measure.worst(sensitivity(mid, high, low), "max"),
+        "supply_sens_boost_max": measure.worst(sensitivity(boost, boost_high, boost_low), "max"),
         "margin_min_pct": measure.worst(margins, "min"),
-        "power_mw": mid[fast]["mw"],
-        "band_800": fast,
-        "band_400": slow,
+        "power_mw": mids[fast[0]][fast[1]]["mw"],
+        "band_800": fast[1] + 8 * fast[0],
+        "band_400": slow[1] + 8 * slow[0],
     }
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -1,7 +1,7 @@
 * anode-strobe analog core
 
 .subckt pll_core vdd vss ref en_bias pre pfd_en ph_run ph_sel cal_up cal_dn oe
-+ band2 band1 band0 ip6 ip5 ip4 ip3 ip2 ip1 ip0 ii5 ii4 ii3 ii2 ii1 ii0
++ range band2 band1 band0 ip6 ip5 ip4 ip3 ip2 ip1 ip0 ii5 ii4 ii3 ii2 ii1 ii0
 + nload3 nload2 nload1 nload0 clkout fb wide
 
 * reference and bias
@@ -14,7 +14,7 @@ xcp vdd vss ibias up dn cal_up cal_dn ip6 ip5 ip4 ip3 ip2 ip1 ip0 ii5 ii4 ii3 ii
 xsrlf vdd vss vci vcp vhalf pre sa sb ra rb srlf
 
 * oscillator, amplifier and divider
-xring vdd vss vci vcp band2 band1 band0 ring_out ring
+xring vdd vss vci vcp range band2 band1 band0 ring_out ring
 xpva vdd vss ring_out pre oe clkout clkfb pva
 xdivider vdd vss clkfb nload3 nload2 nload1 nload0 fb divider
 

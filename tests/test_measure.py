@@ -184,6 +184,44 @@ def test_outer_reach_refuses_reversed_bands():
         measure.outer_reach_pct([400.0, 600.0, 800.0], 400.0, 800.0)
 
 
+# Band steps and targets
+def test_step_max_known_answer():
+    assert measure.step_max([900.0, 600.0, 500.0, 450.0]) == pytest.approx(1.5)
+
+
+def test_step_max_finds_the_largest_step_anywhere():
+    assert measure.step_max([600.0, 500.0, 250.0]) == pytest.approx(2.0)
+    assert measure.step_max([1000.0, 500.0, 450.0]) == pytest.approx(2.0)
+
+
+def test_step_max_refuses_reversed_or_missing_bands():
+    with pytest.raises(measure.MeasureError):
+        measure.step_max([400.0, 600.0])
+    with pytest.raises(measure.MeasureError):
+        measure.step_max([600.0])
+    with pytest.raises(measure.MeasureError):
+        measure.step_max([600.0, float("nan")])
+
+
+def test_target_ratio_known_answer():
+    # 800 lies 800/700 from its nearest band, 400 exactly on one
+    assert measure.target_ratio_max([700.0, 400.0], [400.0, 800.0]) == pytest.approx(8 / 7)
+
+
+def test_target_ratio_either_side_and_either_order():
+    assert measure.target_ratio_max([1000.0, 500.0], [400.0, 800.0]) == pytest.approx(1.25)
+    assert measure.target_ratio_max([500.0, 1000.0], [800.0, 400.0]) == pytest.approx(1.25)
+    assert measure.target_ratio_max([1600.0], [800.0]) == pytest.approx(2.0)
+    assert measure.target_ratio_max([400.0], [800.0]) == pytest.approx(2.0)
+
+
+def test_target_ratio_refuses_empty_or_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.target_ratio_max([], [400.0])
+    with pytest.raises(measure.MeasureError):
+        measure.target_ratio_max([500.0, -1.0], [400.0])
+
+
 # Oscillator cycles over reference periods
 def test_cycles_over_ten_periods_with_an_edge_on_the_boundary():
     edges = np.arange(400) * 1.25e-9

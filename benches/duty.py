@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Duty cycle of clkout behind the ring"""
 
+import math
 import os
 import resource
 import subprocess
@@ -11,9 +12,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import numpy as np  # noqa: E402
 
-BANDS = (("fast", 1), ("slow", 5))
+POINTS = {"fast": {"band": 1}, "slow": {"band": 5}}
 PROBE_NS = 30.0
 PROBE_STEP_PS = 20.0
+PROBE_EDGES = 6
+PROBE_TRIES = 4
+PROBE_LONGEST_NS = 3000.0
+PROBE_SWING = 0.3
+RUN_MARGIN = 1.25
+RUN_GROWTH = 1.5
+RUN_BLIND = 3.0
 PRESET_NS = 20.0
 SETTLE_NS = 300.0
 SETTLE_RETRIES = 2
@@ -46,9 +54,14 @@ def environment():
             float(os.environ["SIGNOFF_VDD"]))
 
 
-def circuit(header, netlist, vdd, band, vci, pre_ns, oe_ns=0.0):
+def control_bits(point):
+    """Level of each digital control pin of the ring at a point, 0 or 1."""
+    band = point["band"]
+    return {"band2": band >> 2 & 1, "band1": band >> 1 & 1, "band0": band & 1}
+
+
+def circuit(header, netlist, vdd, point, vci, pre_ns, oe_ns=0.0):
     """Ring, pva and their loads, with every input behind a kit inverter."""
-    bits = [(band >> shift) & 1 for shift in (2, 1, 0)]
     pre_off = pre_ns * 1e-9
     lines = [
         f".include {header}",
@@ -71,7 +84,7 @@ def circuit(header, netlist, vdd, band, vci, pre_ns, oe_ns=0.0):
         "",
         "* band code, pre and oe behind kit inverters",
     ]
-    for name, bit in zip(("band2", "band1", "band0"), bits):
+    for name, bit in control_bits(point).items():
         lines.append(f"v{name}n {name}_n 0 dc {vdd * (1 - bit):.4f}")
         lines.append(f"x{name} {name}_n vss vss vdd vdd {name} sky130_fd_sc_hd__inv_1")
     if pre_ns > 0:
@@ -122,49 +135,96 @@ def transient(stop_ns, freq_mhz, vectors, data_name):
             f"wrdata {data_name} {vectors}", ".endc", ".end"]
 
 
-def probe(header, netlist, work, vdd, corner):
-    """Frequency of each band at mid control from a short run, to size the step and the window."""
-    lines = [f"duty band probe, {corner}"] + circuit(header, netlist, vdd, BANDS[0][1], vdd / 2, 0)
-    lines += [".save v(tap)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=12"]
-    for name, band in BANDS:
-        for bit_name, shift in (("band2", 2), ("band1", 1), ("band0", 0)):
-            lines.append(f"alter v{bit_name}n dc={vdd * (1 - ((band >> shift) & 1)):.4f}")
-        lines += [f"tran {PROBE_STEP_PS:.0f}p {PROBE_NS:.0f}n 0 {PROBE_STEP_PS:.0f}p",
-                  f"wrdata probe_{name}.txt v(tap)", "destroy all"]
-    lines += [".endc", ".end"]
-    deck = work / "probe.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log("probe the bands at vci = vcp = vdd/2")
-    cpu = run(deck, work)
+def probe_run_ns(edges, stop_ns, needed):
+    """Length of a probe rerun whose last two thirds hold needed rising edges.
 
-    # Take the rate over the last two thirds of each run
+    The period comes from the edges (s) of a run of stop_ns, with a margin. With fewer
+    than two edges there is no period to go by, so the rerun is RUN_BLIND times longer.
+    It is never less than RUN_GROWTH times the run it follows.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not (math.isfinite(stop_ns) and stop_ns > 0) or needed < 2:
+        raise measure.MeasureError(f"probe length: bad run length {stop_ns} ns or edge count {needed}")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise measure.MeasureError("probe length: edges are not a list of times")
+    if edges.size and (edges[0] < 0 or edges[-1] > stop_ns * 1.001e-9 or np.any(np.diff(edges) <= 0)):
+        raise measure.MeasureError("probe length: edges are not rising times inside the run")
+    if edges.size < 2:
+        return RUN_BLIND * stop_ns
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    return max(1.5 * RUN_MARGIN * needed * period * 1e9, RUN_GROWTH * stop_ns)
+
+
+def probe(header, netlist, work, vdd, corner):
+    """Frequency of each point at mid control, to size the step and the window.
+
+    Each point starts with a short run, and one that gives too few edges is run again,
+    sized from the edges it gave.
+    """
+    stops = dict.fromkeys(POINTS, PROBE_NS)
     freqs = {}
-    for name, band in BANDS:
-        data = measure.read_wrdata(work / f"probe_{name}.txt")
-        t, v = data["time"], data["v(tap)"]
-        late = t > t[-1] / 3
-        if v[late].max() - v[late].min() < 0.3:
-            raise measure.MeasureError(f"{name} band {band}: tap does not swing")
-        level = 0.5 * (v[late].max() + v[late].min())
-        freqs[name] = measure.frequency_hz(t[late], v[late], level) / 1e6
-    log("  " + ", ".join(f"{name} {freq:.0f} MHz" for name, freq in freqs.items()) + f", {cpu:.0f} s CPU")
-    return freqs
+    for attempt in range(PROBE_TRIES):
+        deck_name = "probe" if attempt == 0 else f"probe_longer{attempt}"
+        lines = [f"duty band probe, {corner}"] + circuit(header, netlist, vdd, POINTS["fast"], vdd / 2, 0)
+        lines += [".save v(tap)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  "option numdgt=12"]
+        for name, stop in stops.items():
+            lines += [f"alter v{pin}n dc={vdd * (1 - bit):.4f}"
+                      for pin, bit in control_bits(POINTS[name]).items()]
+            lines += [f"tran {PROBE_STEP_PS:.0f}p {stop:.0f}n 0 {PROBE_STEP_PS:.0f}p",
+                      f"wrdata {deck_name}_{name}.txt v(tap)", "destroy all"]
+        lines += [".endc", ".end"]
+        deck = work / f"{deck_name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        log(f"probe {', '.join(stops)} at vci = vcp = vdd/2 for "
+            + ", ".join(f"{stop:.0f}" for stop in stops.values()) + " ns")
+        cpu = run(deck, work)
+
+        # Take the rate over the last two thirds of each run
+        longer = {}
+        for name in stops:
+            data = measure.read_wrdata(work / f"{deck_name}_{name}.txt")
+            t, v = data["time"], data["v(tap)"]
+            late = t > t[-1] / 3
+            level = 0.5 * (v[late].max() + v[late].min())
+            swings = v[late].max() - v[late].min() >= PROBE_SWING
+            if not swings or measure.crossings(t[late], v[late], level).size < PROBE_EDGES:
+                edges = measure.crossings(t, v, level) if swings else np.array([])
+                longer[name] = probe_run_ns(edges, t[-1] * 1e9, PROBE_EDGES)
+                continue
+            freqs[name] = measure.frequency_hz(t[late], v[late], level) / 1e6
+        log(f"  {cpu:.0f} s CPU")
+        if not longer:
+            log("  " + ", ".join(f"{name} {freqs[name]:.0f} MHz" for name in POINTS))
+            return freqs
+        if attempt == PROBE_TRIES - 1:
+            break
+
+        # A ring this slow is broken, and its rerun would only eat the bench's time
+        slow = [name for name, stop in longer.items() if stop > PROBE_LONGEST_NS]
+        if slow:
+            raise measure.MeasureError(f"probe of {', '.join(slow)} would need more than "
+                                       f"{PROBE_LONGEST_NS:.0f} ns for {PROBE_EDGES} edges")
+        log(f"  {', '.join(longer)}: fewer than {PROBE_EDGES} tap rises in the last two thirds")
+        stops = longer
+    raise measure.MeasureError(f"probe of {', '.join(longer)}: fewer than {PROBE_EDGES} tap rises "
+                               f"after {PROBE_TRIES} runs")
 
 
 class Unsettled(measure.MeasureError):
     """The duty still moves across the window."""
 
 
-def duty_run(header, netlist, work, vdd, corner, name, band, probe_mhz, settle_ns=SETTLE_NS):
+def duty_run(header, netlist, work, vdd, corner, name, point, probe_mhz, settle_ns=SETTLE_NS):
     """Duty of clkout over WINDOW_CYCLES after the preset and the settling time."""
     start_ns = PRESET_NS + settle_ns
     stop_ns = start_ns + (WINDOW_CYCLES + 3) * 1e3 / probe_mhz
-    lines = [f"duty in band {band}, {corner}"] + circuit(header, netlist, vdd, band, vdd / 2, PRESET_NS)
+    lines = [f"duty in band {point['band']}, {corner}"]
+    lines += circuit(header, netlist, vdd, point, vdd / 2, PRESET_NS)
     lines += transient(stop_ns, probe_mhz, "v(clkout) v(clkfb) v(xpva.vb) i(vpva)", f"duty_{name}.txt")
     deck = work / f"duty_{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    log(f"{name} band {band} at vci = vcp = {vdd / 2:.3f} V, {stop_ns:.0f} ns")
+    log(f"{name} band {point['band']} at vci = vcp = {vdd / 2:.3f} V, {stop_ns:.0f} ns")
     cpu = run(deck, work)
 
     # Read the window after settling
@@ -201,12 +261,12 @@ def duty_run(header, netlist, work, vdd, corner, name, band, probe_mhz, settle_n
     return duty, freq
 
 
-def settled_duty(header, netlist, work, vdd, corner, name, band, probe_mhz):
+def settled_duty(header, netlist, work, vdd, corner, name, point, probe_mhz):
     """Duty run, rerun with twice the settling time while the duty still moves."""
     settle_ns = SETTLE_NS
     for attempt in range(SETTLE_RETRIES + 1):
         try:
-            return duty_run(header, netlist, work, vdd, corner, name, band, probe_mhz, settle_ns)
+            return duty_run(header, netlist, work, vdd, corner, name, point, probe_mhz, settle_ns)
         except Unsettled as error:
             if attempt == SETTLE_RETRIES:
                 raise
@@ -214,16 +274,16 @@ def settled_duty(header, netlist, work, vdd, corner, name, band, probe_mhz):
             log(f"{error}; running again with {settle_ns:.0f} ns to settle")
 
 
-def oe_run(header, netlist, work, vdd, corner, name, band, probe_mhz):
+def oe_run(header, netlist, work, vdd, corner, name, point, probe_mhz):
     """Hold oe low for OE_LOW_NS after the preset, then count and time what follows."""
     oe_ns = PRE_SEQUENCE_NS + OE_LOW_NS
     stop_ns = oe_ns + (OE_CYCLES + 10) * 1e3 / probe_mhz
-    lines = [f"pva oe release in band {band}, {corner}"]
-    lines += circuit(header, netlist, vdd, band, vdd / 2, PRE_SEQUENCE_NS, oe_ns)
+    lines = [f"pva oe release in band {point['band']}, {corner}"]
+    lines += circuit(header, netlist, vdd, point, vdd / 2, PRE_SEQUENCE_NS, oe_ns)
     lines += transient(stop_ns, probe_mhz, "v(clkout) v(clkfb) v(xpva.vb) v(xpva.en)", "oe.txt")
     deck = work / "oe.sp"
     deck.write_text("\n".join(lines) + "\n")
-    log(f"oe low until {oe_ns:.0f} ns in the {name} band {band} at vci = vcp = {vdd / 2:.3f} V")
+    log(f"oe low until {oe_ns:.0f} ns in the {name} band {point['band']} at vci = vcp = {vdd / 2:.3f} V")
     cpu = run(deck, work)
 
     data = measure.read_wrdata(work / "oe.txt")
@@ -280,11 +340,10 @@ def main():
     try:
         freqs = probe(header, netlist, work, vdd, corner)
         if len(sys.argv) > 1 and sys.argv[1] == "oe":
-            band = dict(BANDS)[OE_BAND]
-            oe_run(header, netlist, work, vdd, corner, OE_BAND, band, freqs[OE_BAND])
+            oe_run(header, netlist, work, vdd, corner, OE_BAND, POINTS[OE_BAND], freqs[OE_BAND])
             return
-        results = {name: settled_duty(header, netlist, work, vdd, corner, name, band, freqs[name])
-                   for name, band in BANDS}
+        results = {name: settled_duty(header, netlist, work, vdd, corner, name, point, freqs[name])
+                   for name, point in POINTS.items()}
         low = measure.worst([duty for duty, _ in results.values()], "min")
         high = measure.worst([duty for duty, _ in results.values()], "max")
     except measure.MeasureError as error:

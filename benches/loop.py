@@ -31,6 +31,17 @@ VVIRT_GUESS = 0.6
 IP_BITS = 7
 II_BITS = 6
 
+# Ring probe runs
+BANDS_NS = 30
+RING_SKIP = 4
+RING_EDGES = 6
+RING_SWING = 0.3
+RING_TRIES = 4
+RING_LONGEST_NS = 3000
+RUN_MARGIN = 1.25
+RUN_GROWTH = 1.5
+RUN_BLIND = 3.0
+
 
 class BenchError(RuntimeError):
     pass
@@ -145,51 +156,105 @@ def ring_fixture(corner, title):
     return lines
 
 
+def longer_run_ns(edges, stop_ns, needed):
+    """Length of a rerun that gives needed rising edges, from the edges (s) of a run of stop_ns.
+
+    The rerun keeps the start-up before the first edge and adds the periods seen, with a
+    margin. With fewer than two edges there is no period to go by, so it is RUN_BLIND times
+    longer. It is never less than RUN_GROWTH times the run it follows.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not (math.isfinite(stop_ns) and stop_ns > 0) or needed < 2:
+        raise BenchError(f"rerun length: bad run length {stop_ns} ns or edge count {needed}")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise BenchError("rerun length: edges are not a list of times")
+    if edges.size and (edges[0] < 0 or edges[-1] > stop_ns * 1.001e-9 or np.any(np.diff(edges) <= 0)):
+        raise BenchError("rerun length: edges are not rising times inside the run")
+    if edges.size < 2:
+        return RUN_BLIND * stop_ns
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    length = (edges[0] + RUN_MARGIN * (needed - 1) * period) * 1e9
+    return max(length, RUN_GROWTH * stop_ns)
+
+
 def ring_deck(corner, name, points, stop_ns=40):
-    """Ring loaded by pva; one transient for each (band, vci, vcp, vdd)."""
-    lines = ring_fixture(corner, f"ring tuning {name}")
-    for index, (band, vci, vcp, vdd) in enumerate(points):
-        bits = [(band >> bit) & 1 for bit in (2, 1, 0)]
-        lines += [
-            f"alter vrvdd dc = {vdd}",
-            f"alter vvci dc = {vci}",
-            f"alter vvcp dc = {vcp}",
-        ]
-        lines += [f"alter vb{bit} dc = {vdd * value}" for bit, value in zip((2, 1, 0), bits)]
-        lines += [
-            f"tran 20p {stop_ns}n 0 20p",
-            f"wrdata {name}_{index}.txt v(tap) v(xring.vvirt)",
-            "destroy all",
-        ]
-    lines += [".endc"]
-    outputs = [f"{name}_{index}.txt" for index in range(len(points))]
-    run_deck(corner, name, lines, outputs)
-    frequencies = []
-    corner.last_vvirt = []
-    for output in outputs:
-        data = measure.read_wrdata(corner.work / output)
-        tap = data["v(tap)"]
-        level = 0.5 * (tap.max() + tap.min())
-        frequencies.append(measure.frequency_hz(data["time"], tap, level, skip=4))
-        stop = data["time"][-1]
-        corner.last_vvirt.append(measure.mean_over(data["time"], data["v(xring.vvirt)"],
-                                                   stop / 2, stop))
-    return frequencies
+    """Ring loaded by pva; one transient for each point, rerun longer where it gives too few edges.
+
+    A point is a dict of the ring's controls (band, vci, vcp, vdd). The frequencies come back
+    in the order of the points, and corner.last_vvirt holds each point's virtual supply.
+    """
+    def levels(point):
+        yield "vrvdd", point["vdd"]
+        yield "vvci", point["vci"]
+        yield "vvcp", point["vcp"]
+        for bit in (2, 1, 0):
+            yield f"vb{bit}", point["vdd"] * (point["band"] >> bit & 1)
+
+    def describe(point):
+        return ", ".join(f"{key} {value:g}" for key, value in point.items())
+
+    needed = RING_SKIP + RING_EDGES
+    frequencies, vvirt = [None] * len(points), [None] * len(points)
+    stops = dict.fromkeys(range(len(points)), float(stop_ns))
+    for attempt in range(RING_TRIES):
+        deck = name if attempt == 0 else f"{name}_longer{attempt}"
+        lines = ring_fixture(corner, f"ring tuning {deck}")
+        for index, stop in stops.items():
+            lines += [f"alter {source} dc = {level}" for source, level in levels(points[index])]
+            lines += [
+                f"tran 20p {stop:.1f}n 0 20p",
+                f"wrdata {deck}_{index}.txt v(tap) v(xring.vvirt)",
+                "destroy all",
+            ]
+        lines += [".endc"]
+        run_deck(corner, deck, lines, [f"{deck}_{index}.txt" for index in stops])
+
+        # Count each run's edges, and size a rerun for those with too few
+        longer = {}
+        for index in stops:
+            data = measure.read_wrdata(corner.work / f"{deck}_{index}.txt")
+            t, tap = data["time"], data["v(tap)"]
+            level = 0.5 * (tap.max() + tap.min())
+            swings = tap.max() - tap.min() >= RING_SWING
+            edges = measure.crossings(t, tap, level) if swings else np.array([])
+            if edges.size < needed:
+                longer[index] = longer_run_ns(edges, t[-1] * 1e9, needed)
+                continue
+            frequencies[index] = measure.frequency_hz(t, tap, level, skip=RING_SKIP)
+            vvirt[index] = measure.mean_over(t, data["v(xring.vvirt)"], t[-1] / 2, t[-1])
+        if not longer:
+            corner.last_vvirt = vvirt
+            return frequencies
+        if attempt == RING_TRIES - 1:
+            break
+
+        # A ring this slow is broken, and its rerun would only eat the bench's time
+        slow = [index for index, stop in longer.items() if stop > RING_LONGEST_NS]
+        if slow:
+            raise BenchError(f"{deck}: {len(slow)} runs would need more than {RING_LONGEST_NS} ns "
+                             f"for {needed} edges: " + "; ".join(describe(points[i]) for i in slow))
+        say(f"{deck}: {len(longer)} of {len(stops)} runs gave fewer than {needed} edges, "
+            f"rerun at " + ", ".join(f"{stop:.0f}" for stop in longer.values()) + " ns")
+        stops = longer
+    raise BenchError(f"{name}: fewer than {needed} edges after {RING_TRIES} runs: "
+                     + "; ".join(describe(points[i]) for i in longer))
 
 
 def tune(corner, target_hz):
     """Band nearest the target in ratio at mid control, then vci for the target."""
     half = corner.vdd / 2
-    # Run long enough for ten periods of the slowest band at a slow corner
-    mid = ring_deck(corner, "bands", [(band, half, half, corner.vdd) for band in range(8)],
-                    stop_ns=100)
+
+    def at(band, vci, **changes):
+        return {"band": band, "vci": vci, "vcp": half, "vdd": corner.vdd, **changes}
+
+    # Probe the bands with a short run, rerun the slow ones sized from their own edges
+    mid = ring_deck(corner, "bands", [at(band, half) for band in range(8)], stop_ns=BANDS_NS)
     say("band frequencies at VDD/2: " + ", ".join(f"{f / 1e6:.0f}" for f in mid) + " MHz")
     band = min(range(8), key=lambda b: abs(math.log(mid[b] / target_hz)))
 
     # Secant search on vci in the chosen band
     low, high = 0.45, corner.vdd - 0.45
-    f_low, f_high = ring_deck(corner, "ends", [(band, low, half, corner.vdd),
-                                               (band, high, half, corner.vdd)])
+    f_low, f_high = ring_deck(corner, "ends", [at(band, low), at(band, high)])
     if not f_high < target_hz < f_low:
         raise BenchError(f"band {band} spans {f_high / 1e6:.0f} to {f_low / 1e6:.0f} MHz, "
                          f"not {target_hz / 1e6:.0f} MHz")
@@ -198,7 +263,7 @@ def tune(corner, target_hz):
     for step in range(6):
         vci = x1 + (target_hz - f1) * (x1 - x0) / (f1 - f0)
         vci = min(max(vci, low), high)
-        (frequency,) = ring_deck(corner, f"search{step}", [(band, vci, half, corner.vdd)])
+        (frequency,) = ring_deck(corner, f"search{step}", [at(band, vci)])
         vvirt = corner.last_vvirt[0]
         x0, f0, x1, f1 = x1, f1, vci, frequency
         if abs(frequency / target_hz - 1) < 2e-3:
@@ -209,9 +274,9 @@ def tune(corner, target_hz):
     # Gains about the lock point
     dv = 0.02
     f_ci, f_cp, f_supply = ring_deck(corner, "gains", [
-        (band, vci + dv, half, corner.vdd),
-        (band, vci, half + dv, corner.vdd),
-        (band, vci + dv, half + dv, corner.vdd + dv),
+        at(band, vci + dv),
+        at(band, vci, vcp=half + dv),
+        at(band, vci + dv, vcp=half + dv, vdd=corner.vdd + dv),
     ])
     k_i = (frequency - f_ci) / dv
     k_p = (frequency - f_cp) / dv

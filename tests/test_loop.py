@@ -96,3 +96,44 @@ def test_singular_matrix_without_recovery_fails():
     assert not loop.operating_point_recovered(recovered_first)
     assert not loop.operating_point_recovered("Warning: singular matrix:  check node a\n")
     assert loop.operating_point_recovered("")
+
+
+# Rerun length of a ring probe
+def test_rerun_spans_the_periods_seen_after_the_start_up():
+    # Edges every 10 ns from 5 ns: 5 ns of start-up, then 11 periods with the margin
+    length = loop.longer_run_ns(np.array([5e-9, 15e-9, 25e-9]), 30.0, 12)
+    assert length == pytest.approx(5 + loop.RUN_MARGIN * 11 * 10)
+    assert 130 < length < 150
+
+
+def test_rerun_follows_the_period():
+    fast = loop.longer_run_ns(np.array([1e-9, 6e-9, 11e-9]), 12.0, 12)
+    slow = loop.longer_run_ns(np.array([1e-9, 11e-9, 21e-9]), 22.0, 12)
+    assert slow - 1 == pytest.approx(2 * (fast - 1))
+
+
+def test_rerun_grows_at_least_by_the_growth_factor():
+    # Many edges with a short period already; the rerun must still be longer
+    edges = np.arange(1, 10) * 1e-9
+    assert loop.longer_run_ns(edges, 10.0, 12) == pytest.approx(loop.RUN_GROWTH * 10.0)
+
+
+def test_rerun_without_a_period_is_blind():
+    assert loop.longer_run_ns(np.array([]), 40.0, 10) == pytest.approx(loop.RUN_BLIND * 40.0)
+    assert loop.longer_run_ns(np.array([20e-9]), 40.0, 10) == pytest.approx(loop.RUN_BLIND * 40.0)
+
+
+@pytest.mark.parametrize("edges, stop_ns, needed", [
+    ([15e-9, 5e-9, 25e-9], 30.0, 12),
+    ([5e-9, 5e-9, 25e-9], 30.0, 12),
+    ([5e-9, float("nan"), 25e-9], 30.0, 12),
+    ([5e-9, 15e-9, 45e-9], 30.0, 12),
+    ([-1e-9, 15e-9], 30.0, 12),
+    ([5e-9, 15e-9], 0.0, 12),
+    ([5e-9, 15e-9], float("nan"), 12),
+    ([5e-9, 15e-9], 30.0, 1),
+    ([[5e-9, 15e-9]], 30.0, 12),
+])
+def test_rerun_of_garbled_edges_fails(edges, stop_ns, needed):
+    with pytest.raises(loop.BenchError):
+        loop.longer_run_ns(np.array(edges), stop_ns, needed)

@@ -57,7 +57,7 @@ def environment():
 def control_bits(point):
     """Level of each digital control pin of the ring at a point, 0 or 1."""
     band = point["band"]
-    return {"band2": band >> 2 & 1, "band1": band >> 1 & 1, "band0": band & 1}
+    return {"range": band >> 3 & 1, "band2": band >> 2 & 1, "band1": band >> 1 & 1, "band0": band & 1}
 
 
 def circuit(header, netlist, vdd, point, vci, pre_ns, oe_ns=0.0):
@@ -98,7 +98,7 @@ def circuit(header, netlist, vdd, point, vci, pre_ns, oe_ns=0.0):
         "xoe oe_n vss vss vdd vdd oe sky130_fd_sc_hd__inv_1",
         "",
         "* blocks",
-        "xring vdd vss vci vcp vss band2 band1 band0 tap ring",
+        "xring vdd vss vci vcp range band2 band1 band0 tap ring",
         "xpva vdd_pva vss tap pre oe clkout clkfb pva",
         "",
         "* wire on the tap and the loads of both outputs",

@@ -32,6 +32,8 @@ IP_BITS = 7
 II_BITS = 6
 # Band code with the current range as its top bit, in the ring's port order
 BAND_BITS = 4
+RANGE_HIGH = 8
+BAND_TOLERANCE = 4 / 3
 
 # Ring probe runs
 BANDS_NS = 30
@@ -192,6 +194,7 @@ def ring_deck(corner, name, points, stop_ns=40):
         yield "vvcp", point["vcp"]
         for bit in (2, 1, 0):
             yield f"vb{bit}", point["vdd"] * (point["band"] >> bit & 1)
+        yield "vrg", point["vdd"] * (point["band"] >> 3 & 1)
 
     def describe(point):
         return ", ".join(f"{key} {value:g}" for key, value in point.items())
@@ -253,7 +256,16 @@ def tune(corner, target_hz):
     # Probe the bands with a short run, rerun the slow ones sized from their own edges
     mid = ring_deck(corner, "bands", [at(band, half) for band in range(8)], stop_ns=BANDS_NS)
     say("band frequencies at VDD/2: " + ", ".join(f"{f / 1e6:.0f}" for f in mid) + " MHz")
-    band = min(range(8), key=lambda b: abs(math.log(mid[b] / target_hz)))
+    codes = dict(enumerate(mid))
+
+    # Take the high current range, as the band search does, only where the
+    # fastest low band falls short of the target by more than its tolerance
+    if target_hz / mid[0] > BAND_TOLERANCE:
+        high_range = ring_deck(corner, "high_bands", [at(RANGE_HIGH + band, half) for band in range(8)],
+                               stop_ns=BANDS_NS)
+        say("high range at VDD/2: " + ", ".join(f"{f / 1e6:.0f}" for f in high_range) + " MHz")
+        codes.update({RANGE_HIGH + band: f for band, f in enumerate(high_range)})
+    band = min(codes, key=lambda code: abs(math.log(codes[code] / target_hz)))
 
     # Secant search on vci in the chosen band
     low, high = 0.45, corner.vdd - 0.45

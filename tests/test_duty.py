@@ -52,8 +52,12 @@ def test_probe_rerun_of_garbled_edges_fails(edges, stop_ns, needed):
 
 # Control pins
 def test_band_bits_most_significant_first():
-    assert list(duty.control_bits({"band": 1}).items()) == [("band2", 0), ("band1", 0), ("band0", 1)]
-    assert list(duty.control_bits({"band": 6}).items()) == [("band2", 1), ("band1", 1), ("band0", 0)]
+    assert list(duty.control_bits({"band": 1}).items()) == [("range", 0), ("band2", 0), ("band1", 0),
+                                                             ("band0", 1)]
+    assert list(duty.control_bits({"band": 6}).items()) == [("range", 0), ("band2", 1), ("band1", 1),
+                                                             ("band0", 0)]
+    assert list(duty.control_bits({"band": 9}).items()) == [("range", 1), ("band2", 0), ("band1", 0),
+                                                             ("band0", 1)]
 
 
 def test_point_without_a_band_fails():

@@ -267,8 +267,7 @@ proc high_range {k x} {
     via1 $xd $row(boost)
     via1 $xr $row(boost)
 
-    # Place the switch on the vdd rail, drains up to the boost bar and
-    # gates to range_n
+    # Place the switch on the vdd rail with its drains on the boost bar
     device MH$k pfet_01v8_lvt $xh $yh w 5 l 0.35 nf 8 topc 1 botc 0 viagl 100 viagr 100
     foreach dx {-3.13 -2.56 -1.28 0 1.28 2.56 3.13} {
         via1 [expr {$xh + $dx}] $row(vdd)
@@ -276,6 +275,8 @@ proc high_range {k x} {
     foreach dx {-1.92 -0.64 0.64 1.92} {
         via1 [expr {$xh + $dx}] $row(boost)
     }
+
+    # Join the gates on range_n
     rect m1 [expr {$xh - 2.395}] [expr {$yh + 2.525}] [expr {$xh + 2.395}] [expr {$yh + 2.845}]
     foreach dx {-0.96 0.96} {
         via1 [expr {$xh + $dx}] $row(range_n)

@@ -24,7 +24,7 @@ C {lab_pin.sym} -220 -550 0 0 {name=l0_5 lab=range_n}
 C {lab_pin.sym} -260 -520 0 1 {name=l0_6 lab=range}
 C {lab_pin.sym} -220 -490 0 0 {name=l0_7 lab=vss}
 C {lab_pin.sym} -220 -520 0 0 {name=l0_8 lab=vss}
-T {drives the five switch gates, about 0.2 pF, in well under a reference period} -200 -600 0 0 0.2 0.2 {}
+T {drives the five switch gates, about 0.3 pF, in well under a reference period} -200 -600 0 0 0.2 0.2 {}
 T {Stage 1} -40 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -640 0 0 {name=MH1 L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -670 0 0 {name=l1_h1 lab=vdd}
@@ -37,22 +37,22 @@ C {lab_pin.sym} 120 -550 0 0 {name=l1_h5 lab=boost1}
 C {lab_pin.sym} 120 -490 0 0 {name=l1_h6 lab=srcr1}
 C {lab_pin.sym} 100 -520 0 1 {name=l1_h7 lab=vss}
 T {high-range degeneration, as the low range} 150 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MIR1 L=0.35 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MIR1 L=0.5 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 0 {name=l1_h8 lab=vvirt}
 C {lab_pin.sym} -20 -400 0 1 {name=l1_h9 lab=vci}
 C {lab_pin.sym} 20 -430 0 0 {name=l1_h10 lab=srcr1}
 C {lab_pin.sym} 20 -400 0 0 {name=l1_h11 lab=srcr1}
-T {high-range integral, at half length for its lower threshold and gate load, so the slow-cold corner reaches 800 MHz at VDD/2} 50 -390 0 0 0.2 0.2 {}
+T {high-range integral, the low range width at 0.5 um, so the slow-cold corner reaches 800 MHz at VDD/2 with a lower threshold and less gate load} 50 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 360 -520 0 0 {name=RPR1 W=2 L=30 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 360 -550 0 0 {name=l1_h12 lab=boost1}
 C {lab_pin.sym} 360 -490 0 0 {name=l1_h13 lab=srcpr1}
 C {lab_pin.sym} 340 -520 0 1 {name=l1_h14 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -400 0 0 {name=MPR1 L=0.35 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -400 0 0 {name=MPR1 L=0.5 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 -370 0 0 {name=l1_h15 lab=vvirt}
 C {lab_pin.sym} 220 -400 0 1 {name=l1_h16 lab=vcp}
 C {lab_pin.sym} 260 -430 0 0 {name=l1_h17 lab=srcpr1}
 C {lab_pin.sym} 260 -400 0 0 {name=l1_h18 lab=srcpr1}
-T {high-range proportional, a third of the integral, so K_P keeps its share of K_I in both ranges, with a quarter of the low range gate area on vcp} 290 -390 0 0 0.2 0.2 {}
+T {high-range proportional, a third of the integral, so K_P keeps its share of K_I in both ranges; its 7 um2 of gate loads vcp even when off} 290 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 120 -140 0 0 {name=RD1 W=2 L=10 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 120 -170 0 0 {name=l1_1 lab=vdd}
 C {lab_pin.sym} 120 -110 0 0 {name=l1_2 lab=src1}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 600 -550 0 0 {name=l2_h5 lab=boost2}
 C {lab_pin.sym} 600 -490 0 0 {name=l2_h6 lab=srcr2}
 C {lab_pin.sym} 580 -520 0 1 {name=l2_h7 lab=vss}
 T {high-range degeneration} 630 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -400 0 0 {name=MIR2 L=0.35 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -400 0 0 {name=MIR2 L=0.5 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 -370 0 0 {name=l2_h8 lab=vvirt}
 C {lab_pin.sym} 460 -400 0 1 {name=l2_h9 lab=vci}
 C {lab_pin.sym} 500 -430 0 0 {name=l2_h10 lab=srcr2}
@@ -143,7 +143,7 @@ C {sky130_fd_pr/res_generic_nd.sym} 840 -520 0 0 {name=RPR2 W=2 L=30 model=res_g
 C {lab_pin.sym} 840 -550 0 0 {name=l2_h12 lab=boost2}
 C {lab_pin.sym} 840 -490 0 0 {name=l2_h13 lab=srcpr2}
 C {lab_pin.sym} 820 -520 0 1 {name=l2_h14 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -400 0 0 {name=MPR2 L=0.35 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -400 0 0 {name=MPR2 L=0.5 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 -370 0 0 {name=l2_h15 lab=vvirt}
 C {lab_pin.sym} 700 -400 0 1 {name=l2_h16 lab=vcp}
 C {lab_pin.sym} 740 -430 0 0 {name=l2_h17 lab=srcpr2}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 1080 -550 0 0 {name=l3_h5 lab=boost3}
 C {lab_pin.sym} 1080 -490 0 0 {name=l3_h6 lab=srcr3}
 C {lab_pin.sym} 1060 -520 0 1 {name=l3_h7 lab=vss}
 T {high-range degeneration} 1110 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -400 0 0 {name=MIR3 L=0.35 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -400 0 0 {name=MIR3 L=0.5 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -370 0 0 {name=l3_h8 lab=vvirt}
 C {lab_pin.sym} 940 -400 0 1 {name=l3_h9 lab=vci}
 C {lab_pin.sym} 980 -430 0 0 {name=l3_h10 lab=srcr3}
@@ -239,7 +239,7 @@ C {sky130_fd_pr/res_generic_nd.sym} 1320 -520 0 0 {name=RPR3 W=2 L=30 model=res_
 C {lab_pin.sym} 1320 -550 0 0 {name=l3_h12 lab=boost3}
 C {lab_pin.sym} 1320 -490 0 0 {name=l3_h13 lab=srcpr3}
 C {lab_pin.sym} 1300 -520 0 1 {name=l3_h14 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MPR3 L=0.35 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MPR3 L=0.5 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -370 0 0 {name=l3_h15 lab=vvirt}
 C {lab_pin.sym} 1180 -400 0 1 {name=l3_h16 lab=vcp}
 C {lab_pin.sym} 1220 -430 0 0 {name=l3_h17 lab=srcpr3}
@@ -325,7 +325,7 @@ C {lab_pin.sym} 1560 -550 0 0 {name=l4_h5 lab=boost4}
 C {lab_pin.sym} 1560 -490 0 0 {name=l4_h6 lab=srcr4}
 C {lab_pin.sym} 1540 -520 0 1 {name=l4_h7 lab=vss}
 T {high-range degeneration} 1590 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -400 0 0 {name=MIR4 L=0.35 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -400 0 0 {name=MIR4 L=0.5 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 -370 0 0 {name=l4_h8 lab=vvirt}
 C {lab_pin.sym} 1420 -400 0 1 {name=l4_h9 lab=vci}
 C {lab_pin.sym} 1460 -430 0 0 {name=l4_h10 lab=srcr4}
@@ -335,7 +335,7 @@ C {sky130_fd_pr/res_generic_nd.sym} 1800 -520 0 0 {name=RPR4 W=2 L=30 model=res_
 C {lab_pin.sym} 1800 -550 0 0 {name=l4_h12 lab=boost4}
 C {lab_pin.sym} 1800 -490 0 0 {name=l4_h13 lab=srcpr4}
 C {lab_pin.sym} 1780 -520 0 1 {name=l4_h14 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -400 0 0 {name=MPR4 L=0.35 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -400 0 0 {name=MPR4 L=0.5 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 -370 0 0 {name=l4_h15 lab=vvirt}
 C {lab_pin.sym} 1660 -400 0 1 {name=l4_h16 lab=vcp}
 C {lab_pin.sym} 1700 -430 0 0 {name=l4_h17 lab=srcpr4}
@@ -421,7 +421,7 @@ C {lab_pin.sym} 2040 -550 0 0 {name=l5_h5 lab=boost5}
 C {lab_pin.sym} 2040 -490 0 0 {name=l5_h6 lab=srcr5}
 C {lab_pin.sym} 2020 -520 0 1 {name=l5_h7 lab=vss}
 T {high-range degeneration} 2070 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -400 0 0 {name=MIR5 L=0.35 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -400 0 0 {name=MIR5 L=0.5 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1940 -370 0 0 {name=l5_h8 lab=vvirt}
 C {lab_pin.sym} 1900 -400 0 1 {name=l5_h9 lab=vci}
 C {lab_pin.sym} 1940 -430 0 0 {name=l5_h10 lab=srcr5}
@@ -431,7 +431,7 @@ C {sky130_fd_pr/res_generic_nd.sym} 2280 -520 0 0 {name=RPR5 W=2 L=30 model=res_
 C {lab_pin.sym} 2280 -550 0 0 {name=l5_h12 lab=boost5}
 C {lab_pin.sym} 2280 -490 0 0 {name=l5_h13 lab=srcpr5}
 C {lab_pin.sym} 2260 -520 0 1 {name=l5_h14 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -400 0 0 {name=MPR5 L=0.35 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -400 0 0 {name=MPR5 L=0.5 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 -370 0 0 {name=l5_h15 lab=vvirt}
 C {lab_pin.sym} 2140 -400 0 1 {name=l5_h16 lab=vcp}
 C {lab_pin.sym} 2180 -430 0 0 {name=l5_h17 lab=srcpr5}

@@ -74,7 +74,8 @@ module pll_ctrl #(
   );
 
   // Sequencer on the reference
-  logic window_early, window_late, tick, arm, closed_loop, missing, missing_acknowledge;
+  logic window_early, window_late, arm, closed_loop, missing, missing_acknowledge;
+  logic [2:0] tick_count;
   logic count_done;
   logic lock_ref, pfd_en_ref, oe_ref, lost_toggle, ref_lost_toggle;
   logic [COUNT_BITS-1:0] count;
@@ -99,8 +100,8 @@ module pll_ctrl #(
     .cfg_ndiv_written(config_taken[1]),
     .cfg_enable_written(config_taken[0]),
     .wide(wide), .count(count), .count_done(count_done), .missing(missing),
-    .window_early(window_early), .window_late(window_late), .tick(tick), .arm(arm),
-    .closed_loop(closed_loop), .n_active(n_active),
+    .window_early(window_early), .window_late(window_late), .tick_count(tick_count),
+    .arm(arm), .closed_loop(closed_loop), .n_active(n_active),
     .missing_acknowledge(missing_acknowledge),
     .en_bias(en_bias), .pre(pre), .pfd_en(pfd_en_ref), .ph_run(ph_run), .ph_sel(ph_sel),
     .cal_up(cal_up), .cal_dn(cal_dn), .oe(oe_ref), .band(band), .ip(ip), .ii(ii),
@@ -116,8 +117,9 @@ module pll_ctrl #(
   );
 
   pll_refmon monitor (
-    .fb(fb), .rst_n(rst_fb_n), .tick(tick), .arm(arm), .closed(closed_loop), .n(n_active),
-    .acknowledge(missing_acknowledge), .missing(missing), .event_toggle(ref_lost_toggle)
+    .fb(fb), .rst_n(rst_fb_n), .tick_count(tick_count), .arm(arm), .closed(closed_loop),
+    .n(n_active), .acknowledge(missing_acknowledge), .missing(missing),
+    .event_toggle(ref_lost_toggle)
   );
 
   // Gate the registered outputs with the monitor's registered flag, which needs no reference edge

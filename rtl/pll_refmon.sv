@@ -6,7 +6,7 @@ module pll_refmon #(
 ) (
   input  logic       fb,
   input  logic       rst_n,
-  input  logic       tick,
+  input  logic [2:0] tick_count,
   input  logic       arm,
   input  logic       closed,
   input  logic [4:0] n,
@@ -15,21 +15,28 @@ module pll_refmon #(
   output logic       event_toggle
 );
 
-  logic tick_seen, tick_last, arm_seen, closed_seen, closed_last, acknowledge_seen;
+  logic [2:0] tick_seen, tick_last;
+  logic arm_seen, closed_seen, closed_last, acknowledge_seen;
   logic [4:0] idle, limit, calibrating_limit;
 
-  sync_bit tick_sync (.clk(fb), .rst_n(rst_n), .d(tick), .q(tick_seen));
+  // The reference count crosses as a Gray code, one bit moving a cycle, so each sample is a
+  // whole count and stands still only over a multiple of eight reference cycles. A single
+  // toggle looked still over two cycles, and fb runs 1.5 to 2 reference periods while a band
+  // that is too slow pulls in.
+  for (genvar index = 0; index < 3; index++) begin : tick_syncs
+    sync_bit tick_sync (.clk(fb), .rst_n(rst_n), .d(tick_count[index]), .q(tick_seen[index]));
+  end
   sync_bit arm_sync (.clk(fb), .rst_n(rst_n), .d(arm), .q(arm_seen));
   sync_bit closed_sync (.clk(fb), .rst_n(rst_n), .d(closed), .q(closed_seen));
   sync_bit acknowledge_sync (.clk(fb), .rst_n(rst_n), .d(acknowledge), .q(acknowledge_seen));
 
-  // Allow N + 2 edges while fb counts at N_CAL, and few once fb runs at the reference rate,
-  // because DN then pumps the controls from the first missing edge
+  // Allow N + 2 edges while fb counts at N_CAL, and few once the loop is closed, because DN
+  // then pumps the controls from the first missing edge
   assign limit = closed_seen ? 5'(MISS_CLOSED) : calibrating_limit;
 
   always_ff @(posedge fb or negedge rst_n)
     if (!rst_n) begin
-      tick_last <= 1'b0;
+      tick_last <= '0;
       closed_last <= 1'b0;
       idle <= '0;
       calibrating_limit <= 5'd18;
@@ -43,7 +50,8 @@ module pll_refmon #(
       if (!arm_seen)
         calibrating_limit <= n + 5'd2;
 
-      // Count again from a tick, and from a change of limit, which comes with a new divider ratio
+      // Count again from a new reference count, and from a change of limit, which comes with a
+      // new divider ratio
       if (acknowledge_seen) begin
         missing <= 1'b0;
         idle <= '0;

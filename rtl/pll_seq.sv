@@ -41,7 +41,7 @@ module pll_seq #(
   input  logic                  missing,
   output logic                  window_early,
   output logic                  window_late,
-  output logic                  tick,
+  output logic [2:0]            tick_count,
   output logic                  arm,
   output logic                  closed_loop,
   output logic [4:0]            n_active,
@@ -556,14 +556,21 @@ module pll_seq #(
       missing_acknowledge <= now.missing_taken && missing_seen && !out.pfd_en && !out.oe
                              && !out.lock;
 
-  // Launch lock windows and the reference tick on the falling edge, away from fb edges in lock
+  // Launch lock windows and the reference count on the falling edge, away from fb edges in lock.
+  // The count leaves as a Gray code straight from flip-flops, so fb samples it whole.
+  logic [2:0] cycles, cycles_next;
+
+  assign cycles_next = cycles + 3'd1;
+
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       window_late <= 1'b0;
-      tick <= 1'b0;
+      cycles <= '0;
+      tick_count <= '0;
     end else begin
       window_late <= out.window && !out.window_early;
-      tick <= !tick;
+      cycles <= cycles_next;
+      tick_count <= cycles_next ^ (cycles_next >> 1);
     end
 
   assign window_early = out.window_early;

@@ -14,6 +14,8 @@ RTL = ROOT / "rtl"
 BENCH = ROOT / "benches" / "logic"
 NOMINAL = ROOT / "tests" / "cases" / "logic_nominal.txt"
 SS_HOT = ROOT / "tests" / "cases" / "logic_ss_hot.txt"
+SS_COLD = ROOT / "tests" / "cases" / "logic_ss_cold.txt"
+MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 MODEL = ROOT / "model"
 MODEL_BLOCKS = ("params", "pfd", "cp", "phases", "srlf", "ring", "pva", "divider")
 
@@ -38,7 +40,12 @@ W_BAND = rtl_parameter("W_BAND")
 W_GAIN = rtl_parameter("W_GAIN")
 G_P = rtl_parameter("G_P")
 G_I = rtl_parameter("G_I")
-BAND_TOL = rtl_parameter("BAND_TOL_NUM") / rtl_parameter("BAND_TOL_DEN")
+BAND_TOL_NUM = rtl_parameter("BAND_TOL_NUM")
+BAND_TOL_DEN = rtl_parameter("BAND_TOL_DEN")
+BAND_TOL = BAND_TOL_NUM / BAND_TOL_DEN
+
+# Expected cal_error of a case, as the testbench takes it
+FLAG_CLEAR, FLAG_SET, FLAG_EITHER = 0, 1, 2
 
 RESET_OUTPUTS = ("host_rdata", "en_bias", "pre", "pfd_en", "ph_run", "ph_sel", "cal_up", "cal_dn",
                  "oe", "band", "ip", "ii", "nload", "lock", "cal_error", "lost", "ref_lost")
@@ -210,6 +217,26 @@ def gain_delta(params, n, band):
     return W_GAIN / N_CAL * (f_up - f_dn) * period
 
 
+def band_flag(params, n):
+    """cal_error expected from the band search: the logic's own test on the counts that each
+    band the search may keep can give, one either side of its exact count."""
+    period = get(params, "ref_period_ns") * 1e-9
+    target = W_BAND * n
+    outcomes = set()
+    for band in range(8):
+        if not band_mask(params, n) >> band & 1:
+            continue
+        exact = ring_frequency(params, band) * W_BAND * period / N_CAL
+        for count in (math.floor(exact), math.ceil(exact)):
+            scaled = count * N_CAL
+            outcomes.add(max(scaled, target) * BAND_TOL_DEN > min(scaled, target) * BAND_TOL_NUM)
+    if outcomes == {False}:
+        return FLAG_CLEAR
+    if outcomes == {True}:
+        return FLAG_SET
+    return FLAG_EITHER
+
+
 def nearest_band(params, n):
     ratios = band_ratios(params, n)
     return ratios.index(min(ratios))
@@ -230,12 +257,13 @@ def switch_scale(params, band, n):
 SWITCH_N = (16, 15, 13, 12, 10, 9, 8)
 
 
-def case_list(nominal, ss_hot):
+def case_list(nominal, ss_hot, ss_cold):
     """Each case: name, flow of the testbench, figures, plusargs, and whether it can calibrate."""
     cases = []
 
     def add(name, params, n, flow=None, calibrates=True, rails=False, **extra):
-        arguments = {"flow": flow or name, "n": n, "mask": band_mask(params, n)}
+        arguments = {"flow": flow or name, "n": n, "mask": band_mask(params, n),
+                     "flag": band_flag(params, n)}
         arguments.update({f"delta{b}": gain_delta(params, n, b) for b in range(8)})
         arguments.update(extra)
         cases.append({"name": name, "params": params, "arguments": arguments,
@@ -251,6 +279,10 @@ def case_list(nominal, ss_hot):
         add(f"switch{band}", params, n, "lock")
     for n in (8, 16):
         add(f"n{n}_ss_hot", ss_hot, n, "lock")
+
+    # At ss_cold the fastest band at VDD/2 is too slow from N = 11 up, so those flag cal_error
+    for n in range(8, 17):
+        add(f"n{n}_ss_cold", ss_cold, n, "lock")
     add("window_phase", nominal, 12, seed=7)
 
     # Calibration that can't succeed: no band reaches, every band too fast, gain too small
@@ -258,7 +290,7 @@ def case_list(nominal, ss_hot):
     add("cal_fast", varied(nominal, ring_scale=3.0), 8, "cal_fail", calibrates=False)
     add("cal_gain", varied(nominal, kp_scale=0.05), 12, "cal_fail", calibrates=False)
 
-    second = {"n2": 8, "mask2": band_mask(nominal, 8)}
+    second = {"n2": 8, "mask2": band_mask(nominal, 8), "flag2": band_flag(nominal, 8)}
     second.update({f"second{b}": gain_delta(nominal, 8, b) for b in range(8)})
     add("ndiv_locked", nominal, 16, **second)
     add("ndiv_midway", nominal, 16, **second)
@@ -344,9 +376,48 @@ def run_case(image, folder, case):
     return parse_case(name, out, case["rails"])
 
 
+def read_misses(path, names):
+    """Known misses: a case name and its reason a line, comments start with #.
+
+    A missing file, a line without a reason, a name given twice or a name that is no case fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing list of known misses {path}")
+    misses = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split(maxsplit=1)
+        if len(words) != 2:
+            raise BenchError(f"known miss without a reason: {line!r}")
+        name, reason = words
+        if name in misses:
+            raise BenchError(f"known miss {name} listed twice")
+        if name not in names:
+            raise BenchError(f"known miss {name} is no case of the bench")
+        misses[name] = reason.strip()
+    return misses
+
+
+def tally(cases, results, misses):
+    """Failures outside the list, listed cases that failed and passed, and flagged cal_error."""
+    counts = {"failures": 0, "listed_misses": 0, "listed_passes": 0, "cal_fail_cases": 0}
+    for case, result in zip(cases, results):
+        listed = case["name"] in misses
+        if not result["passed"]:
+            counts["listed_misses" if listed else "failures"] += 1
+        elif listed:
+            counts["listed_passes"] += 1
+        if result["passed"] and result["flagged"]:
+            counts["cal_fail_cases"] += 1
+    return counts
+
+
 def logic_bench():
     folder = run_folder()
-    cases = case_list(read_params(NOMINAL), read_params(SS_HOT))
+    cases = case_list(read_params(NOMINAL), read_params(SS_HOT), read_params(SS_COLD))
+    misses = read_misses(MISSES, {case["name"] for case in cases})
     image = folder / "bench.vvp"
     blocks = [MODEL / f"{block}.sv" for block in MODEL_BLOCKS]
     for path in blocks:
@@ -355,28 +426,31 @@ def logic_bench():
     say("compiling the bench around the real-number model")
     compile_bench(image, "logic_tb", sorted(RTL.glob("*.sv")) + blocks
                   + [BENCH / "model_core.sv", BENCH / "logic_tb.sv"])
-    say(f"running {len(cases)} cases")
+    say(f"running {len(cases)} cases, {len(misses)} of them listed as known misses")
     workers = min(4, os.cpu_count() or 1)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda case: run_case(image, folder, case), cases))
 
-    failures = 0
-    cal_fail = 0
     for case, result in zip(cases, results):
+        name = case["name"]
         for check in result["checks"]:
             say(check)
         if result["notes"]:
-            say(f"{case['name']}: {len(result['notes'])} model notes of a control at a rail, "
+            say(f"{name}: {len(result['notes'])} model notes of a control at a rail, "
                 f"first: {result['notes'][0]}")
-        say(f"{case['name']}: {'pass' if result['passed'] else 'FAIL'}")
-        failures += not result["passed"]
-        if not case["calibrates"] and result["passed"] and result["flagged"]:
-            cal_fail += 1
+        if name in misses and result["passed"]:
+            say(f"{name}: pass, but listed as a known miss, so take it off the list")
+        elif name in misses:
+            say(f"{name}: listed miss, {misses[name]}")
+        else:
+            say(f"{name}: {'pass' if result['passed'] else 'FAIL'}")
+    counts = tally(cases, results, misses)
     print(f"cases = {len(cases)}")
-    print(f"failures = {failures}")
-    print(f"cal_fail_cases = {cal_fail}")
+    for key in ("failures", "listed_misses", "listed_passes", "cal_fail_cases"):
+        print(f"{key} = {counts[key]}")
+    shown = ["n8", "n16", "n8_ss_hot", "n16_ss_hot"] + [f"n{n}_ss_cold" for n in range(8, 17)]
     for case, result in zip(cases, results):
-        if case["name"] in ("n8", "n16", "n8_ss_hot", "n16_ss_hot") and result["lock_us"]:
+        if case["name"] in shown and result["lock_us"]:
             print(f"lock_us_{case['name']} = {result['lock_us'][0]:.3f}")
 
 

@@ -185,3 +185,72 @@ def test_params_garbled_and_missing(tmp_path):
     path.write_text("c1 40e-12\n")
     with pytest.raises(logic.BenchError):
         logic.get(logic.read_params(path), "c2")
+
+
+# Expected cal_error of the band search
+def test_band_flag_clear_set_and_either():
+    # 750 MHz is 1.07 below 800 MHz, 500 MHz is 1.6 below
+    assert logic.band_flag(two_band_ring(750e6, 500e6), 16) == logic.FLAG_CLEAR
+    assert logic.band_flag(two_band_ring(500e6, 300e6), 16) == logic.FLAG_SET
+    # 600 MHz counts exactly 48 against 64, on the 4/3 tolerance, and 590 MHz counts 47 or 48
+    assert logic.band_flag(two_band_ring(600e6, 400e6), 16) == logic.FLAG_CLEAR
+    assert logic.band_flag(two_band_ring(590e6, 400e6), 16) == logic.FLAG_EITHER
+
+
+def test_band_flag_on_the_fast_side():
+    # 1100 MHz is 1.375 above 800 MHz, 1000 MHz 1.25 above
+    assert logic.band_flag(two_band_ring(1100e6, 150e6), 16) == logic.FLAG_SET
+    assert logic.band_flag(two_band_ring(1000e6, 150e6), 16) == logic.FLAG_CLEAR
+
+
+# Known misses
+def test_misses_read(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("# known misses\n\nn12_ss_cold lock in 8.4 us, over the bound\n"
+                    "n13_ss_cold  slow pull-in  \n")
+    misses = logic.read_misses(path, {"n8", "n12_ss_cold", "n13_ss_cold"})
+    assert misses == {"n12_ss_cold": "lock in 8.4 us, over the bound", "n13_ss_cold": "slow pull-in"}
+
+
+def test_misses_empty_list(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("# none\n")
+    assert logic.read_misses(path, {"n8"}) == {}
+
+
+def test_misses_missing_file_fails(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.read_misses(tmp_path / "absent.txt", {"n8"})
+
+
+def test_misses_garbled_line_fails(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("n8\n")
+    with pytest.raises(logic.BenchError):
+        logic.read_misses(path, {"n8"})
+
+
+def test_misses_unknown_name_fails(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("n8_ss_cool lock too slow\n")
+    with pytest.raises(logic.BenchError):
+        logic.read_misses(path, {"n8", "n8_ss_cold"})
+
+
+def test_misses_name_twice_fails(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("n8 one reason\nn8 another reason\n")
+    with pytest.raises(logic.BenchError):
+        logic.read_misses(path, {"n8"})
+
+
+def test_tally_keeps_listed_misses_out_of_failures():
+    names = ["a", "b", "c", "d", "e"]
+    cases = [{"name": name} for name in names]
+    passed = {"a": False, "b": False, "c": True, "d": True, "e": False}
+    flagged = {"a": True, "b": None, "c": True, "d": None, "e": True}
+    results = [{"passed": passed[name], "flagged": flagged[name]} for name in names]
+    counts = logic.tally(cases, results, {"a": "slow", "c": "slow"})
+    assert counts == {"failures": 2, "listed_misses": 1, "listed_passes": 1, "cal_fail_cases": 1}
+    counts = logic.tally(cases, results, {"b": "slow", "e": "slow", "d": "slow"})
+    assert counts == {"failures": 1, "listed_misses": 2, "listed_passes": 1, "cal_fail_cases": 1}

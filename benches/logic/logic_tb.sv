@@ -8,10 +8,11 @@ module logic_tb;
   localparam logic [2:0] CTRL = 3'd0, NDIV = 3'd1, BAND = 3'd2, IP = 3'd3, II = 3'd4;
   localparam logic [2:0] STATUS = 3'd5, GAIN = 3'd6, STATE = 3'd7;
   localparam logic [3:0] STATE_PARK = 4'd12;
+  localparam int FLAG_CLEAR = 0, FLAG_SET = 1;
 
   // Case settings from the runner
   string case_name, flow;
-  int n_first, n_second, mask_first, mask_second, seed;
+  int n_first, n_second, mask_first, mask_second, flag_first, flag_second, seed;
   int manual_band, manual_ip, manual_ii;
   real delta_first [8], delta_second [8];
 
@@ -160,9 +161,10 @@ module logic_tb;
   // Calibration results against the core's own figures
   task automatic check_calibration(input int n, input int mask, input bit later);
     logic [7:0] gain, status, band_read, ip_read, ii_read;
-    int ip_expect, ii_expect;
+    int ip_expect, ii_expect, flag;
     real delta;
     delta = later ? delta_second[band] : delta_first[band];
+    flag = later ? flag_second : flag_first;
     read(GAIN, gain);
     read(STATUS, status);
     read(BAND, band_read);
@@ -182,8 +184,18 @@ module logic_tb;
     end
     if (ip <= 1 || ip >= 127 || ii <= 1 || ii >= 63)
       fail($sformatf("a pump code clamps: ip %0d, ii %0d", ip, ii));
-    if (cal_error !== 1'b0 || status[3])
+
+    // A band out of reach at VDD/2 is flagged, and one near the tolerance may go either way
+    if (flag == FLAG_CLEAR && (cal_error !== 1'b0 || status[3]))
       fail("cal_error set");
+    if (flag == FLAG_SET) begin
+      if (cal_error === 1'b1 && status[3]) begin
+        $display("calfail %s flagged", case_name);
+      end else begin
+        $display("calfail %s missed", case_name);
+        fail("cal_error not set");
+      end
+    end
     if (band_read != {5'd0, band} || ip_read != {1'b0, ip} || ii_read != {2'd0, ii})
       fail("BAND, IP or II reads differ from the codes in use");
   endtask
@@ -619,6 +631,8 @@ module logic_tb;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("n2=%d", n_second)) n_second = n_first;
     if (!$value$plusargs("mask2=%d", mask_second)) mask_second = mask_first;
+    if (!$value$plusargs("flag=%d", flag_first)) flag_first = FLAG_CLEAR;
+    if (!$value$plusargs("flag2=%d", flag_second)) flag_second = FLAG_CLEAR;
     if (!$value$plusargs("band=%d", manual_band)) manual_band = 0;
     if (!$value$plusargs("ip=%d", manual_ip)) manual_ip = 0;
     if (!$value$plusargs("ii=%d", manual_ii)) manual_ii = 0;

@@ -152,15 +152,23 @@ loop stays closed and `lock` returns after the next 16 clean cycles.
 
 ## Reference loss
 
-The monitor on `fb` watches a toggle that `clk_ref` flips every cycle. While
-the sequencer calibrates it trips after N + 2 `fb` edges without a toggle,
-because `fb` then runs at up to several times the reference rate. With the
-loop closed `fb` runs at the reference rate and the detector holds DN on from
-the first missing edge, so the monitor trips on the third `fb` edge without a
-toggle (parameter MISS_CLOSED). It then sets `ref_lost` and gates `pfd_en`,
-`oe` and `lock` low at once. The gate is an AND of each registered output with
-the monitor's registered flag, so it cannot glitch, and it is the only path to
-an analog output that does not start at a `clk_ref` flip-flop.
+The monitor on `fb` watches a count of reference cycles that `clk_ref`
+advances on every falling edge and that reaches the `fb` domain as a 3-bit
+Gray code. While the sequencer calibrates it trips after N + 2 `fb` edges
+without a new count, because `fb` then runs at up to several times the
+reference rate. With the loop closed the detector holds DN on from the first
+missing edge, so the monitor trips on the third `fb` edge without a new count
+(parameter MISS_CLOSED). It then sets `ref_lost` and gates `pfd_en`, `oe` and
+`lock` low at once. The gate is an AND of each registered output with the
+monitor's registered flag, so it cannot glitch, and it is the only path to an
+analog output that does not start at a `clk_ref` flip-flop.
+
+The count looks still between two `fb` edges only when a multiple of eight
+reference cycles lies between them, so `fb` may run up to seven reference
+periods long without a false trip. That margin is needed: while a band that
+is too slow pulls in, `fb` runs 1.5 to 2 reference periods long (about 30 ns
+at ss_cold, N = 14), and a single toggle sampled at that rate can look still
+for three edges.
 
 When the reference returns, the sequencer sees the flag and acknowledges it
 only after its own `pfd_en`, `oe` and `lock` are low, so the gate opens onto
@@ -176,9 +184,12 @@ write `NDIV`.
 on it. Every single-bit crossing ends in a two-flop synchroniser. The
 multi-bit crossings (`bus_sync` words, the window count and the ratio N that
 the monitor takes) are held still by their handshakes and need no timing
-across domains. The lock windows and the reference tick are launched on the
-falling edge of `clk_ref`. The gate from the monitor's flag to `pfd_en`, `oe`
-and `lock` is the one path from the `fb` domain to an output.
+across domains. The reference count moves while `fb` samples it, so it
+crosses as a Gray code from flip-flops with a two-flop synchroniser on each
+bit, and every sample is a whole count. The lock windows and the reference
+count are launched on the falling edge of `clk_ref`. The gate from the
+monitor's flag to `pfd_en`, `oe` and `lock` is the one path from the `fb`
+domain to an output.
 
 ## Parameters
 
@@ -212,16 +223,26 @@ number of outputs with an x or z bit.
 `python3 benches/logic.py` runs the reset test and then the logic bench, which
 closes the loop through the real-number model's blocks (`model/`) and runs each
 case in Icarus. The block figures come from `tests/cases/logic_nominal.txt`
-(the model bench's fit at tt) and `tests/cases/logic_ss_hot.txt` (at ss_hot),
-and some cases scale the ring or its K_P. The bench prints `cases`, `failures`
-and `cal_fail_cases` (cases where calibration can't succeed and `cal_error`
-is set), and the lock times at N = 8 and 16.
+(the model bench's fit at tt), `tests/cases/logic_ss_hot.txt` (at ss_hot) and
+`tests/cases/logic_ss_cold.txt` (at ss_cold), and some cases scale the ring or
+its K_P. The bench prints `cases`, `failures`, `listed_misses`,
+`listed_passes` and `cal_fail_cases` (cases where calibration can't succeed
+and `cal_error` is set), and the lock times at N = 8 and 16 and at every N at
+ss_cold.
+
+A case that fails for a known reason is listed in `tests/cases/logic_misses.txt`,
+one case name and its reason a line. The bench still runs it, prints it as a
+listed miss with its reason and counts it in `listed_misses`, not in
+`failures`. A listed case that passes is counted in `listed_passes`, so that
+you can take it off the list. The bench stops if the file is missing, if a
+line has no reason, or if it names a case that does not exist.
 
 | case | what it checks |
 |---|---|
 | `n8`, `n9`, `n16` | lock within 8 us, the nearest band, Δcount within two counts of the model, codes as rounded from Δcount and not clamped, N in lock |
 | `switch0` to `switch6` | the same with the ring scaled so that the target lies halfway in ratio between two bands |
 | `n8_ss_hot`, `n16_ss_hot` | the same with the figures at ss_hot |
+| `n8_ss_cold` to `n16_ss_cold` | the same with the figures at ss_cold, where the fastest band at VDD/2 is too slow from N = 11 up, so those must set `cal_error` and still lock within 8 us |
 | `window_phase` | three calibrations started at random phases of `fb` (fixed seed) |
 | `cal_slow`, `cal_fast`, `cal_gain` | no band reaches the target, every band is too fast, Δcount under 6: `cal_error` set and the loop closed on the nearest band |
 | `ndiv_locked` | `NDIV` written in lock: `lock` falls, a new calibration at the new N |

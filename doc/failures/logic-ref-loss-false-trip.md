@@ -4,13 +4,13 @@ At ss_cold the fastest band runs 380 MHz at VDD/2, so from N = 11 up the band se
 
 At N = 14 the loop closed 5.57 us after enable with `vci` at 0.855 V, and `fb` then ran at 28.9 to 31.7 ns, 1.4 to 1.6 reference periods, while band 0 pulled in. The reference-loss monitor sampled on `fb` a bit that `clk_ref` toggled every cycle. Two toggles between samples look like none, and with the loop closed the monitor trips on the third `fb` edge without a toggle. That happened 190 ns after the loop closed: `ref_lost` was set and `pfd_en` gated low. The model bench writes `CTRL` with auto_relock clear, so the sequencer parked and held `vci` at 0.846 V to the end of the run. At N = 12 and 13 the monitor reached two idle edges and escaped only by the phase of `fb`. With auto_relock set, as in the logic bench, N = 15 with the ss_cold figures tripped at 6.03 and 11.73 us, restarted the calibration each time and did not lock within 16 us. The same aliasing ate the margin of the band search. Band 4 runs `fb` at 37.7 ns at ss_cold, and over its window and the switch to band 2 the monitor counted eight idle edges against its limit of ten at N = 8.
 
-The model was right. A ring that pulls in from a band that is too slow does run `fb` at these periods, so the fault lay in the monitor.
+The model was not at fault, because a ring that pulls in from a band that is too slow does run `fb` at these periods.
 
 ## Repair
 
 `clk_ref` now advances a 3-bit count on each falling edge, which leaves the sequencer as a Gray code from flip-flops and reaches the monitor through a two-flop synchroniser on each bit. Only one bit moves a cycle, so every sample is a whole count, and the count looks still between two `fb` edges only when a multiple of eight reference cycles lies between them. A stopped reference is still seen on the third `fb` edge with the loop closed and after N + 2 edges while calibrating.
 
-After the repair the same model bench locks at every N:
+After the repair the same command locks the model at every N:
 
 | N | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|

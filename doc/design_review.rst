@@ -274,3 +274,107 @@ worked cases through the changes, which gave F6 to F9.
      - A 25 ps standing budget, a settling run of 80 reference cycles, and
        the two runs of a corner side by side.
      - ``lock_typical`` and ``lock_corners``; bench times in the README.
+
+Review of the built loop
+------------------------
+
+The loop with its logic, model and drawn ring was read again, and the ``vco``
+and ``model`` benches were run at two more points of the specified box on the
+extracted ring: slow and cold at 1.71 V and fast and hot at 1.71 V. That gave
+G1 to G6. A reviewer with only the specification, the changed plan and the
+built loop's figures then worked cases through the changes, which gave G7 to
+G10. The slow and cold point became the fourth locked corner, ``ss_cold``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - At ss_cold the extracted ring's bands at VDD/2 run 380 down to
+       69 MHz, so the band search sets ``cal_error`` from N = 11 up, lock
+       takes up to 8.58 us, the bandwidth falls to 2.19 MHz and
+       ``zero_position`` reaches 0.244.
+     - blocking
+     - ``ss_cold`` is a locked corner of both limits files. The ring has a
+       high current range, a switched second starving pair in each stage,
+       which the band search takes only where the fastest low band falls
+       short of the target by more than the band tolerance.
+     - Every row at the four corners in CI, with ``outer_reach_high``,
+       ``outer_reach_low``, ``band_step`` and ``band_target`` on the
+       ``vco`` bench; the fault with the range switch tied off fails
+       ``outer_reach_high``.
+   * - G2
+     - ``lock_time`` holds by 2 % and ``bw_low`` by 2.4 % at ss_hot, because
+       the calibration takes 5.0 to 5.4 us of the 8 us.
+     - serious
+     - A shorter calibration at the same count resolution and a trim centred
+       at every corner.
+     - Not built yet; ``lock_time`` and the bandwidth rows at four corners.
+   * - G3
+     - At ss_cold N = 14 did not lock within 30 us while N = 13, 15 and 16
+       did.
+     - serious
+     - The reference-loss monitor sampled a toggled reference bit on ``fb``
+       and read two toggles as none while ``fb`` ran slower than the
+       reference during pull-in, so it tripped and parked the sequencer. It
+       now samples a Gray-coded count of reference edges (the
+       reference-loss false-trip note).
+     - Logic bench cases ``n8_ss_cold`` to ``n16_ss_cold`` with the block
+       figures fitted at ss_cold; the model bench at ss_cold.
+   * - G4
+     - On loss of the reference the held C2 keeps the level that DN drove
+       it to, so the ring runs about 15 % slow.
+     - moderate
+     - The held C2 goes to the reset level when the monitor trips.
+     - Not built yet; listed as ``ref_lost_monitor``.
+   * - G5
+     - The ring's own targets (a 2:1 spread, bands of 1.6:1 to 2:1, K_I of
+       0.55 to 0.8 GHz/V, supply sensitivity 0.3) are out of reach for a
+       supply-referenced PMOS-starved ring.
+     - moderate
+     - The ring's speed and bank are sized around the spread (outer reach,
+       band step, targets) and the supply sensitivity follows from the
+       supply TIE row (0.45).
+     - The outer-reach, ``band_step`` and ``band_target`` rows and
+       ``supply_tie`` at four corners; the ``vco`` bench prints the supply
+       sensitivity of both ranges.
+   * - G6
+     - The benches import each other in a circle, and the logic bench keeps
+       its own copy of the model core.
+     - minor
+     - One shared bench module and one model core.
+     - Not built yet.
+   * - G7
+     - Releasing the held C2 on loss of reference leaves the integral
+       charge that DN delivers before the trip, about 3 % of the frequency.
+     - serious
+     - Bound the integral charge before the trip as well.
+     - Not built yet; listed as ``ref_lost_monitor``.
+   * - G8
+     - A uniformly stronger ring needs about 2.5 times the current at every
+       corner, which costs power at tt and supply sensitivity at
+       ff_hot_low.
+     - serious
+     - A current range bit that only slow corners use.
+     - The ``vco`` bench prints ``f_boost_mhz`` and both ranges' supply
+       sensitivity; ``power`` at tt in the ``lock`` bench.
+   * - G9
+     - With the outer reach alone the band steps may grow past what the band
+       tolerance of 4/3 brackets, so ``cal_error`` is set at random on a
+       healthy part.
+     - serious
+     - Every adjacent step at VDD/2 at most 1.68, each N's target within
+       4/3 / 1.03 of some band.
+     - ``band_step`` and ``band_target`` on the ``vco`` bench at four
+       corners; the logic bench's switch cases.
+   * - G10
+     - Counting both edges of ``fb`` does not double the count's resolution,
+       because ``fb`` has a 25 % duty.
+     - serious
+     - Count both edges of a 50 % signal.
+     - Not built yet.

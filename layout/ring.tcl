@@ -12,9 +12,9 @@ set right [expr {$columns * $pitch}]
 array set row {
     vdd 7.43  vcp 5.05  vci 3.685  starve 0.0  srck -3.14  vvirt -5.7
     pullup -9.2  pulldown -22.4
-    high_switch 9.2  boost 9.515  range_n 11.885  high_vcp 14.665
-    srcpr 17.5  high_proportional 18.35  high_vvirt 23.4  srcr 26.0
-    high_integral 28.5  high_vci 32.185
+    high_switch 9.2  boost 9.515  high_proportional 10.2
+    proportional_vvirt 10.68  range_n 11.885  srcpr 12.9
+    integral_vvirt 17.0  high_integral 18.35  srcr 20.085
 }
 set row(vss) [expr {$row(pulldown) - 3.8}]
 set row(switch) [expr {$row(pulldown) - 6.0}]
@@ -244,92 +244,87 @@ proc stage {k x} {
 }
 
 # High current range of the stage in the column whose left edge is x:
-# the switch on the vdd rail, its two resistors, and the integral and
-# proportional pair above them
+# the switch on the vdd rail, the proportional device beside it, the
+# integral device above them, and the two resistors at the sides
 proc high_range {k x} {
     global row
-    set xd [expr {$x + 2.5}]
-    set xr [expr {$x + 21.4}]
-    set xh [expr {$x + 12.3}]
-    set xm [expr {$x + 9.2}]
-    set xrise [expr {$x + 1.8}]
-    set xreturn [expr {$x + 17.2}]
+    set xd [expr {$x + 1.6}]
+    set xm [expr {$x + 8.58}]
+    set xh [expr {$x + 9.6}]
+    set xp [expr {$x + 14.7}]
+    set xr [expr {$x + 21.25}]
     set xstrap [expr {$x + 18.0}]
     set yh $row(high_switch)
     set yp $row(high_proportional)
     set ym $row(high_integral)
 
     # Hang both resistors from the boost bar, as clear of every gate as
-    # the stage's own
-    device RDR$k res_generic_nd $xd [expr {$row(boost) + 5.285}] w 4 l 10
-    device RPR$k res_generic_nd $xr [expr {$row(boost) + 15.285}] w 4 l 30
-    rect m2 [expr {$xd - 0.16}] [expr {$row(boost) - 0.16}] [expr {$xr + 0.16}] [expr {$row(boost) + 0.16}]
+    # the stage's own.  The proportional one is drawn as two 15 um halves
+    # joined at the top, to halve its height.  LVS merges the halves in
+    # series into the schematic's 30 um device.
+    device RDR$k res_generic_nd $xd [expr {$row(boost) + 5.285}] w 2 l 10
+    device RPR$k res_generic_nd $xr [expr {$row(boost) + 7.785}] w 2 l 15 nx 2
+    rect m2 [expr {$xd - 0.16}] [expr {$row(boost) - 0.16}] [expr {$xr - 0.99}] [expr {$row(boost) + 0.16}]
     via1 $xd $row(boost)
-    via1 $xr $row(boost)
+    via1 [expr {$xr - 1.15}] $row(boost)
+    set top [expr {$row(boost) + 15.57}]
+    rect m1 [expr {$xr - 1.15}] [expr {$top - 0.16}] [expr {$xr + 1.15}] [expr {$top + 0.16}]
 
     # Place the switch on the vdd rail with its drains on the boost bar
-    device MH$k pfet_01v8_lvt $xh $yh w 5 l 0.35 nf 8 topc 1 botc 0 viagl 100 viagr 100
-    foreach dx {-3.13 -2.56 -1.28 0 1.28 2.56 3.13} {
+    device MH$k pfet_01v8_lvt $xh $yh w 5 l 0.35 nf 4 topc 1 botc 0 viagl 100 viagr 100
+    foreach dx {-1.85 -1.28 0 1.28 1.85} {
         via1 [expr {$xh + $dx}] $row(vdd)
     }
-    foreach dx {-1.92 -0.64 0.64 1.92} {
+    foreach dx {-0.64 0.64} {
         via1 [expr {$xh + $dx}] $row(boost)
     }
 
     # Join the gates on range_n
-    rect m1 [expr {$xh - 2.395}] [expr {$yh + 2.525}] [expr {$xh + 2.395}] [expr {$yh + 2.845}]
-    foreach dx {-0.96 0.96} {
+    rect m1 [expr {$xh - 1.115}] [expr {$yh + 2.525}] [expr {$xh + 1.115}] [expr {$yh + 2.845}]
+    foreach dx {-0.64 0.64} {
         via1 [expr {$xh + $dx}] $row(range_n)
     }
 
-    # Place the proportional device, gate down to the high vcp rail and
-    # source out to the top of its resistor
-    device MPR$k pfet_01v8_lvt $xh $yp w 7 l 0.7 nf 4 topc 0 botc 1 viagl 100 viagr 100
-    rect m1 [expr {$xh - 1.815}] [expr {$yp - 3.845}] [expr {$xh + 1.815}] [expr {$yp - 3.525}]
-    foreach dx {-0.99 0.99} {
-        via1 [expr {$xh + $dx}] $row(high_vcp)
-    }
-    rect m2 [expr {$xh - 2.71}] [expr {$row(srcpr) - 0.16}] [expr {$xreturn + 0.16}] [expr {$row(srcpr) + 0.16}]
-    foreach dx {-2.55 -1.98 0 1.98 2.55} {
-        via1 [expr {$xh + $dx}] $row(srcpr)
-    }
-    via1 $xreturn $row(srcpr)
-    set top [expr {$row(boost) + 30.57}]
-    rect m1 [expr {$xreturn - 0.15}] $row(srcpr) [expr {$xreturn + 0.15}] [expr {$top + 0.16}]
-    rect m1 [expr {$xreturn - 0.15}] [expr {$top - 0.16}] [expr {$xr - 1.5}] [expr {$top + 0.16}]
+    # Place the proportional device beside the switch, low enough that
+    # its gate reaches the vcp rail in a short stub.  The vcp net's
+    # capacitance sets part of the loop's proportional path.
+    device MPR$k pfet_01v8_lvt $xp $yp w 7 l 0.5 nf 2 topc 0 botc 1 viagl 100 viagr 100
+    rect m1 [expr {$xp - 0.625}] [expr {$yp - 3.845}] [expr {$xp + 0.625}] [expr {$yp - 3.525}]
+    rect m1 [expr {$xp - 0.15}] [expr {$row(vcp) - 0.16}] [expr {$xp + 0.15}] [expr {$yp - 3.525}]
+    via1 $xp $row(vcp)
 
-    # Place the integral device, gate up to the high vci rail and source
-    # down to the top of its resistor
-    device MIR$k pfet_01v8_lvt $xm $ym w 7 l 0.7 nf 12 topc 1 botc 0 viagl 100 viagr 100
-    rect m1 [expr {$xm - 5.775}] [expr {$ym + 3.525}] [expr {$xm + 5.775}] [expr {$ym + 3.845}]
-    for {set f 0} {$f < 12} {incr f} {
-        via1 [expr {$xm + ($f - 5.5) * 0.99}] $row(high_vci)
+    # Take its source out to the foot of the resistor's second half
+    rect m2 [expr {$xp - 1.52}] [expr {$row(srcpr) - 0.16}] [expr {$xr + 1.31}] [expr {$row(srcpr) + 0.16}]
+    foreach dx {-1.36 0 1.36} {
+        via1 [expr {$xp + $dx}] $row(srcpr)
     }
-    rect m2 [expr {$xrise - 0.16}] [expr {$row(srcr) - 0.16}] [expr {$xm + 6.67}] [expr {$row(srcr) + 0.16}]
-    foreach dx {-6.51 -5.94 -3.96 -1.98 0 1.98 3.96 5.94 6.51} {
+    via1 [expr {$xr + 1.15}] $row(srcpr)
+    rect m1 [expr {$xr + 1.0}] $row(boost) [expr {$xr + 1.3}] $row(srcpr)
+
+    # Place the integral device above, its gate down to the stage's own
+    # vci gate bar and its source out to the top of its resistor
+    device MIR$k pfet_01v8_lvt $xm $ym w 7 l 0.5 nf 6 topc 0 botc 1 viagl 100 viagr 100
+    rect m1 [expr {$xm - 2.205}] [expr {$ym - 3.845}] [expr {$xm + 2.205}] [expr {$ym - 3.525}]
+    rect m1 [expr {$x + 6.85}] [expr {$row(vci) - 0.16}] [expr {$x + 7.15}] [expr {$ym - 3.525}]
+    rect m2 [expr {$xd - 0.16}] [expr {$row(srcr) - 0.16}] [expr {$xm + 3.1}] [expr {$row(srcr) + 0.16}]
+    foreach dx {-2.94 -1.58 0 1.58 2.94} {
         via1 [expr {$xm + $dx}] $row(srcr)
     }
-    via1 $xrise $row(srcr)
-    rect m1 [expr {$xrise - 0.15}] [expr {$row(boost) + 10.4}] [expr {$xrise + 0.15}] $row(srcr)
+    via1 $xd $row(srcr)
 
-    # Bring both drains onto one plate under the high vvirt rail, and
-    # strap that rail down to vvirt
-    set plate [expr {$row(high_vvirt) - 0.4}]
-    foreach dx {-4.95 -2.97 -0.99 0.99 2.97 4.95} {
-        set xs [expr {$xm + $dx}]
-        rect m1 [expr {$xs - 0.115}] $plate [expr {$xs + 0.115}] [expr {$ym - 3.38}]
+    # Strap both drain bars down to vvirt
+    rect m2 [expr {$xp - 0.95}] [expr {$row(proportional_vvirt) - 0.16}] [expr {$xstrap + 0.185}] [expr {$row(proportional_vvirt) + 0.16}]
+    foreach dx {-0.79 0.79} {
+        via1 [expr {$xp + $dx}] $row(proportional_vvirt)
     }
-    foreach dx {-0.99 0.99} {
-        set xs [expr {$xh + $dx}]
-        rect m1 [expr {$xs - 0.115}] [expr {$yp + 3.38}] [expr {$xs + 0.115}] [expr {$plate + 0.8}]
+    rect m2 [expr {$xm - 2.53}] [expr {$row(integral_vvirt) - 0.16}] [expr {$xstrap + 0.185}] [expr {$row(integral_vvirt) + 0.16}]
+    foreach dx {-2.37 -0.79 0.79 2.37} {
+        via1 [expr {$xm + $dx}] $row(integral_vvirt)
     }
-    rect m1 [expr {$xm - 5.065}] $plate [expr {$xm + 5.065}] [expr {$plate + 0.8}]
-    for {set xs [expr {$xm - 4.8}]} {$xs < $xm + 4.9} {set xs [expr {$xs + 0.8}]} {
-        via1 $xs $row(high_vvirt)
+    rect m3 [expr {$xstrap - 0.2}] $row(vvirt) [expr {$xstrap + 0.2}] $row(integral_vvirt)
+    foreach net {vvirt proportional_vvirt integral_vvirt} {
+        via2 $xstrap $row($net)
     }
-    rect m3 [expr {$xstrap - 0.4}] $row(vvirt) [expr {$xstrap + 0.4}] $row(high_vvirt)
-    via2 $xstrap $row(vvirt)
-    via2 $xstrap $row(high_vvirt)
 }
 
 # Range inverter left of the first stage, the pfet on the vdd rail and the
@@ -398,12 +393,10 @@ set top_of_vss [range_inverter $inverter]
 set edge [decoupling -15.93]
 
 # Draw the rails, vss on both sides of the capacitors, and the tracks
-foreach net {vdd vci band2 band1 band0 high_vci high_vvirt} width {1.0 0.47 0.4 0.4 0.4 0.47 0.8} {
+foreach net {vdd vci band2 band1 band0} width {1.0 0.47 0.4 0.4 0.4} {
     rect m2 $left [expr {$row($net) - $width / 2}] $right [expr {$row($net) + $width / 2}]
 }
-foreach net {vcp high_vcp} {
-    rect m2 $left [expr {$row($net) - 0.25}] $right [expr {$row($net) + 0.25}]
-}
+rect m2 $left [expr {$row(vcp) - 0.25}] $right [expr {$row(vcp) + 0.25}]
 rect m2 [expr {$inverter + 0.06}] [expr {$row(range_n) - 0.2}] $right [expr {$row(range_n) + 0.2}]
 rect m2 $edge [expr {$row(vvirt) - 0.5}] $right [expr {$row(vvirt) + 0.5}]
 rect m2 $left [expr {$row(vss) - 0.4}] $right [expr {$row(vss) + 0.4}]
@@ -412,13 +405,6 @@ rect m3 -1.5 $row(ground) -1.1 [expr {$top_of_vss + 0.185}]
 via2 -1.3 $row(vss)
 for {set k 1} {$k <= 5} {incr k} {
     rect m2 11.3 [expr {[track $k] - 0.2}] $right [expr {[track $k] + 0.2}]
-}
-
-# Strap the high range's control rails to vci and vcp
-foreach net {vcp vci} x {-0.55 0.2} {
-    rect m3 [expr {$x - 0.2}] $row($net) [expr {$x + 0.2}] $row(high_$net)
-    via2 $x $row($net)
-    via2 $x $row(high_$net)
 }
 
 # Label the ports in netlist order, then the probed inner nets

@@ -151,16 +151,16 @@ proc stage {k x} {
     set xi [expr {$x + 9.2}]
     set xp [expr {$xi + 7.0}]
     set xreturn [expr {$x + 18.95}]
-    set xrp [expr {$x + 21.5}]
+    set xrp [expr {$x + 21.75}]
     set xq [expr {$x + 12.0}]
     set yi $row(starve)
     set yq $row(pullup)
     set yn $row(pulldown)
     set yfoot [expr {$row(vdd) - 30.57}]
 
-    # Keep both degeneration resistors 3 um clear of every gate.  Magic
-    # reads a gate nearer to a diffusion resistor as a standard-threshold
-    # FET when it extracts the flattened GDS.
+    # Keep both degeneration resistors 3.4 um clear of every gate.  Magic
+    # reads a gate within 3 um of a diffusion resistor as a
+    # standard-threshold FET when it extracts the flattened GDS.
     device RD$k res_generic_nd $xr [expr {$row(srck) + 5.285}] w 2 l 10
     via1 $xr $row(vdd)
     device RP$k res_generic_nd $xrp [expr {$row(vdd) - 15.285}] w 2 l 30
@@ -286,8 +286,8 @@ proc high_range {k x} {
     }
 
     # Place the proportional device beside the switch, low enough that
-    # its gate reaches the vcp rail in a short stub.  The vcp net's
-    # capacitance sets part of the loop's proportional path.
+    # its gate reaches the vcp rail in a short stub, to keep the wiring
+    # on vcp small
     device MPR$k pfet_01v8_lvt $xp $yp w 7 l 0.5 nf 2 topc 0 botc 1 viagl 100 viagr 100
     rect m1 [expr {$xp - 0.625}] [expr {$yp - 3.845}] [expr {$xp + 0.625}] [expr {$yp - 3.525}]
     rect m1 [expr {$xp - 0.15}] [expr {$row(vcp) - 0.16}] [expr {$xp + 0.15}] [expr {$yp - 3.525}]

@@ -9,3 +9,5 @@ Magic's GDS input rules for the kit grow every diffusion-resistor marker by 3 um
 ## Fix
 
 The resistor and the integral device were moved 1.1 um further apart, so the resistor's marker is at least 3.4 um from every diffusion under a gate. The layout script keeps that clearance and says why beside the resistor.
+
+The same margin was later measured for every resistor on the GDS that `make layout` writes. Each stage's proportional resistor (`RPk`) was 3.165 um from the diffusion of its proportional device (`MPk`). That is outside Magic's 3 um, so LVS still matched, but it is inside the margin. The resistor was moved 0.25 um further out, and every resistor's marker is now at least 3.415 um from every diffusion under a gate.

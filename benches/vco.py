@@ -14,6 +14,7 @@ CODES = range(8)
 EDGE_V = 0.45
 TARGETS_MHZ = (400.0, 800.0)
 REF_MHZ = 50.0
+BAND_TOLERANCE = 4 / 3
 N_VALUES = range(8, 17)
 GAIN_STEP_V = 0.05
 SUPPLY_STEP = 0.03
@@ -217,9 +218,15 @@ def size_run(point, expected_mhz):
 
 
 def nearest_band(mids, target):
-    """The (range, band) whose frequency at mid control is nearest the target in ratio."""
-    return min(((boost, code) for boost in mids for code in CODES),
-               key=lambda key: abs(math.log(mids[key[0]][key[1]]["mhz"] / target)))
+    """The (range, band) nearest the target in ratio at mid control, as the band search keeps it.
+
+    The search counts the fastest low band first and takes the high range only
+    where that band falls short of the target by more than its tolerance.
+    """
+    candidates = [(0, code) for code in CODES]
+    if 1 in mids and target / mids[0][0]["mhz"] > BAND_TOLERANCE:
+        candidates = [(0, 0)] + [(1, code) for code in CODES]
+    return min(candidates, key=lambda key: abs(math.log(mids[key[0]][key[1]]["mhz"] / target)))
 
 
 def main():

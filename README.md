@@ -123,6 +123,7 @@ current, and a positive figure means fb late.
 | `ph_run`, `ph_sel` | in | low `ph_run` freezes the C2 phases, `ph_sel` picks the held C2 |
 | `cal_up`, `cal_dn` | in | drive the proportional pump directly for the gain measurement |
 | `oe` | in | gates `clkout` without a runt pulse |
+| `range` | in | high current range of the ring, set only where the fastest low band is too slow |
 | `band2` to `band0` | in | band code, 0 is the fastest band |
 | `ip6` to `ip0` | in | proportional pump code, 1 uA a step |
 | `ii5` to `ii0` | in | integral pump code, 1 uA a step |
@@ -147,7 +148,7 @@ estimates and every bench simulates its extraction.
 | `srlf` | C1 = 40 pF, C2A = C2B = 0.8 pF of MIM to VDD; low-threshold transmission gates select the held C2 and reset the idle one to VDD/2; precharge switches on `pre` | select switch drops 9 mV at 40 uA |
 | `phases` | fref/2 TSPC toggle on `ref`, cross-coupled NAND non-overlap drivers; frozen by `ph_run` with `ph_sel` choosing the held C2 | 150 ps gaps, swap done 0.5 ns after `ref` at tt |
 | `pfd` | two kit `dfrtp_1` flip-flops reset through a delayed NAND, 2.5 ns matched delay lines to the pumps, and two more flip-flops that sample UP and DN 1 ns after each edge for `wide` | delay 2.42 ns, minimum pulse 513 ps at tt |
-| `ring` | five inverters with low-threshold devices (40/28 um) on a shared virtual supply; each stage starved by an integral `pfet_01v8_lvt` (W/L = 42/0.7, gate `vci`) on a 0.6 kohm `res_generic_nd` and a proportional one (14/0.7, gate `vcp`) on its own 1.8 kohm, so each current follows its gate drive about linearly and K_P does not depend on `vci`'s pull on a shared node; 5 pF of MIM decoupling; a 1, 2, 4 bank of 8 um MIM units a stage with 2, 4 and 8 um switches; drawn (see Layout) | bands 2.9 to 4.0:1 extracted |
+| `ring` | five inverters with low-threshold devices (40/28 um) on a shared virtual supply; each stage starved by an integral `pfet_01v8_lvt` (W/L = 42/0.7, gate `vci`) on a 0.6 kohm `res_generic_nd` and a proportional one (14/0.7, gate `vcp`) on its own 1.8 kohm, so each current follows its gate drive about linearly and K_P does not depend on `vci`'s pull on a shared node; a high current range in each stage, a second pair at L = 0.5 um (42/0.5 and 14/0.5 on their own 0.6 and 1.8 kohm) switched to `vdd` by a 20 um low-threshold PMOS when `range` is high; 5 pF of MIM decoupling; a 1, 2, 4 bank of 8 um MIM units a stage with 2, 4 and 8 um switches; drawn (see Layout) | high range lifts band 0 at VDD/2 from 379 to 691 MHz at ss_cold (extracted) |
 | `pva` | 104 fF MIM coupling into two inverters biased by a duty-cycle integrator that senses the ungated node, preset while `pre` is high; `clkout` gated by `oe` retimed on the falling edge, separate `clkfb` buffer | duty loop settles in 300 ns |
 | `divider` | 4-bit TSPC down-counter with AOI22 decrement, registered load of N - 1, TSPC output retiming flop | 2.45 GHz at tt |
 
@@ -271,7 +272,7 @@ the build and the tests took about 20 seconds.
 
 | bench | how it runs | what it prints |
 |---|---|---|
-| `vco` | `benches/vco.py`, extracted ring loaded by the pva, every band at three `vci` points, gains and supply steps | `f_low_mhz`, `f_high_mhz`, `overlap_min_pct`, K_I, K_P, `supply_sens_max`, `margin_min_pct`, `reach_high_pct`, `reach_low_pct` |
+| `vco` | `benches/vco.py`, extracted ring loaded by the pva, every band of the low range at three `vci` points and every band of the high range at VDD/2, gains in the bands nearest 400 and 800 MHz, and supply steps in both ranges | `f_low_mhz`, `f_high_mhz`, `overlap_min_pct` (low range over the usable `vci` span), `f_boost_mhz`, `reach_high_pct`, `reach_low_pct`, `step_max`, `target_ratio_max` (both ranges at VDD/2), K_I, K_P, `supply_sens_max`, `supply_sens_boost_max`, `margin_min_pct` |
 | `ring` | `benches/ring.sp`, a plain deck in `signoff/ring.toml`: the extracted ring alone in its fastest band at `vci` = 0.45 V and `vcp` at VDD/2, loaded by the tap wire and a kit `inv_2` | `f_top_mhz` |
 | `duty` | `benches/duty.py`, ring driving the pva in band 1 and band 5 at `vci` = `vcp` = VDD/2, eight mismatch samples a corner | `min_pct`, `max_pct` of `clkout` |
 | `model` | `benches/loop.py model` (`benches/model.py`): the ring's band table, gains and supply sensitivity, the pumps, C1, C2, the `vcp` node and the detector and phase timing measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, trimmed codes, Δcount |

@@ -26,7 +26,7 @@ OUT = loop.ROOT / "doc" / "img"
 def tuning(runs):
     """Tap frequency against vci for every band, from the vco bench logs."""
     figure, axes = plt.subplots(figsize=(6.5, 4), dpi=100)
-    styles = {"tt": "-", "ss_hot": "--", "ff_cold": ":"}
+    styles = {"tt": "-", "ss_hot": "--", "ff_cold": ":", "ss_cold": "-."}
     for corner, style in styles.items():
         log = (runs / corner / "command.log").read_text()
         vdd = float(re.search(r"vdd ([0-9.]+) V", log).group(1))
@@ -38,11 +38,20 @@ def tuning(runs):
         for code, frequencies in enumerate(bands):
             axes.plot(vci, frequencies, style, color=f"C{code}", marker=".",
                       label=f"band {code}" if corner == "tt" else None)
+
+        # Mark the high range at mid control where the search takes it
+        if corner == "ss_cold":
+            high = [float(f) for f in re.findall(r"high range (\d+) MHz at mid control", log)]
+            if len(high) != 8:
+                raise measure.MeasureError(f"{corner}: {len(high)} high range bands in the vco log")
+            for code, frequency in enumerate(high):
+                axes.plot(vdd / 2, frequency, "x", color=f"C{code}",
+                          label="high range, ss_cold" if code == 0 else None)
     axes.axhspan(400, 800, color="0.92")
     axes.set_xlabel("vci (V)")
     axes.set_ylabel("tap frequency (MHz)")
-    axes.set_title("Tuning curves, extracted ring, vcp = VDD/2: tt solid, ss_hot dashed, ff_cold dotted",
-                   fontsize=9)
+    axes.set_title("Tuning curves, extracted ring, vcp = VDD/2: tt solid, ss_hot dashed,\n"
+                   "ff_cold dotted, ss_cold dash-dotted", fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()

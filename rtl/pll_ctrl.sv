@@ -2,26 +2,26 @@
 `timescale 1ns / 1ps
 
 module pll_ctrl #(
+  // The fastest fb counted, band 0 of the low range at VDD/2 at ff_cold, runs 3.47 ns at N_CAL = 4
   parameter int N_CAL = 4,
-  // About 0.2 V on the 1.33 pF of vcp for one reference period
+  // About 0.2 V on the 1.32 pF of vcp at tt for one reference period
   parameter int CAL_CODE = 13,
   parameter int W_BAND = 16,
   parameter int W_GAIN = 80,
   parameter int LOCK_CYCLES = 16,
-  // Largest ratio of the chosen band's count to the target, as a fraction:
-  // half of the widest band step at VDD/2 (1.76 at ss, -40 C) in ratio
+  // Largest ratio of the kept code's count to the target, as a fraction. Half of the widest band
+  // step at VDD/2 that the design review allows (1.68) is 1.296, and one count in 32 at N = 8
+  // takes it to 1.34. The widest step measured is 1.64, in the low range at ss_cold.
   parameter int BAND_TOL_NUM = 4,
   parameter int BAND_TOL_DEN = 3,
-  // Trim constants, for beta_P = 0.30 at hold h = 0.875 and beta_I = 0.015.
-  // The vcp node's own 0.42 pF carries a = 0.42 / 1.33 = 0.31 of each proportional step into
-  // the next cycle, so the proportional path acts k = (h + a / (1 - a)) / h = 1.52 times stronger.
-  // G_P = 2 beta_P W_GAIN CAL_CODE / (h N_CAL k) = 624 / (3.5 x 1.52) = 117
-  // G_I = 2 beta_I W_GAIN CAL_CODE (C1 / C_vcp) / (rho N_CAL k) = 936 / (12 x 1.52) = 51,
-  // with C1 / C_vcp = 40 pF / 1.33 pF = 30 and rho = K_I / K_P = 3.
-  // Both are set a step lower, to 116 and 50, which the model holds within 2.5 to 5 MHz at
-  // tt, ss_hot and ff_cold.
-  parameter int G_P = 116,
-  parameter int G_I = 50
+  // Trim constants, for beta_P = 0.30 at hold h = 0.88 and beta_I = 0.015, at tt in the low range.
+  // The vcp node's own 0.41 pF carries a = 0.41 / 1.32 = 0.31 of each proportional step into
+  // the next cycle, so the proportional path acts k = (h + a / (1 - a)) / h = 1.51 times stronger.
+  // G_P = 2 beta_P W_GAIN CAL_CODE / (h N_CAL k) = 624 / (3.52 x 1.51) = 117
+  // G_I = 2 beta_I W_GAIN CAL_CODE (C1 / C_vcp) / (rho N_CAL k) = 945 / (12 x 1.51) = 52,
+  // with C1 / C_vcp = 40.0 pF / 1.32 pF = 30.3 and rho = K_I / K_P = 3.
+  parameter int G_P = 117,
+  parameter int G_I = 52
 ) (
   input  logic       rst_n,
   input  logic       clk_ref,
@@ -43,6 +43,7 @@ module pll_ctrl #(
   output logic       cal_up,
   output logic       cal_dn,
   output logic       oe,
+  output logic       range,
   output logic [2:0] band,
   output logic [6:0] ip,
   output logic [5:0] ii,
@@ -64,9 +65,9 @@ module pll_ctrl #(
 
   // Registers to the sequencer
   logic config_send, config_busy, config_valid;
-  logic [25:0] config_word, config_taken;
+  logic [26:0] config_word, config_taken;
 
-  bus_sync #(.WIDTH(26)) config_sync (
+  bus_sync #(.WIDTH(27)) config_sync (
     .source_clk(clk_host), .source_rst_n(rst_host_n),
     .send(config_send), .source_data(config_word), .busy(config_busy),
     .dest_clk(clk_ref), .dest_rst_n(rst_ref_n),
@@ -90,11 +91,11 @@ module pll_ctrl #(
   ) sequencer (
     .clk(clk_ref), .rst_n(rst_ref_n),
     .cfg_valid(config_valid),
-    .cfg_enable(config_taken[25]),
-    .cfg_auto_relock(config_taken[24]),
-    .cfg_manual(config_taken[23]),
-    .cfg_n(config_taken[22:18]),
-    .cfg_band(config_taken[17:15]),
+    .cfg_enable(config_taken[26]),
+    .cfg_auto_relock(config_taken[25]),
+    .cfg_manual(config_taken[24]),
+    .cfg_n(config_taken[23:19]),
+    .cfg_band(config_taken[18:15]),
     .cfg_ip(config_taken[14:8]),
     .cfg_ii(config_taken[7:2]),
     .cfg_ndiv_written(config_taken[1]),
@@ -104,7 +105,7 @@ module pll_ctrl #(
     .arm(arm), .closed_loop(closed_loop), .n_active(n_active),
     .missing_acknowledge(missing_acknowledge),
     .en_bias(en_bias), .pre(pre), .pfd_en(pfd_en_ref), .ph_run(ph_run), .ph_sel(ph_sel),
-    .cal_up(cal_up), .cal_dn(cal_dn), .oe(oe_ref), .band(band), .ip(ip), .ii(ii),
+    .cal_up(cal_up), .cal_dn(cal_dn), .oe(oe_ref), .range(range), .band(band), .ip(ip), .ii(ii),
     .nload(nload),
     .lock(lock_ref), .cal_error(cal_error), .lost_toggle(lost_toggle),
     .gain(gain), .state_code(state_code)
@@ -129,11 +130,12 @@ module pll_ctrl #(
 
   // Sequencer status to the host, sent again as soon as the last word is taken
   logic status_busy, status_valid;
-  logic [27:0] status_word;
+  logic [28:0] status_word;
 
-  bus_sync #(.WIDTH(28)) status_sync (
+  bus_sync #(.WIDTH(29)) status_sync (
     .source_clk(clk_ref), .source_rst_n(rst_ref_n),
-    .send(!status_busy), .source_data({band, ip, ii, gain, state_code}), .busy(status_busy),
+    .send(!status_busy), .source_data({range, band, ip, ii, gain, state_code}),
+    .busy(status_busy),
     .dest_clk(clk_host), .dest_rst_n(rst_host_n),
     .dest_valid(status_valid), .dest_data(status_word)
   );

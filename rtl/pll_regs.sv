@@ -13,11 +13,11 @@ module pll_regs (
   // Configuration towards the sequencer
   output logic       send,
   input  logic       busy,
-  output logic [25:0] config_word,
+  output logic [26:0] config_word,
 
   // Status from the other domains
   input  logic       status_valid,
-  input  logic [27:0] status_word,
+  input  logic [28:0] status_word,
   input  logic       lock_raw,
   input  logic       missing_raw,
   input  logic       cal_error_raw,
@@ -39,12 +39,12 @@ module pll_regs (
 
   logic enable, auto_relock, manual;
   logic [4:0] n;
-  logic [2:0] band;
+  logic [3:0] band;
   logic [6:0] ip;
   logic [5:0] ii;
   logic ndiv_written, enable_written, dirty, ndiv_error;
 
-  logic [2:0] band_used;
+  logic [3:0] band_used;
   logic [6:0] ip_used;
   logic [5:0] ii_used;
   logic [7:0] gain;
@@ -74,7 +74,7 @@ module pll_regs (
       auto_relock <= 1'b1;
       manual <= 1'b0;
       n <= 5'd16;
-      band <= 3'd7;
+      band <= 4'd7;
       ip <= '0;
       ii <= '0;
       ndiv_written <= 1'b0;
@@ -110,7 +110,7 @@ module pll_regs (
               dirty <= 1'b1;
             end
           BAND: begin
-            band <= host_wdata[2:0];
+            band <= host_wdata[3:0];
             dirty <= 1'b1;
           end
           IP: begin
@@ -146,7 +146,7 @@ module pll_regs (
   // Copies of the sequencer's codes and state
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      band_used <= 3'd7;
+      band_used <= 4'd7;
       ip_used <= '0;
       ii_used <= '0;
       gain <= '0;
@@ -163,7 +163,7 @@ module pll_regs (
       case (host_addr)
         CTRL: host_rdata <= {5'd0, manual, auto_relock, enable};
         NDIV: host_rdata <= {3'd0, n};
-        BAND: host_rdata <= {5'd0, band_used};
+        BAND: host_rdata <= {4'd0, band_used};
         IP: host_rdata <= {1'b0, ip_used};
         II: host_rdata <= {2'd0, ii_used};
         STATUS: host_rdata <= {3'd0, ndiv_error, cal_error_seen, ref_lost, lost,

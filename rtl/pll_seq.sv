@@ -15,8 +15,8 @@ module pll_seq #(
   parameter int BAND_TOL_NUM = 4,
   parameter int BAND_TOL_DEN = 3,
   parameter int GAIN_MIN = 6,
-  parameter int G_P = 116,
-  parameter int G_I = 50,
+  parameter int G_P = 117,
+  parameter int G_I = 52,
   parameter int COUNT_BITS = 10
 ) (
   input  logic                  clk,
@@ -28,7 +28,7 @@ module pll_seq #(
   input  logic                  cfg_auto_relock,
   input  logic                  cfg_manual,
   input  logic [4:0]            cfg_n,
-  input  logic [2:0]            cfg_band,
+  input  logic [3:0]            cfg_band,
   input  logic [6:0]            cfg_ip,
   input  logic [5:0]            cfg_ii,
   input  logic                  cfg_ndiv_written,
@@ -56,6 +56,7 @@ module pll_seq #(
   output logic                  cal_up,
   output logic                  cal_dn,
   output logic                  oe,
+  output logic                  range,
   output logic [2:0]            band,
   output logic [6:0]            ip,
   output logic [5:0]            ii,
@@ -99,7 +100,7 @@ module pll_seq #(
     state_t state;
     state_t after_stop;
     logic [7:0] timer;
-    logic [1:0] step;
+    logic [2:0] step;
     logic half;
 
     // Configuration in the reference domain
@@ -107,19 +108,20 @@ module pll_seq #(
     logic auto_relock;
     logic manual;
     logic [4:0] n_cfg;
-    logic [2:0] band_cfg;
+    logic [3:0] band_cfg;
     logic [6:0] ip_cfg;
     logic [5:0] ii_cfg;
     logic [4:0] n_active;
 
-    // Calibration results
+    // Calibration results, band codes with the range as their top bit
+    logic search_range;
     logic [2:0] sar;
     logic [2:0] probe;
     logic [7:0] counted;
     logic best_valid;
-    logic [2:0] best_band;
+    logic [3:0] best_band;
     logic [7:0] best_count;
-    logic [2:0] band_cal;
+    logic [3:0] band_cal;
     logic [COUNT_BITS-1:0] count_dn;
     logic dn_pending;
     logic signed [DELTA_BITS-1:0] delta;
@@ -143,6 +145,7 @@ module pll_seq #(
     logic cal_up;
     logic cal_dn;
     logic oe;
+    logic range;
     logic [2:0] band;
     logic [6:0] ip;
     logic [5:0] ii;
@@ -174,10 +177,10 @@ module pll_seq #(
 
   // Compare counts with the target W_BAND N / N_CAL in ratio, scaled by N_CAL
   logic [7:0] band_result, final_count;
-  logic [2:0] final_band;
+  logic [3:0] final_band;
   logic [SCALED_BITS-1:0] target, scaled_new, scaled_best, scaled_final, high_final, low_final;
   logic [2*SCALED_BITS-1:0] product, target_square;
-  logic new_above, best_above, final_above, nearer, fast_enough, final_outside;
+  logic new_above, best_above, final_above, nearer, fast_enough, final_outside, short_of_range;
 
   assign band_result = result > COUNT_BITS'(255) ? 8'd255 : 8'(result);
   assign target = SCALED_BITS'(W_BAND) * SCALED_BITS'(now.n_active);
@@ -189,6 +192,10 @@ module pll_seq #(
   assign new_above = scaled_new >= target;
   assign best_above = scaled_best >= target;
   assign fast_enough = new_above;
+
+  // Band 0 of the low range falls short of the target by more than the tolerance
+  assign short_of_range = (SCALED_BITS + 4)'(target) * (SCALED_BITS + 4)'(BAND_TOL_DEN)
+                          > (SCALED_BITS + 4)'(scaled_new) * (SCALED_BITS + 4)'(BAND_TOL_NUM);
 
   // Counts on opposite sides compare by their product with the target squared
   always @(*)
@@ -204,7 +211,7 @@ module pll_seq #(
       nearer = product > target_square;
 
   // Judge the band kept after this window
-  assign final_band = nearer ? now.probe : now.best_band;
+  assign final_band = nearer ? {now.search_range, now.probe} : now.best_band;
   assign final_count = nearer ? band_result : now.best_count;
   assign scaled_final = SCALED_BITS'(final_count) * SCALED_BITS'(N_CAL);
   assign final_above = scaled_final >= target;
@@ -213,22 +220,34 @@ module pll_seq #(
   assign final_outside = (SCALED_BITS + 4)'(high_final) * (SCALED_BITS + 4)'(BAND_TOL_DEN)
                          > (SCALED_BITS + 4)'(low_final) * (SCALED_BITS + 4)'(BAND_TOL_NUM);
 
-  // Next probe of the band search
+  // Next probe of the band search: band 0 of the low range, three binary steps, a neighbour
   logic [2:0] sar_after, probe_after;
   logic [7:0] counted_after;
-  logic search_more;
+  logic range_after, search_more;
 
   always @(*) begin
-    sar_after = (now.step != 2'd3 && fast_enough) ? now.probe : now.sar;
+    sar_after = now.sar;
     counted_after = now.counted | (8'd1 << now.probe);
-    probe_after = sar_after;
+    range_after = now.search_range;
+    probe_after = now.probe;
     search_more = 1'b1;
     case (now.step)
-      2'd0: probe_after = sar_after | 3'd2;
-      2'd1: probe_after = sar_after | 3'd1;
-      2'd2: begin
-        // Count the neighbour only where the search has not
-        if (!counted_after[sar_after])
+      3'd0: begin
+        // Search the high range only where the low range alone would end in cal_error, because
+        // the high range is sensitive to the supply on hot parts
+        range_after = short_of_range;
+        if (short_of_range)
+          counted_after = '0;
+        probe_after = 3'd4;
+      end
+      3'd1, 3'd2, 3'd3: begin
+        if (fast_enough)
+          sar_after = now.probe;
+        if (now.step == 3'd1)
+          probe_after = sar_after | 3'd2;
+        else if (now.step == 3'd2)
+          probe_after = sar_after | 3'd1;
+        else if (!counted_after[sar_after])
           probe_after = sar_after;
         else if (sar_after != 3'd7 && !counted_after[sar_after + 3'd1])
           probe_after = sar_after + 3'd1;
@@ -342,6 +361,7 @@ module pll_seq #(
             next.timer = '0;
             next.counted = counted_after;
             next.sar = sar_after;
+            next.search_range = range_after;
             next.best_valid = 1'b1;
             next.best_band = final_band;
             next.best_count = final_count;
@@ -440,8 +460,9 @@ module pll_seq #(
       next.timer = '0;
       next.n_active = next.n_cfg;
       next.cal_error = 1'b0;
+      next.search_range = 1'b0;
       next.sar = '0;
-      next.probe = 3'd4;
+      next.probe = 3'd0;
       next.step = '0;
       next.counted = '0;
       next.best_valid = 1'b0;
@@ -497,10 +518,12 @@ module pll_seq #(
       endcase
 
       case (next.state)
-        BAND_COUNT, BAND_WAIT: out_next.band = next.probe;
-        GAIN_SELECT, GAIN_PULSE, GAIN_COUNT, GAIN_WAIT, TRIM: out_next.band = next.band_cal;
-        CLOSE, LOCKED, PARK: out_next.band = next.manual ? next.band_cfg : next.band_cal;
-        default: out_next.band = 3'd7;
+        BAND_COUNT, BAND_WAIT: {out_next.range, out_next.band} = {next.search_range, next.probe};
+        GAIN_SELECT, GAIN_PULSE, GAIN_COUNT, GAIN_WAIT, TRIM:
+          {out_next.range, out_next.band} = next.band_cal;
+        CLOSE, LOCKED, PARK:
+          {out_next.range, out_next.band} = next.manual ? next.band_cfg : next.band_cal;
+        default: {out_next.range, out_next.band} = 4'd7;
       endcase
 
       case (next.state)
@@ -526,11 +549,10 @@ module pll_seq #(
       now <= '0;
       now.auto_relock <= 1'b1;
       now.n_cfg <= 5'd16;
-      now.band_cfg <= 3'd7;
+      now.band_cfg <= 4'd7;
       now.n_active <= 5'd16;
-      now.probe <= 3'd4;
-      now.best_band <= 3'd7;
-      now.band_cal <= 3'd7;
+      now.best_band <= 4'd7;
+      now.band_cal <= 4'd7;
       out <= '0;
       out.band <= 3'd7;
       out.nload <= NLOAD_CAL;
@@ -583,6 +605,7 @@ module pll_seq #(
   assign cal_up = out.cal_up;
   assign cal_dn = out.cal_dn;
   assign oe = out.oe;
+  assign range = out.range;
   assign band = out.band;
   assign ip = out.ip;
   assign ii = out.ii;

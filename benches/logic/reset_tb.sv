@@ -26,7 +26,7 @@ module reset_tb;
 
   logic [7:0] host_rdata [COPIES];
   logic [COPIES-1:0] en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe;
-  logic [COPIES-1:0] lock, cal_error, lost, ref_lost;
+  logic [COPIES-1:0] range, lock, cal_error, lost, ref_lost;
   logic [2:0] band [COPIES];
   logic [6:0] ip [COPIES];
   logic [5:0] ii [COPIES];
@@ -39,7 +39,7 @@ module reset_tb;
       .host_rdata(host_rdata[copy]),
       .en_bias(en_bias[copy]), .pre(pre[copy]), .pfd_en(pfd_en[copy]), .ph_run(ph_run[copy]),
       .ph_sel(ph_sel[copy]), .cal_up(cal_up[copy]), .cal_dn(cal_dn[copy]), .oe(oe[copy]),
-      .band(band[copy]), .ip(ip[copy]), .ii(ii[copy]), .nload(nload[copy]),
+      .range(range[copy]), .band(band[copy]), .ip(ip[copy]), .ii(ii[copy]), .nload(nload[copy]),
       .lock(lock[copy]), .cal_error(cal_error[copy]), .lost(lost[copy]),
       .ref_lost(ref_lost[copy])
     );
@@ -57,6 +57,7 @@ module reset_tb;
       $display("reset %s %s cal_up %b", scenario(copy), moment, cal_up[copy]);
       $display("reset %s %s cal_dn %b", scenario(copy), moment, cal_dn[copy]);
       $display("reset %s %s oe %b", scenario(copy), moment, oe[copy]);
+      $display("reset %s %s range %b", scenario(copy), moment, range[copy]);
       $display("reset %s %s band %b", scenario(copy), moment, band[copy]);
       $display("reset %s %s ip %b", scenario(copy), moment, ip[copy]);
       $display("reset %s %s ii %b", scenario(copy), moment, ii[copy]);

@@ -1,9 +1,10 @@
 # pll_ctrl
 
 `pll_ctrl` is the control logic of anode-strobe. It powers the loop up, picks
-a band, measures the proportional gain through the pump, trims both pumps,
-closes the loop and watches the lock. It runs in three clock domains, each
-released from the asynchronous `rst_n` by its own two-flop synchroniser:
+the ring's current range and band, measures the proportional gain through the
+pump, trims both pumps, closes the loop and watches the lock. It runs in three
+clock domains, each released from the asynchronous `rst_n` by its own two-flop
+synchroniser:
 
 - the sequencer, lock detector and trim on the 50 MHz reference `clk_ref`,
 - the count windows and the reference-loss monitor on the divider output `fb`,
@@ -42,7 +43,8 @@ acknowledge.
 | `host_wdata` | in | 8 | write data |
 | `host_rdata` | out | 8 | read data, valid in the `clk_host` cycle after the access |
 | `en_bias`, `pre`, `pfd_en`, `ph_run`, `ph_sel`, `cal_up`, `cal_dn`, `oe` | out | 1 | analog controls of `pll_core` |
-| `band` | out | 3 | band code, 0 is the fastest |
+| `range` | out | 1 | current range of the ring, 1 is the high range |
+| `band` | out | 3 | band within the range, 0 is the fastest |
 | `ip` | out | 7 | proportional pump code, 1 uA a step |
 | `ii` | out | 6 | integral pump code, 1 uA a step |
 | `nload` | out | 4 | divider load value, ratio minus 1 |
@@ -59,7 +61,7 @@ handshake, and the last write wins once the reference runs.
 |---|---|---|---|---|
 | 0 | `CTRL` | 0 enable, 1 auto_relock, 2 manual | rw | enable 0, auto_relock 1, manual 0 |
 | 1 | `NDIV` | N, 8 to 16 | rw | 16 |
-| 2 | `BAND` | band code | read: code in use, write: applies in manual mode | 7 |
+| 2 | `BAND` | 2 to 0 band, 3 range | read: code in use, write: applies in manual mode | band 7, range 0 |
 | 3 | `IP` | proportional pump code | read: code in use, write: applies in manual mode | 0 |
 | 4 | `II` | integral pump code | read: code in use, write: applies in manual mode | 0 |
 | 5 | `STATUS` | 0 lock, 1 lost, 2 ref_lost, 3 cal_error, 4 ndiv_error | r, bits 1, 2 and 4 clear when written with 1 | 0 |
@@ -81,10 +83,10 @@ written 1 while the sequencer is parked. Writing enable 0 stops the loop.
 
 | state | code | controls | cycles of `clk_ref` |
 |---|---|---|---|
-| `OFF` | 0 | everything low, band 7, codes 0, divider at N_CAL | |
+| `OFF` | 0 | everything low, band 7 of the low range, codes 0, divider at N_CAL | |
 | `STOP` | 1 | `oe` and `pfd_en` low, the rest held, so `oe` falls a cycle before the divider ratio changes | 1 |
-| `PRECHARGE` | 2 | `en_bias` and `pre` high, band 7, divider at N_CAL; C2B is held in the first half and C2A in the second | 10 |
-| `BAND_COUNT` | 3 | the probe band with `pre` high, count window opened on the falling edge after the band switch | 16 |
+| `PRECHARGE` | 2 | `en_bias` and `pre` high, band 7 of the low range, divider at N_CAL; C2B is held in the first half and C2A in the second | 10 |
+| `BAND_COUNT` | 3 | the probe range and band with `pre` high, count window opened on the falling edge after the switch | 16 |
 | `BAND_WAIT` | 4 | count read through the handshake | 3 to 4 |
 | `GAIN_SELECT` | 5 | `ph_sel` picks the C2 of this step, `ip` = CAL_CODE; before the C2B step `pre` clears `vcp` and the first count is read | 2, then 4 |
 | `GAIN_PULSE` | 6 | `cal_dn` (C2A) or `cal_up` (C2B) for one period | 1 |
@@ -99,9 +101,10 @@ Each control is loaded from the next state, so it changes on the same
 `clk_ref` edge as the state. An enabling write reaches `PRECHARGE` about
 100 ns after the host edge that takes it, because a start from `OFF` skips
 `STOP`. The 10 cycles of precharge are 5 time constants of C1 at ss_hot
-(39.9 ns). With the model the steps before `CLOSE` take 5.0 us with three band
-windows and 5.4 us with four, and the loop then needs 0.5 to 2.5 us to settle
-and show 16 clean cycles, depending on the band's frequency error at VDD/2.
+(39.9 ns). With the model the steps before `CLOSE` take 5.4 to 5.6 us with
+four band windows and 5.9 us with five, and the loop then needs 1 to 3 us to
+settle and show 16 clean cycles, depending on the kept code's frequency error
+at VDD/2.
 
 A band window opens on the falling edge of `clk_ref` after the band has
 switched, so the ring has half a reference period, and then the two `fb`
@@ -115,12 +118,23 @@ the edge that reads the second count and find two quotient bits a cycle.
 step is on C2. It is raised again before the second step to remove the part of
 the first step that the `vcp` node's own capacitance carries across the swap.
 
-The band search counts `fb` over 16 reference cycles at each probe band and
-compares the count with the target 16 N / N_CAL. Three binary steps find the
-slowest band that is still fast enough. Both it and the next slower band have
-then been counted, except when the search ends on band 0, which gets a fourth
-window. Of the counted bands the one nearest the target in ratio is kept,
-compared by products so that no division is needed.
+The band search counts `fb` over 16 reference cycles at each probe and
+compares the count with the target 16 N / N_CAL. Its first window counts
+band 0 of the low range. Where that count lies below the target by more than
+the band tolerance, that is, where the low range alone would end in
+`cal_error`, the search sets `range` and goes on in the high range.
+Otherwise it stays in the low range. The high range is taken no more often
+than that, because its supply sensitivity reaches 0.49 to 0.71 at ss_hot,
+against 0.09 to 0.16 in the low range (model bench, extracted ring), as the
+note Ring high current range: first sizes explains in its section What was
+seen. In the
+chosen range three binary steps find the slowest band that is still fast
+enough. Both it and the next slower band have then been counted, except when
+a search in the high range ends on its band 0, which gets a fifth window. In
+the low range band 0 has already been counted, so the search there takes
+four windows. Of the counted codes, band 0 of the low range among them, the
+one nearest the target in ratio is kept. Every comparison is made by
+products, so that no division is needed.
 
 The gain step counts `fb` over 80 reference cycles after a one-period
 `cal_dn` pulse on C2A and again after a `cal_up` pulse on C2B. Δcount is the
@@ -129,14 +143,16 @@ second count less the first. The codes are
     ip = round(G_P N / Δcount), clamped to 1 to 127
     ii = round(G_I N / Δcount), clamped to 1 to 63
 
-`cal_error` is set, and the loop is still closed on the nearest band, when the
-kept band's count is more than a ratio of BAND_TOL_NUM / BAND_TOL_DEN (4/3, half of the
-widest band step at VDD/2)
-from the target, when Δcount is under 6, or when a code clamps.
+`cal_error` is set, and the loop is still closed on the nearest code, when
+the kept code's count is more than a ratio of BAND_TOL_NUM / BAND_TOL_DEN from
+the target, when Δcount is under 6, or when a code clamps.
 
 In manual mode the sequencer goes from precharge straight to `CLOSE` with the
-codes of `BAND`, `IP` and `II`, and later writes to those registers apply at
-once.
+range and band of `BAND` and the codes of `IP` and `II`, and later writes to
+those registers apply at once. `range` is low in `OFF` and `PRECHARGE` and
+only follows the search, the kept code or `BAND` from the first band window
+on. `STOP` holds it with the band for its one cycle, so the ring does not
+change while `oe` falls.
 
 ## Lock and loss of lock
 
@@ -181,8 +197,9 @@ write `NDIV`.
 
 `clk_ref`, `fb` and `clk_host` are asynchronous to each other. The count clock
 `fb` runs at up to 1/3.3 ns, and only the window counter and the monitor run
-on it. Every single-bit crossing ends in a two-flop synchroniser. The
-multi-bit crossings (`bus_sync` words, the window count and the ratio N that
+on it. The model bench prints the shortest `fb` period from enable to lock as
+`count_period_min_ns`. Every single-bit crossing ends in a two-flop
+synchroniser. The multi-bit crossings (`bus_sync` words, the window count and the ratio N that
 the monitor takes) are held still by their handshakes and need no timing
 across domains. The reference count moves while `fb` samples it, so it
 crosses as a Gray code from flip-flops with a two-flop synchroniser on each
@@ -196,21 +213,35 @@ domain to an output.
 | parameter | default | meaning |
 |---|---|---|
 | `N_CAL` | 4 | divider ratio while counting for calibration |
-| `CAL_CODE` | 13 | `ip` during the gain step, about 0.2 V on 1.33 pF of `vcp` for one period |
+| `CAL_CODE` | 13 | `ip` during the gain step, about 0.2 V on 1.32 pF of `vcp` for one period |
 | `W_BAND` | 16 | band window, reference cycles |
 | `W_GAIN` | 80 | gain window, reference cycles |
 | `LOCK_CYCLES` | 16 | clean cycles for lock |
-| `BAND_TOL_NUM`, `BAND_TOL_DEN` | 4, 3 | largest ratio of the kept band's count to the target |
-| `G_P` | 116 | 2 β_P W_GAIN CAL_CODE / (h N_CAL k), for β_P = 0.30, h = 0.875 and k = 1.52 |
-| `G_I` | 50 | 2 β_I W_GAIN CAL_CODE (C1 / C_vcp) / (ρ N_CAL k), for β_I = 0.015, C1 / C_vcp = 30 and ρ = K_I / K_P = 3 |
+| `BAND_TOL_NUM`, `BAND_TOL_DEN` | 4, 3 | largest ratio of the kept code's count to the target, and the shortfall of band 0 of the low range that takes the high range |
+| `G_P` | 117 | 2 β_P W_GAIN CAL_CODE / (h N_CAL k), for β_P = 0.30, h = 0.88 and k = 1.51 |
+| `G_I` | 52 | 2 β_I W_GAIN CAL_CODE (C1 / C_vcp) / (ρ N_CAL k), for β_I = 0.015, C1 / C_vcp = 30.3 and ρ = K_I / K_P = 3 |
 
 The factor k = (h + a / (1 - a)) / h accounts for the share a = C_node / (C2 +
 C_node) of each proportional step that the `vcp` node's own capacitance
-carries into the next cycle (about 0.31, from 0.29 at ss_hot to 0.34 at
-ff_cold). The formulas give 117 and 51, and both are set a step lower, which
-the model holds within 2.5 to 5 MHz at all three corners. G_P and G_I follow
-the ring's measured gains and must be set again when those change. The logic
-bench reads them, with N_CAL, CAL_CODE, W_BAND and W_GAIN, from `pll_ctrl.sv`.
+carries into the next cycle. The constants are derived at tt in the low
+range, where the model bench (`signoff sim signoff/pll.toml model`, extracted
+ring, other blocks schematic) measures h = 0.88, 0.41 pF on the node beside
+0.91 pF of C2 (a = 0.31) and 40.0 pF of C1, and 1.03 uA a pump code. Over the
+four corners h runs from 0.83 at ss_cold to 0.91 at ff_cold, and a from 0.28
+at ss_cold to 0.35 at ff_cold with the high range on, whose proportional
+devices add their gates to the node. ρ runs from 1.9 to 3.2 over the lock
+points, lowest where `vci` lies above VDD/2. G_P and G_I follow the ring's
+measured gains and must be set again when those change.
+
+CAL_CODE gives 0.20 V at tt, from 0.15 V at ss_hot to 0.27 V at ff_cold,
+because the pump's unit current and C2 follow the corner. N_CAL keeps the
+count clock's period at or above 3.3 ns. The fastest `fb` that the logic
+counts is band 0 of the low range at VDD/2 in the first band window, 1153 MHz
+at ff_cold, which gives 3.47 ns. The tolerance must
+cover half of the widest band step at VDD/2 that the design review allows
+(1.68, so 1.296) with one count in 32 to spare at N = 8, which gives 1.34. The
+widest step measured is 1.64, between bands 0 and 1 of the low range at
+ss_cold. The logic bench reads every parameter it needs from `pll_ctrl.sv`.
 
 ## Checks
 
@@ -227,8 +258,8 @@ case in Icarus. The block figures come from `tests/cases/logic_nominal.txt`
 `tests/cases/logic_ss_cold.txt` (at ss_cold), and some cases scale the ring or
 its K_P. The bench prints `cases`, `failures`, `listed_misses`,
 `listed_passes` and `cal_fail_cases` (cases where calibration can't succeed
-and `cal_error` is set), and the lock times at N = 8 and 16 and at every N at
-ss_cold.
+and `cal_error` is set), and the lock times at N = 8 and 16, at every N at
+ss_cold, and of `range_clear`, `range_set` and `cal_slow_lock`.
 
 A case that fails for a known reason is listed in `tests/cases/logic_misses.txt`,
 one case name and its reason a line. The bench still runs it, prints it as a
@@ -242,9 +273,12 @@ line has no reason, or if it names a case that does not exist.
 | `n8`, `n9`, `n16` | lock within 8 us, the nearest band, Δcount within two counts of the model, codes as rounded from Δcount and not clamped, N in lock |
 | `switch0` to `switch6` | the same with the ring scaled so that the target lies halfway in ratio between two bands |
 | `n8_ss_hot`, `n16_ss_hot` | the same with the figures at ss_hot |
-| `n8_ss_cold` to `n16_ss_cold` | the same with the figures at ss_cold, where the fastest band at VDD/2 is too slow from N = 11 up, so those must set `cal_error` and still lock within 8 us |
+| `n8_ss_cold` to `n16_ss_cold` | the same with the figures at ss_cold, where band 0 of the low range falls short of the upper N by more than the tolerance, so those take the high range |
 | `window_phase` | three calibrations started at random phases of `fb` (fixed seed) |
-| `cal_slow`, `cal_fast`, `cal_gain` | no band reaches the target, every band is too fast, Δcount under 6: `cal_error` set and the loop closed on the nearest band |
+| `range_clear` | figures at tt with the ring scaled so that band 0 of the low range lies 1.25 below the target at N = 16: the search stays in the low range |
+| `range_set` | figures at ss_cold scaled so that band 0 of the low range lies 1.45 below the target at N = 16: the search takes the high range |
+| `cal_slow`, `cal_fast`, `cal_gain` | no code of either range reaches the target (figures at tt scaled so that the fastest code lies 1.45 below it at N = 16), every band is too fast, Δcount under 6: `cal_error` set and the loop closed on the nearest code |
+| `cal_slow_lock` | figures at ss_cold scaled the same way, where the ring tunes far enough above VDD/2: `cal_error` set, the loop closed on the fastest code, and lock within 16 us |
 | `ndiv_locked` | `NDIV` written in lock: `lock` falls, a new calibration at the new N |
 | `ndiv_midway` | `NDIV` written during the gain step restarts the calibration at the new N |
 | `ndiv_invalid` | out-of-range `NDIV` writes are refused and flagged, and lock holds |
@@ -255,8 +289,12 @@ line has no reason, or if it names a case that does not exist.
 | `ref_stop`, `ref_stop_park` | the reference stopped for 5 us in lock: `ref_lost`, `lock` and `pfd_en` low within six `fb` edges, then a restart or a park |
 | `ref_absent` | registers written and read before the reference starts, the last write wins |
 | `manual` | codes from the registers, no calibration |
+| `manual_range` | the same at ss_cold, N = 16, with a code of the high range, which `BAND` reads back |
 
-Every case also checks, throughout, that no output is unknown, that `lock`
-and `oe` are never high with `pfd_en` low, that the divider ratio never
-changes with `oe` high, and that `pfd_en` is low and the divider at N_CAL
-whenever `pre` is high.
+Every calibration is also checked for the order of its band windows: band 0
+of the low range first, then three or four windows in one range, the high
+range exactly where the figures call for it, and four windows in all in the
+low range. Every case also checks, throughout, that no output is unknown,
+that `lock` and `oe` are never high with `pfd_en` low, that the divider ratio
+never changes with `oe` high, that `pfd_en` is low and the divider at N_CAL
+whenever `pre` is high, and that `range` is low in `OFF` and `PRECHARGE`.

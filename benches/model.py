@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import logic  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 import offset  # noqa: E402
@@ -24,7 +25,9 @@ LEAD_SOURCES = MODEL_SOURCES[:5] + [ROOT / "model" / "lead_bench.sv"]
 THREADS = 2
 T_NS = loop.T_REF * 1e9
 
-# Ring table
+# Ring table, band codes with the current range as their top bit
+CODES = 2 ** loop.BAND_BITS
+RANGES = (0, loop.RANGE_HIGH)
 VCI_EDGE = 0.45
 VCI_POINTS = 7
 KP_BAND = 3
@@ -38,6 +41,7 @@ RING_EDGES = 5
 RING_DRIFT = 0.01
 RING_RETRIES = 2
 RING_FLOOR_HZ = 1e6
+SIBLING_PERIODS = 8
 
 # Detector, pumps and phases
 NOMINAL_IP = 40
@@ -151,55 +155,93 @@ def measure_ring(corner, pool, groups):
         f"band {p['band']} vci {p['vci']:.3f}" for points in pending.values() for p in points))
 
 
+def sibling_of(name):
+    """The low-range group run at the same points as a high-range group, or None."""
+    if name.startswith("band") and int(name[4:]) >= loop.RANGE_HIGH:
+        return f"band{int(name[4:]) - loop.RANGE_HIGH}"
+    if name.startswith(f"kp{loop.RANGE_HIGH}_"):
+        return "kp0_" + name.split("_", 1)[1]
+    return None
+
+
+def measure_table(corner, pool, groups):
+    """Measure the low range, then size each high-range run from its low sibling.
+
+    The high range runs 1.2 to 2.2 times as fast as the low range at the same band and controls
+    (extracted ring at tt and ss_cold), so eight periods of the sibling after the settling time,
+    at 50 steps a sibling period, always count enough edges, in about two thirds of the steps
+    that the band heuristic of ring_groups gives.
+    """
+    high = {name: points for name, points in groups.items() if sibling_of(name)}
+    measure_ring(corner, pool, {name: points for name, points in groups.items() if name not in high})
+    for name, points in high.items():
+        for point, sibling in zip(points, groups[sibling_of(name)]):
+            point["stop"] = RING_SETTLE + SIBLING_PERIODS / sibling["frequency"]
+            point["step"] = 1 / (RING_STEPS_PER_PERIOD * sibling["frequency"])
+    measure_ring(corner, pool, high)
+
+
 def ring_groups(corner):
-    """Band table over vci at vcp = VDD/2, supply steps, and vcp steps in one band."""
+    """Code table over vci at vcp = VDD/2, supply steps, and vcp steps in one band of each range."""
     half = corner.vdd / 2
     grid = [float(v) for v in np.linspace(VCI_EDGE, corner.vdd - VCI_EDGE, VCI_POINTS)]
     dv = SUPPLY_STEP * corner.vdd
 
     # Stretch the first run and its step alike for the slower bands and the
     # slow end of vci, so every point gets about the same number of cycles
-    def point(band, vci, vcp, vdd):
+    def point(code, vci, vcp, vdd):
+        band = code % loop.RANGE_HIGH
         slower = (1 + 0.5 * band) * (1 + 2.5 * (vci - VCI_EDGE) / (corner.vdd - 2 * VCI_EDGE))
-        return {"band": band, "vci": vci, "vcp": vcp, "vdd": vdd,
+        return {"band": code, "vci": vci, "vcp": vcp, "vdd": vdd,
                 "stop": RING_STOP * slower, "step": RING_STEP * slower}
 
     # Controls follow the supply, as C1 and C2 are tied to it
     groups = {}
-    for band in range(8):
-        groups[f"band{band}"] = [point(band, vci, half, corner.vdd) for vci in grid]
-        groups[f"band{band}"].append(point(band, half + dv, half + dv, corner.vdd + dv))
-    for sign, name in ((1, "kp_up"), (-1, "kp_down")):
-        groups[name] = [point(KP_BAND, vci, half + sign * KP_STEP, corner.vdd) for vci in grid]
+    for code in range(CODES):
+        groups[f"band{code}"] = [point(code, vci, half, corner.vdd) for vci in grid]
+        groups[f"band{code}"].append(point(code, half + dv, half + dv, corner.vdd + dv))
+    for high in RANGES:
+        for sign, name in ((1, "up"), (-1, "down")):
+            groups[f"kp{high}_{name}"] = [point(high + KP_BAND, vci, half + sign * KP_STEP,
+                                                corner.vdd) for vci in grid]
     return grid, groups
 
 
 def ring_table(corner, grid, groups):
-    """Frequency per band and vci, relative K_P and its bend over vci, supply sensitivity."""
+    """Frequency per code and vci, relative K_P of each range and its bend over vci, supply
+    sensitivity per code. The K_P tables are keyed by the range's first code."""
     middle = VCI_POINTS // 2
     if abs(grid[middle] - corner.vdd / 2) > 1e-9:
         raise loop.BenchError("the vci grid has no point at VDD/2")
-    table = {"grid": grid, "f": {}, "supply": {}}
-    for band in range(8):
-        points = groups[f"band{band}"]
+    table = {"grid": grid, "f": {}, "supply": {}, "kp": {}, "kp2": {}}
+    for code in range(CODES):
+        points = groups[f"band{code}"]
         frequencies = [p["frequency"] for p in points[:VCI_POINTS]]
         if not all(a > b for a, b in zip(frequencies, frequencies[1:])):
-            raise loop.BenchError(f"band {band} does not slow as vci rises: "
+            raise loop.BenchError(f"band code {code} does not slow as vci rises: "
                                   + ", ".join(f"{f / 1e6:.0f}" for f in frequencies))
-        table["f"][band] = frequencies
+        table["f"][code] = frequencies
         base = frequencies[middle]
-        table["supply"][band] = (points[-1]["frequency"] - base) / base / SUPPLY_STEP
-    base = table["f"][KP_BAND]
-    up = [p["frequency"] for p in groups["kp_up"]]
-    down = [p["frequency"] for p in groups["kp_down"]]
-    table["kp"] = [(d - u) / (2 * KP_STEP * f) for u, d, f in zip(up, down, base)]
-    table["kp2"] = [(u + d - 2 * f) / (2 * KP_STEP ** 2 * f) for u, d, f in zip(up, down, base)]
-    if min(table["kp"]) <= 0:
-        raise loop.BenchError("the ring does not slow as vcp rises")
+        table["supply"][code] = (points[-1]["frequency"] - base) / base / SUPPLY_STEP
+    for high in RANGES:
+        base = table["f"][high + KP_BAND]
+        up = [p["frequency"] for p in groups[f"kp{high}_up"]]
+        down = [p["frequency"] for p in groups[f"kp{high}_down"]]
+        table["kp"][high] = [(d - u) / (2 * KP_STEP * f) for u, d, f in zip(up, down, base)]
+        table["kp2"][high] = [(u + d - 2 * f) / (2 * KP_STEP ** 2 * f)
+                              for u, d, f in zip(up, down, base)]
+        if min(table["kp"][high]) <= 0:
+            raise loop.BenchError("the ring does not slow as vcp rises in the "
+                                  + ("high" if high else "low") + " range")
     return table
 
 
-def table_frequency(table, band, vci, vcp, vdd_nominal):
+def range_of(code):
+    """First code of the code's current range, the key of its K_P table."""
+    return code // loop.RANGE_HIGH * loop.RANGE_HIGH
+
+
+def table_frequency(table, code, vci, vcp, vdd_nominal):
     """The model ring's own interpolation, in Hz."""
     grid = table["grid"]
     k = 0
@@ -211,7 +253,8 @@ def table_frequency(table, band, vci, vcp, vdd_nominal):
         return values[k] * (1 - w) + values[k + 1] * w
 
     dv = vcp - vdd_nominal / 2
-    return along(table["f"][band]) * (1 - along(table["kp"]) * dv + along(table["kp2"]) * dv * dv)
+    kp, kp2 = table["kp"][range_of(code)], table["kp2"][range_of(code)]
+    return along(table["f"][code]) * (1 - along(kp) * dv + along(kp2) * dv * dv)
 
 
 def ring_gains(table, band, vci, vdd_nominal):
@@ -225,10 +268,26 @@ def ring_gains(table, band, vci, vdd_nominal):
     return f, k_i, k_p
 
 
-def lock_point(table, target, vdd_nominal):
-    """Band nearest the target in ratio at VDD/2, and the vci that reaches it."""
+def band_tolerance():
+    """The band search's tolerance in ratio, from pll_ctrl."""
+    return logic.rtl_parameter("BAND_TOL_NUM") / logic.rtl_parameter("BAND_TOL_DEN")
+
+
+def search_codes(table, target, vdd_nominal, tolerance):
+    """Codes the band search counts: the high range only where band 0 of the low range falls
+    short of the target by more than the tolerance, and then with that band 0 beside it."""
     middle = int(np.argmin(np.abs(np.asarray(table["grid"]) - vdd_nominal / 2)))
-    band = min(table["f"], key=lambda b: abs(math.log(table["f"][b][middle] / target)))
+    if target / table["f"][0][middle] > tolerance:
+        return [0] + [loop.RANGE_HIGH + band for band in range(loop.RANGE_HIGH)]
+    return list(range(loop.RANGE_HIGH))
+
+
+def lock_point(table, target, vdd_nominal, tolerance):
+    """Code nearest the target in ratio at VDD/2 among those the search counts, and the vci
+    that reaches it."""
+    middle = int(np.argmin(np.abs(np.asarray(table["grid"]) - vdd_nominal / 2)))
+    band = min(search_codes(table, target, vdd_nominal, tolerance),
+               key=lambda b: abs(math.log(table["f"][b][middle] / target)))
     frequencies = table["f"][band]
     if not frequencies[-1] < target < frequencies[0]:
         raise loop.BenchError(f"band {band} spans {frequencies[-1] / 1e6:.0f} to "
@@ -477,8 +536,11 @@ def model_params(corner, table, timing, pumps, caps, charges, delays, pre_tau=No
               "ring_points": len(table["grid"]), "ring_floor_hz": RING_FLOOR_HZ}
     for k, vci in enumerate(table["grid"]):
         values[f"ring_vci_{k}"] = vci
-        values[f"ring_kp_{k}"] = table["kp"][k]
-        values[f"ring_kp2_{k}"] = table["kp2"][k]
+    for high, gains in table["kp"].items():
+        name = "high_" if high else ""
+        for k, (kp, kp2) in enumerate(zip(gains, table["kp2"][high])):
+            values[f"ring_kp_{name}{k}"] = kp
+            values[f"ring_kp2_{name}{k}"] = kp2
     for band, frequencies in table["f"].items():
         values[f"ring_supply_{band}"] = table["supply"][band]
         for k, frequency in enumerate(frequencies):
@@ -555,8 +617,8 @@ def run_model(work, image, name, params, plusargs, parse=True):
 
 
 TRACE_FIELDS = {"ref": 1, "fb": 1, "out": 1, "compare": 1, "enable": 1, "lock": 1, "unlock": 1,
-                "timeout": 1, "trim": 5, "gains": 2, "step": 2, "state": 2, "ripple": 3,
-                "done": 0}
+                "timeout": 1, "fb_period": 1, "trim": 5, "gains": 2, "step": 2, "state": 2,
+                "ripple": 3, "done": 0}
 
 
 def parse_trace(path):
@@ -677,10 +739,10 @@ def loop_figures(trace, still, n, table, pumps, caps, timing, gains, vdd):
             raise loop.BenchError(f"N = {n}: no lock within {run['timeout'][0][0] / 1e3:.1f} us")
         if run["unlock"]:
             raise loop.BenchError(f"N = {n}: lock dropped at {run['unlock'][0][0] / 1e3:.3f} us")
-        for key in ("enable", "lock", "trim", "step", "state", "ripple"):
+        for key in ("enable", "lock", "fb_period", "trim", "step", "state", "ripple"):
             if len(run[key]) != 1:
                 raise loop.BenchError(f"N = {n}: {len(run[key])} '{key}' lines in the trace")
-    ip, ii, band, dcount, cal_error = (int(value) for value in trace["trim"][0])
+    ip, ii, code, dcount, cal_error = (int(value) for value in trace["trim"][0])
     stepped, step = trace["step"][0]
     vci, _ = trace["state"][0]
 
@@ -700,14 +762,15 @@ def loop_figures(trace, still, n, table, pumps, caps, timing, gains, vdd):
     bandwidth = bandwidth_hz(frequencies, transfer)
 
     # Loop constants at the lock point
-    _, k_i, k_p = ring_gains(table, band, vci, vdd)
+    _, k_i, k_p = ring_gains(table, code, vci, vdd)
     beta_p, beta_i = betas(n, ip * pumps["i_p_per_code"], ii * pumps["i_i_per_code"], k_p, k_i,
                            caps, hold_fraction(timing))
     ip_raw = gains[0] * n / dcount if dcount else math.inf
     ii_raw = gains[1] * n / dcount if dcount else math.inf
     return {
         "lock_time_us": (trace["lock"][0][0] - trace["enable"][0][0]) / 1e3,
-        "ip": ip, "ii": ii, "band": band, "dcount": dcount, "cal_error": cal_error,
+        "ip": ip, "ii": ii, "range": code // loop.RANGE_HIGH, "band": code % loop.RANGE_HIGH,
+        "dcount": dcount, "cal_error": cal_error, "fb_period_ns": trace["fb_period"][0][0],
         "clamped": not (0.5 <= ip_raw < 2 ** loop.IP_BITS - 0.5
                         and 0.5 <= ii_raw < 2 ** loop.II_BITS - 0.5),
         "bw_mhz": bandwidth / 1e6,
@@ -744,6 +807,7 @@ def summarise(per_n):
         "codes_clamped": int(any(result["clamped"] for result in results)),
         f"dcount_n{N_VALUES[0]}": low["dcount"],
         f"dcount_n{N_VALUES[-1]}": high["dcount"],
+        "count_period_min_ns": worst("fb_period_ns", "min"),
     }
 
 
@@ -763,10 +827,10 @@ def measure_blocks(corner):
             "divider": pool.submit(divider_deck, corner),
             "pre_tau": pool.submit(precharge_tau, corner),
         }
-        measure_ring(corner, pool, groups)
+        measure_table(corner, pool, groups)
         found = {name: job.result() for name, job in jobs.items()}
     table = ring_table(corner, grid, groups)
-    lock = lock_point(table, loop.N_LOCK * loop.REF_HZ, corner.vdd)
+    lock = lock_point(table, loop.N_LOCK * loop.REF_HZ, corner.vdd, band_tolerance())
     caps["c2"], caps["vcp_parasitic"] = vcp_node(corner, lock["band"], lock["vci"])
     pva = [p["pva_delay"] for p in groups[f"band{lock['band']}"][:VCI_POINTS] if p["pva_delay"]]
     if not pva:
@@ -778,12 +842,18 @@ def measure_blocks(corner):
 def report_blocks(blocks):
     table, lock, timing = blocks["table"], blocks["lock"], blocks["timing"]
     middle = VCI_POINTS // 2
-    say("bands at VDD/2: " + ", ".join(f"{table['f'][b][middle] / 1e6:.0f}" for b in range(8))
-        + " MHz")
-    say(f"800 MHz: band {lock['band']}, vci {lock['vci']:.4f} V, K_I {lock['k_i'] / 1e6:.0f} MHz/V, "
+    for high in RANGES:
+        name = "high" if high else "low"
+        codes = range(high, high + loop.RANGE_HIGH)
+        say(f"{name} range, bands at VDD/2: "
+            + ", ".join(f"{table['f'][c][middle] / 1e6:.0f}" for c in codes) + " MHz")
+        say(f"{name} range, supply sensitivity: "
+            + ", ".join(f"{table['supply'][c]:.3f}" for c in codes))
+        say(f"{name} range, relative K_P over vci: "
+            + ", ".join(f"{k:.3f}" for k in table["kp"][high]) + " /V")
+    say(f"800 MHz: range {lock['band'] // loop.RANGE_HIGH}, band {lock['band'] % loop.RANGE_HIGH}, "
+        f"vci {lock['vci']:.4f} V, K_I {lock['k_i'] / 1e6:.0f} MHz/V, "
         f"K_P {lock['k_p'] / 1e6:.0f} MHz/V")
-    say("supply sensitivity: " + ", ".join(f"{table['supply'][b]:.3f}" for b in range(8)))
-    say("relative K_P over vci: " + ", ".join(f"{k:.3f}" for k in table["kp"]) + " /V")
     say(", ".join(f"{key} {value:.4f}" for key, value in timing.items()))
     caps, charges = blocks["caps"], blocks["charges"]
     say(f"C1 {caps['c1'] * 1e12:.2f} pF, C2 {caps['c2'] * 1e12:.3f} pF, "
@@ -829,7 +899,8 @@ def loop_runs(corner, blocks, params):
         per_n[n] = result = loop_figures(trace, steady, n, blocks["table"], blocks["pumps"],
                                          blocks["caps"], blocks["timing"], trace["gains"][0],
                                          corner.vdd)
-        say(f"N = {n}: lock {result['lock_time_us']:.2f} us, band {result['band']}, "
+        say(f"N = {n}: lock {result['lock_time_us']:.2f} us, range {result['range']}, "
+            f"band {result['band']}, "
             f"dcount {result['dcount']}, ip {result['ip']}, ii {result['ii']}, "
             f"beta_P {result['beta_p']:.3f}, beta_I {result['beta_i']:.4f}, "
             f"bandwidth {result['bw_mhz']:.2f} MHz, peaking {result['peaking_db']:.2f} dB, "
@@ -873,9 +944,10 @@ def lock_parameters(corner, ring, caps, pumps, codes):
     span = 0.1
     grid = [ring["vci"] - span, ring["vci"] + span]
     frequencies = [ring["f_hz"] + ring["k_i"] * span, ring["f_hz"] - ring["k_i"] * span]
+    high = range_of(ring["band"])
     table = {"grid": grid, "f": {ring["band"]: frequencies},
              "supply": {ring["band"]: ring["supply_sensitivity"]},
-             "kp": [ring["k_p"] / f for f in frequencies], "kp2": [0.0, 0.0]}
+             "kp": {high: [ring["k_p"] / f for f in frequencies]}, "kp2": {high: [0.0, 0.0]}}
 
     # The preset run aims its first compare at the model's own fb, so output delays drop out
     values = model_params(corner, table, timing, pumps, caps, charges, {"pva": 0.0, "divider": 0.0})

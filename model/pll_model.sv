@@ -21,7 +21,7 @@ module pll_model #(parameter bit PRESET = 0);
   bit ref_running = 0, ripple_on = 0, tie_window = 0, locked_once = 0;
 
   // Analog core
-  logic en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe;
+  logic en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, range;
   logic [2:0] band;
   logic [6:0] ip;
   logic [5:0] ii;
@@ -35,7 +35,7 @@ module pll_model #(parameter bit PRESET = 0);
   phases_model phases (.ref_clk, .ph_run, .ph_sel, .sa, .sb, .ra, .rb);
   srlf_model filter (.i_ci, .i_cp, .kick, .kick_ci, .kick_cp, .pre, .sa, .sb, .ra, .rb, .vci,
                      .vcp);
-  ring_model oscillator (.vci, .vcp, .vdd(vdd_now), .band, .out(ring_out));
+  ring_model oscillator (.vci, .vcp, .vdd(vdd_now), .range, .band, .out(ring_out));
   pva_model amplifier (.ring(ring_out), .oe, .clkout, .clkfb);
   divider_model divider (.clk(clkfb), .nload, .fb);
 
@@ -45,7 +45,7 @@ module pll_model #(parameter bit PRESET = 0);
   logic [7:0] host_wdata = 0, host_rdata;
   logic lock, cal_error, lost, ref_lost;
   logic en_bias_set = 0, pre_set = 0, pfd_en_set = 0, ph_run_set = 1, ph_sel_set = 0, oe_set = 0;
-  logic [2:0] band_set = 0;
+  logic [3:0] band_set = 0;
   logic [6:0] ip_set = 0;
   logic [5:0] ii_set = 0;
   logic [3:0] nload_set = 0;
@@ -56,13 +56,13 @@ module pll_model #(parameter bit PRESET = 0);
     if (PRESET) begin : direct
       assign {en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe} =
              {en_bias_set, pre_set, pfd_en_set, ph_run_set, ph_sel_set, 1'b0, 1'b0, oe_set};
-      assign {band, ip, ii, nload} = {band_set, ip_set, ii_set, nload_set};
+      assign {range, band, ip, ii, nload} = {band_set, ip_set, ii_set, nload_set};
       assign {host_rdata, lock, cal_error, lost, ref_lost} = '0;
     end else begin : logic_block
       pll_ctrl ctrl (
         .rst_n, .clk_ref(ref_clk), .fb, .wide, .clk_host, .host_sel, .host_write, .host_addr,
         .host_wdata, .host_rdata, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe,
-        .band, .ip, .ii, .nload, .lock, .cal_error, .lost, .ref_lost
+        .range, .band, .ip, .ii, .nload, .lock, .cal_error, .lost, .ref_lost
       );
 
       initial begin
@@ -101,6 +101,16 @@ module pll_model #(parameter bit PRESET = 0);
   end
 
   always @(posedge fb) if (trace) $fdisplay(fd, "fb %.6f", $realtime);
+
+  // Shortest fb period from enable to lock, which the logic's counters must take
+  real fb_last = 0.0, fb_shortest = 0.0;
+  bit fb_watch = 0;
+
+  always @(posedge fb) begin
+    if (fb_watch && fb_last > 0.0 && (fb_shortest == 0.0 || $realtime - fb_last < fb_shortest))
+      fb_shortest = $realtime - fb_last;
+    fb_last = $realtime;
+  end
   always @(posedge clkout) if (tie_window) $fdisplay(fd, "out %.6f", $realtime);
   always #(HOST_PERIOD_NS / 2) clk_host = ~clk_host;
 
@@ -172,6 +182,7 @@ module pll_model #(parameter bit PRESET = 0);
     repeat (4) @(posedge clk_host);
     host_write_register(3'd1, 8'(n_div), enabled);
     host_write_register(3'd0, 8'h01, enabled);
+    fb_watch = 1;
     note($sformatf("enable %.6f", enabled));
     while (lock !== 1'b1 && $realtime < enabled + LOCK_TIMEOUT_NS) @(posedge ref_clk);
     if (lock !== 1'b1) begin
@@ -179,9 +190,11 @@ module pll_model #(parameter bit PRESET = 0);
       return;
     end
     locked_once = 1;
+    fb_watch = 0;
     note($sformatf("lock %.6f", $realtime));
+    note($sformatf("fb_period %.6f", fb_shortest));
     host_read_register(3'd6, gain);
-    note($sformatf("trim %0d %0d %0d %0d %0d", ip, ii, band, gain, cal_error));
+    note($sformatf("trim %0d %0d %0d %0d %0d", ip, ii, {range, band}, gain, cal_error));
 
     // Settle, trace, and step ref earlier so that fb is late
     repeat (40) @(posedge ref_clk);
@@ -218,7 +231,7 @@ module pll_model #(parameter bit PRESET = 0);
       preset_ii = plusarg_int("ii");
       preset_vci = plusarg_real("vci");
       start_error_ns = plusarg_real("error_ns");
-      {band_set, ip_set, ii_set, nload_set} = {preset_band[2:0], preset_ip[6:0], preset_ii[5:0],
+      {band_set, ip_set, ii_set, nload_set} = {preset_band[3:0], preset_ip[6:0], preset_ii[5:0],
                                               4'(n_div - 1)};
       {en_bias_set, pre_set, pfd_en_set, ph_run_set, ph_sel_set, oe_set} = 6'b100101;
     end else begin

@@ -6,19 +6,23 @@ module ring_model (
   input  real        vci,
   input  real        vcp,
   input  real        vdd,
+  input  logic       range,
   input  logic [2:0] band,
   output logic       out
 );
   import model_params::*;
 
   localparam int MAX_POINTS = 16;
+  localparam int CODES = 16;
 
+  // Band codes carry the range as their top bit, and each range has its own relative K_P
   real grid [MAX_POINTS];
-  real f_table [8 * MAX_POINTS];
-  real gain [MAX_POINTS];
-  real curvature [MAX_POINTS];
-  real sensitivity [8];
-  bit has_band [8];
+  real f_table [CODES * MAX_POINTS];
+  real gain [2 * MAX_POINTS];
+  real curvature [2 * MAX_POINTS];
+  real sensitivity [CODES];
+  bit has_code [CODES];
+  bit has_range [2];
   int points;
   real vdd_nominal, vhalf, floor_hz;
   bit ready = 0;
@@ -33,35 +37,48 @@ module ring_model (
     floor_hz = get("ring_floor_hz");
     for (int k = 0; k < points; k++) begin
       grid[k] = get($sformatf("ring_vci_%0d", k));
-      gain[k] = get($sformatf("ring_kp_%0d", k));
-      curvature[k] = get($sformatf("ring_kp2_%0d", k));
       if (k > 0 && grid[k] <= grid[k - 1]) $fatal(1, "ring table vci not rising at point %0d", k);
     end
-    for (int b = 0; b < 8; b++) begin
-      has_band[b] = has($sformatf("ring_supply_%0d", b));
-      if (has_band[b]) begin
-        sensitivity[b] = get($sformatf("ring_supply_%0d", b));
+    for (int c = 0; c < CODES; c++) begin
+      has_code[c] = has($sformatf("ring_supply_%0d", c));
+      if (has_code[c]) begin
+        sensitivity[c] = get($sformatf("ring_supply_%0d", c));
         for (int k = 0; k < points; k++)
-          f_table[b * MAX_POINTS + k] = get($sformatf("ring_f_%0d_%0d", b, k));
+          f_table[c * MAX_POINTS + k] = get($sformatf("ring_f_%0d_%0d", c, k));
+        has_range[c / 8] = 1;
       end
     end
+
+    // Relative K_P of each range that has a band
+    for (int r = 0; r < 2; r++)
+      if (has_range[r]) begin
+        string name;
+        name = "";
+        if (r)
+          name = "high_";
+        for (int k = 0; k < points; k++) begin
+          gain[r * MAX_POINTS + k] = get($sformatf("ring_kp_%s%0d", name, k));
+          curvature[r * MAX_POINTS + k] = get($sformatf("ring_kp2_%s%0d", name, k));
+        end
+      end
     ready = 1;
   end
 
-  // Frequency in Hz: band table over vci, relative K_P about VDD/2, supply sensitivity
-  function automatic real frequency(input real ci, input real cp, input real supply_v, input int b);
-    int k;
+  // Frequency in Hz: code table over vci, relative K_P about VDD/2, supply sensitivity
+  function automatic real frequency(input real ci, input real cp, input real supply_v, input int c);
+    int k, r;
     real w, f, relative, bend, dv;
-    if (!has_band[b]) $fatal(1, "band %0d has no table", b);
+    if (!has_code[c]) $fatal(1, "band code %0d has no table", c);
+    r = c / 8 * MAX_POINTS;
     k = 0;
     while (k < points - 2 && ci > grid[k + 1]) k++;
     w = (ci - grid[k]) / (grid[k + 1] - grid[k]);
-    f = f_table[b * MAX_POINTS + k] * (1.0 - w) + f_table[b * MAX_POINTS + k + 1] * w;
-    relative = gain[k] * (1.0 - w) + gain[k + 1] * w;
-    bend = curvature[k] * (1.0 - w) + curvature[k + 1] * w;
+    f = f_table[c * MAX_POINTS + k] * (1.0 - w) + f_table[c * MAX_POINTS + k + 1] * w;
+    relative = gain[r + k] * (1.0 - w) + gain[r + k + 1] * w;
+    bend = curvature[r + k] * (1.0 - w) + curvature[r + k + 1] * w;
     dv = cp - vhalf;
     f = f * (1.0 - relative * dv + bend * dv * dv);
-    f = f * (1.0 + sensitivity[b] * (supply_v - vdd_nominal) / vdd_nominal);
+    f = f * (1.0 + sensitivity[c] * (supply_v - vdd_nominal) / vdd_nominal);
     return f > floor_hz ? f : floor_hz;
   endfunction
 
@@ -70,7 +87,7 @@ module ring_model (
   real phase = 0.0, rate = 0.0, t_last = 0.0, next_edge = 0.5, now;
   int schedule = 0, due = 0;
 
-  always @(vci or vcp or vdd or band or due) if (ready) begin
+  always @(vci or vcp or vdd or range or band or due) if (ready) begin
     now = $realtime;
     phase = phase + rate * (now - t_last);
     t_last = now;
@@ -83,7 +100,11 @@ module ring_model (
         phase = phase - 1.0;
       end
     end
-    rate = $isunknown(band) ? 0.0 : frequency(vci, vcp, vdd, band) * 1e-9;
+    // Icarus takes $isunknown of a concatenation as unknown, so each part is tested alone
+    if ($isunknown(range) || $isunknown(band))
+      rate = 0.0;
+    else
+      rate = frequency(vci, vcp, vdd, {range, band}) * 1e-9;
     schedule = schedule + 1;
     if (rate > 0.0) due <= #((next_edge - phase) / rate) schedule;
   end

@@ -73,10 +73,11 @@ def loop_trace(path, beta_p=0.30, beta_i=0.015, step=0.25, baseline=0.01, n=16):
                              baseline + linear_loop(beta_p, beta_i, step, 160)])
     ref = 10000.0 + T_NS * np.arange(errors.size)
     ref[before:] -= step
-    lines = ["enable 1000.000000", "lock 7500.000000", f"trim 40 30 1 22 0", "gains 178 78"]
+    lines = ["enable 1000.000000", "lock 7500.000000", "fb_period 4.100000", "trim 40 30 1 22 0",
+             "gains 178 78"]
     for time, error in zip(ref, errors):
         lines += [f"ref {time:.6f}", f"fb {time + error:.6f}"]
-    lines.insert(4 + 2 * before, f"step {ref[before]:.6f} {step:.6f}")
+    lines.insert(5 + 2 * before, f"step {ref[before]:.6f} {step:.6f}")
     lines += ["state 0.900000 0.900000", "ripple 14000.000000 20.000 10.000"]
     period = 1.25
     lines += [f"out {20000 + k * period:.6f}" for k in range(400)]
@@ -87,6 +88,7 @@ def loop_trace(path, beta_p=0.30, beta_i=0.015, step=0.25, baseline=0.01, n=16):
 
 def test_trace_round_trip_gives_the_loop(tmp_path):
     trace = model.parse_trace(loop_trace(tmp_path / "loop.trace"))
+    assert trace["fb_period"] == [[4.1]]
     stepped, step = trace["step"][0]
     errors = model.errors_ns(trace, trace["ref"][0])
     ref = trace["ref"]
@@ -94,6 +96,13 @@ def test_trace_round_trip_gives_the_loop(tmp_path):
     assert before.size == 20
     frequencies, transfer = model.closed_loop(before.mean(), after, step)
     assert 3.3e6 < model.bandwidth_hz(frequencies, transfer) < 3.6e6
+
+
+def test_trace_without_the_count_period_fails(tmp_path):
+    trace = model.parse_trace(loop_trace(tmp_path / "loop.trace"))
+    trace["fb_period"] = []
+    with pytest.raises(loop.BenchError):
+        model.loop_figures(trace, trace, 16, None, None, None, None, (117, 52), 1.8)
 
 
 @pytest.mark.parametrize("name", ["model_trace_garbled.txt", "model_trace_unfinished.txt",
@@ -136,9 +145,17 @@ def test_hold_fraction_from_the_timing():
 
 
 # Ring table
-def ring_table():
-    return {"grid": [0.45, 0.9, 1.35], "f": {2: [1.2e9, 0.8e9, 0.5e9]},
-            "kp": [0.5, 0.6, 0.7], "kp2": [0.0, 0.0, 0.0], "supply": {2: 0.2}}
+def ring_table(band_0=1.6e9, high_0=2.0e9):
+    """Band 0 and band 2 of the low range and band 0 of the high range over three vci, and every
+    other code far slower."""
+    slow = [0.15e9, 0.1e9, 0.05e9]
+    table = {"grid": [0.45, 0.9, 1.35], "f": {code: slow for code in range(16)},
+             "kp": {0: [0.5, 0.6, 0.7], 8: [0.3, 0.4, 0.5]},
+             "kp2": {0: [0.0, 0.0, 0.0], 8: [0.0, 0.0, 0.0]},
+             "supply": {code: 0.2 for code in range(16)}}
+    table["f"].update({0: [2.0 * band_0, band_0, 0.5 * band_0], 2: [1.2e9, 0.8e9, 0.5e9],
+                       8: [1.5 * high_0, high_0, 0.6 * high_0]})
+    return table
 
 
 def test_table_interpolates_and_applies_vcp():
@@ -148,19 +165,49 @@ def test_table_interpolates_and_applies_vcp():
     assert model.table_frequency(table, 2, 0.9, 1.0, 1.8) == pytest.approx(0.8e9 * (1 - 0.06))
 
 
+def test_table_takes_the_high_range_gain():
+    table = ring_table()
+    assert model.table_frequency(table, 8, 0.9, 1.0, 1.8) == pytest.approx(2.0e9 * (1 - 0.04))
+    assert model.range_of(8) == 8 and model.range_of(15) == 8 and model.range_of(7) == 0
+
+
 def test_gains_and_lock_point():
     table = ring_table()
     _, k_i, k_p = model.ring_gains(table, 2, 1.1, 1.8)
     assert k_i == pytest.approx(0.3e9 / 0.45, rel=1e-6)
-    lock = model.lock_point(table, 0.9e9, 1.8)
+    lock = model.lock_point(table, 0.9e9, 1.8, 4 / 3)
     assert lock["band"] == 2
     assert lock["vci"] == pytest.approx(0.675 + 0.225 / 2, abs=1e-6)
     assert k_p > 0
 
 
+def test_lock_point_takes_the_high_range_only_past_the_tolerance():
+    # Band 0 runs 1.6 GHz at VDD/2, 1.25 below 2 GHz, so the search stays in the low range
+    table = ring_table()
+    assert model.search_codes(table, 2.0e9, 1.8, 4 / 3) == list(range(8))
+    assert model.lock_point(table, 2.0e9, 1.8, 4 / 3)["band"] == 0
+    # At 1.4 GHz band 0 lies 1.43 below 2 GHz, and the high range's band 0 is taken
+    table = ring_table(band_0=1.4e9)
+    assert model.search_codes(table, 2.0e9, 1.8, 4 / 3) == [0] + list(range(8, 16))
+    assert model.lock_point(table, 2.0e9, 1.8, 4 / 3)["band"] == 8
+    # The same table with a tolerance of 1.5 stays low
+    assert model.lock_point(table, 2.0e9, 1.8, 1.5)["band"] == 0
+
+
 def test_target_outside_the_band_fails():
     with pytest.raises(loop.BenchError):
-        model.lock_point(ring_table(), 1.5e9, 1.8)
+        model.lock_point(ring_table(), 3.5e9, 1.8, 4 / 3)
+
+
+def test_band_tolerance_from_the_logic():
+    assert model.band_tolerance() == pytest.approx(logic_tolerance())
+
+
+def logic_tolerance():
+    source = (Path(__file__).resolve().parents[1] / "rtl" / "pll_ctrl.sv").read_text()
+    numerator = int(source.split("parameter int BAND_TOL_NUM = ")[1].split(",")[0])
+    denominator = int(source.split("parameter int BAND_TOL_DEN = ")[1].split(",")[0])
+    return numerator / denominator
 
 
 def test_non_finite_parameter_fails(tmp_path):
@@ -174,7 +221,7 @@ def per_n(values):
     for n, (bw, lock_time) in zip(model.N_VALUES, values):
         results[n] = {"bw_mhz": bw, "peaking_db": bw / 4, "zero_ratio": bw / 30,
                       "lock_time_us": lock_time, "tie_ps": 10 * lock_time, "ip": n, "ii": n + 1,
-                      "dcount": 3 * n, "clamped": False}
+                      "dcount": 3 * n, "clamped": False, "fb_period_ns": lock_time / 2}
     return results
 
 
@@ -189,6 +236,7 @@ def test_summary_picks_the_worst_in_either_order(order):
     assert figures["zero_bw_ratio_max"] == pytest.approx(0.16)
     assert figures["lock_time_max_us"] == pytest.approx(7.5)
     assert figures["tie_pp_ps"] == pytest.approx(75)
+    assert figures["count_period_min_ns"] == pytest.approx(3.0)
     assert (figures["ip_n8"], figures["ii_n16"], figures["dcount_n16"]) == (8, 17, 48)
     assert figures["codes_clamped"] == 0
 
@@ -290,3 +338,70 @@ def test_a_clean_model_run_is_read(tmp_path):
 def test_a_missing_model_source_fails(tmp_path):
     with pytest.raises(loop.BenchError):
         model.compile_model(tmp_path, True, [tmp_path / "absent.sv"], top="probe")
+
+
+# Model ring with the range bit
+RING_PARAMS = {"vdd": 1.8, "ring_points": 2, "ring_floor_hz": 1e6, "ring_vci_0": 0.8,
+               "ring_vci_1": 1.0, "ring_kp_0": 0.5, "ring_kp_1": 0.5, "ring_kp2_0": 0.0,
+               "ring_kp2_1": 0.0, "ring_kp_high_0": 0.2, "ring_kp_high_1": 0.2,
+               "ring_kp2_high_0": 0.0, "ring_kp2_high_1": 0.0, "ring_supply_0": 0.0,
+               "ring_f_0_0": 600e6, "ring_f_0_1": 400e6, "ring_supply_8": 0.0,
+               "ring_f_8_0": 1000e6, "ring_f_8_1": 800e6}
+
+
+def ring_probe(tmp_path, params, code):
+    """Edges of the model ring over 2 us at vci = 0.9 V and vcp = 1.0 V, as a frequency in Hz."""
+    model.write_params(tmp_path / "ring.txt", params)
+    source = tmp_path / "probe.sv"
+    source.write_text(
+        "`timescale 1ns/1fs\nmodule probe;\n  import model_params::*;\n"
+        "  real vci = 0.9, vcp = 1.0, vdd = 1.8;\n"
+        "  logic range, out;\n  logic [2:0] band;\n  int edges = 0;\n  string path;\n"
+        "  ring_model oscillator (.vci, .vcp, .vdd, .range, .band, .out);\n"
+        "  always @(posedge out) edges++;\n"
+        "  initial begin\n    void'($value$plusargs(\"params=%s\", path));\n    load(path);\n"
+        f"    #1 {{range, band}} = 4'd{code};\n"
+        "    #2000;\n    $display(\"edges %0d\", edges);\n    $finish;\n  end\nendmodule\n")
+    sources = [model.ROOT / "model" / "params.sv", model.ROOT / "model" / "ring.sv", source]
+    image = model.compile_model(tmp_path, True, sources, top="probe")
+    output = model.run_model(tmp_path, image, "probe", tmp_path / "ring.txt", {}, parse=False)
+    edges = [int(line.split()[1]) for line in output.splitlines() if line.startswith("edges ")]
+    return edges[0] / 2e-6
+
+
+def test_model_ring_takes_each_range_with_its_own_gain(tmp_path):
+    # Low: 500 MHz at 0.9 V, less 0.5/V x 0.1 V; high: 900 MHz, less 0.2/V x 0.1 V
+    assert ring_probe(tmp_path, RING_PARAMS, 0) == pytest.approx(475e6, rel=0.002)
+    assert ring_probe(tmp_path, RING_PARAMS, 8) == pytest.approx(882e6, rel=0.002)
+
+
+def test_model_ring_without_a_code_or_its_gain_fails(tmp_path):
+    with pytest.raises(loop.BenchError):
+        ring_probe(tmp_path, RING_PARAMS, 9)
+    params = {name: value for name, value in RING_PARAMS.items() if name != "ring_kp_high_1"}
+    with pytest.raises(loop.BenchError):
+        ring_probe(tmp_path, params, 0)
+
+
+# Ring table runs
+def test_high_groups_have_low_siblings():
+    assert model.sibling_of("band8") == "band0" and model.sibling_of("band15") == "band7"
+    assert model.sibling_of("kp8_down") == "kp0_down"
+    assert model.sibling_of("band7") is None and model.sibling_of("kp0_up") is None
+
+
+def test_high_points_are_sized_from_their_siblings(monkeypatch):
+    batches = []
+
+    def measured(corner, pool, groups):
+        batches.append(sorted(groups))
+        for points in groups.values():
+            for point in points:
+                point["frequency"] = 2e8 if point["band"] < 8 else 3e8
+
+    monkeypatch.setattr(model, "measure_ring", measured)
+    groups = {"band0": [{"band": 0}], "band8": [{"band": 8, "stop": 1.0, "step": 1.0}]}
+    model.measure_table(None, None, groups)
+    assert batches == [["band0"], ["band8"]]
+    assert groups["band8"][0]["stop"] == pytest.approx(model.RING_SETTLE + 8 / 2e8)
+    assert groups["band8"][0]["step"] == pytest.approx(1 / (50 * 2e8))

@@ -5,6 +5,9 @@ Each analog block of `pll_core` is one module, fitted to its own transistor
 measurements at one corner, and `pll_model` wraps them around the control logic
 `pll_ctrl`. The `model` bench (`benches/model.py`, run as `benches/loop.py model`)
 measures the blocks, writes the parameter file and runs the model for N = 8 to 16.
+The ring's table covers both current ranges. The bench measures the low range
+first and sizes each run of the high range from the low range's frequency at
+the same band and controls, because the high range is always the faster.
 
 | file | block | what it carries |
 |---|---|---|
@@ -13,7 +16,7 @@ measures the blocks, writes the parameter file and runs the model for N = 8 to 1
 | `cp.sv` | `cp` | I_P and I_I from the codes and the current per code, UP/DN mismatch of the proportional pump, the net overlap charge of a compare, the switch delay, `cal_up` and `cal_dn` |
 | `srlf.sv` | `srlf` | C1, C2A, C2B and the `vcp` node's own capacitance, charge sharing as each C2 is held, reset to VDD/2, the precharge |
 | `phases.sv` | `phases` | fref/2 toggle, the measured select and reset edges after `ref`, the freeze by `ph_run` and `ph_sel` |
-| `ring.sv` | `ring` | frequency of each band over `vci` from the measured table, relative K_P over `vci` with its bend in `vcp`, supply sensitivity of each band |
+| `ring.sv` | `ring` | frequency of each of the 16 codes of `range` and band over `vci` from the measured table, relative K_P over `vci` with its bend in `vcp` for each range, supply sensitivity of each code |
 | `pva.sv`, `divider.sv` | `pva`, `divider` | their delays, `oe` retimed on the falling edge, the load of N - 1 |
 | `pll_model.sv` | top | the logic, or preset codes with the loop closed from a chosen phase error |
 | `lead_bench.sv` | | the proportional charge held for a fixed fb lead |
@@ -38,8 +41,8 @@ and runs it once a value of N with these plusargs:
 
 With `-P pll_model.PRESET=1` the logic is left out, and `+band`, `+ip`, `+ii`,
 `+vci` and `+error_ns` set the codes, the starting `vci` and the error of the
-first compare (fb late). The lock bench uses this form to compare the model with
-the settling run.
+first compare (fb late). `+band` takes the range as its bit 3. The lock bench
+uses this form to compare the model with the settling run.
 
 ## Trace
 
@@ -50,7 +53,8 @@ unknown keyword, a line with the wrong count or an unfinished trace.
 |---|---|
 | `ref`, `fb`, `out` | time of a rising edge of `ref`, `fb` or `clkout` |
 | `enable`, `lock`, `unlock`, `timeout`, `compare` | time of the event |
-| `trim` | `ip`, `ii`, band, `GAIN` and `cal_error` at lock |
+| `fb_period` | shortest `fb` period from enable to lock, which the logic's count clock must take |
+| `trim` | `ip`, `ii`, band code (8 times `range` plus band), `GAIN` and `cal_error` at lock |
 | `gains` | G_P and G_I of `pll_ctrl` |
 | `step` | time of the first moved reference edge, and the step |
 | `state` | `vci` and `vcp` after the step response |

@@ -44,11 +44,16 @@ BAND_TOL_NUM = rtl_parameter("BAND_TOL_NUM")
 BAND_TOL_DEN = rtl_parameter("BAND_TOL_DEN")
 BAND_TOL = BAND_TOL_NUM / BAND_TOL_DEN
 
-# Expected cal_error of a case, as the testbench takes it
+# Band codes carry the current range as their top bit
+RANGE_HIGH = 8
+CODES = 2 * RANGE_HIGH
+
+# Expected cal_error of a case, and the range that the search takes, as the testbench takes them
 FLAG_CLEAR, FLAG_SET, FLAG_EITHER = 0, 1, 2
 
 RESET_OUTPUTS = ("host_rdata", "en_bias", "pre", "pfd_en", "ph_run", "ph_sel", "cal_up", "cal_dn",
-                 "oe", "band", "ip", "ii", "nload", "lock", "cal_error", "lost", "ref_lost")
+                 "oe", "range", "band", "ip", "ii", "nload", "lock", "cal_error", "lost",
+                 "ref_lost")
 RESET_SCENARIOS = ("running", "ref_stopped", "ref_fb_stopped")
 RESET_MOMENTS = ("held", "released", "later")
 
@@ -177,8 +182,8 @@ def varied(params, ring_scale=1.0, kp_scale=1.0):
     return copy
 
 
-def ring_frequency(params, band, dv=0.0):
-    """Ring frequency in Hz at vci = VDD/2 and vcp = VDD/2 + dv."""
+def ring_frequency(params, code, dv=0.0):
+    """Ring frequency in Hz of a band code at vci = VDD/2 and vcp = VDD/2 + dv."""
     vci = get(params, "vdd") / 2
     points = int(get(params, "ring_points"))
     grid = [get(params, f"ring_vci_{k}") for k in range(points)]
@@ -190,46 +195,83 @@ def ring_frequency(params, band, dv=0.0):
     def between(name):
         return get(params, f"{name}_{k}") * (1 - w) + get(params, f"{name}_{k + 1}") * w
 
-    f = between(f"ring_f_{band}")
-    f *= 1 - between("ring_kp") * dv + between("ring_kp2") * dv * dv
+    high = "_high" if code >= RANGE_HIGH else ""
+    f = between(f"ring_f_{code}")
+    f *= 1 - between(f"ring_kp{high}") * dv + between(f"ring_kp2{high}") * dv * dv
     return max(f, get(params, "ring_floor_hz"))
 
 
-def band_ratios(params, n):
+def band_counts(params, code):
+    """The two window counts either side of a code's exact count at VDD/2."""
+    exact = ring_frequency(params, code) * W_BAND * get(params, "ref_period_ns") * 1e-9 / N_CAL
+    return math.floor(exact), math.ceil(exact)
+
+
+def outside(count, n):
+    """The logic's test of a count against its target W_BAND N / N_CAL, by products."""
+    scaled, target = count * N_CAL, W_BAND * n
+    return max(scaled, target) * BAND_TOL_DEN > min(scaled, target) * BAND_TOL_NUM
+
+
+def search_ranges(params, n):
+    """Ranges that the search may take: high where band 0 of the low range counts short of the
+    target by more than the tolerance, both where its two counts fall either side."""
+    return {RANGE_HIGH * (count * N_CAL < W_BAND * n and outside(count, n))
+            for count in band_counts(params, 0)}
+
+
+def counted_codes(high):
+    """Codes the search counts in a range: band 0 of the low range and the range's own bands."""
+    return sorted({0} | set(range(high, high + RANGE_HIGH)))
+
+
+def code_ratios(params, n, codes):
     target = n / (get(params, "ref_period_ns") * 1e-9)
-    return [max(f / target, target / f) for f in (ring_frequency(params, b) for b in range(8))]
+    return {code: max(f / target, target / f)
+            for code, f in ((code, ring_frequency(params, code)) for code in codes)}
+
+
+def band_ratios(params, n):
+    """Ratio to the target of each code the search may count, in either range it may take."""
+    ratios = {}
+    for high in search_ranges(params, n):
+        ratios.update(code_ratios(params, n, counted_codes(high)))
+    return ratios
 
 
 def band_mask(params, n):
-    """Bands the search may keep: the nearest in ratio, and any within a count's resolution of it."""
-    ratios = band_ratios(params, n)
-    best = min(ratios)
+    """Codes the search may keep: in each range it may take, the nearest in ratio of those it
+    counts, and any within a count's resolution of it."""
     resolution = 1 + 2.0 * N_CAL / (W_BAND * n)
-    return sum(1 << b for b, ratio in enumerate(ratios) if ratio <= best * resolution)
+    mask = 0
+    for high in search_ranges(params, n):
+        ratios = code_ratios(params, n, counted_codes(high))
+        best = min(ratios.values())
+        mask |= sum(1 << code for code, ratio in ratios.items() if ratio <= best * resolution)
+    return mask
 
 
-def gain_delta(params, n, band):
+def range_flag(params, n):
+    """The range the search takes, as FLAG_CLEAR (low), FLAG_SET (high) or FLAG_EITHER."""
+    ranges = search_ranges(params, n)
+    return FLAG_EITHER if len(ranges) > 1 else FLAG_SET if RANGE_HIGH in ranges else FLAG_CLEAR
+
+
+def gain_delta(params, n, code):
     """Expected gain count: cal_up and cal_dn steps of one reference period on C2 and vcp."""
     period = get(params, "ref_period_ns") * 1e-9
     step = CAL_CODE * get(params, "cp_ip_per_code") * period / (get(params, "c2") + get(params, "c_vcp"))
-    f_up = ring_frequency(params, band, -step)
-    f_dn = ring_frequency(params, band, step)
+    f_up = ring_frequency(params, code, -step)
+    f_dn = ring_frequency(params, code, step)
     return W_GAIN / N_CAL * (f_up - f_dn) * period
 
 
 def band_flag(params, n):
     """cal_error expected from the band search: the logic's own test on the counts that each
-    band the search may keep can give, one either side of its exact count."""
-    period = get(params, "ref_period_ns") * 1e-9
-    target = W_BAND * n
-    outcomes = set()
-    for band in range(8):
-        if not band_mask(params, n) >> band & 1:
-            continue
-        exact = ring_frequency(params, band) * W_BAND * period / N_CAL
-        for count in (math.floor(exact), math.ceil(exact)):
-            scaled = count * N_CAL
-            outcomes.add(max(scaled, target) * BAND_TOL_DEN > min(scaled, target) * BAND_TOL_NUM)
+    code the search may keep can give, one either side of its exact count."""
+    mask = band_mask(params, n)
+    outcomes = {outside(count, n) for code in range(CODES) if mask >> code & 1
+                for count in band_counts(params, code)}
     if outcomes == {False}:
         return FLAG_CLEAR
     if outcomes == {True}:
@@ -239,7 +281,7 @@ def band_flag(params, n):
 
 def nearest_band(params, n):
     ratios = band_ratios(params, n)
-    return ratios.index(min(ratios))
+    return min(ratios, key=ratios.get)
 
 
 def trim_codes(delta, n):
@@ -253,8 +295,26 @@ def switch_scale(params, band, n):
     return target / middle
 
 
+def shortfall_scale(params, n, shortfall):
+    """Ring scale that puts band 0 of the low range the given ratio below the target."""
+    target = n / (get(params, "ref_period_ns") * 1e-9)
+    return target / (shortfall * ring_frequency(params, 0))
+
+
+def slowest_scale(params, n, shortfall):
+    """Ring scale that puts the fastest code of either range the given ratio below the target."""
+    target = n / (get(params, "ref_period_ns") * 1e-9)
+    return target / (shortfall * max(ring_frequency(params, code) for code in range(CODES)))
+
+
 # Cases
 SWITCH_N = (16, 15, 13, 12, 10, 9, 8)
+
+# Band 0 of the low range below the target, either side of the tolerance, and the fastest code
+# below it where no band reaches
+RANGE_CLEAR_SHORTFALL = 1.25
+RANGE_SET_SHORTFALL = 1.45
+SLOW_SHORTFALL = 1.45
 
 
 def case_list(nominal, ss_hot, ss_cold):
@@ -263,8 +323,8 @@ def case_list(nominal, ss_hot, ss_cold):
 
     def add(name, params, n, flow=None, calibrates=True, rails=False, **extra):
         arguments = {"flow": flow or name, "n": n, "mask": band_mask(params, n),
-                     "flag": band_flag(params, n)}
-        arguments.update({f"delta{b}": gain_delta(params, n, b) for b in range(8)})
+                     "flag": band_flag(params, n), "search": range_flag(params, n)}
+        arguments.update({f"delta{c}": gain_delta(params, n, c) for c in range(CODES)})
         arguments.update(extra)
         cases.append({"name": name, "params": params, "arguments": arguments,
                       "calibrates": calibrates, "rails": rails or not calibrates})
@@ -280,18 +340,36 @@ def case_list(nominal, ss_hot, ss_cold):
     for n in (8, 16):
         add(f"n{n}_ss_hot", ss_hot, n, "lock")
 
-    # At ss_cold the fastest band at VDD/2 is too slow from N = 11 up, so those flag cal_error
+    # At ss_cold the fastest low band at VDD/2 is too slow for the upper N, so they take the
+    # high range
     for n in range(8, 17):
         add(f"n{n}_ss_cold", ss_cold, n, "lock")
     add("window_phase", nominal, 12, seed=7)
 
-    # Calibration that can't succeed: no band reaches, every band too fast, gain too small
-    add("cal_slow", varied(nominal, ring_scale=0.45), 16, "cal_fail", calibrates=False)
+    # Both branches of the range decision, with band 0 of the low range short of the target
+    range_clear = varied(nominal, ring_scale=shortfall_scale(nominal, 16, RANGE_CLEAR_SHORTFALL))
+    range_set = varied(ss_cold, ring_scale=shortfall_scale(ss_cold, 16, RANGE_SET_SHORTFALL))
+    if range_flag(range_clear, 16) != FLAG_CLEAR or range_flag(range_set, 16) != FLAG_SET:
+        raise BenchError("the range cases do not fall clearly on their side of the tolerance")
+    add("range_clear", range_clear, 16, "lock")
+    add("range_set", range_set, 16, "lock")
+
+    # Calibration that can't succeed: no code of either range reaches, every band too fast, gain
+    # too small. At ss_cold the ring tunes far enough above its frequency at VDD/2 that the loop
+    # must still lock where no code reaches at VDD/2.
+    add("cal_slow", varied(nominal, ring_scale=slowest_scale(nominal, 16, SLOW_SHORTFALL)), 16,
+        "cal_fail", calibrates=False)
+    slow = varied(ss_cold, ring_scale=slowest_scale(ss_cold, 16, SLOW_SHORTFALL))
+    fastest = max(range(CODES), key=lambda code: ring_frequency(slow, code))
+    if get(slow, f"ring_f_{fastest}_0") < 1.05 * 16 / (get(slow, "ref_period_ns") * 1e-9):
+        raise BenchError("cal_slow_lock: the fastest code can't reach the target at the lowest vci")
+    add("cal_slow_lock", slow, 16, "cal_fail", calibrates=False, locks=1)
     add("cal_fast", varied(nominal, ring_scale=3.0), 8, "cal_fail", calibrates=False)
     add("cal_gain", varied(nominal, kp_scale=0.05), 12, "cal_fail", calibrates=False)
 
-    second = {"n2": 8, "mask2": band_mask(nominal, 8), "flag2": band_flag(nominal, 8)}
-    second.update({f"second{b}": gain_delta(nominal, 8, b) for b in range(8)})
+    second = {"n2": 8, "mask2": band_mask(nominal, 8), "flag2": band_flag(nominal, 8),
+              "search2": range_flag(nominal, 8)}
+    second.update({f"second{c}": gain_delta(nominal, 8, c) for c in range(CODES)})
     add("ndiv_locked", nominal, 16, **second)
     add("ndiv_midway", nominal, 16, **second)
     add("ndiv_invalid", nominal, 12)
@@ -309,11 +387,18 @@ def case_list(nominal, ss_hot, ss_cold):
     manual_ip, manual_ii = trim_codes(gain_delta(nominal, 12, manual_band), 12)
     add("manual", nominal, 12, band=manual_band, ip=manual_ip, ii=manual_ii)
 
+    # Manual codes in the high range
+    manual_code = nearest_band(ss_cold, 16)
+    if manual_code < RANGE_HIGH:
+        raise BenchError("manual_range: the ss_cold figures keep a low band at N = 16")
+    manual_ip, manual_ii = trim_codes(gain_delta(ss_cold, 16, manual_code), 16)
+    add("manual_range", ss_cold, 16, "manual", band=manual_code, ip=manual_ip, ii=manual_ii)
+
     # Cases that must fail calibration really can't pass it
     for case in cases:
         if not case["calibrates"]:
             n = case["arguments"]["n"]
-            ratio = min(band_ratios(case["params"], n))
+            ratio = min(band_ratios(case["params"], n).values())
             delta = case["arguments"][f"delta{nearest_band(case['params'], n)}"]
             if ratio <= BAND_TOL and delta >= 6:
                 raise BenchError(f"case {case['name']} could calibrate")
@@ -448,7 +533,8 @@ def logic_bench():
     print(f"cases = {len(cases)}")
     for key in ("failures", "listed_misses", "listed_passes", "cal_fail_cases"):
         print(f"{key} = {counts[key]}")
-    shown = ["n8", "n16", "n8_ss_hot", "n16_ss_hot"] + [f"n{n}_ss_cold" for n in range(8, 17)]
+    shown = (["n8", "n16", "n8_ss_hot", "n16_ss_hot"] + [f"n{n}_ss_cold" for n in range(8, 17)]
+             + ["range_clear", "range_set", "cal_slow_lock"])
     for case, result in zip(cases, results):
         if case["name"] in shown and result["lock_us"]:
             print(f"lock_us_{case['name']} = {result['lock_us'][0]:.3f}")

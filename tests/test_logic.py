@@ -110,16 +110,19 @@ def test_case_unparsed_line_fails():
 
 
 # Core figures
-def two_band_ring(fast_hz, slow_hz, kp=0.5):
-    """Bands 0 and 1 at the given frequencies at VDD/2, the rest far slower."""
+def two_band_ring(fast_hz, slow_hz, kp=0.5, high=(), kp_high=0.4):
+    """Bands 0 and 1 of the low range and the first bands of the high range at the given
+    frequencies at VDD/2, every other code far slower."""
     params = {"vdd": 1.8, "ref_period_ns": 20.0, "ring_points": 2, "ring_floor_hz": 1e6,
               "ring_vci_0": 0.8, "ring_vci_1": 1.0, "ring_kp_0": kp, "ring_kp_1": kp,
-              "ring_kp2_0": 0.0, "ring_kp2_1": 0.0,
+              "ring_kp2_0": 0.0, "ring_kp2_1": 0.0, "ring_kp_high_0": kp_high,
+              "ring_kp_high_1": kp_high, "ring_kp2_high_0": 0.0, "ring_kp2_high_1": 0.0,
               "cp_ip_per_code": 1e-6, "c2": 0.7e-12, "c_vcp": 0.3e-12}
-    for band in range(8):
-        f = (fast_hz, slow_hz)[band] if band < 2 else 50e6
-        params[f"ring_f_{band}_0"] = f * 1.1
-        params[f"ring_f_{band}_1"] = f * 0.9
+    given = {0: fast_hz, 1: slow_hz, **{logic.RANGE_HIGH + band: f for band, f in enumerate(high)}}
+    for code in range(logic.CODES):
+        f = given.get(code, 50e6)
+        params[f"ring_f_{code}_0"] = f * 1.1
+        params[f"ring_f_{code}_1"] = f * 0.9
     return params
 
 
@@ -128,6 +131,15 @@ def test_ring_frequency_at_mid_and_with_vcp():
     assert logic.ring_frequency(params, 0) == pytest.approx(800e6)
     # A higher vcp slows the ring
     assert logic.ring_frequency(params, 0, 0.2) == pytest.approx(800e6 * 0.9)
+
+
+def test_ring_frequency_takes_the_high_range_gain():
+    params = two_band_ring(500e6, 300e6, high=(900e6,))
+    assert logic.ring_frequency(params, 8) == pytest.approx(900e6)
+    assert logic.ring_frequency(params, 8, 0.2) == pytest.approx(900e6 * (1 - 0.4 * 0.2))
+    del params["ring_kp_high_1"]
+    with pytest.raises(logic.BenchError):
+        logic.ring_frequency(params, 8, 0.2)
 
 
 def test_gain_count_known_answer():
@@ -150,6 +162,46 @@ def test_nearest_band_in_both_orders():
     assert logic.nearest_band(params, 12) == 0
 
 
+# Range decision of the band search
+def test_range_set_where_band_0_falls_short():
+    # 500 MHz is 1.6 below 800 MHz; in the high range 900 MHz is 1.125 above, 680 MHz 1.18 below
+    params = two_band_ring(500e6, 300e6, high=(900e6, 680e6))
+    assert logic.range_flag(params, 16) == logic.FLAG_SET
+    assert logic.nearest_band(params, 16) == 8
+    assert logic.band_mask(params, 16) == 1 << 8
+    assert logic.band_flag(params, 16) == logic.FLAG_CLEAR
+
+
+def test_range_clear_within_the_tolerance_though_a_high_band_is_nearer():
+    # 620 MHz is 1.29 below 800 MHz, inside 4/3, so the high range is never counted
+    params = two_band_ring(620e6, 400e6, high=(800e6,))
+    assert logic.range_flag(params, 16) == logic.FLAG_CLEAR
+    assert logic.nearest_band(params, 16) == 0
+    assert logic.band_mask(params, 16) == 1
+    assert set(logic.band_ratios(params, 16)) == set(range(8))
+
+
+def test_range_set_keeps_band_0_where_the_high_range_is_farther():
+    # Every high code runs 1.5 GHz, 1.875 above, against 1.6 below for band 0
+    params = two_band_ring(500e6, 300e6, high=[1.5e9] * 8)
+    assert logic.range_flag(params, 16) == logic.FLAG_SET
+    assert logic.nearest_band(params, 16) == 0
+    assert logic.band_flag(params, 16) == logic.FLAG_SET
+
+
+def test_range_either_where_the_counts_straddle_the_tolerance():
+    # 590 MHz counts 47 or 48 against a target of 64, and 48 sits exactly on 4/3
+    params = two_band_ring(590e6, 400e6, high=(800e6,))
+    assert logic.search_ranges(params, 16) == {0, 8}
+    assert logic.range_flag(params, 16) == logic.FLAG_EITHER
+    assert logic.band_mask(params, 16) == 1 | 1 << 8
+
+
+def test_shortfall_scale():
+    params = two_band_ring(500e6, 300e6)
+    assert logic.shortfall_scale(params, 16, 1.25) == pytest.approx(800e6 / (1.25 * 500e6))
+
+
 def test_switch_point_admits_both_bands():
     params = two_band_ring(800e6, 600e6)
     scale = logic.switch_scale(params, 0, 12)
@@ -158,11 +210,11 @@ def test_switch_point_admits_both_bands():
 
 
 def test_trim_constants_from_rtl():
-    assert (logic.G_P, logic.G_I, logic.N_CAL, logic.W_GAIN) == (116, 50, 4, 80)
+    assert (logic.G_P, logic.G_I, logic.N_CAL, logic.W_GAIN) == (117, 52, 4, 80)
 
 
 def test_trim_codes_round():
-    assert logic.trim_codes(85.0, 16) == (22, 9)
+    assert logic.trim_codes(85.0, 16) == (22, 10)
     assert logic.trim_codes(64.0, 16) == (29, 13)
 
 

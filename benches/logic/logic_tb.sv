@@ -7,14 +7,15 @@ module logic_tb;
   localparam real LOCK_LIMIT_US = 8.0;
   localparam logic [2:0] CTRL = 3'd0, NDIV = 3'd1, BAND = 3'd2, IP = 3'd3, II = 3'd4;
   localparam logic [2:0] STATUS = 3'd5, GAIN = 3'd6, STATE = 3'd7;
-  localparam logic [3:0] STATE_PARK = 4'd12;
+  localparam logic [3:0] STATE_BAND_COUNT = 4'd3, STATE_PARK = 4'd12;
   localparam int FLAG_CLEAR = 0, FLAG_SET = 1;
+  localparam int CODES = 16;
 
-  // Case settings from the runner
+  // Case settings from the runner; band codes carry the range as their top bit
   string case_name, flow;
   int n_first, n_second, mask_first, mask_second, flag_first, flag_second, seed;
-  int manual_band, manual_ip, manual_ii;
-  real delta_first [8], delta_second [8];
+  int search_first, search_second, manual_band, manual_ip, manual_ii, locks;
+  real delta_first [CODES], delta_second [CODES];
 
   // Clocks and reset
   logic ref_clk = 0, clk_host = 0, rst_n = 1;
@@ -38,7 +39,7 @@ module logic_tb;
   logic host_sel = 0, host_write = 0;
   logic [2:0] host_addr = 0;
   logic [7:0] host_wdata = 0, host_rdata;
-  logic en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe;
+  logic en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, range;
   logic [2:0] band;
   logic [6:0] ip;
   logic [5:0] ii;
@@ -52,12 +53,12 @@ module logic_tb;
   pll_ctrl dut (
     .rst_n, .clk_ref(ref_clk), .fb, .wide, .clk_host, .host_sel, .host_write, .host_addr,
     .host_wdata, .host_rdata, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe,
-    .band, .ip, .ii, .nload, .lock, .cal_error, .lost, .ref_lost
+    .range, .band, .ip, .ii, .nload, .lock, .cal_error, .lost, .ref_lost
   );
 
   logic_core core (
-    .ref_clk, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe, .band, .ip, .ii,
-    .nload, .clkout, .fb, .wide(wide_core)
+    .ref_clk, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe, .range, .band,
+    .ip, .ii, .nload, .clkout, .fb, .wide(wide_core)
   );
 
   // Failure record of this case
@@ -92,13 +93,34 @@ module logic_tb;
       fail("cal_up and cal_dn together");
   end
 
-  always @(en_bias or pre or pfd_en or ph_run or ph_sel or cal_up or cal_dn or oe or band or ip
-           or ii or nload or lock or cal_error or lost or ref_lost or host_rdata)
-    if (watching && (^{en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, band, ip, ii,
-                       nload, lock, cal_error, lost, ref_lost, host_rdata}) === 1'bx)
-      fail($sformatf("unknown output: %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", en_bias, pre,
-                     pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, band, ip, ii, nload, lock,
-                     cal_error, lost, ref_lost, host_rdata));
+  always @(en_bias or pre or pfd_en or ph_run or ph_sel or cal_up or cal_dn or oe or range or band
+           or ip or ii or nload or lock or cal_error or lost or ref_lost or host_rdata)
+    if (watching && (^{en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, range, band, ip,
+                       ii, nload, lock, cal_error, lost, ref_lost, host_rdata}) === 1'bx)
+      fail($sformatf("unknown output: %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b",
+                     en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, range, band, ip, ii,
+                     nload, lock, cal_error, lost, ref_lost, host_rdata));
+
+  // The range stays low while idle and in precharge
+  always @(range or dut.state_code) if (watching) begin
+    #0.001;
+    if (range === 1'b1 && (dut.state_code == 4'd0 || dut.state_code == 4'd2))
+      fail($sformatf("high range in state %0d", dut.state_code));
+  end
+
+  // Codes counted by the band search since the last precharge
+  int windows = 0;
+  logic [3:0] window_codes [8];
+
+  always @(posedge ref_clk) if (dut.state_code == 4'd2)
+    windows = 0;
+
+  always @(dut.state_code) if (dut.state_code == STATE_BAND_COUNT) begin
+    #0.001;
+    if (windows < 8)
+      window_codes[windows] = {range, band};
+    windows++;
+  end
 
   // Register port
   task automatic write_register(input logic [2:0] address, input logic [7:0] data,
@@ -158,22 +180,50 @@ module logic_tb;
       fail("loop not closed after calibration");
   endtask
 
+  // Band search order: band 0 of the low range, then three binary steps and at most one neighbour
+  // in one range, high only where the runner expects it
+  task automatic check_search(input int search);
+    bit high;
+    string codes, searched;
+    codes = "";
+    for (int w = 0; w < windows && w < 8; w++)
+      codes = {codes, $sformatf(" %0d", window_codes[w])};
+    $display("calibration %s: %0d band windows, codes%s", case_name, windows, codes);
+    high = windows > 1 && window_codes[1][3];
+    searched = "low";
+    if (high)
+      searched = "high";
+    if (windows < 4 || windows > 5 || (!high && windows != 4))
+      fail($sformatf("%0d band windows in the %s range", windows, searched));
+    if (windows > 0 && window_codes[0] != 4'd0)
+      fail($sformatf("first band window on code %0d, not band 0 of the low range",
+                     window_codes[0]));
+    for (int w = 2; w < windows && w < 8; w++)
+      if (window_codes[w][3] != high)
+        fail($sformatf("band window %0d on code %0d, outside the searched range", w,
+                       window_codes[w]));
+    if ((search == FLAG_CLEAR && high) || (search == FLAG_SET && !high))
+      fail($sformatf("search in the %s range", searched));
+  endtask
+
   // Calibration results against the core's own figures
   task automatic check_calibration(input int n, input int mask, input bit later);
     logic [7:0] gain, status, band_read, ip_read, ii_read;
     int ip_expect, ii_expect, flag;
     real delta;
-    delta = later ? delta_second[band] : delta_first[band];
+    delta = later ? delta_second[{range, band}] : delta_first[{range, band}];
     flag = later ? flag_second : flag_first;
+    check_search(later ? search_second : search_first);
     read(GAIN, gain);
     read(STATUS, status);
     read(BAND, band_read);
     read(IP, ip_read);
     read(II, ii_read);
-    $display("calibration %s: n %0d band %0d gain %0d ip %0d ii %0d (expected gain %.1f)",
-             case_name, n, band, gain, ip, ii, delta);
-    if (!mask[band])
-      fail($sformatf("band %0d is not the nearest to the target (allowed mask %b)", band, mask[7:0]));
+    $display("calibration %s: n %0d range %0d band %0d gain %0d ip %0d ii %0d (expected gain %.1f)",
+             case_name, n, range, band, gain, ip, ii, delta);
+    if (!mask[{range, band}])
+      fail($sformatf("code %0d is not the nearest to the target (allowed mask %b)", {range, band},
+                     mask[CODES-1:0]));
     if ($itor(gain) < delta - 2.0 || $itor(gain) > delta + 2.0)
       fail($sformatf("gain count %0d, expected %.1f within two counts", gain, delta));
     if (gain > 0) begin
@@ -196,7 +246,7 @@ module logic_tb;
         fail("cal_error not set");
       end
     end
-    if (band_read != {5'd0, band} || ip_read != {1'b0, ip} || ii_read != {2'd0, ii})
+    if (band_read != {4'd0, range, band} || ip_read != {1'b0, ip} || ii_read != {2'd0, ii})
       fail("BAND, IP or II reads differ from the codes in use");
   endtask
 
@@ -244,24 +294,34 @@ module logic_tb;
     end
   endtask
 
-  // Calibration that can't succeed must be flagged, with the loop still closed
+  // Calibration that can't succeed must be flagged, with the loop still closed, and locked where
+  // the nearest code reaches the target below VDD/2
   task automatic run_cal_fail(input int n, input int mask);
-    real enabled;
+    real enabled, lock_us;
     logic [7:0] status;
     power_up();
     enable(n, 1'b1, enabled);
     wait_closed(enabled, LOCK_LIMIT_US);
     host_cycles(4);
     read(STATUS, status);
-    $display("calibration %s: n %0d band %0d ip %0d ii %0d cal_error %b", case_name, n, band, ip, ii,
-             cal_error);
-    if (!mask[band])
-      fail($sformatf("band %0d is not the nearest to the target", band));
+    check_search(search_first);
+    $display("calibration %s: n %0d range %0d band %0d ip %0d ii %0d cal_error %b", case_name, n,
+             range, band, ip, ii, cal_error);
+    if (!mask[{range, band}])
+      fail($sformatf("code %0d is not the nearest to the target", {range, band}));
     if (cal_error === 1'b1 && status[3]) begin
       $display("calfail %s flagged", case_name);
     end else begin
       $display("calfail %s missed", case_name);
       fail("cal_error not set");
+    end
+    if (locks) begin
+      wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+      $display("lock_us %s %.3f", case_name, lock_us);
+      if (lock_us < 0.0)
+        fail("no lock after a calibration that set cal_error");
+      else
+        check_locked(n);
     end
   endtask
 
@@ -329,8 +389,8 @@ module logic_tb;
     write(CTRL, 8'h02);
     #1000.0;
     if (en_bias !== 1'b0 || pre !== 1'b0 || pfd_en !== 1'b0 || ph_run !== 1'b0 || oe !== 1'b0
-        || lock !== 1'b0 || band !== 3'd7 || ip !== 7'd0 || ii !== 6'd0 || cal_up !== 1'b0
-        || cal_dn !== 1'b0)
+        || lock !== 1'b0 || range !== 1'b0 || band !== 3'd7 || ip !== 7'd0 || ii !== 6'd0
+        || cal_up !== 1'b0 || cal_dn !== 1'b0)
       fail("controls not idle with enable low");
     write_register(CTRL, 8'h03, written);
     wait_lock(written, 2.0 * LOCK_LIMIT_US, lock_us);
@@ -569,7 +629,7 @@ module logic_tb;
     read(STATUS, value);
     if (!value[4])
       fail("ndiv_error not set without the reference");
-    if (en_bias !== 1'b0 || oe !== 1'b0 || band !== 3'd7)
+    if (en_bias !== 1'b0 || oe !== 1'b0 || range !== 1'b0 || band !== 3'd7)
       fail("analog controls not idle before the reference starts");
     #2000.0;
     ref_on = 1;
@@ -585,6 +645,7 @@ module logic_tb;
   // Manual codes skip the calibration
   task automatic run_manual();
     real enabled, lock_us;
+    logic [7:0] band_read;
     bit searched;
     power_up();
     write(BAND, 8'(manual_band));
@@ -606,8 +667,11 @@ module logic_tb;
     report_lock(lock_us);
     if (searched)
       fail("gain measured in manual mode");
-    if (band != 3'(manual_band) || ip != 7'(manual_ip) || ii != 6'(manual_ii))
+    if ({range, band} != 4'(manual_band) || ip != 7'(manual_ip) || ii != 6'(manual_ii))
       fail("manual codes not in use");
+    read(BAND, band_read);
+    if (band_read != 8'(manual_band))
+      fail($sformatf("BAND reads %0d with code %0d in use", band_read, manual_band));
     if (lock === 1'b1)
       check_locked(n_first);
   endtask
@@ -618,7 +682,7 @@ module logic_tb;
     if (!$value$plusargs("flow=%s", flow)) $fatal(1, "plusarg +flow missing");
     if (!$value$plusargs("n=%d", n_first)) $fatal(1, "plusarg +n missing");
     if (!$value$plusargs("mask=%d", mask_first)) $fatal(1, "plusarg +mask missing");
-    for (int b = 0; b < 8; b++) begin
+    for (int b = 0; b < CODES; b++) begin
       real value;
       if (!$value$plusargs($sformatf("delta%0d=%%f", b), value))
         $fatal(1, "plusarg +delta%0d missing", b);
@@ -633,6 +697,9 @@ module logic_tb;
     if (!$value$plusargs("mask2=%d", mask_second)) mask_second = mask_first;
     if (!$value$plusargs("flag=%d", flag_first)) flag_first = FLAG_CLEAR;
     if (!$value$plusargs("flag2=%d", flag_second)) flag_second = FLAG_CLEAR;
+    if (!$value$plusargs("search=%d", search_first)) $fatal(1, "plusarg +search missing");
+    if (!$value$plusargs("search2=%d", search_second)) search_second = search_first;
+    if (!$value$plusargs("locks=%d", locks)) locks = 0;
     if (!$value$plusargs("band=%d", manual_band)) manual_band = 0;
     if (!$value$plusargs("ip=%d", manual_ip)) manual_ip = 0;
     if (!$value$plusargs("ii=%d", manual_ii)) manual_ii = 0;

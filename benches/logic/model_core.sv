@@ -11,6 +11,7 @@ module logic_core (
   input  logic       cal_up,
   input  logic       cal_dn,
   input  logic       oe,
+  input  logic       range,
   input  logic [2:0] band,
   input  logic [6:0] ip,
   input  logic [5:0] ii,
@@ -30,7 +31,7 @@ module logic_core (
   phases_model phases (.ref_clk, .ph_run, .ph_sel, .sa, .sb, .ra, .rb);
   srlf_model filter (.i_ci, .i_cp, .kick, .kick_ci, .kick_cp, .pre, .sa, .sb, .ra, .rb, .vci,
                      .vcp);
-  ring_model oscillator (.vci, .vcp, .vdd, .band, .out(ring_out));
+  ring_model oscillator (.vci, .vcp, .vdd, .range, .band, .out(ring_out));
   pva_model amplifier (.ring(ring_out), .oe, .clkout, .clkfb);
   divider_model divider (.clk(clkfb), .nload, .fb);
 

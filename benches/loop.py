@@ -78,8 +78,13 @@ class Corner:
         ]
         if core:
             lines.append(f".include {CORE}")
+
+        # Solve with KLU. At ss_cold the off pump switches leak 1e-27 A or less, and Sparse 1.3
+        # loses the last gmin-free Newton step of the operating point, so ngspice falls back to
+        # the transient op, which drops every .ic. None of these decks runs .noise, which KLU
+        # breaks.
         lines += [
-            ".option method=trap",
+            ".option method=trap klu",
             "vsupply vdd 0 {vdd}",
             "vbench vbench 0 {vdd}",
         ]
@@ -105,6 +110,9 @@ def run_deck(corner, name, lines, outputs):
     if not operating_point_recovered(text):
         raise BenchError(f"{name}: ngspice reported a singular matrix that no gmin or source "
                          f"stepping recovered, see {log}")
+    if transient_op_fallbacks(text, log) and presets_nodes(lines):
+        raise BenchError(f"{name}: the operating point fell back to the transient op, which "
+                         f"drops the deck's .ic presets, see {log}")
     for output in outputs:
         if not (corner.work / output).is_file():
             raise BenchError(f"{name}: no output {output}, see {log}")
@@ -124,6 +132,56 @@ def operating_point_recovered(text):
         elif "stepping completed" in line:
             recovered = True
     return recovered
+
+
+# Operating point searches in the order ngspice tries them, with their outcomes
+OP_SEARCHES = (
+    ("Starting dynamic gmin stepping", "Dynamic gmin stepping completed",
+     "Dynamic gmin stepping failed"),
+    ("Starting spice3 gmin stepping", "spice3 gmin stepping completed",
+     "spice3 gmin stepping failed"),
+    ("Starting true gmin stepping", "True gmin stepping completed", "True gmin stepping failed"),
+    ("Starting source stepping", "Source stepping completed", "source stepping failed"),
+    ("Transient op started", "Transient op finished successfully", "Transient op failed"),
+)
+
+
+def transient_op_fallbacks(text, log="the log"):
+    """Count the operating points that only ngspice's transient op found in a run's log.
+
+    A search with no outcome, an outcome with no search, a search that a failed one
+    can't lead to, or a failure that nothing follows leaves the operating point
+    unknown, and is an error.
+    """
+    fallbacks, current, failed = 0, None, None
+    for line in text.splitlines():
+        for rank, (start, success, failure) in enumerate(OP_SEARCHES):
+            if start in line:
+                if current is not None:
+                    raise BenchError(f"operating point: '{OP_SEARCHES[current][0]}' has no outcome "
+                                     f"in {log}")
+                if failed is not None and rank <= failed:
+                    raise BenchError(f"operating point: '{start}' after '{OP_SEARCHES[failed][2]}' "
+                                     f"in {log}")
+                current, failed = rank, None
+            elif success in line or failure in line:
+                if current != rank:
+                    raise BenchError(f"operating point: '{line.strip()}' without its search in {log}")
+                if success in line:
+                    fallbacks += rank == len(OP_SEARCHES) - 1
+                    failed = None
+                else:
+                    failed = rank
+                current = None
+    if current is not None:
+        raise BenchError(f"operating point: '{OP_SEARCHES[current][0]}' has no outcome in {log}")
+    if failed is not None:
+        raise BenchError(f"operating point: every search failed in {log}")
+    return fallbacks
+
+
+def presets_nodes(lines):
+    return any(line.split()[0].lower() == ".ic" for line in lines if line.split())
 
 
 def code_nodes(prefix, value, bits):

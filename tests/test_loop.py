@@ -1,7 +1,9 @@
 """Loop bench arithmetic"""
 
+import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -96,6 +98,57 @@ def test_singular_matrix_without_recovery_fails():
     assert not loop.operating_point_recovered(recovered_first)
     assert not loop.operating_point_recovered("Warning: singular matrix:  check node a\n")
     assert loop.operating_point_recovered("")
+
+
+# Operating point fallback in run_deck
+GMIN_RECOVERED = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                  "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+TRANSIENT_OP = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                "Note: Starting source stepping\nWarning: source stepping failed\n"
+                "Note: Transient op started\nNote: Transient op finished successfully\n")
+PRESET = [".ic v(xcore.vci)=0.62100 v(xcore.vcp)=0.85500", ".control", "tran 10p 1n", ".endc"]
+FREE = [".control", "tran 10p 1n", ".endc"]
+
+
+def run_with_log(monkeypatch, tmp_path, lines, log):
+    """Run run_deck on a canned ngspice log."""
+    def ngspice(command, cwd, stdout, stderr):
+        stdout.write(log)
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(loop.subprocess, "run", ngspice)
+    return loop.run_deck(SimpleNamespace(work=tmp_path), "deck", lines, [])
+
+
+def test_transient_op_with_presets_fails(monkeypatch, tmp_path):
+    with pytest.raises(loop.BenchError, match="transient op"):
+        run_with_log(monkeypatch, tmp_path, PRESET, TRANSIENT_OP)
+
+
+def test_transient_op_without_presets_passes(monkeypatch, tmp_path):
+    assert run_with_log(monkeypatch, tmp_path, FREE, TRANSIENT_OP) == TRANSIENT_OP
+
+
+@pytest.mark.parametrize("log", ["", GMIN_RECOVERED, GMIN_RECOVERED + "Note: Starting dynamic "
+                                 "gmin stepping\nNote: Dynamic gmin stepping completed\n"])
+def test_presets_with_a_found_operating_point_pass(monkeypatch, tmp_path, log):
+    assert run_with_log(monkeypatch, tmp_path, PRESET, log) == log
+
+
+@pytest.mark.parametrize("log", [
+    "Note: Starting dynamic gmin stepping\n",
+    "Note: Transient op finished successfully\n",
+    "Note: Starting dynamic gmin stepping\nNote: True gmin stepping completed\n",
+    "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n",
+    "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+    "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n",
+    TRANSIENT_OP[:TRANSIENT_OP.index("Note: Transient op finished")],
+])
+def test_garbled_operating_point_log_fails(monkeypatch, tmp_path, log):
+    for lines in (PRESET, FREE):
+        with pytest.raises(loop.BenchError, match="operating point"):
+            run_with_log(monkeypatch, tmp_path, lines, log)
 
 
 # Rerun length of a ring probe

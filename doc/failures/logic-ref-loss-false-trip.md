@@ -20,4 +20,4 @@ After the repair the same command locks the model at every N:
 
 The longest run of idle `fb` edges is now two while calibrating and one with the loop closed. In model runs outside CI with the logic bench's ss_cold figures and the ring scaled to put the lock point in band 0 at 0.45 to 0.855 V, for N = 8, 12 and 16, all 15 runs locked without a trip, where the toggle had stalled 7.
 
-From N = 12 up the lock time stays over the 8 us limit, because `vci` must slew from VDD/2 to 0.73 to 0.62 V after calibration. That is the ring's range at ss_cold, not a stall, and those five cases stand as listed misses of the logic bench. The same run also misses `bw_low` (2.19 MHz at N = 16) and `zero_position` (0.244), as β_P falls to 0.13 at the lock points far below VDD/2.
+From N = 12 up the lock time stays over the 8 us limit, because `vci` must slew from VDD/2 to 0.73 to 0.62 V after calibration. That is the ring's range at ss_cold, not a stall, and those five cases stood as listed misses of the logic bench until the ring gained its high current range (the ring high-range note), after which `n13_ss_cold` to `n15_ss_cold` pass. The same run also missed `bw_low` (2.19 MHz at N = 16) and `zero_position` (0.244), as β_P falls to 0.13 at the lock points far below VDD/2; with the high range both are met at ss_cold.

@@ -183,16 +183,21 @@ the array, and neighbouring tracks carry nodes two stages apart, so every node
 sees the same wire load and the least opposed neighbour. Each stage's band
 units and their switches are placed below it, the 5 pF decoupling capacitor
 sits beside the first stage under the `vvirt` rail, and `out` leaves at the
-right edge. Every port, `vvirt` and the stage nodes `s1` to `s4` are labelled on
+right edge. Above the `vdd` rail each column holds its stage's high current
+range: the switch on the rail, its two resistors (the 30 um one folded in two
+halves), and the integral and proportional pair, whose drains strap down to
+`vvirt` on metal 3. The proportional device sits beside the switch, so it reaches
+the `vcp` rail by a short stub. The range inverter is placed left of the first
+stage. Every port, `vvirt` and the stage nodes `s1` to `s4` are labelled on
 metal in the top cell, so benches can probe them.
 
 ![Ring layout](doc/img/layout.png)
 
 `signoff/ring.toml` signs the block off alone: zero errors in the kit's KLayout
 deck and in Magic's rules, an LVS match, a capacitance-only extraction, and its
-own row `ring_top`, the fastest band at `vci` = 0.45 V with `vcp` at VDD/2,
-loaded by the tap wire and a kit `inv_2` for the amplifier's input
-(`benches/ring.sp`). Its fault leaves the decoupling capacitor unconnected
+own row `ring_top`, the fastest band of the high range at `vci` = 0.45 V with
+`vcp` at VDD/2, loaded by the tap wire and a kit `inv_2` for the amplifier's
+input (`benches/ring.sp`). Its fault leaves the decoupling capacitor unconnected
 (`tests/faults/decap_open.patch`), which LVS must refuse. `layout/plot.py`
 redraws the picture with KLayout's Python module.
 
@@ -319,7 +324,15 @@ corner, with the pump codes set from the loop equations of the architecture
 step that the `vcp` node carries into the next cycles, beta_I = 0.015). A third
 thread measures the blocks for the model, which then runs the same step from
 the same codes and `vci`; `agreement_pct` is the largest gap between the two
-error sequences, cycle by cycle, as a share of the start error.
+error sequences, cycle by cycle, as a share of the start error. Where the band
+search would take the high current range (at ss_cold), the tuning takes it too.
+
+The loop decks solve with KLU. With ngspice's default solver the operating
+point of every deck that holds the pumps fails at ss_cold, where the off pump
+switches leak 1e-27 A or less, and ngspice falls back to its transient
+operating point, which drops every `.ic` preset. A deck with presets whose
+operating point falls back stops the bench (the operating-point note in
+`doc/failures`).
 
 ## Crossings
 

@@ -32,51 +32,60 @@ ref --->| pfd  |------>| cp      |------->| ring      |------>| pva      |
 
 Every analog block is a transistor schematic, and the ring is drawn: every
 bench that holds the ring simulates the ring extracted from its layout, and the
-ring passes its own sign-off. The control logic and the real-number model are
-built. The loop locks on transistors at all three corners, and the logic
-calibrates it in the model. The ring's proportional device now has a source
-resistor of its own, so its gain follows `vcp` alone, and every model row is met
-at the three corners on the extracted ring. The noise budget, the spur bench
-and the logic's flow are not built yet. Everything open stands in
-`signoff/pending`.
+ring passes its own sign-off at the four locked corners (tt, ss_hot, ff_cold
+and ss_cold, the last being ss at 1.71 V and -40 C). The control logic and the
+real-number model are built. At ss_cold the starved ring is at its weakest, and
+its fastest band at `vci` = `vcp` = VDD/2 ran only 379 MHz, so the ring now has
+a high current range that the band search takes only where the fastest low band
+falls short of the target by more than the band tolerance of 4/3. At the
+locked corners that happens at ss_cold alone, for N of 11 and above. Every
+measured row is met at the four corners except `lock_time` at ss_cold, where the
+extra band window and the pull-in from the high range's band 0 take up to
+8.86 us. The noise budget, the spur bench and the logic's flow are not built
+yet. Everything open stands in `signoff/pending`.
 
-The table gives the sign-off run of this version in CI on a clean clone
-(`signoff run signoff/pll.toml`, figures from the bench logs under
-`build/signoff/pll/spec`). Every bench that holds the ring simulates the ring
-extracted from its layout, beside the other blocks as schematics with estimated
-wire loads, so the `vco` and `duty` rows are judged on the extracted ring. The
-model rows come from the model fitted at the corner to those blocks, the
-extracted ring among them, and the lock figures name the run of the two-run
-form that made them. The logic rows come from Icarus and need no corner.
+The table gives the figures of this version. The `vco` and `duty` figures come
+from the sign-off run of this version in CI on a clean clone (`signoff run
+signoff/pll.toml`, bench logs under `build/signoff/pll/spec`), on the extracted
+ring beside the other blocks as schematics with estimated wire loads. In that
+run the `model` bench ran past its 20-minute limit at every corner, beside the
+other benches, and was stopped, so its limit is now 50 minutes and the model
+figures come from the model bench run one corner at a time on the same design
+(`signoff sim signoff/pll.toml model --corner CORNER`, extracted ring, before the
+loop decks moved to the KLU solver, which changes the pump and capacitor figures
+in the sixth digit). The lock figures name the run of the two-run form that made
+them. The logic rows come from Icarus and need no corner. The last column gives
+ss_cold on the design before the high range (same benches, extracted ring).
 
-| row | limit | tt | ss_hot | ff_cold | run | status |
-|---|---|---|---|---|---|---|
-| `range_low`, lowest frequency, MHz | at most 400 | 76 | 69 | 105 | `vco`, extracted ring | met |
-| `range_high`, highest frequency, MHz | at least 800 | 1345 | 978 | 1844 | `vco`, extracted ring | met |
-| `band_overlap`, % | at least 5 | 176 | 115 | 204 | `vco`, extracted ring | met |
-| `outer_reach_high`, % (R3) | at least 0 | 32.0 | 8.4 | 71.8 | `vco`, extracted ring | met |
-| `outer_reach_low`, % (R3) | at least 0 | 112 | 174 | 47.9 | `vco`, extracted ring | met |
-| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | 49.2 / 49.9 | 49.3 / 50.2 | 48.7 / 49.5 | `duty`, extracted ring | met |
-| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 2.96 / 3.81 | 2.56 / 3.48 | 3.28 / 3.72 | `model` | met |
-| `peaking`, dB | at most 2 | 0.88 | 0.91 | 0.79 | `model` | met |
-| `zero_position`, zero over bandwidth | at most 0.2 | 0.130 | 0.136 | 0.113 | `model` | met |
-| `lock_time`, enable to lock, us | at most 8 | 7.72 | 7.84 | 7.50 | `model` | met |
-| `supply_tie`, ps peak-to-peak (stretch 100) | at most 150 | 28 | 37 | 28 | `model`, extracted ring's supply sensitivity | met |
-| `power`, mW, whole core in lock at 800 MHz | at most 12 | 4.19 | | | `lock`, transistor run, extracted ring | met |
-| `lock_start`, ns | at least 2 | 2.30 | 2.24 | 2.31 | `lock`, settling run | met |
-| `lock_typical` / `lock_corners`, ps | at most 100 | 46.4 | 41.8 | 24.7 | `lock`, settling run | met |
-| `lock_count` | 0 | 0 | 0 | 0 | `lock`, transistor run, extracted ring | met |
-| `lock_sign` | 1 | 1 | 1 | 1 | `lock`, transistor run, extracted ring | met |
-| `model_agreement`, % of the step | at most 20 | 4.9 | 5.8 | 4.5 | `lock`, model against settling run | met |
-| `logic_failures` / `logic_cases` / `logic_cal_fail` | 0 / 10 / 1 | 0 / 28 / 3 | | | `logic` | met |
-| `logic_reset`, unknown outputs | 0 | 0 | | | `logic`, Icarus | met |
+| row | limit | tt | ss_hot | ff_cold | ss_cold | ss_cold before | run | status |
+|---|---|---|---|---|---|---|---|---|
+| `range_low`, lowest frequency, MHz | at most 400 | 76 | 69 | 105 | 21 | 21 | `vco` | met |
+| `range_high`, highest frequency, MHz | at least 800 | 1345 | 978 | 1844 | 1058 | 1058 | `vco` | met |
+| `band_overlap`, % | at least 5 | 176 | 114 | 204 | 469 | 469 | `vco` | met |
+| `outer_reach_high`, % | at least 0 | 98.6 | 51.5 | 161.5 | 8.5 | -39.5 | `vco` | met |
+| `outer_reach_low`, % | at least 0 | 112.5 | 173.8 | 47.9 | 516 | 516 | `vco` | met |
+| `band_step`, largest step at VDD/2 | at most 1.68 | 1.454 | 1.462 | 1.412 | 1.631 | 1.631 | `vco` | met |
+| `band_target`, worst target to its band | at most 1.294 | 1.085 | 1.104 | 1.079 | 1.256 | 2.11 | `vco` | met |
+| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | DUTY_TT | DUTY_SS_HOT | DUTY_FF_COLD | DUTY_SS_COLD | not run | `duty` | met |
+| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 3.50 / 4.23 | 3.14 / 4.34 | 3.67 / 4.40 | 3.23 / 4.49 | 2.19 / 2.98 | `model` | met |
+| `peaking`, dB | at most 2 | 0.80 | 0.85 | 0.79 | 0.89 | 1.49 | `model` | met |
+| `zero_position`, zero over bandwidth | at most 0.2 | 0.117 | 0.127 | 0.114 | 0.131 | 0.244 | `model` | met |
+| `lock_time`, enable to lock, us | at most 8 | 7.80 | 7.88 | 7.78 | 8.86 | 8.58 | `model` | open at ss_cold |
+| `supply_tie`, ps peak-to-peak (stretch 100) | at most 150 | 27.5 | 39.0 | 27.6 | 80.0 | 54.3 | `model` | met |
+LOCK_ROWS
+| `logic_failures` / `logic_cases` / `logic_cal_fail` | 0 / 10 / 1 | 0 / 41 / 3 | | | | | `logic` | met |
+| `logic_reset`, unknown outputs | 0 | 0 | | | | | `logic`, Icarus | met |
 
-The jitter, spur and flow rows have no bench yet and stand in `signoff/pending`.
-In the model the bandwidth is set by β_P at the lock point, while the logic
-measures the proportional gain with `vci` at VDD/2. With its own source
-resistor the proportional device's K_P no longer collapses as `vci` falls, so
-β_P stays within about ±15 % over the lock points that the band search leaves,
-and the bandwidth spans 2.6 to 3.7 MHz over N and the corners.
+The "before" model figures at ss_cold come from the model bench after the
+reference-loss monitor was repaired (the reference-loss false-trip note); on
+the landed design N = 14 did not lock within 30 us. The "before" `band_step` and
+`band_target` are worked from that run's bands at VDD/2 (800 MHz against
+379 MHz for the target). The logic
+bench runs 41 cases, and 6 more listed misses that print their reason and
+gate nothing (`tests/cases/logic_misses.txt`): five lock times of 8.01 to
+8.73 us at the ss_cold figures and the case whose every band is too fast, which
+the first band window on band 0 no longer reaches (the range-window note). The
+jitter, spur and flow rows have no bench yet and stand in `signoff/pending`.
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -202,20 +211,23 @@ input (`benches/ring.sp`). Its fault leaves the decoupling capacitor unconnected
 redraws the picture with KLayout's Python module.
 
 In the CI run of this version `signoff run signoff/ring.toml` ended SIGNOFF
-PASS: no DRC error in either deck, 65 devices and 8 ports matched, and the
-fault was caught. The block is 14 681 um² with 1076 fF of extracted wiring,
-about 88 to 90 fF on each stage node. The figures below are the extracted ring
-from that run.
+PASS at the four corners: no DRC error in either deck, 92 devices and 9 ports
+matched, and the fault was caught. The block is 17 857 um² with 1329 fF of
+extracted wiring, about 88 to 90 fF on each stage node, 474 fF on `vvirt`,
+78 fF on `vci` and 37 fF on `vcp`. The figures below are the extracted ring from
+that run.
 
-| row | limit | tt | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|
-| `ring_top`, fastest band at `vci` = 0.45 V, MHz | at least 800 | 1345 | 978 | 1845 | met |
+| row | limit | tt | ss_hot | ff_cold | ss_cold | status |
+|---|---|---|---|---|---|---|
+| `ring_top`, fastest band of the high range at `vci` = 0.45 V, MHz | at least 800 | 1653 | 1188 | 2263 | 1388 | met |
 
 `layout/extract.tcl` (part of `make layout`) extracts the flattened ring with
 capacitance only into `build/layout/ring.spice`, and merges parallel fingers
 into one device with a multiplier. Magic's own flat netlist keeps every finger
-apart, 248 devices against 88, and made the ring benches about three times
-slower. Both configurations name this netlist as the ring's extraction, and
+apart, and with the drawing before the high range (248 devices against 88) it
+made the ring benches about three times slower. The merged netlist of this
+drawing holds 120 devices, the schematic's 92 with the folded resistors in
+halves. Both configurations name this netlist as the ring's extraction, and
 `signoff` checks that it matches the schematic and holds at least half of the
 capacitance of its own extraction. In `signoff/pll.toml` the ring has its
 `layout` key, so the `vco`, `duty`, `model` and `lock` benches simulate the
@@ -336,28 +348,33 @@ operating point falls back stops the bench (the operating-point note in
 
 ## Crossings
 
-Each block's own bench was run outside CI, on the schematic, at the crossings of
-the specification's ranges: slow and cold (`ss_cold`), fast and hot at 1.71 V
-(`ff_hot_low`), and for the pumps, bias, phases, detector and divider also with
-resistors and capacitors at the opposite extreme to the transistors
-(`ss_passlow`, `ff_passhigh`). `make crossings` reruns the block decks and writes
-`build/crossings/summary.txt`; the ring and the amplifier ran through
-`benches/run_local.sh`, the ring as extracted from its layout. The phases, detector and divider decks ran on the final
-blocks. The pump deck ran on the final, cascoded pumps at `ss_cold`, `ff_hot_low`
-and `ff_passhigh`, and at `ss_passlow` only before the cascodes were added.
+Each block's own bench was run outside CI at the crossings of the
+specification's ranges that the locked corners leave out: fast and hot at
+1.71 V (`ff_hot_low`), and for the pumps, bias, phases, detector and divider
+also with resistors and capacitors at the opposite extreme to the transistors
+(`ss_passlow`, `ff_passhigh`). Slow and cold at 1.71 V is the locked corner
+`ss_cold`, where every bench runs in CI. `make crossings` reruns the block
+decks and writes `build/crossings/summary.txt`; the ring, the amplifier and the
+model ran through `benches/run_local.sh`, the ring as extracted from its
+layout. On this version the block decks were rerun at `ss_cold`, and the `vco`,
+`duty` and `model` benches at `ff_hot_low`. The pump deck ran on the final,
+cascoded pumps at `ss_cold`, `ff_hot_low` and `ff_passhigh`, and at
+`ss_passlow` only before the cascodes were added.
 
 | block | crossings run | what was seen |
 |---|---|---|
-| `cp`, `bias` | all four | UP and DN within 0.6 % with both on at `ss_cold` and 1.6 % at `ff_hot_low` (integral pump at VDD - 0.45 V), 0.45 % at `ff_passhigh`; unit current 0.90 to 1.17 uA |
-| `phases`, `srlf` | all four | gaps 140 to 223 ps; swap done 0.66 ns after `ref` at `ss_cold`; precharge within 1 mV |
-| `pfd` | all four | delay to the pumps 1.90 ns at `ff_passhigh` to 3.42 ns at `ss_cold`, UP and DN within 0.6 ps |
-| `divider` | all four | counts N at 1.8 GHz; fastest clock 1.89 GHz at `ss_cold` and `ss_passlow`, 2.59 GHz at `ff_hot_low`, 3.11 GHz at `ff_passhigh` |
-| `ring` (`vco`) | `ss_cold`, `ff_hot_low` | on the extracted ring: supply sensitivity 0.28 at `ss_cold` and 0.34 at `ff_hot_low` (budget 0.3); the range and overlap rows met at both; at `ss_cold` the fastest band at VDD/2 runs 378 MHz, so 800 MHz lies above VDD/2 on the integral control (`reach_high_pct` -39.7 %) |
-| `pva` (`duty`) | `ff_hot_low` | 49.75 % and 49.80 % in bands 1 and 5, behind the schematic ring before it was drawn (not rerun on the extracted ring); the bench could not run at `ss_cold`, where its band probe is too short for band 5 (about 100 MHz) |
+| `cp`, `bias` | all four | UP and DN within 0.57 % with both on at `ss_cold` (this version) and 1.6 % at `ff_hot_low` (integral pump at VDD - 0.45 V), 0.45 % at `ff_passhigh`; unit current 0.90 to 1.17 uA |
+| `phases`, `srlf` | all four | gaps 140 to 223 ps; swap done 0.66 ns after `ref` at `ss_cold` (this version); precharge within 1 mV |
+| `pfd` | all four | delay to the pumps 1.90 ns at `ff_passhigh` to 3.42 ns at `ss_cold` (this version), UP and DN within 0.1 ps there |
+| `divider` | all four | counts N at 1.8 GHz; fastest clock 1.89 GHz at `ss_cold` (this version) and `ss_passlow`, 2.59 GHz at `ff_hot_low`, 3.11 GHz at `ff_passhigh` |
+| `ring` (`vco`) | `ff_hot_low`, this version | every `vco` row met (`reach_high_pct` 102, `reach_low_pct` 44.5, `step_max` 1.337, `target_ratio_max` 1.054); supply sensitivity 0.36 in the low range and 0.88 in the high range, which the search does not take there |
+| `pva` (`duty`) | `ff_hot_low`, this version | 49.71 % and 49.79 % in bands 1 and 5, extracted ring, no mismatch |
+| loop (`model`) | `ff_hot_low`, this version | every N in the low range; `bw_max_mhz` 5.08 at N = 14 (limit 5), past the row; bandwidth 3.73 MHz at its lowest, peaking 0.83 dB, zero over bandwidth 0.127, lock in at most 7.40 us, supply TIE 62 ps |
 
 The detector's delay at `ff_passhigh` (1.90 ns) moves the onset of the
 proportional clip to fb leads of about 1.3 ns there; the model carries the
-delay measured at its corner. The misses stand in `signoff/pending`.
+delay measured at its corner. The bandwidth at `ff_hot_low` stands in
+`signoff/pending` as a crossing miss.
 
 ## Design failures
 

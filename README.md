@@ -41,7 +41,7 @@ falls short of the target by more than the band tolerance of 4/3. At the
 locked corners that happens at ss_cold alone, for N of 11 and above. Every
 measured row is met at the four corners except `lock_time` at ss_cold, where the
 extra band window and the pull-in from the high range's band 0 take up to
-8.86 us. The noise budget, the spur bench and the logic's flow are not built
+8.84 us. The noise budget, the spur bench and the logic's flow are not built
 yet. Everything open stands in `signoff/pending`.
 
 The table gives the figures of this version. The `vco` and `duty` figures come
@@ -51,9 +51,10 @@ ring beside the other blocks as schematics with estimated wire loads. In that
 run the `model` bench ran past its 20-minute limit at every corner, beside the
 other benches, and was stopped, so its limit is now 50 minutes and the model
 figures come from the model bench run one corner at a time on the same design
-(`signoff sim signoff/pll.toml model --corner CORNER`, extracted ring, before the
-loop decks moved to the KLU solver, which changes the pump and capacitor figures
-in the sixth digit). The lock figures name the run of the two-run form that made
+(`signoff sim signoff/pll.toml model --corner CORNER`, extracted ring): at
+ss_cold on this version, and at the other corners on this design just before the
+loop decks moved to the KLU solver, which at ss_cold moved the lock time from
+8.86 to 8.84 us and the supply TIE from 80.0 to 82.0 ps. The lock figures name the run of the two-run form that made
 them. The logic rows come from Icarus and need no corner. The last column gives
 ss_cold on the design before the high range (same benches, extracted ring).
 
@@ -66,13 +67,18 @@ ss_cold on the design before the high range (same benches, extracted ring).
 | `outer_reach_low`, % | at least 0 | 112.5 | 173.8 | 47.9 | 516 | 516 | `vco` | met |
 | `band_step`, largest step at VDD/2 | at most 1.68 | 1.454 | 1.462 | 1.412 | 1.631 | 1.631 | `vco` | met |
 | `band_target`, worst target to its band | at most 1.294 | 1.085 | 1.104 | 1.079 | 1.256 | 2.11 | `vco` | met |
-| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | DUTY_TT | DUTY_SS_HOT | DUTY_FF_COLD | DUTY_SS_COLD | not run | `duty` | met |
+| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | 49.3 / 50.3 | 49.4 / 50.8 | 48.9 / 49.7 | 48.7 / 49.8 | not run | `duty` | met |
 | `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 3.50 / 4.23 | 3.14 / 4.34 | 3.67 / 4.40 | 3.23 / 4.49 | 2.19 / 2.98 | `model` | met |
 | `peaking`, dB | at most 2 | 0.80 | 0.85 | 0.79 | 0.89 | 1.49 | `model` | met |
 | `zero_position`, zero over bandwidth | at most 0.2 | 0.117 | 0.127 | 0.114 | 0.131 | 0.244 | `model` | met |
-| `lock_time`, enable to lock, us | at most 8 | 7.80 | 7.88 | 7.78 | 8.86 | 8.58 | `model` | open at ss_cold |
-| `supply_tie`, ps peak-to-peak (stretch 100) | at most 150 | 27.5 | 39.0 | 27.6 | 80.0 | 54.3 | `model` | met |
-LOCK_ROWS
+| `lock_time`, enable to lock, us | at most 8 | 7.80 | 7.88 | 7.78 | 8.84 | 8.58 | `model` | open at ss_cold |
+| `supply_tie`, ps peak-to-peak (stretch 100) | at most 150 | 27.5 | 39.0 | 27.6 | 82.0 | 54.3 | `model` | met |
+| `power`, mW, whole core in lock at 800 MHz | at most 12 | 4.19 | | | | | `lock`, transistor run | met |
+| `lock_start`, ns | at least 2 | 2.29 | 2.24 | 2.31 | 2.32 | | `lock`, settling run | met |
+| `lock_typical` / `lock_corners`, ps | at most 100 | 53.0 | 38.1 | 28.9 | 59.1 | | `lock`, settling run | met |
+| `lock_count` | 0 | 0 | 0 | 0 | 0 | | `lock`, transistor run | met |
+| `lock_sign` | 1 | 1 | 1 | 1 | 1 | | `lock`, transistor run | met |
+| `model_agreement`, % of the step | at most 20 | 4.5 | 5.3 | 4.1 | 7.6 | | `lock`, model against settling run | met |
 | `logic_failures` / `logic_cases` / `logic_cal_fail` | 0 / 10 / 1 | 0 / 41 / 3 | | | | | `logic` | met |
 | `logic_reset`, unknown outputs | 0 | 0 | | | | | `logic`, Icarus | met |
 
@@ -80,8 +86,10 @@ The "before" model figures at ss_cold come from the model bench after the
 reference-loss monitor was repaired (the reference-loss false-trip note); on
 the landed design N = 14 did not lock within 30 us. The "before" `band_step` and
 `band_target` are worked from that run's bands at VDD/2 (800 MHz against
-379 MHz for the target). The logic
-bench runs 41 cases, and 6 more listed misses that print their reason and
+379 MHz for the target). On the landed design the lock bench stopped at ss_cold
+in its band probe, and with the probe repaired its placement run started from
+a wrong operating point (the operating-point note), so it has no "before"
+figures. The logic bench runs 41 cases, and 6 more listed misses that print their reason and
 gate nothing (`tests/cases/logic_misses.txt`): five lock times of 8.01 to
 8.73 us at the ss_cold figures and the case whose every band is too fast, which
 the first band window on band 0 no longer reaches (the range-window note). The
@@ -97,19 +105,19 @@ ring, the lock transient from both runs of the `lock` bench at tt. The bottom pa
 taking turns: the held one follows `vcp` for a reference period while the idle
 one resets to VDD/2.
 
-Block figures at the lock point (`lock` bench logs of the same runs, extracted
-ring, other blocks schematic):
+Block figures at the lock point (`lock` bench logs of the CI run, extracted
+ring, other blocks schematic). Code 8 is band 0 of the high range.
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band chosen for 800 MHz, `vci` at lock, V | 0, 0.952 | 0, 0.770 | 1, 0.958 |
-| K_I / K_P, MHz/V | 1462 / 518 | 925 / 292 | 1440 / 485 |
-| C2 / capacitance beside it on `vcp`, pF | 0.94 / 0.27 | 1.04 / 0.28 | 0.84 / 0.26 |
-| pump codes `ip` / `ii` | 23 / 16 | 56 / 34 | 18 / 12 |
+| figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| band code chosen for 800 MHz, `vci` at lock, V | 0, 0.952 | 0, 0.770 | 1, 0.958 | 8, 0.811 |
+| K_I / K_P, MHz/V | 1462 / 518 | 926 / 292 | 1440 / 484 | 2505 / 714 |
+| C2 / capacitance beside it on `vcp`, pF | 0.94 / 0.38 | 1.04 / 0.44 | 0.84 / 0.36 | 1.00 / 0.36 |
+| pump codes `ip` / `ii` | 23 / 16 | 55 / 34 | 18 / 12 | 21 / 12 |
 
-Standing error at the lock point (`make offset`, outside CI, run on this
-version with the ring as extracted, where it loads `vcp`, and the other blocks
-as schematics). Each part is given in ps of phase error at the integral pump's
+Standing error at the lock point (`make offset`, outside CI, run on the
+version before the high range with the ring as extracted, where it loads `vcp`,
+and the other blocks as schematics; not rerun on this version or at ss_cold). Each part is given in ps of phase error at the integral pump's
 current, and a positive figure means fb late.
 
 | figure | tt | ss_hot | ff_cold |
@@ -269,21 +277,24 @@ the rows in the locked limits file (`vco`, `model`, `duty`, `lock`, `logic`),
 whatever their order in `signoff/pll.toml`, so the lock bench, the longest,
 starts only when the last `duty` samples do and ends the spec part.
 
-On a clean clone of this version (commit bb3e74f) on an 8-core machine, with
-an empty HOME, the whole of CI took 31.9 minutes. `signoff run
-signoff/pll.toml` ended SIGNOFF OPEN after 21.2 minutes for the spec rows and
-10.5 minutes for the three faults (each reruns its row), and `signoff run
-signoff/ring.toml` ended SIGNOFF PASS in under a minute beside it. The install,
-the build and the tests took about 20 seconds.
+On a clean clone of this version (commit 8e91fbe) on an 8-core machine, with
+an empty HOME, the install, the build and the tests took about a minute, and
+`signoff run signoff/ring.toml` ended SIGNOFF PASS in under 4 minutes beside the
+loop's configuration. In `signoff run signoff/pll.toml` the spec rows took
+about 73 minutes, and the `model` bench ran past its limit of 20 minutes at
+every corner and was stopped, so that run could not end SIGNOFF OPEN; the limit
+is now 50 minutes, and the whole run was not repeated. The four corners, the
+high range's sweeps in the `vco` and `model` benches and the longer lock runs
+put the whole of CI well past 60 minutes on 8 cores, which is open.
 
-| bench | wall time a corner in that run |
+| bench | wall time a corner in that run, all corners side by side |
 |---|---|
-| `vco` | 4.2 to 4.9 minutes |
-| `duty`, eight samples a corner | 9.4 minutes for all 24 samples |
-| `model` | 5.1 to 7.0 minutes |
-| `lock`, settling, transistor and model threads side by side | 12.4 to 13.1 minutes |
-| `logic`, no corner | 0.3 minutes |
-| `ring` (`signoff/ring.toml`) | 23 seconds for the three corners, with DRC, LVS and extraction in 18 seconds |
+| `vco` | 21 to 25 minutes, beside the `model` bench |
+| `duty`, eight samples a corner | 3 to 6 minutes a sample |
+| `model` | stopped at 20 minutes; alone, 12 to 15 minutes on 2 threads |
+| `lock`, settling, transistor and model threads side by side | 24 to 27 minutes at tt, ss_hot and ff_cold, about 35 minutes at ss_cold |
+| `logic`, no corner | about 1 minute |
+| `ring` (`signoff/ring.toml`) | 119 seconds for the four corners' `ring_top`, with DRC, LVS and extraction in about a minute |
 
 ## Benches
 

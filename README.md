@@ -99,9 +99,9 @@ jitter, spur and flow rows have no bench yet and stand in `signoff/pending`.
 
 ![Lock transient](doc/img/lock_transient.png)
 
-Both plots come from the same sign-off run (`make plots` redraws them from
+Both plots come from the CI sign-off run of this version (`make plots` redraws them from
 `build/signoff/pll`): the tuning curves from the `vco` bench on the extracted
-ring, the lock transient from both runs of the `lock` bench at tt. The bottom panel shows C2A and C2B
+ring at the four corners, with crosses for the high range at VDD/2 at ss_cold, the lock transient from both runs of the `lock` bench at tt. The bottom panel shows C2A and C2B
 taking turns: the held one follows `vcp` for a reference period while the idle
 one resets to VDD/2.
 

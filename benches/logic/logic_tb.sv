@@ -238,14 +238,8 @@ module logic_tb;
     // A band out of reach at VDD/2 is flagged, and one near the tolerance may go either way
     if (flag == FLAG_CLEAR && (cal_error !== 1'b0 || status[3]))
       fail("cal_error set");
-    if (flag == FLAG_SET) begin
-      if (cal_error === 1'b1 && status[3]) begin
-        $display("calfail %s flagged", case_name);
-      end else begin
-        $display("calfail %s missed", case_name);
-        fail("cal_error not set");
-      end
-    end
+    if (flag == FLAG_SET)
+      check_flagged(status);
     if (band_read != {4'd0, range, band} || ip_read != {1'b0, ip} || ii_read != {2'd0, ii})
       fail("BAND, IP or II reads differ from the codes in use");
   endtask
@@ -294,6 +288,16 @@ module logic_tb;
     end
   endtask
 
+  // Report a calibration that must set cal_error, counted as flagged or missed
+  task automatic check_flagged(input logic [7:0] status);
+    if (cal_error === 1'b1 && status[3]) begin
+      $display("calfail %s flagged", case_name);
+    end else begin
+      $display("calfail %s missed", case_name);
+      fail("cal_error not set");
+    end
+  endtask
+
   // Calibration that can't succeed must be flagged, with the loop still closed, and locked where
   // the nearest code reaches the target below VDD/2
   task automatic run_cal_fail(input int n, input int mask);
@@ -309,12 +313,7 @@ module logic_tb;
              range, band, ip, ii, cal_error);
     if (!mask[{range, band}])
       fail($sformatf("code %0d is not the nearest to the target", {range, band}));
-    if (cal_error === 1'b1 && status[3]) begin
-      $display("calfail %s flagged", case_name);
-    end else begin
-      $display("calfail %s missed", case_name);
-      fail("cal_error not set");
-    end
+    check_flagged(status);
     if (locks) begin
       wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
       $display("lock_us %s %.3f", case_name, lock_us);

@@ -12,8 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import numpy as np  # noqa: E402
 
-POINTS = {"fast": {"band": 1}, "slow": {"band": 5}}
-PROBE_NS = 30.0
+POINTS = {"fast": {"band": 1, "probe_ns": 30.0}, "slow": {"band": 5, "probe_ns": 60.0}}
 PROBE_STEP_PS = 20.0
 PROBE_EDGES = 6
 PROBE_TRIES = 4
@@ -25,7 +24,7 @@ RUN_BLIND = 3.0
 PRESET_NS = 20.0
 SETTLE_NS = 300.0
 SETTLE_RETRIES = 2
-WINDOW_CYCLES = 100
+WINDOW_CYCLES = 50
 HALVES_LIMIT_PCT = 0.3
 STEPS_PER_PERIOD = 50
 PRE_SEQUENCE_NS = 300.0
@@ -161,7 +160,7 @@ def probe(header, netlist, work, vdd, corner):
     Each point starts with a short run, and one that gives too few edges is run again,
     sized from the edges it gave.
     """
-    stops = dict.fromkeys(POINTS, PROBE_NS)
+    stops = {name: point["probe_ns"] for name, point in POINTS.items()}
     freqs = {}
     for attempt in range(PROBE_TRIES):
         deck_name = "probe" if attempt == 0 else f"probe_longer{attempt}"

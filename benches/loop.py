@@ -37,6 +37,8 @@ BAND_TOLERANCE = 4 / 3
 
 # Ring probe runs
 BANDS_NS = 30
+BANDS_FIRST = 3
+TUNE_THREADS = 3
 RING_SKIP = 4
 RING_EDGES = 6
 RING_SWING = 0.3
@@ -304,6 +306,14 @@ def ring_deck(corner, name, points, stop_ns=40):
                      + "; ".join(describe(points[i]) for i in longer))
 
 
+def ring_points(corner, name, points, stop_ns=40):
+    """Frequencies of points that need no virtual supply level, each in its own deck, side by side."""
+    with ThreadPoolExecutor(TUNE_THREADS) as pool:
+        jobs = [pool.submit(ring_deck, corner, f"{name}{index}", [point], stop_ns)
+                for index, point in enumerate(points)]
+        return [job.result()[0] for job in jobs]
+
+
 def tune(corner, target_hz):
     """Band nearest the target in ratio at mid control, then vci for the target."""
     half = corner.vdd / 2
@@ -311,23 +321,33 @@ def tune(corner, target_hz):
     def at(band, vci, **changes):
         return {"band": band, "vci": vci, "vcp": half, "vdd": corner.vdd, **changes}
 
-    # Probe the bands with a short run, rerun the slow ones sized from their own edges
-    mid = ring_deck(corner, "bands", [at(band, half) for band in range(8)], stop_ns=BANDS_NS)
+    # Probe the fastest bands of a range with a short run, and the slower ones
+    # only while every band so far runs above the target, since the nearest band
+    # in ratio is the last one above the target or the first one below it
+    def probe(first, name):
+        found = ring_points(corner, name, [at(first + band, half) for band in range(BANDS_FIRST)],
+                            stop_ns=BANDS_NS)
+        if found[-1] > target_hz:
+            found += ring_points(corner, f"{name}_slow",
+                                 [at(first + band, half) for band in range(BANDS_FIRST, 8)],
+                                 stop_ns=BANDS_NS)
+        return found
+
+    mid = probe(0, "bands")
     say("band frequencies at VDD/2: " + ", ".join(f"{f / 1e6:.0f}" for f in mid) + " MHz")
     codes = dict(enumerate(mid))
 
     # Take the high current range, as the band search does, only where the
     # fastest low band falls short of the target by more than its tolerance
     if target_hz / mid[0] > BAND_TOLERANCE:
-        high_range = ring_deck(corner, "high_bands", [at(RANGE_HIGH + band, half) for band in range(8)],
-                               stop_ns=BANDS_NS)
+        high_range = probe(RANGE_HIGH, "high_bands")
         say("high range at VDD/2: " + ", ".join(f"{f / 1e6:.0f}" for f in high_range) + " MHz")
         codes.update({RANGE_HIGH + band: f for band, f in enumerate(high_range)})
     band = min(codes, key=lambda code: abs(math.log(codes[code] / target_hz)))
 
     # Secant search on vci in the chosen band
     low, high = 0.45, corner.vdd - 0.45
-    f_low, f_high = ring_deck(corner, "ends", [at(band, low), at(band, high)])
+    f_low, f_high = ring_points(corner, "ends", [at(band, low), at(band, high)])
     if not f_high < target_hz < f_low:
         raise BenchError(f"band {band} spans {f_high / 1e6:.0f} to {f_low / 1e6:.0f} MHz, "
                          f"not {target_hz / 1e6:.0f} MHz")
@@ -346,7 +366,7 @@ def tune(corner, target_hz):
 
     # Gains about the lock point
     dv = 0.02
-    f_ci, f_cp, f_supply = ring_deck(corner, "gains", [
+    f_ci, f_cp, f_supply = ring_points(corner, "gains", [
         at(band, vci + dv),
         at(band, vci, vcp=half + dv),
         at(band, vci + dv, vcp=half + dv, vdd=corner.vdd + dv),

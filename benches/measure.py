@@ -162,13 +162,16 @@ def outer_reach_pct(mid, low_target, high_target):
 
 
 def step_max(mid):
-    """Largest ratio of one band to the next slower one, code 0 (fastest) first."""
+    """Largest ratio between bands next to each other in frequency.
+
+    The bands are taken in frequency order, because the gap that the search's
+    tolerance must bridge lies between neighbours in frequency. Bands out of
+    code order show up in the overlap row instead.
+    """
     if len(mid) < 2 or any(not math.isfinite(f) or f <= 0 for f in mid):
         raise MeasureError("step: need two or more positive band frequencies")
-    steps = [faster / slower for faster, slower in zip(mid, mid[1:])]
-    if min(steps) <= 1:
-        raise MeasureError("step: bands are not ordered fastest first")
-    return max(steps)
+    ordered = sorted(mid, reverse=True)
+    return max(faster / slower for faster, slower in zip(ordered, ordered[1:]))
 
 
 def target_ratio_max(bands, targets):

@@ -42,6 +42,8 @@ RING_DRIFT = 0.01
 RING_RETRIES = 2
 RING_FLOOR_HZ = 1e6
 SIBLING_PERIODS = 8
+TARGET_MAX_HZ = 16 * loop.REF_HZ
+RANGE_MARGIN = 1.05
 
 # Detector, pumps and phases
 NOMINAL_IP = 40
@@ -165,15 +167,24 @@ def sibling_of(name):
 
 
 def measure_table(corner, pool, groups):
-    """Measure the low range, then size each high-range run from its low sibling.
+    """Measure the low range, then the high range where the search can take it.
 
-    The high range runs 1.2 to 2.2 times as fast as the low range at the same band and controls
-    (extracted ring at tt and ss_cold), so eight periods of the sibling after the settling time,
-    at 50 steps a sibling period, always count enough edges, in about two thirds of the steps
-    that the band heuristic of ring_groups gives.
+    Each high-range run is sized from its low sibling. The high range runs 1.2 to 2.2 times as
+    fast as the low range at the same band and controls (extracted ring at tt and ss_cold), so
+    eight periods of the sibling after the settling time, at 50 steps a sibling period, always
+    count enough edges. A corner whose fastest low band stays within the search's tolerance of
+    the highest target, with a margin for the count's rounding, never leaves the low range, so
+    its high range is not run and the model stops if the logic ever selects it.
     """
     high = {name: points for name, points in groups.items() if sibling_of(name)}
     measure_ring(corner, pool, {name: points for name, points in groups.items() if name not in high})
+    fastest = groups["band0"][VCI_POINTS // 2]["frequency"]
+    if TARGET_MAX_HZ / fastest <= band_tolerance() / RANGE_MARGIN:
+        say(f"low band 0 runs {fastest / 1e6:.0f} MHz at VDD/2, so the search stays in the low "
+            f"range and the high range is not run")
+        for name in high:
+            del groups[name]
+        return
     for name, points in high.items():
         for point, sibling in zip(points, groups[sibling_of(name)]):
             point["stop"] = RING_SETTLE + SIBLING_PERIODS / sibling["frequency"]
@@ -215,6 +226,8 @@ def ring_table(corner, grid, groups):
         raise loop.BenchError("the vci grid has no point at VDD/2")
     table = {"grid": grid, "f": {}, "supply": {}, "kp": {}, "kp2": {}}
     for code in range(CODES):
+        if f"band{code}" not in groups:
+            continue
         points = groups[f"band{code}"]
         frequencies = [p["frequency"] for p in points[:VCI_POINTS]]
         if not all(a > b for a, b in zip(frequencies, frequencies[1:])):
@@ -224,6 +237,8 @@ def ring_table(corner, grid, groups):
         base = frequencies[middle]
         table["supply"][code] = (points[-1]["frequency"] - base) / base / SUPPLY_STEP
     for high in RANGES:
+        if high + KP_BAND not in table["f"]:
+            continue
         base = table["f"][high + KP_BAND]
         up = [p["frequency"] for p in groups[f"kp{high}_up"]]
         down = [p["frequency"] for p in groups[f"kp{high}_down"]]
@@ -843,6 +858,8 @@ def report_blocks(blocks):
     table, lock, timing = blocks["table"], blocks["lock"], blocks["timing"]
     middle = VCI_POINTS // 2
     for high in RANGES:
+        if high not in table["kp"]:
+            continue
         name = "high" if high else "low"
         codes = range(high, high + loop.RANGE_HIGH)
         say(f"{name} range, bands at VDD/2: "

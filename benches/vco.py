@@ -26,9 +26,9 @@ RETRIES = 2
 # The probe runs band 0 at three vci points and band 7 at mid-range with a
 # short step and long settling. Its frequencies size every later run, and its
 # virtual supply levels start them close to steady state.
-PROBE_MHZ = {"top": 3000.0, "mid": 2000.0, "bottom": 1000.0}
-PROBE_SLOW_MHZ = {"top": 500.0, "mid": 250.0, "bottom": 80.0}
-PROBE_SETTLE_NS = {"top": 15.0, "mid": 25.0, "bottom": 50.0}
+PROBE_MHZ = {"top": 2600.0, "mid": 1800.0, "bottom": 1000.0}
+PROBE_SLOW_MHZ = {"top": 900.0, "mid": 300.0, "bottom": 100.0}
+PROBE_SETTLE_NS = {"top": 6.0, "mid": 10.0, "bottom": 20.0}
 SETTLE_NS = 3.0
 SETTLE_CYCLES = 4
 MARGIN = 1.15
@@ -204,7 +204,7 @@ def point(tag, code, vci, vcp, vdd, kind, boost=0):
 
 def size_probe(point):
     kind = point["kind"]
-    ratio = 1 + 0.32 * point["code"]
+    ratio = 1 + 0.5 * point["code"]
     point["fast"] = PROBE_MHZ[kind] * 1e6 / ratio
     point["slow"] = PROBE_SLOW_MHZ[kind] * 1e6 / ratio
     point["settle"] = PROBE_SETTLE_NS[kind] * 1e-9
@@ -237,17 +237,11 @@ def main():
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd} V")
     vci_of = {"top": EDGE_V, "mid": half, "bottom": vdd - EDGE_V}
 
-    # Lay out every band at three vci points and two supplies, and the high
-    # current range at mid control and two supplies
+    # Lay out every band of the low range at three vci points, and the high
+    # current range at mid control
     sweep = {kind: {code: point(kind, code, vci_of[kind], half, vdd, kind) for code in CODES}
              for kind in ("top", "mid", "bottom")}
-    high = {code: point("supply_high", code, half, half, vdd * (1 + SUPPLY_STEP), "mid") for code in CODES}
-    low = {code: point("supply_low", code, half, half, vdd * (1 - SUPPLY_STEP), "mid") for code in CODES}
     boost = {code: point("boost", code, half, half, vdd, "mid", 1) for code in CODES}
-    boost_high = {code: point("boost_high", code, half, half, vdd * (1 + SUPPLY_STEP), "mid", 1)
-                  for code in CODES}
-    boost_low = {code: point("boost_low", code, half, half, vdd * (1 - SUPPLY_STEP), "mid", 1)
-                 for code in CODES}
     top, mid, bottom = sweep["top"], sweep["mid"], sweep["bottom"]
 
     # Probe the band ends of both ranges to size the other runs
@@ -264,13 +258,10 @@ def main():
     # Sweep the remaining points, one deck a vci point and one for the high range
     for kind in ("top", "mid", "bottom"):
         points = [sweep[kind][code] for code in CODES if sweep[kind][code] not in probe]
-        if kind == "mid":
-            points += [group[code] for group in (high, low) for code in CODES]
         for item in points:
             size_run(item, expected(sweep[kind], band_ratio, item["code"]))
         measure_points(kind, points, setup, sweep[kind][0]["vvirt"])
     points = [boost[code] for code in CODES if boost[code] not in probe]
-    points += [group[code] for group in (boost_high, boost_low) for code in CODES]
     for item in points:
         size_run(item, expected(boost, boost_ratio, item["code"]))
     measure_points("boost", points, setup, boost[0]["vvirt"])
@@ -278,7 +269,8 @@ def main():
         log(f"band {code}: {bottom[code]['mhz']:.0f} / {mid[code]['mhz']:.0f} / {top[code]['mhz']:.0f} MHz, "
             f"high range {boost[code]['mhz']:.0f} MHz at mid control")
 
-    # Step both controls in the bands nearest the lock points
+    # Step both controls in the bands nearest the lock points, and the supply
+    # in the fastest band and the bands nearest both targets of each range
     mids = {0: mid, 1: boost}
     fast = nearest_band(mids, TARGETS_MHZ[1])
     slow = nearest_band(mids, TARGETS_MHZ[0])
@@ -290,17 +282,29 @@ def main():
         "slow_up": point("slow_cp_up", slow[1], half, half + GAIN_STEP_V, vdd, "mid", slow[0]),
         "slow_down": point("slow_cp_down", slow[1], half, half - GAIN_STEP_V, vdd, "mid", slow[0]),
     }
+    supply_codes = {boost_bit: sorted({0} | {nearest_band({0: mids[boost_bit]}, target)[1]
+                                            for target in TARGETS_MHZ})
+                    for boost_bit in mids}
+    for boost_bit, codes in supply_codes.items():
+        tag = "boost" if boost_bit else "supply"
+        for sign, name in ((1, "high"), (-1, "low")):
+            for code in codes:
+                steps[f"{tag}_{name}_{code}"] = point(f"{tag}_{name}", code, half, half,
+                                                      vdd * (1 + sign * SUPPLY_STEP), "mid", boost_bit)
     for item in steps.values():
         size_run(item, mids[item["range"]][item["code"]]["mhz"])
-    measure_points("gain", list(steps.values()), setup, mid[0]["vvirt"])
+    for boost_bit, name in ((0, "gain"), (1, "gain_boost")):
+        measure_points(name, [item for item in steps.values() if item["range"] == boost_bit], setup,
+                       mids[boost_bit][0]["vvirt"])
 
     # Reduce to figures
     def slope(up, down):
         return abs(steps[up]["mhz"] - steps[down]["mhz"]) / (2 * GAIN_STEP_V)
 
-    def sensitivity(centre, up, down):
-        return [abs(up[code]["mhz"] - down[code]["mhz"]) / centre[code]["mhz"] / (2 * SUPPLY_STEP)
-                for code in CODES]
+    def sensitivity(boost_bit):
+        tag = "boost" if boost_bit else "supply"
+        return [abs(steps[f"{tag}_high_{code}"]["mhz"] - steps[f"{tag}_low_{code}"]["mhz"])
+                / mids[boost_bit][code]["mhz"] / (2 * SUPPLY_STEP) for code in supply_codes[boost_bit]]
 
     # The tuning rows hold the low range over the usable vci span.  The high
     # range serves the calibration at mid control, where its bands are judged.
@@ -326,6 +330,8 @@ def main():
         "reach_low_pct": reach_low,
         "step_max": max(measure.step_max(low_mid), measure.step_max(high_mid)),
         "target_ratio_max": measure.target_ratio_max(low_mid + high_mid, targets),
+        "kept_ratio_max": max(measure.target_ratio_max([mids[key[0]][key[1]]["mhz"]], [target])
+                              for target, key in ((t, nearest_band(mids, t)) for t in targets)),
         "f_low_mhz": bottom[7]["mhz"],
         "f_high_mhz": top[0]["mhz"],
         "f_boost_mhz": boost[0]["mhz"],
@@ -333,8 +339,8 @@ def main():
         "ki_mhz_per_v": slope("ci_up", "ci_down"),
         "kp_mhz_per_v": slope("cp_up", "cp_down"),
         "kp_mid_mhz_per_v": slope("slow_up", "slow_down"),
-        "supply_sens_max": measure.worst(sensitivity(mid, high, low), "max"),
-        "supply_sens_boost_max": measure.worst(sensitivity(boost, boost_high, boost_low), "max"),
+        "supply_sens_max": measure.worst(sensitivity(0), "max"),
+        "supply_sens_boost_max": measure.worst(sensitivity(1), "max"),
         "margin_min_pct": measure.worst(margins, "min"),
         "power_mw": mids[fast[0]][fast[1]]["mw"],
         "band_800": fast[1] + 8 * fast[0],

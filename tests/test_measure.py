@@ -194,13 +194,19 @@ def test_step_max_finds_the_largest_step_anywhere():
     assert measure.step_max([1000.0, 500.0, 450.0]) == pytest.approx(2.0)
 
 
-def test_step_max_refuses_reversed_or_missing_bands():
-    with pytest.raises(measure.MeasureError):
-        measure.step_max([400.0, 600.0])
+def test_step_max_takes_bands_in_frequency_order():
+    assert measure.step_max([450.0, 900.0, 500.0, 600.0]) == pytest.approx(1.5)
+    assert measure.step_max([400.0, 600.0]) == pytest.approx(1.5)
+    assert measure.step_max([600.0, 400.0]) == pytest.approx(1.5)
+
+
+def test_step_max_refuses_missing_bands():
     with pytest.raises(measure.MeasureError):
         measure.step_max([600.0])
     with pytest.raises(measure.MeasureError):
         measure.step_max([600.0, float("nan")])
+    with pytest.raises(measure.MeasureError):
+        measure.step_max([600.0, 0.0])
 
 
 def test_target_ratio_known_answer():

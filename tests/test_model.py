@@ -390,18 +390,43 @@ def test_high_groups_have_low_siblings():
     assert model.sibling_of("band7") is None and model.sibling_of("kp0_up") is None
 
 
-def test_high_points_are_sized_from_their_siblings(monkeypatch):
+def table_groups(low_hz):
+    points = model.VCI_POINTS
+    return {"band0": [{"band": 0, "low_hz": low_hz} for _ in range(points)],
+            "band8": [{"band": 8, "stop": 1.0, "step": 1.0} for _ in range(points)]}
+
+
+def recorded_batches(monkeypatch):
     batches = []
 
     def measured(corner, pool, groups):
         batches.append(sorted(groups))
         for points in groups.values():
             for point in points:
-                point["frequency"] = 2e8 if point["band"] < 8 else 3e8
+                point["frequency"] = point["low_hz"] if point["band"] < 8 else 1.5 * point.get("low_hz", 0)
 
     monkeypatch.setattr(model, "measure_ring", measured)
-    groups = {"band0": [{"band": 0}], "band8": [{"band": 8, "stop": 1.0, "step": 1.0}]}
+    return batches
+
+
+def test_high_points_are_sized_from_their_siblings(monkeypatch):
+    batches = recorded_batches(monkeypatch)
+    groups = table_groups(2e8)
     model.measure_table(None, None, groups)
     assert batches == [["band0"], ["band8"]]
     assert groups["band8"][0]["stop"] == pytest.approx(model.RING_SETTLE + 8 / 2e8)
     assert groups["band8"][0]["step"] == pytest.approx(1 / (50 * 2e8))
+
+
+def test_high_range_is_left_out_where_the_search_cannot_take_it(monkeypatch):
+    batches = recorded_batches(monkeypatch)
+    groups = table_groups(7e8)
+    model.measure_table(None, None, groups)
+    assert batches == [["band0"]] and "band8" not in groups
+
+
+def test_high_range_is_run_near_the_search_threshold(monkeypatch):
+    batches = recorded_batches(monkeypatch)
+    groups = table_groups(6.2e8)
+    model.measure_table(None, None, groups)
+    assert batches == [["band0"], ["band8"]]

@@ -174,6 +174,17 @@ def step_max(mid):
     return max(faster / slower for faster, slower in zip(ordered, ordered[1:]))
 
 
+def order_min(mid):
+    """Smallest ratio of a band to the next code's band, code 0 (fastest) first.
+
+    It is below 1 where a code runs faster than the code before it, which turns
+    the band search's binary steps the wrong way.
+    """
+    if len(mid) < 2 or any(not math.isfinite(f) or f <= 0 for f in mid):
+        raise MeasureError("order: need two or more positive band frequencies")
+    return min(faster / slower for faster, slower in zip(mid, mid[1:]))
+
+
 def target_ratio_max(bands, targets):
     """Worst, over the targets, of the ratio from a target to its nearest band.
 

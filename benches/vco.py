@@ -329,6 +329,7 @@ def main():
         "reach_high_pct": reach_high,
         "reach_low_pct": reach_low,
         "step_max": max(measure.step_max(low_mid), measure.step_max(high_mid)),
+        "order_min": min(measure.order_min(low_mid), measure.order_min(high_mid)),
         "target_ratio_max": measure.target_ratio_max(low_mid + high_mid, targets),
         "kept_ratio_max": max(measure.target_ratio_max([mids[key[0]][key[1]]["mhz"]], [target])
                               for target, key in ((t, nearest_band(mids, t)) for t in targets)),

@@ -209,7 +209,8 @@ worked cases through the changes, which gave F6 to F9.
        0.40 to 0.63 V elsewhere (the ring corner-spread note). At ff_hot_low
        the extracted ring's supply sensitivity is 0.34.
      - ``vco`` bench at three corners and both crossings; the outer-reach
-       rows; the fault with the band bits swapped fails ``band_overlap``.
+       rows; the fault with the band bits swapped fails ``band_order`` (it
+       failed ``band_overlap`` while the bands were narrower).
    * - F3
      - Every schematic was written by a program, so the schematic was not
        the source.
@@ -370,8 +371,9 @@ G10. The slow and cold point became the fourth locked corner, ``ss_cold``.
      - serious
      - Every adjacent step at VDD/2 at most 1.68, each N's target within
        4/3 / 1.03 of some band.
-     - ``band_step`` and ``band_target`` on the ``vco`` bench at four
-       corners; the logic bench's switch cases.
+     - ``band_step``, ``band_target`` and ``band_order`` (each band code
+       slower than the one before) on the ``vco`` bench at four corners; the
+       logic bench's switch cases; the ``band_bits_swapped`` fault.
    * - G10
      - Counting both edges of ``fb`` does not double the count's resolution,
        because ``fb`` has a 25 % duty.

@@ -200,6 +200,22 @@ def test_step_max_takes_bands_in_frequency_order():
     assert measure.step_max([600.0, 400.0]) == pytest.approx(1.5)
 
 
+def test_order_min_known_answer():
+    assert measure.order_min([880.0, 800.0, 640.0, 512.0]) == pytest.approx(1.1)
+
+
+def test_order_min_finds_a_code_out_of_order_anywhere():
+    assert measure.order_min([900.0, 600.0, 750.0, 450.0]) == pytest.approx(0.8)
+    assert measure.order_min([900.0, 1125.0, 750.0, 450.0]) == pytest.approx(0.8)
+
+
+def test_order_min_refuses_missing_bands():
+    with pytest.raises(measure.MeasureError):
+        measure.order_min([600.0])
+    with pytest.raises(measure.MeasureError):
+        measure.order_min([600.0, float("inf")])
+
+
 def test_step_max_refuses_missing_bands():
     with pytest.raises(measure.MeasureError):
         measure.step_max([600.0])

@@ -300,7 +300,7 @@ put the whole of CI well past 60 minutes on 8 cores, which is open.
 
 | bench | how it runs | what it prints |
 |---|---|---|
-| `vco` | `benches/vco.py`, extracted ring loaded by the pva, every band of the low range at three `vci` points and every band of the high range at VDD/2, gains in the bands nearest 400 and 800 MHz, and supply steps in the fastest band and the bands nearest 400 and 800 MHz of each range | `f_low_mhz`, `f_high_mhz`, `overlap_min_pct` (low range over the usable `vci` span), `f_boost_mhz`, `reach_high_pct`, `reach_low_pct`, `step_max`, `target_ratio_max` (both ranges at VDD/2), `kept_ratio_max` (the band that the search keeps), K_I, K_P, `supply_sens_max`, `supply_sens_boost_max`, `margin_min_pct` |
+| `vco` | `benches/vco.py`, extracted ring loaded by the pva, every band of the low range at three `vci` points and every band of the high range at VDD/2, gains in the bands nearest 400 and 800 MHz, and supply steps in the fastest band and the bands nearest 400 and 800 MHz of each range | `f_low_mhz`, `f_high_mhz`, `overlap_min_pct` (low range over the usable `vci` span), `f_boost_mhz`, `reach_high_pct`, `reach_low_pct`, `step_max`, `order_min`, `target_ratio_max` (both ranges at VDD/2), `kept_ratio_max` (the band that the search keeps), K_I, K_P, `supply_sens_max`, `supply_sens_boost_max`, `margin_min_pct` |
 | `ring` | `benches/ring.sp`, a plain deck in `signoff/ring.toml`: the extracted ring alone in its fastest band at `vci` = 0.45 V and `vcp` at VDD/2, loaded by the tap wire and a kit `inv_2` | `f_top_mhz` |
 | `duty` | `benches/duty.py`, ring driving the pva in band 1 and band 5 at `vci` = `vcp` = VDD/2, eight mismatch samples a corner, duty over 50 cycles after 300 ns of settling | `min_pct`, `max_pct` of `clkout` |
 | `model` | `benches/loop.py model` (`benches/model.py`): the ring's band table (the high range only where the search can take it), gains and supply sensitivity, the pumps, C1, C2, the `vcp` node and the detector and phase timing measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, trimmed codes, Δcount |

@@ -21,3 +21,17 @@ whatever their codes, and a bank out of code order is judged by `band_overlap`,
 which goes negative where a slower band follows a faster one's gap. The tests
 give the known answer for bands in code order and shuffled, and keep refusing a
 missing or non-positive band.
+
+On the patched copy at tt (`signoff sim signoff/pll.toml vco --corner tt` in a
+copy with the patch applied, extracted ring reordered to the patched ports) the
+bench then ran through, but `band_overlap` read 36.8 % and still passed. The
+present bands each span three to four times in frequency over the usable `vci`
+range, so a bank out of code order still overlaps between neighbouring codes.
+The overlap row had caught this fault on the first extracted ring (1.3 % at
+ss_hot), whose bands were narrower. What the swap breaks is the order that the
+band search's binary steps rely on, so the `vco` bench now prints `order_min`,
+the smallest ratio of a band to the next code's band in each range at VDD/2,
+held at 1.05 or more by the project row `band_order` (healthy bank 1.12 to 1.13
+at tt, ss_hot and ss_cold in the bench runs above; 0.67 at tt with the swap,
+worked from the bands at VDD/2 that the patched run printed), and
+the fault now names that row.

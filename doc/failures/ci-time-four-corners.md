@@ -1,0 +1,53 @@
+# CI time at four corners
+
+With `ss_cold` added and the ring's high current range in the `vco` and `model`
+benches, the clean-clone CI run of that version took 101 minutes on 8 cores
+(`signoff run signoff/pll.toml`: spec rows about 67 minutes, faults 34 minutes),
+against the 60 minutes allowed.
+
+## Cause
+
+Profiles of each bench at tt, one bench a process on the 8-core machine with
+the other benches beside it (`benches/run_local.sh`, extracted ring):
+
+| bench | wall time | CPU time | where it went |
+|---|---|---|---|
+| `vco` | 13.1 min | 13.1 min | the probe's six points (4.0 min, steps sized for 3 GHz and settling of 15 to 50 ns), 32 supply-step points in every band of both ranges |
+| `model` | 13.0 min | 24.9 min | the ring table of 16 band codes and both ranges' K_P (16 CPU minutes), although the search takes the high range at `ss_cold` alone |
+| `duty`, one sample | 4.5 min | 4.5 min | 300 ns of settling and a 100-cycle window in each band, at 50 steps a period |
+| `lock` | 20.8 min | 33.1 min | the tuning's band probe of all eight bands (4.3 min) before the settling run (16.5 min) |
+
+The `duty` bench runs 32 times (8 samples at 4 corners) and the faults rerun
+`vco` eight times and `model` four times. signoff starts the `lock` bench after
+every `duty` sample has started, so the settling run at `ss_cold` ends the spec
+part.
+
+## Fix
+
+- `model`: the high range's table is run only where the fastest low band at
+  VDD/2 falls short of 800 MHz by more than the search's tolerance over 1.05
+  (`ss_cold`); elsewhere the model stops if the logic selects a code without a
+  table. At `ss_hot` the fastest low band runs 716 MHz, so the high range is
+  left out there too. Figures at `ss_hot` and `ss_cold` were unchanged (9.8 and
+  14.1 minutes wall).
+- `vco`: supply steps only in band 0 and the bands nearest 400 and 800 MHz of
+  each range, the probe sized for the corners' real spread with 6 to 20 ns of
+  settling (the virtual supply settles within 10 ns from its start level), and
+  band 7's probe sized for the slowest corner. At tt 10.5 minutes and at
+  `ss_cold` 9.1 minutes under load, with the same figures.
+- `duty`: a 50-cycle window after the same 300 ns of settling, and a longer
+  first probe of the slow band. One sample at `ss_cold` took 3.4 minutes.
+- `lock`: the tuning probes the three fastest bands first, and the slower ones
+  only while every band so far runs above the target, each point in its own
+  deck, three side by side. The tuning took 1.7 minutes at tt in place of 4.3.
+
+Three changes to the settling run were tried at tt and left out. A 500 ps or
+1 ns largest step took 10 to 13 % fewer time points. An event oscillator at the
+divided rate took 2.4 times fewer time points, but the analog solver no longer
+followed the control voltages between fb edges, and the residual read 182 ps
+against 53 ps. `set xtrtol=7`, which keeps ngspice's default truncation
+tolerance in a deck with XSPICE devices (ngspice lowers it to 1 for the whole
+circuit), halved the run time and moved the residual to 223 ps. The pumps'
+charge is sensitive to the truncation tolerance, so the transistor decks that
+run at the default tolerance (the transistor run, the standing-error bench)
+may carry an error of the same kind; that has not been measured.

@@ -31,7 +31,8 @@ The overlap row had caught this fault on the first extracted ring (1.3 % at
 ss_hot), whose bands were narrower. What the swap breaks is the order that the
 band search's binary steps rely on, so the `vco` bench now prints `order_min`,
 the smallest ratio of a band to the next code's band in each range at VDD/2,
-held at 1.05 or more by the project row `band_order` (healthy bank 1.12 to 1.13
-at tt, ss_hot and ss_cold in the bench runs above; 0.67 at tt with the swap,
-worked from the bands at VDD/2 that the patched run printed), and
-the fault now names that row.
+held at 1.05 or more by the project row `band_order`, and the fault now names
+that row. Worked from the bands at VDD/2 that the `model` and `vco` benches
+printed at tt, ss_hot and ss_cold on this design (`benches/run_local.sh`,
+extracted ring), the healthy bank gives 1.12 to 1.13 in both ranges, and the
+patched run at tt gives 0.67 (band 1 at 299 MHz, band 2 at 449 MHz).

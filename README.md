@@ -41,38 +41,35 @@ falls short of the target by more than the band tolerance of 4/3. At the
 locked corners that happens at ss_cold alone, for N of 11 and above. Every
 measured row is met at the four corners except `lock_time` at ss_cold, where the
 extra band window and the pull-in from the high range's band 0 take up to
-8.84 us. The noise budget, the spur bench and the logic's flow are not built
-yet. Everything open stands in `signoff/pending`.
+8.84 us. CI takes 103 minutes on 8 cores, past the 60 minutes allowed. The
+noise budget, the spur bench and the logic's flow are not built yet. Everything
+open stands in `signoff/pending`.
 
-The table gives the figures of this version. The `vco` and `duty` figures come
-from the sign-off run of this version in CI on a clean clone (`signoff run
-signoff/pll.toml`, bench logs under `build/signoff/pll/spec`), on the extracted
-ring beside the other blocks as schematics with estimated wire loads. In that
-run the `model` bench ran past its 20-minute limit at every corner, beside the
-other benches, and was stopped, so its limit is now 50 minutes and the model
-figures come from the model bench run one corner at a time on the same design
-(`signoff sim signoff/pll.toml model --corner CORNER`, extracted ring): at
-ss_cold on this version, and at the other corners on this design just before the
-loop decks moved to the KLU solver, which at ss_cold moved the lock time from
-8.86 to 8.84 us and the supply TIE from 80.0 to 82.0 ps. The lock figures name the run of the two-run form that made
-them. The logic rows come from Icarus and need no corner. The last column gives
-ss_cold on the design before the high range (same benches, extracted ring).
+The table gives the figures of this version from its sign-off run in CI on a
+clean clone (`signoff run signoff/pll.toml`, bench logs under
+`build/signoff/pll/spec`), on the extracted ring beside the other blocks as
+schematics with estimated wire loads. The `model` figures come from the model
+fitted to those block simulations at each corner, and the lock figures name the
+run of the two-run form that made them. The logic rows come from Icarus and
+need no corner. The last column gives ss_cold on the design before the high
+range (same benches, extracted ring).
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ss_cold before | run | status |
 |---|---|---|---|---|---|---|---|---|
 | `range_low`, lowest frequency, MHz | at most 400 | 76 | 69 | 105 | 21 | 21 | `vco` | met |
-| `range_high`, highest frequency, MHz | at least 800 | 1345 | 978 | 1844 | 1058 | 1058 | `vco` | met |
-| `band_overlap`, % | at least 5 | 176 | 114 | 204 | 469 | 469 | `vco` | met |
-| `outer_reach_high`, % | at least 0 | 98.6 | 51.5 | 161.5 | 8.5 | -39.5 | `vco` | met |
-| `outer_reach_low`, % | at least 0 | 112.5 | 173.8 | 47.9 | 516 | 516 | `vco` | met |
-| `band_step`, largest step at VDD/2 | at most 1.68 | 1.454 | 1.462 | 1.412 | 1.631 | 1.631 | `vco` | met |
+| `range_high`, highest frequency, MHz | at least 800 | 1345 | 979 | 1844 | 1059 | 1058 | `vco` | met |
+| `band_overlap`, % | at least 5 | 176 | 114 | 204 | 468 | 469 | `vco` | met |
+| `outer_reach_high`, % | at least 0 | 98.5 | 51.4 | 161.3 | 8.5 | -39.5 | `vco` | met |
+| `outer_reach_low`, % | at least 0 | 112.5 | 173.8 | 48.0 | 516 | 516 | `vco` | met |
+| `band_step`, largest step at VDD/2 | at most 1.68 | 1.454 | 1.463 | 1.412 | 1.633 | 1.631 | `vco` | met |
+| `band_order`, smallest ratio of a band to the next code | at least 1.05 | 1.121 | 1.124 | 1.117 | 1.128 | 1.13 | `vco` | met |
 | `band_target`, worst target to its band | at most 1.294 | 1.085 | 1.104 | 1.079 | 1.256 | 2.11 | `vco` | met |
-| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | 49.3 / 50.3 | 49.4 / 50.8 | 48.9 / 49.7 | 48.7 / 49.8 | not run | `duty` | met |
-| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 3.50 / 4.23 | 3.14 / 4.34 | 3.67 / 4.40 | 3.23 / 4.49 | 2.19 / 2.98 | `model` | met |
+| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | 49.3 / 50.3 | 49.5 / 50.7 | 48.9 / 49.9 | 48.7 / 49.8 | not run | `duty` | met |
+| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 3.50 / 4.23 | 3.14 / 4.34 | 3.67 / 4.42 | 3.23 / 4.49 | 2.19 / 2.98 | `model` | met |
 | `peaking`, dB | at most 2 | 0.80 | 0.85 | 0.79 | 0.89 | 1.49 | `model` | met |
 | `zero_position`, zero over bandwidth | at most 0.2 | 0.117 | 0.127 | 0.114 | 0.131 | 0.244 | `model` | met |
-| `lock_time`, enable to lock, us | at most 8 | 7.80 | 7.88 | 7.78 | 8.84 | 8.58 | `model` | open at ss_cold |
-| `supply_tie`, ps peak-to-peak (stretch 100) | at most 150 | 27.5 | 39.0 | 27.6 | 82.0 | 54.3 | `model` | met |
+| `lock_time`, enable to lock, us | at most 8 | 7.80 | 7.86 | 7.76 | 8.84 | 8.58 | `model` | open at ss_cold |
+| `supply_tie`, ps peak-to-peak (stretch 100) | at most 150 | 27.5 | 39.0 | 28.1 | 81.9 | 54.3 | `model` | met |
 | `power`, mW, whole core in lock at 800 MHz | at most 12 | 4.19 | | | | | `lock`, transistor run | met |
 | `lock_start`, ns | at least 2 | 2.29 | 2.24 | 2.31 | 2.32 | | `lock`, settling run | met |
 | `lock_typical` / `lock_corners`, ps | at most 100 | 53.0 | 38.1 | 28.9 | 59.1 | | `lock`, settling run | met |
@@ -84,8 +81,8 @@ ss_cold on the design before the high range (same benches, extracted ring).
 
 The "before" model figures at ss_cold come from the model bench after the
 reference-loss monitor was repaired (the reference-loss false-trip note); on
-the landed design N = 14 did not lock within 30 us. The "before" `band_step` and
-`band_target` are worked from that run's bands at VDD/2 (800 MHz against
+the landed design N = 14 did not lock within 30 us. The "before" `band_step`,
+`band_order` and `band_target` are worked from that run's bands at VDD/2 (800 MHz against
 379 MHz for the target). On the landed design the lock bench stopped at ss_cold
 in its band probe, and with the probe repaired its placement run started from
 a wrong operating point (the operating-point note), so it has no "before"
@@ -94,6 +91,13 @@ gate nothing (`tests/cases/logic_misses.txt`): five lock times of 8.01 to
 8.73 us at the ss_cold figures and the case whose every band is too fast, which
 the first band window on band 0 no longer reaches (the range-window note). The
 jitter, spur and flow rows have no bench yet and stand in `signoff/pending`.
+
+`band_target` takes the nearest band of either range, while the search keeps
+low band 0 wherever the target lies within 4/3 of it. The `vco` bench also
+prints the ratio to the band that the search keeps (`kept_ratio_max`, 1.168,
+1.196, 1.124 and 1.318 in the same run). At ss_cold the worst is N = 10, where
+low band 0 runs 380 MHz against 500 MHz: inside the tolerance, so the
+calibration succeeds and the loop pulls in on `vci`.
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -277,24 +281,25 @@ the rows in the locked limits file (`vco`, `model`, `duty`, `lock`, `logic`),
 whatever their order in `signoff/pll.toml`, so the lock bench, the longest,
 starts only when the last `duty` samples do and ends the spec part.
 
-On a clean clone of this version (commit 8e91fbe) on an 8-core machine, with
-an empty HOME, the install, the build and the tests took about a minute, and
-`signoff run signoff/ring.toml` ended SIGNOFF PASS in under 4 minutes beside the
-loop's configuration. In `signoff run signoff/pll.toml` the spec rows took
-about 73 minutes, and the `model` bench ran past its limit of 20 minutes at
-every corner and was stopped, so that run could not end SIGNOFF OPEN; the limit
-is now 50 minutes, and the whole run was not repeated. The four corners, the
-high range's sweeps in the `vco` and `model` benches and the longer lock runs
-put the whole of CI well past 60 minutes on 8 cores, which is open.
+On a clean clone of this version (commit c9849d1) on an 8-core machine, with
+an empty HOME, CI ended with exit status 0 after 103 minutes. The install, the
+build and the tests took about a minute, `signoff run signoff/ring.toml` ended
+SIGNOFF PASS beside the loop's configuration, and `signoff run
+signoff/pll.toml` ended SIGNOFF OPEN with its spec rows in 71 minutes and its
+four faults, all caught, in 32 minutes. That is well past the 60 minutes
+allowed, which is open (the CI-time note in `doc/failures`). Under a full load
+every simulation runs about twice as slowly as alone, so the times below are
+about twice those of the same benches run one at a time.
 
 | bench | wall time a corner in that run, all corners side by side |
 |---|---|
-| `vco` | 21 to 25 minutes, beside the `model` bench |
-| `duty`, eight samples a corner | 3 to 6 minutes a sample |
-| `model` | stopped at 20 minutes; alone, 12 to 15 minutes on 2 threads |
-| `lock`, settling, transistor and model threads side by side | 24 to 27 minutes at tt, ss_hot and ff_cold, about 35 minutes at ss_cold |
-| `logic`, no corner | about 1 minute |
-| `ring` (`signoff/ring.toml`) | 119 seconds for the four corners' `ring_top`, with DRC, LVS and extraction in about a minute |
+| `vco` | 18 to 22 minutes, beside the `model` bench |
+| `model`, two threads | 18 to 19 minutes at tt and ss_hot, 28 minutes at ff_cold, 29 minutes at ss_cold (both ranges) |
+| `duty`, eight samples a corner | 4 to 6.5 minutes a sample, 10 to 12 minutes for the two samples that ran again with longer settling |
+| `lock`, settling, transistor and model threads side by side | 23 to 26 minutes, starting 43 minutes into the run, once the last `duty` sample had started |
+| `logic`, no corner | about 2 minutes |
+| faults (`vco` eight times, `model` four times, `logic` once) | 32 minutes after the spec rows |
+| `ring` (`signoff/ring.toml`) | 86 seconds for the four corners' `ring_top`, with DRC, LVS and extraction in about a minute |
 
 ## Benches
 
@@ -305,7 +310,7 @@ put the whole of CI well past 60 minutes on 8 cores, which is open.
 | `duty` | `benches/duty.py`, ring driving the pva in band 1 and band 5 at `vci` = `vcp` = VDD/2, eight mismatch samples a corner, duty over 50 cycles after 300 ns of settling | `min_pct`, `max_pct` of `clkout` |
 | `model` | `benches/loop.py model` (`benches/model.py`): the ring's band table (the high range only where the search can take it), gains and supply sensitivity, the pumps, C1, C2, the `vcp` node and the detector and phase timing measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, trimmed codes, Δcount |
 | `lock` | `benches/loop.py lock`, block measurements at the corner, pump codes from the loop equations (with the `vcp` node's carry), the settling run and the transistor run, and the model's response to the same step | `start_error_ns`, `residual_ps`, `count_error`, `correction_sign`, `power_mw`, `agreement_pct` |
-| `logic` | `benches/logic.py`, run once with no analog corner: the reset test in Icarus, then `pll_ctrl` around the model in 28 self-checking cases (N = 8, 9 and 16, targets at every band switch point, a random window phase, three calibrations that can't succeed, `NDIV` while locked and out of range, losses of lock, the reference stopped, registers with no reference) | `unknown_outputs`, `cases`, `failures`, `cal_fail_cases`, lock times |
+| `logic` | `benches/logic.py`, run once with no analog corner: the reset test in Icarus, then `pll_ctrl` around the model in 41 self-checking cases (N = 8 to 16 at the ss_cold figures, N = 8, 9 and 16, targets at every band switch point, a random window phase, three calibrations that can't succeed, `NDIV` while locked and out of range, losses of lock, the reference stopped, registers with no reference) | `unknown_outputs`, `cases`, `failures`, `cal_fail_cases`, lock times |
 | `offset` | `make offset`, outside CI: `benches/offset.py` at the lock point of each corner, with the detector, pumps, filter, phases and bias on transistors and `vci` held | the standing error, and its parts from the detector's widths, the pumps with equal pulses and leakage, in fC and ps |
 | block decks | `benches/cp.sp`, `phases.sp`, `pfd.sp`, `divider.sp`, run by `make crossings` outside CI | each block's own figures; note that the pumps' mismatch is read with both sides on (`overlap_mismatch_*_pct`), because a side that is off alone collapses its legs and reads a few percent low |
 | DR5 | `make dr5`, pumps and filter with fb leading by 0.5, 1, 2 and 4 ns | the held charge over I_P e |

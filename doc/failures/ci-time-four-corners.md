@@ -51,3 +51,24 @@ circuit), halved the run time and moved the residual to 223 ps. The pumps'
 charge is sensitive to the truncation tolerance, so the transistor decks that
 run at the default tolerance (the transistor run, the standing-error bench)
 may carry an error of the same kind; that has not been measured.
+
+## Outcome
+
+The clean-clone CI run of this version (commit c9849d1, empty HOME) ended with
+exit status 0 after 103 minutes: spec rows of `signoff/pll.toml` in 71 minutes,
+its faults in 32 minutes, `signoff/ring.toml` beside them. The cuts above are
+real, but under the full load of CI every simulation ran about twice as slowly
+as in the profiles, which were run with a few other benches beside them: the
+`vco` bench took 18 to 22 minutes a corner, the `model` bench 18 to 29, a
+`duty` sample 4 to 6.5, and the `lock` bench 23 to 26 minutes, starting
+43 minutes into the run. In the run before, the `model` bench was stopped at
+20 minutes at every corner, so its spec part of about 73 minutes held less
+work than this one. CI time stays open.
+
+What is left to win lies in the order signoff runs things and in the settling
+run. The lock bench starts after the last of 32 `duty` samples has started, and
+its settling run takes about 16 minutes a corner alone at ngspice's truncation
+tolerance of 1, which the run needs. The faults rerun the `vco` bench eight
+times and the `model` bench four times, after the spec rows. The ring is
+measured three times at each corner (`vco`, `model` and the lock bench's
+tuning), which one shared table per corner would do once.

@@ -166,7 +166,7 @@ def step_max(mid):
 
     The bands are taken in frequency order, because the gap that the search's
     tolerance must bridge lies between neighbours in frequency. Bands out of
-    code order show up in the overlap row instead.
+    code order are judged by order_min.
     """
     if len(mid) < 2 or any(not math.isfinite(f) or f <= 0 for f in mid):
         raise MeasureError("step: need two or more positive band frequencies")

@@ -15,12 +15,10 @@ print the overlap that the fault is meant to move.
 
 ## Fix
 
-`measure.step_max` now takes the bands in frequency order. The step that the
-band search must bridge with its tolerance lies between neighbours in frequency,
-whatever their codes, and a bank out of code order is judged by `band_overlap`,
-which goes negative where a slower band follows a faster one's gap. The tests
-give the known answer for bands in code order and shuffled, and keep refusing a
-missing or non-positive band.
+`measure.step_max` now takes the bands in frequency order, because the step
+that the band search must bridge with its tolerance lies between neighbours in
+frequency, whatever their codes. Its tests give the known answer for bands in
+code order and shuffled, and keep refusing a missing or non-positive band.
 
 On the patched copy at tt (`signoff sim signoff/pll.toml vco --corner tt` in a
 copy with the patch applied, extracted ring reordered to the patched ports) the
@@ -36,3 +34,8 @@ that row. Worked from the bands at VDD/2 that the `model` and `vco` benches
 printed at tt, ss_hot and ss_cold on this design (`benches/run_local.sh`,
 extracted ring), the healthy bank gives 1.12 to 1.13 in both ranges, and the
 patched run at tt gives 0.67 (band 1 at 299 MHz, band 2 at 449 MHz).
+
+In the clean-clone CI run of this version the healthy bank read 1.117 to 1.128
+at the four corners, and the fault was caught with 0.34 to 0.39 at every
+corner, lower than the 0.67 above because the high range's bands, left out of
+that figure, are out of order by more.

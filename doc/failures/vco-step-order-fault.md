@@ -33,9 +33,8 @@ held at 1.05 or more by the project row `band_order`, and the fault now names
 that row. Worked from the bands at VDD/2 that the `model` and `vco` benches
 printed at tt, ss_hot and ss_cold on this design (`benches/run_local.sh`,
 extracted ring), the healthy bank gives 1.12 to 1.13 in both ranges, and the
-patched run at tt gives 0.67 (band 1 at 299 MHz, band 2 at 449 MHz).
+patched run at tt gives 0.37 (band 3 at 223 MHz, band 4 at 601 MHz).
 
 In the clean-clone CI run of this version the healthy bank read 1.117 to 1.128
 at the four corners, and the fault was caught with 0.34 to 0.39 at every
-corner, lower than the 0.67 above because the high range's bands, left out of
-that figure, are out of order by more.
+corner (0.37 at tt, as worked above).

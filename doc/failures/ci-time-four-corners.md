@@ -72,3 +72,12 @@ tolerance of 1, which the run needs. The faults rerun the `vco` bench eight
 times and the `model` bench four times, after the spec rows. The ring is
 measured three times at each corner (`vco`, `model` and the lock bench's
 tuning), which one shared table per corner would do once.
+
+After that run, the settling deck of the tt lock bench (`benches/run_local.sh`,
+run with two decks side by side) was run again with `set xtrtol=2` and
+`set xtrtol=3`. Against the deck as it stands (truncation tolerance 1, 33 760
+time points, residual 53.0 ps), tolerance 2 took 25 434 points in 573 s and
+read 61.1 ps, and tolerance 3 took 21 019 points in 466 s and read 70.6 ps,
+with the same start error of 2.29 ns. The settling run is not changed: a
+tolerance of 2 would save about 40 % of its time for 8 ps of residual at tt,
+and it would need the same check at the other corners first.

@@ -42,7 +42,6 @@ RING_DRIFT = 0.01
 RING_RETRIES = 2
 RING_FLOOR_HZ = 1e6
 SIBLING_PERIODS = 8
-TARGET_MAX_HZ = 16 * loop.REF_HZ
 RANGE_MARGIN = 1.05
 
 # Detector, pumps and phases
@@ -179,7 +178,7 @@ def measure_table(corner, pool, groups):
     high = {name: points for name, points in groups.items() if sibling_of(name)}
     measure_ring(corner, pool, {name: points for name, points in groups.items() if name not in high})
     fastest = groups["band0"][VCI_POINTS // 2]["frequency"]
-    if TARGET_MAX_HZ / fastest <= band_tolerance() / RANGE_MARGIN:
+    if max(N_VALUES) * loop.REF_HZ / fastest <= band_tolerance() / RANGE_MARGIN:
         say(f"low band 0 runs {fastest / 1e6:.0f} MHz at VDD/2, so the search stays in the low "
             f"range and the high range is not run")
         for name in high:

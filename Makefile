@@ -80,7 +80,11 @@ dr6: netlists
 crossings: netlists
 	benches/crossings.sh
 
-.PHONY: model
+.PHONY: model vco-gains
+
+# Ring gains and supply sensitivity in the bands nearest both targets, outside CI
+vco-gains: netlists layout
+	for corner in tt ss_hot ff_cold ss_cold; do benches/run_local.sh $$corner $(PYTHON) benches/vco.py gains || exit 1; done
 
 # Loop model at each corner, outside signoff
 model: netlists

@@ -48,7 +48,8 @@ RANGE_MARGIN = 1.05
 NOMINAL_IP = 40
 NOMINAL_II = 30
 FRONT_LATE = 1.0e-9
-FRONT_CYCLES = 7
+FRONT_CYCLES = 5
+PULSE_CYCLES = 6
 FRONT_SKIP = 2
 PRECHARGE_STOP = 400e-9
 
@@ -353,9 +354,21 @@ def divider_deck(corner, n=loop.N_LOCK, frequency=800e6):
 
 
 # Detector, phases, pumps and filter
+def without_ring(lines):
+    """The standing-error deck without its ring.
+
+    With vcp held by a source the ring is no load, but its displacement currents
+    reach the vcp probe, and its switching costs time points.
+    """
+    kept = [line for line in lines if not line.startswith("xring ")]
+    if len(kept) != len(lines) - 1:
+        raise loop.BenchError("front deck: the standing-error deck changed shape")
+    return kept
+
+
 def front_deck(corner, name, codes, vci, late):
     """Detector, pumps, filter, phases and bias with fb late, vci and vcp held."""
-    lines = offset.front_deck(corner, name, codes, vci, late)
+    lines = without_ring(offset.front_deck(corner, name, codes, vci, late))
     stop = offset.REF_DELAY + (FRONT_CYCLES + 0.5) * loop.T_REF
     held = ["evcp vcp_hold 0 vhalf 0 1", "vvcp vcp vcp_hold 0"]
     probes = ("v(ref) v(fb) v(up) v(dn) v(xpfd.up_fast) v(xpfd.dn_fast) v(xpfd.ref_late) "
@@ -451,13 +464,14 @@ def front_timing(corner, codes, vci, i_p):
 def overlap_charge(corner, codes, vci):
     """Net charge per compare cycle into C1 and vcp with equal UP and DN pulses."""
     name = "pulses"
-    stop = offset.REF_DELAY + (FRONT_CYCLES + 1.5) * loop.T_REF
+    stop = offset.REF_DELAY + (PULSE_CYCLES + 1.5) * loop.T_REF
     lines = [f"tran 5p {stop:.4e} 0 20p" if line.startswith("tran ") else line
-             for line in offset.front_deck(corner, name, codes, vci, 0.0, detector=False)]
+             for line in without_ring(offset.front_deck(corner, name, codes, vci, 0.0,
+                                                         detector=False))]
     loop.run_deck(corner, name, lines, [f"{name}.txt"])
     data = measure.read_wrdata(corner.work / f"{name}.txt")
     ref = loop.edges_of(data, "v(ref)", corner.vdd)
-    if ref.size < FRONT_CYCLES:
+    if ref.size < PULSE_CYCLES:
         raise loop.BenchError(f"pulses deck: only {ref.size} reference edges")
     return {"ci": offset.charge_per_cycle(data, ref, "i(vvci)"),
             "cp": offset.charge_per_cycle(data, ref, "i(vvcp)"),
@@ -940,6 +954,8 @@ def main():
         f"{lead} ns {ratio:.3f}" for lead, ratio in ratios.items()))
     figures = summarise(loop_runs(corner, blocks, params))
     figures["hold_fraction"] = hold_fraction(blocks["timing"])
+    figures["supply_sens_max"] = measure.worst([abs(value) for value in blocks["table"]["supply"].values()],
+                                               "max")
     for lead, ratio in ratios.items():
         figures[f"clip_ratio_{lead:.1f}ns".replace(".", "p")] = ratio
     for name, value in figures.items():

@@ -23,12 +23,13 @@ STEPS_PER_CYCLE = 50
 DRIFT = 0.005
 RETRIES = 2
 
-# The probe runs band 0 at three vci points and band 7 at mid-range with a
-# short step and long settling. Its frequencies size every later run, and its
-# virtual supply levels start them close to steady state.
-PROBE_MHZ = {"top": 2600.0, "mid": 1800.0, "bottom": 1000.0}
+# The probe runs the band ends of both ranges briefly, long enough for the
+# slowest corner, with the step left to the truncation error. Its frequencies
+# size every later run, and its virtual supply levels start them close to
+# steady state.
 PROBE_SLOW_MHZ = {"top": 900.0, "mid": 300.0, "bottom": 100.0}
 PROBE_SETTLE_NS = {"top": 6.0, "mid": 10.0, "bottom": 20.0}
+PROBE_CYCLES = 5
 SETTLE_NS = 3.0
 SETTLE_CYCLES = 4
 MARGIN = 1.15
@@ -109,7 +110,7 @@ def control(points, folder, nominal_vdd):
         vdd = point["vdd"]
         shift = vdd - nominal_vdd
         stretch = point["stretch"]
-        stop = stretch * point["settle"] + CYCLES / point["slow"] * stretch
+        stop = stretch * point["settle"] + point["cycles"] / point["slow"] * stretch
         step = 1 / (STEPS_PER_CYCLE * point["fast"])
         lines += [
             f"alter vdd dc={vdd:.5f}",
@@ -159,16 +160,17 @@ def analyse(point, folder):
     level = 0.5 * (low + high)
     edges = measure.crossings(time, tap, level)
     skip = int((edges < settle).sum())
-    if edges.size - skip < CYCLES - 2:
+    if edges.size - skip < point["cycles"] - 2:
         raise measure.MeasureError(f"{point['file']}: {edges.size - skip} rising edges after start-up")
     frequency = measure.frequency_hz(time, tap, level, skip=skip)
 
-    # Refuse a run whose first half still drifts
-    middle = edges[skip + (edges.size - skip) // 2]
-    head = time <= middle
-    early = measure.frequency_hz(time[head], tap[head], level, skip=skip)
-    if abs(early / frequency - 1) > DRIFT:
-        raise measure.MeasureError(f"{point['file']}: still settling, {early / frequency - 1:+.2%} drift")
+    # Refuse a run whose first half still drifts, except a probe's
+    if point["cycles"] >= CYCLES:
+        middle = edges[skip + (edges.size - skip) // 2]
+        head = time <= middle
+        early = measure.frequency_hz(time[head], tap[head], level, skip=skip)
+        if abs(early / frequency - 1) > DRIFT:
+            raise measure.MeasureError(f"{point['file']}: still settling, {early / frequency - 1:+.2%} drift")
 
     power = -measure.average_power_w(time, current, point["vdd"], edges[skip], edges[-1])
     window = (time >= edges[skip]) & (time <= edges[-1])
@@ -199,15 +201,15 @@ def measure_points(name, points, setup, vvirt):
 
 def point(tag, code, vci, vcp, vdd, kind, boost=0):
     return {"file": f"{tag}_c{code}.dat", "code": code, "vci": vci, "vcp": vcp, "vdd": vdd,
-            "kind": kind, "range": boost, "stretch": 1}
+            "kind": kind, "range": boost, "stretch": 1, "cycles": CYCLES}
 
 
-def size_probe(point):
-    kind = point["kind"]
-    ratio = 1 + 0.5 * point["code"]
-    point["fast"] = PROBE_MHZ[kind] * 1e6 / ratio
-    point["slow"] = PROBE_SLOW_MHZ[kind] * 1e6 / ratio
-    point["settle"] = PROBE_SETTLE_NS[kind] * 1e-9
+def probe_of(item):
+    """A short run of a point, sized for the slowest corner, that only sizes the point's own run."""
+    kind = item["kind"]
+    slow = PROBE_SLOW_MHZ[kind] * 1e6 / (1 + 0.5 * item["code"])
+    return dict(item, file=f"probe_{item['file']}", cycles=PROBE_CYCLES, slow=slow, fast=slow,
+                settle=PROBE_SETTLE_NS[kind] * 1e-9)
 
 
 def size_run(point, expected_mhz):
@@ -229,51 +231,11 @@ def nearest_band(mids, target):
     return min(candidates, key=lambda key: abs(math.log(mids[key[0]][key[1]]["mhz"] / target)))
 
 
-def main():
-    setup = environment()
-    header, netlist, folder, vdd = setup
-    folder.mkdir(parents=True, exist_ok=True)
+def gains(mids, fast, slow, setup):
+    """K_I and K_P in the bands nearest 800 and 400 MHz, and the supply sensitivity of band 0
+    and the bands nearest both targets in each range."""
+    vdd = setup[3]
     half = vdd / 2
-    log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd} V")
-    vci_of = {"top": EDGE_V, "mid": half, "bottom": vdd - EDGE_V}
-
-    # Lay out every band of the low range at three vci points, and the high
-    # current range at mid control
-    sweep = {kind: {code: point(kind, code, vci_of[kind], half, vdd, kind) for code in CODES}
-             for kind in ("top", "mid", "bottom")}
-    boost = {code: point("boost", code, half, half, vdd, "mid", 1) for code in CODES}
-    top, mid, bottom = sweep["top"], sweep["mid"], sweep["bottom"]
-
-    # Probe the band ends of both ranges to size the other runs
-    probe = [top[0], mid[0], bottom[0], mid[7], boost[0], boost[7]]
-    for item in probe:
-        size_probe(item)
-    measure_points("probe", probe, setup, 0.65 * vdd)
-    band_ratio = mid[0]["mhz"] / mid[7]["mhz"]
-    boost_ratio = boost[0]["mhz"] / boost[7]["mhz"]
-
-    def expected(group, ratio, code):
-        return group[0]["mhz"] / (1 + (ratio - 1) * code / 7)
-
-    # Sweep the remaining points, one deck a vci point and one for the high range
-    for kind in ("top", "mid", "bottom"):
-        points = [sweep[kind][code] for code in CODES if sweep[kind][code] not in probe]
-        for item in points:
-            size_run(item, expected(sweep[kind], band_ratio, item["code"]))
-        measure_points(kind, points, setup, sweep[kind][0]["vvirt"])
-    points = [boost[code] for code in CODES if boost[code] not in probe]
-    for item in points:
-        size_run(item, expected(boost, boost_ratio, item["code"]))
-    measure_points("boost", points, setup, boost[0]["vvirt"])
-    for code in CODES:
-        log(f"band {code}: {bottom[code]['mhz']:.0f} / {mid[code]['mhz']:.0f} / {top[code]['mhz']:.0f} MHz, "
-            f"high range {boost[code]['mhz']:.0f} MHz at mid control")
-
-    # Step both controls in the bands nearest the lock points, and the supply
-    # in the fastest band and the bands nearest both targets of each range
-    mids = {0: mid, 1: boost}
-    fast = nearest_band(mids, TARGETS_MHZ[1])
-    slow = nearest_band(mids, TARGETS_MHZ[0])
     steps = {
         "ci_up": point("ci_up", fast[1], half + GAIN_STEP_V, half, vdd, "mid", fast[0]),
         "ci_down": point("ci_down", fast[1], half - GAIN_STEP_V, half, vdd, "mid", fast[0]),
@@ -305,6 +267,57 @@ def main():
         tag = "boost" if boost_bit else "supply"
         return [abs(steps[f"{tag}_high_{code}"]["mhz"] - steps[f"{tag}_low_{code}"]["mhz"])
                 / mids[boost_bit][code]["mhz"] / (2 * SUPPLY_STEP) for code in supply_codes[boost_bit]]
+    for target, (boost_bit, code) in zip(TARGETS_MHZ, (slow, fast)):
+        log(f"{target:.0f} MHz: gains in {'high' if boost_bit else 'low'} range band {code}")
+    return {
+        "ki_mhz_per_v": slope("ci_up", "ci_down"),
+        "kp_mhz_per_v": slope("cp_up", "cp_down"),
+        "kp_mid_mhz_per_v": slope("slow_up", "slow_down"),
+        "supply_sens_max": measure.worst(sensitivity(0), "max"),
+        "supply_sens_boost_max": measure.worst(sensitivity(1), "max"),
+    }
+
+
+def main():
+    if sys.argv[1:] not in ([], ["gains"]):
+        fail("usage: vco.py [gains]")
+    setup = environment()
+    header, netlist, folder, vdd = setup
+    folder.mkdir(parents=True, exist_ok=True)
+    half = vdd / 2
+    log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd} V")
+    vci_of = {"top": EDGE_V, "mid": half, "bottom": vdd - EDGE_V}
+
+    # Lay out every band of the low range at three vci points, and the high
+    # current range at mid control
+    sweep = {kind: {code: point(kind, code, vci_of[kind], half, vdd, kind) for code in CODES}
+             for kind in ("top", "mid", "bottom")}
+    boost = {code: point("boost", code, half, half, vdd, "mid", 1) for code in CODES}
+    top, mid, bottom = sweep["top"], sweep["mid"], sweep["bottom"]
+
+    # Probe the band ends of both ranges to size the other runs
+    groups = {**sweep, "boost": boost}
+    probe = {(name, code): probe_of(groups[name][code])
+             for name, code in (("top", 0), ("mid", 0), ("bottom", 0), ("mid", 7), ("boost", 0), ("boost", 7))}
+    measure_points("probe", list(probe.values()), setup, 0.65 * vdd)
+    ratios = {name: probe[("mid", 0)]["mhz"] / probe[("mid", 7)]["mhz"] for name in sweep}
+    ratios["boost"] = probe[("boost", 0)]["mhz"] / probe[("boost", 7)]["mhz"]
+
+    # Sweep every band, one deck a vci point and one for the high range
+    for name, group in groups.items():
+        fastest = probe[(name, 0)]
+        for code in CODES:
+            size_run(group[code], fastest["mhz"] / (1 + (ratios[name] - 1) * code / 7))
+        measure_points(name, list(group.values()), setup, fastest["vvirt"])
+    for code in CODES:
+        log(f"band {code}: {bottom[code]['mhz']:.0f} / {mid[code]['mhz']:.0f} / {top[code]['mhz']:.0f} MHz, "
+            f"high range {boost[code]['mhz']:.0f} MHz at mid control")
+
+    # Gains and supply steps only in the longer sweep
+    mids = {0: mid, 1: boost}
+    fast = nearest_band(mids, TARGETS_MHZ[1])
+    slow = nearest_band(mids, TARGETS_MHZ[0])
+    gain_figures = gains(mids, fast, slow, setup) if sys.argv[1:] == ["gains"] else {}
 
     # The tuning rows hold the low range over the usable vci span.  The high
     # range serves the calibration at mid control, where its bands are judged.
@@ -315,8 +328,6 @@ def main():
         f_bottom, f_top = bands[code]
         margins += [100 * (f_top - target) / target, 100 * (target - f_bottom) / target]
         log(f"{target:.0f} MHz: band {code}, {f_bottom:.0f} to {f_top:.0f} MHz")
-    for target, (boost_bit, code) in zip(TARGETS_MHZ, (slow, fast)):
-        log(f"{target:.0f} MHz: gains in {'high' if boost_bit else 'low'} range band {code}")
 
     low_mid = [mid[code]["mhz"] for code in CODES]
     high_mid = [boost[code]["mhz"] for code in CODES]
@@ -337,15 +348,11 @@ def main():
         "f_high_mhz": top[0]["mhz"],
         "f_boost_mhz": boost[0]["mhz"],
         "overlap_min_pct": measure.overlap_min_pct(bands),
-        "ki_mhz_per_v": slope("ci_up", "ci_down"),
-        "kp_mhz_per_v": slope("cp_up", "cp_down"),
-        "kp_mid_mhz_per_v": slope("slow_up", "slow_down"),
-        "supply_sens_max": measure.worst(sensitivity(0), "max"),
-        "supply_sens_boost_max": measure.worst(sensitivity(1), "max"),
         "margin_min_pct": measure.worst(margins, "min"),
         "power_mw": mids[fast[0]][fast[1]]["mw"],
         "band_800": fast[1] + 8 * fast[0],
         "band_400": slow[1] + 8 * slow[0],
+        **gain_figures,
     }
     for name, value in figures.items():
         if not math.isfinite(value):

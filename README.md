@@ -305,10 +305,11 @@ about twice those of the same benches run one at a time.
 
 | bench | how it runs | what it prints |
 |---|---|---|
-| `vco` | `benches/vco.py`, extracted ring loaded by the pva, every band of the low range at three `vci` points and every band of the high range at VDD/2, gains in the bands nearest 400 and 800 MHz, and supply steps in the fastest band and the bands nearest 400 and 800 MHz of each range | `f_low_mhz`, `f_high_mhz`, `overlap_min_pct` (low range over the usable `vci` span), `f_boost_mhz`, `reach_high_pct`, `reach_low_pct`, `step_max`, `order_min`, `target_ratio_max` (both ranges at VDD/2), `kept_ratio_max` (the band that the search keeps), K_I, K_P, `supply_sens_max`, `supply_sens_boost_max`, `margin_min_pct` |
+| `vco` | `benches/vco.py`, extracted ring loaded by the pva, a short probe of the band ends, then every band of the low range at three `vci` points and every band of the high range at VDD/2 | `f_low_mhz`, `f_high_mhz`, `overlap_min_pct` (low range over the usable `vci` span), `f_boost_mhz`, `reach_high_pct`, `reach_low_pct`, `step_max`, `order_min`, `target_ratio_max` (both ranges at VDD/2), `kept_ratio_max` (the band that the search keeps), `margin_min_pct`, `power_mw` |
+| `vco gains` | `make vco-gains`, outside CI: the `vco` bench at the four corners, then gains in the bands nearest 400 and 800 MHz and supply steps of 3 % in band 0 and the bands nearest 400 and 800 MHz of each range | the `vco` figures, K_I, K_P, `supply_sens_max`, `supply_sens_boost_max` |
 | `ring` | `benches/ring.sp`, a plain deck in `signoff/ring.toml`: the extracted ring alone in its fastest band at `vci` = 0.45 V and `vcp` at VDD/2, loaded by the tap wire and a kit `inv_2` | `f_top_mhz` |
 | `duty` | `benches/duty.py`, ring driving the pva in band 1 and band 5 at `vci` = `vcp` = VDD/2, eight mismatch samples a corner, duty over 50 cycles after 300 ns of settling | `min_pct`, `max_pct` of `clkout` |
-| `model` | `benches/loop.py model` (`benches/model.py`): the ring's band table (the high range only where the search can take it), gains and supply sensitivity, the pumps, C1, C2, the `vcp` node and the detector and phase timing measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, trimmed codes, Δcount |
+| `model` | `benches/loop.py model` (`benches/model.py`): the ring's band table (the high range only where the search can take it), gains and supply sensitivity, the pumps, C1, C2, the `vcp` node and the detector and phase timing measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, `supply_sens_max` (largest supply sensitivity of the bands in its table), trimmed codes, Δcount |
 | `lock` | `benches/loop.py lock`, block measurements at the corner, pump codes from the loop equations (with the `vcp` node's carry), the settling run and the transistor run, and the model's response to the same step | `start_error_ns`, `residual_ps`, `count_error`, `correction_sign`, `power_mw`, `agreement_pct` |
 | `logic` | `benches/logic.py`, run once with no analog corner: the reset test in Icarus, then `pll_ctrl` around the model in 41 self-checking cases (N = 8 to 16 at the ss_cold figures, N = 8, 9 and 16, targets at every band switch point, a random window phase, three calibrations that can't succeed, `NDIV` while locked and out of range, losses of lock, the reference stopped, registers with no reference) | `unknown_outputs`, `cases`, `failures`, `cal_fail_cases`, lock times |
 | `offset` | `make offset`, outside CI: `benches/offset.py` at the lock point of each corner, with the detector, pumps, filter, phases and bias on transistors and `vci` held | the standing error, and its parts from the detector's widths, the pumps with equal pulses and leakage, in fC and ps |

@@ -81,3 +81,56 @@ read 61.1 ps, and tolerance 3 took 21 019 points in 466 s and read 70.6 ps,
 with the same start error of 2.29 ns. The settling run is not changed: a
 tolerance of 2 would save about 40 % of its time for 8 ps of residual at tt,
 and it would need the same check at the other corners first.
+
+## Second round
+
+The clean-clone run above set the order of work. signoff keeps eight benches
+running and queues them by the locked rows (`vco`, `model`, `duty`, `lock`,
+`logic`), then plants the faults once every spec row has ended. In that run
+the `vco` and `model` benches held the eight slots for 19 to 30 minutes, the
+32 `duty` samples followed until 49 minutes, the `lock` bench started at 43
+minutes and ended the spec rows at 71, and the faults (the `model` bench four
+times, the `vco` bench eight times) took 32 minutes more. Eight copies of one
+ngspice deck side by side each took 1.0 to 1.7 times as long as one alone
+(17.2 s alone, 17.9 to 29.0 s side by side), so the machine does about five
+decks' work at once, and less when the benches' own threads crowd it.
+
+Profiles at tt, one bench at a time, extracted ring:
+
+| deck | before | after | change |
+|---|---|---|---|
+| `vco`, whole bench | 301 s | 170 s | gains and supply steps moved to `make vco-gains`; the probe only sizes the runs |
+| `vco` probe, six points | 86 s | 27 s | five cycles of the slowest corner's rate, step left to the truncation error |
+| `model` detector deck | 114 s | 69 s | five reference cycles in place of seven, ring left out |
+| `model` equal-pulse deck | 52 s | 26 s | six cycles in place of seven, ring left out |
+
+The detector and equal-pulse decks hold `vci` and `vcp` with sources, so the
+ring that the standing-error deck carries as the load of `vcp` is no load
+there. Without it every timing figure at tt was unchanged to 0.1 ps. The
+charge into `vcp` with equal pulses moved from -1.279 to -1.296 fC, because
+the ring's own displacement currents no longer reach the probe. The `vco`
+figures moved by at most 0.2 % at tt, ff_cold and ss_cold. The whole `model`
+bench took 547 s of CPU at tt in place of 649 s (290 s of wall time on its two
+threads), and its figures moved by at most 0.1 % (bandwidth 3.497 to
+4.227 MHz, peaking 0.798 dB, zero/bw 0.117, every lock time unchanged). The
+`lock` bench, whose model fit uses the same two decks, took 788 s alone at tt
+and gave the same figures (start 2.291 ns, residual 53.0 ps, agreement 4.50 %).
+
+Four more cuts were tried and left out. The `duty` bench's probe with its
+step left to the truncation error took 9 s in place of 17 s at tt and read
+the same frequencies within 0.2 %, but the small change that this made to the
+step and window of the duty runs moved the duty by up to 0.17 points (49.58 to
+49.79 % against 49.74 to 49.75 %), so the probe stays. A first ring-table run of 10 ns in
+place of 12.5 ns cut the table from 381 to 276 s at tt, but at ss_cold the
+supply TIE read 72.6 ps against 81.9 ps, with the other rows' figures within
+0.5 %: the supply step is the small difference of two frequencies, and the
+virtual supply has not settled as far in the shorter run. The run length
+stays, and the TIE figure's dependence on it is open (see `signoff/pending`).
+
+The settling run's event oscillator was replaced by a phase integrated against the lock rate (a B-source current into
+a capacitor, so no event at the ring's rate), with the truncation tolerance
+held at 1. Over the first 300 ns at tt it took 5939 time points in 108 s
+against 6212 in 121 s, so the front end's transistors, not the oscillator, set
+the run's step. A 100 ps or 400 ps largest step in the detector deck cut its
+time by 60 %, but the detector delay read 2.77 and 2.64 ns against 2.42 ns at
+20 ps, so the step stays.

@@ -734,15 +734,21 @@ def main():
         print(f"timing_cpu_s = {cpu:.1f}")
         return
 
-    # Run the settling and transistor runs side by side, one thread each, and fit the model beside them
+    # Run the settling run beside the transistor run and the model fit, which
+    # together take less time, so that the bench holds two threads
     import model
     codes = {"ip": ip, "ii": ii, "caps": caps}
-    with ThreadPoolExecutor(3) as pool:
+
+    def transistor_and_fit():
+        return (transistor_run(corner, ring, codes),
+                model.lock_parameters(corner, ring, caps, pumps, codes))
+
+    with ThreadPoolExecutor(2) as pool:
         settling = pool.submit(settling_run, corner, ring, codes)
-        whole = pool.submit(transistor_run, corner, ring, codes)
-        fitted = pool.submit(model.lock_parameters, corner, ring, caps, pumps, codes)
+        rest = pool.submit(transistor_and_fit)
         try:
-            settle, transistor, params = settling.result(), whole.result(), fitted.result()
+            settle = settling.result()
+            transistor, params = rest.result()
         except model.loop.BenchError as error:
             raise BenchError(str(error)) from None
     say(f"settling run: start {settle['start_error_ns']:.3f} ns, residual {settle['residual_ps']:.1f} ps")

@@ -22,7 +22,7 @@ MODEL_SOURCES = [ROOT / "model" / f"{name}.sv" for name in
 RTL_TOP = ROOT / "rtl" / "pll_ctrl.sv"
 LEAD_SOURCES = MODEL_SOURCES[:5] + [ROOT / "model" / "lead_bench.sv"]
 
-THREADS = 2
+THREADS = 4
 T_NS = loop.T_REF * 1e9
 
 # Ring table, band codes with the current range as their top bit
@@ -131,30 +131,32 @@ def ring_frequency_of(path):
     return whole, (float(np.median(delays)) if delays else None)
 
 
-def measure_ring(corner, pool, groups):
-    """Run groups of ring points side by side, lengthening those too short to count."""
-    pending = groups
+def measure_group(corner, name, points):
+    """Run one group of ring points, lengthening those too short to count."""
+    pending = points
     for attempt in range(RING_RETRIES + 1):
-        jobs = [pool.submit(ring_deck, corner, f"{name}_{attempt}", points)
-                for name, points in pending.items()]
-        for job in jobs:
-            job.result()
-        short = {name: [p for p in points if p["frequency"] is None]
-                 for name, points in pending.items()}
-        pending = {name: points for name, points in short.items() if points}
+        ring_deck(corner, f"{name}_{attempt}", pending)
+        pending = [point for point in pending if point["frequency"] is None]
         if not pending:
             return
+
         # Size the next run from the rough frequency where there is one
-        for points in pending.values():
-            for point in points:
-                rough = point["pva_delay"]
-                longer = RING_SETTLE + 1.3 * (RING_EDGES + 4) / rough if rough else 0.0
-                point["stop"] = max(longer, 1.5 * point["stop"]) if rough else 3 * point["stop"]
-                if rough:
-                    point["step"] = max(point["step"], 1 / (RING_STEPS_PER_PERIOD * rough))
-        say(f"lengthening {sum(map(len, pending.values()))} ring points")
+        for point in pending:
+            rough = point["pva_delay"]
+            longer = RING_SETTLE + 1.3 * (RING_EDGES + 4) / rough if rough else 0.0
+            point["stop"] = max(longer, 1.5 * point["stop"]) if rough else 3 * point["stop"]
+            if rough:
+                point["step"] = max(point["step"], 1 / (RING_STEPS_PER_PERIOD * rough))
+        say(f"{name}: lengthening {len(pending)} ring points")
     raise loop.BenchError("ring points never gave a steady frequency: " + ", ".join(
-        f"band {p['band']} vci {p['vci']:.3f}" for points in pending.values() for p in points))
+        f"band {p['band']} vci {p['vci']:.3f}" for p in pending))
+
+
+def measure_ring(corner, pool, groups):
+    """Run groups of ring points side by side, each rerunning its own short points at once."""
+    jobs = [pool.submit(measure_group, corner, name, points) for name, points in groups.items()]
+    for job in jobs:
+        job.result()
 
 
 def sibling_of(name):

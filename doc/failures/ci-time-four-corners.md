@@ -120,17 +120,37 @@ Four more cuts were tried and left out. The `duty` bench's probe with its
 step left to the truncation error took 9 s in place of 17 s at tt and read
 the same frequencies within 0.2 %, but the small change that this made to the
 step and window of the duty runs moved the duty by up to 0.17 points (49.58 to
-49.79 % against 49.74 to 49.75 %), so the probe stays. A first ring-table run of 10 ns in
-place of 12.5 ns cut the table from 381 to 276 s at tt, but at ss_cold the
-supply TIE read 72.6 ps against 81.9 ps, with the other rows' figures within
-0.5 %: the supply step is the small difference of two frequencies, and the
-virtual supply has not settled as far in the shorter run. The run length
-stays, and the TIE figure's dependence on it is open (see `signoff/pending`).
+49.79 % against 49.74 to 49.75 %), so the probe stays. A first ring-table run
+of 10 ns in place of 12.5 ns cut the table from 381 to 276 s at tt, but at
+ss_cold the supply TIE read 72.6 ps against 81.9 ps, with the other rows'
+figures within 0.5 %. The supply step is the small difference of two
+frequencies, and the virtual supply has not settled as far in the shorter
+run. The run length stays, and the TIE figure's dependence on it is open
+(`signoff/pending`).
 
-The settling run's event oscillator was replaced by a phase integrated against the lock rate (a B-source current into
-a capacitor, so no event at the ring's rate), with the truncation tolerance
-held at 1. Over the first 300 ns at tt it took 5939 time points in 108 s
-against 6212 in 121 s, so the front end's transistors, not the oscillator, set
-the run's step. A 100 ps or 400 ps largest step in the detector deck cut its
-time by 60 %, but the detector delay read 2.77 and 2.64 ns against 2.42 ns at
-20 ps, so the step stays.
+The settling run's event oscillator was replaced by a phase integrated against
+the lock rate (a B-source current into a capacitor, so no event at the ring's
+rate), with the truncation tolerance held at 1. Over the first 300 ns at tt it
+took 5939 time points in 108 s against 6212 in 121 s, so the front end's
+transistors, not the oscillator, set the run's step. A 100 ps or 400 ps
+largest step in the detector deck cut its time by 60 %, but the detector delay
+read 2.77 and 2.64 ns against 2.42 ns at 20 ps, so the step stays.
+
+The clean-clone CI run of these cuts (commit ff8c647, empty HOME) ended with
+exit status 0 after 63.6 minutes: spec rows in 43.4 minutes, with the `vco`
+benches done after 7 to 10 minutes, the `model` benches after 10 to 17, the
+last `duty` sample started at 24 and the `lock` benches ending at 43; then the
+faults in 20 minutes. Every figure matched the run before within 0.5 %, except
+the charge and TIE changes above. In the faults, signoff starts every fault's
+tt and ss_hot runs first, so the `model` bench at ss_cold, the longest,
+started 9 minutes into them and ran on two threads while six cores stood idle.
+The `lock` bench ran three threads while its transistor run and model fit,
+together shorter than the settling run, crowded the machine.
+
+Three changes followed, none of which alters a deck. The `model` bench runs
+four threads, and each ring group reruns its own short points as soon as its
+first deck ends, in place of waiting for every group. Alone at ss_cold the
+bench took 328 s of wall time for 1175 s of CPU, with the same decks as
+before. The `lock` bench runs its transistor run and
+model fit one after the other beside the settling run, on two threads, in
+812 s at tt against 788 s on three, with the same figures.

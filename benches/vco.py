@@ -5,7 +5,6 @@ import math
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -304,15 +303,12 @@ def main():
     ratios = {name: probe[("mid", 0)]["mhz"] / probe[("mid", 7)]["mhz"] for name in sweep}
     ratios["boost"] = probe[("boost", 0)]["mhz"] / probe[("boost", 7)]["mhz"]
 
-    # Sweep every band, one deck a vci point and one for the high range, side by side
+    # Sweep every band, one deck a vci point and one for the high range
     for name, group in groups.items():
+        fastest = probe[(name, 0)]
         for code in CODES:
-            size_run(group[code], probe[(name, 0)]["mhz"] / (1 + (ratios[name] - 1) * code / 7))
-    with ThreadPoolExecutor(len(groups)) as pool:
-        jobs = [pool.submit(measure_points, name, list(group.values()), setup, probe[(name, 0)]["vvirt"])
-                for name, group in groups.items()]
-        for job in jobs:
-            job.result()
+            size_run(group[code], fastest["mhz"] / (1 + (ratios[name] - 1) * code / 7))
+        measure_points(name, list(group.values()), setup, fastest["vvirt"])
     for code in CODES:
         log(f"band {code}: {bottom[code]['mhz']:.0f} / {mid[code]['mhz']:.0f} / {top[code]['mhz']:.0f} MHz, "
             f"high range {boost[code]['mhz']:.0f} MHz at mid control")

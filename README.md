@@ -41,12 +41,12 @@ falls short of the target by more than the band tolerance of 4/3. At the
 locked corners that happens at ss_cold alone, for N of 11 and above. Every
 measured row is met at the four corners except `lock_time` at ss_cold, where the
 extra band window and the pull-in from the high range's band 0 take up to
-8.84 us. CI takes 103 minutes on 8 cores, past the 60 minutes allowed. The
+8.86 us. CI takes 60.5 to 63 minutes on 8 cores, past the 60 minutes allowed. The
 noise budget, the spur bench and the logic's flow are not built yet. Everything
 open stands in `signoff/pending`.
 
-The table gives the figures of this version from its sign-off run in CI on a
-clean clone (`signoff run signoff/pll.toml`, bench logs under
+The table gives the figures of this version from the sign-off run in CI on a
+clean clone of commit 2d504d9, whose decks are this version's (`signoff run signoff/pll.toml`, bench logs under
 `build/signoff/pll/spec`), on the extracted ring beside the other blocks as
 schematics with estimated wire loads. The `model` figures come from the model
 fitted to those block simulations at each corner, and the lock figures name the
@@ -57,19 +57,19 @@ range (same benches, extracted ring).
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ss_cold before | run | status |
 |---|---|---|---|---|---|---|---|---|
 | `range_low`, lowest frequency, MHz | at most 400 | 76 | 69 | 105 | 21 | 21 | `vco` | met |
-| `range_high`, highest frequency, MHz | at least 800 | 1345 | 979 | 1844 | 1059 | 1058 | `vco` | met |
-| `band_overlap`, % | at least 5 | 176 | 114 | 204 | 468 | 469 | `vco` | met |
-| `outer_reach_high`, % | at least 0 | 98.5 | 51.4 | 161.3 | 8.5 | -39.5 | `vco` | met |
-| `outer_reach_low`, % | at least 0 | 112.5 | 173.8 | 48.0 | 516 | 516 | `vco` | met |
-| `band_step`, largest step at VDD/2 | at most 1.68 | 1.454 | 1.463 | 1.412 | 1.633 | 1.631 | `vco` | met |
-| `band_order`, smallest ratio of a band to the next code | at least 1.05 | 1.121 | 1.124 | 1.117 | 1.128 | 1.13 | `vco` | met |
-| `band_target`, worst target to its band | at most 1.294 | 1.085 | 1.104 | 1.079 | 1.256 | 2.11 | `vco` | met |
-| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | 49.3 / 50.3 | 49.5 / 50.7 | 48.9 / 49.9 | 48.7 / 49.8 | not run | `duty` | met |
-| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 3.50 / 4.23 | 3.14 / 4.34 | 3.67 / 4.42 | 3.23 / 4.49 | 2.19 / 2.98 | `model` | met |
+| `range_high`, highest frequency, MHz | at least 800 | 1344 | 977 | 1843 | 1058 | 1058 | `vco` | met |
+| `band_overlap`, % | at least 5 | 176 | 114 | 204 | 469 | 469 | `vco` | met |
+| `outer_reach_high`, % | at least 0 | 98.5 | 51.2 | 161.5 | 8.6 | -39.5 | `vco` | met |
+| `outer_reach_low`, % | at least 0 | 112.7 | 174.1 | 48.0 | 516 | 516 | `vco` | met |
+| `band_step`, largest step at VDD/2 | at most 1.68 | 1.453 | 1.462 | 1.412 | 1.632 | 1.631 | `vco` | met |
+| `band_order`, smallest ratio of a band to the next code | at least 1.05 | 1.121 | 1.125 | 1.117 | 1.128 | 1.13 | `vco` | met |
+| `band_target`, worst target to its band | at most 1.294 | 1.085 | 1.104 | 1.080 | 1.256 | 2.11 | `vco` | met |
+| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | 49.3 / 50.3 | 49.5 / 50.7 | 48.9 / 49.8 | 48.5 / 49.8 | not run | `duty` | met |
+| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 3.50 / 4.23 | 3.14 / 4.34 | 3.67 / 4.41 | 3.23 / 4.49 | 2.19 / 2.98 | `model` | met |
 | `peaking`, dB | at most 2 | 0.80 | 0.85 | 0.79 | 0.89 | 1.49 | `model` | met |
 | `zero_position`, zero over bandwidth | at most 0.2 | 0.117 | 0.127 | 0.114 | 0.131 | 0.244 | `model` | met |
-| `lock_time`, enable to lock, us | at most 8 | 7.80 | 7.86 | 7.76 | 8.84 | 8.58 | `model` | open at ss_cold |
-| `supply_tie`, ps peak-to-peak (stretch 100) | at most 150 | 27.5 | 39.0 | 28.1 | 81.9 | 54.3 | `model` | met |
+| `lock_time`, enable to lock, us | at most 8 | 7.80 | 7.86 | 7.76 | 8.86 | 8.58 | `model` | open at ss_cold |
+| `supply_tie`, ps peak-to-peak (stretch 100) | at most 150 | 27.5 | 39.1 | 27.8 | 82.0 | 54.3 | `model` | met |
 | `power`, mW, whole core in lock at 800 MHz | at most 12 | 4.19 | | | | | `lock`, transistor run | met |
 | `lock_start`, ns | at least 2 | 2.29 | 2.24 | 2.31 | 2.32 | | `lock`, settling run | met |
 | `lock_typical` / `lock_corners`, ps | at most 100 | 53.0 | 38.1 | 28.9 | 59.1 | | `lock`, settling run | met |
@@ -95,7 +95,7 @@ jitter, spur and flow rows have no bench yet and stand in `signoff/pending`.
 `band_target` takes the nearest band of either range, while the search keeps
 low band 0 wherever the target lies within 4/3 of it. The `vco` bench also
 prints the ratio to the band that the search keeps (`kept_ratio_max`, 1.168,
-1.196, 1.124 and 1.318 in the same run). At ss_cold the worst is N = 10, where
+1.196, 1.124 and 1.319 in the same run). At ss_cold the worst is N = 10, where
 low band 0 runs 380 MHz against 500 MHz: inside the tolerance, so the
 calibration succeeds and the loop pulls in on `vci`.
 
@@ -103,7 +103,7 @@ calibration succeeds and the loop pulls in on `vci`.
 
 ![Lock transient](doc/img/lock_transient.png)
 
-Both plots come from the CI sign-off run of this version (`make plots` redraws them from
+Both plots come from that CI sign-off run (`make plots` redraws them from
 `build/signoff/pll`): the tuning curves from the `vco` bench on the extracted
 ring at the four corners, with crosses for the high range at VDD/2 at ss_cold, the lock transient from both runs of the `lock` bench at tt. The bottom panel shows C2A and C2B
 taking turns: the held one follows `vcp` for a reference period while the idle
@@ -281,25 +281,30 @@ the rows in the locked limits file (`vco`, `model`, `duty`, `lock`, `logic`),
 whatever their order in `signoff/pll.toml`, so the lock bench, the longest,
 starts only when the last `duty` samples do and ends the spec part.
 
-On a clean clone of this version (commit c9849d1) on an 8-core machine, with
-an empty HOME, CI ended with exit status 0 after 103 minutes. The install, the
-build and the tests took about a minute, `signoff run signoff/ring.toml` ended
-SIGNOFF PASS beside the loop's configuration, and `signoff run
-signoff/pll.toml` ended SIGNOFF OPEN with its spec rows in 71 minutes and its
-four faults, all caught, in 32 minutes. That is well past the 60 minutes
-allowed, which is open (the CI-time note in `doc/failures`). Under a full load
-every simulation runs about twice as slowly as alone, so the times below are
-about twice those of the same benches run one at a time.
+On a clean clone of commit 2d504d9 on an 8-core machine, with an empty HOME,
+CI ended with exit status 0 after 63.1 minutes. The install, the build and the
+tests took about a minute, `signoff run signoff/ring.toml` ended SIGNOFF PASS
+beside the loop's configuration, and `signoff run signoff/pll.toml` ended
+SIGNOFF OPEN with its spec rows in 42.4 minutes and its four faults, all
+caught, in 20.5 minutes. That commit ran the `vco` bench's four sweeps side by
+side, which this version does not (the same decks, so the same figures), and
+the clean-clone run of this version's benches (commit e8043f7) took
+60.5 minutes: spec rows in 42.4 and faults in 17.9. Both are past the 60
+minutes allowed, which is open (the CI-time note in `doc/failures`). Under a
+full load every simulation runs more slowly than alone (eight copies of one
+deck side by side each take 1.0 to 1.7 times as long as one), and the benches'
+own threads crowd the machine further, so the times below, from the run of
+commit 2d504d9, are longer than those of the same benches run one at a time.
 
 | bench | wall time a corner in that run, all corners side by side |
 |---|---|
-| `vco` | 18 to 22 minutes, beside the `model` bench |
-| `model`, two threads | 18 to 19 minutes at tt and ss_hot, 28 minutes at ff_cold, 29 minutes at ss_cold (both ranges) |
-| `duty`, eight samples a corner | 4 to 6.5 minutes a sample, 10 to 12 minutes for the two samples that ran again with longer settling |
-| `lock`, settling, transistor and model threads side by side | 23 to 26 minutes, starting 43 minutes into the run, once the last `duty` sample had started |
-| `logic`, no corner | about 2 minutes |
-| faults (`vco` eight times, `model` four times, `logic` once) | 32 minutes after the spec rows |
-| `ring` (`signoff/ring.toml`) | 86 seconds for the four corners' `ring_top`, with DRC, LVS and extraction in about a minute |
+| `vco` | 6 to 9 minutes, beside the `model` bench |
+| `model`, four threads | 10 to 14 minutes, the longest at ss_cold (both ranges) |
+| `duty`, eight samples a corner | 2 to 6 minutes a sample |
+| `lock`, settling run beside the transistor run and model fit | 16 to 18 minutes, starting 22 to 24 minutes into the run, once the last `duty` sample had started |
+| `logic`, no corner | about a minute |
+| faults (`vco` eight times, `model` four times, `logic` once) | 20.5 minutes after the spec rows |
+| `ring` (`signoff/ring.toml`) | 90 seconds for the four corners' `ring_top`, with DRC, LVS and extraction in about a minute |
 
 ## Benches
 

@@ -154,3 +154,35 @@ bench took 328 s of wall time for 1175 s of CPU, with the same decks as
 before. The `lock` bench runs its transistor run and
 model fit one after the other beside the settling run, on two threads, in
 812 s at tt against 788 s on three, with the same figures.
+
+The clean-clone CI run of those changes (commit e8043f7) ended with exit
+status 0 after 60.5 minutes: spec rows in 42.4 minutes and faults in 17.9. The
+`model` bench's four threads slowed the `vco` benches beside it (12 to 15
+minutes in place of 7 to 10), the `lock` benches took 15 to 17 minutes on two
+threads, and the last fault to end was a `vco` run at ff_cold, which had run
+on one thread. The `vco` bench then ran its four sweeps side by side, with the
+same decks (ss_hot alone: 66 s in place of 148 s, the same figures). The
+clean-clone CI run of that version (commit 2d504d9) ended with exit status 0
+after 63.1 minutes: spec rows in 42.4 minutes, the `vco` benches done after
+6 to 9 minutes and the `lock` benches from 22 to 42 minutes, then the faults in
+20.5 minutes. There the `vco` runs' extra threads slowed the `model` runs at
+tt and ss_hot to 11 minutes, and signoff started the `model` bench at ff_cold
+and ss_cold only as those ended, 12 minutes into the faults. The side-by-side
+sweeps were therefore taken out again, so this version's benches are those of
+commit e8043f7.
+
+## Outcome
+
+Three recorded rounds took CI from 103 minutes to 60.5 minutes at best, with
+every figure within 0.5 % of where it was except the two noted above. The
+whole of CI still does not fit under 60 minutes with a margin. What remains is
+set by the order in which signoff runs the work, which the project does not
+control: the `lock` bench (about 13 minutes alone, its settling run at the
+truncation tolerance that its residual needs) starts only after the last of
+32 `duty` samples, and the faults start only when every spec row has ended,
+each in waves by corner, so the `model` bench at ss_cold, the longest fault
+run, starts last. A shorter CI needs less work in the benches themselves: a
+faster duty loop in the pva (300 ns of the `duty` bench's settling a band and
+sample) or a front end with fewer devices for the settling run (the detector
+alone holds 404 transistors, 30 of its cells in delay lines). CI time stays
+open in `signoff/pending` with its best figure.

@@ -109,3 +109,9 @@ synth:
 logic:
 	$(PYTHON) benches/logic.py reset
 	$(PYTHON) benches/logic.py
+
+.PHONY: flow
+
+# Place and route the logic with the stock flow on two cores, and print its figures
+flow:
+	$(PYTHON) benches/flow.py

@@ -3,7 +3,7 @@
 * Bench-only stand-in for ring, pva and divider, fitted at one corner. It serves
 * the settling run of the two-run form, never pll_core.
 * f = f_lock - k_i (vci - vci_lock) - k_p (vcp - vcp_lock), in GHz at ctl.
-.subckt osc_div_behavioural vdd vss vci vcp ring_out clkout clkfb fb
+.subckt osc_div_behavioural vdd vss vci vcp ring_out clkout clkfb fb fbq
 + f_lock=800e6 vci_lock=0.9 vcp_lock=0.9 k_i=800e6 k_p=270e6 n=16 phase=0 high=1.8 c_vcp=0.3e-12
 
 * Gate load of the ring's proportional devices
@@ -32,4 +32,5 @@ xfb2 fb_b vss vss vdd vdd fb sky130_fd_sc_hd__inv_2
 rring ring_out vss 1k
 rclkout clkout vss 1k
 rclkfb clkfb vss 1k
+rfbq fbq vss 1k
 .ends osc_div_behavioural

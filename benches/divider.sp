@@ -24,16 +24,21 @@ Xb2 nb2 0 0 vdd_aux vdd_aux nload2 sky130_fd_sc_hd__inv_1
 Xb1 nb1 0 0 vdd_aux vdd_aux nload1 sky130_fd_sc_hd__inv_1
 Xb0 nb0 0 0 vdd_aux vdd_aux nload0 sky130_fd_sc_hd__inv_1
 
-Xdut vdd_dut 0 clk nload3 nload2 nload1 nload0 fb divider
+Xdut vdd_dut 0 clk nload3 nload2 nload1 nload0 fb fbq divider
 
 * Load fb with the PFD clock pin, the logic and 20 fF of wire
 Xpfd fb 0 0 vdd_aux vdd_aux pfd_in sky130_fd_sc_hd__inv_1
 Xlogic fb 0 0 vdd_aux vdd_aux logic_in sky130_fd_sc_hd__inv_1
 Xwire fb 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
+* Load fbq with two counter clocks and its wire
+Xcount1 fbq 0 0 vdd_aux vdd_aux count1_in sky130_fd_sc_hd__inv_1
+Xcount2 fbq 0 0 vdd_aux vdd_aux count2_in sky130_fd_sc_hd__inv_1
+Xfbqwire fbq 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+
 .control
 set num_threads=1
-save v(clk) v(fb) i(vdut)
+save v(clk) v(fb) v(fbq) i(vdut)
 let failures = 0
 
 * Test at 1.8 GHz, the ff_cold limit of 1.25 times the fastest ring, at every
@@ -99,6 +104,25 @@ foreach n 4 8 12 16
   end
   echo cycles_n$n = $&cycles_a
   echo delay_ps_n$n = $&delay
+
+  * Duty of fbq at N = 4, where the logic counts both of its edges
+  if $n = 4
+    let q_rise = -1
+    let q_fall = -1
+    meas tran q_rise when v(fbq)=$&vh rise=1 td=$&t2
+    meas tran q_fall when v(fbq)=$&vh fall=1 td=$&q_rise
+    if q_rise < 0 or q_fall < 0
+      echo error: no fbq edges at N = 4
+      let failures = failures + 1
+    else
+      let fbq_duty_pct = 100*(q_fall - q_rise)/(4*per)
+      echo fbq_duty_pct = $&fbq_duty_pct
+      if abs(fbq_duty_pct - 50) > 5
+        echo error: fbq duty is not near 50 %
+        let failures = failures + 1
+      end
+    end
+  end
 
   * Average supply power over two fb periods at N = 16
   if $n = 16

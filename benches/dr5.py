@@ -29,8 +29,8 @@ def lead_deck(corner, name, lead):
         "xrefbuf refsrc 0 0 vbench vbench ref sky130_fd_sc_hd__buf_4",
         "xfbbuf fbsrc 0 0 vbench vbench fb sky130_fd_sc_hd__buf_4",
         "xbias vdd 0 vdd 0 ibias vhalf bias",
-        "xphases vdd 0 ref vdd 0 sa sb ra rb phases",
-        "xpfd vdd 0 ref fb vdd up dn wide pfd",
+        "xphases vdd 0 ref vdd 0 sa sb ra rb 0 phases",
+        "xpfd vdd 0 ref fb vdd up dn wide 0 pfd",
         "xcp vdd 0 ibias up dn 0 0 " + " ".join(ip_bits + ii_bits) + " vci vcp cp",
         "xsrlf vdd 0 vci vcp vhalf 0 sa sb ra rb srlf",
         # The ring, stopped by its integral gate at vdd, loads vcp with its proportional gates

@@ -25,8 +25,8 @@ class BenchError(RuntimeError):
 
 
 def rtl_parameter(name, source=RTL / "pll_ctrl.sv"):
-    """Default of one integer parameter of pll_ctrl, so the bench and the logic share it."""
-    found = re.findall(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]?\s*$",
+    """Default of one integer parameter of the logic, so the bench and the logic share it."""
+    found = re.findall(rf"^\s*(?:localparam|parameter)\s+int\s+{name}\s*=\s*(\d+)\s*[,;)]?\s*$",
                        Path(source).read_text(), re.MULTILINE)
     if len(found) != 1:
         raise BenchError(f"parameter {name} is not given once in {source}")
@@ -38,6 +38,7 @@ N_CAL = rtl_parameter("N_CAL")
 CAL_CODE = rtl_parameter("CAL_CODE")
 W_BAND = rtl_parameter("W_BAND")
 W_GAIN = rtl_parameter("W_GAIN")
+EDGES = rtl_parameter("EDGES", RTL / "pll_seq.sv")
 G_P = rtl_parameter("G_P")
 G_I = rtl_parameter("G_I")
 BAND_TOL_NUM = rtl_parameter("BAND_TOL_NUM")
@@ -52,7 +53,7 @@ CODES = 2 * RANGE_HIGH
 FLAG_CLEAR, FLAG_SET, FLAG_EITHER = 0, 1, 2
 
 RESET_OUTPUTS = ("host_rdata", "en_bias", "pre", "pfd_en", "ph_run", "ph_sel", "cal_up", "cal_dn",
-                 "oe", "range", "band", "ip", "ii", "nload", "lock", "cal_error", "lost",
+                 "oe", "range", "band", "ip", "ii", "nload", "hold", "lock", "cal_error", "lost",
                  "ref_lost")
 RESET_SCENARIOS = ("running", "ref_stopped", "ref_fb_stopped")
 RESET_MOMENTS = ("held", "released", "later")
@@ -203,20 +204,21 @@ def ring_frequency(params, code, dv=0.0):
 
 def band_counts(params, code):
     """The two window counts either side of a code's exact count at VDD/2."""
-    exact = ring_frequency(params, code) * W_BAND * get(params, "ref_period_ns") * 1e-9 / N_CAL
+    exact = (ring_frequency(params, code) * EDGES * W_BAND * get(params, "ref_period_ns") * 1e-9
+             / N_CAL)
     return math.floor(exact), math.ceil(exact)
 
 
 def outside(count, n):
-    """The logic's test of a count against its target W_BAND N / N_CAL, by products."""
-    scaled, target = count * N_CAL, W_BAND * n
+    """The logic's test of a count against its target EDGES W_BAND N / N_CAL, by products."""
+    scaled, target = count * N_CAL, EDGES * W_BAND * n
     return max(scaled, target) * BAND_TOL_DEN > min(scaled, target) * BAND_TOL_NUM
 
 
 def search_ranges(params, n):
     """Ranges that the search may take: high where band 0 of the low range counts short of the
     target by more than the tolerance, both where its two counts fall either side."""
-    return {RANGE_HIGH * (count * N_CAL < W_BAND * n and outside(count, n))
+    return {RANGE_HIGH * (count * N_CAL < EDGES * W_BAND * n and outside(count, n))
             for count in band_counts(params, 0)}
 
 
@@ -242,7 +244,7 @@ def band_ratios(params, n):
 def band_mask(params, n):
     """Codes the search may keep: in each range it may take, the nearest in ratio of those it
     counts, and any within a count's resolution of it."""
-    resolution = 1 + 2.0 * N_CAL / (W_BAND * n)
+    resolution = 1 + 2.0 * N_CAL / (EDGES * W_BAND * n)
     mask = 0
     for high in search_ranges(params, n):
         ratios = code_ratios(params, n, counted_codes(high))
@@ -263,7 +265,7 @@ def gain_delta(params, n, code):
     step = CAL_CODE * get(params, "cp_ip_per_code") * period / (get(params, "c2") + get(params, "c_vcp"))
     f_up = ring_frequency(params, code, -step)
     f_dn = ring_frequency(params, code, step)
-    return W_GAIN / N_CAL * (f_up - f_dn) * period
+    return EDGES * W_GAIN / N_CAL * (f_up - f_dn) * period
 
 
 def band_flag(params, n):

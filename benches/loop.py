@@ -516,7 +516,7 @@ def behavioural_core(corner, ring, caps):
         if words and words[0] in ("xring", "xpva"):
             continue
         if words and words[0] == "xdivider":
-            line = f"xosc vdd vss vci vcp ring_out clkout clkfb fb osc_div_behavioural {params}"
+            line = f"xosc vdd vss vci vcp ring_out clkout clkfb fb fbq osc_div_behavioural {params}"
         lines.append(line)
     path = corner.work / "pll_core_behavioural.spice"
     path.write_text("\n".join(lines) + "\n")
@@ -543,7 +543,7 @@ def core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, probes, beh
         "xenbuf ensrc 0 0 vbench vbench pfd_en sky130_fd_sc_hd__buf_2",
         "xcore vdd 0 ref vdd 0 pfd_en vdd 0 0 0 vdd "
         + " ".join(band_bits + ip_bits + ii_bits + nload_bits)
-        + " clkout fb wide pll_core",
+        + " 0 0 clkout fb fbq wide pll_core",
         "xload clkout 0 0 vbench vbench clkbuf_in sky130_fd_sc_hd__clkbuf_16",
         "xcl clkout 0 sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6 MF=1",
         "xfbload fb 0 0 vbench vbench fb_in sky130_fd_sc_hd__inv_2",
@@ -597,7 +597,8 @@ def ring_divider_deck(corner, name, ring, stop):
     lines += [
         "xring vdd 0 vci vcp " + " ".join(band_bits) + " ring_out ring",
         "xpva vdd 0 ring_out 0 vdd clkout clkfb pva",
-        "xdivider vdd 0 clkfb " + " ".join(nload_bits) + " fb divider",
+        "xdivider vdd 0 clkfb " + " ".join(nload_bits) + " fb fbq divider",
+        "xw_fbq fbq 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1",
         "xw_ring_out ring_out 0 sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1",
         "xw_clkfb clkfb 0 sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1",
         "xw_fb fb 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1",

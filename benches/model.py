@@ -51,12 +51,16 @@ FRONT_LATE = 1.0e-9
 FRONT_CYCLES = 5
 PULSE_CYCLES = 6
 FRONT_SKIP = 2
+LIMIT_ERROR = 6e-9
+LIMIT_CYCLES = 3
 PRECHARGE_STOP = 400e-9
 
 # Loop runs
 TICK_NS = 0.02
 N_VALUES = tuple(range(8, 17))
 STEP_NS = 0.25
+REF_STOP_NS = 5000.0
+II_SCALE_TOP = 1.25
 RESPONSE_CYCLES = 150
 RIPPLE_MV = 20.0
 RIPPLE_MHZ = 10.0
@@ -330,7 +334,8 @@ def divider_deck(corner, n=loop.N_LOCK, frequency=800e6):
         f"vclk clksrc 0 pulse(0 {{vdd}} 1n {edge:.1e} {edge:.1e} {period / 2 - edge:.4e} {period:.4e})",
         "xclk1 clksrc 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_4",
         "xclk2 clk_b 0 0 vdd vdd clkfb sky130_fd_sc_hd__inv_4",
-        "xdivider vdd 0 clkfb " + " ".join(nload) + " fb divider",
+        "xdivider vdd 0 clkfb " + " ".join(nload) + " fb fbq divider",
+        "xw_fbq fbq 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1",
         "xw_clkfb clkfb 0 sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1",
         "xw_fb fb 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1",
         "xfbload fb 0 0 vbench vbench fb_in sky130_fd_sc_hd__inv_2",
@@ -463,6 +468,68 @@ def front_timing(corner, codes, vci, i_p):
     return timing
 
 
+def limit_deck(corner, name):
+    """Detector alone with lim high, fb late and then early by LIMIT_ERROR."""
+    period, edge = loop.T_REF, 60e-12
+    ref_times = [offset.REF_DELAY + k * period for k in range(2 * LIMIT_CYCLES)]
+    fb_times = [t + (LIMIT_ERROR if k < LIMIT_CYCLES else -LIMIT_ERROR)
+                for k, t in enumerate(ref_times)]
+    points = ["0 0"]
+    for t in fb_times:
+        points.append(f"{t:.4e} 0 {t + edge:.4e} {{vdd}} {t + period / 2:.4e} {{vdd}} "
+                      f"{t + period / 2 + edge:.4e} 0")
+    stop = ref_times[-1] + period
+    lines = corner.preamble("detector limit", core=False)
+    lines += [
+        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {offset.REF_DELAY:.4e} {edge:.1e} {edge:.1e} "
+        f"{period / 2 - edge:.4e} {period:.4e})",
+        "xrefbuf refsrc 0 0 vbench vbench ref sky130_fd_sc_hd__buf_4",
+        "vfbsrc fbsrc 0 pwl(" + " ".join(points) + ")",
+        "xfb1 fbsrc 0 0 vdd vdd fb_b sky130_fd_sc_hd__inv_2",
+        "xfb2 fb_b 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2",
+        "xpfd vdd 0 ref fb vdd up dn wide vdd pfd",
+        "xw_up up 0 sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1",
+        "xw_dn dn 0 sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1",
+    ]
+    for pin in ("up", "dn"):
+        lines += [f"x{pin}load{k} {pin} 0 0 vbench vbench {pin}_in{k} sky130_fd_sc_hd__inv_2"
+                  for k in range(4)]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"tran 5p {stop:.4e} 0 20p",
+        f"wrdata {name}.txt v(up) v(dn)",
+        ".endc",
+    ]
+    return lines
+
+
+def pulse_limit(corner):
+    """Length of a pump pulse that the detector ends while lim is high."""
+    name = "limit"
+    loop.run_deck(corner, name, limit_deck(corner, name), [f"{name}.txt"])
+    data = measure.read_wrdata(corner.work / f"{name}.txt")
+    return limited_width(data, corner.vdd / 2) * 1e9
+
+
+def limited_width(data, level):
+    """Mean width of the long UP and DN pulses after each output's first, which the limit
+    must have ended well short of LIMIT_ERROR."""
+    widths = []
+    for node in ("v(up)", "v(dn)"):
+        rises = measure.crossings(data["time"], data[node], level, rising=True)
+        falls = measure.crossings(data["time"], data[node], level, rising=False)
+        widths += [falls[falls > t][0] - t for t in rises[1:] if (falls > t).any()]
+    long_widths = [w for w in widths if w > 1e-9]
+    if len(long_widths) < 2 * (LIMIT_CYCLES - 1):
+        raise loop.BenchError(f"limit deck: only {len(long_widths)} long pump pulses")
+    if max(long_widths) > 0.8 * LIMIT_ERROR:
+        raise loop.BenchError(f"limit deck: a pulse of {max(long_widths) * 1e9:.2f} ns was not ended")
+    return float(np.mean(long_widths))
+
+
 def overlap_charge(corner, codes, vci):
     """Net charge per compare cycle into C1 and vcp with equal UP and DN pulses."""
     name = "pulses"
@@ -576,7 +643,7 @@ def model_params(corner, table, timing, pumps, caps, charges, delays, pre_tau=No
         for k, frequency in enumerate(frequencies):
             values[f"ring_f_{band}_{k}"] = frequency
     for key in ("pfd_delay_ns", "pfd_reset_ns", "pfd_width_offset_ns", "pfd_wide_ns",
-                "phases_select_off_ns", "phases_select_on_ns", "phases_reset_off_ns",
+                "pfd_limit_ns", "phases_select_off_ns", "phases_select_on_ns", "phases_reset_off_ns",
                 "phases_reset_on_ns", "cp_delay_ns"):
         values[key] = timing[key]
 
@@ -648,7 +715,7 @@ def run_model(work, image, name, params, plusargs, parse=True):
 
 TRACE_FIELDS = {"ref": 1, "fb": 1, "out": 1, "compare": 1, "enable": 1, "lock": 1, "unlock": 1,
                 "timeout": 1, "fb_period": 1, "trim": 5, "gains": 2, "step": 2, "state": 2,
-                "ripple": 3, "done": 0}
+                "ripple": 3, "refloss": 3, "relock": 1, "done": 0}
 
 
 def parse_trace(path):
@@ -855,10 +922,12 @@ def measure_blocks(corner):
             "timing": pool.submit(front_timing, corner, nominal, half, i_p),
             "charges": pool.submit(overlap_charge, corner, nominal, half),
             "divider": pool.submit(divider_deck, corner),
+            "limit": pool.submit(pulse_limit, corner),
             "pre_tau": pool.submit(precharge_tau, corner),
         }
         measure_table(corner, pool, groups)
         found = {name: job.result() for name, job in jobs.items()}
+    found["timing"]["pfd_limit_ns"] = found.pop("limit")
     table = ring_table(corner, grid, groups)
     lock = lock_point(table, loop.N_LOCK * loop.REF_HZ, corner.vdd, band_tolerance())
     caps["c2"], caps["vcp_parasitic"] = vcp_node(corner, lock["band"], lock["vci"])
@@ -915,15 +984,18 @@ def loop_runs(corner, blocks, params):
     """The model with the logic from enable, for each N."""
     image = compile_model(corner.work, preset=False)
     plusargs = {"cycles": RESPONSE_CYCLES, "step_ns": STEP_NS, "ripple_mv": RIPPLE_MV,
-                "ripple_mhz": RIPPLE_MHZ}
+                "ripple_mhz": RIPPLE_MHZ, "ref_stop_ns": 0.0}
     still = {**plusargs, "step_ns": 0.0, "ripple_mv": 0.0}
+    stopped = {**still, "n": N_VALUES[-1], "ref_stop_ns": REF_STOP_NS, "ii_scale": II_SCALE_TOP}
     with ThreadPoolExecutor(THREADS) as pool:
+        loss = pool.submit(run_model, corner.work, image, "ref_loss", params, stopped)
         jobs = {n: (pool.submit(run_model, corner.work, image, f"loop_n{n}", params,
                                 {"n": n, **plusargs}),
                     pool.submit(run_model, corner.work, image, f"still_n{n}", params,
                                 {"n": n, **still}))
                 for n in N_VALUES}
         traces = {n: (stepped.result(), steady.result()) for n, (stepped, steady) in jobs.items()}
+        loss_trace = loss.result()
     per_n = {}
     for n, (trace, steady) in traces.items():
         if len(trace["gains"]) != 1:
@@ -938,7 +1010,22 @@ def loop_runs(corner, blocks, params):
             f"bandwidth {result['bw_mhz']:.2f} MHz, peaking {result['peaking_db']:.2f} dB, "
             f"zero/bw {result['zero_ratio']:.3f}, TIE {result['tie_ps']:.1f} ps"
             + (", cal_error" if result["cal_error"] else ""))
-    return per_n
+    return per_n, ref_loss(loss_trace)
+
+
+def ref_loss(trace):
+    """fb period REF_STOP_NS after the reference stops in lock, against its locked period, and
+    the time to lock again once the reference returns."""
+    if len(trace["lock"]) != 1 or len(trace["refloss"]) != 1:
+        raise loop.BenchError("reference loss: the run did not lock, or did not stop the reference")
+    if trace["timeout"] or len(trace["relock"]) != 1:
+        raise loop.BenchError("reference loss: no relock after the reference returned")
+    _, before, after = trace["refloss"][0]
+    drift = 100 * abs(after - before) / before
+    say(f"reference loss at N = {N_VALUES[-1]}, integral pump x {II_SCALE_TOP}: fb period "
+        f"{before:.3f} ns in lock, {after:.3f} ns {REF_STOP_NS / 1e3:.0f} us later ({drift:.2f} %), "
+        f"lock again {trace['relock'][0][0] / 1e3:.2f} us after the reference returns")
+    return {"ref_loss_drift_pct": drift, "ref_loss_relock_us": trace["relock"][0][0] / 1e3}
 
 
 def main():
@@ -954,7 +1041,8 @@ def main():
     ratios = clip_ratios(corner.work, params, blocks["caps"], blocks["pumps"])
     say("held charge over I_P lead with fb leading: " + ", ".join(
         f"{lead} ns {ratio:.3f}" for lead, ratio in ratios.items()))
-    figures = summarise(loop_runs(corner, blocks, params))
+    per_n, loss = loop_runs(corner, blocks, params)
+    figures = {**summarise(per_n), **loss}
     figures["hold_fraction"] = hold_fraction(blocks["timing"])
     figures["supply_sens_max"] = measure.worst([abs(value) for value in blocks["table"]["supply"].values()],
                                                "max")
@@ -972,6 +1060,7 @@ def lock_parameters(corner, ring, caps, pumps, codes):
     the settling run also uses; the detector, pumps and phases are measured here.
     """
     timing = front_timing(corner, codes, ring["vci"], codes["ip"] * pumps["i_p_per_code"])
+    timing["pfd_limit_ns"] = pulse_limit(corner)
     charges = overlap_charge(corner, codes, ring["vci"])
     caps = dict(caps)
     caps["c2"], caps["vcp_parasitic"] = vcp_node(corner, ring["band"], ring["vci"])

@@ -51,7 +51,7 @@ def front_deck(corner, name, codes, vci, fb_offset, detector=True):
     enable = "vdd" if fb_offset is not None else "0"
     lines += [
         "xbias vdd 0 vdd 0 ibias vhalf bias",
-        "xphases vdd 0 ref vdd 0 sa sb ra rb phases",
+        "xphases vdd 0 ref vdd 0 sa sb ra rb 0 phases",
         "xcp vdd 0 ibias up dn 0 0 " + " ".join(ip_bits + ii_bits) + " vci vcp cp",
         "xsrlf vdd 0 vci vcp vhalf 0 sa sb ra rb srlf",
         "xring vdd 0 vdd vcp 0 0 0 0 tap ring",
@@ -61,7 +61,7 @@ def front_deck(corner, name, codes, vci, fb_offset, detector=True):
         f"vvci vci 0 {vci:.5f}",
     ]
     if detector:
-        lines.append(f"xpfd vdd 0 ref fb {enable} up dn wide pfd")
+        lines.append(f"xpfd vdd 0 ref fb {enable} up dn wide 0 pfd")
     else:
         # Equal pulses, each from a buf_2 as at the detector's outputs
         # Hold vcp at vhalf itself, so the C2 swaps move no charge through the probe

@@ -48,14 +48,24 @@ vfb fb_src 0 pwl(0 {vdd}
 + 386n {vdd} 386.1n 0 396n 0 396.1n {vdd}
 * disabled, fb 4 ns early
 + 406n {vdd} 406.1n 0 416n 0 416.1n {vdd}
-+ 426n {vdd} 426.1n 0 436n 0 436.1n {vdd})
++ 426n {vdd} 426.1n 0 436n 0 436.1n {vdd}
+* limited, error +4 ns
++ 454n {vdd} 454.1n 0 464n 0 464.1n {vdd}
++ 474n {vdd} 474.1n 0 484n 0 484.1n {vdd}
+* limited, error -4 ns
++ 486n {vdd} 486.1n 0 496n 0 496.1n {vdd}
++ 506n {vdd} 506.1n 0 516n 0 516.1n {vdd})
 xfbdrv fb_src 0 0 aux aux fb sky130_fd_sc_hd__inv_2
 
-* Enable from 45 ns to 400 ns
-ven en_src 0 pwl(0 {vdd} 45n {vdd} 45.1n 0 400n 0 400.1n {vdd})
+* Enable from 45 ns to 400 ns and again from 444 ns
+ven en_src 0 pwl(0 {vdd} 45n {vdd} 45.1n 0 400n 0 400.1n {vdd} 444n {vdd} 444.1n 0)
 xendrv en_src 0 0 aux aux pfd_en sky130_fd_sc_hd__inv_2
 
-xdut vdd 0 ref fb pfd_en up dn wide pfd
+* Limit pulses from 444 ns, as in lock
+vlim lim_src 0 pwl(0 {vdd} 444n {vdd} 444.1n 0)
+xlimdrv lim_src 0 0 aux aux lim sky130_fd_sc_hd__inv_2
+
+xdut vdd 0 ref fb pfd_en up dn wide lim pfd
 
 * Load up and dn with pump switch inputs and wire
 xupload1 up 0 0 aux aux up_load1 sky130_fd_sc_hd__inv_2
@@ -75,8 +85,8 @@ xwidewire wide 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 .control
 set num_threads=1
-save v(ref) v(fb) v(pfd_en) v(up) v(dn) v(wide) v(vdd) i(vsup) v(xdut.up_fast) v(xdut.dn_fast)
-tran 5p 445n 0 10p
+save v(ref) v(fb) v(pfd_en) v(lim) v(up) v(dn) v(wide) v(vdd) i(vsup) v(xdut.up_fast) v(xdut.dn_fast)
+tran 5p 520n 0 10p
 let failures = 0
 
 * read the supply for thresholds
@@ -168,6 +178,20 @@ if off_up lt 0 or off_dn lt 0 or off_wide lt 0
 end
 let disable_ok = off_up lt half and off_dn lt half and off_wide lt half
 echo "disable_ok = $&disable_ok"
+
+* measure the limited pulses, 4 ns long at the flip-flops
+let limit_up = -1
+meas tran limit_up trig v(up) val=$&half rise=1 td=465n targ v(up) val=$&half fall=1 td=465n
+let limit_dn = -1
+meas tran limit_dn trig v(dn) val=$&half rise=1 td=500n targ v(dn) val=$&half fall=1 td=500n
+if limit_up lt 0 or limit_dn lt 0
+  echo "ERROR: limited pulses not measured"
+  let failures = failures + 1
+end
+let limit_up_ns = limit_up * 1e9
+let limit_dn_ns = limit_dn * 1e9
+echo "limit_up_ns = $&limit_up_ns"
+echo "limit_dn_ns = $&limit_dn_ns"
 
 * average the cell's supply power over the enabled cycles
 let supply_current = 0

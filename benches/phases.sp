@@ -10,9 +10,10 @@ vvddp vddp 0 {vdd}
 vvdrv vdrv 0 {vdd}
 vvss vss 0 0
 
-* reference, 50 MHz, 100 ps edges behind a kit inverter
+* reference, 50 MHz, 100 ps edges behind a kit gate, stopped high from 718 ns
 vrefsrc refsrc 0 pulse({vdd} 0 9.95n 100p 100p 9.9n 20n)
-xrefdrv refsrc vss vss vdrv vdrv ref sky130_fd_sc_hd__inv_2
+vrefon refon 0 pwl(0 {vdd} 718n {vdd} 718.1n 0)
+xrefdrv refsrc refon vss vss vdrv vdrv ref sky130_fd_sc_hd__nand2_2
 
 * control levels change just after a ref edge, as from ref-clocked logic
 vpresrc presrc 0 pwl(0 0 292n 0 292.1n {vdd})
@@ -22,13 +23,17 @@ xpredrv presrc vss vss vdrv vdrv pre sky130_fd_sc_hd__inv_1
 xrundrv runsrc vss vss vdrv vdrv ph_run sky130_fd_sc_hd__inv_1
 xseldrv selsrc vss vss vdrv vdrv ph_sel sky130_fd_sc_hd__inv_1
 
+* hold from 740 ns, as the monitor trips some fb edges after the last reference edge
+vholdsrc holdsrc 0 pwl(0 {vdd} 740n {vdd} 740.1n 0)
+xholddrv holdsrc vss vss vdrv vdrv hold sky130_fd_sc_hd__inv_1
+
 * vhalf through about 1 kohm with 5.5 pF of decoupling, standing for the bias output
 vhalfsrc halfsrc 0 {vdd/2}
 xrhalf halfsrc vhalf vss sky130_fd_pr__res_high_po_1p41 L=3.3 mult=1 m=1
 xchalf vhalf vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=3 m=3
 
 * blocks under test
-xphases vddp vss ref ph_run ph_sel sa sb ra rb phases
+xphases vddp vss ref ph_run ph_sel sa sb ra rb hold phases
 xsrlf vdd vss vci vcp vhalf pre sa sb ra rb srlf
 
 * wire loads on the phase nets and vcp
@@ -37,6 +42,7 @@ xwsb sb vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 xwra ra vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 xwrb rb vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 xwref ref vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
+xwhold hold vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 xwvcp vcp vss sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 MF=1 m=1
 
 * ring starving gates on vcp and vci
@@ -53,14 +59,14 @@ ipump 0 vcp pwl(
 + 477.1n 0 513n 0 513.1n -40u 517.0n -40u
 + 517.1n 0 533n 0 533.1n 40u 537.0n 40u
 + 537.1n 0 573n 0 573.1n -40u 577.0n -40u
-+ 577.1n 0)
++ 577.1n 0 713n 0 713.1n 40u 717.0n 40u 717.1n 0)
 
 * start C1 away from vhalf to see the precharge
 .ic v(vci)=0
 
 .control
 set num_threads=1
-tran 20p 700n
+tran 20p 780n
 let failed = 0
 
 * supply and thresholds
@@ -261,6 +267,27 @@ let vhalf_kick_mv = 1000 * kick_max
 if abs(kick_min) gt kick_max
   let vhalf_kick_mv = 1000 * kick_min
 end
+
+* vcp against vhalf before and after hold, with the reference stopped
+let hold_before = 1e9
+let hold_after = 1e9
+let hold_at = -1
+let hold_settled = -1
+let vcp_abs = abs(vcp_off)
+meas tran hold_before find vcp_off at=739n
+meas tran hold_after find vcp_off at=775n
+meas tran hold_at when v(hold)=$&vmid rise=1 from=735n
+meas tran hold_settled when vcp_abs=5m fall=1 from=740n
+if (abs(hold_before) gt 1e8) | (abs(hold_after) gt 1e8) | (hold_at lt 0) | (hold_settled lt 0)
+  echo "ERROR: hold not measured"
+  let failed = failed + 1
+end
+let hold_before_mv = 1000 * hold_before
+let hold_after_mv = 1000 * hold_after
+let hold_settle_ns = 1e9 * (hold_settled - hold_at)
+echo "hold_before_mv = $&hold_before_mv"
+echo "hold_after_mv = $&hold_after_mv"
+echo "hold_settle_ns = $&hold_settle_ns"
 
 * phases supply over five toggle periods
 meas tran iphases avg i(vvddp) from=360n to=560n

@@ -12,6 +12,7 @@ C {ipin.sym} -700 160 0 0 {name=p5 lab=pfd_en}
 C {opin.sym} -700 200 0 0 {name=p6 lab=up}
 C {opin.sym} -700 240 0 0 {name=p7 lab=dn}
 C {opin.sym} -700 280 0 0 {name=p8 lab=wide}
+C {ipin.sym} -700 320 0 0 {name=p9 lab=lim}
 T {Tristate core} -100 -120 0 0 0.3 0.3 {}
 C {sky130_stdcells/dfrtp_1.sym} 0 0 0 0 {name=XUP VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -90 -20 0 0 {name=l1 lab=ref}
@@ -100,10 +101,6 @@ C {sky130_stdcells/inv_1.sym} 1560 400 0 0 {name=XUPD14 VGND=vss VNB=vss VPB=vdd
 C {lab_pin.sym} 1520 400 0 0 {name=l45 lab=up_d13}
 C {lab_pin.sym} 1600 400 0 1 {name=l46 lab=up_d14}
 T {restores polarity} 1500 455 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_2.sym} 1680 400 0 0 {name=XUPBUF VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1640 400 0 0 {name=l47 lab=up_d14}
-C {lab_pin.sym} 1720 400 0 1 {name=l48 lab=up}
-T {drives four pump switch inputs} 1620 430 0 0 0.2 0.2 {}
 T {Dn delay to the pump} -100 480 0 0 0.3 0.3 {}
 C {sky130_stdcells/clkdlybuf4s25_1.sym} 0 560 0 0 {name=XDND1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 560 0 0 {name=l49 lab=dn_fast}
@@ -161,10 +158,6 @@ C {sky130_stdcells/inv_1.sym} 1560 560 0 0 {name=XDND14 VGND=vss VNB=vss VPB=vdd
 C {lab_pin.sym} 1520 560 0 0 {name=l75 lab=dn_d13}
 C {lab_pin.sym} 1600 560 0 1 {name=l76 lab=dn_d14}
 T {restores polarity} 1500 615 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_2.sym} 1680 560 0 0 {name=XDNBUF VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1640 560 0 0 {name=l77 lab=dn_d14}
-C {lab_pin.sym} 1720 560 0 1 {name=l78 lab=dn}
-T {drives four pump switch inputs} 1620 590 0 0 0.2 0.2 {}
 T {Wide pulse detector} -100 720 0 0 0.3 0.3 {}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 800 0 0 {name=XREFD1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 800 0 0 {name=l79 lab=ref}
@@ -207,3 +200,52 @@ C {lab_pin.sym} 840 880 0 0 {name=l99 lab=wide_up}
 C {lab_pin.sym} 840 920 0 0 {name=l100 lab=wide_dn}
 C {lab_pin.sym} 960 900 0 1 {name=l101 lab=wide}
 T {drives one synchroniser input} 840 945 0 0 0.2 0.2 {}
+T {Pulse limit in lock} -100 1080 0 0 0.3 0.3 {}
+C {sky130_stdcells/o21a_2.sym} 1720 400 0 0 {name=XUPOUT VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1640 360 0 0 {name=l201 lab=lim_b}
+C {lab_pin.sym} 1640 400 0 0 {name=l202 lab=up_short}
+C {lab_pin.sym} 1640 440 0 0 {name=l203 lab=up_d14}
+C {lab_pin.sym} 1800 400 0 1 {name=l204 lab=up}
+T {drives four pump switch inputs, ends a long pulse} 1660 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 1900 330 0 0 {name=RUP W=0.4 L=80 model=res_generic_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 300 0 1 {name=l205 lab=up_rcin}
+C {lab_pin.sym} 1900 360 0 1 {name=l206 lab=up_rc}
+T {9.6 kohm of linear poly} 1920 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 390 0 0 {name=CUP model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2040 360 0 1 {name=l208 lab=up_rc}
+C {lab_pin.sym} 2040 420 0 1 {name=l209 lab=vss}
+T {1.3 to 2.9 ns to the inverter threshold} 2060 420 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2200 360 0 0 {name=XUPLONG VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2160 360 0 0 {name=l210 lab=up_rc}
+C {lab_pin.sym} 2240 360 0 1 {name=l211 lab=up_short}
+T {low once the pulse is long} 2160 390 0 0 0.2 0.2 {}
+C {sky130_stdcells/o21a_2.sym} 1720 560 0 0 {name=XDNOUT VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1640 520 0 0 {name=l212 lab=lim_b}
+C {lab_pin.sym} 1640 560 0 0 {name=l213 lab=dn_short}
+C {lab_pin.sym} 1640 600 0 0 {name=l214 lab=dn_d14}
+C {lab_pin.sym} 1800 560 0 1 {name=l215 lab=dn}
+T {drives four pump switch inputs, ends a long pulse} 1660 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 1900 490 0 0 {name=RDN W=0.4 L=80 model=res_generic_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 460 0 1 {name=l216 lab=dn_rcin}
+C {lab_pin.sym} 1900 520 0 1 {name=l217 lab=dn_rc}
+T {9.6 kohm of linear poly} 1920 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 550 0 0 {name=CDN model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2040 520 0 1 {name=l219 lab=dn_rc}
+C {lab_pin.sym} 2040 580 0 1 {name=l220 lab=vss}
+T {1.3 to 2.9 ns to the inverter threshold} 2060 580 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2200 520 0 0 {name=XDNLONG VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2160 520 0 0 {name=l221 lab=dn_rc}
+C {lab_pin.sym} 2240 520 0 1 {name=l222 lab=dn_short}
+T {low once the pulse is long} 2160 550 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 0 1160 0 0 {name=XLIM VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 1160 0 0 {name=l223 lab=lim}
+C {lab_pin.sym} 40 1160 0 1 {name=l224 lab=lim_b}
+T {lim high lets the RC end a pulse} -40 1190 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1900 240 0 0 {name=XUPRCD VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1860 240 0 0 {name=luprcd1 lab=up_d13}
+C {lab_pin.sym} 1940 240 0 1 {name=luprcd2 lab=up_rcin}
+T {drives the RC off the delay line} 1860 260 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1900 400 0 0 {name=XDNRCD VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1860 400 0 0 {name=ldnrcd1 lab=dn_d13}
+C {lab_pin.sym} 1940 400 0 1 {name=ldnrcd2 lab=dn_rcin}
+T {drives the RC off the delay line} 1860 420 0 0 0.2 0.2 {}

@@ -15,6 +15,7 @@ C {opin.sym} -400 200 0 0 {name=p6 lab=sa}
 C {opin.sym} -400 240 0 0 {name=p7 lab=sb}
 C {opin.sym} -400 280 0 0 {name=p8 lab=ra}
 C {opin.sym} -400 320 0 0 {name=p9 lab=rb}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=hold}
 T {Next state} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MRIP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l10 lab=run_b}
@@ -296,12 +297,12 @@ C {lab_pin.sym} 280 2200 0 0 {name=l191 lab=rb_n}
 C {lab_pin.sym} 320 2170 0 1 {name=l192 lab=vdd}
 C {lab_pin.sym} 320 2200 0 1 {name=l193 lab=vdd}
 T {same load as sa} 340 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2350 0 0 {name=MDRBN L=0.15 W=5.2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2350 0 0 {name=MDRBN L=0.15 W=7.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 2320 0 1 {name=l194 lab=rb}
 C {lab_pin.sym} 280 2350 0 0 {name=l195 lab=rb_n}
-C {lab_pin.sym} 320 2380 0 1 {name=l196 lab=vss}
+C {lab_pin.sym} 320 2380 0 1 {name=l196 lab=rb_m}
 C {lab_pin.sym} 320 2350 0 1 {name=l197 lab=vss}
-T {same load as sa} 340 2390 0 0 0.2 0.2 {}
+T {stacked on the hold device} 340 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2200 0 0 {name=MDSBP L=0.15 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2230 0 1 {name=l198 lab=sb}
 C {lab_pin.sym} 580 2200 0 0 {name=l199 lab=sb_n}
@@ -320,9 +321,46 @@ C {lab_pin.sym} 880 2200 0 0 {name=l207 lab=ra_n}
 C {lab_pin.sym} 920 2170 0 1 {name=l208 lab=vdd}
 C {lab_pin.sym} 920 2200 0 1 {name=l209 lab=vdd}
 T {same load as sb} 940 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2350 0 0 {name=MDRAN L=0.15 W=5.2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2350 0 0 {name=MDRAN L=0.15 W=7.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 2320 0 1 {name=l210 lab=ra}
 C {lab_pin.sym} 880 2350 0 0 {name=l211 lab=ra_n}
-C {lab_pin.sym} 920 2380 0 1 {name=l212 lab=vss}
+C {lab_pin.sym} 920 2380 0 1 {name=l212 lab=ra_m}
 C {lab_pin.sym} 920 2350 0 1 {name=l213 lab=vss}
-T {same load as sb} 940 2390 0 0 0.2 0.2 {}
+T {stacked on the hold device} 940 2390 0 0 0.2 0.2 {}
+T {Hold after a reference loss} 0 2480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 2600 0 0 {name=MHIP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 2630 0 1 {name=lMHIPd lab=hold_b}
+C {lab_pin.sym} 20 2600 0 0 {name=lMHIPg lab=hold}
+C {lab_pin.sym} 60 2570 0 1 {name=lMHIPs lab=vdd}
+C {lab_pin.sym} 60 2600 0 1 {name=lMHIPb lab=vdd}
+T {static, four gates} 80 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 2750 0 0 {name=MHIN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 2720 0 1 {name=lMHINd lab=hold_b}
+C {lab_pin.sym} 20 2750 0 0 {name=lMHINg lab=hold}
+C {lab_pin.sym} 60 2780 0 1 {name=lMHINs lab=vss}
+C {lab_pin.sym} 60 2750 0 1 {name=lMHINb lab=vss}
+T {static, four gates} 80 2790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 2600 0 0 {name=MHRBP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 2630 0 1 {name=lMHRBPd lab=rb}
+C {lab_pin.sym} 320 2600 0 0 {name=lMHRBPg lab=hold_b}
+C {lab_pin.sym} 360 2570 0 1 {name=lMHRBPs lab=vdd}
+C {lab_pin.sym} 360 2600 0 1 {name=lMHRBPb lab=vdd}
+T {closes rb, no timing} 380 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2750 0 0 {name=MHRBN L=0.15 W=15.6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 2720 0 1 {name=lMHRBNd lab=rb_m}
+C {lab_pin.sym} 320 2750 0 0 {name=lMHRBNg lab=hold_b}
+C {lab_pin.sym} 360 2780 0 1 {name=lMHRBNs lab=vss}
+C {lab_pin.sym} 360 2750 0 1 {name=lMHRBNb lab=vss}
+T {2x, stack keeps the rb edge} 380 2790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 2600 0 0 {name=MHRAP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 2630 0 1 {name=lMHRAPd lab=ra}
+C {lab_pin.sym} 920 2600 0 0 {name=lMHRAPg lab=hold_b}
+C {lab_pin.sym} 960 2570 0 1 {name=lMHRAPs lab=vdd}
+C {lab_pin.sym} 960 2600 0 1 {name=lMHRAPb lab=vdd}
+T {closes ra, no timing} 980 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2750 0 0 {name=MHRAN L=0.15 W=15.6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 2720 0 1 {name=lMHRANd lab=ra_m}
+C {lab_pin.sym} 920 2750 0 0 {name=lMHRANg lab=hold_b}
+C {lab_pin.sym} 960 2780 0 1 {name=lMHRANs lab=vss}
+C {lab_pin.sym} 960 2750 0 1 {name=lMHRANb lab=vss}
+T {2x, stack keeps the ra edge} 980 2790 0 0 0.2 0.2 {}

@@ -18,7 +18,7 @@ module cp_model (
 );
   import model_params::*;
 
-  real ip_unit, ii_unit, mismatch, charge_ci, charge_cp, delay;
+  real ip_unit, ii_unit, ii_scale, mismatch, charge_ci, charge_cp, delay;
   logic up_on = 0, dn_on = 0;
   real i_p, i_i;
 
@@ -35,6 +35,9 @@ module cp_model (
     charge_ci = get("cp_charge_ci_per_code");
     charge_cp = get("cp_charge_cp_per_code");
     delay = get("cp_delay_ns");
+
+    // Scale the integral pump for a run at another beta_I
+    if ($value$plusargs("ii_scale=%f", ii_scale)) ii_unit = ii_unit * ii_scale;
   end
 
   // Switch gating delay

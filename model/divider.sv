@@ -5,7 +5,8 @@
 module divider_model (
   input  logic       clk,
   input  logic [3:0] nload,
-  output logic       fb
+  output logic       fb,
+  output logic       fbq
 );
   import model_params::*;
 
@@ -14,11 +15,12 @@ module divider_model (
 
   initial begin
     fb = 0;
+    fbq = 0;
     wait (loaded);
     delay = get("divider_delay_ns");
   end
 
-  // Count down from N - 1, high for the upper half
+  // Count down from N - 1, fb high for the clock after the load, fbq the count's bit 1
   always @(posedge clk) begin
     if (count == 0) begin
       load = nload;
@@ -26,6 +28,7 @@ module divider_model (
     end else begin
       count = count - 1;
     end
-    fb <= #(delay) count > load / 2;
+    fb <= #(delay) count == load;
+    fbq <= #(delay) count[1];
   end
 endmodule

@@ -12,11 +12,12 @@ module lead_bench;
   logic ref_clk = 0, fb = 0, kick, up, dn, wide, sa, sb, ra, rb;
   real i_ci, i_cp, kick_ci, kick_cp, vci, vcp;
 
-  pfd_model detector (.ref_clk, .fb, .pfd_en(1'b1), .up, .dn, .wide);
+  pfd_model detector (.ref_clk, .fb, .pfd_en(1'b1), .lim(1'b0), .up, .dn, .wide);
   cp_model pumps (.up, .dn, .cal_up(1'b0), .cal_dn(1'b0), .en_bias(1'b1), .ip(7'd40), .ii(6'd0),
                   .i_ci, .i_cp, .kick, .kick_ci, .kick_cp);
-  phases_model phases (.ref_clk, .ph_run(1'b1), .ph_sel(1'b0), .sa, .sb, .ra, .rb);
-  srlf_model filter (.i_ci, .i_cp, .kick, .kick_ci, .kick_cp, .pre(1'b0), .sa, .sb, .ra, .rb, .vci,
+  phases_model phases (.ref_clk, .ph_run(1'b1), .ph_sel(1'b0), .hold(1'b0), .sa, .sb, .ra, .rb);
+  srlf_model filter (.i_ci, .i_cp, .kick, .kick_ci, .kick_cp, .pre(1'b0), .sa, .sb, .ra, .rb,
+                     .hold(1'b0), .vci,
                      .vcp);
 
   // Reference edges at k T, fb edges a lead earlier, the held step read just before each

@@ -6,6 +6,7 @@ module phases_model (
   input  logic ref_clk,
   input  logic ph_run,
   input  logic ph_sel,
+  input  logic hold,
   output logic sa,
   output logic sb,
   output logic ra,
@@ -14,14 +15,14 @@ module phases_model (
   import model_params::*;
 
   real select_off, select_on, reset_off, reset_on;
-  logic q = 0, next;
+  logic q = 0, next, ra_q, rb_q;
 
   // q low holds C2A and resets C2B
   initial begin
     sa = 1;
     sb = 0;
-    ra = 0;
-    rb = 1;
+    ra_q = 0;
+    rb_q = 1;
     wait (loaded);
     select_off = get("phases_select_off_ns");
     select_on = get("phases_select_on_ns");
@@ -36,15 +37,19 @@ module phases_model (
       q = next;
       if (q) begin
         sa <= #(select_off) 0;
-        rb <= #(reset_off) 0;
-        ra <= #(reset_on) 1;
+        rb_q <= #(reset_off) 0;
+        ra_q <= #(reset_on) 1;
         sb <= #(select_on) 1;
       end else begin
         sb <= #(select_off) 0;
-        ra <= #(reset_off) 0;
-        rb <= #(reset_on) 1;
+        ra_q <= #(reset_off) 0;
+        rb_q <= #(reset_on) 1;
         sa <= #(select_on) 1;
       end
     end
   end
+
+  // Hold closes both resets at once, so the held C2 returns to VDD/2 without a reference edge
+  assign ra = ra_q || hold;
+  assign rb = rb_q || hold;
 endmodule

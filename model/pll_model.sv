@@ -11,14 +11,14 @@ module pll_model #(parameter bit PRESET = 0);
   // Run settings from plusargs
   string params_path, trace_path;
   int n_div, cycles, preset_band, preset_ip, preset_ii;
-  real start_error_ns, preset_vci, step_ns, ripple_mv, ripple_mhz;
+  real start_error_ns, preset_vci, step_ns, ripple_mv, ripple_mhz, ref_stop_ns;
   int trace;
 
   // Clocks, supply and trace windows
   logic tick = 0, ref_clk = 0, clk_host = 0;
   real period_ns, tick_ns, vdd, vdd_now;
   real ref_next = 0.0, ref_shift = 0.0, ripple_start = 0.0;
-  bit ref_running = 0, ripple_on = 0, tie_window = 0, locked_once = 0;
+  bit ref_running = 0, ref_stopped = 0, ripple_on = 0, tie_window = 0, locked_once = 0;
 
   // Analog core
   logic en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, range;
@@ -26,24 +26,24 @@ module pll_model #(parameter bit PRESET = 0);
   logic [6:0] ip;
   logic [5:0] ii;
   logic [3:0] nload;
-  logic up, dn, wide, sa, sb, ra, rb, ring_out, clkout, clkfb, fb, kick;
+  logic up, dn, wide, sa, sb, ra, rb, ring_out, clkout, clkfb, fb, fbq, hold, lock, kick;
   real i_ci, i_cp, kick_ci, kick_cp, vci, vcp;
 
-  pfd_model detector (.ref_clk, .fb, .pfd_en, .up, .dn, .wide);
+  pfd_model detector (.ref_clk, .fb, .pfd_en, .lim(lock), .up, .dn, .wide);
   cp_model pumps (.up, .dn, .cal_up, .cal_dn, .en_bias, .ip, .ii, .i_ci, .i_cp, .kick, .kick_ci,
                   .kick_cp);
-  phases_model phases (.ref_clk, .ph_run, .ph_sel, .sa, .sb, .ra, .rb);
-  srlf_model filter (.i_ci, .i_cp, .kick, .kick_ci, .kick_cp, .pre, .sa, .sb, .ra, .rb, .vci,
-                     .vcp);
+  phases_model phases (.ref_clk, .ph_run, .ph_sel, .hold, .sa, .sb, .ra, .rb);
+  srlf_model filter (.i_ci, .i_cp, .kick, .kick_ci, .kick_cp, .pre, .sa, .sb, .ra, .rb, .hold,
+                     .vci, .vcp);
   ring_model oscillator (.vci, .vcp, .vdd(vdd_now), .range, .band, .out(ring_out));
   pva_model amplifier (.ring(ring_out), .oe, .clkout, .clkfb);
-  divider_model divider (.clk(clkfb), .nload, .fb);
+  divider_model divider (.clk(clkfb), .nload, .fb, .fbq);
 
   // Control logic, or codes set directly
   logic rst_n = 0, host_sel = 0, host_write = 0;
   logic [2:0] host_addr = 0;
   logic [7:0] host_wdata = 0, host_rdata;
-  logic lock, cal_error, lost, ref_lost;
+  logic cal_error, lost, ref_lost;
   logic en_bias_set = 0, pre_set = 0, pfd_en_set = 0, ph_run_set = 1, ph_sel_set = 0, oe_set = 0;
   logic [3:0] band_set = 0;
   logic [6:0] ip_set = 0;
@@ -57,12 +57,12 @@ module pll_model #(parameter bit PRESET = 0);
       assign {en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe} =
              {en_bias_set, pre_set, pfd_en_set, ph_run_set, ph_sel_set, 1'b0, 1'b0, oe_set};
       assign {range, band, ip, ii, nload} = {band_set, ip_set, ii_set, nload_set};
-      assign {host_rdata, lock, cal_error, lost, ref_lost} = '0;
+      assign {host_rdata, lock, cal_error, lost, ref_lost, hold} = '0;
     end else begin : logic_block
       pll_ctrl ctrl (
-        .rst_n, .clk_ref(ref_clk), .fb, .wide, .clk_host, .host_sel, .host_write, .host_addr,
+        .rst_n, .clk_ref(ref_clk), .fb, .fbq, .wide, .clk_host, .host_sel, .host_write, .host_addr,
         .host_wdata, .host_rdata, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe,
-        .range, .band, .ip, .ii, .nload, .lock, .cal_error, .lost, .ref_lost
+        .range, .band, .ip, .ii, .nload, .hold, .lock, .cal_error, .lost, .ref_lost
       );
 
       initial begin
@@ -88,12 +88,12 @@ module pll_model #(parameter bit PRESET = 0);
     return value;
   endfunction
 
-  // Reference, with a one-off shift for the phase step
+  // Reference, with a one-off shift for the phase step, and its edges left out while stopped
   always begin
     wait (ref_running);
     #(ref_next - $realtime);
-    ref_clk = 1;
-    if (trace) $fdisplay(fd, "ref %.6f", $realtime);
+    if (!ref_stopped) ref_clk = 1;
+    if (trace && !ref_stopped) $fdisplay(fd, "ref %.6f", $realtime);
     #(period_ns / 2);
     ref_clk = 0;
     ref_next = ref_next + period_ns + ref_shift;
@@ -181,7 +181,7 @@ module pll_model #(parameter bit PRESET = 0);
     rst_n = 1;
     repeat (4) @(posedge clk_host);
     host_write_register(3'd1, 8'(n_div), enabled);
-    host_write_register(3'd0, 8'h01, enabled);
+    host_write_register(3'd0, 8'h03, enabled);
     fb_watch = 1;
     note($sformatf("enable %.6f", enabled));
     while (lock !== 1'b1 && $realtime < enabled + LOCK_TIMEOUT_NS) @(posedge ref_clk);
@@ -217,6 +217,33 @@ module pll_model #(parameter bit PRESET = 0);
     tie_window = 1;
     #(10000.0 / ripple_mhz);
     tie_window = 0;
+    if (ref_stop_ns > 0.0) run_ref_loss();
+  endtask
+
+  task automatic fb_period_now(output real period);
+    real first;
+    @(posedge fb) first = $realtime;
+    repeat (4) @(posedge fb);
+    period = ($realtime - first) / 4.0;
+  endtask
+
+  // Reference stopped in lock, the fb period read at the end, then the relock
+  task automatic run_ref_loss();
+    real locked_period, stopped_period, stop_time, return_time;
+    ripple_on = 0;
+    vdd_now = vdd;
+    fb_period_now(locked_period);
+    @(negedge ref_clk);
+    ref_stopped = 1;
+    stop_time = $realtime;
+    #(ref_stop_ns - 5.0 * locked_period);
+    fb_period_now(stopped_period);
+    note($sformatf("refloss %.6f %.6f %.6f", stop_time, locked_period, stopped_period));
+    ref_stopped = 0;
+    return_time = $realtime;
+    while (lock !== 1'b1 && $realtime < return_time + LOCK_TIMEOUT_NS) @(posedge ref_clk);
+    if (lock === 1'b1) note($sformatf("relock %.6f", $realtime - return_time));
+    else note($sformatf("timeout %.6f", $realtime));
   endtask
 
   initial begin
@@ -238,6 +265,7 @@ module pll_model #(parameter bit PRESET = 0);
       step_ns = plusarg_real("step_ns");
       ripple_mv = plusarg_real("ripple_mv");
       ripple_mhz = plusarg_real("ripple_mhz");
+      ref_stop_ns = plusarg_real("ref_stop_ns");
     end
 
     // Let the codes settle before the blocks read their parameters

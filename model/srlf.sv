@@ -13,6 +13,7 @@ module srlf_model (
   input  logic sb,
   input  logic ra,
   input  logic rb,
+  input  logic hold,
   output real  vci,
   output real  vcp
 );
@@ -107,7 +108,8 @@ module srlf_model (
     rb_last = rb;
     if (ra) va = vhalf;
     if (rb) vb = vhalf;
-    if (pre) begin
+    if ((sa_last && ra) || (sb_last && rb)) vn = vhalf;
+    if (pre || hold) begin
       reset_a = 1;
       reset_b = 1;
     end
@@ -144,7 +146,8 @@ module srlf_model (
 
   // Hold and reset never overlap
   always @(sa or sb or ra or rb) if (ready) begin
-    assert (!(sa && ra) && !(sb && rb)) else $error("C2 held and reset at once at %.3f ns", $realtime);
+    assert (hold || (!(sa && ra) && !(sb && rb)))
+      else $error("C2 held and reset at once at %.3f ns", $realtime);
     assert (!(sa && sb)) else $error("C2A and C2B held at once at %.3f ns", $realtime);
   end
 endmodule

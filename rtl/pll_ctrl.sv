@@ -6,26 +6,28 @@ module pll_ctrl #(
   parameter int N_CAL = 4,
   // About 0.2 V on the 1.32 pF of vcp at tt for one reference period
   parameter int CAL_CODE = 13,
-  parameter int W_BAND = 16,
-  parameter int W_GAIN = 80,
+  // Both edges of fbq are counted, so the windows are half as long for the same counts
+  parameter int W_BAND = 8,
+  parameter int W_GAIN = 40,
   parameter int LOCK_CYCLES = 16,
   // Largest ratio of the kept code's count to the target, as a fraction. Half of the widest band
   // step at VDD/2 that the design review allows (1.68) is 1.296, and one count in 32 at N = 8
   // takes it to 1.34. The widest step measured is 1.64, in the low range at ss_cold.
   parameter int BAND_TOL_NUM = 4,
   parameter int BAND_TOL_DEN = 3,
-  // Trim constants, for beta_P = 0.30 at hold h = 0.88 and beta_I = 0.015, at tt in the low range.
+  // Trim constants, for beta_P = 0.27 at hold h = 0.88 and beta_I = 0.015, at tt in the low range.
   // The vcp node's own 0.41 pF carries a = 0.41 / 1.32 = 0.31 of each proportional step into
   // the next cycle, so the proportional path acts k = (h + a / (1 - a)) / h = 1.51 times stronger.
-  // G_P = 2 beta_P W_GAIN CAL_CODE / (h N_CAL k) = 624 / (3.52 x 1.51) = 117
-  // G_I = 2 beta_I W_GAIN CAL_CODE (C1 / C_vcp) / (rho N_CAL k) = 945 / (12 x 1.51) = 52,
-  // with C1 / C_vcp = 40.0 pF / 1.32 pF = 30.3 and rho = K_I / K_P = 3.
-  parameter int G_P = 117,
+  // G_P = 2 beta_P E W_GAIN CAL_CODE / (h N_CAL k) = 562 / (3.52 x 1.51) = 106
+  // G_I = 2 beta_I E W_GAIN CAL_CODE (C1 / C_vcp) / (rho N_CAL k) = 945 / (12 x 1.51) = 52,
+  // with E = 2 edges a period of fbq, C1 / C_vcp = 40.0 pF / 1.32 pF = 30.3 and rho = 3.
+  parameter int G_P = 106,
   parameter int G_I = 52
 ) (
   input  logic       rst_n,
   input  logic       clk_ref,
   input  logic       fb,
+  input  logic       fbq,
   input  logic       wide,
 
   input  logic       clk_host,
@@ -48,6 +50,7 @@ module pll_ctrl #(
   output logic [6:0] ip,
   output logic [5:0] ii,
   output logic [3:0] nload,
+  output logic       hold,
 
   output logic       lock,
   output logic       cal_error,
@@ -57,10 +60,15 @@ module pll_ctrl #(
 
   localparam int COUNT_BITS = 10;
 
-  logic rst_ref_n, rst_fb_n, rst_host_n;
+  logic rst_ref_n, rst_fb_n, rst_rise_n, rst_fall_n, rst_host_n, fbq_n;
+
+  // Count the falling edges of fbq on its inverse, a domain of its own
+  assign fbq_n = !fbq;
 
   reset_sync ref_reset (.clk(clk_ref), .rst_n(rst_n), .rst_n_sync(rst_ref_n));
   reset_sync fb_reset (.clk(fb), .rst_n(rst_n), .rst_n_sync(rst_fb_n));
+  reset_sync rise_reset (.clk(fbq), .rst_n(rst_n), .rst_n_sync(rst_rise_n));
+  reset_sync fall_reset (.clk(fbq_n), .rst_n(rst_n), .rst_n_sync(rst_fall_n));
   reset_sync host_reset (.clk(clk_host), .rst_n(rst_n), .rst_n_sync(rst_host_n));
 
   // Registers to the sequencer
@@ -75,11 +83,12 @@ module pll_ctrl #(
   );
 
   // Sequencer on the reference
-  logic window_early, window_late, arm, closed_loop, missing, missing_acknowledge;
+  logic window_early, window_late, window_slip, arm, closed_loop, missing, missing_acknowledge;
   logic [2:0] tick_count;
-  logic count_done;
+  logic rise_done, fall_done, slip_done;
   logic lock_ref, pfd_en_ref, oe_ref, lost_toggle, ref_lost_toggle;
-  logic [COUNT_BITS-1:0] count;
+  logic [COUNT_BITS-2:0] rise_count, fall_count;
+  logic [COUNT_BITS-1:0] count, slip_count;
   logic [4:0] n_active;
   logic [7:0] gain;
   logic [3:0] state_code;
@@ -100,8 +109,10 @@ module pll_ctrl #(
     .cfg_ii(config_taken[7:2]),
     .cfg_ndiv_written(config_taken[1]),
     .cfg_enable_written(config_taken[0]),
-    .wide(wide), .count(count), .count_done(count_done), .missing(missing),
-    .window_early(window_early), .window_late(window_late), .tick_count(tick_count),
+    .wide(wide), .count(count), .count_done({rise_done, fall_done}), .slip_count(slip_count),
+    .slip_done(slip_done), .missing(missing),
+    .window_early(window_early), .window_late(window_late), .window_slip(window_slip),
+    .tick_count(tick_count),
     .arm(arm), .closed_loop(closed_loop), .n_active(n_active),
     .missing_acknowledge(missing_acknowledge),
     .en_bias(en_bias), .pre(pre), .pfd_en(pfd_en_ref), .ph_run(ph_run), .ph_sel(ph_sel),
@@ -111,10 +122,22 @@ module pll_ctrl #(
     .gain(gain), .state_code(state_code)
   );
 
-  // Counters and reference monitor on fb
-  pll_count #(.COUNT_BITS(COUNT_BITS)) counter (
-    .fb(fb), .rst_n(rst_fb_n), .window_early(window_early), .window_late(window_late),
-    .count(count), .done(count_done)
+  // Calibration counts on both edges of fbq, summed once both windows have closed
+  pll_count #(.COUNT_BITS(COUNT_BITS - 1)) rise_counter (
+    .fb(fbq), .rst_n(rst_rise_n), .window_early(window_early), .window_late(window_late),
+    .count(rise_count), .done(rise_done)
+  );
+  pll_count #(.COUNT_BITS(COUNT_BITS - 1)) fall_counter (
+    .fb(fbq_n), .rst_n(rst_fall_n), .window_early(window_early), .window_late(window_late),
+    .count(fall_count), .done(fall_done)
+  );
+
+  assign count = COUNT_BITS'(rise_count) + COUNT_BITS'(fall_count);
+
+  // Slip windows and reference monitor on fb
+  pll_count #(.COUNT_BITS(COUNT_BITS)) slip_counter (
+    .fb(fb), .rst_n(rst_fb_n), .window_early(1'b0), .window_late(window_slip),
+    .count(slip_count), .done(slip_done)
   );
 
   pll_refmon monitor (
@@ -127,6 +150,9 @@ module pll_ctrl #(
   assign pfd_en = pfd_en_ref && !missing;
   assign oe = oe_ref && !missing;
   assign lock = lock_ref && !missing;
+
+  // Return the held C2 to VDD/2 from the same flag, since no reference edge will come
+  assign hold = missing;
 
   // Sequencer status to the host, sent again as soon as the last word is taken
   logic status_busy, status_valid;

@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module pll_refmon #(
-  parameter int MISS_CLOSED = 3
+  // Edges without a new count, judged one edge behind the count, so the trip comes on the third
+  parameter int MISS_CLOSED = 2
 ) (
   input  logic       fb,
   input  logic       rst_n,
@@ -16,8 +17,11 @@ module pll_refmon #(
 );
 
   logic [2:0] tick_seen, tick_last;
-  logic arm_seen, closed_seen, closed_last, acknowledge_seen;
-  logic [4:0] idle, limit, calibrating_limit;
+  logic arm_seen, closed_seen, closed_last, acknowledge_seen, moved;
+  localparam int SPAN = 17;
+
+  logic [4:0] limit, calibrating_limit;
+  logic [SPAN-1:0] remaining, load_pattern;
 
   // The reference count crosses as a Gray code, one bit moving a cycle, so each sample is a
   // whole count and stands still only over a multiple of eight reference cycles. A single
@@ -30,7 +34,7 @@ module pll_refmon #(
   sync_bit closed_sync (.clk(fb), .rst_n(rst_n), .d(closed), .q(closed_seen));
   sync_bit acknowledge_sync (.clk(fb), .rst_n(rst_n), .d(acknowledge), .q(acknowledge_seen));
 
-  // Allow N + 2 edges while fb counts at N_CAL, and few once the loop is closed, because DN
+  // Allow N + 1 edges while fb counts at N_CAL, and few once the loop is closed, because DN
   // then pumps the controls from the first missing edge
   assign limit = closed_seen ? 5'(MISS_CLOSED) : calibrating_limit;
 
@@ -38,31 +42,40 @@ module pll_refmon #(
     if (!rst_n) begin
       tick_last <= '0;
       closed_last <= 1'b0;
-      idle <= '0;
-      calibrating_limit <= 5'd18;
+      moved <= 1'b1;
+      remaining <= '0;
+      load_pattern <= '0;
+      calibrating_limit <= 5'd17;
       missing <= 1'b0;
       event_toggle <= 1'b0;
     end else begin
       tick_last <= tick_seen;
       closed_last <= closed_seen;
 
+      // Register whether the count, the arm or the closed flag moved, so that no compare sits
+      // in front of the count below. Every limit is one less to make up for the edge.
+      moved <= !arm_seen || tick_seen != tick_last || closed_seen != closed_last;
+
+      // Decode the limit ahead of the load, one-hot at the edges left less one
+      load_pattern <= SPAN'(1) << (limit - 5'd1);
+
       // Take the ratio while disarmed, when the sequencer holds it still
       if (!arm_seen)
-        calibrating_limit <= n + 5'd2;
+        calibrating_limit <= n + 5'd1;
 
       // Count again from a new reference count, and from a change of limit, which comes with a
-      // new divider ratio
+      // new divider ratio. The edges left shift down one-hot, so the trip reads one bit.
       if (acknowledge_seen) begin
         missing <= 1'b0;
-        idle <= '0;
-      end else if (!arm_seen || tick_seen != tick_last || closed_seen != closed_last) begin
-        idle <= '0;
+        remaining <= load_pattern;
+      end else if (moved) begin
+        remaining <= load_pattern;
       end else if (!missing) begin
-        if (idle + 5'd1 >= limit) begin
+        if (remaining[0]) begin
           missing <= 1'b1;
           event_toggle <= !event_toggle;
         end
-        idle <= idle + 5'd1;
+        remaining <= remaining >> 1;
       end
     end
 

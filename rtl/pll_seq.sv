@@ -4,8 +4,8 @@
 module pll_seq #(
   parameter int N_CAL = 4,
   parameter int CAL_CODE = 13,
-  parameter int W_BAND = 16,
-  parameter int W_GAIN = 80,
+  parameter int W_BAND = 8,
+  parameter int W_GAIN = 40,
   parameter int W_SLIP = 16,
   parameter int LOCK_CYCLES = 16,
   parameter int LOST_CYCLES = 4,
@@ -15,7 +15,7 @@ module pll_seq #(
   parameter int BAND_TOL_NUM = 4,
   parameter int BAND_TOL_DEN = 3,
   parameter int GAIN_MIN = 6,
-  parameter int G_P = 117,
+  parameter int G_P = 106,
   parameter int G_I = 52,
   parameter int COUNT_BITS = 10
 ) (
@@ -37,10 +37,13 @@ module pll_seq #(
   // Detector and feedback-clock domain
   input  logic                  wide,
   input  logic [COUNT_BITS-1:0] count,
-  input  logic                  count_done,
+  input  logic [1:0]            count_done,
+  input  logic [COUNT_BITS-1:0] slip_count,
+  input  logic                  slip_done,
   input  logic                  missing,
   output logic                  window_early,
   output logic                  window_late,
+  output logic                  window_slip,
   output logic [2:0]            tick_count,
   output logic                  arm,
   output logic                  closed_loop,
@@ -86,7 +89,9 @@ module pll_seq #(
     PARK        = 4'd12
   } state_t;
 
-  localparam int SCALED_MAX = 255 * N_CAL > W_BAND * 31 ? 255 * N_CAL : W_BAND * 31;
+  // Calibration counts take both edges of fbq, a square wave at the rate of fb
+  localparam int EDGES = 2;
+  localparam int SCALED_MAX = 255 * N_CAL > EDGES * W_BAND * 31 ? 255 * N_CAL : EDGES * W_BAND * 31;
   localparam int SCALED_BITS = $clog2(SCALED_MAX + 1);
   localparam int DELTA_BITS = COUNT_BITS + 1;
   localparam logic signed [DELTA_BITS-1:0] GAIN_FLOOR = DELTA_BITS'(GAIN_MIN);
@@ -153,6 +158,7 @@ module pll_seq #(
     logic lock;
     logic window;
     logic window_early;
+    logic slip;
     logic arm;
     logic closed;
   } controls_t;
@@ -161,21 +167,25 @@ module pll_seq #(
   sequence_t now, next;
   controls_t out, out_next;
 
-  logic wide_seen, done_seen, missing_seen, fresh;
+  logic wide_seen, rise_done_seen, fall_done_seen, slip_done_seen, done_seen, missing_seen, fresh;
 
   sync_bit wide_sync (.clk(clk), .rst_n(rst_n), .d(wide), .q(wide_seen));
-  sync_bit done_sync (.clk(clk), .rst_n(rst_n), .d(count_done), .q(done_seen));
+  sync_bit rise_done_sync (.clk(clk), .rst_n(rst_n), .d(count_done[1]), .q(rise_done_seen));
+  sync_bit fall_done_sync (.clk(clk), .rst_n(rst_n), .d(count_done[0]), .q(fall_done_seen));
+  sync_bit slip_done_sync (.clk(clk), .rst_n(rst_n), .d(slip_done), .q(slip_done_seen));
   sync_bit missing_sync (.clk(clk), .rst_n(rst_n), .d(missing), .q(missing_seen));
 
   // Window result, or zero when fb gave none in time
   logic result_ready, result_late;
   logic [COUNT_BITS-1:0] result;
 
+  // Take the slip count in lock, and the calibration count once both of its halves are done
+  assign done_seen = now.state == LOCKED ? slip_done_seen : rise_done_seen && fall_done_seen;
   assign result_ready = fresh && done_seen;
   assign result_late = now.timer == 8'(WAIT_LIMIT - 1);
-  assign result = result_ready ? count : '0;
+  assign result = !result_ready ? '0 : now.state == LOCKED ? slip_count : count;
 
-  // Compare counts with the target W_BAND N / N_CAL in ratio, scaled by N_CAL
+  // Compare counts with the target EDGES W_BAND N / N_CAL in ratio, scaled by N_CAL
   logic [7:0] band_result, final_count;
   logic [3:0] final_band;
   logic [SCALED_BITS-1:0] target, scaled_new, scaled_best, scaled_final, high_final, low_final;
@@ -183,8 +193,8 @@ module pll_seq #(
   logic new_above, best_above, final_above, nearer, fast_enough, final_outside, short_of_range;
 
   assign band_result = result > COUNT_BITS'(255) ? 8'd255 : 8'(result);
-  assign target = SCALED_BITS'(W_BAND) * SCALED_BITS'(now.n_active);
-  assign target_square = (2 * SCALED_BITS)'(W_BAND * W_BAND)
+  assign target = SCALED_BITS'(EDGES * W_BAND) * SCALED_BITS'(now.n_active);
+  assign target_square = (2 * SCALED_BITS)'(EDGES * EDGES * W_BAND * W_BAND)
                          * (2 * SCALED_BITS)'(now.n_active * now.n_active);
   assign scaled_new = SCALED_BITS'(band_result) * SCALED_BITS'(N_CAL);
   assign scaled_best = SCALED_BITS'(now.best_count) * SCALED_BITS'(N_CAL);
@@ -487,6 +497,7 @@ module pll_seq #(
       out_next.cal_dn = 1'b0;
       out_next.window = 1'b0;
       out_next.window_early = 1'b0;
+      out_next.slip = 1'b0;
       out_next.arm = 1'b0;
       out_next.closed = 1'b0;
     end else begin
@@ -500,6 +511,7 @@ module pll_seq #(
       out_next.window = next.state == BAND_COUNT || next.state == GAIN_COUNT
                         || (next.state == LOCKED && next.timer < 8'(W_SLIP));
       out_next.window_early = next.state == GAIN_COUNT;
+      out_next.slip = next.state == LOCKED && next.timer < 8'(W_SLIP);
       out_next.arm = (calibrating && next.state != PRECHARGE) || out_next.pfd_en;
       out_next.closed = out_next.pfd_en;
       out_next.nload = closed ? 4'(next.n_active - 5'd1) : NLOAD_CAL;
@@ -587,10 +599,12 @@ module pll_seq #(
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       window_late <= 1'b0;
+      window_slip <= 1'b0;
       cycles <= '0;
       tick_count <= '0;
     end else begin
-      window_late <= out.window && !out.window_early;
+      window_late <= out.window && !out.window_early && !out.slip;
+      window_slip <= out.slip;
       cycles <= cycles_next;
       tick_count <= cycles_next ^ (cycles_next >> 1);
     end

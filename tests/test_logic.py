@@ -210,12 +210,12 @@ def test_switch_point_admits_both_bands():
 
 
 def test_trim_constants_from_rtl():
-    assert (logic.G_P, logic.G_I, logic.N_CAL, logic.W_GAIN) == (117, 52, 4, 80)
+    assert (logic.G_P, logic.G_I, logic.N_CAL, logic.W_GAIN, logic.EDGES) == (106, 52, 4, 40, 2)
 
 
 def test_trim_codes_round():
-    assert logic.trim_codes(85.0, 16) == (22, 10)
-    assert logic.trim_codes(64.0, 16) == (29, 13)
+    assert logic.trim_codes(85.0, 16) == (20, 10)
+    assert logic.trim_codes(64.0, 16) == (27, 13)
 
 
 def test_rtl_parameter_missing_or_twice(tmp_path):
@@ -225,6 +225,12 @@ def test_rtl_parameter_missing_or_twice(tmp_path):
         logic.rtl_parameter("G_P", source)
     with pytest.raises(logic.BenchError):
         logic.rtl_parameter("G_I", source)
+
+
+def test_rtl_localparam(tmp_path):
+    source = tmp_path / "seq.sv"
+    source.write_text("module seq;\n  localparam int EDGES = 2;\n  localparam int EDGE = 3;\nendmodule\n")
+    assert logic.rtl_parameter("EDGES", source) == 2
 
 
 def test_params_garbled_and_missing(tmp_path):

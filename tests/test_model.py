@@ -430,3 +430,63 @@ def test_high_range_is_run_near_the_search_threshold(monkeypatch):
     groups = table_groups(6.2e8)
     model.measure_table(None, None, groups)
     assert batches == [["band0"], ["band8"]]
+
+
+def pulse_train(starts, widths, stop=200e-9, step=10e-12, high=1.8):
+    time = np.arange(0.0, stop, step)
+    level = np.zeros_like(time)
+    for start, width in zip(starts, widths):
+        level[(time >= start) & (time < start + width)] = high
+    return time, level
+
+
+def limit_data(up_widths, dn_widths):
+    starts = [5e-9 + 20e-9 * k for k in range(len(up_widths))]
+    time, up = pulse_train(starts, up_widths)
+    _, dn = pulse_train([t + 10e-9 for t in starts], dn_widths)
+    return {"time": time, "v(up)": up, "v(dn)": dn}
+
+
+def test_limited_width_of_ended_pulses():
+    data = limit_data([2e-9, 2e-9, 2e-9], [0.4e-9, 3e-9, 3e-9])
+    assert model.limited_width(data, 0.9) == pytest.approx(2.5e-9, abs=20e-12)
+
+
+def test_pulse_that_was_not_ended_fails():
+    data = limit_data([2e-9, 2e-9, 6e-9], [2e-9, 2e-9, 2e-9])
+    with pytest.raises(loop.BenchError):
+        model.limited_width(data, 0.9)
+
+
+def test_too_few_long_pulses_fail():
+    data = limit_data([2e-9, 0.4e-9, 0.4e-9], [2e-9, 0.4e-9, 0.4e-9])
+    with pytest.raises(loop.BenchError):
+        model.limited_width(data, 0.9)
+
+
+def loss_trace(before, after, relock=True):
+    trace = {key: [] for key in model.TRACE_FIELDS}
+    trace["lock"] = [[5000.0]]
+    trace["refloss"] = [[10000.0, before, after]]
+    if relock:
+        trace["relock"] = [[4800.0]]
+    return trace
+
+
+@pytest.mark.parametrize("after", [20.4, 19.6])
+def test_reference_loss_drift_either_way(after):
+    figures = model.ref_loss(loss_trace(20.0, after))
+    assert figures["ref_loss_drift_pct"] == pytest.approx(2.0)
+    assert figures["ref_loss_relock_us"] == pytest.approx(4.8)
+
+
+def test_reference_loss_without_relock_fails():
+    with pytest.raises(loop.BenchError):
+        model.ref_loss(loss_trace(20.0, 20.1, relock=False))
+
+
+def test_reference_loss_without_the_stop_fails():
+    trace = loss_trace(20.0, 20.1)
+    trace["refloss"] = []
+    with pytest.raises(loop.BenchError):
+        model.ref_loss(trace)

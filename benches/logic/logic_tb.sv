@@ -4,7 +4,8 @@
 module logic_tb;
 
   localparam real HOST_HALF_NS = 6.5;
-  localparam real LOCK_LIMIT_US = 8.0;
+  // Lock within 7.2 us, 10 % inside the lock-time row
+  localparam real LOCK_LIMIT_US = 7.2;
   localparam logic [2:0] CTRL = 3'd0, NDIV = 3'd1, BAND = 3'd2, IP = 3'd3, II = 3'd4;
   localparam logic [2:0] STATUS = 3'd5, GAIN = 3'd6, STATE = 3'd7;
   localparam logic [3:0] STATE_BAND_COUNT = 4'd3, STATE_PARK = 4'd12;
@@ -44,21 +45,21 @@ module logic_tb;
   logic [6:0] ip;
   logic [5:0] ii;
   logic [3:0] nload;
-  logic lock, cal_error, lost, ref_lost;
-  logic fb, wide, wide_core, clkout;
+  logic lock, cal_error, lost, ref_lost, hold;
+  logic fb, fbq, wide, wide_core, clkout;
   bit wide_held_low = 0, wide_held_high = 0;
 
   assign wide = wide_held_high ? 1'b1 : wide_held_low ? 1'b0 : wide_core;
 
   pll_ctrl dut (
-    .rst_n, .clk_ref(ref_clk), .fb, .wide, .clk_host, .host_sel, .host_write, .host_addr,
+    .rst_n, .clk_ref(ref_clk), .fb, .fbq, .wide, .clk_host, .host_sel, .host_write, .host_addr,
     .host_wdata, .host_rdata, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe,
-    .range, .band, .ip, .ii, .nload, .lock, .cal_error, .lost, .ref_lost
+    .range, .band, .ip, .ii, .nload, .hold, .lock, .cal_error, .lost, .ref_lost
   );
 
   logic_core core (
     .ref_clk, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe, .range, .band,
-    .ip, .ii, .nload, .clkout, .fb, .wide(wide_core)
+    .ip, .ii, .nload, .lock, .hold, .clkout, .fb, .fbq, .wide(wide_core)
   );
 
   // Failure record of this case

@@ -26,7 +26,7 @@ module reset_tb;
 
   logic [7:0] host_rdata [COPIES];
   logic [COPIES-1:0] en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe;
-  logic [COPIES-1:0] range, lock, cal_error, lost, ref_lost;
+  logic [COPIES-1:0] range, hold, lock, cal_error, lost, ref_lost;
   logic [2:0] band [COPIES];
   logic [6:0] ip [COPIES];
   logic [5:0] ii [COPIES];
@@ -34,13 +34,14 @@ module reset_tb;
 
   for (genvar copy = 0; copy < COPIES; copy++) begin : copies
     pll_ctrl dut (
-      .rst_n, .clk_ref(clk_ref[copy]), .fb(fb[copy]), .wide(1'b0), .clk_host,
+      .rst_n, .clk_ref(clk_ref[copy]), .fb(fb[copy]), .fbq(fb[copy]), .wide(1'b0),
+      .clk_host,
       .host_sel(1'b0), .host_write(1'b0), .host_addr(3'd0), .host_wdata(8'd0),
       .host_rdata(host_rdata[copy]),
       .en_bias(en_bias[copy]), .pre(pre[copy]), .pfd_en(pfd_en[copy]), .ph_run(ph_run[copy]),
       .ph_sel(ph_sel[copy]), .cal_up(cal_up[copy]), .cal_dn(cal_dn[copy]), .oe(oe[copy]),
       .range(range[copy]), .band(band[copy]), .ip(ip[copy]), .ii(ii[copy]), .nload(nload[copy]),
-      .lock(lock[copy]), .cal_error(cal_error[copy]), .lost(lost[copy]),
+      .hold(hold[copy]), .lock(lock[copy]), .cal_error(cal_error[copy]), .lost(lost[copy]),
       .ref_lost(ref_lost[copy])
     );
   end
@@ -62,6 +63,7 @@ module reset_tb;
       $display("reset %s %s ip %b", scenario(copy), moment, ip[copy]);
       $display("reset %s %s ii %b", scenario(copy), moment, ii[copy]);
       $display("reset %s %s nload %b", scenario(copy), moment, nload[copy]);
+      $display("reset %s %s hold %b", scenario(copy), moment, hold[copy]);
       $display("reset %s %s lock %b", scenario(copy), moment, lock[copy]);
       $display("reset %s %s cal_error %b", scenario(copy), moment, cal_error[copy]);
       $display("reset %s %s lost %b", scenario(copy), moment, lost[copy]);

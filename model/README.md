@@ -12,12 +12,12 @@ the same band and controls, because the high range is always the faster.
 | file | block | what it carries |
 |---|---|---|
 | `params.sv` | parameter file | one `name value` pair a line; a garbled line or a missing name stops the run |
-| `pfd.sv` | `pfd` | tristate core with its reset delay, the delay to the pumps (clock-to-output included), the UP/DN width offset and `wide` |
+| `pfd.sv` | `pfd` | tristate core with its reset delay, the delay to the pumps (clock-to-output included), the UP/DN width offset, `wide`, and the end of a pump pulse after `pfd_limit_ns` while `lim` is high |
 | `cp.sv` | `cp` | I_P and I_I from the codes and the current per code, UP/DN mismatch of the proportional pump, the net overlap charge of a compare, the switch delay, `cal_up` and `cal_dn` |
-| `srlf.sv` | `srlf` | C1, C2A, C2B and the `vcp` node's own capacitance, charge sharing as each C2 is held, reset to VDD/2, the precharge |
-| `phases.sv` | `phases` | fref/2 toggle, the measured select and reset edges after `ref`, the freeze by `ph_run` and `ph_sel` |
+| `srlf.sv` | `srlf` | C1, C2A, C2B and the `vcp` node's own capacitance, charge sharing as each C2 is held, reset to VDD/2, the precharge, and `vcp` at VDD/2 while the held C2's reset is closed by `hold` |
+| `phases.sv` | `phases` | fref/2 toggle, the measured select and reset edges after `ref`, the freeze by `ph_run` and `ph_sel`, both resets closed by `hold` |
 | `ring.sv` | `ring` | frequency of each of the 16 codes of `range` and band over `vci` from the measured table, relative K_P over `vci` with its bend in `vcp` for each range, supply sensitivity of each code |
-| `pva.sv`, `divider.sv` | `pva`, `divider` | their delays, `oe` retimed on the falling edge, the load of N - 1 |
+| `pva.sv`, `divider.sv` | `pva`, `divider` | their delays, `oe` retimed on the falling edge, the load of N - 1, `fb` high for one ring period and `fbq` from the count's bit 1 |
 | `pll_model.sv` | top | the logic, or preset codes with the loop closed from a chosen phase error |
 | `lead_bench.sv` | | the proportional charge held for a fixed fb lead |
 
@@ -38,6 +38,8 @@ and runs it once a value of N with these plusargs:
 | `+cycles=K` | reference cycles traced after the phase step |
 | `+step_ns=S` | the reference moves S ns earlier once locked, so fb is late |
 | `+ripple_mv=A`, `+ripple_mhz=F` | supply sine switched on after the step response |
+| `+ref_stop_ns=T` | if above 0, the reference stops in lock for T ns after the supply sine and then runs again |
+| `+ii_scale=S` | optional, the integral pump's current a code is multiplied by S |
 
 With `-P pll_model.PRESET=1` the logic is left out, and `+band`, `+ip`, `+ii`,
 `+vci` and `+error_ns` set the codes, the starting `vci` and the error of the
@@ -59,12 +61,14 @@ unknown keyword, a line with the wrong count or an unfinished trace.
 | `step` | time of the first moved reference edge, and the step |
 | `state` | `vci` and `vcp` after the step response |
 | `ripple` | start, amplitude and frequency of the supply sine |
+| `refloss` | time the reference stopped, the `fb` period in lock, and the `fb` period at the end of the stop |
+| `relock` | time from the reference's return to lock |
 | `done` | the run finished |
 
 ## Assertions
 
 A run that prints an assertion failure fails the bench. The model checks that
-each C2 was reset for at least 10 ns before it is held, that no C2 is held and
-reset at once and both C2 are never held together, that `vci` and `vcp` stay
+each C2 was reset for at least 10 ns (or by `pre` or `hold`) before it is
+held, that no C2 is held and reset at once unless `hold` is high and both C2 are never held together, that `vci` and `vcp` stay
 within the rails, that `lock` never rises while `pfd_en` is low, and that the
 loop is closed only with N of 8 to 16 and non-zero pump codes.

@@ -7,12 +7,14 @@ clock domains, each released from the asynchronous `rst_n` by its own two-flop
 synchroniser:
 
 - the sequencer, lock detector and trim on the 50 MHz reference `clk_ref`,
-- the count windows and the reference-loss monitor on the divider output `fb`,
+- the calibration windows on both edges of the divider's count bit `fbq`, in two
+  domains of their own,
+- the slip windows and the reference-loss monitor on the divider output `fb`,
 - the register block on the host clock `clk_host`.
 
 Every control to the analog core is a flip-flop loaded from the sequencer's
-state, so none can glitch. The one exception is the reference-loss gate
-described below. Multi-bit values cross between domains only through a
+state, so none can glitch. The exceptions are the reference-loss gate and
+`hold`, described below. Multi-bit values cross between domains only through a
 request and acknowledge handshake (`bus_sync`) or as counts that the `fb`
 domain holds still until the sequencer has read them. The receiving side of
 `bus_sync` takes the word from the sender's holding register in the cycle its
@@ -24,7 +26,7 @@ acknowledge.
 | `pll_ctrl.sv` | top level, domain crossings and the reference-loss gate |
 | `pll_seq.sv` | sequencer, band search, gain measurement, lock detector |
 | `pll_divide.sv` | rounding divider for the pump codes |
-| `pll_count.sv` | count window on `fb` |
+| `pll_count.sv` | count window on `fbq`, its inverse or `fb` |
 | `pll_refmon.sv` | reference-loss monitor on `fb` |
 | `pll_regs.sv` | host registers and sticky flags |
 | `bus_sync.sv`, `sync_bit.sv`, `reset_sync.sv` | crossings and reset release |
@@ -35,7 +37,8 @@ acknowledge.
 |---|---|---|---|
 | `rst_n` | in | 1 | asynchronous reset, active low |
 | `clk_ref` | in | 1 | 50 MHz reference, the sequencer's clock |
-| `fb` | in | 1 | divider output, counted at N_CAL during calibration and at N in lock |
+| `fb` | in | 1 | divider output, high for one ring period, counted at N in lock |
+| `fbq` | in | 1 | the divider's count bit 1, a square wave at the rate of `fb` at N_CAL, both edges counted during calibration |
 | `wide` | in | 1 | the detector's last compare was wide |
 | `clk_host` | in | 1 | register port clock |
 | `host_sel`, `host_write` | in | 1 | access on a rising `clk_host` edge, a write when `host_write` is high |
@@ -48,6 +51,7 @@ acknowledge.
 | `ip` | out | 7 | proportional pump code, 1 uA a step |
 | `ii` | out | 6 | integral pump code, 1 uA a step |
 | `nload` | out | 4 | divider load value, ratio minus 1 |
+| `hold` | out | 1 | the monitor's flag, which closes both C2 resets in `phases` after a reference loss |
 | `lock` | out | 1 | lock indication |
 | `cal_error`, `lost`, `ref_lost` | out | 1 | status flags, as in `STATUS` |
 
@@ -86,11 +90,11 @@ written 1 while the sequencer is parked. Writing enable 0 stops the loop.
 | `OFF` | 0 | everything low, band 7 of the low range, codes 0, divider at N_CAL | |
 | `STOP` | 1 | `oe` and `pfd_en` low, the rest held, so `oe` falls a cycle before the divider ratio changes | 1 |
 | `PRECHARGE` | 2 | `en_bias` and `pre` high, band 7 of the low range, divider at N_CAL; C2B is held in the first half and C2A in the second | 10 |
-| `BAND_COUNT` | 3 | the probe range and band with `pre` high, count window opened on the falling edge after the switch | 16 |
+| `BAND_COUNT` | 3 | the probe range and band with `pre` high, count window opened on the falling edge after the switch | 8 |
 | `BAND_WAIT` | 4 | count read through the handshake | 3 to 4 |
 | `GAIN_SELECT` | 5 | `ph_sel` picks the C2 of this step, `ip` = CAL_CODE; before the C2B step `pre` clears `vcp` and the first count is read | 2, then 4 |
 | `GAIN_PULSE` | 6 | `cal_dn` (C2A) or `cal_up` (C2B) for one period | 1 |
-| `GAIN_COUNT` | 7 | count window, opened on an `fb` edge | 80 |
+| `GAIN_COUNT` | 7 | count window, opened on the rising edge of `clk_ref` | 40 |
 | `GAIN_WAIT` | 8 | `pre` high, C2B reset, second count read | 3 to 4 |
 | `TRIM` | 9 | pump codes divided out, C2B still reset | 5 |
 | `CLOSE` | 10 | `pre` low, divider at N, `ph_run` and `pfd_en` high, lock detector running | until lock |
@@ -101,16 +105,16 @@ Each control is loaded from the next state, so it changes on the same
 `clk_ref` edge as the state. An enabling write reaches `PRECHARGE` about
 100 ns after the host edge that takes it, because a start from `OFF` skips
 `STOP`. The 10 cycles of precharge are 5 time constants of C1 at ss_hot
-(39.9 ns). With the model the steps before `CLOSE` take 5.4 to 5.6 us with
-four band windows and 5.9 us with five, and the loop then needs 1 to 3 us to
-settle and show 16 clean cycles, depending on the kept code's frequency error
-at VDD/2.
+(39.9 ns). The steps before `CLOSE` take about 153 reference cycles (3.1 us)
+with four band windows and 165 (3.3 us) with five, and the loop then needs 1
+to 3 us to settle and show 16 clean cycles, depending on the kept code's
+frequency error at VDD/2.
 
 A band window opens on the falling edge of `clk_ref` after the band has
-switched, so the ring has half a reference period, and then the two `fb`
+switched, so the ring has half a reference period, and then the two `fbq`
 edges of the synchroniser, to settle before the first counted edge. The gain
 windows open on the rising edge one cycle after their pulse. When either gain
-window closes, `pre` and the C2 swap move `vcp` while `fb` is still counted
+window closes, `pre` and the C2 swap move `vcp` while `fbq` is still counted
 for its last two edges, so both counts end alike. The dividers are loaded on
 the edge that reads the second count and find two quotient bits a cycle.
 
@@ -118,8 +122,17 @@ the edge that reads the second count and find two quotient bits a cycle.
 step is on C2. It is raised again before the second step to remove the part of
 the first step that the `vcp` node's own capacitance carries across the swap.
 
-The band search counts `fb` over 16 reference cycles at each probe and
-compares the count with the target 16 N / N_CAL. Its first window counts
+Calibration counts both edges of `fbq`, the divider's count bit 1. At N_CAL =
+4 it is a square wave at the rate of `fb`, so its edges lie half a period of
+`fb` apart, and a window counts twice as many edges as `fb` gives with the
+same spread of one count. `fb` itself is high for only one ring period, so
+counting both of its edges would spread a window's count over two. One
+counter takes the rising edges and one the falling edges, each in its own
+domain with its own window synchroniser, and the sequencer adds the two
+counts once both windows have closed. No path runs between the two halves.
+
+The band search counts over 8 reference cycles at each probe and compares the
+count with the target 2 x 8 N / N_CAL = 4 N. Its first window counts
 band 0 of the low range. Where that count lies below the target by more than
 the band tolerance, that is, where the low range alone would end in
 `cal_error`, the search sets `range` and goes on in the high range.
@@ -136,7 +149,7 @@ four windows. Of the counted codes, band 0 of the low range among them, the
 one nearest the target in ratio is kept. Every comparison is made by
 products, so that no division is needed.
 
-The gain step counts `fb` over 80 reference cycles after a one-period
+The gain step counts over 40 reference cycles after a one-period
 `cal_dn` pulse on C2A and again after a `cal_up` pulse on C2B. Δcount is the
 second count less the first. The codes are
 
@@ -168,16 +181,26 @@ loop stays closed and `lock` returns after the next 16 clean cycles.
 
 ## Reference loss
 
+The slip windows of `LOCKED` count the rising edges of `fb` alone, which must
+give exactly 16 in 16 reference cycles.
+
 The monitor on `fb` watches a count of reference cycles that `clk_ref`
 advances on every falling edge and that reaches the `fb` domain as a 3-bit
 Gray code. While the sequencer calibrates it trips after N + 2 `fb` edges
 without a new count, because `fb` then runs at up to several times the
-reference rate. With the loop closed the detector holds DN on from the first
-missing edge, so the monitor trips on the third `fb` edge without a new count
-(parameter MISS_CLOSED). It then sets `ref_lost` and gates `pfd_en`, `oe` and
+reference rate. With the loop closed DN is on from the first missing edge, so
+the monitor trips on the third `fb` edge without a new count. It registers
+whether the count moved and counts one edge behind, with the edges left as a
+one-hot pattern that shifts down, so that no compare lies in front of its
+registers at 3.3 ns. Its limits are therefore one less (N + 1, and
+MISS_CLOSED = 2). It then sets `ref_lost` and gates `pfd_en`, `oe` and
 `lock` low at once. The gate is an AND of each registered output with the
-monitor's registered flag, so it cannot glitch, and it is the only path to an
-analog output that does not start at a `clk_ref` flip-flop.
+monitor's registered flag, so it cannot glitch. The same flag leaves as
+`hold`, which closes both reset switches of `phases`, so the held C2 and `vcp`
+return to VDD/2 without a reference edge and the ring runs on `vci` alone.
+The DN charge before the trip is bounded in the detector, which ends any pump
+pulse after about 2 ns while `lock` is high. The gate and `hold` are the only
+paths to an analog output that do not start at a `clk_ref` flip-flop.
 
 The count looks still between two `fb` edges only when a multiple of eight
 reference cycles lies between them, so `fb` may run up to seven reference
@@ -188,16 +211,17 @@ for three edges.
 
 When the reference returns, the sequencer sees the flag and acknowledges it
 only after its own `pfd_en`, `oe` and `lock` are low, so the gate opens onto
-safe values. With auto_relock set the sequence restarts from precharge. With
+safe values and `hold` falls. With auto_relock set the sequence restarts from precharge. With
 it clear the sequencer parks in `PARK` with the loop open (`pfd_en` low,
 `ph_run` high, codes and band held) until you write `CTRL` with enable 1 or
 write `NDIV`.
 
 ## Timing
 
-`clk_ref`, `fb` and `clk_host` are asynchronous to each other. The count clock
-`fb` runs at up to 1/3.3 ns, and only the window counter and the monitor run
-on it. The model bench prints the shortest `fb` period from enable to lock as
+`clk_ref`, `fb`, `fbq` and `clk_host` are asynchronous to each other. `fb`
+and `fbq` run at up to 1/3.3 ns. Only the slip counter and the monitor run on
+`fb`, and only the two calibration counters on the edges of `fbq`. The model
+bench prints the shortest `fb` period from enable to lock as
 `count_period_min_ns`. Every single-bit crossing ends in a two-flop
 synchroniser. The multi-bit crossings (`bus_sync` words, the window count and the ratio N that
 the monitor takes) are held still by their handshakes and need no timing
@@ -205,8 +229,8 @@ across domains. The reference count moves while `fb` samples it, so it
 crosses as a Gray code from flip-flops with a two-flop synchroniser on each
 bit, and every sample is a whole count. The lock windows and the reference
 count are launched on the falling edge of `clk_ref`. The gate from the
-monitor's flag to `pfd_en`, `oe` and `lock` is the one path from the `fb`
-domain to an output.
+monitor's flag to `pfd_en`, `oe` and `lock`, and `hold`, are the paths from
+the `fb` domain to an output.
 
 ## Parameters
 
@@ -214,12 +238,15 @@ domain to an output.
 |---|---|---|
 | `N_CAL` | 4 | divider ratio while counting for calibration |
 | `CAL_CODE` | 13 | `ip` during the gain step, about 0.2 V on 1.32 pF of `vcp` for one period |
-| `W_BAND` | 16 | band window, reference cycles |
-| `W_GAIN` | 80 | gain window, reference cycles |
+| `W_BAND` | 8 | band window, reference cycles, both edges of `fbq` counted |
+| `W_GAIN` | 40 | gain window, reference cycles, both edges of `fbq` counted |
 | `LOCK_CYCLES` | 16 | clean cycles for lock |
 | `BAND_TOL_NUM`, `BAND_TOL_DEN` | 4, 3 | largest ratio of the kept code's count to the target, and the shortfall of band 0 of the low range that takes the high range |
-| `G_P` | 117 | 2 β_P W_GAIN CAL_CODE / (h N_CAL k), for β_P = 0.30, h = 0.88 and k = 1.51 |
-| `G_I` | 52 | 2 β_I W_GAIN CAL_CODE (C1 / C_vcp) / (ρ N_CAL k), for β_I = 0.015, C1 / C_vcp = 30.3 and ρ = K_I / K_P = 3 |
+| `G_P` | 106 | 2 β_P E W_GAIN CAL_CODE / (h N_CAL k), for β_P = 0.27, h = 0.88 and k = 1.51 |
+| `G_I` | 52 | 2 β_I E W_GAIN CAL_CODE (C1 / C_vcp) / (ρ N_CAL k), for β_I = 0.015, C1 / C_vcp = 30.3 and ρ = K_I / K_P = 3 |
+
+E = 2 is the number of counted edges a period of `fbq` (localparam `EDGES` of
+`pll_seq`).
 
 The factor k = (h + a / (1 - a)) / h accounts for the share a = C_node / (C2 +
 C_node) of each proportional step that the `vcp` node's own capacitance
@@ -248,12 +275,13 @@ ss_cold. The logic bench reads every parameter it needs from `pll_ctrl.sv`.
 `make synth` lints the RTL in Verilator (`-Wall`) and Icarus, then synthesises
 it in Yosys and fails on a latch or a warning. `python3 benches/logic.py reset`
 holds `rst_n` low with every clock running, with `clk_ref` stopped, and with
-`clk_ref` and `fb` stopped, releases it and prints `unknown_outputs`, the
+`clk_ref`, `fb` and `fbq` stopped, releases it and prints `unknown_outputs`, the
 number of outputs with an x or z bit.
 
 `python3 benches/logic.py` runs the reset test and then the logic bench, which
 closes the loop through the real-number model's blocks (`model/`) and runs each
-case in Icarus. The block figures come from `tests/cases/logic_nominal.txt`
+case in Icarus. The model's divider gives `fb` high for one ring period and
+`fbq` from its count's bit 1, as the transistor divider does. The block figures come from `tests/cases/logic_nominal.txt`
 (the model bench's fit at tt), `tests/cases/logic_ss_hot.txt` (at ss_hot) and
 `tests/cases/logic_ss_cold.txt` (at ss_cold), and some cases scale the ring or
 its K_P. The bench prints `cases`, `failures`, `listed_misses`,
@@ -270,7 +298,7 @@ line has no reason, or if it names a case that does not exist.
 
 | case | what it checks |
 |---|---|
-| `n8`, `n9`, `n16` | lock within 8 us, the nearest band, Δcount within two counts of the model, codes as rounded from Δcount and not clamped, N in lock |
+| `n8`, `n9`, `n16` | lock within 7.2 us, the nearest band, Δcount within two counts of the model, codes as rounded from Δcount and not clamped, N in lock |
 | `switch0` to `switch6` | the same with the ring scaled so that the target lies halfway in ratio between two bands |
 | `n8_ss_hot`, `n16_ss_hot` | the same with the figures at ss_hot |
 | `n8_ss_cold` to `n16_ss_cold` | the same with the figures at ss_cold, where band 0 of the low range falls short of the upper N by more than the tolerance, so those take the high range |

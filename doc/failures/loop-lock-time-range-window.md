@@ -15,4 +15,4 @@ Before the high range, the same bench at ss_cold kept the low range's band 0 at 
 
 ## Status
 
-Open. The extra window is inherent in the range decision, and a later change shortens the calibration. Until then `lock_time` misses at ss_cold, and the five lock cases above stand as listed misses of the logic bench.
+Closed by the shorter calibration (the calibration-time note). The extra window stays, because it is inherent in the range decision, but every window is half as long. The five lock cases above pass and are off the list of misses.

@@ -4,7 +4,7 @@ set -euo pipefail
 
 # Check the EDA tools of the machine image
 missing=""
-for tool in ngspice xschem magic iverilog verilator yosys signoff make; do
+for tool in ngspice xschem magic iverilog verilator yosys openroad signoff make; do
   command -v "$tool" >/dev/null 2>&1 || missing="$missing $tool"
 done
 if [ -n "$missing" ]; then
@@ -12,6 +12,7 @@ if [ -n "$missing" ]; then
   exit 1
 fi
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "install: no sky130A under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
+[ -f "${FLOW_HOME:-}/Makefile" ] || { echo "install: no stock OpenROAD flow under FLOW_HOME (${FLOW_HOME:-unset})" >&2; exit 1; }
 
 # Install Debian packages
 if command -v apt-get >/dev/null 2>&1 && [ "$(id -u)" = 0 ]; then

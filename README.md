@@ -38,21 +38,24 @@ real-number model are built. At ss_cold the starved ring is at its weakest, and
 its fastest band at `vci` = `vcp` = VDD/2 ran only 379 MHz, so the ring now has
 a high current range that the band search takes only where the fastest low band
 falls short of the target by more than the band tolerance of 4/3. At the
-locked corners that happens at ss_cold alone, for N of 11 and above. Every
-measured row is met at the four corners except `lock_time` at ss_cold, where the
-extra band window and the pull-in from the high range's band 0 take up to
-8.86 us. CI takes 60.5 to 63 minutes on 8 cores, past the 60 minutes allowed. The
-noise budget, the spur bench and the logic's flow are not built yet. Everything
-open stands in `signoff/pending`.
+locked corners that happens at ss_cold alone, for N of 11 and above. The
+calibration counts both edges of the divider's count bit 1 (`fbq`), so its
+windows are half as long as before, and in the model the loop locks in at
+most 6.36 us at the four corners. After a loss of the reference the model
+holds its frequency within 0.4 % for 5 us and locks again within 5.3 us once
+the reference returns. Every measured row is met at the four corners, and the
+logic meets every flow row through the stock OpenROAD flow (CI run of commit
+fd5c481). The noise budget and the spur bench are not built yet, and CI takes
+73 minutes against 60. Everything open stands in `signoff/pending`.
 
 The table gives the figures of this version from the sign-off run in CI on a
-clean clone of commit 2d504d9, whose decks are this version's (`signoff run signoff/pll.toml`, bench logs under
+clean clone of commit fd5c481 (`signoff run signoff/pll.toml`, bench logs under
 `build/signoff/pll/spec`), on the extracted ring beside the other blocks as
 schematics with estimated wire loads. The `model` figures come from the model
 fitted to those block simulations at each corner, and the lock figures name the
 run of the two-run form that made them. The logic rows come from Icarus and
-need no corner. The last column gives ss_cold on the design before the high
-range (same benches, extracted ring).
+the flow rows from the stock flow, and need no corner. The last column gives
+ss_cold on the design before the high range (same benches, extracted ring).
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ss_cold before | run | status |
 |---|---|---|---|---|---|---|---|---|
@@ -62,35 +65,43 @@ range (same benches, extracted ring).
 | `outer_reach_high`, % | at least 0 | 98.5 | 51.2 | 161.5 | 8.6 | -39.5 | `vco` | met |
 | `outer_reach_low`, % | at least 0 | 112.7 | 174.1 | 48.0 | 516 | 516 | `vco` | met |
 | `band_step`, largest step at VDD/2 | at most 1.68 | 1.453 | 1.462 | 1.412 | 1.632 | 1.631 | `vco` | met |
-| `band_order`, smallest ratio of a band to the next code | at least 1.05 | 1.121 | 1.125 | 1.117 | 1.128 | 1.13 | `vco` | met |
+| `band_order`, smallest ratio of a band to the next code | at least 1.05 | 1.122 | 1.125 | 1.117 | 1.128 | 1.13 | `vco` | met |
 | `band_target`, worst target to its band | at most 1.294 | 1.085 | 1.104 | 1.080 | 1.256 | 2.11 | `vco` | met |
-| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | 49.3 / 50.3 | 49.5 / 50.7 | 48.9 / 49.8 | 48.5 / 49.8 | not run | `duty` | met |
-| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 3.50 / 4.23 | 3.14 / 4.34 | 3.67 / 4.41 | 3.23 / 4.49 | 2.19 / 2.98 | `model` | met |
-| `peaking`, dB | at most 2 | 0.80 | 0.85 | 0.79 | 0.89 | 1.49 | `model` | met |
-| `zero_position`, zero over bandwidth | at most 0.2 | 0.117 | 0.127 | 0.114 | 0.131 | 0.244 | `model` | met |
-| `lock_time`, enable to lock, us | at most 8 | 7.80 | 7.86 | 7.76 | 8.86 | 8.58 | `model` | open at ss_cold |
-| `supply_tie`, ps peak-to-peak (stretch 100) | at most 150 | 27.5 | 39.1 | 27.8 | 82.0 | 54.3 | `model` | met |
-| `power`, mW, whole core in lock at 800 MHz | at most 12 | 4.19 | | | | | `lock`, transistor run | met |
+| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | 49.3 / 50.3 | 49.4 / 50.7 | 48.9 / 49.9 | 48.7 / 49.8 | not run | `duty` | met |
+| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 3.24 / 3.98 | 3.00 / 4.03 | 3.44 / 3.87 | 3.01 / 4.02 | 2.19 / 2.98 | `model` | met |
+| `peaking`, dB | at most 2 | 0.96 | 0.99 | 0.89 | 0.99 | 1.49 | `model` | met |
+| `zero_position`, zero over bandwidth | at most 0.2 | 0.147 | 0.155 | 0.132 | 0.152 | 0.244 | `model` | met |
+| `lock_time`, enable to lock, us | at most 8 | 5.28 | 5.44 | 5.46 | 6.36 | 8.58 | `model` | met |
+| `supply_tie`, ps peak-to-peak (stretch 100) | at most 150 | 27.3 | 38.5 | 27.1 | 80.7 | 54.3 | `model` | met |
+| `ref_loss_hold`, `fb` period change 5 us after the reference stops, % | at most 2 | 0.29 | 0.38 | 0.25 | 0.24 | | `model` | met |
+| `ref_loss_relock`, us after the reference returns | at most 8 | 4.70 | 5.08 | 4.59 | 5.31 | | `model` | met |
+| `power`, mW, whole core in lock at 800 MHz | at most 12 | 4.23 | | | | | `lock`, transistor run | met |
 | `lock_start`, ns | at least 2 | 2.29 | 2.24 | 2.31 | 2.32 | | `lock`, settling run | met |
-| `lock_typical` / `lock_corners`, ps | at most 100 | 53.0 | 38.1 | 28.9 | 59.1 | | `lock`, settling run | met |
+| `lock_typical` / `lock_corners`, ps | at most 100 | 54.3 | 37.9 | 28.9 | 67.6 | | `lock`, settling run | met |
 | `lock_count` | 0 | 0 | 0 | 0 | 0 | | `lock`, transistor run | met |
 | `lock_sign` | 1 | 1 | 1 | 1 | 1 | | `lock`, transistor run | met |
-| `model_agreement`, % of the step | at most 20 | 4.5 | 5.3 | 4.1 | 7.6 | | `lock`, model against settling run | met |
+| `model_agreement`, % of the step | at most 20 | 4.4 | 5.3 | 3.9 | 6.8 | | `lock`, model against settling run | met |
 | `logic_failures` / `logic_cases` / `logic_cal_fail` | 0 / 10 / 1 | 0 / 41 / 3 | | | | | `logic` | met |
 | `logic_reset`, unknown outputs | 0 | 0 | | | | | `logic`, Icarus | met |
+| `flow_route`, route violations | 0 | 0 | | | | | `flow` | met |
+| `flow_derate`, % | at least 5 | 5 | | | | | `flow` | met |
+| `setup_slow` / `hold_slow`, slack, ns | at least 0 | 0.203 / 0.252 | | | | | `flow`, ss_100C_1v60 | met |
+| `setup_fast` / `hold_fast`, slack, ns | at least 0 | 1.713 / 0.084 | | | | | `flow`, ff_n40C_1v95 | met |
 
-The "before" model figures at ss_cold come from the model bench after the
+The `ref_loss_hold` and `ref_loss_relock` rows are this project's own, in
+`signoff/pll.toml`; the model runs them at N = 16 with the integral pump 1.25
+times its trimmed current. The "before" model figures at ss_cold come from the model bench after the
 reference-loss monitor was repaired (the reference-loss false-trip note); on
 the landed design N = 14 did not lock within 30 us. The "before" `band_step`,
 `band_order` and `band_target` are worked from that run's bands at VDD/2 (800 MHz against
 379 MHz for the target). On the landed design the lock bench stopped at ss_cold
 in its band probe, and with the probe repaired its placement run started from
 a wrong operating point (the operating-point note), so it has no "before"
-figures. The logic bench runs 41 cases, and 6 more listed misses that print their reason and
-gate nothing (`tests/cases/logic_misses.txt`): five lock times of 8.01 to
-8.73 us at the ss_cold figures and the case whose every band is too fast, which
-the first band window on band 0 no longer reaches (the range-window note). The
-jitter, spur and flow rows have no bench yet and stand in `signoff/pending`.
+figures. The logic bench runs 41 cases, and one more listed miss that prints
+its reason and gates nothing (`tests/cases/logic_misses.txt`): the case whose
+every band is too fast, which the first band window on band 0 no longer
+reaches (the range-window note). Its lock times run from 4.23 to 6.27 us. The
+jitter and spur rows have no bench yet and stand in `signoff/pending`.
 
 `band_target` takes the nearest band of either range, while the search keeps
 low band 0 wherever the target lies within 4/3 of it. The `vco` bench also
@@ -191,6 +202,17 @@ register map, states and timing are in `rtl/README.md`. `make synth` lints it
 with Verilator and Icarus and synthesises it with Yosys, and fails on any latch
 or warning.
 
+`flow/run.sh` takes the same RTL through the stock OpenROAD flow on sky130hd
+(`flow/README.md`), with `clk_ref` at 20 ns, `fb` and `fbq` at 3.3 ns (both
+edges of `fbq`), `clk_host` at 10 ns, the four clocks in asynchronous groups
+and a 5 % early and late derate, timed at the slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) Liberty. In the CI run of commit fd5c481 (`flow` bench, 23
+minutes on two cores) the routed logic had 4350 cells and 42406 um2 of cell
+area, and OpenSTA estimated 9.19 mW at the fast corner with its default
+switching activity on every net at the constrained clock rates. That is an
+upper bound rather than the logic's power in lock, where `fb` and `fbq` run
+four times slower than their constraint and the calibration counters are idle.
+
 ## Loop model
 
 The real-number model (`model/`, SystemVerilog for Icarus) has one module a
@@ -255,8 +277,9 @@ extracted ring at every corner, while the other blocks stay schematics.
 
 ## Set-up and tests
 
-On a fresh machine with the EDA tools and the sky130A PDK under `$PDK_ROOT`, two
-commands set up the project and pass its tests:
+On a fresh machine with the EDA tools, the sky130A PDK under `$PDK_ROOT` and the
+stock OpenROAD flow under `$FLOW_HOME`, two commands set up the project and pass
+its tests:
 
 ```
 bash tools/install.sh
@@ -266,7 +289,8 @@ make test
 `make test` netlists every schematic into `build/xschem/`, draws and extracts
 the ring (`make layout`), lints and synthesises the logic (`make synth`), and runs the
 measurement tests with pytest. `tools/install.sh` checks that ngspice, xschem,
-Magic, Icarus, Verilator, Yosys and `signoff` are on the path. The main job is
+Magic, Icarus, Verilator, Yosys, OpenROAD and `signoff` are on the path and
+that `$FLOW_HOME` holds the flow. The main job is
 sign-off:
 
 ```
@@ -284,33 +308,36 @@ CI (`.ci/run`) installs what it uses, runs `make test`, prints
 side by side, printing each log whole when it ends.
 Signoff runs the benches and their corners side by side, then plants each fault
 in a copy and reruns the row it names. It queues the benches in the order of
-the rows in the locked limits file (`vco`, `model`, `duty`, `lock`, `logic`),
-whatever their order in `signoff/pll.toml`, so the lock bench, the longest,
-starts only when the last `duty` samples do and ends the spec part.
+the rows in the locked limits file (`vco`, `model`, `duty`, `lock`, `logic`,
+`flow`), whatever their order in `signoff/pll.toml`, so the lock bench starts
+only when the last `duty` samples do, and the flow after it.
 
-On a clean clone of commit 2d504d9 on an 8-core machine, with an empty HOME,
-CI ended with exit status 0 after 63.1 minutes. The install, the build and the
+On a clean clone of commit fd5c481 on an 8-core machine, with an empty HOME,
+CI ended with exit status 0 after 73.3 minutes. The install, the build and the
 tests took about a minute, `signoff run signoff/ring.toml` ended SIGNOFF PASS
 beside the loop's configuration, and `signoff run signoff/pll.toml` ended
-SIGNOFF OPEN with its spec rows in 42.4 minutes and its four faults, all
-caught, in 20.5 minutes. That commit ran the `vco` bench's four sweeps side by
-side, which this version does not (the same decks, so the same figures), and
-the clean-clone run of this version's benches (commit e8043f7) took
-60.5 minutes: spec rows in 42.4 and faults in 17.9. Both are past the 60
-minutes allowed, which is open (the CI-time note in `doc/failures`). Under a
-full load every simulation runs more slowly than alone (eight copies of one
-deck side by side each take 1.0 to 1.7 times as long as one), and the benches'
-own threads crowd the machine further, so the times below, from the run of
-commit 2d504d9, are longer than those of the same benches run one at a time.
+SIGNOFF OPEN with its spec rows in 50.1 minutes (35 of 37 met, the jitter and
+spur rows without a bench) and its four faults, all caught, in 22.9 minutes.
+That is past the 60 minutes allowed, which is open (the CI-time note in
+`doc/failures`). The clean-clone run of commit e8043f7, before the flow, took
+60.5 minutes. The `flow` bench starts after the `logic` bench, 27 minutes into
+the run, and its 23 minutes on two cores, most of them in detailed routing,
+end the spec rows 4 minutes after the last `lock` bench, so the faults start
+later. Under a full load every simulation runs more slowly than alone (eight
+copies of one deck side by side each take 1.0 to 1.7 times as long as one),
+and the benches' own threads crowd the machine further, so the times below,
+from the run of commit fd5c481, are longer than those of the same benches run
+one at a time.
 
 | bench | wall time a corner in that run, all corners side by side |
 |---|---|
-| `vco` | 6 to 9 minutes, beside the `model` bench |
-| `model`, four threads | 10 to 14 minutes, the longest at ss_cold (both ranges) |
+| `vco` | 11 to 14 minutes, beside the `model` bench |
+| `model`, four threads | 10 to 15 minutes, the longest at ss_cold (both ranges) |
 | `duty`, eight samples a corner | 2 to 6 minutes a sample |
-| `lock`, settling run beside the transistor run and model fit | 16 to 18 minutes, starting 22 to 24 minutes into the run, once the last `duty` sample had started |
+| `lock`, settling run beside the transistor run and model fit | 19 to 21 minutes, starting 24 to 26 minutes into the run, once the last `duty` sample had started |
 | `logic`, no corner | about a minute |
-| faults (`vco` eight times, `model` four times, `logic` once) | 20.5 minutes after the spec rows |
+| `flow`, no corner, two cores | 23 minutes, starting 27 minutes into the run |
+| faults (`vco` eight times, `model` four times, `logic` once) | 22.9 minutes after the spec rows |
 | `ring` (`signoff/ring.toml`) | 90 seconds for the four corners' `ring_top`, with DRC, LVS and extraction in about a minute |
 
 ## Benches

@@ -223,9 +223,12 @@ and `fbq` run at up to 1/3.3 ns. Only the slip counter and the monitor run on
 `fb`, and only the two calibration counters on the edges of `fbq`. The model
 bench prints the shortest `fb` period from enable to lock as
 `count_period_min_ns`. Every single-bit crossing ends in a two-flop
-synchroniser. The multi-bit crossings (`bus_sync` words, the window count and the ratio N that
-the monitor takes) are held still by their handshakes and need no timing
-across domains. The reference count moves while `fb` samples it, so it
+synchroniser. The multi-bit crossings (`bus_sync` words, the window counts and
+the ratio N that the monitor takes) are held still by their handshakes and
+need no timing across domains. The calibration count that the sequencer reads
+is the sum of the two `fbq` counters, an adder between registers of both
+edges of `fbq`, which settles before both synchronised done flags reach
+`clk_ref`. The reference count moves while `fb` samples it, so it
 crosses as a Gray code from flip-flops with a two-flop synchroniser on each
 bit, and every sample is a whole count. The lock windows and the reference
 count are launched on the falling edge of `clk_ref`. The gate from the

@@ -186,3 +186,16 @@ faster duty loop in the pva (300 ns of the `duty` bench's settling a band and
 sample) or a front end with fewer devices for the settling run (the detector
 alone holds 404 transistors, 30 of its cells in delay lines). CI time stays
 open in `signoff/pending` with its best figure.
+
+## With the flow bench
+
+The logic's flow bench (commit fd5c481) took CI to 73.3 minutes on a clean
+clone: spec rows in 50.1 minutes and faults in 22.9. Signoff queues it after
+the `logic` bench, so it started 27 minutes into the run, and it took 23
+minutes on two cores, most of them in the detailed router, which starts from
+about 1400 to 2400 violations on met1 and met2 and needs five or more
+iterations to clear them. It ended the spec rows 4 minutes after the last
+`lock` bench, and every fault wave started that much later. The `vco` bench
+took 11 to 14 minutes a corner in that run, against 6 to 9 minutes in the run
+of commit 2d504d9. A floorplan or pin-access setting that lets the router
+start with fewer violations is the first thing to try; none was tried here.

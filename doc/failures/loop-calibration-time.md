@@ -20,3 +20,7 @@ Model bench with G_P = 110 (`benches/run_local.sh CORNER python3 benches/loop.py
 | bandwidth over N, MHz | 3.24 to 3.99 | 3.07 to 4.18 | 3.47 to 4.12 | 3.01 to 4.49 |
 
 At ss_cold N = 11 kept `ip` = 11 at both G_P values, because 110 x 11 / 114 and 117 x 11 / 114 both round to 11, so its bandwidth stayed at 4.49 MHz. G_P = 106 rounds it to 10.
+
+## Outcome
+
+In the CI run of commit fd5c481 (G_P = 106, model bench, extracted ring, other blocks schematic) the largest lock time over N = 8 to 16 was 5.28, 5.44, 5.46 and 6.36 us at tt, ss_hot, ff_cold and ss_cold, and the bandwidth ran from 3.24 to 3.98, 3.00 to 4.03, 3.44 to 3.87 and 3.01 to 4.02 MHz, inside the 7.2 us and the 2.75 to 4.5 MHz that the design keeps as its margin. The logic bench's lock times ran from 4.23 to 6.27 us, and its limit for lock is now 7.2 us.

@@ -11,3 +11,7 @@ The detector ends the charge before the trip. While `lim` (the logic's `lock`) i
 The first RC used a 12 kohm `res_xhigh_po_0p35` of 2 um. In the model bench's `front` deck (detector, pumps, filter, phases and bias) the operating point then failed at all four corners, at ss_hot and ff_cold with "out of range for ^" in the resistor's voltage-coefficient expression during gmin stepping, and ngspice fell back to the transient op, which drops the deck's `.ic`. With an ideal 12 kohm resistor in its place the same deck converged by dynamic gmin stepping, as it did before the change. A linear `res_generic_po` (9.6 kohm, 0.4 x 80 um) into 9 x 9 um of MIM replaced it. A 3.3 kohm version loaded the delay line's last inverter so much that a short pulse reached only 0.59 V there, so the RC now has a driver of its own.
 
 The model carries both paths (`pfd_limit_ns` from a deck of its own in the model bench, `hold` in `phases` and `srlf`). The model bench runs the case at every corner: N = 16 with the integral pump 1.25 times its trimmed current, the reference stopped in lock for 5 us, and the relock once it returns. The model's own host sequence first wrote `CTRL` with auto_relock clear, so the sequencer parked after the reference came back and the run timed out. It now writes auto_relock set, as the register's reset value has it.
+
+## Outcome
+
+In the CI run of commit fd5c481 (model bench, extracted ring, other blocks schematic) the `fb` period 5 us after the reference stopped was within 0.29 %, 0.38 %, 0.25 % and 0.24 % of the locked 20 ns at tt, ss_hot, ff_cold and ss_cold, and the loop locked again 4.70, 5.08, 4.59 and 5.31 us after the reference returned. These figures are the rows `ref_loss_hold` (at most 2 %) and `ref_loss_relock` (at most 8 us) of `signoff/pll.toml`. In the logic bench's `ref_stop` case the monitor still drops `lock` 6 `fb` edges after the last reference edge.

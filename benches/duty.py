@@ -6,6 +6,7 @@ import os
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -31,6 +32,10 @@ PRE_SEQUENCE_NS = 300.0
 OE_LOW_NS = 8000.0
 OE_CYCLES = 100
 OE_BAND = "slow"
+
+# ngspice runs of the bench and the time points they accepted
+RUNS = {"ngspice_runs": 0, "accepted_points": 0}
+RUNS_LOCK = threading.Lock()
 
 
 def log(text):
@@ -112,7 +117,7 @@ def circuit(header, netlist, vdd, point, vci, pre_ns, oe_ns=0.0):
 
 
 def run(deck, work):
-    """Run one deck, fail on any simulator error and return its CPU seconds."""
+    """Run one deck, fail on any simulator error, count it and return its CPU seconds."""
     log_path = deck.with_suffix(".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as out:
@@ -124,14 +129,27 @@ def run(deck, work):
            or "timestep too small" in line.lower()]
     if result.returncode != 0 or bad:
         fail(f"{deck.name} failed (exit {result.returncode}): {' | '.join(bad[:3])}; see {log_path}")
+    try:
+        accepted = measure.accepted_points(text, transient=True)
+    except measure.MeasureError as error:
+        fail(f"{deck.name}: {error}; see {log_path}")
+    with RUNS_LOCK:
+        RUNS["ngspice_runs"] += 1
+        RUNS["accepted_points"] += accepted
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def print_runs():
+    with RUNS_LOCK:
+        for name, count in RUNS.items():
+            print(f"{name} = {count}")
 
 
 def transient(stop_ns, freq_mhz, vectors, data_name):
     step_ps = 1e6 / freq_mhz / STEPS_PER_PERIOD
     return [f".save {vectors}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             "option numdgt=12", f"tran {step_ps:.2f}p {stop_ns:.1f}n 0 {step_ps:.2f}p",
-            f"wrdata {data_name} {vectors}", ".endc", ".end"]
+            f"wrdata {data_name} {vectors}", "rusage accept", ".endc", ".end"]
 
 
 def probe_run_ns(edges, stop_ns, needed):
@@ -172,7 +190,7 @@ def probe(header, netlist, work, vdd, corner):
                       for pin, bit in control_bits(POINTS[name]).items()]
             lines += [f"tran {PROBE_STEP_PS:.0f}p {stop:.0f}n 0 {PROBE_STEP_PS:.0f}p",
                       f"wrdata {deck_name}_{name}.txt v(tap)", "destroy all"]
-        lines += [".endc", ".end"]
+        lines += ["rusage accept", ".endc", ".end"]
         deck = work / f"{deck_name}.sp"
         deck.write_text("\n".join(lines) + "\n")
         log(f"probe {', '.join(stops)} at vci = vcp = vdd/2 for "
@@ -340,6 +358,7 @@ def main():
         freqs = probe(header, netlist, work, vdd, corner)
         if len(sys.argv) > 1 and sys.argv[1] == "oe":
             oe_run(header, netlist, work, vdd, corner, OE_BAND, POINTS[OE_BAND], freqs[OE_BAND])
+            print_runs()
             return
         results = {name: settled_duty(header, netlist, work, vdd, corner, name, point, freqs[name])
                    for name, point in POINTS.items()}
@@ -351,6 +370,7 @@ def main():
     print(f"max_pct = {high:.3f}")
     print(f"f_fast_mhz = {results['fast'][1]:.1f}")
     print(f"f_slow_mhz = {results['slow'][1]:.1f}")
+    print_runs()
 
 
 if __name__ == "__main__":

@@ -236,6 +236,11 @@ def main():
     # Report the higher of the two corners, as no typical corner is timed
     print(f"power_mw = {1e3 * max(power.values()):.3f}")
 
+    # Count the runs, none of them in ngspice, and no flow with --read
+    print(f"flow_runs = {0 if sys.argv[1:] == ['--read'] else 1}")
+    print("ngspice_runs = 0")
+    print("accepted_points = 0")
+
 
 if __name__ == "__main__":
     try:

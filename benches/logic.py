@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -53,8 +54,8 @@ CODES = 2 * RANGE_HIGH
 FLAG_CLEAR, FLAG_SET, FLAG_EITHER = 0, 1, 2
 
 RESET_OUTPUTS = ("host_rdata", "en_bias", "pre", "pfd_en", "ph_run", "ph_sel", "cal_up", "cal_dn",
-                 "oe", "range", "band", "ip", "ii", "nload", "hold", "lock", "cal_error", "lost",
-                 "ref_lost")
+                 "oe", "range", "band", "ip", "ii", "nload", "hold", "lim", "lock", "cal_error",
+                 "lost", "ref_lost")
 RESET_SCENARIOS = ("running", "ref_stopped", "ref_fb_stopped")
 RESET_MOMENTS = ("held", "released", "later")
 
@@ -81,12 +82,19 @@ def compile_bench(output, top, sources):
         raise BenchError(f"{top} did not compile cleanly:\n{messages}")
 
 
+# Icarus runs of the bench
+RUNS = {"icarus_runs": 0}
+RUNS_LOCK = threading.Lock()
+
+
 def simulate(image, arguments, folder):
     try:
         done = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True,
                               cwd=folder)
     except FileNotFoundError:
         raise BenchError("vvp is not on PATH") from None
+    with RUNS_LOCK:
+        RUNS["icarus_runs"] += 1
     return done.returncode, done.stdout, done.stderr
 
 
@@ -318,6 +326,9 @@ RANGE_CLEAR_SHORTFALL = 1.25
 RANGE_SET_SHORTFALL = 1.45
 SLOW_SHORTFALL = 1.45
 
+# Low band whose switch point the manual band write crosses
+MANUAL_SWITCH = 3
+
 
 def case_list(nominal, ss_hot, ss_cold):
     """Each case: name, flow of the testbench, figures, plusargs, and whether it can calibrate."""
@@ -378,12 +389,17 @@ def case_list(nominal, ss_hot, ss_cold):
     add("disable", nominal, 12)
     add("lost_relock", nominal, 12)
     add("lost_hold", nominal, 12)
+    add("relock_zero", nominal, 12)
     add("slip", nominal, 12)
     add("wide_count", nominal, 12)
+    add("ride_through", nominal, 12)
+    add("ride_relock", nominal, 12)
+    add("ride_hold", nominal, 12)
 
     # DN stays on once the reference stops, until the monitor opens the loop
     add("ref_stop", nominal, 16, rails=True)
     add("ref_stop_park", nominal, 16, rails=True)
+    add("ref_stop_ride", nominal, 16, rails=True)
     add("ref_absent", nominal, 9)
     manual_band = nearest_band(nominal, 12)
     manual_ip, manual_ii = trim_codes(gain_delta(nominal, 12, manual_band), 12)
@@ -395,6 +411,12 @@ def case_list(nominal, ss_hot, ss_cold):
         raise BenchError("manual_range: the ss_cold figures keep a low band at N = 16")
     manual_ip, manual_ii = trim_codes(gain_delta(ss_cold, 16, manual_code), 16)
     add("manual_range", ss_cold, 16, "manual", band=manual_code, ip=manual_ip, ii=manual_ii)
+
+    # Manual band written in lock, from one band to the next at a switch point that both reach
+    band_params = varied(nominal, ring_scale=switch_scale(nominal, MANUAL_SWITCH, 12))
+    manual_ip, manual_ii = trim_codes(gain_delta(band_params, 12, MANUAL_SWITCH), 12)
+    add("manual_band", band_params, 12, band=MANUAL_SWITCH, band2=MANUAL_SWITCH + 1, ip=manual_ip,
+        ii=manual_ii)
 
     # Cases that must fail calibration really can't pass it
     for case in cases:
@@ -551,6 +573,11 @@ def main():
         reset_test()
     else:
         raise BenchError("usage: logic.py [reset]")
+
+    # Count the runs, none of them in ngspice
+    print(f"icarus_runs = {RUNS['icarus_runs']}")
+    print("ngspice_runs = 0")
+    print("accepted_points = 0")
 
 
 if __name__ == "__main__":

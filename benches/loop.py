@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -93,12 +94,26 @@ class Corner:
         return lines
 
 
+# ngspice runs of the bench and the time points they accepted
+RUNS = {"ngspice_runs": 0, "accepted_points": 0}
+RUNS_LOCK = threading.Lock()
+COMMANDS_OPEN = 0
+
+
 def run_deck(corner, name, lines, outputs):
     """Write and run one ngspice deck; every named output must appear."""
     deck = corner.work / f"{name}.sp"
     log = corner.work / f"{name}.log"
     for output in outputs:
         (corner.work / output).unlink(missing_ok=True)
+
+    # Ask for the accepted time points at the end, because a batch run with a
+    # control block ignores .option acct
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if not ends:
+        raise BenchError(f"{name}: the deck has no control block")
+    lines = lines[:ends[-1]] + ["rusage accept"] + lines[ends[-1]:]
+    transient = any(line.split()[0].lower() in ("tran", ".tran") for line in lines if line.split())
     deck.write_text("\n".join(lines + [".end", ""]))
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.work,
@@ -118,6 +133,15 @@ def run_deck(corner, name, lines, outputs):
     for output in outputs:
         if not (corner.work / output).is_file():
             raise BenchError(f"{name}: no output {output}, see {log}")
+
+    # Count the run
+    try:
+        points = measure.accepted_points(text, transient)
+    except measure.MeasureError as error:
+        raise BenchError(f"{name}: {error}, see {log}") from None
+    with RUNS_LOCK:
+        RUNS["ngspice_runs"] += 1
+        RUNS["accepted_points"] += points
     return text
 
 
@@ -694,18 +718,17 @@ def correction_sign(errors, drift):
 def timing_run(corner, ring, codes, stop=200e-9):
     """Accepted time points and CPU seconds of the whole transistor deck."""
     lines = core_deck(corner, "timing", codes, ring, stop, 1e-9, 2e-9, ["v(fb)"])
-    lines.insert(lines.index(".control"), ".option acct")
-    lines.insert(-1, "rusage all")
+    lines.insert(-1, "rusage time")
     text = run_deck(corner, "timing", lines, ["timing.txt"])
-    points = cpu = None
-    for line in text.splitlines():
-        words = line.split()
-        if line.strip().startswith("Accepted timepoints") and words:
-            points = int(float(words[-1]))
-        if line.strip().startswith("Total analysis time") and words:
-            cpu = float(words[-1])
-    if points is None or cpu is None:
-        raise BenchError("the timing run printed no time points or CPU time")
+    points = measure.accepted_points(text, transient=True)
+    times = [line.split("=")[-1].strip() for line in text.splitlines()
+             if line.strip().startswith("Total analysis time")]
+    if len(times) != 1:
+        raise BenchError(f"the timing run printed {len(times)} CPU times")
+    try:
+        cpu = float(times[0])
+    except ValueError:
+        raise BenchError(f"unreadable CPU time '{times[0]}' in the timing run") from None
     return points, cpu
 
 
@@ -784,13 +807,28 @@ def main():
 
 
 def run_command(main, name, errors=()):
-    """Run a bench's main; a bench or measurement error exits 1 with its message."""
+    """Run a bench's main, then print its ngspice runs and their accepted time points.
+
+    A bench or measurement error exits 1 with its message. Where one command runs
+    inside another (loop.py model runs model.py's), the outer one prints the totals.
+    """
+    global COMMANDS_OPEN
+    COMMANDS_OPEN += 1
     try:
         main()
     except (BenchError, measure.MeasureError, *errors) as error:
         print(f"{name}: error: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        COMMANDS_OPEN -= 1
+    if COMMANDS_OPEN == 0:
+        with RUNS_LOCK:
+            for figure, count in RUNS.items():
+                print(f"{figure} = {count}")
 
 
 if __name__ == "__main__":
+    # Register this script as loop, because model.py imports loop and would
+    # otherwise load a second copy whose runs this one does not count
+    sys.modules["loop"] = sys.modules[__name__]
     run_command(main, "loop")

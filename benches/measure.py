@@ -1,6 +1,7 @@
 """Waveform measurements"""
 
 import math
+import re
 
 import numpy as np
 
@@ -215,3 +216,32 @@ def cycles_over(edges, start, length):
     if opening + length > edges[-1]:
         raise MeasureError("cycles: the run ends inside the window")
     return count_between(edges, opening, opening + length)
+
+
+def accepted_points(text, transient):
+    """Time points that one ngspice run accepted, from the 'Accepted timepoints' lines of its log.
+
+    ngspice counts over every analysis since the circuit was loaded, so the last line
+    holds the run's total. A run with a transient must have accepted points, and a run
+    of only .op or .ac must have accepted none.
+    """
+    counts = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("Accepted timepoints"):
+            continue
+        found = re.fullmatch(r"Accepted timepoints\s*=\s*(\d+)", line)
+        if not found:
+            raise MeasureError(f"unparsed statistic: {line!r}")
+        counts.append(int(found.group(1)))
+    if not counts:
+        raise MeasureError("the log has no 'Accepted timepoints' line")
+
+    # A reset between two lines would drop the points before it from the total
+    if any(later < earlier for earlier, later in zip(counts, counts[1:])):
+        raise MeasureError(f"accepted time points went down between lines: {counts}")
+    if transient and counts[-1] == 0:
+        raise MeasureError("a run with a transient accepted no time points")
+    if not transient and counts[-1] != 0:
+        raise MeasureError(f"a run without a transient accepted {counts[-1]} time points")
+    return counts[-1]

@@ -51,8 +51,8 @@ FRONT_LATE = 1.0e-9
 FRONT_CYCLES = 5
 PULSE_CYCLES = 6
 FRONT_SKIP = 2
-LIMIT_ERROR = 6e-9
-LIMIT_CYCLES = 3
+LIMIT_ERROR = 12e-9
+LIMIT_CYCLES = 4
 PRECHARGE_STOP = 400e-9
 
 # Loop runs
@@ -64,6 +64,12 @@ II_SCALE_TOP = 1.25
 RESPONSE_CYCLES = 150
 RIPPLE_MV = 20.0
 RIPPLE_MHZ = 10.0
+SUPPLY_STEP_MV = 90.0
+SUPPLY_RANGE = (1.71, 1.89)
+SUPPLY_CYCLES = 150
+STEP_N_VALUES = (8, 16)
+RIDE_NS = 5.0
+LIMIT_OVER_STEP = 1.3
 LEADS_NS = (0.5, 1.0, 2.0, 4.0)
 LEAD_IP = 40
 LEAD_CYCLES = 8
@@ -469,38 +475,48 @@ def front_timing(corner, codes, vci, i_p):
 
 
 def limit_deck(corner, name):
-    """Detector alone with lim high, fb late and then early by LIMIT_ERROR."""
+    """Two detectors with lim high, one with fb late and one with fb early by LIMIT_ERROR.
+
+    Each gets its own fb. The early one is enabled only after the first reference edge, so
+    that its first edge is an fb edge and it settles into DN pulses.
+    """
     period, edge = loop.T_REF, 60e-12
-    ref_times = [offset.REF_DELAY + k * period for k in range(2 * LIMIT_CYCLES)]
-    fb_times = [t + (LIMIT_ERROR if k < LIMIT_CYCLES else -LIMIT_ERROR)
-                for k, t in enumerate(ref_times)]
-    points = ["0 0"]
-    for t in fb_times:
-        points.append(f"{t:.4e} 0 {t + edge:.4e} {{vdd}} {t + period / 2:.4e} {{vdd}} "
-                      f"{t + period / 2 + edge:.4e} 0")
-    stop = ref_times[-1] + period
+    ref_times = [offset.REF_DELAY + k * period for k in range(LIMIT_CYCLES + 1)]
     lines = corner.preamble("detector limit", core=False)
     lines += [
         f"vrefsrc refsrc 0 pulse(0 {{vdd}} {offset.REF_DELAY:.4e} {edge:.1e} {edge:.1e} "
         f"{period / 2 - edge:.4e} {period:.4e})",
         "xrefbuf refsrc 0 0 vbench vbench ref sky130_fd_sc_hd__buf_4",
-        "vfbsrc fbsrc 0 pwl(" + " ".join(points) + ")",
-        "xfb1 fbsrc 0 0 vdd vdd fb_b sky130_fd_sc_hd__inv_2",
-        "xfb2 fb_b 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2",
-        "xpfd vdd 0 ref fb vdd up dn wide vdd pfd",
-        "xw_up up 0 sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1",
-        "xw_dn dn 0 sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1",
+        f"vensrc ensrc 0 pwl(0 0 {ref_times[0] + 3e-9:.4e} 0 {ref_times[0] + 3e-9 + edge:.4e} {{vdd}})",
+        "xenbuf ensrc 0 0 vbench vbench en_early sky130_fd_sc_hd__buf_2",
     ]
-    for pin in ("up", "dn"):
-        lines += [f"x{pin}load{k} {pin} 0 0 vbench vbench {pin}_in{k} sky130_fd_sc_hd__inv_2"
-                  for k in range(4)]
+    for side, shift, compared in (("late", LIMIT_ERROR, ref_times[:-1]),
+                                  ("early", -LIMIT_ERROR, ref_times[1:])):
+        points = ["0 0"]
+        for t in compared:
+            start = t + shift
+            points.append(f"{start:.4e} 0 {start + edge:.4e} {{vdd}} {start + 1e-9:.4e} {{vdd}} "
+                          f"{start + 1e-9 + edge:.4e} 0")
+        lines += [
+            f"vfb{side} fbsrc_{side} 0 pwl(" + " ".join(points) + ")",
+            f"xfb1{side} fbsrc_{side} 0 0 vbench vbench fb_b_{side} sky130_fd_sc_hd__inv_2",
+            f"xfb2{side} fb_b_{side} 0 0 vbench vbench fb_{side} sky130_fd_sc_hd__inv_2",
+            f"xpfd{side} vdd 0 ref fb_{side} {'vdd' if side == 'late' else 'en_early'} "
+            f"up_{side} dn_{side} wide_{side} vdd pfd",
+        ]
+        for pin in ("up", "dn"):
+            node = f"{pin}_{side}"
+            lines.append(f"xw_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1")
+            lines += [f"x{node}load{k} {node} 0 0 vbench vbench {node}_in{k} sky130_fd_sc_hd__inv_2"
+                      for k in range(4)]
+    stop = ref_times[-1] + period
     lines += [
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
         f"tran 5p {stop:.4e} 0 20p",
-        f"wrdata {name}.txt v(up) v(dn)",
+        f"wrdata {name}.txt v(up_late) v(dn_early)",
         ".endc",
     ]
     return lines
@@ -515,19 +531,25 @@ def pulse_limit(corner):
 
 
 def limited_width(data, level):
-    """Mean width of the long UP and DN pulses after each output's first, which the limit
-    must have ended well short of LIMIT_ERROR."""
-    widths = []
-    for node in ("v(up)", "v(dn)"):
+    """Mean width of the first long UP and the first long DN pulse, which the limit must have
+    ended well short of LIMIT_ERROR.
+
+    Only the first counts, because the limit's capacitor discharges through its own resistor
+    and a long pulse in the next cycle starts from some charge left on it.
+    """
+    firsts, longest = [], 0.0
+    for node in ("v(up_late)", "v(dn_early)"):
         rises = measure.crossings(data["time"], data[node], level, rising=True)
         falls = measure.crossings(data["time"], data[node], level, rising=False)
-        widths += [falls[falls > t][0] - t for t in rises[1:] if (falls > t).any()]
-    long_widths = [w for w in widths if w > 1e-9]
-    if len(long_widths) < 2 * (LIMIT_CYCLES - 1):
-        raise loop.BenchError(f"limit deck: only {len(long_widths)} long pump pulses")
-    if max(long_widths) > 0.8 * LIMIT_ERROR:
-        raise loop.BenchError(f"limit deck: a pulse of {max(long_widths) * 1e9:.2f} ns was not ended")
-    return float(np.mean(long_widths))
+        widths = [falls[falls > t][0] - t for t in rises if (falls > t).any()]
+        long_widths = [w for w in widths if w > 1e-9]
+        if len(long_widths) < LIMIT_CYCLES - 1:
+            raise loop.BenchError(f"limit deck: only {len(long_widths)} long pulses on {node}")
+        firsts.append(long_widths[0])
+        longest = max(longest, *long_widths)
+    if longest > 0.8 * LIMIT_ERROR:
+        raise loop.BenchError(f"limit deck: a pulse of {longest * 1e9:.2f} ns was not ended")
+    return float(np.mean(firsts))
 
 
 def overlap_charge(corner, codes, vci):
@@ -573,6 +595,53 @@ def precharge_tau(corner):
     if reached.size == 0:
         raise loop.BenchError("precharge: vci never reached 63 % of VDD/2")
     return float(reached[0]) * 1e9
+
+
+def vhalf_transfer(corner):
+    """Transfer of the supply onto the VDD/2 node, and of the reset level against VDD, at DC
+    and at the ripple frequency, with one C2 in reset as in lock."""
+    half = corner.vdd / 2
+    lines = corner.preamble("VDD/2 node against the supply", core=False)
+    lines = [line.replace("vsupply vdd 0 {vdd}", "vsupply vdd 0 dc {vdd} ac 1") for line in lines]
+    lines += [
+        "xbias vdd 0 vdd 0 ibias vhalf bias",
+        "xsrlf vdd 0 vci vcp vhalf 0 0 vdd vdd 0 srlf",
+        "xw_vhalf vhalf 0 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1",
+        f"vvci vci 0 {half:.5f}",
+        f"vvcp vcp 0 {half:.5f}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for name, hertz in (("dc", 1.0), ("ripple", RIPPLE_MHZ * 1e6)):
+        lines += [
+            f"ac lin 1 {hertz:.6e} {hertz:.6e}",
+            f"let follow_{name} = abs(v(vhalf))",
+            f"let drop_{name} = abs(1 - v(vhalf))",
+            f"echo vhalf_{name} $&follow_{name} $&drop_{name}",
+        ]
+    lines.append(".endc")
+    text = loop.run_deck(corner, "vhalf", lines, [])
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in ("vhalf_dc", "vhalf_ripple"):
+            found[words[0]] = (float(words[1]), float(words[2]))
+    if set(found) != {"vhalf_dc", "vhalf_ripple"}:
+        raise loop.BenchError("vhalf deck: the transfer was not printed at both frequencies")
+    return vhalf_follow(found["vhalf_dc"], found["vhalf_ripple"], RIPPLE_MHZ * 1e6)
+
+
+def vhalf_follow(dc, ripple, hertz):
+    """First-order fit of the reset level's drop against VDD from its magnitude at DC and at
+    one frequency: drop(s) = g / (1 + s tau)."""
+    follow_dc, drop_dc = dc
+    follow_ripple, drop_ripple = ripple
+    if not 0 < drop_ripple < drop_dc < 1:
+        raise loop.BenchError(f"vhalf deck: drop {drop_dc:.4f} at DC and {drop_ripple:.4f} at "
+                              f"{hertz / 1e6:.0f} MHz do not fall as one pole would")
+    tau = math.sqrt((drop_dc / drop_ripple) ** 2 - 1) / (2 * math.pi * hertz)
+    return {"follow_dc": follow_dc, "follow_ripple": follow_ripple, "drop_dc": drop_dc,
+            "drop_ripple": drop_ripple, "tau_ns": tau * 1e9}
 
 
 def vcp_node(corner, band, vci):
@@ -627,10 +696,11 @@ def write_params(path, values):
     path.write_text("\n".join(lines) + "\n")
 
 
-def model_params(corner, table, timing, pumps, caps, charges, delays, pre_tau=None):
+def model_params(corner, table, timing, pumps, caps, charges, delays, vhalf, pre_tau=None):
     """Every parameter of the model; the fixed overlap charge is given per code."""
     values = {"vdd": corner.vdd, "ref_period_ns": T_NS, "tick_ns": TICK_NS,
-              "ring_points": len(table["grid"]), "ring_floor_hz": RING_FLOOR_HZ}
+              "ring_points": len(table["grid"]), "ring_floor_hz": RING_FLOOR_HZ,
+              "vhalf_supply_dc": vhalf["drop_dc"], "vhalf_supply_tau_ns": vhalf["tau_ns"]}
     for k, vci in enumerate(table["grid"]):
         values[f"ring_vci_{k}"] = vci
     for high, gains in table["kp"].items():
@@ -715,7 +785,8 @@ def run_model(work, image, name, params, plusargs, parse=True):
 
 TRACE_FIELDS = {"ref": 1, "fb": 1, "out": 1, "compare": 1, "enable": 1, "lock": 1, "unlock": 1,
                 "timeout": 1, "fb_period": 1, "trim": 5, "gains": 2, "step": 2, "state": 2,
-                "ripple": 3, "refloss": 3, "relock": 1, "done": 0}
+                "ripple": 3, "refloss": 3, "relock": 1, "supply": 2, "oe_fall": 1, "recal": 1,
+                "ride": 1, "done": 0}
 
 
 def parse_trace(path):
@@ -924,6 +995,7 @@ def measure_blocks(corner):
             "divider": pool.submit(divider_deck, corner),
             "limit": pool.submit(pulse_limit, corner),
             "pre_tau": pool.submit(precharge_tau, corner),
+            "vhalf": pool.submit(vhalf_transfer, corner),
         }
         measure_table(corner, pool, groups)
         found = {name: job.result() for name, job in jobs.items()}
@@ -957,6 +1029,10 @@ def report_blocks(blocks):
         f"K_P {lock['k_p'] / 1e6:.0f} MHz/V")
     say(", ".join(f"{key} {value:.4f}" for key, value in timing.items()))
     caps, charges = blocks["caps"], blocks["charges"]
+    vhalf = blocks["vhalf"]
+    say(f"VDD/2 node from VDD: {vhalf['follow_dc']:.3f} at DC, {vhalf['follow_ripple']:.3f} at "
+        f"{RIPPLE_MHZ:.0f} MHz; reset level against VDD: {vhalf['drop_dc']:.3f} at DC, "
+        f"{vhalf['drop_ripple']:.3f} at {RIPPLE_MHZ:.0f} MHz, time constant {vhalf['tau_ns']:.1f} ns")
     say(f"C1 {caps['c1'] * 1e12:.2f} pF, C2 {caps['c2'] * 1e12:.3f} pF, "
         f"vcp node {caps['vcp_parasitic'] * 1e12:.3f} pF, precharge tau {blocks['pre_tau']:.1f} ns")
     say(f"overlap charge at ip {charges['codes'][0]}, ii {charges['codes'][1]}: "
@@ -980,22 +1056,39 @@ def clip_ratios(work, params, caps, pumps):
     return ratios
 
 
+def supply_step_mv(vdd):
+    """A step of SUPPLY_STEP_MV that stays inside the supply range from the corner's own."""
+    if vdd + SUPPLY_STEP_MV / 1e3 <= SUPPLY_RANGE[1] + 1e-9:
+        return SUPPLY_STEP_MV
+    if vdd - SUPPLY_STEP_MV / 1e3 >= SUPPLY_RANGE[0] - 1e-9:
+        return -SUPPLY_STEP_MV
+    raise loop.BenchError(f"no {SUPPLY_STEP_MV:.0f} mV step from {vdd} V stays inside the range")
+
+
 def loop_runs(corner, blocks, params):
     """The model with the logic from enable, for each N."""
     image = compile_model(corner.work, preset=False)
     plusargs = {"cycles": RESPONSE_CYCLES, "step_ns": STEP_NS, "ripple_mv": RIPPLE_MV,
-                "ripple_mhz": RIPPLE_MHZ, "ref_stop_ns": 0.0}
+                "ripple_mhz": RIPPLE_MHZ, "ref_stop_ns": 0.0, "supply_step_mv": 0.0,
+                "supply_cycles": SUPPLY_CYCLES, "ride_ns": 0.0}
     still = {**plusargs, "step_ns": 0.0, "ripple_mv": 0.0}
     stopped = {**still, "n": N_VALUES[-1], "ref_stop_ns": REF_STOP_NS, "ii_scale": II_SCALE_TOP}
+    stepped_supply = {**still, "supply_step_mv": supply_step_mv(corner.vdd)}
     with ThreadPoolExecutor(THREADS) as pool:
         loss = pool.submit(run_model, corner.work, image, "ref_loss", params, stopped)
+        ride = pool.submit(run_model, corner.work, image, "ref_loss_ride", params,
+                           {**stopped, "ride_ns": RIDE_NS})
+        steps = {n: pool.submit(run_model, corner.work, image, f"supply_n{n}", params,
+                                {**stepped_supply, "n": n})
+                 for n in STEP_N_VALUES}
         jobs = {n: (pool.submit(run_model, corner.work, image, f"loop_n{n}", params,
                                 {"n": n, **plusargs}),
                     pool.submit(run_model, corner.work, image, f"still_n{n}", params,
                                 {"n": n, **still}))
                 for n in N_VALUES}
         traces = {n: (stepped.result(), steady.result()) for n, (stepped, steady) in jobs.items()}
-        loss_trace = loss.result()
+        loss_traces = {"lock": loss.result(), "ride": ride.result()}
+        step_traces = {n: job.result() for n, job in steps.items()}
     per_n = {}
     for n, (trace, steady) in traces.items():
         if len(trace["gains"]) != 1:
@@ -1010,22 +1103,86 @@ def loop_runs(corner, blocks, params):
             f"bandwidth {result['bw_mhz']:.2f} MHz, peaking {result['peaking_db']:.2f} dB, "
             f"zero/bw {result['zero_ratio']:.3f}, TIE {result['tie_ps']:.1f} ps"
             + (", cal_error" if result["cal_error"] else ""))
-    return per_n, ref_loss(loss_trace)
+    steps = {n: supply_step(trace, n) for n, trace in step_traces.items()}
+    return per_n, ref_losses(loss_traces), supply_steps(steps, blocks["timing"]["pfd_limit_ns"])
 
 
-def ref_loss(trace):
-    """fb period REF_STOP_NS after the reference stops in lock, against its locked period, and
+def supply_step(trace, n):
+    """Largest phase error, oe falls, restarts and missing clkout pulses while the supply
+    steps in lock and back."""
+    if trace["timeout"] or len(trace["lock"]) != 1:
+        raise loop.BenchError(f"supply step, N = {n}: the run did not lock")
+    if len(trace["supply"]) != 2:
+        raise loop.BenchError(f"supply step, N = {n}: {len(trace['supply'])} 'supply' lines")
+    start, step_mv = trace["supply"][0]
+    errors = errors_ns(trace, start)
+    settled = errors_ns(trace, trace["ref"][0])[:int(np.count_nonzero(trace["ref"] < start))]
+    if settled.size < 10:
+        raise loop.BenchError(f"supply step, N = {n}: only {settled.size} cycles before the step")
+    result = {
+        "error_ns": float(np.abs(errors).max()),
+        "standing_ns": float(settled.mean()),
+        "oe_drops": len(trace["oe_fall"]),
+        "restarts": len(trace["recal"]),
+        "unlocks": len(trace["unlock"]),
+        "missing": missing_pulses(trace["out"], T_NS / n),
+    }
+    say(f"supply step {step_mv:+.0f} mV and back at N = {n}: largest error "
+        f"{result['error_ns']:.3f} ns (standing {result['standing_ns']:.3f} ns), lock dropped "
+        f"{result['unlocks']} times, oe fell {result['oe_drops']} times, "
+        f"{result['restarts']} restarts, {result['missing']} missing clkout pulses")
+    return result
+
+
+def missing_pulses(edges_ns, period_ns):
+    """clkout periods longer than one and a half nominal periods."""
+    edges = np.asarray(edges_ns, dtype=float)
+    if edges.size < 20:
+        raise loop.BenchError(f"clkout: only {edges.size} edges traced")
+    return int(np.count_nonzero(np.diff(edges) > 1.5 * period_ns))
+
+
+def supply_steps(steps, limit_ns):
+    """Worst of the supply-step cases, and the pulse limit over the largest error."""
+    error = measure.worst([step["error_ns"] for step in steps.values()], "max")
+    figures = {
+        "step_error_ns": error,
+        "step_oe_drops": sum(step["oe_drops"] for step in steps.values()),
+        "step_restarts": sum(step["restarts"] for step in steps.values()),
+        "step_missing_pulses": sum(step["missing"] for step in steps.values()),
+        "limit_over_step": limit_ns / error,
+    }
+    say(f"pulse limit {limit_ns:.2f} ns over the largest step error: "
+        f"{figures['limit_over_step']:.2f} (at least {LIMIT_OVER_STEP})")
+    return figures
+
+
+def ref_loss(trace, case):
+    """fb period REF_STOP_NS after the reference stops, against its locked period, and
     the time to lock again once the reference returns."""
     if len(trace["lock"]) != 1 or len(trace["refloss"]) != 1:
-        raise loop.BenchError("reference loss: the run did not lock, or did not stop the reference")
+        raise loop.BenchError(f"reference loss {case}: the run did not lock, or did not stop "
+                              f"the reference")
     if trace["timeout"] or len(trace["relock"]) != 1:
-        raise loop.BenchError("reference loss: no relock after the reference returned")
+        raise loop.BenchError(f"reference loss {case}: no relock after the reference returned")
     _, before, after = trace["refloss"][0]
     drift = 100 * abs(after - before) / before
-    say(f"reference loss at N = {N_VALUES[-1]}, integral pump x {II_SCALE_TOP}: fb period "
+    say(f"reference loss {case} at N = {N_VALUES[-1]}, integral pump x {II_SCALE_TOP}: fb period "
         f"{before:.3f} ns in lock, {after:.3f} ns {REF_STOP_NS / 1e3:.0f} us later ({drift:.2f} %), "
         f"lock again {trace['relock'][0][0] / 1e3:.2f} us after the reference returns")
-    return {"ref_loss_drift_pct": drift, "ref_loss_relock_us": trace["relock"][0][0] / 1e3}
+    return {"drift": drift, "relock": trace["relock"][0][0] / 1e3}
+
+
+def ref_losses(traces):
+    """Reference loss in lock and inside a ride-through; the worst of both is the figure."""
+    if len(traces["ride"]["ride"]) != 1:
+        raise loop.BenchError("reference loss in a ride-through: lock did not drop before the stop")
+    found = {"lock": ref_loss(traces["lock"], "in lock"),
+             "ride": ref_loss(traces["ride"], "inside a ride-through")}
+    return {"ref_loss_drift_pct": measure.worst([f["drift"] for f in found.values()], "max"),
+            "ref_loss_relock_us": measure.worst([f["relock"] for f in found.values()], "max"),
+            "ref_loss_lock_drift_pct": found["lock"]["drift"],
+            "ref_loss_ride_drift_pct": found["ride"]["drift"]}
 
 
 def main():
@@ -1036,13 +1193,16 @@ def main():
     params = corner.work / "model_params.txt"
     write_params(params, model_params(corner, blocks["table"], blocks["timing"], blocks["pumps"],
                                       blocks["caps"], blocks["charges"], blocks["delays"],
-                                      blocks["pre_tau"]))
+                                      blocks["vhalf"], blocks["pre_tau"]))
     say(f"parameters in {params}")
     ratios = clip_ratios(corner.work, params, blocks["caps"], blocks["pumps"])
     say("held charge over I_P lead with fb leading: " + ", ".join(
         f"{lead} ns {ratio:.3f}" for lead, ratio in ratios.items()))
-    per_n, loss = loop_runs(corner, blocks, params)
-    figures = {**summarise(per_n), **loss}
+    per_n, loss, steps = loop_runs(corner, blocks, params)
+    figures = {**summarise(per_n), **loss, **steps}
+    vhalf = blocks["vhalf"]
+    figures.update({"vhalf_follow_dc": vhalf["follow_dc"], "vhalf_follow_10mhz": vhalf["follow_ripple"],
+                    "vhalf_drop_10mhz": vhalf["drop_ripple"], "vhalf_tau_ns": vhalf["tau_ns"]})
     figures["hold_fraction"] = hold_fraction(blocks["timing"])
     figures["supply_sens_max"] = measure.worst([abs(value) for value in blocks["table"]["supply"].values()],
                                                "max")
@@ -1073,7 +1233,8 @@ def lock_parameters(corner, ring, caps, pumps, codes):
              "kp": {high: [ring["k_p"] / f for f in frequencies]}, "kp2": {high: [0.0, 0.0]}}
 
     # The preset run aims its first compare at the model's own fb, so output delays drop out
-    values = model_params(corner, table, timing, pumps, caps, charges, {"pva": 0.0, "divider": 0.0})
+    values = model_params(corner, table, timing, pumps, caps, charges, {"pva": 0.0, "divider": 0.0},
+                          vhalf_transfer(corner))
     params = corner.work / "model_params_lock.txt"
     write_params(params, values)
     say("lock run parameters: " + ", ".join(f"{key} {value:.4f}" for key, value in timing.items()))

@@ -49,16 +49,16 @@ vfb fb_src 0 pwl(0 {vdd}
 * disabled, fb 4 ns early
 + 406n {vdd} 406.1n 0 416n 0 416.1n {vdd}
 + 426n {vdd} 426.1n 0 436n 0 436.1n {vdd}
-* limited, error +4 ns
-+ 454n {vdd} 454.1n 0 464n 0 464.1n {vdd}
-+ 474n {vdd} 474.1n 0 484n 0 484.1n {vdd}
-* limited, error -4 ns
-+ 486n {vdd} 486.1n 0 496n 0 496.1n {vdd}
-+ 506n {vdd} 506.1n 0 516n 0 516.1n {vdd})
+* limited, error -12 ns
++ 458n {vdd} 458.1n 0 468n 0 468.1n {vdd}
++ 478n {vdd} 478.1n 0 488n 0 488.1n {vdd}
+* limited, error +12 ns
++ 522n {vdd} 522.1n 0 532n 0 532.1n {vdd}
++ 542n {vdd} 542.1n 0 552n 0 552.1n {vdd})
 xfbdrv fb_src 0 0 aux aux fb sky130_fd_sc_hd__inv_2
 
-* Enable from 45 ns to 400 ns and again from 444 ns
-ven en_src 0 pwl(0 {vdd} 45n {vdd} 45.1n 0 400n 0 400.1n {vdd} 444n {vdd} 444.1n 0)
+* Enable from 45 ns to 400 ns and again from 452 ns, so the early fb at 458 ns comes first
+ven en_src 0 pwl(0 {vdd} 45n {vdd} 45.1n 0 400n 0 400.1n {vdd} 452n {vdd} 452.1n 0)
 xendrv en_src 0 0 aux aux pfd_en sky130_fd_sc_hd__inv_2
 
 * Limit pulses from 444 ns, as in lock
@@ -86,7 +86,7 @@ xwidewire wide 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 .control
 set num_threads=1
 save v(ref) v(fb) v(pfd_en) v(lim) v(up) v(dn) v(wide) v(vdd) i(vsup) v(xdut.up_fast) v(xdut.dn_fast)
-tran 5p 520n 0 10p
+tran 5p 550n 0 10p
 let failures = 0
 
 * read the supply for thresholds
@@ -167,11 +167,11 @@ echo "delay_skew_ps = $&delay_skew_ps"
 
 * check that disabling clears wide and holds the outputs
 let off_up = -1
-meas tran off_up max v(up) from=402n to=445n
+meas tran off_up max v(up) from=402n to=452n
 let off_dn = -1
-meas tran off_dn max v(dn) from=402n to=445n
+meas tran off_dn max v(dn) from=402n to=452n
 let off_wide = -1
-meas tran off_wide find v(wide) at=444n
+meas tran off_wide find v(wide) at=452n
 if off_up lt 0 or off_dn lt 0 or off_wide lt 0
   echo "ERROR: disable window not measured"
   let failures = failures + 1
@@ -179,11 +179,11 @@ end
 let disable_ok = off_up lt half and off_dn lt half and off_wide lt half
 echo "disable_ok = $&disable_ok"
 
-* measure the limited pulses, 4 ns long at the flip-flops
-let limit_up = -1
-meas tran limit_up trig v(up) val=$&half rise=1 td=465n targ v(up) val=$&half fall=1 td=465n
+* measure the first limited pulse of each sign, 12 ns long at the flip-flops
 let limit_dn = -1
-meas tran limit_dn trig v(dn) val=$&half rise=1 td=500n targ v(dn) val=$&half fall=1 td=500n
+meas tran limit_dn trig v(dn) val=$&half rise=1 td=452n targ v(dn) val=$&half fall=1 td=452n
+let limit_up = -1
+meas tran limit_up trig v(up) val=$&half rise=1 td=505n targ v(up) val=$&half fall=1 td=505n
 if limit_up lt 0 or limit_dn lt 0
   echo "ERROR: limited pulses not measured"
   let failures = failures + 1
@@ -192,6 +192,58 @@ let limit_up_ns = limit_up * 1e9
 let limit_dn_ns = limit_dn * 1e9
 echo "limit_up_ns = $&limit_up_ns"
 echo "limit_dn_ns = $&limit_dn_ns"
+
+* measure the next pulse, which starts before the RC has discharged
+let repeat_dn = -1
+meas tran repeat_dn trig v(dn) val=$&half rise=1 td=475n targ v(dn) val=$&half fall=1 td=475n
+let repeat_up = -1
+meas tran repeat_up trig v(up) val=$&half rise=1 td=527n targ v(up) val=$&half fall=1 td=527n
+if repeat_up lt 0 or repeat_dn lt 0
+  echo "ERROR: repeated limited pulses not measured"
+  let failures = failures + 1
+end
+let repeat_up_ns = repeat_up * 1e9
+let repeat_dn_ns = repeat_dn * 1e9
+echo "repeat_up_ns = $&repeat_up_ns"
+echo "repeat_dn_ns = $&repeat_dn_ns"
+
+* check that no limited pulse is followed by a runt before the next one
+let limit_clean = 1
+let window = 0
+foreach node dn dn up up
+  if window eq 0
+    let from = 452n
+    let to = 478n
+  end
+  if window eq 1
+    let from = 475n
+    let to = 505n
+  end
+  if window eq 2
+    let from = 505n
+    let to = 530n
+  end
+  if window eq 3
+    let from = 527n
+    let to = 550n
+  end
+  let end_time = -1
+  meas tran end_time when v($node)=$&half fall=1 td=$&from
+  let after = -1
+  if end_time gt 0
+    let settled = end_time + 0.2n
+    meas tran after max v($node) from=$&settled to=$&to
+  end
+  if after lt 0
+    echo "ERROR: end of limited pulse $&window not measured"
+    let failures = failures + 1
+  end
+  if after ge 0.1 * supply
+    let limit_clean = 0
+  end
+  let window = window + 1
+end
+echo "limit_clean = $&limit_clean"
 
 * average the cell's supply power over the enabled cycles
 let supply_current = 0

@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -33,6 +34,10 @@ PROBE_CYCLES = 5
 SETTLE_NS = 3.0
 SETTLE_CYCLES = 4
 MARGIN = 1.15
+
+# ngspice runs of the bench and the time points they accepted
+RUNS = {"ngspice_runs": 0, "accepted_points": 0}
+RUNS_LOCK = threading.Lock()
 
 
 def log(text):
@@ -128,7 +133,7 @@ def control(points, folder, nominal_vdd):
             f"wrdata {folder / point['file']} v(tap) i(vring) v(xring.vvirt)",
             "destroy all",
         ]
-    lines += ["quit", ".endc", ".end"]
+    lines += ["rusage accept", "quit", ".endc", ".end"]
     return lines
 
 
@@ -144,6 +149,16 @@ def simulate(name, points, setup, vvirt):
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         fail(f"ngspice exited {result.returncode}, see {name}.log")
+
+    # Count the run
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    try:
+        accepted = measure.accepted_points(text, transient=True)
+    except measure.MeasureError as error:
+        fail(f"{error}, see {name}.log")
+    with RUNS_LOCK:
+        RUNS["ngspice_runs"] += 1
+        RUNS["accepted_points"] += accepted
 
 
 def analyse(point, folder):
@@ -358,6 +373,9 @@ def main():
         if not math.isfinite(value):
             fail(f"{name} is not a number")
         print(f"{name} = {value:.4g}")
+    with RUNS_LOCK:
+        for name, count in RUNS.items():
+            print(f"{name} = {count}")
 
 
 if __name__ == "__main__":

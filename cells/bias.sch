@@ -97,16 +97,16 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1200 -300 0 0 {name=R2 L=9.75 model=res_hi
 C {lab_pin.sym} 1200 -330 0 1 {name=l58 sel=true lab=vdd}
 C {lab_pin.sym} 1200 -270 0 1 {name=l59 sel=true lab=vhalf}
 C {lab_pin.sym} 1180 -300 0 0 {name=l60 sel=true lab=vss}
-T {3 kohm, C2 reset kick gone in a cycle} 1245 -280 0 0 0.2 0.2 {}
+T {3 kohm, a C2 reset kick carries under 7 % into later cycles} 1245 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1200 -100 0 0 {name=R3 L=9.75 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -130 0 1 {name=l61 sel=true lab=vhalf}
 C {lab_pin.sym} 1200 -70 0 1 {name=l62 sel=true lab=vss}
 C {lab_pin.sym} 1180 -100 0 0 {name=l63 sel=true lab=vss}
 T {matches R2} 1245 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=18 spiceprefix=X}
 C {lab_pin.sym} 1400 -230 0 1 {name=l64 sel=true lab=vdd}
 C {lab_pin.sym} 1400 -170 0 1 {name=l65 sel=true lab=vhalf}
-T {11 pF, reset kick under 7 %} 1445 -180 0 0 0.2 0.2 {}
+T {32 pF, reset level keeps 0.13 to 0.23 of a 10 MHz ripple against VDD} 1445 -180 0 0 0.2 0.2 {}
 T {Precharge divider, about 1 kohm} 1580 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=M12 L=0.3 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -370 0 1 {name=l66 sel=true lab=ptop}

@@ -211,10 +211,10 @@ C {sky130_fd_pr/res_generic_po.sym} 1900 330 0 0 {name=RUP W=0.4 L=80 model=res_
 C {lab_pin.sym} 1900 300 0 1 {name=l205 lab=up_rcin}
 C {lab_pin.sym} 1900 360 0 1 {name=l206 lab=up_rc}
 T {9.6 kohm of linear poly} 1920 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 390 0 0 {name=CUP model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 390 0 0 {name=CUP model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2040 360 0 1 {name=l208 lab=up_rc}
 C {lab_pin.sym} 2040 420 0 1 {name=l209 lab=vss}
-T {1.3 to 2.9 ns to the inverter threshold} 2060 420 0 0 0.2 0.2 {}
+T {3.5 to 7.7 ns, longer than the loop's own corrections} 2060 420 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 2200 360 0 0 {name=XUPLONG VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2160 360 0 0 {name=l210 lab=up_rc}
 C {lab_pin.sym} 2240 360 0 1 {name=l211 lab=up_short}
@@ -229,10 +229,10 @@ C {sky130_fd_pr/res_generic_po.sym} 1900 490 0 0 {name=RDN W=0.4 L=80 model=res_
 C {lab_pin.sym} 1900 460 0 1 {name=l216 lab=dn_rcin}
 C {lab_pin.sym} 1900 520 0 1 {name=l217 lab=dn_rc}
 T {9.6 kohm of linear poly} 1920 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 550 0 0 {name=CDN model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 550 0 0 {name=CDN model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2040 520 0 1 {name=l219 lab=dn_rc}
 C {lab_pin.sym} 2040 580 0 1 {name=l220 lab=vss}
-T {1.3 to 2.9 ns to the inverter threshold} 2060 580 0 0 0.2 0.2 {}
+T {3.5 to 7.7 ns, longer than the loop's own corrections} 2060 580 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 2200 520 0 0 {name=XDNLONG VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2160 520 0 0 {name=l221 lab=dn_rc}
 C {lab_pin.sym} 2240 520 0 1 {name=l222 lab=dn_short}

@@ -315,7 +315,8 @@ G10. The slow and cold point became the fourth locked corner, ``ss_cold``.
      - serious
      - A shorter calibration at the same count resolution and a trim centred
        at every corner.
-     - Not built yet; ``lock_time`` and the bandwidth rows at four corners.
+     - ``lock_time`` and the bandwidth rows at four corners; the logic
+       bench's lock limit of 7.2 us.
    * - G3
      - At ss_cold N = 14 did not lock within 30 us while N = 13, 15 and 16
        did.
@@ -332,7 +333,7 @@ G10. The slow and cold point became the fourth locked corner, ``ss_cold``.
        it to, so the ring runs about 15 % slow.
      - moderate
      - The held C2 goes to the reset level when the monitor trips.
-     - Not built yet; listed as ``ref_lost_monitor``.
+     - ``ref_loss_hold`` and ``ref_loss_relock`` at four corners.
    * - G5
      - The ring's own targets (a 2:1 spread, bands of 1.6:1 to 2:1, K_I of
        0.55 to 0.8 GHz/V, supply sensitivity 0.3) are out of reach for a
@@ -355,7 +356,8 @@ G10. The slow and cold point became the fourth locked corner, ``ss_cold``.
        charge that DN delivers before the trip, about 3 % of the frequency.
      - serious
      - Bound the integral charge before the trip as well.
-     - Not built yet; listed as ``ref_lost_monitor``.
+     - ``ref_loss_hold`` with the integral pump at 1.25 times its trimmed
+       current.
    * - G8
      - A uniformly stronger ring needs about 2.5 times the current at every
        corner, which costs power at tt and supply sensitivity at
@@ -379,4 +381,101 @@ G10. The slow and cold point became the fourth locked corner, ``ss_cold``.
        because ``fb`` has a 25 % duty.
      - serious
      - Count both edges of a 50 % signal.
+     - The logic bench's Δcount against the model at N = 8 and 16, and
+       ``bw_low`` at four corners.
+
+Review of the calibrated loop
+-----------------------------
+
+The loop with the high current range, the both-edge calibration, the held
+frequency on a reference loss and the logic through the stock flow was read and
+run again. The sequencer's lock states, the detector's pulse limit, the flow's
+constraints and the CI figures were read, and the loop's answer to a supply
+step was worked through a discrete model of the sample-reset loop. That gave
+H1 to H4. A reviewer with the specification, the changed plan and these
+findings then worked cases through the changes, which gave H5 to H9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - A supply step inside the specified range stops ``clkout``. At
+       ss_cold, N = 16, a 90 mV step holds the phase error above 1 ns for
+       13 cycles, so the sequencer drops ``lock`` and ``oe`` and, with
+       ``auto_relock`` set, calibrates again for about 6 us.
+     - serious
+     - In lock a lost lock sets ``lost`` and drops ``lock`` while the loop
+       stays closed on its codes and ``oe`` stays high. The sequencer
+       calibrates again only when lock has not returned within the relock
+       window with ``auto_relock`` set.
+     - The model's supply-step case at four corners, N = 8 and 16, gated
+       by ``step_oe_drops``; the logic bench's ride-through cases.
+   * - H2
+     - The detector's pulse limit in lock (1.35 ns at ff_cold) also bounds
+       the loop's own correction, so a frequency step above 1.8 % cannot be
+       held there.
+     - moderate
+     - The limit ends a pulse only after at least 1.3 times the largest
+       error of the supply-step case at every corner.
+     - ``limit_over_step`` at four corners; ``benches/pfd.sp`` prints the
+       limit; ``ref_loss_hold`` with the longer limit.
+   * - H3
+     - A part calibrated cold and heated in lock keeps the high range,
+       whose supply sensitivity at ss_hot is 0.77.
+     - moderate
+     - Measure the supply TIE of that state.
+     - Not built yet; listed as ``high_range_supply``.
+   * - H4
+     - A CI time in minutes is not stable between machines.
+     - budgets
+     - Each bench prints its ngspice runs and accepted time points, and the
+       README gives them with the minutes of one clean-clone run.
+     - The counts in every bench's log (``ngspice_runs``,
+       ``accepted_points``); CI within its time limit.
+   * - H5
+     - The model's filter reset the idle C2 to a fixed VDD/2, while the
+       circuit's VDD/2 divider moves by half of a supply step against the
+       C2s. With the supply in the filter the model's supply TIE at
+       ss_cold read 185.5 ps at N = 11.
+     - serious
+     - The model's filter takes the supply through the VDD/2 node's
+       measured transfer (a one-pole fit of the ``vhalf`` deck at DC and
+       10 MHz), and the node's capacitance to VDD grew from 11 to 32 pF.
+     - The ``vhalf`` deck in the ``model`` bench at four corners;
+       ``supply_tie`` and the supply-step case with it.
+   * - H6
+     - The heated high range misses the supply TIE, and ``outer_reach_high``
+       at ss_cold leaves little room to weaken it.
+     - serious
+     - Cut the high range's sensitivity at constant current.
+     - Not built yet; listed as ``high_range_supply``.
+   * - H7
+     - A ride-through must not keep a wrong frequency running, and a manual
+       band write in lock moves ``clkout`` by a band step at once.
+     - serious
+     - Only losses by ``wide`` with every slip window at 16 ride through. A
+       slip drops ``oe`` at once, and a band or range write in lock goes
+       through ``STOP`` and ``CLOSE``.
+     - Logic bench cases for a slip and a band write in lock.
+   * - H8
+     - The pulse limit followed ``lock``, so it was off in a ride-through,
+       and a reference loss there left DN on until the monitor tripped.
+     - serious
+     - ``lim`` is a ``pll_ctrl`` output, high in the locked state including
+       the ride-through.
+     - The model's reference loss inside a ride-through, held by
+       ``ref_loss_hold`` with the loss in lock; the logic bench's checks on
+       ``lim``.
+   * - H9
+     - The logic's power in lock is not known, and ``fbq`` clocks both
+       calibration counters in lock.
+     - moderate
+     - Gate ``fbq`` outside calibration and add a power row for core and
+       logic.
      - Not built yet.

@@ -35,7 +35,7 @@ set_clock_groups -asynchronous -name domains {*}$clock_groups
 
 # Ports of each domain
 set analog_outputs [get_ports {en_bias pre pfd_en ph_run ph_sel cal_up cal_dn oe range band[*]
-                               ip[*] ii[*] nload[*] lock cal_error}]
+                               ip[*] ii[*] nload[*] lim lock cal_error}]
 set gated_outputs [get_ports {pfd_en oe lock}]
 set fb_outputs [get_ports -quiet hold]
 set host_inputs [get_ports {host_sel host_write host_addr[*] host_wdata[*]}]

@@ -7,11 +7,14 @@ module pll_model #(parameter bit PRESET = 0);
 
   localparam real HOST_PERIOD_NS = 10.0;
   localparam real LOCK_TIMEOUT_NS = 30000.0;
+  localparam int LOCK_CYCLES = 16;
 
   // Run settings from plusargs
   string params_path, trace_path;
   int n_div, cycles, preset_band, preset_ip, preset_ii;
   real start_error_ns, preset_vci, step_ns, ripple_mv, ripple_mhz, ref_stop_ns;
+  real supply_step_mv, ride_ns;
+  int supply_cycles;
   int trace;
 
   // Clocks, supply and trace windows
@@ -26,15 +29,15 @@ module pll_model #(parameter bit PRESET = 0);
   logic [6:0] ip;
   logic [5:0] ii;
   logic [3:0] nload;
-  logic up, dn, wide, sa, sb, ra, rb, ring_out, clkout, clkfb, fb, fbq, hold, lock, kick;
+  logic up, dn, wide, sa, sb, ra, rb, ring_out, clkout, clkfb, fb, fbq, hold, lock, lim, kick;
   real i_ci, i_cp, kick_ci, kick_cp, vci, vcp;
 
-  pfd_model detector (.ref_clk, .fb, .pfd_en, .lim(lock), .up, .dn, .wide);
+  pfd_model detector (.ref_clk, .fb, .pfd_en, .lim, .up, .dn, .wide);
   cp_model pumps (.up, .dn, .cal_up, .cal_dn, .en_bias, .ip, .ii, .i_ci, .i_cp, .kick, .kick_ci,
                   .kick_cp);
   phases_model phases (.ref_clk, .ph_run, .ph_sel, .hold, .sa, .sb, .ra, .rb);
   srlf_model filter (.i_ci, .i_cp, .kick, .kick_ci, .kick_cp, .pre, .sa, .sb, .ra, .rb, .hold,
-                     .vci, .vcp);
+                     .supply(vdd_now), .vci, .vcp);
   ring_model oscillator (.vci, .vcp, .vdd(vdd_now), .range, .band, .out(ring_out));
   pva_model amplifier (.ring(ring_out), .oe, .clkout, .clkfb);
   divider_model divider (.clk(clkfb), .nload, .fb, .fbq);
@@ -57,12 +60,12 @@ module pll_model #(parameter bit PRESET = 0);
       assign {en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe} =
              {en_bias_set, pre_set, pfd_en_set, ph_run_set, ph_sel_set, 1'b0, 1'b0, oe_set};
       assign {range, band, ip, ii, nload} = {band_set, ip_set, ii_set, nload_set};
-      assign {host_rdata, lock, cal_error, lost, ref_lost, hold} = '0;
+      assign {host_rdata, lock, lim, cal_error, lost, ref_lost, hold} = '0;
     end else begin : logic_block
       pll_ctrl ctrl (
         .rst_n, .clk_ref(ref_clk), .fb, .fbq, .wide, .clk_host, .host_sel, .host_write, .host_addr,
         .host_wdata, .host_rdata, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe,
-        .range, .band, .ip, .ii, .nload, .hold, .lock, .cal_error, .lost, .ref_lost
+        .range, .band, .ip, .ii, .nload, .hold, .lim, .lock, .cal_error, .lost, .ref_lost
       );
 
       initial begin
@@ -129,6 +132,8 @@ module pll_model #(parameter bit PRESET = 0);
     assert (ip >= 1 && ii >= 1) else $error("loop closed with ip %0d, ii %0d", ip, ii);
   end
   always @(negedge lock) if (locked_once) note($sformatf("unlock %.6f", $realtime));
+  always @(negedge oe) if (locked_once) note($sformatf("oe_fall %.6f", $realtime));
+  always @(posedge pre) if (locked_once) note($sformatf("recal %.6f", $realtime));
 
   task automatic host_write_register(input logic [2:0] address, input logic [7:0] data,
                                      output real written);
@@ -181,7 +186,7 @@ module pll_model #(parameter bit PRESET = 0);
     rst_n = 1;
     repeat (4) @(posedge clk_host);
     host_write_register(3'd1, 8'(n_div), enabled);
-    host_write_register(3'd0, 8'h03, enabled);
+    host_write_register(3'd0, 8'h43, enabled);
     fb_watch = 1;
     note($sformatf("enable %.6f", enabled));
     while (lock !== 1'b1 && $realtime < enabled + LOCK_TIMEOUT_NS) @(posedge ref_clk);
@@ -195,6 +200,10 @@ module pll_model #(parameter bit PRESET = 0);
     note($sformatf("fb_period %.6f", fb_shortest));
     host_read_register(3'd6, gain);
     note($sformatf("trim %0d %0d %0d %0d %0d", ip, ii, {range, band}, gain, cal_error));
+    if (supply_step_mv != 0.0) begin
+      run_supply_step();
+      return;
+    end
 
     // Settle, trace, and step ref earlier so that fb is late
     repeat (40) @(posedge ref_clk);
@@ -220,6 +229,25 @@ module pll_model #(parameter bit PRESET = 0);
     if (ref_stop_ns > 0.0) run_ref_loss();
   endtask
 
+  // Supply stepped in lock and back, with fb, ref and clkout traced throughout
+  task automatic run_supply_step();
+    repeat (40) @(posedge ref_clk);
+    trace = 1;
+    tie_window = 1;
+    repeat (20) @(posedge ref_clk);
+    @(negedge ref_clk);
+    note($sformatf("supply %.6f %.3f", $realtime, supply_step_mv));
+    vdd_now = vdd + 1e-3 * supply_step_mv;
+    repeat (supply_cycles) @(posedge ref_clk);
+    @(negedge ref_clk);
+    note($sformatf("supply %.6f %.3f", $realtime, 0.0));
+    vdd_now = vdd;
+    repeat (supply_cycles) @(posedge ref_clk);
+    #(period_ns / 2);
+    trace = 0;
+    tie_window = 0;
+  endtask
+
   task automatic fb_period_now(output real period);
     real first;
     @(posedge fb) first = $realtime;
@@ -233,6 +261,21 @@ module pll_model #(parameter bit PRESET = 0);
     ripple_on = 0;
     vdd_now = vdd;
     fb_period_now(locked_period);
+
+    // Lose lock by a reference step first, and stop the reference inside the ride-through
+    if (ride_ns > 0.0) begin
+      ref_shift = -ride_ns;
+      repeat (2 * LOCK_CYCLES) begin
+        @(posedge ref_clk);
+        if (lock !== 1'b1) break;
+      end
+      if (lock === 1'b1) begin
+        note($sformatf("timeout %.6f", $realtime));
+        return;
+      end
+      note($sformatf("ride %.6f", $realtime));
+      repeat (2) @(posedge ref_clk);
+    end
     @(negedge ref_clk);
     ref_stopped = 1;
     stop_time = $realtime;
@@ -266,6 +309,9 @@ module pll_model #(parameter bit PRESET = 0);
       ripple_mv = plusarg_real("ripple_mv");
       ripple_mhz = plusarg_real("ripple_mhz");
       ref_stop_ns = plusarg_real("ref_stop_ns");
+      supply_step_mv = plusarg_real("supply_step_mv");
+      supply_cycles = plusarg_int("supply_cycles");
+      ride_ns = plusarg_real("ride_ns");
     end
 
     // Let the codes settle before the blocks read their parameters

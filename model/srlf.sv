@@ -14,6 +14,7 @@ module srlf_model (
   input  logic ra,
   input  logic rb,
   input  logic hold,
+  input  real  supply,
   output real  vci,
   output real  vcp
 );
@@ -23,6 +24,7 @@ module srlf_model (
   localparam real RESET_MIN_NS = 10.0;
 
   real c1, c2, c_node, vdd, vhalf, pre_tau, tick_ns;
+  real follow_dc, follow_tau, drop = 0.0, supply_last;
   real v1, va, vb, vn;
   real ci_last = 0.0, cp_last = 0.0, t_last = 0.0;
   real now, dt, settle;
@@ -38,6 +40,10 @@ module srlf_model (
     vdd = get("vdd");
     pre_tau = has("pre_tau_ns") ? get("pre_tau_ns") : 0.0;
     tick_ns = get("tick_ns");
+    follow_dc = get("vhalf_supply_dc");
+    follow_tau = get("vhalf_supply_tau_ns");
+    if (follow_tau <= 0.0) $fatal(1, "vhalf_supply_tau_ns must be positive");
+    supply_last = vdd;
     vhalf = vdd / 2;
     v1 = vhalf;
     va = vhalf;
@@ -67,10 +73,18 @@ module srlf_model (
     return c_node + (sa_last ? c2 : 0.0) + (sb_last ? c2 : 0.0);
   endfunction
 
-  always @(tick or i_ci or i_cp or kick or pre or sa or sb or ra or rb) if (ready) begin
+  always @(tick or i_ci or i_cp or kick or pre or sa or sb or ra or rb or supply) if (ready) begin
     now = $realtime;
     dt = (now - t_last) * 1e-9;
     t_last = now;
+
+    // Move the reset level against VDD, as the VDD/2 divider follows its supply
+    if (dt > 0) begin
+      settle = $exp(-dt * 1e9 / follow_tau);
+      drop = follow_dc * (supply_last - vdd) + (drop - follow_dc * (supply_last - vdd)) * settle;
+    end
+    supply_last = supply;
+    vhalf = vdd / 2 - drop;
 
     // Integrate the pump currents since the last event
     if (dt > 0 && (ci_last != 0.0 || cp_last != 0.0)) begin
@@ -104,6 +118,8 @@ module srlf_model (
     if (rb && !rb_last) rb_since = now;
     if (!ra && ra_last && now - ra_since >= RESET_MIN_NS) reset_a = 1;
     if (!rb && rb_last && now - rb_since >= RESET_MIN_NS) reset_b = 1;
+    if (ra_last) va = vhalf;
+    if (rb_last) vb = vhalf;
     ra_last = ra;
     rb_last = rb;
     if (ra) va = vhalf;

@@ -51,6 +51,7 @@ module pll_ctrl #(
   output logic [5:0] ii,
   output logic [3:0] nload,
   output logic       hold,
+  output logic       lim,
 
   output logic       lock,
   output logic       cal_error,
@@ -73,9 +74,9 @@ module pll_ctrl #(
 
   // Registers to the sequencer
   logic config_send, config_busy, config_valid;
-  logic [26:0] config_word, config_taken;
+  logic [30:0] config_word, config_taken;
 
-  bus_sync #(.WIDTH(27)) config_sync (
+  bus_sync #(.WIDTH(31)) config_sync (
     .source_clk(clk_host), .source_rst_n(rst_host_n),
     .send(config_send), .source_data(config_word), .busy(config_busy),
     .dest_clk(clk_ref), .dest_rst_n(rst_ref_n),
@@ -86,7 +87,8 @@ module pll_ctrl #(
   logic window_early, window_late, window_slip, arm, closed_loop, missing, missing_acknowledge;
   logic [2:0] tick_count;
   logic rise_done, fall_done, slip_done;
-  logic lock_ref, pfd_en_ref, oe_ref, lost_toggle, ref_lost_toggle;
+  logic lock_ref, pfd_en_ref, oe_ref, ref_lost_toggle;
+  logic [2:0] loss_gray;
   logic [COUNT_BITS-2:0] rise_count, fall_count;
   logic [COUNT_BITS-1:0] count, slip_count;
   logic [4:0] n_active;
@@ -100,9 +102,10 @@ module pll_ctrl #(
   ) sequencer (
     .clk(clk_ref), .rst_n(rst_ref_n),
     .cfg_valid(config_valid),
-    .cfg_enable(config_taken[26]),
-    .cfg_auto_relock(config_taken[25]),
-    .cfg_manual(config_taken[24]),
+    .cfg_enable(config_taken[30]),
+    .cfg_auto_relock(config_taken[29]),
+    .cfg_manual(config_taken[28]),
+    .cfg_relock(config_taken[27:24]),
     .cfg_n(config_taken[23:19]),
     .cfg_band(config_taken[18:15]),
     .cfg_ip(config_taken[14:8]),
@@ -117,8 +120,8 @@ module pll_ctrl #(
     .missing_acknowledge(missing_acknowledge),
     .en_bias(en_bias), .pre(pre), .pfd_en(pfd_en_ref), .ph_run(ph_run), .ph_sel(ph_sel),
     .cal_up(cal_up), .cal_dn(cal_dn), .oe(oe_ref), .range(range), .band(band), .ip(ip), .ii(ii),
-    .nload(nload),
-    .lock(lock_ref), .cal_error(cal_error), .lost_toggle(lost_toggle),
+    .nload(nload), .lim(lim),
+    .lock(lock_ref), .cal_error(cal_error), .loss_gray(loss_gray),
     .gain(gain), .state_code(state_code)
   );
 
@@ -173,7 +176,7 @@ module pll_ctrl #(
     .send(config_send), .busy(config_busy), .config_word(config_word),
     .status_valid(status_valid), .status_word(status_word),
     .lock_raw(lock_ref), .missing_raw(missing), .cal_error_raw(cal_error),
-    .lost_toggle(lost_toggle), .ref_lost_toggle(ref_lost_toggle),
+    .loss_gray(loss_gray), .ref_lost_toggle(ref_lost_toggle),
     .lost(lost), .ref_lost(ref_lost)
   );
 

@@ -13,7 +13,7 @@ module pll_regs (
   // Configuration towards the sequencer
   output logic       send,
   input  logic       busy,
-  output logic [26:0] config_word,
+  output logic [30:0] config_word,
 
   // Status from the other domains
   input  logic       status_valid,
@@ -21,7 +21,7 @@ module pll_regs (
   input  logic       lock_raw,
   input  logic       missing_raw,
   input  logic       cal_error_raw,
-  input  logic       lost_toggle,
+  input  logic [2:0] loss_gray,
   input  logic       ref_lost_toggle,
 
   output logic       lost,
@@ -38,6 +38,7 @@ module pll_regs (
   localparam logic [2:0] STATE = 3'd7;
 
   logic enable, auto_relock, manual;
+  logic [3:0] relock;
   logic [4:0] n;
   logic [3:0] band;
   logic [6:0] ip;
@@ -50,22 +51,37 @@ module pll_regs (
   logic [7:0] gain;
   logic [3:0] state;
 
-  logic lock_seen, missing_seen, cal_error_seen;
-  logic lost_seen, lost_last, ref_lost_seen, ref_lost_last;
+  logic lock_seen, missing_seen, cal_error_seen, ref_lost_seen, ref_lost_last;
+  logic [2:0] loss_seen, loss_last, losses_new, losses;
+  logic [3:0] losses_sum;
 
   sync_bit lock_sync (.clk(clk), .rst_n(rst_n), .d(lock_raw), .q(lock_seen));
   sync_bit missing_sync (.clk(clk), .rst_n(rst_n), .d(missing_raw), .q(missing_seen));
   sync_bit cal_error_sync (.clk(clk), .rst_n(rst_n), .d(cal_error_raw), .q(cal_error_seen));
-  sync_bit lost_sync (.clk(clk), .rst_n(rst_n), .d(lost_toggle), .q(lost_seen));
   sync_bit ref_lost_sync (.clk(clk), .rst_n(rst_n), .d(ref_lost_toggle), .q(ref_lost_seen));
 
-  logic access, writing, ndiv_valid;
+  // The loss count moves one Gray bit an event, so each sample is a whole count
+  for (genvar index = 0; index < 3; index++) begin : loss_syncs
+    sync_bit loss_sync (.clk(clk), .rst_n(rst_n), .d(loss_gray[index]), .q(loss_seen[index]));
+  end
+
+  function automatic logic [2:0] binary(input logic [2:0] gray);
+    return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
+  endfunction
+
+  logic access, writing, reading_status, ndiv_valid;
 
   assign access = host_sel;
   assign writing = host_sel && host_write;
+  assign reading_status = host_sel && !host_write && host_addr == STATUS;
   assign ndiv_valid = host_wdata >= 8'd8 && host_wdata <= 8'd16;
   assign send = dirty;
-  assign config_word = {enable, auto_relock, manual, n, band, ip, ii, ndiv_written, enable_written};
+  assign config_word = {enable, auto_relock, manual, relock, n, band, ip, ii, ndiv_written,
+                        enable_written};
+
+  // Add the losses since the last sample to the count, which a read of STATUS clears
+  assign losses_new = binary(loss_seen) - binary(loss_last);
+  assign losses_sum = (reading_status ? 4'd0 : {1'b0, losses}) + {1'b0, losses_new};
 
   // Registers, and a new word for the sequencer after every accepted write
   always_ff @(posedge clk or negedge rst_n)
@@ -73,6 +89,7 @@ module pll_regs (
       enable <= 1'b0;
       auto_relock <= 1'b1;
       manual <= 1'b0;
+      relock <= 4'd8;
       n <= 5'd16;
       band <= 4'd7;
       ip <= '0;
@@ -83,8 +100,9 @@ module pll_regs (
       ndiv_error <= 1'b0;
       lost <= 1'b0;
       ref_lost <= 1'b0;
-      lost_last <= 1'b0;
       ref_lost_last <= 1'b0;
+      loss_last <= '0;
+      losses <= '0;
     end else begin
       // Clear the events that the word in flight carries
       if (send && !busy) begin
@@ -99,6 +117,7 @@ module pll_regs (
             enable <= host_wdata[0];
             auto_relock <= host_wdata[1];
             manual <= host_wdata[2];
+            relock <= host_wdata[6:3];
             if (host_wdata[0])
               enable_written <= 1'b1;
             dirty <= 1'b1;
@@ -125,8 +144,9 @@ module pll_regs (
         endcase
 
       // Sticky flags, where a new event wins over a clear
-      lost_last <= lost_seen;
       ref_lost_last <= ref_lost_seen;
+      loss_last <= loss_seen;
+      losses <= losses_sum[3] ? 3'd7 : losses_sum[2:0];
       if (writing && host_addr == STATUS) begin
         if (host_wdata[1])
           lost <= 1'b0;
@@ -137,7 +157,7 @@ module pll_regs (
       end
       if (writing && host_addr == NDIV && !ndiv_valid)
         ndiv_error <= 1'b1;
-      if (lost_seen != lost_last)
+      if (loss_seen != loss_last)
         lost <= 1'b1;
       if (ref_lost_seen != ref_lost_last)
         ref_lost <= 1'b1;
@@ -161,12 +181,12 @@ module pll_regs (
       host_rdata <= '0;
     else if (access && !host_write)
       case (host_addr)
-        CTRL: host_rdata <= {5'd0, manual, auto_relock, enable};
+        CTRL: host_rdata <= {1'b0, relock, manual, auto_relock, enable};
         NDIV: host_rdata <= {3'd0, n};
         BAND: host_rdata <= {4'd0, band_used};
         IP: host_rdata <= {1'b0, ip_used};
         II: host_rdata <= {2'd0, ii_used};
-        STATUS: host_rdata <= {3'd0, ndiv_error, cal_error_seen, ref_lost, lost,
+        STATUS: host_rdata <= {losses, ndiv_error, cal_error_seen, ref_lost, lost,
                                lock_seen && !missing_seen};
         GAIN: host_rdata <= gain;
         STATE: host_rdata <= {4'd0, state};

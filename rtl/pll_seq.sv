@@ -9,7 +9,8 @@ module pll_seq #(
   parameter int W_SLIP = 16,
   parameter int LOCK_CYCLES = 16,
   parameter int LOST_CYCLES = 4,
-  parameter int PRE_CYCLES = 10,
+  parameter int RELOCK_UNIT = 32,
+  parameter int PRE_CYCLES = 14,
   parameter int SELECT_CYCLES = 4,
   parameter int WAIT_LIMIT = 12,
   parameter int BAND_TOL_NUM = 4,
@@ -27,6 +28,7 @@ module pll_seq #(
   input  logic                  cfg_enable,
   input  logic                  cfg_auto_relock,
   input  logic                  cfg_manual,
+  input  logic [3:0]            cfg_relock,
   input  logic [4:0]            cfg_n,
   input  logic [3:0]            cfg_band,
   input  logic [6:0]            cfg_ip,
@@ -64,11 +66,12 @@ module pll_seq #(
   output logic [6:0]            ip,
   output logic [5:0]            ii,
   output logic [3:0]            nload,
+  output logic                  lim,
 
   // Status
   output logic                  lock,
   output logic                  cal_error,
-  output logic                  lost_toggle,
+  output logic [2:0]            loss_gray,
   output logic [7:0]            gain,
   output logic [3:0]            state_code
 );
@@ -86,7 +89,8 @@ module pll_seq #(
     TRIM        = 4'd9,
     CLOSE       = 4'd10,
     LOCKED      = 4'd11,
-    PARK        = 4'd12
+    PARK        = 4'd12,
+    RIDE        = 4'd13
   } state_t;
 
   // Calibration counts take both edges of fbq, a square wave at the rate of fb
@@ -97,6 +101,8 @@ module pll_seq #(
   localparam logic signed [DELTA_BITS-1:0] GAIN_FLOOR = DELTA_BITS'(GAIN_MIN);
   localparam logic signed [DELTA_BITS-1:0] GAIN_SATURATE = DELTA_BITS'(255);
   localparam logic [3:0] NLOAD_CAL = 4'(N_CAL - 1);
+  localparam int RIDE_SHIFT = $clog2(RELOCK_UNIT);
+  localparam int RIDE_BITS = RIDE_SHIFT + 4;
 
   // C2A comes from reset in the band search, so its select needs no precharge of vcp
   localparam int SELECT_FIRST = 2;
@@ -112,6 +118,7 @@ module pll_seq #(
     logic enable;
     logic auto_relock;
     logic manual;
+    logic [3:0] relock;
     logic [4:0] n_cfg;
     logic [3:0] band_cfg;
     logic [6:0] ip_cfg;
@@ -137,8 +144,10 @@ module pll_seq #(
     // Lock detector and handshakes
     logic [4:0] lock_count;
     logic [2:0] wide_count;
+    logic [RIDE_BITS-1:0] ride_time;
     logic missing_taken;
-    logic lost_toggle;
+    logic [2:0] loss_count;
+    logic [2:0] loss_gray;
   } sequence_t;
 
   typedef struct packed {
@@ -156,6 +165,7 @@ module pll_seq #(
     logic [5:0] ii;
     logic [3:0] nload;
     logic lock;
+    logic lim;
     logic window;
     logic window_early;
     logic slip;
@@ -180,10 +190,13 @@ module pll_seq #(
   logic [COUNT_BITS-1:0] result;
 
   // Take the slip count in lock, and the calibration count once both of its halves are done
-  assign done_seen = now.state == LOCKED ? slip_done_seen : rise_done_seen && fall_done_seen;
+  logic tracking;
+
+  assign tracking = now.state == LOCKED || now.state == RIDE;
+  assign done_seen = tracking ? slip_done_seen : rise_done_seen && fall_done_seen;
   assign result_ready = fresh && done_seen;
   assign result_late = now.timer == 8'(WAIT_LIMIT - 1);
-  assign result = !result_ready ? '0 : now.state == LOCKED ? slip_count : count;
+  assign result = !result_ready ? '0 : tracking ? slip_count : count;
 
   // Compare counts with the target EDGES W_BAND N / N_CAL in ratio, scaled by N_CAL
   logic [7:0] band_result, final_count;
@@ -287,7 +300,7 @@ module pll_seq #(
   );
 
   // Restart requests from the host and the reference monitor
-  logic missing_event, start_request, stop_request;
+  logic missing_event, start_request, stop_request, band_request;
 
   assign missing_event = missing_seen && !now.missing_taken;
   assign stop_request = cfg_valid && !cfg_enable && now.state != OFF;
@@ -295,18 +308,32 @@ module pll_seq #(
                          && (!now.enable || cfg_ndiv_written || cfg_manual != now.manual
                              || (now.state == PARK && cfg_enable_written));
 
+  // A manual band written while clkout runs must wait for oe to fall
+  assign band_request = cfg_valid && cfg_manual && now.manual && cfg_band != now.band_cfg
+                        && tracking;
+
+  // Slip window result, and the end of the time that a ride-through may take
+  logic window_end, slipped, ride_over;
+
+  assign window_end = now.timer >= 8'(W_SLIP)
+                      && (result_ready || now.timer == 8'(W_SLIP + WAIT_LIMIT - 1));
+  assign slipped = window_end && result != COUNT_BITS'(W_SLIP);
+  assign ride_over = now.auto_relock && now.ride_time[RIDE_BITS-1:RIDE_SHIFT] >= now.relock;
+
   // Sequence
-  logic begin_precharge;
+  logic begin_precharge, loss;
 
   always @(*) begin
     next = now;
     begin_precharge = 1'b0;
+    loss = 1'b0;
 
     // Take a new configuration
     if (cfg_valid) begin
       next.enable = cfg_enable;
       next.auto_relock = cfg_auto_relock;
       next.manual = cfg_manual;
+      next.relock = cfg_relock;
       next.n_cfg = cfg_n;
       next.band_cfg = cfg_band;
       next.ip_cfg = cfg_ip;
@@ -341,6 +368,9 @@ module pll_seq #(
     end else if (start_request) begin
       next.state = STOP;
       next.after_stop = PRECHARGE;
+    end else if (band_request) begin
+      next.state = STOP;
+      next.after_stop = CLOSE;
     end else begin
       next.timer = now.timer + 1'b1;
       case (now.state)
@@ -440,15 +470,16 @@ module pll_seq #(
             next.state = LOCKED;
           end
 
-        LOCKED: begin
-          // Drop lock on wide pulses or a slipped cycle
+        LOCKED, RIDE: begin
           next.wide_count = wide_seen ? now.wide_count + 1'b1 : '0;
-          if ((wide_seen && now.wide_count == 3'(LOST_CYCLES - 1))
-              || (now.timer >= 8'(W_SLIP)
-                  && (result_ready || now.timer == 8'(W_SLIP + WAIT_LIMIT - 1))
-                  && result != COUNT_BITS'(W_SLIP))) begin
-            next.lost_toggle = !now.lost_toggle;
+          if (window_end)
             next.timer = '0;
+          if (now.state == RIDE && now.ride_time != '1)
+            next.ride_time = now.ride_time + 1'b1;
+
+          // A slipped window means the frequency is lost, so stop clkout at once
+          if (slipped) begin
+            loss = 1'b1;
             next.lock_count = '0;
             if (now.auto_relock) begin
               next.state = STOP;
@@ -456,14 +487,39 @@ module pll_seq #(
             end else begin
               next.state = CLOSE;
             end
-          end else if (now.timer >= 8'(W_SLIP) && result_ready) begin
-            next.timer = '0;
+
+          // Ride through wide pulses with clkout running, or recalibrate at once with no window
+          end else if (now.state == LOCKED && wide_seen
+                       && now.wide_count == 3'(LOST_CYCLES - 1)) begin
+            loss = 1'b1;
+            next.ride_time = '0;
+            if (now.auto_relock && now.relock == '0) begin
+              next.state = STOP;
+              next.after_stop = PRECHARGE;
+            end else begin
+              next.state = RIDE;
+            end
+
+          // Recalibrate when lock has not come back within the window
+          end else if (now.state == RIDE && ride_over) begin
+            next.state = STOP;
+            next.after_stop = PRECHARGE;
+
+          // Lock again after the clean cycles
+          end else if (now.state == RIDE && now.lock_count == 5'(LOCK_CYCLES)) begin
+            next.wide_count = '0;
+            next.state = LOCKED;
           end
         end
 
         default: next.timer = '0;
       endcase
     end
+
+    // Count every loss in Gray code, so that the host samples a whole count
+    if (loss)
+      next.loss_count = now.loss_count + 1'b1;
+    next.loss_gray = next.loss_count ^ (next.loss_count >> 1);
 
     // Start a calibration from the top
     if (begin_precharge) begin
@@ -483,15 +539,17 @@ module pll_seq #(
   // Decode every control from the next state, so each is a flip-flop that cannot glitch
   logic closed, calibrating;
 
-  assign closed = next.state == CLOSE || next.state == LOCKED || next.state == PARK;
+  assign closed = next.state == CLOSE || next.state == LOCKED || next.state == RIDE
+                  || next.state == PARK;
   assign calibrating = next.state != OFF && next.state != STOP && !closed;
 
   always @(*) begin
     out_next = out;
     if (next.state == STOP) begin
-      // Drop oe and the detector a cycle before the divider ratio can change
+      // Drop oe and the detector a cycle before the divider ratio or the ring can change
       out_next.oe = 1'b0;
       out_next.lock = 1'b0;
+      out_next.lim = 1'b0;
       out_next.pfd_en = 1'b0;
       out_next.cal_up = 1'b0;
       out_next.cal_dn = 1'b0;
@@ -502,16 +560,16 @@ module pll_seq #(
       out_next.closed = 1'b0;
     end else begin
       out_next.en_bias = next.state != OFF;
-      out_next.pfd_en = next.state == CLOSE || next.state == LOCKED;
+      out_next.pfd_en = next.state == CLOSE || next.state == LOCKED || next.state == RIDE;
       out_next.ph_run = closed;
       out_next.cal_dn = next.state == GAIN_PULSE && !next.half;
       out_next.cal_up = next.state == GAIN_PULSE && next.half;
-      out_next.oe = next.state == LOCKED;
+      out_next.oe = next.state == LOCKED || next.state == RIDE;
       out_next.lock = next.state == LOCKED;
-      out_next.window = next.state == BAND_COUNT || next.state == GAIN_COUNT
-                        || (next.state == LOCKED && next.timer < 8'(W_SLIP));
+      out_next.lim = next.state == LOCKED || next.state == RIDE;
+      out_next.slip = (next.state == LOCKED || next.state == RIDE) && next.timer < 8'(W_SLIP);
+      out_next.window = next.state == BAND_COUNT || next.state == GAIN_COUNT || out_next.slip;
       out_next.window_early = next.state == GAIN_COUNT;
-      out_next.slip = next.state == LOCKED && next.timer < 8'(W_SLIP);
       out_next.arm = (calibrating && next.state != PRECHARGE) || out_next.pfd_en;
       out_next.closed = out_next.pfd_en;
       out_next.nload = closed ? 4'(next.n_active - 5'd1) : NLOAD_CAL;
@@ -533,7 +591,7 @@ module pll_seq #(
         BAND_COUNT, BAND_WAIT: {out_next.range, out_next.band} = {next.search_range, next.probe};
         GAIN_SELECT, GAIN_PULSE, GAIN_COUNT, GAIN_WAIT, TRIM:
           {out_next.range, out_next.band} = next.band_cal;
-        CLOSE, LOCKED, PARK:
+        CLOSE, LOCKED, RIDE, PARK:
           {out_next.range, out_next.band} = next.manual ? next.band_cfg : next.band_cal;
         default: {out_next.range, out_next.band} = 4'd7;
       endcase
@@ -543,7 +601,7 @@ module pll_seq #(
           out_next.ip = 7'(CAL_CODE);
           out_next.ii = '0;
         end
-        CLOSE, LOCKED, PARK: begin
+        CLOSE, LOCKED, RIDE, PARK: begin
           out_next.ip = next.manual ? next.ip_cfg : next.ip_cal;
           out_next.ii = next.manual ? next.ii_cfg : next.ii_cal;
         end
@@ -560,6 +618,7 @@ module pll_seq #(
     if (!rst_n) begin
       now <= '0;
       now.auto_relock <= 1'b1;
+      now.relock <= 4'd8;
       now.n_cfg <= 5'd16;
       now.band_cfg <= 4'd7;
       now.n_active <= 5'd16;
@@ -625,11 +684,12 @@ module pll_seq #(
   assign ii = out.ii;
   assign nload = out.nload;
   assign lock = out.lock;
+  assign lim = out.lim;
   assign arm = out.arm;
   assign closed_loop = out.closed;
   assign n_active = now.n_active;
   assign cal_error = now.cal_error;
-  assign lost_toggle = now.lost_toggle;
+  assign loss_gray = now.loss_gray;
 
   // Status
   assign gain = now.delta < 0 ? 8'd0 : now.delta > GAIN_SATURATE ? 8'd255 : 8'(now.delta);

@@ -237,7 +237,8 @@ def test_bench_prints_every_figure(tmp_path):
     assert figures == {"route_violations": "0", "derate_pct": "5.0",
                        "setup_slack_slow_ns": "-0.8593", "hold_slack_slow_ns": "0.2971",
                        "setup_slack_fast_ns": "1.7724", "hold_slack_fast_ns": "0.1079",
-                       "cells": "3707", "area_um2": "40892", "power_mw": "8.860"}
+                       "cells": "3707", "area_um2": "40892", "power_mw": "8.860",
+                       "flow_runs": "0", "ngspice_runs": "0", "accepted_points": "0"}
 
 
 @pytest.mark.parametrize("missing", ["flow_route.log", "flow_report.log", "flow_final.sdc",

@@ -48,6 +48,12 @@ def test_reset_missing_output_fails():
         logic.parse_reset(text)
 
 
+def test_reset_covers_lim():
+    assert "lim" in logic.RESET_OUTPUTS
+    text = reset_log({("lim", "ref_stopped")})
+    assert logic.parse_reset(text) == 1
+
+
 def test_reset_cut_short_fails():
     with pytest.raises(logic.BenchError):
         logic.parse_reset(reset_log().replace("reset done\n", ""))
@@ -259,6 +265,35 @@ def test_band_flag_on_the_fast_side():
     # 1100 MHz is 1.375 above 800 MHz, 1000 MHz 1.25 above
     assert logic.band_flag(two_band_ring(1100e6, 150e6), 16) == logic.FLAG_SET
     assert logic.band_flag(two_band_ring(1000e6, 150e6), 16) == logic.FLAG_CLEAR
+
+
+# Case list on the stored figures
+def stored_cases():
+    cases = logic.case_list(logic.read_params(logic.NOMINAL), logic.read_params(logic.SS_HOT),
+                            logic.read_params(logic.SS_COLD))
+    return {case["name"]: case for case in cases}
+
+
+def test_manual_band_crosses_a_switch_point():
+    arguments = stored_cases()["manual_band"]["arguments"]
+    assert arguments["band2"] == arguments["band"] + 1
+    assert arguments["mask"] >> arguments["band"] & 3 == 3
+
+
+def test_loss_cases_present():
+    cases = stored_cases()
+    for name in ("lost_relock", "lost_hold", "relock_zero", "wide_count", "ride_through",
+                 "ride_relock", "ride_hold", "slip", "ref_stop", "ref_stop_ride", "manual_band"):
+        assert cases[name]["calibrates"]
+    # DN runs to a rail only where the reference stops
+    assert cases["ref_stop_ride"]["rails"] and not cases["ride_through"]["rails"]
+
+
+def test_case_ride_through_log():
+    text = ("lock_us ride_through 4.668\nrelock ride_through 18.5 reference cycles after wide fell\n"
+            "dropped ride_through after 117.0 ns, oe 1, state 13\nresult ride_through pass\n")
+    result = logic.parse_case("ride_through", text)
+    assert result["passed"] and result["lock_us"] == [4.668]
 
 
 # Known misses

@@ -109,12 +109,13 @@ TRANSIENT_OP = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin ste
                 "Note: Transient op started\nNote: Transient op finished successfully\n")
 PRESET = [".ic v(xcore.vci)=0.62100 v(xcore.vcp)=0.85500", ".control", "tran 10p 1n", ".endc"]
 FREE = [".control", "tran 10p 1n", ".endc"]
+ACCEPTED = "Accepted timepoints = 50\n"
 
 
 def run_with_log(monkeypatch, tmp_path, lines, log):
     """Run run_deck on a canned ngspice log."""
     def ngspice(command, cwd, stdout, stderr):
-        stdout.write(log)
+        stdout.write(log + ACCEPTED)
         return subprocess.CompletedProcess(command, 0)
 
     monkeypatch.setattr(loop.subprocess, "run", ngspice)
@@ -127,13 +128,13 @@ def test_transient_op_with_presets_fails(monkeypatch, tmp_path):
 
 
 def test_transient_op_without_presets_passes(monkeypatch, tmp_path):
-    assert run_with_log(monkeypatch, tmp_path, FREE, TRANSIENT_OP) == TRANSIENT_OP
+    assert run_with_log(monkeypatch, tmp_path, FREE, TRANSIENT_OP) == TRANSIENT_OP + ACCEPTED
 
 
 @pytest.mark.parametrize("log", ["", GMIN_RECOVERED, GMIN_RECOVERED + "Note: Starting dynamic "
                                  "gmin stepping\nNote: Dynamic gmin stepping completed\n"])
 def test_presets_with_a_found_operating_point_pass(monkeypatch, tmp_path, log):
-    assert run_with_log(monkeypatch, tmp_path, PRESET, log) == log
+    assert run_with_log(monkeypatch, tmp_path, PRESET, log) == log + ACCEPTED
 
 
 @pytest.mark.parametrize("log", [

@@ -259,3 +259,54 @@ def test_cycles_over_refuses_a_short_run():
     edges = np.arange(100) * 1.25e-9
     with pytest.raises(measure.MeasureError):
         measure.cycles_over(edges, 20e-9, 200e-9)
+
+
+# ngspice statistics
+def two_transients():
+    return (CASES / "ngspice_two_transients.log").read_text()
+
+
+def test_accepted_points_cover_both_transients():
+    text = two_transients()
+    rows = [int(line.split(":")[1]) for line in text.splitlines() if line.startswith("No. of Data Rows")]
+    assert rows == [5068, 3044]
+    assert measure.accepted_points(text, transient=True) == 5068 + 3044
+
+
+def test_accepted_points_take_the_last_running_total():
+    text = "Accepted timepoints = 5068\nNo. of Data Rows : 3044\nAccepted timepoints = 8112\n"
+    assert measure.accepted_points(text, transient=True) == 8112
+
+
+def test_accepted_points_of_a_run_without_a_transient():
+    text = (CASES / "ngspice_op_ac.log").read_text()
+    assert measure.accepted_points(text, transient=False) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.accepted_points(text, transient=True)
+
+
+def test_accepted_points_refuse_points_where_no_transient_ran():
+    with pytest.raises(measure.MeasureError):
+        measure.accepted_points(two_transients(), transient=False)
+
+
+def test_accepted_points_refuse_a_garbled_number():
+    for garbled in ("= 81x2", "= 8112.5", "= -8112", "="):
+        text = two_transients().replace("= 8112", garbled)
+        with pytest.raises(measure.MeasureError):
+            measure.accepted_points(text, transient=True)
+
+
+def test_accepted_points_refuse_a_missing_line():
+    text = "\n".join(line for line in two_transients().splitlines()
+                     if not line.startswith("Accepted timepoints"))
+    with pytest.raises(measure.MeasureError):
+        measure.accepted_points(text, transient=True)
+    with pytest.raises(measure.MeasureError):
+        measure.accepted_points("", transient=False)
+
+
+def test_accepted_points_refuse_a_total_that_went_down():
+    text = "Accepted timepoints = 8112\nAccepted timepoints = 3044\n"
+    with pytest.raises(measure.MeasureError):
+        measure.accepted_points(text, transient=True)

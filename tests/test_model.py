@@ -444,22 +444,22 @@ def limit_data(up_widths, dn_widths):
     starts = [5e-9 + 20e-9 * k for k in range(len(up_widths))]
     time, up = pulse_train(starts, up_widths)
     _, dn = pulse_train([t + 10e-9 for t in starts], dn_widths)
-    return {"time": time, "v(up)": up, "v(dn)": dn}
+    return {"time": time, "v(up_late)": up, "v(dn_early)": dn}
 
 
 def test_limited_width_of_ended_pulses():
-    data = limit_data([2e-9, 2e-9, 2e-9], [0.4e-9, 3e-9, 3e-9])
-    assert model.limited_width(data, 0.9) == pytest.approx(2.5e-9, abs=20e-12)
+    data = limit_data([4e-9, 3e-9, 3e-9, 3e-9], [0.4e-9, 5e-9, 2e-9, 2e-9])
+    assert model.limited_width(data, 0.9) == pytest.approx(4.5e-9, abs=20e-12)
 
 
 def test_pulse_that_was_not_ended_fails():
-    data = limit_data([2e-9, 2e-9, 6e-9], [2e-9, 2e-9, 2e-9])
+    data = limit_data([2e-9, 2e-9, 2e-9, 10e-9], [2e-9, 2e-9, 2e-9, 2e-9])
     with pytest.raises(loop.BenchError):
         model.limited_width(data, 0.9)
 
 
 def test_too_few_long_pulses_fail():
-    data = limit_data([2e-9, 0.4e-9, 0.4e-9], [2e-9, 0.4e-9, 0.4e-9])
+    data = limit_data([2e-9, 2e-9, 2e-9, 2e-9], [2e-9, 0.4e-9, 0.4e-9, 0.4e-9])
     with pytest.raises(loop.BenchError):
         model.limited_width(data, 0.9)
 
@@ -475,18 +475,100 @@ def loss_trace(before, after, relock=True):
 
 @pytest.mark.parametrize("after", [20.4, 19.6])
 def test_reference_loss_drift_either_way(after):
-    figures = model.ref_loss(loss_trace(20.0, after))
-    assert figures["ref_loss_drift_pct"] == pytest.approx(2.0)
-    assert figures["ref_loss_relock_us"] == pytest.approx(4.8)
+    figures = model.ref_loss(loss_trace(20.0, after), "in lock")
+    assert figures["drift"] == pytest.approx(2.0)
+    assert figures["relock"] == pytest.approx(4.8)
 
 
 def test_reference_loss_without_relock_fails():
     with pytest.raises(loop.BenchError):
-        model.ref_loss(loss_trace(20.0, 20.1, relock=False))
+        model.ref_loss(loss_trace(20.0, 20.1, relock=False), "in lock")
 
 
 def test_reference_loss_without_the_stop_fails():
     trace = loss_trace(20.0, 20.1)
     trace["refloss"] = []
     with pytest.raises(loop.BenchError):
-        model.ref_loss(trace)
+        model.ref_loss(trace, "in lock")
+
+
+def ride_trace(before, after):
+    trace = loss_trace(before, after)
+    trace["ride"] = [[9900.0]]
+    return trace
+
+
+@pytest.mark.parametrize("order", [(20.1, 20.3), (20.3, 20.1)])
+def test_reference_losses_take_the_worst_case(order):
+    figures = model.ref_losses({"lock": loss_trace(20.0, order[0]),
+                                "ride": ride_trace(20.0, order[1])})
+    assert figures["ref_loss_drift_pct"] == pytest.approx(1.5)
+    assert figures["ref_loss_lock_drift_pct"] == pytest.approx(5 * (order[0] - 20.0))
+
+
+def test_reference_loss_outside_a_ride_through_fails():
+    with pytest.raises(loop.BenchError):
+        model.ref_losses({"lock": loss_trace(20.0, 20.1), "ride": loss_trace(20.0, 20.1)})
+
+
+def step_trace(errors_ns, out_period_ns=1.25, gap_at=None, n=16):
+    """Reference edges every 20 ns, fb at the given errors, a supply step at the 20th edge."""
+    trace = {key: [] for key in model.TRACE_FIELDS}
+    ref = 1000.0 + 20.0 * np.arange(len(errors_ns))
+    trace["ref"] = ref
+    trace["fb"] = ref + np.asarray(errors_ns)
+    out = np.arange(ref[0], ref[-1], out_period_ns)
+    if gap_at is not None:
+        out = np.delete(out, gap_at)
+    trace["out"] = out
+    trace["lock"] = [[500.0]]
+    trace["supply"] = [[ref[20] - 10.0, 90.0], [ref[60] - 10.0, 0.0]]
+    return trace
+
+
+def test_supply_step_reads_the_largest_error_of_either_sign():
+    errors = np.zeros(100)
+    errors[25], errors[65] = 1.5, -2.5
+    result = model.supply_step(step_trace(errors), 16)
+    assert result["error_ns"] == pytest.approx(2.5)
+    assert result["missing"] == 0 and result["oe_drops"] == 0
+
+
+def test_supply_step_counts_a_missing_clkout_pulse():
+    result = model.supply_step(step_trace(np.zeros(100), gap_at=500), 16)
+    assert result["missing"] == 1
+
+
+def test_supply_step_without_its_second_edge_fails():
+    trace = step_trace(np.zeros(100))
+    trace["supply"] = trace["supply"][:1]
+    with pytest.raises(loop.BenchError):
+        model.supply_step(trace, 16)
+
+
+@pytest.mark.parametrize("errors", [(2.0, 4.0), (4.0, 2.0)])
+def test_supply_steps_take_the_largest_error(errors):
+    steps = {8: {"error_ns": errors[0], "oe_drops": 0, "restarts": 0, "missing": 0},
+             16: {"error_ns": errors[1], "oe_drops": 1, "restarts": 0, "missing": 0}}
+    figures = model.supply_steps(steps, 6.0)
+    assert figures["step_error_ns"] == 4.0
+    assert figures["limit_over_step"] == pytest.approx(1.5)
+    assert figures["step_oe_drops"] == 1
+
+
+@pytest.mark.parametrize("vdd, step", [(1.8, 90.0), (1.71, 90.0), (1.89, -90.0)])
+def test_supply_step_stays_inside_the_range(vdd, step):
+    assert model.supply_step_mv(vdd) == step
+
+
+def test_vhalf_fit_of_one_pole():
+    tau = 15e-9
+    ripple = 0.5 / math.sqrt(1 + (2 * math.pi * 10e6 * tau) ** 2)
+    fit = model.vhalf_follow((0.5, 0.5), (1 - ripple, ripple), 10e6)
+    assert fit["tau_ns"] == pytest.approx(15.0, rel=1e-6)
+    assert fit["drop_dc"] == 0.5
+
+
+def test_vhalf_fit_refuses_a_rising_drop():
+    with pytest.raises(loop.BenchError):
+        model.vhalf_follow((0.5, 0.5), (0.4, 0.6), 10e6)

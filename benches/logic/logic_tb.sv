@@ -8,14 +8,17 @@ module logic_tb;
   localparam real LOCK_LIMIT_US = 7.2;
   localparam logic [2:0] CTRL = 3'd0, NDIV = 3'd1, BAND = 3'd2, IP = 3'd3, II = 3'd4;
   localparam logic [2:0] STATUS = 3'd5, GAIN = 3'd6, STATE = 3'd7;
-  localparam logic [3:0] STATE_BAND_COUNT = 4'd3, STATE_PARK = 4'd12;
+  localparam logic [3:0] STATE_STOP = 4'd1, STATE_BAND_COUNT = 4'd3, STATE_CLOSE = 4'd10;
+  localparam logic [3:0] STATE_LOCKED = 4'd11, STATE_PARK = 4'd12, STATE_RIDE = 4'd13;
+  // Relock window at reset, in units of 32 reference cycles
+  localparam int RELOCK = 8;
   localparam int FLAG_CLEAR = 0, FLAG_SET = 1;
   localparam int CODES = 16;
 
   // Case settings from the runner; band codes carry the range as their top bit
   string case_name, flow;
   int n_first, n_second, mask_first, mask_second, flag_first, flag_second, seed;
-  int search_first, search_second, manual_band, manual_ip, manual_ii, locks;
+  int search_first, search_second, manual_band, manual_band_second, manual_ip, manual_ii, locks;
   real delta_first [CODES], delta_second [CODES];
 
   // Clocks and reset
@@ -45,7 +48,7 @@ module logic_tb;
   logic [6:0] ip;
   logic [5:0] ii;
   logic [3:0] nload;
-  logic lock, cal_error, lost, ref_lost, hold;
+  logic lock, lim, cal_error, lost, ref_lost, hold;
   logic fb, fbq, wide, wide_core, clkout;
   bit wide_held_low = 0, wide_held_high = 0;
 
@@ -54,12 +57,12 @@ module logic_tb;
   pll_ctrl dut (
     .rst_n, .clk_ref(ref_clk), .fb, .fbq, .wide, .clk_host, .host_sel, .host_write, .host_addr,
     .host_wdata, .host_rdata, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe,
-    .range, .band, .ip, .ii, .nload, .hold, .lock, .cal_error, .lost, .ref_lost
+    .range, .band, .ip, .ii, .nload, .hold, .lim, .lock, .cal_error, .lost, .ref_lost
   );
 
   logic_core core (
     .ref_clk, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe, .range, .band,
-    .ip, .ii, .nload, .lock, .hold, .clkout, .fb, .fbq, .wide(wide_core)
+    .ip, .ii, .nload, .lim, .hold, .clkout, .fb, .fbq, .wide(wide_core)
   );
 
   // Failure record of this case
@@ -80,33 +83,63 @@ module logic_tb;
     if (oe !== 1'b0 || $realtime - oe_fell < 15.0)
       fail($sformatf("divider ratio changed to %0d with oe high or just fallen", nload + 1));
 
-  always @(lock or pfd_en or pre or nload or oe or cal_up or cal_dn) if (watching) begin
-    #0.001;
-    if (lock === 1'b1 && pfd_en !== 1'b1)
-      fail("lock high with pfd_en low");
-    if (lock !== oe)
-      fail("lock and oe differ");
-    if (pre === 1'b1 && (pfd_en !== 1'b0 || nload !== 4'd3 || oe !== 1'b0))
-      fail("precharge or band search with the loop closed or the divider at N");
-    if ((cal_up || cal_dn) && (pfd_en || pre))
-      fail("gain pulse with the detector on or precharge high");
-    if (cal_up && cal_dn)
-      fail("cal_up and cal_dn together");
-  end
+  always @(range or band) if (watching)
+    if (oe !== 1'b0 || $realtime - oe_fell < 15.0)
+      fail($sformatf("ring code changed to %0d with oe high or just fallen", {range, band}));
+
+  always @(lock or pfd_en or pre or nload or oe or cal_up or cal_dn or lim or dut.state_code)
+    if (watching) begin
+      #0.001;
+      if (lock === 1'b1 && pfd_en !== 1'b1)
+        fail("lock high with pfd_en low");
+      if (lock === 1'b1 && oe !== 1'b1)
+        fail("lock high with oe low");
+      if ((lock === 1'b1 || oe === 1'b1) && lim !== 1'b1)
+        fail("lock or oe high with lim low");
+      if (lim === 1'b1 && dut.state_code != STATE_LOCKED && dut.state_code != STATE_RIDE)
+        fail($sformatf("lim high in state %0d", dut.state_code));
+      if (pre === 1'b1 && (pfd_en !== 1'b0 || nload !== 4'd3 || oe !== 1'b0))
+        fail("precharge or band search with the loop closed or the divider at N");
+      if ((cal_up || cal_dn) && (pfd_en || pre))
+        fail("gain pulse with the detector on or precharge high");
+      if (cal_up && cal_dn)
+        fail("cal_up and cal_dn together");
+    end
 
   always @(en_bias or pre or pfd_en or ph_run or ph_sel or cal_up or cal_dn or oe or range or band
-           or ip or ii or nload or lock or cal_error or lost or ref_lost or host_rdata)
+           or ip or ii or nload or lim or lock or cal_error or lost or ref_lost or host_rdata)
     if (watching && (^{en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, range, band, ip,
-                       ii, nload, lock, cal_error, lost, ref_lost, host_rdata}) === 1'bx)
-      fail($sformatf("unknown output: %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b",
+                       ii, nload, lim, lock, cal_error, lost, ref_lost, host_rdata}) === 1'bx)
+      fail($sformatf("unknown output: %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b",
                      en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, range, band, ip, ii,
-                     nload, lock, cal_error, lost, ref_lost, host_rdata));
+                     nload, lim, lock, cal_error, lost, ref_lost, host_rdata));
 
   // The range stays low while idle and in precharge
   always @(range or dut.state_code) if (watching) begin
     #0.001;
     if (range === 1'b1 && (dut.state_code == 4'd0 || dut.state_code == 4'd2))
       fail($sformatf("high range in state %0d", dut.state_code));
+  end
+
+  // Precharges and falls of oe, for cases that must see none
+  int pre_rises = 0, oe_falls = 0;
+
+  always @(posedge pre) pre_rises++;
+  always @(negedge oe) oe_falls++;
+
+  // States entered while a case records them, with oe in each
+  bit recording = 0;
+  int states_seen = 0;
+  logic [3:0] state_log [8];
+  logic oe_log [8];
+
+  always @(dut.state_code) if (recording) begin
+    #0.001;
+    if (states_seen < 8) begin
+      state_log[states_seen] = dut.state_code;
+      oe_log[states_seen] = oe;
+    end
+    states_seen++;
   end
 
   // Codes counted by the band search since the last precharge
@@ -161,9 +194,14 @@ module logic_tb;
     watching = 1;
   endtask
 
+  function automatic logic [7:0] control(input bit on, input bit auto_relock, input bit manual,
+                                         input int relock = RELOCK);
+    return {1'b0, 4'(relock), manual, auto_relock, on};
+  endfunction
+
   task automatic enable(input int n, input bit auto_relock, output real enabled);
     write(NDIV, 8'(n));
-    write_register(CTRL, {6'd0, auto_relock, 1'b1}, enabled);
+    write_register(CTRL, control(1'b1, auto_relock, 1'b0), enabled);
   endtask
 
   // Wait for lock, and give the time from the enabling write in us, or -1
@@ -332,7 +370,7 @@ module logic_tb;
     unused = $urandom(seed);
     power_up();
     for (int run = 0; run < 3; run++) begin
-      write(CTRL, 8'h02);
+      write(CTRL, control(1'b0, 1'b1, 1'b0));
       host_cycles(4 + $urandom_range(40));
       #($urandom_range(1000) * 0.02);
       enable(n, 1'b1, enabled);
@@ -386,13 +424,13 @@ module logic_tb;
   task automatic run_disable();
     real written, lock_us;
     run_lock(n_first, mask_first);
-    write(CTRL, 8'h02);
+    write(CTRL, control(1'b0, 1'b1, 1'b0));
     #1000.0;
     if (en_bias !== 1'b0 || pre !== 1'b0 || pfd_en !== 1'b0 || ph_run !== 1'b0 || oe !== 1'b0
         || lock !== 1'b0 || range !== 1'b0 || band !== 3'd7 || ip !== 7'd0 || ii !== 6'd0
         || cal_up !== 1'b0 || cal_dn !== 1'b0)
       fail("controls not idle with enable low");
-    write_register(CTRL, 8'h03, written);
+    write_register(CTRL, control(1'b1, 1'b1, 1'b0), written);
     wait_lock(written, 2.0 * LOCK_LIMIT_US, lock_us);
     report_lock(lock_us);
     if (lock_us > 0.0)
@@ -424,44 +462,59 @@ module logic_tb;
     check_locked(n_first);
   endtask
 
-  // A phase step on the reference drops lock
-  task automatic run_lost(input bit auto_relock);
-    real enabled, lock_us, stepped;
+  // Losses counted in STATUS since the last read
+  task automatic check_losses(input logic [7:0] status, input int expected);
+    if (int'(status[7:5]) != expected)
+      fail($sformatf("loss count %0d, expected %0d", status[7:5], expected));
+  endtask
+
+  // A phase step on the reference drops lock. The loop rides through it with oe high, or with a
+  // zero relock window and auto_relock set starts again from precharge.
+  task automatic run_lost(input bit auto_relock, input int relock);
+    real enabled, lock_us, stepped, dropped;
     logic [7:0] status;
-    bit precharged;
+    int pre_before, oe_before;
+    bit restarts;
+    restarts = auto_relock && relock == 0;
     power_up();
-    enable(n_first, auto_relock, enabled);
+    write(NDIV, 8'(n_first));
+    write_register(CTRL, control(1'b1, auto_relock, 1'b0, relock), enabled);
     wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
     report_lock(lock_us);
     if (lock_us < 0.0) return;
     #1000.0;
+    read(STATUS, status);
+    pre_before = pre_rises;
+    oe_before = oe_falls;
     @(negedge ref_clk);
     ref_delay_once = 7.0;
     stepped = $realtime;
     @(negedge lock);
-    $display("dropped %s after %.1f ns", case_name, $realtime - stepped);
+    dropped = $realtime;
+    #0.001;
+    $display("dropped %s after %.1f ns, oe %b, state %0d", case_name, dropped - stepped, oe,
+             dut.state_code);
+    if (restarts && oe !== 1'b0)
+      fail("oe held with a zero relock window");
+    if (!restarts && (oe !== 1'b1 || lim !== 1'b1 || dut.state_code != STATE_RIDE))
+      fail("no ride-through after the step");
     host_cycles(4);
     read(STATUS, status);
     if (lost !== 1'b1 || !status[1])
       fail("lost not set");
-    precharged = 0;
-    fork
-      begin
-        @(posedge pre);
-        precharged = 1;
-      end
-      wait_lock(stepped, 2.0 * LOCK_LIMIT_US, lock_us);
-    join_any
-    disable fork;
-    if (lock !== 1'b1)
-      wait_lock(stepped, 2.0 * LOCK_LIMIT_US, lock_us);
+    check_losses(status, 1);
+    read(STATUS, status);
+    check_losses(status, 0);
+    wait_lock(stepped, 2.0 * LOCK_LIMIT_US, lock_us);
     $display("relock %s %.3f us after the step", case_name, lock_us);
-    if (auto_relock && !precharged)
-      fail("no restart from precharge after loss of lock");
-    if (!auto_relock && precharged)
-      fail("restart from precharge with auto_relock clear");
     if (lock_us < 0.0 || lock_us > LOCK_LIMIT_US)
       fail("no lock again after the step");
+    if (restarts && pre_rises == pre_before)
+      fail("no restart from precharge with a zero relock window");
+    if (!restarts && (pre_rises != pre_before || oe_falls != oe_before))
+      fail("oe fell or precharge rose in the ride-through");
+    if (!restarts && ($realtime - dropped) > 20.0 * 32 * relock)
+      fail("lock back only after the relock window");
     write(STATUS, 8'h15);
     host_cycles(2);
     if (lost !== 1'b1)
@@ -478,6 +531,7 @@ module logic_tb;
   // A reference 30 % faster makes fb slip cycles, which only the count window sees
   task automatic run_slip();
     real enabled, lock_us, stepped;
+    logic [7:0] status;
     power_up();
     enable(n_first, 1'b1, enabled);
     wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
@@ -493,26 +547,31 @@ module logic_tb;
       #2000.0;
     join_any
     disable fork;
+    #0.001;
     if (lock !== 1'b0) begin
       fail("slipped cycles not seen");
     end else begin
       $display("dropped %s after %.1f ns", case_name, $realtime - stepped);
+      if (oe !== 1'b0 || $realtime - oe_fell > 0.01)
+        fail("oe not dropped with lock on a slip");
       host_cycles(4);
+      read(STATUS, status);
       if (lost !== 1'b1)
         fail("lost not set after slipped cycles");
+      check_losses(status, 1);
     end
     wide_held_low = 0;
   endtask
 
-  // Three wide cycles keep lock and four drop it
+  // Wide cycles forced at the logic's input, which leaves the loop itself alone
   task automatic hold_wide(input int cycles);
     @(negedge ref_clk);
     wide_held_high = 1;
     repeat (cycles) @(negedge ref_clk);
     wide_held_high = 0;
-    repeat (4) @(posedge ref_clk);
   endtask
 
+  // Three wide cycles keep lock, four drop it and leave oe high
   task automatic run_wide_count();
     real enabled, lock_us;
     power_up();
@@ -522,17 +581,138 @@ module logic_tb;
     if (lock_us < 0.0) return;
     #1000.0;
     hold_wide(3);
+    repeat (4) @(posedge ref_clk);
     if (lock !== 1'b1 || lost !== 1'b0)
       fail("lock dropped after three wide cycles");
     #1000.0;
     hold_wide(4);
+    repeat (4) @(posedge ref_clk);
     host_cycles(4);
     if (lock !== 1'b0 || lost !== 1'b1)
       fail("lock held after four wide cycles");
+    if (oe !== 1'b1 || lim !== 1'b1)
+      fail("oe or lim low after four wide cycles");
   endtask
 
-  // Reference stopped in lock and started again
-  task automatic run_ref_stop(input bit auto_relock);
+  // Four wide cycles in lock: lost set and lock back after 16 clean cycles, with oe held high
+  task automatic run_ride_through();
+    real enabled, lock_us, released;
+    logic [7:0] status;
+    int pre_before, oe_before;
+    real cycles;
+    power_up();
+    enable(n_first, 1'b1, enabled);
+    wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us < 0.0) return;
+    #1000.0;
+    read(STATUS, status);
+    pre_before = pre_rises;
+    oe_before = oe_falls;
+    hold_wide(4);
+    released = $realtime;
+    fork
+      @(negedge lock);
+      #200.0;
+    join_any
+    disable fork;
+    #0.001;
+    if (lock !== 1'b0 || oe !== 1'b1 || lim !== 1'b1 || dut.state_code != STATE_RIDE)
+      fail($sformatf("no ride-through: lock %b oe %b lim %b state %0d", lock, oe, lim,
+                     dut.state_code));
+    fork
+      @(posedge lock);
+      #1000.0;
+    join_any
+    disable fork;
+    cycles = ($realtime - released) / 20.0;
+    $display("relock %s %.1f reference cycles after wide fell", case_name, cycles);
+    if (lock !== 1'b1 || cycles < 16.0 || cycles > 20.0)
+      fail("lock not back after 16 clean cycles");
+    if (pre_rises != pre_before || oe_falls != oe_before)
+      fail("oe fell or precharge rose in the ride-through");
+    host_cycles(2);
+    read(STATUS, status);
+    if (lost !== 1'b1 || !status[1] || !status[0])
+      fail("STATUS does not show lock with lost set");
+    check_losses(status, 1);
+    read(STATUS, status);
+    check_losses(status, 0);
+    write(STATUS, 8'h02);
+    host_cycles(4);
+    check_locked(n_first);
+  endtask
+
+  // Wide held past the relock window: a new calibration with auto_relock set, clkout kept with it
+  // clear
+  task automatic run_ride_long(input bit auto_relock);
+    real enabled, lock_us, dropped, window_ns, waited;
+    logic [7:0] status;
+    int pre_before, oe_before;
+    window_ns = 20.0 * 32 * RELOCK;
+    power_up();
+    enable(n_first, auto_relock, enabled);
+    wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us < 0.0) return;
+    #1000.0;
+    read(STATUS, status);
+    pre_before = pre_rises;
+    oe_before = oe_falls;
+    @(negedge ref_clk);
+    wide_held_high = 1;
+    fork
+      @(negedge lock);
+      #200.0;
+    join_any
+    disable fork;
+    dropped = $realtime;
+    if (lock !== 1'b0) begin
+      fail("lock held with wide high");
+      return;
+    end
+    fork
+      @(negedge oe);
+      #(1.5 * window_ns);
+    join_any
+    disable fork;
+    waited = $realtime - dropped;
+    $display("held %s: oe %b, %.1f ns after lock fell", case_name, oe, waited);
+    if (auto_relock) begin
+      if (oe !== 1'b0 || waited < window_ns - 40.0 || waited > window_ns + 80.0)
+        fail($sformatf("oe not dropped at the end of the %.0f ns relock window", window_ns));
+      wide_held_high = 0;
+      fork
+        @(posedge pre);
+        #200.0;
+      join_any
+      disable fork;
+      if (pre !== 1'b1)
+        fail("no precharge after the relock window");
+      wait_lock(dropped + waited, 2.0 * LOCK_LIMIT_US, lock_us);
+      $display("relock %s %.3f us after the relock window", case_name, lock_us);
+      if (lock_us < 0.0 || lock_us > LOCK_LIMIT_US)
+        fail("no lock after the new calibration");
+    end else begin
+      if (oe !== 1'b1 || lim !== 1'b1 || lock !== 1'b0 || dut.state_code != STATE_RIDE
+          || pre_rises != pre_before || oe_falls != oe_before)
+        fail("clkout or the loop disturbed past the relock window with auto_relock clear");
+      wide_held_high = 0;
+      wait_lock($realtime, 1.0, lock_us);
+      $display("relock %s %.3f us after wide fell", case_name, lock_us);
+      if (lock_us < 0.0)
+        fail("no lock after wide fell");
+    end
+    read(STATUS, status);
+    check_losses(status, 1);
+    write(STATUS, 8'h02);
+    host_cycles(4);
+    if (lock === 1'b1)
+      check_locked(n_first);
+  endtask
+
+  // Reference stopped in lock, or inside a ride-through, and started again
+  task automatic run_ref_stop(input bit auto_relock, input bit ride);
     real enabled, lock_us, stopped, restarted, period_before, period_after, t_fb;
     logic [7:0] status, state;
     int edges;
@@ -542,26 +722,45 @@ module logic_tb;
     report_lock(lock_us);
     if (lock_us < 0.0) return;
     #1000.0;
+    read(STATUS, status);
     @(posedge fb) t_fb = $realtime;
     @(posedge fb) period_before = $realtime - t_fb;
+    if (ride) begin
+      hold_wide(4);
+      fork
+        @(negedge lock);
+        #200.0;
+      join_any
+      disable fork;
+      repeat (2) @(posedge ref_clk);
+      if (lock !== 1'b0 || oe !== 1'b1 || dut.state_code != STATE_RIDE)
+        fail("not in a ride-through when the reference stops");
+    end
 
-    // Stop after a falling edge, so the reference stays low, and count fb edges to the drop
+    // Stop after a falling edge, so the reference stays low, and count fb edges to the gate
     @(negedge ref_clk);
     ref_on = 0;
     stopped = $realtime;
+    if (lim !== 1'b1)
+      fail("lim low when the reference stops");
     edges = 0;
     fork
-      @(negedge lock);
+      @(negedge oe);
       forever @(posedge fb) edges++;
       #20000.0;
     join_any
     disable fork;
-    if (lock !== 1'b0) begin
-      fail("lock held with the reference stopped");
+    #0.001;
+    if (oe !== 1'b0) begin
+      fail("oe held with the reference stopped");
     end else begin
       $display("dropped %s after %.1f ns and %0d fb edges", case_name, $realtime - stopped, edges);
       if (edges > 3 + 3)
         fail($sformatf("loss of the reference seen after %0d fb edges", edges));
+      if (lock !== 1'b0 || pfd_en !== 1'b0 || hold !== 1'b1)
+        fail("lock, pfd_en or hold not gated with oe");
+      if (lim !== 1'b1)
+        fail("lim low before the gate");
     end
     #100.0;
     if (pfd_en !== 1'b0)
@@ -590,7 +789,7 @@ module logic_tb;
       read(STATE, state);
       if (lock !== 1'b0 || pfd_en !== 1'b0 || state[3:0] != STATE_PARK)
         fail($sformatf("not parked after the reference returned (state %0d)", state));
-      write_register(CTRL, 8'h01, enabled);
+      write_register(CTRL, control(1'b1, 1'b0, 1'b0), enabled);
       wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
       $display("relock %s %.3f us after enable was written", case_name, lock_us);
       if (lock_us < 0.0 || lock_us > LOCK_LIMIT_US)
@@ -599,7 +798,8 @@ module logic_tb;
     read(STATUS, status);
     if (!status[2])
       fail("ref_lost not sticky");
-    write(STATUS, 8'h04);
+    check_losses(status, ride ? 1 : 0);
+    write(STATUS, ride ? 8'h06 : 8'h04);
     host_cycles(4);
     if (ref_lost !== 1'b0)
       fail("ref_lost not cleared by writing 1");
@@ -617,13 +817,13 @@ module logic_tb;
     host_cycles(10);
     watching = 1;
     write(NDIV, 8'd12);
-    write(CTRL, 8'h03);
+    write(CTRL, control(1'b1, 1'b1, 1'b0));
     write(NDIV, 8'(n_first));
     read(NDIV, value);
     if (value != 8'(n_first))
       fail($sformatf("NDIV reads %0d without the reference", value));
     read(CTRL, value);
-    if (value != 8'h03)
+    if (value != control(1'b1, 1'b1, 1'b0))
       fail($sformatf("CTRL reads %h without the reference", value));
     write(NDIV, 8'd40);
     read(STATUS, value);
@@ -652,7 +852,7 @@ module logic_tb;
     write(IP, 8'(manual_ip));
     write(II, 8'(manual_ii));
     write(NDIV, 8'(n_first));
-    write_register(CTRL, 8'h07, enabled);
+    write_register(CTRL, control(1'b1, 1'b1, 1'b1), enabled);
     searched = 0;
     fork
       begin
@@ -672,6 +872,62 @@ module logic_tb;
     read(BAND, band_read);
     if (band_read != 8'(manual_band))
       fail($sformatf("BAND reads %0d with code %0d in use", band_read, manual_band));
+    if (lock === 1'b1)
+      check_locked(n_first);
+  endtask
+
+  // A manual band written in lock goes through STOP and CLOSE
+  task automatic run_manual_band();
+    real enabled, written, lock_us;
+    logic [7:0] band_read;
+    int pre_before;
+    bit searched;
+    power_up();
+    write(BAND, 8'(manual_band));
+    write(IP, 8'(manual_ip));
+    write(II, 8'(manual_ii));
+    write(NDIV, 8'(n_first));
+    write_register(CTRL, control(1'b1, 1'b1, 1'b1), enabled);
+    wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us < 0.0) return;
+    #1000.0;
+    pre_before = pre_rises;
+    states_seen = 0;
+    recording = 1;
+    searched = 0;
+    write_register(BAND, 8'(manual_band_second), written);
+    fork
+      begin
+        @(posedge cal_dn or posedge cal_up);
+        searched = 1;
+      end
+      begin
+        @(negedge lock);
+        wait_lock(written, 2.0 * LOCK_LIMIT_US, lock_us);
+      end
+      #(2000.0 * LOCK_LIMIT_US);
+    join_any
+    disable fork;
+
+    // Stop recording after the state that rose with lock is logged
+    #1.0 recording = 0;
+    $display("relock %s %.3f us after the band write, %0d states", case_name,
+             lock === 1'b1 ? ($realtime - written) / 1000.0 : -1.0, states_seen);
+    if (states_seen < 3 || state_log[0] != STATE_STOP || state_log[1] != STATE_CLOSE
+        || state_log[2] != STATE_LOCKED)
+      fail("band write in lock not taken through STOP and CLOSE");
+    else if (oe_log[0] !== 1'b0 || oe_log[1] !== 1'b0 || oe_log[2] !== 1'b1)
+      fail("oe not low from STOP to lock");
+    if (lock !== 1'b1 || ($realtime - written) / 1000.0 > LOCK_LIMIT_US)
+      fail("no lock on the new band");
+    if (searched || pre_rises != pre_before)
+      fail("calibration or precharge after a manual band write");
+    if ({range, band} != 4'(manual_band_second))
+      fail($sformatf("code %0d in use after writing %0d", {range, band}, manual_band_second));
+    read(BAND, band_read);
+    if (band_read != 8'(manual_band_second))
+      fail($sformatf("BAND reads %0d with code %0d written", band_read, manual_band_second));
     if (lock === 1'b1)
       check_locked(n_first);
   endtask
@@ -701,6 +957,7 @@ module logic_tb;
     if (!$value$plusargs("search2=%d", search_second)) search_second = search_first;
     if (!$value$plusargs("locks=%d", locks)) locks = 0;
     if (!$value$plusargs("band=%d", manual_band)) manual_band = 0;
+    if (!$value$plusargs("band2=%d", manual_band_second)) manual_band_second = manual_band;
     if (!$value$plusargs("ip=%d", manual_ip)) manual_ip = 0;
     if (!$value$plusargs("ii=%d", manual_ii)) manual_ii = 0;
 
@@ -719,21 +976,33 @@ module logic_tb;
     else if (flow == "disable")
       run_disable();
     else if (flow == "lost_relock")
-      run_lost(1'b1);
+      run_lost(1'b1, RELOCK);
     else if (flow == "lost_hold")
-      run_lost(1'b0);
+      run_lost(1'b0, RELOCK);
+    else if (flow == "relock_zero")
+      run_lost(1'b1, 0);
     else if (flow == "slip")
       run_slip();
     else if (flow == "wide_count")
       run_wide_count();
+    else if (flow == "ride_through")
+      run_ride_through();
+    else if (flow == "ride_relock")
+      run_ride_long(1'b1);
+    else if (flow == "ride_hold")
+      run_ride_long(1'b0);
     else if (flow == "ref_stop")
-      run_ref_stop(1'b1);
+      run_ref_stop(1'b1, 1'b0);
     else if (flow == "ref_stop_park")
-      run_ref_stop(1'b0);
+      run_ref_stop(1'b0, 1'b0);
+    else if (flow == "ref_stop_ride")
+      run_ref_stop(1'b1, 1'b1);
     else if (flow == "ref_absent")
       run_ref_absent();
     else if (flow == "manual")
       run_manual();
+    else if (flow == "manual_band")
+      run_manual_band();
     else
       $fatal(1, "unknown flow %s", flow);
 

@@ -16,7 +16,7 @@ module logic_core (
   input  logic [6:0] ip,
   input  logic [5:0] ii,
   input  logic [3:0] nload,
-  input  logic       lock,
+  input  logic       lim,
   input  logic       hold,
   output logic       clkout,
   output logic       fb,
@@ -28,12 +28,12 @@ module logic_core (
   logic up, dn, sa, sb, ra, rb, ring_out, clkfb, kick;
   real i_ci, i_cp, kick_ci, kick_cp, vci, vcp, vdd = 1.8;
 
-  pfd_model detector (.ref_clk, .fb, .pfd_en, .lim(lock), .up, .dn, .wide);
+  pfd_model detector (.ref_clk, .fb, .pfd_en, .lim, .up, .dn, .wide);
   cp_model pumps (.up, .dn, .cal_up, .cal_dn, .en_bias, .ip, .ii, .i_ci, .i_cp, .kick, .kick_ci,
                   .kick_cp);
   phases_model phases (.ref_clk, .ph_run, .ph_sel, .hold, .sa, .sb, .ra, .rb);
   srlf_model filter (.i_ci, .i_cp, .kick, .kick_ci, .kick_cp, .pre, .sa, .sb, .ra, .rb, .hold,
-                     .vci, .vcp);
+                     .supply(vdd), .vci, .vcp);
   ring_model oscillator (.vci, .vcp, .vdd, .range, .band, .out(ring_out));
   pva_model amplifier (.ring(ring_out), .oe, .clkout, .clkfb);
   divider_model divider (.clk(clkfb), .nload, .fb, .fbq);

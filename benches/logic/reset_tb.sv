@@ -26,7 +26,7 @@ module reset_tb;
 
   logic [7:0] host_rdata [COPIES];
   logic [COPIES-1:0] en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe;
-  logic [COPIES-1:0] range, hold, lock, cal_error, lost, ref_lost;
+  logic [COPIES-1:0] range, hold, lim, lock, cal_error, lost, ref_lost;
   logic [2:0] band [COPIES];
   logic [6:0] ip [COPIES];
   logic [5:0] ii [COPIES];
@@ -41,7 +41,7 @@ module reset_tb;
       .en_bias(en_bias[copy]), .pre(pre[copy]), .pfd_en(pfd_en[copy]), .ph_run(ph_run[copy]),
       .ph_sel(ph_sel[copy]), .cal_up(cal_up[copy]), .cal_dn(cal_dn[copy]), .oe(oe[copy]),
       .range(range[copy]), .band(band[copy]), .ip(ip[copy]), .ii(ii[copy]), .nload(nload[copy]),
-      .hold(hold[copy]), .lock(lock[copy]), .cal_error(cal_error[copy]), .lost(lost[copy]),
+      .hold(hold[copy]), .lim(lim[copy]), .lock(lock[copy]), .cal_error(cal_error[copy]), .lost(lost[copy]),
       .ref_lost(ref_lost[copy])
     );
   end
@@ -64,6 +64,7 @@ module reset_tb;
       $display("reset %s %s ii %b", scenario(copy), moment, ii[copy]);
       $display("reset %s %s nload %b", scenario(copy), moment, nload[copy]);
       $display("reset %s %s hold %b", scenario(copy), moment, hold[copy]);
+      $display("reset %s %s lim %b", scenario(copy), moment, lim[copy]);
       $display("reset %s %s lock %b", scenario(copy), moment, lock[copy]);
       $display("reset %s %s cal_error %b", scenario(copy), moment, cal_error[copy]);
       $display("reset %s %s lost %b", scenario(copy), moment, lost[copy]);

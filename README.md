@@ -145,8 +145,8 @@ current, and a positive figure means fb late.
 
 ## Ports of pll_core
 
-Each control input is driven by the `pll_ctrl` output of the same name, except
-`lim`, which takes `lock`, and the bits of `band`, `ip`, `ii` and `nload`. `fb`,
+Each control input is driven by the `pll_ctrl` output of the same name, or by
+one bit of `band`, `ip`, `ii` and `nload`. `fb`,
 `fbq` and `wide` go back to the logic.
 
 | port | direction | function |
@@ -164,7 +164,7 @@ Each control input is driven by the `pll_ctrl` output of the same name, except
 | `ip6` to `ip0` | in | proportional pump code, 1 uA a step |
 | `ii5` to `ii0` | in | integral pump code, 1 uA a step |
 | `nload3` to `nload0` | in | divider load value, N - 1 |
-| `lim` | in | high in lock, where the detector ends any pump pulse after about 2 ns |
+| `lim` | in | high in the locked state, ride-through included, where the detector ends a pump pulse that outlasts its limit |
 | `hold` | in | high after a reference loss, closes both C2 resets so `vcp` returns to VDD/2 |
 | `clkout` | out | clock, drives a `sky130_fd_sc_hd__clkbuf_16` and 150 fF |
 | `fb` | out | divided clock to the detector and the logic, high for one ring period |
@@ -182,11 +182,11 @@ estimates and every bench simulates its extraction.
 
 | cell | circuit | first-cut sizes |
 |---|---|---|
-| `bias` | reference current from a transistor's gate-source voltage over a `res_xhigh_po_0p35` resistor, low-threshold PMOS mirrors, start-up path; VDD/2 from a 2 x 2.5 kohm poly divider decoupled to VDD by 11 pF, so a C2 reset kick dies within a reference period; a 2 x 2 kohm divider switched on by `pre` | 10 uA into `ibias` |
+| `bias` | reference current from a transistor's gate-source voltage over a `res_xhigh_po_0p35` resistor, low-threshold PMOS mirrors, start-up path; VDD/2 from a 2 x 2.5 kohm poly divider decoupled to VDD by 32 pF, so the reset level keeps only 0.13 to 0.23 of a 10 MHz supply ripple against VDD and a C2 reset kick carries under 7 % into later cycles; a 2 x 2 kohm divider switched on by `pre` | 10 uA into `ibias` |
 | `cp` | integral and proportional pumps mirrored from the unit current, binary legs in 1 uA steps, current steered between the output and a dump node held at the output voltage by a follower, half-size dummy switches; every output switch is driven by the inverter and every dump switch by the pass gate of a complementary pair, fed by a sharpened copy of UP or DN; every unit leg cascoded (one shared low-threshold cascode on the sink side, the code switches as cascodes on the source side) and each mirror diode held at its legs' drain level | `ip` 7 bits, `ii` 6 bits; UP and DN within 2 % with both on |
 | `srlf` | C1 = 40 pF, C2A = C2B = 0.8 pF of MIM to VDD; low-threshold transmission gates select the held C2 and reset the idle one to VDD/2; precharge switches on `pre` | select switch drops 9 mV at 40 uA |
 | `phases` | fref/2 TSPC toggle on `ref`, cross-coupled NAND non-overlap drivers; frozen by `ph_run` with `ph_sel` choosing the held C2; `hold` closes both reset drivers through a stacked device, without a reference edge | 150 ps gaps, swap done 0.5 ns after `ref` at tt; `hold` brings `vcp` to VDD/2 within 2 ns at tt and 5.1 ns at ss_cold |
-| `pfd` | two kit `dfrtp_1` flip-flops reset through a delayed NAND, 2.5 ns matched delay lines to the pumps, and two more flip-flops that sample UP and DN 1 ns after each edge for `wide`; at each output an `o21a_2` that ends the pulse, while `lim` is high, once a 9.6 kohm `res_generic_po` into 9 x 9 um of MIM, driven from the delay line by its own inverter, has charged past an inverter's threshold | delay 2.44 ns, minimum pulse 492 ps at tt; pulses end after 1.94 ns at tt, 2.92 at ss_hot, 1.35 at ff_cold and 3.07 at ss_cold (`benches/pfd.sp`) |
+| `pfd` | two kit `dfrtp_1` flip-flops reset through a delayed NAND, 2.5 ns matched delay lines to the pumps, and two more flip-flops that sample UP and DN 1 ns after each edge for `wide`; at each output an `o21a_2` that ends the pulse, while `lim` is high, once a 0.4 x 80 um `res_generic_po` into 15 x 15 um of MIM, driven from the delay line by its own inverter, has charged past an inverter's threshold | delay 2.44 ns, minimum pulse 492 ps at tt; pulses end after 4.97 ns at tt, 7.47 at ss_hot, 3.55 at ff_cold and 7.64 at ss_cold (`benches/pfd.sp`, schematic) |
 | `ring` | five inverters with low-threshold devices (40/28 um) on a shared virtual supply; each stage starved by an integral `pfet_01v8_lvt` (W/L = 42/0.7, gate `vci`) on a 0.6 kohm `res_generic_nd` and a proportional one (14/0.7, gate `vcp`) on its own 1.8 kohm, so each current follows its gate drive about linearly and K_P does not depend on `vci`'s pull on a shared node; a high current range in each stage, a second pair at L = 0.5 um (42/0.5 and 14/0.5 on their own 0.6 and 1.8 kohm) switched to `vdd` by a 20 um low-threshold PMOS when `range` is high; 5 pF of MIM decoupling; a 1, 2, 4 bank of 8 um MIM units a stage with 2, 4 and 8 um switches; drawn (see Layout) | high range lifts band 0 at VDD/2 from 379 to 691 MHz at ss_cold (extracted) |
 | `pva` | 104 fF MIM coupling into two inverters biased by a duty-cycle integrator that senses the ungated node, preset while `pre` is high; `clkout` gated by `oe` retimed on the falling edge, separate `clkfb` buffer | duty loop settles in 300 ns |
 | `divider` | 4-bit TSPC down-counter with AOI22 decrement, registered load of N - 1, TSPC output retiming flop; count bit 1 buffered out as `fbq` | 2.45 GHz at tt; `fbq` duty 48.5 % at N = 4 |
@@ -201,6 +201,15 @@ clock, so you can read and write them while the reference is absent. Its ports,
 register map, states and timing are in `rtl/README.md`. `make synth` lints it
 with Verilator and Icarus and synthesises it with Yosys, and fails on any latch
 or warning.
+
+`clkout` is the DRAM's clock, so a passing loss of lock does not stop it. Four
+cycles of `wide` in lock, while every slip window still counts 16, drop `lock`
+and set `lost`, but the loop stays closed on the same codes and `oe` stays high
+until `lock` returns after 16 clean cycles. A slipped window, a loss that
+outlasts the relock window (256 reference cycles at reset) with `auto_relock`
+set, a band write in manual mode and a loss of the reference drop `oe`.
+`STATUS` counts the losses since it was last read. `lim`, which turns on the
+detector's pulse limit, is high through the ride-through as well as in lock.
 
 `flow/run.sh` takes the same RTL through the stock OpenROAD flow on sky130hd
 (`flow/README.md`), with `clk_ref` at 20 ns, `fb` and `fbq` at 3.3 ns (both
@@ -220,8 +229,11 @@ block, each fitted at the corner to its own transistor measurements, wrapped
 around the real `pll_ctrl`. It carries the 2.5 ns UP/DN delay and the timing of
 the C2 swap, so the clip of the proportional charge for large fb leads follows
 from it, and the `vcp` node's own capacitance, which carries about a third of
-each proportional step into the next cycle. `model/README.md` describes its
-parameters, trace and assertions.
+each proportional step into the next cycle. Its filter resets the idle C2 to the
+VDD/2 node as that node follows the supply, fitted at each corner to the
+`vhalf` deck of the `model` bench, so a supply step or ripple reaches the loop
+through the proportional path as well as through the ring. `model/README.md`
+describes its parameters, trace and assertions.
 
 ## Layout
 
@@ -353,7 +365,7 @@ one at a time.
 | `logic` | `benches/logic.py`, run once with no analog corner: the reset test in Icarus, then `pll_ctrl` around the model in 41 self-checking cases (N = 8 to 16 at the ss_cold figures, N = 8, 9 and 16, targets at every band switch point, a random window phase, three calibrations that can't succeed, `NDIV` while locked and out of range, losses of lock, the reference stopped, registers with no reference) | `unknown_outputs`, `cases`, `failures`, `cal_fail_cases`, lock times |
 | `flow` | `benches/flow.py`, run once with no analog corner: `flow/run.sh` takes `pll_ctrl` from `rtl/` through the stock OpenROAD flow on sky130hd with the slow and fast Liberty, on two cores (`flow/README.md`) | `route_violations`, `derate_pct`, setup and hold slack at the slow and fast corners (`setup_slack_slow_ns` and the rest), `cells`, `area_um2`, `power_mw`, each read from the flow's own logs and reports |
 | `offset` | `make offset`, outside CI: `benches/offset.py` at the lock point of each corner, with the detector, pumps, filter, phases and bias on transistors and `vci` held | the standing error, and its parts from the detector's widths, the pumps with equal pulses and leakage, in fC and ps |
-| block decks | `benches/cp.sp`, `phases.sp` (with `hold` after the reference stops), `pfd.sp` (with `lim` and 4 ns errors), `divider.sp` (with the duty of `fbq`), run by `make crossings` outside CI | each block's own figures; note that the pumps' mismatch is read with both sides on (`overlap_mismatch_*_pct`), because a side that is off alone collapses its legs and reads a few percent low |
+| block decks | `benches/cp.sp`, `phases.sp` (with `hold` after the reference stops), `pfd.sp` (with `lim` and 12 ns errors), `divider.sp` (with the duty of `fbq`), run by `make crossings` outside CI | each block's own figures; note that the pumps' mismatch is read with both sides on (`overlap_mismatch_*_pct`), because a side that is off alone collapses its legs and reads a few percent low |
 | DR5 | `make dr5`, pumps and filter with fb leading by 0.5, 1, 2 and 4 ns | the held charge over I_P e |
 | DR6 | `make dr6`, amplifier with `oe` low for 8 us, then high | `clkfb` edges while `oe` is low and the duty after it rises |
 
@@ -426,8 +438,8 @@ cascoded pumps at `ss_cold`, `ff_hot_low` and `ff_passhigh`, and at
 | `divider` | all four | counts N at 1.8 GHz; fastest clock 1.89 GHz at `ss_cold` (also with `fbq`, this version) and `ss_passlow`, 2.59 GHz at `ff_hot_low`, 3.11 GHz at `ff_passhigh` |
 | `ring` (`vco`) | `ff_hot_low`, this version | every `vco` row met (`reach_high_pct` 102, `reach_low_pct` 44.5, `step_max` 1.337, `target_ratio_max` 1.054); supply sensitivity 0.36 in the low range and 0.88 in the high range, which the search does not take there |
 | `pva` (`duty`) | `ff_hot_low`, this version | 49.71 % and 49.79 % in bands 1 and 5, extracted ring, no mismatch |
-| loop (`model`) | `ff_hot_low`, this version (`benches/run_local.sh ff_hot_low python3 benches/loop.py model`) | every N in the low range; bandwidth 3.28 to 4.67 MHz, peaking 0.96 dB, zero over bandwidth 0.155, lock in at most 5.08 us, supply TIE 59.6 ps, `fb` period 0.45 % off after 5 us without the reference; on the version with the longer calibration and G_P = 117 the bandwidth reached 5.08 MHz at N = 14 |
-| `phases`, `pfd`, `divider` | `tt`, `ss_hot`, `ff_cold`, `ss_cold`, this version | `hold` brings `vcp` within 5 mV of VDD/2 in 1.2 ns at `ff_cold` to 5.1 ns at `ss_cold`; pulses end after 1.35 ns at `ff_cold` to 3.07 ns at `ss_cold` with `lim` high; `fbq` duty 47.7 % at `ss_cold` to 48.7 % at `ff_cold` |
+| loop (`model`) | `ff_hot_low`, this version (`benches/run_local.sh ff_hot_low python3 benches/loop.py model`) | every N in the low range; bandwidth 2.94 to 4.32 MHz, peaking 0.97 dB, zero over bandwidth 0.154, lock in at most 5.16 us, supply TIE 51.9 ps with the reset level following the supply, `fb` period at most 0.47 % off after 5 us without the reference (in lock or inside a ride-through); a 90 mV supply step in lock and back gave a largest error of 1.58 ns against a limit of 4.34 ns, and `oe` never fell; on the version with the longer calibration and G_P = 117 the bandwidth reached 5.08 MHz at N = 14 |
+| `phases`, `pfd`, `divider` | `tt`, `ss_hot`, `ff_cold`, `ss_cold`, this version | `hold` brings `vcp` within 5 mV of VDD/2 in 1.2 ns at `ff_cold` to 5.1 ns at `ss_cold`; pulses ended after 1.35 ns at `ff_cold` to 3.07 ns at `ss_cold` with `lim` high on the version before the longer limit, and after 3.55 to 7.64 ns with it (`pfd.sp` at the four corners, not at the crossings); `fbq` duty 47.7 % at `ss_cold` to 48.7 % at `ff_cold` |
 
 The detector's delay at `ff_passhigh` (1.90 ns) moves the onset of the
 proportional clip to fb leads of about 1.3 ns there; the model carries the

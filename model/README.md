@@ -12,9 +12,9 @@ the same band and controls, because the high range is always the faster.
 | file | block | what it carries |
 |---|---|---|
 | `params.sv` | parameter file | one `name value` pair a line; a garbled line or a missing name stops the run |
-| `pfd.sv` | `pfd` | tristate core with its reset delay, the delay to the pumps (clock-to-output included), the UP/DN width offset, `wide`, and the end of a pump pulse after `pfd_limit_ns` while `lim` is high |
+| `pfd.sv` | `pfd` | tristate core with its reset delay, the delay to the pumps (clock-to-output included), the UP/DN width offset, `wide`, and the end of a pump pulse after `pfd_limit_ns` while `lim` (from `pll_ctrl`) is high |
 | `cp.sv` | `cp` | I_P and I_I from the codes and the current per code, UP/DN mismatch of the proportional pump, the net overlap charge of a compare, the switch delay, `cal_up` and `cal_dn` |
-| `srlf.sv` | `srlf` | C1, C2A, C2B and the `vcp` node's own capacitance, charge sharing as each C2 is held, reset to VDD/2, the precharge, and `vcp` at VDD/2 while the held C2's reset is closed by `hold` |
+| `srlf.sv` | `srlf` | C1, C2A, C2B and the `vcp` node's own capacitance, charge sharing as each C2 is held, reset to the VDD/2 node as it follows the supply, the precharge, and `vcp` at the reset level while the held C2's reset is closed by `hold` |
 | `phases.sv` | `phases` | fref/2 toggle, the measured select and reset edges after `ref`, the freeze by `ph_run` and `ph_sel`, both resets closed by `hold` |
 | `ring.sv` | `ring` | frequency of each of the 16 codes of `range` and band over `vci` from the measured table, relative K_P over `vci` with its bend in `vcp` for each range, supply sensitivity of each code |
 | `pva.sv`, `divider.sv` | `pva`, `divider` | their delays, `oe` retimed on the falling edge, the load of N - 1, `fb` high for one ring period and `fbq` from the count's bit 1 |
@@ -22,8 +22,16 @@ the same band and controls, because the high range is always the faster.
 | `lead_bench.sv` | | the proportional charge held for a fixed fb lead |
 
 The control voltages are referred to the supply, as C1 and both C2 are tied to
-it, so supply ripple reaches the loop only through the ring's measured supply
-sensitivity.
+it. Supply ripple reaches the loop through the ring's measured supply
+sensitivity and through the reset level. The VDD/2 node is a divider with a
+capacitor to VDD, so against VDD it moves by half of a slow supply change and
+by less of a fast one. The filter takes that drop as one pole,
+
+    drop(s) = g VDD(s) / (1 + s tau)
+
+with g (`vhalf_supply_dc`) and tau (`vhalf_supply_tau_ns`) fitted to the
+`vhalf` deck's transfer at DC and 10 MHz, and resets the idle C2 to VDD/2 less
+the drop.
 
 ## Running it
 
@@ -39,6 +47,9 @@ and runs it once a value of N with these plusargs:
 | `+step_ns=S` | the reference moves S ns earlier once locked, so fb is late |
 | `+ripple_mv=A`, `+ripple_mhz=F` | supply sine switched on after the step response |
 | `+ref_stop_ns=T` | if above 0, the reference stops in lock for T ns after the supply sine and then runs again |
+| `+supply_step_mv=S` | if not 0, the supply steps by S mV 60 reference cycles after lock and back after `+supply_cycles`, in place of the phase step and the sine |
+| `+supply_cycles=K` | reference cycles at each level of the supply step |
+| `+ride_ns=S` | if above 0, the reference first moves S ns earlier, and it stops once `lock` has fallen, inside the ride-through |
 | `+ii_scale=S` | optional, the integral pump's current a code is multiplied by S |
 
 With `-P pll_model.PRESET=1` the logic is left out, and `+band`, `+ip`, `+ii`,
@@ -63,6 +74,9 @@ unknown keyword, a line with the wrong count or an unfinished trace.
 | `ripple` | start, amplitude and frequency of the supply sine |
 | `refloss` | time the reference stopped, the `fb` period in lock, and the `fb` period at the end of the stop |
 | `relock` | time from the reference's return to lock |
+| `supply` | time of a supply step, and the step in mV (0 when it returns) |
+| `oe_fall`, `recal` | time `oe` fell, or `pre` rose, after the first lock |
+| `ride` | time the reference-loss run found `lock` low before it stopped the reference |
 | `done` | the run finished |
 
 ## Assertions

@@ -52,6 +52,7 @@ acknowledge.
 | `ii` | out | 6 | integral pump code, 1 uA a step |
 | `nload` | out | 4 | divider load value, ratio minus 1 |
 | `hold` | out | 1 | the monitor's flag, which closes both C2 resets in `phases` after a reference loss |
+| `lim` | out | 1 | pulse limit of the detector, high in `LOCKED` and `RIDE` |
 | `lock` | out | 1 | lock indication |
 | `cal_error`, `lost`, `ref_lost` | out | 1 | status flags, as in `STATUS` |
 
@@ -63,12 +64,12 @@ handshake, and the last write wins once the reference runs.
 
 | address | name | bits | access | reset |
 |---|---|---|---|---|
-| 0 | `CTRL` | 0 enable, 1 auto_relock, 2 manual | rw | enable 0, auto_relock 1, manual 0 |
+| 0 | `CTRL` | 0 enable, 1 auto_relock, 2 manual, 6 to 3 relock window | rw | enable 0, auto_relock 1, manual 0, relock window 8 |
 | 1 | `NDIV` | N, 8 to 16 | rw | 16 |
 | 2 | `BAND` | 2 to 0 band, 3 range | read: code in use, write: applies in manual mode | band 7, range 0 |
 | 3 | `IP` | proportional pump code | read: code in use, write: applies in manual mode | 0 |
 | 4 | `II` | integral pump code | read: code in use, write: applies in manual mode | 0 |
-| 5 | `STATUS` | 0 lock, 1 lost, 2 ref_lost, 3 cal_error, 4 ndiv_error | r, bits 1, 2 and 4 clear when written with 1 | 0 |
+| 5 | `STATUS` | 0 lock, 1 lost, 2 ref_lost, 3 cal_error, 4 ndiv_error, 7 to 5 loss count | r, bits 1, 2 and 4 clear when written with 1, the loss count clears when read | 0 |
 | 6 | `GAIN` | last Δcount, 0 to 255 | r | 0 |
 | 7 | `STATE` | sequencer state, table below | r | 0 |
 
@@ -77,7 +78,8 @@ and the running loop are left as they were, and `ndiv_error` is set. `lost`,
 `ref_lost` and `ndiv_error` are sticky. `cal_error` shows the result of the
 last calibration and clears when a new one starts. The `lost` and `ref_lost`
 outputs are the sticky flags of the host domain, so `clk_host` must run for
-them to be set.
+them to be set. The loss count and the relock window are described under Lock
+and loss of lock.
 
 The sequence restarts from precharge when `NDIV` takes a new value, when
 enable is written from 0 to 1, when the manual bit changes, and when enable is
@@ -88,8 +90,8 @@ written 1 while the sequencer is parked. Writing enable 0 stops the loop.
 | state | code | controls | cycles of `clk_ref` |
 |---|---|---|---|
 | `OFF` | 0 | everything low, band 7 of the low range, codes 0, divider at N_CAL | |
-| `STOP` | 1 | `oe` and `pfd_en` low, the rest held, so `oe` falls a cycle before the divider ratio changes | 1 |
-| `PRECHARGE` | 2 | `en_bias` and `pre` high, band 7 of the low range, divider at N_CAL; C2B is held in the first half and C2A in the second | 10 |
+| `STOP` | 1 | `oe`, `lim` and `pfd_en` low, the rest held, so `oe` falls a cycle before the divider ratio or the ring changes | 1 |
+| `PRECHARGE` | 2 | `en_bias` and `pre` high, band 7 of the low range, divider at N_CAL; C2B is held in the first half and C2A in the second | 14 |
 | `BAND_COUNT` | 3 | the probe range and band with `pre` high, count window opened on the falling edge after the switch | 8 |
 | `BAND_WAIT` | 4 | count read through the handshake | 3 to 4 |
 | `GAIN_SELECT` | 5 | `ph_sel` picks the C2 of this step, `ip` = CAL_CODE; before the C2B step `pre` clears `vcp` and the first count is read | 2, then 4 |
@@ -98,15 +100,17 @@ written 1 while the sequencer is parked. Writing enable 0 stops the loop.
 | `GAIN_WAIT` | 8 | `pre` high, C2B reset, second count read | 3 to 4 |
 | `TRIM` | 9 | pump codes divided out, C2B still reset | 5 |
 | `CLOSE` | 10 | `pre` low, divider at N, `ph_run` and `pfd_en` high, lock detector running | until lock |
-| `LOCKED` | 11 | `lock` and `oe` high, slip windows running | |
+| `LOCKED` | 11 | `lock`, `oe` and `lim` high, slip windows running | |
 | `PARK` | 12 | loop open after a reference loss with auto_relock clear | |
+| `RIDE` | 13 | ride-through: `lock` low, `oe` and `lim` high, loop closed on the same codes, slip windows running | until 16 clean cycles or the end of the relock window |
 
 Each control is loaded from the next state, so it changes on the same
 `clk_ref` edge as the state. An enabling write reaches `PRECHARGE` about
 100 ns after the host edge that takes it, because a start from `OFF` skips
-`STOP`. The 10 cycles of precharge are 5 time constants of C1 at ss_hot
-(39.9 ns). The steps before `CLOSE` take about 153 reference cycles (3.1 us)
-with four band windows and 165 (3.3 us) with five, and the loop then needs 1
+`STOP`. The 14 cycles of precharge are 5 time constants of C1 at ss_hot
+(55 ns, which includes recharging the 32 pF of the VDD/2 node). The steps
+before `CLOSE` take about 157 reference cycles (3.1 us) with four band windows
+and 169 (3.4 us) with five, and the loop then needs 1
 to 3 us to settle and show 16 clean cycles, depending on the kept code's
 frequency error at VDD/2.
 
@@ -162,10 +166,13 @@ the target, when Δcount is under 6, or when a code clamps.
 
 In manual mode the sequencer goes from precharge straight to `CLOSE` with the
 range and band of `BAND` and the codes of `IP` and `II`, and later writes to
-those registers apply at once. `range` is low in `OFF` and `PRECHARGE` and
-only follows the search, the kept code or `BAND` from the first band window
-on. `STOP` holds it with the band for its one cycle, so the ring does not
-change while `oe` falls.
+`IP` and `II` apply at once. A write of a new code to `BAND` while `oe` is high
+(`LOCKED` or `RIDE`) goes through `STOP` and `CLOSE`, so `oe` falls a cycle
+before the ring changes, and `lock` and `oe` return after 16 clean cycles on
+the new code. In the other states a new `BAND` applies at once. `range` is low
+in `OFF` and `PRECHARGE` and only follows the search, the kept code or `BAND`
+from the first band window on. `STOP` holds it with the band for its one
+cycle, so the ring does not change while `oe` falls.
 
 ## Lock and loss of lock
 
@@ -174,15 +181,51 @@ seen through a two-flop synchroniser. The lock counter is held clear whenever
 `pfd_en` is low. In lock, `fb` is counted over windows of 16 reference cycles,
 launched on the falling edge of `clk_ref` so that no window edge falls near an
 `fb` edge. Gain windows are launched on the rising edge, which saves a cycle
-in reading each count, and band windows on the falling edge as described above. Four consecutive cycles with `wide` high, or a
-window that does not count exactly 16, drop `lock` and `oe` and set `lost`.
-With auto_relock set the sequence restarts from precharge. With it clear the
-loop stays closed and `lock` returns after the next 16 clean cycles.
+in reading each count, and band windows on the falling edge as described
+above.
+
+A passing loss of lock does not stop `clkout`, which is the DRAM clock. Four
+consecutive cycles with `wide` high, while every slip window still counts
+exactly 16, take the sequencer from `LOCKED` to `RIDE`. `lock` falls and
+`lost` is set, but the loop stays closed on the same range, band and codes,
+and `oe` and `lim` stay high. `lock` returns after the next 16 clean cycles. A
+window that does not count exactly 16 means that the frequency itself is lost.
+It drops `oe` and `lock` at once, in `LOCKED` and in `RIDE` alike.
+
+The relock window in `CTRL` bits 6 to 3 is given in units of 32 reference
+cycles, and its reset value of 8 gives 256 cycles (5.1 us). With auto_relock
+set, a ride-through that has not regained lock by the end of the window drops
+`oe` and calibrates again through `STOP`. A window of 0 gives no ride-through
+with auto_relock set, and four wide cycles then recalibrate at once. With
+auto_relock clear the window does not apply, and a ride-through keeps `oe`
+high and the loop closed for as long as the loss lasts. A window written
+during a ride-through applies at once.
+
+| event | `lock` | `oe` | sequence |
+|---|---|---|---|
+| four wide cycles in `LOCKED`, every window counts 16 | falls, `lost` set | stays high | `RIDE`, back to `LOCKED` after 16 clean cycles |
+| ride-through outlasts the window, auto_relock set | low | falls | `STOP`, then precharge and a new calibration |
+| ride-through outlasts the window, auto_relock clear | low | stays high | stays in `RIDE` until 16 clean cycles |
+| slipped window in `LOCKED` or `RIDE`, auto_relock set | falls, `lost` set | falls | `STOP`, then precharge and a new calibration |
+| slipped window in `LOCKED` or `RIDE`, auto_relock clear | falls, `lost` set | falls | `CLOSE`, `lock` and `oe` back after 16 clean cycles |
+| manual `BAND` write with a new code in `LOCKED` or `RIDE` | falls | falls | `STOP`, then `CLOSE` on the new code |
+| reference loss | gated low | gated low | see Reference loss |
+
+Every ride-through and every slip adds one to the loss count in `STATUS`
+bits 7 to 5, so a ride-through that ends in a slip counts two. The count
+saturates at 7 and clears when you read `STATUS`. A reference loss, a band
+write and the end of a relock window add nothing.
+
+`lim` is high in `LOCKED` and `RIDE` and low in every other state. It drives
+the detector's pulse limit, which ends any pump pulse after about 2 ns, so the
+limit holds through a ride-through as well as in lock. Like the other
+controls it is loaded from the next state and cannot glitch. It is not gated
+by the reference-loss monitor.
 
 ## Reference loss
 
-The slip windows of `LOCKED` count the rising edges of `fb` alone, which must
-give exactly 16 in 16 reference cycles.
+The slip windows of `LOCKED` and `RIDE` count the rising edges of `fb` alone,
+which must give exactly 16 in 16 reference cycles.
 
 The monitor on `fb` watches a count of reference cycles that `clk_ref`
 advances on every falling edge and that reaches the `fb` domain as a 3-bit
@@ -199,8 +242,9 @@ monitor's registered flag, so it cannot glitch. The same flag leaves as
 `hold`, which closes both reset switches of `phases`, so the held C2 and `vcp`
 return to VDD/2 without a reference edge and the ring runs on `vci` alone.
 The DN charge before the trip is bounded in the detector, which ends any pump
-pulse after about 2 ns while `lock` is high. The gate and `hold` are the only
-paths to an analog output that do not start at a `clk_ref` flip-flop.
+pulse after about 2 ns while `lim` is high, in `LOCKED` and `RIDE` alike. The
+gate and `hold` are the only paths to an analog output that do not start at a
+`clk_ref` flip-flop.
 
 The count looks still between two `fb` edges only when a multiple of eight
 reference cycles lies between them, so `fb` may run up to seven reference
@@ -211,10 +255,13 @@ for three edges.
 
 When the reference returns, the sequencer sees the flag and acknowledges it
 only after its own `pfd_en`, `oe` and `lock` are low, so the gate opens onto
-safe values and `hold` falls. With auto_relock set the sequence restarts from precharge. With
-it clear the sequencer parks in `PARK` with the loop open (`pfd_en` low,
-`ph_run` high, codes and band held) until you write `CTRL` with enable 1 or
-write `NDIV`.
+safe values and `hold` falls. `lim` stays high while the reference is absent,
+because the sequencer cannot leave `LOCKED` or `RIDE` without a reference
+edge, and falls in `STOP`. With
+auto_relock set the sequence restarts from precharge. With it clear the
+sequencer parks in `PARK` with the loop open (`pfd_en` low, `ph_run` high,
+codes and band held) until you write `CTRL` with enable 1 or write `NDIV`. A
+reference loss inside a ride-through is handled in the same way.
 
 ## Timing
 
@@ -230,7 +277,10 @@ is the sum of the two `fbq` counters, an adder between registers of both
 edges of `fbq`, which settles before both synchronised done flags reach
 `clk_ref`. The reference count moves while `fb` samples it, so it
 crosses as a Gray code from flip-flops with a two-flop synchroniser on each
-bit, and every sample is a whole count. The lock windows and the reference
+bit, and every sample is a whole count. The loss count crosses to
+`clk_host` in the same way. It moves at most one bit a reference cycle, and
+the register block adds the difference between successive samples to the count
+in `STATUS` and sets `lost` on any change. The lock windows and the reference
 count are launched on the falling edge of `clk_ref`. The gate from the
 monitor's flag to `pfd_en`, `oe` and `lock`, and `hold`, are the paths from
 the `fb` domain to an output.
@@ -314,18 +364,25 @@ line has no reason, or if it names a case that does not exist.
 | `ndiv_midway` | `NDIV` written during the gain step restarts the calibration at the new N |
 | `ndiv_invalid` | out-of-range `NDIV` writes are refused and flagged, and lock holds |
 | `disable` | enable written low in lock leaves every control idle |
-| `lost_relock`, `lost_hold` | a 7 ns reference step drops lock and sets `lost`, with and without a restart |
-| `wide_count` | three wide cycles keep lock, four drop it |
-| `slip` | a reference 30 % faster with `wide` held low is caught by the count window |
-| `ref_stop`, `ref_stop_park` | the reference stopped for 5 us in lock: `ref_lost`, `lock` and `pfd_en` low within six `fb` edges, then a restart or a park |
+| `lost_relock`, `lost_hold` | a 7 ns reference step in lock, with auto_relock set and clear: `lock` falls into a ride-through with `oe` high and no precharge, `lost` set, a loss count of 1 that the read clears, `lock` back within the relock window |
+| `relock_zero` | the same step with a relock window of 0 and auto_relock set: `oe` falls with `lock` and the sequence restarts from precharge |
+| `wide_count` | three wide cycles keep lock, four drop it and leave `oe` and `lim` high |
+| `ride_through` | `wide` held for four cycles in lock: `oe` high throughout, `lost` set, no precharge, `lock` back 16 to 20 cycles after `wide` falls, a loss count of 1 that the read clears |
+| `ride_relock`, `ride_hold` | `wide` held past the relock window: with auto_relock set `oe` falls at the end of the window and a new calibration locks within 7.2 us, and with it clear `oe` stays high and `lock` returns once `wide` falls |
+| `slip` | a reference 30 % faster with `wide` held low is caught by the count window, and `oe` falls with `lock` |
+| `ref_stop`, `ref_stop_park` | the reference stopped for 5 us in lock: `oe`, `lock` and `pfd_en` gated at once within six `fb` edges with `lim` still high, `ref_lost` set and no loss counted, then a restart or a park |
+| `ref_stop_ride` | the same inside a ride-through with auto_relock set, where `lim` is high when the reference stops |
 | `ref_absent` | registers written and read before the reference starts, the last write wins |
 | `manual` | codes from the registers, no calibration |
 | `manual_range` | the same at ss_cold, N = 16, with a code of the high range, which `BAND` reads back |
+| `manual_band` | the ring scaled to the switch point of bands 3 and 4 at N = 12, locked on band 3 in manual mode, then band 4 written: `STOP` and `CLOSE` with `oe` low, no calibration, band 4 in use and read back, lock within 7.2 us of the write |
 
 Every calibration is also checked for the order of its band windows: band 0
 of the low range first, then three or four windows in one range, the high
 range exactly where the figures call for it, and four windows in all in the
 low range. Every case also checks, throughout, that no output is unknown,
-that `lock` and `oe` are never high with `pfd_en` low, that the divider ratio
-never changes with `oe` high, that `pfd_en` is low and the divider at N_CAL
+that `lock` is never high with `pfd_en` or `oe` low, that `lim` is high
+whenever `lock` or `oe` is and never outside `LOCKED` and `RIDE`, that neither
+the divider ratio nor the ring's range and band change with `oe` high or
+within 15 ns of its fall, that `pfd_en` is low and the divider at N_CAL
 whenever `pre` is high, and that `range` is low in `OFF` and `PRECHARGE`.

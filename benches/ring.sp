@@ -1,6 +1,7 @@
 Ring alone: fastest band at the fast end of the usable integral control
 
-.option method=trap
+* acct prints the accepted time points, which count the bench's work
+.option method=trap acct
 
 * Ring from its own supply, the load's inverter from another
 vring vdd 0 {vdd}

@@ -34,22 +34,29 @@ Every analog block is a transistor schematic, and the ring is drawn: every
 bench that holds the ring simulates the ring extracted from its layout, and the
 ring passes its own sign-off at the four locked corners (tt, ss_hot, ff_cold
 and ss_cold, the last being ss at 1.71 V and -40 C). The control logic and the
-real-number model are built. At ss_cold the starved ring is at its weakest, and
-its fastest band at `vci` = `vcp` = VDD/2 ran only 379 MHz, so the ring now has
-a high current range that the band search takes only where the fastest low band
-falls short of the target by more than the band tolerance of 4/3. At the
-locked corners that happens at ss_cold alone, for N of 11 and above. The
-calibration counts both edges of the divider's count bit 1 (`fbq`), so its
-windows are half as long as before, and in the model the loop locks in at
-most 6.36 us at the four corners. After a loss of the reference the model
-holds its frequency within 0.4 % for 5 us and locks again within 5.3 us once
-the reference returns. Every measured row is met at the four corners, and the
-logic meets every flow row through the stock OpenROAD flow (CI run of commit
-fd5c481). The noise budget and the spur bench are not built yet, and CI takes
-73 minutes against 60. Everything open stands in `signoff/pending`.
+real-number model are built. At ss_cold the starved ring is at its weakest, so
+the ring has a high current range that the band search takes only where the
+fastest low band falls short of the target by more than the band tolerance of
+4/3. At the locked corners that happens at ss_cold alone, for N of 11 and
+above. The calibration counts both edges of the divider's count bit 1 (`fbq`),
+and in the model the loop locks in at most 6.04 us at the four corners.
+
+`clkout` rides through a passing loss of lock. In the model a 90 mV supply
+step in lock and back, with the filter's reset level following the supply,
+drops `lock` for a few cycles at every corner, but `oe` never falls and no
+`clkout` pulse is lost. The detector's pulse limit, on through the
+ride-through, ends a pulse only after 1.42 to 4.27 times the largest error of
+that step. The VDD/2 node carries 32 pF to VDD, so the supply TIE stays at
+74 ps or less with the reset level following the supply. After a loss of the
+reference, in lock or inside a ride-through, the model holds its frequency
+within 0.62 % for 5 us and locks again within 5.5 us once the reference
+returns. Every measured row is met at the four corners, and the logic meets
+every flow row through the stock OpenROAD flow (CI run of commit 47a44d7). The
+noise budget and the spur bench are not built yet. Everything open stands in
+`signoff/pending`.
 
 The table gives the figures of this version from the sign-off run in CI on a
-clean clone of commit fd5c481 (`signoff run signoff/pll.toml`, bench logs under
+clean clone of commit 47a44d7 (`signoff run signoff/pll.toml`, bench logs under
 `build/signoff/pll/spec`), on the extracted ring beside the other blocks as
 schematics with estimated wire loads. The `model` figures come from the model
 fitted to those block simulations at each corner, and the lock figures name the
@@ -67,40 +74,46 @@ ss_cold on the design before the high range (same benches, extracted ring).
 | `band_step`, largest step at VDD/2 | at most 1.68 | 1.453 | 1.462 | 1.412 | 1.632 | 1.631 | `vco` | met |
 | `band_order`, smallest ratio of a band to the next code | at least 1.05 | 1.122 | 1.125 | 1.117 | 1.128 | 1.13 | `vco` | met |
 | `band_target`, worst target to its band | at most 1.294 | 1.085 | 1.104 | 1.080 | 1.256 | 2.11 | `vco` | met |
-| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | 49.3 / 50.3 | 49.4 / 50.7 | 48.9 / 49.9 | 48.7 / 49.8 | not run | `duty` | met |
-| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 3.24 / 3.98 | 3.00 / 4.03 | 3.44 / 3.87 | 3.01 / 4.02 | 2.19 / 2.98 | `model` | met |
-| `peaking`, dB | at most 2 | 0.96 | 0.99 | 0.89 | 0.99 | 1.49 | `model` | met |
-| `zero_position`, zero over bandwidth | at most 0.2 | 0.147 | 0.155 | 0.132 | 0.152 | 0.244 | `model` | met |
-| `lock_time`, enable to lock, us | at most 8 | 5.28 | 5.44 | 5.46 | 6.36 | 8.58 | `model` | met |
-| `supply_tie`, ps peak-to-peak (stretch 100) | at most 150 | 27.3 | 38.5 | 27.1 | 80.7 | 54.3 | `model` | met |
-| `ref_loss_hold`, `fb` period change 5 us after the reference stops, % | at most 2 | 0.29 | 0.38 | 0.25 | 0.24 | | `model` | met |
-| `ref_loss_relock`, us after the reference returns | at most 8 | 4.70 | 5.08 | 4.59 | 5.31 | | `model` | met |
+| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | 49.4 / 50.3 | 49.4 / 50.7 | 48.9 / 49.8 | 48.7 / 49.9 | not run | `duty` | met |
+| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 3.24 / 3.99 | 2.99 / 4.03 | 3.29 / 3.84 | 3.01 / 3.74 | 2.19 / 2.98 | `model` | met |
+| `peaking`, dB | at most 2 | 0.96 | 0.99 | 0.93 | 1.09 | 1.49 | `model` | met |
+| `zero_position`, zero over bandwidth | at most 0.2 | 0.146 | 0.155 | 0.142 | 0.169 | 0.244 | `model` | met |
+| `lock_time`, enable to lock, us | at most 8 | 5.36 | 5.56 | 5.44 | 6.04 | 8.58 | `model` | met |
+| `supply_tie`, ps peak-to-peak (stretch 100), reset level following the supply | at most 150 | 35.3 | 32.2 | 39.9 | 74.1 | 54.3 (fixed reset level) | `model` | met |
+| `ref_loss_hold`, `fb` period change 5 us after the reference stops, in lock or inside a ride-through, % | at most 2 | 0.48 | 0.48 | 0.61 | 0.56 | | `model` | met |
+| `ref_loss_relock`, us after the reference returns | at most 8 | 4.80 | 5.18 | 4.67 | 5.42 | | `model` | met |
+| `step_oe_drops`, falls of `oe` in a 90 mV supply step and back, N = 8 and 16 | 0 | 0 | 0 | 0 | 0 | | `model` | met |
+| `limit_over_step`, pulse limit over the largest step error | at least 1.3 | 2.27 | 4.27 | 1.67 | 1.42 | | `model` | met |
 | `power`, mW, whole core in lock at 800 MHz | at most 12 | 4.23 | | | | | `lock`, transistor run | met |
 | `lock_start`, ns | at least 2 | 2.29 | 2.24 | 2.31 | 2.32 | | `lock`, settling run | met |
-| `lock_typical` / `lock_corners`, ps | at most 100 | 54.3 | 37.9 | 28.9 | 67.6 | | `lock`, settling run | met |
+| `lock_typical` / `lock_corners`, ps | at most 100 | 54.3 | 39.9 | 31.5 | 64.7 | | `lock`, settling run | met |
 | `lock_count` | 0 | 0 | 0 | 0 | 0 | | `lock`, transistor run | met |
 | `lock_sign` | 1 | 1 | 1 | 1 | 1 | | `lock`, transistor run | met |
-| `model_agreement`, % of the step | at most 20 | 4.4 | 5.3 | 3.9 | 6.8 | | `lock`, model against settling run | met |
-| `logic_failures` / `logic_cases` / `logic_cal_fail` | 0 / 10 / 1 | 0 / 41 / 3 | | | | | `logic` | met |
+| `model_agreement`, % of the step | at most 20 | 4.4 | 5.3 | 4.2 | 7.0 | | `lock`, model against settling run | met |
+| `logic_failures` / `logic_cases` / `logic_cal_fail` | 0 / 10 / 1 | 0 / 47 / 3 | | | | | `logic` | met |
 | `logic_reset`, unknown outputs | 0 | 0 | | | | | `logic`, Icarus | met |
 | `flow_route`, route violations | 0 | 0 | | | | | `flow` | met |
 | `flow_derate`, % | at least 5 | 5 | | | | | `flow` | met |
-| `setup_slow` / `hold_slow`, slack, ns | at least 0 | 0.203 / 0.252 | | | | | `flow`, ss_100C_1v60 | met |
-| `setup_fast` / `hold_fast`, slack, ns | at least 0 | 1.713 / 0.084 | | | | | `flow`, ff_n40C_1v95 | met |
+| `setup_slow` / `hold_slow`, slack, ns | at least 0 | 0.203 / 0.283 | | | | | `flow`, ss_100C_1v60 | met |
+| `setup_fast` / `hold_fast`, slack, ns | at least 0 | 1.810 / 0.095 | | | | | `flow`, ff_n40C_1v95 | met |
 
-The `ref_loss_hold` and `ref_loss_relock` rows are this project's own, in
-`signoff/pll.toml`; the model runs them at N = 16 with the integral pump 1.25
-times its trimmed current. The "before" model figures at ss_cold come from the model bench after the
+The `ref_loss_hold`, `ref_loss_relock`, `step_oe_drops` and `limit_over_step`
+rows are this project's own, in `signoff/pll.toml`. The model runs the
+reference loss at N = 16 with the integral pump 1.25 times its trimmed
+current, once in lock and once 2 cycles after a 5 ns reference step has
+dropped `lock`, and the row takes the worse. The largest phase error of the
+supply step was 2.20, 1.77, 2.13 and 5.45 ns at tt, ss_hot, ff_cold and
+ss_cold, the last at N = 8, where K_P is at its highest. The "before" model figures at ss_cold come from the model bench after the
 reference-loss monitor was repaired (the reference-loss false-trip note); on
 the landed design N = 14 did not lock within 30 us. The "before" `band_step`,
 `band_order` and `band_target` are worked from that run's bands at VDD/2 (800 MHz against
 379 MHz for the target). On the landed design the lock bench stopped at ss_cold
 in its band probe, and with the probe repaired its placement run started from
 a wrong operating point (the operating-point note), so it has no "before"
-figures. The logic bench runs 41 cases, and one more listed miss that prints
+figures. The logic bench runs 47 cases, and one more listed miss that prints
 its reason and gates nothing (`tests/cases/logic_misses.txt`): the case whose
 every band is too fast, which the first band window on band 0 no longer
-reaches (the range-window note). Its lock times run from 4.23 to 6.27 us. The
+reaches (the range-window note). Its printed lock times run from 4.53 to 6.33 us. The
 jitter and spur rows have no bench yet and stand in `signoff/pending`.
 
 `band_target` takes the nearest band of either range, while the search keeps
@@ -215,12 +228,12 @@ detector's pulse limit, is high through the ride-through as well as in lock.
 (`flow/README.md`), with `clk_ref` at 20 ns, `fb` and `fbq` at 3.3 ns (both
 edges of `fbq`), `clk_host` at 10 ns, the four clocks in asynchronous groups
 and a 5 % early and late derate, timed at the slow (ss_100C_1v60) and fast
-(ff_n40C_1v95) Liberty. In the CI run of commit fd5c481 (`flow` bench, 23
-minutes on two cores) the routed logic had 4350 cells and 42406 um2 of cell
-area, and OpenSTA estimated 9.19 mW at the fast corner with its default
-switching activity on every net at the constrained clock rates. That is an
-upper bound rather than the logic's power in lock, where `fb` and `fbq` run
-four times slower than their constraint and the calibration counters are idle.
+(ff_n40C_1v95) Liberty. In the CI run of commit 47a44d7 (`flow` bench, 12
+minutes on two cores) the routed logic had 4459 cells and 44414 um2 of cell
+area, and OpenSTA estimated 8.88 mW at the fast corner with its default
+switching activity on every net at the constrained clock rates. That is not
+the logic's power in lock, which is not known yet: in lock `fbq` still runs at
+a quarter of the ring's rate into both calibration counters.
 
 ## Loop model
 
@@ -324,33 +337,30 @@ the rows in the locked limits file (`vco`, `model`, `duty`, `lock`, `logic`,
 `flow`), whatever their order in `signoff/pll.toml`, so the lock bench starts
 only when the last `duty` samples do, and the flow after it.
 
-On a clean clone of commit fd5c481 on an 8-core machine, with an empty HOME,
-CI ended with exit status 0 after 73.3 minutes. The install, the build and the
-tests took about a minute, `signoff run signoff/ring.toml` ended SIGNOFF PASS
-beside the loop's configuration, and `signoff run signoff/pll.toml` ended
-SIGNOFF OPEN with its spec rows in 50.1 minutes (35 of 37 met, the jitter and
-spur rows without a bench) and its four faults, all caught, in 22.9 minutes.
-That is past the 60 minutes allowed, which is open (the CI-time note in
-`doc/failures`). The clean-clone run of commit e8043f7, before the flow, took
-60.5 minutes. The `flow` bench starts after the `logic` bench, 27 minutes into
-the run, and its 23 minutes on two cores, most of them in detailed routing,
-end the spec rows 4 minutes after the last `lock` bench, so the faults start
-later. Under a full load every simulation runs more slowly than alone (eight
-copies of one deck side by side each take 1.0 to 1.7 times as long as one),
-and the benches' own threads crowd the machine further, so the times below,
-from the run of commit fd5c481, are longer than those of the same benches run
-one at a time.
+CI's work is counted, not timed, because the same commit has taken 31 and
+73 minutes on two machines. Every command bench prints `ngspice_runs` and
+`accepted_points` at its end (the logic bench also `icarus_runs`, the flow
+bench `flow_runs`), and the ring's own deck prints ngspice's accepted time
+points in its log. The table gives the counts of the clean-clone run of commit
+47a44d7 on an 8-core machine with an empty HOME, which ended with exit status 0
+after 34.3 minutes. The install, the build and the tests took about a minute,
+`signoff run signoff/ring.toml` ended SIGNOFF PASS beside the loop's
+configuration, and `signoff run signoff/pll.toml` ended SIGNOFF OPEN with its
+spec rows in 24.2 minutes (37 of 39 met, the jitter and spur rows without a
+bench) and its four faults, all caught, in 9.9 minutes. The minutes vary about
+twofold between machines, and CI's own time limit is the only bound in
+minutes.
 
-| bench | wall time a corner in that run, all corners side by side |
-|---|---|
-| `vco` | 11 to 14 minutes, beside the `model` bench |
-| `model`, four threads | 10 to 15 minutes, the longest at ss_cold (both ranges) |
-| `duty`, eight samples a corner | 2 to 6 minutes a sample |
-| `lock`, settling run beside the transistor run and model fit | 19 to 21 minutes, starting 24 to 26 minutes into the run, once the last `duty` sample had started |
-| `logic`, no corner | about a minute |
-| `flow`, no corner, two cores | 23 minutes, starting 27 minutes into the run |
-| faults (`vco` eight times, `model` four times, `logic` once) | 22.9 minutes after the spec rows |
-| `ring` (`signoff/ring.toml`) | 90 seconds for the four corners' `ring_top`, with DRC, LVS and extraction in about a minute |
+| bench | ngspice runs, four corners | accepted time points, four corners | wall time in that run |
+|---|---|---|---|
+| `vco` | 20 | 150 257 | 5.8 to 6.8 minutes a corner, beside the `model` bench |
+| `model`, four threads | 99 (39 at ss_cold, both ranges) | 490 263 | 5.5 to 7.3 minutes a corner |
+| `duty`, eight samples a corner | 112 | 905 040 | 0.9 to 2.2 minutes a sample |
+| `lock`, settling run beside the transistor run and model fit | 103 | 379 487 | 7.3 to 8.8 minutes a corner, from 11 minutes into the run |
+| `logic`, no corner | 0 (48 Icarus runs) | 0 | 0.7 minutes |
+| `flow`, no corner, two cores | 0 (one flow run) | 0 | 12.0 minutes, from 12 minutes into the run |
+| faults (`vco` eight times, `model` four times, `logic` once) | 155 | 867 359 | 9.9 minutes after the spec rows |
+| `ring` (`signoff/ring.toml`) | one a corner | 24 009 at tt (a local run of the deck) | 39 seconds for the four corners' `ring_top`, with DRC, LVS and extraction in about 20 seconds |
 
 ## Benches
 
@@ -360,16 +370,19 @@ one at a time.
 | `vco gains` | `make vco-gains`, outside CI: the `vco` bench at the four corners, then gains in the bands nearest 400 and 800 MHz and supply steps of 3 % in band 0 and the bands nearest 400 and 800 MHz of each range | the `vco` figures, K_I, K_P, `supply_sens_max`, `supply_sens_boost_max` |
 | `ring` | `benches/ring.sp`, a plain deck in `signoff/ring.toml`: the extracted ring alone in its fastest band at `vci` = 0.45 V and `vcp` at VDD/2, loaded by the tap wire and a kit `inv_2` | `f_top_mhz` |
 | `duty` | `benches/duty.py`, ring driving the pva in band 1 and band 5 at `vci` = `vcp` = VDD/2, eight mismatch samples a corner, duty over 50 cycles after 300 ns of settling | `min_pct`, `max_pct` of `clkout` |
-| `model` | `benches/loop.py model` (`benches/model.py`): the ring's band table (the high range only where the search can take it), gains and supply sensitivity, the pumps, C1, C2, the `vcp` node and the detector and phase timing measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine; one more run at N = 16 with the integral pump 1.25 times its trimmed current stops the reference in lock for 5 us and starts it again | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, `supply_sens_max` (largest supply sensitivity of the bands in its table), trimmed codes, Δcount, `ref_loss_drift_pct` (change of the `fb` period after the 5 us), `ref_loss_relock_us` |
+| `model` | `benches/loop.py model` (`benches/model.py`): the ring's band table (the high range only where the search can take it), gains and supply sensitivity, the pumps, C1, C2, the `vcp` node, the detector's pulse limit, the detector and phase timing and the VDD/2 node's transfer from the supply (`vhalf` deck) measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine; at N = 8 and 16 a 90 mV supply step in lock and back; two more runs at N = 16 with the integral pump 1.25 times its trimmed current stop the reference for 5 us, in lock and inside a ride-through, and start it again | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, `supply_sens_max` (largest supply sensitivity of the bands in its table), trimmed codes, Δcount, `ref_loss_drift_pct` (change of the `fb` period after the 5 us, the worse of both losses), `ref_loss_relock_us`, `step_error_ns`, `step_oe_drops`, `step_restarts`, `step_missing_pulses`, `limit_over_step`, `vhalf_follow_dc`, `vhalf_follow_10mhz`, `vhalf_drop_10mhz` |
 | `lock` | `benches/loop.py lock`, block measurements at the corner, pump codes from the loop equations (with the `vcp` node's carry), the settling run and the transistor run, and the model's response to the same step | `start_error_ns`, `residual_ps`, `count_error`, `correction_sign`, `power_mw`, `agreement_pct` |
-| `logic` | `benches/logic.py`, run once with no analog corner: the reset test in Icarus, then `pll_ctrl` around the model in 41 self-checking cases (N = 8 to 16 at the ss_cold figures, N = 8, 9 and 16, targets at every band switch point, a random window phase, three calibrations that can't succeed, `NDIV` while locked and out of range, losses of lock, the reference stopped, registers with no reference) | `unknown_outputs`, `cases`, `failures`, `cal_fail_cases`, lock times |
+| `logic` | `benches/logic.py`, run once with no analog corner: the reset test in Icarus, then `pll_ctrl` around the model in 47 self-checking cases (N = 8 to 16 at the ss_cold figures, N = 8, 9 and 16, targets at every band switch point, a random window phase, three calibrations that can't succeed, `NDIV` while locked and out of range, losses of lock ridden through and outlasting the relock window, a slip, a band write in lock, the reference stopped in lock and inside a ride-through, registers with no reference) | `unknown_outputs`, `cases`, `failures`, `cal_fail_cases`, lock times, `icarus_runs` |
 | `flow` | `benches/flow.py`, run once with no analog corner: `flow/run.sh` takes `pll_ctrl` from `rtl/` through the stock OpenROAD flow on sky130hd with the slow and fast Liberty, on two cores (`flow/README.md`) | `route_violations`, `derate_pct`, setup and hold slack at the slow and fast corners (`setup_slack_slow_ns` and the rest), `cells`, `area_um2`, `power_mw`, each read from the flow's own logs and reports |
 | `offset` | `make offset`, outside CI: `benches/offset.py` at the lock point of each corner, with the detector, pumps, filter, phases and bias on transistors and `vci` held | the standing error, and its parts from the detector's widths, the pumps with equal pulses and leakage, in fC and ps |
 | block decks | `benches/cp.sp`, `phases.sp` (with `hold` after the reference stops), `pfd.sp` (with `lim` and 12 ns errors), `divider.sp` (with the duty of `fbq`), run by `make crossings` outside CI | each block's own figures; note that the pumps' mismatch is read with both sides on (`overlap_mismatch_*_pct`), because a side that is off alone collapses its legs and reads a few percent low |
 | DR5 | `make dr5`, pumps and filter with fb leading by 0.5, 1, 2 and 4 ns | the held charge over I_P e |
 | DR6 | `make dr6`, amplifier with `oe` low for 8 us, then high | `clkfb` edges while `oe` is low and the duty after it rises |
 
-Measurement arithmetic (edges, periods, phase error, duty, overlap, power, cycle counts) lives in
+Every bench prints `ngspice_runs` and `accepted_points` at its end, the ngspice runs that it made and
+the time points that they accepted (ngspice's `rusage accept`), and a run whose log lacks the count
+fails the bench. Measurement arithmetic (edges, periods, phase error, duty, overlap, power, cycle
+counts, accepted time points) lives in
 `benches/measure.py` and the loop arithmetic in `benches/loop.py`. Both have known-answer tests in
 `tests/`.
 

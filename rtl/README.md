@@ -217,8 +217,10 @@ saturates at 7 and clears when you read `STATUS`. A reference loss, a band
 write and the end of a relock window add nothing.
 
 `lim` is high in `LOCKED` and `RIDE` and low in every other state. It drives
-the detector's pulse limit, which ends any pump pulse after about 2 ns, so the
-limit holds through a ride-through as well as in lock. Like the other
+the detector's pulse limit, which ends a pump pulse after 3.5 ns (ff_cold) to
+7.7 ns (ss_cold), so the limit holds through a ride-through as well as in
+lock. The limit lies above the loop's own largest error after a 90 mV supply
+step, so it bounds only the charge before the reference-loss monitor trips. Like the other
 controls it is loaded from the next state and cannot glitch. It is not gated
 by the reference-loss monitor.
 
@@ -242,7 +244,7 @@ monitor's registered flag, so it cannot glitch. The same flag leaves as
 `hold`, which closes both reset switches of `phases`, so the held C2 and `vcp`
 return to VDD/2 without a reference edge and the ring runs on `vci` alone.
 The DN charge before the trip is bounded in the detector, which ends any pump
-pulse after about 2 ns while `lim` is high, in `LOCKED` and `RIDE` alike. The
+pulse that outlasts its limit while `lim` is high, in `LOCKED` and `RIDE` alike. The
 gate and `hold` are the only paths to an analog output that do not start at a
 `clk_ref` flip-flop.
 

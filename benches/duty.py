@@ -6,7 +6,6 @@ import os
 import resource
 import subprocess
 import sys
-import threading
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -34,8 +33,7 @@ OE_CYCLES = 100
 OE_BAND = "slow"
 
 # ngspice runs of the bench and the time points they accepted
-RUNS = {"ngspice_runs": 0, "accepted_points": 0}
-RUNS_LOCK = threading.Lock()
+RUNS = measure.RunCount()
 
 
 def log(text):
@@ -130,19 +128,15 @@ def run(deck, work):
     if result.returncode != 0 or bad:
         fail(f"{deck.name} failed (exit {result.returncode}): {' | '.join(bad[:3])}; see {log_path}")
     try:
-        accepted = measure.accepted_points(text, transient=True)
+        RUNS.add(text, transient=True)
     except measure.MeasureError as error:
         fail(f"{deck.name}: {error}; see {log_path}")
-    with RUNS_LOCK:
-        RUNS["ngspice_runs"] += 1
-        RUNS["accepted_points"] += accepted
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def print_runs():
-    with RUNS_LOCK:
-        for name, count in RUNS.items():
-            print(f"{name} = {count}")
+    for line in RUNS.lines():
+        print(line)
 
 
 def transient(stop_ns, freq_mhz, vectors, data_name):

@@ -6,7 +6,6 @@ import math
 import os
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -95,8 +94,7 @@ class Corner:
 
 
 # ngspice runs of the bench and the time points they accepted
-RUNS = {"ngspice_runs": 0, "accepted_points": 0}
-RUNS_LOCK = threading.Lock()
+RUNS = measure.RunCount()
 COMMANDS_OPEN = 0
 
 
@@ -136,12 +134,9 @@ def run_deck(corner, name, lines, outputs):
 
     # Count the run
     try:
-        points = measure.accepted_points(text, transient)
+        RUNS.add(text, transient)
     except measure.MeasureError as error:
         raise BenchError(f"{name}: {error}, see {log}") from None
-    with RUNS_LOCK:
-        RUNS["ngspice_runs"] += 1
-        RUNS["accepted_points"] += points
     return text
 
 
@@ -822,9 +817,8 @@ def run_command(main, name, errors=()):
     finally:
         COMMANDS_OPEN -= 1
     if COMMANDS_OPEN == 0:
-        with RUNS_LOCK:
-            for figure, count in RUNS.items():
-                print(f"{figure} = {count}")
+        for line in RUNS.lines():
+            print(line)
 
 
 if __name__ == "__main__":

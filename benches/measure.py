@@ -2,6 +2,7 @@
 
 import math
 import re
+import threading
 
 import numpy as np
 
@@ -245,3 +246,24 @@ def accepted_points(text, transient):
     if not transient and counts[-1] != 0:
         raise MeasureError(f"a run without a transient accepted {counts[-1]} time points")
     return counts[-1]
+
+
+class RunCount:
+    """ngspice runs of a bench and the time points that they accepted, counted from any thread."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self.runs = 0
+        self.points = 0
+
+    def add(self, text, transient):
+        """Count one run from its log, which must hold its accepted time points."""
+        points = accepted_points(text, transient)
+        with self._lock:
+            self.runs += 1
+            self.points += points
+        return points
+
+    def lines(self):
+        with self._lock:
+            return [f"ngspice_runs = {self.runs}", f"accepted_points = {self.points}"]

@@ -69,7 +69,6 @@ SUPPLY_RANGE = (1.71, 1.89)
 SUPPLY_CYCLES = 150
 STEP_N_VALUES = (8, 16)
 RIDE_NS = 5.0
-LIMIT_OVER_STEP = 1.3
 LEADS_NS = (0.5, 1.0, 2.0, 4.0)
 LEAD_IP = 40
 LEAD_CYCLES = 8
@@ -1115,8 +1114,9 @@ def supply_step(trace, n):
     if len(trace["supply"]) != 2:
         raise loop.BenchError(f"supply step, N = {n}: {len(trace['supply'])} 'supply' lines")
     start, step_mv = trace["supply"][0]
-    errors = errors_ns(trace, start)
-    settled = errors_ns(trace, trace["ref"][0])[:int(np.count_nonzero(trace["ref"] < start))]
+    first = int(np.count_nonzero(trace["ref"] < start - 1e-6))
+    every = errors_ns(trace, trace["ref"][0])
+    errors, settled = every[first:], every[:first]
     if settled.size < 10:
         raise loop.BenchError(f"supply step, N = {n}: only {settled.size} cycles before the step")
     result = {
@@ -1152,8 +1152,7 @@ def supply_steps(steps, limit_ns):
         "step_missing_pulses": sum(step["missing"] for step in steps.values()),
         "limit_over_step": limit_ns / error,
     }
-    say(f"pulse limit {limit_ns:.2f} ns over the largest step error: "
-        f"{figures['limit_over_step']:.2f} (at least {LIMIT_OVER_STEP})")
+    say(f"pulse limit {limit_ns:.2f} ns over the largest step error: {figures['limit_over_step']:.2f}")
     return figures
 
 

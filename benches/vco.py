@@ -5,7 +5,6 @@ import math
 import os
 import subprocess
 import sys
-import threading
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -36,8 +35,7 @@ SETTLE_CYCLES = 4
 MARGIN = 1.15
 
 # ngspice runs of the bench and the time points they accepted
-RUNS = {"ngspice_runs": 0, "accepted_points": 0}
-RUNS_LOCK = threading.Lock()
+RUNS = measure.RunCount()
 
 
 def log(text):
@@ -153,12 +151,9 @@ def simulate(name, points, setup, vvirt):
     # Count the run
     text = (folder / f"{name}.log").read_text(errors="replace")
     try:
-        accepted = measure.accepted_points(text, transient=True)
+        RUNS.add(text, transient=True)
     except measure.MeasureError as error:
         fail(f"{error}, see {name}.log")
-    with RUNS_LOCK:
-        RUNS["ngspice_runs"] += 1
-        RUNS["accepted_points"] += accepted
 
 
 def analyse(point, folder):
@@ -373,9 +368,8 @@ def main():
         if not math.isfinite(value):
             fail(f"{name} is not a number")
         print(f"{name} = {value:.4g}")
-    with RUNS_LOCK:
-        for name, count in RUNS.items():
-            print(f"{name} = {count}")
+    for line in RUNS.lines():
+        print(line)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Measurement known answers"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -310,3 +311,19 @@ def test_accepted_points_refuse_a_total_that_went_down():
     text = "Accepted timepoints = 8112\nAccepted timepoints = 3044\n"
     with pytest.raises(measure.MeasureError):
         measure.accepted_points(text, transient=True)
+
+
+def test_run_count_sums_runs_from_many_threads():
+    count = measure.RunCount()
+    logs = ["Accepted timepoints = 100\n", "Accepted timepoints = 250\n"] * 20
+    with ThreadPoolExecutor(8) as pool:
+        list(pool.map(lambda text: count.add(text, transient=True), logs))
+    assert count.lines() == ["ngspice_runs = 40", "accepted_points = 7000"]
+
+
+def test_run_count_refuses_a_log_without_its_statistic():
+    count = measure.RunCount()
+    count.add("Accepted timepoints = 0\n", transient=False)
+    with pytest.raises(measure.MeasureError):
+        count.add("Transient timepoints = 10\n", transient=True)
+    assert count.lines() == ["ngspice_runs = 1", "accepted_points = 0"]

@@ -63,7 +63,7 @@ dr5: netlists
 	for corner in tt ss_hot ff_cold; do benches/run_local.sh $$corner $(PYTHON) benches/dr5.py || exit 1; done
 
 plots: netlists layout
-	$(PYTHON) benches/plots.py tuning lock
+	$(PYTHON) benches/plots.py tuning lock phase_noise
 	$${PYTHON_EXE:-python3} layout/plot.py
 
 .PHONY: dr6 crossings offset

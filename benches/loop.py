@@ -119,9 +119,8 @@ def run_deck(corner, name, lines, outputs):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    for marker in ("Error:", "error:", "Timestep too small"):
-        if marker in text:
-            raise BenchError(f"{name}: ngspice reported '{marker}', see {log}")
+    for marker in reported_errors(text):
+        raise BenchError(f"{name}: ngspice reported '{marker}', see {log}")
     if not operating_point_recovered(text):
         raise BenchError(f"{name}: ngspice reported a singular matrix that no gmin or source "
                          f"stepping recovered, see {log}")
@@ -153,6 +152,29 @@ def operating_point_recovered(text):
         elif "stepping completed" in line:
             recovered = True
     return recovered
+
+
+def reported_errors(text):
+    """Error markers of a run's log, less those inside an operating point search that
+    failed before a later search completed.
+
+    A gmin step can take a behavioural source out of range ('out of range for ^'),
+    which fails that search alone, and the operating point of the later search stands.
+    """
+    found, failed, current = [], [], None
+    for line in text.splitlines():
+        if any(start in line for start, _, _ in OP_SEARCHES):
+            current = []
+        elif current is not None and any(success in line for _, success, _ in OP_SEARCHES):
+            found += current
+            failed, current = [], None
+        elif current is not None and any(failure in line for _, _, failure in OP_SEARCHES):
+            failed += current
+            current = None
+        for marker in ("Error:", "error:", "Timestep too small"):
+            if marker in line:
+                (current if current is not None and "out of range" in line else found).append(marker)
+    return found + failed + (current or [])
 
 
 # Operating point searches in the order ngspice tries them, with their outcomes
@@ -542,13 +564,23 @@ def behavioural_core(corner, ring, caps):
     return path
 
 
-def core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, probes, behavioural=False):
+def core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, probes, behavioural=False,
+              presets=None):
+    """Core deck from ref to fb.
+
+    presets gives vci, vcp, c2a, c2b or the pumps' dump nodes (hold_p, hold_i) a
+    starting level, and None leaves it free.
+    """
     band_bits = code_nodes("band", ring["band"], BAND_BITS)
     ip_bits = code_nodes("ip", codes["ip"], IP_BITS)
     ii_bits = code_nodes("ii", codes["ii"], II_BITS)
     nload_bits = code_nodes("nload", N_LOCK - 1, 4)
     edge = 80e-12
     half = corner.vdd / 2
+    start = {"vci": ring["vci"], "vcp": half, "c2a": half, "c2b": half, **(presets or {})}
+    preset_nodes = {"vci": "xcore.vci", "vcp": "xcore.vcp", "c2a": "xcore.xsrlf.c2a",
+                    "c2b": "xcore.xsrlf.c2b", "hold_p": "xcore.xcp.hold_p",
+                    "hold_i": "xcore.xcp.hold_i"}
     lines = corner.preamble(name, core=not behavioural)
     if behavioural:
         lines += [f".include {ROOT / 'benches' / 'behavioural.spice'}",
@@ -566,8 +598,8 @@ def core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, probes, beh
         "xload clkout 0 0 vbench vbench clkbuf_in sky130_fd_sc_hd__clkbuf_16",
         "xcl clkout 0 sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6 MF=1",
         "xfbload fb 0 0 vbench vbench fb_in sky130_fd_sc_hd__inv_2",
-        f".ic v(xcore.vci)={ring['vci']:.5f} v(xcore.vcp)={half:.5f} "
-        f"v(xcore.xsrlf.c2a)={half:.5f} v(xcore.xsrlf.c2b)={half:.5f}"
+        ".ic " + " ".join(f"v({preset_nodes[node]})={level:.5f}" for node, level in start.items()
+                          if level is not None)
         + ("" if behavioural else f" v(xcore.xring.s1)=0 v(xcore.xring.vvirt)={ring['vvirt']:.4f}"),
         ".control",
         "set num_threads=1",

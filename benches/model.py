@@ -1207,6 +1207,11 @@ def main():
                                                "max")
     for lead, ratio in ratios.items():
         figures[f"clip_ratio_{lead:.1f}ns".replace(".", "p")] = ratio
+
+    # Add the noise budget at the typical corner, where the jitter row applies
+    if corner.name == "tt":
+        import noise
+        figures.update(noise.budget(corner, blocks, per_n[loop.N_LOCK]))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

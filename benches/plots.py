@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Datasheet plots
 
-Writes doc/img/tuning.png from the vco bench and doc/img/lock_transient.png from the
-lock bench, both of the last sign-off run.
+Writes doc/img/tuning.png from the vco bench, doc/img/lock_transient.png from the
+lock bench and doc/img/phase_noise.png from the model bench at tt, all of the last
+sign-off run.
 """
 
 import json
@@ -19,6 +20,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import measure  # noqa: E402
+import noise  # noqa: E402
 
 OUT = loop.ROOT / "doc" / "img"
 
@@ -101,6 +103,32 @@ def lock_transient(run):
     figure.savefig(OUT / "lock_transient.png")
 
 
+def phase_noise(run):
+    """Closed-loop phase noise by source at 800 MHz, from the model bench's noise budget."""
+    record = json.loads((run / "noise.json").read_text())
+    frequencies = np.array(record["frequency_hz"])
+    output = record["output_mhz"] * 1e6
+    spectra = {name: np.array(values) for name, values in record["time_density_s2_per_hz"].items()}
+    if not spectra or any(values.shape != frequencies.shape for values in spectra.values()):
+        raise measure.MeasureError(f"{run / 'noise.json'}: spectra and frequencies differ in length")
+    figure, axes = plt.subplots(figsize=(6.5, 4), dpi=100)
+    for name, values in spectra.items():
+        axes.semilogx(frequencies, noise.dbc(output, values), lw=1, label=name)
+    axes.semilogx(frequencies, noise.dbc(output, sum(spectra.values())), color="k", lw=2,
+                  label=f"total, {record['figures']['jitter_rms_ps']:.2f} ps rms")
+    axes.semilogx(frequencies, noise.dbc(output, np.array(record["free_ring_s2_per_hz"])), "k:",
+                  lw=1, label="ring, free-running")
+    axes.set_ylim(-160, -60)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_title(f"Phase noise at {output / 1e6:.0f} MHz, N = 16, tt: model estimate from .noise "
+                   f"and ISF,\nintegrated from 10 kHz to 25 MHz", fontsize=9)
+    axes.legend(fontsize=7, ncol=2, loc="upper right")
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "phase_noise.png")
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     what = sys.argv[1:]
@@ -108,10 +136,11 @@ def main():
     if "--from" in what:
         at = what.index("--from")
         if at + 1 >= len(what):
-            raise loop.BenchError("usage: plots.py [tuning] [lock] [--from SIGNOFF_RUN_FOLDER]")
+            raise loop.BenchError("usage: plots.py [tuning] [lock] [phase_noise] "
+                                  "[--from SIGNOFF_RUN_FOLDER]")
         source = Path(what[at + 1]).resolve()
         del what[at:at + 2]
-    what = what or ["tuning", "lock"]
+    what = what or ["tuning", "lock", "phase_noise"]
     if "tuning" in what:
         runs = source / "spec" / "vco"
         print(f"plots: tuning curves from {runs}", file=sys.stderr)
@@ -120,6 +149,10 @@ def main():
         run = source / "spec" / "lock" / "tt"
         print(f"plots: lock transient from {run}", file=sys.stderr)
         lock_transient(run)
+    if "phase_noise" in what:
+        run = source / "spec" / "model" / "tt"
+        print(f"plots: phase noise from {run}", file=sys.stderr)
+        phase_noise(run)
 
 
 if __name__ == "__main__":

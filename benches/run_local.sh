@@ -1,15 +1,16 @@
 #!/usr/bin/env bash
-# Run a command bench at one corner outside signoff
+# Run a command bench at one corner outside signoff, with mismatch where SEED is set
 set -euo pipefail
 corner=${1:?usage: run_local.sh CORNER COMMAND...}
 shift
 root=$(cd "$(dirname "$0")/.." && pwd)
 script=$(basename "${2:-$1}" .py)
-work=$root/build/local/$corner/$script${3:+_$3}
+seed=${SEED:-}
+work=$root/build/local/$corner/$script${3:+_$3}${seed:+_seed$seed}
 mkdir -p "$work"
 
 # Write the corner header and the cells, the ring as extracted from its layout
-"$root/benches/corner_header.sh" "$corner" > "$work/header.spice"
+"$root/benches/corner_header.sh" "$corner" $seed > "$work/header.spice"
 extracted=$root/build/layout/ring.spice
 if [ ! -s "$extracted" ]; then
   echo "run_local: no $extracted (make layout)" >&2
@@ -21,7 +22,7 @@ done > "$work/cells.spice"
 cat "$extracted" >> "$work/cells.spice"
 
 export SIGNOFF_HEADER=$work/header.spice SIGNOFF_NETLIST=$work/cells.spice SIGNOFF_DIR=$work
-export SIGNOFF_CORNER=$corner SIGNOFF_SEED=
+export SIGNOFF_CORNER=$corner SIGNOFF_SEED=$seed
 
 # Pick model bins by finger width, as the kit's own spinit does
 mkdir -p "$work/spice"

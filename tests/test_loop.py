@@ -100,6 +100,39 @@ def test_singular_matrix_without_recovery_fails():
     assert loop.operating_point_recovered("")
 
 
+# Error markers in an operating point search
+OUT_OF_RANGE = "Error: 5.43817e+201, 2 out of range for ^\n    in line b.xpva.xrsb.x0.brbody\n"
+
+
+def test_range_error_in_a_failed_search_later_recovered_passes():
+    text = ("Note: Starting dynamic gmin stepping\n" + OUT_OF_RANGE
+            + "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+            "Note: True gmin stepping completed\n")
+    assert loop.reported_errors(text) == []
+
+
+def test_range_error_without_recovery_fails():
+    failed = ("Note: Starting dynamic gmin stepping\n" + OUT_OF_RANGE
+              + "Warning: Dynamic gmin stepping failed\n")
+    assert loop.reported_errors(failed) == ["Error:"]
+    unfinished = "Note: Starting dynamic gmin stepping\n" + OUT_OF_RANGE
+    assert loop.reported_errors(unfinished) == ["Error:"]
+
+
+def test_range_error_in_a_completed_search_fails():
+    text = "Note: Starting dynamic gmin stepping\n" + OUT_OF_RANGE + "Note: Dynamic gmin stepping completed\n"
+    assert loop.reported_errors(text) == ["Error:"]
+
+
+def test_other_errors_fail_wherever_they_stand():
+    inside = ("Note: Starting dynamic gmin stepping\nError: no such vector v(x)\n"
+              "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+              "Note: True gmin stepping completed\n")
+    assert loop.reported_errors(inside) == ["Error:"]
+    assert loop.reported_errors("Error: Timestep too small\n") == ["Error:", "Timestep too small"]
+    assert loop.reported_errors("") == []
+
+
 # Operating point fallback in run_deck
 GMIN_RECOVERED = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
                   "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")

@@ -52,7 +52,9 @@ reference, in lock or inside a ride-through, the model holds its frequency
 within 0.62 % for 5 us and locks again within 5.5 us once the reference
 returns. Every measured row is met at the four corners, and the logic meets
 every flow row through the stock OpenROAD flow (CI run of commit 47a44d7). The
-noise budget and the spur bench are not built yet. Everything open stands in
+integrated jitter at tt is estimated at 2.40 ps rms from `.noise` and the
+ring's impulse sensitivity, and the largest reference spur over 32 mismatch
+samples is -48.9 dBc (CI run of commit 1e1f1cf). Everything open stands in
 `signoff/pending`.
 
 The table gives the figures of this version from the sign-off run in CI on a
@@ -79,7 +81,9 @@ ss_cold on the design before the high range (same benches, extracted ring).
 | `peaking`, dB | at most 2 | 0.96 | 0.99 | 0.93 | 1.09 | 1.49 | `model` | met |
 | `zero_position`, zero over bandwidth | at most 0.2 | 0.146 | 0.155 | 0.142 | 0.169 | 0.244 | `model` | met |
 | `lock_time`, enable to lock, us | at most 8 | 5.36 | 5.56 | 5.44 | 6.04 | 8.58 | `model` | met |
-| `supply_tie`, ps peak-to-peak (stretch 100), reset level following the supply | at most 150 | 35.3 | 32.2 | 39.9 | 74.1 | 54.3 (fixed reset level) | `model` | met |
+| `jitter`, ps rms, 10 kHz to 25 MHz at 800 MHz, estimate (stretch 12) | at most 15 | 2.40 | | | | | `model`, noise budget | met, stretch met |
+| `spur`, largest tone at fref or fref/2, dBc, 8 mismatch samples | at most -35 | -50.6 | -54.4 | -50.7 | -48.9 | | `spur` | met |
+| `supply_tie`, ps peak-to-peak (stretch 100), reset level following the supply | at most 150 | 35.3 | 32.2 | 39.9 | 74.1 | 54.3 (fixed reset level) | `model` | met, stretch met |
 | `ref_loss_hold`, `fb` period change 5 us after the reference stops, in lock or inside a ride-through, % | at most 2 | 0.48 | 0.48 | 0.61 | 0.56 | | `model` | met |
 | `ref_loss_relock`, us after the reference returns | at most 8 | 4.80 | 5.18 | 4.67 | 5.42 | | `model` | met |
 | `step_oe_drops`, falls of `oe` in a 90 mV supply step and back, N = 8 and 16 | 0 | 0 | 0 | 0 | 0 | | `model` | met |
@@ -114,7 +118,12 @@ figures. The logic bench runs 47 cases, and one more listed miss that prints
 its reason and gates nothing (`tests/cases/logic_misses.txt`): the case whose
 every band is too fast, which the first band window on band 0 no longer
 reaches (the range-window note). Its printed lock times run from 4.53 to 6.33 us. The
-jitter and spur rows have no bench yet and stand in `signoff/pending`.
+`jitter` and `spur` rows come from the CI run of commit 1e1f1cf (see Noise and
+spurs), and the other rows from that of commit 47a44d7. In the run of commit
+1e1f1cf every other row was met again. Its model figures at ff_cold moved
+(`bw_low` 3.29 to 3.44 MHz, peaking 0.93 to 0.88 dB), because Magic wrote the
+extracted ring's capacitors in another order, which changed ngspice's rounding
+enough to move Δcount at N = 14 from 81 to 80 and `ip` from 18 to 19.
 
 `band_target` takes the nearest band of either range, while the search keeps
 low band 0 wherever the target lies within 4/3 of it. The `vco` bench also
@@ -248,6 +257,94 @@ VDD/2 node as that node follows the supply, fitted at each corner to the
 through the proportional path as well as through the ring. `model/README.md`
 describes its parameters, trace and assertions.
 
+## Noise and spurs
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient run, so the jitter is an estimate from simulated sensitivities and
+device noise. The `model` bench runs the budget (`benches/noise.py`) at tt, at
+N = 16 and the lock point that the model's own calibration chose. Each source
+is shaped by the z-domain loop built from the model's fitted constants (beta_P,
+beta_I, the hold fraction, the `vcp` node's carry and where the integral step
+lands in the cycle), and the bench stops if that loop's -3 dB bandwidth differs
+from the model run's by more than 15 %. The sources are integrated from 10 kHz
+to 25 MHz at 800 MHz.
+
+| source | how it is estimated |
+|---|---|
+| ring | 24 charge kicks of 2 fC into `s1` and 4 into `vvirt` in one transient of the extracted ring, against the same run without kicks, give the impulse sensitivity. The ring's nodes are then held at 20 points of one cycle, and `.noise` gives each device's white and flicker current into `s1`. White noise is weighted by the sensitivity squared, flicker by the cycle mean of the sensitivity times the device's own noise modulation. A device between `s1` and `vvirt` takes the difference of the two sensitivities. The five stages are taken as alike. The starving devices' noise is referred to `vci` and taken through K_I. |
+| pumps | `.noise` with UP and DN on, `vci` and `vcp` held at the lock point, for the detector's reset overlap and width offset each cycle, referred to input timing |
+| bias | the bias current's share of the pump noise, and the VDD/2 node's noise as the idle C2 samples it, acting through K_P |
+| detector | a kit `inv_1` held at its switching point, scaled by the stage count and stage delay of the flip-flops, delay lines and divider's last stages |
+| reset | kT/C of the held C2 and the `vcp` node, a fresh sample every cycle, through K_P |
+| reference | assumed, not simulated: a plain 50 MHz crystal oscillator at -140 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor |
+
+The budget prints `jitter_rms_ps` with the reference and `jitter_no_ref_ps`
+without it, each source's share, and the free-running ring's L(1 MHz). Its
+decks add 7 ngspice runs and about 97 000 accepted time points at tt. The
+`.noise` decks solve with ngspice's default solver, because KLU breaks
+`.noise`. The clock amplifier and the `clkout` buffer are outside the loop and
+are not in the budget.
+
+In the CI run of commit 1e1f1cf (`model` bench at tt, extracted ring, other
+blocks schematic) the estimate is 2.40 ps rms against the specification's 15 ps
+(stretch 12 ps), and 2.38 ps without the reference. The model had locked N = 16
+in low band 0 at `vci` = 0.952 V with `ip` 20 and `ii` 10, and the budget's loop
+reads 3.69 MHz against the model run's 3.76 MHz.
+
+| source | jitter, ps rms |
+|---|---|
+| C2 reset kT/C | 1.60 |
+| pumps (integral 0.55, proportional 1.26) | 1.37 |
+| ring (stages and starving devices) | 0.99 |
+| bias and VDD/2 | 0.42 |
+| reference, assumed | 0.31 |
+| detector, delay lines and divider | 0.26 |
+| total | 2.40 |
+
+The free-running ring reads -107.9 dBc/Hz at 1 MHz (stages -111.9, starving
+devices -110.2). Referred to `vci` and taken through K_I, the starving devices'
+noise agrees with the same noise taken through `vvirt`'s own kick response
+within 4 %. The pumps lead below about 500 kHz and the C2 reset's kT/C from
+there to 25 MHz, with the ring 2 to 4.5 dB below it above the bandwidth.
+
+![Phase noise by source](doc/img/phase_noise.png)
+
+The plot is drawn from the budget's `noise.json` in that run's `model` folder at
+tt (`benches/plots.py phase_noise --from build/signoff/pll`, part of
+`make plots`). Each curve is the closed-loop phase noise of one source, and the
+dotted line is the free-running ring.
+
+The spur bench (`benches/spur.py`) runs eight fixed-seed mismatch samples at
+each of the four corners, so C2A, C2B and both pumps carry the kit's mismatch.
+Each sample finds the ring's lock point at 800 MHz and its gains on the
+extracted ring, as the lock bench does. The detector, pumps, filter, phases and
+bias then run on transistors, with the ring, amplifier and divider replaced by
+the behavioural oscillator fitted to those gains. A free run and an open-loop
+run on the same mismatch draw give the standing error and the mean `vcp`, and
+the closed loop starts there, with both pumps' dump nodes at their outputs'
+levels. It runs 14 reference cycles at `reltol` = 1e-4, and the last 8 are
+read. The ripple on `vci` and `vcp`, less its trend, becomes frequency
+modulation through K_I and K_P, and each tone at fref and fref/2 gives a
+sideband of 20 log10(beta/2) dBc with beta the peak deviation over the tone's
+frequency. The bench stops if the phase error's cycle-pair means span more than
+10 ps or a tone moves more than 1 dB between the window's halves.
+
+In the CI run of commit 1e1f1cf (`spur` bench, extracted ring for the
+gains, other blocks schematic) every one of the 32 samples met the
+specification's -35 dBc, and the worst tone came from the `vcp` path in every
+sample. `vci` carries 0.02 to 0.11 mV of ripple, while the C2 swaps leave 17 to
+31 mV peak-to-peak glitches on `vcp`, and their difference between alternate
+swaps sets the fref/2 tone.
+
+| figure, worst of 8 samples | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| `largest_dbc`, dBc | -50.6 | -54.4 | -50.7 | -48.9 |
+| tone at fref, dBc | -60.4 | -54.4 | -61.5 | -48.9 |
+| tone at fref/2, dBc | -50.6 | -55.2 | -50.7 | -51.0 |
+| standing error, ps, smallest to largest | -104 to 11 | -162 to 23 | -55 to 48 | -175 to 87 |
+| `vcp` ripple, mV peak-to-peak | 27.1 to 28.0 | 25.0 to 25.7 | 29.9 to 30.8 | 17.3 to 20.9 |
+| closed-loop run, accepted time points a sample | 13 820 to 15 035 | 12 930 to 14 098 | 14 239 to 15 198 | 16 026 to 17 019 |
+
 ## Layout
 
 The ring is the drawn block. `layout/ring.tcl` draws it in Magic from the kit's
@@ -333,34 +430,36 @@ CI (`.ci/run`) installs what it uses, runs `make test`, prints
 side by side, printing each log whole when it ends.
 Signoff runs the benches and their corners side by side, then plants each fault
 in a copy and reruns the row it names. It queues the benches in the order of
-the rows in the locked limits file (`vco`, `model`, `duty`, `lock`, `logic`,
-`flow`), whatever their order in `signoff/pll.toml`, so the lock bench starts
-only when the last `duty` samples do, and the flow after it.
+the rows in the locked limits file (`vco`, `model`, `spur`, `duty`, `lock`,
+`logic`, `flow`), whatever their order in `signoff/pll.toml`, so the lock bench
+starts only when the last `duty` samples do, and the flow after it.
 
 CI's work is counted, not timed, because the same commit has taken 31 and
 73 minutes on two machines. Every command bench prints `ngspice_runs` and
 `accepted_points` at its end (the logic bench also `icarus_runs`, the flow
 bench `flow_runs`), and the ring's own deck prints ngspice's accepted time
 points in its log. The table gives the counts of the clean-clone run of commit
-47a44d7 on an 8-core machine with an empty HOME, which ended with exit status 0
-after 34.3 minutes. The install, the build and the tests took about a minute,
+1e1f1cf on an 8-core machine with an empty HOME, which ended with exit status 0
+after 52.0 minutes. The install, the build and the tests took about a minute,
 `signoff run signoff/ring.toml` ended SIGNOFF PASS beside the loop's
-configuration, and `signoff run signoff/pll.toml` ended SIGNOFF OPEN with its
-spec rows in 24.2 minutes (37 of 39 met, the jitter and spur rows without a
-bench) and its four faults, all caught, in 9.9 minutes. The minutes vary about
-twofold between machines, and CI's own time limit is the only bound in
-minutes.
+configuration, and `signoff run signoff/pll.toml` ended SIGNOFF PASS with its
+39 spec rows, all met, in 42.7 minutes and its four faults, all caught, in
+9.2 minutes. The spur bench's 32 samples added 632 ngspice runs and
+1 588 446 accepted time points to the 34.3 minutes of the run of commit
+47a44d7. The minutes vary about twofold between machines, and CI's own time
+limit is the only bound in minutes.
 
 | bench | ngspice runs, four corners | accepted time points, four corners | wall time in that run |
 |---|---|---|---|
-| `vco` | 20 | 150 257 | 5.8 to 6.8 minutes a corner, beside the `model` bench |
-| `model`, four threads | 99 (39 at ss_cold, both ranges) | 490 263 | 5.5 to 7.3 minutes a corner |
-| `duty`, eight samples a corner | 112 | 905 040 | 0.9 to 2.2 minutes a sample |
-| `lock`, settling run beside the transistor run and model fit | 103 | 379 487 | 7.3 to 8.8 minutes a corner, from 11 minutes into the run |
-| `logic`, no corner | 0 (48 Icarus runs) | 0 | 0.7 minutes |
-| `flow`, no corner, two cores | 0 (one flow run) | 0 | 12.0 minutes, from 12 minutes into the run |
-| faults (`vco` eight times, `model` four times, `logic` once) | 155 | 867 359 | 9.9 minutes after the spec rows |
-| `ring` (`signoff/ring.toml`) | one a corner | 24 009 at tt (a local run of the deck) | 39 seconds for the four corners' `ring_top`, with DRC, LVS and extraction in about 20 seconds |
+| `vco` | 20 | 150 257 | 4.4 to 5.2 minutes a corner, beside the `model` bench |
+| `model`, four threads, noise budget at tt | 106 (27 at tt, 39 at ss_cold) | 587 920 (200 450 at tt) | 4.1 to 6.5 minutes a corner |
+| `spur`, eight samples a corner, one thread each | 632 | 1 588 446 | 4.2 to 5.9 minutes a sample, from 4 to 27 minutes into the run |
+| `duty`, eight samples a corner | 111 | 904 647 | 0.9 to 2.3 minutes a sample |
+| `lock`, settling run beside the transistor run and model fit | 103 | 379 487 | 8.1 to 9.1 minutes a corner, from 30 minutes into the run |
+| `logic`, no corner | 0 (48 Icarus runs) | 0 | 0.6 minutes |
+| `flow`, no corner, two cores | 0 (one flow run) | 0 | 12.1 minutes, from 31 minutes into the run |
+| faults (`vco` eight times, `model` four times, `logic` once) | 162 | 964 995 | 9.2 minutes after the spec rows |
+| `ring` (`signoff/ring.toml`) | one a corner | 24 009 at tt | 37 seconds for the four corners' `ring_top`, with DRC, LVS and extraction in 20 seconds |
 
 ## Benches
 
@@ -370,7 +469,8 @@ minutes.
 | `vco gains` | `make vco-gains`, outside CI: the `vco` bench at the four corners, then gains in the bands nearest 400 and 800 MHz and supply steps of 3 % in band 0 and the bands nearest 400 and 800 MHz of each range | the `vco` figures, K_I, K_P, `supply_sens_max`, `supply_sens_boost_max` |
 | `ring` | `benches/ring.sp`, a plain deck in `signoff/ring.toml`: the extracted ring alone in its fastest band at `vci` = 0.45 V and `vcp` at VDD/2, loaded by the tap wire and a kit `inv_2` | `f_top_mhz` |
 | `duty` | `benches/duty.py`, ring driving the pva in band 1 and band 5 at `vci` = `vcp` = VDD/2, eight mismatch samples a corner, duty over 50 cycles after 300 ns of settling | `min_pct`, `max_pct` of `clkout` |
-| `model` | `benches/loop.py model` (`benches/model.py`): the ring's band table (the high range only where the search can take it), gains and supply sensitivity, the pumps, C1, C2, the `vcp` node, the detector's pulse limit, the detector and phase timing and the VDD/2 node's transfer from the supply (`vhalf` deck) measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine; at N = 8 and 16 a 90 mV supply step in lock and back; two more runs at N = 16 with the integral pump 1.25 times its trimmed current stop the reference for 5 us, in lock and inside a ride-through, and start it again | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, `supply_sens_max` (largest supply sensitivity of the bands in its table), trimmed codes, Δcount, `ref_loss_drift_pct` (change of the `fb` period after the 5 us, the worse of both losses), `ref_loss_relock_us`, `step_error_ns`, `step_oe_drops`, `step_restarts`, `step_missing_pulses`, `limit_over_step`, `vhalf_follow_dc`, `vhalf_follow_10mhz`, `vhalf_drop_10mhz` |
+| `model` | `benches/loop.py model` (`benches/model.py`): the ring's band table (the high range only where the search can take it), gains and supply sensitivity, the pumps, C1, C2, the `vcp` node, the detector's pulse limit, the detector and phase timing and the VDD/2 node's transfer from the supply (`vhalf` deck) measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine; at N = 8 and 16 a 90 mV supply step in lock and back; two more runs at N = 16 with the integral pump 1.25 times its trimmed current stop the reference for 5 us, in lock and inside a ride-through, and start it again; at tt the noise budget (see Noise and spurs) | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, `supply_sens_max` (largest supply sensitivity of the bands in its table), trimmed codes, Δcount, `ref_loss_drift_pct` (change of the `fb` period after the 5 us, the worse of both losses), `ref_loss_relock_us`, `step_error_ns`, `step_oe_drops`, `step_restarts`, `step_missing_pulses`, `limit_over_step`, `vhalf_follow_dc`, `vhalf_follow_10mhz`, `vhalf_drop_10mhz`; at tt `jitter_rms_ps`, `jitter_no_ref_ps`, `jitter_ring_ps` and the other sources' shares, `ring_l1mhz_dbc` |
+| `spur` | `benches/spur.py`, eight mismatch samples a corner: the lock point and gains of the extracted ring at 800 MHz, then the detector, pumps, filter, phases and bias on transistors with the behavioural oscillator, 14 reference cycles from the standing error (see Noise and spurs) | `largest_dbc`, `spur_fref_dbc`, `spur_half_dbc`, the same tones through `vcp` and `vci` alone, `standing_error_ps`, `vcp_ripple_mv`, `loop_points` |
 | `lock` | `benches/loop.py lock`, block measurements at the corner, pump codes from the loop equations (with the `vcp` node's carry), the settling run and the transistor run, and the model's response to the same step | `start_error_ns`, `residual_ps`, `count_error`, `correction_sign`, `power_mw`, `agreement_pct` |
 | `logic` | `benches/logic.py`, run once with no analog corner: the reset test in Icarus, then `pll_ctrl` around the model in 47 self-checking cases (N = 8 to 16 at the ss_cold figures, N = 8, 9 and 16, targets at every band switch point, a random window phase, three calibrations that can't succeed, `NDIV` while locked and out of range, losses of lock ridden through and outlasting the relock window, a slip, a band write in lock, the reference stopped in lock and inside a ride-through, registers with no reference) | `unknown_outputs`, `cases`, `failures`, `cal_fail_cases`, lock times, `icarus_runs` |
 | `flow` | `benches/flow.py`, run once with no analog corner: `flow/run.sh` takes `pll_ctrl` from `rtl/` through the stock OpenROAD flow on sky130hd with the slow and fast Liberty, on two cores (`flow/README.md`) | `route_violations`, `derate_pct`, setup and hold slack at the slow and fast corners (`setup_slack_slow_ns` and the rest), `cells`, `area_um2`, `power_mw`, each read from the flow's own logs and reports |
@@ -383,8 +483,8 @@ Every bench prints `ngspice_runs` and `accepted_points` at its end, the ngspice 
 the time points that they accepted (ngspice's `rusage accept`), and a run whose log lacks the count
 fails the bench. Measurement arithmetic (edges, periods, phase error, duty, overlap, power, cycle
 counts, accepted time points) lives in
-`benches/measure.py` and the loop arithmetic in `benches/loop.py`. Both have known-answer tests in
-`tests/`.
+`benches/measure.py`, the loop arithmetic in `benches/loop.py`, the noise budget's in `benches/noise.py`
+and the spur arithmetic in `benches/spur.py`. Each has known-answer tests in `tests/`.
 
 ## Transistor lock run
 

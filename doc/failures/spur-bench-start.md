@@ -16,4 +16,4 @@ The spur decks preset both dump nodes (`hold_p` at the VDD/2 node's level, `hold
 
 ## Outcome
 
-In local runs (`SEED=N benches/run_local.sh CORNER python3 benches/spur.py`, extracted ring, other blocks schematic) sample 2 at ss_cold reads -52.4 dBc with a standing error of -72 ps, sample 6 reads -51.9 dBc, and sample 1 at tt reads -50.6 dBc, against -50.5 dBc before the presets. Note that the dump follower's slow recovery from a stuck start is a property of the pump, not of the bench. In the loop the pumps idle for microseconds of calibration before the loop closes, so it is not met there.
+In local runs (`SEED=N benches/run_local.sh CORNER python3 benches/spur.py`, extracted ring, other blocks schematic) sample 2 at ss_cold reads -52.4 dBc with a standing error of -72 ps, sample 6 reads -51.9 dBc, and sample 1 at tt reads -50.6 dBc, against -50.5 dBc before the presets. In the CI run of commit 1e1f1cf the same samples read -52.37 dBc (ss_cold, sample 2) and -51.85 dBc (ss_cold, sample 6), and all 32 samples were measured. Note that the dump follower's slow recovery from a stuck start is a property of the pump, not of the bench. No bench has shown the follower stuck outside this operating point with `vcp` preset, and no run has looked for it in the sequencer's power-up.

@@ -18,7 +18,8 @@ SS_HOT = ROOT / "tests" / "cases" / "logic_ss_hot.txt"
 SS_COLD = ROOT / "tests" / "cases" / "logic_ss_cold.txt"
 MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 MODEL = ROOT / "model"
-MODEL_BLOCKS = ("params", "pfd", "cp", "phases", "srlf", "ring", "pva", "divider")
+MODEL_BLOCKS = ("params", "pfd", "cp", "phases", "srlf", "ring", "pva", "divider", "pll_core",
+                "host_bus")
 
 
 class BenchError(RuntimeError):
@@ -534,7 +535,7 @@ def logic_bench():
             raise BenchError(f"missing model block {path}")
     say("compiling the bench around the real-number model")
     compile_bench(image, "logic_tb", sorted(RTL.glob("*.sv")) + blocks
-                  + [BENCH / "model_core.sv", BENCH / "logic_tb.sv"])
+                  + [BENCH / "logic_tb.sv"])
     say(f"running {len(cases)} cases, {len(misses)} of them listed as known misses")
     workers = min(4, os.cpu_count() or 1)
     with ThreadPoolExecutor(max_workers=workers) as pool:

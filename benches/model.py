@@ -18,7 +18,8 @@ import offset  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = [ROOT / "model" / f"{name}.sv" for name in
-                 ("params", "pfd", "cp", "srlf", "phases", "ring", "pva", "divider", "pll_model")]
+                 ("params", "pfd", "cp", "srlf", "phases", "ring", "pva", "divider", "pll_core",
+                  "host_bus", "pll_model")]
 RTL_TOP = ROOT / "rtl" / "pll_ctrl.sv"
 LEAD_SOURCES = MODEL_SOURCES[:5] + [ROOT / "model" / "lead_bench.sv"]
 

@@ -13,7 +13,7 @@ module pll_model #(parameter bit PRESET = 0);
   string params_path, trace_path;
   int n_div, cycles, preset_band, preset_ip, preset_ii;
   real start_error_ns, preset_vci, step_ns, ripple_mv, ripple_mhz, ref_stop_ns;
-  real supply_step_mv, ride_ns;
+  real supply_step_mv, ride_ns, heat_ns;
   int supply_cycles;
   int trace;
 
@@ -29,23 +29,18 @@ module pll_model #(parameter bit PRESET = 0);
   logic [6:0] ip;
   logic [5:0] ii;
   logic [3:0] nload;
-  logic up, dn, wide, sa, sb, ra, rb, ring_out, clkout, clkfb, fb, fbq, hold, lock, lim, kick;
-  real i_ci, i_cp, kick_ci, kick_cp, vci, vcp;
+  logic wide, clkout, fb, fbq, hold, lock, lim;
+  real vci, vcp, heat = 1.0;
 
-  pfd_model detector (.ref_clk, .fb, .pfd_en, .lim, .up, .dn, .wide);
-  cp_model pumps (.up, .dn, .cal_up, .cal_dn, .en_bias, .ip, .ii, .i_ci, .i_cp, .kick, .kick_ci,
-                  .kick_cp);
-  phases_model phases (.ref_clk, .ph_run, .ph_sel, .hold, .sa, .sb, .ra, .rb);
-  srlf_model filter (.i_ci, .i_cp, .kick, .kick_ci, .kick_cp, .pre, .sa, .sb, .ra, .rb, .hold,
-                     .supply(vdd_now), .vci, .vcp);
-  ring_model oscillator (.vci, .vcp, .vdd(vdd_now), .range, .band, .out(ring_out));
-  pva_model amplifier (.ring(ring_out), .oe, .clkout, .clkfb);
-  divider_model divider (.clk(clkfb), .nload, .fb, .fbq);
+  pll_core core (
+    .ref_clk, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe, .range, .band,
+    .ip, .ii, .nload, .lim, .hold, .vdd(vdd_now), .heat, .clkout, .fb, .fbq, .wide, .vci, .vcp
+  );
 
   // Control logic, or codes set directly
-  logic rst_n = 0, host_sel = 0, host_write = 0;
-  logic [2:0] host_addr = 0;
-  logic [7:0] host_wdata = 0, host_rdata;
+  logic rst_n = 0, host_sel, host_write;
+  logic [2:0] host_addr;
+  logic [7:0] host_wdata, host_rdata;
   logic cal_error, lost, ref_lost;
   logic en_bias_set = 0, pre_set = 0, pfd_en_set = 0, ph_run_set = 1, ph_sel_set = 0, oe_set = 0;
   logic [3:0] band_set = 0;
@@ -135,29 +130,13 @@ module pll_model #(parameter bit PRESET = 0);
   always @(negedge oe) if (locked_once) note($sformatf("oe_fall %.6f", $realtime));
   always @(posedge pre) if (locked_once) note($sformatf("recal %.6f", $realtime));
 
-  task automatic host_write_register(input logic [2:0] address, input logic [7:0] data,
-                                     output real written);
-    @(negedge clk_host);
-    {host_sel, host_write, host_addr, host_wdata} = {1'b1, 1'b1, address, data};
-    @(posedge clk_host);
-    written = $realtime;
-    @(negedge clk_host);
-    {host_sel, host_write} = 2'b00;
-  endtask
-
-  task automatic host_read_register(input logic [2:0] address, output logic [7:0] data);
-    @(negedge clk_host);
-    {host_sel, host_write, host_addr} = {1'b1, 1'b0, address};
-    repeat (4) @(negedge clk_host);
-    data = host_rdata;
-    host_sel = 0;
-  endtask
+  host_bus host (.clk_host, .host_rdata, .host_sel, .host_write, .host_addr, .host_wdata);
 
   // Preset: codes and vci given, loop closed from a chosen error with fb late
   task automatic run_preset();
     real t1, t2, fb_period, target, first_compare;
-    wait (filter.ready);
-    filter.preset(preset_vci);
+    wait (core.filter.ready);
+    core.filter.preset(preset_vci);
 
     // Find the free-running fb edges and aim the first compare at one of them
     repeat (2) @(posedge fb);
@@ -185,8 +164,8 @@ module pll_model #(parameter bit PRESET = 0);
     repeat (20) @(posedge clk_host);
     rst_n = 1;
     repeat (4) @(posedge clk_host);
-    host_write_register(3'd1, 8'(n_div), enabled);
-    host_write_register(3'd0, 8'h43, enabled);
+    host.write_register(3'd1, 8'(n_div), enabled);
+    host.write_register(3'd0, 8'h43, enabled);
     fb_watch = 1;
     note($sformatf("enable %.6f", enabled));
     while (lock !== 1'b1 && $realtime < enabled + LOCK_TIMEOUT_NS) @(posedge ref_clk);
@@ -198,8 +177,9 @@ module pll_model #(parameter bit PRESET = 0);
     fb_watch = 0;
     note($sformatf("lock %.6f", $realtime));
     note($sformatf("fb_period %.6f", fb_shortest));
-    host_read_register(3'd6, gain);
+    host.read_register(3'd6, 4, gain);
     note($sformatf("trim %0d %0d %0d %0d %0d", ip, ii, {range, band}, gain, cal_error));
+    if (heat_ns > 0.0) run_heat();
     if (supply_step_mv != 0.0) begin
       run_supply_step();
       return;
@@ -227,6 +207,18 @@ module pll_model #(parameter bit PRESET = 0);
     #(10000.0 / ripple_mhz);
     tie_window = 0;
     if (ref_stop_ns > 0.0) run_ref_loss();
+  endtask
+
+  // Ring moved from its figures at calibration to the corner's own in lock, a step a cycle
+  task automatic run_heat();
+    int steps;
+    steps = $rtoi($ceil(heat_ns / period_ns));
+    note($sformatf("heat %.6f %.3f", $realtime, heat_ns));
+    for (int k = 1; k <= steps; k++) begin
+      @(posedge ref_clk);
+      heat = real'(k) / steps;
+    end
+    note($sformatf("heat %.6f %.3f", $realtime, 0.0));
   endtask
 
   // Supply stepped in lock and back, with fb, ref and clkout traced throughout
@@ -312,6 +304,10 @@ module pll_model #(parameter bit PRESET = 0);
       supply_step_mv = plusarg_real("supply_step_mv");
       supply_cycles = plusarg_int("supply_cycles");
       ride_ns = plusarg_real("ride_ns");
+
+      // Start from the ring's figures at calibration only where a heating run is asked for
+      if (!$value$plusargs("heat_ns=%f", heat_ns)) heat_ns = 0.0;
+      if (heat_ns > 0.0) heat = 0.0;
     end
 
     // Let the codes settle before the blocks read their parameters
@@ -323,6 +319,8 @@ module pll_model #(parameter bit PRESET = 0);
     tick_ns = get("tick_ns");
     vdd = get("vdd");
     vdd_now = vdd;
+    if (heat_ns > 0.0 && !core.oscillator.has_start)
+      $fatal(1, "a heating run needs the ring's table at calibration");
     if (PRESET) run_preset();
     else run_logic();
     note("done");

@@ -6,6 +6,7 @@ module ring_model (
   input  real        vci,
   input  real        vcp,
   input  real        vdd,
+  input  real        heat,
   input  logic       range,
   input  logic [2:0] band,
   output logic       out
@@ -15,14 +16,17 @@ module ring_model (
   localparam int MAX_POINTS = 16;
   localparam int CODES = 16;
 
-  // Band codes carry the range as their top bit, and each range has its own relative K_P
+  // Band codes carry the range as their top bit, and each range has its own relative K_P.
+  // Table 0 holds the corner's own figures, and table 1, where given, the ring's figures at
+  // the temperature of calibration, which heat moves towards table 0.
   real grid [MAX_POINTS];
-  real f_table [CODES * MAX_POINTS];
-  real gain [2 * MAX_POINTS];
-  real curvature [2 * MAX_POINTS];
-  real sensitivity [CODES];
-  bit has_code [CODES];
-  bit has_range [2];
+  real f_table [2][CODES * MAX_POINTS];
+  real gain [2][2 * MAX_POINTS];
+  real curvature [2][2 * MAX_POINTS];
+  real sensitivity [2][CODES];
+  bit has_code [2][CODES];
+  bit has_range [2][2];
+  bit has_start;
   int points;
   real vdd_nominal, vhalf, floor_hz;
   bit ready = 0;
@@ -39,46 +43,69 @@ module ring_model (
       grid[k] = get($sformatf("ring_vci_%0d", k));
       if (k > 0 && grid[k] <= grid[k - 1]) $fatal(1, "ring table vci not rising at point %0d", k);
     end
+    has_start = has("ring_start_points");
+    read_table(0, "ring_");
+    if (has_start) begin
+      if ($rtoi(get("ring_start_points")) != points) $fatal(1, "start table has other points");
+      read_table(1, "ring_start_");
+    end
+    ready = 1;
+  end
+
+  // Read one table of codes and K_P under a name prefix
+  task automatic read_table(input int t, input string prefix);
     for (int c = 0; c < CODES; c++) begin
-      has_code[c] = has($sformatf("ring_supply_%0d", c));
-      if (has_code[c]) begin
-        sensitivity[c] = get($sformatf("ring_supply_%0d", c));
+      has_code[t][c] = has($sformatf("%ssupply_%0d", prefix, c));
+      if (has_code[t][c]) begin
+        sensitivity[t][c] = get($sformatf("%ssupply_%0d", prefix, c));
         for (int k = 0; k < points; k++)
-          f_table[c * MAX_POINTS + k] = get($sformatf("ring_f_%0d_%0d", c, k));
-        has_range[c / 8] = 1;
+          f_table[t][c * MAX_POINTS + k] = get($sformatf("%sf_%0d_%0d", prefix, c, k));
+        has_range[t][c / 8] = 1;
       end
     end
-
-    // Relative K_P of each range that has a band
     for (int r = 0; r < 2; r++)
-      if (has_range[r]) begin
+      if (has_range[t][r]) begin
         string name;
         name = "";
         if (r)
           name = "high_";
         for (int k = 0; k < points; k++) begin
-          gain[r * MAX_POINTS + k] = get($sformatf("ring_kp_%s%0d", name, k));
-          curvature[r * MAX_POINTS + k] = get($sformatf("ring_kp2_%s%0d", name, k));
+          gain[t][r * MAX_POINTS + k] = get($sformatf("%skp_%s%0d", prefix, name, k));
+          curvature[t][r * MAX_POINTS + k] = get($sformatf("%skp2_%s%0d", prefix, name, k));
         end
       end
-    ready = 1;
-  end
+  endtask
 
-  // Frequency in Hz: code table over vci, relative K_P about VDD/2, supply sensitivity
-  function automatic real frequency(input real ci, input real cp, input real supply_v, input int c);
+  // Frequency in Hz of one table: code table over vci, relative K_P about VDD/2, supply sensitivity
+  function automatic real table_frequency(input int t, input real ci, input real cp,
+                                          input real supply_v, input int c);
     int k, r;
     real w, f, relative, bend, dv;
-    if (!has_code[c]) $fatal(1, "band code %0d has no table", c);
+    if (!has_code[t][c]) $fatal(1, "band code %0d has no table%s", c, t ? " at the start" : "");
     r = c / 8 * MAX_POINTS;
     k = 0;
     while (k < points - 2 && ci > grid[k + 1]) k++;
     w = (ci - grid[k]) / (grid[k + 1] - grid[k]);
-    f = f_table[c * MAX_POINTS + k] * (1.0 - w) + f_table[c * MAX_POINTS + k + 1] * w;
-    relative = gain[r + k] * (1.0 - w) + gain[r + k + 1] * w;
-    bend = curvature[r + k] * (1.0 - w) + curvature[r + k + 1] * w;
+    f = f_table[t][c * MAX_POINTS + k] * (1.0 - w) + f_table[t][c * MAX_POINTS + k + 1] * w;
+    relative = gain[t][r + k] * (1.0 - w) + gain[t][r + k + 1] * w;
+    bend = curvature[t][r + k] * (1.0 - w) + curvature[t][r + k + 1] * w;
     dv = cp - vhalf;
     f = f * (1.0 - relative * dv + bend * dv * dv);
-    f = f * (1.0 + sensitivity[c] * (supply_v - vdd_nominal) / vdd_nominal);
+    f = f * (1.0 + sensitivity[t][c] * (supply_v - vdd_nominal) / vdd_nominal);
+    return f;
+  endfunction
+
+  // Blend the start table into the corner's own as heat rises from 0 to 1
+  function automatic real frequency(input real ci, input real cp, input real supply_v,
+                                    input real warmth, input int c);
+    real f;
+    if (!has_start || warmth >= 1.0)
+      f = table_frequency(0, ci, cp, supply_v, c);
+    else if (warmth <= 0.0)
+      f = table_frequency(1, ci, cp, supply_v, c);
+    else
+      f = warmth * table_frequency(0, ci, cp, supply_v, c)
+          + (1.0 - warmth) * table_frequency(1, ci, cp, supply_v, c);
     return f > floor_hz ? f : floor_hz;
   endfunction
 
@@ -87,7 +114,7 @@ module ring_model (
   real phase = 0.0, rate = 0.0, t_last = 0.0, next_edge = 0.5, now;
   int schedule = 0, due = 0;
 
-  always @(vci or vcp or vdd or range or band or due) if (ready) begin
+  always @(vci or vcp or vdd or heat or range or band or due) if (ready) begin
     now = $realtime;
     phase = phase + rate * (now - t_last);
     t_last = now;
@@ -104,7 +131,7 @@ module ring_model (
     if ($isunknown(range) || $isunknown(band))
       rate = 0.0;
     else
-      rate = frequency(vci, vcp, vdd, {range, band}) * 1e-9;
+      rate = frequency(vci, vcp, vdd, heat, {range, band}) * 1e-9;
     schedule = schedule + 1;
     if (rate > 0.0) due <= #((next_edge - phase) / rate) schedule;
   end

@@ -2,6 +2,7 @@
 `timescale 1ns / 1fs
 
 module logic_tb;
+  import model_params::*;
 
   localparam real HOST_HALF_NS = 6.5;
   // Lock within 7.2 us, 10 % inside the lock-time row
@@ -40,9 +41,9 @@ module logic_tb;
   always #(HOST_HALF_NS) clk_host = !clk_host;
 
   // Logic and analog core
-  logic host_sel = 0, host_write = 0;
-  logic [2:0] host_addr = 0;
-  logic [7:0] host_wdata = 0, host_rdata;
+  logic host_sel, host_write;
+  logic [2:0] host_addr;
+  logic [7:0] host_wdata, host_rdata;
   logic en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, range;
   logic [2:0] band;
   logic [6:0] ip;
@@ -60,10 +61,25 @@ module logic_tb;
     .range, .band, .ip, .ii, .nload, .hold, .lim, .lock, .cal_error, .lost, .ref_lost
   );
 
-  logic_core core (
+  // The ring keeps the corner's own figures throughout, so heat stays at 1
+  real vdd = 1.8, vci, vcp;
+
+  pll_core core (
     .ref_clk, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe, .range, .band,
-    .ip, .ii, .nload, .lim, .hold, .clkout, .fb, .fbq, .wide(wide_core)
+    .ip, .ii, .nload, .lim, .hold, .vdd, .heat(1.0), .clkout, .fb, .fbq, .wide(wide_core), .vci,
+    .vcp
   );
+
+  host_bus host (.clk_host, .host_rdata, .host_sel, .host_write, .host_addr, .host_wdata);
+
+  // Read the block figures once the logic's codes have left x
+  initial begin
+    string path;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "plusarg +params missing");
+    #0.001;
+    load(path);
+    vdd = get("vdd");
+  end
 
   // Failure record of this case
   int failures = 0;
@@ -159,25 +175,16 @@ module logic_tb;
   // Register port
   task automatic write_register(input logic [2:0] address, input logic [7:0] data,
                                 output real written);
-    @(negedge clk_host);
-    {host_sel, host_write, host_addr, host_wdata} = {1'b1, 1'b1, address, data};
-    @(posedge clk_host);
-    written = $realtime;
-    @(negedge clk_host);
-    {host_sel, host_write} = 2'b00;
+    host.write_register(address, data, written);
   endtask
 
   task automatic write(input logic [2:0] address, input logic [7:0] data);
     real ignored;
-    write_register(address, data, ignored);
+    host.write_register(address, data, ignored);
   endtask
 
   task automatic read(input logic [2:0] address, output logic [7:0] data);
-    @(negedge clk_host);
-    {host_sel, host_write, host_addr} = {1'b1, 1'b0, address};
-    @(negedge clk_host);
-    host_sel = 0;
-    data = host_rdata;
+    host.read_register(address, 1, data);
   endtask
 
   task automatic host_cycles(input int cycles);

@@ -1,7 +1,8 @@
-// Analog core of the real-number model
-`timescale 1ns / 1fs
+// Analog core of the model
 
-module logic_core (
+`timescale 1ns/1fs
+
+module pll_core (
   input  logic       ref_clk,
   input  logic       en_bias,
   input  logic       pre,
@@ -18,15 +19,17 @@ module logic_core (
   input  logic [3:0] nload,
   input  logic       lim,
   input  logic       hold,
+  input  real        vdd,
+  input  real        heat,
   output logic       clkout,
   output logic       fb,
   output logic       fbq,
-  output logic       wide
+  output logic       wide,
+  output real        vci,
+  output real        vcp
 );
-  import model_params::*;
-
   logic up, dn, sa, sb, ra, rb, ring_out, clkfb, kick;
-  real i_ci, i_cp, kick_ci, kick_cp, vci, vcp, vdd = 1.8;
+  real i_ci, i_cp, kick_ci, kick_cp;
 
   pfd_model detector (.ref_clk, .fb, .pfd_en, .lim, .up, .dn, .wide);
   cp_model pumps (.up, .dn, .cal_up, .cal_dn, .en_bias, .ip, .ii, .i_ci, .i_cp, .kick, .kick_ci,
@@ -34,16 +37,7 @@ module logic_core (
   phases_model phases (.ref_clk, .ph_run, .ph_sel, .hold, .sa, .sb, .ra, .rb);
   srlf_model filter (.i_ci, .i_cp, .kick, .kick_ci, .kick_cp, .pre, .sa, .sb, .ra, .rb, .hold,
                      .supply(vdd), .vci, .vcp);
-  ring_model oscillator (.vci, .vcp, .vdd, .range, .band, .out(ring_out));
+  ring_model oscillator (.vci, .vcp, .vdd, .heat, .range, .band, .out(ring_out));
   pva_model amplifier (.ring(ring_out), .oe, .clkout, .clkfb);
   divider_model divider (.clk(clkfb), .nload, .fb, .fbq);
-
-  // Read the figures once the logic's codes have left x
-  initial begin
-    string path;
-    if (!$value$plusargs("params=%s", path)) $fatal(1, "plusarg +params missing");
-    #0.001;
-    load(path);
-    vdd = get("vdd");
-  end
 endmodule

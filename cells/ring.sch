@@ -37,12 +37,12 @@ C {lab_pin.sym} 120 -550 0 0 {name=l1_h5 lab=boost1}
 C {lab_pin.sym} 120 -490 0 0 {name=l1_h6 lab=srcr1}
 C {lab_pin.sym} 100 -520 0 1 {name=l1_h7 lab=vss}
 T {high-range degeneration, as the low range} 150 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MIR1 L=0.5 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MIR1 L=0.7 W=84 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 0 {name=l1_h8 lab=vvirt}
 C {lab_pin.sym} -20 -400 0 1 {name=l1_h9 lab=vci}
 C {lab_pin.sym} 20 -430 0 0 {name=l1_h10 lab=srcr1}
 C {lab_pin.sym} 20 -400 0 0 {name=l1_h11 lab=srcr1}
-T {high-range integral, the low range width at 0.5 um, so the slow-cold corner reaches 800 MHz at VDD/2 with a lower threshold and less gate load} 50 -390 0 0 0.2 0.2 {}
+T {high-range integral at the low range length, whose current follows its drain less near the triode edge when hot; twice the low range width keeps the slow-cold reach to 800 MHz} 50 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 360 -520 0 0 {name=RPR1 W=2 L=30 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 360 -550 0 0 {name=l1_h12 lab=boost1}
 C {lab_pin.sym} 360 -490 0 0 {name=l1_h13 lab=srcpr1}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 600 -550 0 0 {name=l2_h5 lab=boost2}
 C {lab_pin.sym} 600 -490 0 0 {name=l2_h6 lab=srcr2}
 C {lab_pin.sym} 580 -520 0 1 {name=l2_h7 lab=vss}
 T {high-range degeneration} 630 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -400 0 0 {name=MIR2 L=0.5 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -400 0 0 {name=MIR2 L=0.7 W=84 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 -370 0 0 {name=l2_h8 lab=vvirt}
 C {lab_pin.sym} 460 -400 0 1 {name=l2_h9 lab=vci}
 C {lab_pin.sym} 500 -430 0 0 {name=l2_h10 lab=srcr2}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 1080 -550 0 0 {name=l3_h5 lab=boost3}
 C {lab_pin.sym} 1080 -490 0 0 {name=l3_h6 lab=srcr3}
 C {lab_pin.sym} 1060 -520 0 1 {name=l3_h7 lab=vss}
 T {high-range degeneration} 1110 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -400 0 0 {name=MIR3 L=0.5 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -400 0 0 {name=MIR3 L=0.7 W=84 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -370 0 0 {name=l3_h8 lab=vvirt}
 C {lab_pin.sym} 940 -400 0 1 {name=l3_h9 lab=vci}
 C {lab_pin.sym} 980 -430 0 0 {name=l3_h10 lab=srcr3}
@@ -325,7 +325,7 @@ C {lab_pin.sym} 1560 -550 0 0 {name=l4_h5 lab=boost4}
 C {lab_pin.sym} 1560 -490 0 0 {name=l4_h6 lab=srcr4}
 C {lab_pin.sym} 1540 -520 0 1 {name=l4_h7 lab=vss}
 T {high-range degeneration} 1590 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -400 0 0 {name=MIR4 L=0.5 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -400 0 0 {name=MIR4 L=0.7 W=84 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 -370 0 0 {name=l4_h8 lab=vvirt}
 C {lab_pin.sym} 1420 -400 0 1 {name=l4_h9 lab=vci}
 C {lab_pin.sym} 1460 -430 0 0 {name=l4_h10 lab=srcr4}
@@ -421,7 +421,7 @@ C {lab_pin.sym} 2040 -550 0 0 {name=l5_h5 lab=boost5}
 C {lab_pin.sym} 2040 -490 0 0 {name=l5_h6 lab=srcr5}
 C {lab_pin.sym} 2020 -520 0 1 {name=l5_h7 lab=vss}
 T {high-range degeneration} 2070 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -400 0 0 {name=MIR5 L=0.5 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -400 0 0 {name=MIR5 L=0.7 W=84 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1940 -370 0 0 {name=l5_h8 lab=vvirt}
 C {lab_pin.sym} 1900 -400 0 1 {name=l5_h9 lab=vci}
 C {lab_pin.sym} 1940 -430 0 0 {name=l5_h10 lab=srcr5}

@@ -14,7 +14,7 @@ array set row {
     pullup -9.2  pulldown -22.4
     high_switch 9.2  boost 9.515  high_proportional 10.2
     proportional_vvirt 10.68  range_n 11.885  srcpr 12.9
-    integral_vvirt 17.0  high_integral 18.35  srcr 20.085
+    integral_vvirt 18.0  high_integral 22.1  srcr 20.085
 }
 set row(vss) [expr {$row(pulldown) - 3.8}]
 set row(switch) [expr {$row(pulldown) - 6.0}]
@@ -249,7 +249,7 @@ proc stage {k x} {
 proc high_range {k x} {
     global row
     set xd [expr {$x + 1.6}]
-    set xm [expr {$x + 8.58}]
+    set xm [expr {$x + 10.25}]
     set xh [expr {$x + 9.6}]
     set xp [expr {$x + 14.7}]
     set xr [expr {$x + 21.25}]
@@ -302,12 +302,14 @@ proc high_range {k x} {
     rect m1 [expr {$xr + 1.0}] $row(boost) [expr {$xr + 1.3}] $row(srcpr)
 
     # Place the integral device above, its gate down to the stage's own
-    # vci gate bar and its source out to the top of its resistor
-    device MIR$k pfet_01v8_lvt $xm $ym w 7 l 0.5 nf 6 topc 0 botc 1 viagl 100 viagr 100
-    rect m1 [expr {$xm - 2.205}] [expr {$ym - 3.845}] [expr {$xm + 2.205}] [expr {$ym - 3.525}]
-    rect m1 [expr {$x + 6.85}] [expr {$row(vci) - 0.16}] [expr {$x + 7.15}] [expr {$ym - 3.525}]
-    rect m2 [expr {$xd - 0.16}] [expr {$row(srcr) - 0.16}] [expr {$xm + 3.1}] [expr {$row(srcr) + 0.16}]
-    foreach dx {-2.94 -1.58 0 1.58 2.94} {
+    # vci gate bar and its source out to the top of its resistor.  Keeping
+    # its gates 3.4 um from that resistor puts its well over the
+    # proportional device's, so it is raised clear of that well.
+    device MIR$k pfet_01v8_lvt $xm $ym w 10.5 l 0.7 nf 8 topc 0 botc 1 viagl 100 viagr 100
+    rect m1 [expr {$xm - 3.795}] [expr {$ym - 5.595}] [expr {$xm + 3.795}] [expr {$ym - 5.275}]
+    rect m1 [expr {$x + 6.85}] [expr {$row(vci) - 0.16}] [expr {$x + 7.15}] [expr {$ym - 5.275}]
+    rect m2 [expr {$xd - 0.16}] [expr {$row(srcr) - 0.16}] [expr {$xm + 4.69}] [expr {$row(srcr) + 0.16}]
+    foreach dx {-4.53 -2.97 -0.99 0.99 2.97 4.53} {
         via1 [expr {$xm + $dx}] $row(srcr)
     }
     via1 $xd $row(srcr)
@@ -317,8 +319,8 @@ proc high_range {k x} {
     foreach dx {-0.79 0.79} {
         via1 [expr {$xp + $dx}] $row(proportional_vvirt)
     }
-    rect m2 [expr {$xm - 2.53}] [expr {$row(integral_vvirt) - 0.16}] [expr {$xstrap + 0.185}] [expr {$row(integral_vvirt) + 0.16}]
-    foreach dx {-2.37 -0.79 0.79 2.37} {
+    rect m2 [expr {$xm - 4.12}] [expr {$row(integral_vvirt) - 0.16}] [expr {$xstrap + 0.185}] [expr {$row(integral_vvirt) + 0.16}]
+    foreach dx {-3.96 -1.98 0 1.98 3.96} {
         via1 [expr {$xm + $dx}] $row(integral_vvirt)
     }
     rect m3 [expr {$xstrap - 0.2}] $row(vvirt) [expr {$xstrap + 0.2}] $row(integral_vvirt)

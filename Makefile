@@ -88,7 +88,7 @@ vco-gains: netlists layout
 
 # Loop model at each corner, outside signoff
 model: netlists
-	for corner in tt ss_hot ff_cold; do benches/run_local.sh $$corner $(PYTHON) benches/loop.py model || exit 1; done
+	for corner in tt ss_hot ff_cold; do benches/run_local.sh $$corner $(PYTHON) benches/model.py || exit 1; done
 
 .PHONY: synth logic
 

@@ -4,9 +4,12 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
-import measure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benchlib import measure  # noqa: E402
+from benchlib.bench import BenchError  # noqa: E402
+from benchlib.blocks import filter_caps, pump_currents, vcp_parasitic  # noqa: E402
+from benchlib.design import II_BITS, IP_BITS, T_REF  # noqa: E402
+from benchlib.spice import Corner, code_nodes, run_command, run_deck  # noqa: E402
 
 LEADS_NS = (0.5, 1.0, 2.0, 4.0)
 IP_CODE = 40
@@ -16,10 +19,10 @@ CYCLES = 6
 def lead_deck(corner, name, lead):
     """pfd, cp, srlf, phases and bias with fb leading ref by lead seconds."""
     edge = 80e-12
-    period = loop.T_REF
+    period = T_REF
     ref_delay = 5e-9
-    ip_bits = loop.code_nodes("ip", IP_CODE, loop.IP_BITS)
-    ii_bits = loop.code_nodes("ii", 0, loop.II_BITS)
+    ip_bits = code_nodes("ip", IP_CODE, IP_BITS)
+    ii_bits = code_nodes("ii", 0, II_BITS)
     lines = corner.preamble(f"fb lead {lead * 1e9:.1f} ns", core=False)
     lines += [
         f"vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_delay:.4e} {edge:.1e} {edge:.1e} "
@@ -59,22 +62,22 @@ def held_step(corner, data, ref_edges, cycle):
 
 
 def main():
-    corner = loop.Corner()
-    caps = loop.filter_caps(corner)
-    pumps = loop.pump_currents(corner, IP_CODE, 1)
+    corner = Corner()
+    caps = filter_caps(corner)
+    pumps = pump_currents(corner, IP_CODE, 1)
     i_p = pumps["i_p_per_code"] * IP_CODE
     ring = {"band": 0, "vci": corner.vdd}
-    _, parasitic = loop.vcp_parasitic(corner, ring)
+    _, parasitic = vcp_parasitic(corner, ring)
     print(f"c2_pf = {caps['c2'] * 1e12:.4f}")
     print(f"vcp_parasitic_pf = {parasitic * 1e12:.4f}")
     print(f"ip_ua = {i_p * 1e6:.3f}")
     for lead in LEADS_NS:
         name = f"lead{lead:.1f}".replace(".", "p")
-        loop.run_deck(corner, name, lead_deck(corner, name, lead * 1e-9), [f"{name}.txt"])
+        run_deck(corner, name, lead_deck(corner, name, lead * 1e-9), [f"{name}.txt"])
         data = measure.read_wrdata(corner.work / f"{name}.txt")
         ref = measure.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
         if ref.size < CYCLES - 1:
-            raise loop.BenchError(f"{name}: only {ref.size} reference edges")
+            raise BenchError(f"{name}: only {ref.size} reference edges")
         step = held_step(corner, data, ref, CYCLES - 3)
         # A constant lead every cycle settles the carried charge, so the held step is Q / C2
         ratio = step * caps["c2"] / (i_p * lead * 1e-9)
@@ -82,4 +85,4 @@ def main():
 
 
 if __name__ == "__main__":
-    loop.run_command(main, "dr5")
+    run_command(main, "dr5")

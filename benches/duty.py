@@ -8,8 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benchlib import measure  # noqa: E402
 import numpy as np  # noqa: E402
 
 POINTS = {"fast": {"band": 1, "probe_ns": 30.0}, "slow": {"band": 5, "probe_ns": 60.0}}

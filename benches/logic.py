@@ -10,8 +10,10 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl"
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benchlib.bench import ROOT, BenchError  # noqa: E402
+from benchlib.rtl import RTL, rtl_parameter  # noqa: E402
+
 BENCH = ROOT / "benches" / "logic"
 NOMINAL = ROOT / "tests" / "cases" / "logic_nominal.txt"
 SS_HOT = ROOT / "tests" / "cases" / "logic_ss_hot.txt"
@@ -19,19 +21,6 @@ SS_COLD = ROOT / "tests" / "cases" / "logic_ss_cold.txt"
 MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 MODEL = ROOT / "model"
 MODEL_BLOCKS = ("params", "pfd", "cp", "phases", "srlf", "ring", "pva", "divider")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def rtl_parameter(name, source=RTL / "pll_ctrl.sv"):
-    """Default of one integer parameter of the logic, so the bench and the logic share it."""
-    found = re.findall(rf"^\s*(?:localparam|parameter)\s+int\s+{name}\s*=\s*(\d+)\s*[,;)]?\s*$",
-                       Path(source).read_text(), re.MULTILINE)
-    if len(found) != 1:
-        raise BenchError(f"parameter {name} is not given once in {source}")
-    return int(found[0])
 
 
 # Constants of pll_ctrl at its defaults

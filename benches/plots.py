@@ -17,12 +17,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
-import measure  # noqa: E402
-import noise  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benchlib import measure, noise  # noqa: E402
+from benchlib.bench import ROOT, BenchError  # noqa: E402
+from benchlib.spice import run_command  # noqa: E402
 
-OUT = loop.ROOT / "doc" / "img"
+OUT = ROOT / "doc" / "img"
 
 
 def tuning(runs):
@@ -132,12 +132,12 @@ def phase_noise(run):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     what = sys.argv[1:]
-    source = loop.ROOT / "build" / "signoff" / "pll"
+    source = ROOT / "build" / "signoff" / "pll"
     if "--from" in what:
         at = what.index("--from")
         if at + 1 >= len(what):
-            raise loop.BenchError("usage: plots.py [tuning] [lock] [phase_noise] "
-                                  "[--from SIGNOFF_RUN_FOLDER]")
+            raise BenchError("usage: plots.py [tuning] [lock] [phase_noise] "
+                             "[--from SIGNOFF_RUN_FOLDER]")
         source = Path(what[at + 1]).resolve()
         del what[at:at + 2]
     what = what or ["tuning", "lock", "phase_noise"]
@@ -156,4 +156,4 @@ def main():
 
 
 if __name__ == "__main__":
-    loop.run_command(main, "plots", errors=(OSError,))
+    run_command(main, "plots", errors=(OSError,))

@@ -8,9 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
-import measure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import benchlib.ring  # noqa: E402
+from benchlib import blocks, measure  # noqa: E402
+from benchlib.bench import BenchError  # noqa: E402
+from benchlib.blocks import edges_of, filter_caps, pump_currents, vcp_parasitic  # noqa: E402
+from benchlib.design import HOLD, N_LOCK, REF_HZ, T_REF  # noqa: E402
+from benchlib.loop_math import choose_codes  # noqa: E402
+from benchlib.ring import tune  # noqa: E402
+from benchlib.spice import Corner, run_command, run_deck  # noqa: E402
 
 # Closed-loop run, counted in reference cycles after the first compare
 SETTLE_CYCLES = 6
@@ -46,8 +52,8 @@ def core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, probes, pre
     At the default reltol, Newton stops within about 1 mV on vcp, which walks the
     phase error by up to 10 ps a cycle at ss_cold and smears the fref/2 tone.
     """
-    lines = loop.core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, probes,
-                           behavioural=True, presets=presets)
+    lines = blocks.core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, probes,
+                             behavioural=True, presets=presets)
     control = lines.index(".control")
     return lines[:control] + [f".option reltol={RELTOL:g}"] + lines[control:]
 
@@ -55,7 +61,7 @@ def core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, probes, pre
 # Open loop on the lock run's own draw
 def open_ring(ring):
     """Oscillator held at exactly N fref, so fb is periodic and sets the phase error alone."""
-    return {**ring, "k_i": 0.0, "k_p": 0.0, "f_hz": loop.N_LOCK * loop.REF_HZ}
+    return {**ring, "k_i": 0.0, "k_p": 0.0, "f_hz": N_LOCK * REF_HZ}
 
 
 def held_dumps(corner, ring):
@@ -77,36 +83,36 @@ def free_run(corner, codes, ring):
     name = "free"
     lines = core_deck(corner, name, codes, open_ring(ring), FREE_NS * 1e-9, PLACE_REF_DELAY, 1.0,
                       ["v(ref)", "v(fb)", "v(xcore.vhalf)"], presets=held_dumps(corner, ring))
-    loop.run_deck(corner, name, lines, [f"{name}.txt"])
+    run_deck(corner, name, lines, [f"{name}.txt"])
     data = measure.read_wrdata(corner.work / f"{name}.txt")
-    fb = loop.edges_of(data, "v(fb)", corner.vdd, skip_before=loop.T_REF / 2)
-    ref = loop.edges_of(data, "v(ref)", corner.vdd)
+    fb = edges_of(data, "v(fb)", corner.vdd, skip_before=T_REF / 2)
+    ref = edges_of(data, "v(ref)", corner.vdd)
     if fb.size == 0 or ref.size == 0:
-        raise loop.BenchError(f"{name}: {fb.size} fb edges, {ref.size} reference edges")
-    return {"fb_phase": float(fb[0] % loop.T_REF), "buffer": float(ref[0] - PLACE_REF_DELAY),
+        raise BenchError(f"{name}: {fb.size} fb edges, {ref.size} reference edges")
+    return {"fb_phase": float(fb[0] % T_REF), "buffer": float(ref[0] - PLACE_REF_DELAY),
             "vhalf": float(data["v(xcore.vhalf)"][0])}
 
 
 def compares(data, vdd, first):
-    ref = loop.edges_of(data, "v(ref)", vdd, skip_before=first - 1e-9)
-    fb = loop.edges_of(data, "v(fb)", vdd, skip_before=first - loop.T_REF / 2)
-    return ref, measure.phase_errors(ref, fb, window=loop.T_REF / 2)
+    ref = edges_of(data, "v(ref)", vdd, skip_before=first - 1e-9)
+    fb = edges_of(data, "v(fb)", vdd, skip_before=first - T_REF / 2)
+    return ref, measure.phase_errors(ref, fb, window=T_REF / 2)
 
 
 def open_run(corner, codes, ring, free):
     """Net charge into C1 and mean vcp with fb aligned to the reference, in open loop."""
     name = "open"
-    first = OPEN_FIRST * loop.T_REF + free["fb_phase"]
-    ref_delay = (first - free["buffer"]) % loop.T_REF
-    stop = first + (OPEN_CYCLES + 0.5) * loop.T_REF
-    lines = core_deck(corner, name, codes, open_ring(ring), stop, ref_delay, first - loop.T_REF / 2,
+    first = OPEN_FIRST * T_REF + free["fb_phase"]
+    ref_delay = (first - free["buffer"]) % T_REF
+    stop = first + (OPEN_CYCLES + 0.5) * T_REF
+    lines = core_deck(corner, name, codes, open_ring(ring), stop, ref_delay, first - T_REF / 2,
                       ["v(ref)", "v(fb)", "v(xcore.vci)", "v(xcore.vcp)"],
                       presets=held_dumps(corner, ring))
-    loop.run_deck(corner, name, lines, [f"{name}.txt"])
+    run_deck(corner, name, lines, [f"{name}.txt"])
     data = measure.read_wrdata(corner.work / f"{name}.txt")
     ref, errors = compares(data, corner.vdd, first)
     if ref.size < OPEN_CYCLES:
-        raise loop.BenchError(f"{name}: only {ref.size} compares")
+        raise BenchError(f"{name}: only {ref.size} compares")
 
     # Read vci a nanosecond before each compare, clear of the pump pulses
     t = data["time"]
@@ -117,7 +123,7 @@ def open_run(corner, codes, ring, free):
     return {
         "error": float(np.mean(errors[OPEN_SKIP:OPEN_CYCLES])),
         "vci_per_cycle": per_cycle,
-        "vcp": measure.mean_over(t, data["v(xcore.vcp)"], used[0], used[0] + cycles * loop.T_REF),
+        "vcp": measure.mean_over(t, data["v(xcore.vcp)"], used[0], used[0] + cycles * T_REF),
     }
 
 
@@ -128,7 +134,7 @@ def standing_error(error, charge, i_i):
     which takes charge from C1 at the integral current.
     """
     if not (i_i > 0 and math.isfinite(charge) and math.isfinite(error)):
-        raise loop.BenchError(f"standing error from charge {charge} C, current {i_i} A")
+        raise BenchError(f"standing error from charge {charge} C, current {i_i} A")
     return error + charge / i_i
 
 
@@ -140,10 +146,10 @@ def steady_presets(corner, ring, caps, pumps, codes, free, opened):
 
     # A later fb lowers vcp by the proportional step, and the vcp node carries a share onward
     carry = caps["vcp_parasitic"] / caps["c2"]
-    step = i_p / (caps["c2"] + caps["vcp_parasitic"]) * (loop.HOLD + carry)
+    step = i_p / (caps["c2"] + caps["vcp_parasitic"]) * (HOLD + carry)
     mean_vcp = opened["vcp"] - (error - opened["error"]) * step
 
-    target = loop.N_LOCK * loop.REF_HZ
+    target = N_LOCK * REF_HZ
     shift = ring["f_hz"] - target - ring["k_p"] * (mean_vcp - corner.vdd / 2)
     vci = ring["vci"] + shift / ring["k_i"]
     presets = {"vci": vci, "vcp": free["vhalf"], "c2a": free["vhalf"], "c2b": free["vhalf"],
@@ -158,15 +164,15 @@ def place_reference(corner, codes, ring, presets, error, buffer):
     as they will before the loop is enabled.
     """
     name = "place"
-    lines = core_deck(corner, name, codes, ring, (OPEN_FIRST + 0.5) * loop.T_REF, PLACE_REF_DELAY,
+    lines = core_deck(corner, name, codes, ring, (OPEN_FIRST + 0.5) * T_REF, PLACE_REF_DELAY,
                       1.0, ["v(fb)"], presets)
-    loop.run_deck(corner, name, lines, [f"{name}.txt"])
+    run_deck(corner, name, lines, [f"{name}.txt"])
     data = measure.read_wrdata(corner.work / f"{name}.txt")
-    fb = loop.edges_of(data, "v(fb)", corner.vdd, skip_before=(OPEN_FIRST - 0.5) * loop.T_REF)
+    fb = edges_of(data, "v(fb)", corner.vdd, skip_before=(OPEN_FIRST - 0.5) * T_REF)
     if fb.size == 0:
-        raise loop.BenchError(f"{name}: no fb edge near the first compare")
+        raise BenchError(f"{name}: no fb edge near the first compare")
     first = fb[0] - error
-    return first, (first - buffer) % loop.T_REF, first - loop.T_REF / 2
+    return first, (first - buffer) % T_REF, first - T_REF / 2
 
 
 # Spectrum of the frequency deviation
@@ -178,16 +184,16 @@ def deviation_hz(vci, vcp, k_i, k_p):
 def detrended(t, values, start, cycles):
     """values over whole reference cycles on a uniform grid, less a line through pair means."""
     if cycles < 2 or cycles % 2:
-        raise loop.BenchError(f"the window must hold an even number of cycles, not {cycles}")
+        raise BenchError(f"the window must hold an even number of cycles, not {cycles}")
     t = np.asarray(t, dtype=float)
-    stop = start + cycles * loop.T_REF
+    stop = start + cycles * T_REF
     if t.size < 2 or start < t[0] or stop > t[-1] * (1 + 1e-12):
-        raise loop.BenchError(f"window {start * 1e9:.2f} to {stop * 1e9:.2f} ns is outside the run")
-    step = loop.T_REF / SAMPLES_PER_CYCLE
+        raise BenchError(f"window {start * 1e9:.2f} to {stop * 1e9:.2f} ns is outside the run")
+    step = T_REF / SAMPLES_PER_CYCLE
     grid = start + step * np.arange(cycles * SAMPLES_PER_CYCLE)
     samples = np.interp(grid, t, np.asarray(values, dtype=float))
     if not np.all(np.isfinite(samples)):
-        raise loop.BenchError("non-finite value in the window")
+        raise BenchError("non-finite value in the window")
 
     # A waveform of period 2 T has the same mean over every pair of cycles
     pairs = cycles // 2
@@ -210,7 +216,7 @@ def sideband_dbc(peak_hz, frequency):
     """Sideband of a small phase modulation, beta = peak deviation over tone frequency."""
     beta = peak_hz / frequency
     if not (math.isfinite(beta) and beta > 0):
-        raise loop.BenchError(f"tone at {frequency / 1e6:g} MHz has deviation {peak_hz} Hz")
+        raise BenchError(f"tone at {frequency / 1e6:g} MHz has deviation {peak_hz} Hz")
     return 20 * math.log10(beta / 2)
 
 
@@ -218,7 +224,7 @@ def spurs(t, vci, vcp, k_i, k_p, start, cycles):
     """Sidebands at fref and fref/2 from the ripple on vci and vcp over whole cycles."""
     grid, deviation = detrended(t, deviation_hz(vci, vcp, k_i, k_p), start, cycles)
     found = {}
-    for key, frequency in (("fref", loop.REF_HZ), ("half", loop.REF_HZ / 2)):
+    for key, frequency in (("fref", REF_HZ), ("half", REF_HZ / 2)):
         peak = tone(grid, deviation, frequency)
         found[f"{key}_hz"] = peak
         found[f"{key}_dbc"] = sideband_dbc(peak, frequency)
@@ -228,7 +234,7 @@ def spurs(t, vci, vcp, k_i, k_p, start, cycles):
 
 def largest(*levels):
     if not levels or not all(math.isfinite(level) for level in levels):
-        raise loop.BenchError(f"spur levels {levels} are not all finite")
+        raise BenchError(f"spur levels {levels} are not all finite")
     return max(levels)
 
 
@@ -242,9 +248,9 @@ def settled_by(t, vci, vcp, k_i, k_p, start, cycles):
     """Change of each tone between the window's halves in dB, the largest first and then
     the largest of those that stand above the floor in either half."""
     if cycles % 4:
-        raise loop.BenchError(f"the window's halves must hold even cycles, not {cycles // 2}")
+        raise BenchError(f"the window's halves must hold even cycles, not {cycles // 2}")
     first = spurs(t, vci, vcp, k_i, k_p, start, cycles // 2)
-    second = spurs(t, vci, vcp, k_i, k_p, start + cycles // 2 * loop.T_REF, cycles // 2)
+    second = spurs(t, vci, vcp, k_i, k_p, start + cycles // 2 * T_REF, cycles // 2)
     changes = {key: abs(first[key] - second[key]) for key in ("fref_dbc", "half_dbc")}
     judged = [change for key, change in changes.items() if max(first[key], second[key]) > FLOOR_DBC]
     return max(changes.values()), max(judged, default=0.0), first, second
@@ -255,7 +261,7 @@ def analyse(path, k_i, k_p, start, cycles):
     data = measure.read_wrdata(path)
     for vector in ("v(xcore.vci)", "v(xcore.vcp)"):
         if vector not in data:
-            raise loop.BenchError(f"{path}: no {vector}")
+            raise BenchError(f"{path}: no {vector}")
     t, vci, vcp = data["time"], data["v(xcore.vci)"], data["v(xcore.vcp)"]
     found = spurs(t, vci, vcp, k_i, k_p, start, cycles)
     found["change_db"], found["judged_db"], found["first"], found["second"] = settled_by(
@@ -276,7 +282,7 @@ def error_pairs(errors):
     """Mean phase error of each pair of cycles, which takes out the alternation at fref/2."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < 4 or errors.size % 2:
-        raise loop.BenchError(f"{errors.size} compares do not make two or more pairs")
+        raise BenchError(f"{errors.size} compares do not make two or more pairs")
     return errors.reshape(-1, 2).mean(axis=1)
 
 
@@ -284,24 +290,24 @@ def error_pairs(errors):
 def lock_run(corner, ring, codes, presets, error, buffer):
     first, ref_delay, enable_at = place_reference(corner, codes, ring, presets, error, buffer)
     cycles = SETTLE_CYCLES + WINDOW_CYCLES
-    stop = first + cycles * loop.T_REF + loop.T_REF / 4
+    stop = first + cycles * T_REF + T_REF / 4
     say(f"closed loop from {first * 1e9:.1f} ns for {cycles} cycles, to {stop * 1e9:.0f} ns")
     name = "spur"
     lines = core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, PROBES, presets)
-    text = loop.run_deck(corner, name, lines, [f"{name}.txt"])
+    text = run_deck(corner, name, lines, [f"{name}.txt"])
     points = measure.accepted_points(text, transient=True)
 
     # Window of whole cycles at the end, opening at a compare
-    start = first + SETTLE_CYCLES * loop.T_REF
+    start = first + SETTLE_CYCLES * T_REF
     data, found = analyse(corner.work / f"{name}.txt", ring["k_i"], ring["k_p"], start,
                           WINDOW_CYCLES)
     _, errors = compares(data, corner.vdd, first)
     window = errors[SETTLE_CYCLES:SETTLE_CYCLES + WINDOW_CYCLES + 1]
     if window.size < WINDOW_CYCLES:
-        raise loop.BenchError(f"{name}: only {window.size} compares in the window")
+        raise BenchError(f"{name}: only {window.size} compares in the window")
     if np.max(np.abs(window)) > LOCK_ERROR:
-        raise loop.BenchError(f"{name}: the loop is not in lock, phase error up to "
-                              f"{np.max(np.abs(window)) * 1e9:.2f} ns in the window")
+        raise BenchError(f"{name}: the loop is not in lock, phase error up to "
+                         f"{np.max(np.abs(window)) * 1e9:.2f} ns in the window")
     pairs = error_pairs(window[:WINDOW_CYCLES])
     found.update({
         "cycles": cycles, "points": points, "errors": errors,
@@ -310,26 +316,26 @@ def lock_run(corner, ring, codes, presets, error, buffer):
         "error_span": float(pairs.max() - pairs.min()),
         "first_error": float(errors[0]),
         "vhalf": measure.mean_over(data["time"], data["v(xcore.vhalf)"], start,
-                                   start + WINDOW_CYCLES * loop.T_REF),
+                                   start + WINDOW_CYCLES * T_REF),
     })
     return found
 
 
 def main():
-    corner = loop.Corner()
-    target = loop.N_LOCK * loop.REF_HZ
+    corner = Corner()
+    target = N_LOCK * REF_HZ
     seed = os.environ.get("SIGNOFF_SEED") or "none"
     say(f"corner {corner.name}, seed {seed}, target {target / 1e6:.0f} MHz")
 
     # Run the ring decks one at a time, because signoff runs the samples side by side
-    loop.TUNE_THREADS = 1
+    benchlib.ring.TUNE_THREADS = 1
 
     # Lock point, filter and pumps as the lock bench finds them
-    ring = loop.tune(corner, target)
-    caps = loop.filter_caps(corner)
-    caps["vcp_ring"], caps["vcp_parasitic"] = loop.vcp_parasitic(corner, ring)
-    pumps = loop.pump_currents(corner, 40, 30)
-    ip, ii = loop.choose_codes(ring, pumps, caps, loop.N_LOCK)
+    ring = tune(corner, target)
+    caps = filter_caps(corner)
+    caps["vcp_ring"], caps["vcp_parasitic"] = vcp_parasitic(corner, ring)
+    pumps = pump_currents(corner, 40, 30)
+    ip, ii = choose_codes(ring, pumps, caps, N_LOCK)
     codes = {"ip": ip, "ii": ii, "caps": caps}
     say(f"band {ring['band']}, vci {ring['vci']:.4f} V, K_I {ring['k_i'] / 1e6:.0f} MHz/V, "
         f"K_P {ring['k_p'] / 1e6:.0f} MHz/V, codes ip {ip}, ii {ii}")
@@ -346,7 +352,7 @@ def main():
     say(f"tones {found['fref_dbc']:.1f} dBc at fref, {found['half_dbc']:.1f} dBc at fref/2; "
         f"halves {found['first']['largest_dbc']:.1f} and {found['second']['largest_dbc']:.1f} dBc")
     if found["judged_db"] > SETTLED_DB:
-        raise loop.BenchError(
+        raise BenchError(
             f"the window has not settled: a tone moved {found['judged_db']:.2f} dB between its "
             f"halves (fref {found['first']['fref_dbc']:.1f} to {found['second']['fref_dbc']:.1f}, "
             f"fref/2 {found['first']['half_dbc']:.1f} to {found['second']['half_dbc']:.1f} dBc), "
@@ -354,7 +360,7 @@ def main():
     if found["error_span"] > SETTLED_ERROR:
         pairs = ", ".join(f"{error * 1e12:.1f}" for error in error_pairs(
             found["errors"][SETTLE_CYCLES:SETTLE_CYCLES + WINDOW_CYCLES]))
-        raise loop.BenchError(
+        raise BenchError(
             f"the window has not settled: the phase error's cycle-pair means span "
             f"{found['error_span'] * 1e12:.1f} ps ({pairs} ps), more than "
             f"{SETTLED_ERROR * 1e12:.0f} ps")
@@ -390,4 +396,4 @@ def main():
 
 
 if __name__ == "__main__":
-    loop.run_command(main, "spur")
+    run_command(main, "spur")

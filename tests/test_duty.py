@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import duty  # noqa: E402
-import measure  # noqa: E402
+from benchlib import measure  # noqa: E402
 
 
 # Probe rerun length

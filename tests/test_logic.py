@@ -5,8 +5,11 @@ from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import logic  # noqa: E402
+from benchlib.bench import BenchError  # noqa: E402
+from benchlib.rtl import rtl_parameter  # noqa: E402
 
 
 def reset_log(unknown=()):
@@ -38,13 +41,13 @@ def test_reset_sees_z():
 
 def test_reset_garbled_line_fails():
     text = reset_log().replace("reset running held pre 010", "reset running held pre 01q")
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.parse_reset(text)
 
 
 def test_reset_missing_output_fails():
     text = "".join(line + "\n" for line in reset_log().splitlines() if " nload " not in line)
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.parse_reset(text)
 
 
@@ -55,12 +58,12 @@ def test_reset_covers_lim():
 
 
 def test_reset_cut_short_fails():
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.parse_reset(reset_log().replace("reset done\n", ""))
 
 
 def test_reset_missing_file_fails(tmp_path):
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.parse_reset_file(tmp_path / "absent.log")
 
 
@@ -96,22 +99,22 @@ def test_case_rail_note_only_where_allowed():
 
 
 def test_case_without_result_fails():
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.parse_case("n8", "lock_us n8 6.9\n")
 
 
 def test_case_pass_with_failed_check_fails():
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.parse_case("n8", "check n8: no lock\nresult n8 pass\n")
 
 
 def test_case_other_name_fails():
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.parse_case("n8", "result n9 pass\n")
 
 
 def test_case_unparsed_line_fails():
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.parse_case("n8", "VVP ERROR: something\nresult n8 pass\n")
 
 
@@ -144,7 +147,7 @@ def test_ring_frequency_takes_the_high_range_gain():
     assert logic.ring_frequency(params, 8) == pytest.approx(900e6)
     assert logic.ring_frequency(params, 8, 0.2) == pytest.approx(900e6 * (1 - 0.4 * 0.2))
     del params["ring_kp_high_1"]
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.ring_frequency(params, 8, 0.2)
 
 
@@ -227,27 +230,27 @@ def test_trim_codes_round():
 def test_rtl_parameter_missing_or_twice(tmp_path):
     source = tmp_path / "top.sv"
     source.write_text("module top #(\n  parameter int G_P = 116,\n  parameter int G_P = 117\n) ();\n")
-    with pytest.raises(logic.BenchError):
-        logic.rtl_parameter("G_P", source)
-    with pytest.raises(logic.BenchError):
-        logic.rtl_parameter("G_I", source)
+    with pytest.raises(BenchError):
+        rtl_parameter("G_P", source)
+    with pytest.raises(BenchError):
+        rtl_parameter("G_I", source)
 
 
 def test_rtl_localparam(tmp_path):
     source = tmp_path / "seq.sv"
     source.write_text("module seq;\n  localparam int EDGES = 2;\n  localparam int EDGE = 3;\nendmodule\n")
-    assert logic.rtl_parameter("EDGES", source) == 2
+    assert rtl_parameter("EDGES", source) == 2
 
 
 def test_params_garbled_and_missing(tmp_path):
     path = tmp_path / "params.txt"
     path.write_text("c1 40e-12\nc2 nonsense\n")
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.read_params(path)
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.read_params(tmp_path / "absent.txt")
     path.write_text("c1 40e-12\n")
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.get(logic.read_params(path), "c2")
 
 
@@ -312,28 +315,28 @@ def test_misses_empty_list(tmp_path):
 
 
 def test_misses_missing_file_fails(tmp_path):
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.read_misses(tmp_path / "absent.txt", {"n8"})
 
 
 def test_misses_garbled_line_fails(tmp_path):
     path = tmp_path / "misses.txt"
     path.write_text("n8\n")
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.read_misses(path, {"n8"})
 
 
 def test_misses_unknown_name_fails(tmp_path):
     path = tmp_path / "misses.txt"
     path.write_text("n8_ss_cool lock too slow\n")
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.read_misses(path, {"n8", "n8_ss_cold"})
 
 
 def test_misses_name_twice_fails(tmp_path):
     path = tmp_path / "misses.txt"
     path.write_text("n8 one reason\nn8 another reason\n")
-    with pytest.raises(logic.BenchError):
+    with pytest.raises(BenchError):
         logic.read_misses(path, {"n8"})
 
 

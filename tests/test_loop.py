@@ -8,8 +8,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
+from benchlib import loop_math, ring, spice  # noqa: E402
+from benchlib.bench import BenchError  # noqa: E402
 
 
 # Correction sign
@@ -33,19 +36,19 @@ def test_drift_is_taken_out_before_the_sign():
 
 
 def test_correction_sign_needs_a_start_error():
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         loop.correction_sign(np.array([0.0, 1e-10]), drift=0.0)
 
 
 # Code bits
 def test_code_bits_most_significant_first():
-    assert loop.code_nodes("ip", 5, 4) == ["0", "vdd", "0", "vdd"]
-    assert loop.code_nodes("band", 1, 3) == ["0", "0", "vdd"]
+    assert spice.code_nodes("ip", 5, 4) == ["0", "vdd", "0", "vdd"]
+    assert spice.code_nodes("band", 1, 3) == ["0", "0", "vdd"]
 
 
 def test_code_out_of_range_fails():
-    with pytest.raises(loop.BenchError):
-        loop.code_nodes("ii", 64, 6)
+    with pytest.raises(BenchError):
+        spice.code_nodes("ii", 64, 6)
 
 
 # Pump codes from the loop equations
@@ -58,7 +61,7 @@ def design_point():
 
 def test_codes_at_the_design_point():
     ring, caps, pumps = design_point()
-    ip, ii = loop.choose_codes(ring, pumps, caps, 16)
+    ip, ii = loop_math.choose_codes(ring, pumps, caps, 16)
     # beta_P = 0.3 with h = 0.875 and beta_I = 0.015 give about 41 and 30 uA
     assert ip == round(0.3 * 16 * 0.8e-12 / (0.875 * 270e6 * 4e-16) / 1e-6)
     assert 38 <= ip <= 43
@@ -67,13 +70,13 @@ def test_codes_at_the_design_point():
 
 def test_codes_follow_gain_and_capacitance():
     ring, caps, pumps = design_point()
-    ip, ii = loop.choose_codes(ring, pumps, caps, 16)
+    ip, ii = loop_math.choose_codes(ring, pumps, caps, 16)
     ring2 = {"k_p": 540e6, "k_i": 1600e6}
-    ip2, ii2 = loop.choose_codes(ring2, pumps, caps, 16)
+    ip2, ii2 = loop_math.choose_codes(ring2, pumps, caps, 16)
     assert ip2 == pytest.approx(ip / 2, abs=1)
     assert ii2 == pytest.approx(ii / 2, abs=1)
     caps["vcp_parasitic"] = 0.8e-12
-    ip3, _ = loop.choose_codes(ring, pumps, caps, 16)
+    ip3, _ = loop_math.choose_codes(ring, pumps, caps, 16)
     # Twice the charge capacitance, and the node carries one whole step onward
     assert ip3 == pytest.approx(ip * 2 * 0.875 / 1.875, abs=1)
 
@@ -81,23 +84,23 @@ def test_codes_follow_gain_and_capacitance():
 def test_codes_out_of_range_fail():
     ring, caps, pumps = design_point()
     pumps["i_i_per_code"] = 0.1e-6
-    with pytest.raises(loop.BenchError):
-        loop.choose_codes(ring, pumps, caps, 16)
+    with pytest.raises(BenchError):
+        loop_math.choose_codes(ring, pumps, caps, 16)
 
 
 def test_singular_matrix_recovered_by_gmin_stepping_passes():
     text = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x.sb\n"
             "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
             "Note: True gmin stepping completed\n")
-    assert loop.operating_point_recovered(text)
+    assert spice.operating_point_recovered(text)
 
 
 def test_singular_matrix_without_recovery_fails():
     recovered_first = ("Warning: singular matrix:  check node a\nNote: True gmin stepping completed\n"
                        "Warning: singular matrix:  check node b\n")
-    assert not loop.operating_point_recovered(recovered_first)
-    assert not loop.operating_point_recovered("Warning: singular matrix:  check node a\n")
-    assert loop.operating_point_recovered("")
+    assert not spice.operating_point_recovered(recovered_first)
+    assert not spice.operating_point_recovered("Warning: singular matrix:  check node a\n")
+    assert spice.operating_point_recovered("")
 
 
 # Error markers in an operating point search
@@ -108,29 +111,29 @@ def test_range_error_in_a_failed_search_later_recovered_passes():
     text = ("Note: Starting dynamic gmin stepping\n" + OUT_OF_RANGE
             + "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
             "Note: True gmin stepping completed\n")
-    assert loop.reported_errors(text) == []
+    assert spice.reported_errors(text) == []
 
 
 def test_range_error_without_recovery_fails():
     failed = ("Note: Starting dynamic gmin stepping\n" + OUT_OF_RANGE
               + "Warning: Dynamic gmin stepping failed\n")
-    assert loop.reported_errors(failed) == ["Error:"]
+    assert spice.reported_errors(failed) == ["Error:"]
     unfinished = "Note: Starting dynamic gmin stepping\n" + OUT_OF_RANGE
-    assert loop.reported_errors(unfinished) == ["Error:"]
+    assert spice.reported_errors(unfinished) == ["Error:"]
 
 
 def test_range_error_in_a_completed_search_fails():
     text = "Note: Starting dynamic gmin stepping\n" + OUT_OF_RANGE + "Note: Dynamic gmin stepping completed\n"
-    assert loop.reported_errors(text) == ["Error:"]
+    assert spice.reported_errors(text) == ["Error:"]
 
 
 def test_other_errors_fail_wherever_they_stand():
     inside = ("Note: Starting dynamic gmin stepping\nError: no such vector v(x)\n"
               "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
               "Note: True gmin stepping completed\n")
-    assert loop.reported_errors(inside) == ["Error:"]
-    assert loop.reported_errors("Error: Timestep too small\n") == ["Error:", "Timestep too small"]
-    assert loop.reported_errors("") == []
+    assert spice.reported_errors(inside) == ["Error:"]
+    assert spice.reported_errors("Error: Timestep too small\n") == ["Error:", "Timestep too small"]
+    assert spice.reported_errors("") == []
 
 
 # Operating point fallback in run_deck
@@ -151,12 +154,12 @@ def run_with_log(monkeypatch, tmp_path, lines, log):
         stdout.write(log + ACCEPTED)
         return subprocess.CompletedProcess(command, 0)
 
-    monkeypatch.setattr(loop.subprocess, "run", ngspice)
-    return loop.run_deck(SimpleNamespace(work=tmp_path), "deck", lines, [])
+    monkeypatch.setattr(spice.subprocess, "run", ngspice)
+    return spice.run_deck(SimpleNamespace(work=tmp_path), "deck", lines, [])
 
 
 def test_transient_op_with_presets_fails(monkeypatch, tmp_path):
-    with pytest.raises(loop.BenchError, match="transient op"):
+    with pytest.raises(BenchError, match="transient op"):
         run_with_log(monkeypatch, tmp_path, PRESET, TRANSIENT_OP)
 
 
@@ -181,33 +184,33 @@ def test_presets_with_a_found_operating_point_pass(monkeypatch, tmp_path, log):
 ])
 def test_garbled_operating_point_log_fails(monkeypatch, tmp_path, log):
     for lines in (PRESET, FREE):
-        with pytest.raises(loop.BenchError, match="operating point"):
+        with pytest.raises(BenchError, match="operating point"):
             run_with_log(monkeypatch, tmp_path, lines, log)
 
 
 # Rerun length of a ring probe
 def test_rerun_spans_the_periods_seen_after_the_start_up():
     # Edges every 10 ns from 5 ns: 5 ns of start-up, then 11 periods with the margin
-    length = loop.longer_run_ns(np.array([5e-9, 15e-9, 25e-9]), 30.0, 12)
-    assert length == pytest.approx(5 + loop.RUN_MARGIN * 11 * 10)
+    length = ring.longer_run_ns(np.array([5e-9, 15e-9, 25e-9]), 30.0, 12)
+    assert length == pytest.approx(5 + ring.RUN_MARGIN * 11 * 10)
     assert 130 < length < 150
 
 
 def test_rerun_follows_the_period():
-    fast = loop.longer_run_ns(np.array([1e-9, 6e-9, 11e-9]), 12.0, 12)
-    slow = loop.longer_run_ns(np.array([1e-9, 11e-9, 21e-9]), 22.0, 12)
+    fast = ring.longer_run_ns(np.array([1e-9, 6e-9, 11e-9]), 12.0, 12)
+    slow = ring.longer_run_ns(np.array([1e-9, 11e-9, 21e-9]), 22.0, 12)
     assert slow - 1 == pytest.approx(2 * (fast - 1))
 
 
 def test_rerun_grows_at_least_by_the_growth_factor():
     # Many edges with a short period already; the rerun must still be longer
     edges = np.arange(1, 10) * 1e-9
-    assert loop.longer_run_ns(edges, 10.0, 12) == pytest.approx(loop.RUN_GROWTH * 10.0)
+    assert ring.longer_run_ns(edges, 10.0, 12) == pytest.approx(ring.RUN_GROWTH * 10.0)
 
 
 def test_rerun_without_a_period_is_blind():
-    assert loop.longer_run_ns(np.array([]), 40.0, 10) == pytest.approx(loop.RUN_BLIND * 40.0)
-    assert loop.longer_run_ns(np.array([20e-9]), 40.0, 10) == pytest.approx(loop.RUN_BLIND * 40.0)
+    assert ring.longer_run_ns(np.array([]), 40.0, 10) == pytest.approx(ring.RUN_BLIND * 40.0)
+    assert ring.longer_run_ns(np.array([20e-9]), 40.0, 10) == pytest.approx(ring.RUN_BLIND * 40.0)
 
 
 @pytest.mark.parametrize("edges, stop_ns, needed", [
@@ -222,5 +225,5 @@ def test_rerun_without_a_period_is_blind():
     ([[5e-9, 15e-9]], 30.0, 12),
 ])
 def test_rerun_of_garbled_edges_fails(edges, stop_ns, needed):
-    with pytest.raises(loop.BenchError):
-        loop.longer_run_ns(np.array(edges), stop_ns, needed)
+    with pytest.raises(BenchError):
+        ring.longer_run_ns(np.array(edges), stop_ns, needed)

@@ -7,30 +7,23 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import loop  # noqa: E402
-import measure  # noqa: E402
 import model  # noqa: E402
+from benchlib import blocks, front, loop_math, measure  # noqa: E402
+from benchlib.bench import ROOT, BenchError  # noqa: E402
+from benchlib.model import (TRACE_FIELDS, compile_model, errors_ns, parse_trace,  # noqa: E402
+                            run_model, write_params)
+from helpers import linear_loop  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 T_NS = 20.0
 
 
-def linear_loop(beta_p, beta_i, start, cycles=200):
-    """e_{k+1} = e_k - beta_P e_k - beta_I sum_{j<=k} e_j, from e_0 = start."""
-    errors = np.zeros(cycles)
-    errors[0] = start
-    total = 0.0
-    for k in range(cycles - 1):
-        total += errors[k]
-        errors[k + 1] = errors[k] - beta_p * errors[k] - beta_i * total
-    return errors
-
-
 def response(beta_p, beta_i, step=0.25, baseline=0.01):
     errors = baseline + linear_loop(beta_p, beta_i, step)
-    frequencies, transfer = model.closed_loop(baseline, errors, step)
-    return model.bandwidth_hz(frequencies, transfer), model.peaking_db(transfer)
+    frequencies, transfer = loop_math.closed_loop(baseline, errors, step)
+    return loop_math.bandwidth_hz(frequencies, transfer), loop_math.peaking_db(transfer)
 
 
 # Closed-loop figures against the discrete loop of the design point
@@ -38,7 +31,7 @@ def test_design_point_bandwidth_peaking_and_zero():
     bandwidth, peaking = response(0.30, 0.015)
     assert 3.3e6 < bandwidth < 3.6e6
     assert 0.85 < peaking < 1.1
-    assert model.zero_hz(0.30, 0.015) == pytest.approx(0.398e6, rel=0.01)
+    assert loop_math.zero_hz(0.30, 0.015) == pytest.approx(0.398e6, rel=0.01)
 
 
 def test_bandwidth_follows_beta_p():
@@ -55,14 +48,14 @@ def test_peaking_grows_with_the_integral_path():
 
 def test_step_of_the_wrong_sign_fails():
     errors = 0.01 + linear_loop(0.30, 0.015, 0.25)
-    with pytest.raises(loop.BenchError):
-        model.closed_loop(0.01, errors, -0.25)
+    with pytest.raises(BenchError):
+        loop_math.closed_loop(0.01, errors, -0.25)
 
 
 def test_unsettled_response_fails():
     errors = 0.01 + linear_loop(0.30, 0.015, 0.25, cycles=25)
-    with pytest.raises(loop.BenchError):
-        model.closed_loop(0.01, errors, 0.25)
+    with pytest.raises(BenchError):
+        loop_math.closed_loop(0.01, errors, 0.25)
 
 
 # Trace files
@@ -87,29 +80,29 @@ def loop_trace(path, beta_p=0.30, beta_i=0.015, step=0.25, baseline=0.01, n=16):
 
 
 def test_trace_round_trip_gives_the_loop(tmp_path):
-    trace = model.parse_trace(loop_trace(tmp_path / "loop.trace"))
+    trace = parse_trace(loop_trace(tmp_path / "loop.trace"))
     assert trace["fb_period"] == [[4.1]]
     stepped, step = trace["step"][0]
-    errors = model.errors_ns(trace, trace["ref"][0])
+    errors = errors_ns(trace, trace["ref"][0])
     ref = trace["ref"]
     before, after = errors[ref < stepped - 1e-3], errors[ref >= stepped - 1e-3]
     assert before.size == 20
-    frequencies, transfer = model.closed_loop(before.mean(), after, step)
-    assert 3.3e6 < model.bandwidth_hz(frequencies, transfer) < 3.6e6
+    frequencies, transfer = loop_math.closed_loop(before.mean(), after, step)
+    assert 3.3e6 < loop_math.bandwidth_hz(frequencies, transfer) < 3.6e6
 
 
 def test_trace_without_the_count_period_fails(tmp_path):
-    trace = model.parse_trace(loop_trace(tmp_path / "loop.trace"))
+    trace = parse_trace(loop_trace(tmp_path / "loop.trace"))
     trace["fb_period"] = []
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         model.loop_figures(trace, trace, 16, None, None, None, None, (117, 52), 1.8)
 
 
 @pytest.mark.parametrize("name", ["model_trace_garbled.txt", "model_trace_unfinished.txt",
                                   "model_trace_unknown.txt", "no_such_trace.txt"])
 def test_bad_trace_fails(name):
-    with pytest.raises(loop.BenchError):
-        model.parse_trace(CASES / name)
+    with pytest.raises(BenchError):
+        parse_trace(CASES / name)
 
 
 # Supply TIE
@@ -117,31 +110,31 @@ def test_tie_of_a_phase_modulated_clock():
     period, amplitude = 1.25, 0.030
     k = np.arange(800)
     edges = k * period + amplitude * np.sin(2 * np.pi * 10e-3 * k * period)
-    assert model.tie_pp_ps(edges, period) == pytest.approx(2e3 * amplitude, rel=0.01)
-    assert model.tie_pp_ps(edges + 0.002 * k, period) > 1e3
+    assert loop_math.tie_pp_ps(edges, period) == pytest.approx(2e3 * amplitude, rel=0.01)
+    assert loop_math.tie_pp_ps(edges + 0.002 * k, period) > 1e3
 
 
 def test_tie_with_a_missing_edge_fails():
     edges = np.delete(np.arange(100) * 1.25, 50)
-    with pytest.raises(loop.BenchError):
-        model.tie_pp_ps(edges, 1.25)
+    with pytest.raises(BenchError):
+        loop_math.tie_pp_ps(edges, 1.25)
 
 
 # Loop constants
 def test_betas_at_the_design_point():
     caps = {"c2": 0.8e-12, "vcp_parasitic": 0.0, "c1": 40e-12}
-    beta_p, beta_i = model.betas(16, 40e-6, 30e-6, 270e6, 800e6, caps, 0.875)
+    beta_p, beta_i = loop_math.betas(16, 40e-6, 30e-6, 270e6, 800e6, caps, 0.875)
     assert beta_p == pytest.approx(0.875 * 270e6 * 40e-6 * 4e-16 / (16 * 0.8e-12))
     assert beta_p == pytest.approx(0.295, abs=0.005)
     assert beta_i == pytest.approx(0.015)
     caps["vcp_parasitic"] = 0.8e-12
-    halved, _ = model.betas(16, 40e-6, 30e-6, 270e6, 800e6, caps, 0.875)
+    halved, _ = loop_math.betas(16, 40e-6, 30e-6, 270e6, 800e6, caps, 0.875)
     assert halved == pytest.approx(beta_p / 2)
 
 
 def test_hold_fraction_from_the_timing():
     timing = {"pfd_delay_ns": 2.4, "cp_delay_ns": 0.1, "phases_select_off_ns": 0.5}
-    assert model.hold_fraction(timing) == pytest.approx(0.9)
+    assert loop_math.hold_fraction(timing) == pytest.approx(0.9)
 
 
 # Ring table
@@ -160,20 +153,20 @@ def ring_table(band_0=1.6e9, high_0=2.0e9):
 
 def test_table_interpolates_and_applies_vcp():
     table = ring_table()
-    assert model.table_frequency(table, 2, 0.9, 0.9, 1.8) == pytest.approx(0.8e9)
-    assert model.table_frequency(table, 2, 0.675, 0.9, 1.8) == pytest.approx(1.0e9)
-    assert model.table_frequency(table, 2, 0.9, 1.0, 1.8) == pytest.approx(0.8e9 * (1 - 0.06))
+    assert loop_math.table_frequency(table, 2, 0.9, 0.9, 1.8) == pytest.approx(0.8e9)
+    assert loop_math.table_frequency(table, 2, 0.675, 0.9, 1.8) == pytest.approx(1.0e9)
+    assert loop_math.table_frequency(table, 2, 0.9, 1.0, 1.8) == pytest.approx(0.8e9 * (1 - 0.06))
 
 
 def test_table_takes_the_high_range_gain():
     table = ring_table()
-    assert model.table_frequency(table, 8, 0.9, 1.0, 1.8) == pytest.approx(2.0e9 * (1 - 0.04))
-    assert model.range_of(8) == 8 and model.range_of(15) == 8 and model.range_of(7) == 0
+    assert loop_math.table_frequency(table, 8, 0.9, 1.0, 1.8) == pytest.approx(2.0e9 * (1 - 0.04))
+    assert loop_math.range_of(8) == 8 and loop_math.range_of(15) == 8 and loop_math.range_of(7) == 0
 
 
 def test_gains_and_lock_point():
     table = ring_table()
-    _, k_i, k_p = model.ring_gains(table, 2, 1.1, 1.8)
+    _, k_i, k_p = loop_math.ring_gains(table, 2, 1.1, 1.8)
     assert k_i == pytest.approx(0.3e9 / 0.45, rel=1e-6)
     lock = model.lock_point(table, 0.9e9, 1.8, 4 / 3)
     assert lock["band"] == 2
@@ -195,7 +188,7 @@ def test_lock_point_takes_the_high_range_only_past_the_tolerance():
 
 
 def test_target_outside_the_band_fails():
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         model.lock_point(ring_table(), 3.5e9, 1.8, 4 / 3)
 
 
@@ -211,8 +204,8 @@ def logic_tolerance():
 
 
 def test_non_finite_parameter_fails(tmp_path):
-    with pytest.raises(loop.BenchError):
-        model.write_params(tmp_path / "p.txt", {"c1": math.nan})
+    with pytest.raises(BenchError):
+        write_params(tmp_path / "p.txt", {"c1": math.nan})
 
 
 # Worst over N
@@ -250,7 +243,7 @@ def test_one_clamped_code_is_reported():
 def test_missing_n_fails():
     results = per_n([(3.0, 7.0)] * len(model.N_VALUES))
     del results[11]
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         model.summarise(results)
 
 
@@ -260,20 +253,20 @@ def test_agreement_is_the_largest_gap_over_the_start():
     shifted = transistor.copy()
     shifted[3] += 0.1
     shifted[8] -= 0.05
-    assert model.agreement_pct(shifted, transistor) == pytest.approx(5.0)
-    assert model.agreement_pct(transistor, shifted) == pytest.approx(100 * 0.1 / 2.0)
+    assert loop_math.agreement_pct(shifted, transistor) == pytest.approx(5.0)
+    assert loop_math.agreement_pct(transistor, shifted) == pytest.approx(100 * 0.1 / 2.0)
 
 
 def test_agreement_uses_the_common_cycles():
     transistor = np.linspace(2.0, 0.0, 30)
-    assert model.agreement_pct(transistor[:20] + 0.04, transistor) == pytest.approx(2.0)
+    assert loop_math.agreement_pct(transistor[:20] + 0.04, transistor) == pytest.approx(2.0)
 
 
 def test_agreement_needs_cycles_and_a_start_error():
-    with pytest.raises(loop.BenchError):
-        model.agreement_pct(np.ones(5), np.ones(5))
-    with pytest.raises(loop.BenchError):
-        model.agreement_pct(np.ones(20), np.zeros(20))
+    with pytest.raises(BenchError):
+        loop_math.agreement_pct(np.ones(5), np.ones(5))
+    with pytest.raises(BenchError):
+        loop_math.agreement_pct(np.ones(20), np.zeros(20))
 
 
 # Ring runs
@@ -301,16 +294,16 @@ def test_short_ring_run_gives_a_rough_frequency(tmp_path):
 def test_dead_ring_fails(tmp_path):
     path = tmp_path / "r.txt"
     path.write_text("time v(tap) v(clkfb)\n" + "".join(f"{k * 1e-10:.3e} 1.2 0.0\n" for k in range(300)))
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         model.ring_frequency_of(path)
 
 
 def test_paired_delay_takes_the_first_later_edge():
     starts = np.array([10.0, 30.0, 50.0, 70.0])
     ends = np.array([10.4, 10.9, 30.4, 50.4, 70.4, 75.0])
-    assert model.paired_delay(starts, ends, 2.0) == pytest.approx(0.4)
+    assert front.paired_delay(starts, ends, 2.0) == pytest.approx(0.4)
     with pytest.raises(measure.MeasureError):
-        model.paired_delay(starts, ends + 3.0, 2.0)
+        front.paired_delay(starts, ends + 3.0, 2.0)
 
 
 # Model runs
@@ -320,24 +313,24 @@ def small_model(tmp_path, body):
                       "    void'($value$plusargs(\"trace=%s\", path));\n"
                       "    fd = $fopen(path, \"w\");\n" + body + "    $fclose(fd);\n    $finish;\n"
                       "  end\nendmodule\n")
-    return model.compile_model(tmp_path, True, [source], top="probe")
+    return compile_model(tmp_path, True, [source], top="probe")
 
 
 def test_a_model_assertion_fails_the_run(tmp_path):
     image = small_model(tmp_path, '    $error("vcp outside the rails");\n    $fdisplay(fd, "done");\n')
-    with pytest.raises(loop.BenchError):
-        model.run_model(tmp_path, image, "probe", tmp_path / "p.txt", {})
+    with pytest.raises(BenchError):
+        run_model(tmp_path, image, "probe", tmp_path / "p.txt", {})
 
 
 def test_a_clean_model_run_is_read(tmp_path):
     image = small_model(tmp_path, '    $fdisplay(fd, "ref 20.0");\n    $fdisplay(fd, "done");\n')
-    trace = model.run_model(tmp_path, image, "probe", tmp_path / "p.txt", {})
+    trace = run_model(tmp_path, image, "probe", tmp_path / "p.txt", {})
     assert list(trace["ref"]) == [20.0]
 
 
 def test_a_missing_model_source_fails(tmp_path):
-    with pytest.raises(loop.BenchError):
-        model.compile_model(tmp_path, True, [tmp_path / "absent.sv"], top="probe")
+    with pytest.raises(BenchError):
+        compile_model(tmp_path, True, [tmp_path / "absent.sv"], top="probe")
 
 
 # Model ring with the range bit
@@ -351,7 +344,7 @@ RING_PARAMS = {"vdd": 1.8, "ring_points": 2, "ring_floor_hz": 1e6, "ring_vci_0":
 
 def ring_probe(tmp_path, params, code):
     """Edges of the model ring over 2 us at vci = 0.9 V and vcp = 1.0 V, as a frequency in Hz."""
-    model.write_params(tmp_path / "ring.txt", params)
+    write_params(tmp_path / "ring.txt", params)
     source = tmp_path / "probe.sv"
     source.write_text(
         "`timescale 1ns/1fs\nmodule probe;\n  import model_params::*;\n"
@@ -362,9 +355,9 @@ def ring_probe(tmp_path, params, code):
         "  initial begin\n    void'($value$plusargs(\"params=%s\", path));\n    load(path);\n"
         f"    #1 {{range, band}} = 4'd{code};\n"
         "    #2000;\n    $display(\"edges %0d\", edges);\n    $finish;\n  end\nendmodule\n")
-    sources = [model.ROOT / "model" / "params.sv", model.ROOT / "model" / "ring.sv", source]
-    image = model.compile_model(tmp_path, True, sources, top="probe")
-    output = model.run_model(tmp_path, image, "probe", tmp_path / "ring.txt", {}, parse=False)
+    sources = [ROOT / "model" / "params.sv", ROOT / "model" / "ring.sv", source]
+    image = compile_model(tmp_path, True, sources, top="probe")
+    output = run_model(tmp_path, image, "probe", tmp_path / "ring.txt", {}, parse=False)
     edges = [int(line.split()[1]) for line in output.splitlines() if line.startswith("edges ")]
     return edges[0] / 2e-6
 
@@ -376,10 +369,10 @@ def test_model_ring_takes_each_range_with_its_own_gain(tmp_path):
 
 
 def test_model_ring_without_a_code_or_its_gain_fails(tmp_path):
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         ring_probe(tmp_path, RING_PARAMS, 9)
     params = {name: value for name, value in RING_PARAMS.items() if name != "ring_kp_high_1"}
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         ring_probe(tmp_path, params, 0)
 
 
@@ -449,23 +442,23 @@ def limit_data(up_widths, dn_widths):
 
 def test_limited_width_of_ended_pulses():
     data = limit_data([4e-9, 3e-9, 3e-9, 3e-9], [0.4e-9, 5e-9, 2e-9, 2e-9])
-    assert model.limited_width(data, 0.9) == pytest.approx(4.5e-9, abs=20e-12)
+    assert front.limited_width(data, 0.9) == pytest.approx(4.5e-9, abs=20e-12)
 
 
 def test_pulse_that_was_not_ended_fails():
     data = limit_data([2e-9, 2e-9, 2e-9, 10e-9], [2e-9, 2e-9, 2e-9, 2e-9])
-    with pytest.raises(loop.BenchError):
-        model.limited_width(data, 0.9)
+    with pytest.raises(BenchError):
+        front.limited_width(data, 0.9)
 
 
 def test_too_few_long_pulses_fail():
     data = limit_data([2e-9, 2e-9, 2e-9, 2e-9], [2e-9, 0.4e-9, 0.4e-9, 0.4e-9])
-    with pytest.raises(loop.BenchError):
-        model.limited_width(data, 0.9)
+    with pytest.raises(BenchError):
+        front.limited_width(data, 0.9)
 
 
 def loss_trace(before, after, relock=True):
-    trace = {key: [] for key in model.TRACE_FIELDS}
+    trace = {key: [] for key in TRACE_FIELDS}
     trace["lock"] = [[5000.0]]
     trace["refloss"] = [[10000.0, before, after]]
     if relock:
@@ -481,14 +474,14 @@ def test_reference_loss_drift_either_way(after):
 
 
 def test_reference_loss_without_relock_fails():
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         model.ref_loss(loss_trace(20.0, 20.1, relock=False), "in lock")
 
 
 def test_reference_loss_without_the_stop_fails():
     trace = loss_trace(20.0, 20.1)
     trace["refloss"] = []
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         model.ref_loss(trace, "in lock")
 
 
@@ -507,13 +500,13 @@ def test_reference_losses_take_the_worst_case(order):
 
 
 def test_reference_loss_outside_a_ride_through_fails():
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         model.ref_losses({"lock": loss_trace(20.0, 20.1), "ride": loss_trace(20.0, 20.1)})
 
 
 def step_trace(errors_ns, out_period_ns=1.25, gap_at=None, n=16):
     """Reference edges every 20 ns, fb at the given errors, a supply step at the 20th edge."""
-    trace = {key: [] for key in model.TRACE_FIELDS}
+    trace = {key: [] for key in TRACE_FIELDS}
     ref = 1000.0 + 20.0 * np.arange(len(errors_ns))
     trace["ref"] = ref
     trace["fb"] = ref + np.asarray(errors_ns)
@@ -542,7 +535,7 @@ def test_supply_step_counts_a_missing_clkout_pulse():
 def test_supply_step_without_its_second_edge_fails():
     trace = step_trace(np.zeros(100))
     trace["supply"] = trace["supply"][:1]
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         model.supply_step(trace, 16)
 
 
@@ -564,11 +557,11 @@ def test_supply_step_stays_inside_the_range(vdd, step):
 def test_vhalf_fit_of_one_pole():
     tau = 15e-9
     ripple = 0.5 / math.sqrt(1 + (2 * math.pi * 10e6 * tau) ** 2)
-    fit = model.vhalf_follow((0.5, 0.5), (1 - ripple, ripple), 10e6)
+    fit = blocks.vhalf_follow((0.5, 0.5), (1 - ripple, ripple), 10e6)
     assert fit["tau_ns"] == pytest.approx(15.0, rel=1e-6)
     assert fit["drop_dc"] == 0.5
 
 
 def test_vhalf_fit_refuses_a_rising_drop():
-    with pytest.raises(loop.BenchError):
-        model.vhalf_follow((0.5, 0.5), (0.4, 0.6), 10e6)
+    with pytest.raises(BenchError):
+        blocks.vhalf_follow((0.5, 0.5), (0.4, 0.6), 10e6)

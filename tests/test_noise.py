@@ -7,21 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import loop  # noqa: E402
-import measure  # noqa: E402
-import model  # noqa: E402
-import noise  # noqa: E402
-
-
-def linear_loop(beta_p, beta_i, start, cycles=200):
-    errors = np.zeros(cycles)
-    errors[0] = start
-    total = 0.0
-    for k in range(cycles - 1):
-        total += errors[k]
-        errors[k + 1] = errors[k] - beta_p * errors[k] - beta_i * total
-    return errors
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benchlib import design, loop_math, measure, noise  # noqa: E402
+from benchlib.bench import BenchError  # noqa: E402
+from helpers import linear_loop  # noqa: E402
 
 
 # Integration over the band
@@ -50,19 +39,19 @@ def test_a_bad_density_fails(bad):
     grid = noise.band_grid()
     density = np.full(grid.size, 1e-30)
     density[7] = bad
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         noise.integrate(grid, density)
 
 
 def test_a_falling_grid_fails():
     grid = noise.band_grid()[::-1]
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         noise.integrate(grid, np.ones(grid.size))
 
 
 def test_a_sweep_short_of_the_band_fails():
     spice = np.logspace(3, 7, 21)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         noise.on_grid(noise.band_grid(), spice, np.ones(spice.size))
 
 
@@ -73,13 +62,13 @@ def test_log_log_interpolation_keeps_a_power_law():
 
 
 def test_sampled_white_sequence_and_its_images():
-    assert noise.sampled_density(1e-24) == pytest.approx(2e-24 * loop.T_REF)
+    assert noise.sampled_density(1e-24) == pytest.approx(2e-24 * design.T_REF)
     spice = np.logspace(3, 9, 31)
     grid = noise.band_grid()
     flat = noise.aliased(grid, spice, np.full(spice.size, 1e-16))
     # Every image up to 1 GHz folds in, about 2 * 1 GHz / 50 MHz of them
     assert 39 < flat[0] / 1e-16 < 41
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         noise.sampled_density(-1.0)
 
 
@@ -90,52 +79,52 @@ def test_phase_noise_of_a_known_time_density():
 
 def test_reference_density_reaches_its_floor():
     density = noise.reference_density(np.array([1e4, 20e6]))
-    assert float(noise.dbc(loop.REF_HZ, density[1])) == pytest.approx(noise.REFERENCE_FLOOR_DBC,
-                                                                      abs=0.01)
-    assert float(noise.dbc(loop.REF_HZ, density[0])) == pytest.approx(
+    assert float(noise.dbc(design.REF_HZ, density[1])) == pytest.approx(noise.REFERENCE_FLOOR_DBC,
+                                                                        abs=0.01)
+    assert float(noise.dbc(design.REF_HZ, density[0])) == pytest.approx(
         10 * math.log10(10 ** (noise.REFERENCE_DBC_10KHZ / 10) + 10 ** (noise.REFERENCE_FLOOR_DBC / 10)))
 
 
 # Loop transfer
 def test_loop_limits():
     low = np.array([1.0, 10.0])
-    paths = noise.transfers(low, 0.2, 0.009, 0.88, 0.13, 0.3)
+    paths = loop_math.transfers(low, 0.2, 0.009, 0.88, 0.13, 0.3)
     assert np.abs(paths["input"]) == pytest.approx(1.0, abs=1e-4)
     assert np.abs(paths["oscillator"]) == pytest.approx(0.0, abs=1e-3)
-    high = np.array([0.5 / loop.T_REF])
-    weak = noise.transfers(high, 0.01, 1e-4, 1.0, 0.0, 0.0)
+    high = np.array([0.5 / design.T_REF])
+    weak = loop_math.transfers(high, 0.01, 1e-4, 1.0, 0.0, 0.0)
     assert abs(weak["oscillator"][0]) == pytest.approx(1.0, abs=0.01)
     assert abs(weak["input"][0]) < 0.01
 
 
 def test_paths_add_up():
     grid = noise.band_grid()
-    paths = noise.transfers(grid, 0.2, 0.009, 0.88, 0.13, 0.3)
+    paths = loop_math.transfers(grid, 0.2, 0.009, 0.88, 0.13, 0.3)
     assert paths["input"] + paths["oscillator"] == pytest.approx(np.ones(grid.size))
     assert paths["proportional"] + paths["integral"] == pytest.approx(paths["input"])
 
 
 def test_design_point_bandwidth_matches_the_model_bench():
     errors = linear_loop(0.30, 0.015, 0.25)
-    frequencies, transfer = model.closed_loop(0.0, errors, 0.25)
-    measured = model.bandwidth_hz(frequencies, transfer)
-    ours = model.bandwidth_hz(frequencies, noise.transfers(frequencies, 0.30, 0.015, 1.0, 0.0,
-                                                           0.0)["input"])
+    frequencies, transfer = loop_math.closed_loop(0.0, errors, 0.25)
+    measured = loop_math.bandwidth_hz(frequencies, transfer)
+    ours = loop_math.bandwidth_hz(
+        frequencies, loop_math.transfers(frequencies, 0.30, 0.015, 1.0, 0.0, 0.0)["input"])
     assert ours == pytest.approx(measured, rel=0.01)
 
 
 def test_carry_widens_the_loop():
-    grid = np.logspace(4, math.log10(0.5 / loop.T_REF), 2000)
-    plain = model.bandwidth_hz(grid, noise.transfers(grid, 0.2, 0.009, 0.88, 0.13, 0.0)["input"])
-    carried = model.bandwidth_hz(grid, noise.transfers(grid, 0.2, 0.009, 0.88, 0.13, 0.3)["input"])
+    grid = np.logspace(4, math.log10(0.5 / design.T_REF), 2000)
+    plain = loop_math.bandwidth_hz(grid, loop_math.transfers(grid, 0.2, 0.009, 0.88, 0.13, 0.0)["input"])
+    carried = loop_math.bandwidth_hz(grid, loop_math.transfers(grid, 0.2, 0.009, 0.88, 0.13, 0.3)["input"])
     assert carried > 1.3 * plain
 
 
 @pytest.mark.parametrize("constants", [(-0.2, 0.009, 0.88, 0.1, 0.3), (0.2, -0.009, 0.88, 0.1, 0.3),
                                        (0.2, 0.009, 1.2, 0.1, 0.3), (0.2, 0.009, 0.88, 0.1, 1.0)])
 def test_loop_constants_out_of_range_fail(constants):
-    with pytest.raises(loop.BenchError):
-        noise.transfers(noise.band_grid(), *constants)
+    with pytest.raises(BenchError):
+        loop_math.transfers(noise.band_grid(), *constants)
 
 
 # ISF reader
@@ -234,7 +223,7 @@ def test_flicker_of_opposite_sensitivity_cancels_and_white_does_not():
 def test_stage_rate_refuses_phases_with_other_devices():
     points = held([{"xring.x54.m": (1e-22, 0.0)}] * (noise.NOISE_PHASES - 1)
                   + [{"xring.x1.m": (1e-22, 0.0)}])
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         noise.stage_rate(noise.band_grid(), points, np.array([0.0, 0.5]), np.array([1.0, 1.0]), 0.0,
                          {"x15"})
 
@@ -246,7 +235,7 @@ def test_pump_timing_of_white_and_flicker_noise():
     current, on_time = 20e-6, 0.5e-9
     white = {"frequency": spice, "white": np.full(31, 1e-24), "flicker": np.zeros(31)}
     assert noise.pump_timing(grid, white, current, on_time) == pytest.approx(
-        np.full(grid.size, 1e-24 * on_time * loop.T_REF / current ** 2), rel=1e-6)
+        np.full(grid.size, 1e-24 * on_time * design.T_REF / current ** 2), rel=1e-6)
     flicker = {"frequency": spice, "white": np.zeros(31), "flicker": 1e-15 / spice}
     assert noise.pump_timing(grid, flicker, current, on_time) == pytest.approx(
         (on_time / current) ** 2 * 1e-15 / grid, rel=1e-6)
@@ -328,7 +317,7 @@ def test_empty_wrdata_fails(tmp_path):
 def test_noise_decks_drop_klu_and_presets():
     lines = ["* deck", ".option method=trap klu", ".ic v(x)=0", "r1 a 0 1k"]
     assert noise.noise_lines(lines) == ["* deck", ".option method=trap", "r1 a 0 1k"]
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         noise.noise_lines(["* deck", "r1 a 0 1k"])
 
 
@@ -348,5 +337,5 @@ def test_devices_joining_s1_to_vvirt(tmp_path):
     assert noise.vvirt_devices(netlist) == {"x15"}
     netlist.write_text(".subckt ring vdd vss out\n"
                        "X54 vss out s1 vss sky130_fd_pr__nfet_01v8_lvt\n.ends\n")
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         noise.vvirt_devices(netlist)

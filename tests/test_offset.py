@@ -6,12 +6,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import loop  # noqa: E402
-import measure  # noqa: E402
 import offset  # noqa: E402
+from benchlib import design, front, measure  # noqa: E402
+from benchlib.bench import BenchError  # noqa: E402
 
-PERIOD = loop.T_REF
+PERIOD = design.T_REF
 
 
 def pump_current(cycles, up, dn, current=10e-6, start=3e-9, step=5e-12):
@@ -26,20 +27,20 @@ def pump_current(cycles, up, dn, current=10e-6, start=3e-9, step=5e-12):
 # Charge per period
 def test_longer_dn_puts_charge_on_c1():
     t, i, ref = pump_current(10, up=0.4e-9, dn=0.5e-9)
-    charge = offset.charge_per_cycle({"time": t, "i(vvci)": i}, ref)
+    charge = front.charge_per_cycle({"time": t, "i(vvci)": i}, ref)
     assert charge == pytest.approx(1e-15, rel=0.02)
 
 
 def test_longer_up_takes_charge_off_c1():
     t, i, ref = pump_current(10, up=0.7e-9, dn=0.5e-9)
-    charge = offset.charge_per_cycle({"time": t, "i(vvci)": i}, ref)
+    charge = front.charge_per_cycle({"time": t, "i(vvci)": i}, ref)
     assert charge == pytest.approx(-2e-15, rel=0.02)
 
 
 def test_charge_needs_whole_periods():
     t, i, ref = pump_current(5, up=0.5e-9, dn=0.5e-9)
     with pytest.raises(measure.MeasureError):
-        offset.charge_per_cycle({"time": t, "i(vvci)": i}, ref[:4])
+        front.charge_per_cycle({"time": t, "i(vvci)": i}, ref[:4])
 
 
 # Zero of the charge
@@ -62,12 +63,12 @@ def test_standing_error_in_either_order():
 
 
 def test_charge_rising_with_late_fb_fails():
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         offset.standing_error({"error": 0.0, "charge": 0.0}, {"error": 1e-10, "charge": 1e-15})
 
 
 def test_equal_errors_fail():
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         offset.standing_error({"error": 5e-11, "charge": 0.0}, {"error": 5e-11, "charge": 1e-15})
 
 

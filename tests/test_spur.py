@@ -8,14 +8,15 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import loop  # noqa: E402
-import measure  # noqa: E402
 import spur  # noqa: E402
+from benchlib import blocks, design, measure  # noqa: E402
+from benchlib.bench import BenchError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-T = loop.T_REF
-FREF = loop.REF_HZ
+T = design.T_REF
+FREF = design.REF_HZ
 K_I = 1400e6
 K_P = 500e6
 CYCLES = 8
@@ -134,20 +135,20 @@ def test_largest_tone_is_picked_in_either_order(half_level, fref_level):
 def test_largest_refuses_a_non_finite_level():
     assert spur.largest(-40.0, -38.0) == -38.0
     assert spur.largest(-38.0, -40.0) == -38.0
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         spur.largest(-40.0, float("nan"))
 
 
 # Window checks
 def test_window_needs_an_even_number_of_cycles():
     t = timebase()
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         spur.spurs(t, np.full_like(t, 0.95), np.full_like(t, 0.9), K_I, K_P, START, 7)
 
 
 def test_window_past_the_run_fails():
     t = timebase(cycles=10)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         spur.spurs(t, np.full_like(t, 0.95), np.full_like(t, 0.9), K_I, K_P, START, CYCLES)
 
 
@@ -188,7 +189,7 @@ def test_pairs_follow_a_drift():
 
 
 def test_pairs_need_whole_pairs():
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         spur.error_pairs(np.zeros(5))
 
 
@@ -204,7 +205,7 @@ def test_charge_into_c1_asks_for_a_later_fb():
 
 
 def test_standing_error_refuses_a_bad_current():
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         spur.standing_error(0.0, 0.1e-15, 0.0)
 
 
@@ -212,8 +213,8 @@ def test_standing_error_refuses_a_bad_current():
 def preset_line(presets=None):
     corner = SimpleNamespace(vdd=1.8, preamble=lambda title, core=True: [f"* {title}"])
     ring = {"band": 0, "vci": 0.9494, "vvirt": 1.05}
-    lines = loop.core_deck(corner, "deck", {"ip": 24, "ii": 17}, ring, 1e-7, 1e-9, 2e-9,
-                           ["v(fb)"], presets=presets)
+    lines = blocks.core_deck(corner, "deck", {"ip": 24, "ii": 17}, ring, 1e-7, 1e-9, 2e-9,
+                             ["v(fb)"], presets=presets)
     (line,) = [line for line in lines if line.startswith(".ic")]
     return line
 
@@ -255,7 +256,7 @@ def test_garbled_file_raises():
 
 
 def test_file_without_the_control_nodes_raises():
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(BenchError):
         spur.analyse(CASES / "wrdata_two_vectors.txt", K_I, K_P, START, CYCLES)
 
 

@@ -4,15 +4,17 @@ import json
 import math
 import os
 import re
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
-import measure  # noqa: E402
+from benchlib import measure
+from benchlib.bench import BenchError, speaker
+from benchlib.design import II_BITS, IP_BITS, N_LOCK, RANGE_HIGH, REF_HZ, T_REF
+from benchlib.loop_math import bandwidth_hz, betas, hold_fraction, ring_gains, transfers
+from benchlib.ring import RING_SWING, ring_fixture
+from benchlib.spice import RUNS, code_nodes, run_deck
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -61,9 +63,7 @@ NOTE = ("ngspice has no periodic noise analysis and its devices are silent in tr
         "jitter is an estimate from .noise at held bias points and from the ring's measured "
         "impulse sensitivity")
 
-
-def say(message):
-    print(f"noise: {message}", file=sys.stderr, flush=True)
+say = speaker("noise")
 
 
 # Band arithmetic
@@ -76,11 +76,11 @@ def integrate(frequencies, density):
     frequencies = np.asarray(frequencies, dtype=float)
     density = np.asarray(density, dtype=float)
     if frequencies.shape != density.shape or frequencies.size < 2:
-        raise loop.BenchError("integral: grid and density differ in shape or are too short")
+        raise BenchError("integral: grid and density differ in shape or are too short")
     if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(density))):
-        raise loop.BenchError("integral: non-finite frequency or density")
+        raise BenchError("integral: non-finite frequency or density")
     if np.any(np.diff(frequencies) <= 0) or np.any(density < 0):
-        raise loop.BenchError("integral: frequencies not rising or a negative density")
+        raise BenchError("integral: frequencies not rising or a negative density")
     return float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequencies)))
 
 
@@ -93,9 +93,9 @@ def on_grid(frequencies, spice_frequencies, density):
     spice_frequencies = np.asarray(spice_frequencies, dtype=float)
     density = np.asarray(density, dtype=float)
     if spice_frequencies[0] > frequencies[0] or spice_frequencies[-1] < frequencies[-1]:
-        raise loop.BenchError("a .noise sweep does not cover the integration band")
+        raise BenchError("a .noise sweep does not cover the integration band")
     if np.any(density <= 0) or not np.all(np.isfinite(density)):
-        raise loop.BenchError("a .noise density is zero, negative or non-finite")
+        raise BenchError("a .noise density is zero, negative or non-finite")
     return np.exp(np.interp(np.log(frequencies), np.log(spice_frequencies), np.log(density)))
 
 
@@ -108,39 +108,15 @@ def reference_density(frequencies):
     """Timing density of the reference, s^2/Hz."""
     single = (10 ** (REFERENCE_FLOOR_DBC / 10)
               + 10 ** (REFERENCE_DBC_10KHZ / 10) * (1e4 / np.asarray(frequencies)) ** 2)
-    return 2 * single / (2 * np.pi * loop.REF_HZ) ** 2
-
-
-# Loop transfer
-def transfers(frequencies, beta_p, beta_i, hold, landing, carry):
-    """Transfers from each entry point to the fb timing, on the reference clock's z.
-
-    beta_P takes effect for the hold fraction of the cycle after a compare, and the
-    vcp node carries the fraction carry of the held level into every later cycle. The
-    integral step lands a fraction landing into the cycle. A reset or VDD/2 error on
-    the newly held C2 acts for the whole cycle and then carries as well.
-    """
-    if not (0 < hold <= 1 and 0 <= landing < 1 and 0 <= carry < 1 and beta_p > 0 and beta_i > 0):
-        raise loop.BenchError(f"loop constants out of range: beta_P {beta_p}, beta_I {beta_i}, "
-                              f"hold {hold}, landing {landing}, carry {carry}")
-    z = np.exp(2j * np.pi * np.asarray(frequencies, dtype=float) * loop.T_REF)
-    held = beta_p / hold
-    proportional = beta_p + held * carry / (z - carry)
-    integral = beta_i * (1 - landing) + beta_i / (z - 1)
-    reset = held * z / (z - carry)
-    loop_sum = proportional + integral
-    denominator = z - 1 + loop_sum
-    return {"input": loop_sum / denominator, "proportional": proportional / denominator,
-            "integral": integral / denominator, "reset": reset / denominator,
-            "oscillator": (z - 1) / denominator}
+    return 2 * single / (2 * np.pi * REF_HZ) ** 2
 
 
 # Sampled sources
 def sampled_density(variance):
     """One-sided density of a white sequence at the reference rate, per unit squared per Hz."""
     if not (math.isfinite(variance) and variance >= 0):
-        raise loop.BenchError(f"sample variance {variance}")
-    return 2 * variance * loop.T_REF
+        raise BenchError(f"sample variance {variance}")
+    return 2 * variance * T_REF
 
 
 def aliased(frequencies, spice_frequencies, density):
@@ -148,10 +124,10 @@ def aliased(frequencies, spice_frequencies, density):
     spice_frequencies = np.asarray(spice_frequencies, dtype=float)
     total = np.zeros(len(frequencies))
     for k in range(-ALIASES, ALIASES + 1):
-        shifted = np.abs(np.asarray(frequencies) + k * loop.REF_HZ)
+        shifted = np.abs(np.asarray(frequencies) + k * REF_HZ)
         inside = (shifted >= spice_frequencies[0]) & (shifted <= spice_frequencies[-1])
         if k == 0 and not inside.all():
-            raise loop.BenchError("a .noise sweep does not cover the integration band")
+            raise BenchError("a .noise sweep does not cover the integration band")
         total[inside] += on_grid(shifted[inside], spice_frequencies, density) if inside.any() else 0
     return total
 
@@ -215,7 +191,7 @@ def noise_lines(lines):
     """
     options = [index for index, line in enumerate(lines) if line.startswith(".option ")]
     if len(options) != 1 or "klu" not in lines[options[0]].split():
-        raise loop.BenchError("noise deck: the preamble's option line changed shape")
+        raise BenchError("noise deck: the preamble's option line changed shape")
     lines = list(lines)
     lines[options[0]] = " ".join(word for word in lines[options[0]].split() if word != "klu")
     return [line for line in lines if not line.startswith(".ic ")]
@@ -247,7 +223,7 @@ def ring_controls(lines, lock, vdd):
             line = " ".join(words[:3] + [levels.pop(words[0])])
         edited.append(line)
     if levels:
-        raise loop.BenchError(f"ring fixture: no source {', '.join(levels)}")
+        raise BenchError(f"ring fixture: no source {', '.join(levels)}")
     return edited
 
 
@@ -275,7 +251,7 @@ def kick_deck(corner, name, lock, period, charge):
         sources.append(f"ikick_{node.split('.')[-1]} 0 {node} pwl({' '.join(points)})")
     stop = times[-1] + KICK_SPACING * period
     step = period / STEPS_PER_CYCLE
-    lines = ring_controls(loop.ring_fixture(corner, f"ring kicks {name}"), lock, corner.vdd)
+    lines = ring_controls(ring_fixture(corner, f"ring kicks {name}"), lock, corner.vdd)
     control = lines.index(".control")
     lines[control:control] = sources
     probes = " ".join(f"v({node})" for node in HELD_NODES)
@@ -292,8 +268,8 @@ def level_of(data):
     """Mid-swing of the tap over the second half of a run."""
     late = data["time"] >= data["time"][-1] / 2
     tap = data["v(tap)"][late]
-    if tap.max() - tap.min() < loop.RING_SWING:
-        raise loop.BenchError(f"ring kicks: the tap swings only {tap.max() - tap.min():.3f} V")
+    if tap.max() - tap.min() < RING_SWING:
+        raise BenchError(f"ring kicks: the tap swings only {tap.max() - tap.min():.3f} V")
     return 0.5 * float(tap.max() + tap.min())
 
 
@@ -350,7 +326,7 @@ def held_voltages(data, level):
     """Ring node voltages at NOISE_PHASES points of the last whole cycle of the plain run."""
     edges = measure.crossings(data["time"], data["v(tap)"], level, rising=True)
     if edges.size < 3:
-        raise loop.BenchError("ring kicks: fewer than three tap edges in the plain run")
+        raise BenchError("ring kicks: fewer than three tap edges in the plain run")
     start, end = edges[-2], edges[-1]
     times = start + (end - start) * np.arange(NOISE_PHASES) / NOISE_PHASES
     return [{node: measure.value_at(data["time"], data[f"v({node})"], t) for node in HELD_NODES}
@@ -359,7 +335,7 @@ def held_voltages(data, level):
 
 def ring_noise_deck(corner, lock, held):
     """s1's short-circuit noise current with every ring node held, one .noise per phase."""
-    lines = noise_lines(ring_controls(loop.ring_fixture(corner, "ring noise at held phases"),
+    lines = noise_lines(ring_controls(ring_fixture(corner, "ring noise at held phases"),
                                       lock, corner.vdd))
     control = lines.index(".control")
     holds = sensed("xring.s1", held[0]["xring.s1"], "s1")
@@ -372,7 +348,7 @@ def ring_noise_deck(corner, lock, held):
         outputs.append(f"ring_noise_{index}.txt")
         lines += noise_run("v(sense_s1)", "vvci", outputs[-1])
     lines.append(".endc")
-    loop.run_deck(corner, "ring_noise", lines, outputs)
+    run_deck(corner, "ring_noise", lines, outputs)
     return [read_noise(corner.work / output) for output in outputs]
 
 
@@ -382,14 +358,14 @@ def starving_deck(corner, lock, vvirt):
     Every stage node is held at VDD, so the stage devices are off or send their noise
     to the stage node, and vvirt's sensed current holds only the starving paths.
     """
-    lines = noise_lines(ring_controls(loop.ring_fixture(corner, "starving devices' noise"),
+    lines = noise_lines(ring_controls(ring_fixture(corner, "starving devices' noise"),
                                       lock, corner.vdd))
     control = lines.index(".control")
     holds = sensed("xring.vvirt", vvirt, "vvirt")
     holds += [f"vhold_{k} {node} 0 dc {corner.vdd:.4f}" for k, node in enumerate(HELD_NODES[:-1])]
     lines[control:control] = holds
     lines += noise_run("v(sense_vvirt)", "vvci", "starving_noise.txt") + [".endc"]
-    loop.run_deck(corner, "starving_noise", lines, ["starving_noise.txt"])
+    run_deck(corner, "starving_noise", lines, ["starving_noise.txt"])
     return read_noise(corner.work / "starving_noise.txt")
 
 
@@ -407,7 +383,7 @@ def vvirt_devices(netlist):
             if models and models[0] == 5 and {words[1], words[3]} == {"s1", "vvirt"}:
                 found.add(words[0])
     if not found:
-        raise loop.BenchError(f"{netlist}: no ring device joins s1 to vvirt")
+        raise BenchError(f"{netlist}: no ring device joins s1 to vvirt")
     return found
 
 
@@ -422,7 +398,7 @@ def stage_rate(frequencies, noise, phases, isf, isf_vvirt, joined):
     h = periodic(phases, isf, np.arange(NOISE_PHASES) / NOISE_PHASES)
     names = set(noise[0]["devices"])
     if any(set(point["devices"]) != names for point in noise):
-        raise loop.BenchError("ring noise: the phases list different devices")
+        raise BenchError("ring noise: the phases list different devices")
     white = np.zeros(len(frequencies))
     flicker = np.zeros(len(frequencies))
     for name in names:
@@ -440,7 +416,7 @@ def stage_rate(frequencies, noise, phases, isf, isf_vvirt, joined):
 def ring(corner, lock, pool):
     """Timing density of the free-running ring, and its ISF."""
     period = 1 / lock["f_hz"]
-    runs = {name: pool.submit(loop.run_deck, corner, name,
+    runs = {name: pool.submit(run_deck, corner, name,
                               kick_deck(corner, name, lock, period, charge), [f"{name}.txt"])
             for name, charge in (("ring_plain", 0.0), ("ring_kicked", KICK_CHARGE))}
     for job in runs.values():
@@ -453,7 +429,7 @@ def ring(corner, lock, pool):
     phases, shifts = kick_shifts(*edges, kick_times(period))
     phases, isf, isf_vvirt = phases[:KICKS], shifts[:KICKS] / KICK_CHARGE, shifts[KICKS:] / KICK_CHARGE
     if np.max(np.abs(isf)) == 0 or np.max(np.abs(isf_vvirt)) == 0:
-        raise loop.BenchError("ring kicks: no timing shift from the kicks")
+        raise BenchError("ring kicks: no timing shift from the kicks")
     ring_period = float(np.median(np.diff(edges[0][-20:])))
     say(f"ISF of s1 from {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC: rms "
         f"{np.sqrt(np.mean(isf ** 2)):.3e} s/C, mean {np.mean(isf):.3e} s/C; vvirt from "
@@ -492,8 +468,8 @@ def pump_deck(corner, lock, codes):
     lines = noise_lines(corner.preamble("pump noise, both switches on", core=False))
     lines += [
         "xbias vdd 0 vdd 0 ibias vhalf bias",
-        "xcp vdd 0 ibias vdd vdd 0 0 " + " ".join(loop.code_nodes("ip", codes["ip"], loop.IP_BITS)
-                                                 + loop.code_nodes("ii", codes["ii"], loop.II_BITS))
+        "xcp vdd 0 ibias vdd vdd 0 0 " + " ".join(code_nodes("ip", codes["ip"], IP_BITS)
+                                                 + code_nodes("ii", codes["ii"], II_BITS))
         + " vci vcp cp",
         "xw_vhalf vhalf 0 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1",
         *sensed("vci", lock["vci"], "ci", ac=True),
@@ -508,10 +484,10 @@ def pump_deck(corner, lock, codes):
         *noise_run("v(sense_cp)", "vhold_cp", "pump_cp.txt"),
         ".endc",
     ]
-    text = loop.run_deck(corner, "pump_noise", lines, ["pump_ci.txt", "pump_cp.txt"])
+    text = run_deck(corner, "pump_noise", lines, ["pump_ci.txt", "pump_cp.txt"])
     nets = [line.split() for line in text.splitlines() if line.startswith("pump_net ")]
     if len(nets) != 1 or len(nets[0]) != 3:
-        raise loop.BenchError("pump noise: the net currents were not printed")
+        raise BenchError("pump noise: the net currents were not printed")
     return {"integral": read_noise(corner.work / "pump_ci.txt"),
             "proportional": read_noise(corner.work / "pump_cp.txt"),
             "net": [float(value) for value in nets[0][1:]]}
@@ -533,7 +509,7 @@ def vhalf_deck(corner, lock):
         *noise_run("v(vhalf)", "vvci", "vhalf_noise.txt"),
         ".endc",
     ]
-    loop.run_deck(corner, "vhalf_noise", lines, ["vhalf_noise.txt"])
+    run_deck(corner, "vhalf_noise", lines, ["vhalf_noise.txt"])
     return read_noise(corner.work / "vhalf_noise.txt")
 
 
@@ -557,13 +533,13 @@ def gate_deck(corner):
         *noise_run("v(sense_out)", "vin", "gate_noise.txt"),
         ".endc",
     ]
-    text = loop.run_deck(corner, "gate_noise", lines, ["gate_noise.txt"])
+    text = run_deck(corner, "gate_noise", lines, ["gate_noise.txt"])
     trips = [line.split() for line in text.splitlines() if line.startswith("gate_trip ")]
     if len(trips) != 1 or len(trips[0]) != 2:
-        raise loop.BenchError("gate noise: the switching point was not printed")
+        raise BenchError("gate noise: the switching point was not printed")
     trip = float(trips[0][1])
     if not 0.3 * corner.vdd < trip < 0.7 * corner.vdd:
-        raise loop.BenchError(f"gate noise: switching point {trip:.3f} V")
+        raise BenchError(f"gate noise: switching point {trip:.3f} V")
     return read_noise(corner.work / "gate_noise.txt"), trip
 
 
@@ -586,14 +562,14 @@ def pump_timing(frequencies, noise, current, on_time):
     spice = noise["frequency"]
     flicker = on_grid(frequencies, spice, np.maximum(noise["flicker"], 1e-60))
     white = white_level(spice, noise["white"])
-    return (on_time / current) ** 2 * flicker + white * on_time * loop.T_REF / current ** 2
+    return (on_time / current) ** 2 * flicker + white * on_time * T_REF / current ** 2
 
 
 def white_level(spice, white):
     """Level of a white part, from its median over 1 to 100 MHz."""
     band = (spice >= 1e6) & (spice <= 1e8)
     if np.count_nonzero(band) < 3:
-        raise loop.BenchError("a .noise sweep has too few points between 1 and 100 MHz")
+        raise BenchError("a .noise sweep has too few points between 1 and 100 MHz")
     return float(np.median(np.asarray(white)[band]))
 
 
@@ -601,41 +577,39 @@ def temperature():
     try:
         return float(os.environ["SIGNOFF_TEMP"])
     except KeyError:
-        raise loop.BenchError("environment variable SIGNOFF_TEMP is not set") from None
+        raise BenchError("environment variable SIGNOFF_TEMP is not set") from None
     except ValueError:
-        raise loop.BenchError(f"SIGNOFF_TEMP is '{os.environ['SIGNOFF_TEMP']}'") from None
+        raise BenchError(f"SIGNOFF_TEMP is '{os.environ['SIGNOFF_TEMP']}'") from None
 
 
 def budget(corner, blocks, result):
     """Jitter figures of the locked loop at N = 16 and the model's lock point, at this corner."""
-    import model
-
     say(NOTE)
-    before = loop.RUNS.points
+    before = RUNS.points
     table, pumps, caps, timing = blocks["table"], blocks["pumps"], blocks["caps"], blocks["timing"]
-    n = loop.N_LOCK
-    code = result["range"] * loop.RANGE_HIGH + result["band"]
-    f_hz, k_i, k_p = model.ring_gains(table, code, result["vci"], corner.vdd)
+    n = N_LOCK
+    code = result["range"] * RANGE_HIGH + result["band"]
+    f_hz, k_i, k_p = ring_gains(table, code, result["vci"], corner.vdd)
     lock = {"code": code, "vci": result["vci"], "f_hz": f_hz, "k_i": k_i, "k_p": k_p}
     say(f"lock point at N = {n}: code {code}, vci {result['vci']:.4f} V, {f_hz / 1e6:.1f} MHz, "
         f"K_I {k_i / 1e6:.0f} MHz/V, K_P {k_p / 1e6:.0f} MHz/V, ip {result['ip']}, ii {result['ii']}")
 
     # Build the loop transfer from the model's own constants
-    hold = model.hold_fraction(timing)
+    hold = hold_fraction(timing)
     i_p = result["ip"] * pumps["i_p_per_code"]
     i_i = result["ii"] * pumps["i_i_per_code"]
-    beta_p, beta_i = model.betas(n, i_p, i_i, k_p, k_i, caps, hold)
-    landing = (timing["pfd_delay_ns"] + timing["cp_delay_ns"]) / (loop.T_REF * 1e9)
+    beta_p, beta_i = betas(n, i_p, i_i, k_p, k_i, caps, hold)
+    landing = (timing["pfd_delay_ns"] + timing["cp_delay_ns"]) / (T_REF * 1e9)
     carry = caps["vcp_parasitic"] / (caps["c2"] + caps["vcp_parasitic"])
     frequencies = band_grid()
-    wide = np.logspace(4, math.log10(0.5 / loop.T_REF), 3000)
-    bandwidth = model.bandwidth_hz(wide, transfers(wide, beta_p, beta_i, hold, landing, carry)["input"])
+    wide = np.logspace(4, math.log10(0.5 / T_REF), 3000)
+    bandwidth = bandwidth_hz(wide, transfers(wide, beta_p, beta_i, hold, landing, carry)["input"])
     say(f"loop: beta_P {beta_p:.3f}, beta_I {beta_i:.4f}, hold {hold:.3f}, landing {landing:.3f}, "
         f"carry {carry:.3f}; -3 dB at {bandwidth / 1e6:.2f} MHz against the model run's "
         f"{result['bw_mhz']:.2f} MHz")
     if abs(bandwidth / (result["bw_mhz"] * 1e6) - 1) > BW_TOLERANCE:
-        raise loop.BenchError(f"the noise loop's bandwidth {bandwidth / 1e6:.2f} MHz is more than "
-                              f"{BW_TOLERANCE:.0%} from the model run's {result['bw_mhz']:.2f} MHz")
+        raise BenchError(f"the noise loop's bandwidth {bandwidth / 1e6:.2f} MHz is more than "
+                         f"{BW_TOLERANCE:.0%} from the model run's {result['bw_mhz']:.2f} MHz")
     paths = transfers(frequencies, beta_p, beta_i, hold, landing, carry)
     gain = {name: np.abs(value) ** 2 for name, value in paths.items()}
 
@@ -643,8 +617,8 @@ def budget(corner, blocks, result):
     planned = planned_points(1 / f_hz)
     say(f"ring kicks: {planned} time points planned for the plain and the kicked run")
     if planned > POINT_BUDGET:
-        raise loop.BenchError(f"the ring kicks would take {planned} time points, more than "
-                              f"{POINT_BUDGET}")
+        raise BenchError(f"the ring kicks would take {planned} time points, more than "
+                         f"{POINT_BUDGET}")
 
     # Run the decks, three at a time
     def other_blocks():
@@ -726,14 +700,14 @@ def budget(corner, blocks, result):
                "jitter_no_ref_ps": rms_ps(frequencies, without),
                **{f"jitter_{name}_ps": jitter[name] for name in SOURCES},
                "ring_l1mhz_dbc": l1mhz}
-    points = loop.RUNS.points - before
+    points = RUNS.points - before
     say("jitter 10 kHz to 25 MHz at " + f"{f_hz / 1e6:.0f} MHz: "
         + ", ".join(f"{name} {value:.2f} ps" for name, value in jitter.items())
         + f"; total {figures['jitter_rms_ps']:.2f} ps, {figures['jitter_no_ref_ps']:.2f} ps "
         f"without the reference; {points} accepted time points")
     if points > POINT_BUDGET:
-        raise loop.BenchError(f"the noise budget took {points} accepted time points, more than "
-                              f"{POINT_BUDGET}")
+        raise BenchError(f"the noise budget took {points} accepted time points, more than "
+                         f"{POINT_BUDGET}")
 
     (corner.work / "noise.json").write_text(json.dumps({
         "note": NOTE,

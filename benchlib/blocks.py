@@ -1,0 +1,277 @@
+"""Pumps, filter and core decks"""
+
+import math
+
+from benchlib import measure
+from benchlib.bench import ROOT, BenchError
+from benchlib.design import BAND_BITS, II_BITS, IP_BITS, N_LOCK, T_REF
+from benchlib.spice import CORE, code_nodes, run_deck
+
+RIPPLE_MHZ = 10.0
+
+
+# Pumps and filter at the corner
+def pump_currents(corner, ip_code, ii_code):
+    """Proportional and integral currents, up and dn, into VDD/2."""
+    half = corner.vdd / 2
+    ip_bits = code_nodes("ip", ip_code, IP_BITS)
+    ii_bits = code_nodes("ii", ii_code, II_BITS)
+    lines = corner.preamble("pump currents", core=False)
+    lines += [
+        "xbias vdd 0 vdd 0 ibias vhalf bias",
+        "xcp vdd 0 ibias up dn 0 0 " + " ".join(ip_bits + ii_bits) + " vci vcp cp",
+        f"vvci vci 0 {half}",
+        f"vvcp vcp 0 {half}",
+        "vup up 0 0",
+        "vdn dn 0 0",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "echo pumps off $&i(vvci) $&i(vvcp)",
+        "alter vup dc = {vdd}",
+        "op",
+        "echo pumps up $&i(vvci) $&i(vvcp)",
+        "alter vup dc = 0",
+        "alter vdn dc = {vdd}",
+        "op",
+        "echo pumps dn $&i(vvci) $&i(vvcp)",
+        ".endc",
+    ]
+    text = run_deck(corner, "pumps", lines, [])
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "pumps":
+            found[words[1]] = [float(word) for word in words[2:]]
+    if sorted(found) != ["dn", "off", "up"] or not all(
+            math.isfinite(value) for pair in found.values() for value in pair):
+        raise BenchError("pump currents were not printed")
+    (ci_off, cp_off), (ci_up, cp_up), (ci_dn, cp_dn) = found["off"], found["up"], found["dn"]
+    # ngspice counts current into a source's positive node, so up (a sink) reads negative
+    up_p, dn_p = cp_off - cp_up, cp_dn - cp_off
+    i_p = 0.5 * (up_p + dn_p)
+    i_i = 0.5 * ((ci_off - ci_up) + (ci_dn - ci_off))
+    if i_p <= 0 or i_i <= 0:
+        raise BenchError(f"pump currents have the wrong sign: I_P {i_p:.3e} A, I_I {i_i:.3e} A")
+    return {"i_p_per_code": i_p / ip_code, "i_i_per_code": i_i / ii_code,
+            "up_dn_mismatch_pct": 100 * (up_p - dn_p) / i_p}
+
+
+def filter_caps(corner):
+    """C1 at vci and the held C2 at vcp, from a 1 MHz small-signal run of srlf."""
+    half = corner.vdd / 2
+    lines = corner.preamble("filter capacitors", core=False)
+    lines += [
+        "xsrlf vdd 0 vci vcp vhalf 0 vdd 0 0 vdd srlf",
+        f"vvhalf vhalf 0 {half}",
+        f"vvci vci 0 dc {half} ac 1",
+        f"vvcp vcp 0 dc {half} ac 0",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 1meg 1meg",
+        "let c1 = abs(imag(i(vvci)))/(2*pi*1e6)",
+        "echo caps c1 $&c1",
+        "alter vvci ac = 0",
+        "alter vvcp ac = 1",
+        "ac lin 1 1meg 1meg",
+        "let c2 = abs(imag(i(vvcp)))/(2*pi*1e6)",
+        "echo caps c2 $&c2",
+        ".endc",
+    ]
+    text = run_deck(corner, "caps", lines, [])
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "caps":
+            found[words[1]] = float(words[2])
+    if sorted(found) != ["c1", "c2"] or not all(value > 0 for value in found.values()):
+        raise BenchError("filter capacitors were not printed")
+    return found
+
+
+def vcp_parasitic(corner, ring):
+    """Capacitance on vcp beside the held C2, in all and of the ring's gates alone."""
+    half = corner.vdd / 2
+    band_bits = code_nodes("band", ring["band"], BAND_BITS)
+    lines = corner.preamble("vcp parasitic", core=False)
+    lines += [
+        "xring vdd 0 vci vcp " + " ".join(band_bits) + " tap ring",
+        "xbias vdd 0 vdd 0 ibias vhalf bias",
+        "xcp vdd 0 ibias 0 0 0 0 " + " ".join(["0"] * (IP_BITS + II_BITS)) + " vci_pump vcp_pump cp",
+        "xw_vcp vcp_pump 0 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1",
+        f"vvci vci 0 {ring['vci']:.5f}",
+        f"vvci_pump vci_pump 0 {ring['vci']:.5f}",
+        f"vvcp vcp 0 dc {half} ac 1",
+        f"vvcp_pump vcp_pump 0 dc {half} ac 1",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 1meg 1meg",
+        "let ring = abs(imag(i(vvcp)))/(2*pi*1e6)",
+        "let rest = abs(imag(i(vvcp_pump)))/(2*pi*1e6)",
+        "echo vcp_parasitic $&ring $&rest",
+        ".endc",
+    ]
+    text = run_deck(corner, "vcp_parasitic", lines, [])
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "vcp_parasitic":
+            ring_part, rest = float(words[1]), float(words[2])
+            if ring_part > 0 and rest > 0:
+                return ring_part, ring_part + rest
+    raise BenchError("vcp parasitic capacitance was not printed")
+
+
+# vcp and VDD/2 nodes
+def vcp_node(corner, band, vci):
+    """Capacitance on vcp with both C2 switches open, and with C2A held.
+
+    The first stays on the node across a swap; the difference is the held C2
+    as vcp sees it, switches included.
+    """
+    half = corner.vdd / 2
+    found = {}
+    for name, switches in (("open", "0 0 vdd vdd"), ("held", "vdd 0 0 vdd")):
+        lines = corner.preamble(f"vcp node, C2 switches {name}", core=False)
+        lines += [
+            "xring vdd 0 vci vcp " + " ".join(code_nodes("band", band, BAND_BITS)) + " tap ring",
+            "xbias vdd 0 vdd 0 ibias vhalf bias",
+            "xcp vdd 0 ibias 0 0 0 0 " + " ".join(["0"] * (IP_BITS + II_BITS))
+            + " vci vcp cp",
+            f"xsrlf vdd 0 vci vcp vhalf 0 {switches} srlf",
+            "xw_vcp vcp 0 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1",
+            f"vvci vci 0 {vci:.5f}",
+            f"vvcp vcp 0 dc {half:.5f} ac 1",
+            ".control",
+            "set num_threads=1",
+            "ac lin 1 1meg 1meg",
+            "let c = abs(imag(i(vvcp)))/(2*pi*1e6)",
+            "echo vcp_node $&c",
+            ".endc",
+        ]
+        text = run_deck(corner, f"vcp_{name}", lines, [])
+        values = [line.split() for line in text.splitlines() if line.startswith("vcp_node ")]
+        if len(values) != 1 or len(values[0]) != 2:
+            raise BenchError(f"vcp node ({name}) was not printed")
+        found[name] = float(values[0][1])
+    if not 0 < found["open"] < found["held"]:
+        raise BenchError(f"vcp node: {found['open']:.3e} F open, {found['held']:.3e} F held")
+    return found["held"] - found["open"], found["open"]
+
+
+def vhalf_transfer(corner):
+    """Transfer of the supply onto the VDD/2 node, and of the reset level against VDD, at DC
+    and at the ripple frequency, with one C2 in reset as in lock."""
+    half = corner.vdd / 2
+    lines = corner.preamble("VDD/2 node against the supply", core=False)
+    lines = [line.replace("vsupply vdd 0 {vdd}", "vsupply vdd 0 dc {vdd} ac 1") for line in lines]
+    lines += [
+        "xbias vdd 0 vdd 0 ibias vhalf bias",
+        "xsrlf vdd 0 vci vcp vhalf 0 0 vdd vdd 0 srlf",
+        "xw_vhalf vhalf 0 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1",
+        f"vvci vci 0 {half:.5f}",
+        f"vvcp vcp 0 {half:.5f}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for name, hertz in (("dc", 1.0), ("ripple", RIPPLE_MHZ * 1e6)):
+        lines += [
+            f"ac lin 1 {hertz:.6e} {hertz:.6e}",
+            f"let follow_{name} = abs(v(vhalf))",
+            f"let drop_{name} = abs(1 - v(vhalf))",
+            f"echo vhalf_{name} $&follow_{name} $&drop_{name}",
+        ]
+    lines.append(".endc")
+    text = run_deck(corner, "vhalf", lines, [])
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in ("vhalf_dc", "vhalf_ripple"):
+            found[words[0]] = (float(words[1]), float(words[2]))
+    if set(found) != {"vhalf_dc", "vhalf_ripple"}:
+        raise BenchError("vhalf deck: the transfer was not printed at both frequencies")
+    return vhalf_follow(found["vhalf_dc"], found["vhalf_ripple"], RIPPLE_MHZ * 1e6)
+
+
+def vhalf_follow(dc, ripple, hertz):
+    """First-order fit of the reset level's drop against VDD from its magnitude at DC and at
+    one frequency: drop(s) = g / (1 + s tau)."""
+    follow_dc, drop_dc = dc
+    follow_ripple, drop_ripple = ripple
+    if not 0 < drop_ripple < drop_dc < 1:
+        raise BenchError(f"vhalf deck: drop {drop_dc:.4f} at DC and {drop_ripple:.4f} at "
+                         f"{hertz / 1e6:.0f} MHz do not fall as one pole would")
+    tau = math.sqrt((drop_dc / drop_ripple) ** 2 - 1) / (2 * math.pi * hertz)
+    return {"follow_dc": follow_dc, "follow_ripple": follow_ripple, "drop_dc": drop_dc,
+            "drop_ripple": drop_ripple, "tau_ns": tau * 1e9}
+
+
+# Core deck
+def behavioural_core(corner, ring, caps):
+    """pll_core with ring, pva and divider replaced by the fitted behavioural model."""
+    params = (f"f_lock={ring['f_hz']:.6e} vci_lock={ring['vci']:.5f} vcp_lock={corner.vdd / 2:.5f} "
+              f"k_i={ring['k_i']:.5e} k_p={ring['k_p']:.5e} n={N_LOCK} high={corner.vdd} "
+              f"c_vcp={caps['vcp_ring']:.4e}")
+    lines = []
+    for line in CORE.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("xring", "xpva"):
+            continue
+        if words and words[0] == "xdivider":
+            line = f"xosc vdd vss vci vcp ring_out clkout clkfb fb fbq osc_div_behavioural {params}"
+        lines.append(line)
+    path = corner.work / "pll_core_behavioural.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, probes, behavioural=False,
+              presets=None):
+    """Core deck from ref to fb.
+
+    presets gives vci, vcp, c2a, c2b or the pumps' dump nodes (hold_p, hold_i) a
+    starting level, and None leaves it free.
+    """
+    band_bits = code_nodes("band", ring["band"], BAND_BITS)
+    ip_bits = code_nodes("ip", codes["ip"], IP_BITS)
+    ii_bits = code_nodes("ii", codes["ii"], II_BITS)
+    nload_bits = code_nodes("nload", N_LOCK - 1, 4)
+    edge = 80e-12
+    half = corner.vdd / 2
+    start = {"vci": ring["vci"], "vcp": half, "c2a": half, "c2b": half, **(presets or {})}
+    preset_nodes = {"vci": "xcore.vci", "vcp": "xcore.vcp", "c2a": "xcore.xsrlf.c2a",
+                    "c2b": "xcore.xsrlf.c2b", "hold_p": "xcore.xcp.hold_p",
+                    "hold_i": "xcore.xcp.hold_i"}
+    lines = corner.preamble(name, core=not behavioural)
+    if behavioural:
+        lines += [f".include {ROOT / 'benches' / 'behavioural.spice'}",
+                  f".include {behavioural_core(corner, ring, codes['caps'])}"]
+    lines += [
+        # Reference and enable through kit buffers with real edges
+        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_delay:.4e} {edge:.1e} {edge:.1e} "
+        f"{T_REF / 2 - edge:.4e} {T_REF:.4e})",
+        "xrefbuf refsrc 0 0 vbench vbench ref sky130_fd_sc_hd__buf_4",
+        f"vensrc ensrc 0 pwl(0 0 {enable_at:.4e} 0 {enable_at + edge:.4e} {{vdd}})",
+        "xenbuf ensrc 0 0 vbench vbench pfd_en sky130_fd_sc_hd__buf_2",
+        "xcore vdd 0 ref vdd 0 pfd_en vdd 0 0 0 vdd "
+        + " ".join(band_bits + ip_bits + ii_bits + nload_bits)
+        + " 0 0 clkout fb fbq wide pll_core",
+        "xload clkout 0 0 vbench vbench clkbuf_in sky130_fd_sc_hd__clkbuf_16",
+        "xcl clkout 0 sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6 MF=1",
+        "xfbload fb 0 0 vbench vbench fb_in sky130_fd_sc_hd__inv_2",
+        ".ic " + " ".join(f"v({preset_nodes[node]})={level:.5f}" for node, level in start.items()
+                          if level is not None)
+        + ("" if behavioural else f" v(xcore.xring.s1)=0 v(xcore.xring.vvirt)={ring['vvirt']:.4f}"),
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"tran 10p {stop:.4e} 0 {'200p' if behavioural else '20p'}",
+        f"wrdata {name}.txt " + " ".join(probes),
+        ".endc",
+    ]
+    return lines
+
+
+def edges_of(data, node, vdd, skip_before=0.0):
+    edges = measure.crossings(data["time"], data[node], vdd / 2, rising=True)
+    return edges[edges >= skip_before]

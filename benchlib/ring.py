@@ -1,0 +1,214 @@
+"""Ring tuning"""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from benchlib import measure
+from benchlib.bench import BenchError, speaker
+from benchlib.design import RANGE_HIGH
+from benchlib.spice import run_deck
+
+VVIRT_GUESS = 0.6
+BAND_TOLERANCE = 4 / 3
+
+# Ring probe runs
+BANDS_NS = 30
+BANDS_FIRST = 3
+TUNE_THREADS = 3
+RING_SKIP = 4
+RING_EDGES = 6
+RING_SWING = 0.3
+RING_TRIES = 4
+RING_LONGEST_NS = 3000
+RUN_MARGIN = 1.25
+RUN_GROWTH = 1.5
+RUN_BLIND = 3.0
+
+say = speaker("loop")
+
+
+# Oscillator at the corner
+def ring_fixture(corner, title):
+    """Ring loaded by the pva and its next stages, up to the start of the control block."""
+    lines = corner.preamble(title, core=False)
+    lines += [
+        "xring rvdd 0 vci vcp rg b2 b1 b0 tap ring",
+        "xpva rvdd 0 tap 0 rvdd clkout clkfb pva",
+        "xdivin1 clkfb 0 0 rvdd rvdd div_in1 sky130_fd_sc_hd__inv_2",
+        "xdivin2 clkfb 0 0 rvdd rvdd div_in2 sky130_fd_sc_hd__inv_2",
+        "xload clkout 0 0 vbench vbench clkbuf_in sky130_fd_sc_hd__clkbuf_16",
+        "xcl clkout 0 sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6 MF=1",
+        "xw_tap tap 0 sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1",
+        "vrvdd rvdd 0 {vdd}",
+        "vvci vci 0 0.9",
+        "vvcp vcp 0 0.9",
+        "vrg rg 0 0",
+        "vb2 b2 0 0",
+        "vb1 b1 0 0",
+        "vb0 b0 0 0",
+        f".ic v(xring.s1)=0 v(xring.vvirt)={VVIRT_GUESS * corner.vdd:.3f}",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+    ]
+    return lines
+
+
+def longer_run_ns(edges, stop_ns, needed):
+    """Length of a rerun that gives needed rising edges, from the edges (s) of a run of stop_ns.
+
+    The rerun keeps the start-up before the first edge and adds the periods seen, with a
+    margin. With fewer than two edges there is no period to go by, so it is RUN_BLIND times
+    longer. It is never less than RUN_GROWTH times the run it follows.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not (math.isfinite(stop_ns) and stop_ns > 0) or needed < 2:
+        raise BenchError(f"rerun length: bad run length {stop_ns} ns or edge count {needed}")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise BenchError("rerun length: edges are not a list of times")
+    if edges.size and (edges[0] < 0 or edges[-1] > stop_ns * 1.001e-9 or np.any(np.diff(edges) <= 0)):
+        raise BenchError("rerun length: edges are not rising times inside the run")
+    if edges.size < 2:
+        return RUN_BLIND * stop_ns
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    length = (edges[0] + RUN_MARGIN * (needed - 1) * period) * 1e9
+    return max(length, RUN_GROWTH * stop_ns)
+
+
+def ring_deck(corner, name, points, stop_ns=40):
+    """Ring loaded by pva; one transient for each point, rerun longer where it gives too few edges.
+
+    A point is a dict of the ring's controls (band, vci, vcp, vdd). The frequencies come back
+    in the order of the points, and corner.last_vvirt holds each point's virtual supply.
+    """
+    def levels(point):
+        yield "vrvdd", point["vdd"]
+        yield "vvci", point["vci"]
+        yield "vvcp", point["vcp"]
+        for bit in (2, 1, 0):
+            yield f"vb{bit}", point["vdd"] * (point["band"] >> bit & 1)
+        yield "vrg", point["vdd"] * (point["band"] >> 3 & 1)
+
+    def describe(point):
+        return ", ".join(f"{key} {value:g}" for key, value in point.items())
+
+    needed = RING_SKIP + RING_EDGES
+    frequencies, vvirt = [None] * len(points), [None] * len(points)
+    stops = dict.fromkeys(range(len(points)), float(stop_ns))
+    for attempt in range(RING_TRIES):
+        deck = name if attempt == 0 else f"{name}_longer{attempt}"
+        lines = ring_fixture(corner, f"ring tuning {deck}")
+        for index, stop in stops.items():
+            lines += [f"alter {source} dc = {level}" for source, level in levels(points[index])]
+            lines += [
+                f"tran 20p {stop:.1f}n 0 20p",
+                f"wrdata {deck}_{index}.txt v(tap) v(xring.vvirt)",
+                "destroy all",
+            ]
+        lines += [".endc"]
+        run_deck(corner, deck, lines, [f"{deck}_{index}.txt" for index in stops])
+
+        # Count each run's edges, and size a rerun for those with too few
+        longer = {}
+        for index in stops:
+            data = measure.read_wrdata(corner.work / f"{deck}_{index}.txt")
+            t, tap = data["time"], data["v(tap)"]
+            level = 0.5 * (tap.max() + tap.min())
+            swings = tap.max() - tap.min() >= RING_SWING
+            edges = measure.crossings(t, tap, level) if swings else np.array([])
+            if edges.size < needed:
+                longer[index] = longer_run_ns(edges, t[-1] * 1e9, needed)
+                continue
+            frequencies[index] = measure.frequency_hz(t, tap, level, skip=RING_SKIP)
+            vvirt[index] = measure.mean_over(t, data["v(xring.vvirt)"], t[-1] / 2, t[-1])
+        if not longer:
+            corner.last_vvirt = vvirt
+            return frequencies
+        if attempt == RING_TRIES - 1:
+            break
+
+        # A ring this slow is broken, and its rerun would only eat the bench's time
+        slow = [index for index, stop in longer.items() if stop > RING_LONGEST_NS]
+        if slow:
+            raise BenchError(f"{deck}: {len(slow)} runs would need more than {RING_LONGEST_NS} ns "
+                             f"for {needed} edges: " + "; ".join(describe(points[i]) for i in slow))
+        say(f"{deck}: {len(longer)} of {len(stops)} runs gave fewer than {needed} edges, "
+            f"rerun at " + ", ".join(f"{stop:.0f}" for stop in longer.values()) + " ns")
+        stops = longer
+    raise BenchError(f"{name}: fewer than {needed} edges after {RING_TRIES} runs: "
+                     + "; ".join(describe(points[i]) for i in longer))
+
+
+def ring_points(corner, name, points, stop_ns=40):
+    """Frequencies of points that need no virtual supply level, each in its own deck, side by side."""
+    with ThreadPoolExecutor(TUNE_THREADS) as pool:
+        jobs = [pool.submit(ring_deck, corner, f"{name}{index}", [point], stop_ns)
+                for index, point in enumerate(points)]
+        return [job.result()[0] for job in jobs]
+
+
+def tune(corner, target_hz):
+    """Band nearest the target in ratio at mid control, then vci for the target."""
+    half = corner.vdd / 2
+
+    def at(band, vci, **changes):
+        return {"band": band, "vci": vci, "vcp": half, "vdd": corner.vdd, **changes}
+
+    # Probe the fastest bands of a range with a short run, and the slower ones
+    # only while every band so far runs above the target, since the nearest band
+    # in ratio is the last one above the target or the first one below it
+    def probe(first, name):
+        found = ring_points(corner, name, [at(first + band, half) for band in range(BANDS_FIRST)],
+                            stop_ns=BANDS_NS)
+        if found[-1] > target_hz:
+            found += ring_points(corner, f"{name}_slow",
+                                 [at(first + band, half) for band in range(BANDS_FIRST, 8)],
+                                 stop_ns=BANDS_NS)
+        return found
+
+    mid = probe(0, "bands")
+    say("band frequencies at VDD/2: " + ", ".join(f"{f / 1e6:.0f}" for f in mid) + " MHz")
+    codes = dict(enumerate(mid))
+
+    # Take the high current range, as the band search does, only where the
+    # fastest low band falls short of the target by more than its tolerance
+    if target_hz / mid[0] > BAND_TOLERANCE:
+        high_range = probe(RANGE_HIGH, "high_bands")
+        say("high range at VDD/2: " + ", ".join(f"{f / 1e6:.0f}" for f in high_range) + " MHz")
+        codes.update({RANGE_HIGH + band: f for band, f in enumerate(high_range)})
+    band = min(codes, key=lambda code: abs(math.log(codes[code] / target_hz)))
+
+    # Secant search on vci in the chosen band
+    low, high = 0.45, corner.vdd - 0.45
+    f_low, f_high = ring_points(corner, "ends", [at(band, low), at(band, high)])
+    if not f_high < target_hz < f_low:
+        raise BenchError(f"band {band} spans {f_high / 1e6:.0f} to {f_low / 1e6:.0f} MHz, "
+                         f"not {target_hz / 1e6:.0f} MHz")
+    x0, f0, x1, f1 = low, f_low, high, f_high
+    vci = None
+    for step in range(6):
+        vci = x1 + (target_hz - f1) * (x1 - x0) / (f1 - f0)
+        vci = min(max(vci, low), high)
+        (frequency,) = ring_deck(corner, f"search{step}", [at(band, vci)])
+        vvirt = corner.last_vvirt[0]
+        x0, f0, x1, f1 = x1, f1, vci, frequency
+        if abs(frequency / target_hz - 1) < 2e-3:
+            break
+    else:
+        raise BenchError("vci search did not reach the target within 0.2 %")
+
+    # Gains about the lock point
+    dv = 0.02
+    f_ci, f_cp, f_supply = ring_points(corner, "gains", [
+        at(band, vci + dv),
+        at(band, vci, vcp=half + dv),
+        at(band, vci + dv, vcp=half + dv, vdd=corner.vdd + dv),
+    ])
+    k_i = (frequency - f_ci) / dv
+    k_p = (frequency - f_cp) / dv
+    sensitivity = ((f_supply - frequency) / frequency) / (dv / corner.vdd)
+    return {"band": band, "vci": vci, "vvirt": vvirt, "f_hz": frequency, "k_i": k_i, "k_p": k_p,
+            "supply_sensitivity": sensitivity, "f_mid": mid}

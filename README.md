@@ -261,7 +261,7 @@ describes its parameters, trace and assertions.
 
 ngspice has no periodic noise analysis, and its devices are silent in a
 transient run, so the jitter is an estimate from simulated sensitivities and
-device noise. The `model` bench runs the budget (`benches/noise.py`) at tt, at
+device noise. The `model` bench runs the budget (`benchlib/noise.py`) at tt, at
 N = 16 and the lock point that the model's own calibration chose. Each source
 is shaped by the z-domain loop built from the model's fitted constants (beta_P,
 beta_I, the hold fraction, the `vcp` node's carry and where the integral step
@@ -469,7 +469,7 @@ limit is the only bound in minutes.
 | `vco gains` | `make vco-gains`, outside CI: the `vco` bench at the four corners, then gains in the bands nearest 400 and 800 MHz and supply steps of 3 % in band 0 and the bands nearest 400 and 800 MHz of each range | the `vco` figures, K_I, K_P, `supply_sens_max`, `supply_sens_boost_max` |
 | `ring` | `benches/ring.sp`, a plain deck in `signoff/ring.toml`: the extracted ring alone in its fastest band at `vci` = 0.45 V and `vcp` at VDD/2, loaded by the tap wire and a kit `inv_2` | `f_top_mhz` |
 | `duty` | `benches/duty.py`, ring driving the pva in band 1 and band 5 at `vci` = `vcp` = VDD/2, eight mismatch samples a corner, duty over 50 cycles after 300 ns of settling | `min_pct`, `max_pct` of `clkout` |
-| `model` | `benches/loop.py model` (`benches/model.py`): the ring's band table (the high range only where the search can take it), gains and supply sensitivity, the pumps, C1, C2, the `vcp` node, the detector's pulse limit, the detector and phase timing and the VDD/2 node's transfer from the supply (`vhalf` deck) measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine; at N = 8 and 16 a 90 mV supply step in lock and back; two more runs at N = 16 with the integral pump 1.25 times its trimmed current stop the reference for 5 us, in lock and inside a ride-through, and start it again; at tt the noise budget (see Noise and spurs) | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, `supply_sens_max` (largest supply sensitivity of the bands in its table), trimmed codes, Δcount, `ref_loss_drift_pct` (change of the `fb` period after the 5 us, the worse of both losses), `ref_loss_relock_us`, `step_error_ns`, `step_oe_drops`, `step_restarts`, `step_missing_pulses`, `limit_over_step`, `vhalf_follow_dc`, `vhalf_follow_10mhz`, `vhalf_drop_10mhz`; at tt `jitter_rms_ps`, `jitter_no_ref_ps`, `jitter_ring_ps` and the other sources' shares, `ring_l1mhz_dbc` |
+| `model` | `benches/model.py`: the ring's band table (the high range only where the search can take it), gains and supply sensitivity, the pumps, C1, C2, the `vcp` node, the detector's pulse limit, the detector and phase timing and the VDD/2 node's transfer from the supply (`vhalf` deck) measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine; at N = 8 and 16 a 90 mV supply step in lock and back; two more runs at N = 16 with the integral pump 1.25 times its trimmed current stop the reference for 5 us, in lock and inside a ride-through, and start it again; at tt the noise budget (see Noise and spurs) | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, `supply_sens_max` (largest supply sensitivity of the bands in its table), trimmed codes, Δcount, `ref_loss_drift_pct` (change of the `fb` period after the 5 us, the worse of both losses), `ref_loss_relock_us`, `step_error_ns`, `step_oe_drops`, `step_restarts`, `step_missing_pulses`, `limit_over_step`, `vhalf_follow_dc`, `vhalf_follow_10mhz`, `vhalf_drop_10mhz`; at tt `jitter_rms_ps`, `jitter_no_ref_ps`, `jitter_ring_ps` and the other sources' shares, `ring_l1mhz_dbc` |
 | `spur` | `benches/spur.py`, eight mismatch samples a corner: the lock point and gains of the extracted ring at 800 MHz, then the detector, pumps, filter, phases and bias on transistors with the behavioural oscillator, 14 reference cycles from the standing error (see Noise and spurs) | `largest_dbc`, `spur_fref_dbc`, `spur_half_dbc`, the same tones through `vcp` and `vci` alone, `standing_error_ps`, `vcp_ripple_mv`, `loop_points` |
 | `lock` | `benches/loop.py lock`, block measurements at the corner, pump codes from the loop equations (with the `vcp` node's carry), the settling run and the transistor run, and the model's response to the same step | `start_error_ns`, `residual_ps`, `count_error`, `correction_sign`, `power_mw`, `agreement_pct` |
 | `logic` | `benches/logic.py`, run once with no analog corner: the reset test in Icarus, then `pll_ctrl` around the model in 47 self-checking cases (N = 8 to 16 at the ss_cold figures, N = 8, 9 and 16, targets at every band switch point, a random window phase, three calibrations that can't succeed, `NDIV` while locked and out of range, losses of lock ridden through and outlasting the relock window, a slip, a band write in lock, the reference stopped in lock and inside a ride-through, registers with no reference) | `unknown_outputs`, `cases`, `failures`, `cal_fail_cases`, lock times, `icarus_runs` |
@@ -481,10 +481,26 @@ limit is the only bound in minutes.
 
 Every bench prints `ngspice_runs` and `accepted_points` at its end, the ngspice runs that it made and
 the time points that they accepted (ngspice's `rusage accept`), and a run whose log lacks the count
-fails the bench. Measurement arithmetic (edges, periods, phase error, duty, overlap, power, cycle
-counts, accepted time points) lives in
-`benches/measure.py`, the loop arithmetic in `benches/loop.py`, the noise budget's in `benches/noise.py`
-and the spur arithmetic in `benches/spur.py`. Each has known-answer tests in `tests/`.
+fails the bench.
+
+The scripts in `benches/` are the entry points, and none of them imports another. What they
+share is kept in the `benchlib` package at the top of the repository:
+
+| module | contents |
+|---|---|
+| `bench` | the repository root, the bench error and progress lines |
+| `design` | the loop's design figures: reference, beta_P, beta_I, hold fraction, code widths |
+| `measure` | measurement arithmetic: edges, periods, phase error, duty, overlap, power, cycle counts, accepted time points |
+| `spice` | the corner from the signoff environment, deck runs with their log checks, the ngspice run count |
+| `ring` | the loaded ring fixture, its probe runs and the tuning to a target frequency |
+| `blocks` | pump currents, C1 and C2, the `vcp` node, the VDD/2 node's transfer, the core deck |
+| `front` | the standing-error deck, the detector and phase timing, the pulse limit and the overlap charge |
+| `loop_math` | pump codes from the loop equations, betas, the closed-loop response, bandwidth, peaking, TIE, the ring table's interpolation and the noise budget's transfers |
+| `rtl` | integer parameters read from `rtl/` |
+| `model` | the model's parameter file, compile, run and trace, and the lock bench's model run |
+| `noise` | the noise budget |
+
+The library and the spur arithmetic in `benches/spur.py` have known-answer tests in `tests/`.
 
 ## Transistor lock run
 
@@ -551,7 +567,7 @@ cascoded pumps at `ss_cold`, `ff_hot_low` and `ff_passhigh`, and at
 | `divider` | all four | counts N at 1.8 GHz; fastest clock 1.89 GHz at `ss_cold` (also with `fbq`, this version) and `ss_passlow`, 2.59 GHz at `ff_hot_low`, 3.11 GHz at `ff_passhigh` |
 | `ring` (`vco`) | `ff_hot_low`, this version | every `vco` row met (`reach_high_pct` 102, `reach_low_pct` 44.5, `step_max` 1.337, `target_ratio_max` 1.054); supply sensitivity 0.36 in the low range and 0.88 in the high range, which the search does not take there |
 | `pva` (`duty`) | `ff_hot_low`, this version | 49.71 % and 49.79 % in bands 1 and 5, extracted ring, no mismatch |
-| loop (`model`) | `ff_hot_low`, this version (`benches/run_local.sh ff_hot_low python3 benches/loop.py model`) | every N in the low range; bandwidth 2.94 to 4.32 MHz, peaking 0.97 dB, zero over bandwidth 0.154, lock in at most 5.16 us, supply TIE 51.9 ps with the reset level following the supply, `fb` period at most 0.47 % off after 5 us without the reference (in lock or inside a ride-through); a 90 mV supply step in lock and back gave a largest error of 1.58 ns against a limit of 4.34 ns, and `oe` never fell; on the version with the longer calibration and G_P = 117 the bandwidth reached 5.08 MHz at N = 14 |
+| loop (`model`) | `ff_hot_low`, this version (`benches/run_local.sh ff_hot_low python3 benches/model.py`) | every N in the low range; bandwidth 2.94 to 4.32 MHz, peaking 0.97 dB, zero over bandwidth 0.154, lock in at most 5.16 us, supply TIE 51.9 ps with the reset level following the supply, `fb` period at most 0.47 % off after 5 us without the reference (in lock or inside a ride-through); a 90 mV supply step in lock and back gave a largest error of 1.58 ns against a limit of 4.34 ns, and `oe` never fell; on the version with the longer calibration and G_P = 117 the bandwidth reached 5.08 MHz at N = 14 |
 | `phases`, `pfd`, `divider` | `tt`, `ss_hot`, `ff_cold`, `ss_cold`, this version | `hold` brings `vcp` within 5 mV of VDD/2 in 1.2 ns at `ff_cold` to 5.1 ns at `ss_cold`; pulses ended after 1.35 ns at `ff_cold` to 3.07 ns at `ss_cold` with `lim` high on the version before the longer limit, and after 3.55 to 7.64 ns with it (`pfd.sp` at the four corners, not at the crossings); `fbq` duty 47.7 % at `ss_cold` to 48.7 % at `ff_cold` |
 
 The detector's delay at `ff_passhigh` (1.90 ns) moves the onset of the

@@ -3,8 +3,8 @@
 The loop model is real-number SystemVerilog for Icarus Verilog (`iverilog -g2012`).
 Each analog block of `pll_core` is one module, fitted to its own transistor
 measurements at one corner, and `pll_model` wraps them around the control logic
-`pll_ctrl`. The `model` bench (`benches/model.py`, run as `benches/loop.py model`)
-measures the blocks, writes the parameter file and runs the model for N = 8 to 16.
+`pll_ctrl`. The `model` bench (`benches/model.py`) measures the blocks, writes
+the parameter file and runs the model for N = 8 to 16.
 The ring's table covers both current ranges. The bench measures the low range
 first and sizes each run of the high range from the low range's frequency at
 the same band and controls, because the high range is always the faster.

@@ -3,6 +3,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -12,6 +13,21 @@ ROOT = Path(__file__).resolve().parents[1]
 FLOW_SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
+CORNER_LIBERTY = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
+
+# Power in lock: the final netlist at tt in the logic bench's lock case at N = 16, where fbq runs
+# fastest, with the model core at the nominal figures
+POWER_SCRIPT = ROOT / "flow" / "lock_power.tcl"
+LOCK_BENCH = ROOT / "benches" / "logic"
+LOCK_PARAMS = ROOT / "tests" / "cases" / "logic_nominal.txt"
+MODEL = ROOT / "model"
+MODEL_BLOCKS = ("params", "pfd", "cp", "phases", "srlf", "ring", "pva", "divider")
+LOCK_N = 16
+SETTLE_NS = 500.0
+WINDOW_NS = 2000.0
+LOCK_CLOCKS = ("clk_ref", "fb", "fbq", "clk_host")
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+TT_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 # Folders of the stock flow under its work folder
 STAGE_PATH = Path("sky130hd") / "pll_ctrl" / "base"
@@ -189,6 +205,144 @@ def parse_power(text):
     return power
 
 
+# Power in lock
+def parse_activity_log(text):
+    """Lock time, dumped interval and clock edges from the gate-level run's log.
+
+    Every line of the testbench must be there once, and the loop must hold lock through the
+    interval, or the activity is not that of lock."""
+    patterns = {
+        "lock": r"activity: lock (NUM) us after enable",
+        "start": r"activity: dump from (NUM) ns",
+        "window": r"activity: window (NUM) ns",
+        "edges": r"activity: edges clk_ref (\d+) fb (\d+) fbq (\d+) clk_host (\d+)",
+        "held": r"activity: lock ([01xz]) oe ([01xz]) lock_falls (\d+)",
+    }
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("activity:"):
+            continue
+        for key, pattern in patterns.items():
+            match = re.fullmatch(pattern.replace("NUM", NUMBER), line.strip())
+            if match:
+                if key in found:
+                    raise BenchError(f"the activity log gives {key} twice")
+                found[key] = match.groups()
+                break
+        else:
+            raise BenchError(f"unparsed activity line: {line!r}")
+    for key in patterns:
+        if key not in found:
+            raise BenchError(f"the activity log has no {key} line")
+    if found["held"] != ("1", "1", "0"):
+        raise BenchError(f"lock not held through the dumped interval: lock {found['held'][0]}, "
+                         f"oe {found['held'][1]}, {found['held'][2]} falls of lock")
+    window = float(found["window"][0])
+    if window <= 0:
+        raise BenchError(f"empty dumped interval of {window} ns")
+    edges = dict(zip(LOCK_CLOCKS, map(int, found["edges"])))
+    for clock, count in edges.items():
+        if count == 0:
+            raise BenchError(f"no {clock} edges in the dumped interval")
+    return {"lock_us": float(found["lock"][0]), "start_ns": float(found["start"][0]),
+            "window_ns": window, "edges": edges}
+
+
+def parse_lock_power(text):
+    """Power in watts by group from a single report_power table, with the counts of pins that the
+    VCD annotated and left out. Pins left out take OpenSTA's default activity, so at most 1 % may
+    be."""
+    counts = {}
+    for key, pattern in (("annotated", r"Annotated (\d+) pin activities\."),
+                         ("unannotated", r"unannotated\s+(\d+)")):
+        found = re.findall(rf"^{pattern}$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"the power report does not give the {key} pins once")
+        counts[key] = int(found[0])
+    if counts["annotated"] == 0:
+        raise BenchError("the VCD annotated no pin")
+    if counts["unannotated"] > 0.01 * counts["annotated"]:
+        raise BenchError(f"the VCD left {counts['unannotated']} pins without activity")
+    power = {}
+    in_table = False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:3] == ["Group", "Internal", "Switching"]:
+            if in_table or power:
+                raise BenchError("the power report has more than one table")
+            in_table = True
+        elif in_table and words and words[0] in POWER_GROUPS + ("Total",):
+            if len(words) < 5 or not all(re.fullmatch(NUMBER, word) for word in words[1:5]):
+                raise BenchError(f"unparsed power line: {line!r}")
+            if words[0] in power:
+                raise BenchError(f"the power report gives {words[0]} twice")
+            power[words[0]] = float(words[4])
+            if words[0] == "Total":
+                in_table = False
+    for group in POWER_GROUPS + ("Total",):
+        if group not in power:
+            raise BenchError(f"the power report has no {group} row")
+    if power["Total"] <= 0:
+        raise BenchError(f"total power in lock of {power['Total']} W")
+    return {**counts, **power}
+
+
+def run_checked(command, log, what, env=None):
+    try:
+        done = subprocess.run([str(word) for word in command], capture_output=True, text=True,
+                              env=env)
+    except FileNotFoundError:
+        raise BenchError(f"{command[0]} is not on PATH") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"{what} exited with {done.returncode}, see {log}")
+    return done.stdout
+
+
+def run_lock_power(folder):
+    results = folder / "results" / STAGE_PATH
+    work = folder / "activity"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT must point at the PDK")
+    cells = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    netlist = results / "6_final.v"
+    spef = results / "6_final.spef"
+    sources = ([MODEL / f"{block}.sv" for block in MODEL_BLOCKS]
+               + [LOCK_BENCH / "model_core.sv", LOCK_BENCH / "activity_tb.sv", netlist,
+                  cells / "verilog" / "primitives.v", cells / "verilog" / "sky130_fd_sc_hd.v"])
+    for path in sources + [spef, LOCK_PARAMS, POWER_SCRIPT, cells / "lib" / TT_LIBERTY]:
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+
+    # Simulate the final netlist in the lock case, with unit delay on the flip-flops only
+    say(f"simulating the final netlist in lock at N = {LOCK_N} around the model core")
+    image = work / "activity.vvp"
+    run_checked(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.05", "-o", image,
+                 "-s", "activity_tb"] + sources, work / "compile.log", "iverilog")
+    start = time.monotonic()
+    vcd = work / "lock.vcd"
+    run_checked(["vvp", "-n", image, f"+params={LOCK_PARAMS}", f"+n={LOCK_N}", f"+vcd={vcd}",
+                 f"+settle_ns={SETTLE_NS}", f"+window_ns={WINDOW_NS}"],
+                work / "simulation.log", "the gate-level run")
+    say(f"gate-level run took {(time.monotonic() - start) / 60:.1f} minutes")
+    activity = parse_activity_log((work / "simulation.log").read_text())
+    if not vcd.is_file():
+        raise BenchError(f"the gate-level run wrote no {vcd}")
+
+    # Power at tt from that activity
+    periods = " ".join(f"{clock} {activity['window_ns'] / count:.6f}"
+                       for clock, count in activity["edges"].items())
+    env = {**os.environ, "LOCK_LIBERTY": str(cells / "lib" / TT_LIBERTY),
+           "LOCK_NETLIST": str(netlist), "LOCK_SPEF": str(spef), "LOCK_CLOCKS": periods,
+           "LOCK_SCOPE": "activity_tb/dut", "LOCK_VCD": str(vcd)}
+    say("reading the activity into OpenSTA at tt")
+    run_checked(["sta", "-no_init", "-no_splash", "-exit", POWER_SCRIPT], work / "power.rpt",
+                "OpenSTA", env)
+    vcd.unlink()
+
+
 # Flow
 def run_flow(folder):
     say(f"running the stock flow on two cores in {folder}")
@@ -204,13 +358,17 @@ def run_flow(folder):
 
 
 def main():
-    if len(sys.argv) == 2 and sys.argv[1] == "--read":
+    if sys.argv[1:] == ["--read"]:
         folder = run_folder()
+    elif sys.argv[1:] == ["--lock"]:
+        folder = run_folder()
+        run_lock_power(folder)
     elif len(sys.argv) == 1:
         folder = run_folder()
         run_flow(folder)
+        run_lock_power(folder)
     else:
-        raise BenchError("usage: flow.py [--read]")
+        raise BenchError("usage: flow.py [--read | --lock]")
 
     logs = folder / "logs" / STAGE_PATH
     reports = folder / "reports" / STAGE_PATH
@@ -224,6 +382,10 @@ def main():
     cells = parse_cell_count(final_log)
     area = parse_area(final_log)
     power = parse_power(read_text(reports / "6_finish.rpt", "final report"))
+    activity = parse_activity_log(read_text(folder / "activity" / "simulation.log",
+                                            "gate-level run log"))
+    lock_power = parse_lock_power(read_text(folder / "activity" / "power.rpt",
+                                            "power report in lock"))
 
     print(f"route_violations = {violations}")
     print(f"derate_pct = {derate}")
@@ -234,10 +396,29 @@ def main():
     print(f"area_um2 = {area:.0f}")
 
     # Report the higher of the two corners, as no typical corner is timed
-    print(f"power_mw = {1e3 * max(power.values()):.3f}")
+    corner = max(power, key=power.get)
+    say(f"power_mw is OpenSTA's estimate at the {corner} corner ({CORNER_LIBERTY[corner]}) with "
+        "its default activity: every clock toggling at its constrained rate at once (fb and fbq "
+        "at 3.3 ns, clk_ref 20 ns, clk_host 10 ns), every other input 0.1 times in each period "
+        "of the fastest clock (30 M transitions a second), and the logic's nets propagated from "
+        "those. It is a vectorless bound, not the power in lock.")
+    print(f"power_mw = {1e3 * power[corner]:.3f}")
 
-    # Count the runs, none of them in ngspice, and no flow with --read
-    print(f"flow_runs = {0 if sys.argv[1:] == ['--read'] else 1}")
+    # Power in lock, at tt, from the activity of the gate-level run
+    rates = ", ".join(f"{clock} {1e3 * count / activity['window_ns']:.1f} MHz"
+                      for clock, count in activity["edges"].items())
+    say(f"logic_power_mw is OpenSTA's estimate at tt (tt_025C_1v80) on the final netlist and "
+        f"its parasitics, with the activity of a gate-level run of the logic bench's lock case "
+        f"at N = {LOCK_N}: {activity['window_ns'] / 1e3:.3f} us of lock dumped from "
+        f"{activity['start_ns'] / 1e3:.3f} us, {lock_power['annotated']} pins annotated and "
+        f"{lock_power['unannotated']} left out")
+    say(f"clock rates in that interval: {rates}")
+    print(f"logic_power_mw = {1e3 * lock_power['Total']:.4f}")
+    for group in ("Sequential", "Combinational", "Clock"):
+        print(f"logic_power_{group.lower()}_mw = {1e3 * lock_power[group]:.4f}")
+
+    # Count the runs, none of them in ngspice, and no flow with --read or --lock
+    print(f"flow_runs = {1 if len(sys.argv) == 1 else 0}")
     print("ngspice_runs = 0")
     print("accepted_points = 0")
 

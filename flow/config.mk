@@ -24,6 +24,11 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.45
 
+# Build the trees without latency balancing. The stock flow treats the fbq clock gates as macros
+# and delays the gate's three flip-flops to match the gated trees, by 1.2 ns, which leaves the
+# enables less than the half period they have to reach their gates.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+
 # Repair after the tree
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl

@@ -61,15 +61,21 @@ module pll_ctrl #(
 
   localparam int COUNT_BITS = 10;
 
-  logic rst_ref_n, rst_fb_n, rst_rise_n, rst_fall_n, rst_host_n, fbq_n;
+  logic rst_ref_n, rst_fb_n, rst_rise_n, rst_fall_n, rst_host_n;
+  logic count_on, rise_clk, fall_clk;
 
-  // Count the falling edges of fbq on its inverse, a domain of its own
-  assign fbq_n = !fbq;
+  // Gate fbq outside calibration. The falling edges are counted on the gated inverse, a domain
+  // of its own.
+  count_gate fbq_gate (
+    .fbq(fbq), .rst_n(rst_n), .enable(count_on), .rise_clk(rise_clk), .fall_clk(fall_clk)
+  );
 
+  // The counters leave reset only once their gate opens, more than 14 reference cycles before
+  // the first window
   reset_sync ref_reset (.clk(clk_ref), .rst_n(rst_n), .rst_n_sync(rst_ref_n));
   reset_sync fb_reset (.clk(fb), .rst_n(rst_n), .rst_n_sync(rst_fb_n));
-  reset_sync rise_reset (.clk(fbq), .rst_n(rst_n), .rst_n_sync(rst_rise_n));
-  reset_sync fall_reset (.clk(fbq_n), .rst_n(rst_n), .rst_n_sync(rst_fall_n));
+  reset_sync rise_reset (.clk(rise_clk), .rst_n(rst_n), .rst_n_sync(rst_rise_n));
+  reset_sync fall_reset (.clk(fall_clk), .rst_n(rst_n), .rst_n_sync(rst_fall_n));
   reset_sync host_reset (.clk(clk_host), .rst_n(rst_n), .rst_n_sync(rst_host_n));
 
   // Registers to the sequencer
@@ -116,7 +122,7 @@ module pll_ctrl #(
     .slip_done(slip_done), .missing(missing),
     .window_early(window_early), .window_late(window_late), .window_slip(window_slip),
     .tick_count(tick_count),
-    .arm(arm), .closed_loop(closed_loop), .n_active(n_active),
+    .arm(arm), .closed_loop(closed_loop), .count_on(count_on), .n_active(n_active),
     .missing_acknowledge(missing_acknowledge),
     .en_bias(en_bias), .pre(pre), .pfd_en(pfd_en_ref), .ph_run(ph_run), .ph_sel(ph_sel),
     .cal_up(cal_up), .cal_dn(cal_dn), .oe(oe_ref), .range(range), .band(band), .ip(ip), .ii(ii),
@@ -127,11 +133,11 @@ module pll_ctrl #(
 
   // Calibration counts on both edges of fbq, summed once both windows have closed
   pll_count #(.COUNT_BITS(COUNT_BITS - 1)) rise_counter (
-    .fb(fbq), .rst_n(rst_rise_n), .window_early(window_early), .window_late(window_late),
+    .fb(rise_clk), .rst_n(rst_rise_n), .window_early(window_early), .window_late(window_late),
     .count(rise_count), .done(rise_done)
   );
   pll_count #(.COUNT_BITS(COUNT_BITS - 1)) fall_counter (
-    .fb(fbq_n), .rst_n(rst_fall_n), .window_early(window_early), .window_late(window_late),
+    .fb(fall_clk), .rst_n(rst_fall_n), .window_early(window_early), .window_late(window_late),
     .count(fall_count), .done(fall_done)
   );
 

@@ -49,6 +49,7 @@ module pll_seq #(
   output logic [2:0]            tick_count,
   output logic                  arm,
   output logic                  closed_loop,
+  output logic                  count_on,
   output logic [4:0]            n_active,
   output logic                  missing_acknowledge,
 
@@ -171,6 +172,7 @@ module pll_seq #(
     logic slip;
     logic arm;
     logic closed;
+    logic count_on;
   } controls_t;
 
   // Icarus does not yet take struct fields in always_comb, so the logic below uses always @(*)
@@ -572,6 +574,10 @@ module pll_seq #(
       out_next.window_early = next.state == GAIN_COUNT;
       out_next.arm = (calibrating && next.state != PRECHARGE) || out_next.pfd_en;
       out_next.closed = out_next.pfd_en;
+
+      // Run the calibration counters from precharge to the trim. STOP keeps the last value, so a
+      // restart in the middle of a calibration does not stop them inside a window.
+      out_next.count_on = next.state != OFF && !closed;
       out_next.nload = closed ? 4'(next.n_active - 5'd1) : NLOAD_CAL;
 
       // Precharge also clears vcp before the second gain step, then opens ahead of the pulse
@@ -687,6 +693,7 @@ module pll_seq #(
   assign lim = out.lim;
   assign arm = out.arm;
   assign closed_loop = out.closed;
+  assign count_on = out.count_on;
   assign n_active = now.n_active;
   assign cal_error = now.cal_error;
   assign loss_gray = now.loss_gray;

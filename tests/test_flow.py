@@ -30,6 +30,14 @@ def corner_report(tables):
                    for (corner, check), rows in tables.items())
 
 
+# Figures of the gate-level run in lock and its power report
+ACTIVITY_LOCK_US = 4.702
+LOCK_TOTAL_W = 2.970814e-03
+LOCK_TOTAL_TEXT = "2.970814e-03"
+LOCK_SEQUENTIAL_W = 1.323513e-03
+LOCK_CLOCK_W = 1.577407e-03
+LOCK_ANNOTATED = 16244
+
 FULL = {("slow", "setup"): [("clk_ref", 1.5)], ("slow", "hold"): [("clk_ref", 0.3)],
         ("fast", "setup"): [("clk_ref", 9.0)], ("fast", "hold"): [("clk_ref", 0.1)]}
 
@@ -206,6 +214,80 @@ def test_power_garbled_total_fails():
         flow.parse_power(text)
 
 
+# Power in lock
+def test_activity_log_known_answer():
+    activity = flow.parse_activity_log(case("flow_activity.log"))
+    assert activity["window_ns"] == 2000.0
+    assert activity["edges"] == {"clk_ref": 100, "fb": 100, "fbq": 400, "clk_host": 154}
+    assert activity["lock_us"] == pytest.approx(ACTIVITY_LOCK_US)
+
+
+@pytest.mark.parametrize("line", ["activity: window", "activity: edges", "activity: lock 1 oe"])
+def test_activity_log_missing_line_fails(line):
+    text = "\n".join(row for row in case("flow_activity.log").splitlines()
+                     if not row.startswith(line))
+    with pytest.raises(flow.BenchError):
+        flow.parse_activity_log(text)
+
+
+def test_activity_log_garbled_fails():
+    text = case("flow_activity.log").replace("fbq 400", "fbq 4O0")
+    with pytest.raises(flow.BenchError):
+        flow.parse_activity_log(text)
+
+
+def test_activity_lock_lost_in_interval_fails():
+    text = case("flow_activity.log").replace("lock_falls 0", "lock_falls 1")
+    with pytest.raises(flow.BenchError):
+        flow.parse_activity_log(text)
+
+
+def test_activity_no_edges_fails():
+    text = case("flow_activity.log").replace("fb 100", "fb 0")
+    with pytest.raises(flow.BenchError):
+        flow.parse_activity_log(text)
+
+
+def test_lock_power_known_answer():
+    power = flow.parse_lock_power(case("flow_lock_power.rpt"))
+    assert power["Total"] == pytest.approx(LOCK_TOTAL_W)
+    assert power["Sequential"] == pytest.approx(LOCK_SEQUENTIAL_W)
+    assert power["Clock"] == pytest.approx(LOCK_CLOCK_W)
+    assert power["annotated"] == LOCK_ANNOTATED
+
+
+def test_lock_power_garbled_total_fails():
+    text = case("flow_lock_power.rpt").replace(LOCK_TOTAL_TEXT, "-nan")
+    with pytest.raises(flow.BenchError):
+        flow.parse_lock_power(text)
+
+
+def test_lock_power_without_table_fails():
+    text = case("flow_lock_power.rpt").split("Group ")[0]
+    with pytest.raises(flow.BenchError):
+        flow.parse_lock_power(text)
+
+
+def test_lock_power_without_annotation_fails():
+    text = "\n".join(line for line in case("flow_lock_power.rpt").splitlines()
+                     if not line.startswith("Annotated"))
+    with pytest.raises(flow.BenchError):
+        flow.parse_lock_power(text)
+
+
+def test_lock_power_many_unannotated_fails():
+    text = case("flow_lock_power.rpt").replace("unannotated     0", "unannotated   900")
+    with pytest.raises(flow.BenchError):
+        flow.parse_lock_power(text)
+
+
+def test_lock_power_two_tables_fail():
+    text = case("flow_lock_power.rpt")
+    table = text[text.index("Group "):]
+    with pytest.raises(flow.BenchError):
+        flow.parse_lock_power(text + table)
+
+
 # Whole bench on a run folder
 def write_run(folder, skip=None):
     files = {
@@ -214,6 +296,8 @@ def write_run(folder, skip=None):
         "results/sky130hd/pll_ctrl/base/6_final.sdc": "flow_final.sdc",
         "reports/sky130hd/pll_ctrl/base/6_corners.rpt": "flow_corners.rpt",
         "reports/sky130hd/pll_ctrl/base/6_finish.rpt": "flow_finish.rpt",
+        "activity/simulation.log": "flow_activity.log",
+        "activity/power.rpt": "flow_lock_power.rpt",
     }
     for path, name in files.items():
         if name == skip:
@@ -238,11 +322,14 @@ def test_bench_prints_every_figure(tmp_path):
                        "setup_slack_slow_ns": "-0.8593", "hold_slack_slow_ns": "0.2971",
                        "setup_slack_fast_ns": "1.7724", "hold_slack_fast_ns": "0.1079",
                        "cells": "3707", "area_um2": "40892", "power_mw": "8.860",
+                       "logic_power_mw": "2.9708", "logic_power_sequential_mw": "1.3235",
+                       "logic_power_combinational_mw": "0.0699", "logic_power_clock_mw": "1.5774",
                        "flow_runs": "0", "ngspice_runs": "0", "accepted_points": "0"}
 
 
 @pytest.mark.parametrize("missing", ["flow_route.log", "flow_report.log", "flow_final.sdc",
-                                     "flow_corners.rpt", "flow_finish.rpt"])
+                                     "flow_corners.rpt", "flow_finish.rpt", "flow_activity.log",
+                                     "flow_lock_power.rpt"])
 def test_bench_fails_on_missing_report(tmp_path, missing):
     write_run(tmp_path, skip=missing)
     done = read_run(tmp_path)

@@ -13,6 +13,7 @@ It runs on two cores, or on `FLOW_CORES` if you set it.
 | `constraint.sdc` | clocks, port budgets, derates |
 | `post_cts.tcl` | timing repair after the clock tree |
 | `final_report.tcl` | worst slack of each corner, after extraction |
+| `lock_power.tcl` | power in lock at tt from a gate-level run's activity |
 
 ## Running the flow
 
@@ -34,9 +35,12 @@ signoff and 10.5 minutes on six cores alone, most of it in detailed routing.
 | `fbq` | `fbq` | 3.3, 50 % duty | calibration counts on both edges |
 | `clk_host` | `clk_host` | 10 | registers |
 
-The `fbq` clock is created only when the RTL has the port. The four clocks are
-asynchronous groups, because every crossing between them ends in a two-flop
-synchroniser or a handshake (see the document pll_ctrl, section Timing).
+The `fbq` clock is created only when the RTL has the port. It reaches the
+calibration counters through their clock gate, so the counters are timed on
+`fbq`, and OpenSTA checks the gate's enables against it as clock gating
+checks. The four clocks are asynchronous groups, because every crossing
+between them ends in a two-flop synchroniser or a handshake (see the document
+pll_ctrl, section Timing).
 Setup uncertainty is 0.2 ns and hold uncertainty 0.05 ns on every clock. Cells
 and nets are derated by 5 % early and late.
 
@@ -60,6 +64,13 @@ The core is sized for 35 % utilisation, and cells are placed at a density of
 than 50 NAND2 equivalents as its own block, so that ABC maps the short `fb`
 and `fbq` paths for delay on their own and not around the divider's long path.
 It also leaves the adders to ABC in place of the PDK's ripple adders.
+
+The clock trees are built without latency balancing (`-no_insertion_delay`).
+The stock flow would otherwise treat the `fbq` clock gates as macros and delay
+the gate's three flip-flops to match the gated trees behind the gates. That
+delay comes out of the half period in which each enable must reach its gate
+(the `gated clock` path group). No data path runs between the gate's
+flip-flops and the counters, so the skew between them does no harm.
 
 The flow skips its own repair after the clock tree. `post_cts.tcl` sources
 the SDC again with `::clock_tree_built` set, so the port budgets follow the
@@ -89,5 +100,32 @@ folder of an earlier run (`SIGNOFF_DIR`, or `build/flow`).
 | `cells` | cell usage in `6_report.log`, less taps, fill, end caps and antenna diodes |
 | `area_um2` | design area in `6_report.log` |
 | `power_mw` | total power in `6_finish.rpt`, the higher of the two corners |
+| `logic_power_mw` | total power in lock at tt, in `activity/power.rpt` |
+| `logic_power_sequential_mw`, `logic_power_combinational_mw`, `logic_power_clock_mw` | the same by group |
 
-Power is estimated by OpenSTA with its default switching activity.
+`power_mw` is OpenSTA's estimate with its default switching activity, at the
+slow and the fast Liberty. Every clock toggles at its constrained rate at once
+(`fb` and `fbq` at 3.3 ns), every other input 0.1 times in each period of the
+fastest clock, and the activity of the logic's nets is propagated from those.
+It is a vectorless bound and says nothing about lock, where `fb` runs at
+50 MHz and the calibration counters stand still.
+
+## Power in lock
+
+After the flow, the bench simulates the final netlist (`6_final.v`) in Icarus
+with the PDK's Verilog models of sky130_fd_sc_hd, functional with a unit delay
+of 50 ps on the flip-flops only. The testbench `benches/logic/activity_tb.sv`
+closes the loop through the logic bench's model core at the nominal figures,
+enables the logic at N = 16, where `fbq` runs fastest, and waits for lock. It
+then lets the loop settle for 0.5 us and dumps a VCD of the next 2 us, and it
+counts each clock's edges over that interval. The run fails if `lock` or `oe`
+falls inside it.
+
+`lock_power.tcl` reads the tt Liberty (tt_025C_1v80), the final netlist and its
+parasitics (`6_final.spef`) into OpenSTA, creates each clock at the period
+counted in the interval, reads the VCD and reports power by group. The bench
+prints the interval, the clock rates and the number of annotated pins in its
+log, and it fails if more than 1 % of the pins are left without activity from
+the VCD. Glitches are not seen in a functional run, so the combinational figure
+can be a little low. `python3 benches/flow.py --lock` repeats this step alone
+on the folder of an earlier run.

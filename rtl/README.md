@@ -8,7 +8,7 @@ synchroniser:
 
 - the sequencer, lock detector and trim on the 50 MHz reference `clk_ref`,
 - the calibration windows on both edges of the divider's count bit `fbq`, in two
-  domains of their own,
+  domains of their own, whose clocks are gated off outside calibration,
 - the slip windows and the reference-loss monitor on the divider output `fb`,
 - the register block on the host clock `clk_host`.
 
@@ -27,6 +27,7 @@ acknowledge.
 | `pll_seq.sv` | sequencer, band search, gain measurement, lock detector |
 | `pll_divide.sv` | rounding divider for the pump codes |
 | `pll_count.sv` | count window on `fbq`, its inverse or `fb` |
+| `count_gate.sv` | clock gate of the two calibration counters |
 | `pll_refmon.sv` | reference-loss monitor on `fb` |
 | `pll_regs.sv` | host registers and sticky flags |
 | `bus_sync.sv`, `sync_bit.sv`, `reset_sync.sv` | crossings and reset release |
@@ -134,6 +135,23 @@ counting both of its edges would spread a window's count over two. One
 counter takes the rising edges and one the falling edges, each in its own
 domain with its own window synchroniser, and the sequencer adds the two
 counts once both windows have closed. No path runs between the two halves.
+
+The two counters are clocked only while the sequencer calibrates. Their clocks
+are gated by `count_gate`, whose enable is a flip-flop of the sequencer, high
+from `PRECHARGE` to `TRIM` and held through `STOP`, so that a restart in the
+middle of a calibration does not stop a counter inside a window. The enable
+crosses into the `fbq` domain through a two-flop synchroniser on the rising
+edge. The rising edges are then counted on `fbq` AND a copy of the enable
+retimed onto the falling edge, and the falling edges on the inverse of `fbq`
+AND the synchronised enable, so each enable moves only while its gated clock
+is low and no clock can glitch. The gate opens within three `fbq` edges of
+`PRECHARGE`, well ahead of the first window, and closes within three edges of
+`CLOSE`, after the last count has been read. In lock, therefore, `fbq` clocks
+only the gate's three flip-flops, and the counters hold their last counts. The
+counters' reset synchronisers run on the gated clocks too, so after a reset
+the counters leave reset only once the first calibration opens the gate. The
+gate's own flip-flops are cleared by `rst_n` directly, because the enable is
+low whenever `rst_n` is and they leave reset with nothing to load.
 
 The band search counts over 8 reference cycles at each probe and compares the
 count with the target 2 x 8 N / N_CAL = 4 N. Its first window counts
@@ -269,7 +287,8 @@ reference loss inside a ride-through is handled in the same way.
 
 `clk_ref`, `fb`, `fbq` and `clk_host` are asynchronous to each other. `fb`
 and `fbq` run at up to 1/3.3 ns. Only the slip counter and the monitor run on
-`fb`, and only the two calibration counters on the edges of `fbq`. The model
+`fb`, and only the two calibration counters and the clock gate on the edges
+of `fbq`. The model
 bench prints the shortest `fb` period from enable to lock as
 `count_period_min_ns`. Every single-bit crossing ends in a two-flop
 synchroniser. The multi-bit crossings (`bus_sync` words, the window counts and

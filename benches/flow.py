@@ -9,7 +9,9 @@ import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benchlib.bench import ROOT, BenchError, speaker  # noqa: E402
+
 FLOW_SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
@@ -21,7 +23,8 @@ POWER_SCRIPT = ROOT / "flow" / "lock_power.tcl"
 LOCK_BENCH = ROOT / "benches" / "logic"
 LOCK_PARAMS = ROOT / "tests" / "cases" / "logic_nominal.txt"
 MODEL = ROOT / "model"
-MODEL_BLOCKS = ("params", "pfd", "cp", "phases", "srlf", "ring", "pva", "divider")
+MODEL_BLOCKS = ("params", "pfd", "cp", "phases", "srlf", "ring", "pva", "divider", "pll_core",
+                "host_bus")
 LOCK_N = 16
 SETTLE_NS = 500.0
 WINDOW_NS = 2000.0
@@ -35,12 +38,7 @@ STAGE_PATH = Path("sky130hd") / "pll_ctrl" / "base"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def say(message):
-    print(f"flow: {message}", file=sys.stderr, flush=True)
+say = speaker("flow")
 
 
 def run_folder():
@@ -310,7 +308,7 @@ def run_lock_power(folder):
     netlist = results / "6_final.v"
     spef = results / "6_final.spef"
     sources = ([MODEL / f"{block}.sv" for block in MODEL_BLOCKS]
-               + [LOCK_BENCH / "model_core.sv", LOCK_BENCH / "activity_tb.sv", netlist,
+               + [LOCK_BENCH / "activity_tb.sv", netlist,
                   cells / "verilog" / "primitives.v", cells / "verilog" / "sky130_fd_sc_hd.v"])
     for path in sources + [spef, LOCK_PARAMS, POWER_SCRIPT, cells / "lib" / TT_LIBERTY]:
         if not path.is_file():

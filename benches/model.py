@@ -2,6 +2,7 @@
 """Loop model bench"""
 
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -46,6 +47,24 @@ RING_RETRIES = 2
 SIBLING_PERIODS = 8
 RANGE_MARGIN = 1.05
 
+# Supply steps, read over the later half of runs that double until two agree
+SUPPLY_RUN = 40e-9
+SUPPLY_PERIODS = 16
+SUPPLY_AGREEMENT = 0.02
+SUPPLY_LENGTHENINGS = 2
+
+# Solve the supply steps at reltol 1e-5. At the default the frequency wanders by about 2e-4
+# from one window to the next, a fifth of what a 3 % step with a sensitivity of 0.3 moves it.
+SUPPLY_OPTIONS = (".option reltol=1e-5",)
+
+# Heated part: the corner's part calibrated at the lowest specified temperature
+HEATED_CORNER = "ss_hot"
+CALIBRATION_TEMP = -40.0
+# Heat over 400 us. Over 20 us the ring's free frequency moved by 2.2 % a microsecond, which the
+# integral path follows only with about 1 ns of phase error, so lock fell at every N.
+HEAT_NS = 400000.0
+HEATED_N_VALUES = tuple(range(11, 17))
+
 # Detector, pumps and phases
 NOMINAL_IP = 40
 NOMINAL_II = 30
@@ -71,12 +90,14 @@ say = speaker("model")
 
 
 # Ring, pva and divider
-def ring_deck(corner, name, points):
+def ring_deck(corner, name, points, options=()):
     """Ring loaded by pva; one transient for each point, each with its own length.
 
     A point is a dict with band, vci, vcp, vdd and stop; each gets frequency and pva_delay.
     """
     lines = ring_fixture(corner, f"ring table {name}")
+    control = lines.index(".control")
+    lines[control:control] = list(options)
     for index, point in enumerate(points):
         lines += [
             f"alter vrvdd dc = {point['vdd']:.5f}",
@@ -93,9 +114,41 @@ def ring_deck(corner, name, points):
         ]
     lines += [".endc"]
     outputs = [f"{name}_{index}.txt" for index in range(len(points))]
-    run_deck(corner, name, lines, outputs)
+    text = run_deck(corner, name, lines, outputs)
+    check_temperature(corner, name, text)
     for point, output in zip(points, outputs):
-        point["frequency"], point["pva_delay"] = ring_frequency_of(corner.work / output)
+        if "window" in point:
+            point["frequency"] = window_frequency(corner.work / output, point["window"])
+            point["pva_delay"] = None
+        else:
+            point["frequency"], point["pva_delay"] = ring_frequency_of(corner.work / output)
+
+
+def check_temperature(corner, name, text):
+    """Stop where a deck meant for another temperature ran at the header's own."""
+    wanted = getattr(corner, "temperature", None)
+    if wanted is None:
+        return
+    found = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    if found != {wanted}:
+        raise BenchError(f"{name}: the deck ran at {sorted(found)} C, not {wanted:g} C")
+
+
+def window_frequency(path, start):
+    """Frequency from the tap's rising edges after start (s)."""
+    data = measure.read_wrdata(path)
+    t, tap = data["time"], data["v(tap)"]
+    late = t >= start
+    if not late.any():
+        raise BenchError(f"{path.name}: the run ends before {start * 1e9:.1f} ns")
+    low, high = float(tap[late].min()), float(tap[late].max())
+    if high - low < 0.15 * (high + low):
+        raise BenchError(f"{path.name}: the tap swings only {high - low:.3f} V")
+    edges = measure.crossings(t, tap, 0.5 * (low + high), rising=True)
+    edges = edges[edges >= start]
+    if edges.size < RING_EDGES:
+        raise BenchError(f"{path.name}: only {edges.size} edges after {start * 1e9:.1f} ns")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
 def ring_frequency_of(path):
@@ -188,18 +241,22 @@ def measure_table(corner, pool, groups):
         for name in high:
             del groups[name]
         return
+    size_from_siblings(high, groups)
+    measure_ring(corner, pool, high)
+
+
+def size_from_siblings(high, groups):
+    """Size each high-range point from its measured low-range sibling."""
     for name, points in high.items():
         for point, sibling in zip(points, groups[sibling_of(name)]):
             point["stop"] = RING_SETTLE + SIBLING_PERIODS / sibling["frequency"]
             point["step"] = 1 / (RING_STEPS_PER_PERIOD * sibling["frequency"])
-    measure_ring(corner, pool, high)
 
 
 def ring_groups(corner):
-    """Code table over vci at vcp = VDD/2, supply steps, and vcp steps in one band of each range."""
+    """Code table over vci at vcp = VDD/2, and vcp steps in one band of each range."""
     half = corner.vdd / 2
     grid = [float(v) for v in np.linspace(VCI_EDGE, corner.vdd - VCI_EDGE, VCI_POINTS)]
-    dv = SUPPLY_STEP * corner.vdd
 
     # Stretch the first run and its step alike for the slower bands and the
     # slow end of vci, so every point gets about the same number of cycles
@@ -209,11 +266,9 @@ def ring_groups(corner):
         return {"band": code, "vci": vci, "vcp": vcp, "vdd": vdd,
                 "stop": RING_STOP * slower, "step": RING_STEP * slower}
 
-    # Controls follow the supply, as C1 and C2 are tied to it
     groups = {}
     for code in range(CODES):
         groups[f"band{code}"] = [point(code, vci, half, corner.vdd) for vci in grid]
-        groups[f"band{code}"].append(point(code, half + dv, half + dv, corner.vdd + dv))
     for high in RANGES:
         for sign, name in ((1, "up"), (-1, "down")):
             groups[f"kp{high}_{name}"] = [point(high + KP_BAND, vci, half + sign * KP_STEP,
@@ -222,12 +277,13 @@ def ring_groups(corner):
 
 
 def ring_table(corner, grid, groups):
-    """Frequency per code and vci, relative K_P of each range and its bend over vci, supply
-    sensitivity per code. The K_P tables are keyed by the range's first code."""
+    """Frequency per code and vci, and relative K_P of each range and its bend over vci. The K_P
+    tables are keyed by the range's first code. The supply sensitivity is added later, over vci
+    in the codes that the search keeps."""
     middle = VCI_POINTS // 2
     if abs(grid[middle] - corner.vdd / 2) > 1e-9:
         raise BenchError("the vci grid has no point at VDD/2")
-    table = {"grid": grid, "f": {}, "supply": {}, "kp": {}, "kp2": {}}
+    table = {"grid": grid, "f": {}, "supply": {}, "supply_vci": {}, "kp": {}, "kp2": {}}
     for code in range(CODES):
         if f"band{code}" not in groups:
             continue
@@ -237,8 +293,6 @@ def ring_table(corner, grid, groups):
             raise BenchError(f"band code {code} does not slow as vci rises: "
                              + ", ".join(f"{f / 1e6:.0f}" for f in frequencies))
         table["f"][code] = frequencies
-        base = frequencies[middle]
-        table["supply"][code] = (points[-1]["frequency"] - base) / base / SUPPLY_STEP
     for high in RANGES:
         if high + KP_BAND not in table["f"]:
             continue
@@ -274,6 +328,13 @@ def lock_point(table, target, vdd_nominal, tolerance):
     middle = int(np.argmin(np.abs(np.asarray(table["grid"]) - vdd_nominal / 2)))
     band = min(search_codes(table, target, vdd_nominal, tolerance),
                key=lambda b: abs(math.log(table["f"][b][middle] / target)))
+    vci = vci_for(table, band, target, vdd_nominal)
+    f, k_i, k_p = ring_gains(table, band, vci, vdd_nominal)
+    return {"band": band, "vci": vci, "f_hz": f, "k_i": k_i, "k_p": k_p}
+
+
+def vci_for(table, band, target, vdd_nominal):
+    """The vci at which a code runs the target at vcp = VDD/2."""
     frequencies = table["f"][band]
     if not frequencies[-1] < target < frequencies[0]:
         raise BenchError(f"band {band} spans {frequencies[-1] / 1e6:.0f} to "
@@ -285,8 +346,114 @@ def lock_point(table, target, vdd_nominal, tolerance):
             low = vci
         else:
             high = vci
-    f, k_i, k_p = ring_gains(table, band, vci, vdd_nominal)
-    return {"band": band, "vci": vci, "f_hz": f, "k_i": k_i, "k_p": k_p}
+    return vci
+
+
+# Supply sensitivity
+def supply_pair(corner, code, frequency, length, vci=None):
+    """Points at vci (VDD/2 unless given) and vcp = VDD/2, and one supply step up with both
+    controls following it, as C1 and C2 are tied to the supply; each is read over the later
+    half of its run."""
+    half, dv = corner.vdd / 2, SUPPLY_STEP * corner.vdd
+    vci = half if vci is None else vci
+    step = 1 / (RING_STEPS_PER_PERIOD * frequency)
+    return [{"band": code, "vci": vci + shift, "vcp": half + shift, "vdd": corner.vdd + shift,
+             "stop": length, "step": step, "window": length / 2}
+            for shift in (0.0, dv)]
+
+
+def pair_sensitivity(points):
+    base, stepped = (point["frequency"] for point in points)
+    return (stepped - base) / base / SUPPLY_STEP
+
+
+def supply_gap(shorter, longer):
+    """Change of a sensitivity from one run length to the next, relative to the longer."""
+    if longer == 0:
+        raise BenchError("a supply sensitivity of exactly zero has no relative gap")
+    return abs(longer - shorter) / abs(longer)
+
+
+def settle_code(corner, code, frequency, vci=None, name=None):
+    """Supply sensitivity of one code from runs of doubling length, until two lengths agree."""
+    name = name or f"supply{code}"
+    lengths = [max(SUPPLY_RUN, SUPPLY_PERIODS / frequency)]
+    lengths.append(2 * lengths[0])
+    pairs = [supply_pair(corner, code, frequency, length, vci) for length in lengths]
+    ring_deck(corner, f"{name}_0", pairs[0] + pairs[1], SUPPLY_OPTIONS)
+    values = [pair_sensitivity(pair) for pair in pairs]
+    for attempt in range(1, SUPPLY_LENGTHENINGS + 2):
+        if supply_gap(values[-2], values[-1]) <= SUPPLY_AGREEMENT:
+            return {"sensitivity": values[-1], "values": values[-2:], "lengths": lengths[-2:]}
+        if attempt > SUPPLY_LENGTHENINGS:
+            break
+        lengths.append(2 * lengths[-1])
+        pair = supply_pair(corner, code, frequency, lengths[-1], vci)
+        ring_deck(corner, f"{name}_{attempt}", pair, SUPPLY_OPTIONS)
+        values.append(pair_sensitivity(pair))
+    raise BenchError(f"{name}: the supply sensitivity moved from {values[-2]:.4f} to "
+                     f"{values[-1]:.4f} between runs of {lengths[-2] * 1e9:.0f} and "
+                     f"{lengths[-1] * 1e9:.0f} ns")
+
+
+def supply_over_vci(corner, pool, table, points):
+    """Settled supply sensitivity at the given vci points of the table, a list for each code.
+
+    Beyond the measured points of a code the sensitivity is held at the nearest measured one.
+    The points are those around the lock points, because far from them, at the slow end of
+    vci, the virtual supply settles over microseconds.
+    """
+    jobs = {(code, k): pool.submit(settle_code, corner, code, table["f"][code][k],
+                                   table["grid"][k], f"supply{code}_vci{k}")
+            for code, indices in points.items() for k in indices}
+    found = {key: job.result() for key, job in jobs.items()}
+    table["supply_vci"] = {}
+    for code, indices in points.items():
+        measured = sorted(indices)
+        table["supply_vci"][code] = [
+            found[code, min(max(k, measured[0]), measured[-1])]["sensitivity"]
+            for k in range(len(table["grid"]))]
+    return found
+
+
+def bracket(grid, vci):
+    """Indices of the two table points around vci, as the model's ring interpolates."""
+    k = 0
+    while k < len(grid) - 2 and vci > grid[k + 1]:
+        k += 1
+    return {k, k + 1}
+
+
+def kept_points(table, codes_of, vdd_nominal, targets):
+    """The codes kept for the targets, each with the table points around its lock points.
+
+    codes_of gives the code kept for a target; the lock point's vci is taken on table.
+    """
+    points = {}
+    for target in targets:
+        code = codes_of(target)
+        frequencies, grid = table["f"][code], table["grid"]
+        if frequencies[-1] < target < frequencies[0]:
+            vci = vci_for(table, code, target, vdd_nominal)
+        else:
+            vci = grid[0] if target >= frequencies[0] else grid[-1]
+            say(f"code {code} runs {target / 1e6:.0f} MHz only beyond the table, which spans "
+                f"{frequencies[-1] / 1e6:.0f} to {frequencies[0] / 1e6:.0f} MHz, so the model "
+                f"extrapolates its frequency over vci there")
+        points.setdefault(code, set()).update(bracket(grid, vci))
+    return points
+
+
+def report_supply(supply, where=""):
+    gaps = {key: supply_gap(*found["values"]) for key, found in supply.items()}
+    worst = max(gaps, key=gaps.get)
+    label = f"code {worst[0]} at vci point {worst[1]}" if isinstance(worst, tuple) else f"code {worst}"
+    lengths = [length for found in supply.values() for length in found["lengths"]]
+    say(f"supply steps{where}: runs of {min(lengths) * 1e9:.0f} to {max(lengths) * 1e9:.0f} ns, "
+        f"the two longest of each code agree within {100 * gaps[worst]:.2f} % ({label}: "
+        + " and ".join(f"{value:.4f} over {length * 1e9:.0f} ns" for value, length
+                       in zip(supply[worst]["values"], supply[worst]["lengths"])) + ")")
+    return 100 * gaps[worst]
 
 
 def divider_deck(corner, n=N_LOCK, frequency=800e6):
@@ -458,13 +625,19 @@ def measure_blocks(corner):
         found = {name: job.result() for name, job in jobs.items()}
     found["timing"]["pfd_limit_ns"] = found.pop("limit")
     table = ring_table(corner, grid, groups)
+    kept = kept_points(table, lambda target: lock_point(table, target, corner.vdd,
+                                                        band_tolerance())["band"],
+                       corner.vdd, [n * REF_HZ for n in N_VALUES])
+    with ThreadPoolExecutor(THREADS) as pool:
+        supply_vci = supply_over_vci(corner, pool, table, kept)
     lock = lock_point(table, N_LOCK * REF_HZ, corner.vdd, band_tolerance())
     caps["c2"], caps["vcp_parasitic"] = vcp_node(corner, lock["band"], lock["vci"])
     pva = [p["pva_delay"] for p in groups[f"band{lock['band']}"][:VCI_POINTS] if p["pva_delay"]]
     if not pva:
         raise BenchError("no pva delay in the lock band")
     delays = {"pva": float(np.median(pva)) * 1e9, "divider": found["divider"] * 1e9}
-    return {"table": table, "lock": lock, "pumps": pumps, "caps": caps, "delays": delays, **found}
+    return {"table": table, "lock": lock, "pumps": pumps, "caps": caps, "delays": delays,
+            "groups": groups, "supply_vci": supply_vci, **found}
 
 
 def report_blocks(blocks):
@@ -477,10 +650,13 @@ def report_blocks(blocks):
         codes = range(high, high + RANGE_HIGH)
         say(f"{name} range, bands at VDD/2: "
             + ", ".join(f"{table['f'][c][middle] / 1e6:.0f}" for c in codes) + " MHz")
-        say(f"{name} range, supply sensitivity: "
-            + ", ".join(f"{table['supply'][c]:.3f}" for c in codes))
         say(f"{name} range, relative K_P over vci: "
             + ", ".join(f"{k:.3f}" for k in table["kp"][high]) + " /V")
+    gap = report_supply(blocks["supply_vci"], " over vci in the kept codes")
+    for code, sensitivities in table["supply_vci"].items():
+        say(f"code {code}, supply sensitivity over vci: " + ", ".join(
+            f"{value:.3f}" if (code, k) in blocks["supply_vci"] else "-"
+            for k, value in enumerate(sensitivities)) + " (- held from the nearest)")
     say(f"800 MHz: range {lock['band'] // RANGE_HIGH}, band {lock['band'] % RANGE_HIGH}, "
         f"vci {lock['vci']:.4f} V, K_I {lock['k_i'] / 1e6:.0f} MHz/V, "
         f"K_P {lock['k_p'] / 1e6:.0f} MHz/V")
@@ -495,6 +671,7 @@ def report_blocks(blocks):
     say(f"overlap charge at ip {charges['codes'][0]}, ii {charges['codes'][1]}: "
         f"C1 {charges['ci'] * 1e15:.3f} fC, vcp {charges['cp'] * 1e15:.3f} fC; "
         f"pva {blocks['delays']['pva']:.3f} ns, divider {blocks['delays']['divider']:.3f} ns")
+    return gap
 
 
 def clip_ratios(work, params, caps, pumps):
@@ -560,6 +737,11 @@ def loop_runs(corner, blocks, params):
             f"bandwidth {result['bw_mhz']:.2f} MHz, peaking {result['peaking_db']:.2f} dB, "
             f"zero/bw {result['zero_ratio']:.3f}, TIE {result['tie_ps']:.1f} ps"
             + (", cal_error" if result["cal_error"] else ""))
+    unmeasured = {n: result["range"] * RANGE_HIGH + result["band"] for n, result in per_n.items()
+                  if result["range"] * RANGE_HIGH + result["band"] not in blocks["table"]["supply_vci"]}
+    if unmeasured:
+        raise BenchError(f"the search kept codes {unmeasured} (by N), whose supply sensitivity "
+                         f"was not measured over vci")
     steps = {n: supply_step(trace, n) for n, trace in step_traces.items()}
     return per_n, ref_losses(loss_traces), supply_steps(steps, blocks["timing"]["pfd_limit_ns"])
 
@@ -642,11 +824,157 @@ def ref_losses(traces):
             "ref_loss_ride_drift_pct": found["ride"]["drift"]}
 
 
+# Heated part
+class CalibrationCorner:
+    """The corner's part at another temperature, with the same models, supply and header."""
+
+    def __init__(self, corner, temperature):
+        self.corner, self.temperature = corner, temperature
+        self.name = f"{corner.name} at {temperature:g} C"
+        self.vdd = corner.vdd
+        self.work = corner.work / "calibration"
+        self.work.mkdir(exist_ok=True)
+
+    def preamble(self, title, core=True):
+        return self.corner.preamble(title, core) + [f".temp {self.temperature:g}"]
+
+
+def start_params(table):
+    """The ring's table at calibration, under the names the model's ring reads as its start."""
+    values = {"ring_start_points": len(table["grid"])}
+    for high, gains in table["kp"].items():
+        name = "high_" if high else ""
+        for k, (kp, kp2) in enumerate(zip(gains, table["kp2"][high])):
+            values[f"ring_start_kp_{name}{k}"] = kp
+            values[f"ring_start_kp2_{name}{k}"] = kp2
+    for code, frequencies in table["f"].items():
+        for k, frequency in enumerate(frequencies):
+            values[f"ring_start_f_{code}_{k}"] = frequency
+    return values
+
+
+def heated_tables(corner, blocks):
+    """Every code at the calibration temperature, since the ring runs from reset on, and at the
+    corner the high-range codes that the cold search keeps, with the band that carries K_P."""
+    cold = CalibrationCorner(corner, CALIBRATION_TEMP)
+    grid, cold_groups = ring_groups(cold)
+    if grid != blocks["table"]["grid"]:
+        raise BenchError("the calibration table's vci grid differs from the corner's")
+    cold_high = {name: points for name, points in cold_groups.items() if sibling_of(name)}
+    with ThreadPoolExecutor(THREADS) as pool:
+        measure_ring(cold, pool, {name: points for name, points in cold_groups.items()
+                                  if name not in cold_high})
+        size_from_siblings(cold_high, cold_groups)
+        measure_ring(cold, pool, cold_high)
+    cold_table = ring_table(cold, grid, cold_groups)
+
+    kept = {heated_code(cold_table, n, corner.vdd) for n in HEATED_N_VALUES}
+    names = {f"band{code}" for code in kept | {RANGE_HIGH + KP_BAND}}
+    _, high = ring_groups(corner)
+    high = {name: points for name, points in high.items()
+            if sibling_of(name) and (name in names or name.startswith("kp"))}
+    size_from_siblings(high, blocks["groups"])
+    with ThreadPoolExecutor(THREADS) as pool:
+        measure_ring(corner, pool, high)
+    return cold_table, ring_table(corner, grid, {**blocks["groups"], **high})
+
+
+def heated_code(cold_table, n, vdd_nominal):
+    """The code that the search keeps for N at the calibration temperature."""
+    return lock_point(cold_table, n * REF_HZ, vdd_nominal, band_tolerance())["band"]
+
+
+def heated_case(trace, n):
+    """Codes of the cold calibration, and the loop's hold on them while the ring heats and then
+    under supply ripple."""
+    if trace["timeout"] or len(trace["lock"]) != 1:
+        raise BenchError(f"heated part, N = {n}: the run did not lock")
+    for key, count in (("heat", 2), ("trim", 1), ("state", 1), ("ripple", 1)):
+        if len(trace[key]) != count:
+            raise BenchError(f"heated part, N = {n}: {len(trace[key])} '{key}' lines in the trace")
+    _, _, code, _, cal_error = (int(value) for value in trace["trim"][0])
+    return {
+        "code": code, "cal_error": cal_error, "vci": trace["state"][0][0],
+        "tie_ps": tie_pp_ps(trace["out"], T_NS / n),
+        "unlocks": len(trace["unlock"]), "oe_drops": len(trace["oe_fall"]),
+        "restarts": len(trace["recal"]),
+    }
+
+
+def heated_part(corner, blocks):
+    """A part calibrated at CALIBRATION_TEMP and heated to the corner in lock keeps its range and
+    band; its ring moves from the cold table to the corner's over HEAT_NS, then the supply ripple
+    case runs. The other blocks keep the corner's own figures throughout."""
+    cold_table, hot_table = heated_tables(corner, blocks)
+    middle = VCI_POINTS // 2
+    for name, table, codes in ((f"at {CALIBRATION_TEMP:g} C", cold_table, sorted(cold_table["f"])),
+                               ("high range", hot_table, sorted(set(hot_table["f"]) - set(range(RANGE_HIGH))))):
+        say(f"heated part, {name}: codes at VDD/2 " + ", ".join(
+            f"{code} {table['f'][code][middle] / 1e6:.0f} MHz" for code in codes))
+
+    # Measure the supply over vci in the codes that the cold calibration keeps, hot
+    kept = kept_points(hot_table, lambda target: heated_code(cold_table, round(target / REF_HZ),
+                                                            corner.vdd),
+                       corner.vdd, [n * REF_HZ for n in HEATED_N_VALUES])
+    with ThreadPoolExecutor(THREADS) as pool:
+        over = supply_over_vci(corner, pool, hot_table, kept)
+    over_gap = report_supply(over, " over vci in the heated part's codes")
+    for code in kept:
+        say(f"heated part, code {code}, supply sensitivity over vci: " + ", ".join(
+            f"{value:.3f}" if (code, k) in over else "-"
+            for k, value in enumerate(hot_table["supply_vci"][code])) + " (- held from the nearest)")
+
+    # Take the vcp node where the cold calibration leaves the top target, hot
+    target = max(HEATED_N_VALUES) * REF_HZ
+    code = lock_point(cold_table, target, corner.vdd, band_tolerance())["band"]
+    vci = vci_for(hot_table, code, target, corner.vdd)
+    caps = dict(blocks["caps"])
+    caps["c2"], caps["vcp_parasitic"] = vcp_node(corner, code, vci)
+    say(f"heated part: code {code} runs {target / 1e6:.0f} MHz hot at vci {vci:.3f} V; "
+        f"C2 {caps['c2'] * 1e12:.3f} pF, vcp node {caps['vcp_parasitic'] * 1e12:.3f} pF")
+
+    params = corner.work / "model_params_heated.txt"
+    values = model_params(corner, hot_table, blocks["timing"], blocks["pumps"], caps,
+                          blocks["charges"], blocks["delays"], blocks["vhalf"], blocks["pre_tau"])
+    write_params(params, {**values, **start_params(cold_table)})
+    image = compile_model(corner.work, preset=False)
+    plusargs = {"cycles": RESPONSE_CYCLES, "step_ns": 0.0, "ripple_mv": RIPPLE_MV,
+                "ripple_mhz": RIPPLE_MHZ, "ref_stop_ns": 0.0, "supply_step_mv": 0.0,
+                "supply_cycles": SUPPLY_CYCLES, "ride_ns": 0.0, "heat_ns": HEAT_NS}
+    with ThreadPoolExecutor(THREADS) as pool:
+        jobs = {n: pool.submit(run_model, corner.work, image, f"heated_n{n}", params,
+                               {**plusargs, "n": n})
+                for n in HEATED_N_VALUES}
+        cases = {n: heated_case(job.result(), n) for n, job in jobs.items()}
+    unmeasured = {n: case["code"] for n, case in cases.items() if case["code"] not in kept}
+    if unmeasured:
+        raise BenchError(f"heated part: the cold search kept codes {unmeasured} (by N), whose "
+                         f"supply sensitivity was not measured over vci")
+    for n, case in cases.items():
+        say(f"heated part, N = {n}: calibrated at {CALIBRATION_TEMP:g} C in range "
+            f"{case['code'] // RANGE_HIGH}, band {case['code'] % RANGE_HIGH}"
+            + (" with cal_error" if case["cal_error"] else "")
+            + f"; after {HEAT_NS / 1e3:.0f} us of heating vci {case['vci']:.3f} V, lock dropped "
+            f"{case['unlocks']} times, oe fell {case['oe_drops']} times, {case['restarts']} "
+            f"restarts; supply ripple TIE {case['tie_ps']:.1f} ps")
+    used = {case["code"] for case in cases.values()}
+    return {
+        "tie_heated_ps": measure.worst([case["tie_ps"] for case in cases.values()], "max"),
+        "heat_oe_drops": sum(case["oe_drops"] for case in cases.values()),
+        "heat_lock_drops": sum(case["unlocks"] for case in cases.values()),
+        "heat_restarts": sum(case["restarts"] for case in cases.values()),
+        "heat_cal_errors": sum(case["cal_error"] for case in cases.values()),
+        "heated_supply_sens_max": measure.worst(
+            [abs(found["sensitivity"]) for (code, _), found in over.items() if code in used], "max"),
+        "supply_settle_gap_heated_pct": over_gap,
+    }
+
+
 def main():
     corner = Corner()
     say(f"corner {corner.name}, {THREADS} threads")
     blocks = measure_blocks(corner)
-    report_blocks(blocks)
+    supply_gap = report_blocks(blocks)
     params = corner.work / "model_params.txt"
     write_params(params, model_params(corner, blocks["table"], blocks["timing"], blocks["pumps"],
                                       blocks["caps"], blocks["charges"], blocks["delays"],
@@ -661,10 +989,15 @@ def main():
     figures.update({"vhalf_follow_dc": vhalf["follow_dc"], "vhalf_follow_10mhz": vhalf["follow_ripple"],
                     "vhalf_drop_10mhz": vhalf["drop_ripple"], "vhalf_tau_ns": vhalf["tau_ns"]})
     figures["hold_fraction"] = hold_fraction(blocks["timing"])
-    figures["supply_sens_max"] = measure.worst([abs(value) for value in blocks["table"]["supply"].values()],
-                                               "max")
+    figures["supply_sens_max"] = measure.worst(
+        [abs(found["sensitivity"]) for found in blocks["supply_vci"].values()], "max")
+    figures["supply_settle_gap_pct"] = supply_gap
     for lead, ratio in ratios.items():
         figures[f"clip_ratio_{lead:.1f}ns".replace(".", "p")] = ratio
+
+    # Heat the part calibrated cold, at the corner where the heated rows apply
+    if corner.name == HEATED_CORNER:
+        figures.update(heated_part(corner, blocks))
 
     # Add the noise budget at the typical corner, where the jitter row applies
     if corner.name == "tt":

@@ -47,9 +47,17 @@ def model_params(corner, table, timing, pumps, caps, charges, delays, vhalf, pre
             values[f"ring_kp_{name}{k}"] = kp
             values[f"ring_kp2_{name}{k}"] = kp2
     for band, frequencies in table["f"].items():
-        values[f"ring_supply_{band}"] = table["supply"][band]
+        if band in table["supply"]:
+            values[f"ring_supply_{band}"] = table["supply"][band]
         for k, frequency in enumerate(frequencies):
             values[f"ring_f_{band}_{k}"] = frequency
+
+    # Supply sensitivity over vci, where the bench measured it, in place of the one at VDD/2
+    for band, sensitivities in table.get("supply_vci", {}).items():
+        if len(sensitivities) != len(table["grid"]):
+            raise BenchError(f"band code {band} has {len(sensitivities)} supply points")
+        for k, sensitivity in enumerate(sensitivities):
+            values[f"ring_supply_{band}_{k}"] = sensitivity
     for key in ("pfd_delay_ns", "pfd_reset_ns", "pfd_width_offset_ns", "pfd_wide_ns",
                 "pfd_limit_ns", "phases_select_off_ns", "phases_select_on_ns", "phases_reset_off_ns",
                 "phases_reset_on_ns", "cp_delay_ns"):
@@ -124,7 +132,7 @@ def run_model(work, image, name, params, plusargs, parse=True):
 TRACE_FIELDS = {"ref": 1, "fb": 1, "out": 1, "compare": 1, "enable": 1, "lock": 1, "unlock": 1,
                 "timeout": 1, "fb_period": 1, "trim": 5, "gains": 2, "step": 2, "state": 2,
                 "ripple": 3, "refloss": 3, "relock": 1, "supply": 2, "oe_fall": 1, "recal": 1,
-                "ride": 1, "done": 0}
+                "ride": 1, "heat": 2, "done": 0}
 
 
 def parse_trace(path):

@@ -319,8 +319,10 @@ module pll_model #(parameter bit PRESET = 0);
     tick_ns = get("tick_ns");
     vdd = get("vdd");
     vdd_now = vdd;
-    if (heat_ns > 0.0 && !core.oscillator.has_start)
-      $fatal(1, "a heating run needs the ring's table at calibration");
+    if (heat_ns > 0.0) begin
+      wait (core.oscillator.ready);
+      if (!core.oscillator.has_start) $fatal(1, "a heating run needs the ring's table at calibration");
+    end
     if (PRESET) run_preset();
     else run_logic();
     note("done");

@@ -24,7 +24,10 @@ module ring_model (
   real gain [2][2 * MAX_POINTS];
   real curvature [2][2 * MAX_POINTS];
   real sensitivity [2][CODES];
+  real sensitivity_over [2][CODES * MAX_POINTS];
   bit has_code [2][CODES];
+  bit has_supply [2][CODES];
+  bit has_over [2][CODES];
   bit has_range [2][2];
   bit has_start;
   int points;
@@ -55,9 +58,15 @@ module ring_model (
   // Read one table of codes and K_P under a name prefix
   task automatic read_table(input int t, input string prefix);
     for (int c = 0; c < CODES; c++) begin
-      has_code[t][c] = has($sformatf("%ssupply_%0d", prefix, c));
+      has_code[t][c] = has($sformatf("%sf_%0d_0", prefix, c));
       if (has_code[t][c]) begin
-        sensitivity[t][c] = get($sformatf("%ssupply_%0d", prefix, c));
+        has_supply[t][c] = has($sformatf("%ssupply_%0d", prefix, c));
+        if (has_supply[t][c])
+          sensitivity[t][c] = get($sformatf("%ssupply_%0d", prefix, c));
+        has_over[t][c] = has($sformatf("%ssupply_%0d_0", prefix, c));
+        if (has_over[t][c])
+          for (int k = 0; k < points; k++)
+            sensitivity_over[t][c * MAX_POINTS + k] = get($sformatf("%ssupply_%0d_%0d", prefix, c, k));
         for (int k = 0; k < points; k++)
           f_table[t][c * MAX_POINTS + k] = get($sformatf("%sf_%0d_%0d", prefix, c, k));
         has_range[t][c / 8] = 1;
@@ -80,7 +89,7 @@ module ring_model (
   function automatic real table_frequency(input int t, input real ci, input real cp,
                                           input real supply_v, input int c);
     int k, r;
-    real w, f, relative, bend, dv;
+    real w, f, relative, bend, dv, supply;
     if (!has_code[t][c]) $fatal(1, "band code %0d has no table%s", c, t ? " at the start" : "");
     r = c / 8 * MAX_POINTS;
     k = 0;
@@ -91,7 +100,16 @@ module ring_model (
     bend = curvature[t][r + k] * (1.0 - w) + curvature[t][r + k + 1] * w;
     dv = cp - vhalf;
     f = f * (1.0 - relative * dv + bend * dv * dv);
-    f = f * (1.0 + sensitivity[t][c] * (supply_v - vdd_nominal) / vdd_nominal);
+    if (supply_v != vdd_nominal) begin
+      if (has_over[t][c])
+        supply = sensitivity_over[t][c * MAX_POINTS + k] * (1.0 - w)
+                 + sensitivity_over[t][c * MAX_POINTS + k + 1] * w;
+      else if (has_supply[t][c])
+        supply = sensitivity[t][c];
+      else
+        $fatal(1, "band code %0d has no supply sensitivity, and the supply moved", c);
+      f = f * (1.0 + supply * (supply_v - vdd_nominal) / vdd_nominal);
+    end
     return f;
   endfunction
 

@@ -565,3 +565,251 @@ def test_vhalf_fit_of_one_pole():
 def test_vhalf_fit_refuses_a_rising_drop():
     with pytest.raises(BenchError):
         blocks.vhalf_follow((0.5, 0.5), (0.4, 0.6), 10e6)
+
+
+# Settled supply steps
+def two_rate_file(path, early, late, switch, stop):
+    t = np.arange(0, stop, 5e-12)
+    phase = np.where(t < switch, early * t, early * switch + late * (t - switch))
+    tap = 0.9 + 0.8 * np.sin(2 * np.pi * phase)
+    lines = ["time v(tap) v(clkfb)"] + [f"{a:.6e} {b:.6e} 0.0" for a, b in zip(t, tap)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_window_frequency_reads_only_the_later_edges(tmp_path):
+    path = two_rate_file(tmp_path / "r.txt", 300e6, 400e6, 10e-9, 40e-9)
+    assert model.window_frequency(path, 12e-9) == pytest.approx(400e6, rel=1e-3)
+    assert model.window_frequency(path, 0.0) < 390e6
+
+
+def test_window_frequency_fails_past_the_run_or_on_a_dead_tap(tmp_path):
+    with pytest.raises(BenchError):
+        model.window_frequency(two_rate_file(tmp_path / "r.txt", 300e6, 400e6, 10e-9, 20e-9), 19.5e-9)
+    path = tmp_path / "dead.txt"
+    path.write_text("time v(tap) v(clkfb)\n" + "".join(f"{k * 1e-10:.3e} 1.2 0.0\n" for k in range(300)))
+    with pytest.raises(BenchError):
+        model.window_frequency(path, 5e-9)
+    with pytest.raises(Exception):
+        model.window_frequency(tmp_path / "missing.txt", 5e-9)
+
+
+def test_pair_sensitivity_and_its_sign():
+    base, stepped = {"frequency": 500e6}, {"frequency": 503e6}
+    assert model.pair_sensitivity([base, stepped]) == pytest.approx(0.2)
+    assert model.pair_sensitivity([stepped, base]) == pytest.approx(-0.006 / 1.006 / 0.03)
+
+
+def test_supply_gap_is_relative_to_the_longer_run():
+    assert model.supply_gap(0.30, 0.31) == pytest.approx(0.01 / 0.31)
+    assert model.supply_gap(0.31, 0.30) == pytest.approx(0.01 / 0.30)
+    with pytest.raises(BenchError):
+        model.supply_gap(0.01, 0.0)
+
+
+class SettlingRing:
+    """Fake ring runs whose supply step reads low by a share that halves as the run doubles."""
+
+    def __init__(self, settled, first_error):
+        self.settled, self.first_error, self.decks = settled, first_error, []
+
+    def __call__(self, corner, name, points, options=()):
+        assert options == model.SUPPLY_OPTIONS
+        self.decks.append(name)
+        for point in points:
+            stepped = point["vdd"] > corner.vdd
+            error = self.first_error * model.SUPPLY_RUN / point["stop"]
+            sensitivity = self.settled * (1 - error)
+            point["frequency"] = 500e6 * (1 + sensitivity * model.SUPPLY_STEP * stepped)
+
+
+class FakeCorner:
+    vdd = 1.8
+
+
+def test_supply_runs_double_until_two_lengths_agree(monkeypatch):
+    ring = SettlingRing(0.25, 0.06)
+    monkeypatch.setattr(model, "ring_deck", ring)
+    found = model.settle_code(FakeCorner(), 3, 500e6)
+    assert ring.decks == ["supply3_0", "supply3_1"]
+    assert found["lengths"] == [pytest.approx(80e-9), pytest.approx(160e-9)]
+    assert found["sensitivity"] == pytest.approx(0.25 * (1 - 0.06 / 4), rel=1e-6)
+
+
+def test_supply_runs_that_never_agree_stop_the_bench(monkeypatch):
+    monkeypatch.setattr(model, "ring_deck", SettlingRing(0.25, 0.8))
+    with pytest.raises(BenchError):
+        model.settle_code(FakeCorner(), 3, 500e6)
+
+
+def test_a_deck_at_the_wrong_temperature_fails():
+    class Cold:
+        temperature = -40.0
+    model.check_temperature(Cold(), "d", "Doing analysis at TEMP = -40.000000 and TNOM = 27.0\n")
+    for text in ("Doing analysis at TEMP = 125.000000 and TNOM = 27.0\n", "no analysis\n"):
+        with pytest.raises(BenchError):
+            model.check_temperature(Cold(), "d", text)
+    model.check_temperature(FakeCorner(), "d", "Doing analysis at TEMP = 125.000000\n")
+
+
+def test_start_table_names_match_the_ring_model():
+    table = {"grid": [0.5, 0.9, 1.3], "f": {0: [3e8, 2e8, 1e8], 8: [6e8, 5e8, 4e8]},
+             "supply": {0: 0.2, 8: 0.3}, "kp": {0: [0.1] * 3, 8: [0.2] * 3},
+             "kp2": {0: [0.0] * 3, 8: [0.01] * 3}}
+    values = model.start_params(table)
+    assert values["ring_start_points"] == 3
+    assert values["ring_start_f_8_2"] == 4e8
+    assert "ring_start_supply_0" not in values
+    assert values["ring_start_kp_high_1"] == 0.2
+    assert values["ring_start_kp2_2"] == 0.0
+    source = (ROOT / "model" / "ring.sv").read_text()
+    for name in ("f_", "kp_", "kp2_", "points"):
+        assert f'"{name}' in source or f'%s{name}' in source or f'start_{name}' in source
+
+
+def heated_trace(n=16, oe_falls=0):
+    period = T_NS / n
+    trace = {key: [] for key in TRACE_FIELDS}
+    trace["lock"] = [[5000.0]]
+    trace["heat"] = [[5000.0, 20000.0], [25000.0, 0.0]]
+    trace["trim"] = [[20, 10, 8, 115, 0]]
+    trace["state"] = [[1.05, 0.855]]
+    trace["ripple"] = [[30000.0, 20.0, 10.0]]
+    trace["oe_fall"] = [[26000.0]] * oe_falls
+    edges = 40000.0 + period * np.arange(200)
+    trace["out"] = edges + 0.03 * np.sin(2 * np.pi * edges / 100.0)
+    return trace
+
+
+def test_heated_case_reads_codes_drops_and_tie():
+    case = model.heated_case(heated_trace(oe_falls=2), 16)
+    assert case["code"] == 8 and case["vci"] == 1.05
+    assert case["oe_drops"] == 2 and case["unlocks"] == 0
+    assert case["tie_ps"] == pytest.approx(60.0, rel=0.05)
+
+
+def test_heated_case_without_both_heat_lines_fails():
+    trace = heated_trace()
+    trace["heat"] = trace["heat"][:1]
+    with pytest.raises(BenchError):
+        model.heated_case(trace, 16)
+
+
+HEAT_PROBE = """`timescale 1ns/1fs
+module heat_probe;
+  import model_params::*;
+  real vci = 0.9, vcp = 0.9, vdd = 1.8, heat = 0.25;
+  logic out;
+  real last;
+  string path;
+  ring_model ring (.vci, .vcp, .vdd, .heat, .range(1'b0), .band(3'd0), .out);
+  task automatic period_at(input real warmth, input real supply);
+    heat = warmth;
+    vdd = supply;
+    repeat (3) @(posedge out);
+    last = $realtime;
+    @(posedge out);
+    $display("period %.6f %.6f %.6f", warmth, supply, $realtime - last);
+  endtask
+  initial begin
+    void'($value$plusargs("params=%s", path));
+    load(path);
+    #1;
+BODY
+    $finish;
+  end
+endmodule
+"""
+
+
+def probe_periods(tmp_path, params, body):
+    path = tmp_path / "p.txt"
+    write_params(path, params)
+    source = tmp_path / "heat_probe.sv"
+    source.write_text(HEAT_PROBE.replace("BODY", body))
+    image = compile_model(tmp_path, True, [ROOT / "model" / "params.sv", ROOT / "model" / "ring.sv",
+                                           source], top="heat_probe")
+    output = run_model(tmp_path, image, "heat", path, {}, parse=False)
+    return {(float(w[1]), float(w[2])): float(w[3])
+            for w in (line.split() for line in output.splitlines()) if w and w[0] == "period"}
+
+
+def test_ring_model_takes_its_supply_sensitivity_over_vci(tmp_path):
+    params = {"vdd": 1.8, "ring_points": 2, "ring_floor_hz": 1e6, "ring_vci_0": 0.5,
+              "ring_vci_1": 1.3, "ring_kp_0": 0.0, "ring_kp_1": 0.0, "ring_kp2_0": 0.0,
+              "ring_kp2_1": 0.0, "ring_supply_0": 0.9, "ring_supply_0_0": 0.1,
+              "ring_supply_0_1": 0.5, "ring_f_0_0": 1.0e9, "ring_f_0_1": 1.0e9}
+    periods = probe_periods(tmp_path, params, "    period_at(1.0, 1.8);\n    period_at(1.0, 1.98);\n")
+    assert periods[1.0, 1.8] == pytest.approx(1.0, rel=1e-3)
+    assert periods[1.0, 1.98] == pytest.approx(1 / 1.03, rel=1e-3)
+
+
+def test_ring_model_blends_its_start_table_as_it_heats(tmp_path):
+    params = {"vdd": 1.8, "ring_points": 2, "ring_floor_hz": 1e6, "ring_vci_0": 0.5,
+              "ring_vci_1": 1.3, "ring_kp_0": 0.0, "ring_kp_1": 0.0, "ring_kp2_0": 0.0,
+              "ring_kp2_1": 0.0, "ring_supply_0": 0.0, "ring_f_0_0": 1.0e9, "ring_f_0_1": 1.0e9,
+              "ring_start_points": 2, "ring_start_kp_0": 0.0, "ring_start_kp_1": 0.0,
+              "ring_start_kp2_0": 0.0, "ring_start_kp2_1": 0.0, "ring_start_supply_0": 0.0,
+              "ring_start_f_0_0": 0.5e9, "ring_start_f_0_1": 0.5e9}
+    periods = probe_periods(tmp_path, params, "    period_at(0.0, 1.8);\n    period_at(1.0, 1.8);\n"
+                            "    period_at(0.5, 1.8);\n")
+    assert periods[0.0, 1.8] == pytest.approx(2.0, rel=1e-3)
+    assert periods[1.0, 1.8] == pytest.approx(1.0, rel=1e-3)
+    assert periods[0.5, 1.8] == pytest.approx(1 / 0.75, rel=1e-3)
+
+
+def test_supply_pair_moves_both_controls_with_the_supply():
+    base, stepped = model.supply_pair(FakeCorner(), 8, 500e6, 80e-9, vci=1.2)
+    assert (base["vci"], base["vcp"], base["vdd"]) == (1.2, 0.9, 1.8)
+    assert stepped["vci"] == pytest.approx(1.2 + 0.054)
+    assert stepped["vcp"] == pytest.approx(0.954) and stepped["vdd"] == pytest.approx(1.854)
+    assert base["window"] == pytest.approx(40e-9) and base["step"] == pytest.approx(4e-11)
+
+
+def test_bracket_gives_the_interpolation_points():
+    grid = [0.45, 0.6, 0.75, 0.9, 1.05]
+    assert model.bracket(grid, 0.7) == {1, 2}
+    assert model.bracket(grid, 0.3) == {0, 1}
+    assert model.bracket(grid, 1.2) == {3, 4}
+
+
+def test_sensitivity_over_vci_is_held_beyond_the_measured_points(monkeypatch):
+    def settle(corner, code, frequency, vci, name):
+        return {"sensitivity": vci, "values": [vci, vci], "lengths": [1e-8, 2e-8]}
+    monkeypatch.setattr(model, "settle_code", settle)
+
+    class Pool:
+        def submit(self, function, *args):
+            class Done:
+                def result(self, value=function(*args)):
+                    return value
+            return Done()
+    table = {"grid": [0.4, 0.6, 0.8, 1.0], "f": {8: [9e8, 8e8, 7e8, 6e8]}}
+    found = model.supply_over_vci(FakeCorner(), Pool(), table, {8: {1, 2}})
+    assert set(found) == {(8, 1), (8, 2)}
+    assert table["supply_vci"][8] == [0.6, 0.6, 0.8, 0.8]
+
+
+def test_model_params_write_the_supply_over_vci_under_the_ring_model_names():
+    from benchlib.model import model_params
+
+    class Corner:
+        vdd = 1.8
+    table = {"grid": [0.5, 0.9, 1.3], "f": {0: [3e8, 2e8, 1e8]}, "supply": {0: 0.2},
+             "kp": {0: [0.1] * 3}, "kp2": {0: [0.0] * 3}, "supply_vci": {0: [0.3, 0.2, 0.1]}}
+    timing = {key: 1.0 for key in ("pfd_delay_ns", "pfd_reset_ns", "pfd_width_offset_ns",
+                                   "pfd_wide_ns", "pfd_limit_ns", "phases_select_off_ns",
+                                   "phases_select_on_ns", "phases_reset_off_ns",
+                                   "phases_reset_on_ns", "cp_delay_ns")}
+    pumps = {"up_dn_mismatch_pct": 0.0, "i_p_per_code": 1e-6, "i_i_per_code": 1e-6}
+    caps = {"c1": 4e-11, "c2": 8e-13, "vcp_parasitic": 4e-13}
+    charges = {"codes": (40, 30), "cp": 0.0, "ci": 0.0}
+    vhalf = {"drop_dc": 0.5, "tau_ns": 50.0}
+    values = model_params(Corner(), table, timing, pumps, caps, charges, {"pva": 0.2, "divider": 0.4},
+                          vhalf)
+    assert values["ring_supply_0"] == 0.2
+    assert [values[f"ring_supply_0_{k}"] for k in range(3)] == [0.3, 0.2, 0.1]
+    table["supply_vci"][0] = [0.3, 0.2]
+    with pytest.raises(BenchError):
+        model_params(Corner(), table, timing, pumps, caps, charges, {"pva": 0.2, "divider": 0.4},
+                     vhalf)

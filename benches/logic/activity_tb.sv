@@ -2,6 +2,7 @@
 `timescale 1ns / 1fs
 
 module activity_tb;
+  import model_params::*;
 
   localparam real HOST_HALF_NS = 6.5;
   localparam real LOCK_LIMIT_US = 14.4;
@@ -25,9 +26,9 @@ module activity_tb;
   always #(HOST_HALF_NS) clk_host = !clk_host;
 
   // Logic and analog core
-  logic host_sel = 0, host_write = 0;
-  logic [2:0] host_addr = 0;
-  logic [7:0] host_wdata = 0, host_rdata;
+  logic host_sel, host_write;
+  logic [2:0] host_addr;
+  logic [7:0] host_wdata, host_rdata;
   logic en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, range;
   logic [2:0] band;
   logic [6:0] ip;
@@ -42,16 +43,27 @@ module activity_tb;
     .range, .band, .ip, .ii, .nload, .hold, .lim, .lock, .cal_error, .lost, .ref_lost
   );
 
-  logic_core core (
+  real vdd = 1.8, vci, vcp;
+
+  pll_core core (
     .ref_clk, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe, .range, .band,
-    .ip, .ii, .nload, .lim, .hold, .clkout, .fb, .fbq, .wide
+    .ip, .ii, .nload, .lim, .hold, .vdd, .heat(1.0), .clkout, .fb, .fbq, .wide, .vci, .vcp
   );
 
+  host_bus host (.clk_host, .host_rdata, .host_sel, .host_write, .host_addr, .host_wdata);
+
+  // Read the block figures once the logic's codes have left x
+  initial begin
+    string path;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "plusarg +params missing");
+    #0.001;
+    load(path);
+    vdd = get("vdd");
+  end
+
   task automatic write(input logic [2:0] address, input logic [7:0] data);
-    @(negedge clk_host);
-    {host_sel, host_write, host_addr, host_wdata} = {1'b1, 1'b1, address, data};
-    @(negedge clk_host);
-    {host_sel, host_write} = 2'b00;
+    real written;
+    host.write_register(address, data, written);
   endtask
 
   // Edges of each clock in the dumped interval

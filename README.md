@@ -209,7 +209,7 @@ estimates and every bench simulates its extraction.
 | `srlf` | C1 = 40 pF, C2A = C2B = 0.8 pF of MIM to VDD; low-threshold transmission gates select the held C2 and reset the idle one to VDD/2; precharge switches on `pre` | select switch drops 9 mV at 40 uA |
 | `phases` | fref/2 TSPC toggle on `ref`, cross-coupled NAND non-overlap drivers; frozen by `ph_run` with `ph_sel` choosing the held C2; `hold` closes both reset drivers through a stacked device, without a reference edge | 150 ps gaps, swap done 0.5 ns after `ref` at tt; `hold` brings `vcp` to VDD/2 within 2 ns at tt and 5.1 ns at ss_cold |
 | `pfd` | two kit `dfrtp_1` flip-flops reset through a delayed NAND, 2.5 ns matched delay lines to the pumps, and two more flip-flops that sample UP and DN 1 ns after each edge for `wide`; at each output an `o21a_2` that ends the pulse, while `lim` is high, once a 0.4 x 80 um `res_generic_po` into 15 x 15 um of MIM, driven from the delay line by its own inverter, has charged past an inverter's threshold | delay 2.44 ns, minimum pulse 492 ps at tt; pulses end after 4.97 ns at tt, 7.47 at ss_hot, 3.55 at ff_cold and 7.64 at ss_cold (`benches/pfd.sp`, schematic) |
-| `ring` | five inverters with low-threshold devices (40/28 um) on a shared virtual supply; each stage starved by an integral `pfet_01v8_lvt` (W/L = 42/0.7, gate `vci`) on a 0.6 kohm `res_generic_nd` and a proportional one (14/0.7, gate `vcp`) on its own 1.8 kohm, so each current follows its gate drive about linearly and K_P does not depend on `vci`'s pull on a shared node; a high current range in each stage, a second pair at L = 0.5 um (42/0.5 and 14/0.5 on their own 0.6 and 1.8 kohm) switched to `vdd` by a 20 um low-threshold PMOS when `range` is high; 5 pF of MIM decoupling; a 1, 2, 4 bank of 8 um MIM units a stage with 2, 4 and 8 um switches; drawn (see Layout) | high range lifts band 0 at VDD/2 from 379 to 691 MHz at ss_cold (extracted) |
+| `ring` | five inverters with low-threshold devices (40/28 um) on a shared virtual supply; each stage starved by an integral `pfet_01v8_lvt` (W/L = 42/0.7, gate `vci`) on a 0.6 kohm `res_generic_nd` and a proportional one (14/0.7, gate `vcp`) on its own 1.8 kohm, so each current follows its gate drive about linearly and K_P does not depend on `vci`'s pull on a shared node; a high current range in each stage, a second pair (84/0.7 on its own 0.6 kohm and 14/0.5 on 1.8 kohm) switched to `vdd` by a 20 um low-threshold PMOS when `range` is high; 5 pF of MIM decoupling; a 1, 2, 4 bank of 8 um MIM units a stage with 2, 4 and 8 um switches; drawn (see Layout) | high range lifts band 0 at VDD/2 from 379 to 691 MHz at ss_cold (extracted) |
 | `pva` | 104 fF MIM coupling into two inverters biased by a duty-cycle integrator that senses the ungated node, preset while `pre` is high; `clkout` gated by `oe` retimed on the falling edge, separate `clkfb` buffer | duty loop settles in 300 ns |
 | `divider` | 4-bit TSPC down-counter with AOI22 decrement, registered load of N - 1, TSPC output retiming flop; count bit 1 buffered out as `fbq` | 2.45 GHz at tt; `fbq` duty 48.5 % at N = 4 |
 
@@ -218,8 +218,11 @@ estimates and every bench simulates its extraction.
 `pll_ctrl` (`rtl/`, synthesisable SystemVerilog) powers the loop up, searches
 the band, measures the proportional gain through the pump, trims both pumps from
 N and the measured count, closes the loop and watches the lock. It runs on the
-reference, counts both edges of `fbq` and the edges of `fb` in clock domains of their own, and holds its registers on a host
-clock, so you can read and write them while the reference is absent. Its ports,
+reference, counts both edges of `fbq` and the edges of `fb` in clock domains of
+their own, and holds its registers on a host clock, so you can read and write
+them while the reference is absent. Both counters' clocks are gated off outside
+the calibration windows, so in lock `fbq` clocks only the gate's three
+flip-flops. Its ports,
 register map, states and timing are in `rtl/README.md`. `make synth` lints it
 with Verilator and Icarus and synthesises it with Yosys, and fails on any latch
 or warning.
@@ -237,12 +240,16 @@ detector's pulse limit, is high through the ride-through as well as in lock.
 (`flow/README.md`), with `clk_ref` at 20 ns, `fb` and `fbq` at 3.3 ns (both
 edges of `fbq`), `clk_host` at 10 ns, the four clocks in asynchronous groups
 and a 5 % early and late derate, timed at the slow (ss_100C_1v60) and fast
-(ff_n40C_1v95) Liberty. In the CI run of commit 47a44d7 (`flow` bench, 12
-minutes on two cores) the routed logic had 4459 cells and 44414 um2 of cell
-area, and OpenSTA estimated 8.88 mW at the fast corner with its default
-switching activity on every net at the constrained clock rates. That is not
-the logic's power in lock, which is not known yet: in lock `fbq` still runs at
-a quarter of the ring's rate into both calibration counters.
+(ff_n40C_1v95) Liberty. The flow's own power figure (`power_mw`) is OpenSTA's
+vectorless estimate at the fast corner, with every clock at its constrained
+rate (`fb` and `fbq` at 303 MHz) and every other input toggling 0.1 times a
+`fb` period. It describes no operating state of the logic. The logic's power in
+lock (`logic_power_mw`) is taken from the same routed netlist at tt
+(tt_025C_1v80) with its extracted parasitics, and with the switching activity
+of a gate-level run of 2 us of the logic bench's lock case at N = 16, in which
+`fb` runs at 50 MHz and the calibration counters are gated off. The goal
+`core_logic_power_mw` in `signoff/pll.toml` adds it to the core's `power` and
+holds the sum to 12 mW. The Datasheet gives both figures with their run.
 
 ## Loop model
 
@@ -469,11 +476,11 @@ limit is the only bound in minutes.
 | `vco gains` | `make vco-gains`, outside CI: the `vco` bench at the four corners, then gains in the bands nearest 400 and 800 MHz and supply steps of 3 % in band 0 and the bands nearest 400 and 800 MHz of each range | the `vco` figures, K_I, K_P, `supply_sens_max`, `supply_sens_boost_max` |
 | `ring` | `benches/ring.sp`, a plain deck in `signoff/ring.toml`: the extracted ring alone in its fastest band at `vci` = 0.45 V and `vcp` at VDD/2, loaded by the tap wire and a kit `inv_2` | `f_top_mhz` |
 | `duty` | `benches/duty.py`, ring driving the pva in band 1 and band 5 at `vci` = `vcp` = VDD/2, eight mismatch samples a corner, duty over 50 cycles after 300 ns of settling | `min_pct`, `max_pct` of `clkout` |
-| `model` | `benches/model.py`: the ring's band table (the high range only where the search can take it), gains and supply sensitivity, the pumps, C1, C2, the `vcp` node, the detector's pulse limit, the detector and phase timing and the VDD/2 node's transfer from the supply (`vhalf` deck) measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine; at N = 8 and 16 a 90 mV supply step in lock and back; two more runs at N = 16 with the integral pump 1.25 times its trimmed current stop the reference for 5 us, in lock and inside a ride-through, and start it again; at tt the noise budget (see Noise and spurs) | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, `supply_sens_max` (largest supply sensitivity of the bands in its table), trimmed codes, Δcount, `ref_loss_drift_pct` (change of the `fb` period after the 5 us, the worse of both losses), `ref_loss_relock_us`, `step_error_ns`, `step_oe_drops`, `step_restarts`, `step_missing_pulses`, `limit_over_step`, `vhalf_follow_dc`, `vhalf_follow_10mhz`, `vhalf_drop_10mhz`; at tt `jitter_rms_ps`, `jitter_no_ref_ps`, `jitter_ring_ps` and the other sources' shares, `ring_l1mhz_dbc` |
+| `model` | `benches/model.py`: the ring's band table (the high range only where the search can take it), gains, the supply sensitivity in the codes that the search keeps at the table's `vci` points around each lock point (3 % supply steps with both controls following, read over the later half of runs at reltol 1e-5 that double until two lengths agree within 2 %), the pumps, C1, C2, the `vcp` node, the detector's pulse limit, the detector and phase timing and the VDD/2 node's transfer from the supply (`vhalf` deck) measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine; at N = 8 and 16 a 90 mV supply step in lock and back; two more runs at N = 16 with the integral pump 1.25 times its trimmed current stop the reference for 5 us, in lock and inside a ride-through, and start it again; at ss_hot the heated part, which is the ring's table at -40 C (every code, the same header with `.temp -40`), the high-range codes that the cold search keeps measured at the corner with their supply sensitivity, then the model calibrated on the cold table, heated to the corner's table over 400 us in lock and run under the supply sine for N = 11 to 16; at tt the noise budget (see Noise and spurs) | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, `supply_sens_max` (largest supply sensitivity that it measured), trimmed codes, Δcount, `ref_loss_drift_pct` (change of the `fb` period after the 5 us, the worse of both losses), `ref_loss_relock_us`, `step_error_ns`, `step_oe_drops`, `step_restarts`, `step_missing_pulses`, `limit_over_step`, `vhalf_follow_dc`, `vhalf_follow_10mhz`, `vhalf_drop_10mhz`, `supply_settle_gap_pct` (largest gap between the two longest runs of a supply step); at ss_hot `tie_heated_ps`, `heat_oe_drops`, `heat_lock_drops`, `heat_restarts`, `heat_cal_errors`, `heated_supply_sens_max` and the settling gaps of its tables; at tt `jitter_rms_ps`, `jitter_no_ref_ps`, `jitter_ring_ps` and the other sources' shares, `ring_l1mhz_dbc` |
 | `spur` | `benches/spur.py`, eight mismatch samples a corner: the lock point and gains of the extracted ring at 800 MHz, then the detector, pumps, filter, phases and bias on transistors with the behavioural oscillator, 14 reference cycles from the standing error (see Noise and spurs) | `largest_dbc`, `spur_fref_dbc`, `spur_half_dbc`, the same tones through `vcp` and `vci` alone, `standing_error_ps`, `vcp_ripple_mv`, `loop_points` |
 | `lock` | `benches/loop.py lock`, block measurements at the corner, pump codes from the loop equations (with the `vcp` node's carry), the settling run and the transistor run, and the model's response to the same step | `start_error_ns`, `residual_ps`, `count_error`, `correction_sign`, `power_mw`, `agreement_pct` |
 | `logic` | `benches/logic.py`, run once with no analog corner: the reset test in Icarus, then `pll_ctrl` around the model in 47 self-checking cases (N = 8 to 16 at the ss_cold figures, N = 8, 9 and 16, targets at every band switch point, a random window phase, three calibrations that can't succeed, `NDIV` while locked and out of range, losses of lock ridden through and outlasting the relock window, a slip, a band write in lock, the reference stopped in lock and inside a ride-through, registers with no reference) | `unknown_outputs`, `cases`, `failures`, `cal_fail_cases`, lock times, `icarus_runs` |
-| `flow` | `benches/flow.py`, run once with no analog corner: `flow/run.sh` takes `pll_ctrl` from `rtl/` through the stock OpenROAD flow on sky130hd with the slow and fast Liberty, on two cores (`flow/README.md`) | `route_violations`, `derate_pct`, setup and hold slack at the slow and fast corners (`setup_slack_slow_ns` and the rest), `cells`, `area_um2`, `power_mw`, each read from the flow's own logs and reports |
+| `flow` | `benches/flow.py`, run once with no analog corner: `flow/run.sh` takes `pll_ctrl` from `rtl/` through the stock OpenROAD flow on sky130hd with the slow and fast Liberty, on two cores (`flow/README.md`), then a gate-level run of the final netlist in the logic bench's lock case at N = 16 and OpenSTA's power at tt with its activity | `route_violations`, `derate_pct`, setup and hold slack at the slow and fast corners (`setup_slack_slow_ns` and the rest), `cells`, `area_um2`, `power_mw` (vectorless, fast corner), `logic_power_mw` and its split, each read from the flow's own logs and reports |
 | `offset` | `make offset`, outside CI: `benches/offset.py` at the lock point of each corner, with the detector, pumps, filter, phases and bias on transistors and `vci` held | the standing error, and its parts from the detector's widths, the pumps with equal pulses and leakage, in fC and ps |
 | block decks | `benches/cp.sp`, `phases.sp` (with `hold` after the reference stops), `pfd.sp` (with `lim` and 12 ns errors), `divider.sp` (with the duty of `fbq`), run by `make crossings` outside CI | each block's own figures; note that the pumps' mismatch is read with both sides on (`overlap_mismatch_*_pct`), because a side that is off alone collapses its legs and reads a few percent low |
 | DR5 | `make dr5`, pumps and filter with fb leading by 0.5, 1, 2 and 4 ns | the held charge over I_P e |

@@ -2,8 +2,9 @@
 
 The loop model is real-number SystemVerilog for Icarus Verilog (`iverilog -g2012`).
 Each analog block of `pll_core` is one module, fitted to its own transistor
-measurements at one corner, and `pll_model` wraps them around the control logic
-`pll_ctrl`. The `model` bench (`benches/model.py`) measures the blocks, writes
+measurements at one corner. `pll_core` joins them as the analog core does, and
+`pll_model` wraps that core around the control logic `pll_ctrl`. The logic bench
+uses the same core and the same register-port driver (`host_bus`). The `model` bench (`benches/model.py`) measures the blocks, writes
 the parameter file and runs the model for N = 8 to 16.
 The ring's table covers both current ranges. The bench measures the low range
 first and sizes each run of the high range from the low range's frequency at
@@ -16,8 +17,10 @@ the same band and controls, because the high range is always the faster.
 | `cp.sv` | `cp` | I_P and I_I from the codes and the current per code, UP/DN mismatch of the proportional pump, the net overlap charge of a compare, the switch delay, `cal_up` and `cal_dn` |
 | `srlf.sv` | `srlf` | C1, C2A, C2B and the `vcp` node's own capacitance, charge sharing as each C2 is held, reset to the VDD/2 node as it follows the supply, the precharge, and `vcp` at the reset level while the held C2's reset is closed by `hold` |
 | `phases.sv` | `phases` | fref/2 toggle, the measured select and reset edges after `ref`, the freeze by `ph_run` and `ph_sel`, both resets closed by `hold` |
-| `ring.sv` | `ring` | frequency of each of the 16 codes of `range` and band over `vci` from the measured table, relative K_P over `vci` with its bend in `vcp` for each range, supply sensitivity of each code |
+| `ring.sv` | `ring` | frequency of each of the 16 codes of `range` and band over `vci` from the measured table, relative K_P over `vci` with its bend in `vcp` for each range, supply sensitivity over `vci` in the codes that carry one (the run stops if the supply moves in a code without), and where a second table is given (the ring at the temperature of calibration), the blend of both by `heat` |
 | `pva.sv`, `divider.sv` | `pva`, `divider` | their delays, `oe` retimed on the falling edge, the load of N - 1, `fb` high for one ring period and `fbq` from the count's bit 1 |
+| `pll_core.sv` | `pll_core` | the blocks joined as in the core, with the supply and `heat` as inputs |
+| `host_bus.sv` | | register writes and reads on the host port |
 | `pll_model.sv` | top | the logic, or preset codes with the loop closed from a chosen phase error |
 | `lead_bench.sv` | | the proportional charge held for a fixed fb lead |
 
@@ -32,6 +35,15 @@ by less of a fast one. The filter takes that drop as one pole,
 with g (`vhalf_supply_dc`) and tau (`vhalf_supply_tau_ns`) fitted to the
 `vhalf` deck's transfer at DC and 10 MHz, and resets the idle C2 to VDD/2 less
 the drop.
+
+A heated part is modelled with two ring tables. Parameters named `ring_start_*`
+hold the ring at the temperature of calibration, and the ring's frequency is
+
+    f = heat f_corner + (1 - heat) f_start
+
+for each code, with both tables at the same `vci`, `vcp` and supply. `heat`
+starts at 0 in a heating run, so the band search counts the start table, and
+rises to 1 in equal steps a reference cycle once the loop has locked.
 
 ## Running it
 
@@ -51,6 +63,7 @@ and runs it once a value of N with these plusargs:
 | `+supply_cycles=K` | reference cycles at each level of the supply step |
 | `+ride_ns=S` | if above 0, the reference first moves S ns earlier, and it stops once `lock` has fallen, inside the ride-through |
 | `+ii_scale=S` | optional, the integral pump's current a code is multiplied by S |
+| `+heat_ns=T` | optional, if above 0 the ring starts from its table at calibration and moves to the corner's own over T ns after lock, before the step response |
 
 With `-P pll_model.PRESET=1` the logic is left out, and `+band`, `+ip`, `+ii`,
 `+vci` and `+error_ns` set the codes, the starting `vci` and the error of the
@@ -77,6 +90,7 @@ unknown keyword, a line with the wrong count or an unfinished trace.
 | `supply` | time of a supply step, and the step in mV (0 when it returns) |
 | `oe_fall`, `recal` | time `oe` fell, or `pre` rose, after the first lock |
 | `ride` | time the reference-loss run found `lock` low before it stopped the reference |
+| `heat` | time heating started and its length, then the time it ended and 0 |
 | `done` | the run finished |
 
 ## Assertions

@@ -18,8 +18,9 @@ from benchlib.loop_math import choose_codes  # noqa: E402
 from benchlib.ring import tune  # noqa: E402
 from benchlib.spice import Corner, run_command, run_deck  # noqa: E402
 
-# Closed-loop run, counted in reference cycles after the first compare
-SETTLE_CYCLES = 6
+# Closed-loop run, counted in reference cycles after the first compare. A window that has not
+# settled is run once more after the longer settling time.
+SETTLE_CYCLES = (6, 14)
 WINDOW_CYCLES = 8
 SAMPLES_PER_CYCLE = 4000
 RELTOL = 1e-4
@@ -287,22 +288,21 @@ def error_pairs(errors):
 
 
 # Closed loop at the standing error
-def lock_run(corner, ring, codes, presets, error, buffer):
+def lock_run(corner, ring, codes, presets, error, buffer, settle, name="spur"):
     first, ref_delay, enable_at = place_reference(corner, codes, ring, presets, error, buffer)
-    cycles = SETTLE_CYCLES + WINDOW_CYCLES
+    cycles = settle + WINDOW_CYCLES
     stop = first + cycles * T_REF + T_REF / 4
     say(f"closed loop from {first * 1e9:.1f} ns for {cycles} cycles, to {stop * 1e9:.0f} ns")
-    name = "spur"
     lines = core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, PROBES, presets)
     text = run_deck(corner, name, lines, [f"{name}.txt"])
     points = measure.accepted_points(text, transient=True)
 
     # Window of whole cycles at the end, opening at a compare
-    start = first + SETTLE_CYCLES * T_REF
+    start = first + settle * T_REF
     data, found = analyse(corner.work / f"{name}.txt", ring["k_i"], ring["k_p"], start,
                           WINDOW_CYCLES)
     _, errors = compares(data, corner.vdd, first)
-    window = errors[SETTLE_CYCLES:SETTLE_CYCLES + WINDOW_CYCLES + 1]
+    window = errors[settle:settle + WINDOW_CYCLES + 1]
     if window.size < WINDOW_CYCLES:
         raise BenchError(f"{name}: only {window.size} compares in the window")
     if np.max(np.abs(window)) > LOCK_ERROR:
@@ -310,7 +310,7 @@ def lock_run(corner, ring, codes, presets, error, buffer):
                          f"{np.max(np.abs(window)) * 1e9:.2f} ns in the window")
     pairs = error_pairs(window[:WINDOW_CYCLES])
     found.update({
-        "cycles": cycles, "points": points, "errors": errors,
+        "cycles": cycles, "settle": settle, "points": points, "errors": errors,
         "standing_error": float(np.mean(window)),
         "error_drift": float(pairs[-1] - pairs[0]),
         "error_span": float(pairs.max() - pairs.min()),
@@ -348,9 +348,17 @@ def main():
         f"a cycle, vcp {opened['vcp']:.5f} V; standing error {error * 1e12:.1f} ps, vcp "
         f"{mean_vcp:.5f} V, VDD/2 node {free['vhalf']:.5f} V, vci preset {presets['vci']:.5f} V")
 
-    found = lock_run(corner, ring, codes, presets, error, free["buffer"])
-    say(f"tones {found['fref_dbc']:.1f} dBc at fref, {found['half_dbc']:.1f} dBc at fref/2; "
-        f"halves {found['first']['largest_dbc']:.1f} and {found['second']['largest_dbc']:.1f} dBc")
+    for attempt, settle in enumerate(SETTLE_CYCLES):
+        found = lock_run(corner, ring, codes, presets, error, free["buffer"], settle,
+                         "spur" if attempt == 0 else f"spur_settle{settle}")
+        say(f"tones {found['fref_dbc']:.1f} dBc at fref, {found['half_dbc']:.1f} dBc at fref/2; "
+            f"halves {found['first']['largest_dbc']:.1f} and {found['second']['largest_dbc']:.1f} dBc")
+        if found["judged_db"] <= SETTLED_DB and found["error_span"] <= SETTLED_ERROR:
+            break
+        if attempt + 1 < len(SETTLE_CYCLES):
+            say(f"the window after {settle} cycles has not settled (tones moved "
+                f"{found['judged_db']:.2f} dB, error span {found['error_span'] * 1e12:.1f} ps), "
+                f"so the closed loop runs again with {SETTLE_CYCLES[attempt + 1]} cycles to settle")
     if found["judged_db"] > SETTLED_DB:
         raise BenchError(
             f"the window has not settled: a tone moved {found['judged_db']:.2f} dB between its "
@@ -359,7 +367,7 @@ def main():
             f"error drift {found['error_drift'] * 1e12:.1f} ps")
     if found["error_span"] > SETTLED_ERROR:
         pairs = ", ".join(f"{error * 1e12:.1f}" for error in error_pairs(
-            found["errors"][SETTLE_CYCLES:SETTLE_CYCLES + WINDOW_CYCLES]))
+            found["errors"][found["settle"]:found["settle"] + WINDOW_CYCLES]))
         raise BenchError(
             f"the window has not settled: the phase error's cycle-pair means span "
             f"{found['error_span'] * 1e12:.1f} ps ({pairs} ps), more than "

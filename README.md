@@ -32,138 +32,58 @@ ref --->| pfd  |------>| cp      |------->| ring      |------>| pva      |
 
 Every analog block is a transistor schematic, and the ring is drawn: every
 bench that holds the ring simulates the ring extracted from its layout, and the
-ring passes its own sign-off at the four locked corners (tt, ss_hot, ff_cold
-and ss_cold, the last being ss at 1.71 V and -40 C). The control logic and the
-real-number model are built. At ss_cold the starved ring is at its weakest, so
-the ring has a high current range that the band search takes only where the
-fastest low band falls short of the target by more than the band tolerance of
-4/3. At the locked corners that happens at ss_cold alone, for N of 11 and
-above. The calibration counts both edges of the divider's count bit 1 (`fbq`),
-and in the model the loop locks in at most 6.04 us at the four corners.
+ring passes its own sign-off (`signoff/ring.toml`). The control logic, the
+real-number model, the noise budget and the benches are built, and every row of
+the specification and of the project has a bench. In the sign-off run in CI on
+a clean clone of commit 57ea2f5 (79 minutes, exit status 1), `signoff run
+signoff/pll.toml` ended SIGNOFF FAIL: 41 of its 42 spec items passed at the
+four locked corners (tt, ss_hot, ff_cold and ss_cold, the last being ss at
+1.71 V and -40 C), the goal for core and logic power passed, and all four
+planted faults were caught, but the `spur` row had no figure. Its sixth
+mismatch sample at ss_cold stopped on the bench's own settling check (the
+fref/2 tone, at about -56 dBc, moved 1.55 dB between the window's halves
+against 1 dB), while the other 31 samples gave -48.8 dBc at worst. The spur
+bench now runs such a window once more after 14 reference cycles in place of
+6, and that sample alone then gave -51.8 dBc with both halves within 0.1 dB
+(`SEED=6 benches/run_local.sh ss_cold python3 benches/spur.py`). The whole CI
+has not been run again on that change. The ring's own sign-off passed beside
+it (SIGNOFF PASS). The quarter-cycle DLL for strobe centering is later work,
+and it is the only entry of `signoff/pending`.
 
-`clkout` rides through a passing loss of lock. In the model a 90 mV supply
-step in lock and back, with the filter's reset level following the supply,
-drops `lock` for a few cycles at every corner, but `oe` never falls and no
-`clkout` pulse is lost. The detector's pulse limit, on through the
-ride-through, ends a pulse only after 1.42 to 4.27 times the largest error of
-that step. The VDD/2 node carries 32 pF to VDD, so the supply TIE stays at
-74 ps or less with the reset level following the supply. After a loss of the
-reference, in lock or inside a ride-through, the model holds its frequency
-within 0.62 % for 5 us and locks again within 5.5 us once the reference
-returns. Every measured row is met at the four corners, and the logic meets
-every flow row through the stock OpenROAD flow (CI run of commit 47a44d7). The
-integrated jitter at tt is estimated at 2.40 ps rms from `.noise` and the
-ring's impulse sensitivity, and the largest reference spur over 32 mismatch
-samples is -48.9 dBc (CI run of commit 1e1f1cf). Everything open stands in
-`signoff/pending`.
+The [datasheet](doc/datasheet.md) describes the IP for an integrator and gives
+every figure at the four corners with its run and its margin. The table gives
+the worst corner of the specification's binding rows and of the project's
+heated-part and power rows from that run of commit 57ea2f5. `model` figures come from the
+real-number model fitted at each corner to the extracted ring and the other
+blocks as schematics.
 
-The table gives the figures of this version from the sign-off run in CI on a
-clean clone of commit 47a44d7 (`signoff run signoff/pll.toml`, bench logs under
-`build/signoff/pll/spec`), on the extracted ring beside the other blocks as
-schematics with estimated wire loads. The `model` figures come from the model
-fitted to those block simulations at each corner, and the lock figures name the
-run of the two-run form that made them. The logic rows come from Icarus and
-the flow rows from the stock flow, and need no corner. The last column gives
-ss_cold on the design before the high range (same benches, extracted ring).
-
-| row | limit | tt | ss_hot | ff_cold | ss_cold | ss_cold before | run | status |
-|---|---|---|---|---|---|---|---|---|
-| `range_low`, lowest frequency, MHz | at most 400 | 76 | 69 | 105 | 21 | 21 | `vco` | met |
-| `range_high`, highest frequency, MHz | at least 800 | 1344 | 977 | 1843 | 1058 | 1058 | `vco` | met |
-| `band_overlap`, % | at least 5 | 176 | 114 | 204 | 469 | 469 | `vco` | met |
-| `outer_reach_high`, % | at least 0 | 98.5 | 51.2 | 161.5 | 8.6 | -39.5 | `vco` | met |
-| `outer_reach_low`, % | at least 0 | 112.7 | 174.1 | 48.0 | 516 | 516 | `vco` | met |
-| `band_step`, largest step at VDD/2 | at most 1.68 | 1.453 | 1.462 | 1.412 | 1.632 | 1.631 | `vco` | met |
-| `band_order`, smallest ratio of a band to the next code | at least 1.05 | 1.122 | 1.125 | 1.117 | 1.128 | 1.13 | `vco` | met |
-| `band_target`, worst target to its band | at most 1.294 | 1.085 | 1.104 | 1.080 | 1.256 | 2.11 | `vco` | met |
-| `duty_low` / `duty_high`, %, 8 mismatch samples | 47 to 53 | 49.4 / 50.3 | 49.4 / 50.7 | 48.9 / 49.8 | 48.7 / 49.9 | not run | `duty` | met |
-| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 3.24 / 3.99 | 2.99 / 4.03 | 3.29 / 3.84 | 3.01 / 3.74 | 2.19 / 2.98 | `model` | met |
-| `peaking`, dB | at most 2 | 0.96 | 0.99 | 0.93 | 1.09 | 1.49 | `model` | met |
-| `zero_position`, zero over bandwidth | at most 0.2 | 0.146 | 0.155 | 0.142 | 0.169 | 0.244 | `model` | met |
-| `lock_time`, enable to lock, us | at most 8 | 5.36 | 5.56 | 5.44 | 6.04 | 8.58 | `model` | met |
-| `jitter`, ps rms, 10 kHz to 25 MHz at 800 MHz, estimate (stretch 12) | at most 15 | 2.40 | | | | | `model`, noise budget | met, stretch met |
-| `spur`, largest tone at fref or fref/2, dBc, 8 mismatch samples | at most -35 | -50.6 | -54.4 | -50.7 | -48.9 | | `spur` | met |
-| `supply_tie`, ps peak-to-peak (stretch 100), reset level following the supply | at most 150 | 35.3 | 32.2 | 39.9 | 74.1 | 54.3 (fixed reset level) | `model` | met, stretch met |
-| `ref_loss_hold`, `fb` period change 5 us after the reference stops, in lock or inside a ride-through, % | at most 2 | 0.48 | 0.48 | 0.61 | 0.56 | | `model` | met |
-| `ref_loss_relock`, us after the reference returns | at most 8 | 4.80 | 5.18 | 4.67 | 5.42 | | `model` | met |
-| `step_oe_drops`, falls of `oe` in a 90 mV supply step and back, N = 8 and 16 | 0 | 0 | 0 | 0 | 0 | | `model` | met |
-| `limit_over_step`, pulse limit over the largest step error | at least 1.3 | 2.27 | 4.27 | 1.67 | 1.42 | | `model` | met |
-| `power`, mW, whole core in lock at 800 MHz | at most 12 | 4.23 | | | | | `lock`, transistor run | met |
-| `lock_start`, ns | at least 2 | 2.29 | 2.24 | 2.31 | 2.32 | | `lock`, settling run | met |
-| `lock_typical` / `lock_corners`, ps | at most 100 | 54.3 | 39.9 | 31.5 | 64.7 | | `lock`, settling run | met |
-| `lock_count` | 0 | 0 | 0 | 0 | 0 | | `lock`, transistor run | met |
-| `lock_sign` | 1 | 1 | 1 | 1 | 1 | | `lock`, transistor run | met |
-| `model_agreement`, % of the step | at most 20 | 4.4 | 5.3 | 4.2 | 7.0 | | `lock`, model against settling run | met |
-| `logic_failures` / `logic_cases` / `logic_cal_fail` | 0 / 10 / 1 | 0 / 47 / 3 | | | | | `logic` | met |
-| `logic_reset`, unknown outputs | 0 | 0 | | | | | `logic`, Icarus | met |
-| `flow_route`, route violations | 0 | 0 | | | | | `flow` | met |
-| `flow_derate`, % | at least 5 | 5 | | | | | `flow` | met |
-| `setup_slow` / `hold_slow`, slack, ns | at least 0 | 0.203 / 0.283 | | | | | `flow`, ss_100C_1v60 | met |
-| `setup_fast` / `hold_fast`, slack, ns | at least 0 | 1.810 / 0.095 | | | | | `flow`, ff_n40C_1v95 | met |
-
-The `ref_loss_hold`, `ref_loss_relock`, `step_oe_drops` and `limit_over_step`
-rows are this project's own, in `signoff/pll.toml`. The model runs the
-reference loss at N = 16 with the integral pump 1.25 times its trimmed
-current, once in lock and once 2 cycles after a 5 ns reference step has
-dropped `lock`, and the row takes the worse. The largest phase error of the
-supply step was 2.20, 1.77, 2.13 and 5.45 ns at tt, ss_hot, ff_cold and
-ss_cold, the last at N = 8, where K_P is at its highest. The "before" model figures at ss_cold come from the model bench after the
-reference-loss monitor was repaired (the reference-loss false-trip note); on
-the landed design N = 14 did not lock within 30 us. The "before" `band_step`,
-`band_order` and `band_target` are worked from that run's bands at VDD/2 (800 MHz against
-379 MHz for the target). On the landed design the lock bench stopped at ss_cold
-in its band probe, and with the probe repaired its placement run started from
-a wrong operating point (the operating-point note), so it has no "before"
-figures. The logic bench runs 47 cases, and one more listed miss that prints
-its reason and gates nothing (`tests/cases/logic_misses.txt`): the case whose
-every band is too fast, which the first band window on band 0 no longer
-reaches (the range-window note). Its printed lock times run from 4.53 to 6.33 us. The
-`jitter` and `spur` rows come from the CI run of commit 1e1f1cf (see Noise and
-spurs), and the other rows from that of commit 47a44d7. In the run of commit
-1e1f1cf every other row was met again. Its model figures at ff_cold moved
-(`bw_low` 3.29 to 3.44 MHz, peaking 0.93 to 0.88 dB), because Magic wrote the
-extracted ring's capacitors in another order, which changed ngspice's rounding
-enough to move Δcount at N = 14 from 81 to 80 and `ip` from 18 to 19.
-
-`band_target` takes the nearest band of either range, while the search keeps
-low band 0 wherever the target lies within 4/3 of it. The `vco` bench also
-prints the ratio to the band that the search keeps (`kept_ratio_max`, 1.168,
-1.196, 1.124 and 1.319 in the same run). At ss_cold the worst is N = 10, where
-low band 0 runs 380 MHz against 500 MHz: inside the tolerance, so the
-calibration succeeds and the loop pulls in on `vci`.
+| row | limit | worst | where | run |
+|---|---|---|---|---|
+| `range_low` / `range_high`, MHz | at most 400 / at least 800 | 104.7 / 977.3 | ff_cold / ss_hot | `vco`, extracted ring |
+| `band_overlap`, % | at least 5 | 114.1 | ss_hot | `vco`, extracted ring |
+| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 2.81 / 4.11 | ss_hot / ss_cold | `model` |
+| `peaking`, dB | at most 2 | 1.01 | ss_hot | `model` |
+| `zero_position`, zero over bandwidth | at most 0.2 | 0.160 | ss_hot | `model` |
+| `lock_time`, us | at most 8 | 6.26 | ss_cold | `model` |
+| `jitter`, ps rms, estimate (stretch 12) | at most 15 | 2.40 | tt | `model`, noise budget |
+| `supply_tie`, ps (stretch 100) | at most 150 | 77.7 | ss_cold | `model` |
+| `tie_heated`, ps, calibrated at -40 C, heated to ss_hot | at most 150 | 50.2 | ss_hot | `model` |
+| `spur`, dBc, 8 mismatch samples a corner | at most -35 | -48.8 (31 of 32 samples, see above) | ss_cold | `spur`, schematic blocks |
+| `duty_low` / `duty_high`, %, 8 mismatch samples a corner | 47 to 53 | 48.64 / 50.69 | ss_cold / ss_hot | `duty`, extracted ring |
+| `power`, mW, core in lock at 800 MHz | at most 12 | 4.23 | tt | `lock`, transistors |
+| `core_logic_power_mw`, core and `pll_ctrl` in lock | at most 12 | 7.20 | tt | `lock` and `flow` |
+| `model_agreement`, % of the step | at most 20 | 7.69 | ss_cold | `lock` |
 
 ![Tuning curves](doc/img/tuning.png)
 
 ![Lock transient](doc/img/lock_transient.png)
 
-Both plots come from that CI sign-off run (`make plots` redraws them from
+Both plots come from that CI sign-off run of commit 57ea2f5 (`make plots` redraws them from
 `build/signoff/pll`): the tuning curves from the `vco` bench on the extracted
-ring at the four corners, with crosses for the high range at VDD/2 at ss_cold, the lock transient from both runs of the `lock` bench at tt. The bottom panel shows C2A and C2B
-taking turns: the held one follows `vcp` for a reference period while the idle
-one resets to VDD/2.
-
-Block figures at the lock point (`lock` bench logs of the CI run, extracted
-ring, other blocks schematic). Code 8 is band 0 of the high range.
-
-| figure | tt | ss_hot | ff_cold | ss_cold |
-|---|---|---|---|---|
-| band code chosen for 800 MHz, `vci` at lock, V | 0, 0.952 | 0, 0.770 | 1, 0.958 | 8, 0.811 |
-| K_I / K_P, MHz/V | 1462 / 518 | 926 / 292 | 1440 / 484 | 2505 / 714 |
-| C2 / capacitance beside it on `vcp`, pF | 0.94 / 0.38 | 1.04 / 0.44 | 0.84 / 0.36 | 1.00 / 0.36 |
-| pump codes `ip` / `ii` | 23 / 16 | 55 / 34 | 18 / 12 | 21 / 12 |
-
-Standing error at the lock point (`make offset`, outside CI, run on the
-version before the high range with the ring as extracted, where it loads `vcp`,
-and the other blocks as schematics; not rerun on this version or at ss_cold). Each part is given in ps of phase error at the integral pump's
-current, and a positive figure means fb late.
-
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| standing error, from two runs with `ref` and fb about 100 ps apart | -7.4 | -9.9 | -2.8 |
-| detector, UP width less DN width with aligned inputs | 4.9 | 18.6 | 7.5 |
-| integral pump with equal 0.5 ns pulses, fC / ps | -0.28 / -16.9 | 0.02 / 0.5 | 0.06 / 3.8 |
-| leakage onto C1 with the detector held reset, fC / ps | 0.00 / 0.0 | 0.00 / -0.1 | 0.00 / 0.0 |
-| integral pump's UP/DN mismatch at the lock point, % | -0.09 | -0.13 | -0.09 |
+ring at the four corners, with crosses for the high range at VDD/2 at ss_cold,
+and the lock transient from both runs of the `lock` bench at tt. The bottom
+panel shows C2A and C2B taking turns: the held one follows `vcp` for a
+reference period while the idle one resets to VDD/2.
 
 ## Ports of pll_core
 
@@ -446,27 +366,26 @@ CI's work is counted, not timed, because the same commit has taken 31 and
 `accepted_points` at its end (the logic bench also `icarus_runs`, the flow
 bench `flow_runs`), and the ring's own deck prints ngspice's accepted time
 points in its log. The table gives the counts of the clean-clone run of commit
-1e1f1cf on an 8-core machine with an empty HOME, which ended with exit status 0
-after 52.0 minutes. The install, the build and the tests took about a minute,
-`signoff run signoff/ring.toml` ended SIGNOFF PASS beside the loop's
-configuration, and `signoff run signoff/pll.toml` ended SIGNOFF PASS with its
-39 spec rows, all met, in 42.7 minutes and its four faults, all caught, in
-9.2 minutes. The spur bench's 32 samples added 632 ngspice runs and
-1 588 446 accepted time points to the 34.3 minutes of the run of commit
-47a44d7. The minutes vary about twofold between machines, and CI's own time
-limit is the only bound in minutes.
+57ea2f5 on an 8-core machine with an empty HOME, which ended after 79 minutes
+with exit status 1 (the `spur` sample described under Status). The install,
+the build and the tests took about a minute, the spec rows about 60 minutes and
+the four faults 18 minutes. Against the run of commit 1e1f1cf the `model` bench
+grew from 106 to 180 runs, for the supply steps over `vci` at reltol 1e-5 and
+the heated part at ss_hot, and the `flow` bench added its gate-level run. The
+minutes vary about twofold between machines, and CI's own time limit is the
+only bound in minutes.
 
 | bench | ngspice runs, four corners | accepted time points, four corners | wall time in that run |
 |---|---|---|---|
-| `vco` | 20 | 150 257 | 4.4 to 5.2 minutes a corner, beside the `model` bench |
-| `model`, four threads, noise budget at tt | 106 (27 at tt, 39 at ss_cold) | 587 920 (200 450 at tt) | 4.1 to 6.5 minutes a corner |
-| `spur`, eight samples a corner, one thread each | 632 | 1 588 446 | 4.2 to 5.9 minutes a sample, from 4 to 27 minutes into the run |
-| `duty`, eight samples a corner | 111 | 904 647 | 0.9 to 2.3 minutes a sample |
-| `lock`, settling run beside the transistor run and model fit | 103 | 379 487 | 8.1 to 9.1 minutes a corner, from 30 minutes into the run |
-| `logic`, no corner | 0 (48 Icarus runs) | 0 | 0.6 minutes |
-| `flow`, no corner, two cores | 0 (one flow run) | 0 | 12.1 minutes, from 31 minutes into the run |
-| faults (`vco` eight times, `model` four times, `logic` once) | 162 | 964 995 | 9.2 minutes after the spec rows |
-| `ring` (`signoff/ring.toml`) | one a corner | 24 009 at tt | 37 seconds for the four corners' `ring_top`, with DRC, LVS and extraction in 20 seconds |
+| `vco` | 20 | 150 341 | 10 minutes for the four corners, beside the `model` bench |
+| `model`, four threads, heated part at ss_hot, noise budget at tt | 180 (39 at tt, 66 at ss_hot) | 1 900 723 (583 729 at tt) | 28 minutes for the four corners |
+| `spur`, eight samples a corner, one thread each | 606 for the 31 samples that ended | 1 523 207 | from 7 to 46 minutes into the run |
+| `duty`, eight samples a corner | 107 | 843 731 | from 41 to 49 minutes into the run |
+| `lock`, settling run beside the transistor run and model fit | 103 | 379 586 | from 47 to 57 minutes into the run |
+| `logic`, no corner | 0 (48 Icarus runs) | 0 | under a minute |
+| `flow`, no corner, two cores, with the gate-level run | 0 (one flow run) | 0 | 12.3 minutes, from 48 minutes into the run |
+| faults (`vco`, `model` at four corners, `logic`) | 161 | 1 489 201 | 18 minutes after the spec rows |
+| `ring` (`signoff/ring.toml`) | one a corner | about 24 000 at tt | under a minute, with DRC, LVS and extraction |
 
 ## Benches
 

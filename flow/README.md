@@ -115,7 +115,7 @@ It is a vectorless bound and says nothing about lock, where `fb` runs at
 After the flow, the bench simulates the final netlist (`6_final.v`) in Icarus
 with the PDK's Verilog models of sky130_fd_sc_hd, functional with a unit delay
 of 50 ps on the flip-flops only. The testbench `benches/logic/activity_tb.sv`
-closes the loop through the logic bench's model core at the nominal figures,
+closes the loop through the model core (`model/pll_core.sv`, as the logic bench does) at the nominal figures,
 enables the logic at N = 16, where `fbq` runs fastest, and waits for lock. It
 then lets the loop settle for 0.5 us and dumps a VCD of the next 2 us, and it
 counts each clock's edges over that interval. The run fails if `lock` or `oe`

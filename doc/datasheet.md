@@ -1,0 +1,562 @@
+# anode-strobe clock PLL
+
+anode-strobe is a 400 to 800 MHz clock PLL for the DDR interface of a memory
+controller on SKY130 at 1.8 V. It multiplies a 50 MHz reference by an integer
+N of 8 to 16 and drives the DRAM clock on `clkout`. The IP has two parts that
+you place side by side: the analog core `pll_core` and its control logic
+`pll_ctrl`, which is synthesisable SystemVerilog with a small host register
+port.
+
+Once you enable it, `pll_ctrl` precharges the loop filter, picks the ring's
+current range and band by counting the divided clock against the reference,
+measures the proportional gain through the pump, trims both charge pumps for N
+and closes the loop. `lock` and `oe` rise after 16 clean reference cycles, and
+`clkout` is valid while `oe` is high. A passing loss of lock does not stop
+`clkout`.
+
+The loop filter is a sample-reset filter. An integral pump charges C1, and the
+proportional charge lands on C2A or C2B on alternate reference cycles while the
+idle capacitor is reset to VDD/2. Each of the five ring stages is starved by an
+integral device driven from C1 (`vci`) and a smaller proportional device driven
+from the held C2 (`vcp`). The technique follows *A Flexible, Low-Power Analog
+PLL for SoC and Processors in 14nm CMOS* (K.-Y. Shen et al., IEEE Transactions
+on Circuits and Systems I, 2018), Sections II to IV.
+
+Every analog block is a transistor schematic, and the ring is drawn in Magic.
+Each figure below names the run that made it and says whether it comes from the
+real-number model, the schematics or the extracted ring. The benches, corners
+and sign-off are described in the project's
+[README, sections Benches and Set-up and tests](../README.md#benches).
+
+## Block diagram
+
+```
+                 +------------------------------------------------------+
+ host port <---->| pll_ctrl                                             |
+ clk_host ------>| sequencer, band search, gain trim, lock detector,    |
+ rst_n --------->| slip windows, reference-loss monitor, host registers |
+                 +------------------------------------------------------+
+                    ^ clk_ref        | controls            ^ fb, fbq   ^ wide
+                    |                v to every block      | (divider) | (pfd)
+ - - - - - - - - - -|- - - - - - - - - - - - - - - - - - - - - - - - - - - - -
+ pll_core           |
+ ref ---------------+-----------+
+                    |           |
+                    v           v
+            +--------------+  +--------------------+
+  fb ------>| pfd          |  | phases             |
+            | tristate,    |  | fref/2, non-       |
+            | pulse limit  |  | overlapping        |
+            +--------------+  +--------------------+
+          up, dn |                | sa, sb, ra, rb
+                 v                v
+            +--------------+  +--------------------+
+  ibias --->| cp           |  | srlf, sample-reset |
+            | integral ii, |->| C1 on vci,         |<--- vhalf
+            | proport. ip  |  | C2A or C2B on vcp  |
+            +--------------+  +--------------------+
+                                  | vci, vcp
+            +--------------+      v
+            | bias         |  +--------------------+
+            | ibias,       |  | ring               |
+            | vhalf at     |  | 5 starved stages,  |
+            | VDD/2        |  | 3-bit MIM bands,   |
+            +--------------+  | two current ranges |
+                              +--------------------+
+                                  | tap
+                                  v
+            +--------------+  +--------------------+
+ fb, fbq <--| divider      |  | pva                |---> clkout
+            | TSPC, loads  |<-| AC-coupled, duty   |
+            | N - 1        |  | loop, oe gate      |
+            +--------------+  +--------------------+
+                          clkfb
+```
+
+`pll_ctrl` drives each control input of `pll_core` from its output of the same
+name (`band`, `ip`, `ii` and `nload` bit by bit), and takes `fb`, `fbq` and
+`wide` back. `fb` also closes the loop at the detector. `clk_ref` of `pll_ctrl`
+and `ref` of `pll_core` must be the same reference.
+
+## Operating conditions
+
+| parameter | value | note |
+|---|---|---|
+| supply `vdd` | 1.71 to 1.89 V, 1.8 V nominal | shared with the controller logic |
+| temperature | -40 to 125 C | |
+| reference `ref` | 50 MHz | The project states no frequency tolerance. The benches run the reference at exactly 50 MHz, and those with the detector on transistors drive it through a `sky130_fd_sc_hd__buf_4` from 80 ps source edges. |
+| divider ratio N | 8 to 16, integer | other values written to `NDIV` are refused |
+| output frequency | N x 50 MHz, 400 to 800 MHz | 50 MHz steps |
+| `clkout` load | input of a `sky130_fd_sc_hd__clkbuf_16` and 150 fF of MIM | as in the `vco`, `duty` and `lock` benches |
+| host clock `clk_host` | up to 100 MHz | timed at a 10 ns period in the place-and-route flow |
+
+The loop is signed off at four corners. The crossings that these corners leave
+out (fast and hot at 1.71 V, and passives at the opposite extreme to the
+transistors) were run on the block benches outside CI, as listed in the
+[README, section Crossings](../README.md#crossings). The logic is timed at the
+slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners of sky130hd.
+
+| corner | process | `vdd`, V | temperature, C | resistors and capacitors |
+|---|---|---|---|---|
+| `tt` | tt | 1.80 | 27 | typical |
+| `ss_hot` | ss | 1.71 | 125 | high |
+| `ff_cold` | ff | 1.89 | -40 | low |
+| `ss_cold` | ss | 1.71 | -40 | high |
+
+## Ports
+
+### pll_core
+
+| port | direction | width | description |
+|---|---|---|---|
+| `vdd`, `vss` | supply | 1 | 1.71 to 1.89 V, shared with the controller logic |
+| `ref` | in | 1 | 50 MHz reference |
+| `en_bias` | in | 1 | enables the pump reference current |
+| `pre` | in | 1 | precharges C1 and both C2 to VDD/2 and presets the amplifier's duty integrator |
+| `pfd_en` | in | 1 | holds the detector reset while low |
+| `ph_run` | in | 1 | freezes the C2 phases while low |
+| `ph_sel` | in | 1 | selects the held C2 while the phases are frozen |
+| `cal_up`, `cal_dn` | in | 1 | drive the proportional pump directly for the gain measurement |
+| `oe` | in | 1 | gates `clkout` without a runt pulse |
+| `range` | in | 1 | high current range of the ring |
+| `band2` to `band0` | in | 3 | band code, 0 is the fastest band |
+| `ip6` to `ip0` | in | 7 | proportional pump code, 1 uA a step |
+| `ii5` to `ii0` | in | 6 | integral pump code, 1 uA a step |
+| `nload3` to `nload0` | in | 4 | divider load value, N - 1 |
+| `lim` | in | 1 | enables the detector's pulse limit, which ends a pump pulse that outlasts it |
+| `hold` | in | 1 | closes both C2 resets after a reference loss, so `vcp` returns to VDD/2 |
+| `clkout` | out | 1 | output clock |
+| `fb` | out | 1 | divided clock to the detector and the logic, high for one ring period |
+| `fbq` | out | 1 | the divider's count bit 1, counted on both edges during calibration |
+| `wide` | out | 1 | high while the phase error exceeds about 1 ns |
+
+### pll_ctrl
+
+| port | direction | width | description |
+|---|---|---|---|
+| `rst_n` | in | 1 | asynchronous reset, active low |
+| `clk_ref` | in | 1 | 50 MHz reference, the sequencer's clock |
+| `fb` | in | 1 | divider output, counted in the slip windows and by the reference-loss monitor |
+| `fbq` | in | 1 | the divider's count bit 1, both edges counted during calibration, and gated off inside `pll_ctrl` outside it |
+| `wide` | in | 1 | the detector's last compare was wide |
+| `clk_host` | in | 1 | register port clock |
+| `host_sel`, `host_write` | in | 1 | access on a rising `clk_host` edge, a write when `host_write` is high |
+| `host_addr` | in | 3 | register address |
+| `host_wdata` | in | 8 | write data |
+| `host_rdata` | out | 8 | read data, valid in the `clk_host` cycle after the access |
+| `en_bias`, `pre`, `pfd_en`, `ph_run`, `ph_sel`, `cal_up`, `cal_dn`, `oe` | out | 1 | analog controls of `pll_core` |
+| `range` | out | 1 | current range of the ring, 1 is the high range |
+| `band` | out | 3 | band within the range, 0 is the fastest |
+| `ip` | out | 7 | proportional pump code |
+| `ii` | out | 6 | integral pump code |
+| `nload` | out | 4 | divider load value, N - 1 |
+| `hold` | out | 1 | set by the reference-loss monitor |
+| `lim` | out | 1 | pulse limit of the detector, high in `LOCKED` and `RIDE` |
+| `lock` | out | 1 | lock indication |
+| `cal_error`, `lost`, `ref_lost` | out | 1 | status flags, as in `STATUS` |
+
+`lost` and `ref_lost` are the sticky flags of the host domain, so `clk_host`
+must run for them to be set. Each control to `pll_core` is a flip-flop loaded
+from the sequencer's state and cannot glitch. The only exceptions are `hold`
+and the gate that the reference-loss monitor puts on `pfd_en`, `oe` and `lock`,
+which is an AND of registered signals.
+
+## Registers
+
+Reads come from copies in the host domain, so you can read and write every
+register while the reference is absent. Writes pass to the sequencer through a
+handshake, and the last write wins once the reference runs.
+
+| address | name | fields | reset value | access | description |
+|---|---|---|---|---|---|
+| 0 | `CTRL` | 0 enable, 1 auto_relock, 2 manual, 6 to 3 relock window | enable 0, auto_relock 1, manual 0, relock window 8 | rw | starts and stops the loop, and sets the recovery from a lasting loss of lock |
+| 1 | `NDIV` | 4 to 0 N | 16 | rw | divider ratio, 8 to 16 |
+| 2 | `BAND` | 2 to 0 band, 3 range | band 7, range 0 | read: code in use, write: applies in manual mode | ring band and current range |
+| 3 | `IP` | 6 to 0 code | 0 | read: code in use, write: applies in manual mode | proportional pump code |
+| 4 | `II` | 5 to 0 code | 0 | read: code in use, write: applies in manual mode | integral pump code |
+| 5 | `STATUS` | 0 lock, 1 lost, 2 ref_lost, 3 cal_error, 4 ndiv_error, 7 to 5 loss count | 0 | r, bits 1, 2 and 4 clear when written with 1, the loss count clears when read | lock and fault flags |
+| 6 | `GAIN` | 7 to 0 last Δcount | 0 | r | result of the last gain measurement |
+| 7 | `STATE` | 3 to 0 state code | 0 | r | sequencer state, as in the start-up table |
+
+A write of any value outside 8 to 16 to `NDIV` is refused, so the register and
+the running loop stay as they were and `ndiv_error` is set. `lost`, `ref_lost`
+and `ndiv_error` are sticky. `cal_error` shows the result of the last
+calibration and clears when a new one starts. The loss count adds one for every
+ride-through and every slip, saturates at 7, and ignores reference losses, band
+writes and the end of a relock window.
+
+The sequence restarts from precharge when `NDIV` takes a new value, when enable
+is written from 0 to 1, when the manual bit changes, and when enable is written
+1 while the sequencer is parked. Writing enable 0 stops the loop.
+
+## Start-up
+
+`rst_n` is asserted asynchronously. Each clock domain of `pll_ctrl` leaves
+reset on the second edge of its own clock after `rst_n` rises, so `clk_host`
+must run before you write a register. After reset the sequencer is in `OFF`
+with every control low, band 7 of the low range, both pump codes 0 and the
+divider at N_CAL = 4. The logic's reset test in Icarus holds `rst_n` low with
+every clock running, with `clk_ref` stopped, and with `clk_ref`, `fb` and `fbq`
+stopped, and found no unknown output after its release (CI sign-off run of
+commit 57ea2f5).
+
+To start the loop, write `NDIV` if N is not 16, then write `CTRL` with enable
+set. The write reaches `PRECHARGE` about 100 ns after the `clk_host` edge that
+takes it. The table gives each state in the order of a start from `OFF`, with
+its length in reference cycles (20 ns each).
+
+| state | code | what happens | `clk_ref` cycles |
+|---|---|---|---|
+| `OFF` | 0 | every control low | |
+| `STOP` | 1 | `oe`, `lim` and `pfd_en` fall a cycle before the divider ratio or the ring changes, skipped on a start from `OFF` | 1 |
+| `PRECHARGE` | 2 | `en_bias` and `pre` high, C1 and both C2 at VDD/2, divider at N_CAL | 14 |
+| `BAND_COUNT` | 3 | one band counted over a window of 8 cycles, both edges of `fbq` | 8 a window |
+| `BAND_WAIT` | 4 | count read through the handshake | 3 to 4 a window |
+| `GAIN_SELECT` | 5 | C2 of the step selected, `ip` at CAL_CODE = 13 | 2, then 4 |
+| `GAIN_PULSE` | 6 | `cal_dn` on C2A, then `cal_up` on C2B, for one period | 1 a step |
+| `GAIN_COUNT` | 7 | count window of 40 cycles | 40 a step |
+| `GAIN_WAIT` | 8 | count read, C2B reset | 3 to 4 a step |
+| `TRIM` | 9 | pump codes divided out | 5 |
+| `CLOSE` | 10 | divider at N, loop closed, lock detector running | until lock |
+| `LOCKED` | 11 | `lock`, `oe` and `lim` high, slip windows running | |
+| `PARK` | 12 | loop open after a reference loss with auto_relock clear | |
+| `RIDE` | 13 | ride-through of a passing loss of lock | until 16 clean cycles or the end of the relock window |
+
+The band search takes four windows in the low range and five when a search in
+the high range ends on its band 0. Its first window counts band 0 of the low
+range against the target of 4 N counts. Where that count falls short of the
+target by more than the band tolerance of 4/3, the search sets `range` and goes
+on in the high range. Three binary steps then find the slowest band that is
+still fast enough, and the counted code nearest the target in ratio is kept.
+The gain step counts 40 cycles after each of the two pulses, and Δcount is the
+second count less the first. The pump codes are
+
+    ip = round(G_P N / Δcount), clamped to 1 to 127
+    ii = round(G_I N / Δcount), clamped to 1 to 63
+
+with G_P = 106 and G_I = 52 at their defaults. `cal_error` is set when the kept
+code's count lies more than 4/3 from the target, when Δcount is under 6 or when
+a code clamps. The loop is still closed on the nearest code.
+
+The steps before `CLOSE` take about 157 reference cycles (3.1 us) with four band
+windows and 169 (3.4 us) with five. The loop then needs 1 to 3 us to settle and
+show 16 consecutive cycles with `wide` low, depending on the kept code's
+frequency error at VDD/2. In the model with the real `pll_ctrl`, fitted to the
+extracted ring and the other blocks as schematics at each corner, the longest
+time from enable to lock over N = 8 to 16 was 6.26 us, at `ss_cold` (CI
+sign-off run of commit 57ea2f5). The specification allows 8 us.
+
+In manual mode the sequencer goes from precharge straight to `CLOSE` with the
+range and band of `BAND` and the codes of `IP` and `II`, and later writes to
+`IP` and `II` apply at once. A new code written to `BAND` while `oe` is high
+goes through `STOP` and `CLOSE`, so `oe` falls a cycle before the ring changes
+and returns with `lock` after 16 clean cycles.
+
+## Loss of lock and of the reference
+
+### Passing loss of lock
+
+`clkout` clocks the DRAM, so a passing loss of lock does not stop it. Four
+consecutive cycles with `wide` high in `LOCKED`, while every slip window still
+counts exactly 16 `fb` edges in 16 reference cycles, take the sequencer to
+`RIDE`. `lock` falls and `lost` is set, but the loop stays closed on the same
+range, band and codes, and `oe` and `lim` stay high. `lock` returns after the
+next 16 clean cycles.
+
+In the model, a 90 mV supply step in lock and back at N = 8 and 16 dropped
+`lock` for a few cycles at every corner, but `oe` never fell and no `clkout`
+pulse was lost (CI sign-off run of commit 57ea2f5). The detector's pulse limit,
+which `lim` keeps on through the ride-through, ended a pulse only after 1.40 to
+3.24 times the largest phase error of that step in the same run.
+
+### Lasting loss of lock
+
+The relock window in `CTRL` bits 6 to 3 is given in units of 32 reference
+cycles. Its reset value of 8 gives 256 cycles (5.1 us). With auto_relock set, a
+ride-through that has not regained lock by the end of the window drops `oe` and
+calibrates again through `STOP`. A window of 0 with auto_relock set gives no
+ride-through, so four wide cycles recalibrate at once. With auto_relock clear
+the window does not apply, and the ride-through keeps `oe` high and the loop
+closed for as long as the loss lasts. A window written during a ride-through
+applies at once.
+
+A slip window that does not count exactly 16 means that the frequency itself
+is lost. It drops `oe` and `lock` at once, in `LOCKED` and in `RIDE` alike.
+
+| event | `lock` | `oe` | sequence |
+|---|---|---|---|
+| four wide cycles in `LOCKED`, every window counts 16 | falls, `lost` set | stays high | `RIDE`, back to `LOCKED` after 16 clean cycles |
+| ride-through outlasts the window, auto_relock set | low | falls | `STOP`, then precharge and a new calibration |
+| ride-through outlasts the window, auto_relock clear | low | stays high | stays in `RIDE` until 16 clean cycles |
+| slipped window, auto_relock set | falls, `lost` set | falls | `STOP`, then precharge and a new calibration |
+| slipped window, auto_relock clear | falls, `lost` set | falls | `CLOSE`, `lock` and `oe` back after 16 clean cycles |
+| new `BAND` code in manual mode in `LOCKED` or `RIDE` | falls | falls | `STOP`, then `CLOSE` on the new code |
+| reference loss | gated low | gated low | described below |
+
+### Loss of the reference
+
+The reference-loss monitor runs on `fb` and watches a count of reference cycles.
+With the loop closed it trips on the third `fb` edge without a new count, and
+during calibration after N + 2 edges. It then sets `ref_lost` and gates
+`pfd_en`, `oe` and `lock` low at once. `clkout` stops without a runt pulse. The
+same flag drives `hold`, which closes both C2 resets, so `vcp` returns to VDD/2
+and the ring runs on the `vci` held on C1. `lim` stays high while the reference
+is absent, so the detector bounds the pump charge before the trip. A reference
+loss adds nothing to the loss count.
+
+When the reference returns, the sequencer opens the gate only after its own
+`pfd_en`, `oe` and `lock` are low, and `hold` falls. With auto_relock set the
+sequence restarts from precharge. With it clear the sequencer parks in `PARK`
+with the loop open and the codes held until you write `CTRL` with enable 1 or
+write `NDIV`. A reference loss inside a ride-through is handled in the same way.
+
+In the model at N = 16, with the integral pump at 1.25 times its trimmed
+current, the `fb` period moved by at most 0.61 % after 5 us without the
+reference, in lock or inside a ride-through, and the loop locked again at most
+5.34 us after the reference returned (CI sign-off run of commit 57ea2f5).
+
+## Results
+
+The table gives every row of the specification and of the project from the
+sign-off run in CI on a clean clone of commit 57ea2f5 (`signoff run
+signoff/pll.toml`, bench logs under `build/signoff/pll/spec`). Each figure is
+the worst of its corner, and rows with mismatch give the range over their
+eight samples. The margin is that of the worst corner to the limit. Every
+bench that holds the ring simulates its extraction, and the other analog
+blocks are schematics with estimated wire loads. `model` figures come from the
+real-number model fitted at each corner to those block simulations. The jitter
+is an estimate from `.noise` and the ring's impulse sensitivity, not a
+simulated spectrum. Stretch rows are printed and gate nothing.
+
+| row | limit | tt | ss_hot | ff_cold | ss_cold | margin | source |
+|---|---|---|---|---|---|---|---|
+| `range_low` | at most 400 MHz | 76.45 | 69.13 | 104.7 | 21.44 | 295.3 MHz | `vco`, extracted ring, schematic pva |
+| `range_high` | at least 800 MHz | 1344 | 977.3 | 1843 | 1058 | 177.3 MHz | `vco`, extracted ring, schematic pva |
+| `band_overlap` | at least 5 % | 175.9 | 114.1 | 204 | 468.7 | 109.1 % | `vco`, extracted ring, schematic pva |
+| `bw_low` | at least 2.5 MHz | 3.24 | 2.81 | 3.39 | 3.05 | 0.313 MHz | `model` |
+| `bw_high` | at most 5 MHz | 4 | 3.87 | 3.87 | 4.11 | 0.892 MHz | `model` |
+| `peaking` | at most 2 dB | 0.96 | 1.01 | 0.946 | 0.996 | 0.991 dB | `model` |
+| `zero_position` | at most 0.2 | 0.146 | 0.16 | 0.144 | 0.152 | 0.0396 | `model` |
+| `lock_time` | at most 8 us | 5.36 | 5.58 | 5.54 | 6.26 | 1.74 us | `model` |
+| `jitter` | at most 15 ps | 2.4 |  |  |  | 12.6 ps | `model` |
+| `jitter_stretch` (stretch) | at most 12 ps | 2.4 |  |  |  | 9.6 ps | `model` |
+| `supply_tie` | at most 150 ps | 36.63 | 64.48 | 39.91 | 77.67 | 72.33 ps | `model` |
+| `supply_tie_stretch` (stretch) | at most 100 ps | 36.63 | 64.48 | 39.91 | 77.67 | 22.33 ps | `model` |
+| `spur` | at most -35 dBc | -69.3 to -50.6 | -69.5 to -54.5 | -68.0 to -50.6 | -56.7 to -48.8 (7 samples) | 13.8 dBc | `spur`, schematic blocks, extracted-ring gains |
+| `duty_low` | at least 47 % | 49.32 to 49.87 | 49.45 to 50.08 | 48.9 to 49.58 | 48.64 to 49.32 | 1.64 % | `duty`, extracted ring, schematic pva |
+| `duty_high` | at most 53 % | 49.36 to 50.36 | 49.72 to 50.69 | 49.12 to 49.76 | 49.03 to 49.86 | 2.31 % | `duty`, extracted ring, schematic pva |
+| `power` | at most 12 mW | 4.23 |  |  |  | 7.77 mW | `lock`, transistors (extracted ring, schematic blocks) |
+| `lock_typical` | at most 100 ps | 51.99 |  |  |  | 48.01 ps | `lock`, transistors (extracted ring, schematic blocks) |
+| `lock_corners` | at most 100 ps | 51.99 | 39.58 | 26.27 | 73.27 | 26.73 ps | `lock`, transistors (extracted ring, schematic blocks) |
+| `lock_count` | at most 0 | 0 | 0 | 0 | 0 | 0 | `lock`, transistors (extracted ring, schematic blocks) |
+| `lock_sign` | at least 1 | 1 | 1 | 1 | 1 | 0 | `lock`, transistors (extracted ring, schematic blocks) |
+| `lock_start` | at least 2 ns | 2.29 | 2.24 | 2.31 | 2.32 | 0.237 ns | `lock`, transistors (extracted ring, schematic blocks) |
+| `model_agreement` | at most 20 % | 4.4 | 5.22 | 4.17 | 7.69 | 12.31 % | `lock`, transistors (extracted ring, schematic blocks) |
+| `logic_failures` | at most 0 | 0 |  |  |  | 0 | `logic`, RTL around the model |
+| `logic_cases` | at least 10 | 47 |  |  |  | 37 | `logic`, RTL around the model |
+| `logic_cal_fail` | at least 1 | 3 |  |  |  | 2 | `logic`, RTL around the model |
+| `logic_reset` | at most 0 | 0 |  |  |  | 0 | `logic`, RTL around the model |
+| `flow_route` | at most 0 | 0 |  |  |  | 0 | `flow`, routed netlist |
+| `flow_derate` | at least 5 % | 5 |  |  |  | 0 % | `flow`, routed netlist |
+| `setup_slow` | at least 0 ns | 0.21 |  |  |  | 0.21 ns | `flow`, routed netlist |
+| `hold_slow` | at least 0 ns | 0.231 |  |  |  | 0.231 ns | `flow`, routed netlist |
+| `setup_fast` | at least 0 ns | 1.11 |  |  |  | 1.11 ns | `flow`, routed netlist |
+| `hold_fast` | at least 0 ns | 0.0863 |  |  |  | 0.0863 ns | `flow`, routed netlist |
+| `outer_reach_high` | at least 0 % | 101.1 | 53.2 | 164.3 | 8.6 | 8.6 % | `vco`, extracted ring, schematic pva |
+| `outer_reach_low` | at least 0 % | 112.7 | 174.1 | 48.02 | 515.9 | 48.02 % | `vco`, extracted ring, schematic pva |
+| `band_step` | at most 1.68 | 1.45 | 1.46 | 1.41 | 1.63 | 0.048 | `vco`, extracted ring, schematic pva |
+| `band_order` | at least 1.05 | 1.12 | 1.12 | 1.12 | 1.13 | 0.067 | `vco`, extracted ring, schematic pva |
+| `band_target` | at most 1.294 | 1.1 | 1.09 | 1.07 | 1.26 | 0.038 | `vco`, extracted ring, schematic pva |
+| `ref_loss_hold` | at most 2 % | 0.477 | 0.454 | 0.614 | 0.57 | 1.39 % | `model` |
+| `ref_loss_relock` | at most 8 us | 4.8 | 5.24 | 4.71 | 5.34 | 2.66 us | `model` |
+| `step_oe_drops` | at most 0 | 0 | 0 | 0 | 0 | 0 | `model` |
+| `limit_over_step` | at least 1.3 | 2.23 | 3.24 | 1.74 | 1.4 | 0.1 | `model` |
+| `tie_heated` | at most 150 ps |  | 50.15 |  |  | 99.85 ps | `model` |
+| `heat_oe_drops` | at most 0 |  | 0 |  |  | 0 | `model` |
+| `logic_power` | at most 12 mW | 2.97 |  |  |  | 9.03 mW | `flow`, routed netlist |
+
+In that run the `spur` row had no figure, because the sixth mismatch sample at
+ss_cold stopped on the bench's own settling check: its fref/2 tone, at about
+-56 dBc, moved 1.55 dB between the two halves of the window against the 1 dB
+that the bench allows. The table gives the other 31 samples. The bench now
+runs an unsettled window once more after 14 reference cycles in place of 6.
+Run alone with that change (`SEED=6 benches/run_local.sh ss_cold python3
+benches/spur.py`, schematic blocks with the extracted ring's gains), the sixth
+sample gave -51.8 dBc (fref -51.8, fref/2 -56.4 dBc) with both halves within
+0.1 dB. The whole CI has not been run again on that change.
+The core's power and the logic's power enter the goal `core_logic_power_mw`
+(see Power).
+
+The `tie_heated` and `heat_oe_drops` rows hold a part calibrated at -40 C and
+heated to ss_hot in lock. The model bench at ss_hot measures the ring's table at
+-40 C with the ss_hot models and supply, calibrates the model on it, moves the
+ring to its ss_hot table over 400 us in lock and then runs the supply sine.
+At N = 11 to 16 the cold search kept high band 0 at every N, the loop held lock
+through the heating with `oe` high and no restart, and `vci` ended between
+1.080 V (N = 16) and 1.297 V (N = 11). At N = 11 that lies just past the
+table's last point of 1.26 V, where the model extrapolates the ring's
+frequency. The supply TIE after heating was 42.4 to 50.2 ps, and the ring's
+supply sensitivity at the table points around those lock points was 0.23 to
+0.34 (model and extracted ring, same run). The ramp is far faster than a die
+heats, and at 20 us the same case lost lock at every N (the failure note on
+the heated ramp gives the reason).
+
+Block figures at the lock point for 800 MHz, from the `lock` bench logs of the
+same CI run (extracted ring, other blocks schematic). Code 8 is band 0 of the
+high range.
+
+| figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| band code, `vci` at lock, V | 0, 0.952 | 0, 0.769 | 1, 0.958 | 8, 0.813 |
+| K_I / K_P, MHz/V | 1462 / 518 | 925 / 291 | 1440 / 485 | 2625 / 717 |
+| C2 / capacitance beside it on `vcp`, pF | 0.94 / 0.38 | 1.04 / 0.44 | 0.84 / 0.36 | 1.00 / 0.36 |
+| pump codes `ip` / `ii` | 23 / 16 | 55 / 34 | 18 / 12 | 21 / 11 |
+
+The standing phase error at the lock point was measured outside CI (`make
+offset`) on the version before the high range, with the ring as extracted and
+the other blocks as schematics. It was not rerun on this version or at
+ss_cold. Each part is given in ps of phase error at the integral pump's
+current, and a positive figure means `fb` late.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| standing error, from two runs with `ref` and `fb` about 100 ps apart | -7.4 | -9.9 | -2.8 |
+| detector, UP width less DN width with aligned inputs | 4.9 | 18.6 | 7.5 |
+| integral pump with equal 0.5 ns pulses, fC / ps | -0.28 / -16.9 | 0.02 / 0.5 | 0.06 / 3.8 |
+| leakage onto C1 with the detector held reset, fC / ps | 0.00 / 0.0 | 0.00 / -0.1 | 0.00 / 0.0 |
+| integral pump's UP/DN mismatch at the lock point, % | -0.09 | -0.13 | -0.09 |
+
+## Power
+
+Power is stated at tt, as the specification does. The core in lock at
+800 MHz draws 4.23 mW (`lock` bench, transistor run of the whole core with the
+extracted ring). The control logic in lock draws 2.97 mW at tt (`flow` bench):
+OpenSTA on the routed netlist and its extracted parasitics with the tt Liberty
+(tt_025C_1v80), and the switching activity of a gate-level run of 2 us of the
+logic bench's lock case at N = 16 after the loop has settled. Both figures come
+from the CI sign-off run of commit 57ea2f5.
+
+| part | power in lock at tt, mW |
+|---|---|
+| core (`pll_core`) | 4.23 |
+| `pll_ctrl`, sequential | 1.32 |
+| `pll_ctrl`, combinational | 0.07 |
+| `pll_ctrl`, clock network | 1.58 |
+| `pll_ctrl`, total | 2.97 |
+| core and logic | 7.20, against 12 |
+
+In lock the calibration counters' clocks are gated off, so `fbq` clocks only
+the gate's three flip-flops. The same measurement without the gate gave
+3.55 mW for the logic. Most of what remains is the `clk_ref` domain (about
+350 flip-flops) and the host domain, which the testbench clocks at 77 MHz
+throughout. A functional gate-level run sees no glitches, so the combinational
+share can be a little low. The flow's own `power_mw` (8.80 mW in the same run)
+is OpenSTA's vectorless estimate at the fast corner with every clock at its
+constrained rate, and describes no operating state.
+
+## Plots
+
+![Tuning curves](img/tuning.png)
+
+The ring's frequency against `vci` with `vcp` at VDD/2, for every band of the
+low range at the four corners, from the `vco` bench on the extracted ring in the
+CI sign-off run of commit 57ea2f5. Crosses mark the bands of the high range at
+VDD/2 at `ss_cold`, and the shaded strip is the 400 to 800 MHz output range.
+
+![Lock transient](img/lock_transient.png)
+
+Both runs of the `lock` bench at `tt` in the same CI run. The top two panels
+are the settling run, which keeps the detector, pumps, filter, phases and bias
+as schematics with a behavioural oscillator and divider fitted to the extracted
+ring. They show C2A, C2B and `vci`, and the phase error over 80 reference
+cycles from a start with `fb` 2.3 ns late. The bottom panel is the last four
+reference cycles of the transistor run, where C2A and C2B take turns. The held
+one follows `vcp` for a reference period while the idle one resets to VDD/2.
+
+![Phase noise by source](img/phase_noise.png)
+
+The closed-loop phase noise of each source at `tt`, N = 16, from the noise
+budget of the `model` bench in the CI run of commit 57ea2f5. It is an estimate
+from `.noise` and the extracted ring's impulse sensitivity, not a simulated
+spectrum. The dotted line is the free-running ring.
+
+![Ring layout](img/layout.png)
+
+The ring as drawn in Magic, with its five stages, band capacitors, high current
+range and decoupling capacitor, drawn by `layout/plot.py` from the GDS that
+`layout/ring.tcl` writes at commit 57ea2f5. The picture holds no simulated
+figure.
+
+## Integration notes
+
+### Supply and decoupling
+
+`pll_core` shares `vdd` with the controller logic. C1 and both C2 are MIM
+capacitors to `vdd`, and the VDD/2 node is decoupled to `vdd`, so the control
+voltages follow the supply. The core contains 5 pF of MIM on the ring's
+virtual supply and 32 pF from the VDD/2 node to `vdd`. The project states no
+requirement for the SoC's own decoupling. Every bench drives `vdd` from an
+ideal voltage source, and supply noise was simulated only as a 20 mV
+peak-to-peak 10 MHz sine and as a 90 mV step, both in the model.
+
+### Reference
+
+The jitter estimate assumes a plain 50 MHz crystal oscillator as the reference,
+at -140 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor. That reference
+contributed 0.31 ps rms of the 2.40 ps rms estimated at `tt` (noise budget,
+`model` bench, CI run of commit 57ea2f5). A noisier reference is not covered.
+In lock the slip windows need exactly 16 `fb` edges in 16 reference cycles. A
+reference that jumps far enough in frequency to break that count is treated as
+a slip (the logic bench checks this with a reference 30 % faster).
+
+### Output clock
+
+The benches load `clkout` with the input of a `sky130_fd_sc_hd__clkbuf_16` and
+150 fF, and the duty figures hold for that load. `clkout` is valid while `oe`
+is high.
+The amplifier retimes `oe` on the falling edge of its own clock, so `clkout`
+stops low and restarts without a runt pulse. `clkfb` stays inside the core to
+clock the divider. The amplifier and the `clkout` buffer are outside the
+jitter estimate.
+
+### What the IP expects of the SoC
+
+- Connect `pll_ctrl` to `pll_core` by name and feed `clk_ref` and `ref` from the
+  same reference.
+- Run `clk_host` whenever you access the registers or rely on `lost` and
+  `ref_lost`.
+- Release `rst_n` with the clocks running, write `NDIV`, then `CTRL` with enable
+  set. A write to `CTRL` sets every field, so write 0x43 to enable the loop with
+  auto_relock set and the reset relock window of 8 (256 reference cycles).
+- Use `oe` as the qualifier of `clkout`. `lock` falls during a ride-through while
+  `clkout` keeps running, so it is a lock indication, not a clock-valid signal.
+- Watch `lost` for losses of lock, `ref_lost` for a missing reference and
+  `cal_error` for a calibration that missed its target. Clear the sticky flags
+  by writing 1 to their `STATUS` bits, and read `STATUS` to take and clear the
+  loss count.
+- Expect `oe` to fall for a new `NDIV`, for a new `BAND` code in manual mode, for
+  a slip, for a reference loss and, with auto_relock set, at the end of the
+  relock window.
+
+### Known limits and open items
+
+- The quarter-cycle DLL for strobe centering is later work.
+- The high current range's supply sensitivity at VDD/2 reaches 0.79 at `ss_hot`
+  and 0.90 at the fast and hot crossing at 1.71 V (`vco` bench with its gains,
+  extracted ring, outside CI), because there the ring runs far above 800 MHz
+  and its starving devices work in triode. Where the loop holds the high range
+  between 550 and 800 MHz it is 0.3 or less. A part calibrated cold and heated
+  in lock keeps the high range, and the `tie_heated` row in Results holds its
+  supply TIE.
+- The model takes the ring's supply sensitivity as a DC figure, at the table's
+  `vci` points around each lock point, and holds it flat beyond them.
+- Lock time, ride-through and reference loss come from the model. The closed
+  loop on transistors is signed off in the two-run form described in the
+  [README, section Transistor lock run](../README.md#transistor-lock-run),
+  because a whole settling run on transistors would take about an hour a corner.
+- The standing phase error at lock was measured outside CI on the version
+  before the high range, and not at `ss_cold`.
+- The logic bench case in which every band is too fast (`cal_fast`) is a listed
+  miss. With the ring scaled three times, `fb` outruns the count clock in the
+  first band window and the reference-loss monitor restarts the calibration. No
+  ring of this design runs band 0 above 1.2 GHz at VDD/2.

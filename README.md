@@ -45,8 +45,11 @@ fref/2 tone, at about -56 dBc, moved 1.55 dB between the window's halves
 against 1 dB), while the other 31 samples gave -48.8 dBc at worst. The spur
 bench now runs such a window once more after 14 reference cycles in place of
 6, and that sample alone then gave -51.8 dBc with both halves within 0.1 dB
-(`SEED=6 benches/run_local.sh ss_cold python3 benches/spur.py`). The whole CI
-has not been run again on that change. The ring's own sign-off passed beside
+(`SEED=6 benches/run_local.sh ss_cold python3 benches/spur.py`). On a clean
+clone of commit 4e3e8a5, `signoff sim signoff/pll.toml spur --samples 8` then
+gave all 32 samples, the row met at -48.8 dBc worst (ss_cold, sample 4), with
+sample 6 alone running its second window. That is not a sign-off, and the
+whole CI has not been run again on that change. The ring's own sign-off passed beside
 it (SIGNOFF PASS). The quarter-cycle DLL for strobe centering is later work,
 and it is the only entry of `signoff/pending`.
 
@@ -250,7 +253,7 @@ the behavioural oscillator fitted to those gains. A free run and an open-loop
 run on the same mismatch draw give the standing error and the mean `vcp`, and
 the closed loop starts there, with both pumps' dump nodes at their outputs'
 levels. It runs 14 reference cycles at `reltol` = 1e-4, and the last 8 are
-read. The ripple on `vci` and `vcp`, less its trend, becomes frequency
+read. A window that fails either check below runs once more with 22 cycles. The ripple on `vci` and `vcp`, less its trend, becomes frequency
 modulation through K_I and K_P, and each tone at fref and fref/2 gives a
 sideband of 20 log10(beta/2) dBc with beta the peak deviation over the tone's
 frequency. The bench stops if the phase error's cycle-pair means span more than
@@ -396,7 +399,7 @@ only bound in minutes.
 | `ring` | `benches/ring.sp`, a plain deck in `signoff/ring.toml`: the extracted ring alone in its fastest band at `vci` = 0.45 V and `vcp` at VDD/2, loaded by the tap wire and a kit `inv_2` | `f_top_mhz` |
 | `duty` | `benches/duty.py`, ring driving the pva in band 1 and band 5 at `vci` = `vcp` = VDD/2, eight mismatch samples a corner, duty over 50 cycles after 300 ns of settling | `min_pct`, `max_pct` of `clkout` |
 | `model` | `benches/model.py`: the ring's band table (the high range only where the search can take it), gains, the supply sensitivity in the codes that the search keeps at the table's `vci` points around each lock point (3 % supply steps with both controls following, read over the later half of runs at reltol 1e-5 that double until two lengths agree within 2 %), the pumps, C1, C2, the `vcp` node, the detector's pulse limit, the detector and phase timing and the VDD/2 node's transfer from the supply (`vhalf` deck) measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine; at N = 8 and 16 a 90 mV supply step in lock and back; two more runs at N = 16 with the integral pump 1.25 times its trimmed current stop the reference for 5 us, in lock and inside a ride-through, and start it again; at ss_hot the heated part, which is the ring's table at -40 C (every code, the same header with `.temp -40`), the high-range codes that the cold search keeps measured at the corner with their supply sensitivity, then the model calibrated on the cold table, heated to the corner's table over 400 us in lock and run under the supply sine for N = 11 to 16; at tt the noise budget (see Noise and spurs) | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, `supply_sens_max` (largest supply sensitivity that it measured), trimmed codes, Δcount, `ref_loss_drift_pct` (change of the `fb` period after the 5 us, the worse of both losses), `ref_loss_relock_us`, `step_error_ns`, `step_oe_drops`, `step_restarts`, `step_missing_pulses`, `limit_over_step`, `vhalf_follow_dc`, `vhalf_follow_10mhz`, `vhalf_drop_10mhz`, `supply_settle_gap_pct` (largest gap between the two longest runs of a supply step); at ss_hot `tie_heated_ps`, `heat_oe_drops`, `heat_lock_drops`, `heat_restarts`, `heat_cal_errors`, `heated_supply_sens_max` and the settling gaps of its tables; at tt `jitter_rms_ps`, `jitter_no_ref_ps`, `jitter_ring_ps` and the other sources' shares, `ring_l1mhz_dbc` |
-| `spur` | `benches/spur.py`, eight mismatch samples a corner: the lock point and gains of the extracted ring at 800 MHz, then the detector, pumps, filter, phases and bias on transistors with the behavioural oscillator, 14 reference cycles from the standing error (see Noise and spurs) | `largest_dbc`, `spur_fref_dbc`, `spur_half_dbc`, the same tones through `vcp` and `vci` alone, `standing_error_ps`, `vcp_ripple_mv`, `loop_points` |
+| `spur` | `benches/spur.py`, eight mismatch samples a corner: the lock point and gains of the extracted ring at 800 MHz, then the detector, pumps, filter, phases and bias on transistors with the behavioural oscillator, 14 reference cycles from the standing error, 22 where that window has not settled (see Noise and spurs) | `largest_dbc`, `spur_fref_dbc`, `spur_half_dbc`, the same tones through `vcp` and `vci` alone, `standing_error_ps`, `vcp_ripple_mv`, `loop_points` |
 | `lock` | `benches/loop.py lock`, block measurements at the corner, pump codes from the loop equations (with the `vcp` node's carry), the settling run and the transistor run, and the model's response to the same step | `start_error_ns`, `residual_ps`, `count_error`, `correction_sign`, `power_mw`, `agreement_pct` |
 | `logic` | `benches/logic.py`, run once with no analog corner: the reset test in Icarus, then `pll_ctrl` around the model in 47 self-checking cases (N = 8 to 16 at the ss_cold figures, N = 8, 9 and 16, targets at every band switch point, a random window phase, three calibrations that can't succeed, `NDIV` while locked and out of range, losses of lock ridden through and outlasting the relock window, a slip, a band write in lock, the reference stopped in lock and inside a ride-through, registers with no reference) | `unknown_outputs`, `cases`, `failures`, `cal_fail_cases`, lock times, `icarus_runs` |
 | `flow` | `benches/flow.py`, run once with no analog corner: `flow/run.sh` takes `pll_ctrl` from `rtl/` through the stock OpenROAD flow on sky130hd with the slow and fast Liberty, on two cores (`flow/README.md`), then a gate-level run of the final netlist in the logic bench's lock case at N = 16 and OpenSTA's power at tt with its activity | `route_violations`, `derate_pct`, setup and hold slack at the slow and fast corners (`setup_slack_slow_ns` and the rest), `cells`, `area_um2`, `power_mw` (vectorless, fast corner), `logic_power_mw` and its split, each read from the flow's own logs and reports |

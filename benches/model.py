@@ -868,7 +868,7 @@ def heated_tables(corner, blocks):
         measure_ring(cold, pool, cold_high)
     cold_table = ring_table(cold, grid, cold_groups)
 
-    kept = {heated_code(cold_table, n, corner.vdd) for n in HEATED_N_VALUES}
+    kept = {heated_code(cold_table, n * REF_HZ, corner.vdd) for n in HEATED_N_VALUES}
     names = {f"band{code}" for code in kept | {RANGE_HIGH + KP_BAND}}
     _, high = ring_groups(corner)
     high = {name: points for name, points in high.items()
@@ -879,9 +879,9 @@ def heated_tables(corner, blocks):
     return cold_table, ring_table(corner, grid, {**blocks["groups"], **high})
 
 
-def heated_code(cold_table, n, vdd_nominal):
-    """The code that the search keeps for N at the calibration temperature."""
-    return lock_point(cold_table, n * REF_HZ, vdd_nominal, band_tolerance())["band"]
+def heated_code(cold_table, target, vdd_nominal):
+    """The code that the search keeps for a target at the calibration temperature."""
+    return lock_point(cold_table, target, vdd_nominal, band_tolerance())["band"]
 
 
 def heated_case(trace, n):
@@ -913,8 +913,7 @@ def heated_part(corner, blocks):
             f"{code} {table['f'][code][middle] / 1e6:.0f} MHz" for code in codes))
 
     # Measure the supply over vci in the codes that the cold calibration keeps, hot
-    kept = kept_points(hot_table, lambda target: heated_code(cold_table, round(target / REF_HZ),
-                                                            corner.vdd),
+    kept = kept_points(hot_table, lambda target: heated_code(cold_table, target, corner.vdd),
                        corner.vdd, [n * REF_HZ for n in HEATED_N_VALUES])
     with ThreadPoolExecutor(THREADS) as pool:
         over = supply_over_vci(corner, pool, hot_table, kept)
@@ -926,7 +925,7 @@ def heated_part(corner, blocks):
 
     # Take the vcp node where the cold calibration leaves the top target, hot
     target = max(HEATED_N_VALUES) * REF_HZ
-    code = lock_point(cold_table, target, corner.vdd, band_tolerance())["band"]
+    code = heated_code(cold_table, target, corner.vdd)
     vci = vci_for(hot_table, code, target, corner.vdd)
     caps = dict(blocks["caps"])
     caps["c2"], caps["vcp_parasitic"] = vcp_node(corner, code, vci)

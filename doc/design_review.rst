@@ -430,7 +430,9 @@ findings then worked cases through the changes, which gave H5 to H9.
        whose supply sensitivity at ss_hot is 0.77.
      - moderate
      - Measure the supply TIE of that state.
-     - Not built yet; listed as ``high_range_supply``.
+     - The ``model`` bench's heated part at ss_hot, calibrated on the
+       ring's -40 C table and heated in lock, gated by ``tie_heated`` and
+       ``heat_oe_drops``.
    * - H4
      - A CI time in minutes is not stable between machines.
      - budgets
@@ -453,8 +455,13 @@ findings then worked cases through the changes, which gave H5 to H9.
      - The heated high range misses the supply TIE, and ``outer_reach_high``
        at ss_cold leaves little room to weaken it.
      - serious
-     - Cut the high range's sensitivity at constant current.
-     - Not built yet; listed as ``high_range_supply``.
+     - Cut the high range's sensitivity at constant current. The
+       high-range integral device is 84/0.7 um, at the low range's length.
+       At VDD/2 and ss_hot the sensitivity stays 0.79, because every
+       starving device is in triode there (three attempts in the failure
+       note on the heated high range); where the loop runs it is 0.23 to
+       0.34.
+     - ``tie_heated`` at ss_hot and ``outer_reach_high`` at four corners.
    * - H7
      - A ride-through must not keep a wrong frequency running, and a manual
        band write in lock moves ``clkout`` by a band step at once.
@@ -478,4 +485,5 @@ findings then worked cases through the changes, which gave H5 to H9.
      - moderate
      - Gate ``fbq`` outside calibration and add a power row for core and
        logic.
-     - Not built yet.
+     - ``logic_power`` from the ``flow`` bench's gate-level run in the lock
+       case, and the goal ``core_logic_power_mw`` at 12 mW.

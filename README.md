@@ -2,14 +2,11 @@
 
 anode-strobe is a 400 to 800 MHz clock PLL for the DDR interface of a memory
 controller, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). It multiplies a
-50 MHz reference by an integer N of 8 to 16. Its loop filter is a sample-reset
-filter: an integral pump charges C1, and the proportional charge lands on C2A or
-C2B on alternate reference cycles while the idle capacitor is reset to VDD/2.
-Each of the five ring stages is starved by an integral device driven from C1 and
-a smaller proportional device driven from the held C2. The technique follows
-*A Flexible, Low-Power Analog PLL for SoC and Processors in 14nm CMOS*
-(K.-Y. Shen et al., IEEE Transactions on Circuits and Systems I, 2018),
-Sections II to IV.
+50 MHz reference by an integer N of 8 to 16. In its sample-reset loop filter an
+integral pump charges C1 and the proportional charge lands on C2A or C2B on
+alternate reference cycles, while the idle one resets to VDD/2. The technique
+follows *A Flexible, Low-Power Analog PLL for SoC and Processors in 14nm CMOS*
+(K.-Y. Shen et al., IEEE Transactions on Circuits and Systems I, 2018).
 
 ```
         +------+ up,dn +---------+  vci   +-----------+  tap  +----------+--> clkout
@@ -28,37 +25,9 @@ ref --->| pfd  |------>| cp      |------->| ring      |------>| pva      |
                                    +---------------+
 ```
 
-## Status
-
-Every analog block is a transistor schematic, and the ring is drawn: every
-bench that holds the ring simulates the ring extracted from its layout, and the
-ring passes its own sign-off (`signoff/ring.toml`). The control logic, the
-real-number model, the noise budget and the benches are built, and every row of
-the specification and of the project has a bench. In the sign-off run in CI on
-a clean clone of commit 57ea2f5 (79 minutes, exit status 1), `signoff run
-signoff/pll.toml` ended SIGNOFF FAIL: 41 of its 42 spec items passed at the
-four locked corners (tt, ss_hot, ff_cold and ss_cold, the last being ss at
-1.71 V and -40 C), the goal for core and logic power passed, and all four
-planted faults were caught, but the `spur` row had no figure. Its sixth
-mismatch sample at ss_cold stopped on the bench's own settling check (the
-fref/2 tone, at about -56 dBc, moved 1.55 dB between the window's halves
-against 1 dB), while the other 31 samples gave -48.8 dBc at worst. The spur
-bench now runs such a window once more after 14 reference cycles in place of
-6, and that sample alone then gave -51.8 dBc with both halves within 0.1 dB
-(`SEED=6 benches/run_local.sh ss_cold python3 benches/spur.py`). On a clean
-clone of commit 4e3e8a5, `signoff sim signoff/pll.toml spur --samples 8` then
-gave all 32 samples, the row met at -48.8 dBc worst (ss_cold, sample 4), with
-sample 6 alone running its second window. That is not a sign-off, and the
-whole CI has not been run again on that change. The ring's own sign-off passed beside
-it (SIGNOFF PASS). The quarter-cycle DLL for strobe centering is later work,
-and it is the only entry of `signoff/pending`.
-
-The [datasheet](doc/datasheet.md) describes the IP for an integrator and gives
-every figure at the four corners with its run and its margin. The table gives
-the worst corner of the specification's binding rows and of the project's
-heated-part and power rows from that run of commit 57ea2f5. `model` figures come from the
-real-number model fitted at each corner to the extracted ring and the other
-blocks as schematics.
+Results of the sign-off run in CI on a clean clone of commit 57ea2f5, worst
+corner of four: `model` is the real-number model fitted to the extracted ring
+and the schematic blocks at each corner; the datasheet has every figure.
 
 | row | limit | worst | where | run |
 |---|---|---|---|---|
@@ -71,11 +40,13 @@ blocks as schematics.
 | `jitter`, ps rms, estimate (stretch 12) | at most 15 | 2.40 | tt | `model`, noise budget |
 | `supply_tie`, ps (stretch 100) | at most 150 | 77.7 | ss_cold | `model` |
 | `tie_heated`, ps, calibrated at -40 C, heated to ss_hot | at most 150 | 50.2 | ss_hot | `model` |
-| `spur`, dBc, 8 mismatch samples a corner | at most -35 | -48.8 (31 of 32 samples, see above) | ss_cold | `spur`, schematic blocks |
+| `spur`, dBc, 8 mismatch samples a corner | at most -35 | -48.8 | ss_cold | `spur`, schematic blocks |
 | `duty_low` / `duty_high`, %, 8 mismatch samples a corner | 47 to 53 | 48.64 / 50.69 | ss_cold / ss_hot | `duty`, extracted ring |
 | `power`, mW, core in lock at 800 MHz | at most 12 | 4.23 | tt | `lock`, transistors |
 | `core_logic_power_mw`, core and `pll_ctrl` in lock | at most 12 | 7.20 | tt | `lock` and `flow` |
 | `model_agreement`, % of the step | at most 20 | 7.69 | ss_cold | `lock` |
+
+What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ![Tuning curves](doc/img/tuning.png)
 

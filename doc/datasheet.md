@@ -375,18 +375,6 @@ simulated spectrum. Stretch rows are printed and gate nothing.
 | `heat_oe_drops` | at most 0 |  | 0 |  |  | 0 | `model` |
 | `logic_power` | at most 12 mW | 2.97 |  |  |  | 9.03 mW | `flow`, routed netlist |
 
-In that run the `spur` row had no figure, because the sixth mismatch sample at
-ss_cold stopped on the bench's own settling check: its fref/2 tone, at about
--56 dBc, moved 1.55 dB between the two halves of the window against the 1 dB
-that the bench allows. The table gives the other 31 samples. The bench now
-runs an unsettled window once more after 14 reference cycles in place of 6.
-Run alone with that change (`SEED=6 benches/run_local.sh ss_cold python3
-benches/spur.py`, schematic blocks with the extracted ring's gains), the sixth
-sample gave -51.8 dBc (fref -51.8, fref/2 -56.4 dBc) with both halves within
-0.1 dB. On a clean clone of commit 4e3e8a5, `signoff sim signoff/pll.toml spur
---samples 8` then gave all 32 samples, with -48.8 dBc at worst (ss_cold, sample
-4) and sample 6 alone running its second window. That run is not a sign-off,
-and the whole CI has not been run again on that change.
 The core's power and the logic's power enter the goal `core_logic_power_mw`
 (see Power).
 

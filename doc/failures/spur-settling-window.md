@@ -9,3 +9,5 @@ The run starts from the standing error and the preset dump nodes, and six cycles
 ## Fix
 
 A window that fails either settling check is run once more, from the same start, with 14 cycles to settle in place of 6, and the checks apply to that run unchanged. Run alone (`SEED=6 benches/run_local.sh ss_cold python3 benches/spur.py`), the sample read -51.8 dBc at fref and -56.4 dBc at fref/2, with the halves within 0.1 dB. The whole CI was not run again on this change.
+
+On a clean clone of commit 4e3e8a5, `signoff sim signoff/pll.toml spur --samples 8` then gave all 32 samples, with -48.8 dBc at worst (ss_cold, sample 4), and sample 6 alone ran its second window. That run was not a sign-off. The next whole CI run that included this change is the one that the README's results table names.

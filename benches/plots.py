@@ -118,11 +118,22 @@ def phase_noise(run):
                   label=f"total, {record['figures']['jitter_rms_ps']:.2f} ps rms")
     axes.semilogx(frequencies, noise.dbc(output, np.array(record["free_ring_s2_per_hz"])), "k:",
                   lw=1, label="ring, free-running")
-    axes.set_ylim(-160, -60)
+
+    # Mark the starving devices' own noise through K_I and the noise transient
+    closed = np.array(record["closed_form_s2_per_hz"])
+    if closed.shape != frequencies.shape:
+        raise measure.MeasureError(f"{run / 'noise.json'}: the closed form and frequencies differ "
+                                   f"in length")
+    axes.semilogx(frequencies, noise.dbc(output, closed), "k--", lw=0.8,
+                  label="starving devices through K_I")
+    transient = record["transient"]
+    axes.plot([1e6], [transient["l1mhz_dbc"]], "kD", ms=5,
+              label=f"noise transient, {transient['cycles']} cycles")
+    axes.set_ylim(-160, -40)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
     axes.set_title(f"Phase noise at {output / 1e6:.0f} MHz, N = 16, tt: model estimate from .noise "
-                   f"and ISF,\nintegrated from 10 kHz to 25 MHz", fontsize=9)
+                   f"and ISF, extracted ring,\nintegrated from 10 kHz to 25 MHz", fontsize=9)
     axes.legend(fontsize=7, ncol=2, loc="upper right")
     axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()

@@ -52,9 +52,26 @@ DIVIDER_STAGES = 3
 REFERENCE_DBC_10KHZ = -140.0
 REFERENCE_FLOOR_DBC = -150.0
 
+# Noise transient, in cycles of the ring at its lock point
+STAGE_NODES = ("s1", "s2", "s3", "s4", "out")
+TIMED_NODES = ("tap", "xring.s1", "xring.s2", "xring.s3", "xring.s4")
+FIT_LOW = 2e6
+FIT_HIGH = 25e6
+AGREEMENT_DB = 3.0
+
+# Phase noise of a single-ended ring of power P is at least 7.33 kT/P (f0/f)^2, after
+# A. A. Abidi, Phase Noise and Jitter in CMOS Ring Oscillators, IEEE JSSC 41(8), 2006
+RING_BOUND = 7.33
+TRANSIENT_CYCLES = 800
+TRANSIENT_SETTLE = 40
+WHITE_HOLDS = 50
+FLICKER_CYCLES = 2
+TRANSIENT_SEED = 7
+TRANSIENT_GAIN = 1.0
+
 POINT_BUDGET = 150_000
 BW_TOLERANCE = 0.15
-THREADS = 3
+THREADS = 4
 SOURCES = ("ring", "pumps", "bias", "detector", "reset", "reference")
 
 DEVICE_PREFIX = re.compile(r"^onoise(\.[a-z]+\.|_[a-z]+\.)")
@@ -442,6 +459,7 @@ def ring(corner, lock, pool):
     vvirt = float(np.mean(plain["v(xring.vvirt)"][late]))
     noise_job = pool.submit(ring_noise_deck, corner, lock, held)
     starving = starving_deck(corner, lock, vvirt)
+    transient = ring_transient(corner, lock, vvirt, starving, pool)
     noise = noise_job.result()
     frequencies = band_grid()
     white, flicker = stage_rate(frequencies, noise, phases, isf, float(np.mean(isf_vvirt)),
@@ -459,7 +477,375 @@ def ring(corner, lock, pool):
     return {"stages": stages, "control": control, "phases": phases, "isf": isf,
             "isf_vvirt": isf_vvirt,
             "stage_white": STAGES * white, "stage_flicker": STAGES * flicker,
-            "vci_density": vci_density, "vvirt": vvirt}
+            "vci_density": vci_density, "vvirt": vvirt, "starving": starving,
+            "transient": transient}
+
+
+# Noise transient of the ring
+def ring_subckt(netlist):
+    """Lines of the ring's subcircuit in a netlist, continuation lines joined."""
+    joined = []
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    starts = [k for k, line in enumerate(joined) if line.lower().split()[:2] == [".subckt", "ring"]]
+    if len(starts) != 1:
+        raise BenchError(f"{netlist}: {len(starts)} ring subcircuits")
+    for end in range(starts[0], len(joined)):
+        if joined[end].lower().split()[:1] == [".ends"]:
+            return joined[starts[0]:end + 1]
+    raise BenchError(f"{netlist}: the ring subcircuit has no .ends")
+
+
+def stage_devices(subckt):
+    """Transistors of the ring whose gate and channel both sit on stage nodes, by instance."""
+    found = {}
+    for line in subckt:
+        words = line.split()
+        lowered = [word.lower() for word in words]
+        if not (lowered and lowered[0].startswith("x") and len(words) > 5
+                and lowered[5].startswith("sky130_fd_pr__") and "fet" in lowered[5]):
+            continue
+        if lowered[2] in STAGE_NODES and (lowered[1] in STAGE_NODES or lowered[3] in STAGE_NODES):
+            found[lowered[0]] = words
+    kinds = [words[5].lower() for words in found.values()]
+    if len(found) != 2 * STAGES or sum("pfet" in kind for kind in kinds) != STAGES:
+        raise BenchError(f"ring: {len(found)} stage transistors, not {STAGES} of each kind")
+    return found
+
+
+def white_sigma(density, hold):
+    """Standard deviation of a sample-and-hold sequence whose density is density below 1/hold."""
+    if not (math.isfinite(density) and density >= 0 and hold > 0):
+        raise BenchError(f"white source: density {density}, hold {hold}")
+    return math.sqrt(density / (2 * hold))
+
+
+def flicker_sequence(rng, count, step, spice_frequencies, density):
+    """count samples, step apart, of a Gaussian sequence with the given one-sided density.
+
+    The sequence is drawn twice as long as asked and cut, so that it is not periodic
+    over the run; the density is taken from the .noise sweep between its points.
+    """
+    if count < 16 or step <= 0:
+        raise BenchError(f"flicker sequence: {count} samples of {step} s")
+    total = 2 * count
+    frequencies = np.fft.rfftfreq(total, step)[1:]
+    level = on_grid(frequencies, spice_frequencies, density)
+    amplitude = np.sqrt(level * total / (4 * step))
+    spectrum = np.zeros(total // 2 + 1, dtype=complex)
+    spectrum[1:] = amplitude * (rng.standard_normal(frequencies.size)
+                                + 1j * rng.standard_normal(frequencies.size))
+    spectrum[-1] = spectrum[-1].real * math.sqrt(2)
+    return np.fft.irfft(spectrum, total)[:count]
+
+
+def pwl(step, samples, offset=0.0):
+    """A PWL source's function, one sample every step from offset, on continuation lines."""
+    pairs = [f"{offset + k * step:.12e} {value:.6e}" for k, value in enumerate(samples)]
+    if offset > 0:
+        pairs.insert(0, f"0 {samples[0]:.6e}")
+    rows = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    rows[0] = "pwl(" + rows[0]
+    rows[-1] += ")"
+    return ["+ " + row for row in rows]
+
+
+def noise_sources(name, plus, minus, sigma, hold, flicker, step):
+    """A seeded white source in series with a 1/f one, from minus to plus."""
+    middle = f"nw_{name}"
+    lines = [f"vnw_{name} {middle} {minus} dc 0 trrandom(2 {hold:.12e} 0 {sigma:.6e} 0)",
+             f"vnf_{name} {plus} {middle} dc 0"]
+    # Place the flicker points half a hold off the white source's steps, because two
+    # breakpoints a rounding error apart stop the run on a time step too small
+    return lines + pwl(step, flicker, offset=hold / 2)
+
+
+def noisy_ring(subckt, devices, sources):
+    """The ring's subcircuit as ring_noisy, each stage transistor's gate behind its sources.
+
+    sources maps an instance to a function of (plus, minus) that gives its source lines.
+    """
+    lines = [" ".join(["ring_noisy" if k == 1 else word for k, word in enumerate(subckt[0].split())])]
+    for line in subckt[1:-1]:
+        words = line.split()
+        name = words[0].lower() if words else ""
+        if name in devices:
+            gate = f"g_{name}"
+            lines += sources[name](gate, words[2])
+            words = words[:2] + [gate] + words[3:]
+        lines.append(" ".join(words))
+    return lines + [subckt[-1]]
+
+
+def stage_noise_deck(corner, devices, vvirt):
+    """Gate-referred noise of each stage transistor alone, at the stage's switching point.
+
+    A pair of the stage's own transistors with gate and drain joined finds the switching
+    point from the virtual supply. Each copy then has its gate and its held, sensed drain
+    at that level, so the input-referred noise of its sweep is its own.
+    """
+    lines = noise_lines(corner.preamble("stage transistors' noise at the switching point",
+                                        core=False))
+    lines.append(f"vrail rail 0 dc {vvirt:.6f}")
+    pair = {}
+    for name, words in sorted(devices.items()):
+        pair.setdefault("pfet" if "pfet" in words[5].lower() else "nfet", words)
+    lines += [f"xtrip_{kind} trip trip {'rail' if kind == 'pfet' else '0'} "
+              f"{'rail' if kind == 'pfet' else '0'} " + " ".join(words[5:])
+              for kind, words in sorted(pair.items())]
+    outputs, runs = {}, ["op", "let trip = v(trip)", "echo stage_trip $&trip"]
+    for k, (name, words) in enumerate(sorted(devices.items())):
+        rail = "rail" if "pfet" in words[5].lower() else "0"
+        lines += [f"xdut{k} drain{k} gate{k} {rail} {rail} " + " ".join(words[5:]),
+                  f"vgate{k} gate{k} 0 dc {vvirt / 2:.6f} ac 1",
+                  *sensed(f"drain{k}", vvirt / 2, f"d{k}")]
+        runs += [f"alter vgate{k} dc = $&trip", f"alter vhold_d{k} dc = $&trip"]
+        outputs[name] = f"stage_noise_{k}.txt"
+    for k, name in enumerate(sorted(devices)):
+        runs += noise_run(f"v(sense_d{k})", f"vgate{k}", outputs[name])
+    lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", *runs,
+              ".endc"]
+    text = run_deck(corner, "stage_noise", lines, list(outputs.values()))
+    trips = [line.split() for line in text.splitlines() if line.startswith("stage_trip ")]
+    if len(trips) != 1 or len(trips[0]) != 2:
+        raise BenchError("stage noise: the switching point was not printed")
+    trip = float(trips[0][1])
+    if not 0.2 * vvirt < trip < 0.8 * vvirt:
+        raise BenchError(f"stage noise: switching point {trip:.3f} V from a {vvirt:.3f} V rail")
+    found = {}
+    for name, output in outputs.items():
+        record = read_noise(corner.work / output)
+        white, flicker = input_referred(record)
+        found[name] = {"frequency": record["frequency"],
+                       "white": white_level(record["frequency"], white),
+                       "flicker": np.maximum(flicker, 1e-60)}
+    return found, trip
+
+
+def transient_lines(corner, lock, name, library, vci_sources, stop):
+    """The ring fixture at the lock point on its own supply, with a noisy subcircuit and vci."""
+    lines = ring_controls(ring_fixture(corner, f"ring with seeded noise sources, {name}"), lock,
+                          corner.vdd)
+    # ngspice keeps the first seed option that it reads, so this one goes ahead of the header's
+    lines.insert(1, f".option seed={TRANSIENT_SEED}")
+    lines.insert(lines.index(f".include {corner.netlist}") + 1, f".include {library}")
+    edited = []
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["xring"]:
+            line = " ".join(["xring", "ringvdd", *words[2:-1], "ring_noisy"])
+            edited.append("vring ringvdd 0 {vdd}")
+        elif words[:1] == ["vvci"]:
+            edited += vci_sources("vci", "vci_held")
+            line = f"vvci vci_held 0 dc {lock['vci']:.6f}"
+        edited.append(line)
+    time_step = 1 / lock["f_hz"] / STEPS_PER_CYCLE
+    probes = " ".join(f"v({node})" for node in TIMED_NODES)
+    return edited + [f"tran {time_step:.4e} {stop:.12e} 0 {time_step:.4e}",
+                     f"wrdata {name}.txt {probes} i(vring)", ".endc"]
+
+
+def ring_transient(corner, lock, vvirt, starving, pool):
+    """The free-running ring at its lock point with seeded noise at every stage gate and at
+    vci, and a quiet twin with the same sources at zero.
+
+    Each stage transistor's gate sits behind a white source of its gate-referred density at
+    the stage's switching point and a 1/f source of its gate-referred flicker, so its drain
+    noise follows its own gm through the cycle. Flicker referred to the gate hardly moves
+    with bias. White noise is taken at the switching point, where the stage's impulse
+    sensitivity peaks, so it is overstated where a device is more strongly on and understated
+    in triode, where the sensitivity is small. The starving paths stay near their DC bias all
+    cycle, so their noise, referred to vci by .noise, rides on vci itself.
+    """
+    if os.environ.get("SIGNOFF_SEED"):
+        raise BenchError("the noise transient runs on the nominal part only")
+    period = 1 / lock["f_hz"]
+    hold = period / WHITE_HOLDS
+    step = period * FLICKER_CYCLES
+    # End a quarter hold past the last cycle, off every breakpoint of the sources
+    stop = (TRANSIENT_SETTLE + TRANSIENT_CYCLES) * period + hold / 4
+    count = int(math.ceil(stop / step)) + 2
+    subckt = ring_subckt(corner.netlist)
+    devices = stage_devices(subckt)
+    stage, trip = stage_noise_deck(corner, devices, vvirt)
+    rng = np.random.default_rng(TRANSIENT_SEED)
+
+    def sources(name, white, spice, flicker, quiet):
+        sigma = 0.0 if quiet else white_sigma(white, hold)
+        samples = np.zeros(count) if quiet else flicker_sequence(rng, count, step, spice, flicker)
+        return lambda plus, minus: noise_sources(name, plus, minus, sigma, hold, samples, step)
+
+    # Size the sources, the stage gates first and vci last, in a fixed order
+    white_ci, flicker_ci = input_referred(starving)
+    white_ci = white_level(starving["frequency"], white_ci)
+    jobs = {}
+    for name in ("noisy", "quiet"):
+        gates = {device: sources(device, part["white"], part["frequency"], part["flicker"],
+                                 name == "quiet")
+                 for device, part in sorted(stage.items())}
+        vci = sources("ci", white_ci, starving["frequency"], np.maximum(flicker_ci, 1e-60),
+                      name == "quiet")
+        library = corner.work / f"ring_{name}.spice"
+        library.write_text("\n".join(noisy_ring(subckt, devices, gates)) + "\n")
+        deck = f"transient_{name}"
+        jobs[name] = pool.submit(run_deck, corner, deck,
+                                 transient_lines(corner, lock, deck, library, vci, stop),
+                                 [f"{deck}.txt"])
+    texts = {name: job.result() for name, job in jobs.items()}
+    runs = {name: measure.read_wrdata(corner.work / f"transient_{name}.txt") for name in jobs}
+    errors, rate = twin_errors(runs["noisy"], runs["quiet"], TRANSIENT_SETTLE * period)
+    frequencies, density = timing_density(errors, rate)
+    level = walk_level(frequencies, density, FIT_LOW, FIT_HIGH, rate)
+    halves = [walk_level(*timing_density(half, rate), FIT_LOW, FIT_HIGH, rate)
+              for half in (errors[:errors.size // 2], errors[errors.size // 2:])]
+    quiet = runs["quiet"]
+    power = corner.vdd * measure.mean_over(quiet["time"], -quiet["i(vring)"],
+                                           TRANSIENT_SETTLE * period, quiet["time"][-1])
+    return {"level": level, "halves": halves, "rate": rate, "power_w": power, "trip": trip,
+            "stage": stage, "bins": int(np.count_nonzero((frequencies >= FIT_LOW)
+                                                          & (frequencies <= FIT_HIGH))),
+            "white_ci": white_ci, "edges": errors.size, "frequencies": frequencies,
+            "density": density,
+            "points": sum(measure.accepted_points(text, True) for text in texts.values())}
+
+
+def twin_errors(noisy, quiet, start):
+    """Timing error that the noise adds, cycle by cycle, from a noisy run and its quiet twin.
+
+    Both runs take the same breakpoints, so the difference of their crossings holds the
+    noise alone and not the ring's own slow settling. Every timed node's rising and
+    falling crossings after start are paired by count, and their differences are averaged
+    over the crossings of each cycle, which keeps the phase and averages out much of the
+    noise that rides on each single edge. Returns the errors and the ring's frequency.
+    """
+    series, rate = [], None
+    for node in TIMED_NODES:
+        column = f"v({node})"
+        for data in (noisy, quiet):
+            if column not in data:
+                raise measure.MeasureError(f"noise transient: no {column} in the run")
+        late = quiet["time"] >= quiet["time"][-1] / 2
+        swing = quiet[column][late]
+        if swing.max() - swing.min() < RING_SWING:
+            raise measure.MeasureError(f"noise transient: {node} swings only "
+                                       f"{swing.max() - swing.min():.3f} V")
+        level = 0.5 * float(swing.max() + swing.min())
+        for rising in (True, False):
+            pair = [measure.crossings(data["time"], data[column], level, rising) for data in
+                    (noisy, quiet)]
+            pair = [edges[edges > start] for edges in pair]
+            count = min(edges.size for edges in pair)
+            if count < 64 or abs(pair[0].size - pair[1].size) > 1:
+                raise measure.MeasureError(f"noise transient: {pair[0].size} noisy against "
+                                           f"{pair[1].size} quiet crossings of {node}")
+            period = float(np.median(np.diff(pair[1])))
+            moved = pair[0][:count] - pair[1][:count]
+            if np.any(np.abs(moved) > 0.25 * period):
+                raise measure.MeasureError(f"noise transient: a crossing of {node} moved by more "
+                                           f"than a quarter period")
+            series.append(moved)
+            if node == TIMED_NODES[0] and rising:
+                rate = (count - 1) / (pair[1][count - 1] - pair[1][0])
+    length = min(moved.size for moved in series)
+    return np.mean([moved[:length] for moved in series], axis=0), rate
+
+
+def edge_density(edges, segments=1):
+    """One-sided timing density (s^2/Hz) of a clock from its edge times.
+
+    The timing error is what is left of the edges after a straight line in the edge
+    count. Returns the frequencies, the density and the clock's frequency.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 64 or not np.all(np.isfinite(edges)):
+        raise measure.MeasureError(f"edge density: {edges.size} edges, or a non-finite one")
+    periods = np.diff(edges)
+    period = float(np.median(periods))
+    if period <= 0 or np.any(np.abs(periods / period - 1) > 0.25):
+        raise measure.MeasureError("edge density: a period strays by more than a quarter, so an "
+                                   "edge is missing or extra")
+    count = np.arange(edges.size)
+    line = np.polyfit(count, edges, 1)
+    return (*timing_density(edges - np.polyval(line, count), 1 / line[0], segments), 1 / line[0])
+
+
+def timing_density(errors, rate, segments=1):
+    """One-sided density (s^2/Hz) of a timing error sampled once a cycle at rate.
+
+    Welch's estimate over half-overlapping Hann segments, each less its own straight line.
+    The mean and the Nyquist bin are left out.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 64 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"timing density: {errors.size} errors, or a non-finite one")
+    if not (math.isfinite(rate) and rate > 0) or segments < 1:
+        raise measure.MeasureError(f"timing density: rate {rate}, {segments} segments")
+    length = 2 * errors.size // (segments + 1)
+    window = np.hanning(length)
+    ramp = np.arange(length)
+    spectra = []
+    for start in range(0, errors.size - length + 1, length // 2):
+        piece = errors[start:start + length]
+        piece = piece - np.polyval(np.polyfit(ramp, piece, 1), ramp)
+        spectra.append(np.abs(np.fft.rfft(piece * window)) ** 2)
+    density = 2 * np.mean(spectra, axis=0) / (rate * np.sum(window ** 2))
+    frequencies = np.fft.rfftfreq(length, 1 / rate)
+    return frequencies[1:-1], density[1:-1]
+
+
+def walk_level(frequencies, density, low, high, rate):
+    """Level A (s^2 Hz) of a random walk of a clock's edges, density A / f^2, over a band.
+
+    f^2 stands for (rate / pi)^2 sin^2(pi f / rate), exact for a walk sampled once a cycle.
+    Each bin of the estimate scatters about its mean in proportion to it, so the level is
+    the mean of density f^2 over the bins of the band.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequencies.shape != density.shape or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise measure.MeasureError("walk level: frequencies and density differ, or a bad density")
+    inside = (frequencies >= low) & (frequencies <= high) & (frequencies < rate / 2)
+    if np.count_nonzero(inside) < 8:
+        raise measure.MeasureError(f"walk level: {np.count_nonzero(inside)} bins between "
+                                   f"{low:.3g} and {high:.3g} Hz")
+    folded = (rate / np.pi * np.sin(np.pi * frequencies[inside] / rate)) ** 2
+    level = float(np.mean(density[inside] * folded))
+    if level <= 0:
+        raise measure.MeasureError("walk level: no noise in the band")
+    return level
+
+
+def walk_dbc(rate, level, offset):
+    """L at an offset of a clock at rate whose edges walk with level A: A / f^2 in s^2/Hz."""
+    if not (level > 0 and offset > 0):
+        raise measure.MeasureError(f"walk: level {level}, offset {offset}")
+    return float(dbc(rate, level / offset ** 2))
+
+
+# Figures of merit
+def figure_of_merit(l1mhz, f_hz, power_w):
+    """Oscillator figure of merit in dB: L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW)."""
+    if not (math.isfinite(l1mhz) and f_hz > 0 and power_w > 0):
+        raise BenchError(f"figure of merit: L {l1mhz}, f0 {f_hz}, P {power_w}")
+    return l1mhz - 20 * math.log10(f_hz / 1e6) + 10 * math.log10(power_w / 1e-3)
+
+
+def ring_bound_dbc(f_hz, power_w, kelvin, offset=1e6):
+    """L at an offset of the best single-ended ring of this frequency and power."""
+    if not (f_hz > 0 and power_w > 0 and kelvin > 0 and offset > 0):
+        raise BenchError(f"ring bound: f0 {f_hz}, P {power_w}, T {kelvin}, offset {offset}")
+    return 10 * math.log10(RING_BOUND * BOLTZMANN * kelvin / power_w * (f_hz / offset) ** 2)
+
+
+def closed_form_dbc(k_i, density, offset):
+    """L of a ring from the noise on its control: K_I^2 S_vci / (2 f^2), K_I in Hz/V."""
+    if not (math.isfinite(k_i) and k_i != 0 and math.isfinite(density) and density > 0
+            and offset > 0):
+        raise BenchError(f"closed form: K_I {k_i}, S_vci {density}, offset {offset}")
+    return 10 * math.log10(k_i ** 2 * density / (2 * offset ** 2))
 
 
 # Pumps, bias and VDD/2
@@ -582,6 +968,68 @@ def temperature():
         raise BenchError(f"SIGNOFF_TEMP is '{os.environ['SIGNOFF_TEMP']}'") from None
 
 
+def ring_checks(corner, lock, oscillator, frequencies, free):
+    """The ring's figures beside its noise transient, figure of merit and closed form.
+
+    Returns the figures and the free-running ring's density, which takes the transient's
+    level where the two differ at 1 MHz by more than AGREEMENT_DB.
+    """
+    f_hz = lock["f_hz"]
+
+    def at(offset, density):
+        return float(dbc(f_hz, np.exp(np.interp(math.log(offset), np.log(frequencies),
+                                                np.log(density)))))
+
+    # Set the budget's ring beside the transient's
+    estimate = at(1e6, free)
+    transient = oscillator["transient"]
+    rate = transient["rate"]
+    measured = walk_dbc(rate, transient["level"], 1e6)
+    gap = measured - estimate
+    say(f"noise transient of the extracted ring, {TRANSIENT_CYCLES} cycles with seeded noise "
+        f"(seed {TRANSIENT_SEED}) against a quiet twin, {transient['points']} accepted time "
+        f"points in 2 runs: its 1/f^2 level from {FIT_LOW / 1e6:.0f} to {FIT_HIGH / 1e6:.0f} MHz "
+        f"({transient['bins']} bins) gives L(1 MHz) {measured:.1f} dBc/Hz (halves of the run "
+        + " and ".join(f"{walk_dbc(rate, half, 1e6):.1f}" for half in transient["halves"])
+        + f"), against the ISF estimate's {estimate:.1f} dBc/Hz ({gap:+.1f} dB)")
+    used = estimate
+    if abs(gap) > AGREEMENT_DB:
+        used = measured
+        free = free * 10 ** (gap / 10)
+        say(f"the ISF estimate lies more than {AGREEMENT_DB:.0f} dB from the transient, which "
+            f"holds each device's noise through the cycle, so the budget takes the "
+            f"transient's L(1 MHz) and scales the ring's whole density by {gap:+.1f} dB")
+
+    # Rate the ring against the bound of any single-ended ring of its power
+    power = transient["power_w"]
+    kelvin = temperature() + KELVIN
+    fom = figure_of_merit(used, f_hz, power)
+    bound = ring_bound_dbc(f_hz, power, kelvin)
+    say(f"ring power {power * 1e3:.2f} mW at the lock point (the mean current of the ring's own "
+        f"vdd pin, starving paths and stages, driving the tap, times VDD, in the quiet twin); "
+        f"figure of merit {fom:.1f} dB; the {RING_BOUND} kT/P bound gives L(1 MHz) "
+        f"{bound:.1f} dBc/Hz, {used - bound:+.1f} dB from the ring's")
+
+    # Show the starving devices' flicker at low offsets through K_I
+    starving = oscillator["starving"]
+    spice = starving["frequency"]
+    density = float(on_grid(np.array([1e5]), spice, starving["input"])[0])
+    _, flicker_in = input_referred(starving)
+    share = float(on_grid(np.array([1e5]), spice, np.maximum(flicker_in, 1e-60))[0]) / density
+    closed = closed_form_dbc(lock["k_i"], density, 1e5)
+    ring_100k = at(1e5, free)
+    say(f"at 100 kHz: K_I^2 S_vci / (2 f^2) = {closed:.1f} dBc/Hz with K_I "
+        f"{lock['k_i'] / 1e6:.0f} MHz/V and S_vci {math.sqrt(density) * 1e9:.2f} nV/rtHz "
+        f"({share:.0%} of it flicker), against the budget's ring {ring_100k:.1f} dBc/Hz")
+    if ring_100k < closed - 0.1:
+        raise BenchError(f"the budget's ring at 100 kHz ({ring_100k:.1f} dBc/Hz) lies below "
+                         f"the starving devices' own noise through K_I ({closed:.1f} dBc/Hz)")
+    return {"ring_l1mhz_dbc": used, "ring_l1mhz_isf_dbc": estimate,
+            "ring_l1mhz_transient_dbc": measured, "ring_power_mw": power * 1e3,
+            "ring_fom_db": fom, "ring_bound_l1mhz_dbc": bound, "ring_l100khz_dbc": ring_100k,
+            "ring_closed_form_100khz_dbc": closed}, free
+
+
 def budget(corner, blocks, result):
     """Jitter figures of the locked loop at N = 16 and the model's lock point, at this corner."""
     say(NOTE)
@@ -637,6 +1085,7 @@ def budget(corner, blocks, result):
     l1mhz = at_1mhz(free)
     say(f"free-running ring at 1 MHz: {l1mhz:.1f} dBc/Hz (stages {at_1mhz(oscillator['stages']):.1f}, "
         f"starving paths through K_I {at_1mhz(oscillator['control']):.1f})")
+    ring_figures, free = ring_checks(corner, lock, oscillator, frequencies, free)
     spectra = {"ring": free * gain["oscillator"]}
 
     # Refer both pumps to input timing, and the bias current's share of their noise apart
@@ -699,7 +1148,7 @@ def budget(corner, blocks, result):
     figures = {"jitter_rms_ps": rms_ps(frequencies, total),
                "jitter_no_ref_ps": rms_ps(frequencies, without),
                **{f"jitter_{name}_ps": jitter[name] for name in SOURCES},
-               "ring_l1mhz_dbc": l1mhz}
+               **ring_figures}
     points = RUNS.points - before
     say("jitter 10 kHz to 25 MHz at " + f"{f_hz / 1e6:.0f} MHz: "
         + ", ".join(f"{name} {value:.2f} ps" for name, value in jitter.items())
@@ -715,6 +1164,9 @@ def budget(corner, blocks, result):
         "output_mhz": f_hz / 1e6,
         "time_density_s2_per_hz": {name: spectra[name].tolist() for name in SOURCES},
         "free_ring_s2_per_hz": free.tolist(),
+        "closed_form_s2_per_hz": oscillator["control"].tolist(),
+        "transient": {"l1mhz_dbc": ring_figures["ring_l1mhz_transient_dbc"],
+                      "cycles": TRANSIENT_CYCLES, "seed": TRANSIENT_SEED},
         "ring_parts_s2_per_hz": {"stages": oscillator["stages"].tolist(),
                                  "control": oscillator["control"].tolist()},
         "isf": {"phase": oscillator["phases"].tolist(), "s_per_c": oscillator["isf"].tolist()},

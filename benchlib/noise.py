@@ -52,7 +52,12 @@ DIVIDER_STAGES = 3
 REFERENCE_DBC_10KHZ = -140.0
 REFERENCE_FLOOR_DBC = -150.0
 
-# Noise transient, in cycles of the ring at its lock point
+# Noise transient, in cycles of the ring at its lock point, and its readout
+TRANSIENT_CYCLES = 800
+TRANSIENT_SETTLE = 40
+WHITE_HOLDS = 50
+FLICKER_CYCLES = 2
+TRANSIENT_SEED = 7
 STAGE_NODES = ("s1", "s2", "s3", "s4", "out")
 TIMED_NODES = ("tap", "xring.s1", "xring.s2", "xring.s3", "xring.s4")
 FIT_LOW = 2e6
@@ -62,14 +67,9 @@ AGREEMENT_DB = 3.0
 # Phase noise of a single-ended ring of power P is at least 7.33 kT/P (f0/f)^2, after
 # A. A. Abidi, Phase Noise and Jitter in CMOS Ring Oscillators, IEEE JSSC 41(8), 2006
 RING_BOUND = 7.33
-TRANSIENT_CYCLES = 800
-TRANSIENT_SETTLE = 40
-WHITE_HOLDS = 50
-FLICKER_CYCLES = 2
-TRANSIENT_SEED = 7
-TRANSIENT_GAIN = 1.0
 
 POINT_BUDGET = 150_000
+TRANSIENT_POINT_LIMIT = 700_000
 BW_TOLERANCE = 0.15
 THREADS = 4
 SOURCES = ("ring", "pumps", "bias", "detector", "reset", "reference")
@@ -668,6 +668,10 @@ def ring_transient(corner, lock, vvirt, starving, pool):
     # End a quarter hold past the last cycle, off every breakpoint of the sources
     stop = (TRANSIENT_SETTLE + TRANSIENT_CYCLES) * period + hold / 4
     count = int(math.ceil(stop / step)) + 2
+    planned = transient_points()
+    if planned > TRANSIENT_POINT_LIMIT:
+        raise BenchError(f"the noise transient would take about {planned} time points, more than "
+                         f"{TRANSIENT_POINT_LIMIT}")
     subckt = ring_subckt(corner.netlist)
     devices = stage_devices(subckt)
     stage, trip = stage_noise_deck(corner, devices, vvirt)
@@ -710,6 +714,15 @@ def ring_transient(corner, lock, vvirt, starving, pool):
             "white_ci": white_ci, "edges": errors.size, "frequencies": frequencies,
             "density": density,
             "points": sum(measure.accepted_points(text, True) for text in texts.values())}
+
+
+def transient_points():
+    """Time points that the noisy run and its twin will take together.
+
+    Each hold of the white sources ends on a breakpoint, after which ngspice restarts
+    from a tenth of its step, which costs about three more points a hold.
+    """
+    return 2 * (TRANSIENT_SETTLE + TRANSIENT_CYCLES) * (STEPS_PER_CYCLE + 3 * WHITE_HOLDS)
 
 
 def twin_errors(noisy, quiet, start):
@@ -1150,13 +1163,16 @@ def budget(corner, blocks, result):
                **{f"jitter_{name}_ps": jitter[name] for name in SOURCES},
                **ring_figures}
     points = RUNS.points - before
+    transient_count = oscillator["transient"]["points"]
     say("jitter 10 kHz to 25 MHz at " + f"{f_hz / 1e6:.0f} MHz: "
         + ", ".join(f"{name} {value:.2f} ps" for name, value in jitter.items())
         + f"; total {figures['jitter_rms_ps']:.2f} ps, {figures['jitter_no_ref_ps']:.2f} ps "
-        f"without the reference; {points} accepted time points")
-    if points > POINT_BUDGET:
-        raise BenchError(f"the noise budget took {points} accepted time points, more than "
-                         f"{POINT_BUDGET}")
+        f"without the reference; {points} accepted time points, {transient_count} of them in "
+        f"the noise transient")
+    if points - transient_count > POINT_BUDGET or transient_count > TRANSIENT_POINT_LIMIT:
+        raise BenchError(f"the noise budget took {points - transient_count} accepted time points "
+                         f"and its transient {transient_count}, more than {POINT_BUDGET} and "
+                         f"{TRANSIENT_POINT_LIMIT}")
 
     (corner.work / "noise.json").write_text(json.dumps({
         "note": NOTE,

@@ -634,3 +634,10 @@ def test_transient_deck_puts_the_noisy_ring_on_its_own_supply(tmp_path):
     assert not any(line.split()[:2] == ["vvci", "vci"] for line in lines)
     assert any(line.startswith("tran ") and "6.750000000000e-07" in line for line in lines)
     assert lines[-1] == ".endc"
+
+
+def test_noise_transient_is_sized_by_count():
+    # 540 cycles of the pair took 379 638 points at tt, 351 a cycle each
+    per_cycle = noise.transient_points() / 2 / (noise.TRANSIENT_SETTLE + noise.TRANSIENT_CYCLES)
+    assert per_cycle == pytest.approx(351, rel=0.05)
+    assert noise.transient_points() < noise.TRANSIENT_POINT_LIMIT

@@ -4,7 +4,7 @@ The phase-noise plot drew the free-running ring from the budget's own density, b
 
 ## Cause
 
-The budget's ring did hold the starving devices' flicker through K_I and the stages' flicker through the cycle mean of their sensitivity. At tt (model bench outside CI, extracted ring) it gave -57 dBc/Hz at 10 kHz, -84.5 at 100 kHz and -108.0 at 1 MHz, a 1/f³ bend below a few hundred kHz. Only the axis hid it.
+The budget's ring did hold the starving devices' flicker through K_I and the stages' flicker through the cycle mean of their sensitivity. In the model bench at tt (`signoff sim signoff/pll.toml model --corner tt` on commit 6afd4ba, extracted ring) it gave -57.1 dBc/Hz at 10 kHz, -84.5 at 100 kHz and -107.9 at 1 MHz, so it falls by 27 dB a decade at low offsets. The starving devices alone through K_I give -58.4 and -85.9 dBc/Hz at 10 and 100 kHz, so their flicker sets the ring's noise there. Only the axis hid it.
 
 ## Repair
 

@@ -9,9 +9,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benchlib import measure  # noqa: E402
+import benchlib.ring  # noqa: E402
+from benchlib import measure, spice  # noqa: E402
+from benchlib.bench import BenchError  # noqa: E402
+from benchlib.design import RANGE_HIGH, REF_HZ  # noqa: E402
 import numpy as np  # noqa: E402
 
+DIVIDES = (16, 8)
+FREQUENCY_GAP_PCT = 2.0
 POINTS = {"fast": {"band": 1, "probe_ns": 30.0}, "slow": {"band": 5, "probe_ns": 60.0}}
 PROBE_STEP_PS = 20.0
 PROBE_EDGES = 6
@@ -32,8 +37,8 @@ OE_LOW_NS = 8000.0
 OE_CYCLES = 100
 OE_BAND = "slow"
 
-# ngspice runs of the bench and the time points they accepted
-RUNS = measure.RunCount()
+# ngspice runs of the bench and the time points they accepted, the tuning's with them
+RUNS = spice.RUNS
 
 
 def log(text):
@@ -76,6 +81,11 @@ def circuit(header, netlist, vdd, point, vci, pre_ns, oe_ns=0.0):
         "vpva vdd_pva 0 {vdd}",
         "vss vss 0 0",
         "",
+        "* blocks ahead of every other device, so that a mismatch sample draws the same ring",
+        "* and pva as the tuning decks do",
+        "xring vdd vss vci vcp range band2 band1 band0 tap ring",
+        "xpva vdd_pva vss tap pre oe clkout clkfb pva",
+        "",
         "* controls through kit poly and decoupled to vdd as C1 and C2 are",
         f"vcisrc vci_src 0 dc {vci:.5f}",
         "xrci vci_src vci vss sky130_fd_pr__res_high_po_0p35 l=3.5",
@@ -98,10 +108,6 @@ def circuit(header, netlist, vdd, point, vci, pre_ns, oe_ns=0.0):
         f"voen oe_n 0 pwl(0 {vdd:.4f} {oe_ns * 1e-9:.4e} {vdd:.4f} {oe_ns * 1e-9 + 80e-12:.4e} 0)"
         if oe_ns > 0 else "voen oe_n 0 dc 0",
         "xoe oe_n vss vss vdd vdd oe sky130_fd_sc_hd__inv_1",
-        "",
-        "* blocks",
-        "xring vdd vss vci vcp range band2 band1 band0 tap ring",
-        "xpva vdd_pva vss tap pre oe clkout clkfb pva",
         "",
         "* wire on the tap and the loads of both outputs",
         "xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6",
@@ -226,16 +232,38 @@ class Unsettled(measure.MeasureError):
     """The duty still moves across the window."""
 
 
-def duty_run(header, netlist, work, vdd, corner, name, point, probe_mhz, settle_ns=SETTLE_NS):
-    """Duty of clkout over WINDOW_CYCLES after the preset and the settling time."""
+def describe(point):
+    """Name of a tuned point for the log: N, current range, band within it and vci."""
+    code = point["band"]
+    if not 0 <= code < 2 * RANGE_HIGH:
+        raise measure.MeasureError(f"band code {code} outside the ring's {2 * RANGE_HIGH} codes")
+    span = "high" if code >= RANGE_HIGH else "low"
+    return f"N = {point['n']}, {span} range band {code % RANGE_HIGH} (code {code}), vci {point['vci']:.4f} V"
+
+
+def frequency_gap_pct(run_hz, target_hz):
+    """How far the duty deck's ring runs from the tuned target, in percent of the target."""
+    if not (math.isfinite(run_hz) and math.isfinite(target_hz) and run_hz > 0 and target_hz > 0):
+        raise measure.MeasureError(f"frequency gap: bad frequencies {run_hz} and {target_hz} Hz")
+    return 100.0 * (run_hz / target_hz - 1)
+
+
+def duty_range(duties):
+    """Lowest and highest duty (%) over the points of a sample, as the rows read them."""
+    return measure.worst(duties, "min"), measure.worst(duties, "max")
+
+
+def duty_run(header, netlist, work, vdd, corner, name, point, settle_ns=SETTLE_NS):
+    """Duty of clkout over WINDOW_CYCLES after the preset and the settling time, at a tuned point."""
+    target_mhz = point["target_hz"] / 1e6
     start_ns = PRESET_NS + settle_ns
-    stop_ns = start_ns + (WINDOW_CYCLES + 3) * 1e3 / probe_mhz
-    lines = [f"duty in band {point['band']}, {corner}"]
-    lines += circuit(header, netlist, vdd, point, vdd / 2, PRESET_NS)
-    lines += transient(stop_ns, probe_mhz, "v(clkout) v(clkfb) v(xpva.vb) i(vpva)", f"duty_{name}.txt")
+    stop_ns = start_ns + (WINDOW_CYCLES + 3) * 1e3 / target_mhz
+    lines = [f"duty at {describe(point)}, {corner}"]
+    lines += circuit(header, netlist, vdd, point, point["vci"], PRESET_NS)
+    lines += transient(stop_ns, target_mhz, "v(clkout) v(clkfb) v(xpva.vb) i(vpva)", f"duty_{name}.txt")
     deck = work / f"duty_{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    log(f"{name} band {point['band']} at vci = vcp = {vdd / 2:.3f} V, {stop_ns:.0f} ns")
+    log(f"{describe(point)}, vcp {vdd / 2:.3f} V, {stop_ns:.0f} ns")
     cpu = run(deck, work)
 
     # Read the window after settling
@@ -256,6 +284,7 @@ def duty_run(header, netlist, work, vdd, corner, name, point, probe_mhz, settle_
     duty = measure.duty_pct(t[window], data["v(clkout)"][window], level)
     halves = [measure.duty_pct(t[part], data["v(clkout)"][part], level) for part in (first, second)]
     freq = measure.frequency_hz(t[window], data["v(clkfb)"][window], level) / 1e6
+    gap = frequency_gap_pct(freq * 1e6, point["target_hz"])
 
     # Report supply and integrator state
     current = data.get("i(vpva)", data.get("vpva#branch"))
@@ -263,26 +292,54 @@ def duty_run(header, netlist, work, vdd, corner, name, point, probe_mhz, settle_
         raise measure.MeasureError(f"{name}: no pva supply current in the run")
     power = -measure.average_power_w(t, current, vdd, start_ns * 1e-9, t[-1]) * 1e3
     vb = data["v(xpva.vb)"][window]
-    log(f"  f = {freq:.1f} MHz, duty = {duty:.3f} % over {rises.size - 1} cycles "
-        f"(halves {halves[0]:.3f} and {halves[1]:.3f}), pva {power:.2f} mW, "
+    log(f"  f = {freq:.1f} MHz against {target_mhz:.0f} MHz tuned ({gap:+.2f} %), duty = {duty:.3f} % "
+        f"over {rises.size - 1} cycles (halves {halves[0]:.3f} and {halves[1]:.3f}), pva {power:.2f} mW, "
         f"vb moves {(vb.max() - vb.min()) * 1e3:.1f} mV, {cpu:.0f} s CPU")
     if abs(halves[1] - halves[0]) > HALVES_LIMIT_PCT:
         raise Unsettled(f"{name}: duty still moving, halves differ by "
                         f"{abs(halves[1] - halves[0]):.3f} points")
+
+    # The duty deck's tap wire and output loads differ from the tuning fixture's, which puts
+    # it about 0.6 % below the target. Fail a gap of more than 2 %, because then the deck
+    # is not at the code and vci that the tuning kept.
+    if abs(gap) > FREQUENCY_GAP_PCT:
+        raise measure.MeasureError(f"{name}: the ring ran at {freq:.1f} MHz, {gap:+.2f} % from the "
+                                   f"tuned {target_mhz:.0f} MHz, so the deck is not at the tuned point")
     return duty, freq
 
 
-def settled_duty(header, netlist, work, vdd, corner, name, point, probe_mhz):
+def settled_duty(header, netlist, work, vdd, corner, name, point):
     """Duty run, rerun with twice the settling time while the duty still moves."""
     settle_ns = SETTLE_NS
     for attempt in range(SETTLE_RETRIES + 1):
         try:
-            return duty_run(header, netlist, work, vdd, corner, name, point, probe_mhz, settle_ns)
+            return duty_run(header, netlist, work, vdd, corner, name, point, settle_ns)
         except Unsettled as error:
             if attempt == SETTLE_RETRIES:
                 raise
             settle_ns *= 2
             log(f"{error}; running again with {settle_ns:.0f} ns to settle")
+
+
+def tuned_points(vdd):
+    """Range, band and vci that the band search and the loop keep for each N, on this part.
+
+    The tuning decks hold the same header, so a mismatch sample tunes its own ring, and
+    the second N reuses the band runs of the first.
+    """
+    corner = spice.Corner()
+    if abs(corner.vdd - vdd) > 1e-9:
+        raise measure.MeasureError(f"tuning supply {corner.vdd} V differs from {vdd} V")
+    points, table = [], None
+    for n in DIVIDES:
+        target = n * REF_HZ
+        found = benchlib.ring.lock_point(corner, target, f"n{n}_", table)
+        table = found["table"]
+        point = {"n": n, "band": found["band"], "vci": found["vci"], "target_hz": target,
+                 "tuned_hz": found["f_hz"]}
+        log(f"tuned {describe(point)}: {found['f_hz'] / 1e6:.1f} MHz in the tuning deck")
+        points.append(point)
+    return points
 
 
 def oe_run(header, netlist, work, vdd, corner, name, point, probe_mhz):
@@ -349,21 +406,38 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     log(f"corner {corner}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}, vdd {vdd} V")
     try:
-        freqs = probe(header, netlist, work, vdd, corner)
         if len(sys.argv) > 1 and sys.argv[1] == "oe":
+            freqs = probe(header, netlist, work, vdd, corner)
             oe_run(header, netlist, work, vdd, corner, OE_BAND, POINTS[OE_BAND], freqs[OE_BAND])
             print_runs()
             return
-        results = {name: settled_duty(header, netlist, work, vdd, corner, name, point, freqs[name])
-                   for name, point in POINTS.items()}
-        low = measure.worst([duty for duty, _ in results.values()], "min")
-        high = measure.worst([duty for duty, _ in results.values()], "max")
-    except measure.MeasureError as error:
+
+        # Tune one deck at a time, because signoff runs the samples side by side
+        benchlib.ring.TUNE_THREADS = 1
+        points = tuned_points(vdd)
+        tuning_runs, tuning_points_count = RUNS.runs, RUNS.points
+        log(f"tuning took {tuning_runs} ngspice runs and {tuning_points_count} accepted time points")
+
+        # Duty at each tuned point
+        results = []
+        for point in points:
+            duty, freq = settled_duty(header, netlist, work, vdd, corner, f"n{point['n']}", point)
+            results.append((point, duty, freq))
+        for point, duty, freq in results:
+            log(f"{describe(point)}: {freq:.1f} MHz (target {point['target_hz'] / 1e6:.0f}), "
+                f"duty {duty:.3f} %")
+        low, high = duty_range([duty for _, duty, _ in results])
+    except (measure.MeasureError, BenchError) as error:
         fail(str(error))
     print(f"min_pct = {low:.3f}")
     print(f"max_pct = {high:.3f}")
-    print(f"f_fast_mhz = {results['fast'][1]:.1f}")
-    print(f"f_slow_mhz = {results['slow'][1]:.1f}")
+    for point, duty, freq in results:
+        print(f"duty_n{point['n']}_pct = {duty:.3f}")
+        print(f"f_n{point['n']}_mhz = {freq:.1f}")
+        print(f"band_n{point['n']} = {point['band']}")
+        print(f"vci_n{point['n']}_v = {point['vci']:.4f}")
+    print(f"tuning_runs = {tuning_runs}")
+    print(f"tuning_points = {tuning_points_count}")
     print_runs()
 
 

@@ -150,65 +150,108 @@ def ring_points(corner, name, points, stop_ns=40):
         return [job.result()[0] for job in jobs]
 
 
-def tune(corner, target_hz):
-    """Band nearest the target in ratio at mid control, then vci for the target."""
+def band_table(corner, target_hz, prefix="", table=None):
+    """Frequencies (Hz) at mid control of the codes that the band search weighs for the target.
+
+    The fastest bands of a range get a short run, and the slower ones only while every
+    band so far runs above the target, since the nearest band in ratio is the last one
+    above the target or the first one below it. The high current range is run, as the
+    band search takes it, only where low band 0 falls short of the target by more than
+    the tolerance. Codes already in table are not run again, so that a second target on
+    the same part reuses the first one's runs.
+    """
+    half = corner.vdd / 2
+    table = dict(table or {})
+
+    def probe(first, name):
+        groups = [(range(BANDS_FIRST), name), (range(BANDS_FIRST, 8), f"{name}_slow")]
+        for group, (bands, deck) in enumerate(groups):
+            if group and not table[first + BANDS_FIRST - 1] > target_hz:
+                break
+            missing = [first + band for band in bands if first + band not in table]
+            if missing:
+                found = ring_points(corner, prefix + deck, [
+                    {"band": code, "vci": half, "vcp": half, "vdd": corner.vdd} for code in missing
+                ], stop_ns=BANDS_NS)
+                table.update(zip(missing, found))
+
+    probe(0, "bands")
+    say("band frequencies at VDD/2: " + ", ".join(f"{table[band] / 1e6:.0f}" for band in range(8)
+                                                  if band in table) + " MHz")
+    if target_hz / table[0] > BAND_TOLERANCE:
+        probe(RANGE_HIGH, "high_bands")
+        say("high range at VDD/2: " + ", ".join(f"{table[code] / 1e6:.0f}"
+                                                for code in range(RANGE_HIGH, RANGE_HIGH + 8)
+                                                if code in table) + " MHz")
+    return table
+
+
+def nearest_band(table, target_hz, tolerance=BAND_TOLERANCE):
+    """Code nearest the target in ratio, the high range (codes from RANGE_HIGH) weighed only
+    where low band 0 falls short of the target by more than the tolerance."""
+    if 0 not in table:
+        raise BenchError("band table has no low band 0")
+    if any(not (math.isfinite(f) and f > 0) for f in table.values()) or not target_hz > 0:
+        raise BenchError("band table: frequencies and target must be positive")
+    codes = {code: f for code, f in table.items()
+             if code < RANGE_HIGH or target_hz / table[0] > tolerance}
+    return min(codes, key=lambda code: abs(math.log(codes[code] / target_hz)))
+
+
+def search_vci(corner, band, target_hz, prefix=""):
+    """Secant search on vci in one band for the target, vcp at mid control.
+
+    Returns vci, the frequency there and the virtual supply of that run.
+    """
     half = corner.vdd / 2
 
-    def at(band, vci, **changes):
-        return {"band": band, "vci": vci, "vcp": half, "vdd": corner.vdd, **changes}
+    def at(vci):
+        return {"band": band, "vci": vci, "vcp": half, "vdd": corner.vdd}
 
-    # Probe the fastest bands of a range with a short run, and the slower ones
-    # only while every band so far runs above the target, since the nearest band
-    # in ratio is the last one above the target or the first one below it
-    def probe(first, name):
-        found = ring_points(corner, name, [at(first + band, half) for band in range(BANDS_FIRST)],
-                            stop_ns=BANDS_NS)
-        if found[-1] > target_hz:
-            found += ring_points(corner, f"{name}_slow",
-                                 [at(first + band, half) for band in range(BANDS_FIRST, 8)],
-                                 stop_ns=BANDS_NS)
-        return found
-
-    mid = probe(0, "bands")
-    say("band frequencies at VDD/2: " + ", ".join(f"{f / 1e6:.0f}" for f in mid) + " MHz")
-    codes = dict(enumerate(mid))
-
-    # Take the high current range, as the band search does, only where the
-    # fastest low band falls short of the target by more than its tolerance
-    if target_hz / mid[0] > BAND_TOLERANCE:
-        high_range = probe(RANGE_HIGH, "high_bands")
-        say("high range at VDD/2: " + ", ".join(f"{f / 1e6:.0f}" for f in high_range) + " MHz")
-        codes.update({RANGE_HIGH + band: f for band, f in enumerate(high_range)})
-    band = min(codes, key=lambda code: abs(math.log(codes[code] / target_hz)))
-
-    # Secant search on vci in the chosen band
     low, high = 0.45, corner.vdd - 0.45
-    f_low, f_high = ring_points(corner, "ends", [at(band, low), at(band, high)])
+    f_low, f_high = ring_points(corner, prefix + "ends", [at(low), at(high)])
     if not f_high < target_hz < f_low:
         raise BenchError(f"band {band} spans {f_high / 1e6:.0f} to {f_low / 1e6:.0f} MHz, "
                          f"not {target_hz / 1e6:.0f} MHz")
     x0, f0, x1, f1 = low, f_low, high, f_high
-    vci = None
     for step in range(6):
         vci = x1 + (target_hz - f1) * (x1 - x0) / (f1 - f0)
         vci = min(max(vci, low), high)
-        (frequency,) = ring_deck(corner, f"search{step}", [at(band, vci)])
+        (frequency,) = ring_deck(corner, f"{prefix}search{step}", [at(vci)])
         vvirt = corner.last_vvirt[0]
         x0, f0, x1, f1 = x1, f1, vci, frequency
         if abs(frequency / target_hz - 1) < 2e-3:
-            break
-    else:
-        raise BenchError("vci search did not reach the target within 0.2 %")
+            return vci, frequency, vvirt
+    raise BenchError("vci search did not reach the target within 0.2 %")
+
+
+def lock_point(corner, target_hz, prefix="", table=None):
+    """Band and vci that the band search and the loop keep for the target, without gains."""
+    table = band_table(corner, target_hz, prefix, table)
+    band = nearest_band(table, target_hz)
+    vci, frequency, vvirt = search_vci(corner, band, target_hz, prefix)
+    return {"band": band, "vci": vci, "vvirt": vvirt, "f_hz": frequency, "table": table}
+
+
+def tune(corner, target_hz):
+    """Band nearest the target in ratio at mid control, then vci for the target, and the gains."""
+    half = corner.vdd / 2
+    point = lock_point(corner, target_hz)
+    band, vci, frequency = point["band"], point["vci"], point["f_hz"]
 
     # Gains about the lock point
+    def at(**changes):
+        return {"band": band, "vci": vci, "vcp": half, "vdd": corner.vdd, **changes}
+
     dv = 0.02
     f_ci, f_cp, f_supply = ring_points(corner, "gains", [
-        at(band, vci + dv),
-        at(band, vci, vcp=half + dv),
-        at(band, vci + dv, vcp=half + dv, vdd=corner.vdd + dv),
+        at(vci=vci + dv),
+        at(vcp=half + dv),
+        at(vci=vci + dv, vcp=half + dv, vdd=corner.vdd + dv),
     ])
     k_i = (frequency - f_ci) / dv
     k_p = (frequency - f_cp) / dv
     sensitivity = ((f_supply - frequency) / frequency) / (dv / corner.vdd)
-    return {"band": band, "vci": vci, "vvirt": vvirt, "f_hz": frequency, "k_i": k_i, "k_p": k_p,
-            "supply_sensitivity": sensitivity, "f_mid": mid}
+    mid = [point["table"][band] for band in range(8) if band in point["table"]]
+    return {"band": band, "vci": vci, "vvirt": point["vvirt"], "f_hz": frequency, "k_i": k_i,
+            "k_p": k_p, "supply_sensitivity": sensitivity, "f_mid": mid}

@@ -2,6 +2,7 @@
 
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -9,7 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import duty  # noqa: E402
-from benchlib import measure  # noqa: E402
+from benchlib import measure, ring, rtl  # noqa: E402
+from benchlib.bench import BenchError  # noqa: E402
 
 
 # Probe rerun length
@@ -64,3 +66,116 @@ def test_band_bits_most_significant_first():
 def test_point_without_a_band_fails():
     with pytest.raises(KeyError):
         duty.control_bits({})
+
+
+# Band that the search keeps
+SS_COLD = {0: 387e6, 1: 237e6, 2: 169e6, 8: 702e6, 9: 444e6, 10: 319e6}
+
+
+def test_band_tolerance_is_the_logic_s():
+    tolerance = rtl.rtl_parameter("BAND_TOL_NUM") / rtl.rtl_parameter("BAND_TOL_DEN")
+    assert ring.BAND_TOLERANCE == pytest.approx(tolerance)
+
+
+def test_nearest_band_takes_the_high_range_only_when_band_0_falls_short():
+    assert ring.nearest_band(SS_COLD, 800e6) == 8
+    assert ring.nearest_band(SS_COLD, 400e6) == 0
+    assert ring.nearest_band(SS_COLD, 300e6) == 1
+    assert ring.nearest_band({0: 700e6, 1: 500e6, 8: 790e6}, 800e6) == 0
+
+
+def test_nearest_band_in_either_order():
+    backwards = dict(reversed(list(SS_COLD.items())))
+    assert ring.nearest_band(backwards, 800e6) == 8
+    assert ring.nearest_band(backwards, 400e6) == 0
+    assert ring.nearest_band({1: 237e6, 0: 387e6}, 260e6) == 1
+    assert ring.nearest_band({0: 387e6, 1: 237e6}, 260e6) == 1
+
+
+@pytest.mark.parametrize("table, target", [
+    ({1: 237e6, 2: 169e6}, 400e6),
+    ({0: 387e6, 1: float("nan")}, 400e6),
+    ({0: 387e6, 1: -237e6}, 400e6),
+    ({0: 387e6, 1: 237e6}, 0.0),
+])
+def test_nearest_band_of_a_garbled_table_fails(table, target):
+    with pytest.raises(BenchError):
+        ring.nearest_band(table, target)
+
+
+def fake_ring(frequencies, runs):
+    def ring_points(corner, name, points, stop_ns=40):
+        runs.append((name, [point["band"] for point in points]))
+        return [frequencies[point["band"]] for point in points]
+    return ring_points
+
+
+def test_band_table_runs_what_the_search_weighs_and_reuses_a_table(monkeypatch):
+    frequencies = {**SS_COLD, 3: 130e6, 4: 100e6, 5: 80e6, 6: 65e6, 7: 55e6,
+                   11: 250e6, 12: 200e6, 13: 160e6, 14: 130e6, 15: 110e6}
+    runs = []
+    monkeypatch.setattr(ring, "ring_points", fake_ring(frequencies, runs))
+    corner = SimpleNamespace(vdd=1.71)
+    fast = ring.band_table(corner, 800e6, "n16_")
+    assert runs == [("n16_bands", [0, 1, 2]), ("n16_high_bands", [8, 9, 10])]
+    assert sorted(fast) == [0, 1, 2, 8, 9, 10]
+
+    # A slower target runs only the slow bands it lacks
+    runs.clear()
+    slow = ring.band_table(corner, 150e6, "n8_", fast)
+    assert runs == [("n8_bands_slow", [3, 4, 5, 6, 7])]
+    assert ring.nearest_band(slow, 150e6) == 2
+    assert sorted(fast) == [0, 1, 2, 8, 9, 10]
+
+
+def test_band_table_leaves_the_high_range_out_within_the_tolerance(monkeypatch):
+    runs = []
+    monkeypatch.setattr(ring, "ring_points", fake_ring({0: 700e6, 1: 500e6, 2: 380e6}, runs))
+    table = ring.band_table(SimpleNamespace(vdd=1.8), 800e6)
+    assert runs == [("bands", [0, 1, 2])]
+    assert ring.nearest_band(table, 800e6) == 0
+
+
+# Tuned points
+def test_point_names_its_range_and_band():
+    point = {"n": 16, "band": 8, "vci": 0.8130}
+    assert duty.describe(point) == "N = 16, high range band 0 (code 8), vci 0.8130 V"
+    assert duty.describe({**point, "n": 8, "band": 5}).startswith("N = 8, low range band 5 (code 5)")
+
+
+@pytest.mark.parametrize("band", [-1, 16])
+def test_point_outside_the_codes_fails(band):
+    with pytest.raises(measure.MeasureError):
+        duty.describe({"n": 16, "band": band, "vci": 0.8})
+
+
+def test_frequency_gap_known_answer():
+    assert duty.frequency_gap_pct(808e6, 800e6) == pytest.approx(1.0)
+    assert duty.frequency_gap_pct(396e6, 400e6) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("run_hz, target_hz", [(0.0, 800e6), (800e6, 0.0), (float("nan"), 800e6),
+                                               (800e6, float("inf"))])
+def test_frequency_gap_of_garbled_input_fails(run_hz, target_hz):
+    with pytest.raises(measure.MeasureError):
+        duty.frequency_gap_pct(run_hz, target_hz)
+
+
+def test_duty_range_in_both_orders():
+    assert duty.duty_range([48.23, 50.12]) == (48.23, 50.12)
+    assert duty.duty_range([50.12, 48.23]) == (48.23, 50.12)
+
+
+@pytest.mark.parametrize("duties", [[], [48.2, float("nan")]])
+def test_duty_range_of_garbled_input_fails(duties):
+    with pytest.raises(measure.MeasureError):
+        duty.duty_range(duties)
+
+
+def test_deck_places_ring_and_pva_ahead_of_every_other_device():
+    lines = duty.circuit(Path("h.spice"), Path("n.spice"), 1.71, {"band": 8}, 0.813, 20.0)
+    devices = [line.split()[0] for line in lines if line and line[0].lower() in "xrcm"]
+    assert devices[:2] == ["xring", "xpva"]
+    assert "xring vdd vss vci vcp range band2 band1 band0 tap ring" in lines
+    assert "vrangen range_n 0 dc 0.0000" in lines
+    assert "vcisrc vci_src 0 dc 0.81300" in lines

@@ -29,6 +29,7 @@ RUN_BLIND = 3.0
 PRESET_NS = 20.0
 SETTLE_NS = 300.0
 SETTLE_RETRIES = 2
+DUTY_RELTOL = 1e-4
 WINDOW_CYCLES = 50
 HALVES_LIMIT_PCT = 0.3
 STEPS_PER_PERIOD = 50
@@ -260,6 +261,10 @@ def duty_run(header, netlist, work, vdd, corner, name, point, settle_ns=SETTLE_N
     stop_ns = start_ns + (WINDOW_CYCLES + 3) * 1e3 / target_mhz
     lines = [f"duty at {describe(point)}, {corner}"]
     lines += circuit(header, netlist, vdd, point, point["vci"], PRESET_NS)
+
+    # Tighten reltol, because at the default each cycle's duty scatters by about 0.2 points,
+    # which stirs the duty loop into a wander that the settling check cannot tell from drift
+    lines.append(f".option reltol={DUTY_RELTOL:g}")
     lines += transient(stop_ns, target_mhz, "v(clkout) v(clkfb) v(xpva.vb) i(vpva)", f"duty_{name}.txt")
     deck = work / f"duty_{name}.sp"
     deck.write_text("\n".join(lines) + "\n")

@@ -35,6 +35,7 @@ G_I = rtl_parameter("G_I")
 BAND_TOL_NUM = rtl_parameter("BAND_TOL_NUM")
 BAND_TOL_DEN = rtl_parameter("BAND_TOL_DEN")
 BAND_TOL = BAND_TOL_NUM / BAND_TOL_DEN
+BAND_TIE = rtl_parameter("BAND_TIE_NUM") / rtl_parameter("BAND_TIE_DEN")
 
 # Band codes carry the current range as their top bit
 RANGE_HIGH = 8
@@ -231,6 +232,25 @@ def code_ratios(params, n, codes):
             for code, f in ((code, ring_frequency(params, code)) for code in codes)}
 
 
+def code_ranks(params, n, codes):
+    """Order in which the search keeps codes: the ratio to the target, less the tie margin for a
+    code below the target and inside the tolerance."""
+    target = n / (get(params, "ref_period_ns") * 1e-9)
+    ranks = {}
+    for code, ratio in code_ratios(params, n, codes).items():
+        below = ring_frequency(params, code) < target
+        ranks[code] = ratio / BAND_TIE if below and ratio <= BAND_TOL else ratio
+    return ranks
+
+
+def band_ranks(params, n):
+    """Rank of each code the search may count, in either range it may take."""
+    ranks = {}
+    for high in search_ranges(params, n):
+        ranks.update(code_ranks(params, n, counted_codes(high)))
+    return ranks
+
+
 def band_ratios(params, n):
     """Ratio to the target of each code the search may count, in either range it may take."""
     ratios = {}
@@ -240,14 +260,14 @@ def band_ratios(params, n):
 
 
 def band_mask(params, n):
-    """Codes the search may keep: in each range it may take, the nearest in ratio of those it
+    """Codes the search may keep: in each range it may take, the first in rank of those it
     counts, and any within a count's resolution of it."""
     resolution = 1 + 2.0 * N_CAL / (EDGES * W_BAND * n)
     mask = 0
     for high in search_ranges(params, n):
-        ratios = code_ratios(params, n, counted_codes(high))
-        best = min(ratios.values())
-        mask |= sum(1 << code for code, ratio in ratios.items() if ratio <= best * resolution)
+        ranks = code_ranks(params, n, counted_codes(high))
+        best = min(ranks.values())
+        mask |= sum(1 << code for code, rank in ranks.items() if rank <= best * resolution)
     return mask
 
 
@@ -280,8 +300,8 @@ def band_flag(params, n):
 
 
 def nearest_band(params, n):
-    ratios = band_ratios(params, n)
-    return min(ratios, key=ratios.get)
+    ranks = band_ranks(params, n)
+    return min(ranks, key=ranks.get)
 
 
 def trim_codes(delta, n):
@@ -289,10 +309,14 @@ def trim_codes(delta, n):
 
 
 def switch_scale(params, band, n):
-    """Ring scale that puts the target N x fref halfway in ratio between two bands."""
+    """Ring scale that puts the target N x fref where the search turns from one band to the
+    next: halfway in ratio, moved by the tie margin where the slower band then lies inside the
+    tolerance."""
     target = n / (get(params, "ref_period_ns") * 1e-9)
-    middle = math.sqrt(ring_frequency(params, band) * ring_frequency(params, band + 1))
-    return target / middle
+    fast, slow = ring_frequency(params, band), ring_frequency(params, band + 1)
+    if math.sqrt(BAND_TIE * fast / slow) <= BAND_TOL:
+        return target / math.sqrt(BAND_TIE * fast * slow)
+    return target / math.sqrt(fast * slow)
 
 
 def shortfall_scale(params, n, shortfall):

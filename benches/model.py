@@ -23,7 +23,7 @@ from benchlib.model import (MODEL_SOURCES, compile_model, errors_ns, model_param
 from benchlib.noise import budget  # noqa: E402
 from benchlib.ring import ring_fixture  # noqa: E402
 from benchlib.rtl import rtl_parameter  # noqa: E402
-from benchlib.spice import Corner, code_nodes, run_command, run_deck  # noqa: E402
+from benchlib.spice import RUNS, Corner, code_nodes, run_command, run_deck  # noqa: E402
 
 LEAD_SOURCES = MODEL_SOURCES[:5] + [ROOT / "model" / "lead_bench.sv"]
 
@@ -63,7 +63,8 @@ CALIBRATION_TEMP = -40.0
 # Heat over 400 us. Over 20 us the ring's free frequency moved by 2.2 % a microsecond, which the
 # integral path follows only with about 1 ns of phase error, so lock fell at every N.
 HEAT_NS = 400000.0
-HEATED_N_VALUES = tuple(range(11, 17))
+HEATED_N_VALUES = tuple(range(8, 17))
+FORCED_N = 11
 
 # Detector, pumps and phases
 NOMINAL_IP = 40
@@ -313,6 +314,18 @@ def band_tolerance():
     return rtl_parameter("BAND_TOL_NUM") / rtl_parameter("BAND_TOL_DEN")
 
 
+def band_tie():
+    """The band search's tie margin in ratio, from pll_ctrl."""
+    return rtl_parameter("BAND_TIE_NUM") / rtl_parameter("BAND_TIE_DEN")
+
+
+def search_rank(frequency, target, tolerance, tie):
+    """Rank of a code in the band search: its ratio to the target, less the tie margin where it
+    runs below the target and inside the tolerance."""
+    ratio = max(frequency / target, target / frequency)
+    return ratio / tie if frequency < target and ratio <= tolerance else ratio
+
+
 def search_codes(table, target, vdd_nominal, tolerance):
     """Codes the band search counts: the high range only where band 0 of the low range falls
     short of the target by more than the tolerance, and then with that band 0 beside it."""
@@ -322,12 +335,13 @@ def search_codes(table, target, vdd_nominal, tolerance):
     return list(range(RANGE_HIGH))
 
 
-def lock_point(table, target, vdd_nominal, tolerance):
-    """Code nearest the target in ratio at VDD/2 among those the search counts, and the vci
+def lock_point(table, target, vdd_nominal, tolerance, tie=None):
+    """Code first in the search's rank at VDD/2 among those the search counts, and the vci
     that reaches it."""
     middle = int(np.argmin(np.abs(np.asarray(table["grid"]) - vdd_nominal / 2)))
+    tie = band_tie() if tie is None else tie
     band = min(search_codes(table, target, vdd_nominal, tolerance),
-               key=lambda b: abs(math.log(table["f"][b][middle] / target)))
+               key=lambda b: search_rank(table["f"][b][middle], target, tolerance, tie))
     vci = vci_for(table, band, target, vdd_nominal)
     f, k_i, k_p = ring_gains(table, band, vci, vdd_nominal)
     return {"band": band, "vci": vci, "f_hz": f, "k_i": k_i, "k_p": k_p}
@@ -604,8 +618,9 @@ def summarise(per_n):
 
 
 # Bench
-def measure_blocks(corner):
-    """Every block figure the model needs, decks side by side."""
+def measure_blocks(corner, supply=True):
+    """Every block figure the model needs, decks side by side; the supply sensitivity over vci
+    in the kept codes only where asked."""
     half = corner.vdd / 2
     nominal = {"ip": NOMINAL_IP, "ii": NOMINAL_II}
     pumps = pump_currents(corner, NOMINAL_IP, NOMINAL_II)
@@ -625,11 +640,13 @@ def measure_blocks(corner):
         found = {name: job.result() for name, job in jobs.items()}
     found["timing"]["pfd_limit_ns"] = found.pop("limit")
     table = ring_table(corner, grid, groups)
-    kept = kept_points(table, lambda target: lock_point(table, target, corner.vdd,
-                                                        band_tolerance())["band"],
-                       corner.vdd, [n * REF_HZ for n in N_VALUES])
-    with ThreadPoolExecutor(THREADS) as pool:
-        supply_vci = supply_over_vci(corner, pool, table, kept)
+    supply_vci = {}
+    if supply:
+        kept = kept_points(table, lambda target: lock_point(table, target, corner.vdd,
+                                                            band_tolerance())["band"],
+                           corner.vdd, [n * REF_HZ for n in N_VALUES])
+        with ThreadPoolExecutor(THREADS) as pool:
+            supply_vci = supply_over_vci(corner, pool, table, kept)
     lock = lock_point(table, N_LOCK * REF_HZ, corner.vdd, band_tolerance())
     caps["c2"], caps["vcp_parasitic"] = vcp_node(corner, lock["band"], lock["vci"])
     pva = [p["pva_delay"] for p in groups[f"band{lock['band']}"][:VCI_POINTS] if p["pva_delay"]]
@@ -652,7 +669,7 @@ def report_blocks(blocks):
             + ", ".join(f"{table['f'][c][middle] / 1e6:.0f}" for c in codes) + " MHz")
         say(f"{name} range, relative K_P over vci: "
             + ", ".join(f"{k:.3f}" for k in table["kp"][high]) + " /V")
-    gap = report_supply(blocks["supply_vci"], " over vci in the kept codes")
+    gap = report_supply(blocks["supply_vci"], " over vci in the kept codes") if blocks["supply_vci"] else None
     for code, sensitivities in table["supply_vci"].items():
         say(f"code {code}, supply sensitivity over vci: " + ", ".join(
             f"{value:.3f}" if (code, k) in blocks["supply_vci"] else "-"
@@ -839,6 +856,19 @@ class CalibrationCorner:
         return self.corner.preamble(title, core) + [f".temp {self.temperature:g}"]
 
 
+def check_temperatures(folder, wanted):
+    """Stop unless every ngspice log in the folder ran each analysis at the wanted temperature."""
+    logs = sorted(path for path in folder.glob("*.log") if path.with_suffix(".sp").is_file())
+    if not logs:
+        raise BenchError(f"no ngspice logs in {folder}")
+    for log in logs:
+        found = {float(value) for value in
+                 re.findall(r"Doing analysis at TEMP = (\S+)", log.read_text(errors="replace"))}
+        if found != {wanted}:
+            raise BenchError(f"{log.name}: the deck ran at {sorted(found)} C, not {wanted:g} C")
+    return len(logs)
+
+
 def start_params(table):
     """The ring's table at calibration, under the names the model's ring reads as its start."""
     values = {"ring_start_points": len(table["grid"])}
@@ -853,116 +883,274 @@ def start_params(table):
     return values
 
 
-def heated_tables(corner, blocks):
-    """Every code at the calibration temperature, since the ring runs from reset on, and at the
-    corner the high-range codes that the cold search keeps, with the band that carries K_P."""
-    cold = CalibrationCorner(corner, CALIBRATION_TEMP)
-    grid, cold_groups = ring_groups(cold)
-    if grid != blocks["table"]["grid"]:
-        raise BenchError("the calibration table's vci grid differs from the corner's")
-    cold_high = {name: points for name, points in cold_groups.items() if sibling_of(name)}
-    with ThreadPoolExecutor(THREADS) as pool:
-        measure_ring(cold, pool, {name: points for name, points in cold_groups.items()
-                                  if name not in cold_high})
-        size_from_siblings(cold_high, cold_groups)
-        measure_ring(cold, pool, cold_high)
-    cold_table = ring_table(cold, grid, cold_groups)
-
-    kept = {heated_code(cold_table, n * REF_HZ, corner.vdd) for n in HEATED_N_VALUES}
-    names = {f"band{code}" for code in kept | {RANGE_HIGH + KP_BAND}}
-    _, high = ring_groups(corner)
-    high = {name: points for name, points in high.items()
-            if sibling_of(name) and (name in names or name.startswith("kp"))}
-    size_from_siblings(high, blocks["groups"])
-    with ThreadPoolExecutor(THREADS) as pool:
-        measure_ring(corner, pool, high)
-    return cold_table, ring_table(corner, grid, {**blocks["groups"], **high})
+def neighbours(table, target, vdd_nominal, tolerance):
+    """The codes just above and just below the target at VDD/2 among those the search counts."""
+    middle = int(np.argmin(np.abs(np.asarray(table["grid"]) - vdd_nominal / 2)))
+    codes = search_codes(table, target, vdd_nominal, tolerance)
+    above = [code for code in codes if table["f"][code][middle] >= target]
+    below = [code for code in codes if table["f"][code][middle] < target]
+    if not above or not below:
+        raise BenchError(f"no code on each side of {target / 1e6:.0f} MHz")
+    return (min(above, key=lambda code: table["f"][code][middle]),
+            max(below, key=lambda code: table["f"][code][middle]))
 
 
-def heated_code(cold_table, target, vdd_nominal):
-    """The code that the search keeps for a target at the calibration temperature."""
-    return lock_point(cold_table, target, vdd_nominal, band_tolerance())["band"]
+def span_margin(grid, points):
+    """Smallest distance in V of the lock points (vci by case) from the ends of the table's vci
+    span, negative outside it, and the case that sets it."""
+    if not points:
+        raise BenchError("no lock points to hold against the table's span")
+    margins = {case: min(vci - grid[0], grid[-1] - vci) for case, vci in points.items()}
+    worst = min(margins, key=margins.get)
+    return margins[worst], worst
 
 
-def heated_case(trace, n):
-    """Codes of the cold calibration, and the loop's hold on them while the ring heats and then
-    under supply ripple."""
+def check_span(grid, points, what):
+    """The span margin, or a failure where a lock point lies outside the table's span."""
+    margin, worst = span_margin(grid, points)
+    say(f"{what}: smallest distance of a lock point from the ends of the table, "
+        f"{grid[0]:.3f} to {grid[-1]:.3f} V, is {margin:.3f} V (N = {worst}, vci "
+        f"{points[worst]:.3f} V)")
+    if margin < 0:
+        raise BenchError(f"{what}: the lock point at N = {worst} lies at vci {points[worst]:.3f} V, "
+                         f"outside the ring table's span of {grid[0]:.3f} to {grid[-1]:.3f} V")
+    return margin
+
+
+def table_vci(table, code, target, vdd_nominal):
+    """The vci at which a code runs the target on a table, or None beyond its span."""
+    frequencies = table["f"][code]
+    if not frequencies[-1] < target < frequencies[0]:
+        return None
+    return vci_for(table, code, target, vdd_nominal)
+
+
+def calibration_codes(trace, n):
+    """Codes and lock point of a run from enable."""
+    if trace["timeout"] or len(trace["lock"]) != 1 or trace["unlock"]:
+        raise BenchError(f"calibration at {CALIBRATION_TEMP:g} C, N = {n}: the run did not lock")
+    for key in ("trim", "state"):
+        if len(trace[key]) != 1:
+            raise BenchError(f"calibration at {CALIBRATION_TEMP:g} C, N = {n}: "
+                             f"{len(trace[key])} '{key}' lines in the trace")
+    ip, ii, code, dcount, cal_error = (int(value) for value in trace["trim"][0])
+    return {"ip": ip, "ii": ii, "code": code, "dcount": dcount, "cal_error": cal_error,
+            "vci": trace["state"][0][0]}
+
+
+def heated_counts(trace, n):
+    """Lock drops, oe falls and restarts of a heated run, which must have heated once."""
     if trace["timeout"] or len(trace["lock"]) != 1:
         raise BenchError(f"heated part, N = {n}: the run did not lock")
     for key, count in (("heat", 2), ("trim", 1), ("state", 1), ("ripple", 1)):
         if len(trace[key]) != count:
             raise BenchError(f"heated part, N = {n}: {len(trace[key])} '{key}' lines in the trace")
-    _, _, code, _, cal_error = (int(value) for value in trace["trim"][0])
-    return {
-        "code": code, "cal_error": cal_error, "vci": trace["state"][0][0],
-        "tie_ps": tie_pp_ps(trace["out"], T_NS / n),
-        "unlocks": len(trace["unlock"]), "oe_drops": len(trace["oe_fall"]),
-        "restarts": len(trace["recal"]),
-    }
+    return {"unlocks": len(trace["unlock"]), "oe_drops": len(trace["oe_fall"]),
+            "restarts": len(trace["recal"]), "vci": trace["state"][0][0]}
+
+
+def calibrate_cold(corner, cold, blocks):
+    """The model on every block's figures at the calibration temperature from enable, for each
+    N: the codes that the calibration keeps and the cold lock point."""
+    params = corner.work / "model_params_cold.txt"
+    write_params(params, model_params(cold, blocks["table"], blocks["timing"], blocks["pumps"],
+                                      blocks["caps"], blocks["charges"], blocks["delays"],
+                                      blocks["vhalf"], blocks["pre_tau"]))
+    image = compile_model(corner.work, preset=False)
+    plusargs = {"cycles": RESPONSE_CYCLES, "step_ns": 0.0, "ripple_mv": 0.0,
+                "ripple_mhz": RIPPLE_MHZ, "ref_stop_ns": 0.0, "supply_step_mv": 0.0,
+                "supply_cycles": SUPPLY_CYCLES, "ride_ns": 0.0}
+    with ThreadPoolExecutor(THREADS) as pool:
+        jobs = {n: pool.submit(run_model, corner.work, image, f"calibrate_n{n}", params,
+                               {**plusargs, "n": n})
+                for n in HEATED_N_VALUES}
+        codes = {n: calibration_codes(job.result(), n) for n, job in jobs.items()}
+    for n, found in codes.items():
+        say(f"heated part, calibration at {CALIBRATION_TEMP:g} C, N = {n}: range "
+            f"{found['code'] // RANGE_HIGH}, band {found['code'] % RANGE_HIGH}, ip {found['ip']}, "
+            f"ii {found['ii']}, dcount {found['dcount']}, vci {found['vci']:.3f} V"
+            + (", cal_error" if found["cal_error"] else ""))
+    check_span(blocks["table"]["grid"], {n: found["vci"] for n, found in codes.items()},
+               f"heated part, calibration at {CALIBRATION_TEMP:g} C")
+    return codes
+
+
+def heated_table(corner, blocks, codes):
+    """The corner's table with the given high-range codes, and the band that carries K_P."""
+    names = {f"band{code}" for code in codes if code >= RANGE_HIGH}
+    if names:
+        names.add(f"band{RANGE_HIGH + KP_BAND}")
+    grid, groups = ring_groups(corner)
+    high = {name: points for name, points in groups.items()
+            if sibling_of(name) and name not in blocks["groups"]
+            and (name in names or (names and name.startswith("kp")))}
+    if high:
+        size_from_siblings(high, blocks["groups"])
+        with ThreadPoolExecutor(THREADS) as pool:
+            measure_ring(corner, pool, high)
+    return ring_table(corner, grid, {**blocks["groups"], **high})
+
+
+def cooled_part(corner, hot_table, cold_table):
+    """Lock points of the corner's own calibration cooled to CALIBRATION_TEMP, from the tables,
+    with and without the search's tie margin; the worst margin to the span's ends."""
+    points = {}
+    for n in HEATED_N_VALUES:
+        target = n * REF_HZ
+        code = lock_point(hot_table, target, corner.vdd, band_tolerance())["band"]
+        plain = lock_point(hot_table, target, corner.vdd, band_tolerance(), tie=1.0)["band"]
+        vci = table_vci(cold_table, code, target, corner.vdd)
+        say(f"cooled part, N = {n}: calibrated at the corner on code {code}"
+            + (f" (code {plain} without the tie margin)" if plain != code else "")
+            + (f", at {CALIBRATION_TEMP:g} C it runs {target / 1e6:.0f} MHz at vci {vci:.3f} V"
+               if vci is not None else f", at {CALIBRATION_TEMP:g} C it runs "
+               f"{target / 1e6:.0f} MHz only beyond the table"))
+        if vci is not None:
+            points[n] = vci
+    if len(points) < len(HEATED_N_VALUES):
+        return -1.0
+    return span_margin(cold_table["grid"], points)[0]
+
+
+def heated_runs(corner, params, codes, neighbour):
+    """Heated runs on the calibration's codes forced in manual mode: one with the phase step and
+    the supply sine and one still, for each N, and the still run on the other code beside the
+    target at FORCED_N."""
+    image = compile_model(corner.work, preset=False)
+    stepped = {"cycles": RESPONSE_CYCLES, "step_ns": STEP_NS, "ripple_mv": RIPPLE_MV,
+               "ripple_mhz": RIPPLE_MHZ, "ref_stop_ns": 0.0, "supply_step_mv": 0.0,
+               "supply_cycles": SUPPLY_CYCLES, "ride_ns": 0.0, "heat_ns": HEAT_NS}
+    still = {**stepped, "step_ns": 0.0, "ripple_mv": 0.0}
+
+    def forced(n, code):
+        return {"n": n, "manual_band": code, "manual_ip": codes[n]["ip"],
+                "manual_ii": codes[n]["ii"]}
+    with ThreadPoolExecutor(THREADS) as pool:
+        jobs = {n: (pool.submit(run_model, corner.work, image, f"heated_n{n}", params,
+                                {**stepped, **forced(n, found["code"])}),
+                    pool.submit(run_model, corner.work, image, f"heated_still_n{n}", params,
+                                {**still, **forced(n, found["code"])}))
+                for n, found in codes.items()}
+        other = pool.submit(run_model, corner.work, image, f"heated_forced_n{FORCED_N}_{neighbour}",
+                            params, {**still, **forced(FORCED_N, neighbour)})
+        traces = {n: (first.result(), second.result()) for n, (first, second) in jobs.items()}
+        return traces, other.result()
 
 
 def heated_part(corner, blocks):
-    """A part calibrated at CALIBRATION_TEMP and heated to the corner in lock keeps its range and
-    band; its ring moves from the cold table to the corner's over HEAT_NS, then the supply ripple
-    case runs. The other blocks keep the corner's own figures throughout."""
-    cold_table, hot_table = heated_tables(corner, blocks)
-    middle = VCI_POINTS // 2
-    for name, table, codes in ((f"at {CALIBRATION_TEMP:g} C", cold_table, sorted(cold_table["f"])),
-                               ("high range", hot_table, sorted(set(hot_table["f"]) - set(range(RANGE_HIGH))))):
-        say(f"heated part, {name}: codes at VDD/2 " + ", ".join(
-            f"{code} {table['f'][code][middle] / 1e6:.0f} MHz" for code in codes))
+    """A part calibrated at CALIBRATION_TEMP on every block's figures there, then locked on those
+    codes with the corner's own figures while its ring moves from the cold table to the
+    corner's over HEAT_NS; then the phase step and the supply sine, and a still run beside."""
+    before = (RUNS.runs, RUNS.points)
+    cold = CalibrationCorner(corner, CALIBRATION_TEMP)
+    say(f"heated part: measuring every block at {CALIBRATION_TEMP:g} C")
+    cold_blocks = measure_blocks(cold, supply=False)
+    decks = check_temperatures(cold.work, CALIBRATION_TEMP)
+    say(f"heated part: {decks} decks ran at {CALIBRATION_TEMP:g} C; the blocks there:")
+    report_blocks(cold_blocks)
+    cold_table = cold_blocks["table"]
+    codes = calibrate_cold(corner, cold, cold_blocks)
+    target = FORCED_N * REF_HZ
+    pair = neighbours(cold_table, target, corner.vdd, band_tolerance())
+    if codes[FORCED_N]["code"] not in pair:
+        raise BenchError(f"heated part, N = {FORCED_N}: the calibration kept code "
+                         f"{codes[FORCED_N]['code']}, neither of the codes {pair} beside the target")
+    neighbour = pair[1] if codes[FORCED_N]["code"] == pair[0] else pair[0]
 
-    # Measure the supply over vci in the codes that the cold calibration keeps, hot
-    kept = kept_points(hot_table, lambda target: heated_code(cold_table, target, corner.vdd),
+    # The corner's table in the kept codes, and where the loop should hold them heated
+    hot_table = heated_table(corner, blocks, {found["code"] for found in codes.values()} | set(pair))
+    middle = VCI_POINTS // 2
+    for name, table, keys in ((f"at {CALIBRATION_TEMP:g} C", cold_table, sorted(cold_table["f"])),
+                              ("at the corner", hot_table, sorted(hot_table["f"]))):
+        say(f"heated part, {name}: codes at VDD/2 " + ", ".join(
+            f"{code} {table['f'][code][middle] / 1e6:.0f} MHz" for code in keys))
+    for n in HEATED_N_VALUES:
+        high = codes[n]["code"] // RANGE_HIGH * RANGE_HIGH
+        found = [(code, table_vci(hot_table, code, n * REF_HZ, corner.vdd))
+                 for code in sorted(hot_table["f"]) if high <= code < high + RANGE_HIGH]
+        say(f"heated part, N = {n}, vci in the corner's table by code: " + ", ".join(
+            f"{code} {vci:.3f}" if vci is not None else f"{code} -" for code, vci in found))
+    cooled = cooled_part(corner, blocks["table"], cold_table)
+
+    # Supply sensitivity over vci in the kept codes, hot
+    kept = kept_points(hot_table, lambda target: codes[round(target / REF_HZ)]["code"],
                        corner.vdd, [n * REF_HZ for n in HEATED_N_VALUES])
     with ThreadPoolExecutor(THREADS) as pool:
         over = supply_over_vci(corner, pool, hot_table, kept)
     over_gap = report_supply(over, " over vci in the heated part's codes")
-    for code in kept:
-        say(f"heated part, code {code}, supply sensitivity over vci: " + ", ".join(
-            f"{value:.3f}" if (code, k) in over else "-"
-            for k, value in enumerate(hot_table["supply_vci"][code])) + " (- held from the nearest)")
 
-    # Take the vcp node where the cold calibration leaves the top target, hot
-    target = max(HEATED_N_VALUES) * REF_HZ
-    code = heated_code(cold_table, target, corner.vdd)
-    vci = vci_for(hot_table, code, target, corner.vdd)
+    # Take the vcp node where the part holds the top target, hot
+    top = max(HEATED_N_VALUES)
+    vci = table_vci(hot_table, codes[top]["code"], top * REF_HZ, corner.vdd)
+    if vci is None:
+        raise BenchError(f"heated part: code {codes[top]['code']} does not run "
+                         f"{top * REF_HZ / 1e6:.0f} MHz inside the corner's table")
     caps = dict(blocks["caps"])
-    caps["c2"], caps["vcp_parasitic"] = vcp_node(corner, code, vci)
-    say(f"heated part: code {code} runs {target / 1e6:.0f} MHz hot at vci {vci:.3f} V; "
-        f"C2 {caps['c2'] * 1e12:.3f} pF, vcp node {caps['vcp_parasitic'] * 1e12:.3f} pF")
+    caps["c2"], caps["vcp_parasitic"] = vcp_node(corner, codes[top]["code"], vci)
+    say(f"heated part: C2 {caps['c2'] * 1e12:.3f} pF, vcp node {caps['vcp_parasitic'] * 1e12:.3f} pF "
+        f"at code {codes[top]['code']}, vci {vci:.3f} V")
 
     params = corner.work / "model_params_heated.txt"
     values = model_params(corner, hot_table, blocks["timing"], blocks["pumps"], caps,
                           blocks["charges"], blocks["delays"], blocks["vhalf"], blocks["pre_tau"])
     write_params(params, {**values, **start_params(cold_table)})
-    image = compile_model(corner.work, preset=False)
-    plusargs = {"cycles": RESPONSE_CYCLES, "step_ns": 0.0, "ripple_mv": RIPPLE_MV,
-                "ripple_mhz": RIPPLE_MHZ, "ref_stop_ns": 0.0, "supply_step_mv": 0.0,
-                "supply_cycles": SUPPLY_CYCLES, "ride_ns": 0.0, "heat_ns": HEAT_NS}
-    with ThreadPoolExecutor(THREADS) as pool:
-        jobs = {n: pool.submit(run_model, corner.work, image, f"heated_n{n}", params,
-                               {**plusargs, "n": n})
-                for n in HEATED_N_VALUES}
-        cases = {n: heated_case(job.result(), n) for n, job in jobs.items()}
-    unmeasured = {n: case["code"] for n, case in cases.items() if case["code"] not in kept}
+    traces, other = heated_runs(corner, params, codes, neighbour)
+
+    # Both codes beside the target at FORCED_N
+    forced = {codes[FORCED_N]["code"]: heated_counts(traces[FORCED_N][1], FORCED_N),
+              neighbour: heated_counts(other, FORCED_N)}
+    grid = hot_table["grid"]
+    for code, found in sorted(forced.items()):
+        margin = min(found["vci"] - grid[0], grid[-1] - found["vci"])
+        say(f"heated part, N = {FORCED_N}, code {code} forced"
+            + (" (the calibration's)" if code == codes[FORCED_N]["code"] else "")
+            + f": vci {found['vci']:.3f} V, {margin:+.3f} V inside the table's span, lock "
+            f"dropped {found['unlocks']} times, oe fell {found['oe_drops']} times")
+
+    # Span first, then the loop's figures on each N
+    counts = {n: [heated_counts(trace, n) for trace in pair] for n, pair in traces.items()}
+    margin = check_span(grid, {n: min((found["vci"] for found in both),
+                                      key=lambda v: min(v - grid[0], grid[-1] - v))
+                               for n, both in counts.items()}, "heated part")
+    unmeasured = {n: found["code"] for n, found in codes.items() if found["code"] not in kept}
     if unmeasured:
-        raise BenchError(f"heated part: the cold search kept codes {unmeasured} (by N), whose "
-                         f"supply sensitivity was not measured over vci")
-    for n, case in cases.items():
-        say(f"heated part, N = {n}: calibrated at {CALIBRATION_TEMP:g} C in range "
-            f"{case['code'] // RANGE_HIGH}, band {case['code'] % RANGE_HIGH}"
-            + (" with cal_error" if case["cal_error"] else "")
-            + f"; after {HEAT_NS / 1e3:.0f} us of heating vci {case['vci']:.3f} V, lock dropped "
-            f"{case['unlocks']} times, oe fell {case['oe_drops']} times, {case['restarts']} "
-            f"restarts; supply ripple TIE {case['tie_ps']:.1f} ps")
-    used = {case["code"] for case in cases.values()}
+        raise BenchError(f"heated part: codes {unmeasured} (by N) have no supply sensitivity")
+    results = {}
+    for n, (trace, still) in traces.items():
+        both = counts[n]
+        drops = [sum(found[key] for found in both) for key in ("unlocks", "oe_drops", "restarts")]
+        if drops[0]:
+            raise BenchError(f"heated part, N = {n}: lock dropped {drops[0]} times, oe fell "
+                             f"{drops[1]} times, {drops[2]} restarts")
+        result = loop_figures(trace, still, n, hot_table, blocks["pumps"], caps, blocks["timing"],
+                              trace["gains"][0], corner.vdd)
+        result.update(zip(("unlocks", "oe_drops", "restarts"), drops))
+        results[n] = result
+        say(f"heated part, N = {n}: calibrated at {CALIBRATION_TEMP:g} C on range "
+            f"{result['range']}, band {result['band']}, ip {result['ip']}, ii {result['ii']}; "
+            f"after {HEAT_NS / 1e3:.0f} us of heating vci {result['vci']:.3f} V, "
+            f"beta_P {result['beta_p']:.3f}, beta_I {result['beta_i']:.4f}, bandwidth "
+            f"{result['bw_mhz']:.2f} MHz, peaking {result['peaking_db']:.2f} dB, zero/bw "
+            f"{result['zero_ratio']:.3f}, supply TIE {result['tie_ps']:.1f} ps, oe fell "
+            f"{result['oe_drops']} times")
+    say(f"heated part: {RUNS.runs - before[0]} ngspice runs, {RUNS.points - before[1]} accepted "
+        f"time points, {len(HEATED_N_VALUES) * 3 + 1} Icarus runs")
+
+    def worst(key, pick):
+        return measure.worst([result[key] for result in results.values()], pick)
+    used = {found["code"] for found in codes.values()}
     return {
-        "tie_heated_ps": measure.worst([case["tie_ps"] for case in cases.values()], "max"),
-        "heat_oe_drops": sum(case["oe_drops"] for case in cases.values()),
-        "heat_lock_drops": sum(case["unlocks"] for case in cases.values()),
-        "heat_restarts": sum(case["restarts"] for case in cases.values()),
-        "heat_cal_errors": sum(case["cal_error"] for case in cases.values()),
+        "heated_vci_margin_v": margin,
+        "cooled_vci_margin_v": cooled,
+        "heated_bw_min_mhz": worst("bw_mhz", "min"),
+        "heated_bw_max_mhz": worst("bw_mhz", "max"),
+        "heated_peaking_max_db": worst("peaking_db", "max"),
+        "heated_zero_bw_ratio_max": worst("zero_ratio", "max"),
+        "tie_heated_ps": worst("tie_ps", "max"),
+        "heat_oe_drops": sum(result["oe_drops"] for result in results.values()),
+        "heat_lock_drops": sum(result["unlocks"] for result in results.values()),
+        "heat_restarts": sum(result["restarts"] for result in results.values()),
+        "heat_cal_errors": sum(found["cal_error"] for found in codes.values()),
         "heated_supply_sens_max": measure.worst(
             [abs(found["sensitivity"]) for (code, _), found in over.items() if code in used], "max"),
         "supply_settle_gap_heated_pct": over_gap,

@@ -16,6 +16,7 @@ module pll_model #(parameter bit PRESET = 0);
   real supply_step_mv, ride_ns, heat_ns;
   int supply_cycles;
   int trace;
+  int manual_band = -1, manual_ip, manual_ii;
 
   // Clocks, supply and trace windows
   logic tick = 0, ref_clk = 0, clk_host = 0;
@@ -164,8 +165,15 @@ module pll_model #(parameter bit PRESET = 0);
     repeat (20) @(posedge clk_host);
     rst_n = 1;
     repeat (4) @(posedge clk_host);
+
+    // Set the codes of a manual run before the enable
+    if (manual_band >= 0) begin
+      host.write_register(3'd2, 8'(manual_band), enabled);
+      host.write_register(3'd3, 8'(manual_ip), enabled);
+      host.write_register(3'd4, 8'(manual_ii), enabled);
+    end
     host.write_register(3'd1, 8'(n_div), enabled);
-    host.write_register(3'd0, 8'h43, enabled);
+    host.write_register(3'd0, manual_band >= 0 ? 8'h47 : 8'h43, enabled);
     fb_watch = 1;
     note($sformatf("enable %.6f", enabled));
     while (lock !== 1'b1 && $realtime < enabled + LOCK_TIMEOUT_NS) @(posedge ref_clk);
@@ -304,6 +312,15 @@ module pll_model #(parameter bit PRESET = 0);
       supply_step_mv = plusarg_real("supply_step_mv");
       supply_cycles = plusarg_int("supply_cycles");
       ride_ns = plusarg_real("ride_ns");
+
+      // Codes forced through the registers, with no calibration
+      if ($value$plusargs("manual_band=%d", manual_band)) begin
+        manual_ip = plusarg_int("manual_ip");
+        manual_ii = plusarg_int("manual_ii");
+        if (manual_band < 0 || manual_band > 15 || manual_ip < 1 || manual_ip > 127
+            || manual_ii < 1 || manual_ii > 63)
+          $fatal(1, "manual codes %0d, %0d, %0d out of range", manual_band, manual_ip, manual_ii);
+      end
 
       // Start from the ring's figures at calibration only where a heating run is asked for
       if (!$value$plusargs("heat_ns=%f", heat_ns)) heat_ns = 0.0;

@@ -15,6 +15,12 @@ module pll_ctrl #(
   // takes it to 1.34. The widest step measured is 1.64, in the low range at ss_cold.
   parameter int BAND_TOL_NUM = 4,
   parameter int BAND_TOL_DEN = 3,
+  // A code below the target is kept over one above it until the faster code is nearer in ratio
+  // by more than this fraction, which covers a count's rounding on both codes at N = 11 in a
+  // tie (3.5 %). A part runs faster as it heats, so the slower code's lock point rises from
+  // below VDD/2 and stays in the ring's control span, where the faster code's would run past it.
+  parameter int BAND_TIE_NUM = 26,
+  parameter int BAND_TIE_DEN = 25,
   // Trim constants, for beta_P = 0.27 at hold h = 0.88 and beta_I = 0.015, at tt in the low range.
   // The vcp node's own 0.41 pF carries a = 0.41 / 1.32 = 0.31 of each proportional step into
   // the next cycle, so the proportional path acts k = (h + a / (1 - a)) / h = 1.51 times stronger.
@@ -104,6 +110,7 @@ module pll_ctrl #(
   pll_seq #(
     .N_CAL(N_CAL), .CAL_CODE(CAL_CODE), .W_BAND(W_BAND), .W_GAIN(W_GAIN),
     .LOCK_CYCLES(LOCK_CYCLES), .BAND_TOL_NUM(BAND_TOL_NUM), .BAND_TOL_DEN(BAND_TOL_DEN),
+    .BAND_TIE_NUM(BAND_TIE_NUM), .BAND_TIE_DEN(BAND_TIE_DEN),
     .G_P(G_P), .G_I(G_I), .COUNT_BITS(COUNT_BITS)
   ) sequencer (
     .clk(clk_ref), .rst_n(rst_ref_n),

@@ -15,6 +15,8 @@ module pll_seq #(
   parameter int WAIT_LIMIT = 12,
   parameter int BAND_TOL_NUM = 4,
   parameter int BAND_TOL_DEN = 3,
+  parameter int BAND_TIE_NUM = 26,
+  parameter int BAND_TIE_DEN = 25,
   parameter int GAIN_MIN = 6,
   parameter int G_P = 106,
   parameter int G_I = 52,
@@ -222,7 +224,20 @@ module pll_seq #(
   assign short_of_range = (SCALED_BITS + 4)'(target) * (SCALED_BITS + 4)'(BAND_TOL_DEN)
                           > (SCALED_BITS + 4)'(scaled_new) * (SCALED_BITS + 4)'(BAND_TOL_NUM);
 
-  // Counts on opposite sides compare by their product with the target squared
+  // Counts on opposite sides compare by their product with the target squared. The count below
+  // the target wins a near tie, within BAND_TIE_NUM / BAND_TIE_DEN of the product, as long as it
+  // lies inside the tolerance.
+  logic [SCALED_BITS-1:0] scaled_below;
+  logic [2*SCALED_BITS+5:0] product_tie, target_tie;
+  logic below_inside, below_wins;
+
+  assign scaled_below = new_above ? scaled_best : scaled_new;
+  assign below_inside = (SCALED_BITS + 4)'(target) * (SCALED_BITS + 4)'(BAND_TOL_DEN)
+                        <= (SCALED_BITS + 4)'(scaled_below) * (SCALED_BITS + 4)'(BAND_TOL_NUM);
+  assign product_tie = (2 * SCALED_BITS + 6)'(product) * (2 * SCALED_BITS + 6)'(BAND_TIE_NUM);
+  assign target_tie = (2 * SCALED_BITS + 6)'(target_square) * (2 * SCALED_BITS + 6)'(BAND_TIE_DEN);
+  assign below_wins = below_inside ? product_tie >= target_tie : product > target_square;
+
   always @(*)
     if (!now.best_valid)
       nearer = 1'b1;
@@ -231,9 +246,9 @@ module pll_seq #(
     else if (!new_above && !best_above)
       nearer = scaled_new > scaled_best;
     else if (new_above)
-      nearer = product < target_square;
+      nearer = !below_wins;
     else
-      nearer = product > target_square;
+      nearer = below_wins;
 
   // Judge the band kept after this window
   assign final_band = nearer ? {now.search_range, now.probe} : now.best_band;

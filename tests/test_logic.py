@@ -158,23 +158,37 @@ def test_gain_count_known_answer():
 
 
 def test_nearest_band_by_ratio_not_difference():
-    # 744 MHz is 144 MHz and 1.24 above 600 MHz, 461.5 MHz is 138.5 MHz and 1.30 below
-    params = two_band_ring(744e6, 461.5e6)
+    # 780 MHz is 180 MHz and 1.30 above 600 MHz, 426 MHz is 174 MHz and 1.41 below
+    params = two_band_ring(780e6, 426e6)
     assert logic.nearest_band(params, 12) == 0
     assert logic.band_mask(params, 12) == 0b01
 
 
-def test_nearest_band_in_both_orders():
-    params = two_band_ring(750e6, 490e6)
+def test_near_tie_goes_to_the_slower_band():
+    # 756 MHz is 1.26 above 600 MHz, 461.5 MHz 1.30 below, within 26/25 of it
+    params = two_band_ring(756e6, 461.5e6)
+    assert logic.BAND_TIE == pytest.approx(26 / 25)
+    assert logic.code_ranks(params, 12, (0, 1))[1] == pytest.approx(1.3001 / 1.04, rel=1e-3)
     assert logic.nearest_band(params, 12) == 1
-    params = two_band_ring(700e6, 450e6)
+    # Within a count's resolution of each other at N = 12, so the logic may keep either
+    assert logic.band_mask(params, 12) == 0b11
+    # 740 MHz is 1.233 above, 500 MHz 1.20 below and 1.154 after the margin
+    params = two_band_ring(740e6, 500e6)
+    assert logic.nearest_band(params, 12) == 1
+    assert logic.band_mask(params, 12) == 0b10
+
+
+def test_slower_band_outside_the_tolerance_loses_the_tie():
+    # 792 MHz is 1.32 above, 441.2 MHz 1.36 below: 1.31 after the margin, but past 4/3
+    params = two_band_ring(792e6, 441.2e6)
+    assert logic.code_ranks(params, 12, (0, 1))[1] == pytest.approx(1.36, rel=1e-3)
     assert logic.nearest_band(params, 12) == 0
 
 
 # Range decision of the band search
 def test_range_set_where_band_0_falls_short():
-    # 500 MHz is 1.6 below 800 MHz; in the high range 900 MHz is 1.125 above, 680 MHz 1.18 below
-    params = two_band_ring(500e6, 300e6, high=(900e6, 680e6))
+    # 500 MHz is 1.6 below 800 MHz; in the high range 900 MHz is 1.125 above, 640 MHz 1.25 below
+    params = two_band_ring(500e6, 300e6, high=(900e6, 640e6))
     assert logic.range_flag(params, 16) == logic.FLAG_SET
     assert logic.nearest_band(params, 16) == 8
     assert logic.band_mask(params, 16) == 1 << 8
@@ -214,7 +228,7 @@ def test_shortfall_scale():
 def test_switch_point_admits_both_bands():
     params = two_band_ring(800e6, 600e6)
     scale = logic.switch_scale(params, 0, 12)
-    assert scale == pytest.approx(600e6 / (800e6 * 600e6) ** 0.5)
+    assert scale == pytest.approx(600e6 / (1.04 * 800e6 * 600e6) ** 0.5)
     assert logic.band_mask(logic.varied(params, ring_scale=scale), 12) & 0b11 == 0b11
 
 

@@ -187,6 +187,28 @@ def test_lock_point_takes_the_high_range_only_past_the_tolerance():
     assert model.lock_point(table, 2.0e9, 1.8, 1.5)["band"] == 0
 
 
+def test_lock_point_gives_a_near_tie_to_the_slower_band():
+    # 1.04 GHz: band 0 at 1.31 GHz is 1.26 above, band 2 at 0.8 GHz is 1.30 below
+    table = ring_table(band_0=1.3104e9)
+    assert model.lock_point(table, 1.04e9, 1.8, 4 / 3)["band"] == 2
+    assert model.lock_point(table, 1.04e9, 1.8, 4 / 3, tie=1.0)["band"] == 0
+    # 1.088 GHz: band 2 is 1.36 below, 1.31 after the margin but outside the tolerance, and
+    # band 0 1.32 above
+    table = ring_table(band_0=1.436e9)
+    assert model.lock_point(table, 1.088e9, 1.8, 4 / 3)["band"] == 0
+
+
+def test_search_rank_in_both_orders():
+    tie = 26 / 25
+    above = model.search_rank(1.26e9, 1.0e9, 4 / 3, tie)
+    below = model.search_rank(1.0e9 / 1.30, 1.0e9, 4 / 3, tie)
+    assert above == pytest.approx(1.26)
+    assert below == pytest.approx(1.25)
+    assert below < above
+    assert model.search_rank(1.0e9 / 1.36, 1.0e9, 4 / 3, tie) == pytest.approx(1.36)
+    assert model.band_tie() == pytest.approx(tie)
+
+
 def test_target_outside_the_band_fails():
     with pytest.raises(BenchError):
         model.lock_point(ring_table(), 3.5e9, 1.8, 4 / 3)
@@ -681,18 +703,99 @@ def heated_trace(n=16, oe_falls=0):
     return trace
 
 
-def test_heated_case_reads_codes_drops_and_tie():
-    case = model.heated_case(heated_trace(oe_falls=2), 16)
-    assert case["code"] == 8 and case["vci"] == 1.05
-    assert case["oe_drops"] == 2 and case["unlocks"] == 0
-    assert case["tie_ps"] == pytest.approx(60.0, rel=0.05)
+def test_heated_counts_read_drops_and_the_lock_point():
+    found = model.heated_counts(heated_trace(oe_falls=2), 16)
+    assert found == {"unlocks": 0, "oe_drops": 2, "restarts": 0, "vci": 1.05}
 
 
-def test_heated_case_without_both_heat_lines_fails():
+@pytest.mark.parametrize("key", ["heat", "trim", "state", "ripple", "lock"])
+def test_heated_trace_missing_its_lines_fails(key):
     trace = heated_trace()
-    trace["heat"] = trace["heat"][:1]
+    trace[key] = trace[key][:-1]
     with pytest.raises(BenchError):
-        model.heated_case(trace, 16)
+        model.heated_counts(trace, 16)
+
+
+def test_heated_trace_that_timed_out_fails():
+    trace = heated_trace()
+    trace["timeout"] = [[35000.0]]
+    with pytest.raises(BenchError):
+        model.heated_counts(trace, 16)
+
+
+def test_calibration_codes_from_the_trim_line():
+    found = model.calibration_codes(heated_trace(), 11)
+    assert (found["ip"], found["ii"], found["code"], found["dcount"]) == (20, 10, 8, 115)
+    assert found["vci"] == 1.05 and found["cal_error"] == 0
+    trace = heated_trace()
+    trace["unlock"] = [[6000.0]]
+    with pytest.raises(BenchError):
+        model.calibration_codes(trace, 11)
+    trace = heated_trace()
+    trace["trim"] = []
+    with pytest.raises(BenchError):
+        model.calibration_codes(trace, 11)
+
+
+# Lock points against the ring table's vci span
+GRID = [0.45, 0.585, 0.72, 0.855, 0.99, 1.125, 1.26]
+
+
+def test_span_margin_inside_on_the_edge_and_outside():
+    assert model.span_margin(GRID, {11: 1.09}) == (pytest.approx(0.17), 11)
+    assert model.span_margin(GRID, {11: 0.55}) == (pytest.approx(0.10), 11)
+    assert model.span_margin(GRID, {11: 1.26}) == (pytest.approx(0.0), 11)
+    assert model.span_margin(GRID, {11: 1.297}) == (pytest.approx(-0.037), 11)
+    assert model.span_margin(GRID, {8: 0.40}) == (pytest.approx(-0.05), 8)
+
+
+def test_check_span_passes_on_the_edge_and_fails_outside():
+    assert model.check_span(GRID, {11: 1.26}, "test") == pytest.approx(0.0)
+    assert model.check_span(GRID, {11: 0.45}, "test") == pytest.approx(0.0)
+    with pytest.raises(BenchError):
+        model.check_span(GRID, {11: 1.297}, "test")
+    with pytest.raises(BenchError):
+        model.check_span(GRID, {9: 0.449}, "test")
+
+
+@pytest.mark.parametrize("order", [(1.09, 1.20), (1.20, 1.09)])
+def test_span_margin_takes_the_worst_n_in_either_order(order):
+    points = dict(zip((11, 12), order))
+    margin, worst = model.span_margin(GRID, points)
+    assert margin == pytest.approx(0.06)
+    assert points[worst] == 1.20
+    points = dict(zip((11, 12), (0.50, 1.23) if order[0] < order[1] else (1.23, 0.50)))
+    margin, worst = model.span_margin(GRID, points)
+    assert margin == pytest.approx(0.03) and points[worst] == 1.23
+
+
+def test_span_margin_without_points_fails():
+    with pytest.raises(BenchError):
+        model.span_margin(GRID, {})
+
+
+def test_neighbours_of_a_target():
+    # Band 0 runs 1.6 GHz at VDD/2, band 2 0.8 GHz and every other low code 0.1 GHz
+    table = ring_table()
+    assert model.neighbours(table, 1.0e9, 1.8, 4 / 3) == (0, 2)
+    with pytest.raises(BenchError):
+        model.neighbours(table, 2.0e9, 1.8, 4 / 3)
+
+
+def test_check_temperatures_of_the_cold_decks(tmp_path):
+    (tmp_path / "a.sp").write_text("* a\n")
+    (tmp_path / "a.log").write_text("Doing analysis at TEMP = -40.000000 and TNOM = 27.0\n")
+    (tmp_path / "run.log").write_text("a model log with no deck beside it\n")
+    assert model.check_temperatures(tmp_path, -40.0) == 1
+    (tmp_path / "b.sp").write_text("* b\n")
+    (tmp_path / "b.log").write_text("Doing analysis at TEMP = 125.000000 and TNOM = 27.0\n")
+    with pytest.raises(BenchError):
+        model.check_temperatures(tmp_path, -40.0)
+    (tmp_path / "b.log").write_text("no analysis line\n")
+    with pytest.raises(BenchError):
+        model.check_temperatures(tmp_path, -40.0)
+    with pytest.raises(BenchError):
+        model.check_temperatures(tmp_path / "empty", -40.0)
 
 
 HEAT_PROBE = """`timescale 1ns/1fs

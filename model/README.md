@@ -42,8 +42,23 @@ hold the ring at the temperature of calibration, and the ring's frequency is
     f = heat f_corner + (1 - heat) f_start
 
 for each code, with both tables at the same `vci`, `vcp` and supply. `heat`
-starts at 0 in a heating run, so the band search counts the start table, and
-rises to 1 in equal steps a reference cycle once the loop has locked.
+starts at 0 in a heating run and rises to 1 in equal steps a reference cycle
+once the loop has locked.
+
+At ss_hot the bench runs the heated part in three steps. It measures every
+block again on the same header at -40 C (the ring's table at every code, the
+pumps, C1, C2 and the `vcp` node, the detector and phase timing, the overlap
+charges, the pulse limit, the divider and pva delays, the precharge and the
+VDD/2 node), and checks that every one of those decks ran at -40 C. It runs
+the model on those figures alone from enable for N = 8 to 16 and reads the
+range, band, `ip` and `ii` that the calibration keeps. It then runs the model
+on the corner's own figures with the cold table as the ring's start, with the
+codes forced in manual mode, heats the ring over 400 us in lock, and applies
+the phase step and the supply sine as in the loop runs, with a still run
+beside it. A heated lock point outside the ring table's `vci` span stops the
+bench, because the model's ring is extrapolated there. At N = 11 the still
+run is repeated on the other code beside the target, with the same pump
+codes, and both lock points are printed.
 
 ## Running it
 
@@ -64,6 +79,7 @@ and runs it once a value of N with these plusargs:
 | `+ride_ns=S` | if above 0, the reference first moves S ns earlier, and it stops once `lock` has fallen, inside the ride-through |
 | `+ii_scale=S` | optional, the integral pump's current a code is multiplied by S |
 | `+heat_ns=T` | optional, if above 0 the ring starts from its table at calibration and moves to the corner's own over T ns after lock, before the step response |
+| `+manual_band=B`, `+manual_ip=P`, `+manual_ii=I` | optional, the codes are written to `BAND`, `IP` and `II` and the loop is enabled in manual mode (`CTRL` bit 2), with no calibration. `B` takes the range as its bit 3 |
 
 With `-P pll_model.PRESET=1` the logic is left out, and `+band`, `+ip`, `+ii`,
 `+vci` and `+error_ns` set the codes, the starting `vci` and the error of the

@@ -171,6 +171,21 @@ four windows. Of the counted codes, band 0 of the low range among them, the
 one nearest the target in ratio is kept. Every comparison is made by
 products, so that no division is needed.
 
+A near tie between a code above the target and one below it goes to the
+slower code. The code below is kept unless the one above is nearer in ratio
+by more than BAND_TIE_NUM / BAND_TIE_DEN (26/25), as long as the code below
+lies inside the band tolerance. The margin covers a count's rounding on both
+codes in a tie at N = 11 in the high range (3.5 %). A part that locks cold and then
+heats runs faster, so the loop raises `vci`. The slower code locks below
+VDD/2 and rises into the middle of the ring's control span, whereas the
+faster code starts above VDD/2 and can run past the span's end. At ss_cold
+(the ss_hot part at -40 C) the target at N = 11 lies within 0.3 % of the
+middle between high bands 0 and 1, and heated to ss_hot band 0 would need
+`vci` of about 1.30 V, past the span's end at 1.26 V and the integral
+pump's range. At the other locked corners every target lies within 1.10 of
+its nearest band at VDD/2 (`vco` bench), so a code can change there only
+between two neighbouring bands less than 1.28 apart.
+
 The gain step counts over 40 reference cycles after a one-period
 `cal_dn` pulse on C2A and again after a `cal_up` pulse on C2B. Δcount is the
 second count less the first. The codes are
@@ -316,6 +331,7 @@ the `fb` domain to an output.
 | `W_GAIN` | 40 | gain window, reference cycles, both edges of `fbq` counted |
 | `LOCK_CYCLES` | 16 | clean cycles for lock |
 | `BAND_TOL_NUM`, `BAND_TOL_DEN` | 4, 3 | largest ratio of the kept code's count to the target, and the shortfall of band 0 of the low range that takes the high range |
+| `BAND_TIE_NUM`, `BAND_TIE_DEN` | 26, 25 | margin in ratio by which a code above the target must be nearer than one below it to be kept |
 | `G_P` | 106 | 2 β_P E W_GAIN CAL_CODE / (h N_CAL k), for β_P = 0.27, h = 0.88 and k = 1.51 |
 | `G_I` | 52 | 2 β_I E W_GAIN CAL_CODE (C1 / C_vcp) / (ρ N_CAL k), for β_I = 0.015, C1 / C_vcp = 30.3 and ρ = K_I / K_P = 3 |
 
@@ -372,8 +388,8 @@ line has no reason, or if it names a case that does not exist.
 
 | case | what it checks |
 |---|---|
-| `n8`, `n9`, `n16` | lock within 7.2 us, the nearest band, Δcount within two counts of the model, codes as rounded from Δcount and not clamped, N in lock |
-| `switch0` to `switch6` | the same with the ring scaled so that the target lies halfway in ratio between two bands |
+| `n8`, `n9`, `n16` | lock within 7.2 us, the band that the search's rule keeps, Δcount within two counts of the model, codes as rounded from Δcount and not clamped, N in lock |
+| `switch0` to `switch6` | the same with the ring scaled so that the target lies where the search turns from one band to the next (halfway in ratio, moved by the tie margin) |
 | `n8_ss_hot`, `n16_ss_hot` | the same with the figures at ss_hot |
 | `n8_ss_cold` to `n16_ss_cold` | the same with the figures at ss_cold, where band 0 of the low range falls short of the upper N by more than the tolerance, so those take the high range |
 | `window_phase` | three calibrations started at random phases of `fb` (fixed seed) |

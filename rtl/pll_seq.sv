@@ -228,15 +228,24 @@ module pll_seq #(
   // the target wins a near tie, within BAND_TIE_NUM / BAND_TIE_DEN of the product, as long as it
   // lies inside the tolerance.
   logic [SCALED_BITS-1:0] scaled_below;
-  logic [2*SCALED_BITS+5:0] product_tie, target_tie;
+  logic [2*SCALED_BITS-1:0] tie_threshold;
   logic below_inside, below_wins;
 
   assign scaled_below = new_above ? scaled_best : scaled_new;
   assign below_inside = (SCALED_BITS + 4)'(target) * (SCALED_BITS + 4)'(BAND_TOL_DEN)
                         <= (SCALED_BITS + 4)'(scaled_below) * (SCALED_BITS + 4)'(BAND_TOL_NUM);
-  assign product_tie = (2 * SCALED_BITS + 6)'(product) * (2 * SCALED_BITS + 6)'(BAND_TIE_NUM);
-  assign target_tie = (2 * SCALED_BITS + 6)'(target_square) * (2 * SCALED_BITS + 6)'(BAND_TIE_DEN);
-  assign below_wins = below_inside ? product_tie >= target_tie : product > target_square;
+  assign below_wins = below_inside ? product >= tie_threshold : product > target_square;
+
+  // Register the tie threshold, the least product that wins it, to keep the division and the
+  // target's square off the count's path. N changes only in configuration, long before a window.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      tie_threshold <= '0;
+    else
+      tie_threshold <= (2 * SCALED_BITS)'(((2 * SCALED_BITS + 6)'(target_square)
+                                           * (2 * SCALED_BITS + 6)'(BAND_TIE_DEN)
+                                           + (2 * SCALED_BITS + 6)'(BAND_TIE_NUM - 1))
+                                          / (2 * SCALED_BITS + 6)'(BAND_TIE_NUM));
 
   always @(*)
     if (!now.best_valid)

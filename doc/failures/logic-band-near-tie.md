@@ -8,6 +8,6 @@ At -40 C the 550 MHz target lies almost exactly in the middle of high bands 0 an
 
 ## Fix
 
-The band search gives a near tie to the slower code. A code below the target is kept unless the code above is nearer in ratio by more than 26/25, and only while the code below lies inside the band tolerance. The margin covers a count's rounding on both codes at N = 11 (55 and 34 counts against a target of 44 give 1.035). The rule needs no knowledge of temperature.
+The band search gives a near tie to the slower code, with the threshold registered so that the compare adds no multiplier to the count's path (a first version missed setup by 0.51 ns in `clk_ref` at the slow corner; the registered one gives 0.75 ns in `clk_ref` and 0.127 ns worst, in `fb`). A code below the target is kept unless the code above is nearer in ratio by more than 26/25, and only while the code below lies inside the band tolerance. The margin covers a count's rounding on both codes at N = 11 (55 and 34 counts against a target of 44 give 1.035). The rule needs no knowledge of temperature.
 
 The model bench now stops when a heated lock point leaves the table's span, and prints `heated_vci_margin_v`. It also runs the still heated case at N = 11 on the other code beside the target, with the same pump codes, and prints both lock points.

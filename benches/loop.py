@@ -11,11 +11,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benchlib import measure  # noqa: E402
 from benchlib.bench import BenchError, speaker  # noqa: E402
-from benchlib.blocks import (core_deck, edges_of, filter_caps, pump_currents,  # noqa: E402
-                             vcp_parasitic)
-from benchlib.design import BAND_BITS, N_LOCK, REF_HZ, T_REF  # noqa: E402
+from benchlib.blocks import (RIPPLE_MHZ, core_deck, edges_of, filter_caps,  # noqa: E402
+                             pump_currents, vcp_parasitic)
+from benchlib.design import BAND_BITS, N_LOCK, REF_HZ, T_NS, T_REF  # noqa: E402
 from benchlib.loop_math import choose_codes  # noqa: E402
-from benchlib.model import lock_agreement, lock_parameters  # noqa: E402
+from benchlib.model import (difference_tie_ps, lock_agreement, lock_parameters,  # noqa: E402
+                            ramped_sine, supply_agreement_pct, supply_model)
 from benchlib.ring import tune  # noqa: E402
 from benchlib.spice import Corner, code_nodes, run_command, run_deck  # noqa: E402
 
@@ -23,6 +24,14 @@ START_ERROR = 2.5e-9
 SETTLE_CYCLES = 80
 TRANSISTOR_START_ERROR = 0.5e-9
 TRANSISTOR_CYCLES = 10
+
+# Supply sine in the transistor loop, at one corner. Its amplitude rises over one ripple
+# period, and two whole ripple periods are read after it, once the loop has followed.
+SUPPLY_CORNER = "ss_cold"
+RIPPLE = {"mv": 20.0, "mhz": RIPPLE_MHZ, "ramp_ns": 1e3 / RIPPLE_MHZ}
+SUPPLY_CYCLES = 16
+SUPPLY_WINDOW = (6, 16)
+SUPPLY_POINTS_PER_PERIOD = 100
 
 say = speaker("loop")
 
@@ -104,25 +113,52 @@ def settling_run(corner, ring, codes):
     }
 
 
-def transistor_run(corner, ring, codes):
-    """Ten reference cycles of the whole transistor loop, released near lock."""
-    first, ref_delay, enable_at = place_reference(corner, "tran_place", codes, ring,
-                                                  TRANSISTOR_START_ERROR, behavioural=False)
-    stop = first + TRANSISTOR_CYCLES * T_REF + T_REF / 3
-    say(f"transistor run to {stop * 1e9:.0f} ns")
-    probes = ["v(ref)", "v(fb)", "v(xcore.clkfb)", "i(vsupply)", "v(xcore.vci)",
+def whole_loop(corner, name, ring, codes, placement, cycles, ripple=None):
+    """The whole transistor loop for cycles reference cycles from its placed release, with the
+    supply sine of ripple from the first compare where one is given."""
+    first, ref_delay, enable_at = placement
+    stop = first + cycles * T_REF + T_REF / 3
+    say(f"{name} run to {stop * 1e9:.0f} ns" + (f", {ripple['mv']:.0f} mV peak-to-peak at "
+                                               f"{ripple['mhz']:.0f} MHz on the supply from "
+                                               f"{first * 1e9:.1f} ns" if ripple else ""))
+    probes = ["v(ref)", "v(fb)", "v(xcore.clkfb)", "v(clkout)", "i(vsupply)", "v(xcore.vci)",
               "v(xcore.vcp)", "v(xcore.xsrlf.c2a)", "v(xcore.xsrlf.c2b)"]
-    lines = core_deck(corner, "transistor", codes, ring, stop, ref_delay, enable_at, probes)
-    run_deck(corner, "transistor", lines, ["transistor.txt"])
-    data = measure.read_wrdata(corner.work / "transistor.txt")
+    lines = core_deck(corner, name, codes, ring, stop, ref_delay, enable_at, probes)
+    if ripple:
+        lines = [line for deck_line in lines
+                 for line in supply_lines(deck_line, corner.vdd, first, stop, ripple)]
+    text = run_deck(corner, name, lines, [f"{name}.txt"])
+    points = measure.accepted_points(text, transient=True)
+    say(f"{name} run: {points} accepted time points")
+    data = measure.read_wrdata(corner.work / f"{name}.txt")
     ref = edges_of(data, "v(ref)", corner.vdd, skip_before=first - 1e-9)
     fb = edges_of(data, "v(fb)", corner.vdd, skip_before=first - T_REF / 2)
-    if ref.size < TRANSISTOR_CYCLES + 1:
-        raise BenchError(f"transistor run: only {ref.size} reference edges after release")
+    if ref.size < cycles + 1:
+        raise BenchError(f"{name} run: only {ref.size} reference edges after release")
+    return data, ref, fb, points
+
+
+def supply_lines(line, vdd, start, stop, ripple):
+    """The deck's supply source as a piecewise-linear copy of the model's ramped sine from
+    start to stop (s); every other line as it is."""
+    if line.split()[:3] != ["vsupply", "vdd", "0"]:
+        return [line]
+    step_ns = 1e3 / (ripple["mhz"] * SUPPLY_POINTS_PER_PERIOD)
+    since = np.arange(0.0, (stop - start) * 1e9 + step_ns, step_ns)
+    levels = vdd + ramped_sine(since, ripple["mv"], ripple["mhz"], ripple["ramp_ns"])
+    pairs = [f"{start + t * 1e-9:.6e} {level:.7f}" for t, level in zip(since, levels)]
+    return [f"vsupply vdd 0 dc {vdd:.5f} pwl(0 {vdd:.5f}"] + [f"+ {pair}" for pair in pairs] + ["+ )"]
+
+
+def transistor_run(corner, ring, codes, placement, cycles=TRANSISTOR_CYCLES):
+    """The whole transistor loop released near lock; its figures are read over the first
+    ten reference cycles, however long it runs."""
+    first, _, enable_at = placement
+    data, ref, fb, points = whole_loop(corner, "transistor", ring, codes, placement, cycles)
     errors = measure.phase_errors(ref, fb, window=T_REF / 2)
     clkfb = edges_of(data, "v(xcore.clkfb)", corner.vdd)
     window = ref[0], ref[TRANSISTOR_CYCLES]
-    cycles = measure.cycles_over(clkfb, ref[0], TRANSISTOR_CYCLES * T_REF)
+    count = measure.cycles_over(clkfb, ref[0], TRANSISTOR_CYCLES * T_REF)
     supply = -data["i(vsupply)"]
     power = measure.average_power_w(data["time"], supply, corner.vdd, *window)
 
@@ -135,10 +171,37 @@ def transistor_run(corner, ring, codes):
         "errors": errors,
         "transistor_start_error_ns": errors[0] * 1e9,
         "free_drift_ps": drift * 1e12,
-        "count_error": abs(cycles - TRANSISTOR_CYCLES * N_LOCK),
+        "count_error": abs(count - TRANSISTOR_CYCLES * N_LOCK),
         "correction_sign": correction_sign(errors, drift),
         "power_mw": power * 1e3,
+        "clkout": edges_of(data, "v(clkout)", corner.vdd),
+        "points": points,
     }
+
+
+def supply_run(corner, ring, codes, placement):
+    """clkout edges of the whole transistor loop under the supply sine, from the same release."""
+    data, _, _, points = whole_loop(corner, "transistor_sine", ring, codes, placement,
+                                    SUPPLY_CYCLES, RIPPLE)
+    return {"clkout": edges_of(data, "v(clkout)", corner.vdd), "points": points}
+
+
+def supply_comparison(corner, params, ring, codes, placement, transistor, sine):
+    """Supply TIE of the transistor loop and of the model over the same window after release,
+    each from its runs with and without the sine."""
+    first = placement[0] * 1e9
+    start, stop = (first + cycle * T_NS for cycle in SUPPLY_WINDOW)
+    tie_transistor = difference_tie_ps(sine["clkout"] * 1e9, transistor["clkout"] * 1e9, start,
+                                       stop, T_NS / N_LOCK)
+    tie_model = supply_model(corner, params, ring, codes, transistor["transistor_start_error_ns"],
+                             SUPPLY_CYCLES, SUPPLY_WINDOW, RIPPLE)
+    agreement = supply_agreement_pct(tie_model, tie_transistor)
+    say(f"supply sine over reference cycles {SUPPLY_WINDOW[0]} to {SUPPLY_WINDOW[1]} after release: "
+        f"TIE {tie_transistor:.1f} ps on transistors, {tie_model:.1f} ps in the model, "
+        f"{agreement:.1f} % apart")
+    return {"supply_tie_transistor_ps": tie_transistor, "supply_tie_model_ps": tie_model,
+            "supply_agreement_pct": agreement, "supply_points": sine["points"],
+            "supply_still_points": transistor["points"]}
 
 
 def correction_sign(errors, drift):
@@ -192,18 +255,31 @@ def main():
         return
 
     # Run the settling run beside the transistor run and the model fit, which
-    # together take less time, so that the bench holds two threads
+    # together take less time, so that the bench holds two threads. Where the supply
+    # sine runs too, the transistor run is as long as the sine run and serves as its
+    # run without the sine, and the model fit moves behind the settling run.
     codes = {"ip": ip, "ii": ii, "caps": caps}
+    supply = corner.name == SUPPLY_CORNER
 
-    def transistor_and_fit():
-        return (transistor_run(corner, ring, codes),
-                lock_parameters(corner, ring, caps, pumps, codes))
+    def settle_and_fit():
+        settle = settling_run(corner, ring, codes)
+        return settle, lock_parameters(corner, ring, caps, pumps, codes) if supply else None
+
+    def transistor_and_rest():
+        placement = place_reference(corner, "tran_place", codes, ring, TRANSISTOR_START_ERROR,
+                                    behavioural=False)
+        if not supply:
+            return (placement, transistor_run(corner, ring, codes, placement), None,
+                    lock_parameters(corner, ring, caps, pumps, codes))
+        transistor = transistor_run(corner, ring, codes, placement, SUPPLY_CYCLES)
+        return placement, transistor, supply_run(corner, ring, codes, placement), None
 
     with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(settling_run, corner, ring, codes)
-        rest = pool.submit(transistor_and_fit)
-        settle = settling.result()
-        transistor, params = rest.result()
+        settling = pool.submit(settle_and_fit)
+        rest = pool.submit(transistor_and_rest)
+        settle, params = settling.result()
+        placement, transistor, sine, fitted = rest.result()
+    params = params or fitted
     say(f"settling run: start {settle['start_error_ns']:.3f} ns, residual {settle['residual_ps']:.1f} ps")
 
     # Model's answer to the same step
@@ -230,6 +306,12 @@ def main():
     for figure in ("free_drift_ps", "count_error", "correction_sign", "power_mw"):
         print(f"{figure} = {transistor[figure]:.4g}")
     print(f"agreement_pct = {agreement:.4g}")
+
+    # Supply sine against the model, at the one corner that runs it
+    if supply:
+        for name, value in supply_comparison(corner, params, ring, codes, placement, transistor,
+                                              sine).items():
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

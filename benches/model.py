@@ -14,6 +14,7 @@ from benchlib import measure  # noqa: E402
 from benchlib.bench import ROOT, BenchError, speaker  # noqa: E402
 from benchlib.blocks import (RIPPLE_MHZ, filter_caps, pump_currents, vcp_node,  # noqa: E402
                              vhalf_transfer)
+from benchlib.blocks import ground_capacitance, held_transfer  # noqa: E402
 from benchlib.design import BAND_BITS, II_BITS, IP_BITS, N_LOCK, RANGE_HIGH, REF_HZ, T_NS  # noqa: E402
 from benchlib.front import front_timing, overlap_charge, pulse_limit  # noqa: E402
 from benchlib.loop_math import (bandwidth_hz, betas, closed_loop, hold_fraction,  # noqa: E402
@@ -632,12 +633,14 @@ def measure_blocks(corner):
         supply_vci = supply_over_vci(corner, pool, table, kept)
     lock = lock_point(table, N_LOCK * REF_HZ, corner.vdd, band_tolerance())
     caps["c2"], caps["vcp_parasitic"] = vcp_node(corner, lock["band"], lock["vci"])
+    held = held_transfer(corner, lock["band"], lock["vci"], nominal)
+    caps.update(ground_capacitance(held, caps))
     pva = [p["pva_delay"] for p in groups[f"band{lock['band']}"][:VCI_POINTS] if p["pva_delay"]]
     if not pva:
         raise BenchError("no pva delay in the lock band")
     delays = {"pva": float(np.median(pva)) * 1e9, "divider": found["divider"] * 1e9}
     return {"table": table, "lock": lock, "pumps": pumps, "caps": caps, "delays": delays,
-            "groups": groups, "supply_vci": supply_vci, **found}
+            "groups": groups, "supply_vci": supply_vci, "held": held, **found}
 
 
 def report_blocks(blocks):
@@ -668,6 +671,11 @@ def report_blocks(blocks):
         f"{vhalf['drop_ripple']:.3f} at {RIPPLE_MHZ:.0f} MHz, time constant {vhalf['tau_ns']:.1f} ns")
     say(f"C1 {caps['c1'] * 1e12:.2f} pF, C2 {caps['c2'] * 1e12:.3f} pF, "
         f"vcp node {caps['vcp_parasitic'] * 1e12:.3f} pF, precharge tau {blocks['pre_tau']:.1f} ns")
+    held = blocks["held"]
+    say(f"held vcp node from VDD: {held['vcp_follow_dc']:.3f} at DC, {held['vcp_follow_ripple']:.3f} "
+        f"at {RIPPLE_MHZ:.0f} MHz, so {caps['vcp_ground'] * 1e15:.1f} fF to ground; vci from VDD "
+        f"{held['vci_follow_ripple']:.4f} at {RIPPLE_MHZ:.0f} MHz, {caps['vci_ground'] * 1e15:.1f} fF "
+        f"to ground")
     say(f"overlap charge at ip {charges['codes'][0]}, ii {charges['codes'][1]}: "
         f"C1 {charges['ci'] * 1e15:.3f} fC, vcp {charges['cp'] * 1e15:.3f} fC; "
         f"pva {blocks['delays']['pva']:.3f} ns, divider {blocks['delays']['divider']:.3f} ns")
@@ -987,6 +995,9 @@ def main():
     vhalf = blocks["vhalf"]
     figures.update({"vhalf_follow_dc": vhalf["follow_dc"], "vhalf_follow_10mhz": vhalf["follow_ripple"],
                     "vhalf_drop_10mhz": vhalf["drop_ripple"], "vhalf_tau_ns": vhalf["tau_ns"]})
+    held = blocks["held"]
+    figures.update({"vcp_follow_dc": held["vcp_follow_dc"], "vcp_follow_10mhz": held["vcp_follow_ripple"],
+                    "vcp_drop_10mhz": held["vcp_drop_ripple"], "vci_drop_10mhz": held["vci_drop_ripple"]})
     figures["hold_fraction"] = hold_fraction(blocks["timing"])
     figures["supply_sens_max"] = measure.worst(
         [abs(found["sensitivity"]) for found in blocks["supply_vci"].values()], "max")

@@ -192,6 +192,90 @@ def vhalf_transfer(corner):
     return vhalf_follow(found["vhalf_dc"], found["vhalf_ripple"], RIPPLE_MHZ * 1e6)
 
 
+def held_transfer(corner, band, vci, codes):
+    """Transfer of the supply onto the held vcp node and onto vci, at DC and at the ripple
+    frequency, with C2A held, C2B in reset, the pumps idle and the ring at its lock point."""
+    half = corner.vdd / 2
+    pump_bits = code_nodes("ip", codes["ip"], IP_BITS) + code_nodes("ii", codes["ii"], II_BITS)
+    lines = corner.preamble("held vcp node against the supply", core=False)
+    lines = [line.replace("vsupply vdd 0 {vdd}", "vsupply vdd 0 dc {vdd} ac 1") for line in lines]
+    lines += [
+        "xbias vdd 0 vdd 0 ibias vhalf bias",
+        "xcp vdd 0 ibias 0 0 0 0 " + " ".join(pump_bits) + " vci vcp cp",
+        "xsrlf vdd 0 vci vcp vhalf 0 vdd 0 0 vdd srlf",
+        "xring vdd 0 vci vcp " + " ".join(code_nodes("band", band, BAND_BITS)) + " tap ring",
+        "xw_tap tap 0 sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1",
+        "xw_vci vci 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1",
+        "xw_vcp vcp 0 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1",
+        "xw_vhalf vhalf 0 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1",
+
+        # Both controls float in lock, so only their operating point is set, through
+        # inductors that are open circuits at every analysed frequency
+        "lvcp vcp vcp_set 1e15",
+        f"vvcp_set vcp_set 0 {half:.5f}",
+        "lvci vci vci_set 1e15",
+        f"vvci_set vci_set 0 {vci:.5f}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for name, hertz in (("dc", 1.0), ("ripple", RIPPLE_MHZ * 1e6)):
+        lines += [
+            f"ac lin 1 {hertz:.6e} {hertz:.6e}",
+            "let vcp_re = real(v(vcp))",
+            "let vcp_im = imag(v(vcp))",
+            "let vci_re = real(v(vci))",
+            "let vci_im = imag(v(vci))",
+            f"echo held_{name} $&vcp_re $&vcp_im $&vci_re $&vci_im",
+        ]
+    lines.append(".endc")
+    return held_reading(run_deck(corner, "held", lines, []))
+
+
+def held_reading(text):
+    """Magnitude of each node's transfer from VDD and of its drop against VDD, at DC and at the
+    ripple frequency, from the held deck's log."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in ("held_dc", "held_ripple"):
+            if words[0] in found or len(words) != 5:
+                raise BenchError(f"held deck: garbled line '{line.strip()}'")
+            try:
+                vcp_re, vcp_im, vci_re, vci_im = (float(word) for word in words[1:])
+            except ValueError:
+                raise BenchError(f"held deck: garbled line '{line.strip()}'") from None
+            found[words[0]] = (complex(vcp_re, vcp_im), complex(vci_re, vci_im))
+    if set(found) != {"held_dc", "held_ripple"}:
+        raise BenchError("held deck: the transfer was not printed at both frequencies")
+    result = {}
+    for name, key in (("dc", "held_dc"), ("ripple", "held_ripple")):
+        vcp, vci = found[key]
+        result.update({f"vcp_follow_{name}": abs(vcp), f"vcp_drop_{name}": abs(1 - vcp),
+                       f"vci_follow_{name}": abs(vci), f"vci_drop_{name}": abs(1 - vci)})
+    if not all(math.isfinite(value) for value in result.values()):
+        raise BenchError("held deck: a transfer is not finite")
+    for node in ("vcp", "vci"):
+        if not all(0 <= result[f"{node}_{kind}_ripple"] < 1 for kind in ("follow", "drop")):
+            raise BenchError(f"held deck: {node} follows VDD by {result[f'{node}_follow_ripple']:.4f} "
+                             f"and drops {result[f'{node}_drop_ripple']:.4f} against it at "
+                             f"{RIPPLE_MHZ:.0f} MHz, outside 0 to 1")
+    return result
+
+
+def ground_capacitance(held, caps):
+    """Capacitance to ground of vcp and vci, which sets the share of a supply change that each
+    takes against VDD while it floats, from the ripple point of the held deck.
+
+    The held node's share applies to C2 and the vcp node together, and the vcp node alone
+    must hold its part to ground.
+    """
+    vcp_ground = held["vcp_drop_ripple"] * (caps["c2"] + caps["vcp_parasitic"])
+    if not 0 <= vcp_ground < caps["vcp_parasitic"]:
+        raise BenchError(f"held deck: {vcp_ground * 1e15:.1f} fF of vcp to ground does not fit "
+                         f"in its {caps['vcp_parasitic'] * 1e15:.1f} fF beside C2")
+    return {"vcp_ground": vcp_ground, "vci_ground": held["vci_drop_ripple"] * caps["c1"]}
+
+
 def vhalf_follow(dc, ripple, hertz):
     """First-order fit of the reset level's drop against VDD from its magnitude at DC and at
     one frequency: drop(s) = g / (1 + s tau)."""

@@ -9,7 +9,7 @@ import numpy as np
 
 from benchlib import measure
 from benchlib.bench import ROOT, BenchError, speaker
-from benchlib.blocks import vcp_node, vhalf_transfer
+from benchlib.blocks import ground_capacitance, held_transfer, vcp_node, vhalf_transfer
 from benchlib.design import N_LOCK, T_NS
 from benchlib.front import PULSE, front_timing, overlap_charge, pulse_limit
 from benchlib.loop_math import agreement_pct, range_of
@@ -81,6 +81,11 @@ def model_params(corner, table, timing, pumps, caps, charges, delays, vhalf, pre
     })
     if pre_tau is not None:
         values["pre_tau_ns"] = pre_tau
+
+    # The controls' capacitance to ground, from the held deck, where it was measured
+    if "vcp_ground" in caps or "vci_ground" in caps:
+        values["c_vcp_ground"] = caps["vcp_ground"]
+        values["c_vci_ground"] = caps["vci_ground"]
     return values
 
 
@@ -180,6 +185,8 @@ def lock_parameters(corner, ring, caps, pumps, codes):
     charges = overlap_charge(corner, codes, ring["vci"])
     caps = dict(caps)
     caps["c2"], caps["vcp_parasitic"] = vcp_node(corner, ring["band"], ring["vci"])
+    held = held_transfer(corner, ring["band"], ring["vci"], codes)
+    caps.update(ground_capacitance(held, caps))
     span = 0.1
     grid = [ring["vci"] - span, ring["vci"] + span]
     frequencies = [ring["f_hz"] + ring["k_i"] * span, ring["f_hz"] - ring["k_i"] * span]
@@ -209,3 +216,114 @@ def lock_agreement(corner, params, ring, codes, transistor_errors):
         raise BenchError("the preset model run gave no first compare")
     errors = errors_ns(trace, trace["compare"][0][0])
     return errors, agreement_pct(errors, transistor)
+
+
+# Supply sine in the preset loop
+SUPPLY_TOP = """// Preset loop with a supply sine from the first compare
+
+`timescale 1ns/1fs
+
+module supply_preset;
+  pll_model #(.PRESET(1)) model ();
+
+  real ripple_mv, ripple_mhz, ramp_ns, start, since;
+  bit rippled = 0;
+
+  // Start the clkout trace, and the sine where one is asked for, at the first compare
+  initial begin
+    if (!$value$plusargs("ripple_mv=%f", ripple_mv)) $fatal(1, "plusarg +ripple_mv missing");
+    if (!$value$plusargs("ripple_mhz=%f", ripple_mhz)) $fatal(1, "plusarg +ripple_mhz missing");
+    if (!$value$plusargs("ramp_ns=%f", ramp_ns) || ramp_ns <= 0.0)
+      $fatal(1, "plusarg +ramp_ns missing or not positive");
+    wait (model.trace == 1);
+    #(model.ref_next + 2.0 * model.period_ns - $realtime);
+    model.tie_window = 1;
+    start = $realtime;
+    rippled = ripple_mv != 0.0;
+  end
+
+  // Raise the sine's amplitude over ramp_ns, so the loop is not kicked by its onset
+  always begin
+    wait (rippled);
+    #(model.tick_ns);
+    since = $realtime - start;
+    model.vdd_now = model.vdd + 0.5e-3 * ripple_mv * (since < ramp_ns ? since / ramp_ns : 1.0)
+                    * $sin(2.0 * 3.141592653589793 * ripple_mhz * 1e-3 * since);
+  end
+endmodule
+"""
+
+
+def ramped_sine(since_ns, ripple_mv, ripple_mhz, ramp_ns):
+    """The supply's move, in V, since_ns after the sine starts, as the preset top applies it."""
+    since_ns = np.asarray(since_ns, dtype=float)
+    envelope = np.clip(since_ns / ramp_ns, 0.0, 1.0)
+    return 0.5e-3 * ripple_mv * envelope * np.sin(2 * np.pi * ripple_mhz * 1e-3 * since_ns)
+
+
+def supply_model(corner, params, ring, codes, start_error_ns, cycles, window, ripple):
+    """Model TIE under the supply sine from the same codes, vci and first error as the
+    transistor runs, from the clkout edges of a run with the sine less those of one without.
+
+    window gives the first and last reference cycle after the first compare that are read;
+    ripple gives the sine's mv (peak-to-peak), mhz and ramp_ns.
+    """
+    source = corner.work / "supply_preset.sv"
+    source.write_text(SUPPLY_TOP)
+    image = compile_model(corner.work, False, MODEL_SOURCES + [source], top="supply_preset")
+    plusargs = {"n": N_LOCK, "cycles": cycles, "band": ring["band"], "ip": codes["ip"],
+                "ii": codes["ii"], "vci": f"{ring['vci']:.6f}", "error_ns": f"{start_error_ns:.6f}",
+                "ripple_mhz": ripple["mhz"], "ramp_ns": ripple["ramp_ns"]}
+    runs = {name: run_model(corner.work, image, f"model_supply_{name}", params,
+                            {**plusargs, "ripple_mv": level})
+            for name, level in (("sine", ripple["mv"]), ("still", 0.0))}
+    compares = [run["compare"] for run in runs.values()]
+    if any(len(compare) != 1 for compare in compares) or abs(compares[0][0][0] - compares[1][0][0]) > 1e-6:
+        raise BenchError("the preset model runs with and without the sine part before the first compare")
+    first = compares[0][0][0]
+    return difference_tie_ps(runs["sine"]["out"], runs["still"]["out"], first + window[0] * T_NS,
+                             first + window[1] * T_NS, T_NS / N_LOCK)
+
+
+def edge_shifts(edges, still, start, stop, period):
+    """Shift of each edge of a run from the same edge of a run without the disturbance, over
+    the still run's edges from start to stop; times in one unit.
+
+    Every still edge in the window must have its own partner within a quarter period, and
+    the partners must follow each other with no edge between them.
+    """
+    edges = np.asarray(edges, dtype=float)
+    still = np.asarray(still, dtype=float)
+    if edges.ndim != 1 or still.ndim != 1 or not (np.all(np.isfinite(edges))
+                                                   and np.all(np.isfinite(still))):
+        raise BenchError("edge shifts: the edges are not lists of times")
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(still) <= 0):
+        raise BenchError("edge shifts: the edges do not rise in time")
+    inside = still[(still >= start) & (still <= stop)]
+    if inside.size < 20 or edges.size == 0:
+        raise BenchError(f"edge shifts: only {inside.size} edges from {start:.3f} to {stop:.3f}")
+    nearest = np.clip(np.searchsorted(edges, inside), 1, edges.size - 1)
+    nearest -= (inside - edges[nearest - 1] < edges[nearest] - inside).astype(int)
+    shifts = edges[nearest] - inside
+    if np.abs(shifts).max() > period / 4 or np.any(np.diff(nearest) != 1):
+        raise BenchError(f"edge shifts: an edge moved by {np.abs(shifts).max():.4g} against a "
+                         f"period of {period:.4g}, or an edge is missing or extra")
+    return shifts
+
+
+def difference_tie_ps(edges_ns, still_ns, start_ns, stop_ns, period_ns):
+    """Peak-to-peak TIE, in ps, of the edge shifts that a disturbance adds over a window."""
+    shifts = edge_shifts(edges_ns, still_ns, start_ns, stop_ns, period_ns)
+    return float(shifts.max() - shifts.min()) * 1e3
+
+
+def supply_agreement_pct(model_ps, transistor_ps):
+    """Gap of the model's supply TIE from the transistors', in percent of the transistors'."""
+    values = (model_ps, transistor_ps)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise BenchError(f"supply agreement: TIE of {model_ps} ps (model), {transistor_ps} ps "
+                         f"(transistors)")
+    if transistor_ps <= 0 or model_ps < 0:
+        raise BenchError(f"supply agreement: TIE of {model_ps} ps (model), {transistor_ps} ps "
+                         f"(transistors)")
+    return 100 * abs(model_ps - transistor_ps) / transistor_ps

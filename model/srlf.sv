@@ -24,7 +24,7 @@ module srlf_model (
   localparam real RESET_MIN_NS = 10.0;
 
   real c1, c2, c_node, vdd, vhalf, pre_tau, tick_ns;
-  real follow_dc, follow_tau, drop = 0.0, supply_last;
+  real follow_dc, follow_tau, drop = 0.0, supply_last, vcp_ground, vci_share;
   real v1, va, vb, vn;
   real ci_last = 0.0, cp_last = 0.0, t_last = 0.0;
   real now, dt, settle;
@@ -43,6 +43,13 @@ module srlf_model (
     follow_dc = get("vhalf_supply_dc");
     follow_tau = get("vhalf_supply_tau_ns");
     if (follow_tau <= 0.0) $fatal(1, "vhalf_supply_tau_ns must be positive");
+
+    // Parameter files of runs whose supply stays still may leave out the controls' ground share
+    vcp_ground = has("c_vcp_ground") ? get("c_vcp_ground") : 0.0;
+    vci_share = has("c_vci_ground") ? get("c_vci_ground") / c1 : 0.0;
+    if (vcp_ground < 0.0 || vcp_ground >= c_node)
+      $fatal(1, "c_vcp_ground %.3e F does not fit in the vcp node's %.3e F", vcp_ground, c_node);
+    if (vci_share < 0.0 || vci_share >= 1.0) $fatal(1, "c_vci_ground outside 0 to C1");
     supply_last = vdd;
     vhalf = vdd / 2;
     v1 = vhalf;
@@ -83,8 +90,12 @@ module srlf_model (
       settle = $exp(-dt * 1e9 / follow_tau);
       drop = follow_dc * (supply_last - vdd) + (drop - follow_dc * (supply_last - vdd)) * settle;
     end
-    supply_last = supply;
     vhalf = vdd / 2 - drop;
+
+    // Move the floating controls against VDD by their capacitance to ground
+    v1 = v1 - vci_share * (supply - supply_last);
+    vn = vn - vcp_ground / held_capacitance() * (supply - supply_last);
+    supply_last = supply;
 
     // Integrate the pump currents since the last event
     if (dt > 0 && (ci_last != 0.0 || cp_last != 0.0)) begin

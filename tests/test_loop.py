@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
 from benchlib import loop_math, ring, spice  # noqa: E402
+from benchlib import model as model_lib  # noqa: E402
 from benchlib.bench import BenchError  # noqa: E402
 
 
@@ -227,3 +228,88 @@ def test_rerun_without_a_period_is_blind():
 def test_rerun_of_garbled_edges_fails(edges, stop_ns, needed):
     with pytest.raises(BenchError):
         ring.longer_run_ns(np.array(edges), stop_ns, needed)
+
+
+# Supply TIE from the difference of two runs
+def sine_edges(amplitude_ns=0.03, period=1.25, stop=400.0, drift=0.0):
+    """clkout edges without and with a 10 MHz phase sine of the given amplitude; both runs
+    share a standing drift, which the difference takes out."""
+    still = np.arange(0.0, stop, period) + drift * np.arange(0.0, stop, period) ** 2
+    return still, still + amplitude_ns * np.sin(2 * np.pi * 0.01 * still)
+
+
+def test_difference_tie_of_a_known_sine():
+    still, edges = sine_edges(drift=1e-4)
+    assert model_lib.difference_tie_ps(edges, still, 100.0, 300.0, 1.25) == pytest.approx(60.0, rel=0.01)
+
+
+def test_difference_tie_tells_twice_the_sine():
+    still, edges = sine_edges(amplitude_ns=0.06)
+    assert model_lib.difference_tie_ps(edges, still, 100.0, 300.0, 1.25) == pytest.approx(120.0, rel=0.01)
+
+
+def test_edge_shifts_are_the_disturbed_run_less_the_still_one():
+    still, edges = sine_edges()
+    shifts = model_lib.edge_shifts(edges, still, 100.0, 300.0, 1.25)
+    # 25 ns after a zero crossing at 100 ns the sine is at its peak, so the edge is late
+    peak = int(np.argmin(np.abs(still[(still >= 100.0) & (still <= 300.0)] - 125.0)))
+    assert shifts[peak] == pytest.approx(0.03, abs=1e-4)
+    reverse = model_lib.edge_shifts(still, edges, 100.0, 300.0, 1.25)
+    assert reverse[peak] == pytest.approx(-0.03, abs=2e-4)
+
+
+def test_difference_tie_reads_only_its_window():
+    still, edges = sine_edges()
+    edges[still < 100.0] += 0.2
+    assert model_lib.difference_tie_ps(edges, still, 100.0, 300.0, 1.25) == pytest.approx(60.0, rel=0.01)
+
+
+@pytest.mark.parametrize("change", ["missing", "extra", "nan", "short", "falling"])
+def test_difference_tie_of_garbled_edges_fails(change):
+    still, edges = sine_edges()
+    if change == "missing":
+        edges = np.delete(edges, 150)
+    elif change == "extra":
+        edges = np.sort(np.append(edges, 187.6))
+    elif change == "nan":
+        edges[150] = np.nan
+    elif change == "falling":
+        edges[150], edges[151] = edges[151], edges[150]
+    start, stop = (100.0, 300.0) if change != "short" else (100.0, 110.0)
+    with pytest.raises(BenchError):
+        model_lib.difference_tie_ps(edges, still, start, stop, 1.25)
+
+
+def test_supply_agreement_over_the_transistors_tie():
+    assert model_lib.supply_agreement_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert model_lib.supply_agreement_pct(100.0, 90.0) == pytest.approx(11.111, rel=1e-4)
+    assert model_lib.supply_agreement_pct(200.0, 100.0) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model_ps, transistor_ps", [
+    (90.0, 0.0), (90.0, -50.0), (-1.0, 100.0), (float("nan"), 100.0), (90.0, None), ("90", 100.0)])
+def test_supply_agreement_of_garbled_ties_fails(model_ps, transistor_ps):
+    with pytest.raises(BenchError):
+        model_lib.supply_agreement_pct(model_ps, transistor_ps)
+
+
+def test_ramped_sine_rises_over_its_ramp():
+    # 20 mV peak-to-peak at 10 MHz, full after 100 ns: a quarter period in, a quarter of 10 mV
+    since = np.array([0.0, 25.0, 75.0, 125.0, 175.0])
+    moved = model_lib.ramped_sine(since, 20.0, 10.0, 100.0)
+    assert moved == pytest.approx([0.0, 0.0025, -0.0075, 0.01, -0.01], abs=1e-12)
+
+
+def test_supply_lines_replace_the_supply_alone():
+    ripple = {"mv": 20.0, "mhz": 10.0, "ramp_ns": 100.0}
+    assert loop.supply_lines("vbench vbench 0 {vdd}", 1.71, 150e-9, 450e-9, ripple) == [
+        "vbench vbench 0 {vdd}"]
+    lines = loop.supply_lines("vsupply vdd 0 {vdd}", 1.71, 150e-9, 450e-9, ripple)
+    assert lines[0].startswith("vsupply vdd 0 dc 1.71000 pwl(") and lines[-1] == "+ )"
+    pairs = np.array([[float(word) for word in line.split()[1:]] for line in lines[1:-1]])
+    assert pairs[0] == pytest.approx([150e-9, 1.71])
+    assert pairs[-1][0] >= 450e-9 and np.all(np.diff(pairs[:, 0]) > 0)
+    # Past the ramp the sine peaks 125 ns after the start and falls to its trough at 175 ns
+    for since, level in ((125e-9, 1.72), (175e-9, 1.70)):
+        point = pairs[np.argmin(np.abs(pairs[:, 0] - 150e-9 - since))]
+        assert point == pytest.approx([150e-9 + since, level], abs=1e-12)

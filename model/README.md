@@ -15,7 +15,7 @@ the same band and controls, because the high range is always the faster.
 | `params.sv` | parameter file | one `name value` pair a line; a garbled line or a missing name stops the run |
 | `pfd.sv` | `pfd` | tristate core with its reset delay, the delay to the pumps (clock-to-output included), the UP/DN width offset, `wide`, and the end of a pump pulse after `pfd_limit_ns` while `lim` (from `pll_ctrl`) is high |
 | `cp.sv` | `cp` | I_P and I_I from the codes and the current per code, UP/DN mismatch of the proportional pump, the net overlap charge of a compare, the switch delay, `cal_up` and `cal_dn` |
-| `srlf.sv` | `srlf` | C1, C2A, C2B and the `vcp` node's own capacitance, charge sharing as each C2 is held, reset to the VDD/2 node as it follows the supply, the precharge, and `vcp` at the reset level while the held C2's reset is closed by `hold` |
+| `srlf.sv` | `srlf` | C1, C2A, C2B and the `vcp` node's own capacitance, charge sharing as each C2 is held, reset to the VDD/2 node as it follows the supply, each control's share of the supply through its capacitance to ground, the precharge, and `vcp` at the reset level while the held C2's reset is closed by `hold` |
 | `phases.sv` | `phases` | fref/2 toggle, the measured select and reset edges after `ref`, the freeze by `ph_run` and `ph_sel`, both resets closed by `hold` |
 | `ring.sv` | `ring` | frequency of each of the 16 codes of `range` and band over `vci` from the measured table, relative K_P over `vci` with its bend in `vcp` for each range, supply sensitivity over `vci` in the codes that carry one (the run stops if the supply moves in a code without), and where a second table is given (the ring at the temperature of calibration), the blend of both by `heat` |
 | `pva.sv`, `divider.sv` | `pva`, `divider` | their delays, `oe` retimed on the falling edge, the load of N - 1, `fb` high for one ring period and `fbq` from the count's bit 1 |
@@ -35,6 +35,29 @@ by less of a fast one. The filter takes that drop as one pole,
 with g (`vhalf_supply_dc`) and tau (`vhalf_supply_tau_ns`) fitted to the
 `vhalf` deck's transfer at DC and 10 MHz, and resets the idle C2 to VDD/2 less
 the drop.
+
+Both controls also have capacitance to ground: the route, the junctions of the
+select switches and of the pumps' output devices, and part of the ring's gate
+capacitance. While a control floats, it therefore moves against VDD by its
+capacitance to ground over its whole capacitance of every supply change. The
+filter carries that capacitance as `c_vcp_ground` and `c_vci_ground`, so `vcp`
+moves by `c_vcp_ground` / (C2 + `c_vcp`) of a change while a C2 is held and by
+`c_vcp_ground` / `c_vcp` between holds, and `vci` by `c_vci_ground` / C1. Each
+swap then shares the held level with the newly reset C2 as before.
+
+Both are fitted to the held deck (`held_transfer` in `benchlib/blocks.py`), an
+AC analysis at the lock point of N = 16 with C2A held, C2B in reset, the pumps
+idle at their codes and the extracted ring on both controls. The controls'
+operating point is set through inductors that are open at every analysed
+frequency. With the drop of `vcp` against VDD at 10 MHz,
+
+    c_vcp_ground = drop (C2 + c_vcp)
+
+and `c_vci_ground` is the drop of `vci` times C1. The transfer at DC is printed
+but not used, because a floating control reaches it only through the leakage of
+the off switches (and the simulator's gmin), far slower than a reference period.
+A parameter file without these names, as in the logic bench's fixed files where
+the supply stays still, gives both controls no share.
 
 A heated part is modelled with two ring tables. Parameters named `ring_start_*`
 hold the ring at the temperature of calibration, and the ring's frequency is

@@ -22,7 +22,7 @@ from benchlib.loop_math import (bandwidth_hz, betas, closed_loop, hold_fraction,
 from benchlib.model import (MODEL_SOURCES, compile_model, errors_ns, model_params,  # noqa: E402
                             run_model, write_params)
 from benchlib.noise import budget  # noqa: E402
-from benchlib.ring import ring_fixture  # noqa: E402
+from benchlib.ring import ring_fixture, search_rank  # noqa: E402
 from benchlib.rtl import rtl_parameter  # noqa: E402
 from benchlib.spice import RUNS, Corner, code_nodes, run_command, run_deck  # noqa: E402
 
@@ -318,13 +318,6 @@ def band_tolerance():
 def band_tie():
     """The band search's tie margin in ratio, from pll_ctrl."""
     return rtl_parameter("BAND_TIE_NUM") / rtl_parameter("BAND_TIE_DEN")
-
-
-def search_rank(frequency, target, tolerance, tie):
-    """Rank of a code in the band search: its ratio to the target, less the tie margin where it
-    runs below the target and inside the tolerance."""
-    ratio = max(frequency / target, target / frequency)
-    return ratio / tie if frequency < target and ratio <= tolerance else ratio
 
 
 def search_codes(table, target, vdd_nominal, tolerance):
@@ -1165,9 +1158,26 @@ def heated_part(corner, blocks):
     }
 
 
+def heated_main(corner):
+    """The heated part alone, as a bench of its own beside the corner's model runs."""
+    if corner.name != HEATED_CORNER:
+        say(f"the heated part is the {HEATED_CORNER} corner's part, so {corner.name} runs nothing")
+        return
+    blocks = measure_blocks(corner, supply=False)
+    report_blocks(blocks)
+    for name, value in heated_part(corner, blocks).items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main():
     corner = Corner()
-    say(f"corner {corner.name}, {THREADS} threads")
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    if mode not in ("", "heated"):
+        raise BenchError("usage: model.py [heated]")
+    say(f"corner {corner.name}, {THREADS} threads" + (", heated part" if mode else ""))
+    if mode == "heated":
+        heated_main(corner)
+        return
     blocks = measure_blocks(corner)
     supply_gap = report_blocks(blocks)
     params = corner.work / "model_params.txt"
@@ -1192,10 +1202,6 @@ def main():
     figures["supply_settle_gap_pct"] = supply_gap
     for lead, ratio in ratios.items():
         figures[f"clip_ratio_{lead:.1f}ns".replace(".", "p")] = ratio
-
-    # Heat the part calibrated cold, at the corner where the heated rows apply
-    if corner.name == HEATED_CORNER:
-        figures.update(heated_part(corner, blocks))
 
     # Add the noise budget at the typical corner, where the jitter row applies
     if corner.name == "tt":

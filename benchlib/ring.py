@@ -12,6 +12,7 @@ from benchlib.spice import run_deck
 
 VVIRT_GUESS = 0.6
 BAND_TOLERANCE = 4 / 3
+BAND_TIE = 26 / 25
 
 # Ring probe runs
 BANDS_NS = 30
@@ -186,16 +187,24 @@ def band_table(corner, target_hz, prefix="", table=None):
     return table
 
 
-def nearest_band(table, target_hz, tolerance=BAND_TOLERANCE):
-    """Code nearest the target in ratio, the high range (codes from RANGE_HIGH) weighed only
-    where low band 0 falls short of the target by more than the tolerance."""
+def search_rank(frequency, target, tolerance, tie):
+    """Rank of a code in the band search: its ratio to the target, less the tie margin where it
+    runs below the target and inside the tolerance."""
+    ratio = max(frequency / target, target / frequency)
+    return ratio / tie if frequency < target and ratio <= tolerance else ratio
+
+
+def nearest_band(table, target_hz, tolerance=BAND_TOLERANCE, tie=BAND_TIE):
+    """Code the band search keeps, the high range (codes from RANGE_HIGH) weighed only where
+    low band 0 falls short of the target by more than the tolerance, and a near tie given to
+    the slower code."""
     if 0 not in table:
         raise BenchError("band table has no low band 0")
     if any(not (math.isfinite(f) and f > 0) for f in table.values()) or not target_hz > 0:
         raise BenchError("band table: frequencies and target must be positive")
     codes = {code: f for code, f in table.items()
              if code < RANGE_HIGH or target_hz / table[0] > tolerance}
-    return min(codes, key=lambda code: abs(math.log(codes[code] / target_hz)))
+    return min(codes, key=lambda code: search_rank(codes[code], target_hz, tolerance, tie))
 
 
 def search_vci(corner, band, target_hz, prefix=""):

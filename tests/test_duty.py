@@ -75,6 +75,18 @@ SS_COLD = {0: 387e6, 1: 237e6, 2: 169e6, 8: 702e6, 9: 444e6, 10: 319e6}
 def test_band_tolerance_is_the_logic_s():
     tolerance = rtl.rtl_parameter("BAND_TOL_NUM") / rtl.rtl_parameter("BAND_TOL_DEN")
     assert ring.BAND_TOLERANCE == pytest.approx(tolerance)
+    tie = rtl.rtl_parameter("BAND_TIE_NUM") / rtl.rtl_parameter("BAND_TIE_DEN")
+    assert ring.BAND_TIE == pytest.approx(tie)
+
+
+def test_nearest_band_gives_a_near_tie_to_the_slower_code():
+    # 1.256 above against 1.259 below: the slower code wins, in either order
+    table = {0: 1.256 * 550e6, 1: 550e6 / 1.259}
+    assert ring.nearest_band(table, 550e6) == 1
+    assert ring.nearest_band(dict(reversed(list(table.items()))), 550e6) == 1
+    # a clear lead above keeps the faster code, and no tie without the margin
+    assert ring.nearest_band({0: 1.10 * 550e6, 1: 550e6 / 1.259}, 550e6) == 0
+    assert ring.nearest_band(table, 550e6, tie=1.0) == 0
 
 
 def test_nearest_band_takes_the_high_range_only_when_band_0_falls_short():
@@ -124,7 +136,8 @@ def test_band_table_runs_what_the_search_weighs_and_reuses_a_table(monkeypatch):
     runs.clear()
     slow = ring.band_table(corner, 150e6, "n8_", fast)
     assert runs == [("n8_bands_slow", [3, 4, 5, 6, 7])]
-    assert ring.nearest_band(slow, 150e6) == 2
+    # 169 MHz is 1.127 above and 130 MHz 1.154 below, within the tie margin, so the slower wins
+    assert ring.nearest_band(slow, 150e6) == 3
     assert sorted(fast) == [0, 1, 2, 8, 9, 10]
 
 

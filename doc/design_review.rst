@@ -487,3 +487,86 @@ findings then worked cases through the changes, which gave H5 to H9.
        logic.
      - ``logic_power`` from the ``flow`` bench's gate-level run in the lock
        case, and the goal ``core_logic_power_mw`` at 12 mW.
+
+Review of the signed-off loop
+-----------------------------
+
+With every row on a bench, the design was read again as a designer reads it,
+against the figures of a clean-clone CI run, and one reviewer worked cases by
+hand through the changed design. That gave J1 to J7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - J1
+     - The budget's ring sits 2.4 dB from the 7.33 kT/P bound of any ring,
+       and the phase-noise plot shows no flicker region.
+     - serious
+     - Check the budget's ring against one transient of the extracted ring
+       with seeded white and flicker sources sized from ``.noise``, print
+       the ring's figure of merit, and print the starving devices' closed
+       form at 100 kHz. The plot's axis had cut the ring's curve at about
+       12 kHz, and the budget's ring already carried the flicker.
+     - The ``model`` bench at tt prints ``ring_l1mhz_isf_dbc`` beside
+       ``ring_l1mhz_transient_dbc`` (within 3 dB, or the budget takes the
+       transient's figure), ``ring_fom_db``, ``ring_bound_l1mhz_dbc`` and
+       ``ring_closed_form_100khz_dbc``.
+   * - J2
+     - The duty rows are taken in bands 1 and 5 at VDD/2, never at 800 MHz
+       and never in the high range that ss_cold uses there.
+     - serious
+     - The duty bench tunes each mismatch sample's ring to the code and
+       ``vci`` that the band search keeps for N = 16 and N = 8.
+     - ``duty_low`` and ``duty_high`` at four corners, eight samples each.
+   * - J3
+     - The heated part at N = 11 locks at ``vci`` = 1.297 V, past the ring
+       table and the integral pump's range, on a band chosen by one count.
+     - serious
+     - A near tie in the band search (within 26/25 in ratio, inside the
+       tolerance) goes to the slower code, whose lock point rises into the
+       span as the part heats.
+     - The ``heated`` bench stops on a heated lock point outside the table
+       and prints ``heated_vci_margin_v``; both nearest codes are run at
+       N = 11; logic bench cases at the switch points.
+   * - J4
+     - The heated part's cold calibration used the hot pumps and
+       capacitors, and its loop dynamics were never checked.
+     - serious
+     - Every block is measured again at -40 C, the model calibrates on
+       those figures, and the codes are forced while the ring heats in lock
+       before a phase step.
+     - ``heated_bw_low``, ``heated_bw_high``, ``heated_peaking`` and
+       ``heated_zero`` at ss_hot. ``heated_bw_low`` misses and stands in
+       ``signoff/pending``.
+   * - J5
+     - The model takes the supply into ``vcp`` only through the VDD/2
+       reset level, and no supply case had met the transistors.
+     - serious
+     - The held deck measures both controls' share of a supply change with
+       their real loads, and the model's filter carries each control's
+       capacitance to ground.
+     - ``vcp_drop_10mhz`` and ``vci_drop_10mhz`` in the ``model`` bench at
+       four corners; ``supply_agreement`` against the transistor loop
+       under the supply sine at ss_cold.
+   * - J6
+     - The README's results table sat past line 60 behind an account of
+       runs.
+     - serious
+     - The README opens with the IP, its diagram and the results table of
+       one named CI run, and the history of runs stays in the failure
+       notes.
+     - Reading the README's first 50 lines.
+   * - J7
+     - At the fast, hot, low-supply crossing the supply TIE reached
+       102.9 ps at N = 14, past the 100 ps stretch row.
+     - margin
+     - Not built yet. The ring's sensitivity in the bands that this
+       crossing keeps, or the loop's rejection at 10 MHz, is still to be
+       changed.
+     - Not run on this version.

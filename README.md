@@ -116,8 +116,10 @@ reference, counts both edges of `fbq` and the edges of `fb` in clock domains of
 their own, and holds its registers on a host clock, so you can read and write
 them while the reference is absent. Both counters' clocks are gated off outside
 the calibration windows, so in lock `fbq` clocks only the gate's three
-flip-flops. Its ports,
-register map, states and timing are in `rtl/README.md`. `make synth` lints it
+flip-flops. The band search keeps the band nearest the target in ratio, but a
+near tie (within 26/25, inside the search's tolerance) goes to the slower band,
+whose lock point rises into the ring's range as a part calibrated cold heats.
+Its ports, register map, states and timing are in `rtl/README.md`. `make synth` lints it
 with Verilator and Icarus and synthesises it with Yosys, and fails on any latch
 or warning.
 
@@ -158,6 +160,13 @@ VDD/2 node as that node follows the supply, fitted at each corner to the
 through the proportional path as well as through the ring. `model/README.md`
 describes its parameters, trace and assertions.
 
+Both controls also have capacitance to ground, so while they float they take a
+share of every supply change against VDD (at 10 MHz about 12 % on `vcp` and
+0.6 % on `vci` at ss_cold). The model carries both, fitted at each corner to
+the held deck of the `model` bench, and the `lock` bench compares its supply
+TIE with the whole transistor loop under the same sine at ss_cold
+(`supply_agreement`).
+
 ## Noise and spurs
 
 ngspice has no periodic noise analysis, and its devices are silent in a
@@ -172,7 +181,7 @@ to 25 MHz at 800 MHz.
 
 | source | how it is estimated |
 |---|---|
-| ring | 24 charge kicks of 2 fC into `s1` and 4 into `vvirt` in one transient of the extracted ring, against the same run without kicks, give the impulse sensitivity. The ring's nodes are then held at 20 points of one cycle, and `.noise` gives each device's white and flicker current into `s1`. White noise is weighted by the sensitivity squared, flicker by the cycle mean of the sensitivity times the device's own noise modulation. A device between `s1` and `vvirt` takes the difference of the two sensitivities. The five stages are taken as alike. The starving devices' noise is referred to `vci` and taken through K_I. |
+| ring | 24 charge kicks of 2 fC into `s1` and 4 into `vvirt` in one transient of the extracted ring, against the same run without kicks, give the impulse sensitivity. The ring's nodes are then held at 20 points of one cycle, and `.noise` gives each device's white and flicker current into `s1`. White noise is weighted by the sensitivity squared, flicker by the cycle mean of the sensitivity times the device's own noise modulation. A device between `s1` and `vvirt` takes the difference of the two sensitivities. The five stages are taken as alike. The starving devices' noise is referred to `vci` and taken through K_I. The ring's L(1 MHz) is checked against one transient of the extracted ring at the same lock point, with seeded noise at every stage gate and on `vci`, beside a noiseless copy of the same deck; beyond 3 dB the budget takes the transient's figure. |
 | pumps | `.noise` with UP and DN on, `vci` and `vcp` held at the lock point, for the detector's reset overlap and width offset each cycle, referred to input timing |
 | bias | the bias current's share of the pump noise, and the VDD/2 node's noise as the idle C2 samples it, acting through K_P |
 | detector | a kit `inv_1` held at its switching point, scaled by the stage count and stage delay of the flip-flops, delay lines and divider's last stages |
@@ -181,7 +190,8 @@ to 25 MHz at 800 MHz.
 
 The budget prints `jitter_rms_ps` with the reference and `jitter_no_ref_ps`
 without it, each source's share, and the free-running ring's L(1 MHz). Its
-decks add 7 ngspice runs and about 97 000 accepted time points at tt. The
+decks add 10 ngspice runs and about 688 000 accepted time points at tt, 590 000 of
+them in the noise transient. The
 `.noise` decks solve with ngspice's default solver, because KLU breaks
 `.noise`. The clock amplifier and the `clkout` buffer are outside the loop and
 are not in the budget.
@@ -368,10 +378,11 @@ only bound in minutes.
 | `vco` | `benches/vco.py`, extracted ring loaded by the pva, a short probe of the band ends, then every band of the low range at three `vci` points and every band of the high range at VDD/2 | `f_low_mhz`, `f_high_mhz`, `overlap_min_pct` (low range over the usable `vci` span), `f_boost_mhz`, `reach_high_pct`, `reach_low_pct`, `step_max`, `order_min`, `target_ratio_max` (both ranges at VDD/2), `kept_ratio_max` (the band that the search keeps), `margin_min_pct`, `power_mw` |
 | `vco gains` | `make vco-gains`, outside CI: the `vco` bench at the four corners, then gains in the bands nearest 400 and 800 MHz and supply steps of 3 % in band 0 and the bands nearest 400 and 800 MHz of each range | the `vco` figures, K_I, K_P, `supply_sens_max`, `supply_sens_boost_max` |
 | `ring` | `benches/ring.sp`, a plain deck in `signoff/ring.toml`: the extracted ring alone in its fastest band at `vci` = 0.45 V and `vcp` at VDD/2, loaded by the tap wire and a kit `inv_2` | `f_top_mhz` |
-| `duty` | `benches/duty.py`, ring driving the pva in band 1 and band 5 at `vci` = `vcp` = VDD/2, eight mismatch samples a corner, duty over 50 cycles after 300 ns of settling | `min_pct`, `max_pct` of `clkout` |
-| `model` | `benches/model.py`: the ring's band table (the high range only where the search can take it), gains, the supply sensitivity in the codes that the search keeps at the table's `vci` points around each lock point (3 % supply steps with both controls following, read over the later half of runs at reltol 1e-5 that double until two lengths agree within 2 %), the pumps, C1, C2, the `vcp` node, the detector's pulse limit, the detector and phase timing and the VDD/2 node's transfer from the supply (`vhalf` deck) measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine; at N = 8 and 16 a 90 mV supply step in lock and back; two more runs at N = 16 with the integral pump 1.25 times its trimmed current stop the reference for 5 us, in lock and inside a ride-through, and start it again; at ss_hot the heated part, which is the ring's table at -40 C (every code, the same header with `.temp -40`), the high-range codes that the cold search keeps measured at the corner with their supply sensitivity, then the model calibrated on the cold table, heated to the corner's table over 400 us in lock and run under the supply sine for N = 11 to 16; at tt the noise budget (see Noise and spurs) | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, `supply_sens_max` (largest supply sensitivity that it measured), trimmed codes, Δcount, `ref_loss_drift_pct` (change of the `fb` period after the 5 us, the worse of both losses), `ref_loss_relock_us`, `step_error_ns`, `step_oe_drops`, `step_restarts`, `step_missing_pulses`, `limit_over_step`, `vhalf_follow_dc`, `vhalf_follow_10mhz`, `vhalf_drop_10mhz`, `supply_settle_gap_pct` (largest gap between the two longest runs of a supply step); at ss_hot `tie_heated_ps`, `heat_oe_drops`, `heat_lock_drops`, `heat_restarts`, `heat_cal_errors`, `heated_supply_sens_max` and the settling gaps of its tables; at tt `jitter_rms_ps`, `jitter_no_ref_ps`, `jitter_ring_ps` and the other sources' shares, `ring_l1mhz_dbc` |
+| `duty` | `benches/duty.py`, eight mismatch samples a corner: on each sample's ring the range, band and `vci` that the band search and the loop keep for N = 16 and N = 8 (the lock bench's tuning without its gains), then the ring driving the pva at each point with `vcp` at VDD/2 and reltol 1e-4, duty over 50 cycles after 300 ns of settling (600 ns, then 1.2 us, while the halves differ by more than 0.3 points) | `min_pct`, `max_pct` of `clkout`, and for each N its duty, frequency, band and `vci`, `tuning_runs`, `tuning_points` |
+| `model` | `benches/model.py`: the ring's band table (the high range only where the search can take it), gains, the supply sensitivity in the codes that the search keeps at the table's `vci` points around each lock point (3 % supply steps with both controls following, read over the later half of runs at reltol 1e-5 that double until two lengths agree within 2 %), the pumps, C1, C2, the `vcp` node, both controls' share of a supply change with their real loads (held deck), the detector's pulse limit, the detector and phase timing and the VDD/2 node's transfer from the supply (`vhalf` deck) measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine; at N = 8 and 16 a 90 mV supply step in lock and back; two more runs at N = 16 with the integral pump 1.25 times its trimmed current stop the reference for 5 us, in lock and inside a ride-through, and start it again; at tt the noise budget (see Noise and spurs) | `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, `supply_sens_max` (largest supply sensitivity that it measured), trimmed codes, Δcount, `ref_loss_drift_pct` (change of the `fb` period after the 5 us, the worse of both losses), `ref_loss_relock_us`, `step_error_ns`, `step_oe_drops`, `step_restarts`, `step_missing_pulses`, `limit_over_step`, `vhalf_follow_dc`, `vhalf_follow_10mhz`, `vhalf_drop_10mhz`, `vcp_follow_dc`, `vcp_follow_10mhz`, `vcp_drop_10mhz`, `vci_drop_10mhz`, `supply_settle_gap_pct` (largest gap between the two longest runs of a supply step); at tt `jitter_rms_ps`, `jitter_no_ref_ps`, `jitter_ring_ps` and the other sources' shares, `ring_l1mhz_dbc` beside `ring_l1mhz_isf_dbc` and `ring_l1mhz_transient_dbc`, `ring_power_mw`, `ring_fom_db`, `ring_bound_l1mhz_dbc`, `ring_l100khz_dbc`, `ring_closed_form_100khz_dbc` |
+| `heated` | `benches/model.py heated`, at ss_hot only (the other corners run nothing): the corner's blocks, then every block again at -40 C on the same header with `.temp -40`; the model calibrates on the cold figures from enable for N = 8 to 16, then runs on the ss_hot figures with those codes forced in manual mode while the ring moves from its -40 C table to its ss_hot table over 400 us in lock, followed by the 0.25 ns step beside a still run and by the supply sine; a heated lock point outside the ring table stops the bench, and at N = 11 both nearest codes are run | `tie_heated_ps`, `heat_oe_drops`, `heat_lock_drops`, `heat_restarts`, `heat_cal_errors`, `heated_vci_margin_v`, `cooled_vci_margin_v`, `heated_bw_min_mhz`, `heated_bw_max_mhz`, `heated_peaking_max_db`, `heated_zero_bw_ratio_max`, `heated_supply_sens_max` |
 | `spur` | `benches/spur.py`, eight mismatch samples a corner: the lock point and gains of the extracted ring at 800 MHz, then the detector, pumps, filter, phases and bias on transistors with the behavioural oscillator, 14 reference cycles from the standing error, 22 where that window has not settled (see Noise and spurs) | `largest_dbc`, `spur_fref_dbc`, `spur_half_dbc`, the same tones through `vcp` and `vci` alone, `standing_error_ps`, `vcp_ripple_mv`, `loop_points` |
-| `lock` | `benches/loop.py lock`, block measurements at the corner, pump codes from the loop equations (with the `vcp` node's carry), the settling run and the transistor run, and the model's response to the same step | `start_error_ns`, `residual_ps`, `count_error`, `correction_sign`, `power_mw`, `agreement_pct` |
+| `lock` | `benches/loop.py lock`, block measurements at the corner, pump codes from the loop equations (with the `vcp` node's carry), the settling run and the transistor run, and the model's response to the same step; at ss_cold the whole transistor loop for 16 reference cycles with and without the 20 mV, 10 MHz supply sine (its amplitude ramped over one ripple period), against the model on the same codes and start, TIE read from the difference over cycles 6 to 16 | `start_error_ns`, `residual_ps`, `count_error`, `correction_sign`, `power_mw`, `agreement_pct`, at ss_cold `supply_tie_transistor_ps`, `supply_tie_model_ps`, `supply_agreement_pct` |
 | `logic` | `benches/logic.py`, run once with no analog corner: the reset test in Icarus, then `pll_ctrl` around the model in 47 self-checking cases (N = 8 to 16 at the ss_cold figures, N = 8, 9 and 16, targets at every band switch point, a random window phase, three calibrations that can't succeed, `NDIV` while locked and out of range, losses of lock ridden through and outlasting the relock window, a slip, a band write in lock, the reference stopped in lock and inside a ride-through, registers with no reference) | `unknown_outputs`, `cases`, `failures`, `cal_fail_cases`, lock times, `icarus_runs` |
 | `flow` | `benches/flow.py`, run once with no analog corner: `flow/run.sh` takes `pll_ctrl` from `rtl/` through the stock OpenROAD flow on sky130hd with the slow and fast Liberty, on two cores (`flow/README.md`), then a gate-level run of the final netlist in the logic bench's lock case at N = 16 and OpenSTA's power at tt with its activity | `route_violations`, `derate_pct`, setup and hold slack at the slow and fast corners (`setup_slack_slow_ns` and the rest), `cells`, `area_um2`, `power_mw` (vectorless, fast corner), `logic_power_mw` and its split, each read from the flow's own logs and reports |
 | `offset` | `make offset`, outside CI: `benches/offset.py` at the lock point of each corner, with the detector, pumps, filter, phases and bias on transistors and `vci` held | the standing error, and its parts from the detector's widths, the pumps with equal pulses and leakage, in fC and ps |

@@ -47,6 +47,8 @@ RING_DRIFT = 0.01
 RING_RETRIES = 2
 SIBLING_PERIODS = 8
 RANGE_MARGIN = 1.05
+# Ranks this close to the first code's may go either way by one count of the search
+RIVAL_MARGIN = 0.03
 
 # Supply steps, read over the later half of runs that double until two agree
 SUPPLY_RUN = 40e-9
@@ -341,6 +343,17 @@ def lock_point(table, target, vdd_nominal, tolerance, tie=None):
     return {"band": band, "vci": vci, "f_hz": f, "k_i": k_i, "k_p": k_p}
 
 
+def rival_codes(table, target, vdd_nominal, tolerance, tie=None):
+    """Codes whose rank lies within RIVAL_MARGIN of the first one's. The logic ranks codes by
+    whole counts, so it can take any of these, and each needs its supply sensitivity."""
+    middle = int(np.argmin(np.abs(np.asarray(table["grid"]) - vdd_nominal / 2)))
+    tie = band_tie() if tie is None else tie
+    ranks = {code: search_rank(table["f"][code][middle], target, tolerance, tie)
+             for code in search_codes(table, target, vdd_nominal, tolerance)}
+    best = min(ranks.values())
+    return sorted(code for code, rank in ranks.items() if rank <= best * (1 + RIVAL_MARGIN))
+
+
 def vci_for(table, band, target, vdd_nominal):
     """The vci at which a code runs the target at vcp = VDD/2."""
     frequencies = table["f"][band]
@@ -435,11 +448,12 @@ def bracket(grid, vci):
 def kept_points(table, codes_of, vdd_nominal, targets):
     """The codes kept for the targets, each with the table points around its lock points.
 
-    codes_of gives the code kept for a target; the lock point's vci is taken on table.
+    codes_of gives the code kept for a target, or a list of codes that it may keep; the lock
+    point's vci is taken on table.
     """
     points = {}
-    for target in targets:
-        code = codes_of(target)
+    for target, code in ((target, code) for target in targets
+                         for code in np.atleast_1d(codes_of(target)).tolist()):
         frequencies, grid = table["f"][code], table["grid"]
         if frequencies[-1] < target < frequencies[0]:
             vci = vci_for(table, code, target, vdd_nominal)
@@ -636,8 +650,8 @@ def measure_blocks(corner, supply=True):
     table = ring_table(corner, grid, groups)
     supply_vci = {}
     if supply:
-        kept = kept_points(table, lambda target: lock_point(table, target, corner.vdd,
-                                                            band_tolerance())["band"],
+        kept = kept_points(table, lambda target: rival_codes(table, target, corner.vdd,
+                                                             band_tolerance()),
                            corner.vdd, [n * REF_HZ for n in N_VALUES])
         with ThreadPoolExecutor(THREADS) as pool:
             supply_vci = supply_over_vci(corner, pool, table, kept)

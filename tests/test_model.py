@@ -916,3 +916,22 @@ def test_model_params_write_the_supply_over_vci_under_the_ring_model_names():
     with pytest.raises(BenchError):
         model_params(Corner(), table, timing, pumps, caps, charges, {"pva": 0.2, "divider": 0.4},
                      vhalf)
+
+
+def test_rival_codes_take_both_sides_of_a_near_tie():
+    # ff_cold at N = 8: 422 MHz is 1.055 above 400 MHz, 363 MHz 1.102 below (1.060 after the tie)
+    table = {"grid": [0.45, 0.945, 1.44], "f": {
+        code: [1.1 * f, f, 0.9 * f] for code, f in
+        enumerate([1153e6, 818e6, 622e6, 506e6, 422e6, 363e6, 318e6, 285e6])}}
+    assert model.rival_codes(table, 400e6, 1.89, 4 / 3, tie=26 / 25) == [4, 5]
+    # a clear lead keeps one code, whichever side it is on
+    assert model.rival_codes(table, 420e6, 1.89, 4 / 3, tie=26 / 25) == [4]
+    assert model.rival_codes(table, 365e6, 1.89, 4 / 3, tie=26 / 25) == [5]
+
+
+def test_kept_points_take_a_list_of_codes():
+    table = ring_table()
+    points = model.kept_points(table, lambda target: [0, 2], 1.8, [1.0e9])
+    assert set(points) == {0, 2}
+    assert points[0] == {1, 2} and points[2] == {0, 1}
+    assert model.kept_points(table, lambda target: 2, 1.8, [1.0e9]) == {2: {0, 1}}

@@ -40,13 +40,15 @@ and the schematic blocks at each corner; the datasheet has every figure.
 | `jitter`, ps rms, estimate (stretch 12) | at most 15 | 2.40 | tt | `model`, noise budget |
 | `supply_tie`, ps (stretch 100) | at most 150 | 77.7 | ss_cold | `model` |
 | `tie_heated`, ps, calibrated at -40 C, heated to ss_hot | at most 150 | 50.2 | ss_hot | `model` |
-| `spur`, dBc, 8 mismatch samples a corner | at most -35 | -48.8 | ss_cold | `spur`, schematic blocks |
+| `spur`, dBc, 8 mismatch samples a corner | at most -35 | -48.8, 31 of 32 samples | ss_cold | `spur`, schematic blocks |
 | `duty_low` / `duty_high`, %, 8 mismatch samples a corner | 47 to 53 | 48.64 / 50.69 | ss_cold / ss_hot | `duty`, extracted ring |
 | `power`, mW, core in lock at 800 MHz | at most 12 | 4.23 | tt | `lock`, transistors |
 | `core_logic_power_mw`, core and `pll_ctrl` in lock | at most 12 | 7.20 | tt | `lock` and `flow` |
 | `model_agreement`, % of the step | at most 20 | 7.69 | ss_cold | `lock` |
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
+The duty points, the supply into the controls and the heated part have changed
+since that run, and the datasheet gives their figures with the runs that made them.
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -351,13 +353,22 @@ CI's work is counted, not timed, because the same commit has taken 31 and
 bench `flow_runs`), and the ring's own deck prints ngspice's accepted time
 points in its log. The table gives the counts of the clean-clone run of commit
 57ea2f5 on an 8-core machine with an empty HOME, which ended after 79 minutes
-with exit status 1 (the `spur` sample described under Status). The install,
+with exit status 1 (the `spur` sample of the failure note on its settling window). The install,
 the build and the tests took about a minute, the spec rows about 60 minutes and
 the four faults 18 minutes. Against the run of commit 1e1f1cf the `model` bench
 grew from 106 to 180 runs, for the supply steps over `vci` at reltol 1e-5 and
 the heated part at ss_hot, and the `flow` bench added its gate-level run. The
 minutes vary about twofold between machines, and CI's own time limit is the
 only bound in minutes.
+
+This version adds work that no whole CI run has counted yet. From the runs named
+in the datasheet: the `duty` bench's tuning and reltol 1e-4 take one ss_cold
+sample to 24 to 26 runs and 137 000 to 172 000 points (about 712 runs and
+3.2 million points at four corners, an estimate); the `heated` bench adds 56
+runs, 469 476 points and 28 Icarus runs at ss_hot; the noise transient adds 3
+runs and 590 538 points at tt; the supply comparison adds about 27 000 points
+to the `lock` bench at ss_cold; and the held deck adds one AC run to each
+corner of the `model` and `lock` benches.
 
 | bench | ngspice runs, four corners | accepted time points, four corners | wall time in that run |
 |---|---|---|---|

@@ -378,19 +378,46 @@ simulated spectrum. Stretch rows are printed and gate nothing.
 The core's power and the logic's power enter the goal `core_logic_power_mw`
 (see Power).
 
-The `tie_heated` and `heat_oe_drops` rows hold a part calibrated at -40 C and
-heated to ss_hot in lock. The model bench at ss_hot measures the ring's table at
--40 C with the ss_hot models and supply, calibrates the model on it, moves the
-ring to its ss_hot table over 400 us in lock and then runs the supply sine.
-At N = 11 to 16 the cold search kept high band 0 at every N, the loop held lock
-through the heating with `oe` high and no restart, and `vci` ended between
-1.080 V (N = 16) and 1.297 V (N = 11). At N = 11 that lies just past the
-table's last point of 1.26 V, where the model extrapolates the ring's
-frequency. The supply TIE after heating was 42.4 to 50.2 ps, and the ring's
-supply sensitivity at the table points around those lock points was 0.23 to
-0.34 (model and extracted ring, same run). The ramp is far faster than a die
-heats, and at 20 us the same case lost lock at every N (the failure note on
-the heated ramp gives the reason).
+### Figures of this version
+
+The table above is the last whole sign-off run. The design has changed since in
+four places, and their figures come from the runs named here. No whole CI run
+of this version had ended when this was written.
+
+| figure | limit | value | corner | run |
+|---|---|---|---|---|
+| `supply_tie`, ps | at most 150 | 59.6 / 95.0 / 94.9 | tt / ss_hot / ss_cold | `model`, partial clean-clone CI run of commit 7523f2f |
+| `limit_over_step` | at least 1.3 | 2.12 / 2.99 / 1.35 | tt / ss_hot / ss_cold | the same run |
+| `bw_low` / `bw_high`, MHz | 2.5 to 5 | 2.64 / 3.99 | ss_hot / tt | the same run |
+| `peaking`, dB / `zero_position` | at most 2 / 0.2 | 1.12 / 0.173 | ss_cold | the same run |
+| `jitter`, ps rms, estimate | at most 15 | 2.40 | tt | the same run, noise budget |
+| `supply_agreement`, % of the transistors' TIE | at most 20 | 8.46 (transistors 80.9 ps, model 74.1 ps) | ss_cold | `signoff sim signoff/pll.toml lock --corner ss_cold` before the merge |
+| `duty_low` / `duty_high`, %, 8 samples | 47 to 53 | 47.85 / 49.39 | ss_cold | `signoff sim -j 2 signoff/pll.toml duty --corner ss_cold --samples 8` before the merge |
+| `duty` at N = 16 and 8, % (one sample) | 47 to 53 | 49.59 and 49.51 / 50.01 and 49.89 / 49.07 and 49.16 | tt / ss_hot / ff_cold | `SEED=1 benches/run_local.sh CORNER python3 benches/duty.py` before the merge |
+| `tie_heated`, ps | at most 150 | 49.1 | ss_hot | `signoff sim signoff/pll.toml model --corner ss_hot` before the heated part had its own bench |
+| `heated_bw_low` / `heated_bw_high`, MHz | 2.5 to 5 | 2.08 (missed) / 2.67 | ss_hot | the same run |
+| `heated_peaking`, dB / `heated_zero` | at most 2 / 0.2 | 0.92 / 0.157 | ss_hot | the same run |
+
+Every figure comes from the real-number model on the extracted ring and the
+schematic blocks, except `duty` (extracted ring and schematic pva) and the
+transistor side of `supply_agreement` (the whole transistor loop with the
+extracted ring). The model bench at ff_cold stopped in that partial CI run
+(see the failure note on the band search's rivals), and the supply TIE at every
+corner rose because both controls now take a share of the supply (the failure
+note on the controls' capacitance to ground).
+
+A part calibrated at -40 C and heated to ss_hot in lock is held by the
+`heated` bench. Every block is measured at -40 C on the ss_hot header, the
+model calibrates on those figures for N = 8 to 16, and the part then runs on
+the ss_hot figures with the calibration's codes while its ring moves from the
+-40 C table to the ss_hot table over 400 us in lock. A 0.25 ns reference step
+and the supply sine follow. In the run above every heated lock point stayed
+inside the ring table (9 mV at N = 12 at the least), lock held with `oe` high,
+and the supply TIE was 49.1 ps. The bandwidth was 2.08 to 2.67 MHz and misses
+2.5 MHz at N = 10, 11 and 14 to 16, because the gain step measures K_P at VDD/2
+on the cold ring and the heated loop sits at higher `vci`, where K_P is lower.
+The row stands in `signoff/pending`. The 400 us ramp is far faster than a die
+heats.
 
 Block figures at the lock point for 800 MHz, from the `lock` bench logs of the
 same CI run (extracted ring, other blocks schematic). Code 8 is band 0 of the

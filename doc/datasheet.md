@@ -388,6 +388,8 @@ of this version had ended when this was written.
 |---|---|---|---|---|
 | `supply_tie`, ps | at most 150 | 59.6 / 95.0 / 94.9 | tt / ss_hot / ss_cold | `model`, partial clean-clone CI run of commit 7523f2f |
 | `limit_over_step` | at least 1.3 | 2.12 / 2.99 / 1.35 | tt / ss_hot / ss_cold | the same run |
+| `supply_tie`, ps / `limit_over_step` | at most 150 / at least 1.3 | 50.3 / 1.66 | ff_cold | `signoff sim signoff/pll.toml model --corner ff_cold` on commit e9c0301 |
+| `bw_low` / `bw_high`, MHz / `peaking`, dB / `zero_position` | 2.5 to 5 / at most 2 / at most 0.2 | 3.39 / 3.84 / 0.95 / 0.143 | ff_cold | the same ff_cold run |
 | `bw_low` / `bw_high`, MHz | 2.5 to 5 | 2.64 / 3.99 | ss_hot / tt | the same run |
 | `peaking`, dB / `zero_position` | at most 2 / 0.2 | 1.12 / 0.173 | ss_cold | the same run |
 | `jitter`, ps rms, estimate | at most 15 | 2.40 | tt | the same run, noise budget |
@@ -402,7 +404,8 @@ Every figure comes from the real-number model on the extracted ring and the
 schematic blocks, except `duty` (extracted ring and schematic pva) and the
 transistor side of `supply_agreement` (the whole transistor loop with the
 extracted ring). The model bench at ff_cold stopped in that partial CI run
-(see the failure note on the band search's rivals), and the supply TIE at every
+(see the failure note on the band search's rivals), and was run again alone
+after the fix, and the supply TIE at every
 corner rose because both controls now take a share of the supply (the failure
 note on the controls' capacitance to ground).
 

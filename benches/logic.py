@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benchlib.bench import ROOT, BenchError  # noqa: E402
+from benchlib.ring import search_rank  # noqa: E402
 from benchlib.rtl import RTL, rtl_parameter  # noqa: E402
 
 BENCH = ROOT / "benches" / "logic"
@@ -236,11 +237,8 @@ def code_ranks(params, n, codes):
     """Order in which the search keeps codes: the ratio to the target, less the tie margin for a
     code below the target and inside the tolerance."""
     target = n / (get(params, "ref_period_ns") * 1e-9)
-    ranks = {}
-    for code, ratio in code_ratios(params, n, codes).items():
-        below = ring_frequency(params, code) < target
-        ranks[code] = ratio / BAND_TIE if below and ratio <= BAND_TOL else ratio
-    return ranks
+    return {code: search_rank(ring_frequency(params, code), target, BAND_TOL, BAND_TIE)
+            for code in codes}
 
 
 def band_ranks(params, n):

@@ -364,8 +364,9 @@ only bound in minutes.
 This version adds work that no whole CI run has counted yet. From the runs named
 in the datasheet: the `duty` bench's tuning and reltol 1e-4 take one ss_cold
 sample to 24 to 26 runs and 137 000 to 172 000 points (about 712 runs and
-3.2 million points at four corners, an estimate); the `heated` bench adds 56
-runs, 469 476 points and 28 Icarus runs at ss_hot; the noise transient adds 3
+3.2 million points at four corners, an estimate); the `heated` bench, which
+measures the corner's blocks again, takes 78 runs and 560 767 points at ss_hot
+(about 17 minutes on four threads here); the noise transient adds 3
 runs and 590 538 points at tt; the supply comparison adds about 27 000 points
 to the `lock` bench at ss_cold; and the held deck adds one AC run to each
 corner of the `model` and `lock` benches.

@@ -396,9 +396,11 @@ of this version had ended when this was written.
 | `supply_agreement`, % of the transistors' TIE | at most 20 | 8.46 (transistors 80.9 ps, model 74.1 ps) | ss_cold | `signoff sim signoff/pll.toml lock --corner ss_cold` before the merge |
 | `duty_low` / `duty_high`, %, 8 samples | 47 to 53 | 47.85 / 49.39 | ss_cold | `signoff sim -j 2 signoff/pll.toml duty --corner ss_cold --samples 8` before the merge |
 | `duty` at N = 16 and 8, % (one sample) | 47 to 53 | 49.59 and 49.51 / 50.01 and 49.89 / 49.07 and 49.16 | tt / ss_hot / ff_cold | `SEED=1 benches/run_local.sh CORNER python3 benches/duty.py` before the merge |
-| `tie_heated`, ps | at most 150 | 49.1 | ss_hot | `signoff sim signoff/pll.toml model --corner ss_hot` before the heated part had its own bench |
-| `heated_bw_low` / `heated_bw_high`, MHz | 2.5 to 5 | 2.08 (missed) / 2.67 | ss_hot | the same run |
-| `heated_peaking`, dB / `heated_zero` | at most 2 / 0.2 | 0.92 / 0.157 | ss_hot | the same run |
+| `tie_heated`, ps | at most 150 | 110.1 (N = 12) | ss_hot | `benches/run_local.sh ss_hot python3 benches/model.py heated` on commit e9c0301 |
+| `heated_bw_low` / `heated_bw_high`, MHz | 2.5 to 5 | 2.08 (missed, N = 16) / 2.67 | ss_hot | the same heated run |
+| `heated_peaking`, dB / `heated_zero` | at most 2 / 0.2 | 0.92 / 0.157 | ss_hot | the same heated run |
+| `duty` at N = 16 and 8, % (sample 3) | 47 to 53 | 49.23 and 49.52 | ff_cold | `SEED=3 benches/run_local.sh ff_cold python3 benches/duty.py` on commit e9c0301 |
+| `power`, mW / `lock_corners` residual, ps | at most 12 / at most 100 | 4.23 / 52.0 | tt | `benches/run_local.sh tt python3 benches/loop.py lock` on commit e9c0301 |
 
 Every figure comes from the real-number model on the extracted ring and the
 schematic blocks, except `duty` (extracted ring and schematic pva) and the
@@ -416,7 +418,9 @@ the ss_hot figures with the calibration's codes while its ring moves from the
 -40 C table to the ss_hot table over 400 us in lock. A 0.25 ns reference step
 and the supply sine follow. In the run above every heated lock point stayed
 inside the ring table (9 mV at N = 12 at the least), lock held with `oe` high,
-and the supply TIE was 49.1 ps. The bandwidth was 2.08 to 2.67 MHz and misses
+and the supply TIE was 84.4 to 110.1 ps. Forced at N = 11, the code that one
+count would have kept without the near tie (high band 0) ends at 1.297 V, 37 mV
+past the table, and the calibration's high band 1 ends at 1.088 V. The bandwidth was 2.08 to 2.67 MHz and misses
 2.5 MHz at N = 10, 11 and 14 to 16, because the gain step measures K_P at VDD/2
 on the cold ring and the heated loop sits at higher `vci`, where K_P is lower.
 The row stands in `signoff/pending`. The 400 us ramp is far faster than a die

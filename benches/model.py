@@ -133,9 +133,14 @@ def check_temperature(corner, name, text):
     wanted = getattr(corner, "temperature", None)
     if wanted is None:
         return
-    found = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    found = deck_temperatures(text)
     if found != {wanted}:
         raise BenchError(f"{name}: the deck ran at {sorted(found)} C, not {wanted:g} C")
+
+
+def deck_temperatures(text):
+    """Temperatures at which an ngspice log says its analyses ran."""
+    return {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
 
 
 def window_frequency(path, start):
@@ -331,13 +336,19 @@ def search_codes(table, target, vdd_nominal, tolerance):
     return list(range(RANGE_HIGH))
 
 
+def search_ranks(table, target, vdd_nominal, tolerance, tie=None):
+    """The search's rank at VDD/2 of each code that it counts, lowest first in its choice."""
+    middle = int(np.argmin(np.abs(np.asarray(table["grid"]) - vdd_nominal / 2)))
+    tie = band_tie() if tie is None else tie
+    return {code: search_rank(table["f"][code][middle], target, tolerance, tie)
+            for code in search_codes(table, target, vdd_nominal, tolerance)}
+
+
 def lock_point(table, target, vdd_nominal, tolerance, tie=None):
     """Code first in the search's rank at VDD/2 among those the search counts, and the vci
     that reaches it."""
-    middle = int(np.argmin(np.abs(np.asarray(table["grid"]) - vdd_nominal / 2)))
-    tie = band_tie() if tie is None else tie
-    band = min(search_codes(table, target, vdd_nominal, tolerance),
-               key=lambda b: search_rank(table["f"][b][middle], target, tolerance, tie))
+    ranks = search_ranks(table, target, vdd_nominal, tolerance, tie)
+    band = min(ranks, key=ranks.get)
     vci = vci_for(table, band, target, vdd_nominal)
     f, k_i, k_p = ring_gains(table, band, vci, vdd_nominal)
     return {"band": band, "vci": vci, "f_hz": f, "k_i": k_i, "k_p": k_p}
@@ -346,10 +357,7 @@ def lock_point(table, target, vdd_nominal, tolerance, tie=None):
 def rival_codes(table, target, vdd_nominal, tolerance, tie=None):
     """Codes whose rank lies within RIVAL_MARGIN of the first one's. The logic ranks codes by
     whole counts, so it can take any of these, and each needs its supply sensitivity."""
-    middle = int(np.argmin(np.abs(np.asarray(table["grid"]) - vdd_nominal / 2)))
-    tie = band_tie() if tie is None else tie
-    ranks = {code: search_rank(table["f"][code][middle], target, tolerance, tie)
-             for code in search_codes(table, target, vdd_nominal, tolerance)}
+    ranks = search_ranks(table, target, vdd_nominal, tolerance, tie)
     best = min(ranks.values())
     return sorted(code for code, rank in ranks.items() if rank <= best * (1 + RIVAL_MARGIN))
 
@@ -877,8 +885,7 @@ def check_temperatures(folder, wanted):
     if not logs:
         raise BenchError(f"no ngspice logs in {folder}")
     for log in logs:
-        found = {float(value) for value in
-                 re.findall(r"Doing analysis at TEMP = (\S+)", log.read_text(errors="replace"))}
+        found = deck_temperatures(log.read_text(errors="replace"))
         if found != {wanted}:
             raise BenchError(f"{log.name}: the deck ran at {sorted(found)} C, not {wanted:g} C")
     return len(logs)

@@ -516,14 +516,19 @@ hand through the changed design. That gave J1 to J7.
      - The ``model`` bench at tt prints ``ring_l1mhz_isf_dbc`` beside
        ``ring_l1mhz_transient_dbc`` (within 3 dB, or the budget takes the
        transient's figure), ``ring_fom_db``, ``ring_bound_l1mhz_dbc`` and
-       ``ring_closed_form_100khz_dbc``.
+       ``ring_closed_form_100khz_dbc``. CI run of commit d174e24:
+       -107.9 (ISF) and -107.3 dBc/Hz (transient) at 1 MHz, figure of merit
+       -162.9 dB, closed form -85.9 against the budget's -84.5 dBc/Hz at
+       100 kHz; the phase-noise plot redrawn from that run.
    * - J2
      - The duty rows are taken in bands 1 and 5 at VDD/2, never at 800 MHz
        and never in the high range that ss_cold uses there.
      - serious
      - The duty bench tunes each mismatch sample's ring to the code and
        ``vci`` that the band search keeps for N = 16 and N = 8.
-     - ``duty_low`` and ``duty_high`` at four corners, eight samples each.
+     - ``duty_low`` and ``duty_high`` at four corners, eight samples each:
+       47.85 to 50.87 % in the CI run of commit d174e24, lowest at ss_cold,
+       N = 16, high range band 0.
    * - J3
      - The heated part at N = 11 locks at ``vci`` = 1.297 V, past the ring
        table and the integral pump's range, on a band chosen by one count.
@@ -533,7 +538,9 @@ hand through the changed design. That gave J1 to J7.
        span as the part heats.
      - The ``heated`` bench stops on a heated lock point outside the table
        and prints ``heated_vci_margin_v``; both nearest codes are run at
-       N = 11; logic bench cases at the switch points.
+       N = 11; logic bench cases at the switch points. CI run of commit
+       d174e24: margin 8.6 mV; at N = 11 code 8 forced ends 37 mV past the
+       table, the kept code 9 ends 0.172 V inside.
    * - J4
      - The heated part's cold calibration used the hot pumps and
        capacitors, and its loop dynamics were never checked.
@@ -542,8 +549,8 @@ hand through the changed design. That gave J1 to J7.
        those figures, and the codes are forced while the ring heats in lock
        before a phase step.
      - ``heated_bw_low``, ``heated_bw_high``, ``heated_peaking`` and
-       ``heated_zero`` at ss_hot. ``heated_bw_low`` misses and stands in
-       ``signoff/pending``.
+       ``heated_zero`` at ss_hot. ``heated_bw_low`` misses (2.08 MHz in the
+       CI run of commit d174e24) and stands in ``signoff/pending``.
    * - J5
      - The model takes the supply into ``vcp`` only through the VDD/2
        reset level, and no supply case had met the transistors.
@@ -553,7 +560,8 @@ hand through the changed design. That gave J1 to J7.
        capacitance to ground.
      - ``vcp_drop_10mhz`` and ``vci_drop_10mhz`` in the ``model`` bench at
        four corners; ``supply_agreement`` against the transistor loop
-       under the supply sine at ss_cold.
+       under the supply sine at ss_cold: 8.46 % in the CI run of commit
+       d174e24.
    * - J6
      - The README's results table sat past line 60 behind an account of
        runs.
@@ -561,7 +569,8 @@ hand through the changed design. That gave J1 to J7.
      - The README opens with the IP, its diagram and the results table of
        one named CI run, and the history of runs stays in the failure
        notes.
-     - Reading the README's first 50 lines.
+     - Reading the README's first 50 lines, which hold the table of the CI
+       run of commit d174e24.
    * - J7
      - At the fast, hot, low-supply crossing the supply TIE reached
        102.9 ps at N = 14, past the 100 ps stretch row.

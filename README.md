@@ -25,7 +25,7 @@ ref --->| pfd  |------>| cp      |------->| ring      |------>| pva      |
                                    +---------------+
 ```
 
-Results of the sign-off run in CI on a clean clone of commit 57ea2f5, worst
+Results of the sign-off run in CI on a clean clone of commit d174e24, worst
 corner of four: `model` is the real-number model fitted to the extracted ring
 and the schematic blocks at each corner; the datasheet has every figure.
 
@@ -33,28 +33,28 @@ and the schematic blocks at each corner; the datasheet has every figure.
 |---|---|---|---|---|
 | `range_low` / `range_high`, MHz | at most 400 / at least 800 | 104.7 / 977.3 | ff_cold / ss_hot | `vco`, extracted ring |
 | `band_overlap`, % | at least 5 | 114.1 | ss_hot | `vco`, extracted ring |
-| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 2.81 / 4.11 | ss_hot / ss_cold | `model` |
-| `peaking`, dB | at most 2 | 1.01 | ss_hot | `model` |
-| `zero_position`, zero over bandwidth | at most 0.2 | 0.160 | ss_hot | `model` |
-| `lock_time`, us | at most 8 | 6.26 | ss_cold | `model` |
+| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 2.64 / 3.99 | ss_hot / tt | `model` |
+| `peaking`, dB / `zero_position`, zero over bandwidth | at most 2 / 0.2 | 1.12 / 0.173 | ss_cold | `model` |
+| `lock_time`, us | at most 8 | 5.82 | ss_cold | `model` |
 | `jitter`, ps rms, estimate (stretch 12) | at most 15 | 2.40 | tt | `model`, noise budget |
-| `supply_tie`, ps (stretch 100) | at most 150 | 77.7 | ss_cold | `model` |
-| `tie_heated`, ps, calibrated at -40 C, heated to ss_hot | at most 150 | 50.2 | ss_hot | `model` |
-| `spur`, dBc, 8 mismatch samples a corner | at most -35 | -48.8, 31 of 32 samples | ss_cold | `spur`, schematic blocks |
-| `duty_low` / `duty_high`, %, 8 mismatch samples a corner | 47 to 53 | 48.64 / 50.69 | ss_cold / ss_hot | `duty`, extracted ring |
+| `supply_tie`, ps (stretch 100) | at most 150 | 94.9 | ss_hot | `model` |
+| `tie_heated`, ps, calibrated at -40 C, heated to ss_hot | at most 150 | 110.1 | ss_hot | `heated`, model |
+| `heated_bw_low` / `heated_bw_high`, MHz | 2.5 to 5 | 2.08 (missed) / 2.67 | ss_hot | `heated`, model |
+| `spur`, dBc, 8 mismatch samples a corner | at most -35 | -48.8 | ss_cold | `spur`, schematic blocks |
+| `duty_low` / `duty_high`, %, 8 samples a corner at N = 16 and 8 | 47 to 53 | 47.85 / 50.87 | ss_cold / ss_hot | `duty`, extracted ring |
 | `power`, mW, core in lock at 800 MHz | at most 12 | 4.23 | tt | `lock`, transistors |
-| `core_logic_power_mw`, core and `pll_ctrl` in lock | at most 12 | 7.20 | tt | `lock` and `flow` |
-| `model_agreement`, % of the step | at most 20 | 7.69 | ss_cold | `lock` |
+| `core_logic_power_mw`, core and `pll_ctrl` in lock | at most 12 | 7.33 | tt | `lock` and `flow` |
+| `model_agreement` / `supply_agreement`, % | at most 20 / 20 | 7.69 / 8.46 | ss_cold | `lock` |
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints.
-The duty points, the supply into the controls and the heated part have changed
-since that run, and the datasheet gives their figures with the runs that made them.
+The run ended with exit status 0: SIGNOFF PASS for the ring and SIGNOFF OPEN
+for the loop, whose one failed row, `heated_bw_low`, stands in
+`signoff/pending`, with every other open item. CI prints that list.
 
 ![Tuning curves](doc/img/tuning.png)
 
 ![Lock transient](doc/img/lock_transient.png)
 
-Both plots come from that CI sign-off run of commit 57ea2f5 (`make plots` redraws them from
+Both plots come from that CI sign-off run of commit d174e24 (`make plots` redraws them from
 `build/signoff/pll`): the tuning curves from the `vco` bench on the extracted
 ring at the four corners, with crosses for the high range at VDD/2 at ss_cold,
 and the lock transient from both runs of the `lock` bench at tt. The bottom
@@ -352,36 +352,27 @@ CI's work is counted, not timed, because the same commit has taken 31 and
 `accepted_points` at its end (the logic bench also `icarus_runs`, the flow
 bench `flow_runs`), and the ring's own deck prints ngspice's accepted time
 points in its log. The table gives the counts of the clean-clone run of commit
-57ea2f5 on an 8-core machine with an empty HOME, which ended after 79 minutes
-with exit status 1 (the `spur` sample of the failure note on its settling window). The install,
-the build and the tests took about a minute, the spec rows about 60 minutes and
-the four faults 18 minutes. Against the run of commit 1e1f1cf the `model` bench
-grew from 106 to 180 runs, for the supply steps over `vci` at reltol 1e-5 and
-the heated part at ss_hot, and the `flow` bench added its gate-level run. The
-minutes vary about twofold between machines, and CI's own time limit is the
-only bound in minutes.
-
-This version adds work that no whole CI run has counted yet. From the runs named
-in the datasheet: the `duty` bench's tuning and reltol 1e-4 take one ss_cold
-sample to 24 to 26 runs and 137 000 to 172 000 points (about 712 runs and
-3.2 million points at four corners, an estimate); the `heated` bench, which
-measures the corner's blocks again, takes 78 runs and 560 767 points at ss_hot
-(about 17 minutes on four threads here); the noise transient adds 3
-runs and 590 538 points at tt; the supply comparison adds about 27 000 points
-to the `lock` bench at ss_cold; and the held deck adds one AC run to each
-corner of the `model` and `lock` benches.
+d174e24 on an 8-core machine with an empty HOME, which ended with exit status 0
+after 124.9 minutes: install, build and tests under half a minute, the spec rows of
+`signoff/pll.toml` 101.1 minutes (6066 s) and its four faults 23.4 minutes
+(1403 s), with `signoff/ring.toml` beside them. The project's CI took 111
+minutes on the same commit. Both are past or near CI's own limit of 120
+minutes, so CI time stands open in `signoff/pending` (see the failure note on
+CI time). The wall times below come from the files' times in
+`build/signoff/pll` of that run.
 
 | bench | ngspice runs, four corners | accepted time points, four corners | wall time in that run |
 |---|---|---|---|
-| `vco` | 20 | 150 341 | 10 minutes for the four corners, beside the `model` bench |
-| `model`, four threads, heated part at ss_hot, noise budget at tt | 180 (39 at tt, 66 at ss_hot) | 1 900 723 (583 729 at tt) | 28 minutes for the four corners |
-| `spur`, eight samples a corner, one thread each | 606 for the 31 samples that ended | 1 523 207 | from 7 to 46 minutes into the run |
-| `duty`, eight samples a corner | 107 | 843 731 | from 41 to 49 minutes into the run |
-| `lock`, settling run beside the transistor run and model fit | 103 | 379 586 | from 47 to 57 minutes into the run |
-| `logic`, no corner | 0 (48 Icarus runs) | 0 | under a minute |
-| `flow`, no corner, two cores, with the gate-level run | 0 (one flow run) | 0 | 12.3 minutes, from 48 minutes into the run |
-| faults (`vco`, `model` at four corners, `logic`) | 161 | 1 489 201 | 18 minutes after the spec rows |
-| `ring` (`signoff/ring.toml`) | one a corner | about 24 000 at tt | under a minute, with DRC, LVS and extraction |
+| `vco` | 20 | 150 393 | from the start to 10 to 13 minutes, beside the `model` bench |
+| `model`, four threads, noise budget and its transient at tt | 154 | 2 401 332 | from the start to 21, 23 and 27 minutes at ss_hot, ss_cold and ff_cold, and to 41 minutes at tt, where the noise transient ran from 27 to 40 |
+| `spur`, eight samples a corner, one thread each | 632 | 1 609 444 | from 10 to 71 minutes |
+| `duty`, eight samples a corner, each tuned for N = 16 and 8 | 708 | 3 184 783 | from 56 to 88 minutes |
+| `lock`, settling run beside the transistor run, model fit and, at ss_cold, the supply comparison | 108 | 405 535 | from 81 to 99 minutes |
+| `logic`, no corner | 0 (48 Icarus runs) | 0 | under a minute, at 84 minutes |
+| `flow`, no corner, two cores, with the gate-level run | 0 (one flow run) | 0 | from 84 to 99 minutes |
+| `heated`, ss_hot only, four threads | 78 | 560 750 | from 85 to 101.5 minutes, the last spec bench to end |
+| faults (`vco` eight times, `model` at four corners, `logic`) | 210 | 2 778 492 | from 101.5 to 124.9 minutes; the `model` runs at ss_hot, ff_cold and ss_cold of `c1_quarter` ran one after another and ended the run |
+| `ring` (`signoff/ring.toml`) | one a corner | 24 009 a corner | under a minute, with DRC, LVS and extraction |
 
 ## Benches
 

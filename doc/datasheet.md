@@ -198,7 +198,7 @@ with every control low, band 7 of the low range, both pump codes 0 and the
 divider at N_CAL = 4. The logic's reset test in Icarus holds `rst_n` low with
 every clock running, with `clk_ref` stopped, and with `clk_ref`, `fb` and `fbq`
 stopped, and found no unknown output after its release (CI sign-off run of
-commit 57ea2f5).
+commit d174e24).
 
 To start the loop, write `NDIV` if N is not 16, then write `CTRL` with enable
 set. The write reaches `PRECHARGE` about 100 ns after the `clk_host` edge that
@@ -243,8 +243,8 @@ windows and 169 (3.4 us) with five. The loop then needs 1 to 3 us to settle and
 show 16 consecutive cycles with `wide` low, depending on the kept code's
 frequency error at VDD/2. In the model with the real `pll_ctrl`, fitted to the
 extracted ring and the other blocks as schematics at each corner, the longest
-time from enable to lock over N = 8 to 16 was 6.26 us, at `ss_cold` (CI
-sign-off run of commit 57ea2f5). The specification allows 8 us.
+time from enable to lock over N = 8 to 16 was 5.82 us, at `ss_cold` (CI
+sign-off run of commit d174e24). The specification allows 8 us.
 
 In manual mode the sequencer goes from precharge straight to `CLOSE` with the
 range and band of `BAND` and the codes of `IP` and `II`, and later writes to
@@ -265,9 +265,9 @@ next 16 clean cycles.
 
 In the model, a 90 mV supply step in lock and back at N = 8 and 16 dropped
 `lock` for a few cycles at every corner, but `oe` never fell and no `clkout`
-pulse was lost (CI sign-off run of commit 57ea2f5). The detector's pulse limit,
-which `lim` keeps on through the ride-through, ended a pulse only after 1.40 to
-3.24 times the largest phase error of that step in the same run.
+pulse was lost (CI sign-off run of commit d174e24). The detector's pulse limit,
+which `lim` keeps on through the ride-through, ended a pulse only after 1.35 to
+2.99 times the largest phase error of that step in the same run.
 
 ### Lasting loss of lock
 
@@ -313,13 +313,14 @@ write `NDIV`. A reference loss inside a ride-through is handled in the same way.
 In the model at N = 16, with the integral pump at 1.25 times its trimmed
 current, the `fb` period moved by at most 0.61 % after 5 us without the
 reference, in lock or inside a ride-through, and the loop locked again at most
-5.34 us after the reference returned (CI sign-off run of commit 57ea2f5).
+5.34 us after the reference returned (CI sign-off run of commit d174e24).
 
 ## Results
 
 The table gives every row of the specification and of the project from the
-sign-off run in CI on a clean clone of commit 57ea2f5 (`signoff run
-signoff/pll.toml`, bench logs under `build/signoff/pll/spec`). Each figure is
+sign-off run in CI on a clean clone of commit d174e24 (`signoff run
+signoff/pll.toml`, bench logs under `build/signoff/pll/spec`), which ended with
+SIGNOFF OPEN: `heated_bw_low` failed and stands in `signoff/pending`. Each figure is
 the worst of its corner, and rows with mismatch give the range over their
 eight samples. The margin is that of the worst corner to the limit. Every
 bench that holds the ring simulates its extraction, and the other analog
@@ -330,86 +331,64 @@ simulated spectrum. Stretch rows are printed and gate nothing.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | margin | source |
 |---|---|---|---|---|---|---|---|
-| `range_low` | at most 400 MHz | 76.45 | 69.13 | 104.7 | 21.44 | 295.3 MHz | `vco`, extracted ring, schematic pva |
+| `range_low` | at most 400 MHz | 76.45 | 69.12 | 104.7 | 21.44 | 295.3 MHz | `vco`, extracted ring, schematic pva |
 | `range_high` | at least 800 MHz | 1344 | 977.3 | 1843 | 1058 | 177.3 MHz | `vco`, extracted ring, schematic pva |
 | `band_overlap` | at least 5 % | 175.9 | 114.1 | 204 | 468.7 | 109.1 % | `vco`, extracted ring, schematic pva |
-| `bw_low` | at least 2.5 MHz | 3.24 | 2.81 | 3.39 | 3.05 | 0.313 MHz | `model` |
-| `bw_high` | at most 5 MHz | 4 | 3.87 | 3.87 | 4.11 | 0.892 MHz | `model` |
-| `peaking` | at most 2 dB | 0.96 | 1.01 | 0.946 | 0.996 | 0.991 dB | `model` |
-| `zero_position` | at most 0.2 | 0.146 | 0.16 | 0.144 | 0.152 | 0.0396 | `model` |
-| `lock_time` | at most 8 us | 5.36 | 5.58 | 5.54 | 6.26 | 1.74 us | `model` |
-| `jitter` | at most 15 ps | 2.4 |  |  |  | 12.6 ps | `model` |
-| `jitter_stretch` (stretch) | at most 12 ps | 2.4 |  |  |  | 9.6 ps | `model` |
-| `supply_tie` | at most 150 ps | 36.63 | 64.48 | 39.91 | 77.67 | 72.33 ps | `model` |
-| `supply_tie_stretch` (stretch) | at most 100 ps | 36.63 | 64.48 | 39.91 | 77.67 | 22.33 ps | `model` |
-| `spur` | at most -35 dBc | -69.3 to -50.6 | -69.5 to -54.5 | -68.0 to -50.6 | -56.7 to -48.8 (7 samples) | 13.8 dBc | `spur`, schematic blocks, extracted-ring gains |
-| `duty_low` | at least 47 % | 49.32 to 49.87 | 49.45 to 50.08 | 48.9 to 49.58 | 48.64 to 49.32 | 1.64 % | `duty`, extracted ring, schematic pva |
-| `duty_high` | at most 53 % | 49.36 to 50.36 | 49.72 to 50.69 | 49.12 to 49.76 | 49.03 to 49.86 | 2.31 % | `duty`, extracted ring, schematic pva |
-| `power` | at most 12 mW | 4.23 |  |  |  | 7.77 mW | `lock`, transistors (extracted ring, schematic blocks) |
+| `bw_low` | at least 2.5 MHz | 3.242 | 2.635 | 3.386 | 3.053 | 0.135 MHz | `model` |
+| `bw_high` | at most 5 MHz | 3.987 | 3.65 | 3.884 | 3.818 | 1.013 MHz | `model` |
+| `peaking` | at most 2 dB | 0.9597 | 1.01 | 0.9463 | 1.116 | 0.884 dB | `model` |
+| `zero_position` | at most 0.2 | 0.1464 | 0.161 | 0.1437 | 0.1726 | 0.0274 | `model` |
+| `lock_time` | at most 8 us | 5.36 | 5.58 | 5.54 | 5.82 | 2.18 us | `model` |
+| `jitter` | at most 15 ps | 2.399 |  |  |  | 12.6 ps | `model` |
+| `jitter_stretch` (stretch) | at most 12 ps | 2.399 |  |  |  | 9.601 ps | `model` |
+| `supply_tie` | at most 150 ps | 59.6 | 94.94 | 50.81 | 94.86 | 55.06 ps | `model` |
+| `supply_tie_stretch` (stretch) | at most 100 ps | 59.6 | 94.94 | 50.81 | 94.86 | 5.06 ps | `model` |
+| `spur` | at most -35 dBc | -69.25 to -50.61 | -69.54 to -54.47 | -68.03 to -50.64 | -56.71 to -48.8 | 13.8 dBc | `spur`, schematic blocks, extracted-ring gains |
+| `duty_low` | at least 47 % | 49.49 to 50.08 | 49.83 to 50.46 | 48.93 to 49.56 | 47.85 to 49.09 | 0.849 % | `duty`, extracted ring, schematic pva |
+| `duty_high` | at most 53 % | 49.54 to 50.33 | 49.86 to 50.87 | 49.22 to 49.68 | 48.63 to 49.39 | 2.133 % | `duty`, extracted ring, schematic pva |
+| `power` | at most 12 mW | 4.229 |  |  |  | 7.771 mW | `lock`, transistors (extracted ring, schematic blocks) |
 | `lock_typical` | at most 100 ps | 51.99 |  |  |  | 48.01 ps | `lock`, transistors (extracted ring, schematic blocks) |
 | `lock_corners` | at most 100 ps | 51.99 | 39.58 | 26.27 | 73.27 | 26.73 ps | `lock`, transistors (extracted ring, schematic blocks) |
 | `lock_count` | at most 0 | 0 | 0 | 0 | 0 | 0 | `lock`, transistors (extracted ring, schematic blocks) |
 | `lock_sign` | at least 1 | 1 | 1 | 1 | 1 | 0 | `lock`, transistors (extracted ring, schematic blocks) |
-| `lock_start` | at least 2 ns | 2.29 | 2.24 | 2.31 | 2.32 | 0.237 ns | `lock`, transistors (extracted ring, schematic blocks) |
-| `model_agreement` | at most 20 % | 4.4 | 5.22 | 4.17 | 7.69 | 12.31 % | `lock`, transistors (extracted ring, schematic blocks) |
+| `lock_start` | at least 2 ns | 2.289 | 2.237 | 2.309 | 2.322 | 0.237 ns | `lock`, transistors (extracted ring, schematic blocks) |
+| `model_agreement` | at most 20 % | 4.4 | 5.224 | 4.167 | 7.692 | 12.31 % | `lock`, transistors (extracted ring, schematic blocks) |
 | `logic_failures` | at most 0 | 0 |  |  |  | 0 | `logic`, RTL around the model |
 | `logic_cases` | at least 10 | 47 |  |  |  | 37 | `logic`, RTL around the model |
 | `logic_cal_fail` | at least 1 | 3 |  |  |  | 2 | `logic`, RTL around the model |
 | `logic_reset` | at most 0 | 0 |  |  |  | 0 | `logic`, RTL around the model |
 | `flow_route` | at most 0 | 0 |  |  |  | 0 | `flow`, routed netlist |
 | `flow_derate` | at least 5 % | 5 |  |  |  | 0 % | `flow`, routed netlist |
-| `setup_slow` | at least 0 ns | 0.21 |  |  |  | 0.21 ns | `flow`, routed netlist |
-| `hold_slow` | at least 0 ns | 0.231 |  |  |  | 0.231 ns | `flow`, routed netlist |
-| `setup_fast` | at least 0 ns | 1.11 |  |  |  | 1.11 ns | `flow`, routed netlist |
-| `hold_fast` | at least 0 ns | 0.0863 |  |  |  | 0.0863 ns | `flow`, routed netlist |
-| `outer_reach_high` | at least 0 % | 101.1 | 53.2 | 164.3 | 8.6 | 8.6 % | `vco`, extracted ring, schematic pva |
+| `setup_slow` | at least 0 ns | 0.1266 |  |  |  | 0.1266 ns | `flow`, routed netlist |
+| `hold_slow` | at least 0 ns | 0.2952 |  |  |  | 0.2952 ns | `flow`, routed netlist |
+| `setup_fast` | at least 0 ns | 1.128 |  |  |  | 1.128 ns | `flow`, routed netlist |
+| `hold_fast` | at least 0 ns | 0.0993 |  |  |  | 0.0993 ns | `flow`, routed netlist |
+| `outer_reach_high` | at least 0 % | 101.1 | 53.21 | 164.3 | 8.602 | 8.602 % | `vco`, extracted ring, schematic pva |
 | `outer_reach_low` | at least 0 % | 112.7 | 174.1 | 48.02 | 515.9 | 48.02 % | `vco`, extracted ring, schematic pva |
-| `band_step` | at most 1.68 | 1.45 | 1.46 | 1.41 | 1.63 | 0.048 | `vco`, extracted ring, schematic pva |
-| `band_order` | at least 1.05 | 1.12 | 1.12 | 1.12 | 1.13 | 0.067 | `vco`, extracted ring, schematic pva |
-| `band_target` | at most 1.294 | 1.1 | 1.09 | 1.07 | 1.26 | 0.038 | `vco`, extracted ring, schematic pva |
-| `ref_loss_hold` | at most 2 % | 0.477 | 0.454 | 0.614 | 0.57 | 1.39 % | `model` |
-| `ref_loss_relock` | at most 8 us | 4.8 | 5.24 | 4.71 | 5.34 | 2.66 us | `model` |
+| `band_step` | at most 1.68 | 1.453 | 1.462 | 1.412 | 1.632 | 0.048 | `vco`, extracted ring, schematic pva |
+| `band_order` | at least 1.05 | 1.121 | 1.125 | 1.117 | 1.128 | 0.067 | `vco`, extracted ring, schematic pva |
+| `band_target` | at most 1.294 | 1.096 | 1.09 | 1.067 | 1.256 | 0.038 | `vco`, extracted ring, schematic pva |
+| `ref_loss_hold` | at most 2 % | 0.4773 | 0.4539 | 0.6141 | 0.5701 | 1.386 % | `model` |
+| `ref_loss_relock` | at most 8 us | 4.798 | 5.237 | 4.687 | 5.342 | 2.658 us | `model` |
 | `step_oe_drops` | at most 0 | 0 | 0 | 0 | 0 | 0 | `model` |
-| `limit_over_step` | at least 1.3 | 2.23 | 3.24 | 1.74 | 1.4 | 0.1 | `model` |
-| `tie_heated` | at most 150 ps |  | 50.15 |  |  | 99.85 ps | `model` |
-| `heat_oe_drops` | at most 0 |  | 0 |  |  | 0 | `model` |
-| `logic_power` | at most 12 mW | 2.97 |  |  |  | 9.03 mW | `flow`, routed netlist |
+| `limit_over_step` | at least 1.3 | 2.116 | 2.988 | 1.66 | 1.346 | 0.046 | `model` |
+| `tie_heated` | at most 150 ps |  | 110.1 |  |  | 39.9 ps | `heated`, model |
+| `heat_oe_drops` | at most 0 |  | 0 |  |  | 0 | `heated`, model |
+| `heated_bw_low` | at least 2.5 MHz |  | 2.075 |  |  | missed by 0.425 MHz | `heated`, model |
+| `heated_bw_high` | at most 5 MHz |  | 2.666 |  |  | 2.334 MHz | `heated`, model |
+| `heated_peaking` | at most 2 dB |  | 0.9194 |  |  | 1.081 dB | `heated`, model |
+| `heated_zero` | at most 0.2 |  | 0.1573 |  |  | 0.0427 | `heated`, model |
+| `supply_agreement` | at most 20 % |  |  |  | 8.463 | 11.54 % | `lock`, transistors (extracted ring, schematic blocks) beside `model` |
+| `logic_power` | at most 12 mW | 3.101 |  |  |  | 8.899 mW | `flow`, routed netlist |
 
 The core's power and the logic's power enter the goal `core_logic_power_mw`
 (see Power).
 
-### Figures of this version
-
-The table above is the last whole sign-off run. The design has changed since in
-four places, and their figures come from the runs named here. No whole CI run
-of this version had ended when this was written.
-
-| figure | limit | value | corner | run |
-|---|---|---|---|---|
-| `supply_tie`, ps | at most 150 | 59.6 / 95.0 / 94.9 | tt / ss_hot / ss_cold | `model`, partial clean-clone CI run of commit 7523f2f |
-| `limit_over_step` | at least 1.3 | 2.12 / 2.99 / 1.35 | tt / ss_hot / ss_cold | the same run |
-| `supply_tie`, ps / `limit_over_step` | at most 150 / at least 1.3 | 50.3 / 1.66 | ff_cold | `signoff sim signoff/pll.toml model --corner ff_cold` on commit e9c0301 |
-| `bw_low` / `bw_high`, MHz / `peaking`, dB / `zero_position` | 2.5 to 5 / at most 2 / at most 0.2 | 3.39 / 3.84 / 0.95 / 0.143 | ff_cold | the same ff_cold run |
-| `bw_low` / `bw_high`, MHz | 2.5 to 5 | 2.64 / 3.99 | ss_hot / tt | the same run |
-| `peaking`, dB / `zero_position` | at most 2 / 0.2 | 1.12 / 0.173 | ss_cold | the same run |
-| `jitter`, ps rms, estimate | at most 15 | 2.40 | tt | the same run, noise budget |
-| `supply_agreement`, % of the transistors' TIE | at most 20 | 8.46 (transistors 80.9 ps, model 74.1 ps) | ss_cold | `signoff sim signoff/pll.toml lock --corner ss_cold` before the merge |
-| `duty_low` / `duty_high`, %, 8 samples | 47 to 53 | 47.85 / 49.39 | ss_cold | `signoff sim -j 2 signoff/pll.toml duty --corner ss_cold --samples 8` before the merge |
-| `duty` at N = 16 and 8, % (one sample) | 47 to 53 | 49.59 and 49.51 / 50.01 and 49.89 / 49.07 and 49.16 | tt / ss_hot / ff_cold | `SEED=1 benches/run_local.sh CORNER python3 benches/duty.py` before the merge |
-| `tie_heated`, ps | at most 150 | 110.1 (N = 12) | ss_hot | `benches/run_local.sh ss_hot python3 benches/model.py heated` on commit e9c0301 |
-| `heated_bw_low` / `heated_bw_high`, MHz | 2.5 to 5 | 2.08 (missed, N = 16) / 2.67 | ss_hot | the same heated run |
-| `heated_peaking`, dB / `heated_zero` | at most 2 / 0.2 | 0.92 / 0.157 | ss_hot | the same heated run |
-| `duty` at N = 16 and 8, % (sample 3) | 47 to 53 | 49.23 and 49.52 | ff_cold | `SEED=3 benches/run_local.sh ff_cold python3 benches/duty.py` on commit e9c0301 |
-| `power`, mW / `lock_corners` residual, ps | at most 12 / at most 100 | 4.23 / 52.0 | tt | `benches/run_local.sh tt python3 benches/loop.py lock` on commit e9c0301 |
-
-Every figure comes from the real-number model on the extracted ring and the
-schematic blocks, except `duty` (extracted ring and schematic pva) and the
-transistor side of `supply_agreement` (the whole transistor loop with the
-extracted ring). The model bench at ff_cold stopped in that partial CI run
-(see the failure note on the band search's rivals), and was run again alone
-after the fix, and the supply TIE at every
-corner rose because both controls now take a share of the supply (the failure
-note on the controls' capacitance to ground).
+The `duty` rows are taken at the range, band and `vci` that the band search and
+the loop keep for N = 16 and N = 8 on each sample's own ring: high range band 0
+at N = 16 and low band 0 at N = 8 at ss_cold, where the lowest duty was 47.85 %
+at N = 16 (sample 5). `supply_agreement` compares the model's supply TIE with
+the whole transistor loop's at ss_cold, N = 16, from the same codes and release.
 
 A part calibrated at -40 C and heated to ss_hot in lock is held by the
 `heated` bench. Every block is measured at -40 C on the ss_hot header, the
@@ -418,7 +397,7 @@ the ss_hot figures with the calibration's codes while its ring moves from the
 -40 C table to the ss_hot table over 400 us in lock. A 0.25 ns reference step
 and the supply sine follow. In the run above every heated lock point stayed
 inside the ring table (9 mV at N = 12 at the least), lock held with `oe` high,
-and the supply TIE was 84.4 to 110.1 ps. Forced at N = 11, the code that one
+and the supply TIE was at most 110.1 ps. Forced at N = 11, the code that one
 count would have kept without the near tie (high band 0) ends at 1.297 V, 37 mV
 past the table, and the calibration's high band 1 ends at 1.088 V. The bandwidth was 2.08 to 2.67 MHz and misses
 2.5 MHz at N = 10, 11 and 14 to 16, because the gain step measures K_P at VDD/2
@@ -427,7 +406,7 @@ The row stands in `signoff/pending`. The 400 us ramp is far faster than a die
 heats.
 
 Block figures at the lock point for 800 MHz, from the `lock` bench logs of the
-same CI run (extracted ring, other blocks schematic). Code 8 is band 0 of the
+same CI run of commit d174e24 (extracted ring, other blocks schematic). Code 8 is band 0 of the
 high range.
 
 | figure | tt | ss_hot | ff_cold | ss_cold |
@@ -455,27 +434,27 @@ current, and a positive figure means `fb` late.
 
 Power is stated at tt, as the specification does. The core in lock at
 800 MHz draws 4.23 mW (`lock` bench, transistor run of the whole core with the
-extracted ring). The control logic in lock draws 2.97 mW at tt (`flow` bench):
+extracted ring). The control logic in lock draws 3.10 mW at tt (`flow` bench):
 OpenSTA on the routed netlist and its extracted parasitics with the tt Liberty
 (tt_025C_1v80), and the switching activity of a gate-level run of 2 us of the
 logic bench's lock case at N = 16 after the loop has settled. Both figures come
-from the CI sign-off run of commit 57ea2f5.
+from the CI sign-off run of commit d174e24.
 
 | part | power in lock at tt, mW |
 |---|---|
 | core (`pll_core`) | 4.23 |
-| `pll_ctrl`, sequential | 1.32 |
+| `pll_ctrl`, sequential | 1.36 |
 | `pll_ctrl`, combinational | 0.07 |
-| `pll_ctrl`, clock network | 1.58 |
-| `pll_ctrl`, total | 2.97 |
-| core and logic | 7.20, against 12 |
+| `pll_ctrl`, clock network | 1.67 |
+| `pll_ctrl`, total | 3.10 |
+| core and logic | 7.33, against 12 |
 
 In lock the calibration counters' clocks are gated off, so `fbq` clocks only
 the gate's three flip-flops. The same measurement without the gate gave
 3.55 mW for the logic. Most of what remains is the `clk_ref` domain (about
 350 flip-flops) and the host domain, which the testbench clocks at 77 MHz
 throughout. A functional gate-level run sees no glitches, so the combinational
-share can be a little low. The flow's own `power_mw` (8.80 mW in the same run)
+share can be a little low. The flow's own `power_mw` (9.17 mW in the same run)
 is OpenSTA's vectorless estimate at the fast corner with every clock at its
 constrained rate, and describes no operating state.
 
@@ -485,7 +464,7 @@ constrained rate, and describes no operating state.
 
 The ring's frequency against `vci` with `vcp` at VDD/2, for every band of the
 low range at the four corners, from the `vco` bench on the extracted ring in the
-CI sign-off run of commit 57ea2f5. Crosses mark the bands of the high range at
+CI sign-off run of commit d174e24. Crosses mark the bands of the high range at
 VDD/2 at `ss_cold`, and the shaded strip is the 400 to 800 MHz output range.
 
 ![Lock transient](img/lock_transient.png)
@@ -501,15 +480,19 @@ one follows `vcp` for a reference period while the idle one resets to VDD/2.
 ![Phase noise by source](img/phase_noise.png)
 
 The closed-loop phase noise of each source at `tt`, N = 16, from the noise
-budget of the `model` bench in the CI run of commit 57ea2f5. It is an estimate
+budget of the `model` bench in the CI run of commit d174e24. It is an estimate
 from `.noise` and the extracted ring's impulse sensitivity, not a simulated
-spectrum. The dotted line is the free-running ring.
+spectrum. The dotted line is the free-running ring, the dashed line the
+starving devices' own `.noise` through K_I (the closed form; at 100 kHz it
+reads -85.9 dBc/Hz against the budget's ring at -84.5, and 72 % of its density
+there is flicker), and the diamond the L(1 MHz) of the
+seeded noise transient of the extracted ring, 800 cycles against a quiet twin.
 
 ![Ring layout](img/layout.png)
 
 The ring as drawn in Magic, with its five stages, band capacitors, high current
 range and decoupling capacitor, drawn by `layout/plot.py` from the GDS that
-`layout/ring.tcl` writes at commit 57ea2f5. The picture holds no simulated
+`layout/ring.tcl` writes at commit d174e24. The picture holds no simulated
 figure.
 
 ## Integration notes
@@ -529,7 +512,7 @@ peak-to-peak 10 MHz sine and as a 90 mV step, both in the model.
 The jitter estimate assumes a plain 50 MHz crystal oscillator as the reference,
 at -140 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor. That reference
 contributed 0.31 ps rms of the 2.40 ps rms estimated at `tt` (noise budget,
-`model` bench, CI run of commit 57ea2f5). A noisier reference is not covered.
+`model` bench, CI run of commit d174e24). A noisier reference is not covered.
 In lock the slip windows need exactly 16 `fb` edges in 16 reference cycles. A
 reference that jumps far enough in frequency to break that count is treated as
 a slip (the logic bench checks this with a reference 30 % faster).
@@ -566,6 +549,11 @@ jitter estimate.
 ### Known limits and open items
 
 - The quarter-cycle DLL for strobe centering is later work.
+- A part calibrated at -40 C and heated to `ss_hot` in lock keeps its codes,
+  and its closed-loop bandwidth falls to 2.08 MHz at N = 16, below the 2.5 MHz
+  of `heated_bw_low` (`heated` bench, model, CI run of commit d174e24): the
+  heated loop sits at a higher `vci`, where K_P is lower than at the cold
+  calibration's gain step. The row stands in `signoff/pending`.
 - The high current range's supply sensitivity at VDD/2 reaches 0.79 at `ss_hot`
   and 0.90 at the fast and hot crossing at 1.71 V (`vco` bench with its gains,
   extracted ring, outside CI), because there the ring runs far above 800 MHz

@@ -199,3 +199,53 @@ iterations to clear them. It ended the spec rows 4 minutes after the last
 took 11 to 14 minutes a corner in that run, against 6 to 9 minutes in the run
 of commit 2d504d9. A floorplan or pin-access setting that lets the router
 start with fewer violations is the first thing to try; none was tried here.
+
+## With the duty at the lock codes, the heated bench and the noise transient
+
+The clean-clone CI run of commit d174e24 (8 cores, empty HOME, exit status 0)
+took 124.9 minutes: spec rows of `signoff/pll.toml` 101.1 minutes and its four
+faults 23.4 minutes. The CI run that landed the same commit took 111 minutes.
+Both are past or within 9 minutes of CI's limit of 120 minutes, against 79
+minutes for commit 57ea2f5. From the files' times in `build/signoff/pll`:
+
+| work | counts, four corners | wall time in that run |
+|---|---|---|
+| `model`, four threads | 154 runs, 2 401 332 points | 0.4 to 20.9, 23.4 and 27.3 minutes at ss_hot, ss_cold and ff_cold; at tt to 40.7, of which the supply sensitivity runs took 7 to 24 and the noise transient 27 to 40 |
+| `spur`, 32 samples | 632 runs, 1 609 444 points | 9.6 to 71 minutes |
+| `duty`, 32 samples | 708 runs, 3 184 783 points (848 000 for commit 57ea2f5) | 55.7 to 87.6 minutes, a sample 2 to 10.6 minutes, the longest at ss_cold |
+| `lock` | 108 runs, 405 535 points | 80.7 to 98.8 minutes |
+| `heated`, ss_hot | 78 runs, 560 750 points | 84.8 to 101.5 minutes, the last spec bench |
+| faults | 210 runs, 2 778 492 points | 101.5 to 124.9 minutes |
+
+### Cause
+
+The duty bench's tuning of each sample to its kept codes and its runs at
+reltol 1e-4 took its points from 0.85 to 3.2 million, and the `heated` bench,
+queued after every bench with a locked row, ends the spec rows. In the faults,
+the `c1_quarter` fault ran the `model` bench at ss_hot, ff_cold and ss_cold one
+after another (7.7, 8.7 and 7.0 minutes) beside its tt run (20.1 minutes), so
+that chain, not the tt run's noise transient, ended the run.
+
+### Tried and left out
+
+The noise budget's ring runs (the kicks, `.noise` and the 800-cycle
+transient) need only the ring table and its lock point for N = 16, which the
+table gives before the supply runs, so they were started beside the supply
+and loop runs at tt, with a check that the model locks on the same code within
+5 mV of that `vci` (0.2 mV in the run above). The change and its unit test were
+written and passed `pytest`, but the bench was not run with it: the timeline
+above shows that the `model` run at tt ends neither the spec rows (40.7
+minutes, while `spur` and `duty` run to 88) nor the faults (121.6 against the
+chain's 124.9), and the change moves CPU time without removing any. It was
+taken out again.
+
+### What is left
+
+The machine is busy from start to end, so only less work shortens CI. The
+largest shares are the `model` bench's supply sensitivity runs at reltol 1e-5
+(about 17 of its 41 minutes at tt, and again in the `c1_quarter` fault at
+every corner), the `duty` bench's settling at ss_cold (every N = 16 sample
+runs 300 ns that do not settle, then 600 ns; a preset of the pva's `vb` nearer
+its 800 MHz level would save the first run), and the 32 `spur` samples' ring
+tuning. None of these was changed on this version. CI time stands in
+`signoff/pending` as `ci_time`.

@@ -35,6 +35,12 @@ build/layout/ring.spice: build/layout/ring.gds layout/extract.tcl
 	@rm -rf $@ build/layout/ext
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl < /dev/null
 	@grep -q '^\.subckt ring ' $@ || { echo "no .subckt ring in $@" >&2; rm -f $@; exit 1; }
+	@# Number the coupling capacitors in sorted order, because Magic writes them in the order
+	@# of a hash on memory addresses, and a new order moves the solver's rounding between runs
+	@{ sed '/^C[0-9]/,$$d' $@; grep '^C[0-9]' $@ | cut -d' ' -f2- | LC_ALL=C sort | \
+	  awk '{ print "C" NR - 1, $$0 }'; sed -n '/^\.ends/,$$p' $@; } > $@.sorted
+	@test $$(wc -l < $@) -eq $$(wc -l < $@.sorted) || { echo "capacitor sort lost lines of $@" >&2; exit 1; }
+	@mv $@.sorted $@
 
 test: netlists synth layout
 	$(PYTHON) -m pytest -q tests

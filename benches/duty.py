@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -121,6 +122,14 @@ def circuit(header, netlist, vdd, point, vci, pre_ns, oe_ns=0.0):
     return lines
 
 
+def simulator_errors(text):
+    """Lines of an ngspice log that void its run, with the prompt of pipe mode taken off."""
+    lines = [re.sub(r"^ngspice \d+ -> ", "", line) for line in text.splitlines()]
+    return [line for line in lines
+            if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
+            or "timestep too small" in line.lower()]
+
+
 def run(deck, work):
     """Run one deck, fail on any simulator error, count it and return its CPU seconds."""
     log_path = deck.with_suffix(".log")
@@ -129,9 +138,7 @@ def run(deck, work):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log_path.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
-           or "timestep too small" in line.lower()]
+    bad = simulator_errors(text)
     if result.returncode != 0 or bad:
         fail(f"{deck.name} failed (exit {result.returncode}): {' | '.join(bad[:3])}; see {log_path}")
     try:
@@ -139,6 +146,66 @@ def run(deck, work):
     except measure.MeasureError as error:
         fail(f"{deck.name}: {error}; see {log_path}")
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+class Session:
+    """One ngspice process in pipe mode, which can hold a transient and resume it."""
+
+    def __init__(self, deck, work):
+        self.deck = deck
+        self.log_path = deck.with_suffix(".log")
+        self.text = []
+        self.steps = 0
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=work, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    def send(self, commands):
+        """Run commands, wait for them to end and fail on any simulator error."""
+        self.steps += 1
+        marker = f"duty-step-{self.steps}-done"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.abandon(f"{self.deck.name}: ngspice ended before its commands")
+        for line in self.process.stdout:
+            self.text.append(line)
+            if line.strip() == marker:
+                break
+        else:
+            self.abandon(f"{self.deck.name}: ngspice ended before its commands ended")
+        text = "".join(self.text)
+        self.log_path.write_text(text)
+        bad = simulator_errors(text)
+        if bad:
+            self.abandon(f"{self.deck.name} failed: {' | '.join(bad[:3])}; see {self.log_path}")
+        return text
+
+    def points(self):
+        """Time points accepted so far, from the last 'rusage accept' of the log."""
+        return measure.accepted_points("".join(self.text), transient=True)
+
+    def close(self):
+        """Quit ngspice and count the session as one run."""
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.text.append(self.process.stdout.read())
+        code = self.process.wait()
+        text = "".join(self.text)
+        self.log_path.write_text(text)
+        if code != 0:
+            fail(f"{self.deck.name}: ngspice exited with {code}; see {self.log_path}")
+        try:
+            RUNS.add(text, transient=True)
+        except measure.MeasureError as error:
+            fail(f"{self.deck.name}: {error}; see {self.log_path}")
+
+    def abandon(self, text):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log_path.write_text("".join(self.text))
+        fail(text)
 
 
 def print_runs():
@@ -229,10 +296,6 @@ def probe(header, netlist, work, vdd, corner):
                                f"after {PROBE_TRIES} runs")
 
 
-class Unsettled(measure.MeasureError):
-    """The duty still moves across the window."""
-
-
 def describe(point):
     """Name of a tuned point for the log: N, current range, band within it and vci."""
     code = point["band"]
@@ -254,28 +317,20 @@ def duty_range(duties):
     return measure.worst(duties, "min"), measure.worst(duties, "max")
 
 
-def duty_run(header, netlist, work, vdd, corner, name, point, settle_ns=SETTLE_NS):
-    """Duty of clkout over WINDOW_CYCLES after the preset and the settling time, at a tuned point."""
-    target_mhz = point["target_hz"] / 1e6
-    start_ns = PRESET_NS + settle_ns
-    stop_ns = start_ns + (WINDOW_CYCLES + 3) * 1e3 / target_mhz
-    lines = [f"duty at {describe(point)}, {corner}"]
-    lines += circuit(header, netlist, vdd, point, point["vci"], PRESET_NS)
+def settle_times(target_mhz):
+    """Start and stop (ns) of the window after each settling time, doubled on every retry."""
+    window_ns = (WINDOW_CYCLES + 3) * 1e3 / target_mhz
+    starts = [PRESET_NS + SETTLE_NS * 2 ** attempt for attempt in range(SETTLE_RETRIES + 1)]
+    return [(start, start + window_ns) for start in starts]
 
-    # Tighten reltol, because at the default each cycle's duty scatters by about 0.2 points,
-    # which stirs the duty loop into a wander that the settling check cannot tell from drift
-    lines.append(f".option reltol={DUTY_RELTOL:g}")
-    lines += transient(stop_ns, target_mhz, "v(clkout) v(clkfb) v(xpva.vb) i(vpva)", f"duty_{name}.txt")
-    deck = work / f"duty_{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log(f"{describe(point)}, vcp {vdd / 2:.3f} V, {stop_ns:.0f} ns")
-    cpu = run(deck, work)
 
-    # Read the window after settling
-    data = measure.read_wrdata(work / f"duty_{name}.txt")
+def duty_window(data, vdd, name, point, start_ns, stop_ns):
+    """Duty, halves, frequency, gap, pva power and vb swing over the window from start_ns."""
     t = data["time"]
     if t[-1] < stop_ns * 1e-9 * 0.999:
         raise measure.MeasureError(f"{name}: run stopped at {t[-1]:.3e} s")
+    if t[-1] > stop_ns * 1e-9 * 1.001:
+        raise measure.MeasureError(f"{name}: run went on to {t[-1]:.3e} s, past the window")
     level = vdd / 2
     window = t >= start_ns * 1e-9
     rises = measure.crossings(t[window], data["v(clkout)"][window], level)
@@ -297,33 +352,70 @@ def duty_run(header, netlist, work, vdd, corner, name, point, settle_ns=SETTLE_N
         raise measure.MeasureError(f"{name}: no pva supply current in the run")
     power = -measure.average_power_w(t, current, vdd, start_ns * 1e-9, t[-1]) * 1e3
     vb = data["v(xpva.vb)"][window]
-    log(f"  f = {freq:.1f} MHz against {target_mhz:.0f} MHz tuned ({gap:+.2f} %), duty = {duty:.3f} % "
-        f"over {rises.size - 1} cycles (halves {halves[0]:.3f} and {halves[1]:.3f}), pva {power:.2f} mW, "
-        f"vb moves {(vb.max() - vb.min()) * 1e3:.1f} mV, {cpu:.0f} s CPU")
-    if abs(halves[1] - halves[0]) > HALVES_LIMIT_PCT:
-        raise Unsettled(f"{name}: duty still moving, halves differ by "
-                        f"{abs(halves[1] - halves[0]):.3f} points")
+    return {"duty": duty, "halves": halves, "freq": freq, "gap": gap, "power": power,
+            "vb_mv": (vb.max() - vb.min()) * 1e3, "cycles": rises.size - 1}
+
+
+def settled_duty(header, netlist, work, vdd, corner, name, point):
+    """Duty of clkout over WINDOW_CYCLES after the preset and the settling time, at a tuned point.
+
+    A window whose duty still moves is read again after twice the settling time, at most
+    SETTLE_RETRIES times.
+    """
+    target_mhz = point["target_hz"] / 1e6
+    times = settle_times(target_mhz)
+    lines = [f"duty at {describe(point)}, {corner}"]
+    lines += circuit(header, netlist, vdd, point, point["vci"], PRESET_NS)
+
+    # Tighten reltol, because at the default each cycle's duty scatters by about 0.2 points,
+    # which stirs the duty loop into a wander that the settling check cannot tell from drift
+    lines.append(f".option reltol={DUTY_RELTOL:g}")
+    lines += [".save v(clkout) v(clkfb) v(xpva.vb) i(vpva)", ".end"]
+    deck = work / f"duty_{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log(f"{describe(point)}, vcp {vdd / 2:.3f} V, windows ending at "
+        + ", ".join(f"{stop:.0f}" for _, stop in times) + " ns")
+
+    # Run one transient to the last window's end and hold it after each window, so that a
+    # retry goes on from where the last one stopped. The stepping up to each window is that
+    # of a run which ends there, because the stop time only adds its own breakpoint.
+    step_ps = 1e6 / target_mhz / STEPS_PER_PERIOD
+    data_name = f"duty_{name}.txt"
+    session = Session(deck, work)
+    session.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"])
+    for attempt, (start_ns, stop_ns) in enumerate(times):
+        last = attempt == len(times) - 1
+        hold = [] if last else [f"stop when time > {stop_ns:.3f}n"]
+        if attempt == 0:
+            go = hold + [f"tran {step_ps:.2f}p {times[-1][1]:.1f}n 0 {step_ps:.2f}p"]
+        else:
+            go = ["delete all"] + hold + ["resume"]
+        session.send(go + [f"wrdata {data_name} v(clkout) v(clkfb) v(xpva.vb) i(vpva)", "rusage accept"])
+        try:
+            found = duty_window(measure.read_wrdata(work / data_name), vdd, name, point, start_ns, stop_ns)
+        except measure.MeasureError as error:
+            session.abandon(str(error))
+        halves = found["halves"]
+        log(f"  after {start_ns - PRESET_NS:.0f} ns: f = {found['freq']:.1f} MHz against {target_mhz:.0f} MHz "
+            f"tuned ({found['gap']:+.2f} %), duty = {found['duty']:.3f} % over {found['cycles']} cycles "
+            f"(halves {halves[0]:.3f} and {halves[1]:.3f}), pva {found['power']:.2f} mW, "
+            f"vb moves {found['vb_mv']:.1f} mV, {session.points()} time points so far")
+        if abs(halves[1] - halves[0]) <= HALVES_LIMIT_PCT:
+            break
+        if last:
+            session.abandon(f"{name}: duty still moving, halves differ by {abs(halves[1] - halves[0]):.3f} "
+                            f"points after {start_ns - PRESET_NS:.0f} ns")
+        log(f"  duty still moving, halves differ by {abs(halves[1] - halves[0]):.3f} points; "
+            f"going on to {times[attempt + 1][1]:.0f} ns")
+    session.close()
 
     # The duty deck's tap wire and output loads differ from the tuning fixture's, which puts
     # it about 0.6 % below the target. Fail a gap of more than 2 %, because then the deck
     # is not at the code and vci that the tuning kept.
-    if abs(gap) > FREQUENCY_GAP_PCT:
-        raise measure.MeasureError(f"{name}: the ring ran at {freq:.1f} MHz, {gap:+.2f} % from the "
-                                   f"tuned {target_mhz:.0f} MHz, so the deck is not at the tuned point")
-    return duty, freq
-
-
-def settled_duty(header, netlist, work, vdd, corner, name, point):
-    """Duty run, rerun with twice the settling time while the duty still moves."""
-    settle_ns = SETTLE_NS
-    for attempt in range(SETTLE_RETRIES + 1):
-        try:
-            return duty_run(header, netlist, work, vdd, corner, name, point, settle_ns)
-        except Unsettled as error:
-            if attempt == SETTLE_RETRIES:
-                raise
-            settle_ns *= 2
-            log(f"{error}; running again with {settle_ns:.0f} ns to settle")
+    if abs(found["gap"]) > FREQUENCY_GAP_PCT:
+        raise measure.MeasureError(f"{name}: the ring ran at {found['freq']:.1f} MHz, {found['gap']:+.2f} % "
+                                   f"from the tuned {target_mhz:.0f} MHz, so the deck is not at the tuned point")
+    return found["duty"], found["freq"]
 
 
 def tuned_points(vdd):

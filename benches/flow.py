@@ -18,7 +18,7 @@ CHECKS = ("setup", "hold")
 CORNER_LIBERTY = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
 
 # Power in lock: the final netlist at tt in the logic bench's lock case at N = 16, where fbq runs
-# fastest, with the model core at the nominal figures
+# fastest, with the model core at the nominal figures and the DLL locked on the bench's stand-in
 POWER_SCRIPT = ROOT / "flow" / "lock_power.tcl"
 LOCK_BENCH = ROOT / "benches" / "logic"
 LOCK_PARAMS = ROOT / "tests" / "cases" / "logic_nominal.txt"
@@ -308,7 +308,7 @@ def run_lock_power(folder):
     netlist = results / "6_final.v"
     spef = results / "6_final.spef"
     sources = ([MODEL / f"{block}.sv" for block in MODEL_BLOCKS]
-               + [LOCK_BENCH / "activity_tb.sv", netlist,
+               + [LOCK_BENCH / "dll_core_model.sv", LOCK_BENCH / "activity_tb.sv", netlist,
                   cells / "verilog" / "primitives.v", cells / "verilog" / "sky130_fd_sc_hd.v"])
     for path in sources + [spef, LOCK_PARAMS, POWER_SCRIPT, cells / "lib" / TT_LIBERTY]:
         if not path.is_file():

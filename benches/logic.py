@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benchlib.bench import ROOT, BenchError  # noqa: E402
 from benchlib.ring import search_rank  # noqa: E402
-from benchlib.rtl import RTL, rtl_parameter  # noqa: E402
+from benchlib.rtl import RTL, read_start_bands, rtl_parameter  # noqa: E402
 
 BENCH = ROOT / "benches" / "logic"
 NOMINAL = ROOT / "tests" / "cases" / "logic_nominal.txt"
@@ -23,6 +23,7 @@ MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 MODEL = ROOT / "model"
 MODEL_BLOCKS = ("params", "pfd", "cp", "phases", "srlf", "ring", "pva", "divider", "pll_core",
                 "host_bus")
+DLL_CORE = BENCH / "dll_core_model.sv"
 
 
 # Constants of pll_ctrl at its defaults
@@ -47,7 +48,7 @@ FLAG_CLEAR, FLAG_SET, FLAG_EITHER = 0, 1, 2
 
 RESET_OUTPUTS = ("host_rdata", "en_bias", "pre", "pfd_en", "ph_run", "ph_sel", "cal_up", "cal_dn",
                  "oe", "range", "band", "ip", "ii", "nload", "hold", "lim", "lock", "cal_error",
-                 "lost", "ref_lost")
+                 "lost", "ref_lost", "dll_en", "dll_pre", "dband", "dll_lock", "dll_error")
 RESET_SCENARIOS = ("running", "ref_stopped", "ref_fb_stopped")
 RESET_MOMENTS = ("held", "released", "later")
 
@@ -329,6 +330,32 @@ def slowest_scale(params, n, shortfall):
     return target / (shortfall * max(ring_frequency(params, code) for code in range(CODES)))
 
 
+# Strobe DLL
+# Four-cell delay of each band of the stand-in for dll_core at its minimum-delay end, and the span
+# of a band over the control
+DLL_MIN_NS = (0.60, 1.05, 1.45, 2.20)
+DLL_SPAN = 2.2
+DLL_EARLY = 0.8
+
+# Delays scaled so far that band 0 at N = 16 is longer than 0.8 T
+DLL_SLOW_SCALE = 1.8
+
+# Wide compares per thousand in the noisy case, a tenth of it in its second part
+DLL_NOISE = 250
+
+
+def dll_band(n, start, min_ns, ref_period_ns):
+    """Band that the check releases: from the start band, faster until the line's minimum delay
+    is under 0.8 T. None where band 0 is still too long."""
+    period = ref_period_ns / n
+    band = start
+    while min_ns[band] >= DLL_EARLY * period:
+        if band == 0:
+            return None
+        band -= 1
+    return band
+
+
 # Cases
 SWITCH_N = (16, 15, 13, 12, 10, 9, 8)
 
@@ -430,6 +457,29 @@ def case_list(nominal, ss_hot, ss_cold):
     add("manual_band", band_params, 12, band=MANUAL_SWITCH, band2=MANUAL_SWITCH + 1, ip=manual_ip,
         ii=manual_ii)
 
+    # Strobe DLL behind the locked PLL, with the stand-in's band delays
+    starts = read_start_bands()
+    ref_period_ns = get(nominal, "ref_period_ns")
+
+    def dll_arguments(n, scale=1.0):
+        min_ns = [scale * delay for delay in DLL_MIN_NS]
+        band = dll_band(n, starts[n], min_ns, ref_period_ns)
+        if band is not None and DLL_SPAN * min_ns[band] < ref_period_ns / n:
+            raise BenchError(f"the stand-in's band {band} can't reach one period at N = {n}")
+        arguments = {"dll_start": starts[n], "dll_band": 0 if band is None else band,
+                     "dll_error": int(band is None)}
+        arguments.update({f"dmin{b}": delay for b, delay in enumerate(min_ns)})
+        return arguments
+
+    for n in (8, 12, 16):
+        add(f"dll_n{n}", nominal, n, "dll_band", **dll_arguments(n))
+    add("dll_band_slow", nominal, 16, "dll_band", **dll_arguments(16, DLL_SLOW_SCALE))
+    add("dll_ndiv", nominal, 8, n2=16, dll_band2=dll_arguments(16)["dll_band"],
+        **dll_arguments(8))
+    add("dll_noisy", nominal, 12, seed=11, dll_noise=DLL_NOISE, **dll_arguments(12))
+    add("dll_tick_stop", nominal, 16, **dll_arguments(16))
+    add("dll_manual", nominal, 12, dll_manual=1, **dll_arguments(12))
+
     # Cases that must fail calibration really can't pass it
     for case in cases:
         if not case["calibrates"]:
@@ -451,6 +501,9 @@ def parse_case(name, text, rails=False):
     flagged = None
     checks = []
     notes = []
+    dll_lock_us = []
+    dll_bands = []
+    dll_flagged = None
     for line in text.splitlines():
         words = line.split()
         if not words or words[0] == "Time:":
@@ -467,18 +520,35 @@ def parse_case(name, text, rails=False):
             if len(words) != 3 or words[1] != name or words[2] not in ("flagged", "missed"):
                 raise BenchError(f"case {name}: bad calfail line {line!r}")
             flagged = words[2] == "flagged"
+        elif words[0] == "dll_lock_us":
+            if len(words) != 3 or words[1] != name:
+                raise BenchError(f"case {name}: bad DLL lock line {line!r}")
+            try:
+                dll_lock_us.append(float(words[2]))
+            except ValueError:
+                raise BenchError(f"case {name}: bad DLL lock line {line!r}") from None
+        elif words[0] == "dll_band":
+            if (len(words) != 4 or words[1] != name or words[2] not in ("0", "1", "2", "3")
+                    or not words[3].isdigit()):
+                raise BenchError(f"case {name}: bad DLL band line {line!r}")
+            dll_bands.append(int(words[2]))
+        elif words[0] == "dll_error":
+            if len(words) != 3 or words[1] != name or words[2] not in ("flagged", "missed"):
+                raise BenchError(f"case {name}: bad DLL error line {line!r}")
+            dll_flagged = words[2] == "flagged"
         elif words[0] == "check":
             checks.append(line)
         elif words[0] == "ERROR:":
             (notes if rails and "outside the rails" in line else checks).append(line)
-        elif words[0] not in ("calibration", "dropped", "relock", "held"):
+        elif words[0] not in ("calibration", "dropped", "relock", "held", "dll"):
             raise BenchError(f"case {name}: unparsed line {line!r}")
     if result is None:
         raise BenchError(f"case {name}: no result line")
     if result == "pass" and any(line.startswith("check") for line in checks):
         raise BenchError(f"case {name}: passed with failed checks")
     return {"passed": result == "pass" and not checks, "lock_us": lock_us, "flagged": flagged,
-            "checks": checks, "notes": notes}
+            "checks": checks, "notes": notes, "dll_lock_us": dll_lock_us, "dll_bands": dll_bands,
+            "dll_flagged": dll_flagged}
 
 
 def run_case(image, folder, case):
@@ -546,7 +616,7 @@ def logic_bench():
             raise BenchError(f"missing model block {path}")
     say("compiling the bench around the real-number model")
     compile_bench(image, "logic_tb", sorted(RTL.glob("*.sv")) + blocks
-                  + [BENCH / "logic_tb.sv"])
+                  + [DLL_CORE, BENCH / "logic_tb.sv"])
     say(f"running {len(cases)} cases, {len(misses)} of them listed as known misses")
     workers = min(4, os.cpu_count() or 1)
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -574,6 +644,19 @@ def logic_bench():
     for case, result in zip(cases, results):
         if case["name"] in shown and result["lock_us"]:
             print(f"lock_us_{case['name']} = {result['lock_us'][0]:.3f}")
+
+    # Strobe DLL: bands kept, lock times from the PLL's lock, and errors flagged
+    print(f"dll_error_cases = {sum(1 for r in results if r['passed'] and r['dll_flagged'])}")
+    for case, result in zip(cases, results):
+        name = case["name"]
+        if name in ("dll_n8", "dll_n12", "dll_n16") and result["dll_bands"]:
+            print(f"dll_band_{name} = {result['dll_bands'][0]}")
+        if name == "dll_noisy" and result["dll_lock_us"]:
+            print(f"dll_quiet_lock_us_{name} = {result['dll_lock_us'][0]:.3f}")
+        elif result["dll_lock_us"] and result["dll_lock_us"][0] >= 0:
+            print(f"dll_lock_us_{name} = {result['dll_lock_us'][0]:.3f}")
+        if name == "dll_ndiv" and len(result["dll_lock_us"]) > 1:
+            print(f"dll_relock_us_{name} = {result['dll_lock_us'][1]:.3f}")
 
 
 def main():

@@ -97,7 +97,9 @@ say = speaker("model")
 def ring_deck(corner, name, points, options=()):
     """Ring loaded by pva; one transient for each point, each with its own length.
 
-    A point is a dict with band, vci, vcp, vdd and stop; each gets frequency and pva_delay.
+    A point is a dict with band, vci, vcp, vdd and stop; each gets frequency and pva_delay. A
+    point with a window start gets its frequency from there to the end, and early_frequency
+    from half that start to the start.
     """
     lines = ring_fixture(corner, f"ring table {name}")
     control = lines.index(".control")
@@ -123,6 +125,8 @@ def ring_deck(corner, name, points, options=()):
     for point, output in zip(points, outputs):
         if "window" in point:
             point["frequency"] = window_frequency(corner.work / output, point["window"])
+            point["early_frequency"] = window_frequency(corner.work / output, point["window"] / 2,
+                                                        point["window"])
             point["pva_delay"] = None
         else:
             point["frequency"], point["pva_delay"] = ring_frequency_of(corner.work / output)
@@ -143,18 +147,19 @@ def deck_temperatures(text):
     return {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
 
 
-def window_frequency(path, start):
-    """Frequency from the tap's rising edges after start (s)."""
+def window_frequency(path, start, stop=None):
+    """Frequency from the tap's rising edges after start, up to stop where given (s)."""
     data = measure.read_wrdata(path)
     t, tap = data["time"], data["v(tap)"]
-    late = t >= start
+    stop = math.inf if stop is None else stop
+    late = (t >= start) & (t <= stop)
     if not late.any():
         raise BenchError(f"{path.name}: the run ends before {start * 1e9:.1f} ns")
     low, high = float(tap[late].min()), float(tap[late].max())
     if high - low < 0.15 * (high + low):
         raise BenchError(f"{path.name}: the tap swings only {high - low:.3f} V")
     edges = measure.crossings(t, tap, 0.5 * (low + high), rising=True)
-    edges = edges[edges >= start]
+    edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < RING_EDGES:
         raise BenchError(f"{path.name}: only {edges.size} edges after {start * 1e9:.1f} ns")
     return float((edges.size - 1) / (edges[-1] - edges[0]))
@@ -391,8 +396,8 @@ def supply_pair(corner, code, frequency, length, vci=None):
             for shift in (0.0, dv)]
 
 
-def pair_sensitivity(points):
-    base, stepped = (point["frequency"] for point in points)
+def pair_sensitivity(points, key="frequency"):
+    base, stepped = (point[key] for point in points)
     return (stepped - base) / base / SUPPLY_STEP
 
 
@@ -408,9 +413,12 @@ def settle_code(corner, code, frequency, vci=None, name=None):
     name = name or f"supply{code}"
     lengths = [max(SUPPLY_RUN, SUPPLY_PERIODS / frequency)]
     lengths.append(2 * lengths[0])
-    pairs = [supply_pair(corner, code, frequency, length, vci) for length in lengths]
-    ring_deck(corner, f"{name}_0", pairs[0] + pairs[1], SUPPLY_OPTIONS)
-    values = [pair_sensitivity(pair) for pair in pairs]
+
+    # Read the first length from the first half of the doubled run. ngspice takes the same
+    # steps there as in a run of that length alone, so the edges match to the last bit.
+    pair = supply_pair(corner, code, frequency, lengths[1], vci)
+    ring_deck(corner, f"{name}_0", pair, SUPPLY_OPTIONS)
+    values = [pair_sensitivity(pair, "early_frequency"), pair_sensitivity(pair)]
     for attempt in range(1, SUPPLY_LENGTHENINGS + 2):
         if supply_gap(values[-2], values[-1]) <= SUPPLY_AGREEMENT:
             return {"sensitivity": values[-1], "values": values[-2:], "lengths": lengths[-2:]}
@@ -479,7 +487,7 @@ def report_supply(supply, where=""):
     worst = max(gaps, key=gaps.get)
     label = f"code {worst[0]} at vci point {worst[1]}" if isinstance(worst, tuple) else f"code {worst}"
     lengths = [length for found in supply.values() for length in found["lengths"]]
-    say(f"supply steps{where}: runs of {min(lengths) * 1e9:.0f} to {max(lengths) * 1e9:.0f} ns, "
+    say(f"supply steps{where}: lengths of {min(lengths) * 1e9:.0f} to {max(lengths) * 1e9:.0f} ns, "
         f"the two longest of each code agree within {100 * gaps[worst]:.2f} % ({label}: "
         + " and ".join(f"{value:.4f} over {length * 1e9:.0f} ns" for value, length
                        in zip(supply[worst]["values"], supply[worst]["lengths"])) + ")")

@@ -36,11 +36,14 @@ set_clock_groups -asynchronous -name domains {*}$clock_groups
 # Ports of each domain
 set analog_outputs [get_ports {en_bias pre pfd_en ph_run ph_sel cal_up cal_dn oe range band[*]
                                ip[*] ii[*] nload[*] lim lock cal_error}]
+set dll_outputs [get_ports -quiet {dll_en dll_pre dband[*] dll_lock dll_error}]
 set gated_outputs [get_ports {pfd_en oe lock}]
+set dll_gated_outputs [get_ports -quiet dll_lock]
 set fb_outputs [get_ports -quiet hold]
 set host_inputs [get_ports {host_sel host_write host_addr[*] host_wdata[*]}]
 set host_outputs [get_ports {host_rdata[*] lost ref_lost}]
 set async_inputs [get_ports {rst_n wide}]
+set dll_inputs [get_ports -quiet {early dwide vwin dtick}]
 
 # Drive and load
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
@@ -63,17 +66,29 @@ set_output_delay {*}$host_clock -min 0.0 $host_outputs
 set ref_clock [at_mean_arrival clk_ref]
 set_output_delay {*}$ref_clock -max [expr {$io_share * $ref_period}] $analog_outputs
 set_output_delay {*}$ref_clock -min 0.0 $analog_outputs
+if {[llength $dll_outputs]} {
+    set_output_delay {*}$ref_clock -max [expr {$io_share * $ref_period}] $dll_outputs
+    set_output_delay {*}$ref_clock -min 0.0 $dll_outputs
+}
 
 # The reference-loss gate drives pfd_en, oe and lock from fb too, so those keep a second budget
 set fb_clock [at_mean_arrival fb]
 set_output_delay {*}$fb_clock -max [expr {$io_share * $fb_period}] -add_delay $gated_outputs
 set_output_delay {*}$fb_clock -min 0.0 -add_delay $gated_outputs
+if {[llength $dll_gated_outputs]} {
+    set_output_delay {*}$fb_clock -max [expr {$io_share * $fb_period}] -add_delay $dll_gated_outputs
+    set_output_delay {*}$fb_clock -min 0.0 -add_delay $dll_gated_outputs
+}
 if {[llength $fb_outputs]} {
     set_output_delay {*}$fb_clock -max [expr {$io_share * $fb_period}] $fb_outputs
     set_output_delay {*}$fb_clock -min 0.0 $fb_outputs
 }
 
-# The reset and wide reach only synchronisers and the reset synchronisers' clears, so they are
-# bounded from the pin with no hold check
+# The reset, wide and the DLL's inputs reach only synchronisers and the reset synchronisers'
+# clears, so they are bounded from the pin with no hold check
 set_max_delay 5.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
+if {[llength $dll_inputs]} {
+    set_max_delay 5.0 -ignore_clock_latency -from $dll_inputs
+    set_false_path -hold -from $dll_inputs
+}

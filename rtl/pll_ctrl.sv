@@ -39,7 +39,7 @@ module pll_ctrl #(
   input  logic       clk_host,
   input  logic       host_sel,
   input  logic       host_write,
-  input  logic [2:0] host_addr,
+  input  logic [3:0] host_addr,
   input  logic [7:0] host_wdata,
   output logic [7:0] host_rdata,
 
@@ -59,10 +59,20 @@ module pll_ctrl #(
   output logic       hold,
   output logic       lim,
 
+  input  logic       early,
+  input  logic       dwide,
+  input  logic       vwin,
+  input  logic       dtick,
+  output logic       dll_en,
+  output logic       dll_pre,
+  output logic [1:0] dband,
+
   output logic       lock,
   output logic       cal_error,
   output logic       lost,
-  output logic       ref_lost
+  output logic       ref_lost,
+  output logic       dll_lock,
+  output logic       dll_error
 );
 
   localparam int COUNT_BITS = 10;
@@ -170,13 +180,38 @@ module pll_ctrl #(
   // Return the held C2 to VDD/2 from the same flag, since no reference edge will come
   assign hold = missing;
 
+  // Strobe DLL on the reference, started from the PLL's registered lock and oe
+  logic dll_send, dll_busy, dll_valid, dll_lock_ref;
+  logic [3:0] dll_word, dll_taken;
+
+  bus_sync #(.WIDTH(4)) dll_sync (
+    .source_clk(clk_host), .source_rst_n(rst_host_n),
+    .send(dll_send), .source_data(dll_word), .busy(dll_busy),
+    .dest_clk(clk_ref), .dest_rst_n(rst_ref_n),
+    .dest_valid(dll_valid), .dest_data(dll_taken)
+  );
+
+  dll_ctrl dll (
+    .clk(clk_ref), .rst_n(rst_ref_n),
+    .cfg_valid(dll_valid), .cfg_enable(dll_taken[3]), .cfg_manual(dll_taken[2]),
+    .cfg_band(dll_taken[1:0]),
+    .pll_lock(lock_ref), .pll_oe(oe_ref), .n(n_active),
+    .early(early), .dwide(dwide), .vwin(vwin), .dtick(dtick),
+    .dll_en(dll_en), .dll_pre(dll_pre), .dband(dband),
+    .dll_lock(dll_lock_ref), .dll_error(dll_error)
+  );
+
+  // Gate the DLL's lock like the PLL's, since a lost reference freezes its sequence
+  assign dll_lock = dll_lock_ref && !missing;
+
   // Sequencer status to the host, sent again as soon as the last word is taken
   logic status_busy, status_valid;
-  logic [28:0] status_word;
+  logic [31:0] status_word;
 
-  bus_sync #(.WIDTH(29)) status_sync (
+  bus_sync #(.WIDTH(32)) status_sync (
     .source_clk(clk_ref), .source_rst_n(rst_ref_n),
-    .send(!status_busy), .source_data({range, band, ip, ii, gain, state_code}),
+    .send(!status_busy),
+    .source_data({dll_error, dband, range, band, ip, ii, gain, state_code}),
     .busy(status_busy),
     .dest_clk(clk_host), .dest_rst_n(rst_host_n),
     .dest_valid(status_valid), .dest_data(status_word)
@@ -187,8 +222,10 @@ module pll_ctrl #(
     .host_sel(host_sel), .host_write(host_write), .host_addr(host_addr),
     .host_wdata(host_wdata), .host_rdata(host_rdata),
     .send(config_send), .busy(config_busy), .config_word(config_word),
+    .dll_send(dll_send), .dll_busy(dll_busy), .dll_config_word(dll_word),
     .status_valid(status_valid), .status_word(status_word),
-    .lock_raw(lock_ref), .missing_raw(missing), .cal_error_raw(cal_error),
+    .lock_raw(lock_ref), .dll_lock_raw(dll_lock_ref), .missing_raw(missing),
+    .cal_error_raw(cal_error),
     .loss_gray(loss_gray), .ref_lost_toggle(ref_lost_toggle),
     .lost(lost), .ref_lost(ref_lost)
   );

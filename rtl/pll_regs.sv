@@ -6,7 +6,7 @@ module pll_regs (
   input  logic       rst_n,
   input  logic       host_sel,
   input  logic       host_write,
-  input  logic [2:0] host_addr,
+  input  logic [3:0] host_addr,
   input  logic [7:0] host_wdata,
   output logic [7:0] host_rdata,
 
@@ -15,10 +15,16 @@ module pll_regs (
   input  logic       busy,
   output logic [30:0] config_word,
 
+  // Configuration towards the DLL
+  output logic       dll_send,
+  input  logic       dll_busy,
+  output logic [3:0] dll_config_word,
+
   // Status from the other domains
   input  logic       status_valid,
-  input  logic [28:0] status_word,
+  input  logic [31:0] status_word,
   input  logic       lock_raw,
+  input  logic       dll_lock_raw,
   input  logic       missing_raw,
   input  logic       cal_error_raw,
   input  logic [2:0] loss_gray,
@@ -28,14 +34,16 @@ module pll_regs (
   output logic       ref_lost
 );
 
-  localparam logic [2:0] CTRL = 3'd0;
-  localparam logic [2:0] NDIV = 3'd1;
-  localparam logic [2:0] BAND = 3'd2;
-  localparam logic [2:0] IP = 3'd3;
-  localparam logic [2:0] II = 3'd4;
-  localparam logic [2:0] STATUS = 3'd5;
-  localparam logic [2:0] GAIN = 3'd6;
-  localparam logic [2:0] STATE = 3'd7;
+  localparam logic [3:0] CTRL = 4'd0;
+  localparam logic [3:0] NDIV = 4'd1;
+  localparam logic [3:0] BAND = 4'd2;
+  localparam logic [3:0] IP = 4'd3;
+  localparam logic [3:0] II = 4'd4;
+  localparam logic [3:0] STATUS = 4'd5;
+  localparam logic [3:0] GAIN = 4'd6;
+  localparam logic [3:0] STATE = 4'd7;
+  localparam logic [3:0] DLL_CTRL = 4'd8;
+  localparam logic [3:0] DLL_STATUS = 4'd9;
 
   logic enable, auto_relock, manual;
   logic [3:0] relock;
@@ -44,18 +52,23 @@ module pll_regs (
   logic [6:0] ip;
   logic [5:0] ii;
   logic ndiv_written, enable_written, dirty, ndiv_error;
+  logic dll_enable, dll_manual, dll_dirty;
+  logic [1:0] dll_band;
 
   logic [3:0] band_used;
   logic [6:0] ip_used;
   logic [5:0] ii_used;
   logic [7:0] gain;
   logic [3:0] state;
+  logic [1:0] dll_band_used;
+  logic dll_error;
 
-  logic lock_seen, missing_seen, cal_error_seen, ref_lost_seen, ref_lost_last;
+  logic lock_seen, dll_lock_seen, missing_seen, cal_error_seen, ref_lost_seen, ref_lost_last;
   logic [2:0] loss_seen, loss_last, losses_new, losses;
   logic [3:0] losses_sum;
 
   sync_bit lock_sync (.clk(clk), .rst_n(rst_n), .d(lock_raw), .q(lock_seen));
+  sync_bit dll_lock_sync (.clk(clk), .rst_n(rst_n), .d(dll_lock_raw), .q(dll_lock_seen));
   sync_bit missing_sync (.clk(clk), .rst_n(rst_n), .d(missing_raw), .q(missing_seen));
   sync_bit cal_error_sync (.clk(clk), .rst_n(rst_n), .d(cal_error_raw), .q(cal_error_seen));
   sync_bit ref_lost_sync (.clk(clk), .rst_n(rst_n), .d(ref_lost_toggle), .q(ref_lost_seen));
@@ -78,6 +91,8 @@ module pll_regs (
   assign send = dirty;
   assign config_word = {enable, auto_relock, manual, relock, n, band, ip, ii, ndiv_written,
                         enable_written};
+  assign dll_send = dll_dirty;
+  assign dll_config_word = {dll_enable, dll_manual, dll_band};
 
   // Add the losses since the last sample to the count, which a read of STATUS clears
   assign losses_new = binary(loss_seen) - binary(loss_last);
@@ -98,6 +113,10 @@ module pll_regs (
       enable_written <= 1'b0;
       dirty <= 1'b0;
       ndiv_error <= 1'b0;
+      dll_enable <= 1'b0;
+      dll_manual <= 1'b0;
+      dll_band <= 2'd3;
+      dll_dirty <= 1'b0;
       lost <= 1'b0;
       ref_lost <= 1'b0;
       ref_lost_last <= 1'b0;
@@ -110,6 +129,8 @@ module pll_regs (
         ndiv_written <= 1'b0;
         enable_written <= 1'b0;
       end
+      if (dll_send && !dll_busy)
+        dll_dirty <= 1'b0;
 
       if (writing)
         case (host_addr)
@@ -139,6 +160,12 @@ module pll_regs (
           II: begin
             ii <= host_wdata[5:0];
             dirty <= 1'b1;
+          end
+          DLL_CTRL: begin
+            dll_enable <= host_wdata[0];
+            dll_manual <= host_wdata[1];
+            dll_band <= host_wdata[3:2];
+            dll_dirty <= 1'b1;
           end
           default: ;
         endcase
@@ -171,8 +198,10 @@ module pll_regs (
       ii_used <= '0;
       gain <= '0;
       state <= '0;
+      dll_error <= 1'b0;
+      dll_band_used <= 2'd3;
     end else if (status_valid) begin
-      {band_used, ip_used, ii_used, gain, state} <= status_word;
+      {dll_error, dll_band_used, band_used, ip_used, ii_used, gain, state} <= status_word;
     end
 
   // Read data in the cycle after the access
@@ -190,6 +219,9 @@ module pll_regs (
                                lock_seen && !missing_seen};
         GAIN: host_rdata <= gain;
         STATE: host_rdata <= {4'd0, state};
+        DLL_CTRL: host_rdata <= {4'd0, dll_band, dll_manual, dll_enable};
+        DLL_STATUS: host_rdata <= {4'd0, dll_error, dll_band_used, dll_lock_seen && !missing_seen};
+        default: host_rdata <= '0;
       endcase
 
 endmodule

@@ -192,3 +192,62 @@ def test_deck_places_ring_and_pva_ahead_of_every_other_device():
     assert "xring vdd vss vci vcp range band2 band1 band0 tap ring" in lines
     assert "vrangen range_n 0 dc 0.0000" in lines
     assert "vcisrc vci_src 0 dc 0.81300" in lines
+
+
+# Settling windows
+def test_settling_doubles_and_each_window_holds_its_cycles():
+    times = duty.settle_times(800.0)
+    assert len(times) == duty.SETTLE_RETRIES + 1
+    assert [start for start, _ in times] == pytest.approx([320.0, 620.0, 1220.0])
+    for start, stop in times:
+        assert stop - start == pytest.approx((duty.WINDOW_CYCLES + 3) * 1.25)
+
+
+def test_slower_point_has_a_longer_window():
+    fast, slow = duty.settle_times(800.0), duty.settle_times(400.0)
+    assert [start for start, _ in slow] == [start for start, _ in fast]
+    assert slow[0][1] - slow[0][0] == pytest.approx(2 * (fast[0][1] - fast[0][0]))
+
+
+# Simulator errors
+def test_errors_are_found_behind_the_pipe_prompt():
+    text = "\n".join(["ngspice 6 -> tran 25p 1286n 0 25p", "doAnalyses: pause requested",
+                      "tran simulation interrupted", "ngspice 9 -> Error: no such vector v(xpva.vb)",
+                      "Warning: timestep too small; time = 1e-7"])
+    assert duty.simulator_errors(text) == ["Error: no such vector v(xpva.vb)",
+                                           "Warning: timestep too small; time = 1e-7"]
+
+
+def test_held_and_resumed_run_is_clean():
+    text = "\n".join(["1 : condition met: stop  when time > 3.86e-07", "doAnalyses: pause requested",
+                      "simulation interrupted", "ngspice 12 -> rusage accept", "Accepted timepoints = 25802"])
+    assert duty.simulator_errors(text) == []
+
+
+def clock_run(stop_ns, high_pct, period_ns=1.25, vdd=1.71):
+    """Square clkout and clkfb at a fixed duty, 100 points a period, with a steady pva current."""
+    t = np.arange(0.0, stop_ns * 1e-9, period_ns * 1e-9 / 100)
+    phase = (t / (period_ns * 1e-9)) % 1.0
+    clock = np.where(phase < high_pct / 100, vdd, 0.0)
+    return {"time": t, "v(clkout)": clock, "v(clkfb)": clock, "v(xpva.vb)": np.full(t.size, 0.9),
+            "i(vpva)": np.full(t.size, -0.4e-3)}
+
+
+def test_window_known_answer():
+    point = {"target_hz": 800e6}
+    found = duty.duty_window(clock_run(386.0, 48.0), 1.71, "n16", point, 320.0, 386.0)
+    assert found["duty"] == pytest.approx(48.0, abs=0.2)
+    assert found["halves"][0] == pytest.approx(found["halves"][1], abs=0.1)
+    assert found["freq"] == pytest.approx(800.0, rel=1e-3)
+    assert found["power"] == pytest.approx(1.71 * 0.4, rel=1e-6)
+
+
+def test_window_of_a_run_past_its_stop_fails():
+    # A hold that did not stop the run would put the next windows into this one
+    with pytest.raises(measure.MeasureError, match="past the window"):
+        duty.duty_window(clock_run(686.0, 48.0), 1.71, "n16", {"target_hz": 800e6}, 320.0, 386.0)
+
+
+def test_window_of_a_short_run_fails():
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        duty.duty_window(clock_run(350.0, 48.0), 1.71, "n16", {"target_hz": 800e6}, 320.0, 386.0)

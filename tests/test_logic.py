@@ -364,3 +364,65 @@ def test_tally_keeps_listed_misses_out_of_failures():
     assert counts == {"failures": 2, "listed_misses": 1, "listed_passes": 1, "cal_fail_cases": 1}
     counts = logic.tally(cases, results, {"b": "slow", "e": "slow", "d": "slow"})
     assert counts == {"failures": 1, "listed_misses": 2, "listed_passes": 1, "cal_fail_cases": 1}
+
+
+# Strobe DLL
+def test_start_bands_read(tmp_path):
+    source = tmp_path / "dll_ctrl.sv"
+    source.write_text("module dll_ctrl;\n  localparam logic [17:0] START_BAND = "
+                      "{2'd3, 2'd3, 2'd2, 2'd2, 2'd1, 2'd1, 2'd1, 2'd0, 2'd0};\nendmodule\n")
+    bands = logic.read_start_bands(source)
+    assert bands[16] == 3 and bands[13] == 2 and bands[12] == 1 and bands[8] == 0
+    assert sorted(bands) == list(range(8, 17))
+
+
+def test_start_bands_garbled_fails(tmp_path):
+    source = tmp_path / "dll_ctrl.sv"
+    source.write_text("  localparam logic [17:0] START_BAND = {2'd3, 2'd3, 2'd4, 2'd2, 2'd1, 2'd1, "
+                      "2'd1, 2'd0, 2'd0};\n")
+    with pytest.raises(BenchError):
+        logic.read_start_bands(source)
+    source.write_text("  localparam logic [17:0] START_BAND = {2'd3, 2'd3, 2'd2};\n")
+    with pytest.raises(BenchError):
+        logic.read_start_bands(source)
+    with pytest.raises(BenchError):
+        logic.read_start_bands(tmp_path / "absent.sv")
+
+
+def test_start_bands_in_rtl():
+    assert set(logic.read_start_bands().values()) <= {0, 1, 2, 3}
+
+
+def test_dll_band_steps_until_early():
+    # 0.8 T is 2.0 ns at N = 8, 1.33 ns at N = 12 and 1.0 ns at N = 16
+    min_ns = (0.60, 1.05, 1.45, 2.20)
+    assert [logic.dll_band(n, 3, min_ns, 20.0) for n in (8, 12, 16)] == [2, 1, 0]
+    assert logic.dll_band(16, 3, [1.8 * t for t in min_ns], 20.0) is None
+    assert logic.dll_band(8, 1, min_ns, 20.0) == 1
+
+
+def test_case_dll_log():
+    text = ("lock_us dll_n8 5.303\ndll_band dll_n8 2 1\ndll_lock_us dll_n8 1.800\n"
+            "dll dll_n8: quarter error 0.004 degrees at dll_lock\nresult dll_n8 pass\n")
+    result = logic.parse_case("dll_n8", text)
+    assert result["passed"] and result["dll_bands"] == [2] and result["dll_lock_us"] == [1.8]
+    assert result["dll_flagged"] is None
+    text = "dll_band dll_band_slow 0 3\ndll_error dll_band_slow flagged\nresult dll_band_slow pass\n"
+    assert logic.parse_case("dll_band_slow", text)["dll_flagged"] is True
+
+
+@pytest.mark.parametrize("line", ["dll_band dll_n8 4 1", "dll_band dll_n8 2", "dll_band dll_n9 2 1",
+                                  "dll_lock_us dll_n8 fast", "dll_error dll_n8 maybe"])
+def test_case_dll_garbled_fails(line):
+    with pytest.raises(BenchError):
+        logic.parse_case("dll_n8", f"{line}\nresult dll_n8 pass\n")
+
+
+def test_dll_cases_present():
+    cases = stored_cases()
+    bands = {name: cases[name]["arguments"]["dll_band"] for name in ("dll_n8", "dll_n12", "dll_n16")}
+    assert bands == {"dll_n8": 2, "dll_n12": 1, "dll_n16": 0}
+    assert cases["dll_band_slow"]["arguments"]["dll_error"] == 1
+    assert cases["dll_ndiv"]["arguments"]["n2"] == 16
+    for name in ("dll_noisy", "dll_tick_stop", "dll_manual"):
+        assert cases[name]["arguments"]["dll_error"] == 0

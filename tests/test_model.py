@@ -605,6 +605,20 @@ def test_window_frequency_reads_only_the_later_edges(tmp_path):
     assert model.window_frequency(path, 0.0) < 390e6
 
 
+def test_window_frequency_stops_where_asked(tmp_path):
+    path = two_rate_file(tmp_path / "r.txt", 300e6, 400e6, 20e-9, 40e-9)
+    assert model.window_frequency(path, 2e-9, 19e-9) == pytest.approx(300e6, rel=1e-3)
+    assert model.window_frequency(path, 2e-9) > 330e6
+
+
+def test_supply_runs_read_the_first_length_inside_the_second(monkeypatch):
+    ring = SettlingRing(0.25, 0.01)
+    monkeypatch.setattr(model, "ring_deck", ring)
+    found = model.settle_code(FakeCorner(), 3, 500e6)
+    assert ring.decks == ["supply3_0"] and ring.stops == [[pytest.approx(80e-9)]]
+    assert found["values"] == [pytest.approx(0.25 * (1 - 0.01)), pytest.approx(0.25 * (1 - 0.005))]
+
+
 def test_window_frequency_fails_past_the_run_or_on_a_dead_tap(tmp_path):
     with pytest.raises(BenchError):
         model.window_frequency(two_rate_file(tmp_path / "r.txt", 300e6, 400e6, 10e-9, 20e-9), 19.5e-9)
@@ -633,16 +647,17 @@ class SettlingRing:
     """Fake ring runs whose supply step reads low by a share that halves as the run doubles."""
 
     def __init__(self, settled, first_error):
-        self.settled, self.first_error, self.decks = settled, first_error, []
+        self.settled, self.first_error, self.decks, self.stops = settled, first_error, [], []
 
     def __call__(self, corner, name, points, options=()):
         assert options == model.SUPPLY_OPTIONS
         self.decks.append(name)
+        self.stops.append(sorted({point["stop"] for point in points}))
         for point in points:
             stepped = point["vdd"] > corner.vdd
-            error = self.first_error * model.SUPPLY_RUN / point["stop"]
-            sensitivity = self.settled * (1 - error)
-            point["frequency"] = 500e6 * (1 + sensitivity * model.SUPPLY_STEP * stepped)
+            for key, length in (("frequency", point["stop"]), ("early_frequency", point["stop"] / 2)):
+                sensitivity = self.settled * (1 - self.first_error * model.SUPPLY_RUN / length)
+                point[key] = 500e6 * (1 + sensitivity * model.SUPPLY_STEP * stepped)
 
 
 class FakeCorner:
@@ -654,6 +669,7 @@ def test_supply_runs_double_until_two_lengths_agree(monkeypatch):
     monkeypatch.setattr(model, "ring_deck", ring)
     found = model.settle_code(FakeCorner(), 3, 500e6)
     assert ring.decks == ["supply3_0", "supply3_1"]
+    assert ring.stops == [[pytest.approx(80e-9)], [pytest.approx(160e-9)]]
     assert found["lengths"] == [pytest.approx(80e-9), pytest.approx(160e-9)]
     assert found["sensitivity"] == pytest.approx(0.25 * (1 - 0.06 / 4), rel=1e-6)
 

@@ -6,7 +6,8 @@ module activity_tb;
 
   localparam real HOST_HALF_NS = 6.5;
   localparam real LOCK_LIMIT_US = 14.4;
-  localparam logic [2:0] CTRL = 3'd0, NDIV = 3'd1;
+  localparam logic [2:0] CTRL = 3'd0, NDIV = 3'd1, DLL_CTRL_LOW = 3'd0;
+  localparam real DLL_LIMIT_US = 5.0;
 
   string vcd_path;
   int n;
@@ -27,7 +28,9 @@ module activity_tb;
 
   // Logic and analog core
   logic host_sel, host_write;
-  logic [2:0] host_addr;
+  logic [2:0] host_addr_low;
+  logic [3:0] host_addr;
+  bit host_addr_high = 0;
   logic [7:0] host_wdata, host_rdata;
   logic en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, range;
   logic [2:0] band;
@@ -36,11 +39,17 @@ module activity_tb;
   logic [3:0] nload;
   logic lock, lim, cal_error, lost, ref_lost, hold;
   logic fb, fbq, wide, clkout;
+  logic early, dwide, vwin, dtick, dll_en, dll_pre, dll_lock, dll_error;
+  logic [1:0] dband;
+
+  // The DLL's registers lie above the three address bits of the host model
+  assign host_addr = {host_addr_high, host_addr_low};
 
   pll_ctrl dut (
     .rst_n, .clk_ref(ref_clk), .fb, .fbq, .wide, .clk_host, .host_sel, .host_write, .host_addr,
     .host_wdata, .host_rdata, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe,
-    .range, .band, .ip, .ii, .nload, .hold, .lim, .lock, .cal_error, .lost, .ref_lost
+    .range, .band, .ip, .ii, .nload, .hold, .lim, .early, .dwide, .vwin, .dtick, .dll_en,
+    .dll_pre, .dband, .lock, .cal_error, .lost, .ref_lost, .dll_lock, .dll_error
   );
 
   real vdd = 1.8, vci, vcp;
@@ -50,7 +59,10 @@ module activity_tb;
     .ip, .ii, .nload, .lim, .hold, .vdd, .heat(1.0), .clkout, .fb, .fbq, .wide, .vci, .vcp
   );
 
-  host_bus host (.clk_host, .host_rdata, .host_sel, .host_write, .host_addr, .host_wdata);
+  host_bus host (.clk_host, .host_rdata, .host_sel, .host_write, .host_addr(host_addr_low),
+                 .host_wdata);
+
+  dll_core_model dll_core (.clk(clkout), .dll_en, .dll_pre, .dband, .early, .dwide, .vwin, .dtick);
 
   // Read the block figures once the logic's codes have left x
   initial begin
@@ -83,12 +95,15 @@ module activity_tb;
     if (!$value$plusargs("settle_ns=%f", settle_ns)) $fatal(1, "plusarg +settle_ns missing");
     if (!$value$plusargs("window_ns=%f", window_ns)) $fatal(1, "plusarg +window_ns missing");
 
-    // Reset, then enable at N with auto_relock set
+    // Reset, then enable the DLL, and the PLL at N with auto_relock set
     #1.0 rst_n = 0;
     ref_on = 1;
     repeat (10) @(posedge clk_host);
     rst_n = 1;
     repeat (10) @(posedge clk_host);
+    host_addr_high = 1;
+    write(DLL_CTRL_LOW, 8'd1);
+    host_addr_high = 0;
     write(NDIV, 8'(n));
     write(CTRL, 8'b0100_0011);
     enabled = $realtime;
@@ -101,6 +116,11 @@ module activity_tb;
     end
     locked = $realtime;
     $display("activity: lock %.3f us after enable", (locked - enabled) / 1000.0);
+
+    // Let the DLL lock behind the PLL, so that the dump holds both in lock
+    while (dll_lock !== 1'b1 && $realtime - locked < DLL_LIMIT_US * 1000.0)
+      @(posedge ref_clk or posedge dll_lock);
+    $display("dll: lock %b, %.3f us after the PLL's lock", dll_lock, ($realtime - locked) / 1000.0);
 
     // Dump the locked interval alone, after the loop has settled
     #(settle_ns);

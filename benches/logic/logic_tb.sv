@@ -20,6 +20,7 @@ module logic_tb;
   string case_name, flow;
   int n_first, n_second, mask_first, mask_second, flag_first, flag_second, seed;
   int search_first, search_second, manual_band, manual_band_second, manual_ip, manual_ii, locks;
+  int dll_start, dll_band_first, dll_band_second, dll_error_expected, dll_manual, dll_noise;
   real delta_first [CODES], delta_second [CODES];
 
   // Clocks and reset
@@ -42,7 +43,9 @@ module logic_tb;
 
   // Logic and analog core
   logic host_sel, host_write;
-  logic [2:0] host_addr;
+  logic [2:0] host_addr_low;
+  logic [3:0] host_addr;
+  bit host_addr_high = 0;
   logic [7:0] host_wdata, host_rdata;
   logic en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, range;
   logic [2:0] band;
@@ -53,12 +56,19 @@ module logic_tb;
   logic fb, fbq, wide, wide_core, clkout;
   bit wide_held_low = 0, wide_held_high = 0;
 
+  logic early, dwide, vwin, dtick, dll_en, dll_pre, dll_lock, dll_error;
+  logic [1:0] dband;
+
   assign wide = wide_held_high ? 1'b1 : wide_held_low ? 1'b0 : wide_core;
+
+  // The host model drives three address bits, and the DLL's registers lie above them
+  assign host_addr = {host_addr_high, host_addr_low};
 
   pll_ctrl dut (
     .rst_n, .clk_ref(ref_clk), .fb, .fbq, .wide, .clk_host, .host_sel, .host_write, .host_addr,
     .host_wdata, .host_rdata, .en_bias, .pre, .pfd_en, .ph_run, .ph_sel, .cal_up, .cal_dn, .oe,
-    .range, .band, .ip, .ii, .nload, .hold, .lim, .lock, .cal_error, .lost, .ref_lost
+    .range, .band, .ip, .ii, .nload, .hold, .lim, .early, .dwide, .vwin, .dtick, .dll_en,
+    .dll_pre, .dband, .lock, .cal_error, .lost, .ref_lost, .dll_lock, .dll_error
   );
 
   // The ring keeps the corner's own figures throughout, so heat stays at 1
@@ -70,7 +80,11 @@ module logic_tb;
     .vcp
   );
 
-  host_bus host (.clk_host, .host_rdata, .host_sel, .host_write, .host_addr, .host_wdata);
+  host_bus host (.clk_host, .host_rdata, .host_sel, .host_write, .host_addr(host_addr_low),
+                 .host_wdata);
+
+  // Strobe DLL behind the clock that the PLL gives out
+  dll_core_model dll_core (.clk(clkout), .dll_en, .dll_pre, .dband, .early, .dwide, .vwin, .dtick);
 
   // Read the block figures once the logic's codes have left x
   initial begin
@@ -129,6 +143,49 @@ module logic_tb;
       fail($sformatf("unknown output: %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b",
                      en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe, range, band, ip, ii,
                      nload, lim, lock, cal_error, lost, ref_lost, host_rdata));
+
+  always @(dll_en or dll_pre or dband or dll_lock or dll_error)
+    if (watching && (^{dll_en, dll_pre, dband, dll_lock, dll_error}) === 1'bx)
+      fail($sformatf("unknown DLL output: %b %b %b %b %b", dll_en, dll_pre, dband, dll_lock,
+                     dll_error));
+
+  // The DLL is released only behind a locked PLL, and grants lock only while released
+  always @(dll_lock or dll_pre or dll_en) if (watching) begin
+    #0.001;
+    if (dll_lock === 1'b1 && (dll_pre !== 1'b0 || dll_en !== 1'b1))
+      fail("dll_lock high with the DLL held in its preset");
+    if (dll_pre === 1'b0 && (dll_en !== 1'b1 || lock !== 1'b1 || oe !== 1'b1))
+      fail("DLL released without the PLL locked");
+  end
+
+  // A fall of the PLL's lock or oe takes the DLL back to its preset within a reference cycle
+  always @(negedge lock or negedge oe) if (watching) begin
+    #25.0;
+    if (dll_lock !== 1'b0 || (dll_en === 1'b1 && dll_pre !== 1'b1))
+      fail("DLL not back in its preset after the PLL's lock fell");
+  end
+
+  // Count the DLL's compare windows as its synchronisers show them, mid-cycle, and forget them at
+  // every dirty sample. dll_lock needs the window that closes on the first tick after a dirty
+  // sample, and the 16 clean windows after it.
+  int dll_ticks = 0, dll_rises = 0, dll_wide_seen = 0;
+  logic dll_tick_last = 1'b0;
+
+  always @(negedge ref_clk) begin
+    if (dut.dll.dtick_seen !== dll_tick_last)
+      dll_ticks++;
+    dll_tick_last = dut.dll.dtick_seen;
+    if (dut.dll.dwide_seen === 1'b1 && dll_pre === 1'b0)
+      dll_wide_seen++;
+    if (dll_pre !== 1'b0 || dut.dll.dwide_seen !== 1'b0 || dut.dll.vwin_seen !== 1'b1)
+      dll_ticks = 0;
+  end
+
+  always @(posedge dll_lock) if (watching) begin
+    dll_rises++;
+    if (dll_ticks < dut.dll.LOCK_WINDOWS + 1)
+      fail($sformatf("dll_lock rose %0d ticks after a dirty sample", dll_ticks));
+  end
 
   // The range stays low while idle and in precharge
   always @(range or dut.state_code) if (watching) begin
@@ -939,6 +996,239 @@ module logic_tb;
       check_locked(n_first);
   endtask
 
+  // DLL registers, at addresses 8 and 9
+  localparam logic [2:0] DLL_CTRL_LOW = 3'd0, DLL_STATUS_LOW = 3'd1;
+  // dll_lock within 5 us of the PLL's lock, and a strobe within 2 degrees of its quarter then
+  localparam real DLL_LIMIT_US = 5.0;
+  localparam real DLL_CENTRE_DEG = 2.0;
+
+  function automatic logic [7:0] dll_control(input bit on, input bit manual, input int band);
+    return {4'd0, 2'(band), manual, on};
+  endfunction
+
+  task automatic write_dll(input logic [7:0] data);
+    real ignored;
+    host_addr_high = 1;
+    host.write_register(DLL_CTRL_LOW, data, ignored);
+    host_addr_high = 0;
+  endtask
+
+  task automatic read_dll_status(output logic [7:0] data);
+    host_addr_high = 1;
+    host.read_register(DLL_STATUS_LOW, 1, data);
+    host_addr_high = 0;
+  endtask
+
+  // Wait for dll_lock, and give the time since the given moment in us, or -1
+  task automatic wait_dll_lock(input real since, input real limit_us, output real lock_us);
+    while (dll_lock !== 1'b1 && $realtime - since < limit_us * 1000.0)
+      @(posedge ref_clk or posedge dll_lock);
+    lock_us = dll_lock === 1'b1 ? ($realtime - since) / 1000.0 : -1.0;
+  endtask
+
+  // Band steps from the PLL's lock to the release or the error
+  task automatic check_dll_band(input int expected, output int steps);
+    if (dll_pre !== 1'b1 || dband !== 2'(dll_start))
+      fail($sformatf("DLL on band %0d with dll_pre %b as the PLL locks, not preset on %0d",
+                     dband, dll_pre, dll_start));
+    steps = 0;
+    fork
+      forever @(dband) steps++;
+      wait (dll_pre === 1'b0 || dll_error === 1'b1);
+      #2000.0;
+    join_any
+    disable fork;
+    $display("dll_band %s %0d %0d", case_name, dband, steps);
+    if (dband !== 2'(expected))
+      fail($sformatf("DLL on band %0d, expected %0d", dband, expected));
+    if (steps != dll_start - expected)
+      fail($sformatf("%0d band steps from band %0d to %0d", steps, dll_start, expected));
+  endtask
+
+  // Lock of the DLL, its quarter error in the stand-in, and lock held for 1 us
+  task automatic check_dll_lock(input real since, input int expected);
+    real lock_us, quarter_deg;
+    logic [7:0] status;
+    int falls;
+    wait_dll_lock(since, DLL_LIMIT_US, lock_us);
+    $display("dll_lock_us %s %.3f", case_name, lock_us);
+    if (lock_us < 0.0) begin
+      fail("no dll_lock");
+      return;
+    end
+    quarter_deg = 90.0 * (dll_core.delay_ns - dll_core.period_ns) / dll_core.period_ns;
+    $display("dll %s: quarter error %.3f degrees at dll_lock", case_name, quarter_deg);
+    if (quarter_deg > DLL_CENTRE_DEG || quarter_deg < -DLL_CENTRE_DEG)
+      fail($sformatf("dll_lock with a quarter error of %.2f degrees", quarter_deg));
+    falls = 0;
+    fork
+      forever @(negedge dll_lock) falls++;
+      #1000.0;
+    join_any
+    disable fork;
+    host_cycles(4);
+    read_dll_status(status);
+    if (falls != 0 || dll_lock !== 1'b1)
+      fail("dll_lock not held for 1 us");
+    if (status != {4'd0, 1'b0, 2'(expected), 1'b1} || dll_error !== 1'b0)
+      fail($sformatf("DLL_STATUS reads %b in lock on band %0d", status, expected));
+  endtask
+
+  // Band check at one N from the start band, to lock or to the error
+  task automatic run_dll_band();
+    real enabled, lock_us;
+    logic [7:0] status;
+    int steps;
+    power_up();
+    write_dll(dll_control(1'b1, 1'b0, 0));
+    enable(n_first, 1'b1, enabled);
+    wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us < 0.0) return;
+    check_dll_band(dll_band_first, steps);
+    if (!dll_error_expected) begin
+      check_dll_lock(enabled + 1000.0 * lock_us, dll_band_first);
+      return;
+    end
+
+    // A line too long even in band 0 is flagged and never released
+    #3000.0;
+    read_dll_status(status);
+    if (dll_error === 1'b1 && status[3] && dll_pre === 1'b1 && dll_rises == 0) begin
+      $display("dll_error %s flagged", case_name);
+    end else begin
+      $display("dll_error %s missed", case_name);
+      fail($sformatf("error not held: dll_error %b, DLL_STATUS %b, dll_pre %b, %0d rises",
+                     dll_error, status, dll_pre, dll_rises));
+    end
+  endtask
+
+  // NDIV written in lock: dll_lock falls with the PLL's lock and returns only after the PLL has
+  // relocked, the band check has run at the new N and the loop has relocked
+  task automatic run_dll_ndiv();
+    real enabled, written, lock_us, relocked;
+    int steps, rises;
+    power_up();
+    write_dll(dll_control(1'b1, 1'b0, 0));
+    enable(n_first, 1'b1, enabled);
+    wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us < 0.0) return;
+    check_dll_band(dll_band_first, steps);
+    check_dll_lock(enabled + 1000.0 * lock_us, dll_band_first);
+    rises = dll_rises;
+    write_register(NDIV, 8'(n_second), written);
+    fork
+      @(negedge dll_lock);
+      #1000.0;
+    join_any
+    disable fork;
+    $display("dll %s: dll_lock %b %.1f ns after the NDIV write", case_name, dll_lock,
+             $realtime - written);
+    if (dll_lock !== 1'b0)
+      fail("dll_lock held after NDIV was written");
+    wait_lock(written, 2.0 * LOCK_LIMIT_US, lock_us);
+    relocked = $realtime;
+    report_lock(lock_us);
+    if (lock_us < 0.0) return;
+    if (dll_rises != rises)
+      fail("dll_lock rose before the PLL relocked");
+    check_dll_band(dll_band_second, steps);
+    check_dll_lock(relocked, dll_band_second);
+  endtask
+
+  // Noisy dwide: no lock while it keeps being seen, lock once it stops
+  task automatic run_dll_noisy();
+    real enabled, lock_us, quiet;
+    int steps;
+    power_up();
+    dll_core.noise_seed = seed;
+    dll_core.noise_permille = dll_noise;
+    write_dll(dll_control(1'b1, 1'b0, 0));
+    enable(n_first, 1'b1, enabled);
+    wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us < 0.0) return;
+    check_dll_band(dll_band_first, steps);
+    dll_wide_seen = 0;
+    #4000.0;
+    $display("dll %s: %0d per thousand compares wide, dwide seen %0d times, %0d rises in 4 us",
+             case_name, dll_noise, dll_wide_seen, dll_rises);
+    if (dll_rises != 0 || dll_lock !== 1'b0)
+      fail("dll_lock rose with dwide seen throughout");
+    if (dll_wide_seen < 20)
+      fail("dwide seen too rarely to test the lock detector");
+
+    // Sparse noise, where only the windows between the samples decide
+    dll_core.noise_permille = dll_noise / 10;
+    dll_wide_seen = 0;
+    #4000.0;
+    $display("dll %s: %0d per thousand compares wide, dwide seen %0d times, %0d rises in 4 us",
+             case_name, dll_noise / 10, dll_wide_seen, dll_rises);
+    dll_core.noise_permille = 0;
+    quiet = $realtime;
+    check_dll_lock(quiet, dll_band_first);
+  endtask
+
+  // Compares stopped in lock: dll_lock falls within the timeout, the loop stays released, and
+  // lock returns after 16 windows once they resume
+  task automatic run_dll_tick_stop();
+    real enabled, lock_us, stopped, fell, resumed;
+    int steps;
+    power_up();
+    write_dll(dll_control(1'b1, 1'b0, 0));
+    enable(n_first, 1'b1, enabled);
+    wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us < 0.0) return;
+    check_dll_band(dll_band_first, steps);
+    check_dll_lock(enabled + 1000.0 * lock_us, dll_band_first);
+    dll_core.tick_frozen = 1;
+    stopped = $realtime;
+    fork
+      @(negedge dll_lock);
+      #1000.0;
+    join_any
+    disable fork;
+    fell = $realtime - stopped;
+    $display("dll %s: dll_lock %b %.1f ns after the ticks stopped", case_name, dll_lock, fell);
+    if (dll_lock !== 1'b0 || fell > 20.0 * (dut.dll.TICK_TIMEOUT + 6))
+      fail("dll_lock not dropped within the tick timeout");
+    #1000.0;
+    if (dll_lock !== 1'b0 || dll_pre !== 1'b0 || lock !== 1'b1)
+      fail("dll_lock back without ticks, or the loop not kept released");
+    dll_core.tick_frozen = 0;
+    resumed = $realtime;
+    wait_dll_lock(resumed, DLL_LIMIT_US, lock_us);
+    $display("dll %s: dll_lock back %.3f us after the ticks resumed", case_name, lock_us);
+    if (lock_us < 0.0)
+      fail("no dll_lock after the ticks resumed");
+  endtask
+
+  // Manual band: no band check, lock on the band written
+  task automatic run_dll_manual();
+    real enabled, lock_us, locked;
+    int steps;
+    power_up();
+    write_dll(dll_control(1'b1, 1'b1, dll_manual));
+    enable(n_first, 1'b1, enabled);
+    wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
+    report_lock(lock_us);
+    if (lock_us < 0.0) return;
+    locked = $realtime;
+    steps = 0;
+    fork
+      forever @(dband) steps++;
+      wait_dll_lock(locked, DLL_LIMIT_US, lock_us);
+    join_any
+    disable fork;
+    $display("dll_band %s %0d %0d", case_name, dband, steps);
+    if (steps != 0 || dband !== 2'(dll_manual))
+      fail($sformatf("manual band %0d not kept: band %0d after %0d steps", dll_manual, dband,
+                     steps));
+    check_dll_lock(locked, dll_manual);
+  endtask
+
   // Run the case
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "plusarg +case missing");
@@ -967,6 +1257,17 @@ module logic_tb;
     if (!$value$plusargs("band2=%d", manual_band_second)) manual_band_second = manual_band;
     if (!$value$plusargs("ip=%d", manual_ip)) manual_ip = 0;
     if (!$value$plusargs("ii=%d", manual_ii)) manual_ii = 0;
+    if (!$value$plusargs("dll_start=%d", dll_start)) dll_start = 3;
+    if (!$value$plusargs("dll_band=%d", dll_band_first)) dll_band_first = 0;
+    if (!$value$plusargs("dll_band2=%d", dll_band_second)) dll_band_second = dll_band_first;
+    if (!$value$plusargs("dll_error=%d", dll_error_expected)) dll_error_expected = 0;
+    if (!$value$plusargs("dll_manual=%d", dll_manual)) dll_manual = 0;
+    if (!$value$plusargs("dll_noise=%d", dll_noise)) dll_noise = 0;
+    for (int b = 0; b < 4; b++) begin
+      real value;
+      if ($value$plusargs($sformatf("dmin%0d=%%f", b), value))
+        dll_core.min_ns[b] = value;
+    end
 
     if (flow == "lock")
       run_lock(n_first, mask_first);
@@ -1010,6 +1311,16 @@ module logic_tb;
       run_manual();
     else if (flow == "manual_band")
       run_manual_band();
+    else if (flow == "dll_band")
+      run_dll_band();
+    else if (flow == "dll_ndiv")
+      run_dll_ndiv();
+    else if (flow == "dll_noisy")
+      run_dll_noisy();
+    else if (flow == "dll_tick_stop")
+      run_dll_tick_stop();
+    else if (flow == "dll_manual")
+      run_dll_manual();
     else
       $fatal(1, "unknown flow %s", flow);
 

@@ -27,6 +27,8 @@ module reset_tb;
   logic [7:0] host_rdata [COPIES];
   logic [COPIES-1:0] en_bias, pre, pfd_en, ph_run, ph_sel, cal_up, cal_dn, oe;
   logic [COPIES-1:0] range, hold, lim, lock, cal_error, lost, ref_lost;
+  logic [COPIES-1:0] dll_en, dll_pre, dll_lock, dll_error;
+  logic [1:0] dband [COPIES];
   logic [2:0] band [COPIES];
   logic [6:0] ip [COPIES];
   logic [5:0] ii [COPIES];
@@ -36,13 +38,15 @@ module reset_tb;
     pll_ctrl dut (
       .rst_n, .clk_ref(clk_ref[copy]), .fb(fb[copy]), .fbq(fb[copy]), .wide(1'b0),
       .clk_host,
-      .host_sel(1'b0), .host_write(1'b0), .host_addr(3'd0), .host_wdata(8'd0),
+      .host_sel(1'b0), .host_write(1'b0), .host_addr(4'd0), .host_wdata(8'd0),
       .host_rdata(host_rdata[copy]),
       .en_bias(en_bias[copy]), .pre(pre[copy]), .pfd_en(pfd_en[copy]), .ph_run(ph_run[copy]),
       .ph_sel(ph_sel[copy]), .cal_up(cal_up[copy]), .cal_dn(cal_dn[copy]), .oe(oe[copy]),
       .range(range[copy]), .band(band[copy]), .ip(ip[copy]), .ii(ii[copy]), .nload(nload[copy]),
-      .hold(hold[copy]), .lim(lim[copy]), .lock(lock[copy]), .cal_error(cal_error[copy]), .lost(lost[copy]),
-      .ref_lost(ref_lost[copy])
+      .hold(hold[copy]), .lim(lim[copy]), .early(1'b0), .dwide(1'b0), .vwin(1'b0),
+      .dtick(fb[copy]), .dll_en(dll_en[copy]), .dll_pre(dll_pre[copy]), .dband(dband[copy]),
+      .lock(lock[copy]), .cal_error(cal_error[copy]), .lost(lost[copy]),
+      .ref_lost(ref_lost[copy]), .dll_lock(dll_lock[copy]), .dll_error(dll_error[copy])
     );
   end
 
@@ -69,6 +73,11 @@ module reset_tb;
       $display("reset %s %s cal_error %b", scenario(copy), moment, cal_error[copy]);
       $display("reset %s %s lost %b", scenario(copy), moment, lost[copy]);
       $display("reset %s %s ref_lost %b", scenario(copy), moment, ref_lost[copy]);
+      $display("reset %s %s dll_en %b", scenario(copy), moment, dll_en[copy]);
+      $display("reset %s %s dll_pre %b", scenario(copy), moment, dll_pre[copy]);
+      $display("reset %s %s dband %b", scenario(copy), moment, dband[copy]);
+      $display("reset %s %s dll_lock %b", scenario(copy), moment, dll_lock[copy]);
+      $display("reset %s %s dll_error %b", scenario(copy), moment, dll_error[copy]);
     end
   endtask
 

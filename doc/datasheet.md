@@ -141,7 +141,7 @@ slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners of sky130hd.
 | `wide` | in | 1 | the detector's last compare was wide |
 | `clk_host` | in | 1 | register port clock |
 | `host_sel`, `host_write` | in | 1 | access on a rising `clk_host` edge, a write when `host_write` is high |
-| `host_addr` | in | 3 | register address |
+| `host_addr` | in | 4 | register address |
 | `host_wdata` | in | 8 | write data |
 | `host_rdata` | out | 8 | read data, valid in the `clk_host` cycle after the access |
 | `en_bias`, `pre`, `pfd_en`, `ph_run`, `ph_sel`, `cal_up`, `cal_dn`, `oe` | out | 1 | analog controls of `pll_core` |
@@ -154,6 +154,10 @@ slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners of sky130hd.
 | `lim` | out | 1 | pulse limit of the detector, high in `LOCKED` and `RIDE` |
 | `lock` | out | 1 | lock indication |
 | `cal_error`, `lost`, `ref_lost` | out | 1 | status flags, as in `STATUS` |
+| `early`, `dwide`, `vwin`, `dtick` | in | 1 | from the strobe DLL's core, each through a two-flop synchroniser |
+| `dll_en`, `dll_pre` | out | 1 | enable of the DLL's core, and its preset to the minimum delay |
+| `dband` | out | 2 | band of the DLL's delay line, 0 is the fastest |
+| `dll_lock`, `dll_error` | out | 1 | the DLL's lock indication, and a band check that found no band short enough |
 
 `lost` and `ref_lost` are the sticky flags of the host domain, so `clk_host`
 must run for them to be set. Each control to `pll_core` is a flip-flop loaded
@@ -177,6 +181,12 @@ handshake, and the last write wins once the reference runs.
 | 5 | `STATUS` | 0 lock, 1 lost, 2 ref_lost, 3 cal_error, 4 ndiv_error, 7 to 5 loss count | 0 | r, bits 1, 2 and 4 clear when written with 1, the loss count clears when read | lock and fault flags |
 | 6 | `GAIN` | 7 to 0 last Δcount | 0 | r | result of the last gain measurement |
 | 7 | `STATE` | 3 to 0 state code | 0 | r | sequencer state, as in the start-up table |
+| 8 | `DLL_CTRL` | 0 enable, 1 manual, 3 to 2 band | enable 0, manual 0, band 3 | rw | starts the strobe DLL once the loop is locked, or holds it on a written band |
+| 9 | `DLL_STATUS` | 0 dll_lock, 2 to 1 band in use, 3 dll_error | band 3, the rest 0 | r | the DLL's lock, band and band-check error |
+
+Addresses 10 to 15 read 0, and writes to them are ignored. The strobe DLL's
+logic is in place, and its analog core is not finished yet (see Known limits
+and open items), so `DLL_CTRL` is for bring-up of the logic alone.
 
 A write of any value outside 8 to 16 to `NDIV` is refused, so the register and
 the running loop stay as they were and `ndiv_error` is set. `lost`, `ref_lost`
@@ -548,7 +558,10 @@ jitter estimate.
 
 ### Known limits and open items
 
-- The quarter-cycle DLL for strobe centering is later work.
+- The quarter-cycle DLL for strobe centering is not finished. Its control logic
+  (`dll_ctrl`, inside `pll_ctrl`), a behavioural deck of its loop and first cuts
+  of its cells are in place, but its core on transistors does not lock yet and
+  none of its rows in `signoff/dll.limits.toml` is run.
 - A part calibrated at -40 C and heated to `ss_hot` in lock keeps its codes,
   and its closed-loop bandwidth falls to 2.08 MHz at N = 16, below the 2.5 MHz
   of `heated_bw_low` (`heated` bench, model, CI run of commit d174e24): the

@@ -49,8 +49,9 @@ and nets are derated by 5 % early and late.
 | `host_sel`, `host_write`, `host_addr`, `host_wdata` (in) | `clk_host` | 20 % of the period / 0 |
 | `host_rdata`, `lost`, `ref_lost` (out) | `clk_host` | 20 % of the period / 0 |
 | analog controls, `lock`, `cal_error` (out) | `clk_ref` | 20 % of the period / 0 |
-| `pfd_en`, `oe`, `lock`, `hold` (out) | `fb` | 20 % of the period / 0 |
-| `rst_n`, `wide` (in) | none | 5 ns from the pin, no hold check |
+| `dll_en`, `dll_pre`, `dband`, `dll_lock`, `dll_error` (out) | `clk_ref` | 20 % of the period / 0 |
+| `pfd_en`, `oe`, `lock`, `dll_lock`, `hold` (out) | `fb` | 20 % of the period / 0 |
+| `rst_n`, `wide`, `early`, `dwide`, `vwin`, `dtick` (in) | none | 5 ns from the pin, no hold check |
 
 Port delays count from the mean clock arrival at the registers, through
 `at_mean_arrival` of signoff's `sdc.tcl`. Before the clock tree is built they
@@ -116,7 +117,9 @@ After the flow, the bench simulates the final netlist (`6_final.v`) in Icarus
 with the PDK's Verilog models of sky130_fd_sc_hd, functional with a unit delay
 of 50 ps on the flip-flops only. The testbench `benches/logic/activity_tb.sv`
 closes the loop through the model core (`model/pll_core.sv`, as the logic bench does) at the nominal figures,
-enables the logic at N = 16, where `fbq` runs fastest, and waits for lock. It
+enables the DLL and then the PLL at N = 16, where `fbq` runs fastest, and waits for lock. The
+DLL runs on the logic bench's stand-in for `dll_core` (`benches/logic/dll_core_model.sv`), and
+the testbench waits up to 5 us more for `dll_lock`. It
 then lets the loop settle for 0.5 us and dumps a VCD of the next 2 us, and it
 counts each clock's edges over that interval. The run fails if `lock` or `oe`
 falls inside it.

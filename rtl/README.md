@@ -2,11 +2,14 @@
 
 `pll_ctrl` is the control logic of anode-strobe. It powers the loop up, picks
 the ring's current range and band, measures the proportional gain through the
-pump, trims both pumps, closes the loop and watches the lock. It runs in three
+pump, trims both pumps, closes the loop and watches the lock. Behind the
+locked PLL it also runs the quarter-cycle DLL of the read strobe (`dll_ctrl`,
+see Strobe DLL). It runs in three
 clock domains, each released from the asynchronous `rst_n` by its own two-flop
 synchroniser:
 
-- the sequencer, lock detector and trim on the 50 MHz reference `clk_ref`,
+- the sequencer, lock detector, trim and the DLL's control on the 50 MHz
+  reference `clk_ref`,
 - the calibration windows on both edges of the divider's count bit `fbq`, in two
   domains of their own, whose clocks are gated off outside calibration,
 - the slip windows and the reference-loss monitor on the divider output `fb`,
@@ -29,6 +32,7 @@ acknowledge.
 | `pll_count.sv` | count window on `fbq`, its inverse or `fb` |
 | `count_gate.sv` | clock gate of the two calibration counters |
 | `pll_refmon.sv` | reference-loss monitor on `fb` |
+| `dll_ctrl.sv` | band check and lock detector of the strobe DLL |
 | `pll_regs.sv` | host registers and sticky flags |
 | `bus_sync.sv`, `sync_bit.sv`, `reset_sync.sv` | crossings and reset release |
 
@@ -43,7 +47,7 @@ acknowledge.
 | `wide` | in | 1 | the detector's last compare was wide |
 | `clk_host` | in | 1 | register port clock |
 | `host_sel`, `host_write` | in | 1 | access on a rising `clk_host` edge, a write when `host_write` is high |
-| `host_addr` | in | 3 | register address |
+| `host_addr` | in | 4 | register address |
 | `host_wdata` | in | 8 | write data |
 | `host_rdata` | out | 8 | read data, valid in the `clk_host` cycle after the access |
 | `en_bias`, `pre`, `pfd_en`, `ph_run`, `ph_sel`, `cal_up`, `cal_dn`, `oe` | out | 1 | analog controls of `pll_core` |
@@ -56,6 +60,15 @@ acknowledge.
 | `lim` | out | 1 | pulse limit of the detector, high in `LOCKED` and `RIDE` |
 | `lock` | out | 1 | lock indication |
 | `cal_error`, `lost`, `ref_lost` | out | 1 | status flags, as in `STATUS` |
+| `early` | in | 1 | from `dll_core`, high while the master line's four cells are shorter than 0.8 T |
+| `dwide` | in | 1 | from `dll_core`, the detector's last compare exceeded 2 degrees of quarter error, held between compares |
+| `vwin` | in | 1 | from `dll_core`, the DLL's control voltage lies inside its window |
+| `dtick` | in | 1 | from `dll_core`, toggles every 16 compares (6.25 to 12.5 MHz square wave) |
+| `dll_en` | out | 1 | enables `dll_core` |
+| `dll_pre` | out | 1 | holds the DLL's control at the minimum-delay end and disarms its detector |
+| `dband` | out | 2 | band of the DLL's delay cells, 0 is the fastest |
+| `dll_lock` | out | 1 | the DLL's lock indication |
+| `dll_error` | out | 1 | the band check found no band short enough |
 
 ## Registers
 
@@ -73,6 +86,10 @@ handshake, and the last write wins once the reference runs.
 | 5 | `STATUS` | 0 lock, 1 lost, 2 ref_lost, 3 cal_error, 4 ndiv_error, 7 to 5 loss count | r, bits 1, 2 and 4 clear when written with 1, the loss count clears when read | 0 |
 | 6 | `GAIN` | last Δcount, 0 to 255 | r | 0 |
 | 7 | `STATE` | sequencer state, table below | r | 0 |
+| 8 | `DLL_CTRL` | 0 enable, 1 manual, 3 to 2 band | rw | enable 0, manual 0, band 3 |
+| 9 | `DLL_STATUS` | 0 dll_lock, 2 to 1 band in use, 3 dll_error | r | band 3, the rest 0 |
+
+Addresses 10 to 15 read 0, and writes to them are ignored.
 
 A write of any other value than 8 to 16 to `NDIV` is refused. The register
 and the running loop are left as they were, and `ndiv_error` is set. `lost`,
@@ -257,6 +274,55 @@ step, so it bounds only the charge before the reference-loss monitor trips. Like
 controls it is loaded from the next state and cannot glitch. It is not gated
 by the reference-loss monitor.
 
+## Strobe DLL
+
+`dll_ctrl` runs the quarter-cycle DLL of the read strobe on `clk_ref`. Each
+of its inputs from `dll_core` passes through a two-flop synchroniser. It
+takes `DLL_CTRL` through a handshake of its own and starts only when the
+DLL is enabled and the sequencer's `lock` and `oe` are both high. Its
+controls to `dll_core` are flip-flops loaded from the next state.
+
+| state | `dll_en` | `dll_pre` | `dband` | reference cycles |
+|---|---|---|---|---|
+| off | low | high | start band | |
+| preset | high | high | start band, or the manual band | 8 with the PLL locked |
+| band check | high | high | the start band, then one faster band at each step | 4 a band |
+| tracking | high | low | the band kept | until the DLL is disabled or the PLL leaves lock |
+| error | high | high | 0 | until the PLL leaves lock or `DLL_CTRL` is written |
+
+The preset holds the control at the minimum-delay end. Its 8 cycles are
+counted only while the PLL is locked, so the DLL waits there for the PLL
+without a limit. The start band is the entry of `START_BAND` for the active N,
+the slowest band that any corner needs at that N. Every entry is band 3 until
+the cell's measured bands are known. The band check waits 4 cycles on each
+band, which covers the line settling, the `d5` sampler in `dll_core` and the
+synchroniser, and then reads `early`. With `early` high the line is shorter
+than 0.8 T, so the loop is released on that band. Otherwise the check takes the
+next faster band. When band 0 is reached without `early`, `dll_error` is set
+and the DLL stays in the preset, because a longer line could lock at three
+periods. A check from band 3 to band 0 takes 16 cycles.
+
+A compare window is one half-period of `dtick`, 16 compares, which lasts 2 to
+4 reference cycles from 800 down to 400 MHz. After the release the first
+`dtick` edge opens a window, and a window counts as clean when no sample of it
+sees `dwide` high or `vwin` low. `dll_lock` rises after 16 consecutive clean
+windows. Any sample of `dwide` high or `vwin` low drops `dll_lock` at once and
+starts the count again. Because compares are counted, 9 cycles without a
+`dtick` edge (`TICK_TIMEOUT` = 8 after the first), over twice the slowest
+window, also drop `dll_lock` and clear the count, while the loop stays
+released. With the logic bench's stand-in for
+`dll_core`, `dll_lock` rises 1.2 to 1.8 us after the PLL's lock.
+
+When `lock` or `oe` falls (an `NDIV` write, a ride-through, a relock), the
+DLL returns to the preset in the next cycle and `dll_lock` falls with it. It
+runs the band check again at the new N once the PLL is locked. `dll_lock` is
+gated by the reference-loss monitor's flag, as `lock` is. Every write of
+`DLL_CTRL` restarts the DLL from the preset, and a write with enable 0 turns
+it off. In manual mode the preset is followed by tracking on the band of
+`DLL_CTRL`, with no band check. You must then choose a band whose minimum
+delay lies under 0.8 T, because nothing guards against a lock at three
+periods.
+
 ## Reference loss
 
 The slip windows of `LOCKED` and `RIDE` count the rising edges of `fb` alone,
@@ -300,7 +366,8 @@ reference loss inside a ride-through is handled in the same way.
 
 ## Timing
 
-`clk_ref`, `fb`, `fbq` and `clk_host` are asynchronous to each other. `fb`
+`clk_ref`, `fb`, `fbq` and `clk_host` are asynchronous to each other, and
+the DLL's inputs `early`, `dwide`, `vwin` and `dtick` to all of them. `fb`
 and `fbq` run at up to 1/3.3 ns. Only the slip counter and the monitor run on
 `fb`, and only the two calibration counters and the clock gate on the edges
 of `fbq`. The model
@@ -413,6 +480,26 @@ line has no reason, or if it names a case that does not exist.
 | `manual` | codes from the registers, no calibration |
 | `manual_range` | the same at ss_cold, N = 16, with a code of the high range, which `BAND` reads back |
 | `manual_band` | the ring scaled to the switch point of bands 3 and 4 at N = 12, locked on band 3 in manual mode, then band 4 written: `STOP` and `CLOSE` with `oe` low, no calibration, band 4 in use and read back, lock within 7.2 us of the write |
+| `dll_n8`, `dll_n12`, `dll_n16` | the DLL's band check from the start band after the PLL's lock, ending on bands 2, 1 and 0, then `dll_lock` within 5 us with the stand-in's quarter error under 2 degrees, held for 1 us, and `DLL_STATUS` read back |
+| `dll_band_slow` | the stand-in's delays scaled by 1.8 at N = 16, so that band 0 is too long: `dll_error` set, `dll_pre` held high and no `dll_lock` |
+| `dll_ndiv` | `NDIV` written from 8 to 16 with the DLL locked: `dll_lock` falls, stays low until the PLL has relocked, and returns after a new band check on band 0 |
+| `dll_noisy` | `dwide` forced on 250 compares in a thousand (fixed seed) for 4 us: no `dll_lock`, then 25 in a thousand for 4 us, then none: `dll_lock` |
+| `dll_tick_stop` | `dtick` held still in lock: `dll_lock` falls within the timeout with the loop still released, and returns once the ticks resume |
+| `dll_manual` | manual band 1 at N = 12: no band step, `dll_lock` on band 1 |
+
+The DLL cases run `dll_core_model`, a stand-in for `dll_core` in the
+testbench. It gives each band a four-cell delay at the minimum-delay end
+(0.60, 1.05, 1.45 and 2.20 ns) and a span of 2.2 over the control, and moves
+the delay a tenth of its error toward one period of `clkout` at every second
+edge. `early`, `dwide`, `vwin` and `dtick` follow from that delay. Every case
+also checks that `dll_lock` rises only while the DLL is released, that the DLL
+is released only with `lock` and `oe` high, that it is back in its preset
+25 ns after either falls, and that `dll_lock` rises only after the 17 `dtick`
+edges since the last sample of `dwide` high or `vwin` low, which its
+synchronisers show. The bench prints `dll_error_cases` (the error flagged),
+`dll_band_dll_n8` to `dll_band_dll_n16`, each DLL case's lock time from the
+PLL's lock as `dll_lock_us_` and the case name, `dll_relock_us_dll_ndiv`, and
+`dll_quiet_lock_us_dll_noisy`, the lock time from the end of the noise.
 
 Every calibration is also checked for the order of its band windows: band 0
 of the low range first, then three or four windows in one range, the high

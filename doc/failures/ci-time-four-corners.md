@@ -239,6 +239,44 @@ minutes, while `spur` and `duty` run to 88) nor the faults (121.6 against the
 chain's 124.9), and the change moves CPU time without removing any. It was
 taken out again.
 
+### Duty bench settling in one run
+
+Each tuned point of the `duty` bench now runs as one transient, held after
+every window. ngspice runs in pipe mode (`ngspice -p`) towards the end of the
+last window that the retries allow, after 1.2 us of settling. The bench stops
+it with `stop when time` just past each window, reads the window, and resumes
+the run only if the halves differ by more than 0.3 points. A retry therefore
+goes on from the state in which the last window ended, in place of a new run
+from the preset. The stop time of a transient adds only its own breakpoint,
+so the steps up to each window are those of a run that ends there, and the
+windows, the limit and the number of retries are unchanged. The bench fails a
+window whose data run past its end, so a hold that does not stop the run is
+caught.
+
+Counts of one mismatch sample each, before and after, the tuning included:
+
+| corner, seed | runs | accepted time points |
+|---|---|---|
+| ss_cold, 1 | 24 to 23 | 136 858 to 110 212 |
+| ss_cold, 2 | 25 to 24 | 139 036 to 112 487 |
+| tt, 1 | 25 to 25 | 91 803 to 91 807 |
+| tt, 2 | 25 to 25 | 92 058 to 92 063 |
+
+At ss_cold the N = 16 point took 26 662 points for its first 386 ns run and
+47 412 for the rerun of 686 ns, and now takes 47 427 in all. The tuning (43 000
+to 46 000 points a sample) is unchanged. Every figure matched the run before
+except `duty_n16_pct` and `min_pct` at ss_cold, seed 1, which read 48.137 %
+against 48.140 %. For the 32 samples of CI this removes about 8 runs and
+213 000 points at ss_cold, and about 19 000 points more for each N = 8 point
+there that needs a retry, out of 3.18 million.
+
+An earlier second window was left out. In the ss_cold run of seed 1 the duty
+loop still rings with a period near the window length, so a window after
+350 ns has halves 0.07 points apart while its duty reads 48.43 %, against
+48.14 % after 600 ns. A preset of `vb` nearer its level at 800 MHz was not
+tried, because it changes the start from the pva's own preset and needs that
+level for each corner and sample before the run.
+
 ### What is left
 
 The machine is busy from start to end, so only less work shortens CI. The
@@ -249,3 +287,68 @@ runs 300 ns that do not settle, then 600 ns; a preset of the pva's `vb` nearer
 its 800 MHz level would save the first run), and the 32 `spur` samples' ring
 tuning. None of these was changed on this version. CI time stands in
 `signoff/pending` as `ci_time`.
+
+## Supply sensitivity runs of the model bench
+
+The `model` bench measures the ring's supply sensitivity at every kept code and
+vci point beside the lock points, at reltol 1e-5. Each point used to run one
+deck of four transients, the base and the stepped supply for the first length
+(40 ns, or 16 periods where that is longer) and for twice that length, each
+read over its later half. Where the two lengths disagreed by more than 2 %, a
+second deck ran both at four times the first length. The bench's figure is the
+longest pair's sensitivity, and the first length serves only the settling
+check.
+
+The supply runs alone were repeated outside the bench on the ring table of each
+corner (three ngspice runs side by side, extracted ring), with the kept points
+of the bench's own rule: nine at tt and seven at ss_cold.
+
+| work at tt, before the change | accepted time points |
+|---|---|
+| 40 ns pairs, the settling check only | 88 751 |
+| 80 ns pairs (89 ns at code 3, vci point 3), the figure at six points | 179 242 |
+| 160 ns pairs at vci point 2 of codes 1 to 3, whose first check read 3.8 to 4.3 % | 123 612 |
+
+ngspice takes exactly the same time steps over the first length of a run
+whether the run stops there or goes on, because the step is set by the
+truncation error (6 to 11 ps on average against a largest step of 19 to 55 ps),
+not by the stop time. The first window of every point, read from 20 to 40 ns of
+the 80 ns run, gave the same base and stepped frequencies as the 40 ns run to
+the last bit at both corners. `settle_code` therefore runs only the doubled
+length and reads the first length from its first half, and the check and its
+gate are unchanged.
+
+| corner | ngspice runs | transients | accepted points before | after |
+|---|---|---|---|---|
+| tt | 12 | 42 before, 24 after | 391 605 | 302 854 |
+| ss_cold | 7 | 28 before, 14 after | 213 555 | 143 400 |
+
+Every sensitivity, every run length and both printed figures came out the same
+(`supply_sens_max` 0.1724 at tt and 0.4035 at ss_cold, `supply_settle_gap_pct`
+0.525 and 0.963). Because the ring model takes the same numbers, the bench's
+other figures do not move, and the whole bench was not rerun. The heated bench
+calls the same function, so its supply runs lose their first-length transients
+too. That was not measured.
+
+Two looser tolerances were tried on the supply runs and left out.
+
+| supply runs | points at tt | largest move of a sensitivity at tt | gap figure at tt | points at ss_cold | largest move at ss_cold | gap figure at ss_cold |
+|---|---|---|---|---|---|---|
+| reltol 1e-5 | 302 854 | 0 | 0.525 % | 143 400 | 0 | 0.963 % |
+| reltol 3e-5 | 205 765 | 0.66 % (code 0, vci point 4) | 1.410 % | 98 311 | 0.45 % | 1.532 % |
+| reltol 1e-4 | 133 426 | 1.71 % (code 1, vci point 4) | 1.600 % | 129 296 | 4.0 % (code 0, vci point 2) | 1.735 % |
+
+At 1e-4 three points at ss_cold failed their first check and ran the longer
+pair. No other way to cut the supply runs was tried in the bench. A point whose
+first check fails still runs its first two lengths again inside the longer pair
+(123 612 points at tt), because the longer pair starts afresh from the
+operating point. A held transient, as the `duty` bench now uses in pipe mode,
+would let such a point go on from the end of its doubled length and save about
+half of those points (about 61 000 at tt). This was tried in batch decks only,
+not in the bench. The 160 ns pairs of codes 2 and 3 at vci point 2 were run
+again with `stop when time > 80n`, `delete all` and `resume`. Their
+sensitivities read 0.15951 and 0.17237 against 0.15947 and 0.17237, and their
+windows from 40 to 80 ns 0.15905 and 0.17196 against 0.15890 and 0.17208, so a
+hold moves these figures by less than 0.1 %. The bench's supply runs would need
+the same pipe-mode driver as the `duty` bench, with a process for each of the
+base and the stepped run.

@@ -579,3 +579,74 @@ hand through the changed design. That gave J1 to J7.
        crossing keeps, or the loop's rejection at 10 MHz, is still to be
        changed.
      - Not run on this version.
+
+Review of the DLL's plan
+------------------------
+
+The plan of the quarter-cycle DLL was reviewed before any of its circuits
+existed, with hand cases on the kit's Liberty delays, its matching
+coefficients and the ring's measured corner and temperature factors. That gave
+D1 to D5. The DLL is not finished, so none of their tests runs yet, and the
+DLL stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The half-rate detector compares modulo two periods, so a band whose
+       line is longer than one period passes a sign check and the loop
+       locks at three periods.
+     - blocking
+     - The band check reads ``early``, a flop on the reference edge that
+       samples a fifth cell's tap, from the slowest band that any corner
+       needs for N, and the loop only lengthens from the minimum delay.
+     - In place: ``early`` in ``dpd`` and the check in ``dll_ctrl``, with
+       logic bench cases at N = 8, 12 and 16 and a band too slow. Not built
+       yet: ``false_locks`` of the ``dll`` bench from every band and from
+       forced starts at 1.1 T and 1.9 T.
+   * - D2
+     - A band kept cold does not hold one period hot, because a starved
+       stage speeds up about 1.8:1 from -40 to 125 C.
+     - serious
+     - The bias degenerates the control current, so the cell's delay at
+       fixed ``vctl`` moves 1.07:1 at tt and 1.26:1 at ss over the range
+       at 0.85 V (``dbias`` bench, schematic, outside CI).
+     - Not built yet: ``heat_band_misses`` of the ``dll`` bench.
+   * - D3
+     - The inverted clk/2, the sharp edge into the first cell and the
+       detector's both-on time offset the lock.
+     - serious
+     - The reference comes from a flop of the toggle's kind through the
+       line's own input buffer, and every cell takes its edge from the same
+       kit buffer (failure note on the DLL core's line input).
+     - At tt, N = 16, band 0 and the preset's bias the four stages agree
+       within 1.5 ps on either edge (``dll`` bench deck, schematic, outside
+       CI). Not built yet: the ``dll`` bench's per-cell print at 400 and
+       800 MHz in the fastest and slowest band.
+   * - D4
+     - Falling edges were not locked and the starving devices were too
+       small for the random term.
+     - serious
+     - Equal band capacitance on both inner nodes, a replica bias, and
+       starving devices of 7 and 21 um2 for about 1 % current mismatch at
+       the lowest lock current (from the kit's coefficients, not a
+       mismatch run).
+     - Not built yet: the ``dll_mismatch`` bench. Every stage's falling
+       edge runs 18 ps faster than its rising edge at the preset's bias,
+       which the replica must still correct.
+   * - D5
+     - ``dll_lock`` could rise with the strobe off centre or with no
+       compares after an ``NDIV`` write.
+     - serious
+     - ``dll_ctrl`` starts after the PLL's ``lock`` and ``oe``, counts
+       compares through ``dtick``, and grants lock after 16 clean windows
+       with ``vwin`` inside.
+     - In place: logic bench cases for an ``NDIV`` write, a noisy
+       ``dwide`` and stopped compares. Not built yet: ``early_locks`` of
+       the ``dll`` bench and its case with ``vctl`` clamped.

@@ -475,7 +475,7 @@ def case_list(nominal, ss_hot, ss_cold):
         add(f"dll_n{n}", nominal, n, "dll_band", **dll_arguments(n))
     add("dll_band_slow", nominal, 16, "dll_band", **dll_arguments(16, DLL_SLOW_SCALE))
     add("dll_ndiv", nominal, 8, n2=16, dll_band2=dll_arguments(16)["dll_band"],
-        **dll_arguments(8))
+        dll_start2=starts[16], **dll_arguments(8))
     add("dll_noisy", nominal, 12, seed=11, dll_noise=DLL_NOISE, **dll_arguments(12))
     add("dll_tick_stop", nominal, 16, **dll_arguments(16))
     add("dll_manual", nominal, 12, dll_manual=1, **dll_arguments(12))

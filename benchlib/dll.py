@@ -82,3 +82,35 @@ def band_choice(early, start_band):
         if early[band]:
             return band, start_band - band
     return None, start_band + 1
+
+
+def early_compare(records, bound):
+    """First time at which a compare reads clean while the strobe's quarter error exceeds bound.
+
+    records holds (time, wide, inside, quarter_error_deg) for each compare; a clean compare
+    has dwide low and vctl inside its window, so the logic counts it toward dll_lock. None
+    when no such compare occurs.
+    """
+    records = list(records)
+    if not records:
+        raise MeasureError("early lock: no compares")
+    for time, wide, inside, error in sorted(records):
+        if not math.isfinite(error):
+            raise MeasureError("early lock: non-finite quarter error")
+        if not wide and inside and abs(error) > bound:
+            return time
+    return None
+
+
+def false_lock(line_delay, period, clean_tail, tolerance=0.1):
+    """True when the last compares all read clean on a line delay away from one period.
+
+    clean_tail holds the clean flags of the run's last compares; the loop has then
+    settled where the logic would raise dll_lock, on the wrong delay.
+    """
+    clean_tail = list(clean_tail)
+    if not clean_tail:
+        raise MeasureError("false lock: no compares at the end of the run")
+    if not (math.isfinite(line_delay) and period > 0):
+        raise MeasureError("false lock: no line delay or period")
+    return all(clean_tail) and abs(line_delay - period) > tolerance * period

@@ -29,28 +29,25 @@ C {lab_pin.sym} -20 -400 0 0 {name=l6 sel=true lab=vp}
 C {lab_pin.sym} 20 -370 0 1 {name=l7 sel=true lab=rail_p1}
 C {lab_pin.sym} 20 -400 0 1 {name=l8 sel=true lab=vdd}
 T {21 um2 holds the current mismatch to 1.0 % at 130 uA, the lowest lock current, where 0.7 um leaves 0.24 V of overdrive. The pfet diode in dbias copies it} 45 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPI1 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPI1 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l9 sel=true lab=rail_p1}
 C {lab_pin.sym} -20 -300 0 0 {name=l10 sel=true lab=in}
 C {lab_pin.sym} 20 -270 0 1 {name=l11 sel=true lab=mid}
 C {lab_pin.sym} 20 -300 0 1 {name=l12 sel=true lab=vdd}
-T {wide, so that a slow starved input edge turns it on nearly as early as a sharp one. At 4 um the first cell behind the buffer ran 1.4 ps fast on its falling edge} 45 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MNI1 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {small, since its gate is most of the load on mid: at 8 um the line needed 1.15 ns at full current, too near the 1.25 ns of 800 MHz, and drew 0.57 mA} 45 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MNI1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l13 sel=true lab=mid}
 C {lab_pin.sym} -20 -200 0 0 {name=l14 sel=true lab=in}
 C {lab_pin.sym} 20 -170 0 1 {name=l15 sel=true lab=rail_n1}
 C {lab_pin.sym} 20 -200 0 1 {name=l16 sel=true lab=vss}
-T {half the pull-up, for the same reason} 45 -210 0 0 0.2 0.2 {}
+T {3/4 of the pull-up. The pfet turns off later on a slow edge than the nfet, so this ratio holds the four cells' rising and falling delays within 40 ps of each other at the lock points of every N at tt (open-loop map at 200 MHz). At 1 um the line ran 230 to 700 ps fast on falling edges in bands 2 and 3} 45 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MNS1 L=0.7 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l17 sel=true lab=rail_n1}
 C {lab_pin.sym} -20 -100 0 0 {name=l18 sel=true lab=vn}
 C {lab_pin.sym} 20 -70 0 1 {name=l19 sel=true lab=vss}
 C {lab_pin.sym} 20 -100 0 1 {name=l20 sel=true lab=vss}
 T {7 um2 holds the current mismatch to 1.1 % at 130 uA, the lowest lock current, where 0.7 um leaves 0.21 V of overdrive. The nfet diode in dbias copies it} 45 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 40 0 0 {name=CW1 model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 10 0 1 {name=l21 sel=true lab=mid}
-C {lab_pin.sym} 0 70 0 1 {name=l22 sel=true lab=vss}
-T {balances the wire on out, so both inner nodes carry the same load} 45 30 0 0 0.2 0.2 {}
+T {No cap on mid: the inner inverter's gate on mid stands against the wire and the buffer on out, so both inner nodes carry about the same load. With 4 um and 2 um inverters a 3 fF cap here moved the line's rising-less-falling delay in band 0 from -50 to +14 ps at vctl = 1 V} 45 30 0 0 0.2 0.2 {}
 T {Stage 1 band bank} 300 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MTN01 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 1 {name=l23 sel=true lab=mid}
@@ -91,13 +88,13 @@ C {lab_pin.sym} 1080 -400 0 0 {name=l44 sel=true lab=vp}
 C {lab_pin.sym} 1120 -370 0 1 {name=l45 sel=true lab=rail_p2}
 C {lab_pin.sym} 1120 -400 0 1 {name=l46 sel=true lab=vdd}
 T {as stage 1} 1145 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MPI2 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MPI2 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 1 {name=l47 sel=true lab=rail_p2}
 C {lab_pin.sym} 1080 -300 0 0 {name=l48 sel=true lab=mid}
 C {lab_pin.sym} 1120 -270 0 1 {name=l49 sel=true lab=out}
 C {lab_pin.sym} 1120 -300 0 1 {name=l50 sel=true lab=vdd}
 T {as stage 1} 1145 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 0 {name=MNI2 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 0 {name=MNI2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 1 {name=l51 sel=true lab=out}
 C {lab_pin.sym} 1080 -200 0 0 {name=l52 sel=true lab=mid}
 C {lab_pin.sym} 1120 -170 0 1 {name=l53 sel=true lab=rail_n2}

@@ -8,13 +8,13 @@ T {DLL charge pump and window} -600 -1000 0 0 0.5 0.5 {}
 C {ipin.sym} -600 -800 0 0 {name=p1 lab=up}
 C {ipin.sym} -600 -760 0 0 {name=p2 lab=dn}
 C {ipin.sym} -600 -720 0 0 {name=p3 lab=pre}
-C {ipin.sym} -600 -680 0 0 {name=p4 lab=vn}
+C {ipin.sym} -600 -680 0 0 {name=p4 lab=vq}
 C {ipin.sym} -600 -640 0 0 {name=p5 lab=vp}
 C {iopin.sym} -600 -600 0 0 {name=p6 lab=vctl}
 C {opin.sym} -600 -560 0 0 {name=p7 lab=vwin}
 C {ipin.sym} -600 -520 0 0 {name=p8 lab=vdd}
 C {ipin.sym} -600 -480 0 0 {name=p9 lab=vss}
-T {Both currents are copied from vn through identical nfet cells, so vp carries only its wire load here} -600 -420 0 0 0.2 0.2 {}
+T {Both currents are copied from vq, the bias's own diode for the pump, through identical nfet cells, so the pump's switching reaches neither vn nor vp} -600 -420 0 0 0.2 0.2 {}
 T {Precharge gating} -20 -700 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 40 -600 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 0 -600 0 0 {name=l1 sel=true lab=pre}
@@ -27,18 +27,18 @@ C {lab_pin.sym} 320 -570 0 1 {name=l5 sel=true lab=vss}
 C {lab_pin.sym} 320 -600 0 1 {name=l6 sel=true lab=vss}
 T {one source switch for all cells, so pre turns the pump off with no gate in the up or dn path. Wide, drops under 5 mV} 345 -580 0 0 0.2 0.2 {}
 T {Up cell} -20 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MUC L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MUC L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l7 sel=true lab=pg}
 C {lab_pin.sym} -20 -200 0 0 {name=l8 sel=true lab=vcas}
 C {lab_pin.sym} 20 -170 0 1 {name=l9 sel=true lab=up_m}
 C {lab_pin.sym} 20 -200 0 1 {name=l10 sel=true lab=vss}
-T {lvt cascode, holds the mirror's drain fixed down to 0.45 V of vctl} 45 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MUN L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt cascode, holds the mirror's drain fixed down to 0.45 V of vctl; twice the keep-alive's for MUN's larger current} 45 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MUN L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l11 sel=true lab=up_m}
-C {lab_pin.sym} -20 -100 0 0 {name=l12 sel=true lab=vn}
+C {lab_pin.sym} -20 -100 0 0 {name=l12 sel=true lab=vq}
 C {lab_pin.sym} 20 -70 0 1 {name=l13 sel=true lab=up_s}
 C {lab_pin.sym} 20 -100 0 1 {name=l14 sel=true lab=vss}
-T {1/6 of the starving device at mid current, L = 2 against drain and length effects} 45 -80 0 0 0.2 0.2 {}
+T {as the bias's pump diode, so it carries I, half a cell's current. L = 2 against drain and length effects. At 1/6 the loop took 150 ns to move the line 100 ps from the preset, where the line's slope is 0.2 ns/V} 45 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MUS L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l15 sel=true lab=up_s}
 C {lab_pin.sym} -20 0 0 0 {name=l16 sel=true lab=up}
@@ -46,15 +46,15 @@ C {lab_pin.sym} 20 30 0 1 {name=l17 sel=true lab=en}
 C {lab_pin.sym} 20 0 0 1 {name=l18 sel=true lab=vss}
 T {source switch driven straight from up, about 250 Ohm} 45 20 0 0 0.2 0.2 {}
 T {Down cell} 380 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MDC L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=MDC L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l19 sel=true lab=vctl}
 C {lab_pin.sym} 380 -200 0 0 {name=l20 sel=true lab=vcas}
 C {lab_pin.sym} 420 -170 0 1 {name=l21 sel=true lab=dn_m}
 C {lab_pin.sym} 420 -200 0 1 {name=l22 sel=true lab=vss}
 T {as MUC} 445 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MDN L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MDN L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l23 sel=true lab=dn_m}
-C {lab_pin.sym} 380 -100 0 0 {name=l24 sel=true lab=vn}
+C {lab_pin.sym} 380 -100 0 0 {name=l24 sel=true lab=vq}
 C {lab_pin.sym} 420 -70 0 1 {name=l25 sel=true lab=dn_s}
 C {lab_pin.sym} 420 -100 0 1 {name=l26 sel=true lab=vss}
 T {as MUN} 445 -80 0 0 0.2 0.2 {}
@@ -70,13 +70,13 @@ C {lab_pin.sym} 820 -230 0 1 {name=l31 sel=true lab=pg}
 C {lab_pin.sym} 780 -200 0 0 {name=l32 sel=true lab=vcas}
 C {lab_pin.sym} 820 -170 0 1 {name=l33 sel=true lab=ka_m}
 C {lab_pin.sym} 820 -200 0 1 {name=l34 sel=true lab=vss}
-T {as MUC} 845 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MKN L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt cascode like MUC at half its width, for the keep-alive's small current} 845 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MKN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l35 sel=true lab=ka_m}
-C {lab_pin.sym} 780 -100 0 0 {name=l36 sel=true lab=vn}
+C {lab_pin.sym} 780 -100 0 0 {name=l36 sel=true lab=vq}
 C {lab_pin.sym} 820 -70 0 1 {name=l37 sel=true lab=ka_s}
 C {lab_pin.sym} 820 -100 0 1 {name=l38 sel=true lab=vss}
-T {about 1/20 of MUN. It keeps the pfet mirror conducting between pulses, because a mirror that falls fully off returns its charge only over microseconds} 845 -80 0 0 0.2 0.2 {}
+T {about 1/80 of MUN. It keeps the pfet mirror conducting between pulses, because a mirror that falls fully off returns its charge only over microseconds} 845 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MKS L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l39 sel=true lab=ka_s}
 C {lab_pin.sym} 780 0 0 0 {name=l40 sel=true lab=vdd}
@@ -88,10 +88,10 @@ C {lab_pin.sym} 1220 -230 0 1 {name=l43 sel=true lab=vctl}
 C {lab_pin.sym} 1180 -200 0 0 {name=l44 sel=true lab=vcas}
 C {lab_pin.sym} 1220 -170 0 1 {name=l45 sel=true lab=kb_m}
 C {lab_pin.sym} 1220 -200 0 1 {name=l46 sel=true lab=vss}
-T {as MUC} 1245 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=MBN L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as MKC} 1245 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=MBN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l47 sel=true lab=kb_m}
-C {lab_pin.sym} 1180 -100 0 0 {name=l48 sel=true lab=vn}
+C {lab_pin.sym} 1180 -100 0 0 {name=l48 sel=true lab=vq}
 C {lab_pin.sym} 1220 -70 0 1 {name=l49 sel=true lab=kb_s}
 C {lab_pin.sym} 1220 -100 0 1 {name=l50 sel=true lab=vss}
 T {as MKN, takes the keep-alive back out of vctl} 1245 -80 0 0 0.2 0.2 {}
@@ -102,13 +102,13 @@ C {lab_pin.sym} 1220 30 0 1 {name=l53 sel=true lab=en}
 C {lab_pin.sym} 1220 0 0 1 {name=l54 sel=true lab=vss}
 T {as MUS, off with the pump during precharge} 1245 20 0 0 0.2 0.2 {}
 T {Up mirror} 1580 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MPD L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MPD L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 1 {name=l55 sel=true lab=vdd}
 C {lab_pin.sym} 1580 -200 0 0 {name=l56 sel=true lab=pg}
 C {lab_pin.sym} 1620 -170 0 1 {name=l57 sel=true lab=pg}
 C {lab_pin.sym} 1620 -200 0 1 {name=l58 sel=true lab=vdd}
 T {wide for about 0.2 V of overdrive, so MPO keeps its current to 1.5 V of vctl at tt. L = 2 holds the drain error to about 2 %} 1645 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -60 0 0 {name=MPO L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -60 0 0 {name=MPO L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -90 0 1 {name=l59 sel=true lab=vdd}
 C {lab_pin.sym} 1580 -60 0 0 {name=l60 sel=true lab=pg}
 C {lab_pin.sym} 1620 -30 0 1 {name=l61 sel=true lab=vctl}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 2600 -30 0 1 {name=l79 sel=true lab=vctl}
 C {lab_pin.sym} 2600 30 0 1 {name=l80 sel=true lab=vss}
 T {wire, 200 um to the lines} 2645 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2800 -30 0 1 {name=l81 sel=true lab=vn}
+C {lab_pin.sym} 2800 -30 0 1 {name=l81 sel=true lab=vq}
 C {lab_pin.sym} 2800 30 0 1 {name=l82 sel=true lab=vss}
 T {wire, 100 um} 2845 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=C5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}

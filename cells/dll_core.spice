@@ -4,8 +4,8 @@
 
 * detector, pump and bias
 xpd clk dll_pre d4 d5 half up dn dwide early dtick refb vdd vss dpd
-xcp up dn dll_pre vn vp vctl vwin vdd vss dcp
-xbias vctl dll_en vn vp vdd vss dbias
+xcp up dn dll_pre vq vp vctl vwin vdd vss dcp
+xbias vctl dll_en vn vp vdd vss vq dbias
 
 * Each stage is a cell and a kit buffer, so that every cell, the slaves' too, takes
 * its input edge from the same buffer. The line's own input buffer is matched by one

@@ -188,10 +188,20 @@ T {second stage} 1590 525 0 0 0.2 0.2 {}
 T {Capture two gate delays after both flops are set. The arbiters need that long to settle, and the reset clears them only after a further reset-to-output delay.} 700 900 0 0 0.2 0.2 {}
 T {Early sampler} 700 1000 0 0 0.3 0.3 {}
 C {sky130_stdcells/dfxtp_1.sym} 800 1100 0 0 {name=XEARLY VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 710 1090 0 0 {name=l78 lab=ref}
+C {lab_pin.sym} 710 1090 0 0 {name=l78 lab=ref_clk}
 C {lab_pin.sym} 710 1110 0 0 {name=l79 lab=d5}
 C {lab_pin.sym} 890 1090 0 1 {name=l80 lab=early}
-T {high while d5 leads the reference} 740 1135 0 0 0.2 0.2 {}
+T {high while d5 leads the reference. Clocked where XUP is, after the reference's buffer and inverters, as d4 reaches XDN through the line's own. Clocked from ref, it read a line of 0.75 T as not early at tt, so N = 16 found no band} 740 1135 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfxtp_1.sym} 1200 1100 0 0 {name=XREFLD VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1110 1090 0 0 {name=l200 lab=ref}
+C {lab_pin.sym} 1110 1110 0 0 {name=l201 lab=vss}
+C {lab_pin.sym} 1290 1090 0 1 {name=l202 lab=ref_load}
+T {load only, keeps ref's load as trimmed} 1140 1135 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfxtp_1.sym} 1600 1100 0 0 {name=XD4LD VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1510 1090 0 0 {name=l203 lab=d4_clk}
+C {lab_pin.sym} 1510 1110 0 0 {name=l204 lab=vss}
+C {lab_pin.sym} 1690 1090 0 1 {name=l205 lab=d4_load}
+T {load only, matches XEARLY on ref_clk} 1540 1135 0 0 0.2 0.2 {}
 T {Compare count} 700 1250 0 0 0.3 0.3 {}
 C {sky130_stdcells/dfrbp_1.sym} 800 1350 0 0 {name=XCNT1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 710 1330 0 0 {name=l81 lab=both_b_late}

@@ -586,8 +586,8 @@ Review of the DLL's plan
 The plan of the quarter-cycle DLL was reviewed before any of its circuits
 existed, with hand cases on the kit's Liberty delays, its matching
 coefficients and the ring's measured corner and temperature factors. That gave
-D1 to D5. The DLL is not finished, so none of their tests runs yet, and the
-DLL stands in ``signoff/pending``.
+D1 to D5. The DLL is built at tt only, so each test below runs at tt, and the
+other corners stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -606,10 +606,12 @@ DLL stands in ``signoff/pending``.
      - The band check reads ``early``, a flop on the reference edge that
        samples a fifth cell's tap, from the slowest band that any corner
        needs for N, and the loop only lengthens from the minimum delay.
-     - In place: ``early`` in ``dpd`` and the check in ``dll_ctrl``, with
-       logic bench cases at N = 8, 12 and 16 and a band too slow. Not built
-       yet: ``false_locks`` of the ``dll`` bench from every band and from
-       forced starts at 1.1 T and 1.9 T.
+     - ``false_locks`` of the ``dll`` bench at tt is 0 over N = 8 to 16
+       and for forced starts in band 3 at 1.1 T and 1.9 T, where ``vctl``
+       rests near 1.65 V with ``dwide`` high and ``vwin`` low. Logic bench
+       cases at N = 8, 12 and 16 and a band too slow. ``START_BAND`` now
+       follows the line's preset delay at the four corners (failure note on
+       the start bands). Not run yet: ss_hot and ss_cold.
    * - D2
      - A band kept cold does not hold one period hot, because a starved
        stage speeds up about 1.8:1 from -40 to 125 C.
@@ -617,7 +619,8 @@ DLL stands in ``signoff/pending``.
      - The bias degenerates the control current, so the cell's delay at
        fixed ``vctl`` moves 1.07:1 at tt and 1.26:1 at ss over the range
        at 0.85 V (``dbias`` bench, schematic, outside CI).
-     - Not built yet: ``heat_band_misses`` of the ``dll`` bench.
+     - ``heat_band_misses`` of the ``dll`` bench is 0 at tt's process and
+       supply. Not run yet: the other corners.
    * - D3
      - The inverted clk/2, the sharp edge into the first cell and the
        detector's both-on time offset the lock.
@@ -625,10 +628,12 @@ DLL stands in ``signoff/pending``.
      - The reference comes from a flop of the toggle's kind through the
        line's own input buffer, and every cell takes its edge from the same
        kit buffer (failure note on the DLL core's line input).
-     - At tt, N = 16, band 0 and the preset's bias the four stages agree
-       within 1.5 ps on either edge (``dll`` bench deck, schematic, outside
-       CI). Not built yet: the ``dll`` bench's per-cell print at 400 and
-       800 MHz in the fastest and slowest band.
+     - The ``dll`` bench prints each cell's and the slave's delay against
+       T/4 at every N in the band that the check leaves. At tt they lie
+       within 9 ps on rising edges and 17 ps on falling edges, the first
+       cell the shortest, and ``d4`` less the reference edge reads up to
+       14 ps, against 1 ps and 4 ps: unmet, in ``signoff/pending``. Not run
+       yet: the fastest and slowest band at 400 and 800 MHz.
    * - D4
      - Falling edges were not locked and the starving devices were too
        small for the random term.
@@ -637,9 +642,10 @@ DLL stands in ``signoff/pending``.
        starving devices of 7 and 21 um2 for about 1 % current mismatch at
        the lowest lock current (from the kit's coefficients, not a
        mismatch run).
-     - Not built yet: the ``dll_mismatch`` bench. Every stage's falling
-       edge runs 18 ps faster than its rising edge at the preset's bias,
-       which the replica must still correct.
+     - The ``dll_mismatch`` bench, eight samples at tt (see the README).
+       The inner inverters' ratio holds the four cells' rising and falling
+       delays within 40 ps of each other at the lock points (failure note
+       on the line's floor). Not run yet: the other corners.
    * - D5
      - ``dll_lock`` could rise with the strobe off centre or with no
        compares after an ``NDIV`` write.
@@ -647,6 +653,7 @@ DLL stands in ``signoff/pending``.
      - ``dll_ctrl`` starts after the PLL's ``lock`` and ``oe``, counts
        compares through ``dtick``, and grants lock after 16 clean windows
        with ``vwin`` inside.
-     - In place: logic bench cases for an ``NDIV`` write, a noisy
-       ``dwide`` and stopped compares. Not built yet: ``early_locks`` of
-       the ``dll`` bench and its case with ``vctl`` clamped.
+     - ``early_locks`` of the ``dll`` bench is 0 at tt, with ``vctl``
+       clamped 35 and 50 mV above the 800 MHz lock point leaving 50 and
+       66 ps, where no compare reads clean. Logic bench cases for an
+       ``NDIV`` write, a noisy ``dwide`` and stopped compares.

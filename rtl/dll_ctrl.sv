@@ -47,9 +47,13 @@ module dll_ctrl #(
     FAULT  = 3'd4
   } state_t;
 
-  // Start band for N = 16 down to N = 8, two bits each, the slowest band that any corner needs
-  // at that N. Every entry is band 3 until the cell's measured bands are known.
-  localparam logic [17:0] START_BAND = {2'd3, 2'd3, 2'd3, 2'd3, 2'd3, 2'd3, 2'd3, 2'd3, 2'd3};
+  // Start band for N = 16 down to N = 8, two bits each: the slowest band that any corner needs
+  // at that N, which ff_cold sets, provided its minimum delay stays under 1.6 T at ss_cold, where
+  // early would read a line of over 1.6 T as short. From the line's four-cell delay at the preset
+  // (schematic cells, open-loop runs at each locked corner), bands 0 to 3 in ns: ff_cold 0.67,
+  // 0.91, 1.17, 1.44; tt 0.89, 1.24, 1.64, 2.05; ss_cold 1.30, 1.82, 2.40, 3.00. Band 3 at N = 11
+  // would start ss_cold at 1.65 T, so N = 11 starts in band 2.
+  localparam logic [17:0] START_BAND = {2'd1, 2'd1, 2'd1, 2'd2, 2'd2, 2'd2, 2'd3, 2'd3, 2'd3};
 
   localparam logic [1:0] SLOWEST = 2'd3;
 

@@ -91,3 +91,31 @@ def test_band_check_with_a_missing_reading_fails():
         dll.band_choice({3: False, 1: True}, 3)
     with pytest.raises(MeasureError):
         dll.band_choice({0: True}, 4)
+
+
+def test_early_compare_finds_the_first_clean_compare_outside_the_bound():
+    records = [(1e-9, True, True, 9.0), (2e-9, False, True, 6.0), (3e-9, False, True, 1.0)]
+    assert dll.early_compare(records, 5.0) == pytest.approx(2e-9)
+    assert dll.early_compare(records[::-1], 5.0) == pytest.approx(2e-9)
+    # a wide compare, or vctl outside its window, is not clean
+    assert dll.early_compare([(1e-9, True, True, 9.0), (2e-9, False, False, -9.0)], 5.0) is None
+    assert dll.early_compare([(1e-9, False, True, -6.0)], 5.0) == pytest.approx(1e-9)
+    assert dll.early_compare([(1e-9, False, True, 2.4)], 5.0) is None
+
+
+def test_early_compare_refuses_missing_or_garbled_input():
+    with pytest.raises(MeasureError):
+        dll.early_compare([], 5.0)
+    with pytest.raises(MeasureError):
+        dll.early_compare([(1e-9, False, True, float("nan"))], 5.0)
+
+
+def test_false_lock_needs_a_clean_tail_away_from_one_period():
+    assert dll.false_lock(2 * PERIOD, PERIOD, [True] * 16)
+    assert not dll.false_lock(PERIOD * 1.02, PERIOD, [True] * 16)
+    assert not dll.false_lock(2 * PERIOD, PERIOD, [True] * 15 + [False])
+    assert dll.false_lock(0.5 * PERIOD, PERIOD, [True] * 4)
+    with pytest.raises(MeasureError):
+        dll.false_lock(PERIOD, PERIOD, [])
+    with pytest.raises(MeasureError):
+        dll.false_lock(float("nan"), PERIOD, [True])

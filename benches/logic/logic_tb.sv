@@ -20,7 +20,7 @@ module logic_tb;
   string case_name, flow;
   int n_first, n_second, mask_first, mask_second, flag_first, flag_second, seed;
   int search_first, search_second, manual_band, manual_band_second, manual_ip, manual_ii, locks;
-  int dll_start, dll_band_first, dll_band_second, dll_error_expected, dll_manual, dll_noise;
+  int dll_start, dll_start_second, dll_band_first, dll_band_second, dll_error_expected, dll_manual, dll_noise;
   real delta_first [CODES], delta_second [CODES];
 
   // Clocks and reset
@@ -1027,10 +1027,10 @@ module logic_tb;
   endtask
 
   // Band steps from the PLL's lock to the release or the error
-  task automatic check_dll_band(input int expected, output int steps);
-    if (dll_pre !== 1'b1 || dband !== 2'(dll_start))
+  task automatic check_dll_band(input int start, input int expected, output int steps);
+    if (dll_pre !== 1'b1 || dband !== 2'(start))
       fail($sformatf("DLL on band %0d with dll_pre %b as the PLL locks, not preset on %0d",
-                     dband, dll_pre, dll_start));
+                     dband, dll_pre, start));
     steps = 0;
     fork
       forever @(dband) steps++;
@@ -1041,8 +1041,8 @@ module logic_tb;
     $display("dll_band %s %0d %0d", case_name, dband, steps);
     if (dband !== 2'(expected))
       fail($sformatf("DLL on band %0d, expected %0d", dband, expected));
-    if (steps != dll_start - expected)
-      fail($sformatf("%0d band steps from band %0d to %0d", steps, dll_start, expected));
+    if (steps != start - expected)
+      fail($sformatf("%0d band steps from band %0d to %0d", steps, start, expected));
   endtask
 
   // Lock of the DLL, its quarter error in the stand-in, and lock held for 1 us
@@ -1085,7 +1085,7 @@ module logic_tb;
     wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
     report_lock(lock_us);
     if (lock_us < 0.0) return;
-    check_dll_band(dll_band_first, steps);
+    check_dll_band(dll_start, dll_band_first, steps);
     if (!dll_error_expected) begin
       check_dll_lock(enabled + 1000.0 * lock_us, dll_band_first);
       return;
@@ -1114,7 +1114,7 @@ module logic_tb;
     wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
     report_lock(lock_us);
     if (lock_us < 0.0) return;
-    check_dll_band(dll_band_first, steps);
+    check_dll_band(dll_start, dll_band_first, steps);
     check_dll_lock(enabled + 1000.0 * lock_us, dll_band_first);
     rises = dll_rises;
     write_register(NDIV, 8'(n_second), written);
@@ -1133,7 +1133,7 @@ module logic_tb;
     if (lock_us < 0.0) return;
     if (dll_rises != rises)
       fail("dll_lock rose before the PLL relocked");
-    check_dll_band(dll_band_second, steps);
+    check_dll_band(dll_start_second, dll_band_second, steps);
     check_dll_lock(relocked, dll_band_second);
   endtask
 
@@ -1149,7 +1149,7 @@ module logic_tb;
     wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
     report_lock(lock_us);
     if (lock_us < 0.0) return;
-    check_dll_band(dll_band_first, steps);
+    check_dll_band(dll_start, dll_band_first, steps);
     dll_wide_seen = 0;
     #4000.0;
     $display("dll %s: %0d per thousand compares wide, dwide seen %0d times, %0d rises in 4 us",
@@ -1181,7 +1181,7 @@ module logic_tb;
     wait_lock(enabled, 2.0 * LOCK_LIMIT_US, lock_us);
     report_lock(lock_us);
     if (lock_us < 0.0) return;
-    check_dll_band(dll_band_first, steps);
+    check_dll_band(dll_start, dll_band_first, steps);
     check_dll_lock(enabled + 1000.0 * lock_us, dll_band_first);
     dll_core.tick_frozen = 1;
     stopped = $realtime;
@@ -1260,6 +1260,7 @@ module logic_tb;
     if (!$value$plusargs("dll_start=%d", dll_start)) dll_start = 3;
     if (!$value$plusargs("dll_band=%d", dll_band_first)) dll_band_first = 0;
     if (!$value$plusargs("dll_band2=%d", dll_band_second)) dll_band_second = dll_band_first;
+    if (!$value$plusargs("dll_start2=%d", dll_start_second)) dll_start_second = dll_start;
     if (!$value$plusargs("dll_error=%d", dll_error_expected)) dll_error_expected = 0;
     if (!$value$plusargs("dll_manual=%d", dll_manual)) dll_manual = 0;
     if (!$value$plusargs("dll_noise=%d", dll_noise)) dll_noise = 0;

@@ -387,6 +387,8 @@ CI time). The wall times below come from the files' times in
 | `spur` | `benches/spur.py`, eight mismatch samples a corner: the lock point and gains of the extracted ring at 800 MHz, then the detector, pumps, filter, phases and bias on transistors with the behavioural oscillator, 14 reference cycles from the standing error, 22 where that window has not settled (see Noise and spurs) | `largest_dbc`, `spur_fref_dbc`, `spur_half_dbc`, the same tones through `vcp` and `vci` alone, `standing_error_ps`, `vcp_ripple_mv`, `loop_points` |
 | `lock` | `benches/loop.py lock`, block measurements at the corner, pump codes from the loop equations (with the `vcp` node's carry), the settling run and the transistor run, and the model's response to the same step; at ss_cold the whole transistor loop for 16 reference cycles with and without the 20 mV, 10 MHz supply sine (its amplitude ramped over one ripple period), against the model on the same codes and start, TIE read from the difference over cycles 6 to 16 | `start_error_ns`, `residual_ps`, `count_error`, `correction_sign`, `power_mw`, `agreement_pct`, at ss_cold `supply_tie_transistor_ps`, `supply_tie_model_ps`, `supply_agreement_pct` |
 | `logic` | `benches/logic.py`, run once with no analog corner: the reset test in Icarus, then `pll_ctrl` around the model in 55 self-checking cases (N = 8 to 16 at the ss_cold figures, N = 8, 9 and 16, targets at every band switch point, a random window phase, three calibrations that can't succeed, `NDIV` while locked and out of range, losses of lock ridden through and outlasting the relock window, a slip, a band write in lock, the reference stopped in lock and inside a ride-through, registers with no reference, and eight cases of the strobe DLL's logic around a stand-in for its core: the band check at N = 8, 12 and 16, a band too slow, an `NDIV` write, a noisy `dwide`, stopped compares and manual mode) | `unknown_outputs`, `cases`, `failures`, `cal_fail_cases`, lock times, the DLL's bands and lock times, `icarus_runs` |
+| `dll` | `benches/dll.py`, at tt only (it stops with an error at the other corners): the band check at N = 8 to 16 from `START_BAND`, a lock run from the preset at each N in the band it leaves (64 compares), `vctl` held 35 and 50 mV above the 800 MHz lock point, forced starts in band 3 at clocks whose period is the preset delay over 1.1 and 1.9, the band checks at -40 and 125 C with the held line's span over `vctl`'s window at the other temperature, a 20 mV 10 MHz supply sine in lock at 800 MHz, and `.noise` of the slave path and the control at that lock point; the log gives each cell's and the slave's delay against T/4 on both edges and `d4` less the reference edge | `unlocked_points`, `false_locks`, `early_locks`, `lock_time_us`, `power_mw`, `heat_band_misses`, `supply_tie_ps`, `jitter_rms_ps` |
+| `dll_mismatch` | `benches/dll_mismatch.py`, eight mismatch samples at tt only: the band check and a lock run at N = 8 and 16 and at the lowest-current lock point (N = 14, band 0), read over the last eight periods once the last eight compares agree | `quarter_error_deg`, `duty_error_pct` |
 | `flow` | `benches/flow.py`, run once with no analog corner: `flow/run.sh` takes `pll_ctrl` from `rtl/` through the stock OpenROAD flow on sky130hd with the slow and fast Liberty, on two cores (`flow/README.md`), then a gate-level run of the final netlist in the logic bench's lock case at N = 16 and OpenSTA's power at tt with its activity | `route_violations`, `derate_pct`, setup and hold slack at the slow and fast corners (`setup_slack_slow_ns` and the rest), `cells`, `area_um2`, `power_mw` (vectorless, fast corner), `logic_power_mw` and its split, each read from the flow's own logs and reports |
 | `offset` | `make offset`, outside CI: `benches/offset.py` at the lock point of each corner, with the detector, pumps, filter, phases and bias on transistors and `vci` held | the standing error, and its parts from the detector's widths, the pumps with equal pulses and leakage, in fC and ps |
 | block decks | `benches/cp.sp`, `phases.sp` (with `hold` after the reference stops), `pfd.sp` (with `lim` and 12 ns errors), `divider.sp` (with the duty of `fbq`), run by `make crossings` outside CI | each block's own figures; note that the pumps' mismatch is read with both sides on (`overlap_mismatch_*_pct`), because a side that is off alone collapses its legs and reads a few percent low |
@@ -413,26 +415,66 @@ share is kept in the `benchlib` package at the top of the repository:
 | `rtl` | integer parameters read from `rtl/` |
 | `model` | the model's parameter file, compile, run and trace, and the lock bench's model run |
 | `noise` | the noise budget |
-| `dll` | the strobe DLL's compares, quarter error, settling and the logic's band check |
+| `dll` | the strobe DLL's compares, quarter error, settling, early and false locks and the logic's band check |
+| `dll_runs` | the DLL's decks: `dll_core` at a clock from kit buffers, the band check, lock runs, held-control runs, the clamp case, forced starts and the supply sine |
+| `dll_noise` | the DLL's jitter estimate from `.noise` of the slave path and the control |
+| `dll_mismatch` | the strobe's quarter error and duty change under mismatch |
 
 The library and the spur arithmetic in `benches/spur.py` have known-answer tests in `tests/`.
 
 ## Strobe DLL
 
-The quarter-cycle DLL for strobe centering is being built, and none of its rows
-in `signoff/dll.limits.toml` is run yet. What is in place:
+The quarter-cycle DLL delays the read strobe `dqs_in` by a quarter of the clock
+period to give `dqs90`, and the clock by the same to give `clk90`. A master
+line of four stages (`dcell`, a starved pair with a 2-bit MIM band bank, then a
+kit `clkbuf_2`) carries clk/2 from the toggle in `dpd`, and the tristate
+detector compares its fourth tap with a reference flop's edge one period
+later. The pump `dcp` charges `vctl`, `dbias` turns it into `vn` and `vp` for
+every cell and `vq` for the pump, and each slave is one stage on the same
+bias. `dll_ctrl` presets the line to its minimum delay, steps the band from
+`START_BAND` until `early` shows a line under 0.8 T, releases the loop and
+raises `dll_lock` after 16 windows of 16 compares with no `dwide` and `vctl`
+inside its window.
 
-| part | file | state |
-|---|---|---|
-| control logic | `rtl/dll_ctrl.sv`, inside `pll_ctrl` | band check, preset, counted compares and `dll_lock`, in the logic bench and the flow |
-| loop arithmetic | `benches/dll_behavioural.spice`, run by `tests/test_dll_behavioural.py` | ideal cells, detector and pump; locks at 400 and 800 MHz within 26 compares from the minimum delay |
-| delay cell | `cells/dcell.sch` | two starved inverters with a 2-bit band bank on both inner nodes |
-| bias | `cells/dbias.sch` | degenerated control current and 1:1 replica diodes for `vn` and `vp` |
-| detector | `cells/dpd.sch` | toggle and reference flop, tristate detector with start control, `dwide`, `early`, `dtick` |
-| pump | `cells/dcp.sch` | second design, whose charge at lock meets its budget only near `vctl` = 0.9 V |
-| core | `cells/dll_core.spice`, `benches/dll.py` | first assembly, not locked yet |
+```
+            +------+ half +------+  +-------+-------+-------+-------+ d4
+ clkout --->| dpd  |----->| buf  |->| stage | stage | stage | stage |--+-> stage -> d5
+            |      |<--------------------------------------------------+   (early)
+            +--+---+ up,dn   +------+  vctl  +-------+ vn,vp
+               |  +--------->| dcp  |------->| dbias |------> every stage
+               |             +------+<-------+-------+ vq
+            dwide, early, vwin, dtick            |
+               v                                 v
+          dll_ctrl (in pll_ctrl)      dqs_in -> stage -> dqs90
+                                      clkout -> stage -> clk90
+```
 
-The failure notes named `dll-*` in `doc/failures/` give what each cell misses.
+Results of `signoff sim signoff/dll.toml dll --corner tt` on this commit's
+cells (schematic cells, `dll_core` with estimated wire loads). The DLL is built
+at tt only, and its bench stops with an error at the other corners, whose rows
+stand in `signoff/pending`. The jitter estimate was run on its own with the same
+method at the 800 MHz lock point (`vctl` = 1.0 V, band 0), before the bench
+called it, and `quarter_error` and `dqs_duty` come from `signoff sim
+signoff/dll.toml dll_mismatch --corner tt`.
+
+| row | limit | at tt | run |
+|---|---|---|---|
+| `dll_lock`, N = 8 to 16 unlocked | 0 | 0 | `dll` |
+| `dll_false_lock` | 0 | 0 | `dll`, the logic's bands and forced starts at 1.1 T and 1.9 T |
+| `dll_lock_time`, us (stretch 1) | at most 2 | 0.414 | `dll`, band check included |
+| `dll_early_lock` | 0 | 0 | `dll`, with `vctl` clamped to leave 50 and 66 ps |
+| `dll_heat_band` | 0 | 0 | `dll`, bands kept at -40 and 125 C |
+| `dll_supply_tie`, ps | at most 10 | 4.35 | `dll`, 20 mV 10 MHz sine at 800 MHz |
+| `dll_jitter`, ps rms, estimate | at most 1 | 0.60 | `dll`, `.noise` of the slave path and the control |
+| `dll_power`, mW | at most 2 | 1.87 | `dll`, in lock at 800 MHz |
+| `quarter_error`, degrees (stretch 2.5) | at most 5 | 1.6 to 7.19 (missed) | `dll_mismatch`, 8 samples |
+| `dqs_duty`, % | at most 2 | 0.05 to 1.44 | `dll_mismatch`, 8 samples |
+
+At tt the band check leaves band 2 for N = 8 and 9, band 1 for N = 10 to 13 and
+band 0 for N = 14 to 16, and the loop settles 62 to 82 ns after its release at
+`vctl` between 0.90 and 1.21 V. The failure notes named `dll-*` in
+`doc/failures/` give what went wrong on the way, and the datasheet has the
+ports and registers.
 
 ## Transistor lock run
 

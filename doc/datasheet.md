@@ -184,9 +184,8 @@ handshake, and the last write wins once the reference runs.
 | 8 | `DLL_CTRL` | 0 enable, 1 manual, 3 to 2 band | enable 0, manual 0, band 3 | rw | starts the strobe DLL once the loop is locked, or holds it on a written band |
 | 9 | `DLL_STATUS` | 0 dll_lock, 2 to 1 band in use, 3 dll_error | band 3, the rest 0 | r | the DLL's lock, band and band-check error |
 
-Addresses 10 to 15 read 0, and writes to them are ignored. The strobe DLL's
-logic is in place, and its analog core is not finished yet (see Known limits
-and open items), so `DLL_CTRL` is for bring-up of the logic alone.
+Addresses 10 to 15 read 0, and writes to them are ignored. The strobe DLL is
+built at tt only (see Strobe DLL and Known limits and open items).
 
 A write of any value outside 8 to 16 to `NDIV` is refused, so the register and
 the running loop stay as they were and `ndiv_error` is set. `lost`, `ref_lost`
@@ -468,6 +467,68 @@ share can be a little low. The flow's own `power_mw` (9.17 mW in the same run)
 is OpenSTA's vectorless estimate at the fast corner with every clock at its
 constrained rate, and describes no operating state.
 
+## Strobe DLL
+
+The strobe DLL delays the read strobe by a quarter of the clock period, so that
+its edges sample the middle of each bit. Place `dll_core` beside `pll_core`,
+feed it `clkout` and the strobe from the pad, and take `dqs90` to the read
+capture flops. `clk90` is the clock delayed by the same quarter period.
+
+A master line of four stages locks to one period of `clkout`. Each stage is a
+`dcell`, a pair of starved inverters with a 2-bit MIM band bank, followed by a
+kit `clkbuf_2`, and each slave is one such stage on the same bias, so its delay
+is a quarter of the master's. The line carries `clkout`/2, and a tristate
+detector compares its fourth tap with the edge of a reference flop one period
+later. A fifth stage's tap feeds `early`, which the band check reads.
+
+| port | direction | width | description |
+|---|---|---|---|
+| `clk` | in | 1 | `clkout` of `pll_core` |
+| `dqs_in` | in | 1 | read strobe from the pad |
+| `dqs90`, `clk90` | out | 1 | strobe and clock delayed by a quarter period |
+| `dll_en`, `dll_pre` | in | 1 | from `pll_ctrl`: enable, and preset to the minimum delay |
+| `dband1`, `dband0` | in | 1 | band of the line from `pll_ctrl`, 0 is the fastest |
+| `dwide`, `early`, `vwin`, `dtick` | out | 1 | to `pll_ctrl`: a compare wider than about 2 degrees of quarter error, a line under 0.8 T, `vctl` inside 3/12 to 10/12 of VDD, and a toggle every 16 compares |
+| `vdd`, `vss` | supply | 1 | 1.8 V and ground |
+
+### Start-up
+
+Enable the DLL with `DLL_CTRL` bit 0. It starts once the loop's `lock` and `oe`
+are high. `pll_ctrl` holds the line at its preset, steps the band from the
+start band for N toward faster bands until `early` reads high, and releases
+the loop. `dll_lock` rises after 16 windows of 16 compares in which no compare
+was wide and `vctl` stayed inside its window. The compares are counted, so
+`dll_lock` falls when `clkout` stops, and the DLL starts again from its preset
+once the loop is locked again, for example after an `NDIV` write.
+
+### Results
+
+The figures come from `signoff sim signoff/dll.toml dll --corner tt` and
+`signoff sim signoff/dll.toml dll_mismatch --corner tt` on schematic cells with
+estimated wire loads. The DLL is built at tt only, and its rows at the other
+corners stand in `signoff/pending`. The jitter is an estimate from `.noise` of
+the slave path and the control at the 800 MHz lock point, not a simulated
+spectrum, and was run on its own at that lock point before the bench called it.
+
+| row | limit | tt | source |
+|---|---|---|---|
+| `dll_lock`, values of N that do not lock | 0 | 0 | `dll` |
+| `dll_false_lock` | 0 | 0 | `dll`, with forced starts at 1.1 T and 1.9 T |
+| `dll_lock_time` (stretch 1 us) | at most 2 us | 0.414 us | `dll` |
+| `dll_early_lock` | 0 | 0 | `dll`, with `vctl` clamped to leave 50 and 66 ps |
+| `dll_heat_band` | 0 | 0 | `dll`, bands kept at -40 and 125 C |
+| `dll_supply_tie` | at most 10 ps | 4.35 ps | `dll` |
+| `dll_jitter`, estimate | at most 1 ps rms | 0.60 ps | `dll` |
+| `dll_power` at 800 MHz | at most 2 mW | 1.87 mW | `dll` |
+| `quarter_error`, 8 samples (stretch 2.5) | at most 5 degrees | 1.6 to 7.19 (missed) | `dll_mismatch` |
+| `dqs_duty`, 8 samples | at most 2 % | 0.05 to 1.44 | `dll_mismatch` |
+
+| N | band | `vctl` at lock, V | settled after release, ns |
+|---|---|---|---|
+| 8, 9 | 2 | 1.05, 1.14 | 62, 64 |
+| 10 to 13 | 1 | 0.98 to 1.21 | 70 to 75 |
+| 14 to 16 | 0 | 0.90 to 1.00 | 81 to 82 |
+
 ## Plots
 
 ![Tuning curves](img/tuning.png)
@@ -558,10 +619,9 @@ jitter estimate.
 
 ### Known limits and open items
 
-- The quarter-cycle DLL for strobe centering is not finished. Its control logic
-  (`dll_ctrl`, inside `pll_ctrl`), a behavioural deck of its loop and first cuts
-  of its cells are in place, but its core on transistors does not lock yet and
-  none of its rows in `signoff/dll.limits.toml` is run.
+- The strobe DLL is built at tt only, on schematic cells. At ss_hot and ss_cold
+  band 0 is longer than one period at 800 MHz, so the slow corners cannot reach
+  the top of the range yet, and the line is not drawn.
 - A part calibrated at -40 C and heated to `ss_hot` in lock keeps its codes,
   and its closed-loop bandwidth falls to 2.08 MHz at N = 16, below the 2.5 MHz
   of `heated_bw_low` (`heated` bench, model, CI run of commit d174e24): the

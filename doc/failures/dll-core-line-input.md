@@ -34,14 +34,11 @@ line at N = 16, band 0, with 0, 1.1, 1.15, 1.5 and 2.0 um squares).
 
 ## Where it stands
 
-At tt, N = 16, band 0 and the preset's bias, the four stages read 297.8 to
-299.3 ps on rising edges and 279.5 to 281.6 ps on falling edges, and the
-`dqs_in` slave 297.5 and 280.6 ps, so the stages and the slave match within
-1.5 ps, but every stage's falling edge is 18 ps faster than its rising edge.
-Released from the preset with the pump's second design (100 compares, 16 121 time
-points), the line started 55 ps short and ended 21 ps short, at about 0.3 ps a
-compare, because near `vctl` = VDD the bias current barely moves and the pump
-gives a per-compare gain near 0.01 against the planned 0.05 to 0.15. The
-strobe's quarter error read -6.8 degrees on rising edges and -2.3 on falling
-edges at the end of that run, with the loop still moving. The pump, the
-bias's settling and the falling edge are the next work.
+With the faster line, the pump's own bias and the new start bands (failure
+notes on the line's floor, the pump's kick on `vn` and the start bands), the
+loop locks at every N at tt (`dll` bench, schematic). The stages then lie
+within 9 ps of T/4 on rising edges and 17 ps on falling edges, and the first
+cell is the shortest, because its buffer is driven by the toggle's sharp edge
+while the others are driven by a starved ramp. The slave sees the same sharp
+edge from the strobe's buffer, so its quarter error at lock stays within
+2.3 degrees.

@@ -30,3 +30,11 @@ Each cell's switching kicks both lines through its starving devices. The kicks r
 | 3 pF | 4 / 6 mV | 443 to 448 ps |
 
 A slave cell sees a different ripple pattern than the master's cells, so this spread reaches the quarter error directly. 2 pF was kept as the compromise between the spread and the settling. By the trend of the table, a spread under 1 ps would need some tens of pF a line, and the lines would then take well over 100 ns to settle. It is better cut at its source in the cell.
+
+## Where it stands
+
+The cells got faster (failure note on the line's floor), so the 800 MHz lock
+needs about 130 uA a cell at `vctl` = 1.0 V. The replica diodes are now half
+the cell's starving devices in the same fingers, fed 1:1 from M1, so the bias
+draws 1.5 times a cell's current with its pump diode. The whole core draws
+1.87 mW in lock at 800 MHz at tt (`dll` bench), against 2 mW.

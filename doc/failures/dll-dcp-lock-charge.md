@@ -161,3 +161,10 @@ The 2 to 3 pF first proposed would give 0.005 to 0.035. The slope falls 17:1 ove
 - After release, `vctl` falls from `vdd` by 96 to 120 mV over the first 1.1 us, because near `vdd` the pfet mirror cannot source the keep-alive that its sink removes. The run ended before it settled. It stays above the window's top, at the minimum-delay end, but the first attempt's kick was 1.3 mV.
 - Hold drift is up to 21 mV/us, against 0.02 mV/us in the first attempt. It is the keep-alive error, and it is already part of the lock figures.
 - The per-compare gain is 0.013 to 0.083, under the plan's 0.05 to 0.15 above 1.05 V.
+
+## Where it stands
+
+The pump was redrawn twice. Its cells are now nfet copies of the bias's own
+pump diode `vq`, at about one cell's current, with the up current through a
+pfet mirror that a keep-alive holds on. At tt the loop settles at every N with
+the line within 15 ps of one period (`dll` bench).

@@ -14,7 +14,7 @@ from benchlib.rtl import read_start_bands  # noqa: E402
 from benchlib.bench import BenchError  # noqa: E402
 
 N_VALUES = range(8, 17)
-THREADS = 2
+THREADS = 3
 
 # Corners at which the DLL is built; the others are listed as open
 BUILT_CORNERS = ("tt",)

@@ -352,3 +352,12 @@ windows from 40 to 80 ns 0.15905 and 0.17196 against 0.15890 and 0.17208, so a
 hold moves these figures by less than 0.1 %. The bench's supply runs would need
 the same pipe-mode driver as the `duty` bench, with a process for each of the
 base and the stepped run.
+
+## With the strobe DLL
+
+The clean-clone CI run of commit 3cf5a52 added `signoff/dll.toml` beside the
+loop's sign-off. Its two benches hold about 70 CPU minutes at tt, under a tenth
+of the loop's, but beside the loop's eight busy slots their decks ran up to ten
+times slower than alone, they hit their time-outs (failure note on the DLL
+benches' time-out), and the loop's spec rows had not ended after 122 minutes.
+CI time stays open.

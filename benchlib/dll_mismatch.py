@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from benchlib import dll
+from benchlib import dll, measure
 from benchlib.measure import MeasureError
 
 
@@ -72,13 +72,7 @@ def duty_pct(rising, falling, since, count):
     if starts.size < count + 1:
         raise MeasureError(f"duty: {max(starts.size - 1, 0)} whole periods after {since:.4e} s, "
                            f"{count} needed")
-    high = 0.0
-    for start, end in zip(starts[:-1], starts[1:]):
-        inside = falling[(falling > start) & (falling < end)]
-        if inside.size != 1:
-            raise MeasureError(f"duty: {inside.size} falling edges in the period at {start:.4e} s")
-        high += inside[0] - start
-    return 100.0 * high / (starts[-1] - starts[0])
+    return measure.edge_duty_pct(starts, falling)
 
 
 def duty_change_pct(in_rising, in_falling, out_rising, out_falling, since, count):

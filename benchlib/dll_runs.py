@@ -1,11 +1,14 @@
 """Strobe DLL decks: dll_core at a clock from kit buffers, its band check, lock runs and clamp case"""
 
 import math
+import threading
 
 from benchlib import dll, measure, spice
 from benchlib.bench import ROOT, BenchError, speaker
 
 CORE = ROOT / "cells" / "dll_core.spice"
+HELD_CORE_LOCK = threading.Lock()
+HELD_CORES = set()
 REF_MHZ = 50.0
 STEPS_PER_CYCLE = 50
 
@@ -185,14 +188,21 @@ def lock_run(corner, n, band, name=None, core=CORE, extra=(), ports="", compares
 
 
 def core_with_vctl(corner):
-    """A copy of dll_core with vctl brought out to a port, so that a bench source can hold it."""
-    text = CORE.read_text()
-    header = ".subckt dll_core vdd vss clk dqs_in dll_en dll_pre dband1 dband0 clk90 dqs90 dwide early vwin dtick"
-    if header not in text:
-        raise BenchError(f"{CORE} has no dll_core header of the expected ports")
+    """A copy of dll_core with vctl brought out to a port, so that a bench source can hold it.
+
+    The copy is written once a work folder, because held-line runs start side by side and
+    one run's ngspice must never read a copy that another thread is rewriting.
+    """
     core = corner.work / "dll_core_vctl.spice"
-    core.write_text("* dll_core with vctl brought out, written by benchlib/dll_runs.py for held-control runs\n" +
-                    text.replace(header, header + " vctl"))
+    with HELD_CORE_LOCK:
+        if core not in HELD_CORES:
+            text = CORE.read_text()
+            header = ".subckt dll_core vdd vss clk dqs_in dll_en dll_pre dband1 dband0 clk90 dqs90 dwide early vwin dtick"
+            if header not in text:
+                raise BenchError(f"{CORE} has no dll_core header of the expected ports")
+            core.write_text("* dll_core with vctl brought out, written by benchlib/dll_runs.py for held-control runs\n"
+                            + text.replace(header, header + " vctl"))
+            HELD_CORES.add(core)
     return core
 
 

@@ -62,6 +62,16 @@ def duty_pct(t, v, level, skip=0):
     fall = crossings(t, v, level, rising=False)
     if rise.size < 3:
         raise MeasureError(f"duty: only {rise.size} rising edges after skipping {skip}")
+    return edge_duty_pct(rise, fall)
+
+
+def edge_duty_pct(rise, fall):
+    """High time over the whole periods between the first and last rising edge, in percent.
+
+    Every period must hold exactly one falling edge.
+    """
+    if rise.size < 2:
+        raise MeasureError(f"duty: {rise.size} rising edges, no whole period")
     high = 0.0
     for start, end in zip(rise[:-1], rise[1:]):
         falls = fall[(fall > start) & (fall < end)]

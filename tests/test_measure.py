@@ -62,6 +62,24 @@ def test_duty_known_answer_and_not_its_complement():
     assert measure.duty_pct(t, v, 0.9, skip=1) == pytest.approx(30.0, abs=0.2)
 
 
+def test_edge_duty_known_answer_both_orders():
+    rise = np.arange(6) * 10e-9
+    fall = rise + 3e-9
+    assert measure.edge_duty_pct(rise, fall) == pytest.approx(30.0)
+    assert measure.edge_duty_pct(fall, rise + 10e-9) == pytest.approx(70.0)
+
+
+def test_edge_duty_refuses_a_missing_or_doubled_fall():
+    rise = np.arange(6) * 10e-9
+    fall = rise + 3e-9
+    with pytest.raises(measure.MeasureError):
+        measure.edge_duty_pct(rise, np.delete(fall, 2))
+    with pytest.raises(measure.MeasureError):
+        measure.edge_duty_pct(rise, np.sort(np.append(fall, 24e-9)))
+    with pytest.raises(measure.MeasureError):
+        measure.edge_duty_pct(rise[:1], fall)
+
+
 def test_duty_needs_whole_periods():
     t, v = square(100e6, 0.5, 1, steps=1000)
     with pytest.raises(measure.MeasureError):

@@ -523,6 +523,13 @@ spectrum, and was run on its own at that lock point before the bench called it.
 | `quarter_error`, 8 samples (stretch 2.5) | at most 5 degrees | 1.6 to 7.19 (missed) | `dll_mismatch` |
 | `dqs_duty`, 8 samples | at most 2 % | 0.05 to 1.44 | `dll_mismatch` |
 
+The quarter error under mismatch is missed. Most of it comes from the threshold
+spread of each stage buffer's minimum-size input inverter, which switches on the
+starved cell's slow edge, so its share grows with the period. A wider input
+inverter brought seven samples within 4.06 degrees but left one sample's loop
+wandering at N = 8, so it was not kept (failure note on the quarter error under
+mismatch).
+
 | N | band | `vctl` at lock, V | settled after release, ns |
 |---|---|---|---|
 | 8, 9 | 2 | 1.05, 1.14 | 62, 64 |

@@ -354,26 +354,28 @@ CI's work is counted, not timed, because the same commit has taken 31 and
 `accepted_points` at its end (the logic bench also `icarus_runs`, the flow
 bench `flow_runs`), and the ring's own deck prints ngspice's accepted time
 points in its log. The table gives the counts of the clean-clone run of commit
-d174e24 on an 8-core machine with an empty HOME, which ended with exit status 0
-after 124.9 minutes: install, build and tests under half a minute, the spec rows of
-`signoff/pll.toml` 101.1 minutes (6066 s) and its four faults 23.4 minutes
-(1403 s), with `signoff/ring.toml` beside them. The project's CI took 111
-minutes on the same commit. Both are past or near CI's own limit of 120
-minutes, so CI time stands open in `signoff/pending` (see the failure note on
-CI time). The wall times below come from the files' times in
-`build/signoff/pll` of that run.
+14a1dfd on an 8-core machine with an empty HOME, which ended with exit status 0
+after 129.9 minutes: install, build and tests under half a minute, the spec rows of
+`signoff/pll.toml` 114.1 minutes (6848 s) and its four faults 15.4 minutes
+(925 s), with `signoff/dll.toml` (62.4 minutes, 3745 s, on three cores) and
+`signoff/ring.toml` beside them. That is past CI's own limit of 120 minutes, so
+CI time stands open in `signoff/pending` (see the failure note on CI time). The
+wall times below come from the files' times in `build/signoff` of that run,
+counted from the start of CI.
 
 | bench | ngspice runs, four corners | accepted time points, four corners | wall time in that run |
 |---|---|---|---|
-| `vco` | 20 | 150 393 | from the start to 10 to 13 minutes, beside the `model` bench |
-| `model`, four threads, noise budget and its transient at tt | 154 | 2 401 332 | from the start to 21, 23 and 27 minutes at ss_hot, ss_cold and ff_cold, and to 41 minutes at tt, where the noise transient ran from 27 to 40 |
-| `spur`, eight samples a corner, one thread each | 632 | 1 609 444 | from 10 to 71 minutes |
-| `duty`, eight samples a corner, each tuned for N = 16 and 8 | 708 | 3 184 783 | from 56 to 88 minutes |
-| `lock`, settling run beside the transistor run, model fit and, at ss_cold, the supply comparison | 108 | 405 535 | from 81 to 99 minutes |
-| `logic`, no corner | 0 (48 Icarus runs) | 0 | under a minute, at 84 minutes |
-| `flow`, no corner, two cores, with the gate-level run | 0 (one flow run) | 0 | from 84 to 99 minutes |
-| `heated`, ss_hot only, four threads | 78 | 560 750 | from 85 to 101.5 minutes, the last spec bench to end |
-| faults (`vco` eight times, `model` at four corners, `logic`) | 210 | 2 778 492 | from 101.5 to 124.9 minutes; the `model` runs at ss_hot, ff_cold and ss_cold of `c1_quarter` ran one after another and ended the run |
+| `vco` | 20 | 150 295 | from the start to 9 to 14 minutes, beside the `model` bench |
+| `model`, four threads, noise budget and its transient at tt | 154 | 2 024 228 | from the start to 21, 24 and 29 minutes at ss_hot, ss_cold and ff_cold, and to 49 minutes at tt |
+| `spur`, eight samples a corner, one thread each | 632 | 1 609 444 | from 11 to 79 minutes |
+| `duty`, eight samples a corner, each tuned for N = 16 and 8 | 698 | 2 933 149 | from 69 to 98 minutes |
+| `lock`, settling run beside the transistor run, model fit and, at ss_cold, the supply comparison | 108 | 405 535 | from 90 to 111 minutes |
+| `logic`, no corner | 0 (48 Icarus runs) | 0 | about a minute, at 95 minutes |
+| `flow`, no corner, two cores, with the gate-level run | 0 (one flow run) | 0 | from 96 to 114 minutes |
+| `heated`, ss_hot only, four threads | 76 | 406 326 | from 96 to 114.5 minutes, the last spec bench to end |
+| faults (`vco` eight times, `heated` once, `logic`) | 132 | 783 618 | from 114.5 to 130 minutes; `c1_quarter` reruns the `heated` bench at ss_hot |
+| `dll`, tt only, three threads | 56 | 219 142 | from the start to 63 minutes |
+| `dll_mismatch`, eight samples at tt, two at a time | 24 | 269 460 | from the start to 61 minutes |
 | `ring` (`signoff/ring.toml`) | one a corner | 24 009 a corner | under a minute, with DRC, LVS and extraction |
 
 ## Benches

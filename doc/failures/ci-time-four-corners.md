@@ -361,3 +361,44 @@ of the loop's, but beside the loop's eight busy slots their decks ran up to ten
 times slower than alone, they hit their time-outs (failure note on the DLL
 benches' time-out), and the loop's spec rows had not ended after 122 minutes.
 CI time stays open.
+
+## With the DLL on three cores and the quarter C1 on the heated part
+
+Two changes went in before the next clean-clone run. The `c1_quarter` fault
+is caught by the heated part's `heated_zero` row, the same zero-over-bandwidth
+check, in place of `zero_position`, so the fault reruns the `heated` bench at
+ss_hot alone and not the `model` bench at four corners. Run on its own with
+the patch (`benches/run_local.sh ss_hot python3 benches/model.py heated`, beside
+three other decks), the bench read a zero-over-bandwidth of 0.4665 against
+0.2 in 17 minutes, with 76 ngspice runs and 406 326 accepted time points. The
+DLL's sign-off is held to three cores, so that its eight mismatch samples run
+two at a time beside the `dll` bench.
+
+The clean-clone CI run of commit 14a1dfd (8 cores, empty HOME) ended with exit
+status 0 after 129.9 minutes: spec rows of `signoff/pll.toml` 114.1 minutes,
+faults 15.4 minutes (783 618 points in place of 2 778 492), and
+`signoff/dll.toml` in 62.4 minutes beside them. Against the run of commit
+d174e24, the faults took 8 minutes less, and the spec rows 13 minutes more.
+The DLL's two benches hold only 488 602 accepted points against the loop's
+7.5 million, but each point costs far more, because the deck carries the whole
+DLL, its detector's kit flip-flops among it, at a step of a 50th of the clock
+period. A lock run of 10 658 points took about 9 minutes in that run, while a
+`duty` sample of 90 000 points took 4 to 10 minutes. The DLL kept about three
+cores busy for the first hour, and with it beside them the `duty` samples
+started at 69 minutes in place of 56 and the spec rows ended at 114 in place
+of 101.
+
+Eight and 24 copies of one ring-tuning deck, each run three times side by side
+on the idle machine, took 22.4 and 73.3 s (one copy alone 17.1 s), so running
+three times as many threads as cores costs about 9 % of throughput. The benches'
+own threads (three for each sample's ring tuning, four in the `model` and
+`heated` benches) keep the load at 13 to 26 while the samples run, so part of
+that 9 % is lost there.
+
+CI time stays open. What is left to win lies in the DLL's decks (fewer devices
+in the detector's stand-in loads, a longer step where the truncation error
+allows, or fewer lock runs in the mismatch samples), in the benches' inner
+threads under signoff, and in the sample tuning of the `spur` and `duty`
+benches. In the run above, the `duty` bench's slow bands (30 ns runs) each
+needed a longer rerun at N = 8, and the vci search opens with both ends of
+the band, which the band table could replace.

@@ -15,3 +15,12 @@ within the whole of CI, and the `dll` bench runs three decks side by side in
 place of two, to take a larger share of the machine. Its work is unchanged:
 54 ngspice runs and about 212 000 accepted time points at tt, and about 34 000
 a mismatch sample.
+
+## Outcome
+
+In the clean-clone CI run of commit 14a1dfd, with the DLL's sign-off held to
+three cores, the `dll` bench ended 63 minutes and the mismatch samples 61
+minutes into CI, well inside their time-outs, and every tt row of the `dll`
+bench had its figure (56 ngspice runs, 219 142 accepted time points; 24 runs
+and 269 460 points for the eight samples). The loop's sign-off took longer
+beside them, which the failure note on CI time gives.

@@ -380,20 +380,23 @@ faults 15.4 minutes (783 618 points in place of 2 778 492), and
 `signoff/dll.toml` in 62.4 minutes beside them. Against the run of commit
 d174e24, the faults took 8 minutes less, and the spec rows 13 minutes more.
 The DLL's two benches hold only 488 602 accepted points against the loop's
-7.5 million, but each point costs far more, because the deck carries the whole
+7.5 million, but each point costs more, because the deck carries the whole
 DLL, its detector's kit flip-flops among it, at a step of a 50th of the clock
-period. A lock run of 10 658 points took about 9 minutes in that run, while a
-`duty` sample of 90 000 points took 4 to 10 minutes. The DLL kept about three
-cores busy for the first hour, and with it beside them the `duty` samples
-started at 69 minutes in place of 56 and the spec rows ended at 114 in place
-of 101.
+period. The `dll` bench's lock run at N = 16 from that run (10 658 points),
+run again alone on the idle machine, took 106 s, 10 ms a point, against 2.8 ms
+a point for one of the loop's ring-tuning decks (5.7 s for 2013 points).
+In CI, while the load stood at 13 to 26, the same lock run took about 9
+minutes, and a `duty` sample of 90 000 points later in the run took 4 to 10.
+The DLL kept about three cores busy for the first hour, and with it beside
+them the `duty` samples started at 69 minutes in place of 56 and the spec rows
+ended at 114 in place of 101.
 
 Eight and 24 copies of one ring-tuning deck, each run three times side by side
 on the idle machine, took 22.4 and 73.3 s (one copy alone 17.1 s), so running
-three times as many threads as cores costs about 9 % of throughput. The benches'
+three times as many threads as cores costs about 8 % of throughput. The benches'
 own threads (three for each sample's ring tuning, four in the `model` and
 `heated` benches) keep the load at 13 to 26 while the samples run, so part of
-that 9 % is lost there.
+that 8 % is lost there.
 
 CI time stays open. What is left to win lies in the DLL's decks (fewer devices
 in the detector's stand-in loads, a longer step where the truncation error

@@ -29,6 +29,9 @@ from benchlib.spice import RUNS, Corner, code_nodes, run_command, run_deck  # no
 LEAD_SOURCES = MODEL_SOURCES[:5] + [ROOT / "model" / "lead_bench.sv"]
 
 THREADS = 4
+# The heated part starts after every sample bench of the loop has started, and runs again in
+# the fault that plants the quarter C1, when most of the machine's cores stand idle
+HEATED_THREADS = 8
 
 # Ring table, band codes with the current range as their top bit
 CODES = 2 ** BAND_BITS
@@ -1199,10 +1202,13 @@ def heated_main(corner):
 
 
 def main():
+    global THREADS
     corner = Corner()
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
     if mode not in ("", "heated"):
         raise BenchError("usage: model.py [heated]")
+    if mode == "heated":
+        THREADS = HEATED_THREADS
     say(f"corner {corner.name}, {THREADS} threads" + (", heated part" if mode else ""))
     if mode == "heated":
         heated_main(corner)

@@ -14,7 +14,9 @@ from benchlib.rtl import read_start_bands  # noqa: E402
 from benchlib.bench import BenchError  # noqa: E402
 
 N_VALUES = range(8, 17)
-THREADS = 3
+# Decks side by side; in CI the DLL's sign-off runs at the lowest priority, on the cores that
+# the loop's sign-off leaves idle, so a wider pool takes more of them
+THREADS = 6
 
 # Corners at which the DLL is built; the others are listed as open
 BUILT_CORNERS = ("tt",)
@@ -40,19 +42,52 @@ def main():
                          f"{', '.join(BUILT_CORNERS)} only")
     starts = read_start_bands()
 
-    # Band check at every N, as the logic steps it
-    with ThreadPoolExecutor(THREADS) as pool:
-        checks = dict(zip(N_VALUES, pool.map(lambda n: band_check(corner, n, starts[n]), N_VALUES)))
-    chosen = {}
-    for n in N_VALUES:
-        band, steps = dll.band_choice(checks[n], starts[n])
-        log(f"N = {n}: early by band {dict(sorted(checks[n].items()))}, band {band} after {steps} steps")
-        chosen[n] = (band, steps)
+    # One pool for every run, each queued once the runs that it needs have ended, with the
+    # lock runs, the longest, ahead of the band checks at -40 and 125 C
+    heat_keys = [(n, temp) for n in N_VALUES for temp in (COLD, HOT)]
+    pool = ThreadPoolExecutor(THREADS)
+    try:
+        # Band check at every N, as the logic steps it, and D1's forced starts beyond one period
+        check_jobs = {n: pool.submit(band_check, corner, n, starts[n]) for n in N_VALUES}
+        forced_jobs = [pool.submit(forced_start, corner, FORCED_BAND, ratio) for ratio in FORCED_RATIOS]
+        checks = {n: job.result() for n, job in check_jobs.items()}
+        chosen = {}
+        for n in N_VALUES:
+            band, steps = dll.band_choice(checks[n], starts[n])
+            log(f"N = {n}: early by band {dict(sorted(checks[n].items()))}, band {band} after {steps} steps")
+            chosen[n] = (band, steps)
 
-    # Lock from the preset in the chosen band
-    runnable = [n for n in N_VALUES if chosen[n][0] is not None]
-    with ThreadPoolExecutor(THREADS) as pool:
-        runs = dict(zip(runnable, pool.map(lambda n: lock_run(corner, n, chosen[n][0]), runnable)))
+        # Lock from the preset in the chosen band, at 800 MHz first, since the runs at that
+        # lock point wait for it; D2's band checks at each end of the range
+        runnable = [n for n in N_VALUES if chosen[n][0] is not None]
+        if 16 not in runnable:
+            raise BenchError("no band at N = 16, so there is no power at 800 MHz and no clamp case")
+        lock_jobs = {n: pool.submit(lock_run, corner, n, chosen[n][0]) for n in sorted(runnable, reverse=True)}
+        heat_jobs = {key: pool.submit(band_check, corner, key[0], starts[key[0]], temp=key[1])
+                     for key in heat_keys}
+
+        # At the 800 MHz lock point: the clamp case, the supply sine, and the jitter estimate
+        # from .noise of the slave path and the control
+        lock = lock_jobs[16].result()
+        clamp_job = pool.submit(clamp_run, corner, lock)
+        tie_job = pool.submit(supply_tie, corner, lock["band"])
+        jitter_job = pool.submit(slave_jitter, corner, lock["vctl_end"], lock["band"], lock["period"])
+
+        # D2: each band that the check keeps at one end of the range, held at the other end
+        kept = {key: dll.band_choice(job.result(), starts[key[0]])[0] for key, job in heat_jobs.items()}
+        needed = sorted({(kept[(n, temp)], other) for n in N_VALUES for temp, other in ((COLD, HOT), (HOT, COLD))
+                         if kept[(n, temp)] is not None})
+        span_jobs = {key: pool.submit(line_span, corner, *key) for key in needed}
+        runs = {n: lock_jobs[n].result() for n in runnable}
+        forced = [job.result() for job in forced_jobs]
+        spans = {key: job.result() for key, job in span_jobs.items()}
+        clamp_early = clamp_job.result()
+        tie, _ = tie_job.result()
+        jitter = jitter_job.result()
+    except BaseException:
+        pool.shutdown(wait=False, cancel_futures=True)
+        raise
+    pool.shutdown()
 
     unlocked = sum(1 for n in N_VALUES if chosen[n][0] is None)
     false_locks, early_locks, lock_times = 0, 0, []
@@ -84,29 +119,15 @@ def main():
                      f"{run['cells'][('slave', False)] * 1e12 - quarter * 1e12:+.1f}")
         log(f"N = {n}: against T/4 = {quarter * 1e12:.1f} ps, rising/falling in ps: {', '.join(parts)}; "
             f"d4 less the reference edge {run['d4_less_ref'] * 1e12:+.1f} ps")
-    if 16 not in runs:
-        raise BenchError("no lock run at N = 16, so there is no power at 800 MHz and no clamp case")
-    if clamp_run(corner, runs[16]):
+    if clamp_early:
         early_locks += 1
 
-    # D1: forced starts beyond one period
-    with ThreadPoolExecutor(THREADS) as pool:
-        forced = list(pool.map(lambda ratio: forced_start(corner, FORCED_BAND, ratio), FORCED_RATIOS))
     for ratio, (run, minimum, wrong) in zip(FORCED_RATIOS, forced):
         false_locks += int(wrong)
         log(f"forced start in band {FORCED_BAND} at {ratio:g} T (preset delay {minimum * 1e12:.1f} ps, "
             f"T {run['period'] * 1e12:.1f} ps): line ends at {run['line_delay'] / run['period']:.3f} T, "
             f"vctl {run['vctl_end']:.3f} V, {'false lock' if wrong else 'no false lock'}")
 
-    # D2: each band the check keeps at one end of the range, at the other end
-    with ThreadPoolExecutor(THREADS) as pool:
-        kept = dict(zip([(n, temp) for n in N_VALUES for temp in (COLD, HOT)], pool.map(
-            lambda key: dll.band_choice(band_check(corner, key[0], starts[key[0]], temp=key[1]),
-                                        starts[key[0]])[0], [(n, temp) for n in N_VALUES for temp in (COLD, HOT)])))
-    needed = sorted({(kept[(n, temp)], other) for n in N_VALUES for temp, other in ((COLD, HOT), (HOT, COLD))
-                     if kept[(n, temp)] is not None})
-    with ThreadPoolExecutor(THREADS) as pool:
-        spans = dict(zip(needed, pool.map(lambda key: line_span(corner, *key), needed)))
     for (band, temp), (fast, slow) in spans.items():
         log(f"band {band} at {temp:g} C spans {fast * 1e12:.1f} to {slow * 1e12:.1f} ps over vctl's window")
     heat_misses = 0
@@ -123,12 +144,7 @@ def main():
         log(f"N = {n}: band {kept[(n, COLD)]} kept at {COLD} C, {kept[(n, HOT)]} at {HOT} C, "
             f"{'; '.join(misses) or 'each holds T at the other end'}")
 
-    # Supply sine in lock at 800 MHz
-    tie, tie_run = supply_tie(corner, runs[16]["band"])
     log(f"supply sine at N = 16: dqs90 less dqs_in moves {tie * 1e12:.2f} ps peak to peak")
-
-    # Jitter of the slave path and the control, an estimate from .noise at the 800 MHz lock point
-    jitter = slave_jitter(corner, runs[16]["vctl_end"], runs[16]["band"], runs[16]["period"])
     shares = ", ".join(f"{key[:-3]} {value:.3f}" for key, value in jitter.items()
                        if key.endswith("_ps") and key != "jitter_rms_ps" and isinstance(value, float))
     log(f"jitter estimate at N = 16: {jitter['jitter_rms_ps']:.3f} ps rms on the {jitter['edge']} edge ({shares})")

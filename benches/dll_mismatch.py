@@ -14,7 +14,9 @@ from benchlib.dll_mismatch import (compare_drift_deg, compare_spread_deg, duty_c
                                    extreme, tail_quarter_deg, worst_abs)
 from benchlib.dll_runs import lock_run  # noqa: E402
 
-THREADS = 2
+# All three lock runs side by side; in CI the DLL's sign-off runs at the lowest priority, on the
+# cores that the loop's sign-off leaves idle
+THREADS = 3
 BUILT_CORNERS = ("tt",)
 
 # Lock points as (N, band, compares), the bands as the check leaves them at tt (nominal, every N).

@@ -164,17 +164,34 @@ def band_table(corner, target_hz, prefix="", table=None):
     half = corner.vdd / 2
     table = dict(table or {})
 
+    def at(code):
+        return {"band": code, "vci": half, "vcp": half, "vdd": corner.vdd}
+
     def probe(first, name):
-        groups = [(range(BANDS_FIRST), name), (range(BANDS_FIRST, 8), f"{name}_slow")]
-        for group, (bands, deck) in enumerate(groups):
-            if group and not table[first + BANDS_FIRST - 1] > target_hz:
-                break
-            missing = [first + band for band in bands if first + band not in table]
+        fast = [first + band for band in range(BANDS_FIRST) if first + band not in table]
+        if fast:
+            table.update(zip(fast, ring_points(corner, prefix + name, [at(code) for code in fast],
+                                               stop_ns=BANDS_NS)))
+        if not table[first + BANDS_FIRST - 1] > target_hz:
+            return
+        slow = range(first + BANDS_FIRST, first + 8)
+        if TUNE_THREADS > 1:
+            missing = [code for code in slow if code not in table]
             if missing:
-                found = ring_points(corner, prefix + deck, [
-                    {"band": code, "vci": half, "vcp": half, "vdd": corner.vdd} for code in missing
-                ], stop_ns=BANDS_NS)
-                table.update(zip(missing, found))
+                table.update(zip(missing, ring_points(corner, f"{prefix}{name}_slow",
+                                                      [at(code) for code in missing], stop_ns=BANDS_NS)))
+            return
+
+        # One deck at a time, so stop at the first band below the target, each run sized from
+        # the step between the two bands before it so that it holds enough edges
+        for code in slow:
+            if code not in table:
+                step = table[code - 2] / table[code - 1]
+                stop_ns = RUN_MARGIN * BANDS_NS * step * table[first + BANDS_FIRST - 1] / table[code - 1]
+                (table[code],) = ring_deck(corner, f"{prefix}{name}_slow{code - first - BANDS_FIRST}",
+                                           [at(code)], stop_ns)
+            if not table[code] > target_hz:
+                return
 
     probe(0, "bands")
     say("band frequencies at VDD/2: " + ", ".join(f"{table[band] / 1e6:.0f}" for band in range(8)

@@ -340,10 +340,10 @@ everything that failed is listed in `signoff/pending`.
 
 CI (`.ci/run`) installs what it uses, runs `make test`, prints
 `signoff/pending` and runs `signoff run` on every configuration in `signoff/`,
-side by side, printing each log whole when it ends. The DLL's sign-off is held
-to three cores (`-j 3`) at the lowest priority (`nice -n 19`), so that its decks
-run on the cores that the loop's sign-off leaves idle in its last benches and
-its faults, and don't slow the loop's sample benches.
+side by side, printing each log whole when it ends. The DLL's sign-off runs
+at the lowest priority (`nice -n 19`, five benches or samples at a time), so
+that its decks run on the cores that the loop's sign-off leaves idle in its
+last benches and its faults, and don't slow the loop's sample benches.
 Signoff runs the benches and their corners side by side, then plants each fault
 in a copy and reruns the row it names. It queues the benches in the order of
 the rows in the locked limits file (`vco`, `model`, `spur`, `duty`, `lock`,

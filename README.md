@@ -355,28 +355,28 @@ CI's work is counted, not timed, because the same commit has taken 31 and
 `accepted_points` at its end (the logic bench also `icarus_runs`, the flow
 bench `flow_runs`), and the ring's own deck prints ngspice's accepted time
 points in its log. The table gives the counts of the clean-clone run of commit
-14a1dfd on an 8-core machine with an empty HOME, which ended with exit status 0
-after 129.9 minutes: install, build and tests under half a minute, the spec rows of
-`signoff/pll.toml` 114.1 minutes (6848 s) and its four faults 15.4 minutes
-(925 s), with `signoff/dll.toml` (62.4 minutes, 3745 s, on three cores) and
-`signoff/ring.toml` beside them. That is past CI's own limit of 120 minutes, so
-CI time stands open in `signoff/pending` (see the failure note on CI time). The
-wall times below come from the files' times in `build/signoff` of that run,
-counted from the start of CI.
+bfd5557 on an 8-core machine with an empty HOME, which ended with exit status 0
+after 120.05 minutes: install, build and tests under half a minute, the spec rows of
+`signoff/pll.toml` 93.7 minutes (5623 s) and its four faults 12.6 minutes
+(758 s), with `signoff/dll.toml` (119.7 minutes, 7181 s, at the lowest priority)
+and `signoff/ring.toml` beside them. That is past CI's own limit of 120
+minutes, so CI time stands open in `signoff/pending` (see the failure note on
+CI time). The wall times below come from the files' times in `build/signoff`
+of that run, counted from the start of CI.
 
 | bench | ngspice runs, four corners | accepted time points, four corners | wall time in that run |
 |---|---|---|---|
-| `vco` | 20 | 150 295 | from the start to 9 to 14 minutes, beside the `model` bench |
-| `model`, four threads, noise budget and its transient at tt | 154 | 2 024 228 | from the start to 21, 24 and 29 minutes at ss_hot, ss_cold and ff_cold, and to 49 minutes at tt |
-| `spur`, eight samples a corner, one thread each | 632 | 1 609 444 | from 11 to 79 minutes |
-| `duty`, eight samples a corner, each tuned for N = 16 and 8 | 698 | 2 933 149 | from 69 to 98 minutes |
-| `lock`, settling run beside the transistor run, model fit and, at ss_cold, the supply comparison | 108 | 405 535 | from 90 to 111 minutes |
-| `logic`, no corner | 0 (48 Icarus runs) | 0 | about a minute, at 95 minutes |
-| `flow`, no corner, two cores, with the gate-level run | 0 (one flow run) | 0 | from 96 to 114 minutes |
-| `heated`, ss_hot only, four threads | 76 | 406 326 | from 96 to 114.5 minutes, the last spec bench to end |
-| faults (`vco` eight times, `heated` once, `logic`) | 132 | 783 618 | from 114.5 to 130 minutes; `c1_quarter` reruns the `heated` bench at ss_hot |
-| `dll`, tt only, three threads | 56 | 219 142 | from the start to 63 minutes |
-| `dll_mismatch`, eight samples at tt, two at a time | 24 | 269 460 | from the start to 61 minutes |
+| `vco` | 20 | 150 295 | from the start to 9 minutes, beside the `model` bench |
+| `model`, four threads, noise budget and its transient at tt | 154 | 2 024 228 | from the start to 30 minutes |
+| `spur`, eight samples a corner, one thread each | 632 | 1 609 444 | from 7 to 54 minutes |
+| `duty`, eight samples a corner, each tuned for N = 16 and 8 | 610 | 2 802 733 | from 43 to 76 minutes |
+| `lock`, settling run beside the transistor run, model fit and, at ss_cold, the supply comparison | 108 | 405 535 | from 67 to 91 minutes |
+| `logic`, no corner | 0 (48 Icarus runs) | 0 | about a minute, at 73 minutes |
+| `flow`, no corner, two cores, with the gate-level run | 0 (one flow run) | 0 | from 73 to 94 minutes, the last spec bench to end |
+| `heated`, ss_hot only, eight threads | 76 | 406 326 | from 74 to 89 minutes |
+| faults (`vco` eight times, `heated` once, `logic`) | 132 | 783 618 | from 94 to 106.4 minutes; `c1_quarter` reruns the `heated` bench at ss_hot |
+| `dll`, tt only, six threads, lowest priority | 56 | 219 142 | from the start to 120 minutes, nearly all of it after the loop's spec rows |
+| `dll_mismatch`, eight samples at tt, four at a time, lowest priority | 24 | 269 460 | from the start to 116 minutes |
 | `ring` (`signoff/ring.toml`) | one a corner | 24 009 a corner | under a minute, with DRC, LVS and extraction |
 
 ## Benches
@@ -454,13 +454,14 @@ inside its window.
                                       clkout -> stage -> clk90
 ```
 
-Results of `signoff sim signoff/dll.toml dll --corner tt` on this commit's
-cells (schematic cells, `dll_core` with estimated wire loads). The DLL is built
+Results of `signoff run signoff/dll.toml` in the clean-clone CI run of commit
+bfd5557, at tt (schematic cells, `dll_core` with estimated wire loads); the same
+figures came from `signoff sim signoff/dll.toml dll --corner tt` alone. The DLL is built
 at tt only, and its bench stops with an error at the other corners, whose rows
 stand in `signoff/pending`. The jitter estimate was run on its own with the same
 method at the 800 MHz lock point (`vctl` = 1.0 V, band 0), before the bench
-called it, and `quarter_error` and `dqs_duty` come from `signoff sim
-signoff/dll.toml dll_mismatch --corner tt`.
+called it, and `quarter_error` and `dqs_duty` come from the same CI run's
+`dll_mismatch` bench.
 
 | row | limit | at tt | run |
 |---|---|---|---|

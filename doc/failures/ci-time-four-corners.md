@@ -405,3 +405,39 @@ threads under signoff, and in the sample tuning of the `spur` and `duty`
 benches. In the run above, the `duty` bench's slow bands (30 ns runs) each
 needed a longer rerun at N = 8, and the vci search opens with both ends of
 the band, which the band table could replace.
+
+## The DLL at the lowest priority
+
+The DLL's sign-off was then run at the lowest priority (`nice -n 19`), so that
+its decks would take only the cores that the loop's sign-off leaves idle, and
+the `heated` bench was given eight threads. In the clean-clone CI run of
+commit 3e398f6 the loop's sign-off ended after 102.6 minutes (spec rows
+5301 s, faults 855 s), against 129.5 before, with the same verdicts. But the
+loop's benches kept every core busy to the end, so the DLL's decks barely ran:
+the `dll` bench's band checks, 20 s each alone, had not ended after 30
+minutes, and the first two mismatch samples reached their 100-minute time-out.
+That run was stopped at 104 minutes.
+
+Commit bfd5557 gave both DLL benches time-outs of 150 minutes, queued the
+`dll` bench's runs in one pool of six with the 800 MHz lock run first (alone
+at tt it then took 10.5 minutes in place of about 19, with the same figures,
+56 ngspice runs and 219 142 accepted time points), ran the mismatch sample's
+three lock runs side by side and five DLL benches or samples at a time, and
+made the single-deck ring tuning (`spur` and `duty` samples) probe the slow
+bands one at a time, stopping at the first band below the target, with each
+run sized from the step between the two bands before it. A `duty` sample at
+tt (seed 1) then tuned in 15 runs and 31 060 points in place of 23 and
+46 160, with the same bands, controls and duties.
+
+Its clean-clone CI run (empty HOME, 8 cores) ended with exit status 0 after
+120.05 minutes, past CI's limit of 120. The loop's sign-off ended after 106.4
+minutes (spec rows 5623 s, faults 758 s; the `duty` bench now 610 runs and
+2 802 733 points), and the DLL's after 120 minutes: with every core taken by
+the loop's benches, almost all of its work, about 100 CPU minutes (the `dll`
+bench alone takes 50), waited until the loop's faults, and the mismatch
+samples ended at 116 minutes and the `dll` bench at 120. Every figure was as
+before. The priority only moves the DLL's work behind the loop's: the two
+sign-offs together hold about 120 minutes of the machine, so the work itself
+must shrink. The DLL's lock decks, at 10 ms an accepted point, and the loop's
+`spur` and `open` decks (about 10 ms a point too, against 2 ms for a ring
+deck) hold most of it. CI time stays open.

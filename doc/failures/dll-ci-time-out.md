@@ -24,3 +24,9 @@ minutes into CI, well inside their time-outs, and every tt row of the `dll`
 bench had its figure (56 ngspice runs, 219 142 accepted time points; 24 runs
 and 269 460 points for the eight samples). The loop's sign-off took longer
 beside them, which the failure note on CI time gives.
+
+Later, with the DLL's sign-off at the lowest priority (failure note on CI
+time), its decks wait for the cores that the loop's benches leave, so both
+time-outs are now 150 minutes. In the clean-clone CI run of commit bfd5557 the
+mismatch samples ended 116 minutes and the `dll` bench 120 minutes into CI,
+with the same figures.

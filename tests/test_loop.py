@@ -313,3 +313,50 @@ def test_supply_lines_replace_the_supply_alone():
     for since, level in ((125e-9, 1.72), (175e-9, 1.70)):
         point = pairs[np.argmin(np.abs(pairs[:, 0] - 150e-9 - since))]
         assert point == pytest.approx([150e-9 + since, level], abs=1e-12)
+
+
+# Band table: the slow bands probed one deck at a time stop at the first band below the target
+BAND_MHZ = (881, 607, 453, 364, 300, 257, 225, 200, 1700, 1200, 900, 700, 580, 490, 430, 380)
+
+
+class FakeCorner:
+    vdd = 1.8
+
+
+def fake_ring(monkeypatch, runs):
+    def deck(corner, name, points, stop_ns=40):
+        runs.append((name, [point["band"] for point in points], stop_ns))
+        return [BAND_MHZ[point["band"]] * 1e6 for point in points]
+
+    def points(corner, name, points, stop_ns=40):
+        return [deck(corner, f"{name}{index}", [point], stop_ns)[0] for index, point in enumerate(points)]
+
+    monkeypatch.setattr(ring, "ring_deck", deck)
+    monkeypatch.setattr(ring, "ring_points", points)
+
+
+@pytest.mark.parametrize("target_mhz, band", [(400, 3), (330, 4), (280, 5), (900, 0), (460, 2)])
+def test_one_deck_band_table_keeps_the_band_of_the_whole_table(monkeypatch, target_mhz, band):
+    runs = []
+    fake_ring(monkeypatch, runs)
+    monkeypatch.setattr(ring, "TUNE_THREADS", 3)
+    whole = ring.band_table(FakeCorner(), target_mhz * 1e6)
+    monkeypatch.setattr(ring, "TUNE_THREADS", 1)
+    runs.clear()
+    probed = ring.band_table(FakeCorner(), target_mhz * 1e6)
+    assert ring.nearest_band(probed, target_mhz * 1e6) == ring.nearest_band(whole, target_mhz * 1e6) == band
+    slow = [code for _, codes, _ in runs for code in codes if code >= ring.BANDS_FIRST]
+    first_below = next(code for code in range(8) if BAND_MHZ[code] <= target_mhz)
+    assert slow == list(range(ring.BANDS_FIRST, max(first_below, ring.BANDS_FIRST - 1) + 1))
+
+
+def test_one_deck_slow_probe_is_sized_from_the_band_step(monkeypatch):
+    runs = []
+    fake_ring(monkeypatch, runs)
+    monkeypatch.setattr(ring, "TUNE_THREADS", 1)
+    ring.band_table(FakeCorner(), 280e6)
+    stops = {codes[0]: stop for _, codes, stop in runs}
+    # Band 3 is guessed at 453 * 453 / 607 MHz, so it needs 607 / 453 times band 2's run
+    assert stops[3] == pytest.approx(ring.RUN_MARGIN * ring.BANDS_NS * 607 / 453)
+    assert stops[4] == pytest.approx(ring.RUN_MARGIN * ring.BANDS_NS * (453 / 364) ** 2)
+    assert [name for name, _, _ in runs] == ["bands0", "bands1", "bands2", "bands_slow0", "bands_slow1", "bands_slow2"]

@@ -87,7 +87,7 @@ one bit of `band`, `ip`, `ii` and `nload`. `fb`,
 | `clkout` | out | clock, drives a `sky130_fd_sc_hd__clkbuf_16` and 150 fF |
 | `fb` | out | divided clock to the detector and the logic, high for one ring period |
 | `fbq` | out | the divider's count bit 1, which the logic counts on both edges during calibration |
-| `wide` | out | high while the phase error exceeds about 1 ns |
+| `wide` | out | high once the phase error exceeds the detector's sampling delay less its reset pulse; low at 0.2 ns and high at 1 ns of error, `fb` late or early, at the four locked corners (`benches/pfd.sp` through `make crossings` with `CORNERS` set to them, schematic, commit 06304f5) |
 
 ## Blocks
 

@@ -128,7 +128,7 @@ slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners of sky130hd.
 | `clkout` | out | 1 | output clock |
 | `fb` | out | 1 | divided clock to the detector and the logic, high for one ring period |
 | `fbq` | out | 1 | the divider's count bit 1, counted on both edges during calibration |
-| `wide` | out | 1 | high while the phase error exceeds about 1 ns |
+| `wide` | out | 1 | high once the phase error exceeds the detector's sampling delay less its reset pulse (see Start-up) |
 
 ### pll_ctrl
 
@@ -247,13 +247,20 @@ with G_P = 106 and G_I = 52 at their defaults. `cal_error` is set when the kept
 code's count lies more than 4/3 from the target, when Δcount is under 6 or when
 a code clamps. The loop is still closed on the nearest code.
 
-The steps before `CLOSE` take about 157 reference cycles (3.1 us) with four band
-windows and 169 (3.4 us) with five. The loop then needs 1 to 3 us to settle and
-show 16 consecutive cycles with `wide` low, depending on the kept code's
-frequency error at VDD/2. In the model with the real `pll_ctrl`, fitted to the
-extracted ring and the other blocks as schematics at each corner, the longest
-time from enable to lock over N = 8 to 16 was 5.82 us, at `ss_cold` (CI
-sign-off run of commit d174e24). The specification allows 8 us.
+The steps before `CLOSE` take about 157 reference cycles (3.1 us) with four
+band windows and 169 (3.4 us) with five. The loop then needs 1 to 3 us to
+settle and show 16 consecutive cycles with `wide` low, depending on the kept
+code's frequency error at VDD/2. The detector's `wide` flip-flops sample UP and
+DN about 1 ns after each edge, but its own reset ends both pulses soon after
+the later edge, so `wide` reads high once the phase error exceeds the
+difference. In `benches/pfd.sp` at the four locked corners (schematic, `make
+crossings` on commit 06304f5) the reset pulse lasted 0.41 to 0.79 ns, and
+`wide` was low at 0.2 ns and high at 1 ns of error with `fb` late or early. So
+`lock` asks for 16 cycles with the error under a threshold between these two.
+In the model with the real `pll_ctrl`, fitted to the extracted ring and the
+other blocks as schematics at each corner, the longest time from enable to lock
+over N = 8 to 16 was 5.82 us, at `ss_cold` (CI sign-off run of commit d174e24).
+The specification allows 8 us.
 
 In manual mode the sequencer goes from precharge straight to `CLOSE` with the
 range and band of `BAND` and the codes of `IP` and `II`, and later writes to

@@ -12,15 +12,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benchlib import measure  # noqa: E402
 from benchlib.bench import ROOT, BenchError, speaker  # noqa: E402
-from benchlib.blocks import (RIPPLE_MHZ, filter_caps, pump_currents, vcp_node,  # noqa: E402
-                             vhalf_transfer)
+from benchlib.blocks import (RIPPLE_MHZ, filter_caps, gain_steps, pump_currents,  # noqa: E402
+                             pump_rise, settle_time_ns, vcp_node, vhalf_transfer)
 from benchlib.blocks import ground_capacitance, held_transfer  # noqa: E402
 from benchlib.design import BAND_BITS, II_BITS, IP_BITS, N_LOCK, RANGE_HIGH, REF_HZ, T_NS  # noqa: E402
 from benchlib.front import front_timing, overlap_charge, pulse_limit  # noqa: E402
 from benchlib.loop_math import (bandwidth_hz, betas, closed_loop, hold_fraction,  # noqa: E402
                                 peaking_db, ring_gains, table_frequency, tie_pp_ps, zero_hz)
-from benchlib.model import (MODEL_SOURCES, compile_model, errors_ns, model_params,  # noqa: E402
-                            run_model, write_params)
+from benchlib.model import (MODEL_SOURCES, compile_model, errors_ns, gain_step_times,  # noqa: E402
+                            model_params, run_model, write_params)
 from benchlib.noise import budget  # noqa: E402
 from benchlib.ring import ring_fixture, search_rank  # noqa: E402
 from benchlib.rtl import rtl_parameter  # noqa: E402
@@ -661,6 +661,7 @@ def measure_blocks(corner, supply=True):
             "divider": pool.submit(divider_deck, corner),
             "limit": pool.submit(pulse_limit, corner),
             "pre_tau": pool.submit(precharge_tau, corner),
+            "rise": pool.submit(pump_rise, corner),
             "vhalf": pool.submit(vhalf_transfer, corner),
         }
         measure_table(corner, pool, groups)
@@ -712,6 +713,11 @@ def report_blocks(blocks):
     say(f"VDD/2 node from VDD: {vhalf['follow_dc']:.3f} at DC, {vhalf['follow_ripple']:.3f} at "
         f"{RIPPLE_MHZ:.0f} MHz; reset level against VDD: {vhalf['drop_dc']:.3f} at DC, "
         f"{vhalf['drop_ripple']:.3f} at {RIPPLE_MHZ:.0f} MHz, time constant {vhalf['tau_ns']:.1f} ns")
+    rise = blocks["rise"]
+    say(f"pumps within 2 % of their settled current {settle_time_ns(rise, 'dn'):.0f} ns (dn) and "
+        f"{settle_time_ns(rise, 'up'):.0f} ns (up) after the bias enable; share at 1 us "
+        f"{rise['dn'][int(1000 / rise['step_ns'])]:.3f} (dn), "
+        f"{rise['up'][int(1000 / rise['step_ns'])]:.3f} (up)")
     say(f"C1 {caps['c1'] * 1e12:.2f} pF, C2 {caps['c2'] * 1e12:.3f} pF, "
         f"vcp node {caps['vcp_parasitic'] * 1e12:.3f} pF, precharge tau {blocks['pre_tau']:.1f} ns")
     held = blocks["held"]
@@ -794,7 +800,10 @@ def loop_runs(corner, blocks, params):
         raise BenchError(f"the search kept codes {unmeasured} (by N), whose supply sensitivity "
                          f"was not measured over vci")
     steps = {n: supply_step(trace, n) for n, trace in step_traces.items()}
-    return per_n, ref_losses(loss_traces), supply_steps(steps, blocks["timing"]["pfd_limit_ns"])
+    times = gain_step_times([trace for pair in traces.values() for trace in pair]
+                            + list(loss_traces.values()) + list(step_traces.values()))
+    return (per_n, ref_losses(loss_traces), supply_steps(steps, blocks["timing"]["pfd_limit_ns"]),
+            times)
 
 
 def supply_step(trace, n):
@@ -988,7 +997,7 @@ def calibrate_cold(corner, cold, blocks):
     params = corner.work / "model_params_cold.txt"
     write_params(params, model_params(cold, blocks["table"], blocks["timing"], blocks["pumps"],
                                       blocks["caps"], blocks["charges"], blocks["delays"],
-                                      blocks["vhalf"], blocks["pre_tau"]))
+                                      blocks["vhalf"], blocks["pre_tau"], blocks["rise"]))
     image = compile_model(corner.work, preset=False)
     plusargs = {"cycles": RESPONSE_CYCLES, "step_ns": 0.0, "ripple_mv": 0.0,
                 "ripple_mhz": RIPPLE_MHZ, "ref_stop_ns": 0.0, "supply_step_mv": 0.0,
@@ -1125,7 +1134,8 @@ def heated_part(corner, blocks):
 
     params = corner.work / "model_params_heated.txt"
     values = model_params(corner, hot_table, blocks["timing"], blocks["pumps"], caps,
-                          blocks["charges"], blocks["delays"], blocks["vhalf"], blocks["pre_tau"])
+                          blocks["charges"], blocks["delays"], blocks["vhalf"], blocks["pre_tau"],
+                          blocks["rise"])
     write_params(params, {**values, **start_params(cold_table)})
     traces, other = heated_runs(corner, params, codes, neighbour)
 
@@ -1218,13 +1228,21 @@ def main():
     params = corner.work / "model_params.txt"
     write_params(params, model_params(corner, blocks["table"], blocks["timing"], blocks["pumps"],
                                       blocks["caps"], blocks["charges"], blocks["delays"],
-                                      blocks["vhalf"], blocks["pre_tau"]))
+                                      blocks["vhalf"], blocks["pre_tau"], blocks["rise"]))
     say(f"parameters in {params}")
     ratios = clip_ratios(corner.work, params, blocks["caps"], blocks["pumps"])
     say("held charge over I_P lead with fb leading: " + ", ".join(
         f"{lead} ns {ratio:.3f}" for lead, ratio in ratios.items()))
-    per_n, loss, steps = loop_runs(corner, blocks, params)
+    per_n, loss, steps, times = loop_runs(corner, blocks, params)
     figures = {**summarise(per_n), **loss, **steps}
+
+    # Take the logic's earliest gain steps on transistors
+    shares = gain_steps(corner, times)
+    say(f"gain steps {times['dn_ns']:.0f} and {times['up_ns']:.0f} ns after the bias enable, the "
+        f"code {times['code_ns']:.0f} ns ahead: {shares['dn']:.4f} (cal_dn) and {shares['up']:.4f} "
+        f"(cal_up) of their settled current, {shares['delta']:.4f} of their settled sum")
+    figures.update({"gain_step_error_pct": shares["error_pct"], "gain_step_dn_share": shares["dn"],
+                    "gain_step_up_share": shares["up"], "gain_step_sum_share": shares["delta"]})
     vhalf = blocks["vhalf"]
     figures.update({"vhalf_follow_dc": vhalf["follow_dc"], "vhalf_follow_10mhz": vhalf["follow_ripple"],
                     "vhalf_drop_10mhz": vhalf["drop_ripple"], "vhalf_tau_ns": vhalf["tau_ns"]})

@@ -2,12 +2,16 @@
 
 import math
 
+import numpy as np
+
 from benchlib import measure
 from benchlib.bench import ROOT, BenchError
 from benchlib.design import BAND_BITS, II_BITS, IP_BITS, N_LOCK, T_REF
+from benchlib.rtl import rtl_parameter
 from benchlib.spice import CORE, code_nodes, run_deck
 
 RIPPLE_MHZ = 10.0
+CAL_CODE = rtl_parameter("CAL_CODE")
 
 
 # Pumps and filter at the corner
@@ -55,6 +59,169 @@ def pump_currents(corner, ip_code, ii_code):
         raise BenchError(f"pump currents have the wrong sign: I_P {i_p:.3e} A, I_I {i_i:.3e} A")
     return {"i_p_per_code": i_p / ip_code, "i_i_per_code": i_i / ii_code,
             "up_dn_mismatch_pct": 100 * (up_p - dn_p) / i_p}
+
+
+# Pump current after the bias is enabled
+RISE_ON = 100e-9
+RISE_STEP = 100e-9
+RISE_POINTS = 41
+RISE_PULSE = 10e-9
+RISE_SETTLED = 6e-6
+RISE_CODE = 13
+RISE_SPAN = 0.02
+PULSE_GUARD = 1e-9
+
+
+def pulse_pwl(starts, width, edge=80e-12):
+    """PWL points of a 0 to VDD pulse at each start time."""
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start:.5e} 0", f"{start + edge:.5e} {{vdd}}",
+                   f"{start + width:.5e} {{vdd}}", f"{start + width + edge:.5e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def held_preamble(corner, title):
+    """Preamble of a deck whose sources hold the pumps' outputs. Gear in place of trap, because
+    trapezoidal steps ring in the current of a source that holds a capacitive node."""
+    return [line.replace("method=trap", "method=gear") for line in corner.preamble(title, core=False)]
+
+
+def pulse_currents(data, nodes, starts, width):
+    """Current of each pulse into the held nodes, summed, over the later half of the pulse less
+    a guard before its end. The switches' own charge at the edges stays out, because it
+    depends on the pulses before and on the time step by a few percent."""
+    for node in nodes:
+        if node not in data:
+            raise BenchError(f"pulse currents: no {node} in the run")
+    return np.array([sum(measure.mean_over(data["time"], data[node], start + width / 2,
+                                           start + width - PULSE_GUARD) for node in nodes)
+                     for start in starts])
+
+
+def settled_shares(currents, settled, side):
+    """Each current as a share of its settled twin, which must flow the way the side pumps:
+    ngspice counts current into a held node's source, so dn reads positive and up negative."""
+    settled = np.asarray(settled)
+    if not np.all(settled > 0 if side == "dn" else settled < 0):
+        raise BenchError(f"{side} pulses: a settled current has the wrong sign")
+    return np.asarray(currents) / settled
+
+
+def rise_table(data):
+    """Share of the settled pump current on a grid from the bias enable, each side from its own
+    pulses against the same pulse of the train repeated RISE_SETTLED later, so that both see
+    the same pulses before them; dn pulses start on the grid and up pulses half a step later."""
+    nodes = ("i(vvcp)", "i(vvci)")
+    table = {"step_ns": RISE_STEP * 1e9}
+    grid = np.arange(RISE_POINTS) * RISE_STEP
+    for side, offset in (("dn", 0.0), ("up", RISE_STEP / 2)):
+        starts = RISE_ON + offset + grid
+        shares = settled_shares(pulse_currents(data, nodes, starts, RISE_PULSE),
+                                pulse_currents(data, nodes, starts + RISE_SETTLED, RISE_PULSE), side)
+        if abs(shares[-1] - 1) > RISE_SPAN:
+            raise BenchError(f"{side} pumps reach only {shares[-1]:.3f} of their settled current "
+                             f"{grid[-1] * 1e6:.1f} us after the bias is enabled")
+        table[side] = list(np.interp(grid, grid + offset + RISE_PULSE / 2, shares))
+    return table
+
+
+def settle_time_ns(table, side, span=RISE_SPAN):
+    """Time from the bias enable after which a side stays within span of its settled current."""
+    shares = np.asarray(table[side])
+    outside = np.nonzero(np.abs(shares - 1) > span)[0]
+    return 0.0 if outside.size == 0 else float(outside[-1] + 1) * table["step_ns"]
+
+
+def pump_rise(corner):
+    """The pumps' current after en_bias rises, from dn and up pulses on both pumps into held
+    controls, as a share of the same pulses long after."""
+    half = corner.vdd / 2
+    grid = [RISE_ON + shift + k * RISE_STEP for shift in (0.0, RISE_SETTLED)
+            for k in range(RISE_POINTS)]
+    lines = held_preamble(corner, "pump current after the bias enable")
+    lines += [
+        f"vensrc ensrc 0 pwl(0 0 {RISE_ON:.4e} 0 {RISE_ON + 80e-12:.4e} {{vdd}})",
+        "xenbuf ensrc 0 0 vbench vbench en_bias sky130_fd_sc_hd__buf_2",
+        f"vdnsrc dnsrc 0 {pulse_pwl(grid, RISE_PULSE)}",
+        "xdnbuf dnsrc 0 0 vbench vbench dn sky130_fd_sc_hd__buf_2",
+        f"vupsrc upsrc 0 {pulse_pwl([start + RISE_STEP / 2 for start in grid], RISE_PULSE)}",
+        "xupbuf upsrc 0 0 vbench vbench up sky130_fd_sc_hd__buf_2",
+        "xbias vdd 0 en_bias 0 ibias vhalf bias",
+        "xcp vdd 0 ibias up dn 0 0 " + " ".join(code_nodes("ip", RISE_CODE, IP_BITS)
+                                              + code_nodes("ii", RISE_CODE, II_BITS)) + " vci vcp cp",
+        "xw_ibias ibias 0 sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1",
+        f"vvci vci 0 {half:.5f}",
+        f"vvcp vcp 0 {half:.5f}",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"tran 1n {grid[-1] + RISE_STEP:.4e} 0 2n",
+        "wrdata rise.txt i(vvcp) i(vvci)",
+        ".endc",
+    ]
+    run_deck(corner, "rise", lines, ["rise.txt"])
+    return rise_table(measure.read_wrdata(corner.work / "rise.txt"))
+
+
+def gain_steps(corner, timing):
+    """The calibration's two gain steps, cal_dn and cal_up at CAL_CODE, taken at the logic's
+    times after en_bias rises, against the same steps taken with the pumps settled, as current
+    into vcp held at VDD/2.
+
+    timing gives each step's start after en_bias (dn_ns, up_ns) and the code's change ahead of
+    the first (code_ns). pre is held low, because it only switches the precharge divider onto
+    vhalf, which the pump reference does not use.
+    """
+    half = corner.vdd / 2
+    first = RISE_ON + timing["dn_ns"] * 1e-9
+    second = RISE_ON + timing["up_ns"] * 1e-9
+    code_on = first - timing["code_ns"] * 1e-9
+    if not RISE_ON < code_on < first < second:
+        raise BenchError(f"gain steps: code at {code_on:.3e} s, steps at {first:.3e} and "
+                         f"{second:.3e} s after an enable at {RISE_ON:.3e} s are out of order")
+    shift = RISE_SETTLED
+    codes = ["vdd" if CAL_CODE >> bit & 1 else "0" for bit in reversed(range(IP_BITS))]
+    lines = held_preamble(corner, "gain steps after the bias enable")
+    lines += [
+        f"vensrc ensrc 0 pwl(0 0 {RISE_ON:.4e} 0 {RISE_ON + 80e-12:.4e} {{vdd}})",
+        "xenbuf ensrc 0 0 vbench vbench en_bias sky130_fd_sc_hd__buf_2",
+        f"vcodesrc codesrc 0 {pulse_pwl([code_on, code_on + shift], second - code_on + T_REF)}",
+        "xcodebuf codesrc 0 0 vbench vbench code sky130_fd_sc_hd__buf_4",
+        f"vdnsrc dnsrc 0 {pulse_pwl([first, first + shift], T_REF)}",
+        "xdnbuf dnsrc 0 0 vbench vbench cal_dn sky130_fd_sc_hd__buf_2",
+        f"vupsrc upsrc 0 {pulse_pwl([second, second + shift], T_REF)}",
+        "xupbuf upsrc 0 0 vbench vbench cal_up sky130_fd_sc_hd__buf_2",
+        "xbias vdd 0 en_bias 0 ibias vhalf bias",
+        "xcp vdd 0 ibias 0 0 cal_up cal_dn "
+        + " ".join(["code" if bit == "vdd" else "0" for bit in codes] + ["0"] * II_BITS)
+        + " vci vcp cp",
+        "xw_ibias ibias 0 sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1",
+        f"vvci vci 0 {half:.5f}",
+        f"vvcp vcp 0 {half:.5f}",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"tran 1n {second + shift + T_REF + 100e-9:.4e} 0 2n",
+        "wrdata steps.txt i(vvcp)",
+        ".endc",
+    ]
+    run_deck(corner, "steps", lines, ["steps.txt"])
+    return step_shares(measure.read_wrdata(corner.work / "steps.txt"), first, second, shift)
+
+
+def step_shares(data, first, second, shift):
+    """Each gain step's current as a share of the same step taken shift later, and the share of
+    their sum, which the trim divides by."""
+    dn = pulse_currents(data, ("i(vvcp)",), [first, first + shift], T_REF)
+    up = pulse_currents(data, ("i(vvcp)",), [second, second + shift], T_REF)
+    dn_share = float(settled_shares(dn[:1], dn[1:], "dn")[0])
+    up_share = float(settled_shares(up[:1], up[1:], "up")[0])
+    return {"dn": dn_share, "up": up_share,
+            "delta": float((dn[0] - up[0]) / (dn[1] - up[1])),
+            "error_pct": 100 * max(abs(dn_share - 1), abs(up_share - 1))}
 
 
 def filter_caps(corner):

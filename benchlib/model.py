@@ -34,7 +34,8 @@ def write_params(path, values):
     path.write_text("\n".join(lines) + "\n")
 
 
-def model_params(corner, table, timing, pumps, caps, charges, delays, vhalf, pre_tau=None):
+def model_params(corner, table, timing, pumps, caps, charges, delays, vhalf, pre_tau=None,
+                 rise=None):
     """Every parameter of the model; the fixed overlap charge is given per code."""
     values = {"vdd": corner.vdd, "ref_period_ns": T_NS, "tick_ns": TICK_NS,
               "ring_points": len(table["grid"]), "ring_floor_hz": RING_FLOOR_HZ,
@@ -81,6 +82,17 @@ def model_params(corner, table, timing, pumps, caps, charges, delays, vhalf, pre
     })
     if pre_tau is not None:
         values["pre_tau_ns"] = pre_tau
+
+    # Pump current after the bias enable, where it was measured
+    if rise is not None:
+        values["cp_rise_step_ns"] = rise["step_ns"]
+        values["cp_rise_points"] = len(rise["dn"])
+        for side in ("dn", "up"):
+            if len(rise[side]) != len(rise["dn"]):
+                raise BenchError(f"pump rise: {len(rise[side])} {side} points, "
+                                 f"{len(rise['dn'])} dn points")
+            for k, share in enumerate(rise[side]):
+                values[f"cp_rise_{side}_{k}"] = share
 
     # The controls' capacitance to ground, from the held deck, where it was measured
     if "vcp_ground" in caps or "vci_ground" in caps:
@@ -137,7 +149,7 @@ def run_model(work, image, name, params, plusargs, parse=True):
 TRACE_FIELDS = {"ref": 1, "fb": 1, "out": 1, "compare": 1, "enable": 1, "lock": 1, "unlock": 1,
                 "timeout": 1, "fb_period": 1, "trim": 5, "gains": 2, "step": 2, "state": 2,
                 "ripple": 3, "refloss": 3, "relock": 1, "supply": 2, "oe_fall": 1, "recal": 1,
-                "ride": 1, "heat": 2, "done": 0}
+                "ride": 1, "heat": 2, "gain_step": 3, "done": 0}
 
 
 def parse_trace(path):
@@ -163,6 +175,26 @@ def parse_trace(path):
     for key in ("ref", "fb", "out"):
         trace[key] = np.array([value[0] for value in trace[key]])
     return trace
+
+
+def gain_step_times(traces):
+    """The earliest calibration of the runs: its gain steps' starts after the bias enable, and
+    the code's change ahead of the first, in ns. Both steps must follow one code change."""
+    earliest = None
+    for trace in traces:
+        steps = {side: [step for step in trace["gain_step"] if step[0] == side] for side in (0, 1)}
+        if not steps[0] or len(steps[0]) != len(steps[1]):
+            raise BenchError(f"a run traced {len(steps[0])} cal_dn and {len(steps[1])} cal_up steps")
+        first = min(steps[0], key=lambda step: step[1])
+        if earliest is None or first[1] < earliest[0][1]:
+            earliest = (first, min(steps[1], key=lambda step: step[1]))
+    if earliest is None:
+        raise BenchError("no run traced a gain step")
+    (_, dn, dn_code), (_, up, up_code) = earliest
+    if not 0 < dn_code <= dn < up or abs((up - up_code) - (dn - dn_code)) > 1e-3:
+        raise BenchError(f"gain steps at {dn:.3f} and {up:.3f} ns after the enable do not follow "
+                         f"one code change ({dn_code:.3f} and {up_code:.3f} ns before them)")
+    return {"dn_ns": dn, "up_ns": up, "code_ns": dn_code}
 
 
 def errors_ns(trace, start):

@@ -111,6 +111,15 @@ module pll_model #(parameter bit PRESET = 0);
     fb_last = $realtime;
   end
   always @(posedge clkout) if (tie_window) $fdisplay(fd, "out %.6f", $realtime);
+
+  // Gain steps, timed from the bias enable and from the last code change
+  real bias_on = 0.0, code_set = 0.0;
+  always @(posedge en_bias) bias_on = $realtime;
+  always @(ip) code_set = $realtime;
+  always @(posedge cal_dn) note($sformatf("gain_step 0 %.6f %.6f", $realtime - bias_on,
+                                          $realtime - code_set));
+  always @(posedge cal_up) note($sformatf("gain_step 1 %.6f %.6f", $realtime - bias_on,
+                                          $realtime - code_set));
   always #(HOST_PERIOD_NS / 2) clk_host = ~clk_host;
 
   // Supply ripple, stepped while on

@@ -14,7 +14,7 @@ the same band and controls, because the high range is always the faster.
 |---|---|---|
 | `params.sv` | parameter file | one `name value` pair a line; a garbled line or a missing name stops the run |
 | `pfd.sv` | `pfd` | tristate core with its reset delay, the delay to the pumps (clock-to-output included), the UP/DN width offset, `wide`, and the end of a pump pulse after `pfd_limit_ns` while `lim` (from `pll_ctrl`) is high |
-| `cp.sv` | `cp` | I_P and I_I from the codes and the current per code, UP/DN mismatch of the proportional pump, the net overlap charge of a compare, the switch delay, `cal_up` and `cal_dn` |
+| `cp.sv` | `cp` | I_P and I_I from the codes and the current per code, each side's share of its settled current after `en_bias` rises, UP/DN mismatch of the proportional pump, the net overlap charge of a compare, the switch delay, `cal_up` and `cal_dn` |
 | `srlf.sv` | `srlf` | C1, C2A, C2B and the `vcp` node's own capacitance, charge sharing as each C2 is held, reset to the VDD/2 node as it follows the supply, each control's share of the supply through its capacitance to ground, the precharge, and `vcp` at the reset level while the held C2's reset is closed by `hold` |
 | `phases.sv` | `phases` | fref/2 toggle, the measured select and reset edges after `ref`, the freeze by `ph_run` and `ph_sel`, both resets closed by `hold` |
 | `ring.sv` | `ring` | frequency of each of the 16 codes of `range` and band over `vci` from the measured table, relative K_P over `vci` with its bend in `vcp` for each range, supply sensitivity over `vci` in the codes that carry one (the run stops if the supply moves in a code without), and where a second table is given (the ring at the temperature of calibration), the blend of both by `heat` |
@@ -58,6 +58,23 @@ but not used, because a floating control reaches it only through the leakage of
 the off switches (and the simulator's gmin), far slower than a reference period.
 A parameter file without these names, as in the logic bench's fixed files where
 the supply stays still, gives both controls no share.
+
+The pumps' mirror gates start from their off state when `en_bias` rises, so
+for a while each side delivers a share r(t) of its settled current. Both pumps
+use the same two mirrors, the PMOS one for DN and the NMOS one for UP, so each
+side has one table,
+
+    I_DN(t) = r_dn(t - t_en) I,    I_UP(t) = r_up(t - t_en) I
+
+sampled every `cp_rise_step_ns` from the enable (`cp_rise_dn_k`,
+`cp_rise_up_k`) and taken as 1 past its end. The `rise` deck
+(`pump_rise` in `benchlib/blocks.py`) fits it at the corner: dn and up pulses of
+10 ns on both pumps into held controls, every 100 ns from the enable, each
+against the same pulse of the same train 6 us later. The current is read over
+the later half of each pulse, so the switches' own charge stays out. A run
+that starts with `en_bias` already high starts settled, as a transistor deck's
+operating point does, and needs no table. A run that raises `en_bias` stops if
+the table is missing.
 
 A heated part is modelled with two ring tables. Parameters named `ring_start_*`
 hold the ring at the temperature of calibration, and the ring's frequency is

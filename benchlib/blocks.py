@@ -64,9 +64,9 @@ def pump_currents(corner, ip_code, ii_code):
 # Pump current after the bias is enabled
 RISE_ON = 100e-9
 RISE_STEP = 100e-9
-RISE_POINTS = 41
+RISE_POINTS = 31
 RISE_PULSE = 10e-9
-RISE_SETTLED = 6e-6
+RISE_SETTLED = 4e-6
 RISE_CODE = 13
 RISE_SPAN = 0.02
 PULSE_GUARD = 1e-9
@@ -133,23 +133,19 @@ def settle_time_ns(table, side, span=RISE_SPAN):
     return 0.0 if outside.size == 0 else float(outside[-1] + 1) * table["step_ns"]
 
 
-def pump_rise(corner):
-    """The pumps' current after en_bias rises, from dn and up pulses on both pumps into held
-    controls, as a share of the same pulses long after."""
+def held_pumps_run(corner, name, title, drives, pump_inputs, stop, vectors):
+    """Run the bias and pumps from an enable at RISE_ON, with both controls held at VDD/2 and
+    each drive given as node: (PWL source, kit buffer), and return the waveforms."""
     half = corner.vdd / 2
-    grid = [RISE_ON + shift + k * RISE_STEP for shift in (0.0, RISE_SETTLED)
-            for k in range(RISE_POINTS)]
-    lines = held_preamble(corner, "pump current after the bias enable")
+    lines = held_preamble(corner, title)
+    drives = {"en_bias": (f"pwl(0 0 {RISE_ON:.4e} 0 {RISE_ON + 80e-12:.4e} {{vdd}})", "buf_2"),
+              **drives}
+    for node, (source, buffer) in drives.items():
+        lines += [f"v{node}_src {node}_src 0 {source}",
+                  f"x{node}_buf {node}_src 0 0 vbench vbench {node} sky130_fd_sc_hd__{buffer}"]
     lines += [
-        f"vensrc ensrc 0 pwl(0 0 {RISE_ON:.4e} 0 {RISE_ON + 80e-12:.4e} {{vdd}})",
-        "xenbuf ensrc 0 0 vbench vbench en_bias sky130_fd_sc_hd__buf_2",
-        f"vdnsrc dnsrc 0 {pulse_pwl(grid, RISE_PULSE)}",
-        "xdnbuf dnsrc 0 0 vbench vbench dn sky130_fd_sc_hd__buf_2",
-        f"vupsrc upsrc 0 {pulse_pwl([start + RISE_STEP / 2 for start in grid], RISE_PULSE)}",
-        "xupbuf upsrc 0 0 vbench vbench up sky130_fd_sc_hd__buf_2",
         "xbias vdd 0 en_bias 0 ibias vhalf bias",
-        "xcp vdd 0 ibias up dn 0 0 " + " ".join(code_nodes("ip", RISE_CODE, IP_BITS)
-                                              + code_nodes("ii", RISE_CODE, II_BITS)) + " vci vcp cp",
+        f"xcp vdd 0 ibias {pump_inputs} vci vcp cp",
         "xw_ibias ibias 0 sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1",
         f"vvci vci 0 {half:.5f}",
         f"vvcp vcp 0 {half:.5f}",
@@ -157,12 +153,26 @@ def pump_rise(corner):
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"tran 1n {grid[-1] + RISE_STEP:.4e} 0 2n",
-        "wrdata rise.txt i(vvcp) i(vvci)",
+        f"tran 1n {stop:.4e} 0 2n",
+        f"wrdata {name}.txt " + " ".join(vectors),
         ".endc",
     ]
-    run_deck(corner, "rise", lines, ["rise.txt"])
-    return rise_table(measure.read_wrdata(corner.work / "rise.txt"))
+    run_deck(corner, name, lines, [f"{name}.txt"])
+    return measure.read_wrdata(corner.work / f"{name}.txt")
+
+
+def pump_rise(corner):
+    """The pumps' current after en_bias rises, from dn and up pulses on both pumps into held
+    controls, as a share of the same pulses long after."""
+    grid = [RISE_ON + shift + k * RISE_STEP for shift in (0.0, RISE_SETTLED)
+            for k in range(RISE_POINTS)]
+    codes = code_nodes("ip", RISE_CODE, IP_BITS) + code_nodes("ii", RISE_CODE, II_BITS)
+    drives = {"dn": (pulse_pwl(grid, RISE_PULSE), "buf_2"),
+              "up": (pulse_pwl([start + RISE_STEP / 2 for start in grid], RISE_PULSE), "buf_2")}
+    data = held_pumps_run(corner, "rise", "pump current after the bias enable", drives,
+                          "up dn 0 0 " + " ".join(codes), grid[-1] + RISE_STEP,
+                          ["i(vvcp)", "i(vvci)"])
+    return rise_table(data)
 
 
 def gain_steps(corner, timing):
@@ -174,7 +184,6 @@ def gain_steps(corner, timing):
     the first (code_ns). pre is held low, because it only switches the precharge divider onto
     vhalf, which the pump reference does not use.
     """
-    half = corner.vdd / 2
     first = RISE_ON + timing["dn_ns"] * 1e-9
     second = RISE_ON + timing["up_ns"] * 1e-9
     code_on = first - timing["code_ns"] * 1e-9
@@ -182,34 +191,14 @@ def gain_steps(corner, timing):
         raise BenchError(f"gain steps: code at {code_on:.3e} s, steps at {first:.3e} and "
                          f"{second:.3e} s after an enable at {RISE_ON:.3e} s are out of order")
     shift = RISE_SETTLED
-    codes = ["vdd" if CAL_CODE >> bit & 1 else "0" for bit in reversed(range(IP_BITS))]
-    lines = held_preamble(corner, "gain steps after the bias enable")
-    lines += [
-        f"vensrc ensrc 0 pwl(0 0 {RISE_ON:.4e} 0 {RISE_ON + 80e-12:.4e} {{vdd}})",
-        "xenbuf ensrc 0 0 vbench vbench en_bias sky130_fd_sc_hd__buf_2",
-        f"vcodesrc codesrc 0 {pulse_pwl([code_on, code_on + shift], second - code_on + T_REF)}",
-        "xcodebuf codesrc 0 0 vbench vbench code sky130_fd_sc_hd__buf_4",
-        f"vdnsrc dnsrc 0 {pulse_pwl([first, first + shift], T_REF)}",
-        "xdnbuf dnsrc 0 0 vbench vbench cal_dn sky130_fd_sc_hd__buf_2",
-        f"vupsrc upsrc 0 {pulse_pwl([second, second + shift], T_REF)}",
-        "xupbuf upsrc 0 0 vbench vbench cal_up sky130_fd_sc_hd__buf_2",
-        "xbias vdd 0 en_bias 0 ibias vhalf bias",
-        "xcp vdd 0 ibias 0 0 cal_up cal_dn "
-        + " ".join(["code" if bit == "vdd" else "0" for bit in codes] + ["0"] * II_BITS)
-        + " vci vcp cp",
-        "xw_ibias ibias 0 sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1",
-        f"vvci vci 0 {half:.5f}",
-        f"vvcp vcp 0 {half:.5f}",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        f"tran 1n {second + shift + T_REF + 100e-9:.4e} 0 2n",
-        "wrdata steps.txt i(vvcp)",
-        ".endc",
-    ]
-    run_deck(corner, "steps", lines, ["steps.txt"])
-    return step_shares(measure.read_wrdata(corner.work / "steps.txt"), first, second, shift)
+    codes = ["code" if CAL_CODE >> bit & 1 else "0" for bit in reversed(range(IP_BITS))]
+    drives = {"code": (pulse_pwl([code_on, code_on + shift], second - code_on + T_REF), "buf_4"),
+              "cal_dn": (pulse_pwl([first, first + shift], T_REF), "buf_2"),
+              "cal_up": (pulse_pwl([second, second + shift], T_REF), "buf_2")}
+    data = held_pumps_run(corner, "steps", "gain steps after the bias enable", drives,
+                          "0 0 cal_up cal_dn " + " ".join(codes + ["0"] * II_BITS),
+                          second + shift + T_REF + 100e-9, ["i(vvcp)"])
+    return step_shares(data, first, second, shift)
 
 
 def step_shares(data, first, second, shift):

@@ -24,12 +24,12 @@ C {lab_pin.sym} 180 -300 0 0 {name=l12 sel=true lab=pb}
 C {lab_pin.sym} 220 -330 0 1 {name=l13 sel=true lab=vdd}
 C {lab_pin.sym} 220 -300 0 1 {name=l14 sel=true lab=vdd}
 T {biases M1 at 10 uA} 245 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M5 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M5 L=2 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -270 0 1 {name=l15 sel=true lab=ibias}
 C {lab_pin.sym} 380 -300 0 0 {name=l16 sel=true lab=pb}
 C {lab_pin.sym} 420 -330 0 1 {name=l17 sel=true lab=vdd}
 C {lab_pin.sym} 420 -300 0 1 {name=l18 sel=true lab=vdd}
-T {1:1 output, 10 uA} 445 -280 0 0 0.2 0.2 {}
+T {four units of M4, 40 uA, so the pumps' mirror gates slew fast from off} 445 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l19 sel=true lab=pb}
 C {lab_pin.sym} -20 -100 0 0 {name=l20 sel=true lab=x}

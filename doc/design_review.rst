@@ -493,7 +493,8 @@ Review of the signed-off loop
 
 With every row on a bench, the design was read again as a designer reads it,
 against the figures of a clean-clone CI run, and one reviewer worked cases by
-hand through the changed design. That gave J1 to J7.
+hand through the changed design. That gave J1 to J7, and a later transistor
+run of the start-up gave J8.
 
 .. list-table::
    :header-rows: 1
@@ -579,6 +580,12 @@ hand through the changed design. That gave J1 to J7.
        crossing keeps, or the loop's rejection at 10 MHz, is still to be
        changed.
      - Not run on this version.
+   * - J8
+     - At ss_hot the first gain step came before the pumps' mirror gates
+       had settled from off, so the trim overshot the bandwidth.
+     - serious
+     - Four times the current into both mirrors and the cascode bias.
+     - ``gain_step_settled`` at four corners.
 
 Review of the DLL's plan
 ------------------------

@@ -100,8 +100,8 @@ estimates and every bench simulates its extraction.
 
 | cell | circuit | first-cut sizes |
 |---|---|---|
-| `bias` | reference current from a transistor's gate-source voltage over a `res_xhigh_po_0p35` resistor, low-threshold PMOS mirrors, start-up path; VDD/2 from a 2 x 2.5 kohm poly divider decoupled to VDD by 32 pF, so the reset level keeps only 0.13 to 0.23 of a 10 MHz supply ripple against VDD and a C2 reset kick carries under 7 % into later cycles; a 2 x 2 kohm divider switched on by `pre` | 10 uA into `ibias` |
-| `cp` | integral and proportional pumps mirrored from the unit current, binary legs in 1 uA steps, current steered between the output and a dump node held at the output voltage by a follower, half-size dummy switches; every output switch is driven by the inverter and every dump switch by the pass gate of a complementary pair, fed by a sharpened copy of UP or DN; every unit leg cascoded (one shared low-threshold cascode on the sink side, the code switches as cascodes on the source side) and each mirror diode held at its legs' drain level | `ip` 7 bits, `ii` 6 bits; UP and DN within 2 % with both on |
+| `bias` | reference current from a transistor's gate-source voltage over a `res_xhigh_po_0p35` resistor, low-threshold PMOS mirrors, start-up path; VDD/2 from a 2 x 2.5 kohm poly divider decoupled to VDD by 32 pF, so the reset level keeps only 0.13 to 0.23 of a 10 MHz supply ripple against VDD and a C2 reset kick carries under 7 % into later cycles; a 2 x 2 kohm divider switched on by `pre` | 40 uA into `ibias` |
+| `cp` | integral and proportional pumps mirrored from the unit current, binary legs in 1 uA steps, current steered between the output and a dump node held at the output voltage by a follower, half-size dummy switches; every output switch is driven by the inverter and every dump switch by the pass gate of a complementary pair, fed by a sharpened copy of UP or DN; every unit leg cascoded (one shared low-threshold cascode on the sink side, the code switches as cascodes on the source side) and each mirror diode held at its legs' drain level; both mirror diodes and the cascode bias carry four times the first cut's current (40 units at 40 uA), so that the mirror gates, which start from off, settle before the first gain step | `ip` 7 bits, `ii` 6 bits; UP and DN within 2 % with both on; each side within 2 % of its current 0.5 to 0.8 us after `en_bias` (`rise` deck of `benches/model.py` through `benches/run_local.sh` at the four locked corners, schematic) |
 | `srlf` | C1 = 40 pF, C2A = C2B = 0.8 pF of MIM to VDD; low-threshold transmission gates select the held C2 and reset the idle one to VDD/2; precharge switches on `pre` | select switch drops 9 mV at 40 uA |
 | `phases` | fref/2 TSPC toggle on `ref`, cross-coupled NAND non-overlap drivers; frozen by `ph_run` with `ph_sel` choosing the held C2; `hold` closes both reset drivers through a stacked device, without a reference edge | 150 ps gaps, swap done 0.5 ns after `ref` at tt; `hold` brings `vcp` to VDD/2 within 2 ns at tt and 5.1 ns at ss_cold |
 | `pfd` | two kit `dfrtp_1` flip-flops reset through a delayed NAND, 2.5 ns matched delay lines to the pumps, and two more flip-flops that sample UP and DN 1 ns after each edge for `wide`; at each output an `o21a_2` that ends the pulse, while `lim` is high, once a 0.4 x 80 um `res_generic_po` into 15 x 15 um of MIM, driven from the delay line by its own inverter, has charged past an inverter's threshold | delay 2.44 ns, minimum pulse 492 ps at tt; pulses end after 4.97 ns at tt, 7.47 at ss_hot, 3.55 at ff_cold and 7.64 at ss_cold (`benches/pfd.sp`, schematic) |
@@ -387,7 +387,7 @@ of that run, counted from the start of CI.
 | `vco gains` | `make vco-gains`, outside CI: the `vco` bench at the four corners, then gains in the bands nearest 400 and 800 MHz and supply steps of 3 % in band 0 and the bands nearest 400 and 800 MHz of each range | the `vco` figures, K_I, K_P, `supply_sens_max`, `supply_sens_boost_max` |
 | `ring` | `benches/ring.sp`, a plain deck in `signoff/ring.toml`: the extracted ring alone in its fastest band at `vci` = 0.45 V and `vcp` at VDD/2, loaded by the tap wire and a kit `inv_2` | `f_top_mhz` |
 | `duty` | `benches/duty.py`, eight mismatch samples a corner: on each sample's ring the range, band and `vci` that the band search and the loop keep for N = 16 and N = 8 (the lock bench's tuning without its gains), then the ring driving the pva at each point with `vcp` at VDD/2 and reltol 1e-4, duty over 50 cycles after 300 ns of settling (600 ns, then 1.2 us, while the halves differ by more than 0.3 points, each retry carried on in the same held run) | `min_pct`, `max_pct` of `clkout`, and for each N its duty, frequency, band and `vci`, `tuning_runs`, `tuning_points` |
-| `model` | `benches/model.py`: the ring's band table (the high range only where the search can take it), gains, the supply sensitivity in the codes that the search keeps at the table's `vci` points around each lock point (3 % supply steps with both controls following, read over the later half of runs at reltol 1e-5 that double until two lengths agree within 2 %), the pumps, their current in dn and up pulses after `en_bias` rises against the same pulses 6 us later (`rise` deck), C1, C2, the `vcp` node, both controls' share of a supply change with their real loads (held deck), the detector's pulse limit, the detector and phase timing and the VDD/2 node's transfer from the supply (`vhalf` deck) measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine; at N = 8 and 16 a 90 mV supply step in lock and back; two more runs at N = 16 with the integral pump 1.25 times its trimmed current stop the reference for 5 us, in lock and inside a ride-through, and start it again; then the calibration's `cal_dn` and `cal_up` steps on the bias and pumps at the earliest times after `en_bias` that the logic takes them in those runs, against the same steps 6 us later (`steps` deck); at tt the noise budget (see Noise and spurs) | `gain_step_error_pct` and each step's share, `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, `supply_sens_max` (largest supply sensitivity that it measured), trimmed codes, Δcount, `ref_loss_drift_pct` (change of the `fb` period after the 5 us, the worse of both losses), `ref_loss_relock_us`, `step_error_ns`, `step_oe_drops`, `step_restarts`, `step_missing_pulses`, `limit_over_step`, `vhalf_follow_dc`, `vhalf_follow_10mhz`, `vhalf_drop_10mhz`, `vcp_follow_dc`, `vcp_follow_10mhz`, `vcp_drop_10mhz`, `vci_drop_10mhz`, `supply_settle_gap_pct` (largest gap between the two longest runs of a supply step); at tt `jitter_rms_ps`, `jitter_no_ref_ps`, `jitter_ring_ps` and the other sources' shares, `ring_l1mhz_dbc` beside `ring_l1mhz_isf_dbc` and `ring_l1mhz_transient_dbc`, `ring_power_mw`, `ring_fom_db`, `ring_bound_l1mhz_dbc`, `ring_l100khz_dbc`, `ring_closed_form_100khz_dbc` |
+| `model` | `benches/model.py`: the ring's band table (the high range only where the search can take it), gains, the supply sensitivity in the codes that the search keeps at the table's `vci` points around each lock point (3 % supply steps with both controls following, read over the later half of runs at reltol 1e-5 that double until two lengths agree within 2 %), the pumps, their current in dn and up pulses after `en_bias` rises against the same pulses 4 us later (`rise` deck), C1, C2, the `vcp` node, both controls' share of a supply change with their real loads (held deck), the detector's pulse limit, the detector and phase timing and the VDD/2 node's transfer from the supply (`vhalf` deck) measured at the corner, then the model with `pll_ctrl` from enable for N = 8 to 16, a 0.25 ns reference step once locked, and a 20 mV peak-to-peak 10 MHz supply sine; at N = 8 and 16 a 90 mV supply step in lock and back; two more runs at N = 16 with the integral pump 1.25 times its trimmed current stop the reference for 5 us, in lock and inside a ride-through, and start it again; then the calibration's `cal_dn` and `cal_up` steps on the bias and pumps at the earliest times after `en_bias` that the logic takes them in those runs, against the same steps 4 us later (`steps` deck); at tt the noise budget (see Noise and spurs) | `gain_step_error_pct` and each step's share, `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`, `zero_bw_ratio_max`, `lock_time_max_us`, `tie_pp_ps`, `supply_sens_max` (largest supply sensitivity that it measured), trimmed codes, Δcount, `ref_loss_drift_pct` (change of the `fb` period after the 5 us, the worse of both losses), `ref_loss_relock_us`, `step_error_ns`, `step_oe_drops`, `step_restarts`, `step_missing_pulses`, `limit_over_step`, `vhalf_follow_dc`, `vhalf_follow_10mhz`, `vhalf_drop_10mhz`, `vcp_follow_dc`, `vcp_follow_10mhz`, `vcp_drop_10mhz`, `vci_drop_10mhz`, `supply_settle_gap_pct` (largest gap between the two longest runs of a supply step); at tt `jitter_rms_ps`, `jitter_no_ref_ps`, `jitter_ring_ps` and the other sources' shares, `ring_l1mhz_dbc` beside `ring_l1mhz_isf_dbc` and `ring_l1mhz_transient_dbc`, `ring_power_mw`, `ring_fom_db`, `ring_bound_l1mhz_dbc`, `ring_l100khz_dbc`, `ring_closed_form_100khz_dbc` |
 | `heated` | `benches/model.py heated`, at ss_hot only (the other corners run nothing): the corner's blocks, then every block again at -40 C on the same header with `.temp -40`; the model calibrates on the cold figures from enable for N = 8 to 16, then runs on the ss_hot figures with those codes forced in manual mode while the ring moves from its -40 C table to its ss_hot table over 400 us in lock, followed by the 0.25 ns step beside a still run and by the supply sine; a heated lock point outside the ring table stops the bench, and at N = 11 both nearest codes are run | `tie_heated_ps`, `heat_oe_drops`, `heat_lock_drops`, `heat_restarts`, `heat_cal_errors`, `heated_vci_margin_v`, `cooled_vci_margin_v`, `heated_bw_min_mhz`, `heated_bw_max_mhz`, `heated_peaking_max_db`, `heated_zero_bw_ratio_max`, `heated_supply_sens_max` |
 | `spur` | `benches/spur.py`, eight mismatch samples a corner: the lock point and gains of the extracted ring at 800 MHz, then the detector, pumps, filter, phases and bias on transistors with the behavioural oscillator, 14 reference cycles from the standing error, 22 where that window has not settled (see Noise and spurs) | `largest_dbc`, `spur_fref_dbc`, `spur_half_dbc`, the same tones through `vcp` and `vci` alone, `standing_error_ps`, `vcp_ripple_mv`, `loop_points` |
 | `lock` | `benches/loop.py lock`, block measurements at the corner, pump codes from the loop equations (with the `vcp` node's carry), the settling run and the transistor run, and the model's response to the same step; at ss_cold the whole transistor loop for 16 reference cycles with and without the 20 mV, 10 MHz supply sine (its amplitude ramped over one ripple period), against the model on the same codes and start, TIE read from the difference over cycles 6 to 16 | `start_error_ns`, `residual_ps`, `count_error`, `correction_sign`, `power_mw`, `agreement_pct`, at ss_cold `supply_tie_transistor_ps`, `supply_tie_model_ps`, `supply_agreement_pct` |

@@ -247,6 +247,15 @@ with G_P = 106 and G_I = 52 at their defaults. `cal_error` is set when the kept
 code's count lies more than 4/3 from the target, when Δcount is under 6 or when
 a code clamps. The loop is still closed on the nearest code.
 
+The trim is only as good as the two gain steps, so the pumps must have settled
+by the first one. Their mirrors start from off when `en_bias` rises at the
+start of `PRECHARGE`, and each side of both pumps is within 2 % of its current
+0.5 to 0.8 us later at the four locked corners (`rise` deck of the `model`
+bench through `benches/run_local.sh`, schematic). The first step comes at least
+66 cycles (1.32 us) after `en_bias`, and at ss_hot both steps read within
+0.0003 % of their settled current (row `gain_step_settled`, `model` bench at
+ss_hot through `benches/run_local.sh`).
+
 The steps before `CLOSE` take about 157 reference cycles (3.1 us) with four
 band windows and 169 (3.4 us) with five. The loop then needs 1 to 3 us to
 settle and show 16 consecutive cycles with `wide` low, depending on the kept

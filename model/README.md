@@ -70,7 +70,7 @@ sampled every `cp_rise_step_ns` from the enable (`cp_rise_dn_k`,
 `cp_rise_up_k`) and taken as 1 past its end. The `rise` deck
 (`pump_rise` in `benchlib/blocks.py`) fits it at the corner: dn and up pulses of
 10 ns on both pumps into held controls, every 100 ns from the enable, each
-against the same pulse of the same train 6 us later. The current is read over
+against the same pulse of the same train 4 us later. The current is read over
 the later half of each pulse, so the switches' own charge stays out. A run
 that starts with `en_bias` already high starts settled, as a transistor deck's
 operating point does, and needs no table. A run that raises `en_bias` stops if

@@ -517,7 +517,7 @@ run of the start-up gave J8.
      - The ``model`` bench at tt prints ``ring_l1mhz_isf_dbc`` beside
        ``ring_l1mhz_transient_dbc`` (within 3 dB, or the budget takes the
        transient's figure), ``ring_fom_db``, ``ring_bound_l1mhz_dbc`` and
-       ``ring_closed_form_100khz_dbc``. CI run of commit d174e24:
+       ``ring_closed_form_100khz_dbc``. CI run of commit 1c66453:
        -107.9 (ISF) and -107.3 dBc/Hz (transient) at 1 MHz, figure of merit
        -162.9 dB, closed form -85.9 against the budget's -84.5 dBc/Hz at
        100 kHz; the phase-noise plot redrawn from that run.
@@ -528,7 +528,7 @@ run of the start-up gave J8.
      - The duty bench tunes each mismatch sample's ring to the code and
        ``vci`` that the band search keeps for N = 16 and N = 8.
      - ``duty_low`` and ``duty_high`` at four corners, eight samples each:
-       47.85 to 50.87 % in the CI run of commit d174e24, lowest at ss_cold,
+       47.85 to 50.87 % in the CI run of commit 1c66453, lowest at ss_cold,
        N = 16, high range band 0.
    * - J3
      - The heated part at N = 11 locks at ``vci`` = 1.297 V, past the ring
@@ -540,7 +540,7 @@ run of the start-up gave J8.
      - The ``heated`` bench stops on a heated lock point outside the table
        and prints ``heated_vci_margin_v``; both nearest codes are run at
        N = 11; logic bench cases at the switch points. CI run of commit
-       d174e24: margin 8.6 mV; at N = 11 code 8 forced ends 37 mV past the
+       1c66453: margin 8.6 mV; at N = 11 code 8 forced ends 37 mV past the
        table, the kept code 9 ends 0.172 V inside.
    * - J4
      - The heated part's cold calibration used the hot pumps and
@@ -550,8 +550,8 @@ run of the start-up gave J8.
        those figures, and the codes are forced while the ring heats in lock
        before a phase step.
      - ``heated_bw_low``, ``heated_bw_high``, ``heated_peaking`` and
-       ``heated_zero`` at ss_hot. ``heated_bw_low`` misses (2.08 MHz in the
-       CI run of commit d174e24) and stands in ``signoff/pending``.
+       ``heated_zero`` at ss_hot. ``heated_bw_low`` misses (2.07 MHz in the
+       CI run of commit 1c66453) and stands in ``signoff/pending``.
    * - J5
      - The model takes the supply into ``vcp`` only through the VDD/2
        reset level, and no supply case had met the transistors.
@@ -561,8 +561,8 @@ run of the start-up gave J8.
        capacitance to ground.
      - ``vcp_drop_10mhz`` and ``vci_drop_10mhz`` in the ``model`` bench at
        four corners; ``supply_agreement`` against the transistor loop
-       under the supply sine at ss_cold: 8.46 % in the CI run of commit
-       d174e24.
+       under the supply sine at ss_cold: 12.0 % in the CI run of commit
+       1c66453.
    * - J6
      - The README's results table sat past line 60 behind an account of
        runs.
@@ -571,7 +571,7 @@ run of the start-up gave J8.
        one named CI run, and the history of runs stays in the failure
        notes.
      - Reading the README's first 50 lines, which hold the table of the CI
-       run of commit d174e24.
+       run of commit 1c66453.
    * - J7
      - At the fast, hot, low-supply crossing the supply TIE reached
        102.9 ps at N = 14, past the 100 ps stretch row.
@@ -581,11 +581,11 @@ run of the start-up gave J8.
        changed.
      - Not run on this version.
    * - J8
-     - At ss_hot the first gain step came before the pumps' mirror gates
-       had settled from off, so the trim overshot the bandwidth.
+     - At ss_hot the first gain step came before the pumps had settled,
+       so the trim overshot the bandwidth.
      - serious
-     - Four times the current into both mirrors and the cascode bias.
-     - ``gain_step_settled`` at four corners.
+     - Four times the current in both mirrors and the cascode bias.
+     - ``gain_step_settled``: 0.0006 % worst (CI run of 1c66453).
 
 Review of the DLL's plan
 ------------------------

@@ -25,7 +25,7 @@ ref --->| pfd  |------>| cp      |------->| ring      |------>| pva      |
                                    +---------------+
 ```
 
-Results of the sign-off run in CI on a clean clone of commit d174e24, worst
+Results of the sign-off run in CI on a clean clone of commit 1c66453, worst
 corner of four: `model` is the real-number model fitted to the extracted ring
 and the schematic blocks at each corner; the datasheet has every figure.
 
@@ -33,28 +33,30 @@ and the schematic blocks at each corner; the datasheet has every figure.
 |---|---|---|---|---|
 | `range_low` / `range_high`, MHz | at most 400 / at least 800 | 104.7 / 977.3 | ff_cold / ss_hot | `vco`, extracted ring |
 | `band_overlap`, % | at least 5 | 114.1 | ss_hot | `vco`, extracted ring |
-| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 2.64 / 3.99 | ss_hot / tt | `model` |
-| `peaking`, dB / `zero_position`, zero over bandwidth | at most 2 / 0.2 | 1.12 / 0.173 | ss_cold | `model` |
+| `bw_low` / `bw_high`, MHz, N = 8 to 16 | 2.5 to 5 | 2.63 / 3.99 | ss_hot / tt | `model` |
+| `peaking`, dB / `zero_position`, zero over bandwidth | at most 2 / 0.2 | 1.11 / 0.173 | ss_cold | `model` |
 | `lock_time`, us | at most 8 | 5.82 | ss_cold | `model` |
-| `jitter`, ps rms, estimate (stretch 12) | at most 15 | 2.40 | tt | `model`, noise budget |
-| `supply_tie`, ps (stretch 100) | at most 150 | 94.9 | ss_hot | `model` |
-| `tie_heated`, ps, calibrated at -40 C, heated to ss_hot | at most 150 | 110.1 | ss_hot | `heated`, model |
-| `heated_bw_low` / `heated_bw_high`, MHz | 2.5 to 5 | 2.08 (missed) / 2.67 | ss_hot | `heated`, model |
-| `spur`, dBc, 8 mismatch samples a corner | at most -35 | -48.8 | ss_cold | `spur`, schematic blocks |
+| `gain_step_settled`, %, first gain step against the settled pumps | at most 2 | 0.0006 | ss_cold | `model`, bias and pumps on transistors |
+| `jitter`, ps rms, estimate (stretch 12) | at most 15 | 2.42 | tt | `model`, noise budget |
+| `supply_tie`, ps (stretch 100) | at most 150 | 97.1 | ss_cold | `model` |
+| `tie_heated`, ps, calibrated at -40 C, heated to ss_hot | at most 150 | 110.9 | ss_hot | `heated`, model |
+| `heated_bw_low` / `heated_bw_high`, MHz | 2.5 to 5 | 2.07 (missed) / 2.67 | ss_hot | `heated`, model |
+| `spur`, dBc, 8 mismatch samples a corner | at most -35 | -48.7 | ss_cold | `spur`, schematic blocks |
 | `duty_low` / `duty_high`, %, 8 samples a corner at N = 16 and 8 | 47 to 53 | 47.85 / 50.87 | ss_cold / ss_hot | `duty`, extracted ring |
-| `power`, mW, core in lock at 800 MHz | at most 12 | 4.23 | tt | `lock`, transistors |
-| `core_logic_power_mw`, core and `pll_ctrl` in lock | at most 12 | 7.33 | tt | `lock` and `flow` |
-| `model_agreement` / `supply_agreement`, % | at most 20 / 20 | 7.69 / 8.46 | ss_cold | `lock` |
+| `power`, mW, core in lock at 800 MHz | at most 12 | 4.36 | tt | `lock`, transistors |
+| `core_logic_power_mw`, core and `pll_ctrl` in lock | at most 12 | 7.72 | tt | `lock` and `flow` |
+| `model_agreement` / `supply_agreement`, % | at most 20 / 20 | 7.44 / 12.0 | ss_cold | `lock` |
 
-The run ended with exit status 0: SIGNOFF PASS for the ring and SIGNOFF OPEN
+The run ended with exit status 0: SIGNOFF PASS for the ring, SIGNOFF OPEN
 for the loop, whose one failed row, `heated_bw_low`, stands in
-`signoff/pending`, with every other open item. CI prints that list.
+`signoff/pending` with every other open item, and SIGNOFF OPEN for the DLL
+(see Strobe DLL). CI prints that list.
 
 ![Tuning curves](doc/img/tuning.png)
 
 ![Lock transient](doc/img/lock_transient.png)
 
-Both plots come from that CI sign-off run of commit d174e24 (`make plots` redraws them from
+Both plots come from that CI sign-off run of commit 1c66453 (`make plots` redraws them from
 `build/signoff/pll`): the tuning curves from the `vco` bench on the extracted
 ring at the four corners, with crosses for the high range at VDD/2 at ss_cold,
 and the lock transient from both runs of the `lock` bench at tt. The bottom
@@ -101,7 +103,7 @@ estimates and every bench simulates its extraction.
 | cell | circuit | first-cut sizes |
 |---|---|---|
 | `bias` | reference current from a transistor's gate-source voltage over a `res_xhigh_po_0p35` resistor, low-threshold PMOS mirrors, start-up path; VDD/2 from a 2 x 2.5 kohm poly divider decoupled to VDD by 32 pF, so the reset level keeps only 0.13 to 0.23 of a 10 MHz supply ripple against VDD and a C2 reset kick carries under 7 % into later cycles; a 2 x 2 kohm divider switched on by `pre` | 40 uA into `ibias` |
-| `cp` | integral and proportional pumps mirrored from the unit current, binary legs in 1 uA steps, current steered between the output and a dump node held at the output voltage by a follower, half-size dummy switches; every output switch is driven by the inverter and every dump switch by the pass gate of a complementary pair, fed by a sharpened copy of UP or DN; every unit leg cascoded (one shared low-threshold cascode on the sink side, the code switches as cascodes on the source side) and each mirror diode held at its legs' drain level; both mirror diodes and the cascode bias carry four times the first cut's current (40 units at 40 uA), so that the mirror gates, which start from off, settle before the first gain step | `ip` 7 bits, `ii` 6 bits; UP and DN within 2 % with both on; each side within 2 % of its current 0.5 to 0.8 us after `en_bias` (`rise` deck of `benches/model.py` through `benches/run_local.sh` at the four locked corners, schematic) |
+| `cp` | integral and proportional pumps mirrored from the unit current, binary legs in 1 uA steps, current steered between the output and a dump node held at the output voltage by a follower, half-size dummy switches; every output switch is driven by the inverter and every dump switch by the pass gate of a complementary pair, fed by a sharpened copy of UP or DN; every unit leg cascoded (one shared low-threshold cascode on the sink side, the code switches as cascodes on the source side) and each mirror diode held at its legs' drain level; both mirror diodes (40 units, 40 uA each) and the cascode bias carry enough current that the mirror gates, which start from off, settle before the first gain step | `ip` 7 bits, `ii` 6 bits; UP and DN within 2 % with both on; each side within 2 % of its current 0.5 to 0.8 us after `en_bias` (`rise` deck of the `model` bench at the four locked corners, CI run of commit 1c66453, schematic) |
 | `srlf` | C1 = 40 pF, C2A = C2B = 0.8 pF of MIM to VDD; low-threshold transmission gates select the held C2 and reset the idle one to VDD/2; precharge switches on `pre` | select switch drops 9 mV at 40 uA |
 | `phases` | fref/2 TSPC toggle on `ref`, cross-coupled NAND non-overlap drivers; frozen by `ph_run` with `ph_sel` choosing the held C2; `hold` closes both reset drivers through a stacked device, without a reference edge | 150 ps gaps, swap done 0.5 ns after `ref` at tt; `hold` brings `vcp` to VDD/2 within 2 ns at tt and 5.1 ns at ss_cold |
 | `pfd` | two kit `dfrtp_1` flip-flops reset through a delayed NAND, 2.5 ns matched delay lines to the pumps, and two more flip-flops that sample UP and DN 1 ns after each edge for `wide`; at each output an `o21a_2` that ends the pulse, while `lim` is high, once a 0.4 x 80 um `res_generic_po` into 15 x 15 um of MIM, driven from the delay line by its own inverter, has charged past an inverter's threshold | delay 2.44 ns, minimum pulse 492 ps at tt; pulses end after 4.97 ns at tt, 7.47 at ss_hot, 3.55 at ff_cold and 7.64 at ss_cold (`benches/pfd.sp`, schematic) |
@@ -198,21 +200,21 @@ them in the noise transient. The
 `.noise`. The clock amplifier and the `clkout` buffer are outside the loop and
 are not in the budget.
 
-In the CI run of commit 1e1f1cf (`model` bench at tt, extracted ring, other
-blocks schematic) the estimate is 2.40 ps rms against the specification's 15 ps
-(stretch 12 ps), and 2.38 ps without the reference. The model had locked N = 16
+In the CI run of commit 1c66453 (`model` bench at tt, extracted ring, other
+blocks schematic) the estimate is 2.42 ps rms against the specification's 15 ps
+(stretch 12 ps), and 2.40 ps without the reference. The model had locked N = 16
 in low band 0 at `vci` = 0.952 V with `ip` 20 and `ii` 10, and the budget's loop
-reads 3.69 MHz against the model run's 3.76 MHz.
+reads 3.70 MHz against the model run's 3.76 MHz.
 
 | source | jitter, ps rms |
 |---|---|
 | C2 reset kT/C | 1.60 |
-| pumps (integral 0.55, proportional 1.26) | 1.37 |
-| ring (stages and starving devices) | 0.99 |
-| bias and VDD/2 | 0.42 |
+| pumps (integral 0.55, proportional 1.28) | 1.39 |
+| ring (stages and starving devices) | 1.00 |
+| bias and VDD/2 | 0.47 |
 | reference, assumed | 0.31 |
 | detector, delay lines and divider | 0.26 |
-| total | 2.40 |
+| total | 2.42 |
 
 The free-running ring reads -107.9 dBc/Hz at 1 MHz (stages -111.9, starving
 devices -110.2). Referred to `vci` and taken through K_I, the starving devices'
@@ -242,7 +244,7 @@ sideband of 20 log10(beta/2) dBc with beta the peak deviation over the tone's
 frequency. The bench stops if the phase error's cycle-pair means span more than
 10 ps or a tone moves more than 1 dB between the window's halves.
 
-In the CI run of commit 1e1f1cf (`spur` bench, extracted ring for the
+In the CI run of commit 1c66453 (`spur` bench, extracted ring for the
 gains, other blocks schematic) every one of the 32 samples met the
 specification's -35 dBc, and the worst tone came from the `vcp` path in every
 sample. `vci` carries 0.02 to 0.11 mV of ripple, while the C2 swaps leave 17 to
@@ -251,12 +253,12 @@ swaps sets the fref/2 tone.
 
 | figure, worst of 8 samples | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| `largest_dbc`, dBc | -50.6 | -54.4 | -50.7 | -48.9 |
-| tone at fref, dBc | -60.4 | -54.4 | -61.5 | -48.9 |
-| tone at fref/2, dBc | -50.6 | -55.2 | -50.7 | -51.0 |
-| standing error, ps, smallest to largest | -104 to 11 | -162 to 23 | -55 to 48 | -175 to 87 |
-| `vcp` ripple, mV peak-to-peak | 27.1 to 28.0 | 25.0 to 25.7 | 29.9 to 30.8 | 17.3 to 20.9 |
-| closed-loop run, accepted time points a sample | 13 820 to 15 035 | 12 930 to 14 098 | 14 239 to 15 198 | 16 026 to 17 019 |
+| `largest_dbc`, dBc | -50.2 | -55.0 | -50.7 | -48.7 |
+| tone at fref, dBc | -60.7 | -55.0 | -61.3 | -48.7 |
+| tone at fref/2, dBc | -50.2 | -55.1 | -50.7 | -52.3 |
+| standing error, ps, smallest to largest | -102 to 11 | -158 to 25 | -54 to 49 | -172 to 93 |
+| `vcp` ripple, mV peak-to-peak | 27.1 to 28.0 | 24.9 to 25.8 | 29.9 to 30.9 | 17.4 to 20.6 |
+| closed-loop run, accepted time points a sample | 13 901 to 15 012 | 12 911 to 14 082 | 14 385 to 15 184 | 16 104 to 17 023, and 25 778 in sample 4's 22 cycles |
 
 ## Layout
 
@@ -355,10 +357,10 @@ CI's work is counted, not timed, because the same commit has taken 31 and
 `accepted_points` at its end (the logic bench also `icarus_runs`, the flow
 bench `flow_runs`), and the ring's own deck prints ngspice's accepted time
 points in its log. The table gives the counts of the clean-clone run of commit
-bfd5557 on an 8-core machine with an empty HOME, which ended with exit status 0
-after 120.05 minutes: install, build and tests under half a minute, the spec rows of
-`signoff/pll.toml` 93.7 minutes (5623 s) and its four faults 12.6 minutes
-(758 s), with `signoff/dll.toml` (119.7 minutes, 7181 s, at the lowest priority)
+1c66453 on an 8-core machine with an empty HOME, which ended with exit status 0
+after 142.4 minutes: install, build and tests under half a minute, the spec rows of
+`signoff/pll.toml` 105.4 minutes (6326 s) and its four faults 16.1 minutes
+(964 s), with `signoff/dll.toml` (141.9 minutes, 8514 s, at the lowest priority)
 and `signoff/ring.toml` beside them. That is past CI's own limit of 120
 minutes, so CI time stands open in `signoff/pending` (see the failure note on
 CI time). The wall times below come from the files' times in `build/signoff`
@@ -367,17 +369,17 @@ of that run, counted from the start of CI.
 | bench | ngspice runs, four corners | accepted time points, four corners | wall time in that run |
 |---|---|---|---|
 | `vco` | 20 | 150 295 | from the start to 9 minutes, beside the `model` bench |
-| `model`, four threads, noise budget and its transient at tt | 154 | 2 024 228 | from the start to 30 minutes |
-| `spur`, eight samples a corner, one thread each | 632 | 1 609 444 | from 7 to 54 minutes |
-| `duty`, eight samples a corner, each tuned for N = 16 and 8 | 610 | 2 802 733 | from 43 to 76 minutes |
-| `lock`, settling run beside the transistor run, model fit and, at ss_cold, the supply comparison | 108 | 405 535 | from 67 to 91 minutes |
-| `logic`, no corner | 0 (48 Icarus runs) | 0 | about a minute, at 73 minutes |
-| `flow`, no corner, two cores, with the gate-level run | 0 (one flow run) | 0 | from 73 to 94 minutes, the last spec bench to end |
-| `heated`, ss_hot only, eight threads | 76 | 406 326 | from 74 to 89 minutes |
-| faults (`vco` eight times, `heated` once, `logic`) | 132 | 783 618 | from 94 to 106.4 minutes; `c1_quarter` reruns the `heated` bench at ss_hot |
-| `dll`, tt only, six threads, lowest priority | 56 | 219 142 | from the start to 120 minutes, nearly all of it after the loop's spec rows |
-| `dll_mismatch`, eight samples at tt, four at a time, lowest priority | 24 | 269 460 | from the start to 116 minutes |
-| `ring` (`signoff/ring.toml`) | one a corner | 24 009 a corner | under a minute, with DRC, LVS and extraction |
+| `model`, four threads, noise budget and its transient at tt | 162 | 2 073 408 | from the start to 28 minutes |
+| `spur`, eight samples a corner, one thread each | 632 | 1 611 266 | from 7 to 55 minutes |
+| `duty`, eight samples a corner, each tuned for N = 16 and 8 | 610 | 2 802 733 | from 46 to 76 minutes |
+| `lock`, settling run beside the transistor run, model fit and, at ss_cold, the supply comparison | 108 | 405 460 | from 70 to 106 minutes, the last spec bench to end |
+| `logic`, no corner | 0 (56 Icarus runs) | 0 | about a minute, at 73 minutes |
+| `flow`, no corner, two cores, with the gate-level run | 0 (one flow run) | 0 | from 74 to 102 minutes |
+| `heated`, ss_hot only, eight threads | 78 | 423 859 | from 74 to 97 minutes |
+| faults (`vco` eight times, `heated` once, `logic`) | 134 | 801 151 | from 106 to 122 minutes; `c1_quarter` reruns the `heated` bench at ss_hot |
+| `dll`, tt only, six threads, lowest priority | 56 | 219 142 | from the start to 142 minutes, nearly all of it after the loop's spec rows |
+| `dll_mismatch`, eight samples at tt, four at a time, lowest priority | 24 | 269 460 | from the start to 136 minutes |
+| `ring` (`signoff/ring.toml`) | one a corner | 24 009 a corner | under two minutes, with DRC, LVS and extraction |
 
 ## Benches
 

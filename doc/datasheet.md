@@ -207,7 +207,7 @@ with every control low, band 7 of the low range, both pump codes 0 and the
 divider at N_CAL = 4. The logic's reset test in Icarus holds `rst_n` low with
 every clock running, with `clk_ref` stopped, and with `clk_ref`, `fb` and `fbq`
 stopped, and found no unknown output after its release (CI sign-off run of
-commit d174e24).
+commit 1c66453).
 
 To start the loop, write `NDIV` if N is not 16, then write `CTRL` with enable
 set. The write reaches `PRECHARGE` about 100 ns after the `clk_host` edge that
@@ -250,11 +250,11 @@ a code clamps. The loop is still closed on the nearest code.
 The trim is only as good as the two gain steps, so the pumps must have settled
 by the first one. Their mirrors start from off when `en_bias` rises at the
 start of `PRECHARGE`, and each side of both pumps is within 2 % of its current
-0.5 to 0.8 us later at the four locked corners (`rise` deck of the `model`
-bench through `benches/run_local.sh`, schematic). The first step comes at least
-66 cycles (1.32 us) after `en_bias`, and at ss_hot both steps read within
-0.0003 % of their settled current (row `gain_step_settled`, `model` bench at
-ss_hot through `benches/run_local.sh`).
+0.5 to 0.8 us later at the four locked corners. In the model runs the first
+step came 63 to 73 cycles (1.26 to 1.46 us) after `en_bias`, and on the bias
+and pumps as schematics both steps read within 0.0006 % of their settled
+current (row `gain_step_settled`, `rise` and `steps` decks of the `model`
+bench, CI sign-off run of commit 1c66453).
 
 The steps before `CLOSE` take about 157 reference cycles (3.1 us) with four
 band windows and 169 (3.4 us) with five. The loop then needs 1 to 3 us to
@@ -268,7 +268,7 @@ crossings` on commit 06304f5) the reset pulse lasted 0.41 to 0.79 ns, and
 `lock` asks for 16 cycles with the error under a threshold between these two.
 In the model with the real `pll_ctrl`, fitted to the extracted ring and the
 other blocks as schematics at each corner, the longest time from enable to lock
-over N = 8 to 16 was 5.82 us, at `ss_cold` (CI sign-off run of commit d174e24).
+over N = 8 to 16 was 5.82 us, at `ss_cold` (CI sign-off run of commit 1c66453).
 The specification allows 8 us.
 
 In manual mode the sequencer goes from precharge straight to `CLOSE` with the
@@ -290,8 +290,8 @@ next 16 clean cycles.
 
 In the model, a 90 mV supply step in lock and back at N = 8 and 16 dropped
 `lock` for a few cycles at every corner, but `oe` never fell and no `clkout`
-pulse was lost (CI sign-off run of commit d174e24). The detector's pulse limit,
-which `lim` keeps on through the ride-through, ended a pulse only after 1.35 to
+pulse was lost (CI sign-off run of commit 1c66453). The detector's pulse limit,
+which `lim` keeps on through the ride-through, ended a pulse only after 1.345 to
 2.99 times the largest phase error of that step in the same run.
 
 ### Lasting loss of lock
@@ -338,12 +338,12 @@ write `NDIV`. A reference loss inside a ride-through is handled in the same way.
 In the model at N = 16, with the integral pump at 1.25 times its trimmed
 current, the `fb` period moved by at most 0.61 % after 5 us without the
 reference, in lock or inside a ride-through, and the loop locked again at most
-5.34 us after the reference returned (CI sign-off run of commit d174e24).
+5.34 us after the reference returned (CI sign-off run of commit 1c66453).
 
 ## Results
 
 The table gives every row of the specification and of the project from the
-sign-off run in CI on a clean clone of commit d174e24 (`signoff run
+sign-off run in CI on a clean clone of commit 1c66453 (`signoff run
 signoff/pll.toml`, bench logs under `build/signoff/pll/spec`), which ended with
 SIGNOFF OPEN: `heated_bw_low` failed and stands in `signoff/pending`. Each figure is
 the worst of its corner, and rows with mismatch give the range over their
@@ -356,55 +356,56 @@ simulated spectrum. Stretch rows are printed and gate nothing.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | margin | source |
 |---|---|---|---|---|---|---|---|
-| `range_low` | at most 400 MHz | 76.45 | 69.12 | 104.7 | 21.44 | 295.3 MHz | `vco`, extracted ring, schematic pva |
+| `range_low` | at most 400 MHz | 76.46 | 69.12 | 104.7 | 21.44 | 295.3 MHz | `vco`, extracted ring, schematic pva |
 | `range_high` | at least 800 MHz | 1344 | 977.3 | 1843 | 1058 | 177.3 MHz | `vco`, extracted ring, schematic pva |
 | `band_overlap` | at least 5 % | 175.9 | 114.1 | 204 | 468.7 | 109.1 % | `vco`, extracted ring, schematic pva |
-| `bw_low` | at least 2.5 MHz | 3.242 | 2.635 | 3.386 | 3.053 | 0.135 MHz | `model` |
-| `bw_high` | at most 5 MHz | 3.987 | 3.65 | 3.884 | 3.818 | 1.013 MHz | `model` |
-| `peaking` | at most 2 dB | 0.9597 | 1.01 | 0.9463 | 1.116 | 0.884 dB | `model` |
-| `zero_position` | at most 0.2 | 0.1464 | 0.161 | 0.1437 | 0.1726 | 0.0274 | `model` |
+| `bw_low` | at least 2.5 MHz | 3.242 | 2.633 | 3.385 | 3.052 | 0.133 MHz | `model` |
+| `bw_high` | at most 5 MHz | 3.989 | 3.649 | 3.839 | 3.82 | 1.011 MHz | `model` |
+| `peaking` | at most 2 dB | 0.9583 | 1.009 | 0.9464 | 1.114 | 0.886 dB | `model` |
+| `zero_position` | at most 0.2 | 0.1463 | 0.1612 | 0.1437 | 0.1726 | 0.0274 | `model` |
 | `lock_time` | at most 8 us | 5.36 | 5.58 | 5.54 | 5.82 | 2.18 us | `model` |
-| `jitter` | at most 15 ps | 2.399 |  |  |  | 12.6 ps | `model` |
-| `jitter_stretch` (stretch) | at most 12 ps | 2.399 |  |  |  | 9.601 ps | `model` |
-| `supply_tie` | at most 150 ps | 59.6 | 94.94 | 50.81 | 94.86 | 55.06 ps | `model` |
-| `supply_tie_stretch` (stretch) | at most 100 ps | 59.6 | 94.94 | 50.81 | 94.86 | 5.06 ps | `model` |
-| `spur` | at most -35 dBc | -69.25 to -50.61 | -69.54 to -54.47 | -68.03 to -50.64 | -56.71 to -48.8 | 13.8 dBc | `spur`, schematic blocks, extracted-ring gains |
-| `duty_low` | at least 47 % | 49.49 to 50.08 | 49.83 to 50.46 | 48.93 to 49.56 | 47.85 to 49.09 | 0.849 % | `duty`, extracted ring, schematic pva |
-| `duty_high` | at most 53 % | 49.54 to 50.33 | 49.86 to 50.87 | 49.22 to 49.68 | 48.63 to 49.39 | 2.133 % | `duty`, extracted ring, schematic pva |
-| `power` | at most 12 mW | 4.229 |  |  |  | 7.771 mW | `lock`, transistors (extracted ring, schematic blocks) |
-| `lock_typical` | at most 100 ps | 51.99 |  |  |  | 48.01 ps | `lock`, transistors (extracted ring, schematic blocks) |
-| `lock_corners` | at most 100 ps | 51.99 | 39.58 | 26.27 | 73.27 | 26.73 ps | `lock`, transistors (extracted ring, schematic blocks) |
+| `jitter` | at most 15 ps | 2.421 |  |  |  | 12.58 ps | `model` |
+| `jitter_stretch` (stretch) | at most 12 ps | 2.421 |  |  |  | 9.579 ps | `model` |
+| `supply_tie` | at most 150 ps | 60.22 | 95.17 | 50.68 | 97.1 | 52.9 ps | `model` |
+| `supply_tie_stretch` (stretch) | at most 100 ps | 60.22 | 95.17 | 50.68 | 97.1 | 2.9 ps | `model` |
+| `spur` | at most -35 dBc | -69 to -50.17 | -69.86 to -54.96 | -68.01 to -50.7 | -56.55 to -48.69 | 13.69 dBc | `spur`, schematic blocks, extracted-ring gains |
+| `duty_low` | at least 47 % | 49.49 to 50.08 | 49.83 to 50.46 | 48.93 to 49.56 | 47.85 to 49.09 | 0.85 % | `duty`, extracted ring, schematic pva |
+| `duty_high` | at most 53 % | 49.54 to 50.34 | 49.86 to 50.87 | 49.22 to 49.68 | 48.63 to 49.39 | 2.13 % | `duty`, extracted ring, schematic pva |
+| `power` | at most 12 mW | 4.362 |  |  |  | 7.638 mW | `lock`, transistors (extracted ring, schematic blocks) |
+| `lock_typical` | at most 100 ps | 54.67 |  |  |  | 45.33 ps | `lock`, transistors (extracted ring, schematic blocks) |
+| `lock_corners` | at most 100 ps | 54.67 | 37.62 | 30.11 | 65.53 | 34.47 ps | `lock`, transistors (extracted ring, schematic blocks) |
 | `lock_count` | at most 0 | 0 | 0 | 0 | 0 | 0 | `lock`, transistors (extracted ring, schematic blocks) |
 | `lock_sign` | at least 1 | 1 | 1 | 1 | 1 | 0 | `lock`, transistors (extracted ring, schematic blocks) |
 | `lock_start` | at least 2 ns | 2.289 | 2.237 | 2.309 | 2.322 | 0.237 ns | `lock`, transistors (extracted ring, schematic blocks) |
-| `model_agreement` | at most 20 % | 4.4 | 5.224 | 4.167 | 7.692 | 12.31 % | `lock`, transistors (extracted ring, schematic blocks) |
+| `model_agreement` | at most 20 % | 4.497 | 5.416 | 4.163 | 7.438 | 12.56 % | `lock`, transistors (extracted ring, schematic blocks) |
 | `logic_failures` | at most 0 | 0 |  |  |  | 0 | `logic`, RTL around the model |
-| `logic_cases` | at least 10 | 47 |  |  |  | 37 | `logic`, RTL around the model |
+| `logic_cases` | at least 10 | 55 |  |  |  | 45 | `logic`, RTL around the model |
 | `logic_cal_fail` | at least 1 | 3 |  |  |  | 2 | `logic`, RTL around the model |
 | `logic_reset` | at most 0 | 0 |  |  |  | 0 | `logic`, RTL around the model |
 | `flow_route` | at most 0 | 0 |  |  |  | 0 | `flow`, routed netlist |
 | `flow_derate` | at least 5 % | 5 |  |  |  | 0 % | `flow`, routed netlist |
-| `setup_slow` | at least 0 ns | 0.1266 |  |  |  | 0.1266 ns | `flow`, routed netlist |
-| `hold_slow` | at least 0 ns | 0.2952 |  |  |  | 0.2952 ns | `flow`, routed netlist |
-| `setup_fast` | at least 0 ns | 1.128 |  |  |  | 1.128 ns | `flow`, routed netlist |
-| `hold_fast` | at least 0 ns | 0.0993 |  |  |  | 0.0993 ns | `flow`, routed netlist |
+| `setup_slow` | at least 0 ns | 0.113 |  |  |  | 0.113 ns | `flow`, routed netlist |
+| `hold_slow` | at least 0 ns | 0.2838 |  |  |  | 0.2838 ns | `flow`, routed netlist |
+| `setup_fast` | at least 0 ns | 1.124 |  |  |  | 1.124 ns | `flow`, routed netlist |
+| `hold_fast` | at least 0 ns | 0.0951 |  |  |  | 0.0951 ns | `flow`, routed netlist |
 | `outer_reach_high` | at least 0 % | 101.1 | 53.21 | 164.3 | 8.602 | 8.602 % | `vco`, extracted ring, schematic pva |
 | `outer_reach_low` | at least 0 % | 112.7 | 174.1 | 48.02 | 515.9 | 48.02 % | `vco`, extracted ring, schematic pva |
 | `band_step` | at most 1.68 | 1.453 | 1.462 | 1.412 | 1.632 | 0.048 | `vco`, extracted ring, schematic pva |
 | `band_order` | at least 1.05 | 1.121 | 1.125 | 1.117 | 1.128 | 0.067 | `vco`, extracted ring, schematic pva |
 | `band_target` | at most 1.294 | 1.096 | 1.09 | 1.067 | 1.256 | 0.038 | `vco`, extracted ring, schematic pva |
-| `ref_loss_hold` | at most 2 % | 0.4773 | 0.4539 | 0.6141 | 0.5701 | 1.386 % | `model` |
-| `ref_loss_relock` | at most 8 us | 4.798 | 5.237 | 4.687 | 5.342 | 2.658 us | `model` |
+| `gain_step_settled` | at most 2 % | 0.0004868 | 0.0003142 | 0.0001946 | 0.000551 | 1.999 % | `model`, `steps` deck, bias and pumps schematic |
+| `ref_loss_hold` | at most 2 % | 0.4778 | 0.4554 | 0.6141 | 0.5725 | 1.386 % | `model` |
+| `ref_loss_relock` | at most 8 us | 4.798 | 5.177 | 4.687 | 5.342 | 2.658 us | `model` |
 | `step_oe_drops` | at most 0 | 0 | 0 | 0 | 0 | 0 | `model` |
-| `limit_over_step` | at least 1.3 | 2.116 | 2.988 | 1.66 | 1.346 | 0.046 | `model` |
-| `tie_heated` | at most 150 ps |  | 110.1 |  |  | 39.9 ps | `heated`, model |
+| `limit_over_step` | at least 1.3 | 2.115 | 2.987 | 1.659 | 1.345 | 0.045 | `model` |
+| `tie_heated` | at most 150 ps |  | 110.9 |  |  | 39.1 ps | `heated`, model |
 | `heat_oe_drops` | at most 0 |  | 0 |  |  | 0 | `heated`, model |
-| `heated_bw_low` | at least 2.5 MHz |  | 2.075 |  |  | missed by 0.425 MHz | `heated`, model |
-| `heated_bw_high` | at most 5 MHz |  | 2.666 |  |  | 2.334 MHz | `heated`, model |
-| `heated_peaking` | at most 2 dB |  | 0.9194 |  |  | 1.081 dB | `heated`, model |
-| `heated_zero` | at most 0.2 |  | 0.1573 |  |  | 0.0427 | `heated`, model |
-| `supply_agreement` | at most 20 % |  |  |  | 8.463 | 11.54 % | `lock`, transistors (extracted ring, schematic blocks) beside `model` |
-| `logic_power` | at most 12 mW | 3.101 |  |  |  | 8.899 mW | `flow`, routed netlist |
+| `heated_bw_low` | at least 2.5 MHz |  | 2.071 |  |  | missed by 0.429 MHz | `heated`, model |
+| `heated_bw_high` | at most 5 MHz |  | 2.668 |  |  | 2.332 MHz | `heated`, model |
+| `heated_peaking` | at most 2 dB |  | 0.9197 |  |  | 1.08 dB | `heated`, model |
+| `heated_zero` | at most 0.2 |  | 0.1575 |  |  | 0.0425 | `heated`, model |
+| `supply_agreement` | at most 20 % |  |  |  | 11.98 | 8.02 % | `lock`, transistors (extracted ring, schematic blocks) beside `model` |
+| `logic_power` | at most 12 mW | 3.356 |  |  |  | 8.644 mW | `flow`, routed netlist |
 
 The core's power and the logic's power enter the goal `core_logic_power_mw`
 (see Power).
@@ -422,16 +423,16 @@ the ss_hot figures with the calibration's codes while its ring moves from the
 -40 C table to the ss_hot table over 400 us in lock. A 0.25 ns reference step
 and the supply sine follow. In the run above every heated lock point stayed
 inside the ring table (9 mV at N = 12 at the least), lock held with `oe` high,
-and the supply TIE was at most 110.1 ps. Forced at N = 11, the code that one
+and the supply TIE was at most 110.9 ps. Forced at N = 11, the code that one
 count would have kept without the near tie (high band 0) ends at 1.297 V, 37 mV
-past the table, and the calibration's high band 1 ends at 1.088 V. The bandwidth was 2.08 to 2.67 MHz and misses
+past the table, and the calibration's high band 1 ends at 1.088 V. The bandwidth was 2.07 to 2.67 MHz and misses
 2.5 MHz at N = 10, 11 and 14 to 16, because the gain step measures K_P at VDD/2
 on the cold ring and the heated loop sits at higher `vci`, where K_P is lower.
 The row stands in `signoff/pending`. The 400 us ramp is far faster than a die
 heats.
 
 Block figures at the lock point for 800 MHz, from the `lock` bench logs of the
-same CI run of commit d174e24 (extracted ring, other blocks schematic). Code 8 is band 0 of the
+same CI run of commit 1c66453 (extracted ring, other blocks schematic). Code 8 is band 0 of the
 high range.
 
 | figure | tt | ss_hot | ff_cold | ss_cold |
@@ -439,7 +440,7 @@ high range.
 | band code, `vci` at lock, V | 0, 0.952 | 0, 0.769 | 1, 0.958 | 8, 0.813 |
 | K_I / K_P, MHz/V | 1462 / 518 | 925 / 291 | 1440 / 485 | 2625 / 717 |
 | C2 / capacitance beside it on `vcp`, pF | 0.94 / 0.38 | 1.04 / 0.44 | 0.84 / 0.36 | 1.00 / 0.36 |
-| pump codes `ip` / `ii` | 23 / 16 | 55 / 34 | 18 / 12 | 21 / 11 |
+| pump codes `ip` / `ii` | 23 / 16 | 56 / 34 | 18 / 12 | 21 / 11 |
 
 The standing phase error at the lock point was measured outside CI (`make
 offset`) on the version before the high range, with the ring as extracted and
@@ -458,28 +459,27 @@ current, and a positive figure means `fb` late.
 ## Power
 
 Power is stated at tt, as the specification does. The core in lock at
-800 MHz draws 4.23 mW (`lock` bench, transistor run of the whole core with the
-extracted ring). The control logic in lock draws 3.10 mW at tt (`flow` bench):
+800 MHz draws 4.36 mW (`lock` bench, transistor run of the whole core with the
+extracted ring). The control logic in lock draws 3.36 mW at tt (`flow` bench):
 OpenSTA on the routed netlist and its extracted parasitics with the tt Liberty
 (tt_025C_1v80), and the switching activity of a gate-level run of 2 us of the
 logic bench's lock case at N = 16 after the loop has settled. Both figures come
-from the CI sign-off run of commit d174e24.
+from the CI sign-off run of commit 1c66453.
 
 | part | power in lock at tt, mW |
 |---|---|
-| core (`pll_core`) | 4.23 |
-| `pll_ctrl`, sequential | 1.36 |
-| `pll_ctrl`, combinational | 0.07 |
-| `pll_ctrl`, clock network | 1.67 |
-| `pll_ctrl`, total | 3.10 |
-| core and logic | 7.33, against 12 |
+| core (`pll_core`) | 4.36 |
+| `pll_ctrl`, sequential | 1.50 |
+| `pll_ctrl`, combinational | 0.09 |
+| `pll_ctrl`, clock network | 1.76 |
+| `pll_ctrl`, total | 3.36 |
+| core and logic | 7.72, against 12 |
 
 In lock the calibration counters' clocks are gated off, so `fbq` clocks only
-the gate's three flip-flops. The same measurement without the gate gave
-3.55 mW for the logic. Most of what remains is the `clk_ref` domain (about
+the gate's three flip-flops. Most of what remains is the `clk_ref` domain (about
 350 flip-flops) and the host domain, which the testbench clocks at 77 MHz
 throughout. A functional gate-level run sees no glitches, so the combinational
-share can be a little low. The flow's own `power_mw` (9.17 mW in the same run)
+share can be a little low. The flow's own `power_mw` (9.04 mW in the same run)
 is OpenSTA's vectorless estimate at the fast corner with every clock at its
 constrained rate, and describes no operating state.
 
@@ -558,7 +558,7 @@ mismatch).
 
 The ring's frequency against `vci` with `vcp` at VDD/2, for every band of the
 low range at the four corners, from the `vco` bench on the extracted ring in the
-CI sign-off run of commit d174e24. Crosses mark the bands of the high range at
+CI sign-off run of commit 1c66453. Crosses mark the bands of the high range at
 VDD/2 at `ss_cold`, and the shaded strip is the 400 to 800 MHz output range.
 
 ![Lock transient](img/lock_transient.png)
@@ -574,7 +574,7 @@ one follows `vcp` for a reference period while the idle one resets to VDD/2.
 ![Phase noise by source](img/phase_noise.png)
 
 The closed-loop phase noise of each source at `tt`, N = 16, from the noise
-budget of the `model` bench in the CI run of commit d174e24. It is an estimate
+budget of the `model` bench in the CI run of commit 1c66453. It is an estimate
 from `.noise` and the extracted ring's impulse sensitivity, not a simulated
 spectrum. The dotted line is the free-running ring, the dashed line the
 starving devices' own `.noise` through K_I (the closed form; at 100 kHz it
@@ -605,8 +605,8 @@ peak-to-peak 10 MHz sine and as a 90 mV step, both in the model.
 
 The jitter estimate assumes a plain 50 MHz crystal oscillator as the reference,
 at -140 dBc/Hz at 10 kHz falling to a -150 dBc/Hz floor. That reference
-contributed 0.31 ps rms of the 2.40 ps rms estimated at `tt` (noise budget,
-`model` bench, CI run of commit d174e24). A noisier reference is not covered.
+contributed 0.31 ps rms of the 2.42 ps rms estimated at `tt` (noise budget,
+`model` bench, CI run of commit 1c66453). A noisier reference is not covered.
 In lock the slip windows need exactly 16 `fb` edges in 16 reference cycles. A
 reference that jumps far enough in frequency to break that count is treated as
 a slip (the logic bench checks this with a reference 30 % faster).
@@ -646,8 +646,8 @@ jitter estimate.
   band 0 is longer than one period at 800 MHz, so the slow corners cannot reach
   the top of the range yet, and the line is not drawn.
 - A part calibrated at -40 C and heated to `ss_hot` in lock keeps its codes,
-  and its closed-loop bandwidth falls to 2.08 MHz at N = 16, below the 2.5 MHz
-  of `heated_bw_low` (`heated` bench, model, CI run of commit d174e24): the
+  and its closed-loop bandwidth falls to 2.07 MHz at N = 16, below the 2.5 MHz
+  of `heated_bw_low` (`heated` bench, model, CI run of commit 1c66453): the
   heated loop sits at a higher `vci`, where K_P is lower than at the cold
   calibration's gain step. The row stands in `signoff/pending`.
 - The high current range's supply sensitivity at VDD/2 reaches 0.79 at `ss_hot`
@@ -657,6 +657,11 @@ jitter estimate.
   between 550 and 800 MHz it is 0.3 or less. A part calibrated cold and heated
   in lock keeps the high range, and the `tie_heated` row in Results holds its
   supply TIE.
+- In manual mode from `OFF` the sequencer closes the loop after the 14
+  precharge cycles, 280 ns after `en_bias`, before the pumps have settled
+  (0.5 to 0.8 us, see Start-up), so the loop first pulls in on pumps below
+  their current. The logic bench's manual cases take that start in the model,
+  whose pumps follow the same rise, and lock; it is not run on transistors.
 - The model takes the ring's supply sensitivity as a DC figure, at the table's
   `vci` points around each lock point, and holds it flat beyond them.
 - Lock time, ride-through and reference loss come from the model. The closed

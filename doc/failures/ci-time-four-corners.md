@@ -441,3 +441,18 @@ sign-offs together hold about 120 minutes of the machine, so the work itself
 must shrink. The DLL's lock decks, at 10 ms an accepted point, and the loop's
 `spur` and `open` decks (about 10 ms a point too, against 2 ms for a ring
 deck) hold most of it. CI time stays open.
+
+The clean-clone CI run of commit 1c66453, whose pumps carry four times their
+mirror and cascode bias current and whose `model` and `heated` benches run the
+`rise` and `steps` decks (12 more ngspice runs and about 84 000 more points,
+faults included), ended with exit status 0 after 142.4 minutes. The counts of
+every other bench were within 0.2 % of the run of bfd5557, and the `vco`,
+`model`, `spur` and `duty` benches ended within two minutes of their times
+there, but the `lock`, `heated` and `flow` benches, which share the cores from
+70 minutes on, ended 15, 8 and 8 minutes later, so the loop's sign-off took
+121.5 minutes (spec rows 6326 s, faults 964 s) and the DLL's work behind it
+ended at 142 minutes. The `lock` bench at tt, run outside CI on both versions
+at once on this machine, took 558 s before the change and 582 s after it, with
+the same counts, so the change costs about 4 % of that bench. The rest was not
+traced further; the `flow` bench, which the change does not touch, slowed by
+as much as the `heated` bench. CI time stays open.

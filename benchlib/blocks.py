@@ -67,7 +67,6 @@ RISE_STEP = 100e-9
 RISE_POINTS = 31
 RISE_PULSE = 10e-9
 RISE_SETTLED = 4e-6
-RISE_CODE = 13
 RISE_SPAN = 0.02
 PULSE_GUARD = 1e-9
 
@@ -166,7 +165,7 @@ def pump_rise(corner):
     controls, as a share of the same pulses long after."""
     grid = [RISE_ON + shift + k * RISE_STEP for shift in (0.0, RISE_SETTLED)
             for k in range(RISE_POINTS)]
-    codes = code_nodes("ip", RISE_CODE, IP_BITS) + code_nodes("ii", RISE_CODE, II_BITS)
+    codes = code_nodes("ip", CAL_CODE, IP_BITS) + code_nodes("ii", CAL_CODE, II_BITS)
     drives = {"dn": (pulse_pwl(grid, RISE_PULSE), "buf_2"),
               "up": (pulse_pwl([start + RISE_STEP / 2 for start in grid], RISE_PULSE), "buf_2")}
     data = held_pumps_run(corner, "rise", "pump current after the bias enable", drives,
@@ -191,7 +190,7 @@ def gain_steps(corner, timing):
         raise BenchError(f"gain steps: code at {code_on:.3e} s, steps at {first:.3e} and "
                          f"{second:.3e} s after an enable at {RISE_ON:.3e} s are out of order")
     shift = RISE_SETTLED
-    codes = ["code" if CAL_CODE >> bit & 1 else "0" for bit in reversed(range(IP_BITS))]
+    codes = code_nodes("ip", CAL_CODE, IP_BITS, high="code")
     drives = {"code": (pulse_pwl([code_on, code_on + shift], second - code_on + T_REF), "buf_4"),
               "cal_dn": (pulse_pwl([first, first + shift], T_REF), "buf_2"),
               "cal_up": (pulse_pwl([second, second + shift], T_REF), "buf_2")}

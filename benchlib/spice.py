@@ -180,11 +180,11 @@ def presets_nodes(lines):
     return any(line.split()[0].lower() == ".ic" for line in lines if line.split())
 
 
-def code_nodes(prefix, value, bits):
-    """Tie each code bit to vdd or vss, most significant first."""
+def code_nodes(prefix, value, bits, high="vdd"):
+    """Tie each code bit to high (vdd unless given) or vss, most significant first."""
     if not 0 <= value < 2 ** bits:
         raise BenchError(f"{prefix} code {value} outside {bits} bits")
-    return [("vdd" if value >> bit & 1 else "0") for bit in reversed(range(bits))]
+    return [(high if value >> bit & 1 else "0") for bit in reversed(range(bits))]
 
 
 def run_command(main, name, errors=()):

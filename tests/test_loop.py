@@ -45,6 +45,7 @@ def test_correction_sign_needs_a_start_error():
 def test_code_bits_most_significant_first():
     assert spice.code_nodes("ip", 5, 4) == ["0", "vdd", "0", "vdd"]
     assert spice.code_nodes("band", 1, 3) == ["0", "0", "vdd"]
+    assert spice.code_nodes("ip", 6, 4, high="code") == ["0", "code", "code", "0"]
 
 
 def test_code_out_of_range_fails():

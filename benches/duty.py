@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import benchlib.ring  # noqa: E402
-from benchlib import measure, spice  # noqa: E402
+from benchlib import measure, slots, spice  # noqa: E402
 from benchlib.bench import BenchError  # noqa: E402
 from benchlib.design import RANGE_HIGH, REF_HZ  # noqa: E402
 import numpy as np  # noqa: E402
@@ -134,7 +134,7 @@ def run(deck, work):
     """Run one deck, fail on any simulator error, count it and return its CPU seconds."""
     log_path = deck.with_suffix(".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path, "w") as out:
+    with open(log_path, "w") as out, slots.slot():
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log_path.read_text(errors="replace")
@@ -156,6 +156,10 @@ class Session:
         self.log_path = deck.with_suffix(".log")
         self.text = []
         self.steps = 0
+
+        # The session holds one simulation slot from its start to its end
+        self.slot = slots.slot()
+        self.slot.__enter__()
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=work, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
@@ -191,6 +195,7 @@ class Session:
         self.process.stdin.close()
         self.text.append(self.process.stdout.read())
         code = self.process.wait()
+        self.release()
         text = "".join(self.text)
         self.log_path.write_text(text)
         if code != 0:
@@ -200,16 +205,22 @@ class Session:
         except measure.MeasureError as error:
             fail(f"{self.deck.name}: {error}; see {self.log_path}")
 
+    def release(self):
+        if self.slot is not None:
+            self.slot.__exit__(None, None, None)
+            self.slot = None
+
     def abandon(self, text):
         if self.process.poll() is None:
             self.process.kill()
             self.process.wait()
+        self.release()
         self.log_path.write_text("".join(self.text))
         fail(text)
 
 
 def print_runs():
-    for line in RUNS.lines():
+    for line in spice.count_lines():
         print(line)
 
 

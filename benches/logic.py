@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benchlib import slots  # noqa: E402
 from benchlib.bench import ROOT, BenchError  # noqa: E402
 from benchlib.ring import search_rank  # noqa: E402
 from benchlib.rtl import RTL, read_start_bands, rtl_parameter  # noqa: E402
@@ -82,8 +83,9 @@ RUNS_LOCK = threading.Lock()
 
 def simulate(image, arguments, folder):
     try:
-        done = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True,
-                              cwd=folder)
+        with slots.slot():
+            done = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True,
+                                  cwd=folder)
     except FileNotFoundError:
         raise BenchError("vvp is not on PATH") from None
     with RUNS_LOCK:

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benchlib import measure  # noqa: E402
+from benchlib import measure, slots  # noqa: E402
 
 CODES = range(8)
 EDGE_V = 0.45
@@ -143,7 +143,7 @@ def simulate(name, points, setup, vvirt):
     text = circuit(header, netlist, vdd, vvirt) + [""] + control(points, folder, vdd)
     deck.write_text("\n".join(text) + "\n")
     log(f"running {len(points)} points in {deck.name}")
-    with open(folder / f"{name}.log", "w") as output:
+    with open(folder / f"{name}.log", "w") as output, slots.slot():
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         fail(f"ngspice exited {result.returncode}, see {name}.log")

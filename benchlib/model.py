@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benchlib import measure
+from benchlib import measure, slots
 from benchlib.bench import ROOT, BenchError, speaker
 from benchlib.blocks import ground_capacitance, held_transfer, vcp_node, vhalf_transfer
 from benchlib.design import N_LOCK, T_NS
@@ -134,8 +134,9 @@ def run_model(work, image, name, params, plusargs, parse=True):
     trace.unlink(missing_ok=True)
     arguments = [f"+params={Path(params).resolve()}", f"+trace={trace}"]
     arguments += [f"+{key}={value}" for key, value in plusargs.items()]
-    result = subprocess.run(["vvp", "-n", str(Path(image).resolve()), *arguments],
-                            capture_output=True, text=True, cwd=work)
+    with slots.slot():
+        result = subprocess.run(["vvp", "-n", str(Path(image).resolve()), *arguments],
+                                capture_output=True, text=True, cwd=work)
     output = result.stdout + result.stderr
     (work / f"{name}.log").write_text(output)
     if result.returncode != 0:

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benchlib import measure
+from benchlib import measure, reuse, slots
 from benchlib.bench import ROOT, BenchError
 
 CORE = ROOT / "cells" / "pll_core.spice"
@@ -47,16 +47,24 @@ class Corner:
         return lines
 
 
-# ngspice runs of the bench and the time points they accepted
+# ngspice runs of the bench and the time points they accepted, and the decks that it took
+# from an earlier run of the same deck in this CI run (benchlib/reuse.py)
 RUNS = measure.RunCount()
+REUSED = measure.RunCount()
+
+
+def count_lines():
+    return RUNS.lines() + [f"reused_runs = {REUSED.runs}", f"reused_points = {REUSED.points}"]
 
 
 def run_deck(corner, name, lines, outputs):
     """Write and run one ngspice deck; every named output must appear."""
     deck = corner.work / f"{name}.sp"
     log = corner.work / f"{name}.log"
+    marker = corner.work / f"{name}.reused"
     for output in outputs:
         (corner.work / output).unlink(missing_ok=True)
+    marker.unlink(missing_ok=True)
 
     # Ask for the accepted time points at the end, because a batch run with a
     # control block ignores .option acct
@@ -66,7 +74,20 @@ def run_deck(corner, name, lines, outputs):
     lines = lines[:ends[-1]] + ["rusage accept"] + lines[ends[-1]:]
     transient = any(line.split()[0].lower() in ("tran", ".tran") for line in lines if line.split())
     deck.write_text("\n".join(lines + [".end", ""]))
-    with open(log, "w") as handle:
+
+    # The same deck, already run in this CI run, gives its log and outputs
+    key = reuse.deck_key(lines, corner.work, outputs) if reuse.folder() else None
+    text = reuse.fetch(key, corner.work, outputs)
+    if text is not None:
+        log.write_text(text)
+        marker.write_text(f"{key}\n")
+        try:
+            REUSED.add(text, transient)
+        except measure.MeasureError as error:
+            raise BenchError(f"{name}: {error}, see {log}") from None
+        return text
+
+    with open(log, "w") as handle, slots.slot():
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.work,
                                 stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
@@ -89,6 +110,7 @@ def run_deck(corner, name, lines, outputs):
         RUNS.add(text, transient)
     except measure.MeasureError as error:
         raise BenchError(f"{name}: {error}, see {log}") from None
+    reuse.store(key, corner.work, outputs, text, deck)
     return text
 
 
@@ -197,5 +219,5 @@ def run_command(main, name, errors=()):
     except (BenchError, measure.MeasureError, *errors) as error:
         print(f"{name}: error: {error}", file=sys.stderr)
         sys.exit(1)
-    for line in RUNS.lines():
+    for line in count_lines():
         print(line)

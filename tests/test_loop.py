@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
-from benchlib import loop_math, ring, spice  # noqa: E402
+from benchlib import loop_math, reuse, ring, slots, spice  # noqa: E402
 from benchlib import model as model_lib  # noqa: E402
 from benchlib.bench import BenchError  # noqa: E402
 
@@ -157,6 +157,8 @@ def run_with_log(monkeypatch, tmp_path, lines, log):
         return subprocess.CompletedProcess(command, 0)
 
     monkeypatch.setattr(spice.subprocess, "run", ngspice)
+    for name in (reuse.ENVIRONMENT, slots.ENVIRONMENT):
+        monkeypatch.delenv(name, raising=False)
     return spice.run_deck(SimpleNamespace(work=tmp_path), "deck", lines, [])
 
 

@@ -346,6 +346,19 @@ side by side, printing each log whole when it ends. The DLL's sign-off runs
 at the lowest priority (`nice -n 19`, five benches or samples at a time), so
 that its decks run on the cores that the loop's sign-off leaves idle in its
 last benches and its faults, and don't slow the loop's sample benches.
+
+CI sets two folders of its own for the run. Through `SIM_SLOTS`, each ngspice
+or Icarus run of the loop's and the ring's sign-offs takes one of eight slots
+(one a core) before it starts, and those of the DLL's sign-off another eight,
+so the benches' own threads never put more simulations on the cores than
+there are cores; sixteen copies of one deck side by side did 18 % less work a
+second than eight (`benchlib/slots.py`). Through `DECK_REUSE_DIR`, a bench that
+writes a deck that another bench has already run in the same CI run takes that
+run's log and outputs in place of a run: the deck's key covers what ngspice
+reads, including the subcircuits that the deck places, so a fault copy takes
+only the decks that hold no planted cell (`benchlib/reuse.py`). Neither
+changes a deck or a figure, and a bench run by hand, without them, simulates
+every deck.
 Signoff runs the benches and their corners side by side, then plants each fault
 in a copy and reruns the row it names. It queues the benches in the order of
 the rows in the locked limits file (`vco`, `model`, `spur`, `duty`, `lock`,
@@ -404,7 +417,9 @@ of that run, counted from the start of CI.
 
 Every bench prints `ngspice_runs` and `accepted_points` at its end, the ngspice runs that it made and
 the time points that they accepted (ngspice's `rusage accept`), and a run whose log lacks the count
-fails the bench.
+fails the bench. The benches that run decks through `benchlib/spice.py` also print `reused_runs` and
+`reused_points`, the decks that they took from another bench's run of the same deck in the same CI
+run, and the time points that those had accepted; outside CI both are 0.
 
 The scripts in `benches/` are the entry points, and none of them imports another. What they
 share is kept in the `benchlib` package at the top of the repository:
@@ -415,6 +430,8 @@ share is kept in the `benchlib` package at the top of the repository:
 | `design` | the loop's design figures: reference, beta_P, beta_I, hold fraction, code widths |
 | `measure` | measurement arithmetic: edges, periods, phase error, duty, overlap, power, cycle counts, accepted time points |
 | `spice` | the corner from the signoff environment, deck runs with their log checks, the ngspice run count |
+| `reuse` | the key of a deck from what ngspice reads, and the store of logs and outputs under it, through which a bench takes a deck that another bench has run in the same CI run |
+| `slots` | the cap on the simulations that run at once, one lock file a slot |
 | `ring` | the loaded ring fixture, its probe runs and the tuning to a target frequency |
 | `blocks` | pump currents, C1 and C2, the `vcp` node, the VDD/2 node's transfer, the core deck |
 | `front` | the standing-error deck, the detector and phase timing, the pulse limit and the overlap charge |

@@ -368,31 +368,34 @@ starts only when the last `duty` samples do, and the flow after it.
 CI's work is counted, not timed, because the same commit has taken 31 and
 73 minutes on two machines. Every command bench prints `ngspice_runs` and
 `accepted_points` at its end (the logic bench also `icarus_runs`, the flow
-bench `flow_runs`), and the ring's own deck prints ngspice's accepted time
-points in its log. The table gives the counts of the clean-clone run of commit
-1c66453 on an 8-core machine with an empty HOME, which ended with exit status 0
-after 142.4 minutes: install, build and tests under half a minute, the spec rows of
-`signoff/pll.toml` 105.4 minutes (6326 s) and its four faults 16.1 minutes
-(964 s), with `signoff/dll.toml` (141.9 minutes, 8514 s, at the lowest priority)
-and `signoff/ring.toml` beside them. That is past CI's own limit of 120
-minutes, so CI time stands open in `signoff/pending` (see the failure note on
-CI time). The wall times below come from the files' times in `build/signoff`
-of that run, counted from the start of CI.
+bench `flow_runs`), with `reused_runs` and `reused_points` for the decks that
+it took from another bench's run, and the ring's own deck prints ngspice's
+accepted time points in its log. The table gives the counts of the clean-clone
+run of commit 2765ffe on an 8-core machine with an empty HOME, which ended with
+exit status 0 after 105.3 minutes: install, build and tests under half a minute,
+the spec rows of `signoff/pll.toml` 85.4 minutes (5122 s) and its four faults
+10.7 minutes (641 s), with `signoff/dll.toml` (105.2 minutes, 6285 s, at the
+lowest priority) and `signoff/ring.toml` beside them. Each bench's runs and
+points, simulated and reused together, are those of the run of commit 1c66453,
+which took 142.4 minutes without the slots and the reused decks, and the
+three sign-offs' logs printed the same verdicts, failing rows and figures. The wall times come from the
+files' times in `build/signoff` of the run of commit 2765ffe, counted from the
+start of CI.
 
-| bench | ngspice runs, four corners | accepted time points, four corners | wall time in that run |
-|---|---|---|---|
-| `vco` | 20 | 150 295 | from the start to 9 minutes, beside the `model` bench |
-| `model`, four threads, noise budget and its transient at tt | 162 | 2 073 408 | from the start to 28 minutes |
-| `spur`, eight samples a corner, one thread each | 632 | 1 611 266 | from 7 to 55 minutes |
-| `duty`, eight samples a corner, each tuned for N = 16 and 8 | 610 | 2 802 733 | from 46 to 76 minutes |
-| `lock`, settling run beside the transistor run, model fit and, at ss_cold, the supply comparison | 108 | 405 460 | from 70 to 106 minutes, the last spec bench to end |
-| `logic`, no corner | 0 (56 Icarus runs) | 0 | about a minute, at 73 minutes |
-| `flow`, no corner, two cores, with the gate-level run | 0 (one flow run) | 0 | from 74 to 102 minutes |
-| `heated`, ss_hot only, eight threads | 78 | 423 859 | from 74 to 97 minutes |
-| faults (`vco` eight times, `heated` once, `logic`) | 134 | 801 151 | from 106 to 122 minutes; `c1_quarter` reruns the `heated` bench at ss_hot |
-| `dll`, tt only, six threads, lowest priority | 56 | 219 142 | from the start to 142 minutes, nearly all of it after the loop's spec rows |
-| `dll_mismatch`, eight samples at tt, four at a time, lowest priority | 24 | 269 460 | from the start to 136 minutes |
-| `ring` (`signoff/ring.toml`) | one a corner | 24 009 a corner | under two minutes, with DRC, LVS and extraction |
+| bench | ngspice runs simulated, four corners | accepted time points simulated | runs and points reused | wall time in that run |
+|---|---|---|---|---|
+| `vco` | 20 | 150 295 | none (its decks do not go through `run_deck`) | from 1 to 6 minutes, beside the `model` bench |
+| `model`, four threads, noise budget and its transient at tt | 162 | 2 073 408 | 0 | from 1 to 28 minutes |
+| `spur`, eight samples a corner, one thread each | 631 | 1 610 340 | 1 run, 926 points | from 4 to 51 minutes |
+| `duty`, eight samples a corner, each tuned for N = 16 and 8 | 292 | 2 205 999 | 318 runs, 596 734 points, the ring tuning that the `spur` bench ran on the same samples | from 44 to 64 minutes |
+| `lock`, settling run beside the transistor run, model fit and, at ss_cold, the supply comparison | 92 | 383 772 | 16 runs, 21 688 points, from the `model` bench | from 61 to 86 minutes, the last spec bench to end |
+| `logic`, no corner | 0 (56 Icarus runs) | 0 | none | from 63 to 67 minutes |
+| `flow`, no corner, two cores, with the gate-level run | 0 (one flow run) | 0 | none | from 63 to 80 minutes |
+| `heated`, ss_hot only, eight threads | 55 | 306 427 | 23 runs, 117 432 points, from the `model` bench at ss_hot | from 64 to 80 minutes |
+| faults (`vco` eight times, `heated` once, `logic`) | 74 | 405 476 | 60 runs, 395 675 points, the `c1_quarter` copy's decks that hold no `srlf` | from 86 to 97 minutes |
+| `dll`, tt only, six threads, lowest priority | 56 | 219 142 | 0 | from the start to 105 minutes, nearly all of it after the loop's spec rows |
+| `dll_mismatch`, eight samples at tt, four at a time, lowest priority | 24 | 269 460 | 0 | from the start to 103 minutes |
+| `ring` (`signoff/ring.toml`) | one a corner | 24 009 a corner | none | about a minute, with DRC, LVS and extraction |
 
 ## Benches
 

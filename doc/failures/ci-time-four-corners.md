@@ -456,3 +456,68 @@ at once on this machine, took 558 s before the change and 582 s after it, with
 the same counts, so the change costs about 4 % of that bench. The rest was not
 traced further; the `flow` bench, which the change does not touch, slowed by
 as much as the `heated` bench. CI time stays open.
+
+## Slots and reused decks
+
+The clean-clone CI run of commit 99a12b9 did not end within CI's 120 minutes.
+Profiles at one corner each, with `signoff sim` on this machine, showed where
+the rest of the time went.
+
+### Cause
+
+The loop's sign-off keeps eight benches running, but the `model` bench runs
+four decks at once at each corner, the `heated` bench eight and the `lock`
+bench two, so about twenty simulations of equal priority shared the eight
+cores from the start to 28 minutes and again from 70 minutes to the end.
+Sixteen copies of one 28 s transistor deck of the `spur` bench took 70.8 s side
+by side against 29.1 s for eight, 18 % less work a second, while eight of them
+beside eight more at nice 19 ended after 31.3 s and all sixteen after 57.7 s,
+with nothing lost. Some benches also simulated decks that another bench had
+already run: the `duty` bench's ring tuning for N = 16 gave the same output,
+byte for byte, as the `spur` bench's on the same sample, the `heated` bench
+measured the ss_hot blocks as the `model` bench does, and the `lock` bench
+read the detector's pulse limit, C1 and C2, the pumps and the VDD/2 node as
+the `model` bench does. In a run of the `heated` bench alone at ss_hot, 667 of
+its 733 s of deck time went to decks that hold no `srlf`, which the `c1_quarter`
+fault leaves as they are.
+
+### Fix
+
+Two changes to how the benches start their simulators, neither of which
+changes a deck or a figure.
+
+- `benchlib/slots.py`: with `SIM_SLOTS` set, each ngspice or Icarus run takes
+  one of eight lock files (one a core) before it starts. CI gives the loop's
+  and the ring's sign-offs one set and the DLL's, at nice 19, another.
+- `benchlib/reuse.py`: with `DECK_REUSE_DIR` set, `run_deck` keys each deck by
+  what ngspice reads (its start-up files, the deck less its title, output names
+  and folder, the kit files' bytes, and the subcircuits that the deck places)
+  and takes a stored log and outputs for a key that another bench has already
+  run. CI sets a new folder for each run, for the sign-offs only.
+
+With both, `signoff sim` gave the same printed figures as before for the `spur`
+and `duty` benches at tt (two samples each) and for the `model` and `heated`
+benches at ss_hot; the `duty` bench took 8 runs a sample and the `heated` bench
+23 of its 78 from the others.
+
+Two more changes were tried and left out. A DLL deck step of a tenth of the
+clock period in place of a fiftieth took the `dll_mismatch` bench from 5.2 to
+2.5 minutes for two samples, but moved sample 2's quarter error from 4.67 to
+5.70 degrees, and at sample 1 one lock run did not settle. One ngspice thread a
+deck, tried because the DLL's decks set none, changes nothing under signoff,
+whose start-up file already sets `num_threads=1`.
+
+### Outcome
+
+The clean-clone CI run of commit 2765ffe (8 cores, empty HOME) ended with exit
+status 0 after 105.3 minutes, against 142.4 for commit 1c66453: the loop's
+spec rows in 85.4 minutes and its faults in 10.7, the DLL's sign-off in 105.2
+at the lowest priority. The sign-offs' logs printed the same verdicts, failing
+rows and figures as before, and each bench's runs and time points, simulated
+and reused together, were the same as in the run of commit 1c66453 (the
+README's table). The `duty` samples ended at 64 minutes in place of 76, the
+`lock` benches at 86 in place of 106, and the faults took 60 of their 134
+runs from the spec rows. The DLL's decks still run mostly on what the loop's
+leave: when the loop's sign-off ended at 96.5 minutes, 5 of the 8 mismatch
+samples and 21 of the `dll` bench's 56 runs had ended, and the rest took 9
+minutes more.

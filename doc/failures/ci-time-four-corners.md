@@ -495,6 +495,13 @@ changes a deck or a figure.
   and takes a stored log and outputs for a key that another bench has already
   run. CI sets a new folder for each run, for the sign-offs only.
 
+The first clean-clone CI run of this change (commit 147d58e) failed in
+`make test`: `.ci/run` exported `DECK_REUSE_DIR` before the tests, and eight
+`run_deck` tests in `tests/test_loop.py`, which run one deck text on different
+canned logs, took each other's stored logs. CI now sets both folders on the
+`signoff run` command lines alone (commit 2765ffe), and those tests clear both
+variables themselves.
+
 With both, `signoff sim` gave the same printed figures as before for the `spur`
 and `duty` benches at tt (two samples each) and for the `model` and `heated`
 benches at ss_hot; the `duty` bench took 8 runs a sample and the `heated` bench
